@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CORNER ?= tt
+export PYTHONDONTWRITEBYTECODE = 1
+
+.PHONY: build generated rtl test lane signoff wire-study eye clean
+
+build: generated rtl
+
+generated:
+	$(PYTHON) tools/gen_channel.py --check
+	$(PYTHON) tools/gen_mismatch.py --check
+
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/rx_core.vvp rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv; synth -top rx_core; check -assert" -l build/rtl/synth.log
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+lane:
+	signoff sim signoff/geoflash.toml lane --corner $(CORNER)
+
+signoff:
+	signoff run signoff/geoflash.toml
+
+wire-study:
+	$(PYTHON) tools/wire_study.py
+
+eye:
+	$(PYTHON) tools/plot_eye.py build/signoff/geoflash.sim.lane/spec/lane/tt doc/img/lane_eye_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,136 @@
+"""Zero-forcing FFE, DFE and DC weights for the two sub-ADC banks of the split-phase equalizer."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+MAIN = 64
+FFE_RANGE = (-64, 63)
+TERM_RANGE = (-128, 127)
+LEVELS = 15
+
+# tap name and sample offset d, so that the tap multiplies x[k+d]
+TAPS = (("wpre", 1), ("w1", -1), ("w2", -2), ("w3", -3))
+OFFSETS = dict(TAPS)
+FORCED = (-1, 2, 3)
+
+
+@dataclass(frozen=True)
+class BankFit:
+    """Integer weights of one bank and what they are predicted to give.
+
+    cursors_mv maps n to the equalised response to the bit n UI before the decided one, with
+    the DFE applied at n = 1. isi_mv is the sum of the magnitudes at every n other than 0.
+    """
+
+    weights: dict
+    main_mv: float
+    isi_mv: float
+    cursors_mv: dict
+
+
+def _cursor_table(values, first, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-d sequence")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    if not first <= 0 < first + array.size:
+        raise ValueError(f"{name} must include the main cursor")
+    return {first + index: float(value) for index, value in enumerate(array)}
+
+
+def _check(name, value, limits):
+    if not limits[0] <= value <= limits[1]:
+        raise ValueError(f"{name} = {value} is outside {limits[0]}..{limits[1]}")
+    return value
+
+
+def _tap_input(own, other, name, n):
+    """Cursor n + d of the sample read by tap `name`. Odd offsets d read the other bank."""
+    offset = OFFSETS[name]
+    return (other if offset % 2 else own).get(n + offset, 0.0)
+
+
+def _response(own, other, weights, n):
+    """Response of f at bank `own` to the bit n UI earlier, in units of x."""
+    total = MAIN * own.get(n, 0.0)
+    for name, _ in TAPS:
+        total += weights[name] * _tap_input(own, other, name, n)
+    return total
+
+
+def _fit_bank(own, other, offset_own, offset_other, unit):
+    free = [name for name, _ in TAPS if name != "w1"]
+    matrix = np.zeros((len(FORCED), len(free)))
+    target = np.zeros(len(FORCED))
+    for row, n in enumerate(FORCED):
+        for column, name in enumerate(free):
+            matrix[row, column] = _tap_input(own, other, name, n)
+        target[row] = -MAIN * own.get(n, 0.0)
+    if np.linalg.cond(matrix) > 1e9:
+        raise ValueError("pulse response leaves the zero-forcing system singular")
+    exact = np.linalg.solve(matrix, target)
+
+    weights = {name: 0 for name, _ in TAPS}
+    for name, value in zip(free, exact):
+        weights[name] = _check(name, int(round(value)), FFE_RANGE)
+
+    support = sorted(set(own) | set(other))
+    lowest, highest = support[0] - 1, support[-1] + 3
+    response = {n: _response(own, other, weights, n) for n in range(lowest, highest + 1)}
+
+    weights["dfe"] = _check("dfe", int(round(response.get(1, 0.0) / 4)), TERM_RANGE)
+    response[1] = response.get(1, 0.0) - 4 * weights["dfe"]
+
+    offset = MAIN * offset_own + weights["w2"] * offset_own
+    offset += (weights["wpre"] + weights["w1"] + weights["w3"]) * offset_other
+    weights["dc"] = _check("dc", int(round(offset / 4)), TERM_RANGE)
+
+    scale = unit * 1e3 / MAIN
+    cursors_mv = {n: value * scale for n, value in response.items()}
+    return BankFit(
+        weights=weights,
+        main_mv=cursors_mv[0],
+        isi_mv=sum(abs(value) for n, value in cursors_mv.items() if n != 0),
+        cursors_mv=cursors_mv,
+    )
+
+
+def zero_forcing(h_a, h_b, first=-1, offset_a=0.0, offset_b=0.0, full_scale=0.15):
+    """Integer weights of both banks from their sampled pulse responses.
+
+    h_a[i] is the pulse at the sampling instant of bank A, for the bit launched first + i UI
+    before the bit that A decides (cursor first + i, volts at the ADC input), and h_b likewise
+    for bank B. Sample k of bank A is equalised as
+
+        f[k] = 64 x[k] + wpre x[k+1] + w1 x[k-1] + w2 x[k-2] + w3 x[k-3]
+
+    where x[k] and x[k-2] were taken by A and x[k+1], x[k-1], x[k-3] by B. The response of
+    f at A to cursor n is therefore
+
+        g_A[n] = 64 h_A[n] + wpre h_B[n+1] + w1 h_B[n-1] + w2 h_A[n-2] + w3 h_B[n-3]
+
+    and g_B is the same with the banks exchanged. wpre, w2 and w3 zero g at n = -1, 2 and 3.
+    w1 is left at zero because the DFE cancels the first post-cursor without the noise and
+    quantization gain of an FFE tap. dfe cancels g[1] and dc cancels the static offsets
+    offset_a and offset_b (volts at the input of each bank). x is counted in full_scale/15,
+    which is 10 mV for the +-150 mV ADC.
+
+    Returns {"a": BankFit, "b": BankFit}. Raises ValueError when a weight falls outside its
+    range (wpre, w1, w2, w3 in -64..63, dfe and dc in -128..127).
+    """
+    if not full_scale > 0:
+        raise ValueError("full_scale must be positive")
+    for name, value in (("offset_a", offset_a), ("offset_b", offset_b)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+    unit = full_scale / LEVELS
+    bank_a = {n: value / unit for n, value in _cursor_table(h_a, first, "h_a").items()}
+    bank_b = {n: value / unit for n, value in _cursor_table(h_b, first, "h_b").items()}
+    if bank_a[0] <= 0 or bank_b[0] <= 0:
+        raise ValueError("main cursor must be positive")
+    return {
+        "a": _fit_bank(bank_a, bank_b, offset_a / unit, offset_b / unit, unit),
+        "b": _fit_bank(bank_b, bank_a, offset_b / unit, offset_a / unit, unit),
+    }

@@ -1,0 +1,113 @@
+`timescale 1ps/1ps
+
+// ivlng carries each port in one 32-bit word, and ngspice hangs on a wider port,
+// so the two vectors are cut into ports of 32 bits at most.
+module rx_core_cosim (
+  input  logic [31:0] in0,
+  input  logic [0:0]  in1,
+  output logic [31:0] out0,
+  output logic [31:0] out1,
+  output logic [31:0] out2,
+  output logic [31:0] out3,
+  output logic [31:0] out4,
+  output logic [31:0] out5,
+  output logic [31:0] out6,
+  output logic [11:0] out7
+);
+
+  // Bit j of digital_in and digital_out is entry j of geoflash.cosim.INPUTS and
+  // OUTPUTS, held in port j / 32 at bit j % 32. The deck lists the ports in order
+  // and the nodes of each from its top bit down.
+  logic [32:0]  digital_in;
+  logic [235:0] digital_out;
+
+  assign digital_in = {in1, in0};
+  assign {out7, out6, out5, out4, out3, out2, out1, out0} = digital_out;
+
+  logic        clk_adc, rst_n, idle;
+  logic [14:0] therm_a, therm_b;
+
+  assign clk_adc = digital_in[0];
+  assign rst_n   = digital_in[1];
+  assign idle    = digital_in[2];
+  assign therm_a = digital_in[17:3];
+  assign therm_b = digital_in[32:18];
+
+  logic         clk_word, data_valid, cal_en, clk_en_a, clk_en_b;
+  logic         link_up, trim_fail, timeout;
+  logic [15:0]  data, reg_rdata;
+  logic [89:0]  trim_a, trim_b;
+  logic [1:0]   pi_quad;
+  logic [31:0]  pi_therm;
+
+  // no register traffic runs in the lane
+  rx_core core (
+    .clk_adc   (clk_adc),
+    .rst_n     (rst_n),
+    .therm_a   (therm_a),
+    .therm_b   (therm_b),
+    .idle      (idle),
+    .reg_addr  (8'd0),
+    .reg_wdata (16'd0),
+    .reg_we    (1'b0),
+    .clk_word  (clk_word),
+    .data      (data),
+    .data_valid(data_valid),
+    .reg_rdata (reg_rdata),
+    .trim_a    (trim_a),
+    .trim_b    (trim_b),
+    .cal_en    (cal_en),
+    .pi_quad   (pi_quad),
+    .pi_therm  (pi_therm),
+    .clk_en_a  (clk_en_a),
+    .clk_en_b  (clk_en_b),
+    .link_up   (link_up),
+    .trim_fail (trim_fail),
+    .timeout   (timeout)
+  );
+
+  assign digital_out = {link_up, clk_word, data_valid, data, clk_en_b, clk_en_a,
+                        pi_therm, pi_quad, cal_en, trim_b, trim_a};
+
+  // Preload at the end of reset from codes.txt in the working folder, one
+  // register a line as "addr value" in hex. The register port stays idle.
+  always @(posedge rst_n) begin
+    int          file, count, fields;
+    logic [7:0]  addr;
+    logic [15:0] value;
+    file = $fopen("codes.txt", "r");
+    if (file == 0) $fatal(1, "rx_core_cosim: cannot open codes.txt");
+    count = 0;
+    while (!$feof(file)) begin
+      fields = $fscanf(file, "%h %h\n", addr, value);
+      if (fields == -1) break;
+      if (fields != 2) $fatal(1, "rx_core_cosim: bad line in codes.txt");
+      if (core.u_regs.write_mask(addr) == 16'd0) $fatal(1, "rx_core_cosim: %02h is not writable", addr);
+      core.u_regs.regfile[addr[5:0]] = value & core.u_regs.write_mask(addr);
+      count++;
+    end
+    $fclose(file);
+    $display("rx_core_cosim: %0d registers preloaded", count);
+  end
+
+  // One line a valid word in words.txt:
+  //   W <time_ps> <data hex> <y0> .. <y15> <code0> .. <code15> <checker errors>
+  // y is in 1/64 of 10 mV and sample 0 is the oldest. The error count is the
+  // checker's at the same edge, so it lags data by one word.
+  int words;
+
+  initial begin
+    words = $fopen("words.txt", "w");
+    if (words == 0) $fatal(1, "rx_core_cosim: cannot open words.txt");
+  end
+
+  always @(posedge clk_word)
+    if (data_valid) begin
+      $fwrite(words, "W %0d %04h", $time, data);
+      for (int k = 0; k < 16; k++) $fwrite(words, " %0d", $signed(core.levels[k]));
+      for (int k = 0; k < 16; k++) $fwrite(words, " %0d", core.levels_codes[k]);
+      $fwrite(words, " %0d\n", core.check_errors);
+      $fflush(words);
+    end
+
+endmodule

@@ -1,0 +1,229 @@
+"""Co-simulation of rx_core in ngspice through d_cosim and Icarus.
+
+The wrapper module rx_core_cosim has one input and one output vector. Bit j of
+each is entry j of INPUTS or OUTPUTS, carried in wrapper port j // 32 at bit
+j % 32, because ivlng passes at most 32 bits a port. Comparator i of a sub-ADC
+takes trim_a(6i) to trim_a(6i+5), or trim_b, as its trim0 to trim5.
+
+The wrapper writes words.txt in ngspice's working folder, one line a valid word:
+
+    W <time_ps> <data hex> <y0> .. <y15> <code0> .. <code15> <checker errors>
+
+Sample 0 is the oldest and comes from sub-ADC A, odd samples from B. y is the
+equalised level in 1/64 of 10 mV (y * 10 / 64 mV at the ADC input) and the
+decision is y >= 0. The error count is the PRBS7 checker's at the same clk_word
+edge, one word behind data.
+"""
+
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WRAPPER = ROOT / "benches" / "lane" / "rx_core_cosim.sv"
+RTL = ROOT / "rtl"
+
+INPUTS = (
+    ["clk_adc", "rst_n", "idle"]
+    + [f"therm_a{i}" for i in range(15)]
+    + [f"therm_b{i}" for i in range(15)]
+)
+OUTPUTS = (
+    [f"trim_a{j}" for j in range(90)]
+    + [f"trim_b{j}" for j in range(90)]
+    + ["cal_en", "pi_quad0", "pi_quad1"]
+    + [f"pi_therm{j}" for j in range(32)]
+    + ["clk_en_a", "clk_en_b"]
+    + [f"data{j}" for j in range(16)]
+    + ["data_valid", "clk_word", "link_up"]
+)
+
+PORT_BITS = 32
+BRIDGE_DELAY = 1e-12
+COSIM_DELAY = 3e-12
+EDGE = 15e-12
+
+
+def _namer(nodes):
+    if nodes is None:
+        return lambda signal: signal
+    if callable(nodes):
+        return nodes
+    if isinstance(nodes, dict):
+        unknown = set(nodes) - set(INPUTS) - set(OUTPUTS)
+        if unknown:
+            raise ValueError(f"nodes names no port of rx_core_cosim: {sorted(unknown)}")
+        return lambda signal: nodes.get(signal, signal)
+    raise ValueError("nodes must be None, a dict or a function")
+
+
+def _vector(names, per_line=12):
+    rows = [" ".join(names[i:i + per_line]) for i in range(0, len(names), per_line)]
+    return ["+ " + row for row in rows]
+
+
+def _cosim_order(nodes):
+    """Node order of a d_cosim vector: ports in turn, each from its top bit down."""
+    ordered = []
+    for start in range(0, len(nodes), PORT_BITS):
+        ordered += nodes[start:start + PORT_BITS][::-1]
+    return ordered
+
+
+def deck_lines(vvp, nodes=None, instance="core"):
+    """ngspice lines that connect rx_core to the analog nodes of a deck.
+
+    `nodes` gives the analog node of each port in INPUTS and OUTPUTS: a dict
+    (ports it leaves out keep their own name) or a function of the port name.
+    The deck must define `.param vdd`, and rst_n must be low when the run starts,
+    since the flip-flops reset asynchronously and the preload runs on its rising
+    edge. Inputs switch at vdd/2 with no band, because a band passes X, which
+    Icarus takes as a clock edge.
+    """
+    name = _namer(nodes)
+    analog_in = [name(s) for s in INPUTS]
+    analog_out = [name(s) for s in OUTPUTS]
+    for node in analog_in + analog_out:
+        if not isinstance(node, str) or not node or any(c.isspace() for c in node):
+            raise ValueError(f"bad node name {node!r}")
+    digital_in = [f"{instance}_i_{s}" for s in INPUTS]
+    digital_out = [f"{instance}_o_{s}" for s in OUTPUTS]
+
+    # a dac_bridge of about 200 bits aborts ngspice in realloc, so the bridges
+    # are cut into the same groups of 32 as the wrapper's ports
+    lines = []
+    for group, start in enumerate(range(0, len(INPUTS), PORT_BITS)):
+        span = slice(start, start + PORT_BITS)
+        lines.append(f"a{instance}_in{group} [")
+        lines += _vector(analog_in[span]) + ["+ ] ["] + _vector(digital_in[span])
+        lines.append(f"+ ] {instance}_adc")
+    lines.append(
+        f".model {instance}_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} "
+        f"rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g})"
+    )
+
+    lines.append(f"a{instance} [")
+    lines += _vector(_cosim_order(digital_in)) + ["+ ] ["]
+    lines += _vector(_cosim_order(digital_out)) + [f"+ ] {instance}_rtl"]
+    lines.append(
+        f'.model {instance}_rtl d_cosim simulation="ivlng" sim_args=["{Path(vvp)}"] '
+        f"delay={COSIM_DELAY:g}"
+    )
+
+    for group, start in enumerate(range(0, len(OUTPUTS), PORT_BITS)):
+        span = slice(start, start + PORT_BITS)
+        lines.append(f"a{instance}_out{group} [")
+        lines += _vector(digital_out[span]) + ["+ ] ["] + _vector(analog_out[span])
+        lines.append(f"+ ] {instance}_dac")
+    lines.append(
+        f".model {instance}_dac dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
+        f"t_rise={EDGE:g} t_fall={EDGE:g})"
+    )
+    return lines
+
+
+def build(workdir):
+    """Compile the wrapper and rtl/*.sv with Icarus into workdir; returns the .vvp path."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    sources = [str(WRAPPER)] + sorted(str(p) for p in RTL.glob("*.sv"))
+    target = workdir / "rx_core_cosim.vvp"
+    run = subprocess.run(
+        ["iverilog", "-g2012", "-s", "rx_core_cosim", "-o", str(target)] + sources,
+        capture_output=True, text=True,
+    )
+    if run.returncode != 0 or not target.exists():
+        raise RuntimeError(f"iverilog failed:\n{run.stdout}{run.stderr}")
+    return target
+
+
+def check_log(text, marker):
+    """Raise unless an ngspice log ends its run with `marker` and Icarus reported no fatal error.
+
+    ngspice keeps running after $fatal in the wrapper and exits with 0, so the log
+    is the only record of it.
+    """
+    if "FATAL:" in text:
+        line = next(line for line in text.splitlines() if "FATAL:" in line)
+        raise RuntimeError(f"rx_core_cosim stopped: {line.strip()}")
+    if marker not in text:
+        raise RuntimeError(f"ngspice did not reach {marker!r}")
+
+
+@dataclass(frozen=True)
+class Word:
+    time_ps: int
+    data: int
+    y: tuple
+    codes: tuple
+    errors: int
+
+    @property
+    def time(self):
+        """Time of the clk_word edge that logged the word, in seconds."""
+        return self.time_ps * 1e-12
+
+    def bits(self):
+        """Decisions, oldest first."""
+        return [(self.data >> k) & 1 for k in range(16)]
+
+
+def _parse(line, number):
+    fields = line.split()
+    if len(fields) != 36 or fields[0] != "W":
+        raise ValueError(f"words line {number}: expected W and 35 fields, got {line!r}")
+    try:
+        time_ps = int(fields[1])
+        if len(fields[2]) != 4:
+            raise ValueError("data is not 4 hex digits")
+        data = int(fields[2], 16)
+        y = tuple(int(v) for v in fields[3:19])
+        codes = tuple(int(v) for v in fields[19:35])
+        errors = int(fields[35])
+    except ValueError as error:
+        raise ValueError(f"words line {number}: {error}: {line!r}") from None
+    if time_ps < 0 or errors < 0 or any(not 0 <= c <= 15 for c in codes):
+        raise ValueError(f"words line {number}: value out of range: {line!r}")
+    if any(abs(value) > 6000 for value in y):
+        raise ValueError(f"words line {number}: level out of range: {line!r}")
+    return Word(time_ps, data, y, codes, errors)
+
+
+def read_words(path):
+    """Parse words.txt; raises FileNotFoundError or ValueError on a garbled or empty file."""
+    text = Path(path).read_text()
+    words = [_parse(line, n) for n, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not words:
+        raise ValueError(f"{path} holds no words")
+    if not text.endswith("\n"):
+        raise ValueError(f"{path} ends in a partial line")
+    return words
+
+
+def level(code):
+    """ADC level x = 2 code - 15, in 10 mV."""
+    if not 0 <= code <= 15:
+        raise ValueError(f"code {code} is outside 0..15")
+    return 2 * code - 15
+
+
+def equalise(codes, bank_a, bank_b, previous=0, start=3):
+    """FFE and DFE of rx_core on a stream of codes whose sample 0 is from sub-ADC A.
+
+    Returns (levels, decisions) for samples start .. len(codes) - 2. `previous` is
+    the decision of sample start - 1.
+    """
+    if start < 3:
+        raise ValueError("the post-cursor taps need three samples before start")
+    x = [level(c) for c in codes]
+    levels, decisions = [], []
+    last = previous
+    for k in range(start, len(x) - 1):
+        bank = bank_b if k % 2 else bank_a
+        f = (64 * x[k] + bank["wpre"] * x[k + 1] + bank["w1"] * x[k - 1]
+             + bank["w2"] * x[k - 2] + bank["w3"] * x[k - 3])
+        y = f - 4 * bank["dfe"] * (1 if last else -1) - 4 * bank["dc"]
+        last = int(y >= 0)
+        levels.append(y)
+        decisions.append(last)
+    return levels, decisions

@@ -1,0 +1,304 @@
+import random
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from geoflash import cosim, regmap  # noqa: E402
+
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCHES = ROOT / "tests" / "rtl"
+
+ZERO_BANK = {"wpre": 0, "w1": 0, "w2": 0, "w3": 0, "dfe": 0, "dc": 0}
+BANK_A = {"wpre": -9, "w1": 21, "w2": -6, "w3": 3, "dfe": 11, "dc": 5}
+BANK_B = {"wpre": 14, "w1": -17, "w2": 8, "w3": -2, "dfe": -7, "dc": -13}
+
+
+def compile_bench(workdir, bench, sources=RTL):
+    target = workdir / f"{bench}.vvp"
+    run = subprocess.run(
+        ["iverilog", "-g2012", "-s", bench, "-o", str(target)]
+        + [str(s) for s in sources] + [str(BENCHES / f"{bench}.sv")],
+        capture_output=True, text=True,
+    )
+    assert run.returncode == 0, run.stderr
+    return target
+
+
+def thermometer(code):
+    return (1 << code) - 1
+
+
+def bubbled(code, rng):
+    """Thermometer with its top two bits swapped where there is room: same ones count."""
+    word = thermometer(code)
+    if 1 <= code <= 14 and rng.random() < 0.5:
+        word ^= (1 << (code - 1)) | (1 << code)
+    return word
+
+
+def run_core(workdir, stream, writes=(), encode=thermometer, extra=()):
+    """Run rx_core_tb on a stream of codes (even samples to A); returns its log lines."""
+    assert len(stream) % 2 == 0
+    vvp = compile_bench(workdir, "rx_core_tb")
+    stimulus = workdir / "stimulus.txt"
+    stimulus.write_text("".join(
+        f"{encode(stream[n]):04x} {encode(stream[n + 1]):04x}\n" for n in range(0, len(stream), 2)
+    ))
+    args = [f"+stimulus={stimulus}", f"+log={workdir / 'log.txt'}", *extra]
+    if writes:
+        program = workdir / "writes.txt"
+        program.write_text("".join(f"{a:02x} {v:04x}\n" for a, v in writes))
+        args.append(f"+writes={program}")
+    run = subprocess.run(["vvp", "-n", str(vvp), *args], capture_output=True, text=True, cwd=workdir)
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = (workdir / "log.txt").read_text().splitlines()
+    assert lines and lines[-1] == f"E {len(stream) // 2}", "testbench did not finish its stimulus"
+    return lines
+
+
+def valid_words(lines):
+    words = []
+    for line in lines:
+        fields = line.split()
+        if fields[0] == "W" and fields[2] == "1":
+            words.append({
+                "data": int(fields[3], 16),
+                "levels": [int(v) for v in fields[4:20]],
+                "codes": [int(v) for v in fields[20:36]],
+                "errors": int(fields[36]),
+                "link_up": int(fields[37]),
+            })
+    return words
+
+
+def locate(stream, words):
+    """Sample index of the first word taken wholly from the stream, and the words from
+    there on that lie inside it. Each of those must hold the next 16 samples.
+    """
+    for lead, word in enumerate(words):
+        places = [p for p in range(len(stream) - 15) if stream[p:p + 16] == word["codes"]]
+        if places:
+            break
+    assert len(places) == 1, f"first word found at {places}"
+    start = places[0]
+    inside = words[lead:lead + (len(stream) - start) // 16]
+    for j, word in enumerate(inside):
+        assert word["codes"] == stream[start + 16 * j:start + 16 * j + 16], f"word {j} out of order"
+    return start, inside
+
+
+def bank_writes(bank_a, bank_b):
+    codes = {"trims_a": [32] * 15, "trims_b": [32] * 15, "bank_a": bank_a, "bank_b": bank_b,
+             "pi_code": 0, "cal_en": 0, "clk_en_a": 1, "clk_en_b": 1}
+    return regmap.encode(codes)
+
+
+def test_decode_counts_ones_through_bubbles(tmp_path):
+    rng = random.Random(11)
+    stream = [rng.randrange(16) for _ in range(2 * 96)]
+    words = valid_words(run_core(tmp_path, stream, encode=lambda c: bubbled(c, rng)))
+    _, inside = locate(stream, words)
+    assert len(inside) >= 8
+
+
+def test_demux_puts_a_before_b_and_oldest_in_bit_0(tmp_path):
+    # A sees only codes 8..15 and B only 0..7, so every data word reads 0x5555
+    rng = random.Random(5)
+    stream = [rng.randrange(8, 16) if n % 2 == 0 else rng.randrange(8) for n in range(2 * 80)]
+    start, words = locate(stream, valid_words(run_core(tmp_path, stream)))
+    assert len(words) >= 6
+    assert start % 2 == 0, "code 0 of a word must come from sub-ADC A"
+    assert {w["data"] for w in words} == {0x5555}
+
+
+def test_equaliser_matches_reference_with_separate_banks(tmp_path):
+    rng = random.Random(3)
+    stream = [rng.randrange(16) for _ in range(2 * 160)]
+    lines = run_core(tmp_path, stream, writes=bank_writes(BANK_A, BANK_B))
+    start, words = locate(stream, valid_words(lines))
+    assert len(words) >= 15
+    assert start % 2 == 0
+
+    mismatched = 0
+    for j in range(1, len(words)):
+        begin = start + 16 * j
+        previous = (words[j - 1]["data"] >> 15) & 1
+        levels, decisions = cosim.equalise(stream[:begin + 17], BANK_A, BANK_B, previous, begin)
+        assert words[j]["levels"] == levels, f"word {j}"
+        assert words[j]["data"] == sum(b << k for k, b in enumerate(decisions)), f"word {j}"
+        swapped, _ = cosim.equalise(stream[:begin + 17], BANK_B, BANK_A, previous, begin)
+        mismatched += swapped != levels
+    assert mismatched == len(words) - 1, "the reference must tell the banks apart"
+
+
+def prbs7(count, seed=0x7F):
+    state, bits = seed, []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        bits.append(bit)
+        state = ((state << 1) | bit) & 0x7F
+    return bits
+
+
+def test_prbs7_reference_is_maximal():
+    bits = prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert len({tuple(bits[i:i + 7]) for i in range(127)}) == 127
+    assert all(bits[n] == bits[n - 6] ^ bits[n - 7] for n in range(7, 254))
+
+
+def test_prbs_through_core_locks_without_errors(tmp_path):
+    stream = [12 if b else 3 for b in prbs7(2 * 128)]
+    words = valid_words(run_core(tmp_path, stream))
+    bits = [(w["data"] >> k) & 1 for w in words for k in range(16)]
+    assert len(bits) >= 160
+    assert words[-1]["errors"] == 0
+    assert words[-1]["link_up"] == 1
+
+
+def run_checker(workdir, rows):
+    vvp = compile_bench(workdir, "prbs7_check_tb", [ROOT / "rtl" / "prbs7_check.sv"])
+    stimulus = workdir / "checker.txt"
+    stimulus.write_text("".join(f"{word:04x} {valid:x} {clear:x}\n" for word, valid, clear in rows))
+    run = subprocess.run(
+        ["vvp", "-n", str(vvp), f"+stimulus={stimulus}", f"+log={workdir / 'checker.log'}"],
+        capture_output=True, text=True,
+    )
+    assert run.returncode == 0, run.stderr
+    lines = (workdir / "checker.log").read_text().splitlines()
+    assert lines[-1] == "E" and len(lines) == len(rows) + 1
+    return [tuple(int(v) for v in line.split()[1:]) for line in lines[:-1]]
+
+
+def words_of(bits):
+    return [sum(b << k for k, b in enumerate(bits[i:i + 16])) for i in range(0, len(bits) - 15, 16)]
+
+
+def test_checker_clean_sequence_locks(tmp_path):
+    rows = [(w, 1, 0) for w in words_of(prbs7(16 * 20))]
+    result = run_checker(tmp_path, rows)
+    assert all(errors == 0 for errors, _ in result)
+    # the first word only fills the history, then eight clean words give lock
+    assert [locked for _, locked in result[:10]] == [0] * 8 + [1, 1]
+    assert result[-1][1] == 1
+
+
+def test_checker_counts_injected_errors(tmp_path):
+    # a self-synchronising checker counts a flipped bit three times
+    bits = prbs7(16 * 30)
+    for position in (100, 200, 300):
+        bits[position] ^= 1
+    rows = [(w, 1, 0) for w in words_of(bits)]
+    result = run_checker(tmp_path, rows)
+    assert result[-1][0] == 9
+    assert result[(300 // 16) - 1][0] == 6
+    assert result[-1][1] == 1
+
+
+def test_checker_refuses_all_zero_input(tmp_path):
+    rows = [(0, 1, 0)] * 16
+    result = run_checker(tmp_path, rows)
+    assert result[-1][0] == 15 * 16
+    assert all(locked == 0 for _, locked in result)
+
+
+def test_checker_clear_and_idle_words(tmp_path):
+    bits = prbs7(16 * 12)
+    bits[40] ^= 1
+    words = words_of(bits)
+    rows = [(w, 1, 0) for w in words[:6]] + [(0, 0, 0)] * 3 + [(0, 1, 1)] + [(w, 1, 0) for w in words[6:]]
+    result = run_checker(tmp_path, rows)
+    assert result[5][0] == 3
+    assert result[8][0] == 3, "words without data_valid must not count"
+    assert result[9] == (0, 0)
+    assert result[-1][0] == 0
+
+
+def read_registers(lines):
+    return {int(f[1], 16): int(f[2], 16) for f in (line.split() for line in lines) if f[0] == "R"}
+
+
+def test_registers_reset_values(tmp_path):
+    values = read_registers(run_core(tmp_path, [0] * 16, extra=["+read"]))
+    assert values[regmap.CONTROL] == 0x000E
+    for i in range(15):
+        assert values[regmap.TRIM_A + i] == 32
+        assert values[regmap.TRIM_B + i] == 32
+    for offset in range(6):
+        assert values[regmap.BANK_A + offset] == 0
+        assert values[regmap.BANK_B + offset] == 0
+    assert values[0xC0] == 0 and values[0xC1] == 0
+
+
+def test_registers_write_read_and_outputs(tmp_path):
+    rng = random.Random(8)
+    trims_a = [rng.randrange(64) for _ in range(15)]
+    trims_b = [rng.randrange(64) for _ in range(15)]
+    codes = {"trims_a": trims_a, "trims_b": trims_b, "bank_a": BANK_A, "bank_b": BANK_B,
+             "pi_code": 83, "cal_en": 1, "clk_en_a": 0, "clk_en_b": 1}
+    # stray bits above each field must be dropped
+    def stray(addr):
+        if regmap.TRIM_A <= addr < regmap.BANK_A:
+            return 0xFFC0
+        if addr in (regmap.BANK_A + 4, regmap.BANK_A + 5, regmap.BANK_B + 4, regmap.BANK_B + 5):
+            return 0xFF00
+        return 0xFF80 if addr != regmap.CONTROL else 0xFFE0
+
+    writes = [(addr, value | stray(addr)) for addr, value in regmap.encode(codes)]
+    writes += [(regmap.STATUS, 0xFFFF), (regmap.ERRORS, 0xFFFF), (0x3F, 0xFFFF)]
+    lines = run_core(tmp_path, [0] * 16, writes=writes, extra=["+read", "+outputs"])
+    values = read_registers(lines)
+
+    for addr, value in regmap.encode(codes):
+        assert values[addr] == value, f"register {addr:02x}"
+    assert values[0x3F] == 0
+    assert values[regmap.STATUS] & 0xFFF0 == 0
+
+    fields = next(line.split() for line in lines if line.startswith("O "))
+    trim_a, trim_b = int(fields[1], 16), int(fields[2], 16)
+    assert [(trim_a >> 6 * i) & 63 for i in range(15)] == trims_a
+    assert [(trim_b >> 6 * i) & 63 for i in range(15)] == trims_b
+    assert [int(v) for v in fields[3:7]] == [1, 0, 1, 83 >> 5]
+    assert int(fields[7], 16) == (1 << (83 & 31)) - 1
+
+
+def run_reset(workdir, sources):
+    vvp = compile_bench(workdir, "reset_tb", sources)
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    assert "reset test complete" in run.stdout, run.stdout + run.stderr
+    return int(re.search(r"unknown_outputs = (\d+)", run.stdout).group(1))
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    assert run_reset(tmp_path, RTL) == 0
+
+
+def test_reset_bench_catches_a_missing_reset(tmp_path):
+    broken = tmp_path / "rtl"
+    broken.mkdir()
+    for source in RTL:
+        shutil.copy(source, broken / source.name)
+    core = broken / "rx_core.sv"
+    text = core.read_text()
+    assert "      pi_therm <= '0;\n" in text
+    core.write_text(text.replace("      pi_therm <= '0;\n", ""))
+    assert run_reset(tmp_path, sorted(broken.glob("*.sv"))) >= 1
+
+
+@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not installed")
+def test_synthesis_infers_no_latch(tmp_path):
+    sources = " ".join(str(s) for s in RTL)
+    script = (
+        f"read_slang {sources} --top rx_core; synth -top rx_core; "
+        "select -assert-none t:$_DLATCH* t:$dlatch* t:$_SR_*; "
+        "select -assert-min 500 t:$_DFF*"
+    )
+    run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, cwd=tmp_path)
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]

@@ -25,12 +25,15 @@
 + therm_a10 therm_a11 therm_a12 therm_a13 therm_a14
 + therm_b0 therm_b1 therm_b2 therm_b3 therm_b4 therm_b5 therm_b6 therm_b7 therm_b8 therm_b9
 + therm_b10 therm_b11 therm_b12 therm_b13 therm_b14
-+ clk_adc vdd vss
++ clk_adc avdd vss
+
+* the supply net is avdd because ngspice turns a node that shares the name of .param vdd
+* into that parameter on instance lines of more than about a hundred nodes
 
 * pad and equaliser
-xterm padp padn vcm vdd vss rx_termination
-xbias ibias_ctle ibias_pi en vdd vss bias
-xctle padp padn eqp eqn ibias_ctle en vdd vss ctle
+xterm padp padn vcm avdd vss rx_termination
+xbias ibias_ctle ibias_pi en avdd vss bias
+xctle padp padn eqp eqn ibias_ctle en avdd vss ctle
 ceq_p eqp vss {c_wire_ctle_out}
 ceq_n eqn vss {c_wire_ctle_out}
 
@@ -40,10 +43,10 @@ xpi ckip ckin ckqp ckqn pi_quad0 pi_quad1
 + pi_therm9 pi_therm10 pi_therm11 pi_therm12 pi_therm13 pi_therm14 pi_therm15 pi_therm16
 + pi_therm17 pi_therm18 pi_therm19 pi_therm20 pi_therm21 pi_therm22 pi_therm23 pi_therm24
 + pi_therm25 pi_therm26 pi_therm27 pi_therm28 pi_therm29 pi_therm30 pi_therm31
-+ pip pin ibias_pi vdd vss phase_interp
++ pip pin ibias_pi avdd vss phase_interp
 cpi_p pip vss {c_wire_pi_out}
 cpi_n pin vss {c_wire_pi_out}
-xclk pip pin en_a en_b ck_a ckb_a ck_b ckb_b clk_adc vdd vss clock_driver
+xclk pip pin en_a en_b ck_a ckb_a ck_b ckb_b clk_adc avdd vss clock_driver
 cck_a ck_a vss {c_wire_clock}
 cckb_a ckb_a vss {c_wire_clock}
 cck_b ck_b vss {c_wire_clock}
@@ -62,7 +65,7 @@ xsa_a eqp eqn ck_a ckb_a cal
 + trim_a78 trim_a79 trim_a80 trim_a81 trim_a82 trim_a83 trim_a84 trim_a85 trim_a86 trim_a87 trim_a88
 + trim_a89
 + therm_a0 therm_a1 therm_a2 therm_a3 therm_a4 therm_a5 therm_a6 therm_a7 therm_a8 therm_a9
-+ therm_a10 therm_a11 therm_a12 therm_a13 therm_a14 vdd vss sub_adc
++ therm_a10 therm_a11 therm_a12 therm_a13 therm_a14 avdd vss sub_adc
 xsa_b eqp eqn ck_b ckb_b cal
 + trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 trim_b7 trim_b8 trim_b9 trim_b10 trim_b11
 + trim_b12 trim_b13 trim_b14 trim_b15 trim_b16 trim_b17 trim_b18 trim_b19 trim_b20 trim_b21 trim_b22
@@ -74,5 +77,5 @@ xsa_b eqp eqn ck_b ckb_b cal
 + trim_b78 trim_b79 trim_b80 trim_b81 trim_b82 trim_b83 trim_b84 trim_b85 trim_b86 trim_b87 trim_b88
 + trim_b89
 + therm_b0 therm_b1 therm_b2 therm_b3 therm_b4 therm_b5 therm_b6 therm_b7 therm_b8 therm_b9
-+ therm_b10 therm_b11 therm_b12 therm_b13 therm_b14 vdd vss sub_adc
++ therm_b10 therm_b11 therm_b12 therm_b13 therm_b14 avdd vss sub_adc
 .ends rx_afe

@@ -141,6 +141,10 @@ weight, 0xff is -1 for ``dfe`` and ``dc``). Trim code 32 is close to zero
 correction, and a higher code lowers the comparator's threshold. Trim i drives
 ``trim_a[6i+5:6i]`` (or ``trim_b``).
 
+The sub-ADC clocks are gated from reset until clk_en_a and clk_en_b are set. Both
+track-and-holds then track and every comparator rests in reset, which gives the front end a
+single, well-defined operating point at power-up.
+
 .. list-table:: Control (0x00)
    :header-rows: 1
    :widths: 10 20 10 60
@@ -155,11 +159,11 @@ correction, and a higher code lowers the comparator's threshold. Trim i drives
      - drives ``cal_en`` (T/H and ladder calibration mode)
    * - 1
      - clk_en_a
-     - 1
+     - 0
      - drives ``clk_en_a``
    * - 2
      - clk_en_b
-     - 1
+     - 0
      - drives ``clk_en_b``
    * - 3
      - check_enable

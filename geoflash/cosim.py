@@ -115,8 +115,10 @@ def deck_lines(vvp, nodes=None, instance="core"):
         lines.append(f"a{instance}_out{group} [")
         lines += _vector(digital_out[span]) + ["+ ] ["] + _vector(analog_out[span])
         lines.append(f"+ ] {instance}_dac")
+    # an unknown output reads as 0, so the sub-ADC clocks stay gated through the first
+    # operating point; with both banks' comparators evaluating it often fails to converge
     lines.append(
-        f".model {instance}_dac dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
+        f".model {instance}_dac dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 "
         f"t_rise={EDGE:g} t_fall={EDGE:g})"
     )
     return lines

@@ -15,12 +15,16 @@ MARKER = "lane_deck_done"
 UI = 125e-12
 PI_PERIOD = 250e-12
 PI_CODES = 128
-RESET_RELEASE = 1.0e-9
+RESET_RELEASE = 0.5e-9
 TX_START = 2.0e-9
-PROBE_BITS = 160
-LANE_BITS = 330
+PROBE_BITS = 100
+LANE_BITS = 384
 SETTLE_AFTER_TX = 6.0e-9
 PROBE_CODE = 0
+PULSE_SPAN = (7, 21)
+# a 3 ps step keeps the ADC input within 1.5 mV of a 1 ps run at tt for half the CPU time;
+# at 5 ps the run aborts on a time step too small
+MAX_STEP = 3e-12
 
 
 class LaneError(RuntimeError):
@@ -41,6 +45,7 @@ def run_ngspice(deck, marker=MARKER):
     if result.returncode != 0 or marker not in text:
         tail = "\n".join(text.splitlines()[-20:])
         raise LaneError(f"{deck.name} did not complete (exit {result.returncode}):\n{tail}")
+    cosim.check_log(text, marker)
     return text
 
 
@@ -69,6 +74,8 @@ def mismatch_alters():
     return alters
 
 
+# the supply node is avdd, not vdd: on an instance line of more than about a hundred
+# nodes ngspice turns a node named like a parameter into that parameter
 def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures):
     lines = [
         f"lane {os.environ.get('SIGNOFF_CORNER', 'tt')}",
@@ -81,8 +88,8 @@ def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures):
         f".include {ROOT / 'benches/channel.sp'}",
         "",
         "* supply and static controls",
-        "vdd vdd 0 {vdd}",
-        "ren en vdd 1k",
+        "vdd avdd 0 {vdd}",
+        "ren en avdd 1k",
         "",
         "* bench transmitter, channel, board coupling and package",
     ]
@@ -109,15 +116,15 @@ def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures):
         "+ " + " ".join(f"trim_b{i}" for i in range(90)),
         "+ " + " ".join(f"therm_a{i}" for i in range(15)),
         "+ " + " ".join(f"therm_b{i}" for i in range(15)),
-        "+ clk_adc vdd 0 rx_afe",
+        "+ clk_adc avdd 0 rx_afe",
         "",
         "* logic",
     ]
     lines += cosim.deck_lines(vvp)
     lines += [
         "",
-        f".tran 1p {stop:.4e}",
-        ".options method=gear",
+        f".tran 1p {stop:.4e} 0 {MAX_STEP:.0e}",
+        ".options method=gear klu",
         ".control",
     ]
     lines += mismatch_alters()
@@ -183,7 +190,7 @@ def main():
     stop = TX_START + PROBE_BITS * UI
     deck = workdir / "probe.sp"
     deck.write_text(deck_text(header, netlist, vvp, probe_bits, stop, vdd, wire,
-                              ["v(xafe.eqp)-v(xafe.eqn)", "v(xafe.ck_a)", "v(xafe.ck_b)"], []))
+                              ["v(xafe.eqp)-v(xafe.eqn)", "v(xafe.xsa_a.xth.gate)", "v(xafe.xsa_b.xth.gate)"], []))
     run_ngspice(deck)
     t, (v_adc, ck_a, ck_b) = read_waves(workdir / "waves.txt", 3)
     (workdir / "waves.txt").rename(workdir / "probe_waves.txt")
@@ -193,24 +200,26 @@ def main():
     falls_b = falls_b[falls_b > TX_START]
     skew = ((falls_b[0] - falls_a[0]) % PI_PERIOD) - UI
 
-    response = pulse.pulse_response(t, v_adc, probe_bits, UI, TX_START)
-    t_peak = TX_START + response.peak_time
+    response = pulse.pulse_response(t, v_adc, probe_bits, UI, TX_START, span=PULSE_SPAN)
+    t_peak = TX_START + pulse.peak_time(response)
     code = choose_code(falls_a[0], t_peak)
     step = PI_PERIOD / PI_CODES
     delay = ((code - PROBE_CODE) % PI_CODES) * step
     phase_a = (falls_a[0] + delay - TX_START) % UI
     phase_b = (falls_b[0] + delay - TX_START) % UI
-    cursors_a = response.cursors(phase_a)
-    cursors_b = response.cursors(phase_b)
-    fit = equalizer.zero_forcing(cursors_a, cursors_b)
-    print(f"pi code {code}, skew {skew * 1e12:.2f} ps, peak {response.peak_time * 1e12:.1f} ps",
-          file=report)
-    print(f"cursors a {cursors_a}\ncursors b {cursors_b}\nfit {fit}", file=report)
+    cursors_a = pulse.cursors(response, phase_a)
+    cursors_b = pulse.cursors(response, phase_b)
+    fit = equalizer.zero_forcing(cursors_a, cursors_b, offset_a=response.dc, offset_b=response.dc)
+    print(f"pi code {code}, skew {skew * 1e12:.2f} ps, peak {(t_peak - TX_START) * 1e12:.1f} ps,"
+          f" dc {response.dc * 1e3:.2f} mV, fit rms {response.rms * 1e3:.2f} mV", file=report)
+    print(f"cursors a {cursors_a}\ncursors b {cursors_b}", file=report)
+    for bank in ("a", "b"):
+        print(f"bank {bank} {fit[bank]}", file=report)
 
     # the lane
     lane_bits = prbs.prbs7(LANE_BITS)
     regmap.write_codes(workdir / "codes.txt", {
-        "trims_a": trims_a, "trims_b": trims_b, "bank_a": fit["a"], "bank_b": fit["b"],
+        "trims_a": trims_a, "trims_b": trims_b, "bank_a": fit["a"].weights, "bank_b": fit["b"].weights,
         "pi_code": code, "cal_en": 0, "clk_en_a": 1, "clk_en_b": 1})
     stop = TX_START + LANE_BITS * UI
     window = (TX_START + SETTLE_AFTER_TX, stop)
@@ -223,6 +232,7 @@ def main():
     text = run_ngspice(deck)
     current = -measured(text, "supply_current")
 
+    print(f"window start {window[0]:.4e} stop {window[1]:.4e}", file=report)
     words = cosim.read_words(workdir / "words.txt")
     settle = sum(1 for word in words if word.time < window[0])
     figures = margin.lane_figures(words, lane_bits, settle)

@@ -53,7 +53,7 @@ module regs (
   endfunction
 
   function automatic logic [15:0] reset_value(input logic [7:0] addr);
-    if (addr == CONTROL)                            return 16'h000e;
+    if (addr == CONTROL)                            return 16'h0008;
     if (addr >= TRIM_A && addr < TRIM_A + 8'd15)    return 16'd32;
     if (addr >= TRIM_B && addr < TRIM_B + 8'd15)    return 16'd32;
     return 16'h0000;

@@ -227,7 +227,7 @@ def read_registers(lines):
 
 def test_registers_reset_values(tmp_path):
     values = read_registers(run_core(tmp_path, [0] * 16, extra=["+read"]))
-    assert values[regmap.CONTROL] == 0x000E
+    assert values[regmap.CONTROL] == 0x0008
     for i in range(15):
         assert values[regmap.TRIM_A + i] == 32
         assert values[regmap.TRIM_B + i] == 32

@@ -1,0 +1,84 @@
+Design failures
+===============
+
+Each failure met while the first lane was built, with its symptom, cause and fix.
+
+Channel
+-------
+
+Ladder against the RLGC formula
+   Symptom: up to 0.5 dB error below 8 GHz, and a free fit drove the base L and C negative.
+   Cause: the causal skin and dielectric rungs add inductance and capacitance of their own, which
+   the constant L and C of the formula cannot absorb when all the loss sits in 250 ps of line.
+   Fix: the rungs are fitted to the real parts with relative weights, their corners lie half a
+   decade beyond the 0.1 to 20 GHz band, and the base L and C match the line's reactance at 4 GHz.
+   The error is 0.07 dB at 4 GHz.
+
+Pulse against the FFT of S21
+   Symptom: the peak time of the FFT pulse was 90 ps off in the known-answer test.
+   Cause: band-limit ringing on the flat top of a wide pulse moves the argmax.
+   Fix: the test compares the 50 % crossings and the amplitude instead.
+
+Front end
+---------
+
+CTLE pair saturation at ff_hot
+   Symptom: the hand check left 46 mV of pair Vsd on a long run at ff_hot.
+   Cause: the gate moves 150 mV below the tap while the output sits 70 mV above it.
+   Fix: the passive shelf of the review's fallback (2 kOhm in parallel with 100 fF in series per
+   side, 4 kOhm across the gates) halves the DC level at the gates.
+
+Bias accuracy
+   Symptom: the set node of the V/R bias sat 36 mV below its reference.
+   Cause: the error amplifier's output device ran in triode, because the follower gate needs the
+   reference plus one Vgs.
+   Fix: a 2-fin pair, a reference of vdd/7 and a 32-fin follower in weak inversion.
+
+CTLE output common mode over corners
+   Symptom: 0.166 V at ff_hot through a chain of four mirrors.
+   Cause: each copy ran at a higher Vsd than its diode, and DIBL at 20 nm moved the current.
+   Fix: the follower sinks the reference straight from the CTLE's own diode.
+
+CTLE output pole with real track-and-holds
+   Symptom: 3.6 GHz at ss with doubled wire load.
+   Cause: each track-and-hold loads the output with about 25 fF per side, twice the estimate.
+   Fix: loads lowered from 450 Ohm to 220 Ohm and the tail raised to 545 uA a side. The pole is
+   6.5 GHz at ss with doubled wire load.
+
+Benches lost their values between analyses
+   Symptom: the first CTLE decks printed nothing.
+   Cause: vectors do not carry from one analysis to the next in an ngspice control block.
+   Fix: values pass through `set` variables.
+
+Sampling network
+----------------
+
+Track-and-hold disturbed by the other sub-ADC
+   Symptom: 2.2 mV step error at tt.
+   Cause: the opposite sub-ADC's switch closed onto the shared input while this switch was still
+   open, and its stale hold charge kicked the input.
+   Fix: a NOR driver with fast turn-off and slow turn-on leaves 2.8 to 6.3 ps between the two.
+
+Pedestal at ff_hot
+   Symptom: 3.1 mV with a 48-fin switch and 40 mV of mismatch between the two switches.
+   Cause: the charge difference scales with the switch size.
+   Fix: 24 fins, 1.45 mV worst.
+
+Ladder common mode in calibration
+   Symptom: tying the taps together pulled the centre to 0.06 V or left drops across the ties.
+   Cause: the string still carried its current.
+   Fix: both ends open in cal and a separate 20 uA divider holds the centre.
+
+Ladder kickback
+   Symptom: no recovery within 390 ps with 20 fF on each tap.
+   Cause: a kick common to every tap drains only through the end resistors.
+   Fix: no tap capacitors and a 0.12 mA string, 53 ps worst.
+
+Lane analysis
+-------------
+
+PRBS7 does not reach the worst pattern
+   Symptom: the worst bit of a simulated lane sat above the predicted main cursor less its ISI.
+   Cause: 254 bits of PRBS7 do not hold every pattern of ten cursors.
+   Fix: the known-answer test uses seeded random symbols. A PRBS7 margin can therefore sit above
+   the peak-distortion figure, which matters when the model is compared with the transistors.

@@ -82,3 +82,77 @@ PRBS7 does not reach the worst pattern
    Cause: 254 bits of PRBS7 do not hold every pattern of ten cursors.
    Fix: the known-answer test uses seeded random symbols. A PRBS7 margin can therefore sit above
    the peak-distortion figure, which matters when the model is compared with the transistors.
+
+Comparator
+----------
+
+Random decisions at 50 mV
+   Symptom: the comparator decided at random with 50 mV of input.
+   Cause: a 12-fin tail charged the internal nodes in about 4 ps, and a NOR latch loaded the two
+   regeneration nodes by its own state.
+   Fix: buffers ahead of the SR latch and a tail sized with the latch pair.
+
+Single-ended trim
+   Symptom: the reach was +77 mV and -193 mV at tt.
+   Cause: one replica gate moving over 0.25 V runs into the device's curvature.
+   Fix: two complementary R-2R ladders of 47 mV each, which give a symmetric reach of 92 to 100 mV.
+
+Operating point of an evaluating StrongARM
+   Symptom: gmin and source stepping failed at ss_cold.
+   Cause: an evaluating StrongARM is a balanced bistable at DC.
+   Fix: the bench clocks start low, so the comparators rest in reset at the operating point.
+
+Output chatter near threshold
+   Symptom: the output alternated 1010 over a 3 mV band.
+   Cause: a pull-down gated straight from a regeneration node loaded it by the held output.
+   Fix: the output stage is driven from buffers only.
+
+Slow decision at ss_hot
+   Symptom: 89 ps for 2 mV.
+   Cause: small tail and drivers, and regeneration stalling near 0.3 V.
+   Fix: 16-fin tail, 8-fin latch pairs, a 10-fin reset pull-down and larger drivers, 55 ps.
+
+Logic and co-simulation
+-----------------------
+
+Co-simulation ports wider than 32 bits
+   Symptom: ngspice hung with a 33-bit d_cosim port.
+   Cause: the Icarus interface carries each port in one 32-bit word.
+   Fix: the wrapper's vectors are split into ports of 32 bits at most.
+
+Wide dac_bridge
+   Symptom: ngspice aborted in realloc with a dac_bridge of about 200 bits.
+   Fix: the bridges are cut into groups of 32.
+
+Reset never applied in a testbench
+   Symptom: the reset test found 11 unknown outputs.
+   Cause: rst_n started at 0, so no falling edge reached the asynchronous reset.
+   Fix: the testbenches assert reset after time zero, and the lane holds rst_n low from time zero.
+
+A fatal error in the wrapper passed unseen
+   Symptom: ngspice ran to its end with exit 0 and an empty words file after the wrapper stopped.
+   Fix: the lane fails on Icarus's FATAL line, a missing completion marker or an empty words file.
+
+Lane
+----
+
+Supply node turned into a parameter
+   Symptom: the whole front end drew no current in the first lane.
+   Cause: on an instance line of more than about a hundred nodes, ngspice turns a node that shares
+   its name with a parameter (here vdd) into that parameter, so rx_afe and both sub-ADCs were fed
+   from a floating node called {vdd}.
+   Fix: the supply net of the parents and of the lane is called avdd.
+
+Operating point with both sub-ADCs clocked
+   Symptom: the operating point of the whole lane failed after nine minutes of gmin and source
+   stepping, and with the co-simulation it was retried at every event at time zero.
+   Cause: with the clocks at their common mode or running, the comparators of one bank evaluate at
+   DC, each a balanced bistable.
+   Fix: the sub-ADC clocks are gated from reset (clk_en_a and clk_en_b reset to 0) and an unknown
+   logic output reads as 0, so every comparator rests in reset at the operating point, which then
+   converges in about ten seconds. The preload enables the clocks.
+
+Time step of the lane
+   Symptom: at a 3 ps or 5 ps largest step the lane stopped on a time step too small at about
+   4.9 ns, once data reached the comparators, and ngspice still printed the end of its control block.
+   Fix: a 2 ps largest step, and the lane fails on any aborted analysis in the log.

@@ -22,9 +22,9 @@ LANE_BITS = 384
 SETTLE_AFTER_TX = 6.0e-9
 PROBE_CODE = 0
 PULSE_SPAN = (7, 21)
-# a 3 ps step keeps the ADC input within 1.5 mV of a 1 ps run at tt for half the CPU time;
-# at 5 ps the run aborts on a time step too small
-MAX_STEP = 3e-12
+# a 2 ps step costs about 60 % of a 1 ps run; at 3 ps and 5 ps the run at tt stopped on a
+# time step too small once data reached the comparators
+MAX_STEP = 2e-12
 
 
 class LaneError(RuntimeError):
@@ -46,6 +46,12 @@ def run_ngspice(deck, marker=MARKER):
         tail = "\n".join(text.splitlines()[-20:])
         raise LaneError(f"{deck.name} did not complete (exit {result.returncode}):\n{tail}")
     cosim.check_log(text, marker)
+
+    # ngspice reaches the end of its control block even after an aborted analysis
+    for sign in ("Timestep too small", "simulation(s) aborted", "Error:", "is not available"):
+        if sign in text:
+            line = next(line for line in text.splitlines() if sign in line)
+            raise LaneError(f"{deck.name}: {line.strip()[-200:]}")
     return text
 
 

@@ -1,0 +1,31 @@
+.subckt rx_termination padp padn vcm vdd vss
+rtop vdd vcm 5k
+rbottom vcm vss 1k
+rterm_p padp vcm 50
+rterm_n padn vcm 50
+.ends
+
+.subckt bias ibias_ctle ibias_pi en vdd vss
+rctle ibias_ctle vss 20k
+rpi vdd ibias_pi 20k
+.ends
+
+* 200 ohm with the deck's wire alone, so the output pole lies beyond 40 GHz
+.subckt ctle inp inn outp outn ibias en vdd vss
+rseries_p inp gp 2k
+cseries_p inp gp 100f
+rshunt_p gp vss 1k
+rseries_n inn gn 2k
+cseries_n inn gn 100f
+rshunt_n gn vss 1k
+gstage_p outp vss gp vss 5m
+gstage_n outn vss gn vss 5m
+rload_p outp vss 200
+rload_n outn vss 200
+rbias vdd ibias 20k
+.ends
+
+.subckt track_hold inp inn outp outn ck ckb cal vdd vss
+rhold_p outp vss 1meg
+rhold_n outn vss 1meg
+.ends

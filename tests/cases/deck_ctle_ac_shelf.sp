@@ -1,0 +1,35 @@
+.subckt rx_termination padp padn vcm vdd vss
+rtop vdd vcm 5k
+rbottom vcm vss 1k
+rterm_p padp vcm 50
+rterm_n padn vcm 50
+.ends
+
+.subckt bias ibias_ctle ibias_pi en vdd vss
+rctle ibias_ctle vss 20k
+rpi vdd ibias_pi 20k
+.ends
+
+* zero of 2k and 100 fF over a divider of 1/3, then 5 mS into 200 ohm and 50 fF
+.subckt ctle inp inn outp outn ibias en vdd vss
+rseries_p inp gp 2k
+cseries_p inp gp 100f
+rshunt_p gp vss 1k
+rseries_n inn gn 2k
+cseries_n inn gn 100f
+rshunt_n gn vss 1k
+gstage_p outp vss gp vss 5m
+gstage_n outn vss gn vss 5m
+rload_p outp vss 200
+rload_n outn vss 200
+cload_p outp vss 50f
+cload_n outn vss 50f
+rbias vdd ibias 20k
+.ends
+
+.subckt track_hold inp inn outp outn ck ckb cal vdd vss
+cin_p inp vss 2f
+cin_n inn vss 2f
+rhold_p outp vss 1meg
+rhold_n outn vss 1meg
+.ends

@@ -1,0 +1,31 @@
+* tap at vdd/6
+.subckt rx_termination padp padn vcm vdd vss
+rtop vdd vcm 5k
+rbottom vcm vss 1k
+rterm_p padp vcm 50
+rterm_n padn vcm 50
+.ends
+
+.subckt bias ibias_ctle ibias_pi en vdd vss
+rctle ibias_ctle vss 20k
+rpi vdd ibias_pi 20k
+.ends
+
+* sn is left out
+.subckt ctle inp inn outp outn ibias en vdd vss
+rsp_vdd vdd sp 10meg
+rsp_inp inp sp 10meg
+rsp_inn inn sp 10meg
+routn_inp inp outn 10meg
+routn_vss outn vss 10meg
+routp_inn inn outp 30meg
+routp_vss outp vss 10meg
+rbias vdd ibias 20k
+Nin_p vdd vdd vdd vdd pmos_lvt l=20n nfin=1
+Nin_n vdd vdd vdd vdd pmos_lvt l=20n nfin=1
+.ends
+
+.subckt track_hold inp inn outp outn ck ckb cal vdd vss
+rhold_p outp vss 1meg
+rhold_n outn vss 1meg
+.ends

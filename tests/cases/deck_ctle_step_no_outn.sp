@@ -1,0 +1,35 @@
+.subckt rx_termination padp padn vcm vdd vss
+rtop vdd vcm 5k
+rbottom vcm vss 1k
+rterm_p padp vcm 50
+rterm_n padn vcm 50
+.ends
+
+.subckt bias ibias_ctle ibias_pi en vdd vss
+rctle ibias_ctle vss 20k
+rpi vdd ibias_pi 20k
+.ends
+
+* outn is left out of the ports
+.subckt ctle inp inn outp ibias en vdd vss
+rseries_p inp gp 20k
+cseries_p inp gp {shelf}
+rshunt_p gp vss 5k
+rseries_n inn gn 20k
+cseries_n inn gn {shelf}
+rshunt_n gn vss 5k
+gstage_p outp vss gp vss {transconductance}
+gstage_n open_n vss gn vss {transconductance}
+rload_p outp vss 200
+rload_n open_n vss 200
+cload_p outp vss {load}
+cload_n open_n vss {load}
+rbias vdd ibias 20k
+.ends
+
+.subckt track_hold inp inn outp outn ck ckb cal vdd vss
+cin_p inp vss 2f
+cin_n inn vss 2f
+rhold_p outp vss 1meg
+rhold_n outn vss 1meg
+.ends

@@ -1,0 +1,18 @@
+* the switches take ck directly, so there is no gate node
+.subckt track_hold inp inn outp outn ck ckb cal vdd vss
+sswitch_p inp hold_p ck vss sampler
+sswitch_n inn hold_n ck vss sampler
+chold_p hold_p vss {sample}
+chold_n hold_n vss {sample}
+* cal shorts the held pair
+scal hold_p hold_n cal vss short
+ebuffer_p outp error_p hold_p vss 1
+ebuffer_n outn vss hold_n vss 1
+verror_p error_p vss pwl(0 0 900p 0 910p {hold3} 1110p {hold3} 1120p {hold4} 1360p {hold4}
++ 1370p {hold5} 1610p {hold5} 1620p {hold6} 1860p {hold6} 1870p {hold8} 4900p {hold8} 4910p {final})
+* devices for the deck's mismatch lines, off and unconnected
+Nsw_p vss vss vss vss nmos_lvt l=20n nfin=1
+Nsw_n vss vss vss vss nmos_lvt l=20n nfin=1
+.model sampler sw vt={threshold} vh=0 ron={switch} roff=1e12
+.model short sw vt={vdd/2} vh=0 ron=1m roff=1e12
+.ends

@@ -9,6 +9,7 @@ build: generated rtl
 generated:
 	$(PYTHON) tools/gen_channel.py --check
 	$(PYTHON) tools/gen_mismatch.py --check
+	$(PYTHON) -m geoflash.clocks --check
 
 rtl:
 	mkdir -p build/rtl

@@ -160,6 +160,12 @@ def read_waves(path, count):
     return data[:, 0], [data[:, 2 * i + 1] for i in range(count)]
 
 
+def sample_phase(instant, peak):
+    """The instant as a delay from the launch of the bit it decides, the one nearest the peak."""
+    offset = (instant - TX_START - peak + UI / 2) % UI - UI / 2
+    return peak + offset
+
+
 def choose_code(sample_a, t_peak):
     """Interpolator code whose sub-ADC A samples sit on the pulse's peak, modulo one UI."""
     step = PI_PERIOD / PI_CODES
@@ -211,8 +217,8 @@ def main():
     code = choose_code(falls_a[0], t_peak)
     step = PI_PERIOD / PI_CODES
     delay = ((code - PROBE_CODE) % PI_CODES) * step
-    phase_a = (falls_a[0] + delay - TX_START) % UI
-    phase_b = (falls_b[0] + delay - TX_START) % UI
+    phase_a = sample_phase(falls_a[0] + delay, t_peak - TX_START)
+    phase_b = sample_phase(falls_b[0] + delay, t_peak - TX_START)
     cursors_a = pulse.cursors(response, phase_a)
     cursors_b = pulse.cursors(response, phase_b)
     fit = equalizer.zero_forcing(cursors_a, cursors_b, offset_a=response.dc, offset_b=response.dc)

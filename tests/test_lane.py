@@ -128,3 +128,12 @@ def test_mismatch_include_is_current():
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert len(lane.mismatch_alters()) == 126
+
+
+def test_sample_phase():
+    peak = 1325e-12
+    instant = lane.TX_START + 10 * lane.UI + 80e-12
+    assert lane.sample_phase(instant, peak) == pytest.approx(1330e-12)
+    assert lane.sample_phase(instant + lane.UI, peak) == pytest.approx(1330e-12)
+    assert lane.sample_phase(instant - 20e-12, peak) == pytest.approx(1310e-12)
+    assert lane.sample_phase(instant + 60e-12, peak) == pytest.approx(1265e-12)

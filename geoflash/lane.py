@@ -21,6 +21,7 @@ PROBE_BITS = 100
 LANE_BITS = 384
 SETTLE_AFTER_TX = 6.0e-9
 PROBE_CODE = 0
+CLOCK_NODES = ("ckip", "ckin", "ckqp", "ckqn")
 PULSE_SPAN = (7, 21)
 # a 2 ps step costs about 60 % of a 1 ps run; at 3 ps and 5 ps the run at tt stopped on a
 # time step too small once data reached the comparators
@@ -108,7 +109,7 @@ def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures):
         "",
         "* bench quadrature clocks",
     ]
-    lines += clocks.quadrature_source_lines(nodes=("ckip", "ckin", "ckqp", "ckqn"))
+    lines += clocks.quadrature_source_lines(nodes=CLOCK_NODES)
     lines += [
         "",
         "* reset of the logic",
@@ -140,6 +141,24 @@ def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures):
         lines.append("wrdata waves.txt " + " ".join(saves))
     lines += [f"echo {MARKER}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def power_measures(window):
+    """Control lines for the supply current and the power the bench clocks deliver to the pins."""
+    span = f"from={window[0]:.4e} to={window[1]:.4e}"
+    inputs = " + ".join(f"v({node})*(v({node}_src)-v({node}))" for node in CLOCK_NODES)
+    return [
+        f"meas tran supply_current avg i(vdd) {span}",
+        f"let clock_input_power = ({inputs})/50",
+        f"meas tran clock_power avg clock_input_power {span}",
+    ]
+
+
+def energy_per_bit(current, vdd, clock_power):
+    """pJ a bit from the supply current drawn, the supply and the clock input power."""
+    if current < 0 or clock_power < 0:
+        raise LaneError("negative supply current or clock input power")
+    return (current * vdd + clock_power) * UI * 1e12
 
 
 def crossings(t, v, level, falling):
@@ -235,20 +254,19 @@ def main():
         "pi_code": code, "cal_en": 0, "clk_en_a": 1, "clk_en_b": 1})
     stop = TX_START + LANE_BITS * UI
     window = (TX_START + SETTLE_AFTER_TX, stop)
-    measures = [
-        f"meas tran supply_current avg i(vdd) from={window[0]:.4e} to={window[1]:.4e}",
-    ]
+    measures = power_measures(window)
     deck = workdir / "lane.sp"
     deck.write_text(deck_text(header, netlist, vvp, lane_bits, stop, vdd, wire,
                               ["v(xafe.eqp)-v(xafe.eqn)"], measures))
     text = run_ngspice(deck)
     current = -measured(text, "supply_current")
+    clock_power = measured(text, "clock_power")
 
     print(f"window start {window[0]:.4e} stop {window[1]:.4e}", file=report)
     words = cosim.read_words(workdir / "words.txt")
     settle = sum(1 for word in words if word.time < window[0])
     figures = margin.lane_figures(words, lane_bits, settle)
-    energy = current * vdd / (1 / UI) * 1e12
+    energy = energy_per_bit(current, vdd, clock_power)
 
     print(f"errors = {figures['errors']}")
     print(f"bits = {figures['bits']}")
@@ -256,4 +274,6 @@ def main():
     print(f"energy_pj_per_bit = {energy:.4f}")
     print(f"pi_code = {code}")
     print(f"skew_ps = {skew * 1e12:.3f}")
+    print(f"supply_mw = {current * vdd * 1e3:.4f}")
+    print(f"clock_input_mw = {clock_power * 1e3:.4f}")
     report.close()

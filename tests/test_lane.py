@@ -137,3 +137,32 @@ def test_sample_phase():
     assert lane.sample_phase(instant + lane.UI, peak) == pytest.approx(1330e-12)
     assert lane.sample_phase(instant - 20e-12, peak) == pytest.approx(1310e-12)
     assert lane.sample_phase(instant + 60e-12, peak) == pytest.approx(1265e-12)
+
+
+def test_energy_per_bit():
+    # 1 mA at 0.7 V and 1.3 mW of clock input is 2 mW, 0.25 pJ a bit at 8 Gb/s
+    assert lane.energy_per_bit(1e-3, 0.7, 1.3e-3) == pytest.approx(0.25)
+    assert lane.energy_per_bit(2e-3, 0.7, 0.0) == pytest.approx(0.175)
+    with pytest.raises(lane.LaneError):
+        lane.energy_per_bit(-1e-3, 0.7, 0.0)
+
+
+def test_power_measures_known_load(tmp_path):
+    # each pin is terminated in 50 ohm to its common mode, so it sits at cm +- 0.15 V with
+    # +-3 mA, which is 0.45 mW a pin; the two 20 ps ramps of each 250 ps period carry a third
+    # of that power; the supply feeds 1 mA into a resistor
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    lines = ["power", ".param vdd=0.7", "vdd avdd 0 {vdd}", "rload avdd 0 700"]
+    lines += lane.clocks.quadrature_source_lines(nodes=lane.CLOCK_NODES)
+    lines += ["vcm cm 0 {0.88*vdd}"]
+    lines += [f"rterm_{node} {node} cm 50" for node in lane.CLOCK_NODES]
+    lines += [".tran 1p 4.5n", ".control", "run"]
+    lines += lane.power_measures((0.5e-9, 4.5e-9))
+    lines += [f"echo {lane.MARKER}", ".endc", ".end"]
+    deck = tmp_path / "power.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    text = lane.run_ngspice(deck)
+    assert -lane.measured(text, "supply_current") == pytest.approx(1e-3, rel=1e-3)
+    ramps = 2 * 20e-12 / 250e-12
+    expected = 4 * 0.45e-3 * (1 - ramps * 2 / 3)
+    assert lane.measured(text, "clock_power") == pytest.approx(expected, rel=0.01)

@@ -131,7 +131,9 @@ def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures):
     lines += [
         "",
         f".tran 1p {stop:.4e} 0 {MAX_STEP:.0e}",
-        ".options method=gear klu",
+        "* 1 Tohm on every node: at -40 C the tails of the comparators in reset leak too little",
+        "* for the operating point to converge",
+        ".options method=gear klu rshunt=1e12",
         ".control",
     ]
     lines += mismatch_alters()

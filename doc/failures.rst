@@ -112,6 +112,43 @@ Slow decision at ss_hot
    Cause: small tail and drivers, and regeneration stalling near 0.3 V.
    Fix: 16-fin tail, 8-fin latch pairs, a 10-fin reset pull-down and larger drivers, 55 ps.
 
+Clock path
+----------
+
+Steps at the quadrant boundaries
+   Symptom: steps of +5.4 ps and -1.0 ps at each quadrant boundary, recovering over three codes.
+   Cause: the AC-coupled input of the clock driver integrated the boundary glitch over about 400 ps.
+   Fix: a DC-coupled preamplifier.
+
+Code 32 off after a change
+   Symptom: 2.4 ps of error one period after the code changed, settling over three periods.
+   Cause: swapping both phase gate nodes dumped their charge onto the 50 fF shaping nodes.
+   Fix: fixed a and b phases with even and odd steering a cell.
+
+Glitch at code 63 to 64
+   Symptom: steps of -0.33 ps and +3.30 ps.
+   Cause: quad0 and quad1 toggle together, and the XOR that sets phase a's sign glitched under 31
+   cells.
+   Fix: a 20 kOhm and 4 fF filter on the XOR output.
+
+Clock driver rails stuck high
+   Symptom: ck_a never toggled.
+   Cause: a 2-fin bias diode sat at 0.48 V and left the tail in triode.
+   Fix: a 4-fin diode, a 16-fin tail, 5 kOhm loads and 4:1 inverters.
+
+Interpolator output too small
+   Symptom: only 50 mV a side.
+   Cause: the bench clock swing was too small.
+   Fix: 0.6 V open circuit a side.
+
+Duty cycle of ck_a
+   Symptom: 52.8 % at tt with 24/16-fin output buffers, and 33 to 70 % over the corners.
+   Cause: unequal rise and fall of the buffers, and a preamplifier output that sits 40 mV off the
+   inverter trip point at the corners.
+   Fix: 20/20-fin buffers at tt. A cross-coupled pair stronger than the rail drivers brought the
+   duty cycle to 46 to 50 % but broke the steps at ff_hot, so it was taken out. The duty cycle over
+   the corners is still open (see the datasheet).
+
 Logic and co-simulation
 -----------------------
 
@@ -156,3 +193,19 @@ Time step of the lane
    Symptom: at a 3 ps or 5 ps largest step the lane stopped on a time step too small at about
    4.9 ns, once data reached the comparators, and ngspice still printed the end of its control block.
    Fix: a 2 ps largest step, and the lane fails on any aborted analysis in the log.
+
+Operating point at -40 C
+   Symptom: at ss_cold and ff_cold the probe run stopped at its operating point (gmin and source
+   stepping and the transient operating point all failed), although each block of a sub-ADC
+   converged on its own.
+   Cause: with the comparators in reset their tail nodes float, and at -40 C the leakage of the
+   off devices around them is too small to define them.
+   Fix: ``rshunt=1e12`` in the lane decks, 1 pA at the supply, after which the operating point of
+   both cold corners converges by gmin stepping.
+
+Sampling phase outside the fitted pulse
+   Symptom: the first lane stopped with cursors outside the fitted span.
+   Cause: the sampling instant was reduced modulo one UI, while the pulse is indexed from the
+   launch of its bit, about 10.6 UI earlier.
+   Fix: the instant is taken as the delay from the launch of the bit it decides that lies nearest
+   the pulse's peak.

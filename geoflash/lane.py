@@ -201,7 +201,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     wire = float(os.environ.get("LANE_WIRE", "1"))
     spiceinit(workdir)
-    report = open(workdir / "lane_report.txt", "w")
+    report = open(workdir / "lane_report.txt", "w", buffering=1)
 
     # comparator trims at their own thresholds
     trimdir = workdir / "trim"

@@ -64,15 +64,6 @@ def measured(text, name):
     raise LaneError(f"no measurement {name} in the log")
 
 
-def comparators():
-    rows = []
-    for bank in ("a", "b"):
-        for index in range(15):
-            rows.append({"name": f"{bank}{index}", "select": f"xsa_{bank}.xc{index}",
-                         "threshold_v": (index - 7) * 0.020})
-    return rows
-
-
 def mismatch_alters():
     lines = (ROOT / "circuits/mismatch.inc").read_text().splitlines()
     alters = [line for line in lines if line.startswith("alter ")]
@@ -207,7 +198,7 @@ def main():
     trimdir = workdir / "trim"
     trimdir.mkdir(exist_ok=True)
     spiceinit(trimdir)
-    trims = trim.search(trimdir, header, netlist, comparators(), vdd)
+    trims = trim.search(trimdir, header, netlist, trim.lane_comparators(), vdd)
     trims_a = [trims[f"a{i}"] for i in range(15)]
     trims_b = [trims[f"b{i}"] for i in range(15)]
     print(f"trims a {trims_a}\ntrims b {trims_b}", file=report)

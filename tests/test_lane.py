@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from geoflash import lane, mismatch
+from geoflash import lane, mismatch, trim
 
 
 def square(period=250e-12, duty=0.5, start=10e-12, stop=1.3e-9, edge=20e-12, step=0.5e-12):
@@ -105,7 +105,7 @@ def test_run_ngspice_fails_on_aborted_analysis(tmp_path):
 
 
 def test_comparators_thresholds():
-    rows = lane.comparators()
+    rows = trim.lane_comparators()
     assert len(rows) == 30
     thresholds = {row["name"]: row["threshold_v"] for row in rows}
     assert thresholds["a0"] == pytest.approx(-0.140)

@@ -209,3 +209,9 @@ Sampling phase outside the fitted pulse
    launch of its bit, about 10.6 UI earlier.
    Fix: the instant is taken as the delay from the launch of the bit it decides that lies nearest
    the pulse's peak.
+
+Lane at ff_cold stops early
+   Symptom: the lane at ff_cold stopped on a time step too small at 44.2 ns of its 50 ns, after
+   singular-matrix warnings at comparator, hold and clock nodes, so it reported no figure.
+   Cause: not found yet. The same deck runs to its end at the other four corners.
+   Fix: open. The attempts are recorded in :doc:`lane_attempts`.

@@ -1,0 +1,195 @@
+geoflash-receiver datasheet
+===========================
+
+geoflash-receiver receives 8 GBd NRZ from a lossy channel and delivers 16-bit words at 500 MHz. It is a
+pre-layout design on ASAP7 predictive models with LVT FinFETs. The analog front end (rx_afe) holds the
+termination, one CTLE stage, two 4-bit flash sub-ADCs of 4 GS/s with their track-and-holds, reference
+ladders and 15 trimmed comparators each, the phase interpolator and the clock driver. The logic
+(rx_core) captures both sub-ADCs, equalises each sub-ADC's samples with its own FFE bank, DFE tap and
+DC term, checks PRBS7 and holds the registers.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - Supply vdd
+     - 0.665
+     - 0.70
+     - 0.735
+     - V
+   * - Junction temperature
+     - -40
+     - 25
+     - 100
+     - degC
+   * - Resistor and capacitor spread
+     - 0.85
+     - 1.00
+     - 1.15
+     - x nominal
+   * - Data rate
+     -
+     - 8
+     -
+     - GBd
+   * - Bench clock, I and Q, behind 50 ohm per side
+     -
+     - 4
+     -
+     - GHz
+   * - Channel loss at 4 GHz (the project's RLGC model)
+     -
+     - 14.0
+     -
+     - dB
+
+The five corners are tt (0.70 V, 25 degC), ss_hot (0.665 V, 100 degC), ss_cold (0.665 V, -40 degC),
+ff_hot (0.735 V, 100 degC) and ff_cold (0.735 V, -40 degC), with resistors and capacitors at 1.15
+of nominal at the slow corners and 0.85 at the fast ones.
+
+Ports of rx_afe
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - padp, padn
+     - in
+     - differential data from the package, AC coupled on the board
+   * - ckip, ckin, ckqp, ckqn
+     - in
+     - 4 GHz quadrature clocks, 50 ohm terminated
+   * - en
+     - in
+     - enables the bias and the CTLE
+   * - cal
+     - in
+     - calibration mode of both sub-ADCs (switches off, hold nodes shorted, ladder taps tied)
+   * - en_a, en_b
+     - in
+     - sub-ADC clock enables; while low the T/H tracks and the comparators rest in reset
+   * - pi_quad[1:0], pi_therm[31:0]
+     - in
+     - interpolator quadrant and thermometer code
+   * - trim_a[89:0], trim_b[89:0]
+     - in
+     - comparator trims, 6 bits a comparator, code 32 near zero correction
+   * - therm_a[14:0], therm_b[14:0]
+     - out
+     - comparator decisions, bit i set when the input exceeds (i - 7) x 20 mV
+   * - clk_adc
+     - out
+     - 4 GHz CMOS clock to the logic, in phase with ck_b
+   * - avdd, vss
+     - supply
+     - 0.7 V and ground
+
+The ports and registers of rx_core are given in :doc:`registers`.
+
+Results
+-------
+
+The figures below come from the schematic and were printed by the benches that ``signoff`` runs at
+each corner. The README holds the full table with the limits of the specification. The lane counts
+errors against the transmitted PRBS7 after one alignment, over the bits given, which proves no low
+error rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - PRBS7 errors in the bits compared (lane)
+     - 0 in 288
+     - 0 in 288
+     - 0 in 288
+     - 0 in 288
+     - stopped
+   * - Vertical margin at the ADC input, worst bit, mV (lane)
+     - 73.1
+     - 63.0
+     - 83.4
+     - 36.6
+     - stopped
+   * - Interpolator code chosen at the pulse peak (lane)
+     - 28
+     - 3
+     - 13
+     - 45
+     - 41
+   * - Differential return loss to 4 GHz, dB (input)
+     - 16.21
+     - 14.57
+     - 14.56
+     - 15.99
+     - 16.00
+   * - Comparator offset after trim, worst of 30, mV
+     - 2.5
+     - 2.5
+     - 2.5
+     - 3.5
+     - 3.5
+   * - Comparator decision for 2 mV, ps
+     - 39.3
+     - 55.1
+     - 50.1
+     - 33.5
+     - 28.5
+   * - Interpolator step, largest and smallest, ps
+     - 2.32, 1.23
+     - 2.66, 0.49
+     - 2.80, 1.05
+     - 3.02, 0.35
+     - 2.25, 1.49
+   * - Sampling skew between the sub-ADCs, ps (interpolator)
+     - -0.93
+     - -3.59
+     - -1.54
+     - 0.32
+     - -0.26
+   * - CTLE DC gain and peaking, dB (ctle_ac)
+     - -8.9, 10.1
+     - -9.8, 9.6
+     - -8.7, 10.7
+     - -9.3, 9.4
+     - -8.2, 10.3
+
+Energy at tt is 0.537 pJ/bit for the front end and clock path, counted as the rx_afe
+supply and the power the bench clocks deliver into the interpolator's terminations. The logic's
+power is not included, because the logic has not been through the flow yet.
+
+Known limitations
+-----------------
+
+At ff_cold the lane stops on a time step too small at 44 ns of its 50 ns, before its last words,
+so that corner has no lane figure yet.
+
+The duty cycle of ck_a is 49.3 % at tt but 33 % at ss_cold and 70 % at ff_hot, against a design
+budget of 50 +- 2 %. The sampling instants of the two sub-ADCs stay within 4 ps of their spacing, so
+the lane is not affected, but the track time and the comparators' evaluation time move with it.
+
+The interpolator's output swing is 79 to 204 mV peak-to-peak differential over the corners, below
+the 0.3 V of the design budget. The clock driver resolves it at every corner.
+
+The track-and-hold's time constant is 17.6 ps at ss_cold against a 15 ps design budget. Its
+full-scale settling error after 125 ps of track is 0.96 mV at worst, inside the 2 mV budget.
+
+The logic has not been through the OpenROAD flow, and the adaptive loops (LMS, CDR), the sequencer
+and the model are not built yet. The lane's codes come from a first-cut source: a trim search of each
+comparator at its own threshold, a zero-forcing fit to the pulse response measured at the corner,
+and the interpolator code at that pulse's peak.
+

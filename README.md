@@ -20,11 +20,46 @@ and skew differences between the two sub-ADCs are taken out in the DSP.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (ASAP7 SPICE netlists with estimated wire loads, no layout)
+and were printed by the benches that `signoff` runs. The lane figures are from the `lane` bench at
+each corner; the block figures from the block benches named in the first column.
+
+| Figure (bench) | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, pad to word (lane) | 0 | 0 | 0 | 0 | 0 | stopped |
+| Bits compared (lane) | >= 254 | 288 | 288 | 288 | 288 | stopped |
+| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 73.1 | 63.0 | 83.4 | 36.6 | stopped |
+| Energy, front end and clock path (lane), pJ/bit | <= 1.5 (stretch, tt) | 0.537 | 0.476 | 0.454 | 0.672 | stopped |
+| Differential return loss to 4 GHz (input), dB | >= 12 | 16.21 | 14.57 | 14.56 | 15.99 | 16.00 |
+| Comparator offset after trim, worst of 30 (comparator), mV | <= 8 | 2.5 | 2.5 | 2.5 | 3.5 | 3.5 |
+| Comparator trim reach, shorter side, worst of 30 (comparator), mV | >= 45 | 87 | 87 | 87 | 93 | 93 |
+| Comparator offset before trim, worst of 30 (comparator), mV | reported | 35 | 35 | 35 | 35 | 35 |
+| Largest interpolator step (interpolator), ps | <= 4 | 2.32 | 2.66 | 2.80 | 3.02 | 2.25 |
+| Smallest interpolator step (interpolator), ps | >= 0.1 | 1.23 | 0.49 | 1.05 | 0.35 | 1.49 |
+| Interpolator span, code 0 to 127 (interpolator), ps | 246 to 250 | 248.7 | 248.9 | 248.4 | 249.5 | 248.4 |
+| CTLE pole with doubled wire load (ctle_ac), GHz | >= 6 | 8.21 | 6.52 | 6.62 | 10.30 | 10.42 |
+| CTLE long-run output (ctle_step), mV | <= 150 | 95.6 | 84.0 | 111.2 | 73.5 | 101.5 |
+| CTLE least tail Vsd, inputs swept by 150 mV (ctle_dc), mV | >= 80 | 188 | 183 | 136 | 241 | 194 |
+
+At ff_cold the lane stopped on a time step too small at 44 ns, before its last words, so it gives
+no figure there; that corner stands in `signoff/pending`. The energy at tt is 2.69 mW from the
+supply and 1.61 mW into the interpolator's input terminations from the bench clocks.
+
+The comparator figures are read to 0.5 mV (trimmed) and 1 mV (raw) by the bench's bisection.
+The lane counts errors against the transmitted PRBS7 after one alignment, not with the
+self-synchronising checker. A run of a few hundred bits proves no low error rate.
+
+
+## Figures
+
+| Figure | Made by | Source |
+|---|---|---|
+| [doc/img/channel_loss.png](doc/img/channel_loss.png) | `python3 tools/plot_channel.py`, an ngspice AC run of `benches/channel.sp` | channel model |
+| [doc/img/lane_eye_tt.png](doc/img/lane_eye_tt.png) | `make eye` after `make lane`, the ADC input of the lane bench at tt | schematic |
 
 ## Commands
 
-The main job, the transistor lane at the typical corner (about RUN_MINUTES minutes of one core):
+The main job, the transistor lane at the typical corner (about 35 minutes of one core: trim search, probe run, then the lane):
 
     make lane
 

@@ -13,5 +13,7 @@ its figures, with its settings and what it printed.
    * - 1
      - Largest step 2 ps, gear, KLU, ``rshunt=1e12``; trims and probe as in the lane bench
        (PI code 41, main cursor 70.1 mV from the probe's pulse fit)
-     - Stopped on a time step too small at 44.2 ns, with 0 errors in the words written until then
-       and singular-matrix warnings at comparator, hold and clock nodes.
+     - Stopped on a time step too small at 44.2 ns after singular-matrix warnings at comparator,
+       hold and clock nodes. The 15 words written until then, read afterwards with
+       ``geoflash.margin.lane_figures``, hold 240 bits with no error and a worst-bit margin of
+       61.4 mV, one word short of the 254 bits of the row.

@@ -178,6 +178,9 @@ Known limitations
 At ff_cold the lane stops on a time step too small at 44 ns of its 50 ns, before its last words,
 so that corner has no lane figure yet.
 
+The deck benches input, ctle_ac, ctle_dc, ctle_step and track_hold reach their operating point
+only by ngspice's transient fallback, so a node in them may float or be unsettled at time zero.
+
 The duty cycle of ck_a is 49.3 % at tt but 33 % at ss_cold and 70 % at ff_hot, against a design
 budget of 50 +- 2 %. The sampling instants of the two sub-ADCs stay within 4 ps of their spacing, so
 the lane is not affected, but the track time and the comparators' evaluation time move with it.

@@ -213,5 +213,6 @@ Sampling phase outside the fitted pulse
 Lane at ff_cold stops early
    Symptom: the lane at ff_cold stopped on a time step too small at 44.2 ns of its 50 ns, after
    singular-matrix warnings at comparator, hold and clock nodes, so it reported no figure.
-   Cause: not found yet. The same deck runs to its end at the other four corners.
+   Cause: not found yet. The same deck runs to its end at the other four corners, and the default
+   sparse solver stops at the same instant as KLU.
    Fix: open. The attempts are recorded in :doc:`lane_attempts`.

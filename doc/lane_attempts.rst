@@ -17,3 +17,7 @@ its figures, with its settings and what it printed.
        hold and clock nodes. The 15 words written until then, read afterwards with
        ``geoflash.margin.lane_figures``, hold 240 bits with no error and a worst-bit margin of
        61.4 mV, one word short of the 254 bits of the row.
+   * - 2
+     - As attempt 1, with ngspice's default sparse solver in place of KLU, from the same trims and
+       probe
+     - Stopped at the same instant, 44.21 ns, so the solver is not the cause.

@@ -68,7 +68,9 @@ The tests that CI runs (pytest over the generators, measurements, logic and co-s
     make test
 
 CI (`.ci/run`) installs what it needs, builds everything from source, runs `make test`, then
-`signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The last whole run,
+on commit b4117c1 from a fresh clone with an empty HOME on 8 cores, took 3059 s (51 minutes), most of it
+the five lane runs side by side; it ended in `SIGNOFF OPEN` with 270 tests passed.
 
 ## Sign-off
 

@@ -99,8 +99,8 @@ The ports and registers of rx_core are given in :doc:`registers`.
 Results
 -------
 
-The figures below come from the schematic and were printed by the benches that ``signoff`` runs at
-each corner. The README holds the full table with the limits of the specification. The lane counts
+The figures below come from the schematic and were printed by the benches that ``signoff`` ran at
+each corner in the CI run of commit b4117c1. The README holds the full table with the limits of the specification. The lane counts
 errors against the transmitted PRBS7 after one alignment, over the bits given, which proves no low
 error rate.
 

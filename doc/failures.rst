@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first lane was built, with its symptom, cause and fix.
+Each failure met while the first lane was built, with its symptom, cause and fix. The figures in
+these notes come from schematic runs of the block benches and the lane, and for the channel from
+its model netlist.
 
 Channel
 -------

@@ -21,7 +21,7 @@ and skew differences between the two sub-ADCs are taken out in the DSP.
 ## Results
 
 All figures come from the schematic (ASAP7 SPICE netlists with estimated wire loads, no layout)
-and were printed by the benches that `signoff` runs. The lane figures are from the `lane` bench at
+and were printed by the benches that `signoff` ran in the CI run of commit b4117c1. The lane figures are from the `lane` bench at
 each corner; the block figures from the block benches named in the first column.
 
 | Figure (bench) | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
@@ -55,7 +55,7 @@ self-synchronising checker. A run of a few hundred bits proves no low error rate
 | Figure | Made by | Source |
 |---|---|---|
 | [doc/img/channel_loss.png](doc/img/channel_loss.png) | `python3 tools/plot_channel.py`, an ngspice AC run of `benches/channel.sp` | channel model |
-| [doc/img/lane_eye_tt.png](doc/img/lane_eye_tt.png) | `make eye` after `make lane`, the ADC input of the lane bench at tt | schematic |
+| [doc/img/lane_eye_tt.png](doc/img/lane_eye_tt.png) | `tools/plot_eye.py` on a run of the lane deck at tt (commit 2fda2b1, the lane run resumed from the probe run of the bench), the same deck that `make lane` then `make eye` give | schematic |
 
 ## Commands
 

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: build generated rtl test lane signoff wire-study eye clean
+.PHONY: build generated rtl test lane lane-cost signoff wire-study eye clean
 
 build: generated rtl
 
@@ -21,6 +21,10 @@ test:
 
 lane:
 	signoff sim signoff/geoflash.toml lane --corner $(CORNER)
+
+# CPU of the lane deck alone on a 64-bit run at tt, a bit compared and a bit time simulated
+lane-cost:
+	LANE_WORDS=4 signoff sim signoff/geoflash.toml lane --corner tt | grep -E "^lane|deck_cpu|bits"
 
 signoff:
 	signoff run signoff/geoflash.toml

@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -90,6 +91,8 @@ def main():
     print(f"decision_ps = {decision[slowest] * 1e12:.1f}")
     print(f"worst of 30: raw {worst_raw[0]}, trimmed {worst_trimmed[0]}, reach {shortest}, "
           f"step {steepest}, decision {slowest}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
 
 
 if __name__ == "__main__":

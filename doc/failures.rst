@@ -215,6 +215,22 @@ Sampling phase outside the fitted pulse
 Lane at ff_cold stops early
    Symptom: the lane at ff_cold stopped on a time step too small at 44.2 ns of its 50 ns, after
    singular-matrix warnings at comparator, hold and clock nodes, so it reported no figure.
-   Cause: not found yet. The same deck runs to its end at the other four corners, and the default
-   sparse solver stops at the same instant as KLU.
-   Fix: open. The attempts are recorded in :doc:`lane_attempts`.
+   Cause: Newton fails on a step that runs into a comparator's evaluation edge, and every retry
+   with a shorter step fails again until the step is below 1e-23 s, with no node named. The
+   default charge tolerance of the truncation-error control (10 fC) lies far above the charge on
+   these nodes, so nothing but the largest step shortens the step ahead of an edge. The edges are
+   fastest at ff_cold. Thirty comparators alone at ff_cold, with their bench clock driver and a
+   10 mV alternating input, stop at their first decisions (0.65 ns) with a 2 ps largest step, run
+   40 cycles with 1.5 ps, and one comparator at tt stops the same way with 10 ps. In the lane logs
+   read here the singular-matrix warnings come from the gmin stepping of the operating point.
+   Fix: a largest step of 1.5 ps at the fast corners in the lane, the pulse deck and the trim
+   decks. A charge tolerance of 1e-16 C at 2 ps still stopped at 2.65 ns, and 1e-17 C held but
+   took more time points than 1 ps. The attempts are recorded in :doc:`lane_attempts`.
+
+Probe run and lane length
+   Symptom: the first lane cost about 35 CPU minutes a corner, a quarter of it in a probe run of
+   100 bits whose only use was the pulse response and the sampling instants, and compared 288 bits
+   where the row needs 254.
+   Fix: the pulse response comes from a deck of the transmitter, channel and front end into both
+   clocked track-and-holds (about 30 CPU seconds), the sampling instants from the aperture delay of
+   every interpolator code, and the lane compares 16 words after settling.

@@ -1,8 +1,8 @@
 Lane attempts at ff_cold
 ========================
 
-Each run of the transistor lane at ff_cold (0.735 V, -40 degC, passives at 0.85) that did not give
-its figures, with its settings and what it printed.
+Each attempt at the stop of the transistor lane at ff_cold (0.735 V, -40 degC, passives at 0.85),
+with its settings and what it printed. Attempts 1 and 2 ran the first lane with its probe run.
 
 .. list-table::
    :header-rows: 1
@@ -21,3 +21,14 @@ its figures, with its settings and what it printed.
      - As attempt 1, with ngspice's default sparse solver in place of KLU, from the same trims and
        probe
      - Stopped at the same instant, 44.21 ns, so the solver is not the cause.
+   * - 3
+     - Thirty lane comparators alone at ff_cold with their bench clock driver, a 10 mV input
+       alternating every cycle, 40 cycles (``geoflash.trim`` deck), largest step 2 ps, then the
+       same deck with 1.5 ps, 1 ps, and 2 ps with a charge tolerance of 1e-16 C and 1e-17 C
+     - The stop is reproduced without the channel, the front end and the logic: at 2 ps the deck
+       stops on a time step too small at 0.65 ns, at the first decisions, and with 1e-16 C at
+       2.65 ns. 1.5 ps runs the 40 cycles in 7 446 time points, 1 ps in 10 842, and 1e-17 C in
+       8 817. One comparator at tt stops the same way with a 10 ps step and runs with 1e-18 C.
+       Newton fails on the step into the evaluation edge and on every shorter retry, with no node
+       named, so the step that enters the edge decides. The default charge tolerance of 10 fC
+       never shortens it ahead of an edge.

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import resource
 import subprocess
 
 import numpy as np
@@ -9,23 +10,39 @@ import numpy as np
 from geoflash import clocks, cosim, equalizer, margin, prbs, pulse, regmap, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MODELS_OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 MARKER = "lane_deck_done"
 
 UI = 125e-12
 PI_PERIOD = 250e-12
 PI_CODES = 128
+WORD = 16 * UI
 RESET_RELEASE = 0.5e-9
-TX_START = 2.0e-9
-PROBE_BITS = 100
-LANE_BITS = 384
-SETTLE_AFTER_TX = 6.0e-9
-PROBE_CODE = 0
+TX_START = 1.0e-9
+PULSE_BITS = 96
+# the logic's first valid word is logged about 14 ns after reset; words logged earlier than
+# SETTLE after the transmitter starts hold samples taken before the channel had filled
+FIRST_WORD = 14.5e-9
+SETTLE = 12.0e-9
+LANE_WORDS = 16
 CLOCK_NODES = ("ckip", "ckin", "ckqp", "ckqn")
+# the bench I clock crosses zero rising at this time modulo the clock period
+CLOCK_ORIGIN = 0.0
 PULSE_SPAN = (7, 21)
-# a 2 ps step costs about 60 % of a 1 ps run; at 3 ps and 5 ps the run at tt stopped on a
-# time step too small once data reached the comparators
-MAX_STEP = 2e-12
+# the lane times every fourth code and takes the codes between on a line, since the pulse is
+# flat within a few ps of its peak; the interpolator bench times every code
+APERTURE_STRIDE = 4
+# Newton fails on a step that runs into a comparator's evaluation edge, and the retries
+# collapse to a time step too small: at tt from 3 ps up, at ff_cold already at 2 ps, while
+# 1.5 ps held there over 40 cycles of 30 comparators
+MAX_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1.5e-12}
+
+
+def max_step():
+    """Largest time step of the lane and pulse decks at the corner's process."""
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    if process not in MAX_STEP:
+        raise LaneError(f"no time step for process {process!r}")
+    return MAX_STEP[process]
 
 
 class LaneError(RuntimeError):
@@ -108,20 +125,16 @@ def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures):
         "ridle idle 0 1k",
         "",
         "* receiver",
-        "xafe ballp balln ckip ckin ckqp ckqn en cal_en clk_en_a clk_en_b pi_quad0 pi_quad1",
-        "+ " + " ".join(f"pi_therm{i}" for i in range(32)),
-        "+ " + " ".join(f"trim_a{i}" for i in range(90)),
-        "+ " + " ".join(f"trim_b{i}" for i in range(90)),
-        "+ " + " ".join(f"therm_a{i}" for i in range(15)),
-        "+ " + " ".join(f"therm_b{i}" for i in range(15)),
-        "+ clk_adc avdd 0 rx_afe",
+    ]
+    lines += afe_instance()
+    lines += [
         "",
         "* logic",
     ]
     lines += cosim.deck_lines(vvp)
     lines += [
         "",
-        f".tran 1p {stop:.4e} 0 {MAX_STEP:.0e}",
+        f".tran 1p {stop:.4e} 0 {max_step():.2e}",
         "* 1 Tohm on every node: at -40 C the tails of the comparators in reset leak too little",
         "* for the operating point to converge",
         ".options method=gear klu rshunt=1e12",
@@ -134,6 +147,18 @@ def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures):
         lines.append("wrdata waves.txt " + " ".join(saves))
     lines += [f"echo {MARKER}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# rx_afe pins whose deck node has another name; every other pin keeps its own
+AFE_NODES = {"padp": "ballp", "padn": "balln", "cal": "cal_en", "en_a": "clk_en_a",
+             "en_b": "clk_en_b", "vss": "0"}
+
+
+def afe_instance():
+    """Instance lines of rx_afe, its pins connected by name, twelve to a line."""
+    nodes = [AFE_NODES.get(port, port) for port in subckt_ports(ROOT / "circuits/rx_afe.sp", "rx_afe")]
+    rows = [" ".join(nodes[start:start + 12]) for start in range(0, len(nodes), 12)]
+    return ["xafe " + rows[0]] + ["+ " + row for row in rows[1:]] + ["+ rx_afe"]
 
 
 def power_measures(window):
@@ -154,15 +179,6 @@ def energy_per_bit(current, vdd, clock_power):
     return (current * vdd + clock_power) * UI * 1e12
 
 
-def crossings(t, v, level, falling):
-    above = v > level
-    index = np.nonzero(above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:])[0]
-    if index.size == 0:
-        raise LaneError("no clock edge found")
-    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def read_waves(path, count):
     if not path.exists():
         raise LaneError(f"{path.name} is missing")
@@ -178,11 +194,165 @@ def sample_phase(instant, peak):
     return peak + offset
 
 
-def choose_code(sample_a, t_peak):
-    """Interpolator code whose sub-ADC A samples sit on the pulse's peak, modulo one UI."""
-    step = PI_PERIOD / PI_CODES
-    shift = (t_peak - sample_a) % UI
-    return (PROBE_CODE + int(round(shift / step))) % PI_CODES
+def choose_code(delays_a, peak):
+    """Interpolator code whose sub-ADC A aperture lands nearest the pulse peak, modulo one UI.
+
+    delays_a[c] is the delay from a rising zero crossing of the bench I clock to sub-ADC A's
+    aperture at code c, and `peak` the pulse's peak time after the launch of its bit. Ties
+    go to the lower code.
+    """
+    delays = np.asarray(delays_a, dtype=float)
+    if delays.shape != (PI_CODES,) or not np.all(np.isfinite(delays)):
+        raise LaneError(f"expected {PI_CODES} finite aperture delays")
+    if not np.isfinite(peak):
+        raise LaneError("the pulse peak is not finite")
+    offsets = (CLOCK_ORIGIN + delays - TX_START - peak + UI / 2) % UI - UI / 2
+    # codes c and c + 64 both land on a peak, one UI apart, so ties within 1 fs go to the lower
+    return int(np.argmin(np.round(np.abs(offsets) * 1e15)))
+
+
+def every_code(codes, delays):
+    """Delays at all PI_CODES codes, linear between measured codes and across the wrap.
+
+    `delays` must run on without the modulo of the clock period, so code c + PI_CODES is
+    code c one period later.
+    """
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if codes.ndim != 1 or codes.shape != delays.shape or codes.size < 2:
+        raise LaneError("codes and delays must be two equal 1-d sequences of two or more")
+    if not (np.all(np.isfinite(delays)) and np.all(np.diff(codes) > 0)):
+        raise LaneError("codes must rise and delays be finite")
+    if codes[0] < 0 or codes[-1] >= PI_CODES:
+        raise LaneError(f"codes must lie in 0..{PI_CODES - 1}")
+    known = np.append(codes, codes[0] + PI_CODES)
+    values = np.append(delays, delays[0] + PI_PERIOD)
+    return np.interp(np.arange(PI_CODES), known, values)
+
+
+def hold_instance(name, inputs, outputs, ck, ckb, gate, lock, nodes=None):
+    """Instance line of circuits/track_hold.sp, with its pins connected by name.
+
+    cal is held low, every cal_sel pin low and every tap pin at the common-mode reference, so
+    the block samples as in the lane. gate and lock, where the block has them, cross-connect
+    the two track-and-holds.
+    """
+    ports = nodes or subckt_ports(ROOT / "circuits/track_hold.sp", "track_hold")
+    named = {"inp": inputs[0], "inn": inputs[1], "outp": outputs[0], "outn": outputs[1],
+             "ck": ck, "ckb": ckb, "cal": "0", "gate": gate, "lock": lock, "vdd": "vdd", "vss": "0"}
+    pins = []
+    for port in ports:
+        if port in named:
+            pins.append(named[port])
+        elif port.startswith("cal_sel"):
+            pins.append("0")
+        elif port.startswith(("refp", "refn")):
+            pins.append("vref")
+        else:
+            raise LaneError(f"track_hold pin {port} has no connection in the pulse deck")
+    return f"{name} " + " ".join(pins) + " track_hold"
+
+
+def subckt_ports(path, name):
+    """Port names of subcircuit `name` in a SPICE file, continuation lines included."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return ports
+    raise LaneError(f"no subcircuit {name} in {path}")
+
+
+def pulse_deck(header, netlist, bits, stop, wire):
+    """Transmitter, channel and front end into both track-and-holds, clocked at 4 GHz."""
+    lines = [
+        f"pulse response {os.environ.get('SIGNOFF_CORNER', 'tt')}",
+        f".include {header}",
+        f".include {netlist}",
+        f".param wire={wire}",
+        f".include {ROOT / 'circuits/wires.sp'}",
+        f".include {ROOT / 'benches/channel.sp'}",
+        "",
+        "vsup vdd 0 {vdd}",
+        "ren en vdd 1k",
+        "",
+        "* bench transmitter, channel, board coupling and package",
+    ]
+    lines += prbs.tx_source_lines(bits, ui=UI, start=TX_START, nodes=("txp", "txn"), prefix="tx")
+    lines += [
+        "xchannel txp txn chp chn channel",
+        "cacp chp ballp 10n",
+        "cacn chn balln 10n",
+        "xpackage ballp balln package",
+        "",
+        "* front end",
+        "xterm ballp balln vcm vdd 0 rx_termination",
+        "xbias ibias_ctle ibias_pi en vdd 0 bias",
+        "* interpolator bias input",
+        "Npi_diode ibias_pi ibias_pi 0 0 nmos_lvt l=20n nfin=8",
+        "xctle ballp balln eqp eqn ibias_ctle en vdd 0 ctle",
+        "ceq_p eqp 0 {c_wire_ctle_out}",
+        "ceq_n eqn 0 {c_wire_ctle_out}",
+        "",
+        "* sampling clocks on opposite edges, from the clock driver's 20-fin buffers",
+    ]
+    period = 2 * UI
+    for name, delay in (("ck_a", 0.0), ("ckb_a", UI), ("ck_b", UI), ("ckb_b", 0.0)):
+        lines += [f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay + 20e-12:.4e} 15p 15p "
+                  f"{UI - 15e-12:.4e} {period:.4e})",
+                  f"r{name} {name}_src {name} 100",
+                  f"c{name} {name} 0 {{c_wire_clock}}"]
+    lines += [
+        "",
+        "* ladder taps, used only in cal",
+        "vref vref_src 0 0.12",
+        "rref vref_src vref 1k",
+        "",
+        "* both track-and-holds with their hold wires and comparator inputs (0.4 fF each)",
+        hold_instance("xth_a", ("eqp", "eqn"), ("hold_ap", "hold_an"), "ck_a", "ckb_a",
+                      "gate_a", "gate_b"),
+        hold_instance("xth_b", ("eqp", "eqn"), ("hold_bp", "hold_bn"), "ck_b", "ckb_b",
+                      "gate_b", "gate_a"),
+    ]
+    for node in ("hold_ap", "hold_an", "hold_bp", "hold_bn"):
+        lines += [f"cw_{node} {node} 0 {{c_wire_hold}}", f"cc_{node} {node} 0 {{6f*cspread}}"]
+    lines += [
+        "",
+        f".tran 1p {stop:.4e} 0 {max_step():.2e}",
+        ".options method=gear klu",
+        ".control",
+        "run",
+        "wrdata pulse.txt v(eqp)-v(eqn)",
+        f"echo {MARKER}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def measure_pulse(workdir, header, netlist, wire):
+    """Pulse response at the track-and-hold input, fitted to a run of PULSE_BITS of PRBS7."""
+    folder = workdir / "pulse"
+    folder.mkdir(exist_ok=True)
+    spiceinit(folder)
+    bits = prbs.prbs7(PULSE_BITS)
+    deck = folder / "pulse.sp"
+    deck.write_text(pulse_deck(header, netlist, bits, TX_START + PULSE_BITS * UI, wire))
+    run_ngspice(deck)
+    t, (v,) = read_waves(folder / "pulse.txt", 1)
+    return pulse.pulse_response(t, v, bits, UI, TX_START, span=PULSE_SPAN)
+
+
+def lane_timing(words=LANE_WORDS):
+    """Stop time of a lane that logs `words` words after settling, and the end of settling."""
+    first = max(RESET_RELEASE + FIRST_WORD, TX_START + SETTLE)
+    return first + (words - 0.5) * WORD, TX_START + SETTLE
 
 
 def main():
@@ -190,7 +360,10 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    # the wire-load study sets LANE_WIRE and `make lane-cost` a short LANE_WORDS; signoff runs
+    # neither
     wire = float(os.environ.get("LANE_WIRE", "1"))
+    count = int(os.environ.get("LANE_WORDS", LANE_WORDS))
     spiceinit(workdir)
     report = open(workdir / "lane_report.txt", "w", buffering=1)
 
@@ -203,62 +376,52 @@ def main():
     trims_b = [trims[f"b{i}"] for i in range(15)]
     print(f"trims a {trims_a}\ntrims b {trims_b}", file=report)
 
-    vvp = cosim.build(workdir)
-    zero = {"wpre": 0, "w1": 0, "w2": 0, "w3": 0, "dfe": 0, "dc": 0}
-
-    # probe run: ADC input and sampling clocks at a known code
-    probe_bits = prbs.prbs7(PROBE_BITS)
-    regmap.write_codes(workdir / "codes.txt", {
-        "trims_a": trims_a, "trims_b": trims_b, "bank_a": zero, "bank_b": zero,
-        "pi_code": PROBE_CODE, "cal_en": 0, "clk_en_a": 1, "clk_en_b": 1})
-    stop = TX_START + PROBE_BITS * UI
-    deck = workdir / "probe.sp"
-    deck.write_text(deck_text(header, netlist, vvp, probe_bits, stop, vdd, wire,
-                              ["v(xafe.eqp)-v(xafe.eqn)", "v(xafe.xsa_a.xth.gate)", "v(xafe.xsa_b.xth.gate)"], []))
-    run_ngspice(deck)
-    t, (v_adc, ck_a, ck_b) = read_waves(workdir / "waves.txt", 3)
-    (workdir / "waves.txt").rename(workdir / "probe_waves.txt")
-    falls_a = crossings(t, ck_a, vdd / 2, falling=True)
-    falls_b = crossings(t, ck_b, vdd / 2, falling=True)
-    falls_a = falls_a[falls_a > TX_START]
-    falls_b = falls_b[falls_b > TX_START]
-    skew = ((falls_b[0] - falls_a[0]) % PI_PERIOD) - UI
-
-    response = pulse.pulse_response(t, v_adc, probe_bits, UI, TX_START, span=PULSE_SPAN)
-    t_peak = TX_START + pulse.peak_time(response)
-    code = choose_code(falls_a[0], t_peak)
-    step = PI_PERIOD / PI_CODES
-    delay = ((code - PROBE_CODE) % PI_CODES) * step
-    phase_a = sample_phase(falls_a[0] + delay, t_peak - TX_START)
-    phase_b = sample_phase(falls_b[0] + delay, t_peak - TX_START)
+    # pulse response and aperture of each sub-ADC at every code
+    response = measure_pulse(workdir, header, netlist, wire)
+    t_peak = pulse.peak_time(response)
+    measured_codes = range(0, PI_CODES, APERTURE_STRIDE)
+    apertures = clocks.aperture_delays(workdir / "aperture", header, netlist, vdd, wire,
+                                       codes=measured_codes)
+    delays_a = every_code(measured_codes, apertures["delay_a"])
+    delays_b = every_code(measured_codes, apertures["delay_b"])
+    code = choose_code(delays_a, t_peak)
+    phase_a = sample_phase(CLOCK_ORIGIN + delays_a[code], t_peak)
+    phase_b = sample_phase(CLOCK_ORIGIN + delays_b[code], t_peak)
+    skew = ((delays_b[code] - delays_a[code]) % PI_PERIOD) - UI
     cursors_a = pulse.cursors(response, phase_a)
     cursors_b = pulse.cursors(response, phase_b)
     fit = equalizer.zero_forcing(cursors_a, cursors_b, offset_a=response.dc, offset_b=response.dc)
-    print(f"pi code {code}, skew {skew * 1e12:.2f} ps, peak {(t_peak - TX_START) * 1e12:.1f} ps,"
+    print(f"pi code {code}, skew {skew * 1e12:.2f} ps, peak {t_peak * 1e12:.1f} ps,"
+          f" phase a {phase_a * 1e12:.1f} ps, phase b {phase_b * 1e12:.1f} ps,"
           f" dc {response.dc * 1e3:.2f} mV, fit rms {response.rms * 1e3:.2f} mV", file=report)
     print(f"cursors a {cursors_a}\ncursors b {cursors_b}", file=report)
     for bank in ("a", "b"):
         print(f"bank {bank} {fit[bank]}", file=report)
 
     # the lane
-    lane_bits = prbs.prbs7(LANE_BITS)
+    vvp = cosim.build(workdir)
+    stop, settle_time = lane_timing(count)
+    lane_bits = prbs.prbs7(int(np.ceil((stop - TX_START) / UI)) + 1)
     regmap.write_codes(workdir / "codes.txt", {
         "trims_a": trims_a, "trims_b": trims_b, "bank_a": fit["a"].weights, "bank_b": fit["b"].weights,
         "pi_code": code, "cal_en": 0, "clk_en_a": 1, "clk_en_b": 1})
-    stop = TX_START + LANE_BITS * UI
-    window = (TX_START + SETTLE_AFTER_TX, stop)
-    measures = power_measures(window)
+    window = (settle_time, stop)
     deck = workdir / "lane.sp"
-    deck.write_text(deck_text(header, netlist, vvp, lane_bits, stop, vdd, wire,
-                              ["v(xafe.eqp)-v(xafe.eqn)"], measures))
+    deck.write_text(deck_text(header, netlist, vvp.name, lane_bits, stop, vdd, wire,
+                              ["v(xafe.eqp)-v(xafe.eqn)"], power_measures(window)))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = run_ngspice(deck)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    deck_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     current = -measured(text, "supply_current")
     clock_power = measured(text, "clock_power")
 
     print(f"window start {window[0]:.4e} stop {window[1]:.4e}", file=report)
     words = cosim.read_words(workdir / "words.txt")
     settle = sum(1 for word in words if word.time < window[0])
-    figures = margin.lane_figures(words, lane_bits, settle)
+    if len(words) - settle < count:
+        raise LaneError(f"{len(words) - settle} words after settling, {count} expected")
+    figures = margin.lane_figures(words[:settle + count], lane_bits, settle)
     energy = energy_per_bit(current, vdd, clock_power)
 
     print(f"errors = {figures['errors']}")
@@ -269,4 +432,9 @@ def main():
     print(f"skew_ps = {skew * 1e12:.3f}")
     print(f"supply_mw = {current * vdd * 1e3:.4f}")
     print(f"clock_input_mw = {clock_power * 1e3:.4f}")
+    print(f"deck_cpu_s = {deck_cpu:.1f}")
+    print(f"deck_cpu_s_per_bit = {deck_cpu / figures['bits']:.3f}")
+    print(f"deck_cpu_s_per_bit_time = {deck_cpu * UI / stop:.3f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
     report.close()

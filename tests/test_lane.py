@@ -7,54 +7,89 @@ import pytest
 from geoflash import lane, mismatch, trim
 
 
-def square(period=250e-12, duty=0.5, start=10e-12, stop=1.3e-9, edge=20e-12, step=0.5e-12):
-    t = np.arange(0, stop, step)
-    phase = ((t - start) % period) / period
-    v = np.where(phase < duty, 0.7, 0.0)
-    width = max(1, int(edge / step))
-    v = np.convolve(v, np.ones(width) / width, mode="same")
-    return t, v
-
-
-def test_crossings_falling_and_rising():
-    t, v = square()
-    falls = lane.crossings(t, v, 0.35, falling=True)
-    rises = lane.crossings(t, v, 0.35, falling=False)
-    assert np.allclose(np.diff(falls), 250e-12, atol=0.6e-12)
-    assert np.allclose(np.diff(rises), 250e-12, atol=0.6e-12)
-
-    # the high half is 125 ps, so a swapped edge shows
-    first_rise = rises[rises > 50e-12][0]
-    first_fall = falls[falls > first_rise][0]
-    assert first_fall - first_rise == pytest.approx(125e-12, abs=1e-12)
-
-
-def test_crossings_duty_known():
-    t, v = square(duty=0.3)
-    rises = lane.crossings(t, v, 0.35, falling=False)
-    falls = lane.crossings(t, v, 0.35, falling=True)
-    first_rise = rises[rises > 50e-12][0]
-    first_fall = falls[falls > first_rise][0]
-    assert first_fall - first_rise == pytest.approx(75e-12, abs=1e-12)
-
-
-def test_crossings_flat_fails():
-    t = np.linspace(0, 1e-9, 100)
-    with pytest.raises(lane.LaneError):
-        lane.crossings(t, np.zeros_like(t), 0.35, falling=True)
+def aperture_table(first, step=None):
+    step = lane.PI_PERIOD / lane.PI_CODES if step is None else step
+    return first + step * np.arange(lane.PI_CODES)
 
 
 def test_choose_code_known_answers():
     step = lane.PI_PERIOD / lane.PI_CODES
-    assert lane.choose_code(2021e-12, 2021e-12) == lane.PROBE_CODE
-    assert lane.choose_code(2021e-12, 2021e-12 + 10 * step) == lane.PROBE_CODE + 10
-    assert lane.choose_code(2021e-12, 2021e-12 + 30 * step) == lane.PROBE_CODE + 30
+    peak = 1328e-12
+    # code 0 lands exactly on the peak when its aperture sits an integer number of UI past it
+    on_peak = lane.TX_START + peak - lane.CLOCK_ORIGIN
+    delays = aperture_table(on_peak % lane.PI_PERIOD)
+    assert lane.choose_code(delays, peak) == 0
+
+    # an aperture 10 steps early needs code 10, one 30 steps early code 30
+    assert lane.choose_code(aperture_table((on_peak - 10 * step) % lane.PI_PERIOD), peak) == 10
+    assert lane.choose_code(aperture_table((on_peak - 30 * step) % lane.PI_PERIOD), peak) == 30
 
     # a peak one UI later needs the same code, since the banks alternate every UI
-    assert lane.choose_code(2021e-12, 2021e-12 + lane.UI + 10 * step) == lane.PROBE_CODE + 10
+    assert lane.choose_code(delays, peak + lane.UI) == 0
 
-    # the sampling edge later than the peak wraps forward within one UI
-    assert lane.choose_code(2021e-12 + 4 * step, 2021e-12) == lane.PROBE_CODE + 60
+    # an aperture later than the peak wraps forward within one UI
+    assert lane.choose_code(aperture_table((on_peak + 4 * step) % lane.PI_PERIOD), peak) == 60
+
+
+def test_choose_code_uneven_steps():
+    # steps of 1 and 3 ps: the nearest aperture wins in either order
+    peak = 1328e-12
+    on_peak = lane.TX_START + peak - lane.CLOCK_ORIGIN
+    delays = np.cumsum(np.where(np.arange(lane.PI_CODES) % 2, 3e-12, 1e-12))
+    delays += (on_peak - delays[20]) % lane.PI_PERIOD
+    assert lane.choose_code(delays, peak) == 20
+    delays = np.cumsum(np.where(np.arange(lane.PI_CODES) % 2, 1e-12, 3e-12))
+    delays += (on_peak - delays[21] + 0.4e-12) % lane.PI_PERIOD
+    assert lane.choose_code(delays, peak) == 21
+
+
+def test_choose_code_bad_input():
+    with pytest.raises(lane.LaneError):
+        lane.choose_code(np.zeros(64), 1e-9)
+    delays = aperture_table(0.0)
+    delays[5] = np.nan
+    with pytest.raises(lane.LaneError):
+        lane.choose_code(delays, 1e-9)
+    with pytest.raises(lane.LaneError):
+        lane.choose_code(aperture_table(0.0), np.inf)
+
+
+def test_subckt_ports(tmp_path):
+    path = tmp_path / "block.sp"
+    path.write_text("* x\n.subckt other a b\n.ends other\n.subckt block inp inn\n+ ck ckb\n"
+                    "+ vdd vss\nr1 inp inn 1k\n.ends block\n")
+    assert lane.subckt_ports(path, "block") == ["inp", "inn", "ck", "ckb", "vdd", "vss"]
+    assert lane.subckt_ports(path, "other") == ["a", "b"]
+    with pytest.raises(lane.LaneError):
+        lane.subckt_ports(path, "missing")
+
+
+def test_hold_instance_by_name():
+    old = ["inp", "inn", "outp", "outn", "ck", "ckb", "cal", "vdd", "vss"]
+    line = lane.hold_instance("xth_a", ("eqp", "eqn"), ("hp", "hn"), "ck_a", "ckb_a", "gate_a",
+                              "gate_b", nodes=old)
+    assert line == "xth_a eqp eqn hp hn ck_a ckb_a 0 vdd 0 track_hold"
+
+    new = (["inp", "inn", "outp", "outn", "ck", "ckb", "cal"] + [f"cal_sel{k}" for k in range(15)]
+           + [f"refp{k}" for k in range(15)] + [f"refn{k}" for k in range(15)]
+           + ["gate", "lock", "vdd", "vss"])
+    words = lane.hold_instance("xth_b", ("eqp", "eqn"), ("hp", "hn"), "ck_b", "ckb_b", "gate_b",
+                               "gate_a", nodes=new).split()
+    assert words[1:8] == ["eqp", "eqn", "hp", "hn", "ck_b", "ckb_b", "0"]
+    assert words[8:23] == ["0"] * 15 and words[23:53] == ["vref"] * 30
+    assert words[53:] == ["gate_b", "gate_a", "vdd", "0", "track_hold"]
+
+    with pytest.raises(lane.LaneError):
+        lane.hold_instance("x", ("a", "b"), ("c", "d"), "e", "f", "g", "h", nodes=["inp", "bias"])
+
+
+def test_lane_timing():
+    stop, settle = lane.lane_timing()
+    assert settle == pytest.approx(lane.TX_START + lane.SETTLE)
+    first = max(lane.RESET_RELEASE + lane.FIRST_WORD, settle)
+    # words are logged every 2 ns from the first, and the run stops half a word after the last
+    assert stop == pytest.approx(first + (lane.LANE_WORDS - 0.5) * 2e-9)
+    assert lane.LANE_WORDS * 16 >= 254
 
 
 def test_read_waves(tmp_path):
@@ -166,3 +201,55 @@ def test_power_measures_known_load(tmp_path):
     ramps = 2 * 20e-12 / 250e-12
     expected = 4 * 0.45e-3 * (1 - ramps * 2 / 3)
     assert lane.measured(text, "clock_power") == pytest.approx(expected, rel=0.01)
+
+
+def test_afe_instance_reaches_every_pin():
+    nodes = " ".join(lane.afe_instance()).replace("+ ", "").split()[1:-1]
+    ports = lane.subckt_ports(lane.ROOT / "circuits/rx_afe.sp", "rx_afe")
+    assert len(nodes) == len(ports)
+    assert nodes[:2] == ["ballp", "balln"] and nodes[-1] == "0" and "avdd" in nodes
+
+    # every pin meets the bench, a static control or a port of the logic
+    bench = {"ballp", "balln", "en", "avdd", "0", *lane.CLOCK_NODES}
+    logic = set(lane.cosim.INPUTS) | set(lane.cosim.OUTPUTS)
+    assert [node for node in nodes if node not in bench | logic] == []
+
+
+def test_max_step_by_process(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert lane.max_step() == pytest.approx(1.5e-12)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert lane.max_step() == pytest.approx(2e-12)
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    with pytest.raises(lane.LaneError):
+        lane.max_step()
+
+
+def test_every_code_known_line():
+    step = lane.PI_PERIOD / lane.PI_CODES
+    codes = list(range(0, lane.PI_CODES, 4))
+    delays = [70e-12 + code * step for code in codes]
+    full = lane.every_code(codes, delays)
+    assert full.shape == (lane.PI_CODES,)
+    assert full[6] == pytest.approx(70e-12 + 6 * step)
+    # codes 125 to 127 lie between code 124 and code 0 one period later
+    assert full[126] == pytest.approx(70e-12 + 126 * step)
+
+
+def test_every_code_uneven():
+    # a 4 ps step after code 4 and 1 ps steps elsewhere, in either order
+    full = lane.every_code([0, 4, 8], [0.0, 4e-12, 20e-12])
+    assert full[2] == pytest.approx(2e-12) and full[6] == pytest.approx(12e-12)
+    full = lane.every_code([0, 4, 8], [0.0, 16e-12, 20e-12])
+    assert full[2] == pytest.approx(8e-12) and full[6] == pytest.approx(18e-12)
+
+
+def test_every_code_bad_input():
+    with pytest.raises(lane.LaneError):
+        lane.every_code([0, 4], [0.0])
+    with pytest.raises(lane.LaneError):
+        lane.every_code([4, 0], [0.0, 1e-12])
+    with pytest.raises(lane.LaneError):
+        lane.every_code([0, 4], [0.0, np.nan])
+    with pytest.raises(lane.LaneError):
+        lane.every_code([0, 130], [0.0, 1e-12])

@@ -3,7 +3,10 @@
 The wrapper module rx_core_cosim has one input and one output vector. Bit j of
 each is entry j of INPUTS or OUTPUTS, carried in wrapper port j // 32 at bit
 j % 32, because ivlng passes at most 32 bits a port. Comparator i of a sub-ADC
-takes trim_a(6i) to trim_a(6i+5), or trim_b, as its trim0 to trim5.
+takes trim_a(6i) to trim_a(6i+5), or trim_b, as its trim0 to trim5. cal_sel0 to
+cal_sel14 select comparator k of both sub-ADCs in cal. They follow the trim search,
+or the cal_sel register in manual mode, so the preload of regmap.write_codes keeps
+them low.
 
 The wrapper writes words.txt in ngspice's working folder, one line a valid word:
 
@@ -36,6 +39,7 @@ OUTPUTS = (
     + ["clk_en_a", "clk_en_b"]
     + [f"data{j}" for j in range(16)]
     + ["data_valid", "clk_word", "link_up"]
+    + [f"cal_sel{k}" for k in range(15)]
 )
 
 PORT_BITS = 32

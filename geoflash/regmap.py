@@ -7,10 +7,25 @@ CONTROL = 0x00
 PI_CODE = 0x01
 STATUS = 0x02
 ERRORS = 0x03
+CAL_SEL = 0x04
+CDR_GAIN = 0x05
+CDR_OFFSET = 0x06
+CDR_LOCK = 0x07
+LMS_STEP = 0x08
+LMS_CONTROL = 0x09
+LIMITS = 0x0A
 TRIM_A = 0x10
 TRIM_B = 0x20
 BANK_A = 0x30
 BANK_B = 0x38
+SEQUENCE = 0x40
+FAIL_A = 0x41
+FAIL_B = 0x42
+FREQUENCY = 0x43
+CAL_WORD = 0x44
+
+# offset of the data level in a bank, adapted by the LMS and not preloaded
+LEVEL = 6
 
 BANK_FIELDS = ("wpre", "w1", "w2", "w3", "dfe", "dc")
 FIELD_BITS = {"wpre": 7, "w1": 7, "w2": 7, "w3": 7, "dfe": 8, "dc": 8}
@@ -20,6 +35,7 @@ CLK_EN_A = 1 << 1
 CLK_EN_B = 1 << 2
 CHECK_ENABLE = 1 << 3
 CHECK_CLEAR = 1 << 4
+MANUAL = 1 << 5
 
 KEYS = ("trims_a", "trims_b", "bank_a", "bank_b", "pi_code", "cal_en", "clk_en_a", "clk_en_b")
 
@@ -57,7 +73,9 @@ def encode(codes):
     """Register writes (addr, value) for trims, weight banks, interpolator code and control.
 
     Weights are two's complement in the low 7 bits (wpre, w1 to w3) or 8 bits (dfe, dc).
-    The control word keeps the PRBS checker enabled and not cleared.
+    The control word selects manual mode, in which the sequencer stays in reset and
+    the trims, weights and interpolator code are used as written, and it keeps the
+    PRBS checker enabled and not cleared.
     """
     if not isinstance(codes, dict):
         raise ValueError("codes must be a dict")
@@ -66,7 +84,7 @@ def encode(codes):
     if unknown or missing:
         raise ValueError(f"codes: unknown {sorted(unknown)}, missing {sorted(missing)}")
 
-    control = CHECK_ENABLE
+    control = MANUAL | CHECK_ENABLE
     for key, bit in (("cal_en", CAL_EN), ("clk_en_a", CLK_EN_A), ("clk_en_b", CLK_EN_B)):
         if _integer(key, codes[key], 0, 1):
             control |= bit

@@ -5,9 +5,13 @@ module adc_capture (
   input  logic             rst_n,
   input  logic [14:0]      therm_a,
   input  logic [14:0]      therm_b,
+  input  logic             run,
+  input  logic [14:0]      cal_sel,
   output logic             clk_word,
   output logic [15:0][3:0] codes,
-  output logic             codes_valid
+  output logic             codes_valid,
+  output logic [7:0]       cal_word_a,
+  output logic [7:0]       cal_word_b
 );
 
   function automatic logic [3:0] ones(input logic [14:0] therm);
@@ -23,13 +27,15 @@ module adc_capture (
   logic [14:0] early_a;
 
   always_ff @(negedge clk_adc or negedge rst_n)
-    if (!rst_n) early_a <= '0;
-    else        early_a <= therm_a;
+    if (!rst_n)   early_a <= '0;
+    else if (run) early_a <= therm_a;
 
   // half-cycle path from early_a: the pair holds a (rising edge) and then b
   // (the falling edge after it)
+  // in cal, comparator k alone is kept beside the ones count
   logic [14:0] raw_a, raw_b;
   logic [3:0]  code_a, code_b;
+  logic        tap_a, tap_b;
 
   always_ff @(posedge clk_adc or negedge rst_n)
     if (!rst_n) begin
@@ -37,36 +43,56 @@ module adc_capture (
       raw_b  <= '0;
       code_a <= '0;
       code_b <= '0;
-    end else begin
+      tap_a  <= 1'b0;
+      tap_b  <= 1'b0;
+    end else if (run) begin
       raw_a  <= early_a;
       raw_b  <= therm_b;
       code_a <= ones(raw_a);
       code_b <= ones(raw_b);
+      tap_a  <= |(raw_a & cal_sel);
+      tap_b  <= |(raw_b & cal_sel);
     end
 
   // 1:8 demux
+  // 1:8 demux; the divider keeps running while the datapath is held, and the
+  // valid count starts again so that no word mixes samples from both sides of a hold
   logic [2:0]       phase;
   logic [7:0][3:0]  shift_a, shift_b;
+  logic [7:0]       tap_shift_a, tap_shift_b;
   logic [15:0][3:0] hold;
+  logic [7:0]       tap_hold_a, tap_hold_b;
   logic [1:0]       loads;
 
   always_ff @(posedge clk_adc or negedge rst_n)
     if (!rst_n) begin
-      phase   <= '0;
-      shift_a <= '0;
-      shift_b <= '0;
-      hold    <= '0;
-      loads   <= '0;
+      phase       <= '0;
+      shift_a     <= '0;
+      shift_b     <= '0;
+      tap_shift_a <= '0;
+      tap_shift_b <= '0;
+      hold        <= '0;
+      tap_hold_a  <= '0;
+      tap_hold_b  <= '0;
+      loads       <= '0;
     end else begin
-      phase   <= phase + 3'd1;
-      shift_a <= {code_a, shift_a[7:1]};
-      shift_b <= {code_b, shift_b[7:1]};
-      if (phase == 3'd7) begin
-        for (int j = 0; j < 8; j++) begin
-          hold[2*j]   <= (j == 7) ? code_a : shift_a[j+1];
-          hold[2*j+1] <= (j == 7) ? code_b : shift_b[j+1];
+      phase <= phase + 3'd1;
+      if (!run) begin
+        loads <= '0;
+      end else begin
+        shift_a     <= {code_a, shift_a[7:1]};
+        shift_b     <= {code_b, shift_b[7:1]};
+        tap_shift_a <= {tap_a, tap_shift_a[7:1]};
+        tap_shift_b <= {tap_b, tap_shift_b[7:1]};
+        if (phase == 3'd7) begin
+          for (int j = 0; j < 8; j++) begin
+            hold[2*j]     <= (j == 7) ? code_a : shift_a[j+1];
+            hold[2*j+1]   <= (j == 7) ? code_b : shift_b[j+1];
+            tap_hold_a[j] <= (j == 7) ? tap_a : tap_shift_a[j+1];
+            tap_hold_b[j] <= (j == 7) ? tap_b : tap_shift_b[j+1];
+          end
+          if (loads != 2'd3) loads <= loads + 2'd1;
         end
-        if (loads != 2'd3) loads <= loads + 2'd1;
       end
     end
 
@@ -78,9 +104,13 @@ module adc_capture (
     if (!rst_n) begin
       codes       <= '0;
       codes_valid <= 1'b0;
+      cal_word_a  <= '0;
+      cal_word_b  <= '0;
     end else begin
       codes       <= hold;
-      codes_valid <= (loads >= 2'd2);
+      codes_valid <= run && (loads >= 2'd2);
+      cal_word_a  <= tap_hold_a;
+      cal_word_b  <= tap_hold_b;
     end
 
 endmodule

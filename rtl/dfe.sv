@@ -6,6 +6,7 @@ module dfe (
   input  logic [15:0][13:0] sums,
   input  logic [15:0][3:0]  sums_codes,
   input  logic              sums_valid,
+  input  logic              run,
   input  logic [7:0]        tap_a,
   input  logic [7:0]        tap_b,
   input  logic [7:0]        offset_a,
@@ -40,6 +41,8 @@ module dfe (
       decisions       <= '0;
       levels          <= '0;
       levels_codes    <= '0;
+      decisions_valid <= 1'b0;
+    end else if (!run) begin
       decisions_valid <= 1'b0;
     end else begin
       last            <= chain[16];

@@ -5,6 +5,7 @@ module ffe (
   input  logic              rst_n,
   input  logic [15:0][3:0]  codes,
   input  logic              codes_valid,
+  input  logic              run,
   input  logic [3:0][6:0]   taps_a,
   input  logic [3:0][6:0]   taps_b,
   output logic [15:0][13:0] sums,
@@ -22,6 +23,8 @@ module ffe (
     if (!rst_n) begin
       previous <= '0;
       tail     <= '0;
+      history  <= '0;
+    end else if (!run) begin
       history  <= '0;
     end else begin
       previous <= codes;
@@ -61,6 +64,8 @@ module ffe (
     if (!rst_n) begin
       sums       <= '0;
       sums_codes <= '0;
+      sums_valid <= 1'b0;
+    end else if (!run) begin
       sums_valid <= 1'b0;
     end else begin
       sums       <= next_sums;

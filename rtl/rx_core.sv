@@ -16,6 +16,7 @@ module rx_core (
   output logic [89:0]  trim_a,
   output logic [89:0]  trim_b,
   output logic         cal_en,
+  output logic [14:0]  cal_sel,
   output logic [1:0]   pi_quad,
   output logic [31:0]  pi_therm,
   output logic         clk_en_a,
@@ -25,62 +26,159 @@ module rx_core (
   output logic         timeout
 );
 
+  // idle request
+  logic [1:0] idle_sync;
+  logic       idle_now, run;
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) idle_sync <= '0;
+    else        idle_sync <= {idle_sync[0], idle};
+
+  assign idle_now = idle_sync[1];
+  assign run      = !idle_now;
+
   // capture and demux
   logic [15:0][3:0] codes;
   logic             codes_valid;
+  logic [7:0]       cal_word_a, cal_word_b;
 
   adc_capture u_capture (
     .clk_adc     (clk_adc),
     .rst_n       (rst_n),
     .therm_a     (therm_a),
     .therm_b     (therm_b),
+    .run         (run),
+    .cal_sel     (cal_sel),
     .clk_word    (clk_word),
     .codes       (codes),
-    .codes_valid (codes_valid)
+    .codes_valid (codes_valid),
+    .cal_word_a  (cal_word_a),
+    .cal_word_b  (cal_word_b)
   );
-
-  // idle request
-  logic [1:0] idle_sync;
-
-  always_ff @(posedge clk_word or negedge rst_n)
-    if (!rst_n) idle_sync <= '0;
-    else        idle_sync <= {idle_sync[0], idle};
 
   // registers
-  logic             check_enable, check_clear;
+  logic             manual, check_enable, check_clear;
+  logic             manual_cal_en, manual_clk_en_a, manual_clk_en_b;
+  logic [14:0]      manual_cal_sel;
   logic [6:0]       pi_code;
   logic [3:0][6:0]  taps_a, taps_b;
-  logic [7:0]       dfe_a, dfe_b, dc_a, dc_b;
+  logic [7:0]       dfe_a, dfe_b, dc_a, dc_b, level_a, level_b;
   logic [15:0]      check_errors;
   logic             check_locked;
+  logic [3:0]       kp_shift, ki_shift, cdr_window, lms_rate, lms_window;
+  logic [7:0]       lock_offset, cdr_threshold;
+  logic [3:0][3:0]  lms_shift;
+  logic [6:0]       lms_mask;
+  logic [3:0][15:0] step_limits;
+
+  logic [3:0]       seq_state, step_timeouts;
+  logic             cdr_settled, lms_settled;
+  logic [14:0]      trim_fail_a, trim_fail_b;
+  logic [15:0]      cdr_frequency;
+  logic             trim_we_a, trim_we_b;
+  logic [3:0]       trim_index;
+  logic [5:0]       trim_value_a, trim_value_b;
+  logic             phase_up, phase_down;
+  logic [1:0][6:0]  bank_raise, bank_lower;
 
   regs u_regs (
-    .clk_word     (clk_word),
-    .rst_n        (rst_n),
-    .reg_addr     (reg_addr),
-    .reg_wdata    (reg_wdata),
-    .reg_we       (reg_we),
-    .reg_rdata    (reg_rdata),
-    .link_up      (link_up),
-    .trim_fail    (trim_fail),
-    .timeout      (timeout),
-    .idle         (idle_sync[1]),
-    .check_errors (check_errors),
-    .cal_en       (cal_en),
-    .clk_en_a     (clk_en_a),
-    .clk_en_b     (clk_en_b),
-    .check_enable (check_enable),
-    .check_clear  (check_clear),
-    .pi_code      (pi_code),
-    .trim_a       (trim_a),
-    .trim_b       (trim_b),
-    .taps_a       (taps_a),
-    .taps_b       (taps_b),
-    .dfe_a        (dfe_a),
-    .dfe_b        (dfe_b),
-    .dc_a         (dc_a),
-    .dc_b         (dc_b)
+    .clk_word      (clk_word),
+    .rst_n         (rst_n),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_we        (reg_we),
+    .reg_rdata     (reg_rdata),
+    .link_up       (link_up),
+    .trim_fail     (trim_fail),
+    .timeout       (timeout),
+    .idle          (idle_now),
+    .check_errors  (check_errors),
+    .seq_state     (seq_state),
+    .step_timeouts (step_timeouts),
+    .cdr_settled   (cdr_settled),
+    .lms_settled   (lms_settled),
+    .trim_fail_a   (trim_fail_a),
+    .trim_fail_b   (trim_fail_b),
+    .cdr_frequency (cdr_frequency),
+    .cal_word_a    (cal_word_a),
+    .cal_word_b    (cal_word_b),
+    .trim_we_a     (trim_we_a),
+    .trim_we_b     (trim_we_b),
+    .trim_index    (trim_index),
+    .trim_value_a  (trim_value_a),
+    .trim_value_b  (trim_value_b),
+    .phase_up      (phase_up),
+    .phase_down    (phase_down),
+    .bank_raise    (bank_raise),
+    .bank_lower    (bank_lower),
+    .manual        (manual),
+    .cal_en        (manual_cal_en),
+    .clk_en_a      (manual_clk_en_a),
+    .clk_en_b      (manual_clk_en_b),
+    .check_enable  (check_enable),
+    .check_clear   (check_clear),
+    .cal_sel       (manual_cal_sel),
+    .pi_code       (pi_code),
+    .trim_a        (trim_a),
+    .trim_b        (trim_b),
+    .taps_a        (taps_a),
+    .taps_b        (taps_b),
+    .dfe_a         (dfe_a),
+    .dfe_b         (dfe_b),
+    .dc_a          (dc_a),
+    .dc_b          (dc_b),
+    .level_a       (level_a),
+    .level_b       (level_b),
+    .kp_shift      (kp_shift),
+    .ki_shift      (ki_shift),
+    .lock_offset   (lock_offset),
+    .cdr_threshold (cdr_threshold),
+    .cdr_window    (cdr_window),
+    .lms_shift     (lms_shift),
+    .lms_rate      (lms_rate),
+    .lms_mask      (lms_mask),
+    .lms_window    (lms_window),
+    .step_limits   (step_limits)
   );
+
+  // bring-up
+  logic seq_cal_en, seq_clocks_on, cdr_enable, lms_enable, seq_check_clear;
+  logic [14:0] seq_cal_sel;
+
+  sequencer u_sequencer (
+    .clk_word      (clk_word),
+    .rst_n         (rst_n),
+    .manual        (manual),
+    .idle          (idle_now),
+    .cal_word_a    (cal_word_a),
+    .cal_word_b    (cal_word_b),
+    .cdr_settled   (cdr_settled),
+    .lms_settled   (lms_settled),
+    .check_locked  (check_locked),
+    .step_limits   (step_limits),
+    .state         (seq_state),
+    .cal_en        (seq_cal_en),
+    .cal_sel       (seq_cal_sel),
+    .clocks_on     (seq_clocks_on),
+    .cdr_enable    (cdr_enable),
+    .lms_enable    (lms_enable),
+    .check_clear   (seq_check_clear),
+    .trim_we_a     (trim_we_a),
+    .trim_we_b     (trim_we_b),
+    .trim_index    (trim_index),
+    .trim_value_a  (trim_value_a),
+    .trim_value_b  (trim_value_b),
+    .trim_fail_a   (trim_fail_a),
+    .trim_fail_b   (trim_fail_b),
+    .step_timeouts (step_timeouts)
+  );
+
+  // in manual mode the control register drives the front end, and idle gates
+  // the sub-adc clocks in both modes
+  assign cal_en   = manual ? manual_cal_en : seq_cal_en;
+  assign cal_sel  = manual ? manual_cal_sel : seq_cal_sel;
+  assign clk_en_a = run && (manual ? manual_clk_en_a : seq_clocks_on);
+  assign clk_en_b = run && (manual ? manual_clk_en_b : seq_clocks_on);
 
   // equaliser
   logic [15:0][13:0] sums;
@@ -94,6 +192,7 @@ module rx_core (
     .rst_n       (rst_n),
     .codes       (codes),
     .codes_valid (codes_valid),
+    .run         (run),
     .taps_a      (taps_a),
     .taps_b      (taps_b),
     .sums        (sums),
@@ -107,6 +206,7 @@ module rx_core (
     .sums            (sums),
     .sums_codes      (sums_codes),
     .sums_valid      (sums_valid),
+    .run             (run),
     .tap_a           (dfe_a),
     .tap_b           (dfe_b),
     .offset_a        (dc_a),
@@ -117,12 +217,50 @@ module rx_core (
     .decisions_valid (data_valid)
   );
 
+  // adaptation
+  lms u_lms (
+    .clk_word  (clk_word),
+    .rst_n     (rst_n),
+    .enable    (lms_enable),
+    .decisions (data),
+    .levels    (levels),
+    .codes     (levels_codes),
+    .valid     (data_valid),
+    .level_a   (level_a),
+    .level_b   (level_b),
+    .shifts    (lms_shift),
+    .rate      (lms_rate),
+    .mask      (lms_mask),
+    .window    (lms_window),
+    .raise     (bank_raise),
+    .lower     (bank_lower),
+    .settled   (lms_settled)
+  );
+
+  cdr u_cdr (
+    .clk_word   (clk_word),
+    .rst_n      (rst_n),
+    .enable     (cdr_enable),
+    .decisions  (data),
+    .codes      (levels_codes),
+    .valid      (data_valid),
+    .kp_shift   (kp_shift),
+    .ki_shift   (ki_shift),
+    .lock_offset(lock_offset),
+    .threshold  (cdr_threshold),
+    .window     (cdr_window),
+    .phase_up   (phase_up),
+    .phase_down (phase_down),
+    .frequency  (cdr_frequency),
+    .settled    (cdr_settled)
+  );
+
   // checker
   prbs7_check u_check (
     .clk_word   (clk_word),
     .rst_n      (rst_n),
     .enable     (check_enable),
-    .clear      (check_clear),
+    .clear      (check_clear || seq_check_clear),
     .data       (data),
     .data_valid (data_valid),
     .errors     (check_errors),
@@ -131,8 +269,8 @@ module rx_core (
 
   // status
   assign link_up   = check_locked;
-  assign trim_fail = 1'b0;
-  assign timeout   = 1'b0;
+  assign trim_fail = |{trim_fail_a, trim_fail_b};
+  assign timeout   = |step_timeouts;
 
   // interpolator control
   always_ff @(posedge clk_word or negedge rst_n)

@@ -35,7 +35,7 @@ def settings(**changes):
 
 def test_encode_known_words():
     writes = dict(regmap.encode(settings()))
-    assert writes[regmap.CONTROL] == regmap.CAL_EN | regmap.CLK_EN_B | regmap.CHECK_ENABLE
+    assert writes[regmap.CONTROL] == regmap.MANUAL | regmap.CAL_EN | regmap.CLK_EN_B | regmap.CHECK_ENABLE
     assert writes[regmap.PI_CODE] == 77
     assert writes[regmap.TRIM_A + 2] == 11
     assert writes[regmap.TRIM_B + 14] == 21
@@ -82,7 +82,7 @@ def test_encode_rejects_missing_key():
 def test_write_codes_format(tmp_path):
     path = regmap.write_codes(tmp_path / "codes.txt", settings())
     lines = path.read_text().splitlines()
-    assert lines[0] == "00 000d"
+    assert lines[0] == "00 002d"
     assert "35 0004" in lines and "3c 00fb" in lines
 
 

@@ -226,7 +226,8 @@ def read_registers(lines):
 
 
 def test_registers_reset_values(tmp_path):
-    values = read_registers(run_core(tmp_path, [0] * 16, extra=["+read"]))
+    # idle holds the sequencer in its reset step, so nothing moves the registers
+    values = read_registers(run_core(tmp_path, [0] * 16, extra=["+read", "+idle"]))
     assert values[regmap.CONTROL] == 0x0008
     for i in range(15):
         assert values[regmap.TRIM_A + i] == 32
@@ -234,6 +235,16 @@ def test_registers_reset_values(tmp_path):
     for offset in range(6):
         assert values[regmap.BANK_A + offset] == 0
         assert values[regmap.BANK_B + offset] == 0
+    assert values[regmap.BANK_A + regmap.LEVEL] == 96
+    assert values[regmap.BANK_B + regmap.LEVEL] == 96
+    assert values[regmap.CAL_SEL] == 0
+    assert values[regmap.CDR_GAIN] == 0x002A
+    assert values[regmap.CDR_OFFSET] == 0
+    assert values[regmap.CDR_LOCK] == 0x0840
+    assert values[regmap.LMS_STEP] == 0x7777
+    assert values[regmap.LMS_CONTROL] == 0x7F81
+    assert [values[regmap.LIMITS + s] for s in range(4)] == [2500, 5000, 30000, 500]
+    assert values[regmap.STATUS] == 0x0008
     assert values[0xC0] == 0 and values[0xC1] == 0
 
 

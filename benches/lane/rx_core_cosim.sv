@@ -12,14 +12,14 @@ module rx_core_cosim (
   output logic [31:0] out4,
   output logic [31:0] out5,
   output logic [31:0] out6,
-  output logic [11:0] out7
+  output logic [26:0] out7
 );
 
   // Bit j of digital_in and digital_out is entry j of geoflash.cosim.INPUTS and
   // OUTPUTS, held in port j / 32 at bit j % 32. The deck lists the ports in order
   // and the nodes of each from its top bit down.
   logic [32:0]  digital_in;
-  logic [235:0] digital_out;
+  logic [250:0] digital_out;
 
   assign digital_in = {in1, in0};
   assign {out7, out6, out5, out4, out3, out2, out1, out0} = digital_out;
@@ -37,6 +37,7 @@ module rx_core_cosim (
   logic         link_up, trim_fail, timeout;
   logic [15:0]  data, reg_rdata;
   logic [89:0]  trim_a, trim_b;
+  logic [14:0]  cal_sel;
   logic [1:0]   pi_quad;
   logic [31:0]  pi_therm;
 
@@ -57,6 +58,7 @@ module rx_core_cosim (
     .trim_a    (trim_a),
     .trim_b    (trim_b),
     .cal_en    (cal_en),
+    .cal_sel   (cal_sel),
     .pi_quad   (pi_quad),
     .pi_therm  (pi_therm),
     .clk_en_a  (clk_en_a),
@@ -66,7 +68,7 @@ module rx_core_cosim (
     .timeout   (timeout)
   );
 
-  assign digital_out = {link_up, clk_word, data_valid, data, clk_en_b, clk_en_a,
+  assign digital_out = {cal_sel, link_up, clk_word, data_valid, data, clk_en_b, clk_en_a,
                         pi_therm, pi_quad, cal_en, trim_b, trim_a};
 
   // Preload at the end of reset from codes.txt in the working folder, one

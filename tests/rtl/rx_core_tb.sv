@@ -17,6 +17,7 @@ module rx_core_tb;
   logic         link_up, trim_fail, timeout;
   logic [15:0]  data, reg_rdata;
   logic [89:0]  trim_a, trim_b;
+  logic [14:0]  cal_sel;
   logic [1:0]   pi_quad;
   logic [31:0]  pi_therm;
 
@@ -86,6 +87,7 @@ module rx_core_tb;
     log = $fopen(path, "w");
     if (log == 0) $fatal(1, "cannot open %s", path);
 
+    if ($test$plusargs("idle")) idle = 1'b1;
     #100 rst_n = 1'b0;
     #(10 * HALF) rst_n = 1'b1;
     configure();

@@ -106,9 +106,10 @@ module cdr (
 
   // settled: the detector's votes balance within threshold over 2^window words
   logic [15:0]        counted;
-  logic signed [15:0] balance, next_balance;
+  logic signed [15:0] balance, next_balance, limit;
 
   assign next_balance = balance + vote;
+  assign limit        = signed'({8'd0, threshold});
 
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
@@ -123,7 +124,7 @@ module cdr (
       if (counted == 16'((32'd1 << window) - 1)) begin
         counted <= '0;
         balance <= '0;
-        settled <= (next_balance <= 16'(threshold)) && (next_balance >= -16'(threshold));
+        settled <= next_balance <= limit && next_balance >= -limit;
       end else begin
         counted <= counted + 16'd1;
         balance <= next_balance;

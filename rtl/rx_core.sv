@@ -81,6 +81,8 @@ module rx_core (
   logic             phase_up, phase_down;
   logic [1:0][6:0]  bank_raise, bank_lower;
 
+  logic [89:0] stored_trim_a, stored_trim_b;
+
   regs u_regs (
     .clk_word      (clk_word),
     .rst_n         (rst_n),
@@ -119,8 +121,8 @@ module rx_core (
     .check_clear   (check_clear),
     .cal_sel       (manual_cal_sel),
     .pi_code       (pi_code),
-    .trim_a        (trim_a),
-    .trim_b        (trim_b),
+    .trim_a        (stored_trim_a),
+    .trim_b        (stored_trim_b),
     .taps_a        (taps_a),
     .taps_b        (taps_b),
     .dfe_a         (dfe_a),
@@ -142,8 +144,11 @@ module rx_core (
   );
 
   // bring-up
-  logic seq_cal_en, seq_clocks_on, cdr_enable, lms_enable, seq_check_clear;
+  logic        seq_cal_en, seq_clocks_on, cdr_enable, lms_enable, seq_check_clear;
   logic [14:0] seq_cal_sel;
+  logic        trial_a, trial_b;
+  logic [3:0]  trial_index;
+  logic [5:0]  trial_code_a, trial_code_b;
 
   sequencer u_sequencer (
     .clk_word      (clk_word),
@@ -168,10 +173,20 @@ module rx_core (
     .trim_index    (trim_index),
     .trim_value_a  (trim_value_a),
     .trim_value_b  (trim_value_b),
+    .trial_a       (trial_a),
+    .trial_b       (trial_b),
+    .trial_index   (trial_index),
+    .trial_code_a  (trial_code_a),
+    .trial_code_b  (trial_code_b),
     .trim_fail_a   (trim_fail_a),
     .trim_fail_b   (trim_fail_b),
     .step_timeouts (step_timeouts)
   );
+
+  for (genvar i = 0; i < 15; i++) begin : g_trim
+    assign trim_a[6*i +: 6] = (trial_a && trial_index == 4'(i)) ? trial_code_a : stored_trim_a[6*i +: 6];
+    assign trim_b[6*i +: 6] = (trial_b && trial_index == 4'(i)) ? trial_code_b : stored_trim_b[6*i +: 6];
+  end
 
   // in manual mode the control register drives the front end, and idle gates
   // the sub-adc clocks in both modes
@@ -255,11 +270,11 @@ module rx_core (
     .settled    (cdr_settled)
   );
 
-  // checker
+  // checker; idle releases lock, and the checker primes itself again on wake
   prbs7_check u_check (
     .clk_word   (clk_word),
     .rst_n      (rst_n),
-    .enable     (check_enable),
+    .enable     (check_enable && run),
     .clear      (check_clear || seq_check_clear),
     .data       (data),
     .data_valid (data_valid),

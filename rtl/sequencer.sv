@@ -23,6 +23,11 @@ module sequencer (
   output logic [3:0]       trim_index,
   output logic [5:0]       trim_value_a,
   output logic [5:0]       trim_value_b,
+  output logic             trial_a,
+  output logic             trial_b,
+  output logic [3:0]       trial_index,
+  output logic [5:0]       trial_code_a,
+  output logic [5:0]       trial_code_b,
   output logic [14:0]      trim_fail_a,
   output logic [14:0]      trim_fail_b,
   output logic [3:0]       step_timeouts
@@ -37,7 +42,7 @@ module sequencer (
 
   localparam int RESET_WORDS = 16;
 
-  // a trial votes on the fourth word after its trim is written: two words of
+  // a trial votes on the fourth word after its trim is applied: two words of
   // capture latency, one word in which old and new samples mix, one of settling
   localparam int TRIAL_WORDS = 4;
 
@@ -298,6 +303,14 @@ module sequencer (
         endcase
       end
     end
+
+  // the trial code reaches its comparator at the edge that starts the trial,
+  // while the register file takes it one word later
+  assign trial_a      = state == TRIM && search_a && !starting && !between;
+  assign trial_b      = state == TRIM && search_b && !starting && !between;
+  assign trial_index  = index;
+  assign trial_code_a = code_a;
+  assign trial_code_b = code_b;
 
   assign cal_en     = state == TRIM;
   assign cal_sel    = (state == TRIM) ? 15'(15'd1 << index) : '0;

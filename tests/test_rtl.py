@@ -1,8 +1,10 @@
+import math
 import random
 import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -313,3 +315,196 @@ def test_synthesis_infers_no_latch(tmp_path):
     )
     run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, cwd=tmp_path)
     assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+
+
+# bring-up against a behavioural front end
+
+TRIM_MV = 2.5
+TRIM_LIMIT = 1000
+
+
+def expected_trim(offset_mv):
+    """SAR answer for a comparator whose output reads high once the trim moves it past its offset."""
+    return min(63, max(0, 32 + math.floor(offset_mv / TRIM_MV)))
+
+
+@dataclass
+class Bringup:
+    states: list
+    idles: list
+    trims_a: list
+    trims_b: list
+    fail_a: int
+    fail_b: int
+    step_timeouts: int
+    trim_fail: int
+    timeout: int
+    pi_code: int
+    frequency: int
+    link_up: int
+    bank_a: list
+    bank_b: list
+    errors: int
+    trace: list
+
+    def entered(self, state):
+        return next(word for word, value, _ in self.states if value == state)
+
+
+def run_bringup(workdir, offsets, words, writes=(), extra=()):
+    vvp = compile_bench(workdir, "bringup_tb")
+    table = workdir / "offsets.txt"
+    table.write_text("".join(f"{value:.4f}\n" for value in offsets))
+    log = workdir / "bringup.log"
+    args = [f"+offsets={table}", f"+words={words}", f"+log={log}", *extra]
+    if writes:
+        program = workdir / "writes.txt"
+        program.write_text("".join(f"{a:02x} {v:04x}\n" for a, v in writes))
+        args.append(f"+writes={program}")
+    run = subprocess.run(["vvp", "-n", str(vvp), *args], capture_output=True, text=True, cwd=workdir)
+    assert run.returncode == 0, run.stdout + run.stderr
+    rows = [line.split() for line in log.read_text().splitlines()]
+    assert rows and rows[-1][0] == "E" and int(rows[-1][1]) == words, "testbench did not finish"
+    one = {row[0]: row[1:] for row in rows if row[0] in "TFPBE"}
+    fail_a, fail_b, timeouts, trim_fail, timeout = one["F"]
+    return Bringup(
+        states=[tuple(int(v) for v in row[1:]) for row in rows if row[0] == "S"],
+        idles=[tuple(int(v) for v in row[1:]) for row in rows if row[0] == "I"],
+        trims_a=[int(v) for v in one["T"][:15]],
+        trims_b=[int(v) for v in one["T"][15:]],
+        fail_a=int(fail_a, 16), fail_b=int(fail_b, 16), step_timeouts=int(timeouts, 16),
+        trim_fail=int(trim_fail), timeout=int(timeout),
+        pi_code=int(one["P"][0]), frequency=int(one["P"][1]), link_up=int(one["P"][2]),
+        bank_a=[int(v) for v in one["B"][:7]], bank_b=[int(v) for v in one["B"][7:]],
+        errors=int(one["E"][1]),
+        trace=[row[1:] for row in rows if row[0] == "W"],
+    )
+
+
+def random_offsets(seed, spread=60.0):
+    rng = random.Random(seed)
+    return [rng.uniform(-spread, spread) for _ in range(30)]
+
+
+@pytest.mark.parametrize("seed", [4, 9])
+def test_trim_finds_known_thresholds(tmp_path, seed):
+    offsets = random_offsets(seed)
+    result = run_bringup(tmp_path, offsets, 420)
+    assert result.trims_a == [expected_trim(v) for v in offsets[:15]]
+    assert result.trims_b == [expected_trim(v) for v in offsets[15:]]
+    assert (result.fail_a, result.fail_b, result.step_timeouts, result.trim_fail) == (0, 0, 0, 0)
+    # 15 comparators of one start word and six trials of four words each
+    assert result.entered(2) - result.entered(1) == 15 * 25 + 1
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_sees_comparator_k_past_wrong_neighbours(tmp_path, sign):
+    # alternate neighbours sit 30 mV off, so the ones count at tap k is off by one
+    # whatever comparator k says
+    rng = random.Random(31)
+    offsets = [sign * (30.0 if j % 2 == 0 else -30.0) + rng.uniform(-4.0, 4.0) for j in range(30)]
+    result = run_bringup(tmp_path, offsets, 420)
+    assert result.trims_a == [expected_trim(v) for v in offsets[:15]]
+    assert result.trims_b == [expected_trim(v) for v in offsets[15:]]
+    assert result.trim_fail == 0
+
+
+def test_trim_fail_beyond_range_times_out_and_bring_up_goes_on(tmp_path):
+    offsets = random_offsets(6, spread=50.0)
+    offsets[5] = 100.0          # a5 never reads high within the range
+    offsets[15 + 9] = -100.0    # b9 always reads high
+    writes = [(regmap.LIMITS, TRIM_LIMIT)]
+    result = run_bringup(tmp_path, offsets, TRIM_LIMIT + 200, writes=writes)
+    assert (result.fail_a, result.fail_b) == (1 << 5, 1 << 9)
+    assert result.trim_fail == 1 and result.timeout == 1
+    assert result.step_timeouts & 1 == 1
+    assert result.trims_a[5] == 63 and result.trims_b[9] == 0
+    good_a = [i for i in range(15) if i != 5]
+    good_b = [i for i in range(15) if i != 9]
+    assert [result.trims_a[i] for i in good_a] == [expected_trim(offsets[i]) for i in good_a]
+    assert [result.trims_b[i] for i in good_b] == [expected_trim(offsets[15 + i]) for i in good_b]
+    # the step ends at its time-out, and the CDR acquire follows
+    assert TRIM_LIMIT <= result.entered(2) - result.entered(1) <= TRIM_LIMIT + 2
+    assert result.states[-1][1] >= 2
+
+
+# sign-sign LMS against a closed-loop equaliser in the testbench
+
+FIELD = {name: offset for offset, name in enumerate(regmap.BANK_FIELDS + ("level",))}
+
+
+def run_lms(workdir, channel_a, channel_b, start_a, start_b, shifts, rate, mask, words, seed=5):
+    """Channels are (main, post, pre, offset) in 10 mV; starts are the seven bank registers."""
+    vvp = compile_bench(workdir, "lms_tb", [ROOT / "rtl" / "lms.sv"])
+    setup = workdir / "setup.txt"
+    setup.write_text(
+        " ".join(str(v) for v in channel_a) + "\n" + " ".join(str(v) for v in channel_b) + "\n"
+        + " ".join(str(v) for v in start_a) + "\n" + " ".join(str(v) for v in start_b) + "\n"
+        + f"{shifts:04x} {rate:x} {mask:02x} {words} {seed}\n")
+    log = workdir / "lms.log"
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+setup={setup}", f"+log={log}"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    rows = [line.split() for line in log.read_text().splitlines()]
+    assert rows[-1] == ["E", str(words)]
+    return [[int(v) for v in row[2:16]] for row in rows if row[0] == "W"]
+
+
+def bank(level=96, **fields):
+    values = [0] * 7
+    values[FIELD["level"]] = level
+    for name, value in fields.items():
+        values[FIELD[name]] = value
+    return values
+
+
+def settled_value(history, column, tail=100):
+    values = [row[column] for row in history[-tail:]]
+    return sum(values) / len(values), min(values), max(values)
+
+
+@pytest.mark.parametrize("start", [(0, 0), (100, -80)])
+def test_lms_dfe_tap_converges_from_both_sides(tmp_path, start):
+    # post-cursors of 3 and -1 (10 mV units) on a main cursor of 6 need 4*dfe = 64*post
+    history = run_lms(tmp_path, (6, 3, 0, 0), (6, -1, 0, 0), bank(dfe=start[0]), bank(dfe=start[1]),
+                      shifts=0x4444, rate=0, mask=1 << FIELD["dfe"], words=400)
+    for column, target in ((FIELD["dfe"], 48), (7 + FIELD["dfe"], -16)):
+        mean, low, high = settled_value(history, column)
+        assert abs(mean - target) <= 1.0 and target - 2 <= low and high <= target + 2
+
+
+@pytest.mark.parametrize("field, targets, starts", [
+    ("dc", (16, -48), [(0, 0), (40, -90)]),
+    ("level", (80, 48), [(96, 20), (40, 120)]),
+])
+def test_lms_dc_and_level_converge_from_both_sides(tmp_path, field, targets, starts):
+    # dc: offsets of 1 and -3 on a main cursor of 6; level: main cursors of 5 and 3
+    channel_a, channel_b = ((6, 0, 0, 1), (6, 0, 0, -3)) if field == "dc" else ((5, 0, 0, 0), (3, 0, 0, 0))
+    for start in starts:
+        start_a = bank(**{field: start[0]}) if field == "dc" else bank(level=start[0])
+        start_b = bank(**{field: start[1]}) if field == "dc" else bank(level=start[1])
+        history = run_lms(tmp_path, channel_a, channel_b, start_a, start_b,
+                          shifts=0x4444, rate=0, mask=1 << FIELD[field], words=400)
+        for column, target in ((FIELD[field], targets[0]), (7 + FIELD[field], targets[1])):
+            mean, low, high = settled_value(history, column)
+            assert abs(mean - target) <= 1.0 and target - 2 <= low and high <= target + 2, (start, column)
+
+
+@pytest.mark.parametrize("shifts, rate, per_word", [(0x4444, 0, 0.5), (0x5555, 0, 0.25), (0x4444, 1, 0.25)])
+def test_lms_step_size_and_update_rate(tmp_path, shifts, rate, per_word):
+    # far from its target every vote of the dfe tap agrees: 8 votes of 2^-shift a used word
+    history = run_lms(tmp_path, (6, 3, 0, 0), (6, -1, 0, 0), bank(), bank(),
+                      shifts=shifts, rate=rate, mask=1 << FIELD["dfe"], words=60)
+    moved = history[50][FIELD["dfe"]] - history[10][FIELD["dfe"]]
+    assert abs(moved - 40 * per_word) <= 1
+    assert history[50][7 + FIELD["dfe"]] < 0
+
+
+def test_lms_post_cursor_weight_moves_against_the_cursor(tmp_path):
+    history = run_lms(tmp_path, (6, 3, 0, 0), (6, -1, 0, 0), bank(), bank(),
+                      shifts=0x4444, rate=0, mask=1 << FIELD["w1"], words=400)
+    mean_a, _, _ = settled_value(history, FIELD["w1"])
+    mean_b, _, _ = settled_value(history, 7 + FIELD["w1"])
+    # zero forcing gives -64*post/main = -32 and +10.7
+    assert -40 <= mean_a <= -24
+    assert 6 <= mean_b <= 16

@@ -107,7 +107,7 @@ module regs (
   function automatic logic [15:0] reset_value(input logic [7:0] addr);
     if (addr == CONTROL)                            return 16'h0008;
     if (addr == CDR_GAIN)                           return 16'h002a;
-    if (addr == CDR_LOCK)                           return 16'h0840;
+    if (addr == CDR_LOCK)                           return 16'h0820;
     if (addr == LMS_STEP)                           return 16'h7777;
     if (addr == LMS_RATE)                           return 16'h7f81;
     if (addr == LIMITS)                             return 16'd2500;

@@ -316,6 +316,6 @@ module sequencer (
   assign cal_sel    = (state == TRIM) ? 15'(15'd1 << index) : '0;
   assign clocks_on  = state != RESET;
   assign cdr_enable = !manual && !idle && state >= ACQUIRE;
-  assign lms_enable = !manual && !idle && !waking && state >= ADAPT;
+  assign lms_enable = !manual && !idle && !was_idle && !waking && state >= ADAPT;
 
 endmodule

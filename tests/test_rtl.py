@@ -242,7 +242,7 @@ def test_registers_reset_values(tmp_path):
     assert values[regmap.CAL_SEL] == 0
     assert values[regmap.CDR_GAIN] == 0x002A
     assert values[regmap.CDR_OFFSET] == 0
-    assert values[regmap.CDR_LOCK] == 0x0840
+    assert values[regmap.CDR_LOCK] == 0x0820
     assert values[regmap.LMS_STEP] == 0x7777
     assert values[regmap.LMS_CONTROL] == 0x7F81
     assert [values[regmap.LIMITS + s] for s in range(4)] == [2500, 5000, 30000, 500]
@@ -345,6 +345,7 @@ class Bringup:
     bank_a: list
     bank_b: list
     errors: int
+    steps: tuple
     trace: list
 
     def entered(self, state):
@@ -365,7 +366,7 @@ def run_bringup(workdir, offsets, words, writes=(), extra=()):
     assert run.returncode == 0, run.stdout + run.stderr
     rows = [line.split() for line in log.read_text().splitlines()]
     assert rows and rows[-1][0] == "E" and int(rows[-1][1]) == words, "testbench did not finish"
-    one = {row[0]: row[1:] for row in rows if row[0] in "TFPBE"}
+    one = {row[0]: row[1:] for row in rows if row[0] in "TFPBKE"}
     fail_a, fail_b, timeouts, trim_fail, timeout = one["F"]
     return Bringup(
         states=[tuple(int(v) for v in row[1:]) for row in rows if row[0] == "S"],
@@ -377,6 +378,7 @@ def run_bringup(workdir, offsets, words, writes=(), extra=()):
         pi_code=int(one["P"][0]), frequency=int(one["P"][1]), link_up=int(one["P"][2]),
         bank_a=[int(v) for v in one["B"][:7]], bank_b=[int(v) for v in one["B"][7:]],
         errors=int(one["E"][1]),
+        steps=tuple(int(v) for v in one["K"]),
         trace=[row[1:] for row in rows if row[0] == "W"],
     )
 
@@ -508,3 +510,162 @@ def test_lms_post_cursor_weight_moves_against_the_cursor(tmp_path):
     # zero forcing gives -64*post/main = -32 and +10.7
     assert -40 <= mean_a <= -24
     assert 6 <= mean_b <= 16
+
+
+# baud-rate Mueller-Muller CDR
+
+def pulse_words(rng, cursors, count, amplitude=6.0):
+    """Words of codes and ideal decisions for a pulse with (pre, main, post) cursors."""
+    pre, main, post = cursors
+    symbols = [rng.choice((-1, 1)) for _ in range(16 * count + 2)]
+    rows = []
+    for w in range(count):
+        codes, decisions = [], 0
+        for k in range(16):
+            n = 16 * w + k + 1
+            level = amplitude * (main * symbols[n] + post * symbols[n - 1] + pre * symbols[n + 1])
+            codes.append(min(15, max(0, math.floor((level + 15) / 2 + 0.5))))
+            decisions |= (symbols[n] > 0) << k
+        rows.append((codes, decisions))
+    return rows
+
+
+def run_cdr(workdir, rows, kp_shift=10, ki_shift=4, lock_offset=0):
+    vvp = compile_bench(workdir, "cdr_tb", [ROOT / "rtl" / "cdr.sv"])
+    stimulus = workdir / "cdr.txt"
+    lines = [f"{kp_shift:x} {ki_shift:x} {lock_offset & 0xFF:02x}"]
+    for codes, decisions in rows:
+        packed = sum(c << (4 * k) for k, c in enumerate(codes))
+        lines.append(f"{packed:016x} {decisions:04x} 1")
+    stimulus.write_text("\n".join(lines) + "\n")
+    log = workdir / "cdr.log"
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+stimulus={stimulus}", f"+log={log}"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    out = [line.split() for line in log.read_text().splitlines()]
+    assert out[-1] == ["E"] and len(out) == len(rows) + 1
+    return [tuple(int(v) for v in row[1:]) for row in out[:-1]]
+
+
+@pytest.mark.parametrize("cursors, expected", [((0.0, 1.0, 0.5), "up"), ((0.5, 1.0, 0.0), "down")])
+def test_mm_detector_sign_on_early_and_late_pulse(tmp_path, cursors, expected):
+    # a post-cursor larger than the pre-cursor means the sample is early, so the
+    # phase must move later (code up)
+    rows = pulse_words(random.Random(2), cursors, 60)
+    votes = run_cdr(tmp_path, rows)[2:]
+    ups = sum(row[0] for row in votes)
+    downs = sum(row[1] for row in votes)
+    if expected == "up":
+        assert ups >= 0.95 * len(votes) and downs == 0
+    else:
+        assert downs >= 0.95 * len(votes) and ups == 0
+
+
+@pytest.mark.parametrize("offset, expected", [(3, "down"), (-3, "up")])
+def test_lock_offset_moves_the_detector_null(tmp_path, offset, expected):
+    rows = pulse_words(random.Random(3), (0.3, 1.0, 0.3), 60)
+    votes = run_cdr(tmp_path, rows, lock_offset=offset)[2:]
+    ups = sum(row[0] for row in votes)
+    downs = sum(row[1] for row in votes)
+    assert (ups if expected == "up" else downs) >= 0.9 * len(votes)
+
+
+def test_cdr_proportional_and_integral_paths_match_their_gains(tmp_path):
+    rows = pulse_words(random.Random(4), (0.0, 1.0, 0.5), 80)
+    kp_shift, ki_shift = 9, 5
+    log = run_cdr(tmp_path, rows, kp_shift=kp_shift, ki_shift=ki_shift)
+    fraction = frequency = 0
+    ups = 0
+    for up, down, phase_up, phase_down, logged_frequency in log:
+        vote = up - down
+        step = max(-4095, min(4095, frequency + (vote << kp_shift)))
+        total = fraction + step
+        predicted = (int(total >= 4096), int(total <= -4096))
+        assert (phase_up, phase_down) == predicted
+        assert logged_frequency == frequency
+        fraction = total - 4096 * predicted[0] + 4096 * predicted[1]
+        frequency += vote << ki_shift
+        ups += phase_up
+    # a steady early vote ramps the frequency by 32/4096 code a word
+    assert log[-1][4] == (sum(row[0] for row in log[:-1])) << ki_shift
+    assert ups > 20
+
+
+LOCK_CODE = 40
+CODE_PS = 250 / 128
+
+
+@pytest.mark.parametrize("ppm", [100, -100])
+def test_cdr_follows_a_frequency_offset_with_its_integrator(tmp_path, ppm):
+    offsets = random_offsets(4)
+    result = run_bringup(tmp_path, offsets, 3000, extra=[f"+ppm={ppm}", "+trace", f"+lock={LOCK_CODE}"])
+    rows = [row for row in result.trace if int(row[0]) > 1500]
+    # 100 ppm of a 2 ns word is 0.1024 code a word, 419 in 1/4096 code
+    frequency = sum(int(row[7]) for row in rows) / len(rows)
+    assert 0.85 * 419 <= frequency * (1 if ppm > 0 else -1) <= 1.15 * 419
+    errors = []
+    for row in rows:
+        word, code = int(row[0]), int(row[6])
+        drift = ppm * 1e-6 * (word * 2000 + 1350) / CODE_PS
+        error = (code - LOCK_CODE - drift) % 64
+        errors.append(error - 64 if error >= 32 else error)
+    assert max(abs(e) for e in errors) <= 4
+    steps, wraps, widest = result.steps
+    assert steps >= 100 and wraps >= 1 and widest == 1
+
+
+# whole bring-up and idle
+
+FAST_BRINGUP = [
+    (regmap.LMS_STEP, 0x5555), (regmap.LMS_CONTROL, 0x7F80),
+    (regmap.LIMITS + 1, 1000), (regmap.LIMITS + 2, 1500), (regmap.LIMITS + 3, 256),
+]
+
+
+def test_bring_up_reaches_link_up(tmp_path):
+    offsets = random_offsets(4)
+    result = run_bringup(tmp_path, offsets, 2600, writes=FAST_BRINGUP)
+    assert [state for _, state, _ in result.states] == [0, 1, 2, 3, 4, 5]
+    assert result.link_up == 1 and result.timeout == 0 and result.trim_fail == 0
+    assert result.trims_a == [expected_trim(v) for v in offsets[:15]]
+
+
+def test_idle_in_every_bring_up_state(tmp_path):
+    offsets = random_offsets(4)
+    result = run_bringup(tmp_path, offsets, 3000, writes=FAST_BRINGUP,
+                         extra=["+trace", "+idle_delay=2", "+idle_words=40"])
+    assert {state for _, state, value in result.idles if value == 1} == {0, 1, 2, 3, 4, 5}
+
+    rows = result.trace
+    windows, start = [], None
+    for n, row in enumerate(rows):
+        if row[2] == "1" and start is None:
+            start = n
+        elif row[2] == "0" and start is not None:
+            windows.append((start, n))
+            start = None
+    assert len(windows) == 6
+
+    # state, time-out count, code, integrator, trims and weights all hold, and the clocks stop
+    for begin, end in windows:
+        held = rows[begin + 1]
+        for row in rows[begin + 1:end]:
+            assert row[3] == row[4] == "0", f"sub-ADC clocks run in idle at word {row[0]}"
+            assert [row[1], row[6], row[7], row[8], row[9], row[10], row[11], row[12]] == \
+                   [held[1], held[6], held[7], held[8], held[9], held[10], held[11], held[12]], \
+                   f"something moved in idle at word {row[0]}"
+
+    # after wake no weight moves until the CDR has settled again
+    for begin, end in windows:
+        if int(rows[begin][1]) < 3:
+            continue
+        settle = next(n for n in range(end, len(rows)) if rows[n][14] == "1")
+        assert all(row[15] == "0" for row in rows[end:settle + 1])
+        assert all(row[11] == rows[end][11] and row[12] == rows[end][12] for row in rows[end:settle + 2])
+        assert settle - end < 600
+
+    # the interrupted trim search starts again and still finds every threshold
+    assert result.trims_a == [expected_trim(v) for v in offsets[:15]]
+    assert result.trims_b == [expected_trim(v) for v in offsets[15:]]
+    assert result.states[-1][1] == 5 and result.link_up == 1
+    assert result.errors == 0

@@ -153,10 +153,36 @@ module bringup_tb #(parameter int SETTLE_PS = 2000);
     end
     last_state = dut.seq_state;
     if ($test$plusargs("trace"))
-      $fdisplay(log, "W %0d %0d %0d %0d %0d %0d %0d %0d %0d %h %h %h %h %0d",
+      $fdisplay(log, "W %0d %0d %0d %0d %0d %0d %0d %0d %0d %h %h %h %h %0d %0d %0d",
                 word_count, dut.seq_state, dut.idle_now, clk_en_a, clk_en_b, cal_en,
                 pi_code(), $signed(dut.cdr_frequency), dut.u_sequencer.elapsed,
-                trim_a, trim_b, bank_a, bank_b, data_valid);
+                trim_a, trim_b, bank_a, bank_b, data_valid, dut.cdr_settled, dut.lms_enable);
+  end
+
+  // interpolator cells: cell j takes quadrant phase quad + therm[j], so a code
+  // step must change exactly one cell, across a quadrant boundary and the wrap too
+  int steps = 0, wraps = 0, widest = 0;
+  logic [1:0]  last_quad = '0;
+  logic [31:0] last_therm = '0;
+
+  always @(posedge clk_word) begin
+    int changed, now_code, was_code;
+    #2;
+    changed = 0;
+    for (int j = 0; j < 32; j++)
+      if (2'(pi_quad + 2'(pi_therm[j])) != 2'(last_quad + 2'(last_therm[j]))) changed++;
+    if (pi_quad != last_quad || pi_therm != last_therm) begin
+      was_code = 0;
+      for (int j = 0; j < 32; j++) was_code += int'(last_therm[j]);
+      was_code += 32 * last_quad;
+      now_code = pi_code();
+      steps++;
+      if ((was_code == 127 && now_code == 0) || (was_code == 0 && now_code == 127)) wraps++;
+      if (changed > widest) widest = changed;
+      if (changed != 1) $fdisplay(log, "C %0d %0d %0d %0d", word_count, was_code, now_code, changed);
+    end
+    last_quad  = pi_quad;
+    last_therm = pi_therm;
   end
 
   task automatic write_register(input logic [7:0] addr, input logic [15:0] value);
@@ -243,6 +269,7 @@ module bringup_tb #(parameter int SETTLE_PS = 2000);
     for (int f = 0; f < 7; f++) $fwrite(log, " %0d", dut.u_regs.regfile[8'h30 + f]);
     for (int f = 0; f < 7; f++) $fwrite(log, " %0d", dut.u_regs.regfile[8'h38 + f]);
     $fdisplay(log, "");
+    $fdisplay(log, "K %0d %0d %0d", steps, wraps, widest);
     $fdisplay(log, "E %0d %0d", word_count, dut.check_errors);
     $fclose(log);
     $finish;

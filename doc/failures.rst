@@ -218,3 +218,36 @@ Lane at ff_cold stops early
    Cause: not found yet. The same deck runs to its end at the other four corners, and the default
    sparse solver stops at the same instant as KLU.
    Fix: open. The attempts are recorded in :doc:`lane_attempts`.
+
+Logic
+-----
+
+Trim votes one trial behind
+   Symptom: in the bring-up testbench, whose comparators settle one word after a trim change, the
+   search returned 15 for a comparator whose answer is 19, and every code was off in the same way.
+   Cause: the trial code reached the comparator through the register file one word after the
+   sequencer began to count its trial, so the voted word held samples of the previous trial.
+   Fix: the trial code drives the comparator at the edge that starts the trial, and the register
+   file takes it one word later. The search is now right with up to 3 ns of comparator settling.
+
+CDR never settled
+   Symptom: CDR acquire always ran to its time-out, with the detector votes balanced.
+   Cause: the signed vote balance was compared with an unsigned threshold, so any negative balance
+   failed.
+   Fix: both sides of the comparison are signed.
+
+CDR settled with its integrator off
+   Symptom: at 0 ppm the CDR reported settled with its integrator at -196, about 0.05 code a word.
+   Cause: a threshold of 64 votes in 256 words lets the proportional path carry an integrator
+   error of up to a quarter of its step.
+   Fix: the threshold is 32 votes from reset.
+
+LMS free for one word after wake
+   Symptom: the LMS enable rose for the first word after idle, before the hold for the CDR began.
+   Cause: the wake flag was set from the registered idle one word late.
+   Fix: the LMS is also held in the first word after idle.
+
+Checker errors after idle
+   Symptom: three errors were counted when the link woke from idle in the run step.
+   Cause: the checker's history spanned the gap in the data.
+   Fix: idle disables the checker, which releases lock and primes itself again on wake.

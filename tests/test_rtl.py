@@ -669,3 +669,92 @@ def test_idle_in_every_bring_up_state(tmp_path):
     assert result.trims_b == [expected_trim(v) for v in offsets[15:]]
     assert result.states[-1][1] == 5 and result.link_up == 1
     assert result.errors == 0
+
+
+# the transistor lane's preload
+
+def run_wrapper(workdir, codes, stream):
+    vvp = workdir / "cosim_tb.vvp"
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-s", "cosim_tb", "-o", str(vvp), str(BENCHES / "cosim_tb.sv"),
+         str(cosim.WRAPPER)] + [str(s) for s in RTL],
+        capture_output=True, text=True,
+    )
+    assert build.returncode == 0, build.stderr
+    regmap.write_codes(workdir / "codes.txt", codes)
+    stimulus = workdir / "stimulus.txt"
+    stimulus.write_text("".join(f"{thermometer(stream[n]):04x} {thermometer(stream[n + 1]):04x}\n"
+                                for n in range(0, len(stream), 2)))
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+stimulus={stimulus}", f"+log={workdir / 'out.txt'}"],
+                         capture_output=True, text=True, cwd=workdir)
+    assert run.returncode == 0 and "FATAL" not in run.stdout, run.stdout + run.stderr
+    assert f"{len(regmap.encode(codes))} registers preloaded" in run.stdout
+    lines = (workdir / "out.txt").read_text().splitlines()
+    assert lines[-1] == f"E {len(stream) // 2}"
+    samples = []
+    for line in lines[:-1]:
+        _, time_ps, value = line.split()
+        word = int(value, 16)
+        samples.append({"time_ps": int(time_ps), **{name: (word >> j) & 1 for j, name in enumerate(cosim.OUTPUTS)}})
+    return samples, cosim.read_words(workdir / "words.txt")
+
+
+def test_preload_freezes_every_loop_and_matches_the_reference(tmp_path):
+    rng = random.Random(17)
+    codes = {"trims_a": [rng.randrange(64) for _ in range(15)],
+             "trims_b": [rng.randrange(64) for _ in range(15)],
+             "bank_a": BANK_A, "bank_b": BANK_B, "pi_code": 93,
+             "cal_en": 0, "clk_en_a": 1, "clk_en_b": 1}
+    stream = [rng.randrange(16) for _ in range(2 * 1200)]
+    samples, words = run_wrapper(tmp_path, codes, stream)
+
+    # from the end of reset on, every static output holds the preloaded value
+    def field(sample, name, width):
+        return sum(sample[f"{name}{j}"] << j for j in range(width))
+
+    after = [sample for sample in samples if sample["time_ps"] > 1350]
+    assert len(after) > 2000
+    for sample in after:
+        assert [field(sample, "trim_a", 90) >> 6 * i & 63 for i in range(15)] == codes["trims_a"]
+        assert [field(sample, "trim_b", 90) >> 6 * i & 63 for i in range(15)] == codes["trims_b"]
+        assert field(sample, "cal_sel", 15) == 0 and sample["cal_en"] == 0
+        assert sample["clk_en_a"] == 1 and sample["clk_en_b"] == 1
+
+    # the interpolator code is registered on the first clk_word edge
+    for sample in after:
+        if sample["time_ps"] > 4000:
+            assert field(sample, "pi_quad", 2) == 93 >> 5
+            assert field(sample, "pi_therm", 32) == (1 << (93 & 31)) - 1
+
+    # levels and decisions of every word follow the fixed banks
+    start = next(p for p in range(len(stream) - 15) if stream[p:p + 16] == list(words[0].codes))
+    assert start % 2 == 0
+    checked = 0
+    for j, word in enumerate(words[1:], 1):
+        begin = start + 16 * j
+        if begin + 17 > len(stream):
+            break
+        assert list(word.codes) == stream[begin:begin + 16]
+        previous = words[j - 1].bits()[15]
+        levels, decisions = cosim.equalise(stream[:begin + 17], BANK_A, BANK_B, previous, begin)
+        assert list(word.y) == levels and word.bits() == decisions, f"word {j}"
+        checked += 1
+    assert checked >= 140
+
+
+def test_without_the_preload_the_sequencer_takes_over(tmp_path):
+    # the same wrapper without manual mode must move the trims, so the check above can fail
+    codes = {"trims_a": [32] * 15, "trims_b": [32] * 15, "bank_a": BANK_A, "bank_b": BANK_B,
+             "pi_code": 93, "cal_en": 0, "clk_en_a": 1, "clk_en_b": 1}
+    original = regmap.encode
+
+    def without_manual(values):
+        return [(a, v & ~regmap.MANUAL if a == regmap.CONTROL else v) for a, v in original(values)]
+
+    regmap.encode = without_manual
+    try:
+        samples, _ = run_wrapper(tmp_path, codes, [0] * (2 * 400))
+    finally:
+        regmap.encode = original
+    assert any(sample["cal_en"] for sample in samples)
+    assert any(sum(s[f"cal_sel{k}"] for k in range(15)) == 1 for s in samples)

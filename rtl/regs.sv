@@ -72,7 +72,7 @@ module regs (
   localparam logic [7:0] CDR_OFFSET = 8'h06;
   localparam logic [7:0] CDR_LOCK   = 8'h07;
   localparam logic [7:0] LMS_STEP   = 8'h08;
-  localparam logic [7:0] LMS_RATE   = 8'h09;
+  localparam logic [7:0] LMS_CONTROL   = 8'h09;
   localparam logic [7:0] LIMITS     = 8'h0a;
   localparam logic [7:0] TRIM_A     = 8'h10;
   localparam logic [7:0] TRIM_B     = 8'h20;
@@ -93,7 +93,7 @@ module regs (
     if (addr == CDR_OFFSET)                            return 16'h00ff;
     if (addr == CDR_LOCK)                              return 16'h0fff;
     if (addr == LMS_STEP)                              return 16'hffff;
-    if (addr == LMS_RATE)                              return 16'h7fff;
+    if (addr == LMS_CONTROL)                              return 16'h7fff;
     if (addr >= LIMITS && addr < LIMITS + 8'd4)        return 16'hffff;
     if (addr >= TRIM_A && addr < TRIM_A + 8'd15)       return 16'h003f;
     if (addr >= TRIM_B && addr < TRIM_B + 8'd15)       return 16'h003f;
@@ -109,7 +109,7 @@ module regs (
     if (addr == CDR_GAIN)                           return 16'h002a;
     if (addr == CDR_LOCK)                           return 16'h0820;
     if (addr == LMS_STEP)                           return 16'h7777;
-    if (addr == LMS_RATE)                           return 16'h7f81;
+    if (addr == LMS_CONTROL)                           return 16'h7f81;
     if (addr == LIMITS)                             return 16'd2500;
     if (addr == LIMITS + 8'd1)                      return 16'd5000;
     if (addr == LIMITS + 8'd2)                      return 16'd30000;
@@ -190,9 +190,9 @@ module regs (
   assign cdr_threshold = regfile[CDR_LOCK[5:0]][7:0];
   assign cdr_window    = regfile[CDR_LOCK[5:0]][11:8];
   assign lms_shift     = regfile[LMS_STEP[5:0]];
-  assign lms_rate      = regfile[LMS_RATE[5:0]][3:0];
-  assign lms_window    = regfile[LMS_RATE[5:0]][7:4];
-  assign lms_mask      = regfile[LMS_RATE[5:0]][14:8];
+  assign lms_rate      = regfile[LMS_CONTROL[5:0]][3:0];
+  assign lms_window    = regfile[LMS_CONTROL[5:0]][7:4];
+  assign lms_mask      = regfile[LMS_CONTROL[5:0]][14:8];
 
   for (genvar s = 0; s < 4; s++) begin : g_limit
     assign step_limits[s] = regfile[LIMITS + s];

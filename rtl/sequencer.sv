@@ -57,14 +57,11 @@ module sequencer (
   logic [15:0] limit;
   logic        timed_out;
 
-  always_comb
-    case (state)
-      TRIM:    limit = step_limits[0];
-      ACQUIRE: limit = step_limits[1];
-      ADAPT:   limit = step_limits[2];
-      LOCK:    limit = step_limits[3];
-      default: limit = '1;
-    endcase
+  assign limit = (state == TRIM)    ? step_limits[0]
+               : (state == ACQUIRE) ? step_limits[1]
+               : (state == ADAPT)   ? step_limits[2]
+               : (state == LOCK)    ? step_limits[3]
+               : '1;
 
   assign timed_out = elapsed >= limit;
 

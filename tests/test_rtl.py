@@ -758,3 +758,25 @@ def test_without_the_preload_the_sequencer_takes_over(tmp_path):
         regmap.encode = original
     assert any(sample["cal_en"] for sample in samples)
     assert any(sum(s[f"cal_sel{k}"] for k in range(15)) == 1 for s in samples)
+
+
+def test_register_map_matches_the_rtl():
+    text = (ROOT / "rtl" / "regs.sv").read_text()
+    rtl = {name: int(value, 16) for name, value in
+           re.findall(r"localparam logic \[7:0\] (\w+)\s*= 8'h([0-9a-f]{2});", text)}
+    python = {"CONTROL": regmap.CONTROL, "PI_CODE": regmap.PI_CODE, "STATUS": regmap.STATUS,
+              "ERRORS": regmap.ERRORS, "CAL_SEL": regmap.CAL_SEL, "CDR_GAIN": regmap.CDR_GAIN,
+              "CDR_OFFSET": regmap.CDR_OFFSET, "CDR_LOCK": regmap.CDR_LOCK, "LMS_STEP": regmap.LMS_STEP,
+              "LMS_CONTROL": regmap.LMS_CONTROL, "LIMITS": regmap.LIMITS, "TRIM_A": regmap.TRIM_A,
+              "TRIM_B": regmap.TRIM_B, "BANK_A": regmap.BANK_A, "BANK_B": regmap.BANK_B,
+              "SEQUENCE": regmap.SEQUENCE, "FAIL_A": regmap.FAIL_A, "FAIL_B": regmap.FAIL_B,
+              "FREQUENCY": regmap.FREQUENCY, "CAL_WORD": regmap.CAL_WORD}
+    assert rtl == python
+    assert "assign manual       = regfile[CONTROL[5:0]][5];" in text
+    assert regmap.MANUAL == 1 << 5
+
+
+def test_encode_selects_manual_mode():
+    codes = {"trims_a": [32] * 15, "trims_b": [32] * 15, "bank_a": ZERO_BANK, "bank_b": ZERO_BANK,
+             "pi_code": 0, "cal_en": 0, "clk_en_a": 1, "clk_en_b": 1}
+    assert dict(regmap.encode(codes))[regmap.CONTROL] == 0x2E

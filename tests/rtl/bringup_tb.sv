@@ -117,11 +117,10 @@ module bringup_tb #(parameter int SETTLE_PS = 2000);
 
   logic [6:0][7:0] bank_a, bank_b;
 
-  always_comb
-    for (int f = 0; f < 7; f++) begin
-      bank_a[f] = dut.u_regs.regfile[8'h30 + f][7:0];
-      bank_b[f] = dut.u_regs.regfile[8'h38 + f][7:0];
-    end
+  for (genvar f = 0; f < 7; f++) begin : g_bank
+    assign bank_a[f] = dut.u_regs.regfile[8'h30 + f][7:0];
+    assign bank_b[f] = dut.u_regs.regfile[8'h38 + f][7:0];
+  end
 
   // with +idle_delay=D +idle_words=L idle is asserted for L words, D words after
   // the first entry into each bring-up state

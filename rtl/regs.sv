@@ -63,26 +63,26 @@ module regs (
   output logic [3:0][15:0]  step_limits
 );
 
-  localparam logic [7:0] CONTROL    = 8'h00;
-  localparam logic [7:0] PI_CODE    = 8'h01;
-  localparam logic [7:0] STATUS     = 8'h02;
-  localparam logic [7:0] ERRORS     = 8'h03;
-  localparam logic [7:0] CAL_SEL    = 8'h04;
-  localparam logic [7:0] CDR_GAIN   = 8'h05;
-  localparam logic [7:0] CDR_OFFSET = 8'h06;
-  localparam logic [7:0] CDR_LOCK   = 8'h07;
-  localparam logic [7:0] LMS_STEP   = 8'h08;
-  localparam logic [7:0] LMS_CONTROL   = 8'h09;
-  localparam logic [7:0] LIMITS     = 8'h0a;
-  localparam logic [7:0] TRIM_A     = 8'h10;
-  localparam logic [7:0] TRIM_B     = 8'h20;
-  localparam logic [7:0] BANK_A     = 8'h30;
-  localparam logic [7:0] BANK_B     = 8'h38;
-  localparam logic [7:0] SEQUENCE   = 8'h40;
-  localparam logic [7:0] FAIL_A     = 8'h41;
-  localparam logic [7:0] FAIL_B     = 8'h42;
-  localparam logic [7:0] FREQUENCY  = 8'h43;
-  localparam logic [7:0] CAL_WORD   = 8'h44;
+  localparam logic [7:0] CONTROL     = 8'h00;
+  localparam logic [7:0] PI_CODE     = 8'h01;
+  localparam logic [7:0] STATUS      = 8'h02;
+  localparam logic [7:0] ERRORS      = 8'h03;
+  localparam logic [7:0] CAL_SEL     = 8'h04;
+  localparam logic [7:0] CDR_GAIN    = 8'h05;
+  localparam logic [7:0] CDR_OFFSET  = 8'h06;
+  localparam logic [7:0] CDR_LOCK    = 8'h07;
+  localparam logic [7:0] LMS_STEP    = 8'h08;
+  localparam logic [7:0] LMS_CONTROL = 8'h09;
+  localparam logic [7:0] LIMITS      = 8'h0a;
+  localparam logic [7:0] TRIM_A      = 8'h10;
+  localparam logic [7:0] TRIM_B      = 8'h20;
+  localparam logic [7:0] BANK_A      = 8'h30;
+  localparam logic [7:0] BANK_B      = 8'h38;
+  localparam logic [7:0] SEQUENCE    = 8'h40;
+  localparam logic [7:0] FAIL_A      = 8'h41;
+  localparam logic [7:0] FAIL_B      = 8'h42;
+  localparam logic [7:0] FREQUENCY   = 8'h43;
+  localparam logic [7:0] CAL_WORD    = 8'h44;
 
   // bank registers in address order: wpre w1 w2 w3 dfe dc level
   function automatic logic [15:0] write_mask(input logic [7:0] addr);
@@ -93,7 +93,7 @@ module regs (
     if (addr == CDR_OFFSET)                            return 16'h00ff;
     if (addr == CDR_LOCK)                              return 16'h0fff;
     if (addr == LMS_STEP)                              return 16'hffff;
-    if (addr == LMS_CONTROL)                              return 16'h7fff;
+    if (addr == LMS_CONTROL)                           return 16'h7fff;
     if (addr >= LIMITS && addr < LIMITS + 8'd4)        return 16'hffff;
     if (addr >= TRIM_A && addr < TRIM_A + 8'd15)       return 16'h003f;
     if (addr >= TRIM_B && addr < TRIM_B + 8'd15)       return 16'h003f;
@@ -109,7 +109,7 @@ module regs (
     if (addr == CDR_GAIN)                           return 16'h002a;
     if (addr == CDR_LOCK)                           return 16'h0820;
     if (addr == LMS_STEP)                           return 16'h7777;
-    if (addr == LMS_CONTROL)                           return 16'h7f81;
+    if (addr == LMS_CONTROL)                        return 16'h7f81;
     if (addr == LIMITS)                             return 16'd2500;
     if (addr == LIMITS + 8'd1)                      return 16'd5000;
     if (addr == LIMITS + 8'd2)                      return 16'd30000;

@@ -200,8 +200,8 @@ module sequencer (
               elapsed          <= '0;
               starting         <= 1'b0;
               between          <= 1'b0;
-              trim_we_a        <= search_a && !between;
-              trim_we_b        <= search_b && !between;
+              trim_we_a        <= search_a && !between && !starting;
+              trim_we_b        <= search_b && !between && !starting;
               trim_index       <= index;
               trim_value_a     <= cut_short(seen_a, stuck_high_a[index], retry, code_a);
               trim_value_b     <= cut_short(seen_b, stuck_high_b[index], retry, code_b);

@@ -113,13 +113,13 @@ The detector is the baud-rate Mueller-Muller form taken on the raw ADC levels
    z = sum over the 16 samples of (x[k]*s[k-1] - x[k-1]*s[k]) - 16*lock_offset
 
 ``z`` averages ``16*(h(+1) - h(-1))``. No adapted tap enters it, so the LMS cannot
-cancel it. ``z > 0`` (early) moves the phase one way and ``z < 0`` the other, and a
-higher interpolator code samples later. ``lock_offset`` (signed, in 10 mV) places
+cancel it. A positive ``z`` means the samples are early and raises the
+interpolator code, which samples later. ``lock_offset`` (signed, in 10 mV) places
 the lock point where ``h(+1) - h(-1)`` equals it.
 
 Each word the sign of ``z`` adds 2^kp_shift to the phase and 2^ki_shift to the
 frequency integrator, both in 1/4096 code, and the integrator adds to the phase
-every word. A step of +100 ppm is 0.1024 code a word, so the integrator settles
+every word. An offset of +100 ppm is 0.1024 code a word, so the integrator settles
 near 419. The phase moves the interpolator code by at most one code a word,
 which switches exactly one interpolator cell, across a quadrant boundary and the
 wrap from 127 to 0 too. From the oldest sample of a word to the interpolator
@@ -145,7 +145,7 @@ in the sequencer status and bring-up goes on with the next step.
      - Time-out (reset value)
    * - 0
      - reset
-     - 16 words have passed; the sub-ADC clocks are gated
+     - 16 words have passed, with the sub-ADC clocks gated
      - none
    * - 1
      - trim

@@ -780,3 +780,16 @@ def test_encode_selects_manual_mode():
     codes = {"trims_a": [32] * 15, "trims_b": [32] * 15, "bank_a": ZERO_BANK, "bank_b": ZERO_BANK,
              "pi_code": 0, "cal_en": 0, "clk_en_a": 1, "clk_en_b": 1}
     assert dict(regmap.encode(codes))[regmap.CONTROL] == 0x2E
+
+
+def test_cdr_loop_latency_is_within_eight_words(tmp_path):
+    vvp = compile_bench(tmp_path, "latency_tb")
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    assert "latency test complete" in run.stdout
+    spans = [(int(edge) - int(sample)) / 2000 for _, sample, edge in
+             (line.split() for line in run.stdout.splitlines() if line.startswith("L "))]
+    assert len(spans) >= 16
+    # every position in a word is seen, 0.125 word apart
+    assert len({round(8 * s) for s in spans}) == 8
+    # the detector register, the code register and the interpolator register follow
+    assert max(spans) + 3 <= 8

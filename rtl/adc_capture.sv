@@ -31,8 +31,8 @@ module adc_capture (
     else if (run) early_a <= therm_a;
 
   // half-cycle path from early_a: the pair holds a (rising edge) and then b
-  // (the falling edge after it)
-  // in cal, comparator k alone is kept beside the ones count
+  // (the falling edge after it). In cal the output of comparator k is kept
+  // beside the ones count, since a wrong neighbour hides it in the count.
   logic [14:0] raw_a, raw_b;
   logic [3:0]  code_a, code_b;
   logic        tap_a, tap_b;
@@ -54,9 +54,8 @@ module adc_capture (
       tap_b  <= |(raw_b & cal_sel);
     end
 
-  // 1:8 demux
-  // 1:8 demux; the divider keeps running while the datapath is held, and the
-  // valid count starts again so that no word mixes samples from both sides of a hold
+  // 1:8 demux. The divider keeps running while the datapath is held, and the
+  // valid count starts again, so no valid word mixes samples from both sides of a hold.
   logic [2:0]       phase;
   logic [7:0][3:0]  shift_a, shift_b;
   logic [7:0]       tap_shift_a, tap_shift_b;

@@ -247,6 +247,7 @@ def test_registers_reset_values(tmp_path):
     assert values[regmap.LMS_CONTROL] == 0x7F81
     assert [values[regmap.LIMITS + s] for s in range(4)] == [2500, 5000, 30000, 500]
     assert values[regmap.STATUS] == 0x0008
+    assert [values[a] for a in range(regmap.SEQUENCE, regmap.CAL_WORD + 1)] == [0] * 5
     assert values[0xC0] == 0 and values[0xC1] == 0
 
 
@@ -793,3 +794,19 @@ def test_cdr_loop_latency_is_within_eight_words(tmp_path):
     assert len({round(8 * s) for s in spans}) == 8
     # the detector register, the code register and the interpolator register follow
     assert max(spans) + 3 <= 8
+
+
+@pytest.mark.parametrize("k", [0, 7, 14])
+def test_cal_word_reads_comparator_k_in_manual_mode(tmp_path, k):
+    # A sits one code above tap k and B at it, so comparator k reads 1 in A and 0 in B
+    # while the ones count of both differs by one only
+    control = regmap.MANUAL | regmap.CAL_EN | regmap.CLK_EN_A | regmap.CLK_EN_B | regmap.CHECK_ENABLE
+    writes = [(regmap.CONTROL, control), (regmap.CAL_SEL, 1 << k)]
+    stream = [k + 1 if n % 2 == 0 else k for n in range(2 * 64)]
+    lines = run_core(tmp_path, stream, writes=writes, extra=["+read_after", "+outputs"])
+    values = read_registers(lines)
+    assert values[regmap.CAL_WORD] == 0x00FF
+    assert values[regmap.CAL_SEL] == 1 << k
+    assert values[regmap.SEQUENCE] & 0xF == 0
+    fields = next(line.split() for line in lines if line.startswith("O "))
+    assert int(fields[3]) == 1

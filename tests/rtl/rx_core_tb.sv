@@ -58,9 +58,9 @@ module rx_core_tb;
   endtask
 
   task automatic read_back();
-    for (int a = 0; a < 66; a++) begin
+    for (int a = 0; a < 71; a++) begin
       @(negedge clk_word);
-      reg_addr = 8'(a < 64 ? a : a + 128);
+      reg_addr = 8'(a < 64 ? a : a < 69 ? a : a + 123);
       @(posedge clk_word);
       #1 $fdisplay(log, "R %02h %04h", reg_addr, reg_rdata);
     end
@@ -96,6 +96,7 @@ module rx_core_tb;
                 clk_en_a, clk_en_b, pi_quad, pi_therm);
     if ($test$plusargs("read")) read_back();
     drive();
+    if ($test$plusargs("read_after")) read_back();
     repeat (40) @(posedge clk_adc);
     $fdisplay(log, "E %0d", cycles);
     $fclose(log);

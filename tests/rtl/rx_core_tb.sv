@@ -17,6 +17,7 @@ module rx_core_tb;
   logic         link_up, trim_fail, timeout;
   logic [15:0]  data, reg_rdata;
   logic [89:0]  trim_a, trim_b;
+  logic [14:0]  cal_sel;
   logic [1:0]   pi_quad;
   logic [31:0]  pi_therm;
 
@@ -57,9 +58,9 @@ module rx_core_tb;
   endtask
 
   task automatic read_back();
-    for (int a = 0; a < 66; a++) begin
+    for (int a = 0; a < 71; a++) begin
       @(negedge clk_word);
-      reg_addr = 8'(a < 64 ? a : a + 128);
+      reg_addr = 8'(a < 64 ? a : a < 69 ? a : a + 123);
       @(posedge clk_word);
       #1 $fdisplay(log, "R %02h %04h", reg_addr, reg_rdata);
     end
@@ -86,6 +87,7 @@ module rx_core_tb;
     log = $fopen(path, "w");
     if (log == 0) $fatal(1, "cannot open %s", path);
 
+    if ($test$plusargs("idle")) idle = 1'b1;
     #100 rst_n = 1'b0;
     #(10 * HALF) rst_n = 1'b1;
     configure();
@@ -94,6 +96,7 @@ module rx_core_tb;
                 clk_en_a, clk_en_b, pi_quad, pi_therm);
     if ($test$plusargs("read")) read_back();
     drive();
+    if ($test$plusargs("read_after")) read_back();
     repeat (40) @(posedge clk_adc);
     $fdisplay(log, "E %0d", cycles);
     $fclose(log);

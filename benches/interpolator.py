@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -11,145 +10,117 @@ sys.path.insert(0, str(ROOT))
 
 from geoflash import clocks  # noqa: E402
 
-MARKER = "interpolator bench complete"
 PERIOD = clocks.PERIOD
-SETTLE = 6 * PERIOD
-PERIODS_PER_CODE = 2
-BIT_EDGE = 20e-12
-# a 2 ps step limit moves the code steps by less than 0.05 ps against 1 ps, at half the cost
-TIME_STEP = 2e-12
+# doubled wire loads on the interpolator output and the sampling network
+WIRE = 2
 # the wrap is measured on a second visit to code 0 after code 127
 SEQUENCE = list(range(clocks.CODES)) + [0]
-
-
-def code_bits(code):
-    """quad1, quad0 and therm0 .. therm31 levels (0 or 1) for one interpolator code."""
-    if not 0 <= code < clocks.CODES:
-        raise ValueError(f"code {code} out of range")
-    quad, count = divmod(code, clocks.CELLS)
-    therm = [1 if j < count else 0 for j in range(clocks.CELLS)]
-    return [quad >> 1, quad & 1] + therm
-
-
-def code_start(index):
-    return SETTLE + index * PERIODS_PER_CODE * PERIOD
+# a period's duty counts as settled within this of its value at code 0
+DUTY_SETTLED_PCT = 0.5
 
 
 def windows():
-    """Measuring window of every code: its last period, a full period after the code changed."""
-    return [(code_start(index) + (PERIODS_PER_CODE - 1) * PERIOD, code_start(index + 1))
-            for index in range(len(SEQUENCE))]
+    return clocks.code_windows(len(SEQUENCE))
 
 
-def control_lines():
-    names = ["pi_quad1", "pi_quad0"] + [f"pi_therm{j}" for j in range(clocks.CELLS)]
-    levels = np.array([code_bits(code) for code in SEQUENCE])
-    lines = ["* interpolator code, one logic output of about 1 kohm per bit"]
-    for column, name in enumerate(names):
-        points = [f"0 {{{levels[0, column]}*vdd}}"]
-        for index in range(1, len(SEQUENCE)):
-            if levels[index, column] != levels[index - 1, column]:
-                start = code_start(index) - BIT_EDGE
-                points.append(f"{start:.6e} {{{levels[index - 1, column]}*vdd}}")
-                points.append(f"{code_start(index):.6e} {{{levels[index, column]}*vdd}}")
-        lines.append(f"v{name} {name}_src 0 pwl(" + " ".join(points) + ")")
-        lines.append(f"r{name} {name}_src {name} 1k")
-    return lines
+def duty_cycles(rises, falls, period=PERIOD):
+    """(fall time, high time in percent of a period) of every pulse with both edges found."""
+    rises = np.asarray(rises, dtype=float)
+    pulses = []
+    for fall in np.asarray(falls, dtype=float):
+        rise = rises[(rises < fall) & (rises > fall - period)]
+        if rise.size:
+            pulses.append((fall, 100.0 * (fall - rise[-1]) / period))
+    if not pulses:
+        raise ValueError("no whole clock pulse")
+    return np.array(pulses)
 
 
-def deck(header, netlist, stop):
-    therm = " ".join(f"pi_therm{j}" for j in range(clocks.CELLS))
-    lines = [
-        "interpolator delay over all codes",
-        f".include {header}",
-        f".include {netlist}",
-        "* doubled wire loads on the interpolator output and the sampler clocks",
-        ".param wire=2",
-        "",
-        "* supply and enables",
-        "vdd vdd 0 {vdd}",
-        "ren en vdd 1k",
-        "ren_a en_a vdd 1k",
-        "ren_b en_b vdd 1k",
-        "",
-        "* bias block; the ctle mirror diode it sinks from is a pmos diode here",
-        "xbias ibias_ctle ibias_pi en vdd 0 bias",
-        "Nctle_diode ibias_ctle ibias_ctle vdd vdd pmos_lvt l=20n nfin=10",
-        "",
-        "* bench quadrature clocks",
-    ]
-    lines += clocks.quadrature_source_lines(nodes=("ckip", "ckin", "ckqp", "ckqn"))
-    lines += [""] + control_lines() + [
-        "",
-        "* interpolator and clock driver with their wires",
-        "xpi ckip ckin ckqp ckqn pi_quad0 pi_quad1",
-        f"+ {therm}",
-        "+ pip pin ibias_pi vdd 0 phase_interp",
-        "cpi_p pip 0 {10f*wire*cspread}",
-        "cpi_n pin 0 {10f*wire*cspread}",
-        "xclk pip pin en_a en_b ck_a ckb_a ck_b ckb_b clk_adc vdd 0 clock_driver",
-        "",
-        "* sampler loads as capacitors: 64 fins of switch gate and the gate pass devices on ck,",
-        "* 32 fins of dummy and 15 comparator clock pins of about 1.5 fF on ckb, and the wires",
-        "cck_a ck_a 0 {4f+15f*wire*cspread}",
-        "cck_b ck_b 0 {4f+15f*wire*cspread}",
-        "cckb_a ckb_a 0 {2f+22.5f+15f*wire*cspread}",
-        "cckb_b ckb_b 0 {2f+22.5f+15f*wire*cspread}",
-        "cclk_adc clk_adc 0 {3f*wire*cspread+0.5f}",
-        "",
-        ".save v(ckip_src) v(ckin_src) v(ck_a) v(ck_b) v(pip) v(pin) i(vdd)",
-        f".tran {TIME_STEP:g} {stop:.6e}",
-        ".options method=gear",
-        ".control",
-        "run",
-        "wrdata waves.txt v(ckip_src,ckin_src) v(ck_a) v(ck_b) v(pip,pin)",
-        "meas tran supply_current avg i(vdd) from=" + f"{SETTLE:.6e} to={stop:.6e}",
-        f"echo {MARKER}",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+def worst_duty(pulses, windows):
+    """Duty cycle farthest from 50 % over the last pulse in each window, with its sign."""
+    duties = []
+    for number, (start, stop) in enumerate(windows):
+        inside = pulses[(pulses[:, 0] >= start) & (pulses[:, 0] < stop)]
+        if inside.size == 0:
+            raise ValueError(f"no whole clock pulse in window {number}")
+        duties.append(inside[-1, 1])
+    duties = np.array(duties)
+    return float(duties[np.argmax(np.abs(duties - 50.0))])
 
 
-def read_waves(path, columns):
-    """Time and columns of an ngspice wrdata file with `columns` vectors."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"unreadable wave file {path}: {error}") from error
-    if data.shape[1] != 2 * columns or data.shape[0] < 10:
-        raise ValueError(f"{path} holds {data.shape} values, not {columns} vectors")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+def settled_time(pulses, final, start, tolerance=DUTY_SETTLED_PCT):
+    """Time after start from which every pulse stays within tolerance of the final duty."""
+    late = np.nonzero(np.abs(pulses[:, 1] - final) > tolerance)[0]
+    if late.size == 0:
+        return 0.0
+    if late[-1] + 1 >= len(pulses):
+        raise ValueError("the duty cycle never settles")
+    return float(pulses[late[-1] + 1, 0] - start)
 
 
-def figures(time, clock_i, ck_a, ck_b, vdd, output=None):
-    """Every printed figure from the bench waveforms; output is the interpolator's differential."""
-    reference = clocks.edge_times(time, clock_i, 0.0)
-    falls_a = clocks.edge_times(time, ck_a, vdd / 2, falling=True)
-    rises_a = clocks.edge_times(time, ck_a, vdd / 2)
-    falls_b = clocks.edge_times(time, ck_b, vdd / 2, falling=True)
-
-    spans = windows()
-    delays = clocks.code_delays(reference, falls_a, spans)
-    # codes 0 .. 127 in order, then the wrap back to the second visit of code 0
+def wrapped_steps(delays):
+    """Steps over codes 0 .. 127 in order, the last replaced by the measured wrap to code 0."""
     steps, span = clocks.step_figures(delays[:-1])
-    wrap = (delays[-1] - delays[-2] + PERIOD / 2) % PERIOD - PERIOD / 2
-    steps[-1] = wrap
+    steps[-1] = (delays[-1] - delays[-2] + PERIOD / 2) % PERIOD - PERIOD / 2
+    return steps, span
 
-    duty, skew = clocks.sampling_figures(rises_a, falls_a, falls_b, spans)
+
+def figures(waves, vdd, threshold, spans):
+    """Every printed figure from the waves of the aperture deck."""
+    time = waves["time"]
+    reference = clocks.edge_times(time, waves["clock_i"], 0.0)
+    falls_a = clocks.edge_times(time, waves["ck_a"], vdd / 2, falling=True)
+    rises_a = clocks.edge_times(time, waves["ck_a"], vdd / 2)
+    falls_b = clocks.edge_times(time, waves["ck_b"], vdd / 2, falling=True)
+    rises_b = clocks.edge_times(time, waves["ck_b"], vdd / 2)
+
+    # steps at the falling edge of ck_a
+    delays = clocks.code_delays(reference, falls_a, spans)
+    steps, span = wrapped_steps(delays)
+    _, skew = clocks.sampling_figures(rises_a, falls_a, falls_b, spans)
+    pulses_a = duty_cycles(rises_a, falls_a)
+    pulses_b = duty_cycles(rises_b, falls_b)
     results = {
         "step_max_ps": float(np.max(steps)) * 1e12,
         "step_min_ps": float(np.min(steps)) * 1e12,
         "span_ps": span * 1e12,
-        "duty_pct": duty,
+        "duty_a_pct": worst_duty(pulses_a, spans),
+        "duty_b_pct": worst_duty(pulses_b, spans),
         "skew_ps": skew * 1e12,
         "delay_code0_ps": float(delays[0]) * 1e12,
         "code0_repeat_ps": float((delays[-1] - delays[0] + PERIOD / 2) % PERIOD - PERIOD / 2) * 1e12,
     }
-    if output is not None:
-        swings = [np.ptp(output[(time >= start) & (time < stop)]) for start, stop in spans]
-        results["swing_min_mv"] = float(np.min(swings)) * 1e3
+    for name, wave in (("ckb_a", waves["ckb_a"]), ("ckb_b", waves["ckb_b"])):
+        rises = clocks.edge_times(time, wave, vdd / 2)
+        falls = clocks.edge_times(time, wave, vdd / 2, falling=True)
+        results[f"duty_{name}_pct"] = worst_duty(duty_cycles(rises, falls), spans)
+
+    # duty loop start-up, while code 0 is held
+    start = reference[0] if reference.size else 0.0
+    first = spans[0]
+    settle = 0.0
+    for pulses in (pulses_a, pulses_b):
+        held = pulses[pulses[:, 0] < first[1]]
+        final = held[held[:, 0] >= first[0], 1]
+        if final.size == 0:
+            raise ValueError("no whole clock pulse at code 0")
+        settle = max(settle, settled_time(held, final[-1], start))
+    results["duty_settled_ns"] = settle * 1e9
+
+    # aperture of each track-and-hold
+    aperture = clocks.aperture_result(waves, threshold, spans)
+    aperture_steps, aperture_span = wrapped_steps(aperture["delay_a"])
+    results.update({
+        "switch_vth_mv": threshold * 1e3,
+        "aperture_delay_code0_a_ps": float(aperture["delay_a"][0]) * 1e12,
+        "aperture_delay_code0_b_ps": float(aperture["delay_b"][0]) * 1e12,
+        "aperture_skew_ps": float(aperture["skew"][np.argmax(np.abs(aperture["skew"]))]) * 1e12,
+        "aperture_step_max_ps": float(np.max(aperture_steps)) * 1e12,
+        "aperture_step_min_ps": float(np.min(aperture_steps)) * 1e12,
+        "aperture_span_ps": aperture_span * 1e12,
+        "aperture_after_ck_ps": float(np.mean((aperture["delay_a"] - delays + PERIOD / 2) % PERIOD
+                                              - PERIOD / 2)) * 1e12,
+    })
     return results
 
 
@@ -158,29 +129,18 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
 
-    stop = code_start(len(SEQUENCE))
-    (workdir / "interpolator.sp").write_text(deck(header, netlist, stop))
-    run = subprocess.run(["ngspice", "-b", "interpolator.sp"], cwd=workdir,
-                         capture_output=True, text=True)
-    (workdir / "interpolator.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or MARKER not in run.stdout:
-        raise RuntimeError(f"ngspice did not complete (exit {run.returncode}), "
-                           f"see {workdir / 'interpolator.log'}")
-
-    time, (clock_i, ck_a, ck_b, output) = read_waves(workdir / "waves.txt", 4)
-    for name, value in figures(time, clock_i, ck_a, ck_b, vdd, output).items():
+    waves, threshold, log, cpu = clocks.run_aperture_deck(workdir, header, netlist, WIRE, SEQUENCE)
+    for name, value in figures(waves, vdd, threshold, windows()).items():
         print(f"{name} = {value:.4f}")
-    currents = [line for line in run.stdout.splitlines() if line.strip().startswith("supply_current")]
+
+    currents = [line for line in log.splitlines() if line.strip().startswith("supply_current")]
     if len(currents) != 1:
         raise RuntimeError("no supply current in the ngspice output")
     current = float(currents[0].split("=")[1].split()[0])
     # interpolator, clock driver, bias block and the sampler clock loads
     print(f"power_mw = {abs(current) * vdd * 1e3:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

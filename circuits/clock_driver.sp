@@ -7,13 +7,45 @@ Nbias bias bias vss vss nmos_lvt l=20n nfin=4
 
 * input amplifier
 * the load drop puts the outputs near the inverter trip point, so the stage is dc coupled
-Ntail tail bias vss vss nmos_lvt l=20n nfin=16
+* 20 fins: 100 uA a side, a quarter more than before the duty loop's injection
+Ntail tail bias vss vss nmos_lvt l=20n nfin=20
 * 8 fins: vgs low enough to leave the tail 0.15 V at ss_cold
 Npre_p pre_n inp tail vss nmos_lvt l=20n nfin=8
 Npre_n pre_p inn tail vss nmos_lvt l=20n nfin=8
 * 5 kohm: the balanced outputs sit near the trip point of the inverters below
 rpre_p vdd pre_p {5k*rspread}
 rpre_n vdd pre_n {5k*rspread}
+
+* duty loop
+* the four sampler clocks average to vdd/2 at 50 % duty, and also when the sub-ADC clocks are
+* gated (ck high, ckb low), so the loop holds its state in idle and at the lane's operating point
+* 40 kohm a clock with 20 kohm to vdd: the mean sits at 2/3 vdd, where the nmos pair has headroom
+rduty_ck_a ck_a duty {40k*rspread}
+rduty_ckb_a ckb_a duty {40k*rspread}
+rduty_ck_b ck_b duty {40k*rspread}
+rduty_ckb_b ckb_b duty {40k*rspread}
+rduty_up vdd duty {20k*rspread}
+* 50 fF: 0.33 ns with the 6.7 kohm of the network, a quarter of the loop's time constant
+cduty duty vss {50f*cspread}
+rdref_top vdd duty_ref {40k*rspread}
+rdref_bottom duty_ref vss {80k*rspread}
+cdref duty_ref vss {50f*cspread}
+* error amplifier
+* 1 fin: 10 uA from the bias diode
+Nloop_tail loop_tail bias vss vss nmos_lvt l=20n nfin=1
+* 2 fins a side, 1-fin mirror: a plain gain stage, the capacitor below does the integrating
+Nloop_ref loop_mirror duty_ref loop_tail vss nmos_lvt l=20n nfin=2
+Nloop_sense duty_ctl duty loop_tail vss nmos_lvt l=20n nfin=2
+Nloop_diode loop_mirror loop_mirror vdd vdd pmos_lvt l=20n nfin=1
+Nloop_load duty_ctl loop_mirror vdd vdd pmos_lvt l=20n nfin=1
+* 50 fF: settled about 4 ns after the clock enables at ss_cold, 1.6 ns at tt, yet slow against
+* a glitch of one period at a quadrant boundary
+cloop duty_ctl vss {50f*cspread}
+* injection into both preamplifier loads
+* 4 fins: four times the amplifier's load, so a balanced amplifier leaves a current that can
+* move either way, and the 20-fin tail restores the load drop it takes
+Ninj_p pre_p duty_ctl vdd vdd pmos_lvt l=20n nfin=4
+Ninj_n pre_n duty_ctl vdd vdd pmos_lvt l=20n nfin=4
 
 * first inverters
 * 4 to 1 fins: trip point 0.36 to 0.43 V over the corners
@@ -107,6 +139,8 @@ Nbuf_adc_n1 badc gadc vss vss nmos_lvt l=20n nfin=3
 Nbuf_adc_p2 clk_adc badc vdd vdd pmos_lvt l=20n nfin=4
 Nbuf_adc_n2 clk_adc badc vss vss nmos_lvt l=20n nfin=3
 
+c_loop_tail loop_tail vss {0.15f*cspread}
+c_loop_mirror loop_mirror vss {0.15f*cspread}
 c_bias bias vss {0.15f*cspread}
 c_tail tail vss {0.15f*cspread}
 c_pre_p pre_p vss {0.15f*cspread}

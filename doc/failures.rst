@@ -147,9 +147,15 @@ Duty cycle of ck_a
    Symptom: 52.8 % at tt with 24/16-fin output buffers, and 33 to 70 % over the corners.
    Cause: unequal rise and fall of the buffers, and a preamplifier output that sits 40 mV off the
    inverter trip point at the corners.
-   Fix: 20/20-fin buffers at tt. A cross-coupled pair stronger than the rail drivers brought the
-   duty cycle to 46 to 50 % but broke the steps at ff_hot, so it was taken out. The duty cycle over
-   the corners is still open (see the datasheet).
+   Fix: a duty loop. The mean of ck_a, ckb_a, ck_b and ckb_b is compared with vdd/2 and steers a
+   PMOS current into both preamplifier loads, so the preamplifier stays DC coupled. A cross-coupled
+   pair stronger than the rail drivers had also brought the duty cycle to 46 to 50 %, but it broke
+   the steps at ff_hot.
+
+Aperture deck at a 5 ps largest step
+   Symptom: the deck stopped on a time step too small at 0.75 ns, at node en, just after the clock
+   enables rose.
+   Fix: the deck keeps a 2 ps largest step.
 
 Logic and co-simulation
 -----------------------

@@ -1,6 +1,10 @@
 """Bench quadrature clocks, the phase interpolator netlist and the interpolator delay figures."""
 
 import argparse
+import os
+import re
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +18,28 @@ CODES = 4 * CELLS
 COMMON_MODE_RATIO = 0.88
 SWING = 0.6
 
-NETLIST = Path(__file__).resolve().parent.parent / "circuits" / "phase_interp.sp"
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "circuits" / "phase_interp.sp"
+TRACK_HOLD = ROOT / "circuits" / "track_hold.sp"
+WIRES = ROOT / "circuits" / "wires.sp"
+
+# aperture deck
+APERTURE_MARKER = "aperture deck complete"
+THRESHOLD_MARKER = "threshold deck complete"
+# threshold as the kit notes read it: 300 nA a fin at |Vds| = 50 mV, source grounded
+THRESHOLD_CURRENT = 300e-9
+THRESHOLD_VDS = 0.05
+COMPARATORS = 15
+INPUT_COMMON_MODE = 0.12
+INPUT_RESISTANCE = 300
+# the lane releases reset, and with it the preloaded clock enables, at 0.5 ns
+ENABLE_AT = 0.5e-9
+# the duty loop is settled 6 ns after the clocks start, so the first code is timed after that
+SETTLE = 26 * PERIOD
+PERIODS_PER_CODE = 2
+CODE_EDGE = 20e-12
+TIME_STEP = 2e-12
+OPTIONS = "method=gear"
 
 
 def quadrature_source_lines(nodes=("ckip", "ckin", "ckqp", "ckqn"), freq=4e9, phase_ps=0.0,
@@ -271,6 +296,430 @@ def sampling_figures(rises_a, falls_a, falls_b, windows, period=PERIOD):
     duties = np.array(duties)
     skews = np.array(skews)
     return float(duties[np.argmax(np.abs(duties - 50.0))]), float(skews[np.argmax(np.abs(skews))])
+
+
+# netlist reading
+
+def subckt_lines(text, name):
+    """Lines of one .subckt definition with continuation lines joined, comments dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if not line.strip():
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    body, inside = [], False
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        if inside:
+            body.append(line)
+            if words[0].lower() == ".ends":
+                return body
+    if inside:
+        raise ValueError(f"subcircuit {name} has no .ends")
+    raise ValueError(f"no subcircuit {name}")
+
+
+def subckt_ports(text, name):
+    """Port names of a subcircuit, in order."""
+    ports = [word for word in subckt_lines(text, name)[0].split()[2:] if "=" not in word]
+    if not ports:
+        raise ValueError(f"subcircuit {name} has no ports")
+    return ports
+
+
+def mos_devices(lines):
+    """(name, drain, gate, source, bulk, model, nfin) of every transistor in a subcircuit body."""
+    devices = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if not words[0].lower().startswith("n") or len(words) < 6:
+            continue
+        fins = [word for word in words[6:] if word.lower().startswith("nfin=")]
+        if len(fins) != 1:
+            raise ValueError(f"device {words[0]} has no single nfin")
+        devices.append((words[0], *words[1:6], int(fins[0].split("=")[1])))
+    return devices
+
+
+def switch_fins(text, name="track_hold"):
+    """Fins of the sampling switch: the device gated by the gate node between inp and outp."""
+    found = [device for device in mos_devices(subckt_lines(text, name))
+             if device[2] == "gate" and {device[1], device[3]} == {"inp", "outp"}]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} sampling switches between inp and outp in {name}")
+    return found[0][6]
+
+
+def comparator_clock_stage(text, count=COMPARATORS, name="comparator"):
+    """Subcircuit comparator_clock_stage (ck vdd vss): the clock inverters of `count` comparators.
+
+    The stage keeps every device gated by the comparator's ck port, and every device gated by
+    what those drive, with its own local capacitors. The comparators sharing one clock net are
+    merged into one copy of `count` times the fins and capacitance, since they share every node.
+    """
+    lines = subckt_lines(text, name)
+    ports = subckt_ports(text, name)
+    for port in ("ck", "vdd", "vss"):
+        if port not in ports:
+            raise ValueError(f"{name} has no port {port}")
+    devices = mos_devices(lines)
+    first = [device for device in devices if device[2] == "ck"]
+    if not first:
+        raise ValueError(f"no device of {name} is gated by ck")
+    driven = {device[1] for device in first} - {"vdd", "vss"}
+    second = [device for device in devices if device[2] in driven]
+    kept = first + second
+    nodes = {node for device in kept for node in device[1:5]} - {"ck", "vdd", "vss"}
+    body = [".subckt comparator_clock_stage ck vdd vss"]
+    for device_name, drain, gate, source, bulk, model, fins in kept:
+        body.append(f"{device_name} {drain} {gate} {source} {bulk} {model} l=20n nfin={fins * count}")
+    for line in lines[1:-1]:
+        words = line.split()
+        if words[0].lower().startswith("c") and len(words) >= 4 and words[1] in nodes and words[2] == "vss":
+            value = re.fullmatch(r"\{([0-9.]+)f\*cspread\}", words[3])
+            if not value:
+                raise ValueError(f"unexpected capacitor value in {line}")
+            body.append(f"{words[0]} {words[1]} vss {{{float(value.group(1)) * count:g}f*cspread}}")
+    body.append(".ends comparator_clock_stage")
+    return "\n".join(body)
+
+
+def track_hold_line(instance, ports, nets):
+    """Instance line of track_hold with each port connected by name.
+
+    nets maps inp, inn, outp, outn, ck, ckb, gate, lock, vdd, vss and the reference node
+    (key "ref") to deck nodes; cal and cal_sel* go to ground and refp*/refn* to the reference.
+    """
+    nodes = []
+    for port in ports:
+        if port in ("cal",) or re.fullmatch(r"cal_sel\d+", port):
+            nodes.append("0")
+        elif re.fullmatch(r"ref[pn]\d+", port):
+            nodes.append(nets["ref"])
+        elif port in nets:
+            nodes.append(nets[port])
+        else:
+            raise ValueError(f"track_hold port {port} has no connection")
+    return f"{instance} " + " ".join(nodes) + " track_hold"
+
+
+# threshold and aperture
+
+def threshold_from_sweep(gate_voltage, drain_current, fins, per_fin=THRESHOLD_CURRENT):
+    """Gate voltage at which |drain current| first reaches per_fin * fins, log-interpolated."""
+    gate_voltage = np.asarray(gate_voltage, dtype=float)
+    current = np.abs(np.asarray(drain_current, dtype=float))
+    if gate_voltage.ndim != 1 or gate_voltage.shape != current.shape or gate_voltage.size < 2:
+        raise ValueError("sweep vectors must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(gate_voltage)) and np.all(np.isfinite(current))):
+        raise ValueError("sweep holds a value that is not finite")
+    if np.any(np.diff(gate_voltage) <= 0):
+        raise ValueError("gate voltage must increase")
+    if fins < 1:
+        raise ValueError("at least one fin")
+    target = per_fin * fins
+    above = np.nonzero(current >= target)[0]
+    if above.size == 0 or above[0] == 0:
+        raise ValueError("the sweep does not cross the threshold current")
+    k = above[0]
+    low, high = np.log(max(current[k - 1], 1e-30)), np.log(current[k])
+    return float(gate_voltage[k - 1] + (np.log(target) - low) / (high - low)
+                 * (gate_voltage[k] - gate_voltage[k - 1]))
+
+
+def aperture_times(time, gate, hold, threshold):
+    """Instants at which gate minus hold falls through the switch threshold."""
+    return edge_times(time, np.asarray(gate, dtype=float) - np.asarray(hold, dtype=float),
+                      threshold, falling=True)
+
+
+def unwrapped(delays, period=PERIOD):
+    """Delays taken modulo period, made continuous by folding each step into half a period."""
+    delays = np.asarray(delays, dtype=float)
+    steps = (np.diff(delays) + period / 2) % period - period / 2
+    return np.concatenate([delays[:1], delays[0] + np.cumsum(steps)])
+
+
+def aperture_figures(reference, apertures_a, apertures_b, windows, period=PERIOD):
+    """Insertion delay of each T/H aperture from the bench I clock, and the skew, per window.
+
+    Delays are the last aperture in each window after the last reference edge before it, the
+    first in [0, period) and the others continuous with it. The skew is how far B's aperture
+    sits from half a period away from A's, folded into half a period either side.
+    """
+    delay_a = unwrapped(code_delays(reference, apertures_a, windows, period), period)
+    delay_b = unwrapped(code_delays(reference, apertures_b, windows, period), period)
+    skew = (delay_b - delay_a) % period - period / 2
+    skew = (skew + period / 2) % period - period / 2
+    return delay_a, delay_b, skew
+
+
+# code sequence
+
+def code_bits(code):
+    """quad1, quad0 and therm0 .. therm31 levels (0 or 1) for one interpolator code."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} out of range")
+    quad, count = divmod(code, CELLS)
+    return [quad >> 1, quad & 1] + [1 if j < count else 0 for j in range(CELLS)]
+
+
+def code_start(index, settle=SETTLE, periods=PERIODS_PER_CODE):
+    return settle + index * periods * PERIOD
+
+
+def code_windows(count, settle=SETTLE, periods=PERIODS_PER_CODE):
+    """Measuring window of every code: its last period, a full period after the code changed."""
+    return [(code_start(index, settle, periods) + (periods - 1) * PERIOD,
+             code_start(index + 1, settle, periods)) for index in range(count)]
+
+
+def code_source_lines(sequence, settle=SETTLE, periods=PERIODS_PER_CODE):
+    """Interpolator control sources, one logic output of about 1 kohm a bit."""
+    names = ["pi_quad1", "pi_quad0"] + [f"pi_therm{j}" for j in range(CELLS)]
+    levels = np.array([code_bits(code) for code in sequence])
+    lines = []
+    for column, name in enumerate(names):
+        points = [f"0 {{{levels[0, column]}*vdd}}"]
+        for index in range(1, len(sequence)):
+            if levels[index, column] != levels[index - 1, column]:
+                start = code_start(index, settle, periods)
+                points.append(f"{start - CODE_EDGE:.6e} {{{levels[index - 1, column]}*vdd}}")
+                points.append(f"{start:.6e} {{{levels[index, column]}*vdd}}")
+        lines.append(f"v{name} {name}_src 0 pwl(" + " ".join(points) + ")")
+        lines.append(f"r{name} {name}_src {name} 1k")
+    return lines
+
+
+# aperture deck
+
+def aperture_deck(header, netlist, wire, sequence, track_hold_ports, full_comparators=False,
+                  comparator_text=None, settle=SETTLE, periods=PERIODS_PER_CODE, time_step=TIME_STEP,
+                  options=OPTIONS):
+    """Text of the deck that clocks two T/Hs from the interpolator and clock driver."""
+    stop = code_start(len(sequence), settle, periods)
+    interlocked = "gate" in track_hold_ports and "lock" in track_hold_ports
+    therm = " ".join(f"pi_therm{j}" for j in range(CELLS))
+    lines = [
+        "aperture of the track-and-holds over the interpolator codes",
+        f".include {header}",
+        f".include {netlist}",
+        f".param wire={wire:g}",
+        f".include {WIRES}",
+    ]
+    if not full_comparators:
+        lines.append(comparator_clock_stage(comparator_text))
+    lines += [
+        "",
+        "* supply, enables released with the reset of the lane",
+        "vdd avdd 0 {vdd}",
+        "ren en avdd 1k",
+        f"ven en_src 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + CODE_EDGE:.4e} {{vdd}})",
+        "ren_a en_src en_a 1k",
+        "ren_b en_src en_b 1k",
+        "",
+        "* bias block, with a pmos diode in place of the ctle mirror it sinks from",
+        "xbias ibias_ctle ibias_pi en avdd 0 bias",
+        "Nctle_diode ibias_ctle ibias_ctle avdd avdd pmos_lvt l=20n nfin=10",
+        "",
+        "* bench quadrature clocks",
+    ]
+    lines += quadrature_source_lines()
+    lines += ["", "* interpolator code"] + code_source_lines(sequence, settle, periods)
+    lines += [
+        "",
+        "* interpolator and clock driver with the wires of rx_afe",
+        "xpi ckip ckin ckqp ckqn pi_quad0 pi_quad1",
+        f"+ {therm}",
+        "+ pip pin ibias_pi avdd 0 phase_interp",
+        "cpi_p pip 0 {c_wire_pi_out}",
+        "cpi_n pin 0 {c_wire_pi_out}",
+        "xclk pip pin en_a en_b ck_a ckb_a ck_b ckb_b clk_adc avdd 0 clock_driver",
+        "cck_a ck_a 0 {c_wire_clock}",
+        "cckb_a ckb_a 0 {c_wire_clock}",
+        "cck_b ck_b 0 {c_wire_clock}",
+        "cckb_b ckb_b 0 {c_wire_clock}",
+        "cclk_adc clk_adc 0 {c_wire_comparator_out}",
+        "",
+        "* equaliser output: its common mode behind its output resistance, and its wire",
+        f"veq eq_src 0 {INPUT_COMMON_MODE:g}",
+        f"req_p eq_src eqp {INPUT_RESISTANCE}",
+        f"req_n eq_src eqn {INPUT_RESISTANCE}",
+        "ceq_p eqp 0 {c_wire_ctle_out}",
+        "ceq_n eqn 0 {c_wire_ctle_out}",
+        "",
+        "* ladder taps at the common mode",
+        f"vtap tap_src 0 {INPUT_COMMON_MODE:g}",
+        "rtap_a tap_src tap_a 1k",
+        "rtap_b tap_src tap_b 1k",
+        "",
+        "* track-and-holds, connected by port name",
+    ]
+    for side, other in (("a", "b"), ("b", "a")):
+        nets = {"inp": "eqp", "inn": "eqn", "outp": f"hold_{side}p", "outn": f"hold_{side}n",
+                "ck": f"ck_{side}", "ckb": f"ckb_{side}", "gate": f"gate_{side}",
+                "lock": f"gate_{other}", "vdd": "avdd", "vss": "0", "ref": f"tap_{side}"}
+        lines.append(track_hold_line(f"xth_{side}", track_hold_ports, nets))
+    lines += ["", "* hold wires and comparators"]
+    for side in ("a", "b"):
+        if full_comparators:
+            lines += [f"chold_{side}p hold_{side}p 0 {{c_wire_hold}}",
+                      f"chold_{side}n hold_{side}n 0 {{c_wire_hold}}"]
+            for k in range(COMPARATORS):
+                lines += [f"xc{k}_{side} hold_{side}p hold_{side}n tap_{side}_hi tap_{side}_lo ckb_{side}"
+                          f" 0 0 0 0 0 0 out{k}_{side} outb{k}_{side} avdd 0 comparator",
+                          f"cout{k}_{side} out{k}_{side} 0 {{c_wire_comparator_out}}"]
+            lines += [f"rtap_{side}_hi tap_{side} tap_{side}_hi 10",
+                      f"itap_{side}_hi 0 tap_{side}_hi 1m",
+                      f"rtap_{side}_lo tap_{side} tap_{side}_lo 10",
+                      f"itap_{side}_lo tap_{side}_lo 0 1m"]
+        else:
+            # comparator inputs taken as 0.3 fF each, as in the track-and-hold bench
+            lines += [f"chold_{side}p hold_{side}p 0 {{c_wire_hold+{0.3 * COMPARATORS:g}f}}",
+                      f"chold_{side}n hold_{side}n 0 {{c_wire_hold+{0.3 * COMPARATORS:g}f}}",
+                      f"xcs_{side} ckb_{side} avdd 0 comparator_clock_stage"]
+    gate_a = "v(gate_a)" if interlocked else "v(xth_a.gate)"
+    gate_b = "v(gate_b)" if interlocked else "v(xth_b.gate)"
+    vectors = ["v(ckip_src,ckin_src)", "v(ck_a)", "v(ck_b)", "v(ckb_a)", "v(ckb_b)", gate_a,
+               "v(hold_ap)", "v(hold_an)", gate_b, "v(hold_bp)", "v(hold_bn)"]
+    lines += [
+        "",
+        ".save v(ckip_src) v(ckin_src) v(ck_a) v(ck_b) v(ckb_a) v(ckb_b) i(vdd)",
+        f".save {gate_a} {gate_b} v(hold_ap) v(hold_an) v(hold_bp) v(hold_bn)",
+        f".tran {time_step:g} {stop:.6e}",
+        f".options {options}",
+        ".control",
+        "run",
+        "wrdata waves.txt " + " ".join(vectors),
+        f"meas tran supply_current avg i(vdd) from={settle:.6e} to={stop:.6e}",
+        f"echo {APERTURE_MARKER}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+WAVE_NAMES = ("clock_i", "ck_a", "ck_b", "ckb_a", "ckb_b", "gate_a", "hold_ap", "hold_an",
+              "gate_b", "hold_bp", "hold_bn")
+
+
+def threshold_deck(header, fins):
+    return "\n".join([
+        "sampling switch threshold",
+        f".include {header}",
+        f"vdrain drain 0 {THRESHOLD_VDS:g}",
+        "vgate gate 0 0",
+        f"Nswitch drain gate 0 0 nmos_lvt l=20n nfin={fins}",
+        ".control",
+        "dc vgate 0 0.6 0.002",
+        "wrdata threshold.txt i(vdrain)",
+        f"echo {THRESHOLD_MARKER}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_ngspice(workdir, deck_name, marker):
+    """Run one deck in workdir; return its log text and the CPU seconds it took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = subprocess.run(["ngspice", "-b", deck_name], cwd=workdir, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = run.stdout + run.stderr
+    Path(workdir, Path(deck_name).stem + ".log").write_text(text)
+    check_log(text, run.returncode, marker, deck_name)
+    return text, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def check_log(text, returncode, marker, name="deck"):
+    """Fail on a non-zero exit, a missing completion marker or an aborted analysis."""
+    if returncode != 0:
+        raise RuntimeError(f"ngspice exited {returncode} on {name}")
+    if marker not in text:
+        raise RuntimeError(f"{name} did not reach its completion marker")
+    for sign in ("Timestep too small", "aborted", "Error:"):
+        if sign in text:
+            raise RuntimeError(f"{name}: ngspice reported '{sign}'")
+
+
+def read_waves(path, names):
+    """Columns of an ngspice wrdata file, by name; the first name's time is the time."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"unreadable wave file {path}: {error}") from error
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 10:
+        raise ValueError(f"{path} holds {data.shape} values, not {len(names)} vectors")
+    waves = {"time": data[:, 0]}
+    waves.update({name: data[:, 2 * k + 1] for k, name in enumerate(names)})
+    return waves
+
+
+def switch_threshold(workdir, header, fins):
+    """Threshold of the sampling switch at the corner, from a DC sweep of a lone device."""
+    workdir = Path(workdir)
+    (workdir / "threshold.sp").write_text(threshold_deck(header, fins))
+    _, cpu = run_ngspice(workdir, "threshold.sp", THRESHOLD_MARKER)
+    data = np.loadtxt(workdir / "threshold.txt", ndmin=2)
+    return threshold_from_sweep(data[:, 0], data[:, 1], fins), cpu
+
+
+def run_aperture_deck(workdir, header, netlist, wire, sequence, full_comparators=False,
+                      settle=SETTLE, periods=PERIODS_PER_CODE, time_step=TIME_STEP, options=OPTIONS):
+    """Build and run the aperture deck; return its waves, threshold, log and CPU seconds."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    netlist_text = Path(netlist).read_text()
+    # the port list comes from the simulated netlist, and from the block's own file if absent
+    try:
+        ports = subckt_ports(netlist_text, "track_hold")
+        track_hold_text = netlist_text
+    except ValueError:
+        track_hold_text = TRACK_HOLD.read_text()
+        ports = subckt_ports(track_hold_text, "track_hold")
+    threshold, threshold_cpu = switch_threshold(workdir, header, switch_fins(track_hold_text))
+    deck = aperture_deck(header, netlist, wire, sequence, ports, full_comparators,
+                         None if full_comparators else netlist_text, settle, periods, time_step, options)
+    (workdir / "aperture.sp").write_text(deck)
+    log, cpu = run_ngspice(workdir, "aperture.sp", APERTURE_MARKER)
+    waves = read_waves(workdir / "waves.txt", WAVE_NAMES)
+    return waves, threshold, log, cpu + threshold_cpu
+
+
+def aperture_delays(workdir, header, netlist, vdd, wire, codes=None, full_comparators=False):
+    """Insertion delay from the bench I clock to each T/H aperture at every code, and the skew.
+
+    Returns a dict: codes, delay_a and delay_b (s, per code), skew (s, B against A), threshold
+    (V, of the sampling switch at the corner) and cpu_s (CPU seconds of both ngspice runs).
+    """
+    codes = list(range(CODES)) if codes is None else list(codes)
+    waves, threshold, _, cpu = run_aperture_deck(workdir, header, netlist, wire, codes,
+                                                 full_comparators)
+    result = aperture_result(waves, threshold, code_windows(len(codes)))
+    result.update(codes=np.array(codes), threshold=threshold, cpu_s=cpu, vdd=vdd)
+    return result
+
+
+def aperture_result(waves, threshold, windows):
+    """Per-window aperture delays and skew from the waves of the aperture deck."""
+    time = waves["time"]
+    reference = edge_times(time, waves["clock_i"], 0.0)
+    apertures_a = aperture_times(time, waves["gate_a"], (waves["hold_ap"] + waves["hold_an"]) / 2,
+                                 threshold)
+    apertures_b = aperture_times(time, waves["gate_b"], (waves["hold_bp"] + waves["hold_bn"]) / 2,
+                                 threshold)
+    delay_a, delay_b, skew = aperture_figures(reference, apertures_a, apertures_b, windows)
+    return {"delay_a": delay_a, "delay_b": delay_b, "skew": skew}
 
 
 def main(argv=None):

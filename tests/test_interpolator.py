@@ -206,68 +206,279 @@ def test_phase_interp_netlist_devices():
     assert all("*rspread}" in line or "*cspread}" in line for line in values)
 
 
-# whole bench extraction on synthetic waveforms
+# netlist reading
+
+NEW_TRACK_HOLD = """* interlocked version
+.subckt track_hold inp inn outp outn ck ckb cal
++ cal_sel0 cal_sel1 cal_sel2 refp0 refp1 refp2
++ refn0 refn1 refn2 gate lock vdd vss
+Nsw_p inp gate outp vss nmos_lvt l=20n nfin=16 $ 16 fins
+Nsw_n inn gate outn vss nmos_lvt l=20n nfin=16
+Ndum_p outp dgate outp vss nmos_lvt l=20n nfin=8
+.ends track_hold
+"""
+
+
+def test_subckt_ports_both_versions():
+    old = (ROOT / "circuits" / "track_hold.sp").read_text()
+    assert clocks.subckt_ports(old, "track_hold")[:7] == ["inp", "inn", "outp", "outn", "ck", "ckb", "cal"]
+    ports = clocks.subckt_ports(NEW_TRACK_HOLD, "track_hold")
+    assert ports[7:10] == ["cal_sel0", "cal_sel1", "cal_sel2"]
+    assert ports[-4:] == ["gate", "lock", "vdd", "vss"]
+    with pytest.raises(ValueError):
+        clocks.subckt_ports(NEW_TRACK_HOLD, "comparator")
+    with pytest.raises(ValueError):
+        clocks.subckt_ports(NEW_TRACK_HOLD.replace(".ends track_hold", ""), "track_hold")
+
+
+def test_track_hold_line_connects_by_name():
+    ports = clocks.subckt_ports(NEW_TRACK_HOLD, "track_hold")
+    nets = {"inp": "eqp", "inn": "eqn", "outp": "hp", "outn": "hn", "ck": "ck_a", "ckb": "ckb_a",
+            "gate": "gate_a", "lock": "gate_b", "vdd": "avdd", "vss": "0", "ref": "tap_a"}
+    words = clocks.track_hold_line("xth_a", ports, nets).split()
+    assert words[0] == "xth_a" and words[-1] == "track_hold"
+    connected = dict(zip(ports, words[1:-1]))
+    assert connected["cal"] == connected["cal_sel2"] == "0"
+    assert connected["refp1"] == connected["refn0"] == "tap_a"
+    assert (connected["gate"], connected["lock"]) == ("gate_a", "gate_b")
+    assert (connected["outp"], connected["ckb"]) == ("hp", "ckb_a")
+    del nets["lock"]
+    with pytest.raises(ValueError):
+        clocks.track_hold_line("xth_a", ports, nets)
+
+
+def test_switch_fins():
+    assert clocks.switch_fins(NEW_TRACK_HOLD) == 16
+    assert clocks.switch_fins((ROOT / "circuits" / "track_hold.sp").read_text()) == 24
+    with pytest.raises(ValueError):
+        clocks.switch_fins(NEW_TRACK_HOLD.replace("Nsw_p inp", "Nsw_p inn"))
+
+
+def test_comparator_clock_stage():
+    text = (ROOT / "circuits" / "comparator.sp").read_text()
+    stage = clocks.comparator_clock_stage(text).splitlines()
+    assert stage[0] == ".subckt comparator_clock_stage ck vdd vss"
+    devices = {line.split()[0]: line for line in stage if line.startswith("N")}
+    # the clock inverter, and the tail and reset devices that its output drives
+    assert set(devices) == {"Nckb_p", "Nckb_n", "Ntail", "Nrst_da", "Nrst_db", "Nrst_xa", "Nrst_xb"}
+    assert devices["Nckb_n"].endswith("nfin=150")
+    assert devices["Ntail"].split()[1:5] == ["tail", "ckb", "vdd", "vdd"]
+    assert "c_ckb ckb vss {2.25f*cspread}" in stage
+    with pytest.raises(ValueError):
+        clocks.comparator_clock_stage(text.replace(" ck ", " clk ").replace(" ck vdd", " clk vdd"))
+
+
+# switch threshold and aperture
+
+def test_threshold_from_sweep_known():
+    gate = np.linspace(0.0, 0.6, 301)
+    # 300 nA a fin at 0.25 V, 70 mV a decade
+    current = 300e-9 * np.exp((gate - 0.25) * np.log(10) / 0.07)
+    assert clocks.threshold_from_sweep(gate, current, 1) == pytest.approx(0.25, abs=1e-4)
+    # four fins need four times the current, 42 mV later; the sign of the current does not matter
+    assert clocks.threshold_from_sweep(gate, -4 * current, 4) == pytest.approx(0.25, abs=1e-4)
+    assert clocks.threshold_from_sweep(gate, current, 4) == pytest.approx(0.25 + 0.07 * np.log10(4), abs=1e-4)
+
+
+@pytest.mark.parametrize("gate, current", [
+    (np.linspace(0, 0.6, 10), np.full(10, 1e-9)),
+    (np.linspace(0, 0.6, 10), np.full(10, 1e-3)),
+    (np.linspace(0, 0.6, 3), [1e-9, np.nan, 1e-3]),
+    (np.linspace(0.6, 0, 3), [1e-9, 1e-6, 1e-3]),
+])
+def test_threshold_from_sweep_rejects(gate, current):
+    with pytest.raises(ValueError):
+        clocks.threshold_from_sweep(gate, current, 1)
+
+
+def test_aperture_times_known():
+    time = np.linspace(0.0, 100e-12, 1001)
+    # gate falls 0.7 V in 20 ps from 40 ps; the hold node sits at 0.12 V and kicks down 10 mV
+    gate = np.clip(0.7 - (time - 40e-12) / 20e-12 * 0.7, 0.0, 0.7)
+    hold = 0.12 - 0.01 * (time > 50e-12)
+    # gate - hold = 0.25 V where the gate is at 0.37 V, 9.43 ps into the fall
+    instant = clocks.aperture_times(time, gate, hold, 0.25)
+    assert instant == pytest.approx([40e-12 + (0.7 - 0.37) / 0.7 * 20e-12], abs=0.02e-12)
+    # the gate alone against Vth would read 2.3 ps late
+    assert clocks.edge_times(time, gate, 0.25, falling=True)[0] - instant[0] == pytest.approx(
+        0.12 / 0.7 * 20e-12, abs=0.05e-12)
+    rising = clocks.aperture_times(time, 0.7 - gate, hold, 0.25)
+    assert rising.size == 0
+
+
+def test_aperture_figures_known():
+    reference = 10e-12 + PERIOD * np.arange(20)
+    windows = [(10e-12 + 2 * k * PERIOD, 10e-12 + (2 * k + 2) * PERIOD) for k in range(6)]
+    wanted_a = 200e-12 + 12e-12 * np.arange(6)
+    skews = np.array([1e-12, -2e-12, 0.5e-12, 3e-12, 0.0, -1e-12])
+    apertures_a = [start + delay for (start, _), delay in zip(windows, wanted_a)]
+    # B opens half a period before A, plus its skew
+    apertures_b = [moment - PERIOD / 2 + skew for moment, skew in zip(apertures_a, skews)]
+    delay_a, delay_b, skew = clocks.aperture_figures(reference, apertures_a, apertures_b, windows)
+    # A crosses the period at the fifth code and stays continuous
+    assert delay_a == pytest.approx(wanted_a, abs=1e-16)
+    assert delay_b == pytest.approx(wanted_a - PERIOD / 2 + skews, abs=1e-16)
+    assert skew == pytest.approx(skews, abs=1e-16)
+
+
+def test_aperture_figures_missing_aperture_fails():
+    reference = PERIOD * np.arange(6)
+    windows = [(0.0, 2 * PERIOD), (2 * PERIOD, 4 * PERIOD)]
+    with pytest.raises(ValueError):
+        clocks.aperture_figures(reference, [100e-12, 600e-12], [400e-12], windows)
+
+
+def test_check_log():
+    clocks.check_log("...\naperture deck complete\n", 0, clocks.APERTURE_MARKER)
+    aborted = (CASES / "trim_aborted.log").read_text() + clocks.APERTURE_MARKER
+    with pytest.raises(RuntimeError):
+        clocks.check_log(aborted, 0, clocks.APERTURE_MARKER)
+    with pytest.raises(RuntimeError):
+        clocks.check_log("doAnalyses: TRAN:  Timestep too small\n" + clocks.APERTURE_MARKER, 0,
+                         clocks.APERTURE_MARKER)
+    with pytest.raises(RuntimeError):
+        clocks.check_log("no marker here", 0, clocks.APERTURE_MARKER)
+    with pytest.raises(RuntimeError):
+        clocks.check_log(clocks.APERTURE_MARKER, 1, clocks.APERTURE_MARKER)
+
 
 def test_code_bits():
-    bench = load_bench()
-    assert bench.code_bits(0) == [0, 0] + [0] * 32
-    assert bench.code_bits(37) == [0, 1] + [1] * 5 + [0] * 27
-    assert bench.code_bits(127) == [1, 1] + [1] * 31 + [0]
+    assert clocks.code_bits(0) == [0, 0] + [0] * 32
+    assert clocks.code_bits(37) == [0, 1] + [1] * 5 + [0] * 27
+    assert clocks.code_bits(127) == [1, 1] + [1] * 31 + [0]
     with pytest.raises(ValueError):
-        bench.code_bits(128)
+        clocks.code_bits(128)
+
+
+def test_aperture_deck_connects_both_versions():
+    comparator = (ROOT / "circuits" / "comparator.sp").read_text()
+    for text, gate in ((NEW_TRACK_HOLD, "v(gate_a)"),
+                       ((ROOT / "circuits" / "track_hold.sp").read_text(), "v(xth_a.gate)")):
+        ports = clocks.subckt_ports(text, "track_hold")
+        deck = clocks.aperture_deck("h.spice", "n.spice", 1, [0, 5], ports, comparator_text=comparator)
+        assert deck.splitlines()[0].startswith("aperture")
+        assert ".param wire=1" in deck
+        assert gate in deck.split("wrdata")[1].splitlines()[0]
+        assert "xcs_a ckb_a avdd 0 comparator_clock_stage" in deck
+    full = clocks.aperture_deck("h.spice", "n.spice", 2, [0], ports, full_comparators=True)
+    assert sum(line.startswith("xc") and line.endswith(" comparator") for line in full.splitlines()) == 30
+
+
+# whole bench extraction on synthetic waveforms
+
+def steady_edges(bench, offset):
+    """Edges a period apart, each moved by the change of offset(code) at a code change."""
+    def code_at(moment):
+        index = int((moment - clocks.code_start(0)) // (clocks.PERIODS_PER_CODE * PERIOD))
+        return bench.SEQUENCE[min(max(index, 0), len(bench.SEQUENCE) - 1)]
+
+    stop = bench.windows()[-1][1]
+    current = bench.SEQUENCE[0]
+    edges = [PERIOD + offset(current) % PERIOD]
+    while edges[-1] < stop:
+        code = code_at(edges[-1] + PERIOD)
+        change = (offset(code) - offset(current) + PERIOD / 2) % PERIOD - PERIOD / 2
+        edges.append(edges[-1] + PERIOD + change)
+        current = code
+    return np.array(edges)
+
+
+def clock_from_edges(time, rises, falls, vdd=0.7, edge=20e-12):
+    """Clock with 50 % crossings at alternate rises and falls, linear edges, low before the first."""
+    wave = np.zeros_like(time)
+    level = 0
+    for moment, sign in sorted([(t, 1) for t in rises] + [(t, -1) for t in falls]):
+        if (sign > 0) != (level == 0):
+            continue
+        wave += sign * np.clip((time - moment) / edge + 0.5, 0.0, 1.0)
+        level += sign
+    return vdd * wave
+
+
+def synthetic_waves(bench, step=2.1e-12, insertion=70e-12, duty=0.51, skew_b=1.5e-12, gate_delay=9e-12):
+    """Waves of the aperture deck with known timing, 0.5 ps apart.
+
+    ck_a falls at the insertion delay plus the code's steps and is high for `duty` of a period;
+    ck_b falls half a period before ck_a plus skew_b. Each switch gate is 0.7 V and low for half
+    a period, centred crossing gate_delay after its clock's fall, and the hold nodes sit at 0.12 V.
+    """
+    stop = bench.windows()[-1][1]
+    time = np.arange(0.0, stop, 0.5e-12)
+    clock_i = np.sin(2 * np.pi * (time - PERIOD) / PERIOD) * (time >= PERIOD)
+
+    def timed(shift):
+        return steady_edges(bench, lambda code: insertion + code * step + shift)
+
+    shift_b = -PERIOD / 2 + skew_b
+    ck_a = clock_from_edges(time, timed(-duty * PERIOD), timed(0.0))
+    ck_b = clock_from_edges(time, timed(shift_b - PERIOD / 2), timed(shift_b))
+    hold = np.full_like(time, 0.12)
+    return {"time": time, "clock_i": clock_i, "ck_a": ck_a, "ck_b": ck_b,
+            "ckb_a": 0.7 - ck_a, "ckb_b": 0.7 - ck_b,
+            "gate_a": 0.7 - clock_from_edges(time, timed(gate_delay), timed(gate_delay + PERIOD / 2)),
+            "hold_ap": hold, "hold_an": hold,
+            "gate_b": 0.7 - clock_from_edges(time, timed(shift_b + gate_delay),
+                                             timed(shift_b + gate_delay + PERIOD / 2)),
+            "hold_bp": hold, "hold_bn": hold}
 
 
 def test_bench_figures_known_answer():
     bench = load_bench()
-    step = 2.1e-12
-    insertion = 70e-12
-    stop = bench.code_start(len(bench.SEQUENCE))
-    time = np.arange(0.0, stop, 0.5e-12)
-    clock_i = np.sin(2 * np.pi * time / PERIOD)
-
-    # ck_a falls at the insertion delay plus the code's step, high for 51 % of a period,
-    # and ck_b falls 1.5 ps late of half a period before it
-    falls = []
-    for index, code in enumerate(bench.SEQUENCE):
-        start = bench.code_start(index)
-        for cycle in range(bench.PERIODS_PER_CODE):
-            base = start + cycle * PERIOD
-            falls.append(base + insertion + code * step)
-    falls = np.array(falls)
-    ck_a = square(time, falls - 0.51 * PERIOD, 0.51 * PERIOD)
-    ck_b = square(time, falls - PERIOD, PERIOD / 2 + 1.5e-12)
-    output = 0.1 * np.sin(2 * np.pi * time / PERIOD)
-    figures = bench.figures(time, clock_i, ck_a, ck_b, 0.7, output)
-
-    assert figures["swing_min_mv"] == pytest.approx(200.0, abs=0.5)
+    step, insertion = 2.1e-12, 70e-12
+    waves = synthetic_waves(bench, step, insertion)
+    figures = bench.figures(waves, 0.7, 0.25, bench.windows())
     assert figures["step_max_ps"] == pytest.approx(step * 1e12, abs=0.02)
     wrap = (PERIOD - 127 * step) * 1e12
     assert figures["step_min_ps"] == pytest.approx(min(wrap, step * 1e12), abs=0.02)
     assert figures["span_ps"] == pytest.approx(127 * step * 1e12, abs=0.05)
     assert figures["delay_code0_ps"] == pytest.approx(insertion * 1e12, abs=0.02)
-    assert figures["duty_pct"] == pytest.approx(51.0, abs=0.01)
+    assert figures["duty_a_pct"] == pytest.approx(51.0, abs=0.01)
+    assert figures["duty_b_pct"] == pytest.approx(50.0, abs=0.01)
+    assert figures["duty_ckb_a_pct"] == pytest.approx(49.0, abs=0.01)
     assert figures["skew_ps"] == pytest.approx(-1.5, abs=0.02)
+    # a gate edge of 0.7 V in 20 ps reaches hold + Vth = 0.37 V 0.57 ps before its centre
+    aperture = insertion + 9e-12 - (0.5 - 0.33 / 0.7) * 20e-12
+    assert figures["aperture_delay_code0_a_ps"] == pytest.approx(aperture * 1e12, abs=0.02)
+    assert figures["aperture_delay_code0_b_ps"] == pytest.approx(
+        (aperture + PERIOD / 2 + 1.5e-12) * 1e12, abs=0.02)
+    assert figures["aperture_skew_ps"] == pytest.approx(1.5, abs=0.02)
+    assert figures["aperture_step_max_ps"] == pytest.approx(step * 1e12, abs=0.02)
+    assert figures["aperture_span_ps"] == pytest.approx(127 * step * 1e12, abs=0.05)
+    assert figures["aperture_after_ck_ps"] == pytest.approx((aperture - insertion) * 1e12, abs=0.02)
+    assert figures["duty_settled_ns"] == pytest.approx(0.0)
 
 
-def test_bench_figures_swapped_clock_fails_or_moves():
+def test_bench_figures_swapped_clock_moves():
     bench = load_bench()
-    stop = bench.code_start(len(bench.SEQUENCE))
-    time = np.arange(0.0, stop, 0.5e-12)
-    clock_i = np.sin(2 * np.pi * time / PERIOD)
-    falls = np.array([bench.code_start(i) + c * PERIOD + 70e-12
-                      for i in range(len(bench.SEQUENCE)) for c in range(bench.PERIODS_PER_CODE)])
-    ck_a = square(time, falls - PERIOD / 2, PERIOD / 2)
-    ck_b = square(time, falls - PERIOD, PERIOD / 2)
-    right = bench.figures(time, clock_i, ck_a, ck_b, 0.7)
-    # measuring against the falling edge of the I clock moves the delay by half a period
-    wrong = bench.figures(time, -clock_i, ck_a, ck_b, 0.7)
-    assert right["delay_code0_ps"] == pytest.approx(70.0, abs=0.02)
-    assert wrong["delay_code0_ps"] == pytest.approx(195.0, abs=0.02)
+    waves = synthetic_waves(bench)
+    right = bench.figures(waves, 0.7, 0.25, bench.windows())
+    # timing against the falling edge of the I clock moves the delay by half a period
+    waves["clock_i"] = -waves["clock_i"]
+    wrong = bench.figures(waves, 0.7, 0.25, bench.windows())
+    assert wrong["delay_code0_ps"] - right["delay_code0_ps"] == pytest.approx(125.0, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_duty_both_orders(order):
+    bench = load_bench()
+    duties = [52.0, 47.0][::order]
+    pulses = np.array([[100e-12, duties[0]], [600e-12, duties[1]]])
+    spans = [(0.0, 500e-12), (500e-12, 1000e-12)]
+    assert bench.worst_duty(pulses, spans) == pytest.approx(47.0)
+    with pytest.raises(ValueError):
+        bench.worst_duty(pulses[:1], spans)
+
+
+def test_settled_time():
+    bench = load_bench()
+    pulses = np.array([[t * 1e-9, duty] for t, duty in ((1, 40.0), (2, 48.0), (3, 49.8), (4, 50.2), (5, 50.0))])
+    assert bench.settled_time(pulses, 50.0, 0.5e-9) == pytest.approx(2.5e-9)
+    with pytest.raises(ValueError):
+        bench.settled_time(pulses[:2], 50.0, 0.0)
 
 
 def test_read_waves_garbled_fails():
-    bench = load_bench()
     with pytest.raises(ValueError):
-        bench.read_waves(CASES / "interp_waves_garbled.txt", 2)
+        clocks.read_waves(CASES / "interp_waves_garbled.txt", ("a", "b"))
     with pytest.raises(OSError):
-        bench.read_waves(CASES / "interp_waves_missing.txt", 2)
+        clocks.read_waves(CASES / "interp_waves_missing.txt", ("a", "b"))

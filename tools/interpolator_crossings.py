@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Interpolator bench at the crossed corners, outside the sign-off run."""
+
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ["phase_interp", "clock_driver", "bias", "track_hold", "comparator"]
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice"
+
+# name: process, vdd, temperature, rspread, cspread
+CROSSINGS = {
+    "ss_hot_high_vdd": ("SS", 0.735, 100, 1.15, 1.15),
+    "ss_cold_high_vdd": ("SS", 0.735, -40, 1.15, 1.15),
+    "ff_hot_low_vdd": ("FF", 0.665, 100, 0.85, 0.85),
+    "ss_hot_fast_rc": ("SS", 0.665, 100, 0.85, 0.85),
+    "ss_cold_fast_rc": ("SS", 0.665, -40, 0.85, 0.85),
+    "ff_hot_slow_rc": ("FF", 0.735, 100, 1.15, 1.15),
+    "ff_cold_slow_rc": ("FF", 0.735, -40, 1.15, 1.15),
+}
+
+
+def header_text(name, process, vdd, temperature, rspread, cspread):
+    return (f"* {name}\n"
+            f".include {PDK / f'7nm_{process}.pm'}\n"
+            ".option seed=1\n"
+            f".temp {temperature}\n"
+            f".param vdd={vdd}\n"
+            f".param rspread={rspread}\n"
+            f".param cspread={cspread}\n")
+
+
+def run(name, outdir):
+    process, vdd, temperature, rspread, cspread = CROSSINGS[name]
+    workdir = outdir / name
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "header.spice"
+    header.write_text(header_text(name, process, vdd, temperature, rspread, cspread))
+    netlist = workdir / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(workdir), SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER=name,
+                       SIGNOFF_TEMP=str(temperature))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "interpolator.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    (workdir / "figures.txt").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"{name}: {result.stderr.strip()}")
+    return dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("names", nargs="*", default=list(CROSSINGS))
+    parser.add_argument("--out", default=str(ROOT / "build" / "crossings"))
+    args = parser.parse_args(argv)
+    outdir = pathlib.Path(args.out)
+    failed = 0
+    for name in args.names:
+        try:
+            figures = run(name, outdir)
+        except RuntimeError as error:
+            print(error, file=sys.stderr)
+            failed += 1
+            continue
+        shown = ("duty_a_pct", "duty_b_pct", "step_max_ps", "step_min_ps", "span_ps",
+                 "aperture_delay_code0_a_ps", "aperture_skew_ps", "cpu_s")
+        print(name + " " + " ".join(f"{key}={figures[key]}" for key in shown), flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: build generated rtl test lane signoff wire-study eye clean
+.PHONY: build generated rtl test lane signoff wire-study crossings eye clean
 
 build: generated rtl
 
@@ -27,6 +27,9 @@ signoff:
 
 wire-study:
 	$(PYTHON) tools/wire_study.py
+
+crossings:
+	$(PYTHON) tools/interpolator_crossings.py
 
 eye:
 	$(PYTHON) tools/plot_eye.py build/signoff/geoflash.sim.lane/spec/lane/tt doc/img/lane_eye_tt.png

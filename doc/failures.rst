@@ -152,10 +152,15 @@ Duty cycle of ck_a
    pair stronger than the rail drivers had also brought the duty cycle to 46 to 50 %, but it broke
    the steps at ff_hot.
 
-Aperture deck at a 5 ps largest step
-   Symptom: the deck stopped on a time step too small at 0.75 ns, at node en, just after the clock
-   enables rose.
-   Fix: the deck keeps a 2 ps largest step.
+Cheaper steps for the aperture deck
+   Symptom: at a 5 ps largest step the deck stopped on a time step too small at 0.75 ns, at node
+   en, just after the clock enables rose. At 3 ps the ck_a delays at tt moved by up to 0.25 ps
+   against 2 ps, and with 1.5 periods a code in place of 2 they moved by up to 0.6 ps.
+   Cause: about 70 % of the time points sit at the largest step, and the delay one period after
+   a code change has not settled to 0.1 ps.
+   Fix: the deck keeps a 2 ps step and two periods a code. KLU took 6 % off the same run at tt
+   with identical delays, but with KLU the operating point at ss_cold failed, with or without
+   ``rshunt=1e12``, so the deck uses the default solver.
 
 Logic and co-simulation
 -----------------------

@@ -39,7 +39,7 @@ SETTLE = 26 * PERIOD
 PERIODS_PER_CODE = 2
 CODE_EDGE = 20e-12
 TIME_STEP = 2e-12
-OPTIONS = "method=gear klu"
+OPTIONS = "method=gear"
 
 
 def quadrature_source_lines(nodes=("ckip", "ckin", "ckqp", "ckqn"), freq=4e9, phase_ps=0.0,

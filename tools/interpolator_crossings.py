@@ -2,12 +2,19 @@
 """Interpolator bench at the crossed corners, outside the sign-off run."""
 
 import argparse
+import importlib.util
 import os
 import pathlib
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from geoflash import clocks  # noqa: E402
+
 CELLS = ["phase_interp", "clock_driver", "bias", "track_hold", "comparator"]
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice"
 
@@ -33,7 +40,7 @@ def header_text(name, process, vdd, temperature, rspread, cspread):
             f".param cspread={cspread}\n")
 
 
-def run(name, outdir):
+def prepare(name, outdir):
     process, vdd, temperature, rspread, cspread = CROSSINGS[name]
     workdir = outdir / name
     workdir.mkdir(parents=True, exist_ok=True)
@@ -41,6 +48,34 @@ def run(name, outdir):
     header.write_text(header_text(name, process, vdd, temperature, rspread, cspread))
     netlist = workdir / "cells.spice"
     netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
+    return workdir, header, netlist, vdd, temperature
+
+
+def run_codes(name, outdir, codes):
+    """Duty cycles and apertures from the bench's deck at a few codes only."""
+    workdir, header, netlist, vdd, _ = prepare(name, outdir)
+    spec = importlib.util.spec_from_file_location("interpolator_bench", ROOT / "benches" / "interpolator.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    waves, threshold, _, cpu = clocks.run_aperture_deck(workdir, header, netlist, bench.WIRE, codes)
+    spans = clocks.code_windows(len(codes))
+    time = waves["time"]
+    figures = {}
+    for clock in ("ck_a", "ck_b", "ckb_a", "ckb_b"):
+        rises = clocks.edge_times(time, waves[clock], vdd / 2)
+        falls = clocks.edge_times(time, waves[clock], vdd / 2, falling=True)
+        figures[f"duty_{clock}_pct"] = bench.worst_duty(bench.duty_cycles(rises, falls), spans)
+    aperture = clocks.aperture_result(waves, threshold, spans)
+    figures["aperture_delay_code0_a_ps"] = aperture["delay_a"][0] * 1e12
+    figures["aperture_skew_ps"] = aperture["skew"][np.argmax(np.abs(aperture["skew"]))] * 1e12
+    figures["cpu_s"] = cpu
+    text = "".join(f"{key} = {value:.4f}\n" for key, value in figures.items())
+    (workdir / "figures.txt").write_text(f"codes {codes}\n" + text)
+    return figures
+
+
+def run(name, outdir):
+    workdir, header, netlist, vdd, temperature = prepare(name, outdir)
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(workdir), SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER=name,
                        SIGNOFF_TEMP=str(temperature))
@@ -56,19 +91,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("names", nargs="*", default=list(CROSSINGS))
     parser.add_argument("--out", default=str(ROOT / "build" / "crossings"))
+    parser.add_argument("--codes", type=int, nargs="+",
+                        help="run the deck at these codes only and print duty cycles and apertures")
     args = parser.parse_args(argv)
     outdir = pathlib.Path(args.out)
     failed = 0
     for name in args.names:
         try:
-            figures = run(name, outdir)
-        except RuntimeError as error:
-            print(error, file=sys.stderr)
+            figures = run_codes(name, outdir, args.codes) if args.codes else run(name, outdir)
+        except (RuntimeError, ValueError) as error:
+            print(f"{name}: {error}", file=sys.stderr)
             failed += 1
             continue
-        shown = ("duty_a_pct", "duty_b_pct", "step_max_ps", "step_min_ps", "span_ps",
-                 "aperture_delay_code0_a_ps", "aperture_skew_ps", "cpu_s")
-        print(name + " " + " ".join(f"{key}={figures[key]}" for key in shown), flush=True)
+        print(name + " " + " ".join(f"{key}={float(value):.4f}" for key, value in figures.items()),
+              flush=True)
     return 1 if failed else 0
 
 

@@ -38,9 +38,10 @@ Nloop_ref loop_mirror duty_ref loop_tail vss nmos_lvt l=20n nfin=2
 Nloop_sense duty_ctl duty loop_tail vss nmos_lvt l=20n nfin=2
 Nloop_diode loop_mirror loop_mirror vdd vdd pmos_lvt l=20n nfin=1
 Nloop_load duty_ctl loop_mirror vdd vdd pmos_lvt l=20n nfin=1
-* 50 fF: settled about 4 ns after the clock enables at ss_cold, 1.6 ns at tt, yet slow against
-* a glitch of one period at a quadrant boundary
-cloop duty_ctl vss {50f*cspread}
+* 100 fF: settled within 6 ns of the clocks starting at ss_cold. The first period after quad0
+* toggles is about 60 % high on both clocks, and the loop answers that glitch with a dip of
+* about 0.5 % over the next codes, so a faster loop would bring the boundary steps back.
+cloop duty_ctl vss {100f*cspread}
 * injection into both preamplifier loads
 * 4 fins: four times the amplifier's load, so a balanced amplifier leaves a current that can
 * move either way, and the 20-fin tail restores the load drop it takes

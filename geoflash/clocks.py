@@ -1,4 +1,5 @@
-"""Bench quadrature clocks, the phase interpolator netlist and the interpolator delay figures."""
+"""Bench quadrature clocks, the phase interpolator netlist, the interpolator delay figures and
+the aperture of the track-and-holds."""
 
 import argparse
 import os

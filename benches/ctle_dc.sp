@@ -25,8 +25,20 @@ xctle padp padn outp outn ibias_ctle en vdd 0 ctle
 vck ck 0 {vdd}
 vckb ckb 0 0
 vcal cal 0 0
-xth_a outp outn hold_ap hold_an ck ckb cal vdd 0 track_hold
-xth_b outp outn hold_bp hold_bn ck ckb cal vdd 0 track_hold
+* both in track, which loads the equaliser more than the chip, where one tracks at a time,
+* so the interlock is held open by a low lock
+vref ref_src 0 0.12
+rref ref_src ref 1k
+xth_a outp outn hold_ap hold_an ck ckb cal
++ cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal
++ ref ref ref ref ref ref ref ref ref ref ref ref ref ref ref
++ ref ref ref ref ref ref ref ref ref ref ref ref ref ref ref
++ gate_a cal vdd 0 track_hold
+xth_b outp outn hold_bp hold_bn ck ckb cal
++ cal cal cal cal cal cal cal cal cal cal cal cal cal cal cal
++ ref ref ref ref ref ref ref ref ref ref ref ref ref ref ref
++ ref ref ref ref ref ref ref ref ref ref ref ref ref ref ref
++ gate_b cal vdd 0 track_hold
 cwire_p outp 0 {8f*wire*cspread}
 cwire_n outn 0 {8f*wire*cspread}
 chold_ap hold_ap 0 {5f*wire*cspread}

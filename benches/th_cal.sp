@@ -40,9 +40,20 @@ rsn srcn inn 300
 cinp inp 0 {8f*wire*cspread}
 cinn inn 0 {8f*wire*cspread}
 
-xdut inp inn outp outn ck ckb cal vdd vss track_hold
+* tap levels for the idle calibration switches
+vref ref_src 0 {cm}
+rref ref_src ref 1k
+xdut inp inn outp outn ck ckb cal
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ ref ref ref ref ref ref ref ref ref ref ref ref ref ref ref
++ ref ref ref ref ref ref ref ref ref ref ref ref ref ref ref
++ gate_a gate_b vdd vss track_hold
 * the other sub-ADC runs out of cal and shows that the data reaches the hold nodes
-xtwin inp inn twinp twinn ckb ck vss vdd vss track_hold
+xtwin inp inn twinp twinn ckb ck vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ ref ref ref ref ref ref ref ref ref ref ref ref ref ref ref
++ ref ref ref ref ref ref ref ref ref ref ref ref ref ref ref
++ gate_b gate_a vdd vss track_hold
 
 * hold wire, and 15 comparator inputs taken as 0.3 fF each in place of the comparator netlist
 chp outp 0 {5f*wire*cspread+4.5f}

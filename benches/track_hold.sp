@@ -27,9 +27,20 @@ rsn srcn inn 300
 cinp inp 0 {8f*wire*cspread}
 cinn inn 0 {8f*wire*cspread}
 
-xdut inp inn outp outn ck ckb vss vdd vss track_hold
+* tap levels for the idle calibration switches
+vref ref_src 0 {cm}
+rref ref_src ref 1k
+xdut inp inn outp outn ck ckb vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ ref ref ref ref ref ref ref ref ref ref ref ref ref ref ref
++ ref ref ref ref ref ref ref ref ref ref ref ref ref ref ref
++ gate_a gate_b vdd vss track_hold
 * the other sub-ADC samples the same nets in the opposite phase
-xtwin inp inn twinp twinn ckb ck vss vdd vss track_hold
+xtwin inp inn twinp twinn ckb ck vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ ref ref ref ref ref ref ref ref ref ref ref ref ref ref ref
++ ref ref ref ref ref ref ref ref ref ref ref ref ref ref ref
++ gate_b gate_a vdd vss track_hold
 
 * hold wire, and 15 comparator inputs taken as 0.3 fF each in place of the comparator netlist
 chp outp 0 {5f*wire*cspread+4.5f}
@@ -70,8 +81,8 @@ let ped_side = (ped_plus+ped_minus+abs(ped_plus-ped_minus))/2
 let pedestal_mv = 500*(ped_side+ped_zero+abs(ped_side-ped_zero))
 * break before make, this switch must fall below 0.3 V before the other sub-ADC's switch
 * rises past it (0.3 V is about where a switch at the bottom of the input range conducts)
-meas tran opened when v(xdut.gate)=0.3 fall=4
-meas tran closed when v(xtwin.gate)=0.3 rise=4
+meas tran opened when v(gate_a)=0.3 fall=4
+meas tran closed when v(gate_b)=0.3 rise=4
 let break_ps = 1e12*(closed-opened)
 print settle_error_mv tau_ps pedestal_mv break_ps
 echo track_hold bench complete

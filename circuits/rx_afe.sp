@@ -1,4 +1,7 @@
-.subckt rx_afe padp padn ckip ckin ckqp ckqn en cal en_a en_b pi_quad0 pi_quad1
+.subckt rx_afe padp padn ckip ckin ckqp ckqn en cal
++ cal_sel0 cal_sel1 cal_sel2 cal_sel3 cal_sel4 cal_sel5 cal_sel6 cal_sel7
++ cal_sel8 cal_sel9 cal_sel10 cal_sel11 cal_sel12 cal_sel13 cal_sel14
++ en_a en_b pi_quad0 pi_quad1
 + pi_therm0 pi_therm1 pi_therm2 pi_therm3 pi_therm4 pi_therm5 pi_therm6 pi_therm7 pi_therm8
 + pi_therm9 pi_therm10 pi_therm11 pi_therm12 pi_therm13 pi_therm14 pi_therm15 pi_therm16
 + pi_therm17 pi_therm18 pi_therm19 pi_therm20 pi_therm21 pi_therm22 pi_therm23 pi_therm24
@@ -54,7 +57,10 @@ cckb_b ckb_b vss {c_wire_clock}
 cclk_adc clk_adc vss {c_wire_comparator_out}
 
 * sub-ADC A samples on the falling edge of ck_a, B on the falling edge of ck_b
+* each switch gate holds the other switch open, so one opens before the other closes
 xsa_a eqp eqn ck_a ckb_a cal
++ cal_sel0 cal_sel1 cal_sel2 cal_sel3 cal_sel4 cal_sel5 cal_sel6 cal_sel7
++ cal_sel8 cal_sel9 cal_sel10 cal_sel11 cal_sel12 cal_sel13 cal_sel14
 + trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6 trim_a7 trim_a8 trim_a9 trim_a10 trim_a11
 + trim_a12 trim_a13 trim_a14 trim_a15 trim_a16 trim_a17 trim_a18 trim_a19 trim_a20 trim_a21 trim_a22
 + trim_a23 trim_a24 trim_a25 trim_a26 trim_a27 trim_a28 trim_a29 trim_a30 trim_a31 trim_a32 trim_a33
@@ -65,8 +71,11 @@ xsa_a eqp eqn ck_a ckb_a cal
 + trim_a78 trim_a79 trim_a80 trim_a81 trim_a82 trim_a83 trim_a84 trim_a85 trim_a86 trim_a87 trim_a88
 + trim_a89
 + therm_a0 therm_a1 therm_a2 therm_a3 therm_a4 therm_a5 therm_a6 therm_a7 therm_a8 therm_a9
-+ therm_a10 therm_a11 therm_a12 therm_a13 therm_a14 avdd vss sub_adc
++ therm_a10 therm_a11 therm_a12 therm_a13 therm_a14
++ gate_a gate_b avdd vss sub_adc
 xsa_b eqp eqn ck_b ckb_b cal
++ cal_sel0 cal_sel1 cal_sel2 cal_sel3 cal_sel4 cal_sel5 cal_sel6 cal_sel7
++ cal_sel8 cal_sel9 cal_sel10 cal_sel11 cal_sel12 cal_sel13 cal_sel14
 + trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 trim_b7 trim_b8 trim_b9 trim_b10 trim_b11
 + trim_b12 trim_b13 trim_b14 trim_b15 trim_b16 trim_b17 trim_b18 trim_b19 trim_b20 trim_b21 trim_b22
 + trim_b23 trim_b24 trim_b25 trim_b26 trim_b27 trim_b28 trim_b29 trim_b30 trim_b31 trim_b32 trim_b33
@@ -77,5 +86,6 @@ xsa_b eqp eqn ck_b ckb_b cal
 + trim_b78 trim_b79 trim_b80 trim_b81 trim_b82 trim_b83 trim_b84 trim_b85 trim_b86 trim_b87 trim_b88
 + trim_b89
 + therm_b0 therm_b1 therm_b2 therm_b3 therm_b4 therm_b5 therm_b6 therm_b7 therm_b8 therm_b9
-+ therm_b10 therm_b11 therm_b12 therm_b13 therm_b14 avdd vss sub_adc
++ therm_b10 therm_b11 therm_b12 therm_b13 therm_b14
++ gate_b gate_a avdd vss sub_adc
 .ends rx_afe

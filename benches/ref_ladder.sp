@@ -1,4 +1,7 @@
-ref_ladder levels, current, kickback and calibration
+ref_ladder levels, current, kickback and the calibration path to each tap pair
+
+.param wire=2
+.param cm=0.12 full=0.075
 
 * supplies, one a ladder so that each current is read alone
 vdda vdda 0 {vdd}
@@ -8,14 +11,65 @@ vss vss 0 0
 
 xlad pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13 pa14
 + na0 na1 na2 na3 na4 na5 na6 na7 na8 na9 na10 na11 na12 na13 na14
-+ vss vdda vss ref_ladder
++ vdda vss ref_ladder
 xcal pc0 pc1 pc2 pc3 pc4 pc5 pc6 pc7 pc8 pc9 pc10 pc11 pc12 pc13 pc14
 + nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 nc8 nc9 nc10 nc11 nc12 nc13 nc14
-+ vddc vddc vss ref_ladder
++ vddc vss ref_ladder
+
+* a T/H in cal on the second ladder, cal_sel stepping from tap pair 0 to 14 a ns at a time
+* with full scale held at its input through the equaliser's 300 ohm, and the clocks at rest
+vcal cal 0 {vdd}
+vck ck 0 {vdd}
+vlock lock 0 0
+vinp srcp 0 {cm+full}
+vinn srcn 0 {cm-full}
+rsp srcp inp 300
+rsn srcn inn 300
+cinp inp 0 {8f*wire*cspread}
+cinn inn 0 {8f*wire*cspread}
+vsel0 sel_src0 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
+vsel1 sel_src1 0 pulse(0 {vdd} 1n 20p 20p 980p 100n)
+vsel2 sel_src2 0 pulse(0 {vdd} 2n 20p 20p 980p 100n)
+vsel3 sel_src3 0 pulse(0 {vdd} 3n 20p 20p 980p 100n)
+vsel4 sel_src4 0 pulse(0 {vdd} 4n 20p 20p 980p 100n)
+vsel5 sel_src5 0 pulse(0 {vdd} 5n 20p 20p 980p 100n)
+vsel6 sel_src6 0 pulse(0 {vdd} 6n 20p 20p 980p 100n)
+vsel7 sel_src7 0 pulse(0 {vdd} 7n 20p 20p 980p 100n)
+vsel8 sel_src8 0 pulse(0 {vdd} 8n 20p 20p 980p 100n)
+vsel9 sel_src9 0 pulse(0 {vdd} 9n 20p 20p 980p 100n)
+vsel10 sel_src10 0 pulse(0 {vdd} 10n 20p 20p 980p 100n)
+vsel11 sel_src11 0 pulse(0 {vdd} 11n 20p 20p 980p 100n)
+vsel12 sel_src12 0 pulse(0 {vdd} 12n 20p 20p 980p 100n)
+vsel13 sel_src13 0 pulse(0 {vdd} 13n 20p 20p 980p 100n)
+vsel14 sel_src14 0 pulse(0 {vdd} 14n 20p 20p 980p 100n)
+rsel0 sel_src0 sel0 1k
+rsel1 sel_src1 sel1 1k
+rsel2 sel_src2 sel2 1k
+rsel3 sel_src3 sel3 1k
+rsel4 sel_src4 sel4 1k
+rsel5 sel_src5 sel5 1k
+rsel6 sel_src6 sel6 1k
+rsel7 sel_src7 sel7 1k
+rsel8 sel_src8 sel8 1k
+rsel9 sel_src9 sel9 1k
+rsel10 sel_src10 sel10 1k
+rsel11 sel_src11 sel11 1k
+rsel12 sel_src12 sel12 1k
+rsel13 sel_src13 sel13 1k
+rsel14 sel_src14 sel14 1k
+xth inp inn holdp holdn ck ck cal
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ sel8 sel9 sel10 sel11 sel12 sel13 sel14
++ pc0 pc1 pc2 pc3 pc4 pc5 pc6 pc7 pc8 pc9 pc10 pc11 pc12 pc13 pc14
++ nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 nc8 nc9 nc10 nc11 nc12 nc13 nc14
++ gate lock vddc vss track_hold
+* hold wire, and 15 comparator inputs taken as 0.3 fF each
+chp holdp 0 {5f*wire*cspread+4.5f}
+chn holdn 0 {5f*wire*cspread+4.5f}
 
 * comparator reference inputs, about 0.3 fF each, and their kickback
 * a comparator kicks 0.1 fC on each clock edge, half into each of its two reference inputs
-vclk clk 0 pulse(0 {vdd} 200p 20p 20p 380p 1000p)
+vclk clk 0 pulse(0 {vdd} 200p 20p 20p 380p 100n)
 Nkick_n kick clk vss vss nmos_lvt l=20n nfin=8
 Nkick_p kick clk vddk vddk pmos_lvt l=20n nfin=8
 ck_pa0 kick pa0 {0.05f/vdd}
@@ -110,7 +164,7 @@ cin_nc13 nc13 0 0.3f
 cin_nc14 nc14 0 0.3f
 
 .control
-tran 0.5p 1000p
+tran 0.5p 15n
 linearize
 * index 380 is 190 ps, before the first kick, and 1180 is 590 ps, before the second
 let before = 380
@@ -121,7 +175,6 @@ let current_normal = -vdda#branch[before]
 let current_cal = -vddc#branch[before]
 let current_ma = 500*(current_normal+current_cal+abs(current_normal-current_cal))
 let cm_v = v(pa7)[before]
-let cm_cal_v = v(pc7)[before]
 let level = 0
 let k = 0
 foreach node pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13 pa14
@@ -136,17 +189,29 @@ foreach node na0 na1 na2 na3 na4 na5 na6 na7 na8 na9 na10 na11 na12 na13 na14
   let k = k + 1
 end
 let level_error_mv = 1000*level
-let equal = 0
+
+* calibration path, the hold-node difference against tap pair k at the end of each 1 ns select
+* window, and the last time in the window that it is 0.5 mV or more away
+let vhold = v(holdp)-v(holdn)
+let tap_error = 0
+let settle = 0
+let k = 0
 foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let error = abs(v(pc$index)[before] - v(nc$index)[before])
-  let equal = (equal+error+abs(equal-error))/2
+  let error = vhold - v(pc$index) + v(nc$index)
+  let at_end = abs(error[(k+1)*2000-4])
+  let tap_error = (tap_error+at_end+abs(tap_error-at_end))/2
+  let window = (time gt k*1n) * (time lt (k+1)*1n)
+  let late = vecmax((abs(error) ge 0.5m) * window * time) - k*1n
+  let settle = (settle+late+abs(settle-late))/2
+  let k = k + 1
 end
-let cal_equality_mv = 1000*equal
+let cal_tap_error_mv = 1000*tap_error
+let cal_settle_ps = 1e12*settle
 
 * kickback, last time each threshold (refp-refn) and each tap is more than 0.1 LSB off
 * its static value after each clock edge
 let fall_window = (time gt 200p) * (time lt 600p)
-let rise_window = time gt 600p
+let rise_window = (time gt 600p) * (time lt 1000p)
 let recovery = 0
 let peak = 0
 foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
@@ -180,7 +245,8 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
 end
 let tap_recovery_ps = 1e12*recovery
 let tap_kick_mv = 1000*peak
-print current_ma cm_v cm_cal_v level_error_mv cal_equality_mv recovery_ps kick_mv tap_recovery_ps tap_kick_mv
+print current_ma cm_v level_error_mv recovery_ps kick_mv tap_recovery_ps tap_kick_mv
+print cal_tap_error_mv cal_settle_ps
 echo ref_ladder bench complete
 .endc
 .end

@@ -20,7 +20,7 @@ xth inp inn holdp holdn ck ckb cal
 + gate lock avdd vss track_hold
 xlad refp0 refp1 refp2 refp3 refp4 refp5 refp6 refp7 refp8 refp9 refp10 refp11 refp12 refp13 refp14
 + refn0 refn1 refn2 refn3 refn4 refn5 refn6 refn7 refn8 refn9 refn10 refn11 refn12 refn13 refn14
-+ cal avdd vss ref_ladder
++ avdd vss ref_ladder
 chold_p holdp vss {c_wire_hold}
 chold_n holdn vss {c_wire_hold}
 

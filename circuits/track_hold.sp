@@ -19,38 +19,82 @@ Ndum_n outn dgate outn vss nmos_lvt l=20n nfin=12
 cs_p outp vss {6f*cspread}
 cs_n outn vss {6f*cspread}
 
-* switch gate, nor of ckb and cal
-* the gate falls fast and rises slowly, so this switch opens a few ps before the other
-* sub-ADC's switch, clocked by the opposite edge, closes onto the shared input
+* switch gate, nor of ckb, cal and lock
+* lock is the other sub-ADC's switch gate, so this switch closes only after that one has opened,
+* at any duty cycle
 * 20 fins: opens the switch within a few ps of ckb rising
-Ngate_ck gate ckb vss vss nmos_lvt l=20n nfin=20
+Ngate_ck gate ckb vss vss nmos_lvt l=20n nfin=24
 Ngate_cal gate cal vss vss nmos_lvt l=20n nfin=4
-* 6 fins in series: slow turn-on, 3 to 6 ps after the other switch turns off
-Ngate_pu gate ckb gate_mid vdd pmos_lvt l=20n nfin=6
-Ngate_pcal gate_mid cal vdd vdd pmos_lvt l=20n nfin=6
+* 12 fins: holds the gate low until lock is below about 0.25 V, where the other switch is off
+Ngate_lock gate lock vss vss nmos_lvt l=20n nfin=8
+* 16 fins in a stack of three: the gate passes 0.3 V several ps after lock has fallen. ckb is
+* nearest the gate, so a track that starts on ckb finds the stack above it already charged
+Ngate_pcal gate_top cal vdd vdd pmos_lvt l=20n nfin=24
+Ngate_plock gate_mid lock gate_top vdd pmos_lvt l=20n nfin=24
+Ngate_pck gate ckb gate_mid vdd pmos_lvt l=20n nfin=24
 
-* dummy gate, nor of ck and cal
-* a copy of the switch driver, so ck and ckb carry equal loads
-Ndgate_ck dgate ck vss vss nmos_lvt l=20n nfin=20
-Ndgate_cal dgate cal vss vss nmos_lvt l=20n nfin=4
-Ndgate_pu dgate ck dgate_mid vdd pmos_lvt l=20n nfin=6
-Ndgate_pcal dgate_mid cal vdd vdd pmos_lvt l=20n nfin=6
+* dummy gate, the inverse of the switch gate
+* the dummies turn on as the switch turns off at any duty cycle; driven from ck, they turned on
+* up to 12 ps early at 55 % and the pedestal reached 3.7 mV
+* 4 and 6 fins: the 24 dummy fins in a few ps, a light load on the switch gate
+Ndgate_n dgate gate vss vss nmos_lvt l=20n nfin=4
+Ndgate_p dgate gate vdd vdd pmos_lvt l=20n nfin=6
 
-* calibration short
-* in cal both switch and dummy gates stay low, so the comparators see no sample and no
-* clock charge; the hold nodes meet at mid, which carries no DC current, and the weak pair
-* from the inputs holds mid at the input common mode
-* 16 fins: about 450 ohm a side, 11 ps differential settling
-Nshort_p outp cal mid vss nmos_lvt l=20n nfin=16
-Nshort_n outn cal mid vss nmos_lvt l=20n nfin=16
-* 1 fin: several kilohm, a light load on the equaliser in cal
-Ncm_p inp cal mid vss nmos_lvt l=20n nfin=1
-Ncm_n inn cal mid vss nmos_lvt l=20n nfin=1
+* ck load
+* the switch gate no longer uses ck, so this copy of the driver's ckb input keeps the clock
+* driver's two rails equally loaded
+Nckload_n ckload ck vss vss nmos_lvt l=20n nfin=20
+Nckload_p ckload ck vdd vdd pmos_lvt l=20n nfin=6
+
+* calibration path
+* in cal the switch stays open and the one-hot cal_sel ties the hold nodes to tap pair k, so
+* comparator k is trimmed at its own threshold. Outside cal the common switch keeps the fifteen
+* select switches off the hold nodes, whatever cal_sel holds
+* 64 fins: half the resistance of a select switch, and one diffusion on each hold node
+Ncal_p outp cal calp vss nmos_lvt l=20n nfin=64
+Ncal_n outn cal caln vss nmos_lvt l=20n nfin=64
+
+* tap select
+* 32 fins: about 0.26 kohm at the top tap at ss_cold, where 0.21 V of overdrive is left. The
+* kick of all 15 comparators returns through this path to one tap pair, and with 16 fins the hold
+* nodes lagged the taps by 0.94 mV at the decision at tt, against 0.37 mV with 32
+Nsel0_p calp cal_sel0 refp0 vss nmos_lvt l=20n nfin=32
+Nsel0_n caln cal_sel0 refn0 vss nmos_lvt l=20n nfin=32
+Nsel1_p calp cal_sel1 refp1 vss nmos_lvt l=20n nfin=32
+Nsel1_n caln cal_sel1 refn1 vss nmos_lvt l=20n nfin=32
+Nsel2_p calp cal_sel2 refp2 vss nmos_lvt l=20n nfin=32
+Nsel2_n caln cal_sel2 refn2 vss nmos_lvt l=20n nfin=32
+Nsel3_p calp cal_sel3 refp3 vss nmos_lvt l=20n nfin=32
+Nsel3_n caln cal_sel3 refn3 vss nmos_lvt l=20n nfin=32
+Nsel4_p calp cal_sel4 refp4 vss nmos_lvt l=20n nfin=32
+Nsel4_n caln cal_sel4 refn4 vss nmos_lvt l=20n nfin=32
+Nsel5_p calp cal_sel5 refp5 vss nmos_lvt l=20n nfin=32
+Nsel5_n caln cal_sel5 refn5 vss nmos_lvt l=20n nfin=32
+Nsel6_p calp cal_sel6 refp6 vss nmos_lvt l=20n nfin=32
+Nsel6_n caln cal_sel6 refn6 vss nmos_lvt l=20n nfin=32
+Nsel7_p calp cal_sel7 refp7 vss nmos_lvt l=20n nfin=32
+Nsel7_n caln cal_sel7 refn7 vss nmos_lvt l=20n nfin=32
+Nsel8_p calp cal_sel8 refp8 vss nmos_lvt l=20n nfin=32
+Nsel8_n caln cal_sel8 refn8 vss nmos_lvt l=20n nfin=32
+Nsel9_p calp cal_sel9 refp9 vss nmos_lvt l=20n nfin=32
+Nsel9_n caln cal_sel9 refn9 vss nmos_lvt l=20n nfin=32
+Nsel10_p calp cal_sel10 refp10 vss nmos_lvt l=20n nfin=32
+Nsel10_n caln cal_sel10 refn10 vss nmos_lvt l=20n nfin=32
+Nsel11_p calp cal_sel11 refp11 vss nmos_lvt l=20n nfin=32
+Nsel11_n caln cal_sel11 refn11 vss nmos_lvt l=20n nfin=32
+Nsel12_p calp cal_sel12 refp12 vss nmos_lvt l=20n nfin=32
+Nsel12_n caln cal_sel12 refn12 vss nmos_lvt l=20n nfin=32
+Nsel13_p calp cal_sel13 refp13 vss nmos_lvt l=20n nfin=32
+Nsel13_n caln cal_sel13 refn13 vss nmos_lvt l=20n nfin=32
+Nsel14_p calp cal_sel14 refp14 vss nmos_lvt l=20n nfin=32
+Nsel14_n caln cal_sel14 refn14 vss nmos_lvt l=20n nfin=32
 
 c_gate gate vss {0.15f*cspread}
+c_gate_top gate_top vss {0.15f*cspread}
 c_gate_mid gate_mid vss {0.15f*cspread}
 c_dgate dgate vss {0.15f*cspread}
-c_dgate_mid dgate_mid vss {0.15f*cspread}
-c_mid mid vss {0.15f*cspread}
+c_ckload ckload vss {0.15f*cspread}
+c_calp calp vss {0.15f*cspread}
+c_caln caln vss {0.15f*cspread}
 
 .ends track_hold

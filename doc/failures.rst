@@ -59,17 +59,36 @@ Track-and-hold disturbed by the other sub-ADC
    Symptom: 2.2 mV step error at tt.
    Cause: the opposite sub-ADC's switch closed onto the shared input while this switch was still
    open, and its stale hold charge kicked the input.
-   Fix: a NOR driver with fast turn-off and slow turn-on leaves 2.8 to 6.3 ps between the two.
+   Fix: first a NOR driver with fast turn-off and slow turn-on, which left 2.8 to 6.3 ps between
+   the two with ideal 50 % clocks only. The clock driver gave 33 % to 70 %, so each switch gate
+   is now also held low while the other T/H's gate is high (lock).
 
-Pedestal at ff_hot
-   Symptom: 3.1 mV with a 48-fin switch and 40 mV of mismatch between the two switches.
-   Cause: the charge difference scales with the switch size.
-   Fix: 24 fins, 1.45 mV worst.
+Pedestal at 55 % duty
+   Symptom: 3.7 mV at tt with the interlock in place.
+   Cause: the dummies were driven from ck, which at 55 % fell 12.5 ps before ckb rose, so they
+   turned on while the switch still tracked and cancelled nothing.
+   Fix: the dummy gate is the inverse of the switch gate, 1.0 mV at tt and 1.7 mV worst.
+
+Settling at 45 % duty
+   Symptom: 2.02 mV at ss_hot, with the switch gate pulled up by a stack of three 6-fin devices.
+   Cause: the gate passed 0.3 V 14 ps and 0.6 V 36 ps after ckb fell, a third of the 112.5 ps
+   track.
+   Fix: the interlock now sets break-before-make, so the slow turn-on went. A stack of 24-fin
+   devices with ckb nearest the gate gives 1.4 mV at ss_hot and still 5 ps of break-before-make.
+
+Operating point with both switches open
+   Symptom: the T/H deck stopped at -40 C on a singular matrix at the dummies.
+   Cause: with both rails high at time zero, every hold node is isolated and leaks almost nothing.
+   Fix: rshunt of 10 Gohm in the deck, which moves a held value by about 0.1 uV. With 1 Tohm the
+   operating point still failed, and klu stopped the test stand-ins on a time step too small.
 
 Ladder common mode in calibration
    Symptom: tying the taps together pulled the centre to 0.06 V or left drops across the ties.
    Cause: the string still carried its current.
-   Fix: both ends open in cal and a separate 20 uA divider holds the centre.
+   Fix: both ends opened in cal and a separate 20 uA divider held the centre. That scheme trimmed
+   every comparator at zero difference, which left about 7 mV sigma at the outer thresholds. The
+   string now stays live in cal and the T/H ties its hold nodes to tap pair k, so the divider,
+   the ties and the end switches are gone.
 
 Ladder kickback
    Symptom: no recovery within 390 ps with 20 fF on each tap.

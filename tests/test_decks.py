@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import pathlib
@@ -276,23 +277,43 @@ def dominant_tau(switch, sample, source=300, wire=16e-15):
 
 
 HOLDS = ("hold3", "hold4", "hold5", "hold6", "hold8", "final")
+RAIL = 100 * 45e-15
 
 
-def switch_params(switch=200, sample="20f", threshold=VDD / 2, errors=(0, 0, 0, 0, 0, 0)):
-    params = dict(switch=switch, sample=sample, threshold=threshold)
+def switch_params(switch=200, sample="20f", threshold=VDD / 2, errors=(0, 0, 0, 0, 0, 0),
+                  calr="1m", taps=(0, 0, 0)):
+    params = dict(switch=switch, sample=sample, threshold=threshold, calr=calr)
     params.update({name: f"{error}m" for name, error in zip(HOLDS, errors)})
+    params.update({f"tap{k}": f"{tap}m" for k, tap in zip((0, 7, 14), taps)})
     return params
 
 
 def test_track_hold_tau_and_break(tmp_path):
-    figures = run_deck(tmp_path, "track_hold", "deck_track_hold_switch.sp", ["tau_ps", "break_ps"],
+    figures = run_deck(tmp_path, "track_hold", "deck_track_hold_switch.sp",
+                       ["tau_ps", "break_ps", "break_duty45_ps", "break_duty55_ps"],
                        **switch_params(switch=1500))
     assert figures["tau_ps"] == pytest.approx(1e12 * dominant_tau(1500, 20e-15), rel=0.01)
 
-    # ck and ckb both switch at 925 ps, through 100 ohm into 30 fF and 45 fF
-    opened = ramp_crossing(925e-12, 100 * 30e-15, 0.3, rising=False)
-    closed = ramp_crossing(925e-12, 100 * 45e-15, 0.3, rising=True)
-    assert figures["break_ps"] == pytest.approx(1e12 * (closed - opened), abs=0.2)
+    # the stand-in's gate is vdd - ckb, so a gate passes 0.3 V where its ckb passes 0.4 V. At 50 %
+    # the sampling rail rises and the other rail falls at 925 ps, both through 100 ohm into 45 fF;
+    # at 45 % the falling rail starts 12.5 ps later, at 55 % 12.5 ps earlier
+    for name, shift in (("break_ps", 0), ("break_duty45_ps", 12.5e-12), ("break_duty55_ps", -12.5e-12)):
+        opened = ramp_crossing(925e-12, RAIL, 0.4, rising=True)
+        closed = ramp_crossing(925e-12 + shift, RAIL, 0.4, rising=False)
+        assert figures[name] == pytest.approx(1e12 * (closed - opened), abs=0.2)
+
+
+def test_track_hold_settling_follows_duty(tmp_path):
+    # the input steps at the start of each copy's track and the samples fall at the same instants,
+    # so at 45 % the step has 12.5 ps less to settle. At 55 % the other copy still holds the input
+    # when the step starts, which leaves no simple answer
+    figures = run_deck(tmp_path, "track_hold", "deck_track_hold_switch.sp",
+                       ["settle_error_mv", "settle_error_duty45_mv", "settle_error_duty55_mv"],
+                       **switch_params(switch=2500))
+    ratio = math.exp(12.5e-12 / dominant_tau(2500, 20e-15))
+    assert figures["settle_error_mv"] > 10
+    assert figures["settle_error_duty45_mv"] / figures["settle_error_mv"] == pytest.approx(ratio, rel=0.05)
+    assert figures["settle_error_duty55_mv"] > 10
 
 
 @pytest.mark.parametrize("errors, settle, pedestal", [
@@ -302,13 +323,18 @@ def test_track_hold_tau_and_break(tmp_path):
 ])
 def test_track_hold_settle_and_pedestal(tmp_path, errors, settle, pedestal):
     # errors in mV added to outp in the holds read at 990, 1240, 1490, 1740 and 2240 ps,
-    # the last one lasting to 4900 ps
+    # the last one lasting to 4900 ps, in every copy alike
     figures = run_deck(tmp_path, "track_hold", "deck_track_hold_switch.sp",
-                       ["settle_error_mv", "pedestal_mv"], **switch_params(errors=errors))
+                       ["settle_error_mv", "settle_error_duty45_mv", "settle_error_duty55_mv",
+                        "pedestal_mv"], **switch_params(sample="5f", errors=errors))
 
-    # the 13 ps track leaves 30 uV of the step at the first hold
-    assert figures["settle_error_mv"] == pytest.approx(settle, abs=0.05)
-    assert figures["pedestal_mv"] == pytest.approx(pedestal, abs=0.005)
+    # 5 fF behind the 300 ohm source leaves nothing of the step at the first hold. At 55 % the
+    # stand-in's two switches change over at one instant on the shared input, which moves the
+    # held values by up to 10 uV
+    assert figures["settle_error_mv"] == pytest.approx(settle, abs=0.002)
+    assert figures["settle_error_duty45_mv"] == pytest.approx(settle, abs=0.002)
+    assert figures["settle_error_duty55_mv"] == pytest.approx(settle, abs=0.015)
+    assert figures["pedestal_mv"] == pytest.approx(pedestal, abs=0.01)
 
 
 def test_track_hold_fails_without_gate_node(tmp_path):
@@ -320,16 +346,21 @@ def test_track_hold_fails_without_gate_node(tmp_path):
 
 # track-and-hold in calibration
 
-@pytest.mark.parametrize("errors, residual", [
-    ((0.6, -0.2, 0.3, 0.1, 0.2, 0.1), 0.6),
-    ((0.1, 0.3, -0.4, 0.2, -0.5, -0.9), 0.9),
+@pytest.mark.parametrize("errors, taps, residuals", [
+    ((0.6, -0.2, 0.3, 0.1, 0.2, 0.1), (0, 0, 0), (0.6, 0.6, 0.6)),
+    ((0.1, 0.3, -0.4, 0.2, -0.5, -0.9), (0, 0, 0), (0.9, 0.9, 0.9)),
+    ((0, 0, 0, 0, 0, 0), (1.5, -0.4, 0.2), (1.5, 0.4, 0.2)),
+    ((0, 0, 0, 0, 0, 0), (0.2, 0.3, -1.5), (0.2, 0.3, 1.5)),
 ])
-def test_th_cal_residual(tmp_path, errors, residual):
-    # the stand-in shorts the held pair whenever cal is high, so vout is the added error alone,
-    # read from 960 ps on, and at 4960 ps the last error
-    figures = run_deck(tmp_path, "th_cal", "deck_track_hold_switch.sp", ["residual_mv", "live_mv"],
-                       **switch_params(errors=errors))
-    assert figures["residual_mv"] == pytest.approx(residual, abs=0.005)
+def test_th_cal_residual(tmp_path, errors, taps, residuals):
+    # the stand-in ties the held pair to tap pair k, so the figure is the error added to outp,
+    # read from 960 ps on, and at 4960 ps the last error, plus the offset put at refp of k
+    figures = run_deck(tmp_path, "th_cal", "deck_track_hold_switch.sp",
+                       ["residual_mv", "residual_k0_mv", "residual_k7_mv", "residual_k14_mv", "live_mv"],
+                       **switch_params(errors=errors, taps=taps))
+    for k, residual in zip((0, 7, 14), residuals):
+        assert figures[f"residual_k{k}_mv"] == pytest.approx(residual, abs=0.005)
+    assert figures["residual_mv"] == pytest.approx(max(residuals), abs=0.005)
     assert figures["live_mv"] == pytest.approx(150, abs=2)
 
 
@@ -346,20 +377,12 @@ def test_th_cal_void_without_live_data(tmp_path):
 TAP_CAP = 5e-15 + 2 * 0.3e-15 + 2 * 0.05e-15 / VDD
 
 
-def ladder_params(rlow=10.45e3, rhigh=1, late=1, refp_error=0, refn_error=0, extra=1e-3, calshort=1e-3):
-    return dict(rlow=rlow, rhigh=rhigh, late=late, refp_error=f"{refp_error}m",
-                refn_error=f"{refn_error}m", extra=extra, calshort=calshort)
-
-
-def ladder_static(refp_error, refn_error, extra, calshort):
-    normal = VDD / 70e3
-    cal = VDD / (56e3 + extra + calshort * 14e3 / (calshort + 14e3))
-    segment = cal * calshort / (calshort + 14e3)
-    taps = np.arange(15) * 1e3 * segment
-    refp, refn = taps.copy(), taps[::-1].copy()
-    refp[11] += refp_error * 1e-3
-    refn[11] += refn_error * 1e-3
-    return 1000 * max(normal, cal), 1000 * np.abs(refp - refn).max()
+def ladder_params(rlow=10.45e3, rhigh=1, late=1, refp_error=0, refn_error=0, calr="1m", sample="20f",
+                  taps=(0, 0, 0)):
+    params = dict(rlow=rlow, rhigh=rhigh, late=late, refp_error=f"{refp_error}m",
+                  refn_error=f"{refn_error}m")
+    params.update(switch_params(calr=calr, sample=sample, taps=taps))
+    return params
 
 
 def kick_recovery(resistance, late=1):
@@ -373,21 +396,40 @@ def kick_recovery(resistance, late=1):
     return 1e12 * max(fall, rise)
 
 
-@pytest.mark.parametrize("refp_error, refn_error, extra, calshort", [
-    (2.0, -0.5, 1e-3, 1e-3),
-    (0.5, -3.0, 30e3, 14e3),
+@pytest.mark.parametrize("refp_error, refn_error, taps, tap_error", [
+    (2.0, -0.5, (0.3, -0.1, 0.2), 0.3),
+    (0.5, -3.0, (0.1, 0.2, -0.4), 0.4),
 ])
-def test_ref_ladder_static(tmp_path, refp_error, refn_error, extra, calshort):
-    # the errors are added at refp11 and refn11 alone
+def test_ref_ladder_static(tmp_path, refp_error, refn_error, taps, tap_error):
+    # the errors are added at refp11 and refn11 alone, and the stand-in T/H adds its offsets at refp
+    # of tap pairs 0, 7 and 14 when it selects them
     figures = run_deck(tmp_path, "ref_ladder", "deck_ref_ladder_buffered.sp",
-                       ["current_ma", "cm_v", "level_error_mv", "cal_equality_mv"],
-                       **ladder_params(refp_error=refp_error, refn_error=refn_error,
-                                       extra=extra, calshort=calshort))
-    current, equality = ladder_static(refp_error, refn_error, extra, calshort)
-    assert figures["current_ma"] == pytest.approx(current, rel=0.001)
+                       ["current_ma", "cm_v", "level_error_mv", "cal_tap_error_mv"],
+                       **ladder_params(refp_error=refp_error, refn_error=refn_error, taps=taps))
+    assert figures["current_ma"] == pytest.approx(1000 * VDD / 70e3, rel=0.001)
     assert figures["cm_v"] == pytest.approx(0.12, abs=1e-5)
     assert figures["level_error_mv"] == pytest.approx(max(abs(refp_error), abs(refn_error)), abs=0.005)
-    assert figures["cal_equality_mv"] == pytest.approx(equality, abs=0.005)
+    assert figures["cal_tap_error_mv"] == pytest.approx(tap_error, abs=0.005)
+
+
+@pytest.mark.parametrize("calr", [2e3, 4e3])
+def test_ref_ladder_cal_settling(tmp_path, calr):
+    # each select moves the tap pair by 20 mV, through calr into 20 fF on each side, 10 ps into the
+    # select edge
+    figures = run_deck(tmp_path, "ref_ladder", "deck_ref_ladder_buffered.sp",
+                       ["cal_settle_ps", "cal_tap_error_mv"],
+                       **ladder_params(rlow=1, rhigh=1, calr=calr))
+    assert figures["cal_settle_ps"] == pytest.approx(10 + calr * 20e-3 * math.log(20 / 0.5), abs=1)
+    assert figures["cal_tap_error_mv"] < 0.005
+
+
+def test_ref_ladder_open_hold_nodes_miss_the_row(tmp_path):
+    # hold nodes that no tap reaches sit at 0 V, so tap pair 0 (-140 mV) shows in full, and every
+    # window stays off by more than 0.5 mV
+    figures = run_deck(tmp_path, "ref_ladder", "deck_ref_ladder_no_hold.sp",
+                       ["cal_tap_error_mv", "cal_settle_ps"], **ladder_params())
+    assert figures["cal_tap_error_mv"] == pytest.approx(140, abs=0.01)
+    assert figures["cal_settle_ps"] == pytest.approx(1000, abs=1)
 
 
 @pytest.mark.parametrize("rlow, rhigh, late", [
@@ -412,3 +454,85 @@ def test_ref_ladder_void_when_thresholds_do_not_move(tmp_path):
                        ["recovery_ps", "tap_recovery_ps"], **ladder_params(rhigh=10.45e3))
     assert figures["recovery_ps"] == 1000
     assert figures["tap_recovery_ps"] == pytest.approx(kick_recovery(10.45e3), abs=3)
+
+
+# sub-ADC in cal
+
+def sub_adc_cal():
+    spec = importlib.util.spec_from_file_location("sub_adc_cal", BENCHES / "sub_adc_cal.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def cal_waves(error_of_time, tap_difference=0.06, edges=16):
+    # ckb rises from 0 to VDD in 20 ps from 175 ps on each 250 ps, so it passes VDD/2 at 185 ps
+    time = np.arange(0, edges * 250e-12 + 1e-12, 1e-12)
+    phase = np.mod(time - 175e-12, 250e-12)
+    ckb = np.clip(phase / 20e-12, 0, 1) * VDD * (phase < 125e-12)
+    ckb += VDD * np.clip(1 - (phase - 125e-12) / 20e-12, 0, 1) * (phase >= 125e-12)
+    refp = 0.12 + tap_difference / 2 + 0 * time
+    refn = 0.12 - tap_difference / 2 + 0 * time
+    holdp = refp + error_of_time(time) / 2
+    holdn = refn - error_of_time(time) / 2
+    return np.column_stack([time, ckb, holdp, holdn, refp, refn])
+
+
+def test_sub_adc_cal_errors_at_each_rising_ckb():
+    bench = sub_adc_cal()
+    # a 1 mV/ns ramp in the hold-node difference, so each error names its own instant
+    errors = bench.decision_errors(cal_waves(lambda t: t * 1e6), VDD, start=0.6e-9, minimum=12)
+    instants = 185e-12 + 250e-12 * np.arange(2, 16)
+    assert errors == pytest.approx(instants * 1e6, abs=2e-7)
+    assert bench.worst(errors) == pytest.approx(instants[-1] * 1e6, abs=2e-7)
+
+
+def test_sub_adc_cal_error_sign():
+    bench = sub_adc_cal()
+    # hold nodes 0.5 mV below the tap pair difference give -0.5 mV, not the sum of the two
+    errors = bench.decision_errors(cal_waves(lambda t: -0.5e-3 + 0 * t, tap_difference=-0.12), VDD)
+    assert errors == pytest.approx(-0.5e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("values, expected", [([0.2e-3, -0.9e-3], 0.9e-3), ([-0.9e-3, 0.2e-3], 0.9e-3),
+                                              ([0.7e-3, -0.1e-3], 0.7e-3), ([-0.1e-3, 0.7e-3], 0.7e-3)])
+def test_sub_adc_cal_worst_in_both_orders(values, expected):
+    assert sub_adc_cal().worst(values) == pytest.approx(expected)
+
+
+def test_sub_adc_cal_refuses_bad_waves(tmp_path):
+    bench = sub_adc_cal()
+    good = cal_waves(lambda t: 0 * t)
+    with pytest.raises(bench.BenchError, match="fewer than"):
+        bench.decision_errors(good[:800], VDD)
+    garbled = good.copy()
+    garbled[100, 3] = np.nan
+    with pytest.raises(bench.BenchError, match="not numbers"):
+        bench.decision_errors(garbled, VDD)
+    with pytest.raises(bench.BenchError, match="shape"):
+        bench.decision_errors(good[:, :5], VDD)
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.load_waves(tmp_path / "absent.txt")
+    (tmp_path / "garbled.txt").write_text("1e-12 0.1 oops\n")
+    with pytest.raises(bench.BenchError, match="parse"):
+        bench.load_waves(tmp_path / "garbled.txt")
+    with pytest.raises(bench.BenchError):
+        bench.worst([])
+
+
+def test_sub_adc_cal_refuses_aborted_runs():
+    bench = sub_adc_cal()
+    with pytest.raises(bench.BenchError, match="did not complete"):
+        bench.check_log("doAnalyses: TRAN:  Timestep too small\n", "cal_k0.sp")
+    with pytest.raises(bench.BenchError, match="Timestep too small"):
+        bench.check_log(f"doAnalyses: TRAN:  Timestep too small\n{bench.MARKER}\n", "cal_k0.sp")
+    bench.check_log(f"{bench.MARKER}\n", "cal_k0.sp")
+
+
+def test_sub_adc_cal_early_instant():
+    bench = sub_adc_cal()
+    # ckb passes 10 % of VDD 2 ps into its edge, 8 ps ahead of the middle
+    waves = cal_waves(lambda t: t * 1e6)
+    middle = bench.decision_errors(waves, VDD)
+    early = bench.decision_errors(waves, VDD, fraction=0.1)
+    assert middle - early == pytest.approx(8e-12 * 1e6, abs=1e-8)

@@ -1,16 +1,62 @@
-* the switches take ck directly, so there is no gate node
+* the switches take the inverse of ckb directly, and the gate output is left open
 .subckt track_hold inp inn outp outn ck ckb cal
 + cal_sel0 cal_sel1 cal_sel2 cal_sel3 cal_sel4 cal_sel5 cal_sel6 cal_sel7
 + cal_sel8 cal_sel9 cal_sel10 cal_sel11 cal_sel12 cal_sel13 cal_sel14
 + refp0 refp1 refp2 refp3 refp4 refp5 refp6 refp7 refp8 refp9 refp10 refp11 refp12 refp13 refp14
 + refn0 refn1 refn2 refn3 refn4 refn5 refn6 refn7 refn8 refn9 refn10 refn11 refn12 refn13 refn14
 + gate lock vdd vss
-sswitch_p inp hold_p ck vss sampler
-sswitch_n inn hold_n ck vss sampler
+bgate gate_src vss v={vdd}-v(ckb)-v(cal)
+slock_p inp free_p vss lock unlock
+sswitch_p free_p hold_p gate_src vss sampler
+slock_n inn free_n vss lock unlock
+sswitch_n free_n hold_n gate_src vss sampler
 chold_p hold_p vss {sample}
 chold_n hold_n vss {sample}
-* cal shorts the held pair
-scal hold_p hold_n cal vss short
+vtap0 tapp0 refp0 {tap0}
+scal0_p hold_p tapp0 cal_sel0 vss select
+scal0_n hold_n refn0 cal_sel0 vss select
+vtap1 tapp1 refp1 0
+scal1_p hold_p tapp1 cal_sel1 vss select
+scal1_n hold_n refn1 cal_sel1 vss select
+vtap2 tapp2 refp2 0
+scal2_p hold_p tapp2 cal_sel2 vss select
+scal2_n hold_n refn2 cal_sel2 vss select
+vtap3 tapp3 refp3 0
+scal3_p hold_p tapp3 cal_sel3 vss select
+scal3_n hold_n refn3 cal_sel3 vss select
+vtap4 tapp4 refp4 0
+scal4_p hold_p tapp4 cal_sel4 vss select
+scal4_n hold_n refn4 cal_sel4 vss select
+vtap5 tapp5 refp5 0
+scal5_p hold_p tapp5 cal_sel5 vss select
+scal5_n hold_n refn5 cal_sel5 vss select
+vtap6 tapp6 refp6 0
+scal6_p hold_p tapp6 cal_sel6 vss select
+scal6_n hold_n refn6 cal_sel6 vss select
+vtap7 tapp7 refp7 {tap7}
+scal7_p hold_p tapp7 cal_sel7 vss select
+scal7_n hold_n refn7 cal_sel7 vss select
+vtap8 tapp8 refp8 0
+scal8_p hold_p tapp8 cal_sel8 vss select
+scal8_n hold_n refn8 cal_sel8 vss select
+vtap9 tapp9 refp9 0
+scal9_p hold_p tapp9 cal_sel9 vss select
+scal9_n hold_n refn9 cal_sel9 vss select
+vtap10 tapp10 refp10 0
+scal10_p hold_p tapp10 cal_sel10 vss select
+scal10_n hold_n refn10 cal_sel10 vss select
+vtap11 tapp11 refp11 0
+scal11_p hold_p tapp11 cal_sel11 vss select
+scal11_n hold_n refn11 cal_sel11 vss select
+vtap12 tapp12 refp12 0
+scal12_p hold_p tapp12 cal_sel12 vss select
+scal12_n hold_n refn12 cal_sel12 vss select
+vtap13 tapp13 refp13 0
+scal13_p hold_p tapp13 cal_sel13 vss select
+scal13_n hold_n refn13 cal_sel13 vss select
+vtap14 tapp14 refp14 {tap14}
+scal14_p hold_p tapp14 cal_sel14 vss select
+scal14_n hold_n refn14 cal_sel14 vss select
 ebuffer_p outp error_p hold_p vss 1
 ebuffer_n outn vss hold_n vss 1
 verror_p error_p vss pwl(0 0 900p 0 910p {hold3} 1110p {hold3} 1120p {hold4} 1360p {hold4}
@@ -19,5 +65,6 @@ verror_p error_p vss pwl(0 0 900p 0 910p {hold3} 1110p {hold3} 1120p {hold4} 136
 Nsw_p vss vss vss vss nmos_lvt l=20n nfin=1
 Nsw_n vss vss vss vss nmos_lvt l=20n nfin=1
 .model sampler sw vt={threshold} vh=0 ron={switch} roff=1e12
-.model short sw vt={vdd/2} vh=0 ron=1m roff=1e12
+.model unlock sw vt={-threshold} vh=0 ron=1m roff=1e12
+.model select sw vt={vdd/2} vh=0 ron={calr} roff=1e12
 .ends

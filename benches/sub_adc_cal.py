@@ -102,7 +102,7 @@ def wrapped(words, count):
     return ["+ " + " ".join(words[first:first + count]) for first in range(0, len(words), count)]
 
 
-def data_lines(vdd):
+def data_lines():
     """PRBS7 on both sides of the equaliser output, its load resistors and wire."""
     bits = prbs.prbs7(BITS)
     pairs = [(0.0, bits[0])]
@@ -121,7 +121,7 @@ def data_lines(vdd):
     return lines
 
 
-def deck_text(header, netlist, tap, vdd):
+def deck_text(header, netlist, tap):
     select = ["sel_on" if index == tap else "sel_off" for index in range(COMPARATORS)]
     trims = ["trim_hi" if bit == TRIM_BITS - 1 else "trim_lo"
              for _ in range(COMPARATORS) for bit in range(TRIM_BITS)]
@@ -157,7 +157,7 @@ def deck_text(header, netlist, tap, vdd):
         "",
         "* equaliser output, 220 ohm loads and the shared wire",
     ]
-    lines += data_lines(vdd)
+    lines += data_lines()
     lines += [
         "",
         "xsa eqp eqn ck ckb cal",
@@ -201,11 +201,11 @@ def check_log(text, name):
             raise BenchError(f"{name}: {line.strip()[-200:]}")
 
 
-def simulate(workdir, header, netlist, tap, vdd):
+def simulate(workdir, header, netlist, tap):
     workdir.mkdir(parents=True, exist_ok=True)
     spiceinit(workdir)
     deck = workdir / f"cal_k{tap}.sp"
-    deck.write_text(deck_text(header, netlist, tap, vdd))
+    deck.write_text(deck_text(header, netlist, tap))
     (workdir / "waves.txt").unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     text = result.stdout + result.stderr
@@ -221,7 +221,7 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     errors, early = {}, {}
     for tap in TAPS:
-        table = simulate(workdir / f"k{tap}", header, netlist, tap, vdd)
+        table = simulate(workdir / f"k{tap}", header, netlist, tap)
         values = decision_errors(table, vdd)
         errors[tap] = worst(values)
         # the same error where ckb starts to rise, ahead of the evaluation kick

@@ -13,7 +13,8 @@ rref ref_src ref 1k
 
 * each copy has two clock rails of the same duty half a period apart, as the clock driver gives;
 * a rail is ck of one sub-ADC and ckb of the other, and clocks 15 comparators (about 1 fF each)
-* through 100 ohm with 20 ps edges
+* through 100 ohm with 20 ps edges. Duty is the share of the period that ckb is low, which is the
+* track without the interlock, so at 55 % the two tracks overlap by 12.5 ps
 * the input steps at the start of a track through the equaliser's 300 ohm and wire, and both
 * rails start high, so both switches are open at the operating point
 
@@ -211,6 +212,12 @@ let break_duty55_ps = break55
 print settle_error_mv settle_error_duty45_mv settle_error_duty55_mv tau_ps
 print pedestal pedestal45 pedestal55 pedestal_mv
 print break_ps break_duty45_ps break_duty55_ps
+
+* both switch gates at the operating point, with both rails high
+let start_a = v(gate_a)[0]
+let start_b = v(gate_b)[0]
+let start_gate_mv = 1000*(start_a+start_b+abs(start_a-start_b))/2
+print start_gate_mv
 echo track_hold bench complete
 .endc
 .end

@@ -22,13 +22,16 @@ cs_n outn vss {6f*cspread}
 * switch gate, nor of ckb, cal and lock
 * lock is the other sub-ADC's switch gate, so this switch closes only after that one has opened,
 * at any duty cycle
-* 20 fins: opens the switch within a few ps of ckb rising
+* 24 fins: opens the switch within a few ps of ckb rising, with the other gate's lock input and
+* the dummy driver on this gate
 Ngate_ck gate ckb vss vss nmos_lvt l=20n nfin=24
+* 4 fins: holds the gate low in cal, where ckb and lock can both be low
 Ngate_cal gate cal vss vss nmos_lvt l=20n nfin=4
-* 12 fins: holds the gate low until lock is below about 0.25 V, where the other switch is off
+* 8 fins: sets how far lock must fall before the stack pulls the gate up
 Ngate_lock gate lock vss vss nmos_lvt l=20n nfin=8
-* 16 fins in a stack of three: the gate passes 0.3 V several ps after lock has fallen. ckb is
-* nearest the gate, so a track that starts on ckb finds the stack above it already charged
+* 24 fins in a stack of three: the gate passes 0.3 V 5 to 10 ps after lock has, while a stack of
+* 6-fin devices took 14 ps to 0.3 V and 36 ps to 0.6 V at ss_hot. ckb is nearest the gate, so a
+* track that starts on ckb finds the stack above it already charged
 Ngate_pcal gate_top cal vdd vdd pmos_lvt l=20n nfin=24
 Ngate_plock gate_mid lock gate_top vdd pmos_lvt l=20n nfin=24
 Ngate_pck gate ckb gate_mid vdd pmos_lvt l=20n nfin=24
@@ -41,53 +44,54 @@ Ndgate_n dgate gate vss vss nmos_lvt l=20n nfin=4
 Ndgate_p dgate gate vdd vdd pmos_lvt l=20n nfin=6
 
 * ck load
-* the switch gate no longer uses ck, so this copy of the driver's ckb input keeps the clock
+* the switch gate does not use ck, so this copy of the gate driver's ckb input keeps the clock
 * driver's two rails equally loaded
-Nckload_n ckload ck vss vss nmos_lvt l=20n nfin=20
-Nckload_p ckload ck vdd vdd pmos_lvt l=20n nfin=6
+Nckload_n ckload ck vss vss nmos_lvt l=20n nfin=24
+Nckload_p ckload ck vdd vdd pmos_lvt l=20n nfin=24
 
 * calibration path
 * in cal the switch stays open and the one-hot cal_sel ties the hold nodes to tap pair k, so
 * comparator k is trimmed at its own threshold. Outside cal the common switch keeps the fifteen
 * select switches off the hold nodes, whatever cal_sel holds
-* 64 fins: half the resistance of a select switch, and one diffusion on each hold node
+* 64 fins: about 0.13 kohm at the top tap at ss_cold, and the only cal diffusion on each hold node
 Ncal_p outp cal calp vss nmos_lvt l=20n nfin=64
 Ncal_n outn cal caln vss nmos_lvt l=20n nfin=64
 
 * tap select
-* 32 fins: about 0.26 kohm at the top tap at ss_cold, where 0.21 V of overdrive is left. The
-* kick of all 15 comparators returns through this path to one tap pair, and with 16 fins the hold
-* nodes lagged the taps by 0.94 mV at the decision at tt, against 0.37 mV with 32
-Nsel0_p calp cal_sel0 refp0 vss nmos_lvt l=20n nfin=32
-Nsel0_n caln cal_sel0 refn0 vss nmos_lvt l=20n nfin=32
-Nsel1_p calp cal_sel1 refp1 vss nmos_lvt l=20n nfin=32
-Nsel1_n caln cal_sel1 refn1 vss nmos_lvt l=20n nfin=32
-Nsel2_p calp cal_sel2 refp2 vss nmos_lvt l=20n nfin=32
-Nsel2_n caln cal_sel2 refn2 vss nmos_lvt l=20n nfin=32
-Nsel3_p calp cal_sel3 refp3 vss nmos_lvt l=20n nfin=32
-Nsel3_n caln cal_sel3 refn3 vss nmos_lvt l=20n nfin=32
-Nsel4_p calp cal_sel4 refp4 vss nmos_lvt l=20n nfin=32
-Nsel4_n caln cal_sel4 refn4 vss nmos_lvt l=20n nfin=32
-Nsel5_p calp cal_sel5 refp5 vss nmos_lvt l=20n nfin=32
-Nsel5_n caln cal_sel5 refn5 vss nmos_lvt l=20n nfin=32
-Nsel6_p calp cal_sel6 refp6 vss nmos_lvt l=20n nfin=32
-Nsel6_n caln cal_sel6 refn6 vss nmos_lvt l=20n nfin=32
-Nsel7_p calp cal_sel7 refp7 vss nmos_lvt l=20n nfin=32
-Nsel7_n caln cal_sel7 refn7 vss nmos_lvt l=20n nfin=32
-Nsel8_p calp cal_sel8 refp8 vss nmos_lvt l=20n nfin=32
-Nsel8_n caln cal_sel8 refn8 vss nmos_lvt l=20n nfin=32
-Nsel9_p calp cal_sel9 refp9 vss nmos_lvt l=20n nfin=32
-Nsel9_n caln cal_sel9 refn9 vss nmos_lvt l=20n nfin=32
-Nsel10_p calp cal_sel10 refp10 vss nmos_lvt l=20n nfin=32
-Nsel10_n caln cal_sel10 refn10 vss nmos_lvt l=20n nfin=32
-Nsel11_p calp cal_sel11 refp11 vss nmos_lvt l=20n nfin=32
-Nsel11_n caln cal_sel11 refn11 vss nmos_lvt l=20n nfin=32
-Nsel12_p calp cal_sel12 refp12 vss nmos_lvt l=20n nfin=32
-Nsel12_n caln cal_sel12 refn12 vss nmos_lvt l=20n nfin=32
-Nsel13_p calp cal_sel13 refp13 vss nmos_lvt l=20n nfin=32
-Nsel13_n caln cal_sel13 refn13 vss nmos_lvt l=20n nfin=32
-Nsel14_p calp cal_sel14 refp14 vss nmos_lvt l=20n nfin=32
-Nsel14_n caln cal_sel14 refn14 vss nmos_lvt l=20n nfin=32
+* 64 fins: about 0.13 kohm at the top tap at ss_cold, where 0.21 V of overdrive is left. The kick
+* of all 15 comparators returns through this path to one tap pair, and the hold nodes lag the
+* taps by the path's time constant (1.07 mV at the decision at ss_hot with 32 fins, 0.55 mV with
+* 64). Their diffusion sits on the bus, not on the hold nodes
+Nsel0_p calp cal_sel0 refp0 vss nmos_lvt l=20n nfin=64
+Nsel0_n caln cal_sel0 refn0 vss nmos_lvt l=20n nfin=64
+Nsel1_p calp cal_sel1 refp1 vss nmos_lvt l=20n nfin=64
+Nsel1_n caln cal_sel1 refn1 vss nmos_lvt l=20n nfin=64
+Nsel2_p calp cal_sel2 refp2 vss nmos_lvt l=20n nfin=64
+Nsel2_n caln cal_sel2 refn2 vss nmos_lvt l=20n nfin=64
+Nsel3_p calp cal_sel3 refp3 vss nmos_lvt l=20n nfin=64
+Nsel3_n caln cal_sel3 refn3 vss nmos_lvt l=20n nfin=64
+Nsel4_p calp cal_sel4 refp4 vss nmos_lvt l=20n nfin=64
+Nsel4_n caln cal_sel4 refn4 vss nmos_lvt l=20n nfin=64
+Nsel5_p calp cal_sel5 refp5 vss nmos_lvt l=20n nfin=64
+Nsel5_n caln cal_sel5 refn5 vss nmos_lvt l=20n nfin=64
+Nsel6_p calp cal_sel6 refp6 vss nmos_lvt l=20n nfin=64
+Nsel6_n caln cal_sel6 refn6 vss nmos_lvt l=20n nfin=64
+Nsel7_p calp cal_sel7 refp7 vss nmos_lvt l=20n nfin=64
+Nsel7_n caln cal_sel7 refn7 vss nmos_lvt l=20n nfin=64
+Nsel8_p calp cal_sel8 refp8 vss nmos_lvt l=20n nfin=64
+Nsel8_n caln cal_sel8 refn8 vss nmos_lvt l=20n nfin=64
+Nsel9_p calp cal_sel9 refp9 vss nmos_lvt l=20n nfin=64
+Nsel9_n caln cal_sel9 refn9 vss nmos_lvt l=20n nfin=64
+Nsel10_p calp cal_sel10 refp10 vss nmos_lvt l=20n nfin=64
+Nsel10_n caln cal_sel10 refn10 vss nmos_lvt l=20n nfin=64
+Nsel11_p calp cal_sel11 refp11 vss nmos_lvt l=20n nfin=64
+Nsel11_n caln cal_sel11 refn11 vss nmos_lvt l=20n nfin=64
+Nsel12_p calp cal_sel12 refp12 vss nmos_lvt l=20n nfin=64
+Nsel12_n caln cal_sel12 refn12 vss nmos_lvt l=20n nfin=64
+Nsel13_p calp cal_sel13 refp13 vss nmos_lvt l=20n nfin=64
+Nsel13_n caln cal_sel13 refn13 vss nmos_lvt l=20n nfin=64
+Nsel14_p calp cal_sel14 refp14 vss nmos_lvt l=20n nfin=64
+Nsel14_n caln cal_sel14 refn14 vss nmos_lvt l=20n nfin=64
 
 c_gate gate vss {0.15f*cspread}
 c_gate_top gate_top vss {0.15f*cspread}

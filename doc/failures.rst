@@ -67,20 +67,30 @@ Pedestal at 55 % duty
    Symptom: 3.7 mV at tt with the interlock in place.
    Cause: the dummies were driven from ck, which at 55 % fell 12.5 ps before ckb rose, so they
    turned on while the switch still tracked and cancelled nothing.
-   Fix: the dummy gate is the inverse of the switch gate, 1.0 mV at tt and 1.7 mV worst.
+   Fix: the dummy gate is the inverse of the switch gate, 1.0 mV at tt and 1.6 mV worst (ff_hot).
 
 Settling at 45 % duty
    Symptom: 2.02 mV at ss_hot, with the switch gate pulled up by a stack of three 6-fin devices.
    Cause: the gate passed 0.3 V 14 ps and 0.6 V 36 ps after ckb fell, a third of the 112.5 ps
    track.
    Fix: the interlock now sets break-before-make, so the slow turn-on went. A stack of 24-fin
-   devices with ckb nearest the gate gives 1.4 mV at ss_hot and still 5 ps of break-before-make.
+   devices with ckb nearest the gate gives 1.5 mV at ss_hot and still 5 ps of break-before-make.
 
 Operating point with both switches open
    Symptom: the T/H deck stopped at -40 C on a singular matrix at the dummies.
    Cause: with both rails high at time zero, every hold node is isolated and leaks almost nothing.
    Fix: rshunt of 10 Gohm in the deck, which moves a held value by about 0.1 uV. With 1 Tohm the
    operating point still failed, and klu stopped the test stand-ins on a time step too small.
+
+Calibration path under comparator kickback
+   Symptom: in cal at tap pair 0, the hold-node difference was 0.94 mV off tap pair 0 when ckb
+   rose at tt, with 16-fin select switches behind a 32-fin common switch.
+   Cause: the kick of all 15 comparators returns through the cal path into one tap pair. The taps
+   swing by 60 to 75 mV at each clock edge, and the hold nodes lag them by the time constant of
+   the switches.
+   Fix: 64-fin select switches, whose diffusion sits on the bus behind the common switch, and a
+   64-fin common switch. With 32-fin select switches the error was 0.37 mV at tt and 1.07 mV at
+   ss_hot.
 
 Ladder common mode in calibration
    Symptom: tying the taps together pulled the centre to 0.06 V or left drops across the ties.

@@ -290,9 +290,10 @@ def switch_params(switch=200, sample="20f", threshold=VDD / 2, errors=(0, 0, 0, 
 
 def test_track_hold_tau_and_break(tmp_path):
     figures = run_deck(tmp_path, "track_hold", "deck_track_hold_switch.sp",
-                       ["tau_ps", "break_ps", "break_duty45_ps", "break_duty55_ps"],
+                       ["tau_ps", "break_ps", "break_duty45_ps", "break_duty55_ps", "start_gate_mv"],
                        **switch_params(switch=1500))
     assert figures["tau_ps"] == pytest.approx(1e12 * dominant_tau(1500, 20e-15), rel=0.01)
+    assert figures["start_gate_mv"] == pytest.approx(0, abs=0.01)
 
     # the stand-in's gate is vdd - ckb, so a gate passes 0.3 V where its ckb passes 0.4 V. At 50 %
     # the sampling rail rises and the other rail falls at 925 ps, both through 100 ohm into 45 fF;

@@ -136,8 +136,9 @@ def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures):
         "",
         f".tran 1p {stop:.4e} 0 {max_step():.2e}",
         "* 1 Tohm on every node: at -40 C the tails of the comparators in reset leak too little",
-        "* for the operating point to converge",
-        ".options method=gear klu rshunt=1e12",
+        "* for the operating point to converge. reltol 2e-3 saved 9 % of a 64-bit run at tt and",
+        "* left its margin as it was",
+        ".options method=gear klu rshunt=1e12 reltol=2e-3",
         ".control",
     ]
     lines += mismatch_alters()

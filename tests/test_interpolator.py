@@ -208,6 +208,13 @@ def test_phase_interp_netlist_devices():
 
 # netlist reading
 
+OLD_TRACK_HOLD = """* first cut, gate inside
+.subckt track_hold inp inn outp outn ck ckb cal vdd vss
+Nsw_p inp gate outp vss nmos_lvt l=20n nfin=24
+Nsw_n inn gate outn vss nmos_lvt l=20n nfin=24
+.ends track_hold
+"""
+
 NEW_TRACK_HOLD = """* interlocked version
 .subckt track_hold inp inn outp outn ck ckb cal
 + cal_sel0 cal_sel1 cal_sel2 refp0 refp1 refp2
@@ -352,8 +359,8 @@ def test_code_bits():
 
 def test_aperture_deck_connects_both_versions():
     comparator = (ROOT / "circuits" / "comparator.sp").read_text()
-    for text, gate in ((NEW_TRACK_HOLD, "v(gate_a)"),
-                       ((ROOT / "circuits" / "track_hold.sp").read_text(), "v(xth_a.gate)")):
+    for text, gate in ((NEW_TRACK_HOLD, "v(gate_a)"), (OLD_TRACK_HOLD, "v(xth_a.gate)"),
+                       ((ROOT / "circuits" / "track_hold.sp").read_text(), "v(gate_a)")):
         ports = clocks.subckt_ports(text, "track_hold")
         deck = clocks.aperture_deck("h.spice", "n.spice", 1, [0, 5], ports, comparator_text=comparator)
         assert deck.splitlines()[0].startswith("aperture")

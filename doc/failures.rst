@@ -89,8 +89,9 @@ Calibration path under comparator kickback
    swing by 60 to 75 mV at each clock edge, and the hold nodes lag them by the time constant of
    the switches.
    Fix: 64-fin select switches, whose diffusion sits on the bus behind the common switch, and a
-   64-fin common switch. With 32-fin select switches the error was 0.37 mV at tt and 1.07 mV at
-   ss_hot.
+   64-fin common switch, 0.15 mV at tt and 0.55 mV worst (ss_hot). With 32-fin select switches
+   the error was 0.37 mV at tt and 1.07 mV at ss_hot. Where ckb starts to rise, ahead of the
+   evaluation kick, the lag is still 0.4 to 1.0 mV.
 
 Ladder common mode in calibration
    Symptom: tying the taps together pulled the centre to 0.06 V or left drops across the ties.

@@ -74,7 +74,11 @@ Ports of rx_afe
      - enables the bias and the CTLE
    * - cal
      - in
-     - calibration mode of both sub-ADCs (switches off, hold nodes shorted, ladder taps tied)
+     - calibration mode of both sub-ADCs (sampling switches off, hold nodes on the tap pair that
+       cal_sel selects, ladder live)
+   * - cal_sel[14:0]
+     - in
+     - one-hot comparator under trim, shared by both sub-ADCs; must stay low outside cal
    * - en_a, en_b
      - in
      - sub-ADC clock enables; while low the T/H tracks and the comparators rest in reset

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it and reported faults they could show. Each was fixed in the plan. A second
 reading of the plan against the specification added cases S1 to S5, which were checked here by the
-shortest run that shows them. The table gives each case, its severity, the fix, and the test or run
+shortest run that shows them. A review of the first lane and of the plan's changes added R10 to
+R15. The table gives each case, its severity, the fix, and the test or run
 that covers it. A part that is not built yet is said to be so, and its row stands in
 ``signoff/pending``.
 
@@ -23,13 +24,18 @@ that covers it. A part that is not built yet is said to be so, and its row stand
      - breaks margin and model rows
      - The detector reads the raw ADC codes with the final decisions, and a lock-phase offset
        register is added.
-     - Not built yet: the CDR and the model bench come with the adaptive logic (pending ``cdr``).
+     - Built in the logic: ``rtl/cdr.sv`` takes the detector on the raw codes with the final
+       decisions. ``tests/test_rtl.py`` checks the detector's sign on a pulse sampled early and
+       late, the lock offset and the loop at +-100 ppm. The model case that adapts every tap for
+       200 us and holds the phase within 4 codes is not built yet (pending ``model``).
    * - R2
      - A wake after exactly 10 us at 100 ppm drifts 8.000 UI and never tests re-acquisition.
      - binding wake row met without its worst case
      - Wake is also run after 10.3125 us and 10.625 us of idle at both signs; LMS is held until the
        CDR settles.
-     - Not built yet: the model bench (pending ``model``).
+     - The hold of LMS after wake is built and checked in ``tests/test_rtl.py`` (bring-up testbench,
+       idle in every state). The six wake runs need the model bench, which is not built yet
+       (pending ``model``).
    * - R3
      - A trim whose weight follows overdrive reaches only about 33 mV at ss_cold.
      - breaks comparator offset and trim-range rows
@@ -49,9 +55,10 @@ that covers it. A part that is not built yet is said to be so, and its row stand
        phase is off.
      - breaks model agreement
      - The model takes the measured insertion delay at every code and the pad-to-T/H delay.
-     - Partly: bench ``interpolator`` prints ``delay_code0_ps`` at every corner, and the lane measures
-       the sampling instant at the switch gate. The model and the phase-scan check are not built
-       yet (pending ``model``).
+     - Partly: ``geoflash.clocks.aperture_delays`` times the aperture at the T/H switch gate at
+       every code (bench ``interpolator`` prints its figures), the pulse deck of the lane gives
+       the delay from the pad to the T/H input, and the lane picks its code from both. The model
+       and the code-scan check are not built yet (pending ``model``).
    * - R6
      - Interpolator steps are uneven when the I and Q edges are shorter than the phase spacing.
      - breaks the step row at ff
@@ -76,6 +83,51 @@ that covers it. A part that is not built yet is said to be so, and its row stand
      - The co-simulation wrapper preloads the registers at reset.
      - ``benches/lane/rx_core_cosim.sv`` deposits ``codes.txt`` at the release of reset, checked by
        ``tests/test_cosim.py``; the CI wall time is recorded in the README.
+   * - R10
+     - At ff_cold the lane stops on a time step too small at 44.2 ns.
+     - binding PRBS, bits and margin rows unmeasured at one corner
+     - Newton fails on a step that runs into a comparator's evaluation edge and the retries collapse.
+       The lane, pulse and trim decks take a largest step of 1.5 ps at the fast corners.
+     - :doc:`lane_attempts` (attempts 3 and 4) and the lane at ff_cold in CI.
+   * - R11
+     - The first lane cost about 4 CPU s a bit with its probe run, and CI outgrew a slower host.
+     - CI fails on a slower host
+     - No probe run: the pulse response comes from a deck of the front end, the sampling instant
+       from the aperture delays. The lane compares 16 words, the trim trials take one decision,
+       and the lane deck runs at reltol 2e-3.
+     - ``make lane-cost`` and the CPU table of the README. The 1.5 CPU s a bit and the 180 CPU
+       minutes are not met yet (pending ``ci_cost``).
+   * - R12
+     - ck_a runs 33 % to 70 % over the corners, and both T/H switches can be on at once.
+     - model agreement, T/H settling and pedestal rows judged on clocks the lane does not have
+     - A slow duty loop steers the clock driver's preamplifier, and each T/H switch gate is a NOR
+       that also takes the other T/H's gate.
+     - Bench ``interpolator`` prints the duty of ck_a and ck_b at every corner (rows ``duty_a`` and
+       ``duty_b``); bench ``track_hold`` prints break-before-make and settling at 45 % and 55 %
+       duty (rows ``th_break_before_make_duty45`` to ``th_settling_duty55``).
+   * - R13
+     - In cal every comparator sees zero difference.
+     - comparator offset row and lane codes not from the logic
+     - In cal the ladder stays live and a one-hot cal_sel ties the hold nodes to tap pair k.
+     - Benches ``ref_ladder`` (row ``ladder_cal_tap``), ``th_cal`` and ``sub_adc_cal``. The
+       comparator bench with the procedure's trims is not built yet (pending
+       ``trim_at_threshold``).
+   * - R14
+     - The ones count hides comparator k whenever an untrimmed neighbour is wrong.
+     - bring-up, trimmed offset and margin rows
+     - adc_capture gives the raw output of comparator k as a word in cal, and each trial votes after
+       the capture latency plus one word.
+     - ``tests/test_rtl.py`` trims known thresholds with neighbours 30 mV off either way and a
+       comparator beyond the range (trim_fail, time-out). The model bring-up at the lane's seeds
+       is not built yet (pending ``model``).
+   * - R15
+     - The interpolator bench times ck_a at wire 2, not the aperture at the lane's wire setting.
+     - model agreement
+     - The insertion delay is taken where the T/H switch gate falls through the hold node plus Vth,
+       driven through the T/H's own gate logic with the sub-ADC clock loads and the lane's wire.
+     - ``geoflash.clocks.aperture_delays``, called by the lane at every fourth code and by bench
+       ``interpolator`` at every code. The model-against-lane row is not built yet (pending
+       ``model_agreement``).
    * - S1
      - A stuck-at-zero receiver makes the self-synchronising PRBS7 checker predict zeros and count
        no errors.
@@ -97,19 +149,25 @@ that covers it. A part that is not built yet is said to be so, and its row stand
      - breaks the comparator offset row
      - The lane's trims are searched, and the offset row is measured, at each comparator's own
        threshold.
-     - ``geoflash/trim.py`` and bench ``comparator``. The on-chip calibration path that applies tap
-       pair k to the hold nodes is not built yet (pending ``trim_at_threshold``).
+     - The cal path to tap pair k is built in the T/H and the sequencer walks cal_sel over the 15
+       comparators (``tests/test_rtl.py``, trim of known thresholds with wrong neighbours). Bench
+       ``ref_ladder`` prints the hold-node error against every tap pair in cal (row
+       ``ladder_cal_tap``). The comparator bench still trims through the comparator inputs at each
+       comparator's own threshold, not yet through the procedure (pending ``trim_at_threshold``).
    * - S4
      - The calibration short races the comparators, so a trim search follows the data.
      - breaks bring-up with live data
-     - In cal the sampling switches are held off and the hold nodes are shorted before the
-       comparators fire.
-     - Bench ``th_cal`` runs the T/H in cal with PRBS-like data and prints the hold-node difference
-       25 ps after each comparator clock (row ``th_cal_residual``). A sub_adc bench in cal is not
-       built yet (pending ``sub_adc_cal``).
+     - In cal the sampling switches are held off and the hold nodes are tied to tap pair k of the
+       live ladder.
+     -  Bench ``th_cal`` prints the
+       hold-node error against tap pair k with live data at the other sub-ADC (row
+       ``th_cal_residual``), and bench ``sub_adc_cal`` runs a sub-ADC with its 15 comparators in
+       cal with PRBS7 at its input for k = 0, 7 and 14 (row ``sub_adc_cal_error``).
    * - S5
      - An idle request during the trim search freezes the comparator outputs and corrupts the trims.
      - breaks bring-up and wake
      - The sequencer and its time-outs pause in idle, and an interrupted trim search restarts after
        wake, with logic bench cases that assert idle in every bring-up state.
-     - Not built yet: the sequencer (pending ``sequencer``).
+     - Built in the sequencer: ``tests/test_rtl.py`` asserts idle in every bring-up state and
+       checks that the trims come out right after the restart. The same cases around the model
+       wait for the model bench (pending ``logic_bench``).

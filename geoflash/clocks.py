@@ -40,7 +40,9 @@ SETTLE = 26 * PERIOD
 PERIODS_PER_CODE = 2
 CODE_EDGE = 20e-12
 TIME_STEP = 2e-12
-OPTIONS = "method=gear"
+# 1 Gohm on every node: with the interlocked track-and-holds at rest (both ckb low) the cold
+# operating point of this deck failed gmin and source stepping; 1 nA a volt moves no edge
+OPTIONS = "method=gear rshunt=1e9"
 
 
 def quadrature_source_lines(nodes=("ckip", "ckin", "ckqp", "ckqn"), freq=4e9, phase_ps=0.0,
@@ -243,7 +245,9 @@ def code_delays(reference, edges, windows, period=PERIOD):
     edges = np.asarray(edges, dtype=float)
     delays = []
     for number, (start, stop) in enumerate(windows):
-        inside = edges[(edges >= start) & (edges < stop)]
+        # an edge a hair before the window's start belongs to the same code, so the window
+        # reaches back a quarter period, still three quarters of a period after the change
+        inside = edges[(edges >= start - period / 4) & (edges < stop)]
         if inside.size == 0:
             raise ValueError(f"no measured edge in window {number}")
         edge = inside[-1]

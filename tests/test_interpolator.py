@@ -489,3 +489,17 @@ def test_read_waves_garbled_fails():
         clocks.read_waves(CASES / "interp_waves_garbled.txt", ("a", "b"))
     with pytest.raises(OSError):
         clocks.read_waves(CASES / "interp_waves_missing.txt", ("a", "b"))
+
+
+def test_code_delays_takes_an_edge_a_hair_before_its_window():
+    period = clocks.PERIOD
+    reference = np.arange(0, 10) * period
+    # the second period of each code is its window; the second code's edge falls 0.01 ps early
+    windows = [(period, 2 * period), (3 * period, 4 * period)]
+    edges = np.array([period + 30e-12, 3 * period - 0.01e-12])
+    delays = clocks.code_delays(reference, edges, windows)
+    assert delays[0] == pytest.approx(30e-12)
+    assert delays[1] == pytest.approx(period - 0.01e-12)
+    # an edge half a period early belongs to the code's first period, so the window stays empty
+    with pytest.raises(ValueError):
+        clocks.code_delays(reference, np.array([period + 30e-12, 2.5 * period]), windows)

@@ -152,12 +152,33 @@ Duty cycle of ck_a
    pair stronger than the rail drivers had also brought the duty cycle to 46 to 50 %, but it broke
    the steps at ff_hot.
 
+Duty loop answering the quadrant-boundary glitch
+   Symptom: with the loop capacitor at 50 fF (settled 2.4 ns after the clocks start at ss_cold),
+   the smallest step at tt fell to 0.21 ps at code 95 to 96 and to 0.74 ps at 31 to 32, against
+   1.23 ps before the loop.
+   Cause: the first period after quad0 toggles is about 61 % high on both clocks. The loop takes
+   this glitch for a duty error and pulls the following periods about 1 % low, recovering over
+   four codes.
+   Fix: 100 fF, which halves the dip (0.81 ps at tt) and settles 4.7 ns after the clocks start
+   at ss_cold, before the lane's first counted bit.
+
+Duty loop started settled
+   Symptom: a loop that also averaged the ungated gadc and gdummy, and a loop that held the
+   preamplifier's output common mode at the trip point of a replica inverter, both reached their
+   final duty within about 1 ns of the enables at tt, but the operating point at ss_cold failed
+   (gmin and source stepping and the transient operating point).
+   Cause: not proven. Either loop holds the balanced preamplifier outputs at the inverter trip
+   point while the bench clocks rest at their common mode, which leaves the whole inverter chain
+   and its cross-coupled pair at their high-gain balance point.
+   Fix: the loop averages the four sampler clocks, which hold it still while the sub-ADC clocks
+   are gated, and settles after the enables rise.
+
 Cheaper steps for the aperture deck
    Symptom: at a 5 ps largest step the deck stopped on a time step too small at 0.75 ns, at node
    en, just after the clock enables rose. At 3 ps the ck_a delays at tt moved by up to 0.25 ps
    against 2 ps, and with 1.5 periods a code in place of 2 they moved by up to 0.6 ps.
-   Cause: about 70 % of the time points sit at the largest step, and the delay one period after
-   a code change has not settled to 0.1 ps.
+   Cause: about 70 % of the time points sit at the largest step, so it sets the accuracy of the
+   edges, and half a period after a code change the delay has not settled to 0.1 ps.
    Fix: the deck keeps a 2 ps step and two periods a code. KLU took 6 % off the same run at tt
    with identical delays, but with KLU the operating point at ss_cold failed, with or without
    ``rshunt=1e12``, so the deck uses the default solver.

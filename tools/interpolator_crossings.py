@@ -8,8 +8,6 @@ import pathlib
 import subprocess
 import sys
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -58,16 +56,11 @@ def run_codes(name, outdir, codes):
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
     waves, threshold, _, cpu = clocks.run_aperture_deck(workdir, header, netlist, bench.WIRE, codes)
-    spans = clocks.code_windows(len(codes))
-    time = waves["time"]
-    figures = {}
-    for clock in ("ck_a", "ck_b", "ckb_a", "ckb_b"):
-        rises = clocks.edge_times(time, waves[clock], vdd / 2)
-        falls = clocks.edge_times(time, waves[clock], vdd / 2, falling=True)
-        figures[f"duty_{clock}_pct"] = bench.worst_duty(bench.duty_cycles(rises, falls), spans)
-    aperture = clocks.aperture_result(waves, threshold, spans)
-    figures["aperture_delay_code0_a_ps"] = aperture["delay_a"][0] * 1e12
-    figures["aperture_skew_ps"] = aperture["skew"][np.argmax(np.abs(aperture["skew"]))] * 1e12
+    # the step figures need every code, so only these are kept
+    kept = ("duty_a_pct", "duty_b_pct", "duty_ckb_a_pct", "duty_ckb_b_pct", "duty_settled_ns",
+            "aperture_delay_code0_a_ps", "aperture_skew_ps", "aperture_after_ck_ps")
+    every = bench.figures(waves, vdd, threshold, clocks.code_windows(len(codes)))
+    figures = {key: every[key] for key in kept}
     figures["cpu_s"] = cpu
     text = "".join(f"{key} = {value:.4f}\n" for key, value in figures.items())
     (workdir / "figures.txt").write_text(f"codes {codes}\n" + text)

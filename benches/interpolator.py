@@ -37,7 +37,7 @@ def duty_cycles(rises, falls, period=PERIOD):
 
 
 def worst_duty(pulses, windows):
-    """Duty cycle farthest from 50 % over the last pulse in each window, with its sign."""
+    """Duty cycle farthest from 50 % over the last pulse in each window."""
     duties = []
     for number, (start, stop) in enumerate(windows):
         inside = pulses[(pulses[:, 0] >= start) & (pulses[:, 0] < stop)]

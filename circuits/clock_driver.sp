@@ -25,8 +25,9 @@ rduty_ckb_a ckb_a duty {40k*rspread}
 rduty_ck_b ck_b duty {40k*rspread}
 rduty_ckb_b ckb_b duty {40k*rspread}
 rduty_up vdd duty {20k*rspread}
-* 50 fF: 0.33 ns with the 6.7 kohm of the network, a quarter of the loop's time constant
+* 50 fF: 0.33 ns with the 6.7 kohm of the network, well inside the loop's time constant
 cduty duty vss {50f*cspread}
+* reference at 2/3 vdd, filtered like the mean
 rdref_top vdd duty_ref {40k*rspread}
 rdref_bottom duty_ref vss {80k*rspread}
 cdref duty_ref vss {50f*cspread}

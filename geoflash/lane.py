@@ -89,6 +89,14 @@ def mismatch_alters():
     return alters
 
 
+def transmitter_lines(bits):
+    """Bench transmitter, channel, board coupling and package, ending at the balls."""
+    lines = ["* bench transmitter, channel, board coupling and package"]
+    lines += prbs.tx_source_lines(bits, ui=UI, start=TX_START, nodes=("txp", "txn"), prefix="tx")
+    return lines + ["xchannel txp txn chp chn channel", "cacp chp ballp 10n", "cacn chn balln 10n",
+                    "xpackage ballp balln package"]
+
+
 # the supply node is avdd, not vdd: on an instance line of more than about a hundred
 # nodes ngspice turns a node named like a parameter into that parameter
 def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures):
@@ -106,14 +114,9 @@ def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures):
         "vdd avdd 0 {vdd}",
         "ren en avdd 1k",
         "",
-        "* bench transmitter, channel, board coupling and package",
     ]
-    lines += prbs.tx_source_lines(bits, ui=UI, start=TX_START, nodes=("txp", "txn"), prefix="tx")
+    lines += transmitter_lines(bits)
     lines += [
-        "xchannel txp txn chp chn channel",
-        "cacp chp ballp 10n",
-        "cacn chn balln 10n",
-        "xpackage ballp balln package",
         "",
         "* bench quadrature clocks",
     ]
@@ -282,14 +285,9 @@ def pulse_deck(header, netlist, bits, stop, wire):
         "vsup vdd 0 {vdd}",
         "ren en vdd 1k",
         "",
-        "* bench transmitter, channel, board coupling and package",
     ]
-    lines += prbs.tx_source_lines(bits, ui=UI, start=TX_START, nodes=("txp", "txn"), prefix="tx")
+    lines += transmitter_lines(bits)
     lines += [
-        "xchannel txp txn chp chn channel",
-        "cacp chp ballp 10n",
-        "cacn chn balln 10n",
-        "xpackage ballp balln package",
         "",
         "* front end",
         "xterm ballp balln vcm vdd 0 rx_termination",

@@ -40,7 +40,8 @@ SETTLE = 26 * PERIOD
 PERIODS_PER_CODE = 2
 CODE_EDGE = 20e-12
 TIME_STEP = 2e-12
-OPTIONS = "method=gear"
+# 1 Tohm on every node: at ss_cold and 0.735 V the operating point failed without it
+OPTIONS = "method=gear rshunt=1e12"
 
 
 def quadrature_source_lines(nodes=("ckip", "ckin", "ckqp", "ckqn"), freq=4e9, phase_ps=0.0,

@@ -173,6 +173,20 @@ Duty loop started settled
    Fix: the loop averages the four sampler clocks, which hold it still while the sub-ADC clocks
    are gated, and settles after the enables rise.
 
+Quadrant-boundary glitch inside the measuring window at ss_hot
+   Symptom: at ss_hot the bench printed a duty cycle of 64.9 % and a step of -0.13 ps at code 96,
+   and a skew of -12.9 ps. Every other code's duty cycle lay between 48.4 and 50.5 %.
+   Cause: at code 96 the falling edge of ck_a sits 0.5 ps after the bench clock edge at which the
+   code changes, so the edge that the glitch after quad0 toggling lengthens is the one a period
+   later, inside the measuring window. With the first cut's driver the same edge sat 1.3 ps
+   before the code change, and the glitch fell on the period before the window.
+   Fix: open. The code change has to sit at least a period and a half before the measured edges
+   of both sub-ADCs at every code.
+
+Aperture deck operating point at ss_cold and 0.735 V
+   Symptom: gmin and source stepping and the transient operating point failed.
+   Fix: ``rshunt=1e12``, as in the lane.
+
 Cheaper steps for the aperture deck
    Symptom: at a 5 ps largest step the deck stopped on a time step too small at 0.75 ns, at node
    en, just after the clock enables rose. At 3 ps the ck_a delays at tt moved by up to 0.25 ps

@@ -183,9 +183,10 @@ Quadrant-boundary glitch inside the measuring window at ss_hot
    Fix: open. The code change has to sit at least a period and a half before the measured edges
    of both sub-ADCs at every code.
 
-Aperture deck operating point at ss_cold and 0.735 V
+Aperture deck operating point at the cold corners
    Symptom: gmin and source stepping and the transient operating point failed.
-   Fix: ``rshunt=1e12``, as in the lane.
+   Symptom detail: at ss_cold and 0.735 V without a shunt, and at ff_cold with ``rshunt=1e12``.
+   Fix: ``rshunt=1e9``, under 1 nA a node.
 
 Cheaper steps for the aperture deck
    Symptom: at a 5 ps largest step the deck stopped on a time step too small at 0.75 ns, at node

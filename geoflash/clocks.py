@@ -40,8 +40,9 @@ SETTLE = 26 * PERIOD
 PERIODS_PER_CODE = 2
 CODE_EDGE = 20e-12
 TIME_STEP = 2e-12
-# 1 Tohm on every node: at ss_cold and 0.735 V the operating point failed without it
-OPTIONS = "method=gear rshunt=1e12"
+# 1 Gohm on every node: the operating point failed without it at ss_cold and 0.735 V, and
+# with 1 Tohm at ff_cold
+OPTIONS = "method=gear rshunt=1e9"
 
 
 def quadrature_source_lines(nodes=("ckip", "ckin", "ckqp", "ckqn"), freq=4e9, phase_ps=0.0,

@@ -184,8 +184,8 @@ Quadrant-boundary glitch inside the measuring window at ss_hot
    of both sub-ADCs at every code.
 
 Aperture deck operating point at the cold corners
-   Symptom: gmin and source stepping and the transient operating point failed.
-   Symptom detail: at ss_cold and 0.735 V without a shunt, and at ff_cold with ``rshunt=1e12``.
+   Symptom: gmin and source stepping and the transient operating point failed at ss_cold and
+   0.735 V without a shunt, and at ff_cold with ``rshunt=1e12``.
    Fix: ``rshunt=1e9``, under 1 nA a node.
 
 Cheaper steps for the aperture deck

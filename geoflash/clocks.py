@@ -37,7 +37,9 @@ INPUT_RESISTANCE = 300
 ENABLE_AT = 0.5e-9
 # the duty loop is settled 6 ns after the clocks start, so the first code is timed after that
 SETTLE = 26 * PERIOD
-PERIODS_PER_CODE = 2
+# the interpolator glitches for one period after quad0 toggles, so every code is measured
+# in its last period, which starts a period and a half after the change
+PERIODS_PER_CODE = 2.5
 CODE_EDGE = 20e-12
 TIME_STEP = 2e-12
 # 1 Gohm on every node: with the interlocked track-and-holds at rest (both ckb low) the cold
@@ -480,7 +482,8 @@ def code_start(index, settle=SETTLE, periods=PERIODS_PER_CODE):
 
 
 def code_windows(count, settle=SETTLE, periods=PERIODS_PER_CODE):
-    """Measuring window of every code: its last period, a full period after the code changed."""
+    """Measuring window of every code: its last period, which begins (periods - 1) periods after
+    the code changed."""
     return [(code_start(index, settle, periods) + (periods - 1) * PERIOD,
              code_start(index + 1, settle, periods)) for index in range(count)]
 

@@ -6,7 +6,10 @@ pre-layout design on ASAP7 predictive models with LVT FinFETs. The analog front 
 termination, one CTLE stage, two 4-bit flash sub-ADCs of 4 GS/s with their track-and-holds, reference
 ladders and 15 trimmed comparators each, the phase interpolator and the clock driver. The logic
 (rx_core) captures both sub-ADCs, equalises each sub-ADC's samples with its own FFE bank, DFE tap and
-DC term, checks PRBS7 and holds the registers.
+DC term, adapts them by sign-sign LMS, steers the interpolator with a Mueller-Muller CDR on the raw
+codes, trims the comparators at bring-up through the calibration path, checks PRBS7 and holds the
+registers. The two track-and-hold switch gates are interlocked, so one switch opens before the other
+closes at any duty cycle, and a slow duty loop holds the sampler clocks at 50 +- 5 %.
 
 Operating conditions
 --------------------
@@ -179,24 +182,20 @@ power is not included, because the logic has not been through the flow yet.
 Known limitations
 -----------------
 
-At ff_cold the lane stops on a time step too small at 44 ns of its 50 ns, before its last words,
-so that corner has no lane figure yet.
+The lane's codes come from the bench, not yet from the logic running on the model: a trim search of
+each comparator at its own threshold, a zero-forcing fit to the pulse response of the front end at
+the corner, and the interpolator code whose aperture lands on that pulse's peak. The sequencer, LMS
+and CDR are built in rx_core and checked in Icarus, and the real-number model that closes their
+loops is not built yet.
 
 The deck benches input, ctle_ac, ctle_dc, ctle_step and track_hold reach their operating point
 only by ngspice's transient fallback, so a node in them may float or be unsettled at time zero.
 
-The duty cycle of ck_a is 49.3 % at tt but 33 % at ss_cold and 70 % at ff_hot, against a design
-budget of 50 +- 2 %. The sampling instants of the two sub-ADCs stay within 4 ps of their spacing, so
-the lane is not affected, but the track time and the comparators' evaluation time move with it.
+The interpolator's output swing was 79 to 204 mV peak-to-peak differential over the corners in the
+first cut's interpolator bench, below the 0.3 V of the design budget. The clock driver resolves it
+at every corner.
 
-The interpolator's output swing is 79 to 204 mV peak-to-peak differential over the corners, below
-the 0.3 V of the design budget. The clock driver resolves it at every corner.
+The transistor lane costs several CPU seconds a bit (see the README), far above the 1.5 CPU seconds
+a bit of the plan, so CI's summed CPU time is over its aim.
 
-The track-and-hold's time constant is 17.6 ps at ss_cold against a 15 ps design budget. Its
-full-scale settling error after 125 ps of track is 0.96 mV at worst, inside the 2 mV budget.
-
-The logic has not been through the OpenROAD flow, and the adaptive loops (LMS, CDR), the sequencer
-and the model are not built yet. The lane's codes come from a first-cut source: a trim search of each
-comparator at its own threshold, a zero-forcing fit to the pulse response measured at the corner,
-and the interpolator code at that pulse's peak.
-
+The logic has not been through the OpenROAD flow, so its power is not included in the energy.

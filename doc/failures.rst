@@ -210,8 +210,8 @@ Quadrant-boundary glitch inside the measuring window at ss_hot
    code changes, so the edge that the glitch after quad0 toggling lengthens is the one a period
    later, inside the measuring window. With the first cut's driver the same edge sat 1.3 ps
    before the code change, and the glitch fell on the period before the window.
-   Fix: open. The code change has to sit at least a period and a half before the measured edges
-   of both sub-ADCs at every code.
+   Fix: two and a half periods a code, measured in the last, so every measured edge sits at
+   least a period and a half after its code changed.
 
 Aperture deck operating point at the cold corners
    Symptom: gmin and source stepping and the transient operating point failed at ss_cold and
@@ -224,7 +224,8 @@ Cheaper steps for the aperture deck
    against 2 ps, and with 1.5 periods a code in place of 2 they moved by up to 0.6 ps.
    Cause: about 70 % of the time points sit at the largest step, so it sets the accuracy of the
    edges, and half a period after a code change the delay has not settled to 0.1 ps.
-   Fix: the deck keeps a 2 ps step and two periods a code. KLU took 6 % off the same run at tt
+   Fix: the deck keeps a 2 ps step and measures every code a period and a half after its change
+   (two and a half periods a code, see the glitch above). KLU took 6 % off the same run at tt
    with identical delays, but with KLU the operating point at ss_cold failed, with or without
    ``rshunt=1e12``, so the deck uses the default solver.
 

@@ -5,7 +5,9 @@ ground-referenced analog front end (50 ohm termination, one source-degenerated C
 4-bit flash sub-ADCs that sample on opposite edges of one interpolated 4 GHz clock. Everything after
 the comparators is synthesisable SystemVerilog on a 500 MHz word clock divided from that clock. Each
 sub-ADC has its own FFE weight bank, DFE tap and DC term (the split-phase equaliser), so gain, offset
-and skew differences between the two sub-ADCs are taken out in the DSP.
+and skew differences between the two sub-ADCs are taken out in the DSP. The logic also holds
+sign-sign LMS, a Mueller-Muller CDR on the raw codes and a bring-up sequencer that trims every
+comparator at its own threshold through the calibration path (see doc/registers.rst).
 
 ```
  bench TX - channel -+- rx_termination -- ctle --+-- track_hold A -- 15 x comparator A --+
@@ -14,8 +16,9 @@ and skew differences between the two sub-ADCs are taken out in the DSP.
  bench 4 GHz I/Q -- phase_interp -- clock_driver -- ck_a, ck_b (opposite edges) ---------+
                          ^ pi_therm[31:0], pi_quad[1:0]                                  v
                          +------------------------------- rx_core (SystemVerilog): capture, 1:8 demux, /8,
-                                    trims, cal_en, clk_en <-- split-phase FFE/DFE, PRBS7 checker,
-                                                              registers --> data[15:0] @ 500 MHz
+                           trims, cal_en, cal_sel, clk_en <-- split-phase FFE/DFE, SS-LMS, MM CDR,
+                                                              sequencer, PRBS7 checker, registers
+                                                              --> data[15:0] @ 500 MHz
 ```
 
 ## Results
@@ -59,18 +62,27 @@ self-synchronising checker. A run of a few hundred bits proves no low error rate
 
 ## Commands
 
-The main job, the transistor lane at the typical corner (about 35 minutes of one core: trim search, probe run, then the lane):
+The transistor lane at the typical corner: trim search, pulse deck, aperture deck at every fourth
+interpolator code, then the lane deck of 16 words (see CI cost below for its CPU):
 
     make lane
+
+The lane deck alone on a 64-bit run at tt, printed in CPU seconds a bit compared and a bit time
+simulated:
+
+    make lane-cost
+
+The interpolator bench at the crossed corners, outside CI:
+
+    make crossings
 
 The tests that CI runs (pytest over the generators, measurements, logic and co-simulation):
 
     make test
 
 CI (`.ci/run`) installs what it needs, builds everything from source, runs `make test`, then
-`signoff run` on each configuration in `signoff/` and prints `signoff/pending`. The last whole run,
-on commit b4117c1 from a fresh clone with an empty HOME on 8 cores, took 3059 s (51 minutes), most of it
-the five lane runs side by side; it ended in `SIGNOFF OPEN` with 270 tests passed.
+`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`, its wall time and
+the summed CPU time of everything it ran.
 
 ## Sign-off
 

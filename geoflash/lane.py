@@ -1,5 +1,6 @@
 """The transistor lane: codes at the corner, then TX, channel, rx_afe and rx_core in one deck."""
 
+import concurrent.futures
 import os
 import pathlib
 import resource
@@ -298,7 +299,7 @@ def pulse_deck(header, netlist, bits, stop, wire):
         "ceq_p eqp 0 {c_wire_ctle_out}",
         "ceq_n eqn 0 {c_wire_ctle_out}",
         "",
-        "* sampling clocks on opposite edges, from the clock driver's 20-fin buffers",
+        "* sampling clocks on opposite edges, behind about the 100 ohm of the driver's buffers",
     ]
     period = 2 * UI
     for name, delay in (("ck_a", 0.0), ("ckb_a", UI), ("ck_b", UI), ("ckb_b", 0.0)):
@@ -366,21 +367,23 @@ def main():
     spiceinit(workdir)
     report = open(workdir / "lane_report.txt", "w", buffering=1)
 
-    # comparator trims at their own thresholds
+    # comparator trims at their own thresholds, the pulse response, and the aperture of each
+    # sub-ADC at every fourth code, as three runs side by side since none needs another
     trimdir = workdir / "trim"
     trimdir.mkdir(exist_ok=True)
     spiceinit(trimdir)
-    trims = trim.search(trimdir, header, netlist, trim.lane_comparators(), vdd)
+    measured_codes = range(0, PI_CODES, APERTURE_STRIDE)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        trim_job = pool.submit(trim.search, trimdir, header, netlist, trim.lane_comparators(), vdd)
+        pulse_job = pool.submit(measure_pulse, workdir, header, netlist, wire)
+        aperture_job = pool.submit(clocks.aperture_delays, workdir / "aperture", header, netlist,
+                                   vdd, wire, codes=measured_codes)
+        trims, response, apertures = trim_job.result(), pulse_job.result(), aperture_job.result()
     trims_a = [trims[f"a{i}"] for i in range(15)]
     trims_b = [trims[f"b{i}"] for i in range(15)]
     print(f"trims a {trims_a}\ntrims b {trims_b}", file=report)
 
-    # pulse response and aperture of each sub-ADC at every code
-    response = measure_pulse(workdir, header, netlist, wire)
     t_peak = pulse.peak_time(response)
-    measured_codes = range(0, PI_CODES, APERTURE_STRIDE)
-    apertures = clocks.aperture_delays(workdir / "aperture", header, netlist, vdd, wire,
-                                       codes=measured_codes)
     delays_a = every_code(measured_codes, apertures["delay_a"])
     delays_b = every_code(measured_codes, apertures["delay_b"])
     code = choose_code(delays_a, t_peak)

@@ -105,11 +105,10 @@ The ports and registers of rx_core are given in :doc:`registers`.
 
 Results
 -------
-
 The figures below come from the schematic and were printed by the benches that ``signoff`` ran at
-each corner in the CI run of commit b4117c1. The README holds the full table with the limits of the specification. The lane counts
-errors against the transmitted PRBS7 after one alignment, over the bits given, which proves no low
-error rate.
+each corner in the CI run of commit dd7d283. The README holds the full table with the limits of the
+specification. The lane counts errors against the transmitted PRBS7 after one alignment, over the
+bits given, which proves no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -121,63 +120,75 @@ error rate.
      - ff_hot
      - ff_cold
    * - PRBS7 errors in the bits compared (lane)
-     - 0 in 288
-     - 0 in 288
-     - 0 in 288
-     - 0 in 288
-     - stopped
+     - 0 in 256
+     - 0 in 256
+     - 0 in 256
+     - 0 in 256
+     - 0 in 256
    * - Vertical margin at the ADC input, worst bit, mV (lane)
-     - 73.1
-     - 63.0
-     - 83.4
-     - 36.6
-     - stopped
+     - 62.3
+     - 64.1
+     - 83.8
+     - 37.8
+     - 52.8
    * - Interpolator code chosen at the pulse peak (lane)
-     - 28
-     - 3
-     - 13
-     - 45
-     - 41
+     - 26
+     - 10
+     - 81
+     - 36
+     - 40
    * - Differential return loss to 4 GHz, dB (input)
-     - 16.21
+     - 16.22
      - 14.57
      - 14.56
      - 15.99
      - 16.00
    * - Comparator offset after trim, worst of 30, mV
+     - 3.5
      - 2.5
-     - 2.5
-     - 2.5
+     - 3.5
      - 3.5
      - 3.5
    * - Comparator decision for 2 mV, ps
      - 39.3
-     - 55.1
-     - 50.1
-     - 33.5
-     - 28.5
+     - 55.0
+     - 50.0
+     - 33.6
+     - 28.8
    * - Interpolator step, largest and smallest, ps
-     - 2.32, 1.23
-     - 2.66, 0.49
-     - 2.80, 1.05
-     - 3.02, 0.35
-     - 2.25, 1.49
-   * - Sampling skew between the sub-ADCs, ps (interpolator)
-     - -0.93
-     - -3.59
-     - -1.54
-     - 0.32
-     - -0.26
-   * - CTLE DC gain and peaking, dB (ctle_ac)
-     - -8.9, 10.1
-     - -9.8, 9.6
-     - -8.7, 10.7
-     - -9.3, 9.4
-     - -8.2, 10.3
+     - 2.36, 0.71
+     - 2.66, 0.62
+     - 2.56, 0.90
+     - 2.12, 1.42
+     - 2.32, 1.36
+   * - Duty cycle of ck_a and ck_b, worst code, %
+     - 49.4, 49.4
+     - 49.2, 49.2
+     - 49.4, 49.4
+     - 50.6, 50.7
+     - 50.1, 50.2
+   * - Aperture skew between the sub-ADCs at code 0, ps (interpolator)
+     - 0.16
+     - 0.28
+     - 0.18
+     - 0.16
+     - 0.23
+   * - T/H break-before-make at 55 % duty, ps
+     - 6.8
+     - 9.5
+     - 8.1
+     - 5.7
+     - 5.0
+   * - Sub-ADC in cal, hold nodes against tap pair k, worst, mV
+     - 0.15
+     - 0.55
+     - 0.42
+     - 0.11
+     - 0.16
 
-Energy at tt is 0.537 pJ/bit for the front end and clock path, counted as the rx_afe
-supply and the power the bench clocks deliver into the interpolator's terminations. The logic's
-power is not included, because the logic has not been through the flow yet.
+Energy at tt is 0.545 pJ/bit for the front end and clock path, counted as the rx_afe supply and
+the power the bench clocks deliver into the interpolator's terminations. The logic's power is not
+included, because the logic has not been through the flow yet.
 
 Known limitations
 -----------------

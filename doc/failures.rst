@@ -301,8 +301,8 @@ Lane at ff_cold stops early
    10 mV alternating input, stop at their first decisions (0.65 ns) with a 2 ps largest step, run
    40 cycles with 1.5 ps, and one comparator at tt stops the same way with 10 ps. In the lane logs
    read here the singular-matrix warnings come from the gmin stepping of the operating point.
-   Fix: a largest step of 1.5 ps at the fast corners in the lane, the pulse deck and the trim
-   decks. A charge tolerance of 1e-16 C at 2 ps still stopped at 2.65 ns, and 1e-17 C held but
+   Fix: a largest step of 1.5 ps at the fast corners in the lane and the pulse deck, and 1.5 ps at
+   every corner in the trim decks. The lane at ff_cold then ran to its end. A charge tolerance of 1e-16 C at 2 ps still stopped at 2.65 ns, and 1e-17 C held but
    took more time points than 1 ps. The attempts are recorded in :doc:`lane_attempts`.
 
 Probe run and lane length

@@ -32,3 +32,9 @@ with its settings and what it printed. Attempts 1 and 2 ran the first lane with 
        Newton fails on the step into the evaluation edge and on every shorter retry, with no node
        named, so the step that enters the edge decides. The default charge tolerance of 10 fC
        never shortens it ahead of an edge.
+   * - 4
+     - The lane without its probe run (pulse deck, aperture deck, 16 words), largest step 1.5 ps at
+       the fast corners, reltol 2e-3, interlocked track-and-holds and the duty loop, in the CI run of
+       commit dd7d283
+     - Ran to its end at 46 ns: 0 errors in 256 bits, worst-bit margin 52.8 mV, 3 114 CPU s for the
+       lane deck.

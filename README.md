@@ -23,42 +23,78 @@ comparator at its own threshold through the calibration path (see doc/registers.
 
 ## Results
 
-All figures come from the schematic (ASAP7 SPICE netlists with estimated wire loads, no layout)
-and were printed by the benches that `signoff` ran in the CI run of commit b4117c1. The lane figures are from the `lane` bench at
-each corner; the block figures from the block benches named in the first column.
+All figures come from the schematic (ASAP7 SPICE netlists with estimated wire loads, no layout) and
+were printed by the benches that `signoff` ran in the CI run of commit dd7d283 (`.ci/run` in a fresh
+clone with an empty HOME, 340 tests passed, last line `SIGNOFF OPEN`). The lane figures are from the
+`lane` bench at each corner, the block figures from the benches named in the first column. The two
+commits after it run the lane's trim search, pulse deck and aperture deck side by side (the same
+decks, checked at tt to give the same trims and code) and raise the time-out of `ctle_dc`.
 
 | Figure (bench) | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, pad to word (lane) | 0 | 0 | 0 | 0 | 0 | stopped |
-| Bits compared (lane) | >= 254 | 288 | 288 | 288 | 288 | stopped |
-| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 73.1 | 63.0 | 83.4 | 36.6 | stopped |
-| Energy, front end and clock path (lane), pJ/bit | <= 1.5 (stretch, tt) | 0.537 | 0.476 | 0.454 | 0.672 | stopped |
-| Differential return loss to 4 GHz (input), dB | >= 12 | 16.21 | 14.57 | 14.56 | 15.99 | 16.00 |
-| Comparator offset after trim, worst of 30 (comparator), mV | <= 8 | 2.5 | 2.5 | 2.5 | 3.5 | 3.5 |
+| PRBS7 errors, pad to word (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Bits compared (lane) | >= 254 | 256 | 256 | 256 | 256 | 256 |
+| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 62.3 | 64.1 | 83.8 | 37.8 | 52.8 |
+| Energy, front end and clock path (lane), pJ/bit | <= 1.5 (stretch, tt) | 0.545 | - | - | - | - |
+| Differential return loss to 4 GHz (input), dB | >= 12 | 16.22 | 14.57 | 14.56 | 15.99 | 16.00 |
+| Comparator offset after trim, worst of 30 (comparator), mV | <= 8 | 3.5 | 2.5 | 3.5 | 3.5 | 3.5 |
 | Comparator trim reach, shorter side, worst of 30 (comparator), mV | >= 45 | 87 | 87 | 87 | 93 | 93 |
 | Comparator offset before trim, worst of 30 (comparator), mV | reported | 35 | 35 | 35 | 35 | 35 |
-| Largest interpolator step (interpolator), ps | <= 4 | 2.32 | 2.66 | 2.80 | 3.02 | 2.25 |
-| Smallest interpolator step (interpolator), ps | >= 0.1 | 1.23 | 0.49 | 1.05 | 0.35 | 1.49 |
-| Interpolator span, code 0 to 127 (interpolator), ps | 246 to 250 | 248.7 | 248.9 | 248.4 | 249.5 | 248.4 |
-| CTLE pole with doubled wire load (ctle_ac), GHz | >= 6 | 8.21 | 6.52 | 6.62 | 10.30 | 10.42 |
+| Largest interpolator step (interpolator), ps | <= 4 | 2.36 | 2.66 | 2.56 | 2.12 | 2.32 |
+| Smallest interpolator step (interpolator), ps | >= 0.1 | 0.71 | 0.62 | 0.90 | 1.42 | 1.36 |
+| Interpolator span, code 0 to 127 (interpolator), ps | 246 to 250 | 248.6 | 248.8 | 249.5 | 248.2 | 248.3 |
+| Duty cycle of ck_a, worst code (interpolator), % | 45 to 55 (project) | 49.4 | 49.2 | 49.4 | 50.6 | 50.1 |
+| Duty cycle of ck_b, worst code (interpolator), % | 45 to 55 (project) | 49.4 | 49.2 | 49.4 | 50.7 | 50.2 |
+| T/H break-before-make at 45 % duty (track_hold), ps | >= 1 (project) | 15.4 | 16.7 | 16.2 | 14.8 | 14.7 |
+| T/H break-before-make at 55 % duty (track_hold), ps | >= 1 (project) | 6.8 | 9.5 | 8.1 | 5.7 | 5.0 |
+| T/H settling error at 45 % duty (track_hold), mV | <= 2 (project) | 0.33 | 1.52 | 0.96 | 0.12 | 0.07 |
+| Hold nodes against tap pair k in cal, all k (ref_ladder), mV | <= 0.5 (project) | 0.001 | 0.024 | 0.000 | 0.031 | 0.000 |
+| Sub-ADC in cal with PRBS7, worst of k = 0, 7, 14 (sub_adc_cal), mV | <= 1 (project) | 0.15 | 0.55 | 0.42 | 0.11 | 0.16 |
+| CTLE pole with doubled wire load (ctle_ac), GHz | >= 6 | 8.07 | 6.42 | 6.50 | 10.10 | 10.21 |
 | CTLE long-run output (ctle_step), mV | <= 150 | 95.6 | 84.0 | 111.2 | 73.5 | 101.5 |
 | CTLE least tail Vsd, inputs swept by 150 mV (ctle_dc), mV | >= 80 | 188 | 183 | 136 | 241 | 194 |
 
-At ff_cold the lane stopped on a time step too small at 44 ns, before its last words, so it gives
-no figure there; that corner stands in `signoff/pending`. The energy at tt is 2.69 mW from the
-supply and 1.61 mW into the interpolator's input terminations from the bench clocks.
+The lane counts errors against the transmitted PRBS7 after one alignment, over 16 words (256 bits)
+after settling, which proves no low error rate. The energy at tt is 2.75 mW from the supply and
+1.61 mW into the interpolator's input terminations from the bench clocks. The comparator figures
+are read to 0.5 mV (trimmed) and 1 mV (raw) by the bench's bisection.
 
-The comparator figures are read to 0.5 mV (trimmed) and 1 mV (raw) by the bench's bisection.
-The lane counts errors against the transmitted PRBS7 after one alignment, not with the
-self-synchronising checker. A run of a few hundred bits proves no low error rate.
+The lane's codes still come from the bench, not from the logic running on the model: each
+comparator's trim is searched at its own threshold, the pulse response comes from a deck of the
+transmitter, channel and front end into both clocked track-and-holds, the interpolator code (26 at
+tt, 10, 81, 36 and 40 at ss_hot, ss_cold, ff_hot and ff_cold) puts sub-ADC A's aperture on the
+pulse's peak, and the FFE, DFE and DC terms of each bank are a zero-forcing fit at that bank's
+instant.
 
+## CI cost
+
+The CI run of commit dd7d283 took 6100 s of wall time on 8 cores and 567 CPU minutes in all, far over
+the aim of 180 CPU minutes, so it would not finish inside 120 minutes on 2 cores. By bench, over the
+five corners:
+
+| Bench | CPU minutes, five corners | Largest run, CPU minutes |
+|---|---|---|
+| lane (trim search, pulse deck, aperture deck, lane deck) | 288 | 63 (ff_cold) |
+| of which the lane deck alone | 232 | 52 (ff_cold) |
+| interpolator | 114 | 25 (ff_cold) |
+| comparator | 73 | 21 (ss_cold) |
+| sub_adc_cal | 27 | 6 |
+| tests, decks and the rest | 65 | |
+
+The lane deck costs 7.07 CPU s a bit time simulated at tt (46 ns for 256 bits compared, 10.2 CPU s a
+compared bit), 8.46 at ff_cold with its 1.5 ps step, against the 1.5 of the plan. `make lane-cost`
+ran once on a 64-bit deck at tt before the interlocked track-and-holds were merged: 6.9 CPU s a bit
+time and 19.0 a compared bit, with the machine loaded by other runs. Matrix load, the evaluation of
+the BSIM-CMG devices, takes 87 % of the lane's analysis time; by runs of the block groups at tt, the
+30 comparators take about 29 CPU s a simulated ns, the interpolator and clock driver about 11 and the
+front end about 2. The first 14.5 ns of every lane deck only fill the logic's pipeline.
 
 ## Figures
 
 | Figure | Made by | Source |
 |---|---|---|
 | [doc/img/channel_loss.png](doc/img/channel_loss.png) | `python3 tools/plot_channel.py`, an ngspice AC run of `benches/channel.sp` | channel model |
-| [doc/img/lane_eye_tt.png](doc/img/lane_eye_tt.png) | `tools/plot_eye.py` on a run of the lane deck at tt (commit 2fda2b1, the lane run resumed from the probe run of the bench), the same deck that `make lane` then `make eye` give | schematic |
+| [doc/img/lane_eye_tt.png](doc/img/lane_eye_tt.png) | `tools/plot_eye.py` on the lane run at tt of the CI run of commit dd7d283, the same deck that `make lane` then `make eye` give | schematic |
 
 ## Commands
 

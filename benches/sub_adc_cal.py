@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from geoflash import mismatch, prbs  # noqa: E402
+from geoflash import mismatch, prbs, trim  # noqa: E402
 
 MARKER = "sub_adc_cal_done"
 TAPS = (0, 7, 14)
@@ -85,16 +85,11 @@ def worst(values):
 
 
 def load_waves(path):
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise BenchError(f"{path} is missing")
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} does not parse: {error}") from error
+        table = trim.load_table(path, 10)
+    except trim.TrimError as error:
+        raise BenchError(str(error)) from error
     # wrdata writes a time column ahead of every vector
-    if table.shape[1] != 10:
-        raise BenchError(f"{path} holds {table.shape[1]} columns, not 10")
     return np.column_stack([table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 7], table[:, 9]])
 
 

@@ -533,11 +533,13 @@ def report_lines(parameters, response, gain, intercept, noise, costs):
     # front end
     clip_in, clip_out = parameters["clip_in"], parameters["clip_out"]
     points = compression_points(clip_in, clip_out, intercept)
+    shortfall = [1 - (clip_out[end] - intercept) / (clip_in[end] - intercept) for end in (0, -1)]
     lines += [
         f"front end gain from the pads {gain:.4f}, output at zero input on the ramp "
         f"{intercept * mv:.3f} mV",
         f"clip ends: in {clip_in[0] * mv:.1f} out {clip_out[0] * mv:.1f} mV, "
-        f"in {clip_in[-1] * mv:.1f} out {clip_out[-1] * mv:.1f} mV",
+        f"in {clip_in[-1] * mv:.1f} out {clip_out[-1] * mv:.1f} mV, "
+        f"short of the line by {shortfall[0]:.1%} and {shortfall[1]:.1%}",
         f"{COMPRESSION:.0%} compression at clip_in "
         + ", ".join("not reached" if point is None else f"{point * mv:.1f} mV" for point in points),
         f"noise at the hold node {noise['total'] * mv:.3f} mV rms, of which the front end with "

@@ -1,0 +1,81 @@
+`timescale 1ps/1fs
+
+module sampling_clock (
+  input  logic [1:0]  pi_quad,
+  input  logic [31:0] pi_therm,
+  input  logic        replay,
+  input  int          replay_code,
+  input  logic        enable,
+  input  logic        jitter_on,
+  output logic        clk_adc,
+  output int          strobe_a,
+  output int          strobe_b,
+  output real         instant_a,
+  output real         instant_b,
+  output int          code,
+  output int          wraps
+);
+
+  import model_params::*;
+
+  // an edge is never placed closer than this to the one before it
+  localparam real GUARD = 20.0;
+
+  function automatic int decoded();
+    int count;
+    if (replay) return replay_code;
+    if ($isunknown({pi_quad, pi_therm})) return 0;
+    count = 0;
+    for (int j = 0; j < 32; j++) count += int'(pi_therm[j]);
+    return 32 * int'(pi_quad) + count;
+  endfunction
+
+  // the delay tables run on across the wrap, so a step across it carries one
+  // period into the unwrapped phase and the clock stays continuous. A jump from
+  // a register write or preload is not a wrap, even when it is long.
+  task automatic follow();
+    int now;
+    now = decoded();
+    if (code >= CODES - CODES / 4 && now < CODES / 4) wraps++;
+    else if (code < CODES / 4 && now >= CODES - CODES / 4) wraps--;
+    code = now;
+  endtask
+
+  real period, edge_time;
+  longint cycle;
+
+  initial begin
+    clk_adc = 1'b0;
+    strobe_a = 0;
+    strobe_b = 0;
+    instant_a = 0.0;
+    instant_b = 0.0;
+    code = 0;
+    wraps = 0;
+    cycle = 0;
+    wait (enable);
+    period = 2.0 * ui;
+    forever begin
+      follow();
+      edge_time = real'(cycle) * period + delay_a[code] + real'(wraps) * period;
+      if (edge_time < $realtime + GUARD) begin
+        cycle++;
+      end else begin
+        #(edge_time - $realtime);
+        clk_adc = 1'b1;
+        instant_a = edge_time + (jitter_on ? jitter * gauss(2) : 0.0);
+        strobe_a++;
+
+        follow();
+        edge_time = real'(cycle) * period + delay_b[code] + real'(wraps) * period;
+        if (edge_time < $realtime + GUARD) edge_time = $realtime + GUARD;
+        #(edge_time - $realtime);
+        clk_adc = 1'b0;
+        instant_b = edge_time + (jitter_on ? jitter * gauss(3) : 0.0);
+        strobe_b++;
+        cycle++;
+      end
+    end
+  end
+
+endmodule

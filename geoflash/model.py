@@ -471,10 +471,10 @@ ALIGN_WORDS = 256
 
 
 def segments(words, start=0.0, end=math.inf):
-    """Runs of consecutive words logged after `start` and up to `end` (s), split where words are missing."""
+    """Runs of consecutive words logged from `start` up to `end` (s), split where words are missing."""
     groups = []
     for word in words:
-        if not start < word.time <= end:
+        if not start <= word.time <= end:
             continue
         if groups and word.time - groups[-1][-1].time < WORD_GAP:
             groups[-1].append(word)
@@ -562,7 +562,7 @@ def wake_us(result, index, minimum_words=250):
 
 
 def checked_bits(result, start, end=None):
-    """Errors, bits and worst-bit margin (mV) of the words logged after `start` up to `end` (s).
+    """Errors, bits and worst-bit margin (mV) of the words logged from `start` up to `end` (s).
 
     Each run of consecutive words is aligned once against the sent PRBS7 by
     geoflash.margin.lane_figures, so every bit counts, and the margin is its definition.

@@ -304,3 +304,49 @@ def test_margin_1e12_takes_the_worse_bank(banks):
     assert sigmas["side"] == ("b" if banks[1] else "a")
     assert estimate == pytest.approx(40.0 - 7.0345 * 1.25, abs=1e-3)
     assert sigmas["noise_mv"] == pytest.approx(1.0) and sigmas["jitter_mv"] == 0.0
+
+
+# the model bench's figures
+
+def load_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def fake_run(bringup_error, wake_errors, y, check_words=800, ppm=100.0):
+    """Bring-up words with one wrong word, then three idles, each wake with one wrong word."""
+    words = words_from({bringup_error}, check_words, y=y)
+    events = [(20e-9, "link_up", 1)]
+    start = words[-1].time + 2e-9
+    for error in wake_errors:
+        events += [(start, "idle", 1), (start + 0.1e-6, "idle", 0)]
+        wake = words_from({error}, 400, start_ps=round((start + 0.11e-6) * 1e12), y=y)
+        words += wake
+        start = wake[-1].time + 2e-9
+    result = result_with(words, events)
+    result.scenario = model.Scenario(stop=result.end, ppm=ppm)
+    result.registers = {"phase": 10, "bank_a": dict(ZERO_BANK, level=96), "bank_b": dict(ZERO_BANK, level=96)}
+    return result
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_bench_figures_take_the_worst_run(order):
+    bench = load_bench()
+    slow, fast = fake_run(90, (3, 20, 5), 200, 900), fake_run(40, (50, 4, 6), 300, 800, -100.0)
+    plus, minus = (slow, fast) if order == 0 else (fast, slow)
+    plus.scenario.ppm, minus.scenario.ppm = 100.0, -100.0
+    results = {"bringup_+0ppm": fake_run(10, (), 250), "bringup_+100ppm": plus, "bringup_-100ppm": minus,
+               "noise_free_+100ppm": fake_run(10, (), 256)}
+    params = clean_pulse_params()
+    params["noise"] = 1e-3
+    found = bench.figures(results, params)
+    assert found["bringup_us"] == pytest.approx((10e-9 + 91 * 2e-9 - 0.5e-9) * 1e6)
+    assert found["wake_us"] == pytest.approx((0.01e-6 + 51 * 2e-9) * 1e6)
+    # 900 and 800 words, less those up to and including the last wrong one
+    assert found["bits"] == (800 - 41) * 16
+    assert found["errors"] == 0
+    assert found["margin_mv"] == pytest.approx(200 * 10 / 64)
+    assert found["margin_1e12_mv"] == pytest.approx(256 * 10 / 64 - 7.0345, abs=1e-3)

@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Model bench: block parameters at the corner, then rx_core on the real-number model.
+
+Prints bringup_us, wake_us, errors, bits, margin_mv and margin_1e12_mv, each from the model.
+With --params FILE it skips the block measurements and runs the model on that file.
+"""
+
+import argparse
+import os
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from geoflash import model  # noqa: E402
+
+PPMS = (0.0, 100.0, -100.0)
+IDLES = (10e-6, 10.3125e-6, 10.625e-6)
+# 6600 words are 105 600 bits after lock, and each wake gets 4 us before the next idle
+CHECK_WORDS = 6600
+WAKE_WORDS = 2000
+LATEST_STOP = 300e-6
+RUN_STATE = 5
+
+
+@dataclass
+class Run:
+    name: str
+    scenario: model.Scenario
+
+
+def runs():
+    """The bench's model runs: bring-up at each offset, with the wakes at +-100 ppm, and a noise-free run."""
+    chosen = []
+    for ppm in PPMS:
+        idles = []
+        stop_after = (RUN_STATE, CHECK_WORDS)
+        if ppm:
+            idles = [(RUN_STATE, CHECK_WORDS, IDLES[0])] + [(RUN_STATE, WAKE_WORDS, length) for length in IDLES[1:]]
+            stop_after = (RUN_STATE, WAKE_WORDS)
+        chosen.append(Run(f"bringup_{ppm:+.0f}ppm", model.Scenario(
+            stop=LATEST_STOP, ppm=ppm, noise_seed=11, jitter_seed=12, idle_states=idles,
+            stop_after=stop_after, trace_every=8)))
+    chosen.append(Run("noise_free_+100ppm", model.Scenario(
+        stop=LATEST_STOP, ppm=100.0, noise=False, jitter=False, stop_after=(RUN_STATE, CHECK_WORDS),
+        trace_every=8)))
+    return chosen
+
+
+def lock_time(result):
+    """Start of the words after bring-up: the bring-up figure's own instant."""
+    return model.RESET_RELEASE + model.bringup_us(result) * 1e-6
+
+
+def figures(results, params):
+    """The bench's figures from finished runs, keyed by run name (see runs())."""
+    bringups = {name: model.bringup_us(result) for name, result in results.items()
+                if not name.startswith("noise_free")}
+    wakes = {}
+    checks = {}
+    for ppm in (100.0, -100.0):
+        name = f"bringup_{ppm:+.0f}ppm"
+        result = results[name]
+        for index, length in enumerate(IDLES):
+            wakes[f"{length * 1e6:g} us at {ppm:+.0f} ppm"] = model.wake_us(result, index)
+        checks[name] = model.checked_bits(result, lock_time(result))
+
+    noise_free = results["noise_free_+100ppm"]
+    clean = model.checked_bits(noise_free, lock_time(noise_free))
+    estimate, sigmas = model.margin_1e12_mv(clean["margin_mv"], params, noise_free.registers, noise_free.end,
+                                            noise_free.scenario.ppm)
+    return {
+        "bringup_us": max(bringups.values()),
+        "wake_us": max(wakes.values()),
+        "errors": sum(c["errors"] for c in checks.values()),
+        "bits": min(c["bits"] for c in checks.values()),
+        "margin_mv": min(c["margin_mv"] for c in checks.values()),
+        "margin_1e12_mv": estimate,
+        "noise_free_margin_mv": clean["margin_mv"],
+        "sigmas": sigmas,
+        "bringups": bringups,
+        "wakes": wakes,
+    }
+
+
+def budget_margin_mv(params, registers):
+    """Margin from the budget package, printed beside the model's; None until the budget is connected."""
+    return None
+
+
+def measured_params(workdir):
+    # the block benches live in their own module, so a missing one fails here
+    try:
+        from geoflash import blocks
+    except ImportError as error:
+        raise model.ModelError(f"the block measurements cannot be loaded: {error}") from None
+
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise model.ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    wire = float(os.environ.get("LANE_WIRE", "1"))
+    return blocks.measure(workdir / "blocks", header, netlist, vdd, wire)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", type=Path, help="run the model on this parameter file")
+    parser.add_argument("--simulator", choices=model.SIMULATORS, default=None)
+    args = parser.parse_args()
+
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="model-"))
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        if args.params:
+            params = model.read_params(args.params)
+            source = args.params
+        else:
+            params = measured_params(workdir)
+            source = model.write_params(workdir / "model.params", params)
+            print(f"model parameters measured at {params['corner']} and written to {source}")
+
+        model.build(workdir, args.simulator)
+        print(f"cpu build: {model.build.cpu_seconds:.1f} s")
+        results = {}
+        for run in runs():
+            result = model.run(workdir, source, run.scenario, name=run.name, simulator=args.simulator)
+            results[run.name] = result
+            print(f"cpu {run.name}: {result.cpu_seconds:.1f} s for {result.end * 1e6:.1f} us simulated")
+        found = figures(results, params)
+    except model.ModelError as error:
+        sys.exit(f"model: {error}")
+
+    for name, value in found["bringups"].items():
+        print(f"bring-up {name}: {value:.3f} us")
+    for name, value in found["wakes"].items():
+        print(f"wake after {name}: {value:.3f} us")
+    sigmas = found["sigmas"]
+    print(f"bringup_us = {found['bringup_us']:.3f}")
+    print(f"wake_us = {found['wake_us']:.3f}")
+    print(f"errors = {found['errors']}")
+    print(f"bits = {found['bits']}")
+    print(f"margin_mv = {found['margin_mv']:.2f}")
+    print(f"margin_1e12_mv = {found['margin_1e12_mv']:.2f}")
+    print(f"margin_1e12_mv is an estimate: noise-free margin {found['noise_free_margin_mv']:.2f} mV less "
+          f"{sigmas['q']:.3f} sigma of {sigmas['sigma_mv']:.3f} mV (sub-ADC {sigmas['side']}), from noise "
+          f"{sigmas['noise_mv']:.3f} mV rms and jitter {sigmas['jitter_ps']:.3f} ps rms (assumed, not measured) "
+          f"times {sigmas['slope_mv_per_ps']:.3f} mV/ps, through an FFE gain of {sigmas['ffe_gain']:.3f}")
+    budget = budget_margin_mv(params, results["bringup_+100ppm"].registers)
+    if budget is None:
+        print("budget_margin_mv is not printed: the budget is not connected to this bench")
+    else:
+        print(f"budget_margin_mv = {budget:.2f}")
+
+
+if __name__ == "__main__":
+    main()

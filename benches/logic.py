@@ -1,24 +1,49 @@
 #!/usr/bin/env python3
-"""Reset test of rx_core in Icarus: prints unknown_outputs = N."""
+"""Logic bench: the reset test of rx_core in Icarus, and self-checking cases with rx_core's loops
+closed around the real-number model. Prints unknown_outputs = N and failures = N."""
 
+import concurrent.futures
 import os
 import re
 import subprocess
 import sys
 import tempfile
+from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from geoflash import cosim, model, regmap  # noqa: E402
+
 MARKER = "reset test complete"
+PARAMS = ROOT / "tests" / "cases" / "model_synthetic.params"
+RUN_STATE = 5
+STATE_NAMES = ("reset", "trim", "acquire", "adapt", "lock", "run")
+BRINGUP_LIMIT_US = 100.0
+WAKE_LIMIT_US = 2.0
+IDLES = (10e-6, 10.3125e-6, 10.625e-6)
+CHECK_WORDS = 2000
+WAKE_WORDS = 2000
+ADAPT_WORDS = 100_000
+TRIM_LIMIT_WORDS = 2500
+NEIGHBOUR_MV = 30.0
+TRIM_CODES = 2
+PHASE_CODES = 4
+LATEST_STOP = 400e-6
+MANUAL_CODE = 40
+MANUAL_BANK_A = {"wpre": -6, "w1": -9, "w2": 2, "w3": 0, "dfe": 7, "dc": 1}
+MANUAL_BANK_B = {"wpre": -5, "w1": -8, "w2": 1, "w3": -1, "dfe": 6, "dc": -2}
+MANUAL_CLEAR = 3e-6
 
 
-def main():
+def reset_test(folder):
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         sys.exit("logic: no sources in rtl/")
     bench = ROOT / "tests" / "rtl" / "reset_tb.sv"
-
-    folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic-")
     target = Path(folder) / "reset_tb.vvp"
     build = subprocess.run(
         ["iverilog", "-g2012", "-s", "reset_tb", "-o", str(target), *sources, str(bench)],
@@ -32,11 +57,316 @@ def main():
     found = re.findall(r"^unknown_outputs = (\d+)$", output, re.MULTILINE)
     if run.returncode != 0 or MARKER not in output or len(found) != 1:
         sys.exit(f"logic: reset test did not complete\n{output}")
+    lines = [line for line in output.splitlines() if line.startswith("unknown output ")]
+    return int(found[0]), lines
 
-    for line in output.splitlines():
-        if line.startswith("unknown output "):
-            print(line)
-    print(f"unknown_outputs = {found[0]}")
+
+# cases
+
+@dataclass
+class Case:
+    name: str
+    scenario: model.Scenario
+    checks: object
+    failures: list = field(default_factory=list)
+    cpu_seconds: float = 0.0
+
+
+def manual_codes(trims_a, trims_b, cal_en=0):
+    return regmap.encode({"trims_a": list(trims_a), "trims_b": list(trims_b), "bank_a": MANUAL_BANK_A,
+                          "bank_b": MANUAL_BANK_B, "pi_code": MANUAL_CODE, "cal_en": cal_en,
+                          "clk_en_a": 1, "clk_en_b": 1})
+
+
+def state_at(result, time):
+    """Sequencer step in force at `time`, from the state events."""
+    current = 0
+    for event in result.events:
+        if event.name == "state" and event.time <= time:
+            current = event.value
+    return current
+
+
+def entered(result, state):
+    times = [e.time for e in result.events if e.name == "state" and e.value == state]
+    return times[0] if times else None
+
+
+def expect(failures, condition, message):
+    if not condition:
+        failures.append(message)
+
+
+def clean_link(result, failures):
+    """Bring-up figure within its limit, no errors after lock, no trim_fail and no time-out."""
+    try:
+        bringup = model.bringup_us(result)
+    except model.ModelError as error:
+        failures.append(f"no bring-up: {error}")
+        return None
+    expect(failures, bringup <= BRINGUP_LIMIT_US, f"bring-up took {bringup:.2f} us, over {BRINGUP_LIMIT_US} us")
+    checked = model.checked_bits(result, model.RESET_RELEASE + bringup * 1e-6)
+    expect(failures, checked["errors"] == 0, f"{checked['errors']} errors in {checked['bits']} bits after lock")
+    return bringup
+
+
+def check_bringup(result, failures):
+    clean_link(result, failures)
+
+
+def check_wakes(result, failures):
+    clean_link(result, failures)
+    for index, length in enumerate(IDLES):
+        try:
+            wake = model.wake_us(result, index)
+        except model.ModelError as error:
+            failures.append(f"wake after {length * 1e6:g} us of idle: {error}")
+            continue
+        expect(failures, wake <= WAKE_LIMIT_US,
+               f"wake after {length * 1e6:g} us of idle took {wake:.3f} us, over {WAKE_LIMIT_US} us")
+
+
+def check_beyond_range(result, failures):
+    registers = result.registers
+    expect(failures, registers["trim_fail_a"] == 1 << 5, f"trim_fail_a is {registers['trim_fail_a']:#x}, not a5 alone")
+    expect(failures, registers["trim_fail_b"] == 1 << 9, f"trim_fail_b is {registers['trim_fail_b']:#x}, not b9 alone")
+    expect(failures, registers["step_timeouts"] & 1 == 1, "the trim step did not time out")
+    expect(failures, result.times("trim_fail", 1), "trim_fail was never set")
+    start, end = entered(result, 1), entered(result, 2)
+    if start is None or end is None:
+        failures.append("the trim step did not start and end")
+    else:
+        words = (end - start) / model.WORD_TIME
+        expect(failures, abs(words - TRIM_LIMIT_WORDS) <= 3,
+               f"the trim step took {words:.0f} words, not its time-out of {TRIM_LIMIT_WORDS}")
+    for state in (2, 3, 4, 5):
+        expect(failures, entered(result, state) is not None, f"bring-up stopped before the {STATE_NAMES[state]} step")
+    expect(failures, registers["link_up"] == 1, "link_up is not set after the failed trim")
+
+
+def trims_near(failures, label, found, reference, indices):
+    for side in ("a", "b"):
+        for i in indices:
+            got, want = found[f"trims_{side}"][i], reference[f"trims_{side}"][i]
+            expect(failures, abs(got - want) <= TRIM_CODES,
+                   f"{label}: trim of {side}{i} is {got}, the clean search found {want}")
+
+
+def check_neighbours(results, failures):
+    clean = results["trim_clean"].registers
+    expect(failures, clean["trim_fail_a"] == 0 and clean["trim_fail_b"] == 0, "trim_fail with clean neighbours")
+    for sign in (1, -1):
+        for parity in (0, 1):
+            name = f"trim_neighbours_{sign * NEIGHBOUR_MV:+.0f}mV_{'even' if parity == 0 else 'odd'}"
+            registers = results[name].registers
+            expect(failures, registers["trim_fail_a"] == 0 and registers["trim_fail_b"] == 0,
+                   f"{name}: false trim_fail ({registers['trim_fail_a']:#x}, {registers['trim_fail_b']:#x})")
+            trims_near(failures, name, registers, clean, [i for i in range(15) if i % 2 == parity])
+
+
+def check_idle_states(results, failures):
+    result = results["idle_in_every_state"]
+    rises = result.times("idle", 1)
+    seen = {state_at(result, time) for time in rises}
+    expect(failures, seen == set(range(6)), f"idle fell in steps {sorted(seen)}, not in all six")
+    registers = result.registers
+    expect(failures, registers["state"] == RUN_STATE and registers["link_up"] == 1,
+           f"bring-up ended in the {STATE_NAMES[registers['state']]} step with link_up {registers['link_up']}")
+    expect(failures, registers["step_timeouts"] == 0, f"step time-outs {registers['step_timeouts']:#x} after idle")
+    try:
+        wake = model.wake_us(result, len(rises) - 1)
+        expect(failures, wake <= BRINGUP_LIMIT_US, f"the last wake took {wake:.2f} us")
+    except model.ModelError as error:
+        failures.append(f"no error-free words after the last wake: {error}")
+    expect(failures, result.registers["trim_fail_a"] == 0 and result.registers["trim_fail_b"] == 0,
+           "trim_fail after idle in the trim step")
+    trims_near(failures, "after idle in every step", result.registers, results["trim_clean"].registers, range(15))
+
+
+def phase_excursion(params, rows, ppm):
+    """Largest move of the sampling instant against the data, in interpolator codes, from the first row.
+
+    rows are trace rows (time in ps, state, pi_code, unwrapped phase, ...). The instant of sub-ADC A
+    is taken from the launch of the bit it decides, so the drift that a ppm offset asks of the
+    code does not count.
+    """
+    tau = np.array([model.sampling_phase(params, {"phase": int(row[3])}, row[0] * 1e-12, ppm) for row in rows])
+    step = float(np.mean(np.diff(params["delay_a"])))
+    # the instant is folded into one UI around the peak, so a whole UI is unfolded here
+    moved = (tau - tau[0] + params["ui"] / 2) % params["ui"] - params["ui"] / 2
+    return float(np.max(np.abs(moved))) / step
+
+
+def check_phase_hold(params):
+    def check(result, failures):
+        clean_link(result, failures)
+        acquired = entered(result, 3)
+        if acquired is None:
+            failures.append("the CDR acquire step never ended")
+            return
+        trace = result.trace
+        rows = trace[trace[:, 0] >= acquired * 1e12]
+        span = (rows[-1, 0] - rows[0, 0]) * 1e-12 if len(rows) else 0.0
+        if span < 200e-6:
+            failures.append(f"only {span * 1e6:.1f} us of adaptation were run")
+            return
+        worst = phase_excursion(params, rows, result.scenario.ppm)
+        expect(failures, worst <= PHASE_CODES,
+               f"the sampling phase moved {worst:.1f} codes from its value at the end of CDR acquire")
+        moved_taps = [name for column, name in enumerate(model.TRACE_COLUMNS) if column >= 5
+                      and len(set(rows[:, column])) > 1]
+        expect(failures, len(moved_taps) >= 4, f"only {moved_taps} moved while every tap adapts")
+    return check
+
+
+def check_manual(results, failures):
+    held = results["manual_hold"]
+    registers = held.registers
+    expect(failures, registers["trims_a"] == list(results["manual_trims"][0]), "manual trims of A not kept as written")
+    expect(failures, registers["trims_b"] == list(results["manual_trims"][1]), "manual trims of B not kept as written")
+    for side, bank in (("a", MANUAL_BANK_A), ("b", MANUAL_BANK_B)):
+        kept = {key: registers[f"bank_{side}"][key] for key in bank}
+        expect(failures, kept == bank, f"manual bank {side} reads {kept}, written {bank}")
+    expect(failures, registers["pi_code"] == MANUAL_CODE and registers["phase"] == MANUAL_CODE,
+           f"the interpolator runs at code {registers['phase']}, written {MANUAL_CODE}")
+    expect(failures, entered(held, 1) is None, "the sequencer left its reset step in manual mode")
+
+    # the logged levels must be those of the written weights on the logged codes
+    groups = model.segments(held.words)
+    if len(groups) != 1 or len(groups[0]) < 100:
+        failures.append("manual mode logged no long run of words")
+    else:
+        words = groups[0]
+        codes = [c for word in words for c in word.codes]
+        levels = [v for word in words for v in word.y]
+        previous = levels[2] >= 0
+        expected, _ = cosim.equalise(codes, MANUAL_BANK_A, MANUAL_BANK_B, previous=int(previous), start=3)
+        mismatch = sum(1 for got, want in zip(levels[3:-1], expected) if got != want)
+        expect(failures, mismatch == 0, f"{mismatch} logged levels differ from the written weights on their codes")
+        rows = held.trace[held.trace[:, 0] > 1e5]
+        expect(failures, len(rows) > 0 and set(rows[:, 2]) == {MANUAL_CODE} and set(rows[:, 3]) == {MANUAL_CODE},
+               "the interpolator code moved in manual mode")
+
+    cleared = results["manual_cleared"]
+    start = entered(cleared, 1)
+    expect(failures, start is not None and start > MANUAL_CLEAR, "clearing manual did not start bring-up again")
+    expect(failures, entered(cleared, RUN_STATE) is not None and cleared.registers["link_up"] == 1,
+           "bring-up after manual did not reach the run step with link_up")
+
+
+def cases(params):
+    """Model runs of the bench: (name, scenario)."""
+    runs = {}
+    for ppm in (0.0, 100.0, -100.0):
+        idles, stop_after = [], (RUN_STATE, CHECK_WORDS)
+        if ppm:
+            idles = [(RUN_STATE, CHECK_WORDS, IDLES[0])] + [(RUN_STATE, WAKE_WORDS, t) for t in IDLES[1:]]
+            stop_after = (RUN_STATE, WAKE_WORDS)
+        runs[f"bringup_{ppm:+.0f}ppm"] = model.Scenario(stop=LATEST_STOP, ppm=ppm, noise_seed=21, jitter_seed=22,
+                                                        idle_states=idles, stop_after=stop_after, trace_every=8)
+        runs[f"adapt_{ppm:+.0f}ppm"] = model.Scenario(stop=LATEST_STOP, ppm=ppm, noise_seed=31, jitter_seed=32,
+                                                      stop_after=(RUN_STATE, ADAPT_WORDS), trace_every=8)
+
+    runs["trim_beyond_range"] = model.Scenario(stop=LATEST_STOP, offsets=[("a", 5, 0.15), ("b", 9, -0.15)],
+                                               stop_after=(RUN_STATE, CHECK_WORDS), trace_every=8)
+    runs["trim_clean"] = model.Scenario(stop=LATEST_STOP, stop_after=(2, 1), trace_every=8)
+    for sign in (1, -1):
+        for parity in (0, 1):
+            offsets = [(side, i, sign * NEIGHBOUR_MV * 1e-3) for side in "ab" for i in range(15) if i % 2 != parity]
+            runs[f"trim_neighbours_{sign * NEIGHBOUR_MV:+.0f}mV_{'even' if parity == 0 else 'odd'}"] = \
+                model.Scenario(stop=LATEST_STOP, offsets=offsets, stop_after=(2, 1), trace_every=8)
+    runs["idle_in_every_state"] = model.Scenario(
+        stop=LATEST_STOP, idle_states=[(state, 2, 0.5e-6) for state in range(6)],
+        stop_after=(RUN_STATE, CHECK_WORDS), trace_every=8)
+    return runs
+
+
+def manual_runs(trims):
+    preload = manual_codes(*trims)
+    return {
+        "manual_hold": model.Scenario(stop=MANUAL_CLEAR, preload=preload),
+        "manual_cleared": model.Scenario(stop=LATEST_STOP, preload=preload,
+                                         writes=[(MANUAL_CLEAR, regmap.CONTROL, regmap.CHECK_ENABLE)],
+                                         stop_after=(RUN_STATE, CHECK_WORDS), trace_every=8),
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic-"))
+    folder.mkdir(parents=True, exist_ok=True)
+    unknown, unknown_lines = reset_test(folder)
+
+    failures, cpu = [], {}
+    try:
+        params = model.read_params(PARAMS)
+        workdir = folder / "model"
+        model.build(workdir)
+        cpu["build"] = model.build.cpu_seconds
+    except model.ModelError as error:
+        sys.exit(f"logic: the model cannot run: {error}")
+
+    results = {}
+
+    def launch(name, scenario):
+        try:
+            return name, model.run(workdir, PARAMS, scenario, name=name, strict=False), None
+        except model.ModelError as error:
+            return name, None, str(error)
+
+    def run_all(runs):
+        # two model runs at a time
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            for name, result, error in pool.map(lambda item: launch(*item), runs.items()):
+                if error:
+                    failures.append(f"{name}: the run failed: {error.splitlines()[0]}")
+                    continue
+                results[name] = result
+                cpu[name] = result.cpu_seconds
+                for time, check, message in result.failures:
+                    failures.append(f"{name}: assertion {check} at {time * 1e6:.3f} us: {message}")
+
+    run_all(cases(params))
+    if "trim_clean" in results:
+        trims = (results["trim_clean"].registers["trims_a"], results["trim_clean"].registers["trims_b"])
+        results["manual_trims"] = trims
+        run_all(manual_runs(trims))
+
+    single = {
+        "bringup_+0ppm": check_bringup,
+        "bringup_+100ppm": check_wakes,
+        "bringup_-100ppm": check_wakes,
+        "trim_beyond_range": check_beyond_range,
+        "adapt_+0ppm": check_phase_hold(params),
+        "adapt_+100ppm": check_phase_hold(params),
+        "adapt_-100ppm": check_phase_hold(params),
+    }
+    for name, check in single.items():
+        if name in results:
+            found = []
+            check(results[name], found)
+            failures += [f"{name}: {message}" for message in found]
+    grouped = {
+        "trim_neighbours": (check_neighbours, ["trim_clean"] + [n for n in results if n.startswith("trim_neighbours")]),
+        "idle_in_every_state": (check_idle_states, ["idle_in_every_state", "trim_clean"]),
+        "manual": (check_manual, ["manual_hold", "manual_cleared", "trim_clean"]),
+    }
+    for name, (check, needs) in grouped.items():
+        if all(n in results for n in needs) and (name != "trim_neighbours" or len(needs) == 5):
+            found = []
+            check(results, found)
+            failures += [f"{name}: {message}" for message in found]
+        else:
+            failures.append(f"{name}: a run it needs did not finish")
+
+    for name, seconds in cpu.items():
+        print(f"cpu {name}: {seconds:.1f} s")
+    print(f"cpu model total: {sum(cpu.values()):.1f} s")
+    for line in unknown_lines:
+        print(line)
+    for message in failures:
+        print(f"failed check: {message}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"failures = {len(failures)}")
 
 
 if __name__ == "__main__":

@@ -428,17 +428,20 @@ def run(workdir, params_path, scenario, name="run", simulator=None, strict=True)
 
     plusargs = [f"+params={params_path}", "+scenario=scenario.txt"]
     command = [str(executable), *plusargs] if simulator == "verilator" else ["vvp", "-n", str(executable), *plusargs]
-    start = _cpu()
-    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    cpu_seconds = _cpu() - start
-    log = result.stdout + result.stderr
+    # wait4 gives this child's own CPU, so runs side by side in threads keep their figures apart
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder)
+    log = process.stdout.read()
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu_seconds = usage.ru_utime + usage.ru_stime
     (folder / "model.log").write_text(log)
     for line in log.splitlines():
         if "FATAL" in line.upper() or "%Error" in line:
             raise ModelError(f"model stopped: {line.strip()}")
-    if result.returncode != 0 or MARKER not in log:
+    if process.returncode != 0 or MARKER not in log:
         tail = "\n".join(log.splitlines()[-10:])
-        raise ModelError(f"model run {name} did not complete (exit {result.returncode}):\n{tail}")
+        raise ModelError(f"model run {name} did not complete (exit {process.returncode}):\n{tail}")
 
     try:
         words = cosim.read_words(folder / "words.txt")

@@ -1,0 +1,97 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from geoflash import model  # noqa: E402
+
+UI = 125e-12
+STEP = 2 * UI / 128
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+bench = load_bench()
+
+
+def uniform_params():
+    delay_a = 60e-12 + np.arange(128) * STEP
+    tau = np.arange(0, 8 * UI + 0.5e-12, 1e-12)
+    return {"ui": UI, "tx_start": 1e-9, "delay_a": delay_a, "delay_b": delay_a + UI, "pulse_tau": tau,
+            "pulse_h": np.where((tau >= 2 * UI) & (tau < 3 * UI), 0.05, 0.0)}
+
+
+def rows_for(phases, start_ps=2_000_000, every_ps=16_000):
+    return np.array([[start_ps + n * every_ps, 5, p % 128, p] + [0] * 14 for n, p in enumerate(phases)])
+
+
+@pytest.mark.parametrize("phases, worst", [
+    ([40, 43, 41, 35, 40], 5), ([40, 37, 39, 45, 40], 5), ([40, 41, 39, 42, 38], 2)])
+def test_phase_excursion_takes_the_largest_move_either_way(phases, worst):
+    assert bench.phase_excursion(uniform_params(), rows_for(phases), 0.0) == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("ppm", [100.0, -100.0])
+def test_phase_excursion_leaves_out_the_drift_of_the_offset(ppm):
+    # a line that is 100 ppm fast asks the code to fall 1 code every 19.5 ns, and the wrap with it
+    times = np.arange(0, 200e-6, 16e-9)
+    phases = [40 - int(round(t * ppm * 1e-6 / STEP)) for t in times]
+    rows = rows_for(phases)
+    assert bench.phase_excursion(uniform_params(), rows, ppm) <= 0.6
+    # with the sign of the offset swapped the instant slides through the whole UI, half a UI at most
+    assert bench.phase_excursion(uniform_params(), rows, -ppm) > 30
+
+
+@pytest.mark.parametrize("found, reference", [(35, 32), (29, 32)])
+def test_trims_near_flags_a_trim_three_codes_off(found, reference):
+    failures = []
+    trims = {"trims_a": [32] * 15, "trims_b": [32] * 15}
+    moved = {"trims_a": [32] * 15, "trims_b": [32] * 14 + [found]}
+    trims["trims_b"][14] = reference
+    bench.trims_near(failures, "case", moved, trims, range(15))
+    assert failures == [f"case: trim of b14 is {found}, the clean search found {reference}"]
+    failures = []
+    moved["trims_b"][14] = reference + (2 if found > reference else -2)
+    bench.trims_near(failures, "case", moved, trims, range(15))
+    assert failures == []
+
+
+def beyond(fail_a, fail_b, trim_words):
+    word = model.WORD_TIME
+    events = [model.Event(t, "state", s) for t, s in
+              ((1e-9, 0), (33e-9, 1), (33e-9 + trim_words * word, 2), (20e-6, 3), (30e-6, 4), (31e-6, 5))]
+    events.append(model.Event(3e-6, "trim_fail", 1))
+    registers = {"trim_fail_a": fail_a, "trim_fail_b": fail_b, "step_timeouts": 1, "link_up": 1}
+    return model.Result(Path("."), model.Scenario(stop=40e-6), [], events, np.zeros((0, 19)), registers, [],
+                        0.0, "", 40e-6)
+
+
+def test_beyond_range_case_passes_its_known_answer():
+    failures = []
+    bench.check_beyond_range(beyond(1 << 5, 1 << 9, 2500), failures)
+    assert failures == []
+
+
+@pytest.mark.parametrize("fail_a, fail_b, words, reason", [
+    (0, 1 << 9, 2500, "trim_fail_a"), (1 << 5, 1 << 8, 2500, "trim_fail_b"), (1 << 5, 1 << 9, 400, "time-out")])
+def test_beyond_range_case_fails_on_a_wrong_record(fail_a, fail_b, words, reason):
+    failures = []
+    bench.check_beyond_range(beyond(fail_a, fail_b, words), failures)
+    assert len(failures) == 1 and reason in failures[0]
+
+
+def test_state_at_reads_the_step_in_force():
+    result = beyond(0, 0, 2500)
+    assert bench.state_at(result, 0.5e-9) == 0
+    assert bench.state_at(result, 1e-6) == 1
+    assert bench.state_at(result, 30.5e-6) == 4

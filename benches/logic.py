@@ -8,7 +8,6 @@ import re
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -63,13 +62,11 @@ def reset_test(folder):
 
 # cases
 
-@dataclass
-class Case:
-    name: str
-    scenario: model.Scenario
-    checks: object
-    failures: list = field(default_factory=list)
-    cpu_seconds: float = 0.0
+def neighbour_run(sign, parity):
+    return f"trim_neighbours_{sign * NEIGHBOUR_MV:+.0f}mV_{'even' if parity == 0 else 'odd'}"
+
+
+NEIGHBOUR_RUNS = [neighbour_run(sign, parity) for sign in (1, -1) for parity in (0, 1)]
 
 
 def manual_codes(trims_a, trims_b, cal_en=0):
@@ -157,7 +154,7 @@ def check_neighbours(results, failures):
     expect(failures, clean["trim_fail_a"] == 0 and clean["trim_fail_b"] == 0, "trim_fail with clean neighbours")
     for sign in (1, -1):
         for parity in (0, 1):
-            name = f"trim_neighbours_{sign * NEIGHBOUR_MV:+.0f}mV_{'even' if parity == 0 else 'odd'}"
+            name = neighbour_run(sign, parity)
             registers = results[name].registers
             expect(failures, registers["trim_fail_a"] == 0 and registers["trim_fail_b"] == 0,
                    f"{name}: false trim_fail ({registers['trim_fail_a']:#x}, {registers['trim_fail_b']:#x})")
@@ -273,8 +270,8 @@ def cases(params):
     for sign in (1, -1):
         for parity in (0, 1):
             offsets = [(side, i, sign * NEIGHBOUR_MV * 1e-3) for side in "ab" for i in range(15) if i % 2 != parity]
-            runs[f"trim_neighbours_{sign * NEIGHBOUR_MV:+.0f}mV_{'even' if parity == 0 else 'odd'}"] = \
-                model.Scenario(stop=LATEST_STOP, offsets=offsets, stop_after=(2, 1), trace_every=8)
+            runs[neighbour_run(sign, parity)] = model.Scenario(stop=LATEST_STOP, offsets=offsets, stop_after=(2, 1),
+                                                               trace_every=8)
     runs["idle_in_every_state"] = model.Scenario(
         stop=LATEST_STOP, idle_states=[(state, 2, 0.5e-6) for state in range(6)],
         stop_after=(RUN_STATE, CHECK_WORDS), trace_every=8)
@@ -346,12 +343,12 @@ def main():
             check(results[name], found)
             failures += [f"{name}: {message}" for message in found]
     grouped = {
-        "trim_neighbours": (check_neighbours, ["trim_clean"] + [n for n in results if n.startswith("trim_neighbours")]),
+        "trim_neighbours": (check_neighbours, ["trim_clean"] + NEIGHBOUR_RUNS),
         "idle_in_every_state": (check_idle_states, ["idle_in_every_state", "trim_clean"]),
         "manual": (check_manual, ["manual_hold", "manual_cleared", "trim_clean"]),
     }
     for name, (check, needs) in grouped.items():
-        if all(n in results for n in needs) and (name != "trim_neighbours" or len(needs) == 5):
+        if all(n in results for n in needs):
             found = []
             check(results, found)
             failures += [f"{name}: {message}" for message in found]

@@ -199,7 +199,7 @@ def sources():
 
 
 def _simulator(simulator):
-    simulator = simulator or os.environ.get("GEOFLASH_SIMULATOR", "verilator")
+    simulator = simulator or SIMULATORS[0]
     if simulator not in SIMULATORS:
         raise ModelError(f"unknown simulator {simulator!r}, expected one of {', '.join(SIMULATORS)}")
     return simulator

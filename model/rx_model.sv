@@ -100,7 +100,7 @@ module rx_model;
   endtask
 
   task automatic read_scenario(input string path);
-    int file, fields, side, index, flag;
+    int file, fields, index, flag;
     reg [8*32-1:0] token;
     string word;
     real first, second, value;
@@ -281,10 +281,18 @@ module rx_model;
         $fwrite(trace_file, "\n");
       end
 
-      // no x or z on any output once out of reset
-      if (out_of_reset && $isunknown({clk_word, data, data_valid, reg_rdata, trim_a, trim_b, cal_en, cal_sel,
-                                      pi_quad, pi_therm, clk_en_a, clk_en_b, link_up, trim_fail, timeout}))
-        fail("unknown_output", "an rx_core output is x or z");
+      // no x or z on any output once out of reset; the reduction stands in for
+      // $isunknown, which Icarus 13 reports wrongly on a concatenation
+      if (out_of_reset) begin
+        if ((^{clk_word, data_valid, cal_en, clk_en_a, clk_en_b, link_up, trim_fail, timeout}) === 1'bx)
+          fail("unknown_output", $sformatf("clk_word %b data_valid %b cal_en %b clk_en %b%b link_up %b trim_fail %b timeout %b",
+                                           clk_word, data_valid, cal_en, clk_en_a, clk_en_b, link_up, trim_fail, timeout));
+        if ((^data) === 1'bx) fail("unknown_output", $sformatf("data is %b", data));
+        if ((^reg_rdata) === 1'bx) fail("unknown_output", $sformatf("reg_rdata is %b", reg_rdata));
+        if ((^{trim_a, trim_b}) === 1'bx) fail("unknown_output", "a trim is x or z");
+        if ((^cal_sel) === 1'bx) fail("unknown_output", $sformatf("cal_sel is %b", cal_sel));
+        if ((^{pi_quad, pi_therm}) === 1'bx) fail("unknown_output", $sformatf("pi_quad %b pi_therm %b", pi_quad, pi_therm));
+      end
       out_of_reset = 1'b1;
 
       // trims, weights, dc terms, levels, code and integrator hold through idle

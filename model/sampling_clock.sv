@@ -24,7 +24,7 @@ module sampling_clock (
   function automatic int decoded();
     int count;
     if (replay) return replay_code;
-    if ($isunknown({pi_quad, pi_therm})) return 0;
+    if ((^{pi_quad, pi_therm}) === 1'bx) return 0;
     count = 0;
     for (int j = 0; j < 32; j++) count += int'(pi_therm[j]);
     return 32 * int'(pi_quad) + count;

@@ -1,5 +1,3 @@
-import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -202,6 +200,20 @@ def test_phase_runs_on_across_the_wrap(built, tmp_path, ppm):
     assert abs(result.registers["phase"] // 128) == 2
     _, levels = expected_levels(words)
     assert np.array_equal(np.array([v for w in words for v in w.y]), levels)
+
+
+def test_register_moved_in_idle_is_an_assertion_failure(built, tmp_path):
+    params = clean_pulse_params()
+    path = model.write_params(tmp_path / "clean.params", params)
+    scenario = model.Scenario(stop=0.8e-6, noise=False, jitter=False, preload=manual_preload(20),
+                              idles=[(0.3e-6, 0.3e-6)], writes=[(0.45e-6, regmap.PI_CODE, 21)])
+    with pytest.raises(model.ModelError, match="idle_hold: register 01 moved"):
+        model.run(built, path, scenario, name="idle_write")
+    held = model.run(built, path, scenario, name="idle_write", strict=False)
+    assert [check for _, check, _ in held.failures] == ["idle_hold"]
+    calm = model.run(built, path, model.Scenario(stop=0.8e-6, noise=False, jitter=False, preload=manual_preload(20),
+                                                 idles=[(0.3e-6, 0.3e-6)]), name="idle_calm")
+    assert calm.failures == [] and calm.times("idle", 0) == [pytest.approx(0.6e-6)]
 
 
 # figures on synthetic records

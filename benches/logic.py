@@ -36,6 +36,7 @@ MANUAL_CODE = 40
 MANUAL_BANK_A = {"wpre": -6, "w1": -9, "w2": 2, "w3": 0, "dfe": 7, "dc": 1}
 MANUAL_BANK_B = {"wpre": -5, "w1": -8, "w2": 1, "w3": -1, "dfe": 6, "dc": -2}
 MANUAL_CLEAR = 3e-6
+CAL_INDEX = 7
 
 
 def reset_test(folder):
@@ -187,7 +188,7 @@ def phase_excursion(params, rows, ppm):
     is taken from the launch of the bit it decides, so the drift that a ppm offset asks of the
     code does not count.
     """
-    tau = np.array([model.sampling_phase(params, {"phase": int(row[3])}, row[0] * 1e-12, ppm) for row in rows])
+    tau = model.sampling_phases(params, rows[:, 3], rows[:, 0] * 1e-12, ppm)
     step = float(np.mean(np.diff(params["delay_a"])))
     # the instant is folded into one UI around the peak, so a whole UI is unfolded here
     moved = (tau - tau[0] + params["ui"] / 2) % params["ui"] - params["ui"] / 2
@@ -219,8 +220,10 @@ def check_phase_hold(params):
 def check_manual(results, failures):
     held = results["manual_hold"]
     registers = held.registers
-    expect(failures, registers["trims_a"] == list(results["manual_trims"][0]), "manual trims of A not kept as written")
-    expect(failures, registers["trims_b"] == list(results["manual_trims"][1]), "manual trims of B not kept as written")
+    written = results["trim_clean"].registers
+    for side in ("a", "b"):
+        expect(failures, registers[f"trims_{side}"] == written[f"trims_{side}"],
+               f"manual trims of {side} read {registers[f'trims_{side}']}, written {written[f'trims_{side}']}")
     for side, bank in (("a", MANUAL_BANK_A), ("b", MANUAL_BANK_B)):
         kept = {key: registers[f"bank_{side}"][key] for key in bank}
         expect(failures, kept == bank, f"manual bank {side} reads {kept}, written {bank}")
@@ -244,6 +247,13 @@ def check_manual(results, failures):
         expect(failures, len(rows) > 0 and set(rows[:, 2]) == {MANUAL_CODE} and set(rows[:, 3]) == {MANUAL_CODE},
                "the interpolator code moved in manual mode")
 
+    codes = [word.codes for word in results["manual_cal"].words]
+    even = {code for row in codes for code in row[0::2]}
+    odd = {code for row in codes for code in row[1::2]}
+    expect(failures, len(codes) > 100 and even == {CAL_INDEX} and odd == {CAL_INDEX + 1},
+           f"in cal at tap {CAL_INDEX} with trims a{CAL_INDEX} = 0 and b{CAL_INDEX} = 63 the counts were "
+           f"{sorted(even)} and {sorted(odd)}, not {CAL_INDEX} and {CAL_INDEX + 1}")
+
     cleared = results["manual_cleared"]
     start = entered(cleared, 1)
     expect(failures, start is not None and start > MANUAL_CLEAR, "clearing manual did not start bring-up again")
@@ -262,7 +272,7 @@ def cases(params):
         runs[f"bringup_{ppm:+.0f}ppm"] = model.Scenario(stop=LATEST_STOP, ppm=ppm, noise_seed=21, jitter_seed=22,
                                                         idle_states=idles, stop_after=stop_after, trace_every=8)
         runs[f"adapt_{ppm:+.0f}ppm"] = model.Scenario(stop=LATEST_STOP, ppm=ppm, noise_seed=31, jitter_seed=32,
-                                                      stop_after=(RUN_STATE, ADAPT_WORDS), trace_every=8)
+                                                      stop_after=(RUN_STATE, ADAPT_WORDS), trace_every=1)
 
     runs["trim_beyond_range"] = model.Scenario(stop=LATEST_STOP, offsets=[("a", 5, 0.15), ("b", 9, -0.15)],
                                                stop_after=(RUN_STATE, CHECK_WORDS), trace_every=8)
@@ -280,7 +290,13 @@ def cases(params):
 
 def manual_runs(trims):
     preload = manual_codes(*trims)
+    # comparator 7 of each sub-ADC is written to an end of its range, so at tap 7 in cal the
+    # ones count shows which end reached it: a7 at 0 reads low (count 7), b7 at 63 high (count 8)
+    marked_a, marked_b = list(trims[0]), list(trims[1])
+    marked_a[CAL_INDEX], marked_b[CAL_INDEX] = 0, 63
+    cal_preload = manual_codes(marked_a, marked_b, cal_en=1) + [(regmap.CAL_SEL, 1 << CAL_INDEX)]
     return {
+        "manual_cal": model.Scenario(stop=1e-6, preload=cal_preload),
         "manual_hold": model.Scenario(stop=MANUAL_CLEAR, preload=preload),
         "manual_cleared": model.Scenario(stop=LATEST_STOP, preload=preload,
                                          writes=[(MANUAL_CLEAR, regmap.CONTROL, regmap.CHECK_ENABLE)],
@@ -319,13 +335,18 @@ def main():
                     continue
                 results[name] = result
                 cpu[name] = result.cpu_seconds
+                # one failed check for each assertion that fired, however often
+                fired = {}
                 for time, check, message in result.failures:
-                    failures.append(f"{name}: assertion {check} at {time * 1e6:.3f} us: {message}")
+                    fired.setdefault(check, []).append((time, message))
+                for check, hits in fired.items():
+                    time, message = hits[0]
+                    failures.append(f"{name}: assertion {check} failed {len(hits)} times, first at "
+                                    f"{time * 1e6:.3f} us: {message}")
 
     run_all(cases(params))
     if "trim_clean" in results:
         trims = (results["trim_clean"].registers["trims_a"], results["trim_clean"].registers["trims_b"])
-        results["manual_trims"] = trims
         run_all(manual_runs(trims))
 
     single = {
@@ -345,7 +366,7 @@ def main():
     grouped = {
         "trim_neighbours": (check_neighbours, ["trim_clean"] + NEIGHBOUR_RUNS),
         "idle_in_every_state": (check_idle_states, ["idle_in_every_state", "trim_clean"]),
-        "manual": (check_manual, ["manual_hold", "manual_cleared", "trim_clean"]),
+        "manual": (check_manual, ["manual_hold", "manual_cal", "manual_cleared", "trim_clean"]),
     }
     for name, (check, needs) in grouped.items():
         if all(n in results for n in needs):
@@ -357,7 +378,7 @@ def main():
 
     for name, seconds in cpu.items():
         print(f"cpu {name}: {seconds:.1f} s")
-    print(f"cpu model total: {sum(cpu.values()):.1f} s")
+    print(f"cpu model build and runs: {sum(cpu.values()):.1f} s")
     for line in unknown_lines:
         print(line)
     for message in failures:

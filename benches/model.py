@@ -140,6 +140,8 @@ def main():
     for name, value in found["wakes"].items():
         print(f"wake after {name}: {value:.3f} us")
     sigmas = found["sigmas"]
+    print(f"the runs add {params['noise'] * 1e3:.3f} mV rms of noise at the hold node and {params['jitter'] * 1e12:.3f} ps "
+          f"rms of sampling jitter (assumed, not measured); the noise-free run adds neither")
     print(f"bringup_us = {found['bringup_us']:.3f}")
     print(f"wake_us = {found['wake_us']:.3f}")
     print(f"errors = {found['errors']}")

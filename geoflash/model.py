@@ -582,22 +582,26 @@ def checked_bits(result, start, end=None):
     }
 
 
-def sampling_phase(params, registers, time, ppm, side="a"):
-    """Sampling instant of a sub-ADC, from the launch of the bit nearest the pulse peak (s).
+def sampling_phases(params, phases, times, ppm, side="a"):
+    """Sampling instants of a sub-ADC from the launch of the bit nearest the pulse peak (s).
 
-    Taken at the A (or B) edge nearest `time` with the unwrapped interpolator phase of the
-    final registers.
+    Each is the A (or B) edge nearest times[i] (s) at the unwrapped interpolator phase phases[i].
     """
     period = 2 * params["ui"]
-    phase = registers["phase"]
-    code, wraps = phase % CODES, phase // CODES
-    delays = params["delay_a" if side == "a" else "delay_b"]
-    base = delays[code] + wraps * period
-    instant = round((time - base) / period) * period + base
+    phases = np.asarray(phases, dtype=np.int64)
+    times = np.asarray(times, dtype=float)
+    delays = np.asarray(params["delay_a" if side == "a" else "delay_b"])
+    base = delays[phases % CODES] + (phases // CODES) * period
+    instants = np.round((times - base) / period) * period + base
     spacing = params["ui"] / (1 + ppm * 1e-6)
     peak = params["pulse_tau"][int(np.argmax(params["pulse_h"]))]
-    since = instant - params["tx_start"]
-    return since - round((since - peak) / spacing) * spacing
+    since = instants - params["tx_start"]
+    return since - np.round((since - peak) / spacing) * spacing
+
+
+def sampling_phase(params, registers, time, ppm, side="a"):
+    """Sampling instant of a sub-ADC at the final registers' phase, at the edge nearest `time` (s)."""
+    return float(sampling_phases(params, [registers["phase"]], [time], ppm, side)[0])
 
 
 def slope_rms(params, tau):

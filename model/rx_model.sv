@@ -232,8 +232,8 @@ module rx_model;
     return dut.u_regs.regfile[6'h30 + 6'(8 * side + field)];
   endfunction
 
+  // logged on the edge from the values before it, as the co-simulation wrapper does
   always @(posedge clk_word) begin
-    #1;
     if (data_valid) begin
       $fwrite(words_file, "W %0d %04h", $time, data);
       for (int k = 0; k < 16; k++) $fwrite(words_file, " %0d", $signed(dut.levels[k]));

@@ -95,3 +95,46 @@ def test_state_at_reads_the_step_in_force():
     assert bench.state_at(result, 0.5e-9) == 0
     assert bench.state_at(result, 1e-6) == 1
     assert bench.state_at(result, 30.5e-6) == 4
+
+
+def manual_results(bank_a, bank_b, even, odd):
+    from geoflash import cosim
+
+    rng = np.random.default_rng(3)
+    codes = [int(c) for c in rng.integers(4, 12, size=16 * 200)]
+    levels, _ = cosim.equalise(codes, bank_a, bank_b, previous=1, start=3)
+    levels = [64, 64, 64] + levels + [64]
+    words = []
+    for n in range(200):
+        y = tuple(levels[16 * n:16 * n + 16])
+        data = sum(int(v >= 0) << k for k, v in enumerate(y))
+        words.append(cosim.Word(200_000 + 2000 * n, data, y, tuple(codes[16 * n:16 * n + 16]), 0))
+    trims = {"trims_a": list(range(20, 35)), "trims_b": list(range(30, 45))}
+    banks = {f"bank_{side}": dict(bank, level=96) for side, bank in (("a", bench.MANUAL_BANK_A),
+                                                                      ("b", bench.MANUAL_BANK_B))}
+    hold_registers = dict(trims, **banks, pi_code=bench.MANUAL_CODE, phase=bench.MANUAL_CODE)
+    trace = np.array([[2_000_000 + 16_000 * n, 0, bench.MANUAL_CODE, bench.MANUAL_CODE] + [0] * 14
+                      for n in range(50)])
+    hold = model.Result(Path("."), model.Scenario(stop=3e-6), words, [], trace, hold_registers, [], 0.0, "", 3e-6)
+    cal_words = [cosim.Word(200_000 + 2000 * n, 0, (-1,) * 16, (even, odd) * 8, 0) for n in range(150)]
+    cal = model.Result(Path("."), model.Scenario(stop=1e-6), cal_words, [], trace, {}, [], 0.0, "", 1e-6)
+    events = [model.Event(t, "state", s) for t, s in ((4e-6, 1), (10e-6, 5))]
+    cleared = model.Result(Path("."), model.Scenario(stop=20e-6), [], events, trace, {"link_up": 1}, [], 0.0, "",
+                           20e-6)
+    clean = model.Result(Path("."), model.Scenario(stop=1e-6), [], [], trace, trims, [], 0.0, "", 1e-6)
+    return {"manual_hold": hold, "manual_cal": cal, "manual_cleared": cleared, "trim_clean": clean}
+
+
+def test_manual_case_passes_its_known_answer():
+    failures = []
+    bench.check_manual(manual_results(bench.MANUAL_BANK_A, bench.MANUAL_BANK_B, 7, 8), failures)
+    assert failures == []
+
+
+@pytest.mark.parametrize("swap_banks, even, odd, reason", [
+    (True, 7, 8, "levels differ"), (False, 8, 7, "in cal at tap 7")])
+def test_manual_case_fails_on_swapped_banks_or_trims(swap_banks, even, odd, reason):
+    banks = (bench.MANUAL_BANK_B, bench.MANUAL_BANK_A) if swap_banks else (bench.MANUAL_BANK_A, bench.MANUAL_BANK_B)
+    failures = []
+    bench.check_manual(manual_results(*banks, even, odd), failures)
+    assert len(failures) == 1 and reason in failures[0]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/model_synthetic.params, a stand-in set of model parameters with a synthetic pulse."""
+"""Write tests/cases/model_synthetic.params, stand-in model parameters with a synthetic pulse."""
 
 import argparse
 import sys

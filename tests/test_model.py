@@ -216,6 +216,19 @@ def test_register_moved_in_idle_is_an_assertion_failure(built, tmp_path):
     assert calm.failures == [] and calm.times("idle", 0) == [pytest.approx(0.6e-6)]
 
 
+def test_lost_lock_after_bring_up_is_an_assertion_failure(built):
+    # the link locks near code 113 here, and an open-loop sweep from there through more than a UI
+    # puts samples on the crossings, which drops the link without any register write
+    sweep = [(5e-6 + j * 50e-9, (113 - 4 * j) % 128) for j in range(40)]
+    scenario = model.Scenario(stop=12e-6, noise=False, jitter=False, phases=sweep, stop_after=(5, 2500))
+    result = model.run(built, SYNTHETIC, scenario, name="lost_lock", strict=False)
+    locked = result.times("state", 5)
+    assert locked and locked[0] < 5e-6 and result.end > 7e-6
+    assert 100 <= result.trace[result.trace[:, 0] < 5e6][-1, 2] <= 127
+    assert "lock_hold" in {check for _, check, _ in result.failures}
+    assert all(time > 5e-6 for time, _, _ in result.failures)
+
+
 # figures on synthetic records
 
 def words_from(bits_in_error, count, start_ps=10_000, y=300, period_ps=2000, offset=5):

@@ -15,15 +15,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import budget  # noqa: E402
 from geoflash import model  # noqa: E402
 
 PPMS = (0.0, 100.0, -100.0)
 IDLES = (10e-6, 10.3125e-6, 10.625e-6)
 # 6600 words are 105 600 bits after lock, and each wake gets 4 us before the next idle
-CHECK_WORDS = 6600
+CHECK_WORDS = model.CHECK_WORDS
 WAKE_WORDS = 2000
-LATEST_STOP = 300e-6
-RUN_STATE = 5
+RUN_STATE = model.RUN_STATE
 
 
 @dataclass
@@ -36,17 +36,12 @@ def runs():
     """The bench's model runs: bring-up at each offset, with the wakes at +-100 ppm, and a noise-free run."""
     chosen = []
     for ppm in PPMS:
-        idles = []
-        stop_after = (RUN_STATE, CHECK_WORDS)
+        idles, stop_after = [], None
         if ppm:
             idles = [(RUN_STATE, CHECK_WORDS, IDLES[0])] + [(RUN_STATE, WAKE_WORDS, length) for length in IDLES[1:]]
             stop_after = (RUN_STATE, WAKE_WORDS)
-        chosen.append(Run(f"bringup_{ppm:+.0f}ppm", model.Scenario(
-            stop=LATEST_STOP, ppm=ppm, noise_seed=11, jitter_seed=12, idle_states=idles,
-            stop_after=stop_after, trace_every=8)))
-    chosen.append(Run("noise_free_+100ppm", model.Scenario(
-        stop=LATEST_STOP, ppm=100.0, noise=False, jitter=False, stop_after=(RUN_STATE, CHECK_WORDS),
-        trace_every=8)))
+        chosen.append(Run(f"bringup_{ppm:+.0f}ppm", model.bringup_scenario(ppm, idles, stop_after)))
+    chosen.append(Run("noise_free_+100ppm", model.bringup_scenario(100.0, noise=False)))
     return chosen
 
 
@@ -86,9 +81,21 @@ def figures(results, params):
     }
 
 
-def budget_margin_mv(params, registers):
-    """Margin from the budget package, printed beside the model's; None until the budget is connected."""
-    return None
+def budget_margin(params, result):
+    """Budget of the corner at the registers that the logic found on the model (budget.margin)."""
+    registers = result.registers
+    inputs = dict(params)
+    for side in ("a", "b"):
+        inputs[f"phase_{side}"] = model.sampling_phase(params, registers, result.end, result.scenario.ppm, side)
+        inputs[f"weights_{side}"] = {name: registers[f"bank_{side}"][name]
+                                     for name in ("wpre", "w1", "w2", "w3", "dfe")}
+        inputs[f"residual_{side}"] = budget.residual_offsets(params[f"offset_{side}"],
+                                                             params[f"ladder_{side}"],
+                                                             registers[f"trims_{side}"])
+    try:
+        return budget.margin(inputs)
+    except budget.BudgetError as error:
+        raise model.ModelError(f"budget: {error}") from None
 
 
 def measured_params(workdir):
@@ -121,7 +128,9 @@ def main():
             source = args.params
         else:
             params = measured_params(workdir)
-            source = model.write_params(workdir / "model.params", params)
+            source = model.write_params(workdir / "model.params", params,
+                                        title=f"geoflash model parameters, corner {params['corner']}, measured "
+                                              f"by benches/model.py on the schematic")
             print(f"model parameters measured at {params['corner']} and written to {source}")
 
         model.build(workdir, args.simulator)
@@ -152,12 +161,13 @@ def main():
           f"{sigmas['q']:.3f} sigma of {sigmas['sigma_mv']:.3f} mV (sub-ADC {sigmas['side']}), from noise "
           f"{sigmas['noise_mv']:.3f} mV rms and jitter {sigmas['jitter_ps']:.3f} ps rms (assumed, not measured) "
           f"times {sigmas['slope_mv_per_ps']:.3f} mV/ps, through an FFE gain of {sigmas['ffe_gain']:.3f}")
-    budget = budget_margin_mv(params, results["bringup_+100ppm"].registers)
-    if budget is None:
-        print("budget_margin_mv is not printed: the budget is not connected to this bench")
-    else:
-        print(f"budget_margin_mv = {budget:.2f}")
-
+    try:
+        found_budget = budget_margin(params, results["noise_free_+100ppm"])
+    except model.ModelError as error:
+        sys.exit(f"model: {error}")
+    for line in budget.report(found_budget):
+        print(f"budget: {line}")
+    print(f"budget_margin_mv = {found_budget['margin_mv']:.2f}")
 
 if __name__ == "__main__":
     main()

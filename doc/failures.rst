@@ -345,3 +345,16 @@ Checker errors after idle
    Symptom: three errors were counted when the link woke from idle in the run step.
    Cause: the checker's history spanned the gap in the data.
    Fix: idle disables the checker, which releases lock and primes itself again on wake.
+
+Phase wander on a steep pulse
+   Symptom: on the synthetic parameters (a pulse of 0.8 mV/ps at the eye centre), the model's
+   phase moved 4.8 to 5.5 codes in 200 us of adaptation after CDR acquire, over the 4 codes of the
+   phase-hold case, at 0 and +-100 ppm. On the tt parameters it stays within 4.
+   Cause: at lock the Mueller-Muller sum on the 4-bit raw codes is exactly zero over a band of about
+   five codes, so no vote is cast there and the integrator's residual walks the phase across the
+   band. No drift was seen. Other CDR gains did not help (6.0, 5.1 and 5.5 codes with cdr_gain 0x29,
+   6.0 with 0x2b, 5.0 and 5.3 with 0x1a); only an integrator gain of zero held 4.0 codes, and it
+   cannot follow 100 ppm.
+   Fix: none yet. The case stays in the logic bench as a listed miss on the synthetic parameters.
+   A detector with gain across the band (dither, or a lock offset that moves lock to where the sum
+   has slope) would close it.

@@ -282,10 +282,13 @@ def clip_curve(drive, held, linear_range=LINEAR_RANGE, full_scale=FULL_SCALE):
     gain, intercept = np.polyfit(drive[small], held[small], 1)
     if not gain > 0:
         raise BlocksError(f"the front end's DC gain is {gain:.3g}, not positive")
-    if not (held[0] < -full_scale and held[-1] > full_scale):
-        raise BlocksError(f"the held value spans {held[0]:.3f} to {held[-1]:.3f} V, "
+    # the output itself may saturate short of full scale (ff_hot does at 0.146 V), which is the
+    # compression the curve is for; the sweep must only carry the line past full scale
+    line = gain * drive + intercept
+    if not (line[0] < -full_scale and line[-1] > full_scale):
+        raise BlocksError(f"the linear value spans {line[0]:.3f} to {line[-1]:.3f} V, "
                           f"inside the +-{full_scale:g} V full scale")
-    return gain * drive + intercept, held, float(gain), float(intercept)
+    return line, held, float(gain), float(intercept)
 
 
 def compression_points(clip_in, clip_out, intercept, fraction=COMPRESSION,

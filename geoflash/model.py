@@ -643,3 +643,17 @@ def margin_1e12_mv(noise_free_margin_mv, params, registers, time, ppm):
         if worst is None or estimate < worst[0]:
             worst = (estimate, sigmas)
     return worst
+
+
+# bring-up as the model bench runs it
+RUN_STATE = 5
+BRINGUP_STOP = 300e-6
+CHECK_WORDS = 6600
+
+
+def bringup_scenario(ppm, idle_states=(), stop_after=None, noise=True):
+    """Bring-up from reset at `ppm`, with the model bench's seeds."""
+    return Scenario(stop=BRINGUP_STOP, ppm=ppm, noise_seed=11, jitter_seed=12, noise=noise, jitter=noise,
+                    idle_states=list(idle_states), stop_after=stop_after or (RUN_STATE, CHECK_WORDS),
+                    trace_every=8)
+

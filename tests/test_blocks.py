@@ -64,6 +64,14 @@ def test_clip_curve_rejects_sweep_inside_full_scale():
         blocks.clip_curve(drive, soft_clip(drive, 0.45, 0.2, 0.2))
 
 
+def test_clip_curve_takes_an_output_that_saturates_short_of_full_scale():
+    drive = np.linspace(-0.5, 0.5, 401)
+    held = 0.146 * np.tanh(0.4 * drive / 0.146)
+    line, out, gain, _ = blocks.clip_curve(drive, held)
+    assert gain == pytest.approx(0.4, rel=0.02)
+    assert line[-1] > 0.15 and out[-1] < 0.15
+
+
 @pytest.mark.parametrize("fault", ["nan", "falling", "short"])
 def test_clip_curve_rejects_garbled_sweep(fault):
     drive = np.linspace(-0.5, 0.5, 401)

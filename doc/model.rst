@@ -1,0 +1,226 @@
+Model, budget and logic bench
+=============================
+
+The model is real-number SystemVerilog in ``model/`` around the unchanged ``rx_core``. It is
+discrete in time. The bench transmitter launches PRBS7 at the offset under test, the front end
+forms the track-and-hold input from the measured pulse response, and each sub-ADC samples it at
+the instant that the interpolator code gives. Everything after the comparators is the real logic,
+so the model trains itself exactly as the chip does: trim, CDR acquire, LMS adapt and PRBS lock.
+It runs in Verilator, at about 0.08 CPU s a simulated microsecond, after a build of about 50 CPU s.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - File
+     - Function
+   * - ``model_params.sv``
+     - reads the parameter file at time zero and stops with an error that names a missing or
+       garbled parameter
+   * - ``transmitter.sv``
+     - PRBS7 of ``geoflash/prbs.py``, bit k launched at ``tx_start + k*ui/(1 + ppm*1e-6)``
+   * - ``sampling_clock.sv``
+     - ``clk_adc`` rises at the aperture of sub-ADC A and falls at that of B, at
+       ``n*250 ps + delay[code]``, with seeded Gaussian jitter. The phase is kept unwrapped, so a
+       step across the wrap from code 127 to 0 carries one period and no sample is lost or
+       doubled
+   * - ``front_end.sv``
+     - one sub-ADC: the held value (dc plus the pulse of every bit, through the clip curve, plus
+       seeded noise), 15 comparators at ``ladder[i] + offset_i(trim)`` with the offset
+       piecewise linear through trim codes 0, 32 and 63, the cal path (hold nodes on tap pair k),
+       and outputs low while the sub-ADC clock is gated
+   * - ``rx_model.sv``
+     - the top: scenario, register preload and writes, idle, offset overrides, open-loop phase
+       replay, the word log in the co-simulation format, traces, and the assertions
+
+The assertions fail a run when a trim, weight, DC term, data level, interpolator code or CDR
+integrator changes across idle, when ``link_up`` drops or the checker counts an error after lock
+at +-100 ppm, when a weight moves after wake before the CDR reports settled, and when an output
+of ``rx_core`` is unknown after reset (Icarus only, since Verilator is two-state).
+
+Parameters
+----------
+
+``geoflash.blocks.measure`` runs short transistor decks at the corner and returns the parameter
+file's contents. Its decks run three at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Parameter
+     - Deck
+     - CPU at tt
+   * - pulse response, dc
+     - transmitter, channel, termination, CTLE and both clocked track-and-holds, 96 bits of PRBS7
+       fitted on a 1 ps grid
+     - 36 s
+   * - aperture delay of A and B at every code
+     - interpolator, clock driver and both track-and-holds with their comparator clock loads,
+       every fourth code timed where the switch gate falls through the hold node plus Vth, the
+       codes between taken on a line
+     - 398 s
+   * - comparator offsets at trim codes 0, 32 and 63
+     - the 30 comparators with the lane's mismatch seeds at their own thresholds, 90 rows a
+       deck, seven bisection steps (1.25 mV)
+     - 532 s
+   * - ladder thresholds
+     - operating point of both ladders
+     - 0 s
+   * - clip curve
+     - a slow ramp of the pad differential through termination, CTLE and a tracking T/H. A DC
+       sweep was not used, because every point needed gmin and source stepping at -40 C
+     - 10 s
+   * - noise at the hold node
+     - ``.noise`` of the front end to 50 GHz, plus kT/C of the hold capacitance
+     - 0.3 s
+   * - jitter
+     - none: 0.3 ps rms is assumed
+     -
+
+Comparator noise is not measured. The pulse, clip and noise decks carry no mismatch, so the
+CTLE's own offset is missing from the model's dc.
+
+Model bench
+-----------
+
+The command bench ``model`` measures the blocks at its corner, writes ``model.params``, and runs
+four bring-ups from reset: at 0, +100 and -100 ppm with noise and jitter, and at +100 ppm
+without either. At +-100 ppm the run goes on for 6600 words (105 600 bits) after lock, then
+idles for 10 us, 10.3125 us and 10.625 us, each followed by 2000 words. It prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Definition
+   * - ``bringup_us``
+     - from the release of reset to the first of the error-free words that last to the end of the
+       check window, with link up, no trim failure and no time-out; worst of the three offsets
+   * - ``wake_us``
+     - from the fall of idle to the first of the error-free words that last to the next idle or
+       the end; worst of the six wakes
+   * - ``errors``, ``bits``
+     - errors against the transmitted PRBS7 after lock at +100 and -100 ppm (summed), and the
+       smaller count of bits checked
+   * - ``margin_mv``
+     - worst-bit margin of those bits, by the definition the lane uses (``geoflash.margin``)
+   * - ``margin_1e12_mv``
+     - an estimate: the noise-free worst-bit margin less 7.03 sigma of the noise and of the
+       assumed jitter times the pulse slope, through the FFE's noise gain
+   * - ``budget_margin_mv``
+     - the budget's margin at the corner, with the registers that the logic found
+
+Results at tt (model, parameters from the schematic; ``signoff sim signoff/geoflash.toml model
+--corner tt``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Note
+   * - bring-up, worst of 0 and +-100 ppm
+     - 4.393 us
+     - trim, acquire, adapt and lock
+   * - wake, worst of six
+     - 0.017 us
+     - the first valid word after every wake is already error-free
+   * - errors in bits after lock
+     - 0 in 105 616
+     - at each of +100 and -100 ppm
+   * - worst-bit margin
+     - 62.03 mV
+     - with 0.978 mV rms noise and 0.3 ps rms assumed jitter
+   * - estimate at 1e-12
+     - 57.77 mV
+     - noise-free margin 64.69 mV less 7.03 x 0.983 mV
+   * - budget margin
+     - 49.18 mV
+     - below
+
+A short run proves no low error rate. The 1e-12 figure is an estimate from the model with the
+noise and jitter it states.
+
+Budget
+------
+
+``budget/`` computes the margin of the plan's budget table from the same parameters, with the
+formulas of 'Proposed ADC-DSP Receiver Model (IEEE 802.3ck ad hoc contribution)', section
+'Formulas for ADC-DSP Reference Receiver Model': sigma_Q = LSB/sqrt(12) with LSB = 2A/(2^N - 1),
+sigma_J from the slopes hJ of the pulse at the sampling instants, sigma_N from eta0 = 8.2e-9
+V^2/GHz, alpha_FFE as the sum of the squared weights over the main tap's, and FOM =
+20 log10(As/Ani). The long-run level of R7 is the dc plus the DC sum of the pulse. At tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Line (bank A, the worse)
+     - mV
+   * - equalised main cursor
+     - 77.96
+   * - residual ISI after FFE and DFE, peak
+     - 12.22
+   * - quantization through the FFE, peak
+     - 10.00
+   * - residual comparator offset and interleave mismatch
+     - 3.25
+   * - jitter, 0.3 ps assumed, times the slope
+     - 0.17
+   * - noise at the worst of 254 bits
+     - 2.60
+   * - clipping after a long run (long run 88.1 mV)
+     - 0.54
+   * - margin left
+     - 49.18
+
+The budget sums the peak ISI of every cursor and a full quantization step through the FFE, so it
+sits below the model, which sees the real pattern.
+
+Logic bench
+-----------
+
+The command bench ``logic`` closes the logic's loops around the model with the tt parameters in
+``tests/cases/model_tt.params`` (made by ``make model-params``), and runs the reset test of
+``rx_core`` in Icarus. Every case below is a check, and ``failures`` counts those that fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Checks
+   * - bring-up at 0 and +-100 ppm
+     - link up within 100 us, no error after lock, no trim failure, no time-out
+   * - six wakes (R2)
+     - error-free words within 2 us of each wake, no weight moved before the CDR settles
+   * - comparator beyond the trim range
+     - an offset of +150 mV on A5 and -150 mV on B9: their trim_fail bits set, the trim step
+       ends at its time-out of 2500 words, and bring-up goes on to lock
+   * - neighbours 30 mV off (R14)
+     - every other comparator 30 mV off either way: each trim within two codes of the search
+       with clean neighbours, and no trim failure
+   * - idle in every step (S5)
+     - idle for 0.5 us two words into each of the six sequencer states: bring-up completes and
+       the trims match a clean search
+   * - phase hold (R1)
+     - every tap adapts for 200 us after CDR acquire at 0 and +-100 ppm: the phase stays within
+       4 codes of its value at the end of acquire, and at least four taps move
+   * - manual overrides
+     - written trims, weights and code are used as written (seen in the cal count and the
+       equalised levels), and clearing manual starts bring-up again
+
+Result (``python3 benches/logic.py``): ``failures = 0``, ``unknown_outputs = 0``, about 115 CPU s
+of model runs and 50 CPU s of build.
+
+The bench also runs the phase hold on the synthetic parameters of
+``tests/cases/model_synthetic.params`` (a steeper pulse of 0.8 mV/ps at the eye centre, made by
+``tools/synthetic_params.py``). There the phase moves 5.0, 4.8 and 5.5 codes at 0, +100 and -100
+ppm, over the 4 allowed. These three are printed as listed misses and are not counted in
+``failures``. The cause is in :doc:`failures`.

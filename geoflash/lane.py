@@ -1,6 +1,5 @@
 """The transistor lane: codes at the corner, then TX, channel, rx_afe and rx_core in one deck."""
 
-import concurrent.futures
 import os
 import pathlib
 import resource
@@ -8,7 +7,7 @@ import subprocess
 
 import numpy as np
 
-from geoflash import clocks, cosim, equalizer, margin, prbs, pulse, regmap, trim
+from geoflash import clocks, cosim, margin, prbs, pulse, regmap
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MARKER = "lane_deck_done"
@@ -355,7 +354,19 @@ def lane_timing(words=LANE_WORDS):
     return first + (words - 0.5) * WORD, TX_START + SETTLE
 
 
+def preload_codes(registers):
+    """The codes that the logic found on the model, in the form of geoflash.regmap.write_codes."""
+    banks = {side: {field: registers[f"bank_{side}"][field] for field in regmap.BANK_FIELDS}
+             for side in ("a", "b")}
+    return {"trims_a": list(registers["trims_a"]), "trims_b": list(registers["trims_b"]),
+            "bank_a": banks["a"], "bank_b": banks["b"], "pi_code": int(registers["pi_code"]),
+            "cal_en": 0, "clk_en_a": 1, "clk_en_b": 1}
+
+
 def main():
+    # the block parameters depend on this module, so they are loaded here
+    from geoflash import agreement, blocks, model
+
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -367,46 +378,25 @@ def main():
     spiceinit(workdir)
     report = open(workdir / "lane_report.txt", "w", buffering=1)
 
-    # comparator trims at their own thresholds, the pulse response, and the aperture of each
-    # sub-ADC at every fourth code, as three runs side by side since none needs another
-    trimdir = workdir / "trim"
-    trimdir.mkdir(exist_ok=True)
-    spiceinit(trimdir)
-    measured_codes = range(0, PI_CODES, APERTURE_STRIDE)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        trim_job = pool.submit(trim.search, trimdir, header, netlist, trim.lane_comparators(), vdd)
-        pulse_job = pool.submit(measure_pulse, workdir, header, netlist, wire)
-        aperture_job = pool.submit(clocks.aperture_delays, workdir / "aperture", header, netlist,
-                                   vdd, wire, codes=measured_codes)
-        trims, response, apertures = trim_job.result(), pulse_job.result(), aperture_job.result()
-    trims_a = [trims[f"a{i}"] for i in range(15)]
-    trims_b = [trims[f"b{i}"] for i in range(15)]
-    print(f"trims a {trims_a}\ntrims b {trims_b}", file=report)
+    # the model bench's block measurements and its bring-up at 0 ppm give the codes
+    params = blocks.measure(workdir / "blocks", header, netlist, vdd, wire)
+    params_path = model.write_params(workdir / "model.params", params)
+    model.build(workdir / "model")
+    bringup = model.run(workdir / "model", params_path, model.bringup_scenario(0.0), name="bringup")
+    codes = preload_codes(bringup.registers)
+    code = codes["pi_code"]
+    print(f"model bring-up {model.bringup_us(bringup):.3f} us, codes {codes}", file=report)
 
-    t_peak = pulse.peak_time(response)
-    delays_a = every_code(measured_codes, apertures["delay_a"])
-    delays_b = every_code(measured_codes, apertures["delay_b"])
-    code = choose_code(delays_a, t_peak)
-    phase_a = sample_phase(CLOCK_ORIGIN + delays_a[code], t_peak)
-    phase_b = sample_phase(CLOCK_ORIGIN + delays_b[code], t_peak)
-    skew = ((delays_b[code] - delays_a[code]) % PI_PERIOD) - UI
-    cursors_a = pulse.cursors(response, phase_a)
-    cursors_b = pulse.cursors(response, phase_b)
-    fit = equalizer.zero_forcing(cursors_a, cursors_b, offset_a=response.dc, offset_b=response.dc)
+    t_peak = float(params["pulse_tau"][int(np.argmax(params["pulse_h"]))])
+    skew = ((params["delay_b"][code] - params["delay_a"][code]) % PI_PERIOD) - UI
     print(f"pi code {code}, skew {skew * 1e12:.2f} ps, peak {t_peak * 1e12:.1f} ps,"
-          f" phase a {phase_a * 1e12:.1f} ps, phase b {phase_b * 1e12:.1f} ps,"
-          f" dc {response.dc * 1e3:.2f} mV, fit rms {response.rms * 1e3:.2f} mV", file=report)
-    print(f"cursors a {cursors_a}\ncursors b {cursors_b}", file=report)
-    for bank in ("a", "b"):
-        print(f"bank {bank} {fit[bank]}", file=report)
+          f" dc {params['dc'] * 1e3:.2f} mV", file=report)
 
     # the lane
     vvp = cosim.build(workdir)
     stop, settle_time = lane_timing(count)
     lane_bits = prbs.prbs7(int(np.ceil((stop - TX_START) / UI)) + 1)
-    regmap.write_codes(workdir / "codes.txt", {
-        "trims_a": trims_a, "trims_b": trims_b, "bank_a": fit["a"].weights, "bank_b": fit["b"].weights,
-        "pi_code": code, "cal_en": 0, "clk_en_a": 1, "clk_en_b": 1})
+    regmap.write_codes(workdir / "codes.txt", codes)
     window = (settle_time, stop)
     deck = workdir / "lane.sp"
     deck.write_text(deck_text(header, netlist, vvp.name, lane_bits, stop, vdd, wire,
@@ -426,10 +416,33 @@ def main():
     figures = margin.lane_figures(words[:settle + count], lane_bits, settle)
     energy = energy_per_bit(current, vdd, clock_power)
 
+    # the model on the same bits with the same codes, noise off and the phase open loop
+    replay = model.run(workdir / "model", params_path,
+                       model.replay_scenario(regmap.encode(codes), stop), name="replay")
+    try:
+        replayed, model_words = agreement.model_margin(replay.words, lane_bits, window, count)
+        pairs = agreement.matched_words(words[settle:settle + count], model_words)
+        differing, largest = agreement.code_differences(pairs)
+        time, (wave,) = read_waves(workdir / "waves.txt", 1)
+        instants_a = agreement.instants(params["delay_a"], code, *window)
+        instants_b = agreement.instants(params["delay_b"], code, *window)
+        eye_lane, eye_model = agreement.lane_eye(time, wave, instants_a, instants_b, lane_bits,
+                                                 params, t_peak)
+        error = agreement.error_pct(replayed["margin_mv"], figures["margin_mv"])
+    except agreement.AgreementError as failure:
+        raise LaneError(f"model against lane: {failure}") from None
+
     print(f"errors = {figures['errors']}")
     print(f"bits = {figures['bits']}")
     print(f"margin_mv = {figures['margin_mv']:.3f}")
     print(f"energy_pj_per_bit = {energy:.4f}")
+    print(f"model_margin_mv = {replayed['margin_mv']:.3f}")
+    print(f"model_error_pct = {error:.2f}")
+    print(f"model_errors = {replayed['errors']}")
+    print(f"codes_differing = {differing}")
+    print(f"codes_largest_step = {largest}")
+    print(f"eye_height_lane_mv = {eye_lane * 1e3:.2f}")
+    print(f"eye_height_model_mv = {eye_model * 1e3:.2f}")
     print(f"pi_code = {code}")
     print(f"skew_ps = {skew * 1e12:.3f}")
     print(f"supply_mw = {current * vdd * 1e3:.4f}")

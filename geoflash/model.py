@@ -645,7 +645,7 @@ def margin_1e12_mv(noise_free_margin_mv, params, registers, time, ppm):
     return worst
 
 
-# bring-up as the model bench runs it
+# bring-up as the model bench runs it; the lane takes its codes from the run at 0 ppm
 RUN_STATE = 5
 BRINGUP_STOP = 300e-6
 CHECK_WORDS = 6600
@@ -657,3 +657,7 @@ def bringup_scenario(ppm, idle_states=(), stop_after=None, noise=True):
                     idle_states=list(idle_states), stop_after=stop_after or (RUN_STATE, CHECK_WORDS),
                     trace_every=8)
 
+
+def replay_scenario(preload, stop):
+    """The lane's own run: its preload in manual mode, at 0 ppm, without noise or jitter."""
+    return Scenario(stop=stop, ppm=0.0, noise=False, jitter=False, preload=list(preload))

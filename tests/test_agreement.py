@@ -1,0 +1,85 @@
+import math
+
+import numpy as np
+import pytest
+
+from geoflash import agreement
+from geoflash.cosim import Word
+
+UI = 125e-12
+
+
+def word(time_ps, codes):
+    return Word(time_ps, 0, (0,) * 16, tuple(codes), 0)
+
+
+def params(scale=1.0):
+    # one clean cursor of 80 mV peaking 1 ns after launch, 2 mV of dc, clip curve scaled by `scale`
+    tau = np.arange(0.8e-9, 1.2e-9 + 0.5e-12, 1e-12)
+    h = np.clip(0.080 * (1 - np.abs(tau - 1e-9) / UI), 0, None)
+    line = np.linspace(-0.4, 0.4, 9)
+    return {"pulse_tau": tau, "pulse_h": h, "dc": 0.002, "ui": UI, "tx_start": 1e-9,
+            "clip_in": line, "clip_out": scale * line}
+
+
+def test_error_pct_is_symmetric_about_the_lane_margin():
+    assert agreement.error_pct(50.0, 40.0) == pytest.approx(25.0)
+    assert agreement.error_pct(30.0, 40.0) == pytest.approx(25.0)
+    assert agreement.error_pct(40.0, 40.0) == 0.0
+
+
+@pytest.mark.parametrize("model_mv, lane_mv", [(10.0, 0.0), (10.0, -5.0), (math.nan, 40.0), (10.0, math.inf)])
+def test_error_pct_refuses_a_margin_it_cannot_use(model_mv, lane_mv):
+    with pytest.raises(agreement.AgreementError):
+        agreement.error_pct(model_mv, lane_mv)
+
+
+def test_words_match_by_edge_and_codes_are_counted():
+    lane = [word(2000, [7] * 16), word(4000, [8] * 16)]
+    model = [word(4003, [8] * 15 + [10]), word(1998, [7] * 14 + [6, 6])]
+    pairs = agreement.matched_words(lane, model)
+    assert [pair[1].time_ps for pair in pairs] == [1998, 4003]
+    assert agreement.code_differences(pairs) == (3, 2)
+
+
+def test_a_lane_word_without_a_model_word_fails():
+    with pytest.raises(agreement.AgreementError):
+        agreement.matched_words([word(2000, [7] * 16)], [word(3000, [7] * 16)])
+    with pytest.raises(agreement.AgreementError):
+        agreement.matched_words([word(2000, [7] * 16)], [])
+
+
+def test_instants_follow_the_code_and_stay_in_the_window():
+    delays = np.arange(128) * 250e-12 / 128
+    times = agreement.instants(delays, 64, 1e-9, 2e-9)
+    assert times[0] == pytest.approx(1e-9 + 125e-12)
+    assert np.allclose(np.diff(times), 250e-12)
+    assert times[-1] < 2e-9
+    with pytest.raises(agreement.AgreementError):
+        agreement.instants(delays, 128, 1e-9, 2e-9)
+
+
+def test_eye_height_takes_the_inner_eye_and_notices_swapped_bits():
+    values = [0.05, -0.04, 0.06, -0.05]
+    assert agreement.eye_height(values, [1, 0, 1, 0]) == pytest.approx(0.09)
+    assert agreement.eye_height(values, [0, 1, 0, 1]) == pytest.approx(-0.11)
+    with pytest.raises(agreement.AgreementError):
+        agreement.eye_height(values, [1, 1, 1, 1])
+    with pytest.raises(agreement.AgreementError):
+        agreement.eye_height([0.05, math.nan], [1, 0])
+
+
+def test_held_values_give_the_cursor_through_the_clip_curve():
+    bits = [1, 0, 1, 1, 0]
+    times = 1e-9 + 1e-9 + np.arange(5) * UI
+    values = agreement.held_values(params(), bits, times)
+    assert np.allclose(values, 0.002 + 0.080 * (2 * np.array(bits) - 1))
+    halved = agreement.held_values(params(0.5), bits, times)
+    assert np.allclose(halved, values / 2)
+
+
+def test_decided_bit_is_the_one_whose_peak_is_nearest():
+    times = 1e-9 + 1e-9 + np.array([0.0, UI, 2 * UI + 40e-12])
+    assert list(agreement.decided_bits(times, [0] * 8, 1e-9, 1e-9, UI)) == [0, 1, 2]
+    with pytest.raises(agreement.AgreementError):
+        agreement.decided_bits(times, [0, 1], 1e-9, 1e-9, UI)

@@ -26,16 +26,19 @@ that covers it. A part that is not built yet is said to be so, and its row stand
        register is added.
      - Built in the logic: ``rtl/cdr.sv`` takes the detector on the raw codes with the final
        decisions. ``tests/test_rtl.py`` checks the detector's sign on a pulse sampled early and
-       late, the lock offset and the loop at +-100 ppm. The model case that adapts every tap for
-       200 us and holds the phase within 4 codes is not built yet (pending ``model``).
+       late, the lock offset and the loop at +-100 ppm. Bench ``logic`` adapts every tap for 200 us
+       after CDR acquire on the model at 0 and +-100 ppm with the tt parameters and holds the
+       phase within 4 codes. On a steeper synthetic pulse the phase wanders 4.8 to 5.5 codes,
+       a listed miss of the same bench (:doc:`failures`, phase wander on a steep pulse).
    * - R2
      - A wake after exactly 10 us at 100 ppm drifts 8.000 UI and never tests re-acquisition.
      - binding wake row met without its worst case
      - Wake is also run after 10.3125 us and 10.625 us of idle at both signs; LMS is held until the
        CDR settles.
      - The hold of LMS after wake is built and checked in ``tests/test_rtl.py`` (bring-up testbench,
-       idle in every state). The six wake runs need the model bench, which is not built yet
-       (pending ``model``).
+       idle in every state). Bench ``model`` runs the six wakes at every corner and prints the worst
+       as ``wake_us``, and the model asserts that no weight moves after wake before the CDR
+       settles; bench ``logic`` repeats them on the tt parameters.
    * - R3
      - A trim whose weight follows overdrive reaches only about 33 mV at ss_cold.
      - breaks comparator offset and trim-range rows
@@ -58,7 +61,8 @@ that covers it. A part that is not built yet is said to be so, and its row stand
      - Partly: ``geoflash.clocks.aperture_delays`` times the aperture at the T/H switch gate at
        every code (bench ``interpolator`` prints its figures), the pulse deck of the lane gives
        the delay from the pad to the T/H input, and the lane picks its code from both. The model
-       and the code-scan check are not built yet (pending ``model``).
+       bench measures both at every code and corner (``geoflash.blocks``) and samples at them. The
+       code-scan check in the lane is not built yet (pending ``model``).
    * - R6
      - Interpolator steps are uneven when the I and Q edges are shorter than the phase spacing.
      - breaks the step row at ff
@@ -70,7 +74,10 @@ that covers it. A part that is not built yet is said to be so, and its row stand
      - CTLE DC gain of at most -6.6 dB, the T/H's large-signal response in the model, a clipping line
        in the budget.
      - Bench ``ctle_step`` prints the long-run and peak output at every corner (row
-       ``ctle_longrun``). The budget test and the model row are not built yet (pending ``budget``).
+       ``ctle_longrun``). The model maps its linear value through the clip curve measured at the
+       corner, and the budget (``budget/``, ``tests/test_budget.py``) has a clipping line and the
+       long-run level, printed by bench ``model`` at every corner. The model-against-lane row is
+       not met yet (pending ``model_agreement``).
    * - R8
      - The CTLE pole with the real load and doubled wire load falls under 6 GHz at ss.
      - risk to margin
@@ -118,8 +125,9 @@ that covers it. A part that is not built yet is said to be so, and its row stand
      - adc_capture gives the raw output of comparator k as a word in cal, and each trial votes after
        the capture latency plus one word.
      - ``tests/test_rtl.py`` trims known thresholds with neighbours 30 mV off either way and a
-       comparator beyond the range (trim_fail, time-out). The model bring-up at the lane's seeds
-       is not built yet (pending ``model``).
+       comparator beyond the range (trim_fail, time-out). Bench ``logic`` repeats both around the
+       model, and bench ``model`` brings the link up at every corner on the 30 comparators measured
+       with the lane's seeds, with no trim failure.
    * - R15
      - The interpolator bench times ck_a at wire 2, not the aperture at the lane's wire setting.
      - model agreement
@@ -169,5 +177,6 @@ that covers it. A part that is not built yet is said to be so, and its row stand
      - The sequencer and its time-outs pause in idle, and an interrupted trim search restarts after
        wake, with logic bench cases that assert idle in every bring-up state.
      - Built in the sequencer: ``tests/test_rtl.py`` asserts idle in every bring-up state and
-       checks that the trims come out right after the restart. The same cases around the model
-       wait for the model bench (pending ``logic_bench``).
+       checks that the trims come out right after the restart. Bench ``logic`` asserts idle two
+       words into each of the six states around the model and checks the trims against a clean
+       search.

@@ -358,3 +358,12 @@ Phase wander on a steep pulse
    Fix: none yet. The case stays in the logic bench as a listed miss on the synthetic parameters.
    A detector with gain across the band (dither, or a lock offset that moves lock to where the sum
    has slope) would close it.
+
+Model without lock at ff_cold
+   Symptom: the model bench at ff_cold timed out in the PRBS lock step at 0 ppm with 60 628 checker
+   errors, after LMS had driven bank A's w1 to -33.
+   Cause: at ff_cold the aperture tables list B's aperture 125 ps ahead of A's (243.9 and 118.8 ps
+   at code 0), and the model's clock placed B's edge 20 ps after A's instead of at B's next
+   instant, so every B sample was taken at the wrong time.
+   Fix: B's edge is the first of its instants after the A edge. A model test with B's table a
+   period early checks that the samples are unchanged.

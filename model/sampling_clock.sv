@@ -41,7 +41,7 @@ module sampling_clock (
     code = now;
   endtask
 
-  real period, edge_time;
+  real period, edge_time, edge_a;
   longint cycle;
 
   initial begin
@@ -66,8 +66,13 @@ module sampling_clock (
         instant_a = edge_time + (jitter_on ? jitter * gauss(2) : 0.0);
         strobe_a++;
 
+        // the tables may put B's aperture a period away from A's (at ff_cold B leads A at code
+        // 0), so B is taken as the first of its instants after this A edge
         follow();
+        edge_a = edge_time;
         edge_time = real'(cycle) * period + delay_b[code] + real'(wraps) * period;
+        while (edge_time < edge_a + GUARD) edge_time += period;
+        while (edge_time > edge_a + period) edge_time -= period;
         if (edge_time < $realtime + GUARD) edge_time = $realtime + GUARD;
         #(edge_time - $realtime);
         clk_adc = 1'b0;

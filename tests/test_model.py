@@ -152,8 +152,8 @@ def expected_levels(words):
     return sent, levels
 
 
-def run_clean(built, tmp_path, name, stop, ppm=0.0, phases=(), code=None):
-    params = clean_pulse_params()
+def run_clean(built, tmp_path, name, stop, ppm=0.0, phases=(), code=None, params=None):
+    params = clean_pulse_params() if params is None else params
     path = model.write_params(tmp_path / "clean.params", params)
     middle = np.abs(((params["delay_a"] - params["tx_start"]) % UI) - UI / 2)
     code = int(np.argmin(middle)) if code is None else code
@@ -174,6 +174,18 @@ def test_clean_cursor_gives_known_levels(built, tmp_path):
     figures = margin.lane_figures(words, PATTERN, 0)
     assert figures["errors"] == 0 and figures["margin_mv"] == pytest.approx(320 * 10 / 64)
     assert figures["margin_a_mv"] == pytest.approx(50.0) and figures["margin_b_mv"] == pytest.approx(50.0)
+
+
+def test_b_table_a_period_early_gives_the_same_samples(built, tmp_path):
+    # B's aperture listed 125 ps ahead of A's is the same instant as 125 ps behind it, so B
+    # must still sample half a clock period after A
+    params = clean_pulse_params()
+    params["delay_b"] = params["delay_a"] - UI
+    result, _ = run_clean(built, tmp_path, "b_early", 0.6e-6, params=params)
+    words = result.words[4:]
+    sent, levels = expected_levels(words)
+    assert np.array_equal(np.array([b for w in words for b in w.bits()]), sent)
+    assert np.array_equal(np.array([v for w in words for v in w.y]), levels)
 
 
 @pytest.mark.parametrize("ppm", [-100.0, 100.0])

@@ -33,7 +33,7 @@ wire-study:
 	$(PYTHON) tools/wire_study.py
 
 crossings:
-	$(PYTHON) tools/interpolator_crossings.py
+	$(PYTHON) tools/crossings.py
 
 eye:
 	$(PYTHON) tools/plot_eye.py build/signoff/geoflash.sim.lane/spec/lane/tt doc/img/lane_eye_tt.png

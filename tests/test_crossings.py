@@ -41,23 +41,28 @@ def test_passives_opposite_the_transistors():
     assert corners["ss_cold_high_vdd"]["vdd"] == 0.735
 
 
-# console
+# console and logs
 
 CONSOLE = """input ss_hot_fast_rc: return_loss_db=15.999
 row return_loss, met on the schematic: 15.99927 dB (at least 12) at ss_hot_fast_rc
 input ff_hot_slow_rc: return_loss_db=11.5
 """
+LOG = """No. of Data Rows : 400
+return_loss_db = 1.5999270797e+01
+input_complete
+"""
 
 
-def test_parse_figures_takes_its_own_crossing():
-    assert crossings.parse_figures(CONSOLE, "input", "ss_hot_fast_rc") == {"return_loss_db": 15.999}
-    assert crossings.parse_figures(CONSOLE, "input", "ff_hot_slow_rc") == {"return_loss_db": 11.5}
+def test_console_takes_its_own_crossing():
+    assert crossings.parse_console(CONSOLE, "input", "ss_hot_fast_rc") == ({"return_loss_db": 15.999}, 0)
+    assert crossings.parse_console(CONSOLE, "input", "ff_hot_slow_rc") == ({"return_loss_db": 11.5}, 0)
 
 
-def test_parse_figures_several():
-    text = "ctle_ac ss_hot_high_vdd: dc_gain_db=-7.25 pole_ghz_wire2=6.1e0 peaking_db_wire1=9\n"
-    assert crossings.parse_figures(text, "ctle_ac", "ss_hot_high_vdd") == {
-        "dc_gain_db": -7.25, "pole_ghz_wire2": 6.1, "peaking_db_wire1": 9.0}
+def test_console_with_figures_left_off():
+    text = "track_hold ff_hot_low_vdd: hold345=0.14841, open_a45=9.4498e-10, level45=-0.15 and 14 more\n"
+    shown, left_off = crossings.parse_console(text, "track_hold", "ff_hot_low_vdd")
+    assert shown == {"hold345": 0.14841, "open_a45": 9.4498e-10, "level45": -0.15}
+    assert left_off == 14
 
 
 @pytest.mark.parametrize("text", [
@@ -65,17 +70,45 @@ def test_parse_figures_several():
     "input ss_hot_high_vdd: return_loss_db=15\n",
     "input ss_hot_fast_rc: return_loss_db=nan\n",
     "input ss_hot_fast_rc: return_loss_db=\n",
-    "input ss_hot_fast_rc: \n",
+    "input ss_hot_fast_rc: return_loss_db=15 pole=3\n",
     "input ss_hot_fast_rc: return_loss_db=15\ninput ss_hot_fast_rc: return_loss_db=16\n",
 ])
-def test_parse_figures_rejects(text):
+def test_console_rejects(text):
     with pytest.raises(crossings.RunError):
-        crossings.parse_figures(text, "input", "ss_hot_fast_rc")
+        crossings.parse_console(text, "input", "ss_hot_fast_rc")
+
+
+def test_log_figures_keep_full_precision():
+    log = "hold345             =  1.483018e-01\nDoing analysis at TEMP = 100.0 and TNOM = 27.0\nspan_ps = 248.4918\n"
+    assert crossings.parse_log(log) == {"hold345": 0.1483018, "span_ps": 248.4918}
+
+
+def test_figures_from_the_log():
+    assert crossings.parse_figures(CONSOLE, LOG, "input", "ss_hot_fast_rc") == {"return_loss_db": 15.999270797}
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "return_loss_db = 1.6999e+01\n",
+    "return_loss_db = 1.5999e+01\nstray = 3\n",
+])
+def test_figures_reject_a_log_that_disagrees(log):
+    with pytest.raises(crossings.RunError):
+        crossings.parse_figures(CONSOLE, log, "input", "ss_hot_fast_rc")
+
+
+def test_figures_left_off_come_from_the_log():
+    console = "ctle_step ss_hot_fast_rc: longrun_pad_mv=273.82 and 2 more\n"
+    log = "longrun_pad_mv = 2.7382e+02\nlongrun_out_mv = 7.1064e+01\npeak_out_mv = 7.1090e+01\n"
+    assert crossings.parse_figures(console, log, "ctle_step", "ss_hot_fast_rc") == {
+        "longrun_pad_mv": 273.82, "longrun_out_mv": 71.064, "peak_out_mv": 71.09}
+    with pytest.raises(crossings.RunError):
+        crossings.parse_figures(console, "longrun_pad_mv = 2.7382e+02\n", "ctle_step", "ss_hot_fast_rc")
 
 
 # runs
 
-def fake_run(tmp_path, console, log="last line of the deck\n"):
+def fake_run(tmp_path, console, log=LOG):
     folder = tmp_path / "ss_hot_fast_rc" / "input"
     (folder / "signoff" / "spec" / "input" / "ss_hot_fast_rc").mkdir(parents=True)
     (folder / "console.log").write_text(console)
@@ -86,7 +119,7 @@ def fake_run(tmp_path, console, log="last line of the deck\n"):
 def test_judge_run_completed(tmp_path):
     folder = fake_run(tmp_path, CONSOLE)
     result = crossings.judge_run(folder, "input", "ss_hot_fast_rc", 0)
-    assert result == {"status": "ran", "figures": {"return_loss_db": 15.999}}
+    assert result == {"status": "ran", "figures": {"return_loss_db": 15.999270797}}
 
 
 @pytest.mark.parametrize("console, returncode", [
@@ -96,11 +129,17 @@ def test_judge_run_completed(tmp_path):
     ("", 0),
 ])
 def test_judge_run_failed_keeps_the_log(tmp_path, console, returncode):
-    folder = fake_run(tmp_path, console, log="doAnalyses: TRAN:  Timestep too small\n")
+    folder = fake_run(tmp_path, console, log=LOG + "doAnalyses: TRAN:  Timestep too small\n")
     result = crossings.judge_run(folder, "input", "ss_hot_fast_rc", returncode)
     assert result["status"] == "failed"
     assert result["figures"] == {}
     assert "Timestep too small" in result["cause"]
+
+
+def test_judge_run_without_a_log(tmp_path):
+    folder = fake_run(tmp_path, CONSOLE)
+    (folder / "signoff" / "spec" / "input" / "ss_hot_fast_rc" / "run.log").unlink()
+    assert crossings.judge_run(folder, "input", "ss_hot_fast_rc", 0)["status"] == "failed"
 
 
 # limits
@@ -157,10 +196,12 @@ def test_table_marks_misses_failures_and_absent_runs():
     assert "Total CPU: 3 s" in text
 
 
-def test_records_round_trip(tmp_path):
-    folder = tmp_path / "ff_hot_low_vdd" / "ctle_ac"
-    folder.mkdir(parents=True)
-    record = {"bench": "ctle_ac", "crossing": "ff_hot_low_vdd", "status": "ran", "cpu_s": 3.0, "figures": {}}
+def test_records_are_judged_again(tmp_path):
+    folder = fake_run(tmp_path, CONSOLE)
+    record = {"bench": "input", "crossing": "ss_hot_fast_rc", "returncode": 0, "cpu_s": 3.0,
+              "status": "failed", "figures": {}}
     (folder / "record.json").write_text(json.dumps(record))
-    assert crossings.load_record(tmp_path, "ctle_ac", "ff_hot_low_vdd") == record
-    assert crossings.load_record(tmp_path, "ctle_ac", "ss_hot_fast_rc") is None
+    loaded = crossings.load_record(tmp_path, "input", "ss_hot_fast_rc")
+    assert loaded["status"] == "ran"
+    assert loaded["figures"] == {"return_loss_db": 15.999270797}
+    assert crossings.load_record(tmp_path, "input", "ff_hot_low_vdd") is None

@@ -52,20 +52,50 @@ def configuration_text(crossings=CROSSINGS):
     return "\n".join(lines) + "\n"
 
 
-def parse_figures(console, bench, crossing):
-    """Figures of one bench at one crossing from what signoff sim printed."""
+def parse_console(console, bench, crossing):
+    """Figures that signoff sim showed for one bench at one crossing, and how many it left off."""
     pattern = re.compile(rf"^{re.escape(bench)} {re.escape(crossing)}: (.*)$")
     found = [match.group(1) for match in map(pattern.match, console.splitlines()) if match]
     if len(found) != 1:
         raise RunError(f"{len(found)} figure lines for {bench} at {crossing}")
+    text, left_off = found[0], 0
+    more = re.search(r" and (\d+) more$", text)
+    if more:
+        text, left_off = text[:more.start()], int(more.group(1))
     figures = {}
-    for item in found[0].split():
-        match = re.fullmatch(rf"(\w+)=({NUMBER})", item)
+    for item in text.split(", "):
+        match = re.fullmatch(rf"(\w+)=({NUMBER})", item.strip())
         if not match:
             raise RunError(f"unparsed figure {item!r} of {bench} at {crossing}")
         figures[match.group(1)] = float(match.group(2))
-    if not figures:
+    return figures, left_off
+
+
+def parse_log(text):
+    """Every 'name = number' line of a bench's own log, the last value of a name kept."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def parse_figures(console, log, bench, crossing):
+    """Full-precision figures from the bench's log, held to what signoff sim showed."""
+    shown, left_off = parse_console(console, bench, crossing)
+    if not shown:
         raise RunError(f"no figures for {bench} at {crossing}")
+    figures = parse_log(log)
+    for name, value in shown.items():
+        if name not in figures:
+            raise RunError(f"{name} of {bench} at {crossing} is not in its log")
+        if abs(figures[name] - value) > 1e-3 * abs(value) + 1e-12:
+            raise RunError(f"{name} of {bench} at {crossing} is {value} on the console, "
+                           f"{figures[name]} in its log")
+    if len(figures) != len(shown) + left_off:
+        raise RunError(f"{len(figures)} figures in the log of {bench} at {crossing}, "
+                       f"{len(shown) + left_off} on the console")
     return figures
 
 
@@ -106,7 +136,11 @@ def judge_run(folder, bench, crossing, returncode):
             raise RunError(f"signoff sim exited {returncode}")
         if re.search(r"^SIGNOFF (ERROR|FAIL)", console, re.MULTILINE):
             raise RunError("signoff sim reported an error")
-        return {"status": "ran", "figures": parse_figures(console, bench, crossing)}
+        logs = bench_logs(folder, bench, crossing)
+        if len(logs) != 1:
+            raise RunError(f"{len(logs)} logs of {bench} at {crossing}")
+        log = logs[0].read_text(errors="replace")
+        return {"status": "ran", "figures": parse_figures(console, log, bench, crossing)}
     except RunError as error:
         cause = [str(error), tail(folder / "console.log")]
         cause += [f"{path.name}:\n{tail(path)}" for path in bench_logs(folder, bench, crossing)]
@@ -114,8 +148,13 @@ def judge_run(folder, bench, crossing, returncode):
 
 
 def load_record(outdir, bench, crossing):
-    path = outdir / crossing / bench / "record.json"
-    return json.loads(path.read_text()) if path.exists() else None
+    """A run's record, judged again from its logs."""
+    folder = outdir / crossing / bench
+    if not (folder / "record.json").exists():
+        return None
+    record = json.loads((folder / "record.json").read_text())
+    record.update(judge_run(folder, bench, crossing, record["returncode"]))
+    return record
 
 
 def limits(root=ROOT):

@@ -70,12 +70,11 @@ Each run is one call of::
 
 and keeps its console, its ``record.json`` (command, exit code, CPU seconds of signoff and its
 children) and the bench's own folder. ``--bench`` and ``--crossing`` choose a subset and ``--jobs``
-sets how many benches run at a time (one ngspice each). A figure is taken from the bench's own log
-at full precision and must agree with what ``signoff sim`` printed, and the count of figures must
-match. A run that exits non-zero, reports ``SIGNOFF ERROR`` or ``SIGNOFF FAIL``, or whose figures
-cannot be read is recorded as failed with the last lines of its console and its bench log.
-``--table`` rebuilds ``build/crossings/figures.md`` and ``figures.csv``, which hold every figure
-that each bench printed at every crossing, from the records.
+sets how many benches run at a time (one ngspice each). The verdict on each row is the line that
+``signoff sim`` printed for it (``row NAME, met on the schematic: ...``), kept as printed. A run that
+exits non-zero, or whose console holds no figure line or no row line, is recorded as failed with the
+last lines of its console. ``--table`` writes ``build/crossings/runs.md`` from the records: every
+run with its CPU, then the figure line and row lines that ``signoff sim`` printed for it.
 
 The benches are those of the frontend, sampler, comparator and clock configurations: input,
 ctle_ac, ctle_dc, ctle_step, track_hold (with its 45 % and 55 % duty copies), ref_ladder, th_cal,
@@ -92,7 +91,8 @@ later commits of this branch do not change, and were read from the run folders b
 started with the same ``signoff sim`` command before the tool was committed, and the rest were
 issued by ``tools/crossings.py --jobs 1 --bench BENCH --crossing CROSSING`` in three queues, so
 that at most three benches ran at a time. Each limit is that of the specification's row in
-``signoff/geoflash.limits.toml`` or in the project's rows of ``signoff/*.toml``.
+``signoff/geoflash.limits.toml`` or in the project's rows of ``signoff/*.toml``, and every verdict
+is the one that ``signoff sim`` printed.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +395,7 @@ that at most three benches ran at a time. Each limit is that of the specificatio
      - 51.04
      - 50.35
 
-Every run completed, and no figure misses its limit at any crossing. The comparator figures are
+Every run completed, and ``signoff sim`` printed every row as met at every crossing (224 row lines). The comparator figures are
 quantised by the bench's bisection (0.5 mV trimmed, 1 mV raw), so equal values at several crossings
 are expected.
 

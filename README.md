@@ -59,6 +59,13 @@ after settling, which proves no low error rate. The energy at tt is 2.75 mW from
 1.61 mW into the interpolator's input terminations from the bench clocks. The comparator figures
 are read to 0.5 mV (trimmed) and 1 mV (raw) by the bench's bisection.
 
+The real-number model around rx_core, its block parameters, the budget and the logic bench, with
+their results at each corner, are described in doc/model.rst. The shortest bench of every block was
+also run at seven crossed corners outside CI (ss with the high supply, ff hot with the low supply, and
+the passives opposite the transistors), and signoff printed every row as met there
+(doc/crossed_corners.rst); the least room is the smallest interpolator step, 0.27 ps at ss_hot with
+0.735 V.
+
 The lane's codes still come from the bench, not from the logic running on the model: each
 comparator's trim is searched at its own threshold, the pulse response comes from a deck of the
 transmitter, channel and front end into both clocked track-and-holds, the interpolator code (26 at
@@ -108,7 +115,17 @@ simulated:
 
     make lane-cost
 
-The interpolator bench at the crossed corners, outside CI:
+The model bench at one corner (block decks, then bring-up, wakes and 105 600 bits at +-100 ppm on the
+real-number model), and the logic bench around the model at the tt parameters:
+
+    signoff sim signoff/geoflash.toml model --corner tt
+    signoff sim signoff/geoflash.toml logic
+
+The logic bench's parameter file, measured again at tt:
+
+    make model-params
+
+The shortest bench of every block at the crossed corners, outside CI:
 
     make crossings
 
@@ -122,7 +139,8 @@ the summed CPU time of everything it ran.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), and
+ngspice, Icarus Verilog, Verilator (the model) and Yosys. It
 runs the benches at the five corners and holds each figure to the specification's locked limits in
 `signoff/geoflash.limits.toml`. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`, the one list of what is not met or
@@ -134,8 +152,10 @@ not built yet.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, the parents sub_adc and rx_afe, wire loads, the mismatch include |
 | rtl/ | rx_core and its modules |
+| model/ | the real-number model around rx_core (doc/model.rst) |
+| budget/ | the vertical margin budget after the ADC-DSP reference receiver model |
 | benches/ | ngspice decks and command benches, the generated channel, the co-simulation wrapper |
-| geoflash/ | Python: channel, PRBS transmitter, trim search, pulse fit, equaliser fit, margin, lane |
+| geoflash/ | Python: channel, PRBS transmitter, trim search, pulse fit, equaliser fit, margin, lane, block parameters, model runner |
 | tools/ | generators and plot scripts |
 | tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere |
 | doc/ | datasheet, design review, design failures, CTLE headroom, registers, plots |

@@ -190,14 +190,75 @@ Energy at tt is 0.545 pJ/bit for the front end and clock path, counted as the rx
 the power the bench clocks deliver into the interpolator's terminations. The logic's power is not
 included, because the logic has not been through the flow yet.
 
+Training on the model
+~~~~~~~~~~~~~~~~~~~~~
+
+The logic trains itself on the real-number model at every corner, with block parameters measured on
+the schematic at that corner (:doc:`model`). Figures from the CI run of commit 4a08962:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (model)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Bring-up, worst of 0 and +-100 ppm (us)
+     - 4.39
+     - 7.47
+     - 8.49
+     - 4.90
+     - 3.88
+   * - Wake from idle, worst of six (us)
+     - 0.017
+     - 0.023
+     - 0.017
+     - 0.021
+     - 0.017
+   * - Errors in 105 616 bits after lock, each of +-100 ppm
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Worst-bit margin with noise (mV)
+     - 62.03
+     - 64.06
+     - 77.81
+     - 37.34
+     - 43.59
+   * - Estimated margin at 1e-12 (mV)
+     - 57.77
+     - 57.62
+     - 73.46
+     - 31.69
+     - 37.59
+   * - Budget margin (mV)
+     - 49.18
+     - 47.02
+     - 60.74
+     - 23.73
+     - 30.84
+
+The runs add 0.85 to 1.12 mV rms of measured hold-node noise and 0.3 ps rms of assumed sampling
+jitter. The estimate at 1e-12 is the noise-free worst-bit margin less 7.03 sigma of both.
+
 Known limitations
 -----------------
 
-The lane's codes come from the bench, not yet from the logic running on the model: a trim search of
-each comparator at its own threshold, a zero-forcing fit to the pulse response of the front end at
-the corner, and the interpolator code whose aperture lands on that pulse's peak. The sequencer, LMS
-and CDR are built in rx_core and checked in Icarus, and the real-number model that closes their
-loops is not built yet.
+The lane's codes come from the bench, not yet from the logic: a trim search of each comparator at
+its own threshold, a zero-forcing fit to the pulse response of the front end at the corner, and the
+interpolator code whose aperture lands on that pulse's peak. The sequencer, LMS and CDR close their
+loops on the real-number model, which brings the link up at every corner (:doc:`model`), but the
+lane does not yet take the trims, weights and code that they find there, so the model is not yet
+compared with the transistors.
+
+The model's sampling jitter (0.3 ps rms) is assumed, not measured, and comparator noise is not in
+its noise. The steepest synthetic pulse that the logic bench tries makes the CDR's phase wander by
+up to 5.5 codes after acquire (:doc:`failures`).
 
 The deck benches input, ctle_ac, ctle_dc, ctle_step and track_hold reach their operating point
 only by ngspice's transient fallback, so a node in them may float or be unsettled at time zero.

@@ -45,7 +45,8 @@ Parameters
 ----------
 
 ``geoflash.blocks.measure`` runs short transistor decks at the corner and returns the parameter
-file's contents. Its decks run three at a time.
+file's contents. Its decks run three at a time. The CPU below is that of the CI run of commit
+4a08962 at tt (793 CPU s in all, 860 to 1203 s at the other corners).
 
 .. list-table::
    :header-rows: 1
@@ -57,23 +58,23 @@ file's contents. Its decks run three at a time.
    * - pulse response, dc
      - transmitter, channel, termination, CTLE and both clocked track-and-holds, 96 bits of PRBS7
        fitted on a 1 ps grid
-     - 36 s
+     - 40 s
    * - aperture delay of A and B at every code
      - interpolator, clock driver and both track-and-holds with their comparator clock loads,
        every fourth code timed where the switch gate falls through the hold node plus Vth, the
        codes between taken on a line
-     - 398 s
+     - 306 s
    * - comparator offsets at trim codes 0, 32 and 63
      - the 30 comparators with the lane's mismatch seeds at their own thresholds, 90 rows a
        deck, seven bisection steps (1.25 mV)
-     - 532 s
+     - 438 s
    * - ladder thresholds
      - operating point of both ladders
      - 0 s
    * - clip curve
      - a slow ramp of the pad differential through termination, CTLE and a tracking T/H. A DC
        sweep was not used, because every point needed gmin and source stepping at -40 C
-     - 10 s
+     - 9 s
    * - noise at the hold node
      - ``.noise`` of the front end to 50 GHz, plus kT/C of the hold capacitance
      - 0.3 s
@@ -115,8 +116,9 @@ idles for 10 us, 10.3125 us and 10.625 us, each followed by 2000 words. It print
    * - ``budget_margin_mv``
      - the budget's margin at the corner, with the registers that the logic found
 
-Results at tt (model, parameters from the schematic; ``signoff sim signoff/geoflash.toml model
---corner tt``):
+Results at tt (model, parameters measured on the schematic; bench ``model`` in the CI run of
+commit 4a08962, which printed the same figures as ``signoff sim signoff/geoflash.toml model --corner
+tt`` before it). The other corners are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -216,8 +218,8 @@ The command bench ``logic`` closes the logic's loops around the model with the t
      - written trims, weights and code are used as written (seen in the cal count and the
        equalised levels), and clearing manual starts bring-up again
 
-Result (``python3 benches/logic.py``): ``failures = 0``, ``unknown_outputs = 0``, about 115 CPU s
-of model runs and 50 CPU s of build.
+Result (bench ``logic`` in the CI run of commit 4a08962): ``failures = 0``, ``unknown_outputs = 0``,
+``listed_misses = 3``, about 115 CPU s of model runs and 50 CPU s of build.
 
 The bench also runs the phase hold on the synthetic parameters of
 ``tests/cases/model_synthetic.params`` (a steeper pulse of 0.8 mV/ps at the eye centre, made by

@@ -23,12 +23,11 @@ comparator at its own threshold through the calibration path (see doc/registers.
 
 ## Results
 
-All figures come from the schematic (ASAP7 SPICE netlists with estimated wire loads, no layout) and
-were printed by the benches that `signoff` ran in the CI run of commit dd7d283 (`.ci/run` in a fresh
-clone with an empty HOME, 340 tests passed, last line `SIGNOFF OPEN`). The lane figures are from the
-`lane` bench at each corner, the block figures from the benches named in the first column. The two
-commits after it run the lane's trim search, pulse deck and aperture deck side by side (the same
-decks, checked at tt to give the same trims and code) and raise the time-out of `ctle_dc`.
+All figures come from the schematic (ASAP7 SPICE netlists with estimated wire loads, no layout) or
+from the model with parameters measured on the schematic, and were printed by the benches that
+`signoff` ran in the CI run of commit 4a08962 (`.ci/run` in a fresh clone with an empty HOME, 472
+tests passed, 41 of 47 specification items met, last line `SIGNOFF OPEN`). The lane figures are from
+the `lane` bench at each corner, the block figures from the benches named in the first column.
 
 | Figure (bench) | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -53,6 +52,21 @@ decks, checked at tt to give the same trims and code) and raise the time-out of 
 | CTLE pole with doubled wire load (ctle_ac), GHz | >= 6 | 8.07 | 6.42 | 6.50 | 10.10 | 10.21 |
 | CTLE long-run output (ctle_step), mV | <= 150 | 95.6 | 84.0 | 111.2 | 73.5 | 101.5 |
 | CTLE least tail Vsd, inputs swept by 150 mV (ctle_dc), mV | >= 80 | 188 | 183 | 136 | 241 | 194 |
+| Bring-up, worst of 0 and +-100 ppm (model), us | <= 100 | 4.39 | 7.47 | 8.49 | 4.90 | 3.88 |
+| Wake from idle, worst of six (model), us | <= 2 | 0.017 | 0.023 | 0.017 | 0.021 | 0.017 |
+| Errors after lock at +-100 ppm (model) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Bits checked after lock, each of +-100 ppm (model) | >= 100 000 | 105 616 | 105 616 | 105 616 | 105 616 | 105 616 |
+| Vertical margin, worst bit, with noise (model), mV | reported (stretch) | 62.03 | 64.06 | 77.81 | 37.34 | 43.59 |
+| Estimated margin at 1e-12 (model), mV | >= 10 (stretch) | 57.77 | 57.62 | 73.46 | 31.69 | 37.59 |
+| Vertical margin from the budget, mV | reported (stretch) | 49.18 | 47.02 | 60.74 | 23.73 | 30.84 |
+| Failed checks of the logic bench (logic, tt only) | 0 | 0 | - | - | - | - |
+| Outputs unknown after reset (logic, tt only) | 0 | 0 | - | - | - | - |
+
+The model figures come from the real-number model with parameters that the `model` bench measured on
+the schematic at the same corner. Its runs add the measured hold-node noise (0.85 to 1.12 mV rms) and
+0.3 ps rms of sampling jitter, which is assumed, not measured; the estimate at 1e-12 takes 7.03 sigma
+of both off the noise-free worst-bit margin, and a run of 105 616 bits proves no low error rate. The
+logic bench also prints three listed misses that it does not count (doc/model.rst).
 
 The lane counts errors against the transmitted PRBS7 after one alignment, over 16 words (256 bits)
 after settling, which proves no low error rate. The energy at tt is 2.75 mW from the supply and
@@ -75,26 +89,30 @@ instant.
 
 ## CI cost
 
-The CI run of commit dd7d283 took 6100 s of wall time on 8 cores and 567 CPU minutes in all, far over
+The CI run of commit 4a08962 took 4971 s of wall time on 8 cores and 557 CPU minutes in all, far over
 the aim of 180 CPU minutes, so it would not finish inside 120 minutes on 2 cores. By bench, over the
 five corners:
 
 | Bench | CPU minutes, five corners | Largest run, CPU minutes |
 |---|---|---|
-| lane (trim search, pulse deck, aperture deck, lane deck) | 288 | 63 (ff_cold) |
-| of which the lane deck alone | 232 | 52 (ff_cold) |
-| interpolator | 114 | 25 (ff_cold) |
-| comparator | 73 | 21 (ss_cold) |
-| sub_adc_cal | 27 | 6 |
-| tests, decks and the rest | 65 | |
+| lane (trim search, pulse deck, aperture deck, lane deck) | 234 | 51 (ff_hot) |
+| of which the lane deck alone | 189 | 42 (ff_hot) |
+| interpolator | 99 | 20 (ff_cold) |
+| model (block decks 78, model build and runs 4) | 82 | 20 (ss_cold) |
+| comparator | 68 | 19 (ss_cold) |
+| sub_adc_cal | 20 | |
+| logic (tt only) | 3 | |
+| tests, decks and the rest | 51 | |
 
-The lane deck costs 7.07 CPU s a bit time simulated at tt (46 ns for 256 bits compared, 10.2 CPU s a
-compared bit), 8.46 at ff_cold with its 1.5 ps step, against the 1.5 of the plan. `make lane-cost`
+The lane deck costs 5.81 CPU s a bit time simulated at tt (46 ns for 256 bits compared), 6.92 at
+ff_hot and 6.74 at ff_cold with their 1.5 ps step, against the 1.5 of the plan. `make lane-cost`
 ran once on a 64-bit deck at tt before the interlocked track-and-holds were merged: 6.9 CPU s a bit
 time and 19.0 a compared bit, with the machine loaded by other runs. Matrix load, the evaluation of
 the BSIM-CMG devices, takes 87 % of the lane's analysis time; by runs of the block groups at tt, the
 30 comparators take about 29 CPU s a simulated ns, the interpolator and clock driver about 11 and the
-front end about 2. The first 14.5 ns of every lane deck only fill the logic's pipeline.
+front end about 2. The first 14.5 ns of every lane deck only fill the logic's pipeline. The model
+bench repeats the block decks at every corner, because benches share no results, and most of its
+CPU is the aperture deck and the comparator offsets at three trim codes.
 
 ## Figures
 

@@ -109,3 +109,27 @@ def model_margin(words, sent_bits, window, count):
     if len(words) - settle < count:
         raise AgreementError(f"the model logged {len(words) - settle} words after settling, {count} expected")
     return margin.lane_figures(words[:settle + count], sent_bits, settle), words[settle:settle + count]
+
+
+def code_scan(time, wave, delays_a, delays_b, bits, params, peak, window):
+    """Eye height at the ADC input from a transistor waveform at every interpolator code (V).
+
+    The waveform at the track-and-hold input does not depend on the code, so one lane run serves
+    every code: each code's instants of both sub-ADCs sample the same wave.
+    """
+    heights = []
+    for code in range(len(delays_a)):
+        instants_a = instants(delays_a, code, *window)
+        instants_b = instants(delays_b, code, *window)
+        times = np.sort(np.concatenate([instants_a, instants_b]))
+        if times[0] < time[0] or times[-1] > time[-1]:
+            raise AgreementError("a sampling instant falls outside the saved waveform")
+        decided = np.asarray(bits)[decided_bits(times, bits, params["tx_start"], peak, params["ui"])]
+        heights.append(eye_height(np.interp(times, time, wave), decided))
+    return np.array(heights)
+
+
+def code_distance(first, second, codes=128, per_ui=64):
+    """Codes between two interpolator codes, modulo one UI (codes c and c + 64 sample one UI apart)."""
+    step = (first - second) % per_ui
+    return int(min(step, per_ui - step))

@@ -429,6 +429,10 @@ def main():
         eye_lane, eye_model = agreement.lane_eye(time, wave, instants_a, instants_b, lane_bits,
                                                  params, t_peak)
         error = agreement.error_pct(replayed["margin_mv"], figures["margin_mv"])
+        # R5: the code of the widest transistor eye against the model's code
+        heights = agreement.code_scan(time, wave, params["delay_a"], params["delay_b"], lane_bits,
+                                      params, t_peak, window)
+        widest = int(np.argmax(heights))
     except agreement.AgreementError as failure:
         raise LaneError(f"model against lane: {failure}") from None
 
@@ -443,6 +447,8 @@ def main():
     print(f"codes_largest_step = {largest}")
     print(f"eye_height_lane_mv = {eye_lane * 1e3:.2f}")
     print(f"eye_height_model_mv = {eye_model * 1e3:.2f}")
+    print(f"code_scan_widest = {widest}")
+    print(f"code_scan_distance = {agreement.code_distance(widest, code)}")
     print(f"pi_code = {code}")
     print(f"skew_ps = {skew * 1e12:.3f}")
     print(f"supply_mw = {current * vdd * 1e3:.4f}")

@@ -83,3 +83,24 @@ def test_decided_bit_is_the_one_whose_peak_is_nearest():
     assert list(agreement.decided_bits(times, [0] * 8, 1e-9, 1e-9, UI)) == [0, 1, 2]
     with pytest.raises(agreement.AgreementError):
         agreement.decided_bits(times, [0, 1], 1e-9, 1e-9, UI)
+
+
+def test_code_scan_finds_the_code_on_the_pulse_peak():
+    # a clean cursor peaking 1 ns after launch: the code whose instants land on the peaks is best
+    p = params()
+    bits = [1, 0, 1, 1, 0, 0, 1, 0] * 8
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = agreement.held_values(p, bits, time)
+    delays = 20e-12 + np.arange(128) * 250e-12 / 128
+    heights = agreement.code_scan(time, wave, delays, delays + UI, bits, p, 1e-9, (3e-9, 8e-9))
+    best = int(np.argmax(heights))
+    assert agreement.code_distance(best, 53) <= 1
+    assert heights[best] == pytest.approx(0.160, abs=0.002)
+    assert heights[(best + 32) % 128] < heights[best] - 0.05
+
+
+def test_code_distance_counts_modulo_one_ui_in_both_orders():
+    assert agreement.code_distance(10, 14) == 4
+    assert agreement.code_distance(14, 10) == 4
+    assert agreement.code_distance(2, 126) == 4
+    assert agreement.code_distance(5, 69) == 0

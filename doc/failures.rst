@@ -367,3 +367,11 @@ Model without lock at ff_cold
    instant, so every B sample was taken at the wrong time.
    Fix: B's edge is the first of its instants after the A edge. A model test with B's table a
    period early checks that the samples are unchanged.
+
+Clip curve refused at ff_hot
+   Symptom: the model bench at ff_hot stopped in its block measurements, because the held value of
+   the large-signal sweep reached only -0.146 to 0.146 V.
+   Cause: the front end saturates just short of the 0.15 V full scale at ff_hot, and the sweep's
+   check asked the output itself to pass full scale, where only the linear value must, so that the
+   curve covers every value the linear model can give.
+   Fix: the check holds the fitted line to full scale, and the output may saturate below it.

@@ -117,15 +117,32 @@ def code_scan(time, wave, delays_a, delays_b, bits, params, peak, window):
     The waveform at the track-and-hold input does not depend on the code, so one lane run serves
     every code: each code's instants of both sub-ADCs sample the same wave.
     """
+    def values(times):
+        if times[0] < time[0] or times[-1] > time[-1]:
+            raise AgreementError("a sampling instant falls outside the saved waveform")
+        return np.interp(times, time, wave)
+
+    return _scan(values, delays_a, delays_b, bits, params, peak, window)
+
+
+def model_scan(delays_a, delays_b, bits, params, peak, window):
+    """Eye height at the ADC input from the model's held values at every interpolator code (V).
+
+    The same instants and the same decided bits as code_scan, so that the widest codes of the two
+    scans differ only where the model's pulse and apertures differ from the transistors'.
+    """
+    return _scan(lambda times: held_values(params, bits, times), delays_a, delays_b, bits,
+                 params, peak, window)
+
+
+def _scan(values, delays_a, delays_b, bits, params, peak, window):
     heights = []
     for code in range(len(delays_a)):
         instants_a = instants(delays_a, code, *window)
         instants_b = instants(delays_b, code, *window)
         times = np.sort(np.concatenate([instants_a, instants_b]))
-        if times[0] < time[0] or times[-1] > time[-1]:
-            raise AgreementError("a sampling instant falls outside the saved waveform")
         decided = np.asarray(bits)[decided_bits(times, bits, params["tx_start"], peak, params["ui"])]
-        heights.append(eye_height(np.interp(times, time, wave), decided))
+        heights.append(eye_height(values(times), decided))
     return np.array(heights)
 
 

@@ -89,6 +89,26 @@ def mismatch_alters():
     return alters
 
 
+# the lane's instance paths of the front end and the pulse deck's own
+FRONT_END_PATHS = {"@n.xafe.xctle.": "@n.xctle.", "@n.xafe.xsa_a.xth.": "@n.xth_a.",
+                   "@n.xafe.xsa_b.xth.": "@n.xth_b."}
+
+
+def front_end_alters():
+    """The lane's mismatch of the CTLE and both track-and-hold switches, in the pulse deck's names.
+
+    With them the pulse deck's dc is the lane's own offset at the CTLE output.
+    """
+    alters = []
+    for line in mismatch_alters():
+        for lane_path, own in FRONT_END_PATHS.items():
+            if line.startswith("alter " + lane_path):
+                alters.append(line.replace(lane_path, own, 1))
+    if len(alters) != 6:
+        raise LaneError(f"circuits/mismatch.inc holds {len(alters)} front-end alter lines, not 6")
+    return alters
+
+
 def transmitter_lines(bits):
     """Bench transmitter, channel, board coupling and package, ending at the balls."""
     lines = ["* bench transmitter, channel, board coupling and package"]
@@ -325,6 +345,9 @@ def pulse_deck(header, netlist, bits, stop, wire):
         f".tran 1p {stop:.4e} 0 {max_step():.2e}",
         ".options method=gear klu",
         ".control",
+    ]
+    lines += front_end_alters()
+    lines += [
         "run",
         "wrdata pulse.txt v(eqp)-v(eqn)",
         f"echo {MARKER}",
@@ -429,10 +452,11 @@ def main():
         eye_lane, eye_model = agreement.lane_eye(time, wave, instants_a, instants_b, lane_bits,
                                                  params, t_peak)
         error = agreement.error_pct(replayed["margin_mv"], figures["margin_mv"])
-        # R5: the code of the widest transistor eye against the model's code
-        heights = agreement.code_scan(time, wave, params["delay_a"], params["delay_b"], lane_bits,
-                                      params, t_peak, window)
-        widest = int(np.argmax(heights))
+        # R5: the code of the widest eye at the ADC input, from the transistors' waveform and
+        # from the model, on the same bits and instants
+        scan = (params["delay_a"], params["delay_b"], lane_bits, params, t_peak, window)
+        widest = int(np.argmax(agreement.code_scan(time, wave, *scan)))
+        widest_model = int(np.argmax(agreement.model_scan(*scan)))
     except agreement.AgreementError as failure:
         raise LaneError(f"model against lane: {failure}") from None
 
@@ -447,8 +471,9 @@ def main():
     print(f"codes_largest_step = {largest}")
     print(f"eye_height_lane_mv = {eye_lane * 1e3:.2f}")
     print(f"eye_height_model_mv = {eye_model * 1e3:.2f}")
-    print(f"code_scan_widest = {widest}")
-    print(f"code_scan_distance = {agreement.code_distance(widest, code)}")
+    print(f"code_scan_widest_lane = {widest}")
+    print(f"code_scan_widest_model = {widest_model}")
+    print(f"code_scan_distance = {agreement.code_distance(widest, widest_model)}")
     print(f"pi_code = {code}")
     print(f"skew_ps = {skew * 1e12:.3f}")
     print(f"supply_mw = {current * vdd * 1e3:.4f}")

@@ -99,6 +99,27 @@ def test_code_scan_finds_the_code_on_the_pulse_peak():
     assert heights[(best + 32) % 128] < heights[best] - 0.05
 
 
+def test_model_scan_follows_the_pulse_and_a_later_pulse_moves_its_widest_code():
+    # the same clean cursor through the model: widest on the peak; a pulse 20 ps later moves the
+    # widest code about 10 codes later (1.95 ps a code), which a swapped sign would move earlier
+    p = params()
+    bits = [1, 0, 1, 1, 0, 0, 1, 0] * 8
+    delays = 20e-12 + np.arange(128) * 250e-12 / 128
+    heights = agreement.model_scan(delays, delays + UI, bits, p, 1e-9, (3e-9, 8e-9))
+    best = int(np.argmax(heights))
+    assert agreement.code_distance(best, 53) <= 1
+    later = dict(p, pulse_tau=p["pulse_tau"] + 20e-12)
+    moved = int(np.argmax(agreement.model_scan(delays, delays + UI, bits, later, 1e-9, (3e-9, 8e-9))))
+    assert 9 <= (moved - best) % 64 <= 11
+
+
+def test_model_scan_refuses_a_garbled_pulse():
+    p = dict(params(), pulse_h=np.full(401, np.nan))
+    delays = 20e-12 + np.arange(128) * 250e-12 / 128
+    with pytest.raises(agreement.AgreementError):
+        agreement.model_scan(delays, delays + UI, [1, 0] * 32, p, 1e-9, (3e-9, 6e-9))
+
+
 def test_code_distance_counts_modulo_one_ui_in_both_orders():
     assert agreement.code_distance(10, 14) == 4
     assert agreement.code_distance(14, 10) == 4

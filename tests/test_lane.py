@@ -165,6 +165,18 @@ def test_mismatch_include_is_current():
     assert len(lane.mismatch_alters()) == 126
 
 
+def test_pulse_deck_carries_the_lanes_front_end_mismatch_under_its_own_names():
+    alters = lane.front_end_alters()
+    lanes = {line.split("=")[0]: line.split("=")[1] for line in lane.mismatch_alters()}
+    assert lanes["alter @n.xafe.xctle.nin_p[delvtrand]"] == \
+        next(line.split("=")[1] for line in alters if line.startswith("alter @n.xctle.nin_p["))
+    assert lanes["alter @n.xafe.xsa_b.xth.nsw_n[delvtrand]"] == \
+        next(line.split("=")[1] for line in alters if line.startswith("alter @n.xth_b.nsw_n["))
+    assert not any("xafe" in line for line in alters)
+    deck = lane.pulse_deck("h.spice", "n.spice", [1, 0, 1], 1e-9, 1.0)
+    assert deck.index(alters[0]) < deck.index("\nrun\n")
+
+
 def test_sample_phase():
     peak = 1325e-12
     instant = lane.TX_START + 10 * lane.UI + 80e-12

@@ -205,31 +205,16 @@ def front_end_deck(header, netlist, wire, control, drive="dc 0 ac 1"):
     The balls are driven by vdrive behind 50 ohm a side, floating about the termination's own
     tap, because the board coupling capacitors of the transmitter path pass no DC.
     """
-    lines = [
-        f"front end at {corner_title()}",
-        f".include {header}",
-        f".include {netlist}",
-        f".param wire={wire}",
-        f".include {ROOT / 'circuits/wires.sp'}",
-        f".include {ROOT / 'benches/channel.sp'}",
-        "",
-        "vsup vdd 0 {vdd}",
-        "ren en vdd 1k",
-        "",
+    lines = lane.deck_head(f"front end at {corner_title()}", header, netlist, wire)
+    lines += [
         "* drive at the balls",
         f"vdrive srcp srcn {drive}",
         "rsrc_p srcp ballp 50",
         "rsrc_n srcn balln 50",
         "xpackage ballp balln package",
-        "",
-        "* front end",
-        "xterm ballp balln vcm vdd 0 rx_termination",
-        "xbias ibias_ctle ibias_pi en vdd 0 bias",
-        "Npi_diode ibias_pi ibias_pi 0 0 nmos_lvt l=20n nfin=8",
-        "xctle ballp balln eqp eqn ibias_ctle en vdd 0 ctle",
-        "ceq_p eqp 0 {c_wire_ctle_out}",
-        "ceq_n eqn 0 {c_wire_ctle_out}",
-        "",
+    ]
+    lines += lane.front_end_lines()
+    lines += [
         "* static clocks behind the driver's 100 ohm",
     ]
     for name, level in (("ck_a", "{vdd}"), ("ckb_a", "0"), ("ck_b", "0"), ("ckb_b", "{vdd}")):

@@ -292,10 +292,10 @@ def subckt_ports(path, name):
     raise LaneError(f"no subcircuit {name} in {path}")
 
 
-def pulse_deck(header, netlist, bits, stop, wire):
-    """Transmitter, channel and front end into both track-and-holds, clocked at 4 GHz."""
-    lines = [
-        f"pulse response {os.environ.get('SIGNOFF_CORNER', 'tt')}",
+def deck_head(title, header, netlist, wire):
+    """Title, corner, netlist, wire loads, channel and supply of a front-end deck."""
+    return [
+        title,
         f".include {header}",
         f".include {netlist}",
         f".param wire={wire}",
@@ -306,8 +306,11 @@ def pulse_deck(header, netlist, bits, stop, wire):
         "ren en vdd 1k",
         "",
     ]
-    lines += transmitter_lines(bits)
-    lines += [
+
+
+def front_end_lines():
+    """Termination, bias and CTLE from the balls to eqp/eqn, with the CTLE's output wire."""
+    return [
         "",
         "* front end",
         "xterm ballp balln vcm vdd 0 rx_termination",
@@ -318,6 +321,16 @@ def pulse_deck(header, netlist, bits, stop, wire):
         "ceq_p eqp 0 {c_wire_ctle_out}",
         "ceq_n eqn 0 {c_wire_ctle_out}",
         "",
+    ]
+
+
+def pulse_deck(header, netlist, bits, stop, wire):
+    """Transmitter, channel and front end into both track-and-holds, clocked at 4 GHz."""
+    lines = deck_head(f"pulse response {os.environ.get('SIGNOFF_CORNER', 'tt')}", header, netlist,
+                      wire)
+    lines += transmitter_lines(bits)
+    lines += front_end_lines()
+    lines += [
         "* sampling clocks on opposite edges, behind about the 100 ohm of the driver's buffers",
     ]
     period = 2 * UI

@@ -1,4 +1,8 @@
-"""Zero-forcing FFE, DFE and DC weights for the two sub-ADC banks of the split-phase equalizer."""
+"""Zero-forcing FFE, DFE and DC weights for the two sub-ADC banks of the split-phase equalizer.
+
+The lane takes its weights from the logic's LMS on the model; this closed-form fit is the reference
+against which the margin and budget tests check the equaliser's arithmetic.
+"""
 
 from dataclasses import dataclass
 

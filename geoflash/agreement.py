@@ -3,6 +3,7 @@
 import numpy as np
 
 from geoflash import margin
+from geoflash.cosim import Word
 
 
 class AgreementError(ValueError):
@@ -19,29 +20,50 @@ def error_pct(model_mv, lane_mv):
     return 100.0 * abs(model_mv - lane_mv) / lane_mv
 
 
-def matched_words(lane_words, model_words, tolerance=0.5e-9):
-    """Pairs (lane word, model word) logged at the same clk_word edge within `tolerance` s."""
-    if not lane_words or not model_words:
-        raise AgreementError("no words to match")
-    model_times = np.array([word.time for word in model_words])
-    pairs = []
-    for word in lane_words:
-        nearest = int(np.argmin(np.abs(model_times - word.time)))
-        if abs(model_times[nearest] - word.time) > tolerance:
-            raise AgreementError(f"no model word within {tolerance * 1e9:.2f} ns of the lane word at "
-                                 f"{word.time * 1e9:.3f} ns")
-        pairs.append((word, model_words[nearest]))
-    return pairs
+def sample_shift(lane_offset, model_offset, period=127, limit=16):
+    """Samples from the lane's stream to the model's sample of the same bit.
+
+    Each run is aligned once to the PRBS (geoflash.margin.lane_figures gives the offset of its
+    first counted sample in the pattern), so lane sample i and model sample i + shift carry the same
+    bit. The word clocks of the two may start a clk_adc cycle apart, which moves the samples two
+    places within the words; more than a word apart means that the runs do not match.
+    """
+    for name, value in (("lane offset", lane_offset), ("model offset", model_offset)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise AgreementError(f"{name} is not an integer: {value!r}")
+    shift = (lane_offset - model_offset) % period
+    if shift > period // 2:
+        shift -= period
+    if abs(shift) > limit:
+        raise AgreementError(f"the model decides the lane's bits {shift} samples away, more than a word")
+    return int(shift)
 
 
-def code_differences(pairs):
-    """Samples whose ADC code differs between the two words of each pair, and the largest step."""
-    count, largest = 0, 0
-    for lane_word, model_word in pairs:
-        steps = np.abs(np.array(lane_word.codes) - np.array(model_word.codes))
-        count += int(np.count_nonzero(steps))
-        largest = max(largest, int(steps.max()))
-    return count, largest
+def same_bits(model_words, model_first, shift, count):
+    """The model's samples of the lane's bits, as `count` words: its stream from word model_first
+    moved by `shift` samples (sample_shift), each word timed by the model word of its first sample."""
+    stop = 16 * model_first + shift + 16 * count
+    if 16 * model_first + shift < 0 or stop > 16 * len(model_words):
+        raise AgreementError("the model's words do not hold every bit of the lane's")
+    bits = [bit for word in model_words for bit in word.bits()]
+    ys = [value for word in model_words for value in word.y]
+    codes = [code for word in model_words for code in word.codes]
+    words = []
+    for start in range(16 * model_first + shift, stop, 16):
+        data = sum(bit << k for k, bit in enumerate(bits[start:start + 16]))
+        words.append(Word(model_words[start // 16].time_ps, data, tuple(ys[start:start + 16]),
+                          tuple(codes[start:start + 16]), 0))
+    return words
+
+
+def code_differences(lane_words, model_words):
+    """Samples whose ADC code differs between two equally long runs of words, and the largest step."""
+    lane = np.array([code for word in lane_words for code in word.codes])
+    model = np.array([code for word in model_words for code in word.codes])
+    if lane.size == 0 or lane.shape != model.shape:
+        raise AgreementError(f"{lane.size} lane samples against {model.size} of the model")
+    steps = np.abs(lane - model)
+    return int(np.count_nonzero(steps)), int(steps.max())
 
 
 def instants(delays, code, start, stop, period=250e-12):
@@ -104,11 +126,12 @@ def lane_eye(time, wave, instants_a, instants_b, bits, params, peak):
 
 
 def model_margin(words, sent_bits, window, count):
-    """The model's figures over the words the lane counts: logged from window[0], `count` of them."""
+    """The model's figures over the words the lane counts: logged from window[0], `count` of them,
+    and the index of the first of them."""
     settle = sum(1 for word in words if word.time < window[0])
     if len(words) - settle < count:
         raise AgreementError(f"the model logged {len(words) - settle} words after settling, {count} expected")
-    return margin.lane_figures(words[:settle + count], sent_bits, settle), words[settle:settle + count]
+    return margin.lane_figures(words[:settle + count], sent_bits, settle), settle
 
 
 def code_scan(time, wave, delays_a, delays_b, bits, params, peak, window):

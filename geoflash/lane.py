@@ -452,13 +452,20 @@ def main():
     figures = margin.lane_figures(words[:settle + count], lane_bits, settle)
     energy = energy_per_bit(current, vdd, clock_power)
 
-    # the model on the same bits with the same codes, noise off and the phase open loop
+    # the model on the same bits with the same codes, noise off and the phase open loop, one word
+    # longer, since its word clock may start a clk_adc cycle before the lane's
     replay = model.run(workdir / "model", params_path,
-                       model.replay_scenario(regmap.encode(codes), stop), name="replay")
+                       model.replay_scenario(regmap.encode(codes), stop + WORD),
+                       name="replay")
     try:
-        replayed, model_words = agreement.model_margin(replay.words, lane_bits, window, count)
-        pairs = agreement.matched_words(words[settle:settle + count], model_words)
-        differing, largest = agreement.code_differences(pairs)
+        # the model's own window finds its alignment, then its samples of the lane's bits
+        own, model_first = agreement.model_margin(replay.words, lane_bits, window, count)
+        shift = agreement.sample_shift(figures["offset"], own["offset"])
+        model_words = agreement.same_bits(replay.words, model_first, shift, count)
+        replayed = margin.lane_figures(model_words, lane_bits, 0)
+        if replayed["offset"] != figures["offset"]:
+            raise agreement.AgreementError("the model's samples moved to the lane's bits align elsewhere")
+        differing, largest = agreement.code_differences(words[settle:settle + count], model_words)
         time, (wave,) = read_waves(workdir / "waves.txt", 1)
         instants_a = agreement.instants(params["delay_a"], code, *window)
         instants_b = agreement.instants(params["delay_b"], code, *window)
@@ -482,6 +489,7 @@ def main():
     print(f"model_errors = {replayed['errors']}")
     print(f"codes_differing = {differing}")
     print(f"codes_largest_step = {largest}")
+    print(f"model_sample_shift = {shift}")
     print(f"eye_height_lane_mv = {eye_lane * 1e3:.2f}")
     print(f"eye_height_model_mv = {eye_model * 1e3:.2f}")
     print(f"code_scan_widest_lane = {widest}")

@@ -9,10 +9,6 @@ from geoflash.cosim import Word
 UI = 125e-12
 
 
-def word(time_ps, codes):
-    return Word(time_ps, 0, (0,) * 16, tuple(codes), 0)
-
-
 def params(scale=1.0):
     # one clean cursor of 80 mV peaking 1 ns after launch, 2 mV of dc, clip curve scaled by `scale`
     tau = np.arange(0.8e-9, 1.2e-9 + 0.5e-12, 1e-12)
@@ -34,19 +30,57 @@ def test_error_pct_refuses_a_margin_it_cannot_use(model_mv, lane_mv):
         agreement.error_pct(model_mv, lane_mv)
 
 
-def test_words_match_by_edge_and_codes_are_counted():
-    lane = [word(2000, [7] * 16), word(4000, [8] * 16)]
-    model = [word(4003, [8] * 15 + [10]), word(1998, [7] * 14 + [6, 6])]
-    pairs = agreement.matched_words(lane, model)
-    assert [pair[1].time_ps for pair in pairs] == [1998, 4003]
-    assert agreement.code_differences(pairs) == (3, 2)
+def coded(codes, first_time_ps=2000):
+    # words whose samples are level 2*code - 15, decided by sign, as the logic logs them
+    ys = [2 * int(code) - 15 for code in codes]
+    return [Word(first_time_ps + 2000 * n, sum(int(y >= 0) << k for k, y in enumerate(ys[16 * n:16 * n + 16])),
+                 tuple(ys[16 * n:16 * n + 16]), tuple(int(c) for c in codes[16 * n:16 * n + 16]), 0)
+            for n in range(len(codes) // 16)]
 
 
-def test_a_lane_word_without_a_model_word_fails():
+@pytest.mark.parametrize("shift", [2, -2])
+def test_model_samples_of_the_lanes_bits_in_both_directions(shift):
+    # the model's stream carries the lane's codes `shift` samples later, one of them 3 codes off
+    rng = np.random.default_rng(5)
+    lane_codes = rng.integers(0, 16, 64)
+    model_codes = rng.integers(0, 16, 96)
+    model_codes[16 + shift:16 + shift + 64] = lane_codes
+    model_codes[16 + shift + 10] = (lane_codes[10] + 3) % 16
+    moved = agreement.same_bits(coded(model_codes), 1, shift, 4)
+    planted = lane_codes.copy()
+    planted[10] = (lane_codes[10] + 3) % 16
+    assert [w.codes for w in moved] == [w.codes for w in coded(planted)]
+    assert [w.y for w in moved] == [w.y for w in coded(planted)]
+    assert [w.data for w in moved] == [w.data for w in coded(planted)]
+    assert agreement.code_differences(coded(lane_codes), moved) == (1, 3)
+    # the wrong direction compares other bits and finds many differences
+    wrong = agreement.same_bits(coded(model_codes), 1, -shift, 4)
+    assert agreement.code_differences(coded(lane_codes), wrong)[0] > 20
+
+
+def test_sample_shift_from_the_prbs_offsets_in_both_orders():
+    assert agreement.sample_shift(40, 38) == 2
+    assert agreement.sample_shift(38, 40) == -2
+    assert agreement.sample_shift(1, 125) == 3
+    assert agreement.sample_shift(125, 1) == -3
+
+
+@pytest.mark.parametrize("offsets", [(40, 10), (10, 40), (True, 3), (2.0, 3), (None, 3)])
+def test_sample_shift_refuses_runs_that_do_not_match(offsets):
     with pytest.raises(agreement.AgreementError):
-        agreement.matched_words([word(2000, [7] * 16)], [word(3000, [7] * 16)])
+        agreement.sample_shift(*offsets)
+
+
+def test_model_samples_need_the_models_bits():
+    codes = list(range(16)) * 4
     with pytest.raises(agreement.AgreementError):
-        agreement.matched_words([word(2000, [7] * 16)], [])
+        agreement.same_bits(coded(codes), 0, -2, 4)
+    with pytest.raises(agreement.AgreementError):
+        agreement.same_bits(coded(codes), 1, 0, 4)
+    with pytest.raises(agreement.AgreementError):
+        agreement.code_differences([], coded(codes))
+    with pytest.raises(agreement.AgreementError):
+        agreement.code_differences(coded(codes), coded(codes)[:3])
 
 
 def test_instants_follow_the_code_and_stay_in_the_window():

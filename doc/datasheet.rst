@@ -260,7 +260,7 @@ The model's sampling jitter (0.3 ps rms) is assumed, not measured, and comparato
 its noise. The steepest synthetic pulse that the logic bench tries makes the CDR's phase wander by
 up to 5.5 codes after acquire (:doc:`failures`).
 
-The deck benches input, ctle_ac, ctle_dc, ctle_step and track_hold reach their operating point
+The deck benches input, ctle_ac, ctle_dc, ctle_step and th_cal reach their operating point
 only by ngspice's transient fallback, so a node in them may float or be unsettled at time zero.
 
 The interpolator's output swing was 79 to 204 mV peak-to-peak differential over the corners in the

@@ -213,6 +213,17 @@ Quadrant-boundary glitch inside the measuring window at ss_hot
    Fix: two and a half periods a code, measured in the last, so every measured edge sits at
    least a period and a half after its code changed.
 
+Operating point of the front-end deck benches
+   Symptom: signoff notes that the benches input, ctle_ac, ctle_dc, ctle_step and th_cal reach
+   their operating point only by ngspice's transient fallback. At ss_cold and ff_cold dynamic and
+   true gmin stepping and source stepping fail first, with singular-matrix warnings at the
+   internal nodes of the track-and-holds' dummy switches (ndum_p and ndum_n, whose drain and source
+   are one node).
+   Attempt: ``.options rshunt=1e12`` in the five decks, as in the lane and the block decks. The
+   ctle_dc bench at ff_cold then spent 13 CPU minutes in gmin stepping without an end and was
+   stopped, where it had converged by the transient fallback before; the change was not kept.
+   Fix: none yet; the row ``operating_point`` stays on the pending list.
+
 Aperture deck operating point at the cold corners
    Symptom: gmin and source stepping and the transient operating point failed at ss_cold and
    0.735 V without a shunt, and at ff_cold with ``rshunt=1e12``.
@@ -375,3 +386,25 @@ Clip curve refused at ff_hot
    check asked the output itself to pass full scale, where only the linear value must, so that the
    curve covers every value the linear model can give.
    Fix: the check holds the fitted line to full scale, and the output may saturate below it.
+
+Model without the CTLE's offset
+   Symptom: in the lane's comparison with the model, 104 of 256 samples at tt had codes one apart,
+   and the waveform at the ADC input of a 64-bit lane run at tt sat 5.49 mV above the model's
+   noise-free held values at the same instants (mean over the samples, 1.97 mV rms about it).
+   Cause: the pulse deck that gives the model its pulse response and dc had no mismatch, so the
+   offset of the lane's CTLE input pair (seeded delvtrand) was missing from the model.
+   Fix: the pulse deck carries the lane's delvtrand values of the CTLE pair and both
+   track-and-hold switches under its own instance names. The model's dc at tt moved from -1.50 to
+   +1.96 mV, and 63 of 256 samples differ by one code at tt (lane runs of commit d2f2e47 and
+   later). About 2 mV of the 5.49 mV is still unexplained.
+
+Model and lane compared a clk_adc cycle apart
+   Symptom: at ss_hot, 188 of 256 samples had codes that differed between the lane and the model,
+   some by 10 codes, while both decoded every bit.
+   Cause: the comparison paired each lane word with the model word logged within 0.5 ns of it. The
+   lane's word clock started one clk_adc cycle later than the model's (its words were logged
+   228 ps after the model's), so the paired words held samples two bits apart.
+   Fix: the model's samples are moved onto the lane's bits by the PRBS alignment of both runs
+   (``geoflash.agreement.sample_shift`` and ``same_bits``), and the model's margin is taken on
+   those samples; the model replay runs a word longer to hold them. At ss_hot 49 of 256 samples
+   then differ, each by one code.

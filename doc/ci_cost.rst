@@ -29,10 +29,6 @@ CI runs
      - 4971 s
      - 557 min
      - as dd7d283; the model bench added
-   * - CI_COMMIT
-     - CI_WALL
-     - CI_CPU
-     - block measurements and model bring-up, lane deck of 16 words, model replay
 
 Attempts
 --------

@@ -29,6 +29,10 @@ CI runs
      - 4971 s
      - 557 min
      - as dd7d283; the model bench added
+   * - 511adf4
+     - 6138 s
+     - 662 min
+     - block measurements and model bring-up, lane deck of 16 words, model replay
 
 Attempts
 --------

@@ -106,7 +106,7 @@ The ports and registers of rx_core are given in :doc:`registers`.
 Results
 -------
 The figures below come from the schematic and were printed by the benches that ``signoff`` ran at
-each corner in the CI run of commit dd7d283. The README holds the full table with the limits of the
+each corner in the CI run of commit 511adf4. The README holds the full table with the limits of the
 specification. The lane counts errors against the transmitted PRBS7 after one alignment, over the
 bits given, which proves no low error rate.
 
@@ -126,17 +126,23 @@ bits given, which proves no low error rate.
      - 0 in 256
      - 0 in 256
    * - Vertical margin at the ADC input, worst bit, mV (lane)
-     - 62.3
-     - 64.1
-     - 83.8
-     - 37.8
-     - 52.8
-   * - Interpolator code chosen at the pulse peak (lane)
-     - 26
-     - 10
-     - 81
-     - 36
-     - 40
+     - 65.2
+     - 60.2
+     - 87.5
+     - 35.8
+     - 53.1
+   * - Model's worst-bit margin on the same bits, against the lane's, % (lane)
+     - 4.80
+     - 16.62
+     - 4.82
+     - 6.99
+     - 5.59
+   * - Interpolator code found by the CDR on the model and run by the lane
+     - 27
+     - 9
+     - 16
+     - 41
+     - 109
    * - Differential return loss to 4 GHz, dB (input)
      - 16.22
      - 14.57
@@ -194,7 +200,7 @@ Training on the model
 ~~~~~~~~~~~~~~~~~~~~~
 
 The logic trains itself on the real-number model at every corner, with block parameters measured on
-the schematic at that corner (:doc:`model`). Figures from the CI run of commit 4a08962:
+the schematic at that corner (:doc:`model`). Figures from the CI run of commit 511adf4:
 
 .. list-table::
    :header-rows: 1
@@ -207,16 +213,16 @@ the schematic at that corner (:doc:`model`). Figures from the CI run of commit 4
      - ff_hot
      - ff_cold
    * - Bring-up, worst of 0 and +-100 ppm (us)
-     - 4.39
+     - 4.91
      - 7.47
      - 8.49
-     - 4.90
+     - 4.39
      - 3.88
    * - Wake from idle, worst of six (us)
      - 0.017
-     - 0.023
      - 0.017
-     - 0.021
+     - 0.017
+     - 0.017
      - 0.017
    * - Errors in 105 616 bits after lock, each of +-100 ppm
      - 0
@@ -225,23 +231,23 @@ the schematic at that corner (:doc:`model`). Figures from the CI run of commit 4
      - 0
      - 0
    * - Worst-bit margin with noise (mV)
-     - 62.03
-     - 64.06
-     - 77.81
-     - 37.34
-     - 43.59
+     - 55.16
+     - 61.56
+     - 75.16
+     - 35.78
+     - 44.69
    * - Estimated margin at 1e-12 (mV)
-     - 57.77
-     - 57.62
-     - 73.46
-     - 31.69
-     - 37.59
+     - 58.08
+     - 53.56
+     - 72.97
+     - 29.19
+     - 38.22
    * - Budget margin (mV)
-     - 49.18
-     - 47.02
-     - 60.74
-     - 23.73
-     - 30.84
+     - 50.38
+     - 43.23
+     - 57.11
+     - 22.15
+     - 31.21
 
 The runs add 0.85 to 1.12 mV rms of measured hold-node noise and 0.3 ps rms of assumed sampling
 jitter. The estimate at 1e-12 is the noise-free worst-bit margin less 7.03 sigma of both.
@@ -249,12 +255,13 @@ jitter. The estimate at 1e-12 is the noise-free worst-bit margin less 7.03 sigma
 Known limitations
 -----------------
 
-The lane's codes come from the bench, not yet from the logic: a trim search of each comparator at
-its own threshold, a zero-forcing fit to the pulse response of the front end at the corner, and the
-interpolator code whose aperture lands on that pulse's peak. The sequencer, LMS and CDR close their
-loops on the real-number model, which brings the link up at every corner (:doc:`model`), but the
-lane does not yet take the trims, weights and code that they find there, so the model is not yet
-compared with the transistors.
+The lane runs the trims, weights, DC terms, data level and interpolator code that the logic found
+on the model at its corner. The model's worst-bit margin on the lane's bits lies within 4.8 to
+16.6 % of the transistors'. Where the eye at the track-and-hold input is widest, the lane's
+waveform and the model's pulse agree within 2 codes at four corners and lie 6 codes apart at
+ss_cold. The aperture that the transistor track-and-holds take at codes other than the lane's own
+is not compared with the model's. The comparator bench still finds its trims by its own search at
+each comparator's threshold, not by the sequencer's procedure.
 
 The model's sampling jitter (0.3 ps rms) is assumed, not measured, and comparator noise is not in
 its noise. The steepest synthetic pulse that the logic bench tries makes the CDR's phase wander by

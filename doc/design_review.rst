@@ -62,7 +62,11 @@ that covers it. A part that is not built yet is said to be so, and its row stand
        every code (bench ``interpolator`` prints its figures), the pulse deck of the lane gives
        the delay from the pad to the T/H input, and the lane picks its code from both. The model
        bench measures both at every code and corner (``geoflash.blocks``) and samples at them. The
-       code-scan check in the lane is not built yet (pending ``model``).
+       lane scans the eye at the T/H input over every code's instants in its own waveform and in
+       the model (row ``phase_scan``, CI run of 511adf4): widest codes 1, 2, 6, 1 and 0 apart at
+       tt, ss_hot, ss_cold, ff_hot and ff_cold, a miss at ss_cold (pending ``phase_scan``). It
+       checks the model's pulse timing; the aperture of the transistor track-and-holds at other
+       codes than the lane's is not scanned (pending ``model``).
    * - R6
      - Interpolator steps are uneven when the I and Q edges are shorter than the phase spacing.
      - breaks the step row at ff
@@ -102,8 +106,9 @@ that covers it. A part that is not built yet is said to be so, and its row stand
      - No probe run: the pulse response comes from a deck of the front end, the sampling instant
        from the aperture delays. The lane compares 16 words, the trim trials take one decision,
        and the lane deck runs at reltol 2e-3.
-     - ``make lane-cost`` and the CPU table of the README. The 1.5 CPU s a bit and the 180 CPU
-       minutes are not met yet (pending ``ci_cost``).
+     - ``make lane-cost`` and the CPU table of the README; the runs, three attempts and the
+       analysis are in :doc:`ci_cost`. The 1.5 CPU s a bit and the 180 CPU minutes are not met
+       (pending ``ci_cost``).
    * - R12
      - ck_a runs 33 % to 70 % over the corners, and both T/H switches can be on at once.
      - model agreement, T/H settling and pedestal rows judged on clocks the lane does not have
@@ -134,8 +139,9 @@ that covers it. A part that is not built yet is said to be so, and its row stand
      - The insertion delay is taken where the T/H switch gate falls through the hold node plus Vth,
        driven through the T/H's own gate logic with the sub-ADC clock loads and the lane's wire.
      - ``geoflash.clocks.aperture_delays``, called by the lane at every fourth code and by bench
-       ``interpolator`` at every code. The model-against-lane row is not built yet (pending
-       ``model_agreement``).
+       ``interpolator`` at every code. Row ``model_agreement`` (the lane with the logic's codes
+       against the model's replay on the same bits) is met at every corner in the CI run of
+       511adf4, 4.80 to 16.62 % against 20 (:doc:`model`).
    * - S1
      - A stuck-at-zero receiver makes the self-synchronising PRBS7 checker predict zeros and count
        no errors.

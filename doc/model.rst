@@ -46,7 +46,8 @@ Parameters
 
 ``geoflash.blocks.measure`` runs short transistor decks at the corner and returns the parameter
 file's contents. Its decks run three at a time. The CPU below is that of the CI run of commit
-4a08962 at tt (793 CPU s in all, 860 to 1203 s at the other corners).
+4a08962 at tt (793 CPU s in all, 860 to 1203 s at the other corners); in the CI run of 511adf4 the
+model bench's decks took 849 CPU s at tt and 965 to 1361 s at the other corners.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +58,8 @@ file's contents. Its decks run three at a time. The CPU below is that of the CI 
      - CPU at tt
    * - pulse response, dc
      - transmitter, channel, termination, CTLE and both clocked track-and-holds, 96 bits of PRBS7
-       fitted on a 1 ps grid
+       fitted on a 1 ps grid, with the lane's mismatch of the CTLE pair and both track-and-hold
+       switches
      - 40 s
    * - aperture delay of A and B at every code
      - interpolator, clock driver and both track-and-holds with their comparator clock loads,
@@ -82,8 +84,9 @@ file's contents. Its decks run three at a time. The CPU below is that of the CI 
      - none: 0.3 ps rms is assumed
      -
 
-Comparator noise is not measured. The pulse, clip and noise decks carry no mismatch, so the
-CTLE's own offset is missing from the model's dc.
+Comparator noise is not measured. The pulse deck carries the lane's seeded mismatch of the CTLE
+pair and both track-and-hold switches, so the model's dc holds the CTLE's own offset; the clip and
+noise decks carry none.
 
 Model bench
 -----------
@@ -117,8 +120,7 @@ idles for 10 us, 10.3125 us and 10.625 us, each followed by 2000 words. It print
      - the budget's margin at the corner, with the registers that the logic found
 
 Results at tt (model, parameters measured on the schematic; bench ``model`` in the CI run of
-commit 4a08962, which printed the same figures as ``signoff sim signoff/geoflash.toml model --corner
-tt`` before it). The other corners are in the README.
+commit 511adf4). The other corners are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +130,7 @@ tt`` before it). The other corners are in the README.
      - Value
      - Note
    * - bring-up, worst of 0 and +-100 ppm
-     - 4.393 us
+     - 4.905 us
      - trim, acquire, adapt and lock
    * - wake, worst of six
      - 0.017 us
@@ -137,17 +139,113 @@ tt`` before it). The other corners are in the README.
      - 0 in 105 616
      - at each of +100 and -100 ppm
    * - worst-bit margin
-     - 62.03 mV
+     - 55.16 mV
      - with 0.978 mV rms noise and 0.3 ps rms assumed jitter
    * - estimate at 1e-12
-     - 57.77 mV
-     - noise-free margin 64.69 mV less 7.03 x 0.983 mV
+     - 58.08 mV
+     - noise-free margin 65.00 mV less 7.03 x 0.983 mV
    * - budget margin
-     - 49.18 mV
+     - 50.38 mV
      - below
 
 A short run proves no low error rate. The 1e-12 figure is an estimate from the model with the
 noise and jitter it states.
+
+Model against the lane
+----------------------
+
+Bench ``lane`` runs ``geoflash.blocks.measure`` and the model's bring-up at 0 ppm at its corner,
+preloads the registers that the logic found there into the transistor deck, and after the deck
+replays the model in manual mode on the same bits with the same codes, noise and jitter off and the
+phase open loop (``geoflash.agreement``). The two runs are each aligned once to the PRBS; the
+model's samples are moved onto the lane's bits by the difference of the two alignments, because the
+lane's word clock may start a clk_adc cycle after the model's. The lane prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - ``model_error_pct``
+     - the model's worst-bit margin on the lane's 256 bits less the lane's, in percent of the
+       lane's (row ``model_agreement``); both by ``geoflash.margin.lane_figures``
+   * - ``codes_differing``, ``codes_largest_step``
+     - samples whose ADC code differs between the two, and the largest difference
+   * - ``eye_height_lane_mv``, ``eye_height_model_mv``
+     - least value of a one less the largest value of a zero at the track-and-hold input, at the
+       lane's sampling instants: from the lane's saved waveform and from the model's pulse, dc and
+       clip curve
+   * - ``code_scan_distance``
+     - the same eye height at the instants of every one of the 128 codes, from the lane's waveform
+       and from the model; the codes of the two widest eyes, apart modulo one UI (row
+       ``phase_scan``, the scan of R5)
+
+Results (bench ``lane`` in the CI run of commit 511adf4; schematic against model):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - lane margin, mV
+     - 65.16
+     - 60.16
+     - 87.50
+     - 35.78
+     - 53.13
+   * - model margin on the same bits, mV
+     - 62.03
+     - 70.16
+     - 83.28
+     - 38.28
+     - 50.16
+   * - model_error_pct (limit 20)
+     - 4.80
+     - 16.62
+     - 4.82
+     - 6.99
+     - 5.59
+   * - samples moved to the lane's bits
+     - 0
+     - 2
+     - 2
+     - 2
+     - 0
+   * - codes differing, of 256 (largest step)
+     - 63 (1)
+     - 49 (1)
+     - 150 (1)
+     - 36 (1)
+     - 87 (1)
+   * - eye at the T/H input, lane / model, mV
+     - 141.2 / 137.8
+     - 144.3 / 138.4
+     - 166.4 / 168.0
+     - 85.7 / 86.5
+     - 103.4 / 103.7
+   * - widest code, lane / model (distance, limit 4)
+     - 25 / 26 (1)
+     - 7 / 73 (2)
+     - 10 / 16 (6)
+     - 99 / 36 (1)
+     - 104 / 40 (0)
+
+A worst-bit margin read from codes moves in steps of up to 20 mV when one code flips (a code is
+two levels, 128 logic units of the main tap, 20 mV), which is why ss_hot stands at 16.6 % with the
+eyes 6 mV apart. The scan misses at ss_cold, where the two eyes differ in shape, not only in place: 143 against
+99 mV at code 0 and 88 against 134 mV at code 24, while a least-squares fit of the whole waveform
+(a script run on the saved waveforms, not part of the bench) puts the model's pulse 6 ps late
+there and 2 to 4 ps late at the other corners. The lane's waveform at the T/H input carries the
+kicks of its own track-and-holds, which switch at the lane's code, and the model's pulse those of
+the pulse deck's fixed clocks, so one waveform sampled at other codes' instants is not the scan of
+held values that R5 asks for (signoff/pending). Nor does the scan reach the aperture that the
+transistor track-and-holds take at codes other than the lane's.
 
 Budget
 ------
@@ -218,7 +316,7 @@ The command bench ``logic`` closes the logic's loops around the model with the t
      - written trims, weights and code are used as written (seen in the cal count and the
        equalised levels), and clearing manual starts bring-up again
 
-Result (bench ``logic`` in the CI run of commit 4a08962): ``failures = 0``, ``unknown_outputs = 0``,
+Result (bench ``logic`` in the CI runs of commits 4a08962 and 511adf4): ``failures = 0``, ``unknown_outputs = 0``,
 ``listed_misses = 3``, about 115 CPU s of model runs and 50 CPU s of build.
 
 The bench also runs the phase hold on the synthetic parameters of

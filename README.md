@@ -25,15 +25,17 @@ comparator at its own threshold through the calibration path (see doc/registers.
 
 All figures come from the schematic (ASAP7 SPICE netlists with estimated wire loads, no layout) or
 from the model with parameters measured on the schematic, and were printed by the benches that
-`signoff` ran in the CI run of commit 4a08962 (`.ci/run` in a fresh clone with an empty HOME, 472
-tests passed, 41 of 47 specification items met, last line `SIGNOFF OPEN`). The lane figures are from
+`signoff` ran in the CI run of commit 511adf4 (`.ci/run` in a fresh clone with an empty HOME, 495
+tests passed, 42 of 48 specification items met, last line `SIGNOFF OPEN`). The lane figures are from
 the `lane` bench at each corner, the block figures from the benches named in the first column.
 
 | Figure (bench) | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, pad to word (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | >= 254 | 256 | 256 | 256 | 256 | 256 |
-| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 62.3 | 64.1 | 83.8 | 37.8 | 52.8 |
+| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 65.2 | 60.2 | 87.5 | 35.8 | 53.1 |
+| Model against lane, worst-bit margin on the same bits (lane), % | <= 20 | 4.80 | 16.62 | 4.82 | 6.99 | 5.59 |
+| Widest eye at the T/H input, lane against model (lane), codes | <= 4 (project) | 1 | 2 | 6 | 1 | 0 |
 | Energy, front end and clock path (lane), pJ/bit | <= 1.5 (stretch, tt) | 0.545 | - | - | - | - |
 | Differential return loss to 4 GHz (input), dB | >= 12 | 16.22 | 14.57 | 14.56 | 15.99 | 16.00 |
 | Comparator offset after trim, worst of 30 (comparator), mV | <= 8 | 3.5 | 2.5 | 3.5 | 3.5 | 3.5 |
@@ -52,13 +54,13 @@ the `lane` bench at each corner, the block figures from the benches named in the
 | CTLE pole with doubled wire load (ctle_ac), GHz | >= 6 | 8.07 | 6.42 | 6.50 | 10.10 | 10.21 |
 | CTLE long-run output (ctle_step), mV | <= 150 | 95.6 | 84.0 | 111.2 | 73.5 | 101.5 |
 | CTLE least tail Vsd, inputs swept by 150 mV (ctle_dc), mV | >= 80 | 188 | 183 | 136 | 241 | 194 |
-| Bring-up, worst of 0 and +-100 ppm (model), us | <= 100 | 4.39 | 7.47 | 8.49 | 4.90 | 3.88 |
-| Wake from idle, worst of six (model), us | <= 2 | 0.017 | 0.023 | 0.017 | 0.021 | 0.017 |
+| Bring-up, worst of 0 and +-100 ppm (model), us | <= 100 | 4.91 | 7.47 | 8.49 | 4.39 | 3.88 |
+| Wake from idle, worst of six (model), us | <= 2 | 0.017 | 0.017 | 0.017 | 0.017 | 0.017 |
 | Errors after lock at +-100 ppm (model) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits checked after lock, each of +-100 ppm (model) | >= 100 000 | 105 616 | 105 616 | 105 616 | 105 616 | 105 616 |
-| Vertical margin, worst bit, with noise (model), mV | reported (stretch) | 62.03 | 64.06 | 77.81 | 37.34 | 43.59 |
-| Estimated margin at 1e-12 (model), mV | >= 10 (stretch) | 57.77 | 57.62 | 73.46 | 31.69 | 37.59 |
-| Vertical margin from the budget, mV | reported (stretch) | 49.18 | 47.02 | 60.74 | 23.73 | 30.84 |
+| Vertical margin, worst bit, with noise (model), mV | reported (stretch) | 55.16 | 61.56 | 75.16 | 35.78 | 44.69 |
+| Estimated margin at 1e-12 (model), mV | >= 10 (stretch) | 58.08 | 53.56 | 72.97 | 29.19 | 38.22 |
+| Vertical margin from the budget, mV | reported (stretch) | 50.38 | 43.23 | 57.11 | 22.15 | 31.21 |
 | Failed checks of the logic bench (logic, tt only) | 0 | 0 | - | - | - | - |
 | Outputs unknown after reset (logic, tt only) | 0 | 0 | - | - | - | - |
 
@@ -80,39 +82,49 @@ the passives opposite the transistors), and signoff printed every row as met the
 (doc/crossed_corners.rst); the least room is the smallest interpolator step, 0.27 ps at ss_hot with
 0.735 V.
 
-The lane's codes still come from the bench, not from the logic running on the model: each
-comparator's trim is searched at its own threshold, the pulse response comes from a deck of the
-transmitter, channel and front end into both clocked track-and-holds, the interpolator code (26 at
-tt, 10, 81, 36 and 40 at ss_hot, ss_cold, ff_hot and ff_cold) puts sub-ADC A's aperture on the
-pulse's peak, and the FFE, DFE and DC terms of each bank are a zero-forcing fit at that bank's
-instant.
+The lane takes its codes from the logic. It measures the blocks at its corner as the model bench
+does (benches share no results), runs the model's bring-up at 0 ppm, and preloads the trims,
+weights, DC terms, data level and interpolator code that the sequencer, LMS and CDR found there
+(code 27 at tt, 9, 16, 41 and 109 at ss_hot, ss_cold, ff_hot and ff_cold). After the transistor
+deck it replays the model open loop on the same bits with the same codes and no noise, moves the
+model's samples onto the lane's bits by the PRBS alignment of both (the two word clocks start a
+clk_adc cycle apart at ss_hot, ss_cold and ff_hot), and prints the difference of the worst-bit
+margins in percent of the lane's. Of the 256 samples, 63, 49, 150, 36 and 87 have codes one apart
+(none more); the eye height at the track-and-hold input is 141.2 against 137.8 mV at tt, and
+within 6 mV at every corner. The model's pulse deck carries the lane's mismatch of the CTLE and
+both track-and-hold switches, so the model's dc is the lane's (doc/failures.rst). The scan of R5
+samples the lane's waveform and the model's pulse at the instants of every code: their widest eyes
+lie 1, 2, 6, 1 and 0 codes apart, so the row misses at ss_cold (signoff/pending).
 
 ## CI cost
 
-The CI run of commit 4a08962 took 4971 s of wall time on 8 cores and 557 CPU minutes in all, far over
-the aim of 180 CPU minutes, so it would not finish inside 120 minutes on 2 cores. By bench, over the
-five corners:
+The CI run of commit 511adf4 took 6138 s of wall time on 8 cores and 662 CPU minutes in all, far over
+the aim of 180 CPU minutes, so it would not finish inside 120 minutes on 2 cores. The runs, the three
+attempts at the cost and the analysis that puts the aim out of reach of the present lane are in
+doc/ci_cost.rst. By bench, over the five corners:
 
 | Bench | CPU minutes, five corners | Largest run, CPU minutes |
 |---|---|---|
-| lane (trim search, pulse deck, aperture deck, lane deck) | 234 | 51 (ff_hot) |
-| of which the lane deck alone | 189 | 42 (ff_hot) |
-| interpolator | 99 | 20 (ff_cold) |
-| model (block decks 78, model build and runs 4) | 82 | 20 (ss_cold) |
-| comparator | 68 | 19 (ss_cold) |
-| sub_adc_cal | 20 | |
+| lane (block measurements, model bring-up and replay, lane deck) | 303 | 66 (ff_cold) |
+| of which the lane deck alone | 216 | 51 (ff_cold) |
+| of which the lane's block measurements | 83 | 22 (ss_cold) |
+| interpolator | 108 | 22 (ss_cold) |
+| model (block decks 86, model build and runs about 5) | 90 | 23 (ss_cold) |
+| comparator | 77 | 22 (ss_cold) |
+| sub_adc_cal | 22 | |
 | logic (tt only) | 3 | |
-| tests, decks and the rest | 51 | |
+| tests, decks and the rest | 59 | |
 
-The lane deck costs 5.81 CPU s a bit time simulated at tt (46 ns for 256 bits compared), 6.92 at
-ff_hot and 6.74 at ff_cold with their 1.5 ps step, against the 1.5 of the plan. `make lane-cost`
-ran once on a 64-bit deck at tt before the interlocked track-and-holds were merged: 6.9 CPU s a bit
-time and 19.0 a compared bit, with the machine loaded by other runs. Matrix load, the evaluation of
-the BSIM-CMG devices, takes 87 % of the lane's analysis time; by runs of the block groups at tt, the
-30 comparators take about 29 CPU s a simulated ns, the interpolator and clock driver about 11 and the
+The lane deck cost 6.35 CPU s a bit time simulated at tt in this run (46 ns for 256 bits compared),
+7.94 at ff_hot and 8.25 at ff_cold with their 1.5 ps step, against the 1.5 of the plan; the same deck
+at tt ran at 5.44 on the machine with fewer runs beside it. `make lane-cost` ran once on a 64-bit
+deck at tt before the interlocked track-and-holds were merged: 6.9 CPU s a bit time and 19.0 a
+compared bit, with the machine loaded by other runs. Matrix load, the evaluation of the BSIM-CMG
+devices, takes 87 % of the lane's analysis time; by runs of the block groups at tt, the 30
+comparators take about 29 CPU s a simulated ns, the interpolator and clock driver about 11 and the
 front end about 2. The first 14.5 ns of every lane deck only fill the logic's pipeline. The model
-bench repeats the block decks at every corner, because benches share no results, and most of its
-CPU is the aperture deck and the comparator offsets at three trim codes.
+bench and the lane each measure the blocks at their corner, because benches share no results, and
+most of that CPU is the aperture deck and the comparator offsets at three trim codes.
 
 ## Figures
 
@@ -123,8 +135,9 @@ CPU is the aperture deck and the comparator offsets at three trim codes.
 
 ## Commands
 
-The transistor lane at the typical corner: trim search, pulse deck, aperture deck at every fourth
-interpolator code, then the lane deck of 16 words (see CI cost below for its CPU):
+The transistor lane at the typical corner: the block measurements of the model bench, the model's
+bring-up, the lane deck of 16 words with the codes that the logic found, then the model's replay on
+the same bits (see CI cost below for its CPU):
 
     make lane
 
@@ -173,7 +186,7 @@ not built yet.
 | model/ | the real-number model around rx_core (doc/model.rst) |
 | budget/ | the vertical margin budget after the ADC-DSP reference receiver model |
 | benches/ | ngspice decks and command benches, the generated channel, the co-simulation wrapper |
-| geoflash/ | Python: channel, PRBS transmitter, trim search, pulse fit, equaliser fit, margin, lane, block parameters, model runner |
+| geoflash/ | Python: channel, PRBS transmitter, trim search, pulse fit, equaliser fit, margin, lane, block parameters, model runner, model against lane |
 | tools/ | generators and plot scripts |
 | tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere |
 | doc/ | datasheet, design review, design failures, CTLE headroom, registers, plots |

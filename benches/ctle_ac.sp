@@ -54,6 +54,11 @@ ccomparators_bn hold_bn 0 6f
 iprobe_p 0 outp dc 0 ac 0
 iprobe_n 0 outn dc 0 ac 0
 
+* 10 Gohm on every node, 70 pA at most: at -40 C gmin and source stepping failed with the hold
+* nodes and the cal bus held only by off switches, and the transient fallback that took over
+* left the bias loop short of settled (Design failures: operating point of the front-end deck benches)
+.options rshunt=1e10
+
 .control
 set wire_list = ( 1 2 )
 foreach wire_value $wire_list

@@ -54,6 +54,11 @@ ccomparators_an hold_an 0 6f
 ccomparators_bp hold_bp 0 6f
 ccomparators_bn hold_bn 0 6f
 
+* 10 Gohm on every node, 70 pA at most: at -40 C gmin and source stepping failed with the hold
+* nodes and the cal bus held only by off switches, and the transient fallback that took over
+* left the bias loop short of settled (Design failures: operating point of the front-end deck benches)
+.options rshunt=1e10
+
 .control
 ac lin 400 10meg 4g
 let current = (v(port_p) - v(couple_p))/50

@@ -156,6 +156,11 @@ coutnc14 outnc14 0 {5f*wire*cspread+4.5f}
 ctwinpc14 twinpc14 0 {5f*wire*cspread+4.5f}
 ctwinnc14 twinnc14 0 {5f*wire*cspread+4.5f}
 
+* 10 Gohm on every node, 70 pA at most: at -40 C gmin and source stepping failed with the hold
+* nodes and the cal bus held only by off switches, and the transient fallback that took over
+* left the bias loop short of settled (Design failures: operating point of the front-end deck benches)
+.options rshunt=1e10
+
 .control
 * switch mismatch of 40 mV across the pair, about three sigma of the difference
 alter @n.xdutc0.nsw_p[delvtrand]=0.02

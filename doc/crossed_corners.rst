@@ -464,7 +464,9 @@ gives 121 mV settled and 134 mV peak against 150 mV.
 As at the locked corners, some decks reached their operating point only through ngspice's
 transient fallback after gmin and source stepping failed, so a node in them may be unsettled at time
 zero. This was the case for input and ctle_ac at ss_cold_high_vdd and ff_cold_slow_rc, for ctle_dc
-and ctle_step at the three cold crossings, and for th_cal at ss_cold_high_vdd.
+and ctle_step at the three cold crossings, and for th_cal at ss_cold_high_vdd. Those decks now
+carry a 10 Gohm shunt on every node, with which they converge at the five locked corners
+(:doc:`failures`); the crossings were not run again with it.
 
 Run cost
 --------

@@ -267,8 +267,9 @@ The model's sampling jitter (0.3 ps rms) is assumed, not measured, and comparato
 its noise. The steepest synthetic pulse that the logic bench tries makes the CDR's phase wander by
 up to 5.5 codes after acquire (:doc:`failures`).
 
-The deck benches input, ctle_ac, ctle_dc, ctle_step and th_cal reach their operating point
-only by ngspice's transient fallback, so a node in them may float or be unsettled at time zero.
+The deck benches input, ctle_ac, ctle_dc, ctle_step and th_cal carry a 10 Gohm shunt on every
+node (70 pA at most), without which their operating point at -40 C came only from ngspice's
+transient fallback (:doc:`failures`).
 
 The interpolator's output swing was 79 to 204 mV peak-to-peak differential over the corners in the
 first cut's interpolator bench, below the 0.3 V of the design budget. The clock driver resolves it

@@ -222,7 +222,19 @@ Operating point of the front-end deck benches
    Attempt: ``.options rshunt=1e12`` in the five decks, as in the lane and the block decks. The
    ctle_dc bench at ff_cold then spent 13 CPU minutes in gmin stepping without an end and was
    stopped, where it had converged by the transient fallback before; the change was not kept.
-   Fix: none yet; the row ``operating_point`` stays on the pending list.
+   Cause: at -40 C the off switches leak next to nothing, so the hold nodes, the cal bus behind the
+   open cal switches and the dummies' internal nodes are held by little more than gmin while the
+   homotopy passes through CTLE outputs of 0.2 V and more (a track-and-hold alone with its input
+   held at 0.2, 0.4 or 0.5 V failed the same way, at 0.05 and 0.12 V it converged). Nodesets of
+   0.12 V on both cal buses did not help, nor did itl1 of 500, 100 gmin steps, klu or 100 source
+   steps. The transient fallback's operating point was not quite settled: with a proper one the
+   DC gain at ss_cold moves from -8.677 to -8.655 dB and the pole from 8.72 to 8.76 GHz.
+   Fix: ``.options rshunt=1e10`` (10 Gohm, 70 pA at most a node) in the five decks. Every operating
+   point and every step of the ctle_dc sweeps then converges by gmin stepping at all five corners
+   (``signoff sim`` of each bench at each corner), and ctle_dc takes 14 to 23 CPU s a corner in
+   place of 15 to 25 CPU minutes at the cold corners. At tt the figures of ctle_ac and ctle_step
+   are unchanged in their printed digits; ctle_dc's sweeps now take their last point as well, which
+   moves the tail headroom at tt from 188.1 to 187.0 mV and the pad sweep from 300.1 to 302.1 mV.
 
 Aperture deck operating point at the cold corners
    Symptom: gmin and source stepping and the transient operating point failed at ss_cold and

@@ -13,16 +13,12 @@ rpi vdd ibias_pi 20k
 
 * sp = (vdd + inp + inn)/3, sn = (2 vdd + 2 inp + inn)/5, outn = inp/2, outp = inn/4
 .subckt ctle inp inn outp outn ibias en vdd vss
-rsp_vdd vdd sp 10meg
-rsp_inp inp sp 10meg
-rsp_inn inn sp 10meg
-rsn_vdd vdd sn 5meg
-rsn_inp inp sn 5meg
-rsn_inn inn sn 10meg
-routn_inp inp outn 10meg
-routn_vss outn vss 10meg
-routp_inn inn outp 30meg
-routp_vss outp vss 10meg
+* behavioural sources, which draw nothing from the pads and hold their nodes against the
+* deck's shunts
+bsp sp vss v=(v(vdd)+v(inp)+v(inn))/3
+bsn sn vss v=(2*v(vdd)+2*v(inp)+v(inn))/5
+boutn outn vss v=v(inp)/2
+boutp outp vss v=v(inn)/4
 rbias vdd ibias 20k
 Nin_p vdd vdd vdd vdd pmos_lvt l=20n nfin=1
 Nin_n vdd vdd vdd vdd pmos_lvt l=20n nfin=1

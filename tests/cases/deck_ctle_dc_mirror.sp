@@ -13,16 +13,12 @@ rpi vdd ibias_pi 20k
 
 * sp = (2 vdd + inp + 2 inn)/5, sn = (vdd + inp + inn)/3, outp = (inp + inn)/2, outn = inp/4
 .subckt ctle inp inn outp outn ibias en vdd vss
-rsp_vdd vdd sp 5meg
-rsp_inp inp sp 10meg
-rsp_inn inn sp 5meg
-rsn_vdd vdd sn 10meg
-rsn_inp inp sn 10meg
-rsn_inn inn sn 10meg
-routp_inp inp outp 10meg
-routp_inn inn outp 10meg
-routn_inp inp outn 30meg
-routn_vss outn vss 10meg
+* behavioural sources, which draw nothing from the pads and hold their nodes against the
+* deck's shunts
+bsp sp vss v=(2*v(vdd)+v(inp)+2*v(inn))/5
+bsn sn vss v=(v(vdd)+v(inp)+v(inn))/3
+boutp outp vss v=(v(inp)+v(inn))/2
+boutn outn vss v=v(inp)/4
 rbias vdd ibias 20k
 Nin_p vdd vdd vdd vdd pmos_lvt l=20n nfin=1
 Nin_n vdd vdd vdd vdd pmos_lvt l=20n nfin=1

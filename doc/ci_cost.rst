@@ -58,6 +58,12 @@ Attempts
        1e-16 C and 1e-17 C (:doc:`lane_attempts`, attempt 3)
      - Every longer step stopped on a time step too small at a comparator's evaluation edge; 1e-17 C
        held but took more time points than a 1 ps step. The step stays at 2 ps (1.5 ps at ff).
+   * - 4
+     - A 10 Gohm shunt on every node of the front-end deck benches, whose operating point at -40 C
+       had come only from ngspice's transient fallback (:doc:`failures`, operating point of the
+       front-end deck benches)
+     - ctle_dc takes 14 to 23 CPU s a corner in place of 15 to 25 CPU minutes at ss_cold and
+       ff_cold (CI run of 511adf4), about 30 CPU minutes less a CI run.
 
 Analysis
 --------

@@ -466,7 +466,11 @@ transient fallback after gmin and source stepping failed, so a node in them may 
 zero. This was the case for input and ctle_ac at ss_cold_high_vdd and ff_cold_slow_rc, for ctle_dc
 and ctle_step at the three cold crossings, and for th_cal at ss_cold_high_vdd. Those decks now
 carry a 10 Gohm shunt on every node, with which they converge at the five locked corners
-(:doc:`failures`); the crossings were not run again with it.
+(:doc:`failures`). The five decks (input, ctle_ac, ctle_dc, ctle_step, th_cal) were run again with
+it at the seven crossings (``tools/crossings.py --bench ctle_dc th_cal ctle_step ctle_ac input``,
+35 runs, every row met): 33 runs reach every operating point by gmin stepping, while ctle_dc falls
+back to the transient operating point at 4 of its 43 points at ss_cold_high_vdd and at 1 of 43 at
+ss_cold_fast_rc. ctle_dc's least tail headroom at ss_cold_high_vdd is 184.4 mV (at least 80).
 
 Run cost
 --------

@@ -90,7 +90,7 @@ printed by ``signoff sim signoff/geoflash.toml ctle_dc --corner CORNER``.
 =========  ===============  ===============  ===============  ===============
 Corner     Tail, least      Pair, least      Tail, long run   Pair, long run
 =========  ===============  ===============  ===============  ===============
-tt         188 mV           180 mV           237 mV           205 mV
+tt         187 mV           180 mV           237 mV           205 mV
 ss_hot     183 mV           160 mV           231 mV           186 mV
 ss_cold    136 mV           209 mV           186 mV           233 mV
 ff_hot     241 mV           149 mV           290 mV           173 mV

@@ -51,9 +51,9 @@ the `lane` bench at each corner, the block figures from the benches named in the
 | T/H settling error at 45 % duty (track_hold), mV | <= 2 (project) | 0.33 | 1.52 | 0.96 | 0.12 | 0.07 |
 | Hold nodes against tap pair k in cal, all k (ref_ladder), mV | <= 0.5 (project) | 0.001 | 0.024 | 0.000 | 0.031 | 0.000 |
 | Sub-ADC in cal with PRBS7, worst of k = 0, 7, 14 (sub_adc_cal), mV | <= 1 (project) | 0.15 | 0.55 | 0.42 | 0.11 | 0.16 |
-| CTLE pole with doubled wire load (ctle_ac), GHz | >= 6 | 8.07 | 6.42 | 6.50 | 10.10 | 10.21 |
+| CTLE pole with doubled wire load (ctle_ac), GHz | >= 6 | 8.07 | 6.42 | 6.53 | 10.10 | 10.22 |
 | CTLE long-run output (ctle_step), mV | <= 150 | 95.6 | 84.0 | 111.2 | 73.5 | 101.5 |
-| CTLE least tail Vsd, inputs swept by 150 mV (ctle_dc), mV | >= 80 | 188 | 183 | 136 | 241 | 194 |
+| CTLE least tail Vsd, inputs swept by 150 mV (ctle_dc), mV | >= 80 | 187 | 183 | 136 | 241 | 194 |
 | Bring-up, worst of 0 and +-100 ppm (model), us | <= 100 | 4.91 | 7.47 | 8.49 | 4.39 | 3.88 |
 | Wake from idle, worst of six (model), us | <= 2 | 0.017 | 0.017 | 0.017 | 0.017 | 0.017 |
 | Errors after lock at +-100 ppm (model) | 0 | 0 | 0 | 0 | 0 | 0 |

@@ -3,7 +3,8 @@ CI cost
 
 The aim: CI finishes inside its 120-minute limit on a machine with only 2 cores, so its summed CPU
 time stays under about 180 minutes, and every bench's ``minutes`` holds three times its measured
-time. Neither is met. This page keeps the CI runs, the attempts at the cost and the analysis that
+time. Neither is met: every bench's ``minutes`` now holds three times its measured time but the
+lane's (115 minutes against up to 66 measured). This page keeps the CI runs, the attempts at the cost and the analysis that
 puts the aim out of reach of the present lane. Every figure below is from a CI run (``.ci/run`` in a
 fresh clone, 8 cores) or from the run named beside it.
 

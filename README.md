@@ -101,7 +101,7 @@ lie 1, 2, 6, 1 and 0 codes apart, so the row misses at ss_cold (signoff/pending)
 ## CI cost
 
 The CI run of commit 511adf4 took 6138 s of wall time on 8 cores and 662 CPU minutes in all, far over
-the aim of 180 CPU minutes, so it would not finish inside 120 minutes on 2 cores. The runs, the three
+the aim of 180 CPU minutes, so it would not finish inside 120 minutes on 2 cores. The runs, the four
 attempts at the cost and the analysis that puts the aim out of reach of the present lane are in
 doc/ci_cost.rst. By bench, over the five corners:
 

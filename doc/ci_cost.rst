@@ -34,6 +34,10 @@ CI runs
      - 6138 s
      - 662 min
      - block measurements and model bring-up, lane deck of 16 words, model replay
+   * - 3d62d92
+     - 5613 s
+     - 577 min
+     - as 511adf4; the front-end decks with their shunt (attempt 4)
 
 Attempts
 --------

@@ -100,25 +100,25 @@ lie 1, 2, 6, 1 and 0 codes apart, so the row misses at ss_cold (signoff/pending)
 
 ## CI cost
 
-The CI run of commit 511adf4 took 6138 s of wall time on 8 cores and 662 CPU minutes in all, far over
+The CI run of commit 3d62d92 took 5613 s of wall time on 8 cores and 577 CPU minutes in all, far over
 the aim of 180 CPU minutes, so it would not finish inside 120 minutes on 2 cores. The runs, the four
 attempts at the cost and the analysis that puts the aim out of reach of the present lane are in
 doc/ci_cost.rst. By bench, over the five corners:
 
 | Bench | CPU minutes, five corners | Largest run, CPU minutes |
 |---|---|---|
-| lane (block measurements, model bring-up and replay, lane deck) | 303 | 66 (ff_cold) |
-| of which the lane deck alone | 216 | 51 (ff_cold) |
-| of which the lane's block measurements | 83 | 22 (ss_cold) |
-| interpolator | 108 | 22 (ss_cold) |
-| model (block decks 86, model build and runs about 5) | 90 | 23 (ss_cold) |
-| comparator | 77 | 22 (ss_cold) |
-| sub_adc_cal | 22 | |
+| lane (block measurements, model bring-up and replay, lane deck) | 273 | 60 (ff_cold) |
+| of which the lane deck alone | 190 | 45 (ff_cold) |
+| of which the lane's block measurements | 79 | 21 (ss_cold) |
+| interpolator | 100 | 21 (ss_cold) |
+| model (block decks 81, model build and runs about 5) | 86 | 22 (ss_cold) |
+| comparator | 74 | 20 (ss_cold) |
+| sub_adc_cal | 19 | |
 | logic (tt only) | 3 | |
-| tests, decks and the rest | 59 | |
+| tests, decks and the rest | 22 | |
 
-The lane deck cost 6.35 CPU s a bit time simulated at tt in this run (46 ns for 256 bits compared),
-7.94 at ff_hot and 8.25 at ff_cold with their 1.5 ps step, against the 1.5 of the plan; the same deck
+The lane deck cost 5.43 CPU s a bit time simulated at tt in this run (46 ns for 256 bits compared),
+6.77 at ff_hot and 7.32 at ff_cold with their 1.5 ps step, against the 1.5 of the plan; the same deck
 at tt ran at 5.44 on the machine with fewer runs beside it. `make lane-cost` ran once on a 64-bit
 deck at tt before the interlocked track-and-holds were merged: 6.9 CPU s a bit time and 19.0 a
 compared bit, with the machine loaded by other runs. Matrix load, the evaluation of the BSIM-CMG

@@ -27,8 +27,9 @@ All figures come from the schematic (ASAP7 SPICE netlists with estimated wire lo
 from the model with parameters measured on the schematic, and were printed by the benches that
 `signoff` ran in the CI run of commit 511adf4 (`.ci/run` in a fresh clone with an empty HOME, 495
 tests passed, 42 of 48 specification items met, last line `SIGNOFF OPEN`), except the CTLE pole and
-least tail Vsd rows, which come from `signoff sim` of the ctle_ac and ctle_dc decks with their
-10 Gohm shunt at each corner (doc/failures.rst). The lane figures are from
+least tail Vsd rows, which come from the CI run of commit 3d62d92, whose ctle_ac and ctle_dc decks
+carry a 10 Gohm shunt (doc/failures.rst); every other figure of the table came out the same in that
+run. The lane figures are from
 the `lane` bench at each corner, the block figures from the benches named in the first column.
 
 | Figure (bench) | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |

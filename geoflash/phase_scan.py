@@ -31,8 +31,10 @@ SCAN_COUNT = 5
 # 5 mV dip after a quadrant step moved the openings by under 1 ps
 FIRST_SAMPLE = 3.0e-9
 # the interpolator glitches for one period after quad0 toggles, so a code's first cursor is
-# held a period and a half after its change, and the change comes half a UI after the last
-# held sample of the code before
+# held a period and a half after its change, as in the aperture deck, and the change comes
+# half a UI after the last held sample of the code before. Every code then starts 9 UI after
+# the one before and carries the same tails of its pulses: a step of 8 UI where only
+# thermometer bits change moved the top of the transistors' eye 0.7 codes at tt
 CODE_SETTLE = 1.5 * PERIOD
 CODE_GAP = 0.5 * UI
 CODE_EDGE = 20e-12
@@ -82,25 +84,31 @@ def plan(params, codes, first=FIRST_SAMPLE):
     """Code changes, held instants and transmitted bits of the scan.
 
     Each code holds BASELINE + CURSORS samples at the model's apertures, alternating between
-    the track-and-holds: the baseline during the code's settling, then two single-bit pulses
-    whose main cursors land on the second and fifth cursor sample.
+    the track-and-holds: the baseline while the code settles, where the input is flat, then
+    two single-bit pulses whose main cursors land on the second and fifth cursor sample.
     """
+    if len(codes) < 2:
+        raise PhaseScanError("the scan needs two or more codes")
     peak = float(params["pulse_tau"][int(np.argmax(params["pulse_h"]))])
     changes, instants, sides, launches = [], [], [], []
-    start = first
     for index, code in enumerate(codes):
+        start = first if index == 0 else instants[-1][-1] + CODE_GAP + CODE_SETTLE
         held = apertures(params, code, start - BASELINE * UI + UI / 4, BASELINE + CURSORS)
         times = np.array([time for time, _ in held])
-        # the baseline must fall after the change, so the first code's window may start late
         changes.append(0.0 if index == 0 else times[BASELINE] - CODE_SETTLE)
         instants.append(times)
         sides.append(np.array([side for _, side in held]))
         launches.append([int(np.rint((times[BASELINE + offset] - TX_START - peak) / UI))
                          for offset in PULSE_OFFSETS])
-        start = times[-1] + CODE_GAP + CODE_SETTLE
-    stop = instants[-1][-1] + READ_DELAY + UI
+    stop = instants[-1][-1] + READ_DELAY + 20e-12
     bits = np.zeros(int(np.ceil((stop - TX_START) / UI)) + 1, dtype=int)
-    for pair in launches:
+    # every code carries the tails of the pulses of the code before it, so the first code gets
+    # a pair as far ahead of its own
+    pitch = launches[1][0] - launches[0][0]
+    lead = [launch - pitch for launch in launches[0]]
+    if min(lead) < 0:
+        raise PhaseScanError("the first code is held too early for the pulses ahead of it")
+    for pair in [lead] + launches:
         bits[pair] = 1
     for index in range(1, len(codes)):
         if changes[index] < instants[index - 1][-1] + CODE_GAP - 1e-15:
@@ -204,7 +212,7 @@ def deck_text(header, netlist, wire, scan, netlist_text):
         "",
         f".tran 1p {scan['stop']:.6e} 0 {lane.max_step():.2e}",
         "* the aperture deck's options, under which the interlocked track-and-holds at rest find",
-        "* their operating point. klu took a third off the CPU time at tt",
+        "* their operating point. klu took a tenth off the CPU time at tt",
         f".options {clocks.OPTIONS} klu",
         ".control",
     ]
@@ -321,10 +329,11 @@ def widest(codes, eyes, reach=2):
     """Code of the widest eye: the top of a least-squares parabola through the scanned codes
     within `reach` places of the widest one, four or more of them.
 
-    The eye falls faster on the early side than on the late one, so a code two places beyond
-    the top on the far side is left out, which pulled the top of a scan centred four codes off
-    by 0.8 codes and now by 0.4. The widest scanned code must not be an end of the scan, and
-    the parabola must open downward with its top inside the codes it was fitted to.
+    The eye falls faster on its early side than on its late one, so a parabola through all five
+    codes of a scan whose top lies four codes late put it 0.8 codes short. Without the code two
+    places beyond the top on the far side it lands within 0.2 codes there, and 0.6 codes
+    farther out for a top four codes early. The widest scanned code must not be an end of the
+    scan, and the parabola must open downward with its top inside the codes it was fitted to.
     """
     codes = np.asarray(codes, dtype=float)
     eyes = np.asarray(eyes, dtype=float)

@@ -117,20 +117,34 @@ def test_scan_codes_centre_on_the_code_and_refuse_others():
             phase_scan.scan_codes(code)
 
 
+def test_codes_below_zero_take_the_apertures_of_the_codes_one_period_up():
+    params = tt_params()
+    below = phase_scan.apertures(params, -6, 3e-9, 4)
+    wrapped = phase_scan.apertures(params, 122, 3e-9, 4)
+    assert [side for _, side in below] == [side for _, side in wrapped]
+    assert np.allclose([time for time, _ in below], [time for time, _ in wrapped], rtol=0, atol=1e-18)
+    below = phase_scan.apertures(params, -2, 3e-9, 2)[0][0]
+    above = phase_scan.apertures(params, 2, 3e-9, 2)[0][0]
+    assert (above - below) % UI == pytest.approx(4 * CODE_STEP, abs=2e-12)
+
+
 def test_plan_holds_each_code_after_it_settles_and_lands_the_pulses_on_their_samples():
     params = tt_params()
     codes = phase_scan.scan_codes(27)
     scan = phase_scan.plan(params, codes)
-    assert scan["bits"].sum() == 2 * len(codes)
+    assert scan["bits"].sum() == 2 * len(codes) + 2
     for index, (times, sides) in enumerate(zip(scan["instants"], scan["sides"])):
         assert np.all(np.diff(times) > 0.9 * UI) and np.all(np.diff(times) < 1.1 * UI)
         assert np.all(sides[1:] != sides[:-1])
         cursor = times[phase_scan.BASELINE]
         if index:
             change = scan["changes"][index]
-            assert times[0] > change
-            assert cursor - change >= phase_scan.CODE_SETTLE - 1e-15
+            assert cursor - change == pytest.approx(phase_scan.CODE_SETTLE)
+            # every code starts 9 UI after the one before, so each carries the same tails
+            assert cursor - scan["instants"][index - 1][phase_scan.BASELINE] == pytest.approx(
+                9 * UI, abs=UI / 4)
             assert change - scan["instants"][index - 1][-1] >= phase_scan.CODE_GAP - 1e-15
+            assert times[0] > scan["instants"][index - 1][-1] + phase_scan.CODE_GAP
         # each pulse peaks within half a UI of its main sample
         for offset, launch in zip(phase_scan.PULSE_OFFSETS, scan["launches"][index]):
             since = times[phase_scan.BASELINE + offset] - phase_scan.TX_START - launch * UI
@@ -148,14 +162,15 @@ def model_top(params, code=27):
 
 def test_model_top_follows_its_pulse():
     # a pulse 8 ps later needs apertures 8 ps later, about 4.1 codes higher, and one 8 ps
-    # earlier 4.1 codes lower
+    # earlier 4.1 codes lower. The eye falls faster on its early side, which pushes a top
+    # found left of the middle up to 0.6 codes farther out
     params = tt_params()
     top, eyes = model_top(params)
     assert 26 < top < 30
     assert np.all((eyes > 0.10) & (eyes < 0.16))
     for shift in (8e-12, -8e-12):
         moved, _ = model_top(dict(params, pulse_tau=params["pulse_tau"] + shift))
-        assert moved - top == pytest.approx(shift / CODE_STEP, abs=0.5)
+        assert moved - top == pytest.approx(shift / CODE_STEP, abs=0.75)
 
 
 # transistor held values
@@ -220,7 +235,7 @@ def test_late_transistor_apertures_move_the_widest_code_down(late_ps):
     assert np.allclose(openings, late, atol=0.2e-12)
     lane_top = phase_scan.widest(codes, phase_scan.scan_eyes(scan, values))
     top, _ = model_top(params)
-    assert lane_top - top == pytest.approx(-late / CODE_STEP, abs=0.5)
+    assert lane_top - top == pytest.approx(-late / CODE_STEP, abs=0.75)
 
 
 # waves file

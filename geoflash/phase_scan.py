@@ -18,7 +18,7 @@ UI = lane.UI
 PERIOD = lane.PI_PERIOD
 CODES = lane.PI_CODES
 
-# five codes four apart, about 100 CPU s at tt. The eye falls 2 to 8 mV from its top over
+# five codes four apart, 8.3 ns and 109 CPU s at tt. The eye falls 2 to 8 mV from its top over
 # four to eight codes, so a least-squares parabola through four or five of them finds the top
 # to a fraction of a code, where one through three points followed every millivolt of error.
 # A top up to about six codes from the middle code is found; beyond, the scan fails

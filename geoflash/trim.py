@@ -8,6 +8,7 @@ import numpy as np
 
 from geoflash import mismatch
 
+SEARCH_SOURCE = pathlib.Path(__file__).resolve().parent.parent / "benches" / "offset_search.sv"
 MARKER = "trim_run_complete"
 BITS = 6
 CODES = 1 << BITS
@@ -36,6 +37,21 @@ CLOCK_WIRE_FARADS = 15e-15
 OFFSET_SPAN = 0.256
 OFFSET_STEPS = 10
 OVERDRIVE = 0.002
+
+# in-run offset search. Devices are silent in a transient, so one decision a step is
+# enough after the warm-up cycle. outp holds its decision through the reset half cycle,
+# so it is read there and the next difference settles long before the following evaluation
+SEARCH_SAMPLE_DELAY = 35e-12
+SEARCH_TAIL = 20e-12
+SAMPLE_TOLERANCE = 5e-12
+PROBE_TOLERANCE = 0.25
+MAX_SEARCH_BITS = 16
+PORT_BITS = 32
+# a d_cosim instance of 400 connections aborted ngspice in realloc and one of 397 ran, so
+# a search deck takes whole banks within 384
+SEARCH_CONNECTIONS = 384
+BRIDGE_DELAY = 1e-12
+COSIM_DELAY = 3e-12
 
 
 class TrimError(RuntimeError):
@@ -69,25 +85,6 @@ def sar_decide(trial, bit, output_high):
     if not (trial >> bit) & 1:
         raise ValueError(f"trial code {trial} does not hold bit {bit}")
     return trial & ~(1 << bit) if output_high else trial
-
-
-def bisect_decide(low, high, probe, output_high):
-    """Narrow the bracket [low, high] around an offset after one decision at `probe`.
-
-    The output reads high when the applied difference lies above the comparator's own
-    threshold, so a high output puts the offset below the probe.
-    """
-    if not low <= probe <= high:
-        raise ValueError(f"probe {probe} lies outside [{low}, {high}]")
-    return (low, probe) if output_high else (probe, high)
-
-
-def bracketed(limits, bracket):
-    """Centre of a final bisection bracket, or None when it ends against a limit."""
-    low, high = bracket
-    if low <= limits[0] or high >= limits[1]:
-        return None
-    return (low + high) / 2
 
 
 def majority(levels, vdd):
@@ -191,18 +188,26 @@ def spiceinit(workdir):
     (workdir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
-def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_probe=False):
+def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_probe=False,
+              search=None, fill=True):
     """One deck with every comparator in `rows` on banks of 15 sharing a clock net.
 
     Each row holds the comparator's name, select, threshold_v, code and difference (the
     applied inp - inn less its threshold), and may hold a swing by which the difference
     alternates each cycle. Banks left short are filled with comparators at midscale and
-    zero input, so every clock net carries 15 loads.
+    zero input, so every clock net carries 15 loads, unless `fill` is false.
+
+    With `search` (bits, vvp and the decision level) the difference of each row is instead
+    low + lsb * code, from the row's own low and lsb and the code that the compiled
+    offset search sets after every decision.
     """
     count = len(rows)
     banks = -(-count // BANK_SIZE)
-    cycles = WARMUP_CYCLES + DECISION_CYCLES if cycles is None else cycles
-    stop = CLOCK_DELAY + cycles * CLOCK_PERIOD + SAMPLE_LEAD
+    if search is None:
+        cycles = WARMUP_CYCLES + DECISION_CYCLES if cycles is None else cycles
+        stop = CLOCK_DELAY + cycles * CLOCK_PERIOD + SAMPLE_LEAD
+    else:
+        stop = search_instants(search["bits"])[-1] + SEARCH_TAIL
     lines = [f"trim run of {count} comparators", f".include {header}", f".include {netlist}",
              "vsup vdd 0 {vdd}", "vgnd vss 0 0", ""]
 
@@ -220,7 +225,7 @@ def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_pr
 
     # trim levels, one set per code in use
     slots = [dict(row) for row in rows]
-    for _ in range(banks * BANK_SIZE - count):
+    for _ in range(banks * BANK_SIZE - count if fill else 0):
         slots.append({"code": MIDSCALE, "threshold_v": 0.0, "difference": 0.0, "select": None})
     for code in sorted({slot["code"] for slot in slots}):
         for bit, level in enumerate(code_bits(code)):
@@ -232,19 +237,26 @@ def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_pr
     alters = []
     for k, slot in enumerate(slots):
         threshold = slot["threshold_v"]
-        applied = threshold + slot["difference"]
-        swing = slot.get("swing", 0.0)
-        references = {"rp": f"{cm + threshold / 2:.6f}", "rn": f"{cm - threshold / 2:.6f}"}
-        if swing:
-            first, second = applied + swing, applied - swing
-            inputs = {pin: f"pulse({cm + sign * first / 2:.6f} {cm + sign * second / 2:.6f} "
-                           f"{shift:.4g} {INPUT_EDGE:.4g} {INPUT_EDGE:.4g} "
-                           f"{CLOCK_PERIOD - INPUT_EDGE:.4g} {2 * CLOCK_PERIOD:.4g})"
-                      for pin, sign in (("ip", 1), ("in", -1))}
+        levels = {"rp": f"{cm + threshold / 2:.6f}", "rn": f"{cm - threshold / 2:.6f}"}
+        sources = {}
+        if search is not None and k < count:
+            weights = " + ".join(f"{1 << bit}*v(pr{k}_{bit})" for bit in range(search["bits"]))
+            applied = f"({threshold + slot['low']:.6e} + {slot['lsb']:.6e}*({weights}))"
+            sources = {pin: f"b{pin}{k} s{pin}{k} 0 v={cm:.6f} {sign} {applied}/2"
+                       for pin, sign in (("ip", "+"), ("in", "-"))}
+        elif slot.get("swing", 0.0):
+            applied = threshold + slot["difference"]
+            first, second = applied + slot["swing"], applied - slot["swing"]
+            levels.update({pin: f"pulse({cm + sign * first / 2:.6f} {cm + sign * second / 2:.6f} "
+                                    f"{shift:.4g} {INPUT_EDGE:.4g} {INPUT_EDGE:.4g} "
+                                    f"{CLOCK_PERIOD - INPUT_EDGE:.4g} {2 * CLOCK_PERIOD:.4g})"
+                               for pin, sign in (("ip", 1), ("in", -1))})
         else:
-            inputs = {"ip": f"{cm + applied / 2:.6f}", "in": f"{cm - applied / 2:.6f}"}
-        for pin, source in {**inputs, **references}.items():
-            lines += [f"v{pin}{k} s{pin}{k} 0 {source}",
+            applied = threshold + slot["difference"]
+            levels.update({"ip": f"{cm + applied / 2:.6f}", "in": f"{cm - applied / 2:.6f}"})
+        sources.update({pin: f"v{pin}{k} s{pin}{k} 0 {source}" for pin, source in levels.items()})
+        for pin in ("ip", "in", "rp", "rn"):
+            lines += [sources[pin],
                       f"r{pin}{k} s{pin}{k} {pin}{k} {SOURCE_OHMS:g}",
                       f"c{pin}{k} {pin}{k} 0 {SOURCE_FARADS:.3g}"]
         trims = " ".join(f"code{slot['code']}_{bit}" for bit in range(BITS))
@@ -255,7 +267,11 @@ def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_pr
         if slot["select"] is not None:
             alters += mismatch.alter_lines(select={slot["select"]: f"xcmp{k}"})
 
-    vectors = " ".join(f"v(op{k})" for k in range(count))
+    if search is None:
+        vectors = " ".join(f"v(op{k})" for k in range(count))
+    else:
+        lines += [""] + search_lines(count, search)
+        vectors = " ".join(f"v(ip{k}) v(in{k})" for k in range(count))
     if clock_probe:
         vectors += " " + " ".join(f"v(ck{bank})" for bank in range(banks))
     lines += ["", ".options klu", ".control", f"save {vectors}"] + alters + [
@@ -266,7 +282,92 @@ def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_pr
     return "\n".join(lines)
 
 
-def simulate(workdir, header, netlist, rows, cm, tag, wire=1.0, cycles=None, clock_probe=False):
+def search_lines(count, search):
+    """Bridges, sample clock and the compiled offset search of an in-run search deck.
+
+    The sample clock only times the bench's own state machine. Every bridge reads at one
+    level, because a band between in_low and in_high passes X, which Icarus takes as an edge.
+    """
+    bits = search["bits"]
+    edge = 5e-12
+    first = search_instants(bits)[0] - edge / 2
+    analog_in = ["smp"] + [f"op{k}" for k in range(count)]
+    digital_in = ["d_smp"] + [f"d_op{k}" for k in range(count)]
+    digital_out = [f"d_pr{k}_{bit}" for k in range(count) for bit in range(bits)]
+    analog_out = [f"pr{k}_{bit}" for k in range(count) for bit in range(bits)]
+    level = search["level"]
+    lines = [f"vsmp smp 0 pulse(0 {2 * level:.4g} {first:.4g} {edge:.3g} {edge:.3g} "
+             f"{CLOCK_PERIOD / 2 - edge:.4g} {CLOCK_PERIOD:.4g})"]
+
+    # bridges of 200 bits or so abort ngspice in realloc, so all go in groups of 32
+    for group, start in enumerate(range(0, len(analog_in), PORT_BITS)):
+        lines += [f"asearch_in{group} [{' '.join(analog_in[start:start + PORT_BITS])}]",
+                  f"+ [{' '.join(digital_in[start:start + PORT_BITS])}] search_adc"]
+    lines += [f"asearch [{' '.join(cosim_order(digital_in))}]",
+              f"+ [{' '.join(cosim_order(digital_out))}] search_cosim"]
+    for group, start in enumerate(range(0, len(digital_out), PORT_BITS)):
+        lines += [f"asearch_out{group} [{' '.join(digital_out[start:start + PORT_BITS])}]",
+                  f"+ [{' '.join(analog_out[start:start + PORT_BITS])}] search_dac"]
+    lines += [f".model search_adc adc_bridge(in_low={level:.6g} in_high={level:.6g} "
+              f"rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g})",
+              f'.model search_cosim d_cosim simulation="ivlng" sim_args=["{search["vvp"]}"] '
+              f"delay={COSIM_DELAY:g}",
+              f".model search_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 "
+              f"t_rise={INPUT_EDGE:g} t_fall={INPUT_EDGE:g})"]
+    return lines
+
+
+def cosim_order(nodes):
+    """Node order of a d_cosim vector: ports of 32 bits in turn, each from its top bit down."""
+    ordered = []
+    for start in range(0, len(nodes), PORT_BITS):
+        ordered += nodes[start:start + PORT_BITS][::-1]
+    return ordered
+
+
+def search_wrapper(rows, bits, log):
+    """Top module of the offset search for `rows` comparators, in ports of 32 bits at most."""
+    def ports(direction, name, width):
+        sizes = [min(PORT_BITS, width - start) for start in range(0, width, PORT_BITS)]
+        return ([f"  {direction} logic [{size - 1}:0] {name}{index}" for index, size in enumerate(sizes)],
+                [f"{name}{index}" for index in reversed(range(len(sizes)))])
+
+    inputs, input_names = ports("input ", "in", rows + 1)
+    outputs, output_names = ports("output", "out", rows * bits)
+    return "\n".join([
+        "`timescale 1ps/1ps", "",
+        "module offset_search_top (",
+        ",\n".join(inputs + outputs),
+        ");", "",
+        f"  logic [{rows}:0] digital_in;",
+        f"  logic [{rows * bits - 1}:0] digital_out;",
+        f"  assign digital_in = {{{', '.join(input_names)}}};",
+        f"  assign {{{', '.join(output_names)}}} = digital_out;", "",
+        f'  offset_search #(.ROWS({rows}), .BITS({bits}), .LOG("{log}")) search (',
+        "    .sample(digital_in[0]),",
+        f"    .high(digital_in[{rows}:1]),",
+        "    .probe(digital_out)",
+        "  );", "",
+        "endmodule", ""])
+
+
+def build_search(workdir, tag, rows, bits):
+    """Compile the offset search for one deck; returns the .vvp path."""
+    workdir = pathlib.Path(workdir)
+    wrapper = workdir / f"{tag}_search.sv"
+    target = workdir / f"{tag}.vvp"
+    wrapper.write_text(search_wrapper(rows, bits, f"{tag}.search"))
+    if target.exists():
+        target.unlink()
+    run = subprocess.run(["iverilog", "-g2012", "-s", "offset_search_top", "-o", str(target),
+                          str(wrapper), str(SEARCH_SOURCE)], capture_output=True, text=True)
+    if run.returncode != 0 or not target.exists():
+        raise TrimError(f"iverilog failed on {wrapper.name}:\n{run.stdout}{run.stderr}")
+    return target
+
+
+def simulate(workdir, header, netlist, rows, cm, tag, wire=1.0, cycles=None, clock_probe=False,
+             search=None, fill=True):
     """Run one deck and return the path of its wrdata file."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -275,7 +376,8 @@ def simulate(workdir, header, netlist, rows, cm, tag, wire=1.0, cycles=None, clo
     data = workdir / f"{tag}.data"
     if data.exists():
         data.unlink()
-    deck.write_text(deck_text(header, netlist, rows, cm, data.name, wire, cycles, clock_probe))
+    deck.write_text(deck_text(header, netlist, rows, cm, data.name, wire, cycles, clock_probe,
+                              search, fill))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -303,24 +405,137 @@ def search(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1.0):
     return codes
 
 
+def search_instants(bits):
+    """Sample edges of an in-run search, one after the warm-up decision and one a bit."""
+    return [CLOCK_DELAY + (k + 0.5) * CLOCK_PERIOD + SEARCH_SAMPLE_DELAY for k in range(bits + 1)]
+
+
+def search_codes(decisions, bits):
+    """Codes of one row's search from its decisions at every sample edge, warm-up first.
+
+    Entry j is the code set after sample edge j, so evaluation j + 1 sees it and the last
+    entry is the final code. It repeats the bench's state machine, a successive
+    approximation MSB first that drops a bit when the output reads high.
+    """
+    if len(decisions) != bits + 1:
+        raise TrimError(f"{len(decisions)} decisions for a search of {bits} bits")
+    code = 1 << (bits - 1)
+    codes = [code]
+    for step, high in enumerate(decisions[1:]):
+        bit = bits - 1 - step
+        if high:
+            code &= ~(1 << bit)
+        if bit:
+            code |= 1 << (bit - 1)
+        codes.append(code)
+    return codes
+
+
+def read_search(path, rows, bits, instants):
+    """Decisions of every row at each sample edge, from the log of the offset search.
+
+    The log holds a line "D <time_ps> <decisions, row 0 first>" for each sample edge, then
+    "C <final code of row 0> ...". Anything else, a decision that is not 0 or 1, an edge
+    away from its instant or final codes that do not follow from the decisions fail.
+    """
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise TrimError(f"{path} is missing")
+    edges, codes = [], None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if codes is not None:
+            raise TrimError(f"{path} line {number} follows the final codes")
+        if (len(fields) == 3 and fields[0] == "D" and fields[1].isdigit()
+                and len(fields[2]) == rows and set(fields[2]) <= {"0", "1"}):
+            edges.append((int(fields[1]) * 1e-12, [value == "1" for value in fields[2]]))
+        elif len(fields) == rows + 1 and fields[0] == "C" and all(f.isdigit() for f in fields[1:]):
+            codes = [int(value) for value in fields[1:]]
+        else:
+            raise TrimError(f"{path} line {number} does not parse: {line!r}")
+    if len(edges) != bits + 1 or codes is None:
+        raise TrimError(f"{path} holds {len(edges)} sample edges of {bits + 1}"
+                        + ("" if codes is not None else " and no final codes"))
+    for (when, _), expected in zip(edges, instants):
+        if abs(when - expected) > SAMPLE_TOLERANCE:
+            raise TrimError(f"{path}: a sample edge at {when:.4e} s, not {expected:.4e} s")
+    decisions = [[levels[row] for _, levels in edges] for row in range(rows)]
+    if [search_codes(made, bits)[-1] for made in decisions] != codes:
+        raise TrimError(f"{path}: the final codes do not follow from the decisions")
+    return decisions
+
+
+def check_probes(path, rows, decisions, bits):
+    """Raise unless every row's applied difference followed its own search.
+
+    The difference is read just before each evaluation edge, where it must lie within a
+    quarter LSB of low + lsb * code.
+    """
+    table = load_table(path, 4 * len(rows))
+    time = table[:, 0]
+    instants = [CLOCK_DELAY + k * CLOCK_PERIOD for k in range(bits + 1)]
+    if instants[-1] > time[-1]:
+        raise TrimError(f"{path} ends at {time[-1]:.3e} s, before the last evaluation")
+    for k, row in enumerate(rows):
+        codes = search_codes(decisions[k], bits)
+        applied = np.interp(instants, time, table[:, 4 * k + 1] - table[:, 4 * k + 3])
+        expected = [row["threshold_v"] + row["low"] + row["lsb"] * codes[max(j - 1, 0)]
+                    for j in range(bits + 1)]
+        error = np.max(np.abs(applied - expected))
+        if error > PROBE_TOLERANCE * row["lsb"]:
+            raise TrimError(f"{row['name']}: the applied difference is {error * 1e3:.3f} mV "
+                            "away from its search code")
+
+
+def search_deck_rows(bits):
+    """Rows of one search deck, whole banks within the connections of one d_cosim."""
+    return max((SEARCH_CONNECTIONS - 1) // ((bits + 1) * BANK_SIZE), 1) * BANK_SIZE
+
+
+def run_search(workdir, header, netlist, rows, vdd, cm, tag, wire, bits, fill=True):
+    """Decisions of every row at each sample edge of one in-run search deck.
+
+    Every row holds low and lsb, its applied difference less threshold at code 0 and a
+    code step.
+    """
+    if not 1 <= bits <= MAX_SEARCH_BITS:
+        raise ValueError(f"a search of {bits} bits")
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    log = workdir / f"{tag}.search"
+    if log.exists():
+        log.unlink()
+    vvp = build_search(workdir, tag, len(rows), bits)
+    data = simulate(workdir, header, netlist, rows, cm, tag, wire,
+                    search={"bits": bits, "vvp": vvp, "level": vdd / 2}, fill=fill)
+    decisions = read_search(log, len(rows), bits, search_instants(bits))
+    check_probes(data, rows, decisions, bits)
+    return decisions
+
+
 def measure_offsets(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1.0,
-                    span=OFFSET_SPAN, steps=OFFSET_STEPS, tag="offset"):
+                    span=OFFSET_SPAN, steps=OFFSET_STEPS, tag="offset", fill=True):
     """Input-referred offset in volts of each comparator at its own code and threshold.
 
     Every row carries a `code` and may carry a `centre` (default 0). The offset is the
-    applied difference, less the threshold, at which the output turns high, found by
-    bisection over centre +- span. A result that ends against either end of its bracket
-    is returned as None, because the true offset may lie outside.
+    applied difference, less the threshold, at which the output turns high, found to
+    2 * span / 2**steps by a successive approximation over centre +- span inside one
+    transient, every comparator stepped by its own decisions. A result that ends against
+    either end of its bracket is returned as None, because the true offset may lie outside.
     """
-    limits = {row["name"]: (row.get("centre", 0.0) - span, row.get("centre", 0.0) + span)
-              for row in comparators}
-    brackets = dict(limits)
-    for step in range(steps):
-        rows = [dict(row, difference=sum(brackets[row["name"]]) / 2) for row in comparators]
-        outputs = decide(workdir, header, netlist, rows, vdd, cm, f"{tag}_step{step}", wire)
-        for row, high in zip(rows, outputs):
-            brackets[row["name"]] = bisect_decide(*brackets[row["name"]], row["difference"], high)
-    return {name: bracketed(limits[name], bracket) for name, bracket in brackets.items()}
+    lsb = 2 * span / 2**steps
+    rows = [dict(row, low=row.get("centre", 0.0) - span, lsb=lsb) for row in comparators]
+    size = search_deck_rows(steps)
+    decisions = []
+    for start in range(0, len(rows), size):
+        part = tag if len(rows) <= size else f"{tag}_{start // size}"
+        decisions += run_search(workdir, header, netlist, rows[start:start + size], vdd, cm,
+                                part, wire, steps, fill)
+    offsets = {}
+    for row, made in zip(rows, decisions):
+        code = search_codes(made, steps)[-1]
+        offsets[row["name"]] = None if code in (0, 2**steps - 1) else row["low"] + (code + 0.5) * lsb
+    return offsets
 
 
 def decision_times(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1.0,

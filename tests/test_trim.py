@@ -1,14 +1,17 @@
 import importlib.util
+import os
 import pathlib
 import stat
+import subprocess
 
 import numpy as np
 import pytest
 
-from geoflash import trim
+from geoflash import mismatch, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
 VDD = 0.7
 
 
@@ -72,10 +75,47 @@ def test_search_rails(monkeypatch):
     assert codes == {"high": 63, "low": 0}
 
 
-# offset bisection
+# in-run offset search
+
+def bisection(offset, low, high, bits):
+    """Decisions at every sample edge of a search over [low, high], warm-up first."""
+    made = [(low + high) / 2 > offset]
+    for _ in range(bits):
+        probe = (low + high) / 2
+        made.append(probe > offset)
+        low, high = (low, probe) if made[-1] else (probe, high)
+    return made
+
+
+def synthetic_search(offsets, step=0.003):
+    """A stand-in for `run_search`: each comparator's threshold error falls by `step` per code."""
+    def run(workdir, header, netlist, rows, vdd, cm, tag, wire, bits, fill=True):
+        return [bisection(offsets[row["name"]] - (row["code"] - trim.MIDSCALE) * step,
+                          row["low"], row["low"] + row["lsb"] * 2**bits, bits) for row in rows]
+    return run
+
+
+def test_search_codes_known_answer():
+    # 100, high drops bit 2 and tries 010, low keeps it and tries 011, high drops bit 0
+    assert trim.search_codes([True, True, False, True], 3) == [4, 2, 3, 2]
+    assert trim.search_codes([False] * 4, 3) == [4, 6, 7, 7]
+    assert trim.search_codes([True] * 4, 3) == [4, 2, 1, 0]
+    with pytest.raises(trim.TrimError):
+        trim.search_codes([True] * 3, 3)
+
+
+@pytest.mark.parametrize("offset", [0.0123, -0.0871, 0.0004, -0.0004, 0.0799])
+def test_search_codes_bracket_the_offset(offset):
+    bits, low, lsb = 7, -0.08, 0.16 / 128
+    code = trim.search_codes(bisection(offset, low, low + lsb * 2**bits, bits), bits)[-1]
+    if -0.08 < offset < 0.08:
+        assert low + code * lsb <= offset < low + (code + 1) * lsb
+    else:
+        assert code == 0
+
 
 def test_measure_offsets_known_answer(monkeypatch):
-    monkeypatch.setattr(trim, "decide", synthetic({"p": 0.0234, "n": -0.0411}))
+    monkeypatch.setattr(trim, "run_search", synthetic_search({"p": 0.0234, "n": -0.0411}))
     found = trim.measure_offsets("unused", "header", "netlist",
                                  [dict(row, code=32) for row in rows("p", "n")], VDD)
     assert found["p"] == pytest.approx(0.0234, abs=0.00026)
@@ -83,7 +123,7 @@ def test_measure_offsets_known_answer(monkeypatch):
 
 
 def test_measure_offsets_at_other_code_and_centre(monkeypatch):
-    monkeypatch.setattr(trim, "decide", synthetic({"p": 0.0234}))
+    monkeypatch.setattr(trim, "run_search", synthetic_search({"p": 0.0234}))
     found = trim.measure_offsets("unused", "header", "netlist",
                                  [dict(rows("p")[0], code=0, centre=0.12)], VDD,
                                  span=0.096, steps=8)
@@ -91,18 +131,184 @@ def test_measure_offsets_at_other_code_and_centre(monkeypatch):
 
 
 def test_measure_offsets_off_bracket_is_none(monkeypatch):
-    monkeypatch.setattr(trim, "decide", synthetic({"far": 0.2, "near": -0.2}))
+    monkeypatch.setattr(trim, "run_search", synthetic_search({"far": 0.2, "near": -0.2, "in": 0.01}))
     found = trim.measure_offsets("unused", "header", "netlist",
-                                 [dict(row, code=32) for row in rows("far", "near")], VDD,
+                                 [dict(row, code=32) for row in rows("far", "near", "in")], VDD,
                                  span=0.016, steps=5)
-    assert found == {"far": None, "near": None}
+    assert found["far"] is None and found["near"] is None
+    assert found["in"] == pytest.approx(0.01, abs=0.0005)
 
 
-def test_bisect_decide():
-    assert trim.bisect_decide(-1.0, 1.0, 0.0, output_high=True) == (-1.0, 0.0)
-    assert trim.bisect_decide(-1.0, 1.0, 0.0, output_high=False) == (0.0, 1.0)
-    with pytest.raises(ValueError):
-        trim.bisect_decide(-1.0, 1.0, 2.0, output_high=True)
+def test_measure_offsets_splits_decks(monkeypatch):
+    names = [f"c{index}" for index in range(90)]
+    offsets = {name: 0.001 * (index - 45) + 0.0003 for index, name in enumerate(names)}
+    calls = []
+    stand_in = synthetic_search(offsets)
+
+    def run(workdir, header, netlist, rows, vdd, cm, tag, wire, bits, fill=True):
+        calls.append((tag, len(rows)))
+        return stand_in(workdir, header, netlist, rows, vdd, cm, tag, wire, bits, fill)
+
+    monkeypatch.setattr(trim, "run_search", run)
+    found = trim.measure_offsets("unused", "header", "netlist",
+                                 [dict(row, code=32) for row in rows(*names)], VDD,
+                                 span=0.08, steps=7)
+    assert calls == [("offset_0", 45), ("offset_1", 45)]
+    for name in names:
+        assert found[name] == pytest.approx(offsets[name], abs=0.16 / 2**8)
+
+
+@pytest.mark.parametrize("bits, size", [(5, 60), (7, 45), (10, 30), (16, 15)])
+def test_search_deck_rows(bits, size):
+    assert trim.search_deck_rows(bits) == size
+    assert size * (bits + 1) + 1 <= trim.SEARCH_CONNECTIONS
+
+
+def test_read_search_case():
+    # three comparators of an ngspice run, 8 bits over -64 to 64 mV
+    decisions = trim.read_search(CASES / "trim_search.search", 3, 8, trim.search_instants(8))
+    assert [trim.search_codes(made, 8)[-1] for made in decisions] == [124, 187, 59]
+    assert decisions[1][:3] == [False, False, True]
+
+
+def search_variant(tmp_path, edit):
+    lines = (CASES / "trim_search.search").read_text().splitlines()
+    path = tmp_path / "run.search"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[:-1],
+    lambda lines: lines[1:],
+    lambda lines: lines + ["C 1 2 3"],
+    lambda lines: lines[:-1] + ["C 124 187 58"],
+    lambda lines: lines[:-1] + ["C 124 187"],
+    lambda lines: [line.replace("D 762 ", "D 790 ") for line in lines],
+    lambda lines: [line.replace("D 762 011", "D 762 01") for line in lines],
+    lambda lines: lines[:2] + ["D 512 101"] + lines[2:],
+    lambda lines: lines[:3] + ["warning: late edge"] + lines[3:],
+])
+def test_read_search_rejects(tmp_path, edit):
+    with pytest.raises(trim.TrimError):
+        trim.read_search(search_variant(tmp_path, edit), 3, 8, trim.search_instants(8))
+
+
+def test_read_search_missing_or_garbled(tmp_path):
+    with pytest.raises(trim.TrimError, match="missing"):
+        trim.read_search(tmp_path / "absent.search", 3, 8, trim.search_instants(8))
+    with pytest.raises(trim.TrimError, match="line 4"):
+        trim.read_search(CASES / "trim_search_garbled.search", 3, 8, trim.search_instants(8))
+
+
+def test_state_machine_in_icarus(tmp_path):
+    # offsets of 10.3, 50.7, -3, 70 and 31.9 LSB in a 6-bit search
+    vvp = tmp_path / "tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "offset_search_tb", "-o", str(vvp),
+                            str(CASES / "offset_search_tb.sv"), str(trim.SEARCH_SOURCE)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=tmp_path)
+    assert run.returncode == 0, run.stderr
+    instants = [(150 + 250 * k) * 1e-12 for k in range(7)]
+    decisions = trim.read_search(tmp_path / "tb.search", 5, 6, instants)
+    assert [trim.search_codes(made, 6)[-1] for made in decisions] == [10, 50, 0, 63, 31]
+
+
+def test_search_wrapper_ports_of_32_bits(tmp_path):
+    text = trim.search_wrapper(90, 7, "offset.search")
+    assert "input  logic [31:0] in0" in text and "input  logic [26:0] in2" in text
+    assert "output logic [31:0] out18" in text and "output logic [21:0] out19" in text
+    assert "out20" not in text and "in3" not in text
+    assert "assign digital_in = {in2, in1, in0};" in text
+    assert trim.build_search(tmp_path, "offset", 90, 7).exists()
+
+
+def search_deck(rows, fill=True):
+    search = {"bits": 3, "vvp": "/run/offset.vvp", "level": 0.35}
+    return trim.deck_text("header.sp", "cells.sp", rows, 0.12, "out.data",
+                          search=search, fill=fill).splitlines()
+
+
+def test_search_deck_sources_and_bridges():
+    row = {"name": "a9", "select": None, "threshold_v": 0.04, "code": 37, "low": -0.02, "lsb": 0.005}
+    lines = search_deck([row] * 40)
+    weights = "1*v(pr0_0) + 2*v(pr0_1) + 4*v(pr0_2)"
+    assert f"bip0 sip0 0 v=0.120000 + (2.000000e-02 + 5.000000e-03*({weights}))/2" in lines
+    assert f"bin0 sin0 0 v=0.120000 - (2.000000e-02 + 5.000000e-03*({weights}))/2" in lines
+    assert "vrp0 srp0 0 0.140000" in lines and "rip0 sip0 ip0 300" in lines
+    assert sum(line.startswith("xcmp") for line in lines) == 45
+    assert sum(line.startswith("bip") for line in lines) == 40
+    assert any("in_low=0.35 in_high=0.35" in line for line in lines)
+
+    # 41 inputs and 120 outputs, in bridges of 32 and the d_cosim order of the wrapper
+    inputs = [line for line in lines if line.startswith("asearch_in")]
+    outputs = [line for line in lines if line.startswith("asearch_out")]
+    assert len(inputs) == 2 and len(outputs) == 4
+    assert inputs[1] == "asearch_in1 [op31 op32 op33 op34 op35 op36 op37 op38 op39]"
+    cosim = lines[lines.index(next(line for line in lines if line.startswith("asearch ["))) + 1]
+    assert cosim.startswith("+ [d_pr10_1 d_pr10_0 d_pr9_2 ") and " d_pr0_0 d_pr21_0 " in cosim
+    stop = next(line for line in lines if line.startswith("tran")).split()[2]
+    assert float(stop) == pytest.approx(trim.search_instants(3)[-1] + trim.SEARCH_TAIL)
+    assert "save " + " ".join(f"v(ip{k}) v(in{k})" for k in range(40)) in lines
+
+
+def test_search_deck_without_fill():
+    row = {"name": "a9", "select": "xsa_a.xc9", "threshold_v": 0.0, "code": 32, "low": -0.02, "lsb": 0.005}
+    lines = search_deck([row, dict(row, select=None)], fill=False)
+    assert sum(line.startswith("xcmp") for line in lines) == 2
+    assert any(line.startswith("alter @n.xcmp0.nin_p[delvtrand]=") for line in lines)
+    assert not any(line.startswith("alter @n.xcmp1.") for line in lines)
+
+
+def probe_table(path, rows, decisions, bits, misplaced=0.0):
+    time = np.linspace(0, trim.search_instants(bits)[-1] + trim.SEARCH_TAIL, 2001)
+    columns = []
+    for row, made in zip(rows, decisions):
+        codes = trim.search_codes(made, bits)
+        edges = [when + 20e-12 for when in trim.search_instants(bits)[1:]]
+        code = np.array([codes[np.searchsorted(edges, when)] for when in time])
+        difference = row["threshold_v"] + row["low"] + row["lsb"] * code + misplaced
+        columns += [time, 0.12 + difference / 2, time, 0.12 - difference / 2]
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def test_check_probes(tmp_path):
+    rows = [{"name": "a", "threshold_v": 0.02, "low": -0.016, "lsb": 0.001},
+            {"name": "b", "threshold_v": -0.1, "low": 0.08, "lsb": 0.001}]
+    decisions = [bisection(0.0031, -0.016, 0.016, 5), bisection(0.0915, 0.08, 0.112, 5)]
+    trim.check_probes(probe_table(tmp_path / "good.data", rows, decisions, 5), rows, decisions, 5)
+
+    # another row's decisions, a difference a third of an LSB off, a missing file
+    swapped = decisions[::-1]
+    with pytest.raises(trim.TrimError, match="a: "):
+        trim.check_probes(tmp_path / "good.data", rows, swapped, 5)
+    with pytest.raises(trim.TrimError):
+        trim.check_probes(probe_table(tmp_path / "off.data", rows, decisions, 5, 0.00033),
+                          rows, decisions, 5)
+    with pytest.raises(trim.TrimError, match="missing"):
+        trim.check_probes(tmp_path / "absent.data", rows, decisions, 5)
+
+
+def test_planted_offsets_read_back(tmp_path):
+    # the lane's own mismatch of a11 and b1 against the same comparator without it, which
+    # moves the offset by delvtrand of nin_p - nin_n + nref_n - nref_p (+31.3 and -32.3 mV)
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {MODELS}/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n"
+                      ".param rspread=1.0\n.param cspread=1.0\n")
+    plain = {"name": "plain", "select": None, "threshold_v": 0.0, "code": trim.MIDSCALE}
+    planted = [dict(plain, name=name, select=select) for name, select in
+               (("a11", "xsa_a.xc11"), ("b1", "xsa_b.xc1"))]
+    found = trim.measure_offsets(tmp_path / "run", header, ROOT / "circuits" / "comparator.sp",
+                                 [plain] + planted, VDD, span=0.064, steps=8, tag="planted",
+                                 fill=False)
+    values = mismatch.offsets()
+    for row in planted:
+        device = {name: values[f"{row['select']}.{name}"] for name in mismatch.COMPARATOR}
+        shift = device["nin_p"] - device["nin_n"] + device["nref_n"] - device["nref_p"]
+        assert abs(shift) > 0.03
+        assert found[row["name"]] - found["plain"] == pytest.approx(shift, abs=0.128 / 2**8)
 
 
 # worst-of selection and reach
@@ -194,6 +400,24 @@ def test_decide_fails_on_a_bad_run(tmp_path, monkeypatch, body):
     row = dict(rows("a")[0], code=32, difference=0.0)
     with pytest.raises(trim.TrimError):
         trim.decide(tmp_path / "run", "header.sp", "cells.sp", [row], VDD, 0.12, "probe")
+
+
+@pytest.mark.parametrize("body", [
+    "cat " + str(CASES / "trim_aborted.log"),
+    f"echo {trim.MARKER}; exit 1",
+    f"echo {trim.MARKER}",
+    f"cp {CASES / 'trim_search.search'} planted.search; echo {trim.MARKER}",
+])
+def test_run_search_fails_on_a_bad_run(tmp_path, monkeypatch, body):
+    # the last two complete but leave out the search log or the data file
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake_ngspice(bin_folder, body)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    row = dict(rows("a")[0], code=32, low=-0.064, lsb=0.0005)
+    with pytest.raises(trim.TrimError):
+        trim.run_search(tmp_path / "run", "header.sp", "cells.sp", [row] * 3, VDD, 0.12,
+                        "planted", 1.0, 8)
 
 
 # decision time

@@ -22,10 +22,12 @@ ASSUMED_JITTER = 0.3e-12
 
 APERTURE_CODES = range(0, lane.PI_CODES, lane.APERTURE_STRIDE)
 
-# all 90 rows share one deck a step, so they share the bracket width and step count. +-80 mV
-# holds raw offsets up to 60 mV at code 32, and codes 0 and 63 lay 87 to 100 mV beyond the raw
-# offset at tt, so their brackets are centred 96 mV out. Seven steps resolve 1.25 mV at about
-# 80 CPU s a step at tt
+# all 90 rows share the bracket width and step count of one in-run search. +-80 mV holds raw
+# offsets up to 60 mV at code 32, and codes 0 and 63 lay 87 to 100 mV beyond the raw offset at
+# tt, so their brackets are centred 96 mV out. Seven steps resolve 1.25 mV in two decks of 45
+# rows, about 290 CPU s at tt. The offsets at codes 0 and 63 read one step further out (two on
+# a few rows) than on a deck whose input stays put, because the comparator carries earlier
+# inputs a few cycles on. Its tail floats in reset and starts each evaluation where they left it
 TRIM_CODES = (0, trim.MIDSCALE, trim.CODES - 1)
 OFFSET_SPAN = 0.080
 OFFSET_STEPS = 7

@@ -502,3 +502,44 @@ def test_bench_require():
     assert bench.require({"a": 0.001}, "offset") == {"a": 0.001}
     with pytest.raises(trim.TrimError):
         bench.require({"a": 0.001, "b": None}, "offset")
+
+
+# the sequencer's own trim search
+
+def test_sequencer_finds_the_bench_codes(tmp_path, monkeypatch):
+    # The sequencer votes a majority of 8 decisions on the fourth word after each trial
+    # code (two words of capture latency, one of mixed samples, one of settling), while
+    # trim.search takes one decision of a settled static code. On comparators that do not
+    # drift both must end on the same codes.
+    rng = np.random.default_rng(20)
+    step = 3000
+    offsets = [int(value) for value in rng.integers(-75000, 75000, 30)]
+    offsets[:4] = [61234, -61234, 1501, -1499]
+    assert all(offset % step for offset in offsets)
+    stimulus = tmp_path / "offsets.txt"
+    stimulus.write_text(" ".join(str(value) for value in [step] + offsets) + "\n")
+
+    vvp = tmp_path / "tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "trim_sequencer_tb", "-o", str(vvp),
+                            str(CASES / "trim_sequencer_tb.sv"), str(ROOT / "rtl" / "sequencer.sv")],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    log = tmp_path / "codes.txt"
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+offsets={stimulus}", f"+log={log}"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0 and "FATAL" not in run.stdout, run.stdout + run.stderr
+    lines = log.read_text().splitlines()
+    assert lines[-1] == f"fail {'0' * 15} {'0' * 15} timeouts 0000"
+    found = {name: int(code) for name, code in (line.split() for line in lines[:-1])}
+
+    names = [row["name"] for row in trim.lane_comparators()]
+    volts = {name: offset * 1e-6 for name, offset in zip(names, offsets)}
+
+    def decide(workdir, header, netlist, rows, vdd, cm, tag, wire=1.0):
+        return [row["difference"] > volts[row["name"]] - (row["code"] - trim.MIDSCALE) * step * 1e-6
+                for row in rows]
+
+    monkeypatch.setattr(trim, "decide", decide)
+    codes = trim.search("unused", "header", "netlist", trim.lane_comparators(), VDD)
+    assert len(found) == 30 and len(set(codes.values())) > 10
+    assert found == codes

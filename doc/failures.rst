@@ -144,6 +144,19 @@ Slow decision at ss_hot
    Cause: small tail and drivers, and regeneration stalling near 0.3 V.
    Fix: 16-fin tail, 8-fin latch pairs, a 10-fin reset pull-down and larger drivers, 55 ps.
 
+Offsets at the trim ends depend on the input history
+   Symptom: the in-run successive approximation read the offsets at trim codes 0 and 63 one
+   bisection step (1.25 mV) further out than the deck-per-step bisection on 38 of the 90 block
+   rows at tt, and two steps on four of them (a14 and b2, b4 at code 0, a10 at code 63); the rows
+   at code 32 agreed but one.
+   Cause: the comparator carries its earlier inputs over a few cycles. After the search's first
+   large input steps the tail node starts an evaluation up to 17 mV away from where a static
+   input leaves it, and it comes back within 0.7 mV only by the last steps. A static deck run
+   with seven warm-up cycles gives the two-cycle values within one step, so the length of the run
+   is not the cause.
+   Fix: none in the circuit yet. The in-run search is kept, since a comparator in the lane sees a
+   new input every cycle too, and the difference is recorded here.
+
 Clock path
 ----------
 
@@ -263,6 +276,17 @@ Co-simulation ports wider than 32 bits
 Wide dac_bridge
    Symptom: ngspice aborted in realloc with a dac_bridge of about 200 bits.
    Fix: the bridges are cut into groups of 32.
+
+Too many connections on one d_cosim instance
+   Symptom: an offset search deck whose d_cosim instance had 400 connections (inputs and outputs
+   together) stopped with "realloc: can't allocate -2147483648 bytes", or crashed with an empty
+   log, while 397 connections ran.
+   Fix: a search deck holds whole banks of 15 within 384 connections (45 rows at 7 bits).
+
+A second Icarus instance in one ngspice run
+   Symptom: a deck with two d_cosim instances printed "This VVP simulation has already run and can
+   not be reused" and crashed.
+   Fix: one d_cosim instance a deck; the offset search splits its rows into decks instead.
 
 Reset never applied in a testbench
    Symptom: the reset test found 11 unknown outputs.
@@ -420,3 +444,18 @@ Model and lane compared a clk_adc cycle apart
    (``geoflash.agreement.sample_shift`` and ``same_bits``), and the model's margin is taken on
    those samples; the model replay runs a word longer to hold them. At ss_hot 49 of 256 samples
    then differ, each by one code.
+
+Phase scan without an operating point
+   Symptom: the held-value scan deck of R5 failed its operating point at tt with a singular matrix
+   at the gate of a track-and-hold switch, and gmin and source stepping both failed.
+   Cause: with the clock enables high from time zero the gate nodes of the interlocked
+   track-and-holds form a loop with no DC solution.
+   Fix: the enables are released at 0.5 ns, as the aperture deck does, and the deck takes the
+   aperture deck's options with KLU. Both changed together, so which one was needed is not known.
+
+Phase scan top moved by uneven code spacing
+   Symptom: with codes started 8 UI apart where only thermometer bits change and 9 UI at a
+   quadrant step, the widest transistor eye at tt moved 0.7 codes (distance 1.45 against 0.74).
+   Cause: each code carried different tails of the pulses of the code before.
+   Fix: every code starts 9 UI after the one before, and the first code gets a pulse pair ahead of
+   it, so each code carries the same tails.

@@ -448,8 +448,7 @@ Model and lane compared a clk_adc cycle apart
 Phase scan without an operating point
    Symptom: the held-value scan deck of R5 failed its operating point at tt with a singular matrix
    at the gate of a track-and-hold switch, and gmin and source stepping both failed.
-   Cause: with the clock enables high from time zero the gate nodes of the interlocked
-   track-and-holds form a loop with no DC solution.
+   Cause: not found. The deck had the clock enables high from time zero and the lane's options.
    Fix: the enables are released at 0.5 ns, as the aperture deck does, and the deck takes the
    aperture deck's options with KLU. Both changed together, so which one was needed is not known.
 

@@ -15,12 +15,21 @@ PERIOD = clocks.PERIOD
 WIRE = 2
 # the wrap is measured on a second visit to code 0 after code 127
 SEQUENCE = list(range(clocks.CODES)) + [0]
+# three crossings a code hold a whole high pulse of every sampler clock and its complement
+READ_SLOTS = 3
+# two codes in the middle of a quadrant, held as long as a boundary code, show the settling of
+# an ordinary step
+HELD = (16, 48)
 # a period's duty counts as settled within this of its value at code 0
 DUTY_SETTLED_PCT = 0.5
 
 
+def schedule():
+    return clocks.code_schedule(SEQUENCE, read=READ_SLOTS, held=HELD)
+
+
 def windows():
-    return clocks.code_windows(len(SEQUENCE))
+    return schedule()["windows"]
 
 
 def duty_cycles(rises, falls, period=PERIOD):
@@ -65,8 +74,9 @@ def wrapped_steps(delays):
     return steps, span
 
 
-def figures(waves, vdd, threshold, spans):
-    """Every printed figure from the waves of the aperture deck."""
+def figures(waves, vdd, threshold, plan):
+    """Every printed figure from the waves of the aperture deck and its code schedule."""
+    spans = plan["windows"]
     time = waves["time"]
     reference = clocks.edge_times(time, waves["clock_i"], 0.0)
     falls_a = clocks.edge_times(time, waves["ck_a"], vdd / 2, falling=True)
@@ -108,6 +118,9 @@ def figures(waves, vdd, threshold, spans):
     results["duty_settled_ns"] = settle * 1e9
 
     # aperture of each track-and-hold
+    apertures = [clocks.aperture_times(time, waves[f"gate_{side}"],
+                                       (waves[f"hold_{side}p"] + waves[f"hold_{side}n"]) / 2, threshold)
+                 for side in ("a", "b")]
     aperture = clocks.aperture_result(waves, threshold, spans)
     aperture_steps, aperture_span = wrapped_steps(aperture["delay_a"])
     results.update({
@@ -121,6 +134,13 @@ def figures(waves, vdd, threshold, spans):
         "aperture_after_ck_ps": float(np.mean((aperture["delay_a"] - delays + PERIOD / 2) % PERIOD
                                               - PERIOD / 2)) * 1e12,
     })
+
+    # settling after a code step, at the codes held long
+    ordinary = plan["held"] & ~plan["boundary"]
+    settle, read = clocks.code_settling(reference, apertures, plan, ordinary)
+    results.update(code_settle_ps=settle * 1e12, code_read_ps=read * 1e12)
+    settle, read = clocks.code_settling(reference, apertures, plan, plan["boundary"])
+    results.update(boundary_settle_ps=settle * 1e12, boundary_read_ps=read * 1e12)
     return results
 
 
@@ -130,8 +150,10 @@ def main():
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    waves, threshold, log, cpu = clocks.run_aperture_deck(workdir, header, netlist, WIRE, SEQUENCE)
-    for name, value in figures(waves, vdd, threshold, windows()).items():
+    plan = schedule()
+    waves, threshold, log, cpu = clocks.run_aperture_deck(workdir, header, netlist, WIRE, SEQUENCE,
+                                                          schedule=plan)
+    for name, value in figures(waves, vdd, threshold, plan).items():
         print(f"{name} = {value:.4f}")
 
     currents = [line for line in log.splitlines() if line.strip().startswith("supply_current")]

@@ -37,9 +37,29 @@ INPUT_RESISTANCE = 300
 ENABLE_AT = 0.5e-9
 # the duty loop is settled 6 ns after the clocks start, so the first code is timed after that
 SETTLE = 26 * PERIOD
-# the interpolator glitches for one period after quad0 toggles, so every code is measured
-# in its last period, which starts a period and a half after the change
-PERIODS_PER_CODE = 2.5
+# Every code holds a whole number of half periods, one crossing of the interpolator output each,
+# and changes CHANGE_LEAD before the crossing that follows. The schedule moves on by the nominal
+# step for every code it steps, so that each change keeps its place between two crossings.
+HALF = PERIOD / 2
+# A crossing of the interpolator output follows the bench I clock's rising edge at code 0 by
+# 88.7 ps at ss_cold and 68.4 ps at ff_cold, modulo half a period. The phase is set near the
+# slow corner, where a step settles slowest.
+CROSSING_PHASE = 85e-12
+# At ss_cold the first crossing after a one-cell step is within 0.04 ps of its final delay 44 ps
+# after the change, while a change up to about 70 ps after a crossing still moves the clock edge
+# that the crossing makes by up to 0.1 ps (the driver takes 83 ps), so the change leads the next
+# crossing by a third of the half period.
+CHANGE_LEAD = 40e-12
+# from a crossing to the sampler clock edges and apertures it makes: 47 to 99 ps over the corners
+EDGE_LAG = 70e-12
+# crossings read at each code: the aperture deck reads both apertures, one a crossing
+READ_SLOTS = 2
+# A code that enters another quadrant disturbs the output for about a nanosecond (quad0 switches
+# every cell and a phase changes sign), so it is read only after this many crossings. The code
+# before it leaves its last crossing unread, since the change moves the clock edge that the
+# crossing is still making (0.18 ps at ff_cold, 47 ps after the crossing).
+BOUNDARY_SKIP = 8
+SETTLED_WITHIN = 0.05e-12
 CODE_EDGE = 20e-12
 TIME_STEP = 2e-12
 # 1 Gohm on every node: with the interlocked track-and-holds at rest (both ckb low) the cold
@@ -247,9 +267,7 @@ def code_delays(reference, edges, windows, period=PERIOD):
     edges = np.asarray(edges, dtype=float)
     delays = []
     for number, (start, stop) in enumerate(windows):
-        # an edge a hair before the window's start belongs to the same code, so the window
-        # reaches back a quarter period, still three quarters of a period after the change
-        inside = edges[(edges >= start - period / 4) & (edges < stop)]
+        inside = edges[(edges >= start) & (edges < stop)]
         if inside.size == 0:
             raise ValueError(f"no measured edge in window {number}")
         edge = inside[-1]
@@ -477,19 +495,66 @@ def code_bits(code):
     return [quad >> 1, quad & 1] + [1 if j < count else 0 for j in range(CELLS)]
 
 
-def code_start(index, settle=SETTLE, periods=PERIODS_PER_CODE):
-    return settle + index * periods * PERIOD
+def crosses_quadrant(previous, code):
+    return previous // CELLS != code // CELLS
 
 
-def code_windows(count, settle=SETTLE, periods=PERIODS_PER_CODE):
-    """Measuring window of every code: its last period, which begins (periods - 1) periods after
-    the code changed."""
-    return [(code_start(index, settle, periods) + (periods - 1) * PERIOD,
-             code_start(index + 1, settle, periods)) for index in range(count)]
+def code_schedule(sequence, settle=SETTLE, read=READ_SLOTS, skip=BOUNDARY_SKIP, held=()):
+    """Change instants, read windows and settling spans of every code in sequence.
+
+    The first code is there from time zero and the first change falls after settle. A code holds
+    `read` half periods, and `skip` more when it enters another quadrant or its index is in held.
+    A boundary code is read at its end, a held one at its start as an ordinary code. Windows and
+    spans are in the time of the clock edges and apertures, a quarter period either side of the
+    crossings they hold; a span holds every crossing of its code that may be read.
+    Returns a dict: changes (s, the first at zero), windows, spans, boundary and held (a flag a
+    code) and stop (s, the end of the last window).
+    """
+    sequence = [int(code) for code in sequence]
+    if not sequence:
+        raise ValueError("an empty code sequence")
+    for code in sequence:
+        code_bits(code)
+    if read < 1 or skip < 0:
+        raise ValueError("a code must read at least one crossing and skip none or more")
+    held = set(held)
+    if 0 in held:
+        raise ValueError("the first code is held by the settling time")
+
+    counts, firsts, skipped, boundaries = [], [], [], []
+    for index, code in enumerate(sequence):
+        entering = index > 0 and crosses_quadrant(sequence[index - 1], code)
+        leaving = index + 1 < len(sequence) and crosses_quadrant(code, sequence[index + 1])
+        count = read + skip if (entering or index in held) else read
+        counts.append(count + leaving)
+        firsts.append(skip if entering else 0)
+        skipped.append(int(leaving))
+        boundaries.append(entering)
+
+    # the first change lands CHANGE_LEAD before a crossing, at or after the settling time
+    first = settle + (CROSSING_PHASE - CHANGE_LEAD - settle) % HALF
+    starts = [first - counts[0] * HALF]
+    for index in range(1, len(sequence)):
+        steps = (sequence[index] - sequence[index - 1]) % CODES
+        starts.append(starts[-1] + counts[index - 1] * HALF + steps * PERIOD / CODES)
+
+    windows, spans = [], []
+    for start, count, first_read, skip in zip(starts, counts, firsts, skipped):
+        edge = start + CHANGE_LEAD + EDGE_LAG
+        windows.append((edge + first_read * HALF - HALF / 2,
+                        edge + (first_read + read - 1) * HALF + HALF / 2))
+        spans.append((edge - HALF / 2, edge + (count - skip - 1) * HALF + HALF / 2))
+    return {"changes": np.array([0.0] + starts[1:]), "windows": windows, "spans": spans,
+            "boundary": np.array(boundaries),
+            "held": np.array([index in held for index in range(len(sequence))]),
+            "stop": windows[-1][1]}
 
 
-def code_source_lines(sequence, settle=SETTLE, periods=PERIODS_PER_CODE):
-    """Interpolator control sources, one logic output of about 1 kohm a bit."""
+def code_source_lines(sequence, changes):
+    """Interpolator control sources, one logic output of about 1 kohm a bit, each change centred
+    on its instant."""
+    if len(changes) != len(sequence):
+        raise ValueError("one change instant a code is needed")
     names = ["pi_quad1", "pi_quad0"] + [f"pi_therm{j}" for j in range(CELLS)]
     levels = np.array([code_bits(code) for code in sequence])
     lines = []
@@ -497,9 +562,9 @@ def code_source_lines(sequence, settle=SETTLE, periods=PERIODS_PER_CODE):
         points = [f"0 {{{levels[0, column]}*vdd}}"]
         for index in range(1, len(sequence)):
             if levels[index, column] != levels[index - 1, column]:
-                start = code_start(index, settle, periods)
-                points.append(f"{start - CODE_EDGE:.6e} {{{levels[index - 1, column]}*vdd}}")
-                points.append(f"{start:.6e} {{{levels[index, column]}*vdd}}")
+                middle = changes[index]
+                points.append(f"{middle - CODE_EDGE / 2:.6e} {{{levels[index - 1, column]}*vdd}}")
+                points.append(f"{middle + CODE_EDGE / 2:.6e} {{{levels[index, column]}*vdd}}")
         lines.append(f"v{name} {name}_src 0 pwl(" + " ".join(points) + ")")
         lines.append(f"r{name} {name}_src {name} 1k")
     return lines
@@ -508,10 +573,11 @@ def code_source_lines(sequence, settle=SETTLE, periods=PERIODS_PER_CODE):
 # aperture deck
 
 def aperture_deck(header, netlist, wire, sequence, track_hold_ports, full_comparators=False,
-                  comparator_text=None, settle=SETTLE, periods=PERIODS_PER_CODE, time_step=TIME_STEP,
-                  options=OPTIONS):
+                  comparator_text=None, schedule=None, time_step=TIME_STEP, options=OPTIONS):
     """Text of the deck that clocks two T/Hs from the interpolator and clock driver."""
-    stop = code_start(len(sequence), settle, periods)
+    schedule = code_schedule(sequence) if schedule is None else schedule
+    stop = schedule["stop"]
+    settled = schedule["windows"][0][0]
     interlocked = "gate" in track_hold_ports and "lock" in track_hold_ports
     therm = " ".join(f"pi_therm{j}" for j in range(CELLS))
     lines = [
@@ -539,7 +605,7 @@ def aperture_deck(header, netlist, wire, sequence, track_hold_ports, full_compar
         "* bench quadrature clocks",
     ]
     lines += quadrature_source_lines()
-    lines += ["", "* interpolator code"] + code_source_lines(sequence, settle, periods)
+    lines += ["", "* interpolator code"] + code_source_lines(sequence, schedule["changes"])
     lines += [
         "",
         "* interpolator and clock driver with the wires of rx_afe",
@@ -605,7 +671,7 @@ def aperture_deck(header, netlist, wire, sequence, track_hold_ports, full_compar
         ".control",
         "run",
         "wrdata waves.txt " + " ".join(vectors),
-        f"meas tran supply_current avg i(vdd) from={settle:.6e} to={stop:.6e}",
+        f"meas tran supply_current avg i(vdd) from={settled:.6e} to={stop:.6e}",
         f"echo {APERTURE_MARKER}",
         ".endc",
         ".end",
@@ -680,7 +746,7 @@ def switch_threshold(workdir, header, fins):
 
 
 def run_aperture_deck(workdir, header, netlist, wire, sequence, full_comparators=False,
-                      settle=SETTLE, periods=PERIODS_PER_CODE, time_step=TIME_STEP, options=OPTIONS):
+                      schedule=None, time_step=TIME_STEP, options=OPTIONS):
     """Build and run the aperture deck; return its waves, threshold, log and CPU seconds."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -697,7 +763,7 @@ def run_aperture_deck(workdir, header, netlist, wire, sequence, full_comparators
         ports = subckt_ports(track_hold_text, "track_hold")
     threshold, threshold_cpu = switch_threshold(workdir, header, switch_fins(track_hold_text))
     deck = aperture_deck(header, netlist, wire, sequence, ports, full_comparators,
-                         None if full_comparators else netlist_text, settle, periods, time_step, options)
+                         None if full_comparators else netlist_text, schedule, time_step, options)
     (workdir / "aperture.sp").write_text(deck)
     log, cpu = run_ngspice(workdir, "aperture.sp", APERTURE_MARKER)
     waves = read_waves(workdir / "waves.txt", WAVE_NAMES)
@@ -711,9 +777,10 @@ def aperture_delays(workdir, header, netlist, vdd, wire, codes=None, full_compar
     (V, of the sampling switch at the corner) and cpu_s (CPU seconds of both ngspice runs).
     """
     codes = list(range(CODES)) if codes is None else list(codes)
+    schedule = code_schedule(codes)
     waves, threshold, _, cpu = run_aperture_deck(workdir, header, netlist, wire, codes,
-                                                 full_comparators)
-    result = aperture_result(waves, threshold, code_windows(len(codes)))
+                                                 full_comparators, schedule)
+    result = aperture_result(waves, threshold, schedule["windows"])
     result.update(codes=np.array(codes), threshold=threshold, cpu_s=cpu, vdd=vdd)
     return result
 
@@ -729,6 +796,67 @@ def aperture_result(waves, threshold, windows):
     delay_a, delay_b, skew = aperture_figures(reference, apertures_a, apertures_b, windows)
     return {"delay_a": delay_a, "delay_b": delay_b, "skew": skew}
 
+
+
+# settling after a code step
+
+def settled_after(moments, values, change, within=SETTLED_WITHIN):
+    """Time after change of the last value farther than `within` from the last one, zero if none:
+    every later value stays within it."""
+    moments = np.asarray(moments, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if moments.ndim != 1 or moments.shape != values.shape or moments.size < 2:
+        raise ValueError("settling needs two or more values, one an instant")
+    if not (np.all(np.isfinite(moments)) and np.all(np.isfinite(values))):
+        raise ValueError("a settling value is not finite")
+    if np.any(np.diff(moments) <= 0) or moments[0] < change:
+        raise ValueError("instants must increase and follow the change")
+    far = np.nonzero(np.abs(values - values[-1]) > within)[0]
+    return float(moments[far[-1]] - change) if far.size else 0.0
+
+
+def span_delays(reference, edges, span, period=PERIOD):
+    """Instants of the edges in a span and their delays after the reference edge before each,
+    kept within half a period of the last delay."""
+    reference = np.asarray(reference, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= span[0]) & (edges < span[1])]
+    if inside.size < 2:
+        raise ValueError(f"{inside.size} edges in a settling span")
+    delays = []
+    for edge in inside:
+        before = reference[reference <= edge]
+        if before.size == 0:
+            raise ValueError("no reference edge before a settling edge")
+        delays.append((edge - before[-1]) % period)
+    delays = np.array(delays)
+    return inside, delays[-1] + (delays - delays[-1] + period / 2) % period - period / 2
+
+
+def code_settling(reference, edge_sets, schedule, flags, period=PERIOD):
+    """Worst settling time and earliest read after a change, over the flagged codes.
+
+    For each flagged code and each set of edges, the settling time runs from the change to the
+    last edge in the code's span whose delay lies farther than SETTLED_WITHIN from the delay of
+    its last edge; the read time runs from the change to the first edge in the code's window.
+    Every edge read is settled when the settling time is the shorter.
+    """
+    indexes = np.nonzero(np.asarray(flags, dtype=bool))[0]
+    if indexes.size == 0:
+        raise ValueError("no code to judge the settling on")
+    settle, read = 0.0, np.inf
+    for index in indexes:
+        change = schedule["changes"][index]
+        start, stop = schedule["windows"][index]
+        for edges in edge_sets:
+            edges = np.asarray(edges, dtype=float)
+            moments, delays = span_delays(reference, edges, schedule["spans"][index], period)
+            settle = max(settle, settled_after(moments, delays, change))
+            inside = edges[(edges >= start) & (edges < stop)]
+            if inside.size == 0:
+                raise ValueError(f"no edge in the window of code index {index}")
+            read = min(read, float(inside[0] - change))
+    return settle, read
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write or check circuits/phase_interp.sp")

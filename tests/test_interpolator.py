@@ -374,12 +374,19 @@ def test_aperture_deck_connects_both_versions():
 # whole bench extraction on synthetic waveforms
 
 def steady_edges(bench, offset):
-    """Edges a period apart, each moved by the change of offset(code) at a code change."""
-    def code_at(moment):
-        index = int((moment - clocks.code_start(0)) // (clocks.PERIODS_PER_CODE * PERIOD))
-        return bench.SEQUENCE[min(max(index, 0), len(bench.SEQUENCE) - 1)]
+    """Edges a period apart, each moved by the change of offset(code) at a code change.
 
-    stop = bench.windows()[-1][1]
+    An edge belongs to the last code whose change precedes it by more than the lead, the lag
+    and less a quarter period, as the schedule's windows place it.
+    """
+    changes = bench.schedule()["changes"]
+    reach = clocks.CHANGE_LEAD + clocks.EDGE_LAG - clocks.HALF / 2
+
+    def code_at(moment):
+        index = np.searchsorted(changes, moment - reach, side="right") - 1
+        return bench.SEQUENCE[max(index, 0)]
+
+    stop = bench.schedule()["stop"]
     current = bench.SEQUENCE[0]
     edges = [PERIOD + offset(current) % PERIOD]
     while edges[-1] < stop:
@@ -402,14 +409,19 @@ def clock_from_edges(time, rises, falls, vdd=0.7, edge=20e-12):
     return vdd * wave
 
 
-def synthetic_waves(bench, step=2.1e-12, insertion=70e-12, duty=0.51, skew_b=1.5e-12, gate_delay=9e-12):
+# ck_a falls 20 ps ahead of the edge phase that the schedule expects, so that its aperture and the
+# 19 ps that the 2.1 ps steps gain on the nominal step over the sweep stay inside every window
+INSERTION = (clocks.CROSSING_PHASE + clocks.EDGE_LAG - 20e-12) % PERIOD
+
+
+def synthetic_waves(bench, step=2.1e-12, insertion=INSERTION, duty=0.51, skew_b=1.5e-12, gate_delay=9e-12):
     """Waves of the aperture deck with known timing, 0.5 ps apart.
 
     ck_a falls at the insertion delay plus the code's steps and is high for `duty` of a period;
     ck_b falls half a period before ck_a plus skew_b. Each switch gate is 0.7 V and low for half
     a period, centred crossing gate_delay after its clock's fall, and the hold nodes sit at 0.12 V.
     """
-    stop = bench.windows()[-1][1]
+    stop = bench.schedule()["stop"]
     time = np.arange(0.0, stop, 0.5e-12)
     clock_i = np.sin(2 * np.pi * (time - PERIOD) / PERIOD) * (time >= PERIOD)
 
@@ -431,9 +443,9 @@ def synthetic_waves(bench, step=2.1e-12, insertion=70e-12, duty=0.51, skew_b=1.5
 
 def test_bench_figures_known_answer():
     bench = load_bench()
-    step, insertion = 2.1e-12, 70e-12
+    step, insertion = 2.1e-12, INSERTION
     waves = synthetic_waves(bench, step, insertion)
-    figures = bench.figures(waves, 0.7, 0.25, bench.windows())
+    figures = bench.figures(waves, 0.7, 0.25, bench.schedule())
     assert figures["step_max_ps"] == pytest.approx(step * 1e12, abs=0.02)
     wrap = (PERIOD - 127 * step) * 1e12
     assert figures["step_min_ps"] == pytest.approx(min(wrap, step * 1e12), abs=0.02)
@@ -447,22 +459,34 @@ def test_bench_figures_known_answer():
     aperture = insertion + 9e-12 - (0.5 - 0.33 / 0.7) * 20e-12
     assert figures["aperture_delay_code0_a_ps"] == pytest.approx(aperture * 1e12, abs=0.02)
     assert figures["aperture_delay_code0_b_ps"] == pytest.approx(
-        (aperture + PERIOD / 2 + 1.5e-12) * 1e12, abs=0.02)
+        ((aperture + PERIOD / 2 + 1.5e-12) % PERIOD) * 1e12, abs=0.02)
     assert figures["aperture_skew_ps"] == pytest.approx(1.5, abs=0.02)
     assert figures["aperture_step_max_ps"] == pytest.approx(step * 1e12, abs=0.02)
     assert figures["aperture_span_ps"] == pytest.approx(127 * step * 1e12, abs=0.05)
     assert figures["aperture_after_ck_ps"] == pytest.approx((aperture - insertion) * 1e12, abs=0.02)
     assert figures["duty_settled_ns"] == pytest.approx(0.0)
+    # Nothing settles in the synthetic waves. Held code 16 is read a lead and a lag after its
+    # change, plus how far its aperture trails the schedule's own edge phase, and a boundary
+    # code eight crossings later.
+    assert figures["code_settle_ps"] == figures["boundary_settle_ps"] == 0.0
+    trail = aperture + 16 * (step - PERIOD / clocks.CODES) - clocks.CROSSING_PHASE - clocks.EDGE_LAG
+    trail = (trail + clocks.HALF / 2) % clocks.HALF - clocks.HALF / 2
+    # B's aperture, 1.5 ps later in its half period, may be the first read
+    assert figures["code_read_ps"] == pytest.approx((clocks.CHANGE_LEAD + clocks.EDGE_LAG + trail) * 1e12 + 0.75,
+                                                    abs=0.8)
+    assert figures["boundary_read_ps"] - figures["code_read_ps"] == pytest.approx(
+        clocks.BOUNDARY_SKIP * clocks.HALF * 1e12, abs=10.0)
 
 
 def test_bench_figures_swapped_clock_moves():
     bench = load_bench()
     waves = synthetic_waves(bench)
-    right = bench.figures(waves, 0.7, 0.25, bench.windows())
+    right = bench.figures(waves, 0.7, 0.25, bench.schedule())
     # timing against the falling edge of the I clock moves the delay by half a period
     waves["clock_i"] = -waves["clock_i"]
-    wrong = bench.figures(waves, 0.7, 0.25, bench.windows())
-    assert wrong["delay_code0_ps"] - right["delay_code0_ps"] == pytest.approx(125.0, abs=0.02)
+    wrong = bench.figures(waves, 0.7, 0.25, bench.schedule())
+    moved = (wrong["delay_code0_ps"] - right["delay_code0_ps"]) % (PERIOD * 1e12)
+    assert moved == pytest.approx(125.0, abs=0.02)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -489,17 +513,3 @@ def test_read_waves_garbled_fails():
         clocks.read_waves(CASES / "interp_waves_garbled.txt", ("a", "b"))
     with pytest.raises(OSError):
         clocks.read_waves(CASES / "interp_waves_missing.txt", ("a", "b"))
-
-
-def test_code_delays_takes_an_edge_a_hair_before_its_window():
-    period = clocks.PERIOD
-    reference = np.arange(0, 10) * period
-    # the second period of each code is its window; the second code's edge falls 0.01 ps early
-    windows = [(period, 2 * period), (3 * period, 4 * period)]
-    edges = np.array([period + 30e-12, 3 * period - 0.01e-12])
-    delays = clocks.code_delays(reference, edges, windows)
-    assert delays[0] == pytest.approx(30e-12)
-    assert delays[1] == pytest.approx(period - 0.01e-12)
-    # an edge half a period early belongs to the code's first period, so the window stays empty
-    with pytest.raises(ValueError):
-        clocks.code_delays(reference, np.array([period + 30e-12, 2.5 * period]), windows)

@@ -513,3 +513,140 @@ def test_read_waves_garbled_fails():
         clocks.read_waves(CASES / "interp_waves_garbled.txt", ("a", "b"))
     with pytest.raises(OSError):
         clocks.read_waves(CASES / "interp_waves_missing.txt", ("a", "b"))
+
+
+# code schedule
+
+def test_code_schedule_places_changes_between_crossings():
+    plan = clocks.code_schedule([0, 1, 2, 5], settle=10 * PERIOD, read=3)
+    changes = plan["changes"]
+    assert changes[0] == 0.0
+    # the first change leads a crossing of code 1, one nominal step after code 0's
+    lead = (changes[1] + clocks.CHANGE_LEAD - clocks.CROSSING_PHASE - STEP) % clocks.HALF
+    assert min(lead, clocks.HALF - lead) == pytest.approx(0.0, abs=1e-16)
+    assert changes[1] >= 10 * PERIOD
+    assert np.diff(changes)[1:] == pytest.approx([3 * clocks.HALF + STEP, 3 * clocks.HALF + 3 * STEP], abs=1e-16)
+    # each window holds three crossings' edges, a quarter period clear of the neighbours'
+    for change, (start, stop) in zip(changes[1:], plan["windows"][1:]):
+        assert start == pytest.approx(change + clocks.CHANGE_LEAD + clocks.EDGE_LAG - clocks.HALF / 2)
+        assert stop - start == pytest.approx(3 * clocks.HALF)
+    assert plan["stop"] == plan["windows"][-1][1]
+    assert not plan["boundary"].any() and not plan["held"].any()
+
+
+def test_code_schedule_boundary_and_held_codes():
+    plan = clocks.code_schedule([30, 31, 32, 33, 34], read=2, skip=8, held=[3])
+    changes, windows, spans = plan["changes"], plan["windows"], plan["spans"]
+    assert list(plan["boundary"]) == [False, False, True, False, False]
+    assert list(plan["held"]) == [False, False, False, True, False]
+    # code 31 holds a third crossing and leaves it unread
+    assert changes[2] - changes[1] == pytest.approx(3 * clocks.HALF + STEP)
+    assert windows[1][1] - windows[1][0] == pytest.approx(2 * clocks.HALF)
+    assert spans[1][1] - windows[1][1] == pytest.approx(0.0, abs=1e-18)
+    # code 32 enters quadrant 1 and is read after eight crossings, code 33 from its change on
+    assert changes[3] - changes[2] == pytest.approx(10 * clocks.HALF + STEP)
+    assert windows[2][0] - spans[2][0] == pytest.approx(8 * clocks.HALF)
+    assert changes[4] - changes[3] == pytest.approx(10 * clocks.HALF + STEP)
+    assert windows[3][0] == pytest.approx(spans[3][0])
+    assert spans[3][1] - spans[3][0] == pytest.approx(10 * clocks.HALF)
+
+
+def test_code_schedule_wrap_moves_one_step():
+    plan = clocks.code_schedule([126, 127, 0, 1], read=3)
+    assert list(plan["boundary"]) == [False, False, True, False]
+    assert plan["changes"][2] - plan["changes"][1] == pytest.approx(4 * clocks.HALF + STEP)
+
+
+@pytest.mark.parametrize("sequence, arguments", [
+    ([], {}),
+    ([0, 128], {}),
+    ([0, 1], {"read": 0}),
+    ([0, 1], {"skip": -1}),
+    ([0, 1], {"held": [0]}),
+])
+def test_code_schedule_rejects(sequence, arguments):
+    with pytest.raises(ValueError):
+        clocks.code_schedule(sequence, **arguments)
+
+
+def test_code_source_lines_centre_each_change():
+    lines = clocks.code_source_lines([31, 32], [0.0, 5e-9])
+    quad0 = next(line for line in lines if line.startswith("vpi_quad0 "))
+    times, levels = pwl_points(quad0)
+    assert times == pytest.approx([0.0, 5e-9 - clocks.CODE_EDGE / 2, 5e-9 + clocks.CODE_EDGE / 2])
+    assert levels == ["{0*vdd}", "{0*vdd}", "{1*vdd}"]
+    therm30 = next(line for line in lines if line.startswith("vpi_therm30 "))
+    assert pwl_points(therm30)[1] == ["{1*vdd}", "{1*vdd}", "{0*vdd}"]
+    with pytest.raises(ValueError):
+        clocks.code_source_lines([31, 32], [0.0])
+
+
+# settling after a code step
+
+def test_settled_after_known():
+    moments = 1e-9 + np.arange(6) * 125e-12
+    # 0.3, 0.08, 0.06, -0.02, 0.01 and 0 ps from the last: the 0.06 ps at 250 ps is the last far one
+    values = 20e-12 + np.array([0.3, 0.08, 0.06, -0.02, 0.01, 0.0]) * 1e-12
+    assert clocks.settled_after(moments, values, 1e-9) == pytest.approx(250e-12)
+    assert clocks.settled_after(moments, values, 1e-9, within=0.1e-12) == pytest.approx(0.0)
+    assert clocks.settled_after(moments, values, 0.9e-9, within=0.07e-12) == pytest.approx(100e-12 + 125e-12)
+
+
+@pytest.mark.parametrize("moments, values, change", [
+    ([1e-9], [1e-12], 0.0),
+    ([1e-9, 2e-9], [1e-12], 0.0),
+    ([1e-9, 2e-9], [1e-12, np.nan], 0.0),
+    ([2e-9, 1e-9], [1e-12, 1e-12], 0.0),
+    ([1e-9, 2e-9], [1e-12, 1e-12], 1.5e-9),
+])
+def test_settled_after_rejects(moments, values, change):
+    with pytest.raises(ValueError):
+        clocks.settled_after(moments, values, change)
+
+
+def settling_plan():
+    """Two held codes, each with one change and a span of six edges, a period apart."""
+    changes = np.array([0.0, 2e-9, 5e-9])
+    spans = [(0.0, 1e-9), (2e-9, 4e-9), (5e-9, 7e-9)]
+    windows = [(0.0, 1e-9), (2e-9, 2.6e-9), (5e-9, 5.6e-9)]
+    return {"changes": changes, "spans": spans, "windows": windows}
+
+
+def settling_edges(tails):
+    """Edges 30 ps after the reference in every period of codes 1 and 2, each code's first edges
+    off by its tail (ps), read 100 ps after the change."""
+    edges = []
+    for start, tail in zip((2e-9, 5e-9), tails):
+        for number in range(6):
+            edges.append(start + 100e-12 + number * PERIOD + (tail[number] if number < len(tail) else 0.0) * 1e-12)
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_settling_worst_in_both_orders(order):
+    reference = np.arange(0, 40) * PERIOD + 70e-12
+    tails = [[0.4, 0.2, 0.06], [0.5, 0.03]][::order]
+    edges = settling_edges(tails)
+    plan = settling_plan()
+    flags = [False, True, True]
+    settle, read = clocks.code_settling(reference, [edges], plan, flags)
+    # the edge 0.06 ps off, two periods after the first read of its code, is the last far one
+    assert settle == pytest.approx(100e-12 + 2 * PERIOD + 0.06e-12, abs=1e-16)
+    # the earliest read is the first edge of the code whose first edge is 0.4 ps late
+    assert read == pytest.approx(100.4e-12, abs=1e-16)
+    # a second set of edges that settles later sets the figure
+    later = settling_edges([[0.0], [0.0, 0.0, 0.0, 0.2]])
+    settle, _ = clocks.code_settling(reference, [edges, later], plan, flags)
+    assert settle == pytest.approx(100e-12 + 3 * PERIOD + 0.2e-12, abs=1e-16)
+
+
+def test_code_settling_rejects():
+    reference = np.arange(0, 40) * PERIOD + 70e-12
+    edges = settling_edges([[0.0], [0.0]])
+    plan = settling_plan()
+    with pytest.raises(ValueError):
+        clocks.code_settling(reference, [edges], plan, [False, False, False])
+    with pytest.raises(ValueError):
+        clocks.code_settling(reference, [edges[:7]], plan, [False, True, True])
+    with pytest.raises(ValueError):
+        clocks.code_settling(reference[reference > 3e-9], [edges], plan, [False, True, False])

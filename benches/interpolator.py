@@ -155,6 +155,7 @@ def main():
                                                           schedule=plan)
     for name, value in figures(waves, vdd, threshold, plan).items():
         print(f"{name} = {value:.4f}")
+    print(f"duty_loop_start_v = {waves['loop_start']:.4f}")
 
     currents = [line for line in log.splitlines() if line.strip().startswith("supply_current")]
     if len(currents) != 1:

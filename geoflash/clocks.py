@@ -35,8 +35,18 @@ INPUT_COMMON_MODE = 0.12
 INPUT_RESISTANCE = 300
 # the lane releases reset, and with it the preloaded clock enables, at 0.5 ns
 ENABLE_AT = 0.5e-9
-# the duty loop is settled 6 ns after the clocks start, so the first code is timed after that
-SETTLE = 26 * PERIOD
+# From the operating point with the clocks gated, the duty loop's integrator starts 60 mV from
+# where it runs at ss_cold and settles with a time constant of about 3.5 ns, so ck_a's duty was
+# still 0.4 % short when the first code was read at 6.5 ns. The deck therefore starts the
+# integrator at its running value, found by a secant on its drift at the end of two 2.5 ns runs
+# from two starting values, and reads the first code once the duty loop's sense node (0.33 ns)
+# has followed the enables. At ss_cold this start is 0.7 mV from the running value and ck_a's
+# duty is within 0.01 % of it from 2.5 ns on.
+DUTY_NODE = "duty_ctl"
+LOOP_STARTS = (0.35, 0.38)
+LOOP_RUN = 10 * PERIOD
+LOOP_MARKER = "duty loop deck complete"
+SETTLE = 12 * PERIOD
 # Every code holds a whole number of half periods, one crossing of the interpolator output each,
 # and changes CHANGE_LEAD before the crossing that follows. The schedule moves on by the nominal
 # step for every code it steps, so that each change keeps its place between two crossings.
@@ -46,10 +56,10 @@ HALF = PERIOD / 2
 # slow corner, where a step settles slowest.
 CROSSING_PHASE = 85e-12
 # At ss_cold the first crossing after a one-cell step is within 0.04 ps of its final delay 44 ps
-# after the change, while a change up to about 70 ps after a crossing still moves the clock edge
-# that the crossing makes by up to 0.1 ps (the driver takes 83 ps), so the change leads the next
-# crossing by a third of the half period.
-CHANGE_LEAD = 40e-12
+# after the change (0.14 ps at 33 ps at tt), while a change up to about 70 ps after a crossing
+# still moves the clock edge that the crossing is making by up to 0.1 ps (the driver takes 83 ps
+# there). The lead splits the half period between the two.
+CHANGE_LEAD = 50e-12
 # from a crossing to the sampler clock edges and apertures it makes: 47 to 99 ps over the corners
 EDGE_LAG = 70e-12
 # crossings read at each code: the aperture deck reads both apertures, one a crossing
@@ -573,8 +583,10 @@ def code_source_lines(sequence, changes):
 # aperture deck
 
 def aperture_deck(header, netlist, wire, sequence, track_hold_ports, full_comparators=False,
-                  comparator_text=None, schedule=None, time_step=TIME_STEP, options=OPTIONS):
-    """Text of the deck that clocks two T/Hs from the interpolator and clock driver."""
+                  comparator_text=None, schedule=None, time_step=TIME_STEP, options=OPTIONS,
+                  loop_start=None, marker=APERTURE_MARKER):
+    """Text of the deck that clocks two T/Hs from the interpolator and clock driver, with the
+    duty loop's integrator started at loop_start (V) when given."""
     schedule = code_schedule(sequence) if schedule is None else schedule
     stop = schedule["stop"]
     settled = schedule["windows"][0][0]
@@ -666,13 +678,19 @@ def aperture_deck(header, netlist, wire, sequence, track_hold_ports, full_compar
         "",
         ".save v(ckip_src) v(ckin_src) v(ck_a) v(ck_b) v(ckb_a) v(ckb_b) i(vdd)",
         f".save {gate_a} {gate_b} v(hold_ap) v(hold_an) v(hold_bp) v(hold_bn)",
+        f".save v(xclk.{DUTY_NODE})",
+    ]
+    if loop_start is not None:
+        lines.append(f".ic v(xclk.{DUTY_NODE})={loop_start:.6f}")
+    lines += [
         f".tran {time_step:g} {stop:.6e}",
         f".options {options}",
         ".control",
         "run",
         "wrdata waves.txt " + " ".join(vectors),
+        f"wrdata loop.txt v(xclk.{DUTY_NODE})",
         f"meas tran supply_current avg i(vdd) from={settled:.6e} to={stop:.6e}",
-        f"echo {APERTURE_MARKER}",
+        f"echo {marker}",
         ".endc",
         ".end",
         "",
@@ -761,13 +779,81 @@ def run_aperture_deck(workdir, header, netlist, wire, sequence, full_comparators
     except ValueError:
         track_hold_text = TRACK_HOLD.read_text()
         ports = subckt_ports(track_hold_text, "track_hold")
-    threshold, threshold_cpu = switch_threshold(workdir, header, switch_fins(track_hold_text))
-    deck = aperture_deck(header, netlist, wire, sequence, ports, full_comparators,
-                         None if full_comparators else netlist_text, schedule, time_step, options)
+    if f" {DUTY_NODE} " not in " ".join(subckt_lines(netlist_text, "clock_driver")) + " ":
+        raise ValueError(f"clock_driver has no node {DUTY_NODE} to start the duty loop at")
+    threshold, cpu = switch_threshold(workdir, header, switch_fins(track_hold_text))
+    comparator_text = None if full_comparators else netlist_text
+
+    # duty loop start
+    levels, drifts = [], []
+    for number, start in enumerate(LOOP_STARTS):
+        probe = {"changes": np.array([0.0]), "windows": [(0.0, LOOP_RUN)], "stop": LOOP_RUN}
+        name = f"loop{number}.sp"
+        (workdir / name).write_text(aperture_deck(header, netlist, wire, sequence[:1], ports, full_comparators,
+                                                  comparator_text, probe, time_step, options, start,
+                                                  LOOP_MARKER))
+        _, loop_cpu = run_ngspice(workdir, name, LOOP_MARKER)
+        cpu += loop_cpu
+        level, drift = loop_drift(*read_loop(workdir / "loop.txt"))
+        levels.append(level)
+        drifts.append(drift)
+    start = loop_secant(levels, drifts)
+
+    deck = aperture_deck(header, netlist, wire, sequence, ports, full_comparators, comparator_text,
+                         schedule, time_step, options, start)
     (workdir / "aperture.sp").write_text(deck)
-    log, cpu = run_ngspice(workdir, "aperture.sp", APERTURE_MARKER)
+    log, deck_cpu = run_ngspice(workdir, "aperture.sp", APERTURE_MARKER)
     waves = read_waves(workdir / "waves.txt", WAVE_NAMES)
-    return waves, threshold, log, cpu + threshold_cpu
+    waves["loop"] = read_loop(workdir / "loop.txt")[1]
+    waves["loop_start"] = start
+    return waves, threshold, log, cpu + deck_cpu
+
+
+def read_loop(path):
+    """Time and voltage of the duty loop's integrator from the deck's loop file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"unreadable loop file {path}: {error}") from error
+    if data.shape[1] != 2 or data.shape[0] < 10:
+        raise ValueError(f"{path} holds {data.shape} values, not one vector")
+    return data[:, 0], data[:, 1]
+
+
+def loop_drift(time, voltage, period=PERIOD):
+    """Mean level (V) and slope (V/s) of the integrator over the last clock period, which
+    averages out its ripple."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or time.shape != voltage.shape or time.size < 2:
+        raise ValueError("loop waveform must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))) or np.any(np.diff(time) <= 0):
+        raise ValueError("loop waveform must be finite with increasing time")
+    if time[-1] - time[0] < period:
+        raise ValueError("the loop waveform is shorter than a period")
+    start = time[-1] - period
+    inside = time > start
+    moments = np.concatenate([[start], time[inside]])
+    levels = np.concatenate([[np.interp(start, time, voltage)], voltage[inside]])
+    level = np.sum((levels[1:] + levels[:-1]) / 2 * np.diff(moments)) / period
+    return float(level), float((voltage[-1] - levels[0]) / period)
+
+
+def loop_secant(levels, drifts):
+    """Integrator voltage at which the drift through two (level, drift) points is zero.
+
+    Each point is taken at the end of a run, so that the sense node's lag adds to the drift in
+    proportion to it and leaves the zero in place.
+    """
+    (first, second), (drift_first, drift_second) = levels, drifts
+    if not np.all(np.isfinite([first, second, drift_first, drift_second])):
+        raise ValueError("a loop level or drift is not finite")
+    if first == second or drift_first == drift_second:
+        raise ValueError("two distinct loop levels with distinct drifts are needed")
+    start = first - drift_first * (second - first) / (drift_second - drift_first)
+    if not 0.0 < start < 1.0:
+        raise ValueError(f"the duty loop would start at {start:.3f} V, off the supply range")
+    return float(start)
 
 
 def aperture_delays(workdir, header, netlist, vdd, wire, codes=None, full_comparators=False):

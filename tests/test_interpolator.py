@@ -650,3 +650,68 @@ def test_code_settling_rejects():
         clocks.code_settling(reference, [edges[:7]], plan, [False, True, True])
     with pytest.raises(ValueError):
         clocks.code_settling(reference[reference > 3e-9], [edges], plan, [False, True, False])
+
+
+# duty loop start
+
+def test_loop_drift_known():
+    time = np.linspace(0.0, 1.5e-9, 1501)
+    # 20 mV/ns of drift under a 5 mV ripple at the clock rate, which a whole period averages out
+    voltage = 0.3 + 2e7 * time + 0.005 * np.sin(2 * np.pi * time / PERIOD + 0.3)
+    level, drift = clocks.loop_drift(time, voltage)
+    assert drift == pytest.approx(2e7, rel=1e-3)
+    # the level is the mean over the last period, half a period before the end
+    assert level == pytest.approx(0.3 + 2e7 * (1.5e-9 - PERIOD / 2), abs=1e-5)
+    assert clocks.loop_drift(time, -voltage)[1] == pytest.approx(-2e7, rel=1e-3)
+
+
+@pytest.mark.parametrize("time, voltage", [
+    (np.linspace(0.0, 0.2e-9, 50), np.zeros(50)),
+    (np.linspace(0.0, 1e-9, 50), np.full(49, 0.3)),
+    (np.linspace(1e-9, 0.0, 50), np.zeros(50)),
+    (np.linspace(0.0, 1e-9, 50), np.append(np.zeros(49), np.nan)),
+])
+def test_loop_drift_rejects(time, voltage):
+    with pytest.raises(ValueError):
+        clocks.loop_drift(time, voltage)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_secant_known(order):
+    # drift = 2e9 * (0.362 - v): zero at 0.362 V, from starts on either side in either order
+    starts = (0.34, 0.38)[::order]
+    drifts = [2e9 * (0.362 - start) for start in starts]
+    assert clocks.loop_secant(starts, drifts) == pytest.approx(0.362, abs=1e-9)
+
+
+@pytest.mark.parametrize("starts, drifts", [
+    ((0.34, 0.34), (1e7, -1e7)),
+    ((0.34, 0.38), (1e7, 1e7)),
+    ((0.34, 0.38), (1e7, np.nan)),
+    ((0.34, 0.38), (1e7, 0.99e7)),
+])
+def test_loop_secant_rejects(starts, drifts):
+    with pytest.raises(ValueError):
+        clocks.loop_secant(starts, drifts)
+
+
+def test_read_loop(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("".join(f" {k * 1e-12:.6e}  {0.3 + k * 1e-4:.6e}\n" for k in range(20)))
+    time, voltage = clocks.read_loop(path)
+    assert time[-1] == pytest.approx(19e-12) and voltage[-1] == pytest.approx(0.3019)
+    with pytest.raises(ValueError):
+        clocks.read_loop(CASES / "interp_waves_garbled.txt")
+    with pytest.raises(OSError):
+        clocks.read_loop(tmp_path / "absent.txt")
+
+
+def test_aperture_deck_starts_the_duty_loop():
+    ports = clocks.subckt_ports(NEW_TRACK_HOLD, "track_hold")
+    comparator = (ROOT / "circuits" / "comparator.sp").read_text()
+    deck = clocks.aperture_deck("h.spice", "n.spice", 1, [0, 5], ports, comparator_text=comparator,
+                                loop_start=0.3621)
+    assert ".ic v(xclk.duty_ctl)=0.362100" in deck.splitlines()
+    assert "wrdata loop.txt v(xclk.duty_ctl)" in deck
+    plain = clocks.aperture_deck("h.spice", "n.spice", 1, [0, 5], ports, comparator_text=comparator)
+    assert ".ic" not in plain

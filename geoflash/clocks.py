@@ -64,6 +64,11 @@ CHANGE_LEAD = 50e-12
 EDGE_LAG = 70e-12
 # crossings read at each code: the aperture deck reads both apertures, one a crossing
 READ_SLOTS = 2
+# The aperture deck steps four cells at a time, which disturbs four times as much: on a 50 ps
+# lead and back gap an aperture read 0.68 ps off at tt. It leaves one crossing unread before
+# each change and changes a quarter period after it.
+APERTURE_TRAIL = 1
+APERTURE_LEAD = CHANGE_LEAD + HALF / 2
 # A code that enters another quadrant disturbs the output for about a nanosecond (quad0 switches
 # every cell and a phase changes sign), so it is read only after this many crossings. The code
 # before it leaves its last crossing unread, since the change moves the clock edge that the
@@ -509,11 +514,13 @@ def crosses_quadrant(previous, code):
     return previous // CELLS != code // CELLS
 
 
-def code_schedule(sequence, settle=SETTLE, read=READ_SLOTS, skip=BOUNDARY_SKIP, held=()):
+def code_schedule(sequence, settle=SETTLE, read=READ_SLOTS, skip=BOUNDARY_SKIP, held=(), trail=0,
+                  lead=CHANGE_LEAD):
     """Change instants, read windows and settling spans of every code in sequence.
 
-    The first code is there from time zero and the first change falls after settle. A code holds
-    `read` half periods, and `skip` more when it enters another quadrant or its index is in held.
+    The first code is there from time zero and the first change falls after settle, `lead`
+    before a crossing. A code holds `read` half periods, and `skip` more when it enters another
+    quadrant or its index is in held; `trail` more are left unread before every change.
     A boundary code is read at its end, a held one at its start as an ordinary code. Windows and
     spans are in the time of the clock edges and apertures, a quarter period either side of the
     crossings they hold; a span holds every crossing of its code that may be read.
@@ -525,7 +532,7 @@ def code_schedule(sequence, settle=SETTLE, read=READ_SLOTS, skip=BOUNDARY_SKIP, 
         raise ValueError("an empty code sequence")
     for code in sequence:
         code_bits(code)
-    if read < 1 or skip < 0:
+    if read < 1 or skip < 0 or trail < 0 or not 0 < lead < HALF:
         raise ValueError("a code must read at least one crossing and skip none or more")
     held = set(held)
     if 0 in held:
@@ -536,13 +543,13 @@ def code_schedule(sequence, settle=SETTLE, read=READ_SLOTS, skip=BOUNDARY_SKIP, 
         entering = index > 0 and crosses_quadrant(sequence[index - 1], code)
         leaving = index + 1 < len(sequence) and crosses_quadrant(code, sequence[index + 1])
         count = read + skip if (entering or index in held) else read
-        counts.append(count + leaving)
+        counts.append(count + leaving + trail)
         firsts.append(skip if entering else 0)
-        skipped.append(int(leaving))
+        skipped.append(int(leaving) + trail)
         boundaries.append(entering)
 
-    # the first change lands CHANGE_LEAD before a crossing, at or after the settling time
-    first = settle + (CROSSING_PHASE - CHANGE_LEAD - settle) % HALF
+    # the first change lands a lead before a crossing, at or after the settling time
+    first = settle + (CROSSING_PHASE - lead - settle) % HALF
     starts = [first - counts[0] * HALF]
     for index in range(1, len(sequence)):
         steps = (sequence[index] - sequence[index - 1]) % CODES
@@ -550,7 +557,7 @@ def code_schedule(sequence, settle=SETTLE, read=READ_SLOTS, skip=BOUNDARY_SKIP, 
 
     windows, spans = [], []
     for start, count, first_read, skip in zip(starts, counts, firsts, skipped):
-        edge = start + CHANGE_LEAD + EDGE_LAG
+        edge = start + lead + EDGE_LAG
         windows.append((edge + first_read * HALF - HALF / 2,
                         edge + (first_read + read - 1) * HALF + HALF / 2))
         spans.append((edge - HALF / 2, edge + (count - skip - 1) * HALF + HALF / 2))
@@ -863,7 +870,7 @@ def aperture_delays(workdir, header, netlist, vdd, wire, codes=None, full_compar
     (V, of the sampling switch at the corner) and cpu_s (CPU seconds of both ngspice runs).
     """
     codes = list(range(CODES)) if codes is None else list(codes)
-    schedule = code_schedule(codes)
+    schedule = code_schedule(codes, trail=APERTURE_TRAIL, lead=APERTURE_LEAD)
     waves, threshold, _, cpu = run_aperture_deck(workdir, header, netlist, wire, codes,
                                                  full_comparators, schedule)
     result = aperture_result(waves, threshold, schedule["windows"])

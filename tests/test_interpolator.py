@@ -715,3 +715,19 @@ def test_aperture_deck_starts_the_duty_loop():
     assert "wrdata loop.txt v(xclk.duty_ctl)" in deck
     plain = clocks.aperture_deck("h.spice", "n.spice", 1, [0, 5], ports, comparator_text=comparator)
     assert ".ic" not in plain
+
+
+def test_code_schedule_trailing_crossing_and_lead():
+    lead = clocks.CHANGE_LEAD + clocks.HALF / 2
+    plan = clocks.code_schedule([0, 4, 8], read=2, trail=1, lead=lead)
+    changes, windows, spans = plan["changes"], plan["windows"], plan["spans"]
+    # three crossings a code, the last unread, and every change a lead before the next crossing
+    assert np.diff(changes)[1:] == pytest.approx([3 * clocks.HALF + 4 * STEP], abs=1e-16)
+    assert windows[1][0] == pytest.approx(changes[1] + lead + clocks.EDGE_LAG - clocks.HALF / 2)
+    assert windows[1][1] - windows[1][0] == pytest.approx(2 * clocks.HALF)
+    assert spans[1] == pytest.approx(windows[1])
+    assert changes[2] - windows[1][1] == pytest.approx(clocks.HALF - lead - clocks.EDGE_LAG + clocks.HALF / 2 + 4 * STEP)
+    with pytest.raises(ValueError):
+        clocks.code_schedule([0, 4], lead=clocks.HALF)
+    with pytest.raises(ValueError):
+        clocks.code_schedule([0, 4], trail=-1)

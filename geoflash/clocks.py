@@ -64,9 +64,9 @@ CHANGE_LEAD = 50e-12
 EDGE_LAG = 70e-12
 # crossings read at each code: the aperture deck reads both apertures, one a crossing
 READ_SLOTS = 2
-# The aperture deck steps four cells at a time, which disturbs four times as much: on a 50 ps
-# lead and back gap an aperture read 0.68 ps off at tt. It leaves one crossing unread before
-# each change and changes a quarter period after it.
+# The aperture deck steps four cells at a time, which disturbs four times as much: with a 75 ps
+# lead and a 50 ps back gap an aperture read 0.68 ps off at tt. It leaves one crossing unread
+# before each change and changes a quarter period after it.
 APERTURE_TRAIL = 1
 APERTURE_LEAD = CHANGE_LEAD + HALF / 2
 # A code that enters another quadrant disturbs the output for about a nanosecond (quad0 switches

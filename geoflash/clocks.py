@@ -37,7 +37,7 @@ INPUT_RESISTANCE = 300
 ENABLE_AT = 0.5e-9
 # From the operating point with the clocks gated, the duty loop's integrator starts 60 mV from
 # where it runs at ss_cold and settles with a time constant of about 3.5 ns, so ck_a's duty was
-# still 0.4 % short when the first code was read at 6.5 ns. The deck therefore starts the
+# still 0.5 % short when the first code was read at 6.5 ns. The deck therefore starts the
 # integrator at its running value, found by a secant on its drift at the end of two 2.5 ns runs
 # from two starting values, and reads the first code once the duty loop's sense node (0.33 ns)
 # has followed the enables. At ss_cold this start is 0.7 mV from the running value and ck_a's
@@ -72,7 +72,9 @@ APERTURE_LEAD = CHANGE_LEAD + HALF / 2
 # A code that enters another quadrant disturbs the output for about a nanosecond (quad0 switches
 # every cell and a phase changes sign), so it is read only after this many crossings. The code
 # before it leaves its last crossing unread, since the change moves the clock edge that the
-# crossing is still making (0.18 ps at ff_cold, 47 ps after the crossing).
+# crossing is still making (0.18 ps at ff_cold, 47 ps after the crossing), and so does a code
+# held long, whose last crossing its settling is judged against (a one-cell change 73 ps after
+# a crossing moved its aperture by 0.14 ps at ss_cold).
 BOUNDARY_SKIP = 8
 SETTLED_WITHIN = 0.05e-12
 CODE_EDGE = 20e-12
@@ -520,7 +522,8 @@ def code_schedule(sequence, settle=SETTLE, read=READ_SLOTS, skip=BOUNDARY_SKIP, 
 
     The first code is there from time zero and the first change falls after settle, `lead`
     before a crossing. A code holds `read` half periods, and `skip` more when it enters another
-    quadrant or its index is in held; `trail` more are left unread before every change.
+    quadrant or its index is in held. `trail` crossings are left unread before every change, and
+    at least one before a change into another quadrant and after a code held long.
     A boundary code is read at its end, a held one at its start as an ordinary code. Windows and
     spans are in the time of the clock edges and apertures, a quarter period either side of the
     crossings they hold; a span holds every crossing of its code that may be read.
@@ -542,10 +545,14 @@ def code_schedule(sequence, settle=SETTLE, read=READ_SLOTS, skip=BOUNDARY_SKIP, 
     for index, code in enumerate(sequence):
         entering = index > 0 and crosses_quadrant(sequence[index - 1], code)
         leaving = index + 1 < len(sequence) and crosses_quadrant(code, sequence[index + 1])
-        count = read + skip if (entering or index in held) else read
-        counts.append(count + leaving + trail)
+        long = entering or index in held
+        count = read + skip if long else read
+        # the last crossing before a change into another quadrant, or out of a code held long,
+        # stays unread
+        unread = max(int(leaving or long), trail)
+        counts.append(count + unread)
         firsts.append(skip if entering else 0)
-        skipped.append(int(leaving) + trail)
+        skipped.append(unread)
         boundaries.append(entering)
 
     # the first change lands a lead before a crossing, at or after the settling time

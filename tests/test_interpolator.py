@@ -543,10 +543,12 @@ def test_code_schedule_boundary_and_held_codes():
     assert changes[2] - changes[1] == pytest.approx(3 * clocks.HALF + STEP)
     assert windows[1][1] - windows[1][0] == pytest.approx(2 * clocks.HALF)
     assert spans[1][1] - windows[1][1] == pytest.approx(0.0, abs=1e-18)
-    # code 32 enters quadrant 1 and is read after eight crossings, code 33 from its change on
-    assert changes[3] - changes[2] == pytest.approx(10 * clocks.HALF + STEP)
+    # code 32 enters quadrant 1 and is read after eight crossings, code 33 from its change on,
+    # and both leave their last crossing unread
+    assert changes[3] - changes[2] == pytest.approx(11 * clocks.HALF + STEP)
     assert windows[2][0] - spans[2][0] == pytest.approx(8 * clocks.HALF)
-    assert changes[4] - changes[3] == pytest.approx(10 * clocks.HALF + STEP)
+    assert spans[2][1] == pytest.approx(windows[2][1])
+    assert changes[4] - changes[3] == pytest.approx(11 * clocks.HALF + STEP)
     assert windows[3][0] == pytest.approx(spans[3][0])
     assert spans[3][1] - spans[3][0] == pytest.approx(10 * clocks.HALF)
 

@@ -66,7 +66,8 @@ EDGE_LAG = 70e-12
 READ_SLOTS = 2
 # The aperture deck steps four cells at a time, which disturbs four times as much: with a 75 ps
 # lead and a 50 ps back gap an aperture read 0.68 ps off at tt. It leaves one crossing unread
-# before each change and changes a quarter period after it.
+# before each change, which falls 12.5 ps after that crossing and 112.5 ps ahead of the first
+# crossing read.
 APERTURE_TRAIL = 1
 APERTURE_LEAD = CHANGE_LEAD + HALF / 2
 # A code that enters another quadrant disturbs the output for about a nanosecond (quad0 switches

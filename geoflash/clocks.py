@@ -35,11 +35,49 @@ INPUT_COMMON_MODE = 0.12
 INPUT_RESISTANCE = 300
 # the lane releases reset, and with it the preloaded clock enables, at 0.5 ns
 ENABLE_AT = 0.5e-9
-# the duty loop is settled 6 ns after the clocks start, so the first code is timed after that
-SETTLE = 26 * PERIOD
-# the interpolator glitches for one period after quad0 toggles, so every code is measured
-# in its last period, which starts a period and a half after the change
-PERIODS_PER_CODE = 2.5
+# From the operating point with the clocks gated, the duty loop's integrator starts 60 mV from
+# where it runs at ss_cold and settles with a time constant of about 3.5 ns, so ck_a's duty was
+# still 0.5 % short when the first code was read at 6.5 ns. The deck therefore starts the
+# integrator at its running value, found by a secant on its drift at the end of two 2.5 ns runs
+# from two starting values, and reads the first code once the duty loop's sense node (0.33 ns)
+# has followed the enables. At ss_cold this start is 0.7 mV from the running value and ck_a's
+# duty is within 0.01 % of it from 2.5 ns on.
+DUTY_NODE = "duty_ctl"
+LOOP_STARTS = (0.35, 0.38)
+LOOP_RUN = 10 * PERIOD
+LOOP_MARKER = "duty loop deck complete"
+SETTLE = 12 * PERIOD
+# Every code holds a whole number of half periods, one crossing of the interpolator output each,
+# and changes CHANGE_LEAD before the crossing that follows. The schedule moves on by the nominal
+# step for every code it steps, so that each change keeps its place between two crossings.
+HALF = PERIOD / 2
+# A crossing of the interpolator output follows the bench I clock's rising edge at code 0 by
+# 88.7 ps at ss_cold and 68.4 ps at ff_cold, modulo half a period. The phase is set near the
+# slow corner, where a step settles slowest.
+CROSSING_PHASE = 85e-12
+# At ss_cold the first crossing after a one-cell step is within 0.04 ps of its final delay 44 ps
+# after the change (0.14 ps at 33 ps at tt), while a change up to about 70 ps after a crossing
+# still moves the clock edge that the crossing is making by up to 0.1 ps (the driver takes 83 ps
+# there). The lead splits the half period between the two.
+CHANGE_LEAD = 50e-12
+# from a crossing to the sampler clock edges and apertures it makes: 47 to 99 ps over the corners
+EDGE_LAG = 70e-12
+# crossings read at each code: the aperture deck reads both apertures, one a crossing
+READ_SLOTS = 2
+# The aperture deck steps four cells at a time, which disturbs four times as much: with a 75 ps
+# lead and a 50 ps back gap an aperture read 0.68 ps off at tt. It leaves one crossing unread
+# before each change, which falls 12.5 ps after that crossing and 112.5 ps ahead of the first
+# crossing read.
+APERTURE_TRAIL = 1
+APERTURE_LEAD = CHANGE_LEAD + HALF / 2
+# A code that enters another quadrant disturbs the output for about a nanosecond (quad0 switches
+# every cell and a phase changes sign), so it is read only after this many crossings. The code
+# before it leaves its last crossing unread, since the change moves the clock edge that the
+# crossing is still making (0.18 ps at ff_cold, 47 ps after the crossing), and so does a code
+# held long, whose last crossing its settling is judged against (a one-cell change 73 ps after
+# a crossing moved its aperture by 0.14 ps at ss_cold).
+BOUNDARY_SKIP = 8
+SETTLED_WITHIN = 0.05e-12
 CODE_EDGE = 20e-12
 TIME_STEP = 2e-12
 # 1 Gohm on every node: with the interlocked track-and-holds at rest (both ckb low) the cold
@@ -247,9 +285,7 @@ def code_delays(reference, edges, windows, period=PERIOD):
     edges = np.asarray(edges, dtype=float)
     delays = []
     for number, (start, stop) in enumerate(windows):
-        # an edge a hair before the window's start belongs to the same code, so the window
-        # reaches back a quarter period, still three quarters of a period after the change
-        inside = edges[(edges >= start - period / 4) & (edges < stop)]
+        inside = edges[(edges >= start) & (edges < stop)]
         if inside.size == 0:
             raise ValueError(f"no measured edge in window {number}")
         edge = inside[-1]
@@ -477,19 +513,73 @@ def code_bits(code):
     return [quad >> 1, quad & 1] + [1 if j < count else 0 for j in range(CELLS)]
 
 
-def code_start(index, settle=SETTLE, periods=PERIODS_PER_CODE):
-    return settle + index * periods * PERIOD
+def crosses_quadrant(previous, code):
+    return previous // CELLS != code // CELLS
 
 
-def code_windows(count, settle=SETTLE, periods=PERIODS_PER_CODE):
-    """Measuring window of every code: its last period, which begins (periods - 1) periods after
-    the code changed."""
-    return [(code_start(index, settle, periods) + (periods - 1) * PERIOD,
-             code_start(index + 1, settle, periods)) for index in range(count)]
+def code_schedule(sequence, settle=SETTLE, read=READ_SLOTS, skip=BOUNDARY_SKIP, held=(), trail=0,
+                  lead=CHANGE_LEAD):
+    """Change instants, read windows and settling spans of every code in sequence.
+
+    The first code is there from time zero and the first change falls after settle, `lead`
+    before a crossing. A code holds `read` half periods, and `skip` more when it enters another
+    quadrant or its index is in held. `trail` crossings are left unread before every change, and
+    at least one before a change into another quadrant and after a code held long.
+    A boundary code is read at its end, a held one at its start as an ordinary code. Windows and
+    spans are in the time of the clock edges and apertures, a quarter period either side of the
+    crossings they hold; a span holds every crossing of its code that may be read.
+    Returns a dict: changes (s, the first at zero), windows, spans, boundary and held (a flag a
+    code) and stop (s, the end of the last window).
+    """
+    sequence = [int(code) for code in sequence]
+    if not sequence:
+        raise ValueError("an empty code sequence")
+    for code in sequence:
+        code_bits(code)
+    if read < 1 or skip < 0 or trail < 0 or not 0 < lead < HALF:
+        raise ValueError("a code must read at least one crossing and skip none or more")
+    held = set(held)
+    if 0 in held:
+        raise ValueError("the first code is held by the settling time")
+
+    counts, firsts, skipped, boundaries = [], [], [], []
+    for index, code in enumerate(sequence):
+        entering = index > 0 and crosses_quadrant(sequence[index - 1], code)
+        leaving = index + 1 < len(sequence) and crosses_quadrant(code, sequence[index + 1])
+        long = entering or index in held
+        count = read + skip if long else read
+        # the last crossing before a change into another quadrant, or out of a code held long,
+        # stays unread
+        unread = max(int(leaving or long), trail)
+        counts.append(count + unread)
+        firsts.append(skip if entering else 0)
+        skipped.append(unread)
+        boundaries.append(entering)
+
+    # the first change lands a lead before a crossing, at or after the settling time
+    first = settle + (CROSSING_PHASE - lead - settle) % HALF
+    starts = [first - counts[0] * HALF]
+    for index in range(1, len(sequence)):
+        steps = (sequence[index] - sequence[index - 1]) % CODES
+        starts.append(starts[-1] + counts[index - 1] * HALF + steps * PERIOD / CODES)
+
+    windows, spans = [], []
+    for start, count, first_read, skip in zip(starts, counts, firsts, skipped):
+        edge = start + lead + EDGE_LAG
+        windows.append((edge + first_read * HALF - HALF / 2,
+                        edge + (first_read + read - 1) * HALF + HALF / 2))
+        spans.append((edge - HALF / 2, edge + (count - skip - 1) * HALF + HALF / 2))
+    return {"changes": np.array([0.0] + starts[1:]), "windows": windows, "spans": spans,
+            "boundary": np.array(boundaries),
+            "held": np.array([index in held for index in range(len(sequence))]),
+            "stop": windows[-1][1]}
 
 
-def code_source_lines(sequence, settle=SETTLE, periods=PERIODS_PER_CODE):
-    """Interpolator control sources, one logic output of about 1 kohm a bit."""
+def code_source_lines(sequence, changes):
+    """Interpolator control sources, one logic output of about 1 kohm a bit, each change centred
+    on its instant."""
+    if len(changes) != len(sequence):
+        raise ValueError("one change instant a code is needed")
     names = ["pi_quad1", "pi_quad0"] + [f"pi_therm{j}" for j in range(CELLS)]
     levels = np.array([code_bits(code) for code in sequence])
     lines = []
@@ -497,9 +587,9 @@ def code_source_lines(sequence, settle=SETTLE, periods=PERIODS_PER_CODE):
         points = [f"0 {{{levels[0, column]}*vdd}}"]
         for index in range(1, len(sequence)):
             if levels[index, column] != levels[index - 1, column]:
-                start = code_start(index, settle, periods)
-                points.append(f"{start - CODE_EDGE:.6e} {{{levels[index - 1, column]}*vdd}}")
-                points.append(f"{start:.6e} {{{levels[index, column]}*vdd}}")
+                middle = changes[index]
+                points.append(f"{middle - CODE_EDGE / 2:.6e} {{{levels[index - 1, column]}*vdd}}")
+                points.append(f"{middle + CODE_EDGE / 2:.6e} {{{levels[index, column]}*vdd}}")
         lines.append(f"v{name} {name}_src 0 pwl(" + " ".join(points) + ")")
         lines.append(f"r{name} {name}_src {name} 1k")
     return lines
@@ -508,10 +598,13 @@ def code_source_lines(sequence, settle=SETTLE, periods=PERIODS_PER_CODE):
 # aperture deck
 
 def aperture_deck(header, netlist, wire, sequence, track_hold_ports, full_comparators=False,
-                  comparator_text=None, settle=SETTLE, periods=PERIODS_PER_CODE, time_step=TIME_STEP,
-                  options=OPTIONS):
-    """Text of the deck that clocks two T/Hs from the interpolator and clock driver."""
-    stop = code_start(len(sequence), settle, periods)
+                  comparator_text=None, schedule=None, time_step=TIME_STEP, options=OPTIONS,
+                  loop_start=None, marker=APERTURE_MARKER):
+    """Text of the deck that clocks two T/Hs from the interpolator and clock driver, with the
+    duty loop's integrator started at loop_start (V) when given."""
+    schedule = code_schedule(sequence) if schedule is None else schedule
+    stop = schedule["stop"]
+    settled = schedule["windows"][0][0]
     interlocked = "gate" in track_hold_ports and "lock" in track_hold_ports
     therm = " ".join(f"pi_therm{j}" for j in range(CELLS))
     lines = [
@@ -539,7 +632,7 @@ def aperture_deck(header, netlist, wire, sequence, track_hold_ports, full_compar
         "* bench quadrature clocks",
     ]
     lines += quadrature_source_lines()
-    lines += ["", "* interpolator code"] + code_source_lines(sequence, settle, periods)
+    lines += ["", "* interpolator code"] + code_source_lines(sequence, schedule["changes"])
     lines += [
         "",
         "* interpolator and clock driver with the wires of rx_afe",
@@ -600,13 +693,19 @@ def aperture_deck(header, netlist, wire, sequence, track_hold_ports, full_compar
         "",
         ".save v(ckip_src) v(ckin_src) v(ck_a) v(ck_b) v(ckb_a) v(ckb_b) i(vdd)",
         f".save {gate_a} {gate_b} v(hold_ap) v(hold_an) v(hold_bp) v(hold_bn)",
+        f".save v(xclk.{DUTY_NODE})",
+    ]
+    if loop_start is not None:
+        lines.append(f".ic v(xclk.{DUTY_NODE})={loop_start:.6f}")
+    lines += [
         f".tran {time_step:g} {stop:.6e}",
         f".options {options}",
         ".control",
         "run",
         "wrdata waves.txt " + " ".join(vectors),
-        f"meas tran supply_current avg i(vdd) from={settle:.6e} to={stop:.6e}",
-        f"echo {APERTURE_MARKER}",
+        f"wrdata loop.txt v(xclk.{DUTY_NODE})",
+        f"meas tran supply_current avg i(vdd) from={settled:.6e} to={stop:.6e}",
+        f"echo {marker}",
         ".endc",
         ".end",
         "",
@@ -680,7 +779,7 @@ def switch_threshold(workdir, header, fins):
 
 
 def run_aperture_deck(workdir, header, netlist, wire, sequence, full_comparators=False,
-                      settle=SETTLE, periods=PERIODS_PER_CODE, time_step=TIME_STEP, options=OPTIONS):
+                      schedule=None, time_step=TIME_STEP, options=OPTIONS):
     """Build and run the aperture deck; return its waves, threshold, log and CPU seconds."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -695,13 +794,81 @@ def run_aperture_deck(workdir, header, netlist, wire, sequence, full_comparators
     except ValueError:
         track_hold_text = TRACK_HOLD.read_text()
         ports = subckt_ports(track_hold_text, "track_hold")
-    threshold, threshold_cpu = switch_threshold(workdir, header, switch_fins(track_hold_text))
-    deck = aperture_deck(header, netlist, wire, sequence, ports, full_comparators,
-                         None if full_comparators else netlist_text, settle, periods, time_step, options)
+    if f" {DUTY_NODE} " not in " ".join(subckt_lines(netlist_text, "clock_driver")) + " ":
+        raise ValueError(f"clock_driver has no node {DUTY_NODE} to start the duty loop at")
+    threshold, cpu = switch_threshold(workdir, header, switch_fins(track_hold_text))
+    comparator_text = None if full_comparators else netlist_text
+
+    # duty loop start
+    levels, drifts = [], []
+    for number, start in enumerate(LOOP_STARTS):
+        probe = {"changes": np.array([0.0]), "windows": [(0.0, LOOP_RUN)], "stop": LOOP_RUN}
+        name = f"loop{number}.sp"
+        (workdir / name).write_text(aperture_deck(header, netlist, wire, sequence[:1], ports, full_comparators,
+                                                  comparator_text, probe, time_step, options, start,
+                                                  LOOP_MARKER))
+        _, loop_cpu = run_ngspice(workdir, name, LOOP_MARKER)
+        cpu += loop_cpu
+        level, drift = loop_drift(*read_loop(workdir / "loop.txt"))
+        levels.append(level)
+        drifts.append(drift)
+    start = loop_secant(levels, drifts)
+
+    deck = aperture_deck(header, netlist, wire, sequence, ports, full_comparators, comparator_text,
+                         schedule, time_step, options, start)
     (workdir / "aperture.sp").write_text(deck)
-    log, cpu = run_ngspice(workdir, "aperture.sp", APERTURE_MARKER)
+    log, deck_cpu = run_ngspice(workdir, "aperture.sp", APERTURE_MARKER)
     waves = read_waves(workdir / "waves.txt", WAVE_NAMES)
-    return waves, threshold, log, cpu + threshold_cpu
+    waves["loop"] = read_loop(workdir / "loop.txt")[1]
+    waves["loop_start"] = start
+    return waves, threshold, log, cpu + deck_cpu
+
+
+def read_loop(path):
+    """Time and voltage of the duty loop's integrator from the deck's loop file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"unreadable loop file {path}: {error}") from error
+    if data.shape[1] != 2 or data.shape[0] < 10:
+        raise ValueError(f"{path} holds {data.shape} values, not one vector")
+    return data[:, 0], data[:, 1]
+
+
+def loop_drift(time, voltage, period=PERIOD):
+    """Mean level (V) and slope (V/s) of the integrator over the last clock period, which
+    averages out its ripple."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or time.shape != voltage.shape or time.size < 2:
+        raise ValueError("loop waveform must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))) or np.any(np.diff(time) <= 0):
+        raise ValueError("loop waveform must be finite with increasing time")
+    if time[-1] - time[0] < period:
+        raise ValueError("the loop waveform is shorter than a period")
+    start = time[-1] - period
+    inside = time > start
+    moments = np.concatenate([[start], time[inside]])
+    levels = np.concatenate([[np.interp(start, time, voltage)], voltage[inside]])
+    level = np.sum((levels[1:] + levels[:-1]) / 2 * np.diff(moments)) / period
+    return float(level), float((voltage[-1] - levels[0]) / period)
+
+
+def loop_secant(levels, drifts):
+    """Integrator voltage at which the drift through two (level, drift) points is zero.
+
+    Each point is taken at the end of a run, so that the sense node's lag adds to the drift in
+    proportion to it and leaves the zero in place.
+    """
+    (first, second), (drift_first, drift_second) = levels, drifts
+    if not np.all(np.isfinite([first, second, drift_first, drift_second])):
+        raise ValueError("a loop level or drift is not finite")
+    if first == second or drift_first == drift_second:
+        raise ValueError("two distinct loop levels with distinct drifts are needed")
+    start = first - drift_first * (second - first) / (drift_second - drift_first)
+    if not 0.0 < start < 1.0:
+        raise ValueError(f"the duty loop would start at {start:.3f} V, off the supply range")
+    return float(start)
 
 
 def aperture_delays(workdir, header, netlist, vdd, wire, codes=None, full_comparators=False):
@@ -711,9 +878,10 @@ def aperture_delays(workdir, header, netlist, vdd, wire, codes=None, full_compar
     (V, of the sampling switch at the corner) and cpu_s (CPU seconds of both ngspice runs).
     """
     codes = list(range(CODES)) if codes is None else list(codes)
+    schedule = code_schedule(codes, trail=APERTURE_TRAIL, lead=APERTURE_LEAD)
     waves, threshold, _, cpu = run_aperture_deck(workdir, header, netlist, wire, codes,
-                                                 full_comparators)
-    result = aperture_result(waves, threshold, code_windows(len(codes)))
+                                                 full_comparators, schedule)
+    result = aperture_result(waves, threshold, schedule["windows"])
     result.update(codes=np.array(codes), threshold=threshold, cpu_s=cpu, vdd=vdd)
     return result
 
@@ -729,6 +897,67 @@ def aperture_result(waves, threshold, windows):
     delay_a, delay_b, skew = aperture_figures(reference, apertures_a, apertures_b, windows)
     return {"delay_a": delay_a, "delay_b": delay_b, "skew": skew}
 
+
+
+# settling after a code step
+
+def settled_after(moments, values, change, within=SETTLED_WITHIN):
+    """Time after change of the last value farther than `within` from the last one, zero if none:
+    every later value stays within it."""
+    moments = np.asarray(moments, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if moments.ndim != 1 or moments.shape != values.shape or moments.size < 2:
+        raise ValueError("settling needs two or more values, one an instant")
+    if not (np.all(np.isfinite(moments)) and np.all(np.isfinite(values))):
+        raise ValueError("a settling value is not finite")
+    if np.any(np.diff(moments) <= 0) or moments[0] < change:
+        raise ValueError("instants must increase and follow the change")
+    far = np.nonzero(np.abs(values - values[-1]) > within)[0]
+    return float(moments[far[-1]] - change) if far.size else 0.0
+
+
+def span_delays(reference, edges, span, period=PERIOD):
+    """Instants of the edges in a span and their delays after the reference edge before each,
+    kept within half a period of the last delay."""
+    reference = np.asarray(reference, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= span[0]) & (edges < span[1])]
+    if inside.size < 2:
+        raise ValueError(f"{inside.size} edges in a settling span")
+    delays = []
+    for edge in inside:
+        before = reference[reference <= edge]
+        if before.size == 0:
+            raise ValueError("no reference edge before a settling edge")
+        delays.append((edge - before[-1]) % period)
+    delays = np.array(delays)
+    return inside, delays[-1] + (delays - delays[-1] + period / 2) % period - period / 2
+
+
+def code_settling(reference, edge_sets, schedule, flags, period=PERIOD):
+    """Worst settling time and earliest read after a change, over the flagged codes.
+
+    For each flagged code and each set of edges, the settling time runs from the change to the
+    last edge in the code's span whose delay lies farther than SETTLED_WITHIN from the delay of
+    its last edge; the read time runs from the change to the first edge in the code's window.
+    Every edge read is settled when the settling time is the shorter.
+    """
+    indexes = np.nonzero(np.asarray(flags, dtype=bool))[0]
+    if indexes.size == 0:
+        raise ValueError("no code to judge the settling on")
+    settle, read = 0.0, np.inf
+    for index in indexes:
+        change = schedule["changes"][index]
+        start, stop = schedule["windows"][index]
+        for edges in edge_sets:
+            edges = np.asarray(edges, dtype=float)
+            moments, delays = span_delays(reference, edges, schedule["spans"][index], period)
+            settle = max(settle, settled_after(moments, delays, change))
+            inside = edges[(edges >= start) & (edges < stop)]
+            if inside.size == 0:
+                raise ValueError(f"no edge in the window of code index {index}")
+            read = min(read, float(inside[0] - change))
+    return settle, read
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write or check circuits/phase_interp.sp")

@@ -374,12 +374,19 @@ def test_aperture_deck_connects_both_versions():
 # whole bench extraction on synthetic waveforms
 
 def steady_edges(bench, offset):
-    """Edges a period apart, each moved by the change of offset(code) at a code change."""
-    def code_at(moment):
-        index = int((moment - clocks.code_start(0)) // (clocks.PERIODS_PER_CODE * PERIOD))
-        return bench.SEQUENCE[min(max(index, 0), len(bench.SEQUENCE) - 1)]
+    """Edges a period apart, each moved by the change of offset(code) at a code change.
 
-    stop = bench.windows()[-1][1]
+    An edge belongs to the last code whose change precedes it by more than the lead, the lag
+    and less a quarter period, as the schedule's windows place it.
+    """
+    changes = bench.schedule()["changes"]
+    reach = clocks.CHANGE_LEAD + clocks.EDGE_LAG - clocks.HALF / 2
+
+    def code_at(moment):
+        index = np.searchsorted(changes, moment - reach, side="right") - 1
+        return bench.SEQUENCE[max(index, 0)]
+
+    stop = bench.schedule()["stop"]
     current = bench.SEQUENCE[0]
     edges = [PERIOD + offset(current) % PERIOD]
     while edges[-1] < stop:
@@ -402,14 +409,19 @@ def clock_from_edges(time, rises, falls, vdd=0.7, edge=20e-12):
     return vdd * wave
 
 
-def synthetic_waves(bench, step=2.1e-12, insertion=70e-12, duty=0.51, skew_b=1.5e-12, gate_delay=9e-12):
+# ck_a falls 20 ps ahead of the edge phase that the schedule expects, so that its aperture and the
+# 19 ps that the 2.1 ps steps gain on the nominal step over the sweep stay inside every window
+INSERTION = (clocks.CROSSING_PHASE + clocks.EDGE_LAG - 20e-12) % PERIOD
+
+
+def synthetic_waves(bench, step=2.1e-12, insertion=INSERTION, duty=0.51, skew_b=1.5e-12, gate_delay=9e-12):
     """Waves of the aperture deck with known timing, 0.5 ps apart.
 
     ck_a falls at the insertion delay plus the code's steps and is high for `duty` of a period;
     ck_b falls half a period before ck_a plus skew_b. Each switch gate is 0.7 V and low for half
     a period, centred crossing gate_delay after its clock's fall, and the hold nodes sit at 0.12 V.
     """
-    stop = bench.windows()[-1][1]
+    stop = bench.schedule()["stop"]
     time = np.arange(0.0, stop, 0.5e-12)
     clock_i = np.sin(2 * np.pi * (time - PERIOD) / PERIOD) * (time >= PERIOD)
 
@@ -431,9 +443,9 @@ def synthetic_waves(bench, step=2.1e-12, insertion=70e-12, duty=0.51, skew_b=1.5
 
 def test_bench_figures_known_answer():
     bench = load_bench()
-    step, insertion = 2.1e-12, 70e-12
+    step, insertion = 2.1e-12, INSERTION
     waves = synthetic_waves(bench, step, insertion)
-    figures = bench.figures(waves, 0.7, 0.25, bench.windows())
+    figures = bench.figures(waves, 0.7, 0.25, bench.schedule())
     assert figures["step_max_ps"] == pytest.approx(step * 1e12, abs=0.02)
     wrap = (PERIOD - 127 * step) * 1e12
     assert figures["step_min_ps"] == pytest.approx(min(wrap, step * 1e12), abs=0.02)
@@ -447,22 +459,34 @@ def test_bench_figures_known_answer():
     aperture = insertion + 9e-12 - (0.5 - 0.33 / 0.7) * 20e-12
     assert figures["aperture_delay_code0_a_ps"] == pytest.approx(aperture * 1e12, abs=0.02)
     assert figures["aperture_delay_code0_b_ps"] == pytest.approx(
-        (aperture + PERIOD / 2 + 1.5e-12) * 1e12, abs=0.02)
+        ((aperture + PERIOD / 2 + 1.5e-12) % PERIOD) * 1e12, abs=0.02)
     assert figures["aperture_skew_ps"] == pytest.approx(1.5, abs=0.02)
     assert figures["aperture_step_max_ps"] == pytest.approx(step * 1e12, abs=0.02)
     assert figures["aperture_span_ps"] == pytest.approx(127 * step * 1e12, abs=0.05)
     assert figures["aperture_after_ck_ps"] == pytest.approx((aperture - insertion) * 1e12, abs=0.02)
     assert figures["duty_settled_ns"] == pytest.approx(0.0)
+    # Nothing settles in the synthetic waves. Held code 16 is read a lead and a lag after its
+    # change, plus how far its aperture trails the schedule's own edge phase, and a boundary
+    # code eight crossings later.
+    assert figures["code_settle_ps"] == figures["boundary_settle_ps"] == 0.0
+    trail = aperture + 16 * (step - PERIOD / clocks.CODES) - clocks.CROSSING_PHASE - clocks.EDGE_LAG
+    trail = (trail + clocks.HALF / 2) % clocks.HALF - clocks.HALF / 2
+    # B's aperture, 1.5 ps later in its half period, may be the first read
+    assert figures["code_read_ps"] == pytest.approx((clocks.CHANGE_LEAD + clocks.EDGE_LAG + trail) * 1e12 + 0.75,
+                                                    abs=0.8)
+    assert figures["boundary_read_ps"] - figures["code_read_ps"] == pytest.approx(
+        clocks.BOUNDARY_SKIP * clocks.HALF * 1e12, abs=10.0)
 
 
 def test_bench_figures_swapped_clock_moves():
     bench = load_bench()
     waves = synthetic_waves(bench)
-    right = bench.figures(waves, 0.7, 0.25, bench.windows())
+    right = bench.figures(waves, 0.7, 0.25, bench.schedule())
     # timing against the falling edge of the I clock moves the delay by half a period
     waves["clock_i"] = -waves["clock_i"]
-    wrong = bench.figures(waves, 0.7, 0.25, bench.windows())
-    assert wrong["delay_code0_ps"] - right["delay_code0_ps"] == pytest.approx(125.0, abs=0.02)
+    wrong = bench.figures(waves, 0.7, 0.25, bench.schedule())
+    moved = (wrong["delay_code0_ps"] - right["delay_code0_ps"]) % (PERIOD * 1e12)
+    assert moved == pytest.approx(125.0, abs=0.02)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -491,15 +515,221 @@ def test_read_waves_garbled_fails():
         clocks.read_waves(CASES / "interp_waves_missing.txt", ("a", "b"))
 
 
-def test_code_delays_takes_an_edge_a_hair_before_its_window():
-    period = clocks.PERIOD
-    reference = np.arange(0, 10) * period
-    # the second period of each code is its window; the second code's edge falls 0.01 ps early
-    windows = [(period, 2 * period), (3 * period, 4 * period)]
-    edges = np.array([period + 30e-12, 3 * period - 0.01e-12])
-    delays = clocks.code_delays(reference, edges, windows)
-    assert delays[0] == pytest.approx(30e-12)
-    assert delays[1] == pytest.approx(period - 0.01e-12)
-    # an edge half a period early belongs to the code's first period, so the window stays empty
+# code schedule
+
+def test_code_schedule_places_changes_between_crossings():
+    plan = clocks.code_schedule([0, 1, 2, 5], settle=10 * PERIOD, read=3)
+    changes = plan["changes"]
+    assert changes[0] == 0.0
+    # the first change leads a crossing of code 1, one nominal step after code 0's
+    lead = (changes[1] + clocks.CHANGE_LEAD - clocks.CROSSING_PHASE - STEP) % clocks.HALF
+    assert min(lead, clocks.HALF - lead) == pytest.approx(0.0, abs=1e-16)
+    assert changes[1] >= 10 * PERIOD
+    assert np.diff(changes)[1:] == pytest.approx([3 * clocks.HALF + STEP, 3 * clocks.HALF + 3 * STEP], abs=1e-16)
+    # each window holds three crossings' edges, a quarter period clear of the neighbours'
+    for change, (start, stop) in zip(changes[1:], plan["windows"][1:]):
+        assert start == pytest.approx(change + clocks.CHANGE_LEAD + clocks.EDGE_LAG - clocks.HALF / 2)
+        assert stop - start == pytest.approx(3 * clocks.HALF)
+    assert plan["stop"] == plan["windows"][-1][1]
+    assert not plan["boundary"].any() and not plan["held"].any()
+
+
+def test_code_schedule_boundary_and_held_codes():
+    plan = clocks.code_schedule([30, 31, 32, 33, 34], read=2, skip=8, held=[3])
+    changes, windows, spans = plan["changes"], plan["windows"], plan["spans"]
+    assert list(plan["boundary"]) == [False, False, True, False, False]
+    assert list(plan["held"]) == [False, False, False, True, False]
+    # code 31 holds a third crossing and leaves it unread
+    assert changes[2] - changes[1] == pytest.approx(3 * clocks.HALF + STEP)
+    assert windows[1][1] - windows[1][0] == pytest.approx(2 * clocks.HALF)
+    assert spans[1][1] - windows[1][1] == pytest.approx(0.0, abs=1e-18)
+    # code 32 enters quadrant 1 and is read after eight crossings, code 33 from its change on,
+    # and both leave their last crossing unread
+    assert changes[3] - changes[2] == pytest.approx(11 * clocks.HALF + STEP)
+    assert windows[2][0] - spans[2][0] == pytest.approx(8 * clocks.HALF)
+    assert spans[2][1] == pytest.approx(windows[2][1])
+    assert changes[4] - changes[3] == pytest.approx(11 * clocks.HALF + STEP)
+    assert windows[3][0] == pytest.approx(spans[3][0])
+    assert spans[3][1] - spans[3][0] == pytest.approx(10 * clocks.HALF)
+
+
+def test_code_schedule_wrap_moves_one_step():
+    plan = clocks.code_schedule([126, 127, 0, 1], read=3)
+    assert list(plan["boundary"]) == [False, False, True, False]
+    assert plan["changes"][2] - plan["changes"][1] == pytest.approx(4 * clocks.HALF + STEP)
+
+
+@pytest.mark.parametrize("sequence, arguments", [
+    ([], {}),
+    ([0, 128], {}),
+    ([0, 1], {"read": 0}),
+    ([0, 1], {"skip": -1}),
+    ([0, 1], {"held": [0]}),
+])
+def test_code_schedule_rejects(sequence, arguments):
     with pytest.raises(ValueError):
-        clocks.code_delays(reference, np.array([period + 30e-12, 2.5 * period]), windows)
+        clocks.code_schedule(sequence, **arguments)
+
+
+def test_code_source_lines_centre_each_change():
+    lines = clocks.code_source_lines([31, 32], [0.0, 5e-9])
+    quad0 = next(line for line in lines if line.startswith("vpi_quad0 "))
+    times, levels = pwl_points(quad0)
+    assert times == pytest.approx([0.0, 5e-9 - clocks.CODE_EDGE / 2, 5e-9 + clocks.CODE_EDGE / 2])
+    assert levels == ["{0*vdd}", "{0*vdd}", "{1*vdd}"]
+    therm30 = next(line for line in lines if line.startswith("vpi_therm30 "))
+    assert pwl_points(therm30)[1] == ["{1*vdd}", "{1*vdd}", "{0*vdd}"]
+    with pytest.raises(ValueError):
+        clocks.code_source_lines([31, 32], [0.0])
+
+
+# settling after a code step
+
+def test_settled_after_known():
+    moments = 1e-9 + np.arange(6) * 125e-12
+    # 0.3, 0.08, 0.06, -0.02, 0.01 and 0 ps from the last: the 0.06 ps at 250 ps is the last far one
+    values = 20e-12 + np.array([0.3, 0.08, 0.06, -0.02, 0.01, 0.0]) * 1e-12
+    assert clocks.settled_after(moments, values, 1e-9) == pytest.approx(250e-12)
+    assert clocks.settled_after(moments, values, 1e-9, within=0.1e-12) == pytest.approx(0.0)
+    assert clocks.settled_after(moments, values, 0.9e-9, within=0.07e-12) == pytest.approx(100e-12 + 125e-12)
+
+
+@pytest.mark.parametrize("moments, values, change", [
+    ([1e-9], [1e-12], 0.0),
+    ([1e-9, 2e-9], [1e-12], 0.0),
+    ([1e-9, 2e-9], [1e-12, np.nan], 0.0),
+    ([2e-9, 1e-9], [1e-12, 1e-12], 0.0),
+    ([1e-9, 2e-9], [1e-12, 1e-12], 1.5e-9),
+])
+def test_settled_after_rejects(moments, values, change):
+    with pytest.raises(ValueError):
+        clocks.settled_after(moments, values, change)
+
+
+def settling_plan():
+    """Two held codes, each with one change and a span of six edges, a period apart."""
+    changes = np.array([0.0, 2e-9, 5e-9])
+    spans = [(0.0, 1e-9), (2e-9, 4e-9), (5e-9, 7e-9)]
+    windows = [(0.0, 1e-9), (2e-9, 2.6e-9), (5e-9, 5.6e-9)]
+    return {"changes": changes, "spans": spans, "windows": windows}
+
+
+def settling_edges(tails):
+    """Edges 30 ps after the reference in every period of codes 1 and 2, each code's first edges
+    off by its tail (ps), read 100 ps after the change."""
+    edges = []
+    for start, tail in zip((2e-9, 5e-9), tails):
+        for number in range(6):
+            edges.append(start + 100e-12 + number * PERIOD + (tail[number] if number < len(tail) else 0.0) * 1e-12)
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_settling_worst_in_both_orders(order):
+    reference = np.arange(0, 40) * PERIOD + 70e-12
+    tails = [[0.4, 0.2, 0.06], [0.5, 0.03]][::order]
+    edges = settling_edges(tails)
+    plan = settling_plan()
+    flags = [False, True, True]
+    settle, read = clocks.code_settling(reference, [edges], plan, flags)
+    # the edge 0.06 ps off, two periods after the first read of its code, is the last far one
+    assert settle == pytest.approx(100e-12 + 2 * PERIOD + 0.06e-12, abs=1e-16)
+    # the earliest read is the first edge of the code whose first edge is 0.4 ps late
+    assert read == pytest.approx(100.4e-12, abs=1e-16)
+    # a second set of edges that settles later sets the figure
+    later = settling_edges([[0.0], [0.0, 0.0, 0.0, 0.2]])
+    settle, _ = clocks.code_settling(reference, [edges, later], plan, flags)
+    assert settle == pytest.approx(100e-12 + 3 * PERIOD + 0.2e-12, abs=1e-16)
+
+
+def test_code_settling_rejects():
+    reference = np.arange(0, 40) * PERIOD + 70e-12
+    edges = settling_edges([[0.0], [0.0]])
+    plan = settling_plan()
+    with pytest.raises(ValueError):
+        clocks.code_settling(reference, [edges], plan, [False, False, False])
+    with pytest.raises(ValueError):
+        clocks.code_settling(reference, [edges[:7]], plan, [False, True, True])
+    with pytest.raises(ValueError):
+        clocks.code_settling(reference[reference > 3e-9], [edges], plan, [False, True, False])
+
+
+# duty loop start
+
+def test_loop_drift_known():
+    time = np.linspace(0.0, 1.5e-9, 1501)
+    # 20 mV/ns of drift under a 5 mV ripple at the clock rate, which a whole period averages out
+    voltage = 0.3 + 2e7 * time + 0.005 * np.sin(2 * np.pi * time / PERIOD + 0.3)
+    level, drift = clocks.loop_drift(time, voltage)
+    assert drift == pytest.approx(2e7, rel=1e-3)
+    # the level is the mean over the last period, half a period before the end
+    assert level == pytest.approx(0.3 + 2e7 * (1.5e-9 - PERIOD / 2), abs=1e-5)
+    assert clocks.loop_drift(time, -voltage)[1] == pytest.approx(-2e7, rel=1e-3)
+
+
+@pytest.mark.parametrize("time, voltage", [
+    (np.linspace(0.0, 0.2e-9, 50), np.zeros(50)),
+    (np.linspace(0.0, 1e-9, 50), np.full(49, 0.3)),
+    (np.linspace(1e-9, 0.0, 50), np.zeros(50)),
+    (np.linspace(0.0, 1e-9, 50), np.append(np.zeros(49), np.nan)),
+])
+def test_loop_drift_rejects(time, voltage):
+    with pytest.raises(ValueError):
+        clocks.loop_drift(time, voltage)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_secant_known(order):
+    # drift = 2e9 * (0.362 - v): zero at 0.362 V, from starts on either side in either order
+    starts = (0.34, 0.38)[::order]
+    drifts = [2e9 * (0.362 - start) for start in starts]
+    assert clocks.loop_secant(starts, drifts) == pytest.approx(0.362, abs=1e-9)
+
+
+@pytest.mark.parametrize("starts, drifts", [
+    ((0.34, 0.34), (1e7, -1e7)),
+    ((0.34, 0.38), (1e7, 1e7)),
+    ((0.34, 0.38), (1e7, np.nan)),
+    ((0.34, 0.38), (1e7, 0.99e7)),
+])
+def test_loop_secant_rejects(starts, drifts):
+    with pytest.raises(ValueError):
+        clocks.loop_secant(starts, drifts)
+
+
+def test_read_loop(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("".join(f" {k * 1e-12:.6e}  {0.3 + k * 1e-4:.6e}\n" for k in range(20)))
+    time, voltage = clocks.read_loop(path)
+    assert time[-1] == pytest.approx(19e-12) and voltage[-1] == pytest.approx(0.3019)
+    with pytest.raises(ValueError):
+        clocks.read_loop(CASES / "interp_waves_garbled.txt")
+    with pytest.raises(OSError):
+        clocks.read_loop(tmp_path / "absent.txt")
+
+
+def test_aperture_deck_starts_the_duty_loop():
+    ports = clocks.subckt_ports(NEW_TRACK_HOLD, "track_hold")
+    comparator = (ROOT / "circuits" / "comparator.sp").read_text()
+    deck = clocks.aperture_deck("h.spice", "n.spice", 1, [0, 5], ports, comparator_text=comparator,
+                                loop_start=0.3621)
+    assert ".ic v(xclk.duty_ctl)=0.362100" in deck.splitlines()
+    assert "wrdata loop.txt v(xclk.duty_ctl)" in deck
+    plain = clocks.aperture_deck("h.spice", "n.spice", 1, [0, 5], ports, comparator_text=comparator)
+    assert ".ic" not in plain
+
+
+def test_code_schedule_trailing_crossing_and_lead():
+    lead = clocks.CHANGE_LEAD + clocks.HALF / 2
+    plan = clocks.code_schedule([0, 4, 8], read=2, trail=1, lead=lead)
+    changes, windows, spans = plan["changes"], plan["windows"], plan["spans"]
+    # three crossings a code, the last unread, and every change a lead before the next crossing
+    assert np.diff(changes)[1:] == pytest.approx([3 * clocks.HALF + 4 * STEP], abs=1e-16)
+    assert windows[1][0] == pytest.approx(changes[1] + lead + clocks.EDGE_LAG - clocks.HALF / 2)
+    assert windows[1][1] - windows[1][0] == pytest.approx(2 * clocks.HALF)
+    assert spans[1] == pytest.approx(windows[1])
+    assert changes[2] - windows[1][1] == pytest.approx(clocks.HALF - lead - clocks.EDGE_LAG + clocks.HALF / 2 + 4 * STEP)
+    with pytest.raises(ValueError):
+        clocks.code_schedule([0, 4], lead=clocks.HALF)
+    with pytest.raises(ValueError):
+        clocks.code_schedule([0, 4], trail=-1)

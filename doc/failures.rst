@@ -265,6 +265,25 @@ Cheaper steps for the aperture deck
    with identical delays, but with KLU the operating point at ss_cold failed, with or without
    ``rshunt=1e12``, so the deck uses the default solver.
 
+Edges moved by the next code change
+   Symptom: with the code changed at a fixed clock phase and fewer periods a code, the ck_a steps
+   at codes 48 and 112 alternated by about 0.1 ps at tt, and the lane's aperture deck read up to
+   0.68 ps wrong with the change 50 ps after a crossing.
+   Cause: a one-cell change up to about 70 ps after a crossing of the interpolator output still
+   moves the clock edge that this crossing makes, by up to 0.14 ps on the aperture at ss_cold.
+   Fix: each change is placed a fixed time before a crossing and moves on by the nominal step with
+   the code, and a crossing is left unread before each four-cell change and after a code held
+   long.
+
+Duty loop not settled at the first code at ss_cold
+   Symptom: the first codes of the interpolator bench read about 0.5 % low in duty at ss_cold, and
+   code 0 read 0.73 ps apart at the start and the end of the run.
+   Cause: the loop's integrator starts about 60 mV from its running value and settles with a time
+   constant of about 3.5 ns, so it is still 0.5 % off after the 6.5 ns start.
+   Fix: two short decks from two start values give the drift of the integrator, and the bench
+   starts it where the drift crosses zero. At ss_cold the start lands 0.7 mV off, the duty holds
+   within 0.01 % from 2.5 ns, and code 0 repeats within 0.12 ps.
+
 Logic and co-simulation
 -----------------------
 

@@ -39,9 +39,10 @@ Nloop_ref loop_mirror duty_ref loop_tail vss nmos_lvt l=20n nfin=2
 Nloop_sense duty_ctl duty loop_tail vss nmos_lvt l=20n nfin=2
 Nloop_diode loop_mirror loop_mirror vdd vdd pmos_lvt l=20n nfin=1
 Nloop_load duty_ctl loop_mirror vdd vdd pmos_lvt l=20n nfin=1
-* 100 fF: settled within 6 ns of the clocks starting at ss_cold. The first period after quad0
-* toggles is about 60 % high on both clocks, and the loop answers that glitch with a dip of
-* about 0.5 % over the next codes, so a faster loop would bring the boundary steps back.
+* 100 fF: a time constant of about 3.5 ns at ss_cold, so a bench that starts it at rest waits
+* several of them. The first period after quad0 toggles is about 60 % high on both clocks, and the
+* loop answers that glitch with a dip of about 0.5 % over the next codes, so a faster loop would
+* bring the boundary steps back.
 cloop duty_ctl vss {100f*cspread}
 * injection into both preamplifier loads
 * 4 fins: four times the amplifier's load, so a balanced amplifier leaves a current that can

@@ -10,7 +10,7 @@ import time
 
 import numpy as np
 
-from geoflash import clocks, lane, pulse, trim
+from geoflash import clocks, decks, pulse, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MARKER = "blocks_deck_done"
@@ -20,7 +20,7 @@ BANK = 15
 # no bench measures random sampling jitter yet, so the model runs on this assumed figure
 ASSUMED_JITTER = 0.3e-12
 
-APERTURE_CODES = range(0, lane.PI_CODES, lane.APERTURE_STRIDE)
+APERTURE_CODES = range(0, decks.PI_CODES, decks.APERTURE_STRIDE)
 
 # all 90 rows share one deck a step, so they share the bracket width and step count. +-80 mV
 # holds raw offsets up to 60 mV at code 32, and codes 0 and 63 lay 87 to 100 mV beyond the raw
@@ -69,12 +69,12 @@ class BlocksError(RuntimeError):
 
 def run_deck(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
-    lane.spiceinit(folder)
+    decks.spiceinit(folder)
     deck = folder / name
     deck.write_text(text)
     try:
-        return lane.run_ngspice(deck, MARKER)
-    except (lane.LaneError, RuntimeError) as error:
+        return decks.run_ngspice(deck, MARKER)
+    except (decks.DeckError, RuntimeError) as error:
         raise BlocksError(str(error)) from error
 
 
@@ -205,7 +205,7 @@ def front_end_deck(header, netlist, wire, control, drive="dc 0 ac 1"):
     The balls are driven by vdrive behind 50 ohm a side, floating about the termination's own
     tap, because the board coupling capacitors of the transmitter path pass no DC.
     """
-    lines = lane.deck_head(f"front end at {corner_title()}", header, netlist, wire)
+    lines = decks.deck_head(f"front end at {corner_title()}", header, netlist, wire)
     lines += [
         "* drive at the balls",
         f"vdrive srcp srcn {drive}",
@@ -213,7 +213,7 @@ def front_end_deck(header, netlist, wire, control, drive="dc 0 ac 1"):
         "rsrc_n srcn balln 50",
         "xpackage ballp balln package",
     ]
-    lines += lane.front_end_lines()
+    lines += decks.front_end_lines()
     lines += [
         "* static clocks behind the driver's 100 ohm",
     ]
@@ -226,9 +226,9 @@ def front_end_deck(header, netlist, wire, control, drive="dc 0 ac 1"):
         "rref vref_src vref 1k",
         "",
         "* track-and-holds with hold wires and comparator inputs",
-        lane.hold_instance("xth_a", ("eqp", "eqn"), ("hold_ap", "hold_an"), "ck_a", "ckb_a",
+        decks.hold_instance("xth_a", ("eqp", "eqn"), ("hold_ap", "hold_an"), "ck_a", "ckb_a",
                            "gate_a", "gate_b"),
-        lane.hold_instance("xth_b", ("eqp", "eqn"), ("hold_bp", "hold_bn"), "ck_b", "ckb_b",
+        decks.hold_instance("xth_b", ("eqp", "eqn"), ("hold_bp", "hold_bn"), "ck_b", "ckb_b",
                            "gate_b", "gate_a"),
     ]
     for node in ("hold_ap", "hold_an", "hold_bp", "hold_bn"):
@@ -387,9 +387,60 @@ def measure_noise(workdir, header, netlist, wire):
 
 # clocks
 
+# the clock driver's duty loop integrates on this node, so the lane deck starts it where the
+# aperture deck left it with the clocks running
+DUTY_NODE = "xclk.duty_ctl"
+
+
+def duty_deck(text):
+    """The aperture deck's text with the duty loop's node saved and written to duty.txt."""
+    save = f".save v({DUTY_NODE})"
+    echo = f"echo {clocks.APERTURE_MARKER}"
+    if text.count("\n.tran ") != 1 or text.count(echo) != 1:
+        raise BlocksError("the aperture deck has no single .tran line or completion marker")
+    text = text.replace("\n.tran ", f"\n{save}\n.tran ", 1)
+    return text.replace(echo, f"wrdata duty.txt v({DUTY_NODE})\n{echo}", 1)
+
+
+def window_means(time, values, windows):
+    """Mean of a waveform over each (start, stop) window, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    means = []
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2 or not (time[0] <= start and time[-1] >= stop):
+            raise BlocksError(f"the waveform does not cover the window {start:.4e} to {stop:.4e}")
+        grid = np.concatenate([[start], time[inside], [stop]])
+        wave = np.interp(grid, time, values)
+        means.append(float(np.sum(np.diff(grid) * (wave[1:] + wave[:-1]) / 2) / (stop - start)))
+    return np.array(means)
+
+
 def measure_apertures(workdir, header, netlist, vdd, wire):
-    return clocks.aperture_delays(workdir / "aperture", header, netlist, vdd, wire,
-                                  codes=APERTURE_CODES)
+    """Aperture delays of clocks.aperture_delays, with the duty loop's node over each code."""
+    folder = pathlib.Path(workdir) / "aperture"
+    folder.mkdir(parents=True, exist_ok=True)
+    decks.spiceinit(folder)
+    codes = list(APERTURE_CODES)
+    netlist_text = pathlib.Path(netlist).read_text()
+    try:
+        ports = clocks.subckt_ports(netlist_text, "track_hold")
+        track_hold_text = netlist_text
+    except ValueError:
+        track_hold_text = clocks.TRACK_HOLD.read_text()
+        ports = clocks.subckt_ports(track_hold_text, "track_hold")
+    threshold, _ = clocks.switch_threshold(folder, header, clocks.switch_fins(track_hold_text))
+    text = clocks.aperture_deck(header, netlist, wire, codes, ports, False, netlist_text)
+    (folder / "aperture.sp").write_text(duty_deck(text))
+    clocks.run_ngspice(folder, "aperture.sp", clocks.APERTURE_MARKER)
+    waves = clocks.read_waves(folder / "waves.txt", clocks.WAVE_NAMES)
+    windows = clocks.code_windows(len(codes))
+    result = clocks.aperture_result(waves, threshold, windows)
+    time, (duty,) = load_table(folder / "duty.txt", 1)
+    result.update(codes=np.array(codes), threshold=threshold, vdd=vdd,
+                  duty=window_means(time, duty, windows))
+    return result
 
 
 def timed(job, *args):
@@ -423,6 +474,12 @@ def run_jobs(jobs, workers=WORKERS):
 
 def measure(workdir, header, netlist, vdd, wire=1.0):
     """Block parameters of the model at the corner of header and netlist."""
+    return measure_lane(workdir, header, netlist, vdd, wire)[0]
+
+
+def measure_lane(workdir, header, netlist, vdd, wire=1.0):
+    """Block parameters of the model, and the duty loop's level at each timed code as a dict of
+    codes and levels (V), which the lane deck starts from."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER")
@@ -433,7 +490,7 @@ def measure(workdir, header, netlist, vdd, wire=1.0):
     jobs = {
         "aperture": (measure_apertures, (workdir, header, netlist, vdd, wire)),
         "offsets": (measure_comparators, (workdir, header, netlist, vdd, wire)),
-        "pulse": (lane.measure_pulse, (workdir, header, netlist, wire)),
+        "pulse": (decks.measure_pulse, (workdir, header, netlist, wire)),
         "clip": (measure_clip, (workdir, header, netlist, wire)),
         "noise": (measure_noise, (workdir, header, netlist, wire)),
         "ladder": (measure_ladders, (workdir, header, netlist)),
@@ -445,9 +502,9 @@ def measure(workdir, header, netlist, vdd, wire=1.0):
     if list(apertures["codes"]) != list(APERTURE_CODES):
         raise BlocksError("the aperture deck measured other codes than it was given")
     try:
-        delay_a = lane.every_code(APERTURE_CODES, apertures["delay_a"])
-        delay_b = lane.every_code(APERTURE_CODES, apertures["delay_b"])
-    except lane.LaneError as error:
+        delay_a = decks.every_code(APERTURE_CODES, apertures["delay_a"])
+        delay_b = decks.every_code(APERTURE_CODES, apertures["delay_b"])
+    except decks.DeckError as error:
         raise BlocksError(f"aperture: {error}") from error
     offset_a, offset_b = offset_arrays(results["offsets"])
     ladder_a, ladder_b = results["ladder"]
@@ -456,8 +513,8 @@ def measure(workdir, header, netlist, vdd, wire=1.0):
 
     parameters = {
         "corner": corner,
-        "ui": lane.UI,
-        "tx_start": lane.TX_START,
+        "ui": decks.UI,
+        "tx_start": decks.TX_START,
         "pulse_tau": np.asarray(response.tau),
         "pulse_h": np.asarray(response.h),
         "dc": float(response.dc),
@@ -474,7 +531,8 @@ def measure(workdir, header, netlist, vdd, wire=1.0):
     }
     report = report_lines(parameters, response, gain, intercept, noise, costs)
     (workdir / "blocks_report.txt").write_text("\n".join(report) + "\n")
-    return parameters
+    duty = {"codes": np.asarray(apertures["codes"]), "levels": np.asarray(apertures["duty"])}
+    return parameters, duty
 
 
 def report_lines(parameters, response, gain, intercept, noise, costs):
@@ -486,10 +544,10 @@ def report_lines(parameters, response, gain, intercept, noise, costs):
     # pulse and apertures
     delay_a, delay_b = parameters["delay_a"], parameters["delay_b"]
     peak = pulse.peak_time(response)
-    code = lane.choose_code(delay_a, peak)
-    phase = lane.sample_phase(lane.CLOCK_ORIGIN + delay_a[code], peak)
+    code = decks.choose_code(delay_a, peak)
+    phase = decks.sample_phase(decks.CLOCK_ORIGIN + delay_a[code], peak)
     main = pulse.cursors(response, phase)[1]
-    skew = (delay_b[code] - delay_a[code]) % lane.PI_PERIOD - lane.UI
+    skew = (delay_b[code] - delay_a[code]) % decks.PI_PERIOD - decks.UI
     lines += [
         f"pulse peak {np.max(response.h) * mv:.2f} mV at {peak * ps:.1f} ps, "
         f"dc {response.dc * mv:.3f} mV, fit rms {response.rms * mv:.3f} mV",

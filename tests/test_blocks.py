@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from geoflash import blocks, lane, pulse
+from geoflash import blocks, decks, pulse
 
 KEYS = {"corner", "ui", "tx_start", "pulse_tau", "pulse_h", "dc", "clip_in", "clip_out",
         "delay_a", "delay_b", "offset_a", "offset_b", "ladder_a", "ladder_b", "noise", "jitter"}
@@ -292,7 +292,7 @@ def test_front_end_deck_tracks_a_and_holds_b():
 # jobs and assembly
 
 def failing_job():
-    raise lane.LaneError("deck did not complete")
+    raise decks.DeckError("deck did not complete")
 
 
 def test_run_jobs_names_the_failing_part():
@@ -312,7 +312,7 @@ def synthetic_results():
     response = pulse.Pulse(tau=tau, h=h, dc=0.001, ui=125e-12, rms=1e-4)
     codes = np.arange(0, 128, 4)
     apertures = {"codes": codes, "delay_a": 80e-12 + codes * 1.95e-12,
-                 "delay_b": 205e-12 + codes * 1.95e-12}
+                 "delay_b": 205e-12 + codes * 1.95e-12, "duty": 0.4 + codes * 1e-4}
     drive = np.linspace(-0.5, 0.5, 401)
     clip = blocks.clip_curve(drive, soft_clip(drive, 0.4, 0.2, 0.2))
     thresholds = (np.arange(15) - 7) * 0.020
@@ -353,3 +353,25 @@ def test_measure_rejects_other_aperture_codes(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "run_jobs", lambda jobs: (results, costs))
     with pytest.raises(blocks.BlocksError, match="codes"):
         blocks.measure(tmp_path, "header.spice", "cells.spice", 0.7)
+
+
+# duty loop of the aperture deck
+
+def test_duty_deck_saves_and_writes_the_duty_node():
+    text = "title\n.save v(a)\n.tran 2e-12 1e-9\n.control\nrun\necho aperture deck complete\n.endc\n"
+    deck = blocks.duty_deck(text)
+    assert deck.index(".save v(xclk.duty_ctl)") < deck.index(".tran ")
+    assert deck.index("wrdata duty.txt v(xclk.duty_ctl)") < deck.index("echo aperture deck complete")
+    with pytest.raises(blocks.BlocksError):
+        blocks.duty_deck(text.replace("echo aperture deck complete", "echo done"))
+    with pytest.raises(blocks.BlocksError):
+        blocks.duty_deck(text + ".tran 1p 1n\n")
+
+
+def test_window_means_known_values():
+    time = np.linspace(0, 4e-9, 401)
+    wave = np.where(time < 2e-9, 0.3, 0.5) + 0.01 * np.sin(2 * np.pi * time / 250e-12)
+    means = blocks.window_means(time, wave, [(0.5e-9, 1.5e-9), (2.5e-9, 3.5e-9), (1.5e-9, 2.5e-9)])
+    assert means == pytest.approx([0.3, 0.5, 0.4], abs=2e-3)
+    with pytest.raises(blocks.BlocksError):
+        blocks.window_means(time, wave, [(3.5e-9, 4.5e-9)])

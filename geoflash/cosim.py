@@ -143,6 +143,63 @@ def build(workdir):
     return target
 
 
+REPLAY = ROOT / "benches" / "lane" / "rx_core_replay.sv"
+TRIM_BITS = 6
+PI_CELLS = 32
+
+
+def preset_line(codes):
+    """preset.txt of the wrapper: trim_a, trim_b, pi_quad and pi_therm in hex, as rx_core drives
+    them from the preload of regmap.write_codes."""
+    fields = []
+    for side in ("trims_a", "trims_b"):
+        trims = [int(code) for code in codes[side]]
+        if len(trims) != 15 or any(not 0 <= code < 1 << TRIM_BITS for code in trims):
+            raise ValueError(f"{side} must hold 15 codes of {TRIM_BITS} bits")
+        fields.append(sum(code << (TRIM_BITS * index) for index, code in enumerate(trims)))
+    code = int(codes["pi_code"])
+    if not 0 <= code < 4 * PI_CELLS:
+        raise ValueError(f"interpolator code {code} is outside 0..{4 * PI_CELLS - 1}")
+    fields += [code >> 5, (1 << (code % PI_CELLS)) - 1]
+    widths = (23, 23, 1, 8)
+    return " ".join(f"{value:0{width}x}" for value, width in zip(fields, widths)) + "\n"
+
+
+def write_preset(path, codes):
+    path = Path(path)
+    path.write_text(preset_line(codes))
+    return path
+
+
+def build_replay(workdir):
+    """Compile the replay testbench, the wrapper and rtl/*.sv; returns the .vvp path."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    sources = [str(REPLAY), str(WRAPPER)] + sorted(str(p) for p in RTL.glob("*.sv"))
+    target = workdir / "rx_core_replay.vvp"
+    run = subprocess.run(
+        ["iverilog", "-g2012", "-s", "rx_core_replay", "-o", str(target)] + sources,
+        capture_output=True, text=True,
+    )
+    if run.returncode != 0 or not target.exists():
+        raise RuntimeError(f"iverilog failed:\n{run.stdout}{run.stderr}")
+    return target
+
+
+def replay(vvp, folder):
+    """Run the replay in `folder`, which holds captures.txt, codes.txt and preset.txt; returns
+    the words it logged, unknown ones included."""
+    folder = Path(folder)
+    run = subprocess.run(["vvp", "-n", str(Path(vvp).resolve())], cwd=folder,
+                         capture_output=True, text=True)
+    text = run.stdout + run.stderr
+    (folder / "replay.log").write_text(text)
+    if run.returncode != 0 or "FATAL" in text or "rx_core_replay:" not in text:
+        tail = "\n".join(text.splitlines()[-10:])
+        raise RuntimeError(f"the replay of rx_core failed (exit {run.returncode}):\n{tail}")
+    return read_words(folder / "words.txt")
+
+
 def check_log(text, marker):
     """Raise unless an ngspice log ends its run with `marker` and Icarus reported no fatal error.
 
@@ -163,6 +220,7 @@ class Word:
     y: tuple
     codes: tuple
     errors: int
+    unknown: bool = False
 
     @property
     def time(self):
@@ -178,6 +236,11 @@ def _parse(line, number):
     fields = line.split()
     if len(fields) != 36 or fields[0] != "W":
         raise ValueError(f"words line {number}: expected W and 35 fields, got {line!r}")
+    # a word that took an unknown input prints x digits; it keeps only its time
+    if any(letter in field for field in fields[2:] for letter in "xX"):
+        if not fields[1].isdigit():
+            raise ValueError(f"words line {number}: bad time: {line!r}")
+        return Word(int(fields[1]), None, None, None, None, unknown=True)
     try:
         time_ps = int(fields[1])
         if len(fields[2]) != 4:
@@ -233,3 +296,93 @@ def equalise(codes, bank_a, bank_b, previous=0, start=3):
         levels.append(y)
         decisions.append(last)
     return levels, decisions
+
+
+@dataclass(frozen=True)
+class Capture:
+    side: str
+    time_ps: int
+    code: object
+
+
+def _record_field(text, bits, number):
+    if any(letter in text for letter in "xXzZ"):
+        return None
+    try:
+        value = int(text, 16 if bits > 1 else 2)
+    except ValueError:
+        raise ValueError(f"captures line {number}: {text!r} is not a value") from None
+    if not 0 <= value < 1 << bits:
+        raise ValueError(f"captures line {number}: {text!r} is out of range")
+    return value
+
+
+def read_captures(path):
+    """Samples that rx_core captures out of reset, from captures.txt, in the order it takes them.
+
+    Sub-ADC A is taken on a falling clk_adc edge and B on the rising edge after it, so the list
+    starts with the first A capture after reset release. A code is the ones count of the
+    comparator outputs, None where one of them is unknown.
+    """
+    text = Path(path).read_text()
+    if not text.endswith("\n"):
+        raise ValueError(f"{path} ends in a partial line")
+    samples, clock, released, last = [], None, False, -1
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 5:
+            raise ValueError(f"captures line {number}: expected 5 fields, got {line!r}")
+        try:
+            moment = int(fields[0])
+        except ValueError:
+            raise ValueError(f"captures line {number}: bad time {fields[0]!r}") from None
+        if moment < last:
+            raise ValueError(f"captures line {number} goes back in time")
+        last = moment
+        level = _record_field(fields[1], 1, number)
+        reset = _record_field(fields[2], 1, number)
+        therm_a = _record_field(fields[3], 15, number)
+        therm_b = _record_field(fields[4], 15, number)
+        if reset == 1:
+            released = True
+        elif released:
+            raise ValueError(f"captures line {number}: reset asserted again")
+        if level is None:
+            if released:
+                raise ValueError(f"captures line {number}: clk_adc unknown out of reset")
+            continue
+        if released and clock is not None and level != clock:
+            if level == 0:
+                code = None if therm_a is None else bin(therm_a).count("1")
+                samples.append(Capture("a", moment, code))
+            elif samples:
+                code = None if therm_b is None else bin(therm_b).count("1")
+                samples.append(Capture("b", moment, code))
+        clock = level
+    if not samples:
+        raise ValueError(f"{path} holds no capture out of reset")
+    return samples
+
+
+def word_starts(words, samples):
+    """Index in `samples` (read_captures) of sample 0 of each known word.
+
+    The codes of the known words must match one stretch of the captures exactly, starting on an
+    A capture; a second match or none raises.
+    """
+    known = [word for word in words if not word.unknown]
+    if not known:
+        raise ValueError("no known word to place among the captures")
+    first = words.index(known[0])
+    if any(word.unknown for word in words[first:first + len(known)]):
+        raise ValueError("known words are not one run")
+    stream = [code for word in known for code in word.codes]
+    codes = [sample.code for sample in samples]
+    matches = [position for position in range(len(samples) - len(stream) + 1)
+               if samples[position].side == "a" and codes[position:position + len(stream)] == stream]
+    if len(matches) != 1:
+        raise ValueError(f"the words match the captures at {len(matches)} places, not one")
+    starts = [None] * len(words)
+    for number in range(len(known)):
+        starts[first + number] = matches[0] + 16 * number
+    return starts

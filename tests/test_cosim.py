@@ -232,6 +232,7 @@ def test_cosim_deck_proves_port_and_bank_order(tmp_path):
     vvp = cosim.build(tmp_path)
     codes = settings()
     regmap.write_codes(tmp_path / "codes.txt", codes)
+    cosim.write_preset(tmp_path / "preset.txt", codes)
 
     rng = random.Random(21)
     stream = [rng.randrange(16) for _ in range(2 * CYCLES)]
@@ -287,3 +288,184 @@ def test_cosim_deck_proves_port_and_bank_order(tmp_path):
         row = table[min(range(len(times)), key=lambda n: abs(times[n] - when))]
         pins = [int(v > VDD / 2) for v in row[1:17]]
         assert pins == word.bits(), f"word at {word.time_ps} ps"
+
+    # the replay of the deck's own record gives its words, a picosecond late
+    folder = tmp_path / "replay"
+    folder.mkdir()
+    for name in ("captures.txt", "codes.txt", "preset.txt"):
+        shutil.copy(tmp_path / name, folder / name)
+    replayed = cosim.replay(cosim.build_replay(folder), folder)
+    known = [word for word in replayed if not word.unknown]
+    assert len(known) >= len(words) - 1
+    for word, again in zip(words, known):
+        assert again.time_ps == word.time_ps + 1
+        assert (again.data, again.y, again.codes) == (word.data, word.y, word.codes)
+
+
+# replay of a record in Icarus
+
+HALF_PS = 125
+RELEASE_PS = 560
+
+
+def record_text(codes, release=RELEASE_PS, half=HALF_PS, first_edge=100):
+    """captures.txt of a run whose A capture n and B capture n carry codes[2n] and codes[2n + 1].
+
+    clk_adc rises first at first_edge; A is taken on each falling edge after reset release and
+    B on the rising edge after it, as rx_core_cosim records them.
+    """
+    lines = ["0 0 0 0000 0000"]
+    clock, reset, therm_a, therm_b, sample, edge = 0, 0, 0, 0, 0, 0
+    while sample < len(codes):
+        moment = first_edge + edge * half
+        if not reset and moment > release:
+            reset = 1
+            lines.append(f"{release} {clock} 1 {therm_a:04x} {therm_b:04x}")
+        clock ^= 1
+        if reset and clock == 0:
+            therm_a = (1 << codes[sample]) - 1
+            sample += 1
+        elif reset and clock == 1 and sample % 2 == 1:
+            therm_b = (1 << codes[sample]) - 1
+            sample += 1
+        lines.append(f"{moment} {clock} {reset} {therm_a:04x} {therm_b:04x}")
+        edge += 1
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def replay_vvp(tmp_path_factory):
+    return cosim.build_replay(tmp_path_factory.mktemp("replay_build"))
+
+
+def replay_folder(folder, record, codes=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = codes or settings(cal_en=0, clk_en_a=1, clk_en_b=1)
+    regmap.write_codes(folder / "codes.txt", codes)
+    cosim.write_preset(folder / "preset.txt", codes)
+    (folder / "captures.txt").write_text(record)
+    return folder
+
+
+def stream_codes(count, seed=8):
+    rng = random.Random(seed)
+    return [rng.randrange(16) for _ in range(count)]
+
+
+def test_replay_of_a_cut_record_matches_the_run_to_the_end(tmp_path, replay_vvp):
+    stream = stream_codes(480)
+    full = cosim.replay(replay_vvp, replay_folder(tmp_path / "full", record_text(stream)))
+    whole = [word for word in full if not word.unknown]
+    starts = cosim.word_starts(full, cosim.read_captures(tmp_path / "full/captures.txt"))
+    assert len(whole) >= 20
+
+    # cut the record after the capture that is sample 0 of the word after word 10
+    known = [start for start in starts if start is not None]
+    cut = known[11]
+    text = record_text(stream[:cut + 1])
+    words = cosim.replay(replay_vvp, replay_folder(tmp_path / "cut", text))
+    assert words[:11] == full[:11]
+    for word, start in zip(full[:11], known):
+        assert list(word.codes) == stream[start:start + 16]
+    # word 11 needs its samples 1 to 15, and every later word as well
+    assert words[11].unknown and all(word.unknown for word in words[11:])
+    assert len(words) > 12
+
+    # one capture fewer leaves word 10 without its pre-cursor sample
+    shorter = cosim.replay(replay_vvp, replay_folder(tmp_path / "short", record_text(stream[:cut])))
+    assert shorter[:10] == full[:10]
+    assert shorter[10].unknown
+
+
+def test_word_starts_follow_the_reset_release(tmp_path, replay_vvp):
+    stream = stream_codes(200, seed=3)
+    firsts = []
+    for release in (560, 560 + 2 * HALF_PS, 560 + HALF_PS, 560 + 5 * HALF_PS):
+        folder = replay_folder(tmp_path / str(release), record_text(stream, release=release))
+        words = cosim.replay(replay_vvp, folder)
+        samples = cosim.read_captures(folder / "captures.txt")
+        starts = cosim.word_starts(words, samples)
+        capture = samples[next(start for start in starts if start is not None)].time_ps
+        firsts.append(capture)
+
+        # the first logged word takes its sample 0 from the A capture just before rising edge 15
+        # after the release
+        rising = [100 + 2 * k * HALF_PS for k in range(400) if 100 + 2 * k * HALF_PS > release]
+        number = next(n for n, edge in enumerate(rising, 1) if edge > capture)
+        assert capture == rising[number - 1] - HALF_PS
+        assert number == 15
+    assert firsts[1] - firsts[0] == 2 * HALF_PS
+    assert firsts[3] - firsts[2] == 4 * HALF_PS
+
+
+def test_replay_rejects_a_preset_that_the_preload_does_not_give(tmp_path, replay_vvp):
+    folder = replay_folder(tmp_path, record_text(stream_codes(200)))
+    wrong = settings(cal_en=0, clk_en_a=1, clk_en_b=1, pi_code=12)
+    cosim.write_preset(folder / "preset.txt", wrong)
+    with pytest.raises(RuntimeError, match="preload"):
+        cosim.replay(replay_vvp, folder)
+
+
+def test_replay_fails_without_its_files(tmp_path, replay_vvp):
+    folder = replay_folder(tmp_path, record_text(stream_codes(100)))
+    (folder / "captures.txt").unlink()
+    with pytest.raises(RuntimeError, match="captures"):
+        cosim.replay(replay_vvp, folder)
+    folder = replay_folder(tmp_path / "garbled", "0 0 0 0000\n")
+    with pytest.raises(RuntimeError, match="bad line"):
+        cosim.replay(replay_vvp, folder)
+
+
+def test_preset_line_known_values():
+    codes = settings(pi_code=77)
+    fields = cosim.preset_line(codes).split()
+    trim_a = int(fields[0], 16)
+    assert [(trim_a >> (6 * i)) & 63 for i in range(15)] == codes["trims_a"]
+    trim_b = int(fields[1], 16)
+    assert [(trim_b >> (6 * i)) & 63 for i in range(15)] == codes["trims_b"]
+    assert int(fields[2], 16) == 2
+    assert int(fields[3], 16) == (1 << 13) - 1
+    assert cosim.preset_line(settings(pi_code=32)).split()[2:] == ["1", "00000000"]
+    with pytest.raises(ValueError):
+        cosim.preset_line(settings(pi_code=128))
+    with pytest.raises(ValueError):
+        cosim.preset_line(settings(trims_a=[64] + [0] * 14))
+
+
+def test_read_captures_orders_a_before_b(tmp_path):
+    path = tmp_path / "captures.txt"
+    path.write_text("0 0 0 0000 0000\n100 1 0 7fff 0000\n150 1 1 7fff 0000\n"
+                    "200 0 1 0007 0000\n300 1 1 0007 00ff\n400 0 1 xxxx 00ff\n")
+    samples = cosim.read_captures(path)
+    assert [(s.side, s.time_ps, s.code) for s in samples] == [("a", 200, 3), ("b", 300, 8),
+                                                             ("a", 400, None)]
+
+
+@pytest.mark.parametrize("text", ["0 0 0 0000\n", "0 0 0 0000 0000", "100 0 0 0 0\n50 1 0 0 0\n",
+                                  "0 0 1 0000 0000\n100 1 0 0000 0000\n", "0 0 0 0000 0000\n"])
+def test_read_captures_rejects_garbled(tmp_path, text):
+    path = tmp_path / "captures.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        cosim.read_captures(path)
+
+
+def test_word_starts_needs_one_match():
+    samples = [cosim.Capture("a" if k % 2 == 0 else "b", k, k % 16) for k in range(64)]
+    word = cosim.Word(0, 0, (0,) * 16, tuple(range(16)), 0)
+    with pytest.raises(ValueError, match="3 places"):
+        cosim.word_starts([word], samples[:48])
+    assert cosim.word_starts([word], samples[:31]) == [0]
+    shifted = cosim.Word(0, 0, (0,) * 16, tuple(range(1, 16)) + (0,), 0)
+    with pytest.raises(ValueError, match="0 places"):
+        cosim.word_starts([shifted], samples[:32])
+
+
+def test_read_words_marks_unknown_words(tmp_path):
+    known = "W 1000 00ff " + " ".join(["5"] * 16) + " " + " ".join(["3"] * 16) + " 0"
+    unknown = "W 3000 xxff " + " ".join(["x"] * 16) + " " + " ".join(["3"] * 16) + " 0"
+    path = tmp_path / "words.txt"
+    path.write_text(known + "\n" + unknown + "\n")
+    words = cosim.read_words(path)
+    assert not words[0].unknown and words[0].data == 0xFF
+    assert words[1].unknown and words[1].time_ps == 3000 and words[1].data is None

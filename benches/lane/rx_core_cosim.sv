@@ -2,7 +2,9 @@
 
 // ivlng carries each port in one 32-bit word, and ngspice hangs on a wider port,
 // so the two vectors are cut into ports of 32 bits at most.
-module rx_core_cosim (
+module rx_core_cosim #(
+  parameter bit RECORD = 1'b1
+) (
   input  logic [31:0] in0,
   input  logic [0:0]  in1,
   output logic [31:0] out0,
@@ -68,8 +70,62 @@ module rx_core_cosim (
     .timeout   (timeout)
   );
 
+  // From time zero until the first word clock after reset, the trims and the interpolator
+  // code come from preset.txt where it exists, one line of trim_a, trim_b, pi_quad and
+  // pi_therm in hex. In reset rx_core holds them at zero, and the preload reaches the
+  // interpolator only at that word clock, so the analog blocks would start from code 0.
+  logic [89:0] preset_trim_a, preset_trim_b;
+  logic [1:0]  preset_quad;
+  logic [31:0] preset_therm;
+  logic        loaded = 1'b0;
+  logic        preset = 1'b0;
+  logic        compared = 1'b0;
+
+  initial begin
+    int file;
+    file = $fopen("preset.txt", "r");
+    if (file != 0) begin
+      if ($fscanf(file, "%h %h %h %h\n", preset_trim_a, preset_trim_b, preset_quad, preset_therm) != 4)
+        $fatal(1, "rx_core_cosim: bad line in preset.txt");
+      $fclose(file);
+      loaded = 1'b1;
+      preset = 1'b1;
+      $display("rx_core_cosim: outputs preset from preset.txt");
+    end
+  end
+
+  always @(posedge clk_word)
+    if (rst_n) preset <= 1'b0;
+
+  // the logic's own outputs must take over exactly where the preset leaves off
+  always @(negedge clk_word)
+    if (loaded && !preset && !compared) begin
+      compared <= 1'b1;
+      if ({trim_a, trim_b, pi_quad, pi_therm} !== {preset_trim_a, preset_trim_b, preset_quad, preset_therm})
+        $fatal(1, "rx_core_cosim: the preload does not match preset.txt");
+    end
+
   assign digital_out = {cal_sel, link_up, clk_word, data_valid, data, clk_en_b, clk_en_a,
-                        pi_therm, pi_quad, cal_en, trim_b, trim_a};
+                        preset ? preset_therm : pi_therm, preset ? preset_quad : pi_quad, cal_en,
+                        preset ? preset_trim_b : trim_b, preset ? preset_trim_a : trim_a};
+
+  // captures.txt records the comparator outputs at every clk_adc edge and every change of
+  // rst_n, one line each: <time_ps> <clk_adc> <rst_n> <therm_a hex> <therm_b hex>. rx_core
+  // takes sub-ADC A on the falling edge and B on the rising edge, so the record is all that a
+  // replay of the logic needs.
+  int record;
+
+  initial
+    if (RECORD) begin
+      record = $fopen("captures.txt", "w");
+      if (record == 0) $fatal(1, "rx_core_cosim: cannot open captures.txt");
+    end
+
+  always @(clk_adc or rst_n)
+    if (RECORD) begin
+      $fwrite(record, "%0d %b %b %h %h\n", $time, clk_adc, rst_n, therm_a, therm_b);
+      $fflush(record);
+    end
 
   // Preload at the end of reset from codes.txt in the working folder, one
   // register a line as "addr value" in hex. The register port stays idle.

@@ -22,9 +22,10 @@ test:
 lane:
 	signoff sim signoff/geoflash.toml lane --corner $(CORNER)
 
-# CPU of the lane deck alone on a 64-bit run at tt, a bit compared and a bit time simulated
+# CPU of the lane deck alone on a 4-word run at tt: a bit compared, the same scaled to the deck
+# of 16 words, and a bit time simulated
 lane-cost:
-	LANE_WORDS=4 signoff sim signoff/geoflash.toml lane --corner tt | grep -E "^lane|deck_cpu|bits"
+	LANE_WORDS=4 signoff sim signoff/geoflash.toml lane --corner tt | grep -E "^lane|deck_|bits"
 
 # the logic bench's block parameters, measured at tt by the model bench
 model-params:

@@ -56,10 +56,11 @@ def same_bits(model_words, model_first, shift, count):
     return words
 
 
-def code_differences(lane_words, model_words):
-    """Samples whose ADC code differs between two equally long runs of words, and the largest step."""
-    lane = np.array([code for word in lane_words for code in word.codes])
-    model = np.array([code for word in model_words for code in word.codes])
+def code_differences(lane_words, model_words, skip=0):
+    """Samples whose ADC code differs between two equally long runs of words, and the largest step,
+    leaving out the first `skip` samples."""
+    lane = np.array([code for word in lane_words for code in word.codes])[skip:]
+    model = np.array([code for word in model_words for code in word.codes])[skip:]
     if lane.size == 0 or lane.shape != model.shape:
         raise AgreementError(f"{lane.size} lane samples against {model.size} of the model")
     steps = np.abs(lane - model)

@@ -19,8 +19,10 @@ edge, one word behind data.
 """
 
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 WRAPPER = ROOT / "benches" / "lane" / "rx_core_cosim.sv"
@@ -186,18 +188,74 @@ def build_replay(workdir):
     return target
 
 
-def replay(vvp, folder):
-    """Run the replay in `folder`, which holds captures.txt, codes.txt and preset.txt; returns
-    the words it logged, unknown ones included."""
+# clk_adc cycles that the replay runs ahead of the record, more than reset release needs
+LEAD_CYCLES = 16
+# the first word that rx_core logs after reset takes its sample 0 from the A capture on the
+# falling clk_adc edge just before rising edge 15 after the release (the first is number 1)
+FIRST_WORD_RISING = 15
+
+
+def _clock_lines(path):
+    """(time_ps, clk_adc) of every line of captures.txt, and the half period at its end."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 5 or not fields[0].isdigit() or fields[1] not in ("0", "1"):
+            raise ValueError(f"captures line {number} has no time and known clock: {line!r}")
+        rows.append((int(fields[0]), int(fields[1])))
+    changes = [moment for (moment, level), (_, before) in zip(rows[1:], rows) if level != before]
+    if len(changes) < 17:
+        raise ValueError("captures.txt holds too few clock edges for a replay")
+    half = int(round(float(np.median(np.diff(changes[-17:])))))
+    return rows, half
+
+
+def replay_clock(path, lead_cycles=LEAD_CYCLES):
+    """Lead-in, half period and the rising clk_adc edges of a replay of captures.txt, on the
+    replay's time (the record's time plus the lead-in), as rx_core_replay makes them."""
+    rows, half = _clock_lines(path)
+    lead = 2 * lead_cycles * half
+    edges = lead // half - 1
+    level = rows[0][1] if edges % 2 else 1 - rows[0][1]
+    rising = []
+    for step in range(1, edges + 1):
+        level = 1 - level
+        if level:
+            rising.append(step * half)
+    for moment, value in rows:
+        if value != level and value:
+            rising.append(moment + lead)
+        level = value
+    return lead, half, rising
+
+
+def replay_release(path, capture_ps, lead_cycles=LEAD_CYCLES):
+    """Lead-in, half period and reset release (replay time, ps) that make the A capture at
+    capture_ps (record time) sample 0 of the first word the replay logs."""
+    lead, half, rising = replay_clock(path, lead_cycles)
+    after = [index for index, moment in enumerate(rising) if moment > capture_ps + lead]
+    if not after or after[0] < FIRST_WORD_RISING:
+        raise ValueError(f"no room for reset release before the capture at {capture_ps} ps")
+    index = after[0] - FIRST_WORD_RISING
+    return lead, half, (rising[index] + rising[index + 1]) // 2
+
+
+def replay(vvp, folder, capture_ps):
+    """Run the replay in `folder`, which holds captures.txt, codes.txt and preset.txt, with the
+    first logged word starting at the A capture at capture_ps. Returns the words it logged,
+    unknown ones included, on the record's time."""
     folder = Path(folder)
-    run = subprocess.run(["vvp", "-n", str(Path(vvp).resolve())], cwd=folder,
-                         capture_output=True, text=True)
+    lead, half, release = replay_release(folder / "captures.txt", capture_ps)
+    run = subprocess.run(["vvp", "-n", str(Path(vvp).resolve()), f"+lead={lead}",
+                          f"+half={half}", f"+release={release}"],
+                         cwd=folder, capture_output=True, text=True)
     text = run.stdout + run.stderr
     (folder / "replay.log").write_text(text)
     if run.returncode != 0 or "FATAL" in text or "rx_core_replay:" not in text:
         tail = "\n".join(text.splitlines()[-10:])
         raise RuntimeError(f"the replay of rx_core failed (exit {run.returncode}):\n{tail}")
-    return read_words(folder / "words.txt")
+    words = read_words(folder / "words.txt")
+    return [replace(word, time_ps=word.time_ps - lead) for word in words]
 
 
 def check_log(text, marker):
@@ -318,16 +376,16 @@ def _record_field(text, bits, number):
 
 
 def read_captures(path):
-    """Samples that rx_core captures out of reset, from captures.txt, in the order it takes them.
+    """Samples that rx_core captures, from captures.txt, in the order it takes them.
 
     Sub-ADC A is taken on a falling clk_adc edge and B on the rising edge after it, so the list
-    starts with the first A capture after reset release. A code is the ones count of the
-    comparator outputs, None where one of them is unknown.
+    starts with the first A capture of the record. A code is the ones count of the comparator
+    outputs, None where one of them is unknown.
     """
     text = Path(path).read_text()
     if not text.endswith("\n"):
         raise ValueError(f"{path} ends in a partial line")
-    samples, clock, released, last = [], None, False, -1
+    samples, clock, last = [], None, -1
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if len(fields) != 5:
@@ -340,18 +398,12 @@ def read_captures(path):
             raise ValueError(f"captures line {number} goes back in time")
         last = moment
         level = _record_field(fields[1], 1, number)
-        reset = _record_field(fields[2], 1, number)
+        _record_field(fields[2], 1, number)
         therm_a = _record_field(fields[3], 15, number)
         therm_b = _record_field(fields[4], 15, number)
-        if reset == 1:
-            released = True
-        elif released:
-            raise ValueError(f"captures line {number}: reset asserted again")
         if level is None:
-            if released:
-                raise ValueError(f"captures line {number}: clk_adc unknown out of reset")
-            continue
-        if released and clock is not None and level != clock:
+            raise ValueError(f"captures line {number}: clk_adc is unknown")
+        if clock is not None and level != clock:
             if level == 0:
                 code = None if therm_a is None else bin(therm_a).count("1")
                 samples.append(Capture("a", moment, code))
@@ -360,8 +412,17 @@ def read_captures(path):
                 samples.append(Capture("b", moment, code))
         clock = level
     if not samples:
-        raise ValueError(f"{path} holds no capture out of reset")
+        raise ValueError(f"{path} holds no capture")
     return samples
+
+
+def first_capture(samples, instant_ps):
+    """The first A capture after an instant (ps): the falling clk_adc edge that takes the
+    sample of sub-ADC A's aperture at that instant."""
+    for sample in samples:
+        if sample.side == "a" and sample.time_ps > instant_ps:
+            return sample.time_ps
+    raise ValueError(f"no A capture after {instant_ps} ps")
 
 
 def word_starts(words, samples):

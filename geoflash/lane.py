@@ -2,124 +2,148 @@
 
 import os
 import pathlib
+import re
 import resource
-import subprocess
+import shutil
 
 import numpy as np
 
-from geoflash import clocks, cosim, margin, prbs, pulse, regmap
+from geoflash import agreement, blocks, clocks, cosim, margin, model, prbs, regmap
+from geoflash.decks import (CLOCK_NODES, MARKER, PI_PERIOD, PULSE_SPAN, ROOT, TX_START, UI,
+                            DeckError, max_step, measured, mismatch_alters, read_waves,
+                            run_ngspice, spiceinit, subckt_ports, transmitter_lines)
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-MARKER = "lane_deck_done"
+LaneError = DeckError
 
-UI = 125e-12
-PI_PERIOD = 250e-12
-PI_CODES = 128
 WORD = 16 * UI
-RESET_RELEASE = 0.5e-9
-TX_START = 1.0e-9
-PULSE_BITS = 96
-# the logic's first valid word is logged about 14 ns after reset; words logged earlier than
-# SETTLE after the transmitter starts hold samples taken before the channel had filled
-FIRST_WORD = 14.5e-9
-SETTLE = 12.0e-9
 LANE_WORDS = 16
-CLOCK_NODES = ("ckip", "ckin", "ckqp", "ckqn")
-# the bench I clock crosses zero rising at this time modulo the clock period
-CLOCK_ORIGIN = 0.0
-PULSE_SPAN = (7, 21)
-# the lane times every fourth code and takes the codes between on a line, since the pulse is
-# flat within a few ps of its peak; the interpolator bench times every code
-APERTURE_STRIDE = 4
-# Newton fails on a step that runs into a comparator's evaluation edge, and the retries
-# collapse to a time step too small: at tt from 3 ps up, at ff_cold already at 2 ps, while
-# 1.5 ps held there over 40 cycles of 30 comparators
-MAX_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1.5e-12}
+DECK_LIMIT = 36e-9
+# the deck releases reset, and with it the sub-ADC clocks, this early; the replay releases its
+# own where the words need it
+RESET_RELEASE = 0.25e-9
+RESET_EDGE = 20e-12
+# the deck ends this long after the aperture of the sample that follows the last counted one,
+# which sub-ADC A captures on the next falling clk_adc edge
+CAPTURE_LAG = 0.25e-9
+DUTY_NODE = "xafe.xclk.duty_ctl"
+SUB_ADCS = ("xafe.xsa_a", "xafe.xsa_b")
+COMPARATORS = 15
+TRIM_BITS = 6
 
 
-def max_step():
-    """Largest time step of the lane and pulse decks at the corner's process."""
-    process = os.environ.get("SIGNOFF_PROCESS", "tt")
-    if process not in MAX_STEP:
-        raise LaneError(f"no time step for process {process!r}")
-    return MAX_STEP[process]
+def settled_time():
+    """The first instant whose sample has every bit of the pulse's span transmitted."""
+    return TX_START + PULSE_SPAN[1] * UI
 
 
-class LaneError(RuntimeError):
-    pass
+def lane_timing(delay_a, delay_b, code, words=LANE_WORDS):
+    """Instants of a lane of `words` counted words at interpolator code `code`.
 
-
-def spiceinit(workdir):
-    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    (workdir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-
-
-def run_ngspice(deck, marker=MARKER):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or marker not in text:
-        tail = "\n".join(text.splitlines()[-20:])
-        raise LaneError(f"{deck.name} did not complete (exit {result.returncode}):\n{tail}")
-    cosim.check_log(text, marker)
-
-    # ngspice reaches the end of its control block even after an aborted analysis
-    for sign in ("Timestep too small", "simulation(s) aborted", "Error:", "is not available"):
-        if sign in text:
-            line = next(line for line in text.splitlines() if sign in line)
-            raise LaneError(f"{deck.name}: {line.strip()[-200:]}")
-    return text
-
-
-def measured(text, name):
-    for line in text.splitlines():
-        parts = line.split()
-        if len(parts) >= 3 and parts[0] == name and parts[1] == "=":
-            return float(parts[2])
-    raise LaneError(f"no measurement {name} in the log")
-
-
-def mismatch_alters():
-    lines = (ROOT / "circuits/mismatch.inc").read_text().splitlines()
-    alters = [line for line in lines if line.startswith("alter ")]
-    if len(alters) != 126:
-        raise LaneError(f"circuits/mismatch.inc holds {len(alters)} alter lines, not 126")
-    return alters
-
-
-# the lane's instance paths of the front end and the pulse deck's own
-FRONT_END_PATHS = {"@n.xafe.xctle.": "@n.xctle.", "@n.xafe.xsa_a.xth.": "@n.xth_a.",
-                   "@n.xafe.xsa_b.xth.": "@n.xth_b."}
-
-
-def front_end_alters():
-    """The lane's mismatch of the CTLE and both track-and-hold switches, in the pulse deck's names.
-
-    With them the pulse deck's dc is the lane's own offset at the CTLE output.
+    The first word starts at sub-ADC A's instant within one UI of the settled time, and the
+    samples of it before that time are not counted. Returns a dict: start (instant of the
+    first word's sample 0), skip (samples of the first word not counted), bits, window
+    (from half a UI before the first counted instant to half a UI after the last), stop.
     """
-    alters = []
-    for line in mismatch_alters():
-        for lane_path, own in FRONT_END_PATHS.items():
-            if line.startswith("alter " + lane_path):
-                alters.append(line.replace(lane_path, own, 1))
-    if len(alters) != 6:
-        raise LaneError(f"circuits/mismatch.inc holds {len(alters)} front-end alter lines, not 6")
-    return alters
+    delay_a = np.asarray(delay_a, dtype=float)
+    delay_b = np.asarray(delay_b, dtype=float)
+    if not 0 <= code < delay_a.size or delay_a.shape != delay_b.shape:
+        raise LaneError(f"no aperture delays for code {code}")
+    if isinstance(words, bool) or not isinstance(words, (int, np.integer)) or words < 1:
+        raise LaneError(f"words must be a positive integer, not {words!r}")
+    settled = settled_time()
+    start = delay_a[code] + np.ceil((settled - UI - delay_a[code]) / PI_PERIOD) * PI_PERIOD
+    skew = (delay_b[code] - delay_a[code]) % PI_PERIOD - UI
+    instants = start + np.arange(16) * UI + np.where(np.arange(16) % 2, skew, 0.0)
+    skip = int(np.count_nonzero(instants < settled))
+    first = instants[skip]
+    bits = 16 * words - skip
+    stop = start + 16 * words * UI + CAPTURE_LAG
+    return {"start": float(start), "skip": skip, "bits": bits, "stop": float(stop),
+            "window": (float(first - UI / 2), float(first + (bits - 0.5) * UI))}
 
 
-def transmitter_lines(bits):
-    """Bench transmitter, channel, board coupling and package, ending at the balls."""
-    lines = ["* bench transmitter, channel, board coupling and package"]
-    lines += prbs.tx_source_lines(bits, ui=UI, start=TX_START, nodes=("txp", "txn"), prefix="tx")
-    return lines + ["xchannel txp txn chp chn channel", "cacp chp ballp 10n", "cacn chn balln 10n",
-                    "xpackage ballp balln package"]
+# trim ladders
+
+def ladder_resistors(text=None):
+    """Resistors of the comparator's trim ladders as (node, node, relative value)."""
+    text = text or (ROOT / "circuits/comparator.sp").read_text()
+    inside, resistors = False, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "comparator"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "rR":
+            value = re.fullmatch(r"\{([0-9.]+)([kmg]?)\*rspread\}", words[3]) if len(words) > 3 else None
+            if value is None:
+                raise LaneError(f"comparator resistor line not understood: {line.strip()}")
+            scale = {"": 1.0, "k": 1e3, "m": 1e-3, "g": 1e9}[value.group(2)]
+            resistors.append((words[1], words[2], float(value.group(1)) * scale))
+    if not resistors:
+        raise LaneError("the comparator holds no trim ladder")
+    return resistors
+
+
+def ladder_voltages(code, vdd, resistors):
+    """Node voltages of the trim ladders at a trim code, trim bits and their inverses driven."""
+    if not 0 <= code < 1 << TRIM_BITS:
+        raise LaneError(f"trim code {code} is outside 0..{(1 << TRIM_BITS) - 1}")
+    fixed = {"vdd": vdd, "vss": 0.0}
+    for bit in range(TRIM_BITS):
+        level = (code >> bit) & 1
+        fixed[f"trim{bit}"] = level * vdd
+        fixed[f"tn{bit}"] = (1 - level) * vdd
+    nodes = sorted({node for first, second, _ in resistors for node in (first, second)} - set(fixed))
+    index = {node: position for position, node in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    current = np.zeros(len(nodes))
+    for first, second, value in resistors:
+        for here, there in ((first, second), (second, first)):
+            if here not in index:
+                continue
+            conductance[index[here], index[here]] += 1 / value
+            if there in index:
+                conductance[index[here], index[there]] -= 1 / value
+            else:
+                current[index[here]] += fixed[there] / value
+    if np.linalg.matrix_rank(conductance) < len(nodes):
+        raise LaneError("a trim ladder node has no resistive path to a driven node")
+    return dict(zip(nodes, np.linalg.solve(conductance, current)))
+
+
+def trim_conditions(codes, vdd, text=None):
+    """.ic lines that start every trim ladder of both sub-ADCs at its preloaded code."""
+    resistors = ladder_resistors(text)
+    lines = []
+    for path, side in zip(SUB_ADCS, ("trims_a", "trims_b")):
+        trims = list(codes[side])
+        if len(trims) != COMPARATORS:
+            raise LaneError(f"{side} holds {len(trims)} codes, not {COMPARATORS}")
+        for index, trim in enumerate(trims):
+            voltages = ladder_voltages(int(trim), vdd, resistors)
+            lines.append(".ic " + " ".join(f"v({path}.xc{index}.{node})={value:.6f}"
+                                           for node, value in voltages.items()))
+    return lines
+
+
+def duty_condition(duty, code):
+    """.ic line of the duty loop at the mean the aperture deck found at the nearest timed code."""
+    codes = np.asarray(duty["codes"], dtype=int)
+    values = np.asarray(duty["levels"], dtype=float)
+    if codes.ndim != 1 or codes.shape != values.shape or codes.size == 0:
+        raise LaneError("no duty loop levels from the aperture deck")
+    if not np.all(np.isfinite(values)):
+        raise LaneError("a duty loop level is not finite")
+    distance = np.abs((codes - code + 64) % 128 - 64)
+    return f".ic v({DUTY_NODE})={values[int(np.argmin(distance))]:.6f}"
 
 
 # the supply node is avdd, not vdd: on an instance line of more than about a hundred
 # nodes ngspice turns a node named like a parameter into that parameter
-def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures):
+def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures, conditions):
     lines = [
         f"lane {os.environ.get('SIGNOFF_CORNER', 'tt')}",
         f".include {header}",
@@ -144,7 +168,7 @@ def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures):
     lines += [
         "",
         "* reset of the logic",
-        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 20e-12:.4e} {vdd})",
+        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + RESET_EDGE:.4e} {vdd})",
         "ridle idle 0 1k",
         "",
         "* receiver",
@@ -155,6 +179,7 @@ def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures):
         "* logic",
     ]
     lines += cosim.deck_lines(vvp)
+    lines += ["", "* trim ladders and duty loop at their operating point"] + conditions
     lines += [
         "",
         f".tran 1p {stop:.4e} 0 {max_step():.2e}",
@@ -203,193 +228,6 @@ def energy_per_bit(current, vdd, clock_power):
     return (current * vdd + clock_power) * UI * 1e12
 
 
-def read_waves(path, count):
-    if not path.exists():
-        raise LaneError(f"{path.name} is missing")
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * count:
-        raise LaneError(f"{path.name} has {data.shape} columns, expected {2 * count}")
-    return data[:, 0], [data[:, 2 * i + 1] for i in range(count)]
-
-
-def sample_phase(instant, peak):
-    """The instant as a delay from the launch of the bit it decides, the one nearest the peak."""
-    offset = (instant - TX_START - peak + UI / 2) % UI - UI / 2
-    return peak + offset
-
-
-def choose_code(delays_a, peak):
-    """Interpolator code whose sub-ADC A aperture lands nearest the pulse peak, modulo one UI.
-
-    delays_a[c] is the delay from a rising zero crossing of the bench I clock to sub-ADC A's
-    aperture at code c, and `peak` the pulse's peak time after the launch of its bit. Ties
-    go to the lower code.
-    """
-    delays = np.asarray(delays_a, dtype=float)
-    if delays.shape != (PI_CODES,) or not np.all(np.isfinite(delays)):
-        raise LaneError(f"expected {PI_CODES} finite aperture delays")
-    if not np.isfinite(peak):
-        raise LaneError("the pulse peak is not finite")
-    offsets = (CLOCK_ORIGIN + delays - TX_START - peak + UI / 2) % UI - UI / 2
-    # codes c and c + 64 both land on a peak, one UI apart, so ties within 1 fs go to the lower
-    return int(np.argmin(np.round(np.abs(offsets) * 1e15)))
-
-
-def every_code(codes, delays):
-    """Delays at all PI_CODES codes, linear between measured codes and across the wrap.
-
-    `delays` must run on without the modulo of the clock period, so code c + PI_CODES is
-    code c one period later.
-    """
-    codes = np.asarray(codes, dtype=float)
-    delays = np.asarray(delays, dtype=float)
-    if codes.ndim != 1 or codes.shape != delays.shape or codes.size < 2:
-        raise LaneError("codes and delays must be two equal 1-d sequences of two or more")
-    if not (np.all(np.isfinite(delays)) and np.all(np.diff(codes) > 0)):
-        raise LaneError("codes must rise and delays be finite")
-    if codes[0] < 0 or codes[-1] >= PI_CODES:
-        raise LaneError(f"codes must lie in 0..{PI_CODES - 1}")
-    known = np.append(codes, codes[0] + PI_CODES)
-    values = np.append(delays, delays[0] + PI_PERIOD)
-    return np.interp(np.arange(PI_CODES), known, values)
-
-
-def hold_instance(name, inputs, outputs, ck, ckb, gate, lock, nodes=None):
-    """Instance line of circuits/track_hold.sp, with its pins connected by name.
-
-    cal is held low, every cal_sel pin low and every tap pin at the common-mode reference, so
-    the block samples as in the lane. gate and lock, where the block has them, cross-connect
-    the two track-and-holds.
-    """
-    ports = nodes or subckt_ports(ROOT / "circuits/track_hold.sp", "track_hold")
-    named = {"inp": inputs[0], "inn": inputs[1], "outp": outputs[0], "outn": outputs[1],
-             "ck": ck, "ckb": ckb, "cal": "0", "gate": gate, "lock": lock, "vdd": "vdd", "vss": "0"}
-    pins = []
-    for port in ports:
-        if port in named:
-            pins.append(named[port])
-        elif port.startswith("cal_sel"):
-            pins.append("0")
-        elif port.startswith(("refp", "refn")):
-            pins.append("vref")
-        else:
-            raise LaneError(f"track_hold pin {port} has no connection in the pulse deck")
-    return f"{name} " + " ".join(pins) + " track_hold"
-
-
-def subckt_ports(path, name):
-    """Port names of subcircuit `name` in a SPICE file, continuation lines included."""
-    lines = pathlib.Path(path).read_text().splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            ports = words[2:]
-            for following in lines[index + 1:]:
-                if not following.startswith("+"):
-                    break
-                ports += following[1:].split()
-            return ports
-    raise LaneError(f"no subcircuit {name} in {path}")
-
-
-def deck_head(title, header, netlist, wire):
-    """Title, corner, netlist, wire loads, channel and supply of a front-end deck."""
-    return [
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        f".param wire={wire}",
-        f".include {ROOT / 'circuits/wires.sp'}",
-        f".include {ROOT / 'benches/channel.sp'}",
-        "",
-        "vsup vdd 0 {vdd}",
-        "ren en vdd 1k",
-        "",
-    ]
-
-
-def front_end_lines():
-    """Termination, bias and CTLE from the balls to eqp/eqn, with the CTLE's output wire."""
-    return [
-        "",
-        "* front end",
-        "xterm ballp balln vcm vdd 0 rx_termination",
-        "xbias ibias_ctle ibias_pi en vdd 0 bias",
-        "* interpolator bias input",
-        "Npi_diode ibias_pi ibias_pi 0 0 nmos_lvt l=20n nfin=8",
-        "xctle ballp balln eqp eqn ibias_ctle en vdd 0 ctle",
-        "ceq_p eqp 0 {c_wire_ctle_out}",
-        "ceq_n eqn 0 {c_wire_ctle_out}",
-        "",
-    ]
-
-
-def pulse_deck(header, netlist, bits, stop, wire):
-    """Transmitter, channel and front end into both track-and-holds, clocked at 4 GHz."""
-    lines = deck_head(f"pulse response {os.environ.get('SIGNOFF_CORNER', 'tt')}", header, netlist,
-                      wire)
-    lines += transmitter_lines(bits)
-    lines += front_end_lines()
-    lines += [
-        "* sampling clocks on opposite edges, behind about the 100 ohm of the driver's buffers",
-    ]
-    period = 2 * UI
-    for name, delay in (("ck_a", 0.0), ("ckb_a", UI), ("ck_b", UI), ("ckb_b", 0.0)):
-        lines += [f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay + 20e-12:.4e} 15p 15p "
-                  f"{UI - 15e-12:.4e} {period:.4e})",
-                  f"r{name} {name}_src {name} 100",
-                  f"c{name} {name} 0 {{c_wire_clock}}"]
-    lines += [
-        "",
-        "* ladder taps, used only in cal",
-        "vref vref_src 0 0.12",
-        "rref vref_src vref 1k",
-        "",
-        "* both track-and-holds with their hold wires and comparator inputs (0.4 fF each)",
-        hold_instance("xth_a", ("eqp", "eqn"), ("hold_ap", "hold_an"), "ck_a", "ckb_a",
-                      "gate_a", "gate_b"),
-        hold_instance("xth_b", ("eqp", "eqn"), ("hold_bp", "hold_bn"), "ck_b", "ckb_b",
-                      "gate_b", "gate_a"),
-    ]
-    for node in ("hold_ap", "hold_an", "hold_bp", "hold_bn"):
-        lines += [f"cw_{node} {node} 0 {{c_wire_hold}}", f"cc_{node} {node} 0 {{6f*cspread}}"]
-    lines += [
-        "",
-        f".tran 1p {stop:.4e} 0 {max_step():.2e}",
-        ".options method=gear klu",
-        ".control",
-    ]
-    lines += front_end_alters()
-    lines += [
-        "run",
-        "wrdata pulse.txt v(eqp)-v(eqn)",
-        f"echo {MARKER}",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def measure_pulse(workdir, header, netlist, wire):
-    """Pulse response at the track-and-hold input, fitted to a run of PULSE_BITS of PRBS7."""
-    folder = workdir / "pulse"
-    folder.mkdir(exist_ok=True)
-    spiceinit(folder)
-    bits = prbs.prbs7(PULSE_BITS)
-    deck = folder / "pulse.sp"
-    deck.write_text(pulse_deck(header, netlist, bits, TX_START + PULSE_BITS * UI, wire))
-    run_ngspice(deck)
-    t, (v,) = read_waves(folder / "pulse.txt", 1)
-    return pulse.pulse_response(t, v, bits, UI, TX_START, span=PULSE_SPAN)
-
-
-def lane_timing(words=LANE_WORDS):
-    """Stop time of a lane that logs `words` words after settling, and the end of settling."""
-    first = max(RESET_RELEASE + FIRST_WORD, TX_START + SETTLE)
-    return first + (words - 0.5) * WORD, TX_START + SETTLE
-
-
 def preload_codes(registers):
     """The codes that the logic found on the model, in the form of geoflash.regmap.write_codes."""
     banks = {side: {field: registers[f"bank_{side}"][field] for field in regmap.BANK_FIELDS}
@@ -399,10 +237,19 @@ def preload_codes(registers):
             "cal_en": 0, "clk_en_a": 1, "clk_en_b": 1}
 
 
-def main():
-    # the block parameters depend on this module, so they are loaded here
-    from geoflash import agreement, blocks, model
+def counted_words(words, starts, samples, capture_ps, count):
+    """The `count` replayed words from the first one logged, whose sample 0 must be the A capture
+    at capture_ps. A counted word that is unknown or missing fails the lane."""
+    first = next((number for number, start in enumerate(starts) if start is not None), None)
+    if first is None or samples[starts[first]].time_ps != capture_ps:
+        raise LaneError(f"the first replayed word does not start at the capture at {capture_ps} ps")
+    chosen = words[first:first + count]
+    if len(chosen) < count or any(word.unknown for word in chosen):
+        raise LaneError("a counted word holds a sample that the deck did not capture")
+    return first, chosen
 
+
+def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -415,7 +262,12 @@ def main():
     report = open(workdir / "lane_report.txt", "w", buffering=1)
 
     # the model bench's block measurements and its bring-up at 0 ppm give the codes
-    params = blocks.measure(workdir / "blocks", header, netlist, vdd, wire)
+    params, duty = blocks.measure_lane(workdir / "blocks", header, netlist, vdd, wire)
+    run_lane(workdir, header, netlist, vdd, wire, count, params, duty, report)
+    report.close()
+
+
+def run_lane(workdir, header, netlist, vdd, wire, count, params, duty, report):
     params_path = model.write_params(workdir / "model.params", params)
     model.build(workdir / "model")
     bringup = model.run(workdir / "model", params_path, model.bringup_scenario(0.0), name="bringup")
@@ -428,47 +280,76 @@ def main():
     print(f"pi code {code}, skew {skew * 1e12:.2f} ps, peak {t_peak * 1e12:.1f} ps,"
           f" dc {params['dc'] * 1e3:.2f} mV", file=report)
 
-    # the lane
+    # the deck, from a settled start to the capture of the sample after the last counted one
+    timing = lane_timing(params["delay_a"], params["delay_b"], code, count)
+    stop, window = timing["stop"], timing["window"]
+    if count == LANE_WORDS and stop > DECK_LIMIT:
+        raise LaneError(f"the deck would run {stop * 1e9:.2f} ns, more than {DECK_LIMIT * 1e9:g}")
+    print(f"first word at {timing['start']:.4e}, {timing['skip']} of its samples before the "
+          f"settled time, stop {stop:.4e}", file=report)
     vvp = cosim.build(workdir)
-    stop, settle_time = lane_timing(count)
-    lane_bits = prbs.prbs7(int(np.ceil((stop - TX_START) / UI)) + 1)
+    # the deck sends what it needs, and the figures align against a whole PRBS period at least
+    sent = int(np.ceil((stop - TX_START) / UI)) + 1
+    lane_bits = prbs.prbs7(max(sent, 2 * margin.PERIOD))
     regmap.write_codes(workdir / "codes.txt", codes)
-    window = (settle_time, stop)
+    cosim.write_preset(workdir / "preset.txt", codes)
+    conditions = trim_conditions(codes, vdd) + [duty_condition(duty, code)]
     deck = workdir / "lane.sp"
-    deck.write_text(deck_text(header, netlist, vvp.name, lane_bits, stop, vdd, wire,
-                              ["v(xafe.eqp)-v(xafe.eqn)"], power_measures(window)))
+    deck.write_text(deck_text(header, netlist, vvp.name, lane_bits[:sent], stop, vdd, wire,
+                              ["v(xafe.eqp)-v(xafe.eqn)"], power_measures(window), conditions))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = run_ngspice(deck)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if "outputs preset from preset.txt" not in text:
+        raise LaneError("the co-simulation did not preset the trims and the interpolator code")
     deck_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     current = -measured(text, "supply_current")
     clock_power = measured(text, "clock_power")
 
-    print(f"window start {window[0]:.4e} stop {window[1]:.4e}", file=report)
-    words = cosim.read_words(workdir / "words.txt")
-    settle = sum(1 for word in words if word.time < window[0])
-    if len(words) - settle < count:
-        raise LaneError(f"{len(words) - settle} words after settling, {count} expected")
-    figures = margin.lane_figures(words[:settle + count], lane_bits, settle)
+    # rx_core again from reset on the recorded comparator outputs, unknown after the deck's end
+    folder = workdir / "replay"
+    folder.mkdir(exist_ok=True)
+    for name in ("captures.txt", "codes.txt", "preset.txt"):
+        shutil.copy(workdir / name, folder / name)
+    try:
+        samples = cosim.read_captures(folder / "captures.txt")
+        capture = cosim.first_capture(samples, round(timing["start"] * 1e12))
+        words = cosim.replay(cosim.build_replay(folder), folder, capture)
+        starts = cosim.word_starts(words, samples)
+    except (RuntimeError, ValueError) as error:
+        raise LaneError(f"replay: {error}") from None
+    first, lane_words = counted_words(words, starts, samples, capture, count)
+    skip = timing["skip"]
+    print(f"window start {window[0]:.4e} stop {window[1]:.4e}, counted words from replayed "
+          f"word {first} logged at {lane_words[0].time:.4e}", file=report)
+    figures = margin.lane_figures(lane_words, lane_bits, 0, skip=skip)
     energy = energy_per_bit(current, vdd, clock_power)
 
-    # the model on the same bits with the same codes, noise off and the phase open loop, one word
-    # longer, since its word clock may start a clk_adc cycle before the lane's
+    # the model on the same bits with the same codes, noise off and the phase open loop. Its
+    # first logged word comes later than the lane's first counted one, so its samples of the
+    # lane's bits are taken two PRBS periods on, where the bits and the ones before them repeat
+    # and fall to the same sub-ADC, and it runs a word past them, since its words may start up
+    # to half a word later
+    later = 2 * margin.PERIOD * UI
+    model_stop = lane_words[-1].time + later + 2 * WORD
     replay = model.run(workdir / "model", params_path,
-                       model.replay_scenario(regmap.encode(codes), stop + WORD),
-                       name="replay")
+                       model.replay_scenario(regmap.encode(codes), model_stop), name="replay")
     try:
-        # the model's own window finds its alignment, then its samples of the lane's bits
-        own, model_first = agreement.model_margin(replay.words, lane_bits, window, count)
-        shift = agreement.sample_shift(figures["offset"], own["offset"])
+        # the model's own words from there find its alignment, then its samples of the lane's bits
+        model_window = (lane_words[0].time + later - WORD / 2, model_stop)
+        own, model_first = agreement.model_margin(replay.words, lane_bits, model_window, count)
+        shift = agreement.sample_shift((figures["offset"] - skip) % margin.PERIOD, own["offset"])
         model_words = agreement.same_bits(replay.words, model_first, shift, count)
-        replayed = margin.lane_figures(model_words, lane_bits, 0)
+        replayed = margin.lane_figures(model_words, lane_bits, 0, skip=skip)
         if replayed["offset"] != figures["offset"]:
             raise agreement.AgreementError("the model's samples moved to the lane's bits align elsewhere")
-        differing, largest = agreement.code_differences(words[settle:settle + count], model_words)
+        differing, largest = agreement.code_differences(lane_words, model_words, skip=skip)
         time, (wave,) = read_waves(workdir / "waves.txt", 1)
         instants_a = agreement.instants(params["delay_a"], code, *window)
         instants_b = agreement.instants(params["delay_b"], code, *window)
+        if instants_a.size + instants_b.size != figures["bits"]:
+            raise agreement.AgreementError(f"{instants_a.size + instants_b.size} instants in the "
+                                           f"window for {figures['bits']} counted bits")
         eye_lane, eye_model = agreement.lane_eye(time, wave, instants_a, instants_b, lane_bits,
                                                  params, t_peak)
         error = agreement.error_pct(replayed["margin_mv"], figures["margin_mv"])
@@ -499,9 +380,14 @@ def main():
     print(f"skew_ps = {skew * 1e12:.3f}")
     print(f"supply_mw = {current * vdd * 1e3:.4f}")
     print(f"clock_input_mw = {clock_power * 1e3:.4f}")
+    # a short deck's cost a bit compared, scaled to the deck of LANE_WORDS words at this code
+    full = lane_timing(params["delay_a"], params["delay_b"], code)
+    rate = deck_cpu / stop
+    print(f"deck_ns = {stop * 1e9:.3f}")
     print(f"deck_cpu_s = {deck_cpu:.1f}")
+    print(f"deck_cpu_s_per_ns = {rate * 1e-9:.2f}")
     print(f"deck_cpu_s_per_bit = {deck_cpu / figures['bits']:.3f}")
-    print(f"deck_cpu_s_per_bit_time = {deck_cpu * UI / stop:.3f}")
+    print(f"deck_cpu_s_per_bit_full = {rate * full['stop'] / full['bits']:.3f}")
+    print(f"deck_cpu_s_per_bit_time = {rate * UI:.3f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
-    report.close()

@@ -81,19 +81,21 @@ def _unpack(words):
     return np.array(bits, dtype=int), np.array(samples, dtype=int)
 
 
-def lane_figures(words, sent_bits, settle_words, period=PERIOD):
+def lane_figures(words, sent_bits, settle_words, period=PERIOD, skip=0):
     """Errors, bits compared and worst-bit vertical margin of a lane run.
 
     Each word record has `data` (16 bits, oldest in bit 0, even bits from sub-ADC A) and `y`
     (the 16 equalised samples in logic units, oldest first). The first `settle_words` are
-    dropped and the rest are aligned once against the transmitted PRBS, so a stuck receiver
-    counts errors. The margin is the least of s*y*10/64 in mV over the compared bits, with
+    dropped, and so are the first `skip` samples of the words left; the rest are aligned once
+    against the transmitted PRBS, so a stuck receiver counts errors. The margin is the least of s*y*10/64 in mV over the compared bits, with
     s = +1 for a sent 1 and -1 for a sent 0, and it is negative when a bit is wrong.
     """
     if isinstance(settle_words, bool) or not isinstance(settle_words, (int, np.integer)):
         raise ValueError("settle_words must be an integer")
     if settle_words < 0:
         raise ValueError("settle_words must not be negative")
+    if isinstance(skip, bool) or not isinstance(skip, (int, np.integer)) or not 0 <= skip < WORD_BITS:
+        raise ValueError(f"skip must be an integer in 0..{WORD_BITS - 1}")
     if words is None:
         raise ValueError("no words")
     words = list(words)
@@ -101,6 +103,7 @@ def lane_figures(words, sent_bits, settle_words, period=PERIOD):
         raise ValueError(f"{len(words)} words leave fewer than 2 after {settle_words} settling")
 
     received, samples = _unpack(words[settle_words:])
+    received, samples = received[skip:], samples[skip:]
     pattern = _pattern(sent_bits, period)
     offset = align(pattern, received, period)
     expected = pattern[(np.arange(received.size) + offset) % period]
@@ -112,8 +115,8 @@ def lane_figures(words, sent_bits, settle_words, period=PERIOD):
         "errors": int(np.count_nonzero(received != expected)),
         "bits": int(received.size),
         "margin_mv": float(margins[worst]),
-        "margin_a_mv": float(np.min(margins[0::2])),
-        "margin_b_mv": float(np.min(margins[1::2])),
+        "margin_a_mv": float(np.min(margins[skip % 2::2])),
+        "margin_b_mv": float(np.min(margins[1 - skip % 2::2])),
         "worst_bit": worst,
         "offset": offset,
     }

@@ -53,6 +53,8 @@ def test_model_samples_of_the_lanes_bits_in_both_directions(shift):
     assert [w.y for w in moved] == [w.y for w in coded(planted)]
     assert [w.data for w in moved] == [w.data for w in coded(planted)]
     assert agreement.code_differences(coded(lane_codes), moved) == (1, 3)
+    assert agreement.code_differences(coded(lane_codes), moved, skip=10) == (1, 3)
+    assert agreement.code_differences(coded(lane_codes), moved, skip=11) == (0, 0)
     # the wrong direction compares other bits and finds many differences
     wrong = agreement.same_bits(coded(model_codes), 1, -shift, 4)
     assert agreement.code_differences(coded(lane_codes), wrong)[0] > 20

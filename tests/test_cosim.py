@@ -294,12 +294,13 @@ def test_cosim_deck_proves_port_and_bank_order(tmp_path):
     folder.mkdir()
     for name in ("captures.txt", "codes.txt", "preset.txt"):
         shutil.copy(tmp_path / name, folder / name)
-    replayed = cosim.replay(cosim.build_replay(folder), folder)
+    samples = cosim.read_captures(folder / "captures.txt")
+    capture = samples[cosim.word_starts(words, samples)[0]].time_ps
+    replayed = cosim.replay(cosim.build_replay(folder), folder, capture)
     known = [word for word in replayed if not word.unknown]
     assert len(known) >= len(words) - 1
     for word, again in zip(words, known):
-        assert again.time_ps == word.time_ps + 1
-        assert (again.data, again.y, again.codes) == (word.data, word.y, word.codes)
+        assert again == word
 
 
 # replay of a record in Icarus
@@ -311,8 +312,9 @@ RELEASE_PS = 560
 def record_text(codes, release=RELEASE_PS, half=HALF_PS, first_edge=100):
     """captures.txt of a run whose A capture n and B capture n carry codes[2n] and codes[2n + 1].
 
-    clk_adc rises first at first_edge; A is taken on each falling edge after reset release and
-    B on the rising edge after it, as rx_core_cosim records them.
+    clk_adc starts low and rises first at first_edge; A is taken on each falling edge and B on
+    the rising edge after it, as rx_core_cosim records them, and the reset field rises at
+    `release`.
     """
     lines = ["0 0 0 0000 0000"]
     clock, reset, therm_a, therm_b, sample, edge = 0, 0, 0, 0, 0, 0
@@ -322,10 +324,10 @@ def record_text(codes, release=RELEASE_PS, half=HALF_PS, first_edge=100):
             reset = 1
             lines.append(f"{release} {clock} 1 {therm_a:04x} {therm_b:04x}")
         clock ^= 1
-        if reset and clock == 0:
+        if clock == 0:
             therm_a = (1 << codes[sample]) - 1
             sample += 1
-        elif reset and clock == 1 and sample % 2 == 1:
+        elif sample % 2 == 1:
             therm_b = (1 << codes[sample]) - 1
             sample += 1
         lines.append(f"{moment} {clock} {reset} {therm_a:04x} {therm_b:04x}")
@@ -352,50 +354,60 @@ def stream_codes(count, seed=8):
     return [rng.randrange(16) for _ in range(count)]
 
 
+def a_capture(folder, number):
+    samples = cosim.read_captures(folder / "captures.txt")
+    return [sample.time_ps for sample in samples if sample.side == "a"][number]
+
+
 def test_replay_of_a_cut_record_matches_the_run_to_the_end(tmp_path, replay_vvp):
     stream = stream_codes(480)
-    full = cosim.replay(replay_vvp, replay_folder(tmp_path / "full", record_text(stream)))
-    whole = [word for word in full if not word.unknown]
-    starts = cosim.word_starts(full, cosim.read_captures(tmp_path / "full/captures.txt"))
-    assert len(whole) >= 20
-
-    # cut the record after the capture that is sample 0 of the word after word 10
-    known = [start for start in starts if start is not None]
-    cut = known[11]
-    text = record_text(stream[:cut + 1])
-    words = cosim.replay(replay_vvp, replay_folder(tmp_path / "cut", text))
-    assert words[:11] == full[:11]
-    for word, start in zip(full[:11], known):
+    folder = replay_folder(tmp_path / "full", record_text(stream))
+    capture = a_capture(folder, 20)
+    full = cosim.replay(replay_vvp, folder, capture)
+    samples = cosim.read_captures(folder / "captures.txt")
+    starts = cosim.word_starts(full, samples)
+    assert samples[starts[0]].time_ps == capture
+    assert len([word for word in full if not word.unknown]) >= 12
+    for word, start in zip(full[:12], starts):
         assert list(word.codes) == stream[start:start + 16]
+
+    # cut the record after the capture that is sample 0 of word 11
+    cut = starts[11]
+    words = cosim.replay(replay_vvp, replay_folder(tmp_path / "cut", record_text(stream[:cut + 1])),
+                         capture)
+    assert words[:11] == full[:11]
     # word 11 needs its samples 1 to 15, and every later word as well
     assert words[11].unknown and all(word.unknown for word in words[11:])
     assert len(words) > 12
 
     # one capture fewer leaves word 10 without its pre-cursor sample
-    shorter = cosim.replay(replay_vvp, replay_folder(tmp_path / "short", record_text(stream[:cut])))
+    shorter = cosim.replay(replay_vvp, replay_folder(tmp_path / "short", record_text(stream[:cut])),
+                           capture)
     assert shorter[:10] == full[:10]
     assert shorter[10].unknown
 
 
-def test_word_starts_follow_the_reset_release(tmp_path, replay_vvp):
-    stream = stream_codes(200, seed=3)
-    firsts = []
-    for release in (560, 560 + 2 * HALF_PS, 560 + HALF_PS, 560 + 5 * HALF_PS):
-        folder = replay_folder(tmp_path / str(release), record_text(stream, release=release))
-        words = cosim.replay(replay_vvp, folder)
-        samples = cosim.read_captures(folder / "captures.txt")
-        starts = cosim.word_starts(words, samples)
-        capture = samples[next(start for start in starts if start is not None)].time_ps
-        firsts.append(capture)
+@pytest.mark.parametrize("number", [0, 1, 7, 30])
+def test_the_first_logged_word_starts_at_the_chosen_capture(tmp_path, replay_vvp, number):
+    stream = stream_codes(300, seed=3)
+    folder = replay_folder(tmp_path, record_text(stream))
+    capture = a_capture(folder, number)
+    words = cosim.replay(replay_vvp, folder, capture)
+    samples = cosim.read_captures(folder / "captures.txt")
+    starts = cosim.word_starts(words, samples)
+    assert starts[0] is not None and samples[starts[0]].time_ps == capture
+    assert list(words[0].codes) == stream[2 * number:2 * number + 16]
 
-        # the first logged word takes its sample 0 from the A capture just before rising edge 15
-        # after the release
-        rising = [100 + 2 * k * HALF_PS for k in range(400) if 100 + 2 * k * HALF_PS > release]
-        number = next(n for n, edge in enumerate(rising, 1) if edge > capture)
-        assert capture == rising[number - 1] - HALF_PS
-        assert number == 15
-    assert firsts[1] - firsts[0] == 2 * HALF_PS
-    assert firsts[3] - firsts[2] == 4 * HALF_PS
+
+def test_replay_clock_continues_the_record(tmp_path):
+    path = tmp_path / "captures.txt"
+    path.write_text(record_text(stream_codes(64)))
+    lead, half, rising = cosim.replay_clock(path, lead_cycles=4)
+    assert half == HALF_PS and lead == 8 * HALF_PS
+    # the record starts low and rises first at 100 ps, so the lead-in ends low
+    assert rising[:4] == [HALF_PS, 3 * HALF_PS, 5 * HALF_PS, 7 * HALF_PS]
+    assert rising[4] == lead + 100
+    assert all(later - earlier == 2 * HALF_PS for earlier, later in zip(rising[4:], rising[5:]))
 
 
 def test_replay_rejects_a_preset_that_the_preload_does_not_give(tmp_path, replay_vvp):
@@ -403,17 +415,27 @@ def test_replay_rejects_a_preset_that_the_preload_does_not_give(tmp_path, replay
     wrong = settings(cal_en=0, clk_en_a=1, clk_en_b=1, pi_code=12)
     cosim.write_preset(folder / "preset.txt", wrong)
     with pytest.raises(RuntimeError, match="preload"):
-        cosim.replay(replay_vvp, folder)
+        cosim.replay(replay_vvp, folder, a_capture(folder, 4))
 
 
 def test_replay_fails_without_its_files(tmp_path, replay_vvp):
     folder = replay_folder(tmp_path, record_text(stream_codes(100)))
+    capture = a_capture(folder, 4)
     (folder / "captures.txt").unlink()
-    with pytest.raises(RuntimeError, match="captures"):
-        cosim.replay(replay_vvp, folder)
-    folder = replay_folder(tmp_path / "garbled", "0 0 0 0000\n")
-    with pytest.raises(RuntimeError, match="bad line"):
-        cosim.replay(replay_vvp, folder)
+    with pytest.raises(FileNotFoundError):
+        cosim.replay(replay_vvp, folder, capture)
+    text = record_text(stream_codes(100))
+    folder = replay_folder(tmp_path / "garbled", text.replace("\n", "\n1000 1 0 0000\n", 30))
+    with pytest.raises(ValueError, match="captures line"):
+        cosim.replay(replay_vvp, folder, capture)
+
+
+def test_replay_needs_room_for_reset_before_the_capture(tmp_path):
+    folder = replay_folder(tmp_path, record_text(stream_codes(100)))
+    with pytest.raises(ValueError, match="no room"):
+        cosim.replay_release(folder / "captures.txt", a_capture(folder, 0), lead_cycles=4)
+    lead, half, release = cosim.replay_release(folder / "captures.txt", a_capture(folder, 0))
+    assert (lead, half) == (32 * HALF_PS, HALF_PS) and 0 < release < lead
 
 
 def test_preset_line_known_values():
@@ -442,7 +464,8 @@ def test_read_captures_orders_a_before_b(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["0 0 0 0000\n", "0 0 0 0000 0000", "100 0 0 0 0\n50 1 0 0 0\n",
-                                  "0 0 1 0000 0000\n100 1 0 0000 0000\n", "0 0 0 0000 0000\n"])
+                                  "0 1 0 0000 0000\n100 x 0 0000 0000\n", "0 0 0 0000 0000\n",
+                                  "0 1 0 0000 0000\n100 0 0 0g00 0000\n"])
 def test_read_captures_rejects_garbled(tmp_path, text):
     path = tmp_path / "captures.txt"
     path.write_text(text)

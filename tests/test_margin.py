@@ -77,6 +77,34 @@ def test_settling_words_are_dropped():
     assert figures["offset"] == 35
 
 
+@pytest.mark.parametrize("skip", [1, 2])
+def test_skipped_samples_are_left_out(skip):
+    bits, y = lane(40)
+    bits = bits.copy()
+    # the samples before the first counted one are wrong and would set the margin
+    bits[:skip] ^= 1
+    y[:skip] = np.where(bits[:skip] == 1, 2, -2)
+    y[5] = 17 if bits[5] else -17
+    y[8] = 23 if bits[8] else -23
+    figures = lane_figures(make_words(bits, y), SENT, settle_words=0, skip=skip)
+    assert figures["errors"] == 0
+    assert figures["bits"] == 256 - skip
+    assert figures["offset"] == 40 + skip
+    assert figures["worst_bit"] == 5 - skip
+    # sample 5 is from sub-ADC B and sample 8 from A, whatever the skip
+    assert figures["margin_b_mv"] == pytest.approx(17 * 10 / 64)
+    assert figures["margin_a_mv"] == pytest.approx(23 * 10 / 64)
+    with_them = lane_figures(make_words(bits, y), SENT, settle_words=0)
+    assert with_them["errors"] == skip
+
+
+@pytest.mark.parametrize("skip", [-1, 16, 1.0, True])
+def test_bad_skip_raises(skip):
+    bits, y = lane(40)
+    with pytest.raises(ValueError):
+        lane_figures(make_words(bits, y), SENT, settle_words=0, skip=skip)
+
+
 def test_stuck_at_zero_counts_errors():
     count = 256
     words = make_words(np.zeros(count, dtype=int), np.full(count, -40))

@@ -101,10 +101,10 @@ def front_end_alters():
     return alters
 
 
-def transmitter_lines(bits):
+def transmitter_lines(bits, start=TX_START):
     """Bench transmitter, channel, board coupling and package, ending at the balls."""
     lines = ["* bench transmitter, channel, board coupling and package"]
-    lines += prbs.tx_source_lines(bits, ui=UI, start=TX_START, nodes=("txp", "txn"), prefix="tx")
+    lines += prbs.tx_source_lines(bits, ui=UI, start=start, nodes=("txp", "txn"), prefix="tx")
     return lines + ["xchannel txp txn chp chn channel", "cacp chp ballp 10n", "cacn chn balln 10n",
                     "xpackage ballp balln package"]
 

@@ -1,14 +1,16 @@
 """The transistor lane: codes at the corner, then TX, channel, rx_afe and rx_core in one deck."""
 
+import concurrent.futures
 import os
 import pathlib
 import re
 import resource
 import shutil
+import sys
 
 import numpy as np
 
-from geoflash import agreement, blocks, clocks, cosim, margin, model, prbs, regmap
+from geoflash import agreement, blocks, clocks, cosim, margin, model, phase_scan, prbs, regmap
 from geoflash.decks import (CLOCK_NODES, MARKER, PI_PERIOD, PULSE_SPAN, ROOT, TX_START, UI,
                             DeckError, max_step, measured, mismatch_alters, read_waves,
                             run_ngspice, spiceinit, subckt_ports, transmitter_lines)
@@ -297,9 +299,18 @@ def run_lane(workdir, header, netlist, vdd, wire, count, params, duty, report):
     deck = workdir / "lane.sp"
     deck.write_text(deck_text(header, netlist, vvp.name, lane_bits[:sent], stop, vdd, wire,
                               ["v(xafe.eqp)-v(xafe.eqn)"], power_measures(window), conditions))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = run_ngspice(deck)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # R5: the held-value scan of the phase runs beside the deck in a worker of its own
+    sys.stdout.flush()
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1) as pool:
+        scan_job = pool.submit(phase_scan.run, workdir / "phase_scan", header, netlist, vdd, wire,
+                               params, code)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        text = run_ngspice(deck)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            scan = scan_job.result()
+        except phase_scan.PhaseScanError as error:
+            raise LaneError(f"phase scan: {error}") from None
     if "outputs preset from preset.txt" not in text:
         raise LaneError("the co-simulation did not preset the trims and the interpolator code")
     deck_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
@@ -353,11 +364,6 @@ def run_lane(workdir, header, netlist, vdd, wire, count, params, duty, report):
         eye_lane, eye_model = agreement.lane_eye(time, wave, instants_a, instants_b, lane_bits,
                                                  params, t_peak)
         error = agreement.error_pct(replayed["margin_mv"], figures["margin_mv"])
-        # R5: the code of the widest eye at the ADC input, from the transistors' waveform and
-        # from the model, on the same bits and instants
-        scan = (params["delay_a"], params["delay_b"], lane_bits, params, t_peak, window)
-        widest = int(np.argmax(agreement.code_scan(time, wave, *scan)))
-        widest_model = int(np.argmax(agreement.model_scan(*scan)))
     except agreement.AgreementError as failure:
         raise LaneError(f"model against lane: {failure}") from None
 
@@ -373,9 +379,7 @@ def run_lane(workdir, header, netlist, vdd, wire, count, params, duty, report):
     print(f"model_sample_shift = {shift}")
     print(f"eye_height_lane_mv = {eye_lane * 1e3:.2f}")
     print(f"eye_height_model_mv = {eye_model * 1e3:.2f}")
-    print(f"code_scan_widest_lane = {widest}")
-    print(f"code_scan_widest_model = {widest_model}")
-    print(f"code_scan_distance = {agreement.code_distance(widest, widest_model)}")
+    print("\n".join(phase_scan.report_lines(scan)))
     print(f"pi_code = {code}")
     print(f"skew_ps = {skew * 1e12:.3f}")
     print(f"supply_mw = {current * vdd * 1e3:.4f}")

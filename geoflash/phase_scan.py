@@ -9,14 +9,14 @@ import sys
 
 import numpy as np
 
-from geoflash import agreement, clocks, lane, model, prbs
+from geoflash import agreement, clocks, decks, model
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MARKER = "phase_scan_done"
 
-UI = lane.UI
-PERIOD = lane.PI_PERIOD
-CODES = lane.PI_CODES
+UI = decks.UI
+PERIOD = decks.PI_PERIOD
+CODES = decks.PI_CODES
 
 # five codes four apart, 8.3 ns and 109 CPU s at tt. The eye falls 2 to 8 mV from its top over
 # four to eight codes, so a least-squares parabola through four or five of them finds the top
@@ -135,15 +135,6 @@ def code_source_lines(codes, changes):
     return lines
 
 
-def transmitter_lines(bits):
-    """Bench transmitter at TX_START, channel, board coupling and package, ending at the balls."""
-    lines = ["* bench transmitter, channel, board coupling and package"]
-    lines += prbs.tx_source_lines([int(bit) for bit in bits], ui=UI, start=TX_START,
-                                  nodes=("txp", "txn"), prefix="tx")
-    return lines + ["xchannel txp txn chp chn channel", "cacp chp ballp 10n", "cacn chn balln 10n",
-                    "xpackage ballp balln package"]
-
-
 def deck_text(header, netlist, wire, scan, netlist_text):
     ports = clocks.subckt_ports(netlist_text, "track_hold")
     therm = " ".join(f"pi_therm{j}" for j in range(clocks.CELLS))
@@ -164,7 +155,7 @@ def deck_text(header, netlist, wire, scan, netlist_text):
         "ren_b en_src en_b 1k",
         "",
     ]
-    lines += transmitter_lines(scan["bits"])
+    lines += decks.transmitter_lines([int(bit) for bit in scan["bits"]], start=TX_START)
     lines += [
         "",
         "* front end",
@@ -210,13 +201,13 @@ def deck_text(header, netlist, wire, scan, netlist_text):
     saves = ["v(gate_a)", "v(gate_b)", "v(hold_ap)-v(hold_an)", "v(hold_bp)-v(hold_bn)"]
     lines += [
         "",
-        f".tran 1p {scan['stop']:.6e} 0 {lane.max_step():.2e}",
+        f".tran 1p {scan['stop']:.6e} 0 {decks.max_step():.2e}",
         "* the aperture deck's options, under which the interlocked track-and-holds at rest find",
         "* their operating point. klu took a tenth off the CPU time at tt",
         f".options {clocks.OPTIONS} klu",
         ".control",
     ]
-    lines += lane.front_end_alters()
+    lines += decks.front_end_alters()
     lines += [
         "run",
         "wrdata waves.txt " + " ".join(saves),
@@ -403,14 +394,14 @@ def run(workdir, header, netlist, vdd, wire, params, code):
     model_top = widest(codes, model_eyes)
 
     # transistors
-    lane.spiceinit(workdir)
+    decks.spiceinit(workdir)
     netlist_text = pathlib.Path(netlist).read_text()
     deck = workdir / "phase_scan.sp"
     deck.write_text(deck_text(header, netlist, wire, scan, netlist_text))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        lane.run_ngspice(deck, MARKER)
-    except lane.LaneError as error:
+        decks.run_ngspice(deck, MARKER)
+    except decks.DeckError as error:
         raise PhaseScanError(str(error)) from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)

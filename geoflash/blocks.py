@@ -389,59 +389,11 @@ def measure_noise(workdir, header, netlist, wire):
 
 # clocks
 
-# the clock driver's duty loop integrates on this node, so the lane deck starts it where the
-# aperture deck left it with the clocks running
-DUTY_NODE = "xclk.duty_ctl"
-
-
-def duty_deck(text):
-    """The aperture deck's text with the duty loop's node saved and written to duty.txt."""
-    save = f".save v({DUTY_NODE})"
-    echo = f"echo {clocks.APERTURE_MARKER}"
-    if text.count("\n.tran ") != 1 or text.count(echo) != 1:
-        raise BlocksError("the aperture deck has no single .tran line or completion marker")
-    text = text.replace("\n.tran ", f"\n{save}\n.tran ", 1)
-    return text.replace(echo, f"wrdata duty.txt v({DUTY_NODE})\n{echo}", 1)
-
-
-def window_means(time, values, windows):
-    """Mean of a waveform over each (start, stop) window, by the trapezoid rule."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    means = []
-    for start, stop in windows:
-        inside = (time >= start) & (time <= stop)
-        if np.count_nonzero(inside) < 2 or not (time[0] <= start and time[-1] >= stop):
-            raise BlocksError(f"the waveform does not cover the window {start:.4e} to {stop:.4e}")
-        grid = np.concatenate([[start], time[inside], [stop]])
-        wave = np.interp(grid, time, values)
-        means.append(float(np.sum(np.diff(grid) * (wave[1:] + wave[:-1]) / 2) / (stop - start)))
-    return np.array(means)
-
-
 def measure_apertures(workdir, header, netlist, vdd, wire):
-    """Aperture delays of clocks.aperture_delays, with the duty loop's node over each code."""
-    folder = pathlib.Path(workdir) / "aperture"
-    folder.mkdir(parents=True, exist_ok=True)
-    decks.spiceinit(folder)
-    codes = list(APERTURE_CODES)
-    netlist_text = pathlib.Path(netlist).read_text()
-    try:
-        ports = clocks.subckt_ports(netlist_text, "track_hold")
-        track_hold_text = netlist_text
-    except ValueError:
-        track_hold_text = clocks.TRACK_HOLD.read_text()
-        ports = clocks.subckt_ports(track_hold_text, "track_hold")
-    threshold, _ = clocks.switch_threshold(folder, header, clocks.switch_fins(track_hold_text))
-    text = clocks.aperture_deck(header, netlist, wire, codes, ports, False, netlist_text)
-    (folder / "aperture.sp").write_text(duty_deck(text))
-    clocks.run_ngspice(folder, "aperture.sp", clocks.APERTURE_MARKER)
-    waves = clocks.read_waves(folder / "waves.txt", clocks.WAVE_NAMES)
-    windows = clocks.code_windows(len(codes))
-    result = clocks.aperture_result(waves, threshold, windows)
-    time, (duty,) = load_table(folder / "duty.txt", 1)
-    result.update(codes=np.array(codes), threshold=threshold, vdd=vdd,
-                  duty=window_means(time, duty, windows))
+    """Aperture delays of clocks.aperture_delays, with the duty loop's level over each code."""
+    result = clocks.aperture_delays(pathlib.Path(workdir) / "aperture", header, netlist, vdd, wire,
+                                    codes=APERTURE_CODES)
+    result["duty"] = result["loop_levels"]
     return result
 
 

@@ -882,8 +882,26 @@ def aperture_delays(workdir, header, netlist, vdd, wire, codes=None, full_compar
     waves, threshold, _, cpu = run_aperture_deck(workdir, header, netlist, wire, codes,
                                                  full_comparators, schedule)
     result = aperture_result(waves, threshold, schedule["windows"])
-    result.update(codes=np.array(codes), threshold=threshold, cpu_s=cpu, vdd=vdd)
+    # the lane starts its duty loop where this deck had it at the lane's code
+    loop_levels = window_means(*read_loop(Path(workdir) / "loop.txt"), schedule["windows"])
+    result.update(codes=np.array(codes), threshold=threshold, cpu_s=cpu, vdd=vdd,
+                  loop_levels=loop_levels)
     return result
+
+
+def window_means(time, values, windows):
+    """Mean of a waveform over each (start, stop) window, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    means = []
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2 or not (time[0] <= start and time[-1] >= stop):
+            raise ValueError(f"the waveform does not cover the window {start:.4e} to {stop:.4e}")
+        grid = np.concatenate([[start], time[inside], [stop]])
+        wave = np.interp(grid, time, values)
+        means.append(float(np.sum(np.diff(grid) * (wave[1:] + wave[:-1]) / 2) / (stop - start)))
+    return np.array(means)
 
 
 def aperture_result(waves, threshold, windows):

@@ -356,22 +356,3 @@ def test_measure_rejects_other_aperture_codes(tmp_path, monkeypatch):
 
 
 # duty loop of the aperture deck
-
-def test_duty_deck_saves_and_writes_the_duty_node():
-    text = "title\n.save v(a)\n.tran 2e-12 1e-9\n.control\nrun\necho aperture deck complete\n.endc\n"
-    deck = blocks.duty_deck(text)
-    assert deck.index(".save v(xclk.duty_ctl)") < deck.index(".tran ")
-    assert deck.index("wrdata duty.txt v(xclk.duty_ctl)") < deck.index("echo aperture deck complete")
-    with pytest.raises(blocks.BlocksError):
-        blocks.duty_deck(text.replace("echo aperture deck complete", "echo done"))
-    with pytest.raises(blocks.BlocksError):
-        blocks.duty_deck(text + ".tran 1p 1n\n")
-
-
-def test_window_means_known_values():
-    time = np.linspace(0, 4e-9, 401)
-    wave = np.where(time < 2e-9, 0.3, 0.5) + 0.01 * np.sin(2 * np.pi * time / 250e-12)
-    means = blocks.window_means(time, wave, [(0.5e-9, 1.5e-9), (2.5e-9, 3.5e-9), (1.5e-9, 2.5e-9)])
-    assert means == pytest.approx([0.3, 0.5, 0.4], abs=2e-3)
-    with pytest.raises(blocks.BlocksError):
-        blocks.window_means(time, wave, [(3.5e-9, 4.5e-9)])

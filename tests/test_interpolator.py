@@ -733,3 +733,14 @@ def test_code_schedule_trailing_crossing_and_lead():
         clocks.code_schedule([0, 4], lead=clocks.HALF)
     with pytest.raises(ValueError):
         clocks.code_schedule([0, 4], trail=-1)
+
+
+def test_window_means_known_values():
+    time = np.linspace(0, 4e-9, 401)
+    wave = np.where(time < 2e-9, 0.3, 0.5) + 0.01 * np.sin(2 * np.pi * time / 250e-12)
+    means = clocks.window_means(time, wave, [(0.5e-9, 1.5e-9), (2.5e-9, 3.5e-9), (1.5e-9, 2.5e-9)])
+    assert means == pytest.approx([0.3, 0.5, 0.4], abs=2e-3)
+    with pytest.raises(ValueError):
+        clocks.window_means(time, wave, [(3.5e-9, 4.5e-9)])
+    with pytest.raises(ValueError):
+        clocks.window_means(time[:1], wave[:1], [(0.0, 1e-9)])

@@ -67,8 +67,10 @@ model bench's decks took 849 CPU s at tt and 965 to 1361 s at the other corners.
        codes between taken on a line
      - 306 s
    * - comparator offsets at trim codes 0, 32 and 63
-     - the 30 comparators with the lane's mismatch seeds at their own thresholds, 90 rows a
-       deck, seven bisection steps (1.25 mV)
+     - the 30 comparators with the lane's mismatch seeds at their own thresholds, 90 rows in two
+       decks of 45, each row stepped every clock cycle by its own decisions in a successive
+       approximation of seven steps (1.25 mV) that a d_cosim state machine runs inside the
+       transient
      - 438 s
    * - ladder thresholds
      - operating point of both ladders
@@ -177,9 +179,14 @@ lane's word clock may start a clk_adc cycle after the model's. The lane prints:
        lane's sampling instants: from the lane's saved waveform and from the model's pulse, dc and
        clip curve
    * - ``code_scan_distance``
-     - the same eye height at the instants of every one of the 128 codes, from the lane's waveform
-       and from the model; the codes of the two widest eyes, apart modulo one UI (row
-       ``phase_scan``, the scan of R5)
+     - the scan of R5 (``geoflash.phase_scan``, a deck of its own beside the lane deck): five codes
+       four apart around the lane's code, each holding two isolated single-bit pulses, one with
+       its main cursor on each track-and-hold, sampled by the transistor track-and-holds clocked
+       through the real interpolator and clock driver, and by the model at its aperture instants.
+       A code's eye is the main cursor less its pre- and post-cursor, mean of both sub-ADCs, and
+       the widest code of each is the top of a least-squares parabola through the codes within two
+       places of the widest. The figure is the distance of the two tops in codes (row
+       ``phase_scan``)
 
 Results (bench ``lane`` in the CI run of commit 511adf4; schematic against model):
 

@@ -464,6 +464,32 @@ Model and lane compared a clk_adc cycle apart
    those samples; the model replay runs a word longer to hold them. At ss_hot 49 of 256 samples
    then differ, each by one code.
 
+Replayed words a clk_adc period late
+   Symptom: the first word of the replay of rx_core started one clk_adc period after the first
+   counted sample.
+   Cause: clk_adc is irregular for about 0.8 ns after time zero (first rising edge at 588 ps, then
+   half periods of 260, 90 and 142 ps), because the interpolator's operating point is at code 0,
+   so a reset release placed on the nominal clock grid lost an edge.
+   Fix: the replay releases its own reset on recorded edges after a lead-in of 16 clean cycles.
+
+Model's first word after the lane's first counted sample
+   Symptom: the comparison stopped with "the model's words do not hold every bit of the lane's".
+   Cause: in the short deck the model's first logged word comes about 0.27 ns after the lane's
+   first counted sample.
+   Fix: the model's samples of the lane's bits are taken two PRBS periods (254 UI) later, where the
+   bits repeat on the same sub-ADC; one period is odd and puts them on the other sub-ADC.
+
+Short deck without a whole PRBS period
+   Symptom: a lane deck of four words stopped with "sent holds 88 bits".
+   Cause: the PRBS alignment needs at least one period of 127 bits.
+   Fix: the figures align against two periods of the sequence at least.
+
+Unknown capture at the replay's last edge
+   Symptom: the last recorded capture came out unknown in the replay.
+   Cause: the inputs turned unknown in the same time step as the last clock edge and raced the
+   flops.
+   Fix: the replay turns them unknown 1 ps after the last recorded edge.
+
 Phase scan without an operating point
    Symptom: the held-value scan deck of R5 failed its operating point at tt with a singular matrix
    at the gate of a track-and-hold switch, and gmin and source stepping both failed.

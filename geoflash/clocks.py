@@ -33,7 +33,7 @@ THRESHOLD_VDS = 0.05
 COMPARATORS = 15
 INPUT_COMMON_MODE = 0.12
 INPUT_RESISTANCE = 300
-# the lane releases reset, and with it the preloaded clock enables, at 0.5 ns
+# the clock enables come up after the operating point, as a reset release brings them up in the lane
 ENABLE_AT = 0.5e-9
 # From the operating point with the clocks gated, the duty loop's integrator starts 60 mV from
 # where it runs at ss_cold and settles with a time constant of about 3.5 ns, so ck_a's duty was
@@ -618,7 +618,7 @@ def aperture_deck(header, netlist, wire, sequence, track_hold_ports, full_compar
         lines.append(comparator_clock_stage(comparator_text))
     lines += [
         "",
-        "* supply, enables released with the reset of the lane",
+        "* supply, enables released after the operating point",
         "vdd avdd 0 {vdd}",
         "ren en avdd 1k",
         f"ven en_src 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + CODE_EDGE:.4e} {{vdd}})",

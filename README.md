@@ -138,14 +138,15 @@ most of that CPU is the aperture deck and the comparator offsets at three trim c
 
 ## Commands
 
-The transistor lane at the typical corner: the block measurements of the model bench, the model's
-bring-up, the lane deck of 16 words with the codes that the logic found, then the model's replay on
-the same bits (see CI cost below for its CPU):
+Every make target below sets up its own virtual environment on the first run. The transistor lane
+at the typical corner: the block measurements of the model bench, the model's bring-up, the lane
+deck of 16 words with the codes that the logic found beside the phase scan of R5, the replay of
+rx_core on the recorded comparator outputs, then the model's replay on the same bits:
 
     make lane
 
-The lane deck alone on a 64-bit run at tt, printed in CPU seconds a bit compared and a bit time
-simulated:
+The lane deck on a 4-word run at tt, printed in CPU seconds a bit compared, the same scaled to the
+deck of 16 words, and a bit time simulated:
 
     make lane-cost
 
@@ -195,5 +196,5 @@ not built yet.
 | doc/ | datasheet, design review, design failures, CTLE headroom, registers, plots |
 | signoff/ | the configuration, the locked limits and the pending list |
 
-Python packages come from PyPI in a virtual environment that `.ci/run` makes: numpy, scipy,
-matplotlib and pytest.
+Python packages come from PyPI into a virtual environment, build/venv, that the Makefile makes
+before any target that needs it: numpy, scipy, matplotlib and pytest.

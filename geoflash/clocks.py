@@ -595,6 +595,25 @@ def code_source_lines(sequence, changes):
     return lines
 
 
+def clock_path_lines():
+    """Interpolator and clock driver on their interpolator code nets, with the wires of rx_afe."""
+    therm = " ".join(f"pi_therm{j}" for j in range(CELLS))
+    return [
+        "* interpolator and clock driver with the wires of rx_afe",
+        "xpi ckip ckin ckqp ckqn pi_quad0 pi_quad1",
+        f"+ {therm}",
+        "+ pip pin ibias_pi avdd 0 phase_interp",
+        "cpi_p pip 0 {c_wire_pi_out}",
+        "cpi_n pin 0 {c_wire_pi_out}",
+        "xclk pip pin en_a en_b ck_a ckb_a ck_b ckb_b clk_adc avdd 0 clock_driver",
+        "cck_a ck_a 0 {c_wire_clock}",
+        "cckb_a ckb_a 0 {c_wire_clock}",
+        "cck_b ck_b 0 {c_wire_clock}",
+        "cckb_b ckb_b 0 {c_wire_clock}",
+        "cclk_adc clk_adc 0 {c_wire_comparator_out}",
+    ]
+
+
 # aperture deck
 
 def aperture_deck(header, netlist, wire, sequence, track_hold_ports, full_comparators=False,
@@ -606,7 +625,6 @@ def aperture_deck(header, netlist, wire, sequence, track_hold_ports, full_compar
     stop = schedule["stop"]
     settled = schedule["windows"][0][0]
     interlocked = "gate" in track_hold_ports and "lock" in track_hold_ports
-    therm = " ".join(f"pi_therm{j}" for j in range(CELLS))
     lines = [
         "aperture of the track-and-holds over the interpolator codes",
         f".include {header}",
@@ -633,20 +651,7 @@ def aperture_deck(header, netlist, wire, sequence, track_hold_ports, full_compar
     ]
     lines += quadrature_source_lines()
     lines += ["", "* interpolator code"] + code_source_lines(sequence, schedule["changes"])
-    lines += [
-        "",
-        "* interpolator and clock driver with the wires of rx_afe",
-        "xpi ckip ckin ckqp ckqn pi_quad0 pi_quad1",
-        f"+ {therm}",
-        "+ pip pin ibias_pi avdd 0 phase_interp",
-        "cpi_p pip 0 {c_wire_pi_out}",
-        "cpi_n pin 0 {c_wire_pi_out}",
-        "xclk pip pin en_a en_b ck_a ckb_a ck_b ckb_b clk_adc avdd 0 clock_driver",
-        "cck_a ck_a 0 {c_wire_clock}",
-        "cckb_a ckb_a 0 {c_wire_clock}",
-        "cck_b ck_b 0 {c_wire_clock}",
-        "cckb_b ckb_b 0 {c_wire_clock}",
-        "cclk_adc clk_adc 0 {c_wire_comparator_out}",
+    lines += [""] + clock_path_lines() + [
         "",
         "* equaliser output: its common mode behind its output resistance, and its wire",
         f"veq eq_src 0 {INPUT_COMMON_MODE:g}",

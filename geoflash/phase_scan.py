@@ -137,7 +137,6 @@ def code_source_lines(codes, changes):
 
 def deck_text(header, netlist, wire, scan, netlist_text):
     ports = clocks.subckt_ports(netlist_text, "track_hold")
-    therm = " ".join(f"pi_therm{j}" for j in range(clocks.CELLS))
     lines = [
         f"phase scan {os.environ.get('SIGNOFF_CORNER', 'tt')}",
         f".include {header}",
@@ -169,20 +168,7 @@ def deck_text(header, netlist, wire, scan, netlist_text):
     ]
     lines += clocks.quadrature_source_lines()
     lines += ["", "* interpolator code"] + code_source_lines(scan["codes"], scan["changes"])
-    lines += [
-        "",
-        "* interpolator and clock driver with the wires of rx_afe",
-        "xpi ckip ckin ckqp ckqn pi_quad0 pi_quad1",
-        f"+ {therm}",
-        "+ pip pin ibias_pi avdd 0 phase_interp",
-        "cpi_p pip 0 {c_wire_pi_out}",
-        "cpi_n pin 0 {c_wire_pi_out}",
-        "xclk pip pin en_a en_b ck_a ckb_a ck_b ckb_b clk_adc avdd 0 clock_driver",
-        "cck_a ck_a 0 {c_wire_clock}",
-        "cckb_a ckb_a 0 {c_wire_clock}",
-        "cck_b ck_b 0 {c_wire_clock}",
-        "cckb_b ckb_b 0 {c_wire_clock}",
-        "cclk_adc clk_adc 0 {c_wire_comparator_out}",
+    lines += [""] + clocks.clock_path_lines() + [
         "",
         "* ladder taps, used only in cal",
         "vref vref_src 0 0.12",

@@ -4,7 +4,7 @@ CI cost
 The aim: CI finishes inside its 120-minute limit on a machine with only 2 cores, so its summed CPU
 time stays under about 180 minutes, and every bench's ``minutes`` holds three times its measured
 time. Neither is met: every bench's ``minutes`` now holds three times its measured time but the
-lane's (115 minutes against up to 66 measured). This page keeps the CI runs, the attempts at the cost and the analysis that
+lane's (115 minutes against up to about 50 measured). This page keeps the CI runs, the attempts at the cost and the analysis that
 puts the aim out of reach of the present lane. Every figure below is from a CI run (``.ci/run`` in a
 fresh clone, 8 cores) or from the run named beside it.
 
@@ -38,6 +38,12 @@ CI runs
      - 5613 s
      - 577 min
      - as 511adf4; the front-end decks with their shunt (attempt 4)
+   * - fd7874b
+     - 4306 s
+     - 418 min
+     - block measurements with the in-run offset search, model bring-up, lane deck of 35.8 to
+       36.0 ns from a settled start with the replay of rx_core, phase scan of R5, model replay
+       (attempts 5 to 7)
 
 Attempts
 --------
@@ -69,17 +75,41 @@ Attempts
        front-end deck benches)
      - ctle_dc takes 14 to 23 CPU s a corner in place of 15 to 25 CPU minutes at ss_cold and
        ff_cold (CI run of 511adf4), about 30 CPU minutes less a CI run.
+   * - 5
+     - Every comparator offset found inside one transient: a d_cosim state machine steps each
+       comparator's input every clock cycle by its own decisions, 45 rows a deck, in the comparator
+       bench and in the block measurements of the model bench and the lane (:doc:`failures`,
+       offsets at the trim ends)
+     - On a machine loaded to 5 or 6 cores, the comparator bench at tt fell from 725 to 535 CPU s
+       and the block offsets (90 rows) from 545 to 292 CPU s.
+   * - 6
+     - The aperture and interpolator decks change the code a fixed time before a crossing of the
+       interpolator output and read 1.5 to 2 crossings a code, boundary codes longer; the duty loop
+       starts at the level where two short runs put its drift at zero, 3 ns before the first code
+       (:doc:`failures`, edges moved by the next code change)
+     - The interpolator bench simulates 63.5 ns in place of 87.1. On the loaded machine it took
+       1048 CPU s at tt in place of 1136, because every time point cost about a quarter more there
+       than in the run before the change; the lane's aperture deck took 386 CPU s in place of 417.
+   * - 7
+     - The lane deck starts settled (trim ladders at their codes and the duty loop at the aperture
+       deck's level by initial conditions, the interpolator at its code from time zero), counts
+       from the first sample whose pulse span has been sent, and ends once the sample after the
+       last counted one is captured; rx_core is replayed in Icarus on the recorded captures
+     - 35.8 ns at tt and 36.0 at ff_cold in place of 46. On the loaded machine the deck took
+       2119 CPU s at tt (7.39 CPU s a bit time) and 2028 at ff_cold, where the aperture deck of the
+       same run took 1.43 times its CPU in the CI rerun of ceaaac9.
 
 Analysis
 --------
 
-Matrix load, the evaluation of the BSIM-CMG devices, takes 87 % of the lane deck's analysis time.
-Runs of the block groups at tt put the 30 comparators at about 29 CPU s a simulated ns, the
-interpolator and clock driver at about 11 and the front end at about 2, about 42 CPU s a simulated
-ns in all. A lane deck runs 46 ns: 16 words after the logic's first valid word at 15 ns. So the five
-lane decks alone cost about 5 x 46 x 42 s = 161 CPU minutes, nearly the whole aim, before the
-block benches, the model bench and the lane's own block measurements. The step cannot grow
-(attempt 3), the comparators cannot leave the lane (every data-path block is transistors there),
-and the benches share no results, so the model bench and the lane each measure the blocks at their
-corner. The aim needs a lane deck about four times cheaper a simulated ns, which no change tried
-here gives; the row stays unmet with the figure of the latest CI run.
+In the CI run of fd7874b the lane took 213 CPU minutes over the five corners, of which the decks
+152, its block measurements 46 and the phase scan 12; the interpolator bench 67, the model bench
+53, the comparator bench 37 and sub_adc_cal 20. The lane decks now simulate 22 % less time than in
+the run of 3d62d92, but each cost more a bit time (6.12 against 5.43 CPU s at tt): runs on this
+machine show every time point costing more when more runs share it, so a figure measured beside
+other runs is an upper bound. Matrix load, the evaluation of the BSIM-CMG devices, takes 87 % of the
+lane deck's analysis time. Runs of the block groups at tt put the 30 comparators at about 29 CPU s a
+simulated ns, the interpolator and clock driver at about 11 and the front end at about 2. Five lane
+decks of 36 ns at 42 CPU s a simulated ns and the corner mix of 5.7 are about 145 CPU minutes, so the aim of 180
+needs the comparators and the interpolator at their device budgets (15 and 6 CPU s a simulated ns),
+which the redesign of both blocks takes. The row stays unmet with the figure of the latest CI run.

@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it and reported faults they could show. Each was fixed in the plan. A second
 reading of the plan against the specification added cases S1 to S5, which were checked here by the
-shortest run that shows them. A review of the first lane and of the plan's changes added R10 to
-R15. The table gives each case, its severity, the fix, and the test or run
-that covers it. A part that is not built yet is said to be so, and its row stands in
-``signoff/pending``.
+shortest run that shows them. A review of the first lane and of the plan's changes added R10 to R16,
+and a review of the trained lane and of the plan's simulation budget added R17 to R23. R16 and R23
+come with the buildable comparator trim and are not in the table yet. The table gives each case, its
+severity, the fix, and the test or run that covers it. A part that is not built yet is said to be
+so, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -58,15 +59,14 @@ that covers it. A part that is not built yet is said to be so, and its row stand
        phase is off.
      - breaks model agreement
      - The model takes the measured insertion delay at every code and the pad-to-T/H delay.
-     - Partly: ``geoflash.clocks.aperture_delays`` times the aperture at the T/H switch gate at
-       every code (bench ``interpolator`` prints its figures), the pulse deck of the lane gives
-       the delay from the pad to the T/H input, and the lane picks its code from both. The model
-       bench measures both at every code and corner (``geoflash.blocks``) and samples at them. The
-       lane scans the eye at the T/H input over every code's instants in its own waveform and in
-       the model (row ``phase_scan``, CI run of 511adf4): widest codes 1, 2, 6, 1 and 0 apart at
-       tt, ss_hot, ss_cold, ff_hot and ff_cold, a miss at ss_cold (pending ``phase_scan``). It
-       checks the model's pulse timing; the aperture of the transistor track-and-holds at other
-       codes than the lane's is not scanned (pending ``model``).
+     - ``geoflash.clocks.aperture_delays`` times the aperture at the T/H switch gate at every
+       code (bench ``interpolator`` prints its figures), the pulse deck gives the delay from the
+       pad to the T/H input, and the model bench and the lane measure both at every code and corner
+       (``geoflash.blocks``). The lane's phase scan (R18) holds the transistor track-and-holds at
+       five codes around the lane's code and finds the widest eye against the model's held values
+       at the same codes (row ``phase_scan``, 0.69, 2.35, 0.56, 2.12 and 1.14 codes apart at tt, ss_hot, ss_cold, ff_hot and
+       ff_cold in the CI run of fd7874b, limit 4). The waveform scan of the CI run of 511adf4 had
+       missed at ss_cold (6 codes) and is gone.
    * - R6
      - Interpolator steps are uneven when the I and Q edges are shorter than the phase spacing.
      - breaks the step row at ff
@@ -106,9 +106,9 @@ that covers it. A part that is not built yet is said to be so, and its row stand
      - No probe run: the pulse response comes from a deck of the front end, the sampling instant
        from the aperture delays. The lane compares 16 words, the trim trials take one decision,
        and the lane deck runs at reltol 2e-3.
-     - ``make lane-cost`` and the CPU table of the README; the runs, three attempts and the
-       analysis are in :doc:`ci_cost`. The 1.5 CPU s a bit and the 180 CPU minutes are not met
-       (pending ``ci_cost``).
+     - ``make lane-cost`` and the CPU table of the README; the runs, the attempts and the
+       analysis are in :doc:`ci_cost`. The CI run of fd7874b spent 418 CPU minutes against the
+       aim of 180 (pending ``ci_cost``).
    * - R12
      - ck_a runs 33 % to 70 % over the corners, and both T/H switches can be on at once.
      - model agreement, T/H settling and pedestal rows judged on clocks the lane does not have
@@ -122,8 +122,9 @@ that covers it. A part that is not built yet is said to be so, and its row stand
      - comparator offset row and lane codes not from the logic
      - In cal the ladder stays live and a one-hot cal_sel ties the hold nodes to tap pair k.
      - Benches ``ref_ladder`` (row ``ladder_cal_tap``), ``th_cal`` and ``sub_adc_cal``. The
-       comparator bench with the procedure's trims is not built yet (pending
-       ``trim_at_threshold``).
+       sequencer's search and the comparator bench's give the same codes on one decision function
+       (R20), but the bench still applies each threshold through the comparator's inputs, not
+       through the cal path (pending ``trim_at_threshold``).
    * - R14
      - The ones count hides comparator k whenever an untrimmed neighbour is wrong.
      - bring-up, trimmed offset and margin rows
@@ -142,6 +143,63 @@ that covers it. A part that is not built yet is said to be so, and its row stand
        ``interpolator`` at every code. Row ``model_agreement`` (the lane with the logic's codes
        against the model's replay on the same bits) is met at every corner in the CI run of
        511adf4, 4.80 to 16.62 % against 20 (:doc:`model`).
+   * - R17
+     - CI spends its CPU on what it simulates: lane decks of 46 ns for 32 ns of counted bits, an
+       aperture scan of 2.5 periods a code three times a corner, and offset searches that rerun a
+       deck for every step.
+     - every later landing
+     - A simulation budget by bench and block group; a lane deck of at most 36 ns; every offset
+       search inside one transient; code steps placed between the interpolator's crossings.
+     - The offsets come from a successive approximation that a d_cosim state machine runs inside
+       one transient (``geoflash.trim.measure_offsets``; ``tests/test_trim.py`` reads the lane's
+       planted mismatch on two comparators back within one step, both signs). The aperture and
+       interpolator decks hold a code 1.5 to 2 crossings, boundary codes longer, and print their
+       settling (``code_settle_ps``, ``boundary_settle_ps``). The lane deck runs at most 36 ns.
+       CI's CPU by bench is in the README, from the CI run of fd7874b: 418 CPU minutes against 180
+       (pending ``ci_cost``).
+   * - R18
+     - The R5 scan samples the lane's own waveform at the instants of other codes, so its miss at
+       ss_cold cannot be told from the method's error.
+     - model agreement of the phase unproven
+     - Held values of the transistor track-and-holds at a set of codes against the model's held
+       values at the same codes.
+     - ``geoflash.phase_scan``: five codes four apart around the lane's code, two isolated pulses a
+       code, both track-and-holds clocked by the real interpolator and clock driver, the widest eye
+       of each side from a least-squares parabola. The lane runs it beside its deck (row
+       ``phase_scan``, 0.69, 2.35, 0.56, 2.12 and 1.14 codes at tt, ss_hot, ss_cold, ff_hot and ff_cold in the CI run of
+       fd7874b); ``tests/test_phase_scan.py`` holds the estimator's known answers.
+   * - R19
+     - On a fresh clone ``make test`` and ``make lane`` stopped for want of the virtual
+       environment, and ``make wire-study`` named a missing script.
+     - the README's commands do not set up
+     - The Makefile makes ``build/venv`` before every target that needs it, CI calls ``make``, and
+       the wire-study target waits for its script.
+     - CI in a fresh clone with an empty HOME runs ``make build`` and ``make test``.
+   * - R20
+     - The comparator bench trims through its own search, not the sequencer's procedure.
+     - comparator offset row judged on another procedure
+     - The bench runs the sequencer's search, and a test shows both give the same codes on one
+       decision function.
+     - ``tests/cases/trim_sequencer_tb.sv`` (run by ``tests/test_trim.py``) runs
+       ``rtl/sequencer.sv`` on 30 unequal offsets and gets the codes of ``geoflash.trim.search``.
+       The bench takes one decision of a settled static code a trial where the sequencer votes 8
+       decisions after its settling wait, so the votes and the settling on the first-cut trim
+       ladders are not yet run on transistors (pending ``trim_at_threshold``).
+   * - R21
+     - Five lane decks cost 5.7 times the tt rate with the fast corners' 1.5 ps step, so the first
+       budget could not close.
+     - the 180-minute aim could not close
+     - The budget is repriced with the corner mix.
+     - The README's CPU table from the CI run of fd7874b, line by line against the budget.
+   * - R22
+     - A deck that ends at the capture of the last counted sample leaves that bit's pre-cursor tap
+       to the flush.
+     - PRBS, margin and agreement rows depend on filler
+     - The deck ends after the sample that follows the last counted one, and rx_core is replayed
+       from reset in Icarus on the recorded captures with unknown inputs after the last one.
+     - ``tests/test_cosim.py`` checks that the replay of a record cut short gives the words of a
+       co-simulation run to the end, and that a counted word that touches an unknown input fails;
+       the lane rows at every corner in the CI run of fd7874b.
    * - S1
      - A stuck-at-zero receiver makes the self-synchronising PRBS7 checker predict zeros and count
        no errors.

@@ -46,8 +46,9 @@ Parameters
 
 ``geoflash.blocks.measure`` runs short transistor decks at the corner and returns the parameter
 file's contents. Its decks run three at a time. The CPU below is that of the CI run of commit
-4a08962 at tt (793 CPU s in all, 860 to 1203 s at the other corners); in the CI run of 511adf4 the
-model bench's decks took 849 CPU s at tt and 965 to 1361 s at the other corners.
+fd7874b at tt (548 CPU s in all, 538 to 638 s at the other corners); in the CI run of 4a08962, with
+the deck-per-step offset search and 2.5 periods a code in the aperture deck, the decks took 793 CPU
+s at tt.
 
 .. list-table::
    :header-rows: 1
@@ -60,25 +61,25 @@ model bench's decks took 849 CPU s at tt and 965 to 1361 s at the other corners.
      - transmitter, channel, termination, CTLE and both clocked track-and-holds, 96 bits of PRBS7
        fitted on a 1 ps grid, with the lane's mismatch of the CTLE pair and both track-and-hold
        switches
-     - 40 s
+     - 37 s
    * - aperture delay of A and B at every code
      - interpolator, clock driver and both track-and-holds with their comparator clock loads,
        every fourth code timed where the switch gate falls through the hold node plus Vth, the
        codes between taken on a line
-     - 306 s
+     - 286 s
    * - comparator offsets at trim codes 0, 32 and 63
      - the 30 comparators with the lane's mismatch seeds at their own thresholds, 90 rows in two
        decks of 45, each row stepped every clock cycle by its own decisions in a successive
        approximation of seven steps (1.25 mV) that a d_cosim state machine runs inside the
        transient
-     - 438 s
+     - 216 s
    * - ladder thresholds
      - operating point of both ladders
      - 0 s
    * - clip curve
      - a slow ramp of the pad differential through termination, CTLE and a tracking T/H. A DC
        sweep was not used, because every point needed gmin and source stepping at -40 C
-     - 9 s
+     - 10 s
    * - noise at the hold node
      - ``.noise`` of the front end to 50 GHz, plus kT/C of the hold capacitance
      - 0.3 s
@@ -188,7 +189,8 @@ lane's word clock may start a clk_adc cycle after the model's. The lane prints:
        places of the widest. The figure is the distance of the two tops in codes (row
        ``phase_scan``)
 
-Results (bench ``lane`` in the CI run of commit 511adf4; schematic against model):
+Results (bench ``lane`` in the CI run of commit fd7874b; schematic against model). The lane's
+interpolator codes were 27, 9, 16, 41 and 109.
 
 .. list-table::
    :header-rows: 1
@@ -201,58 +203,50 @@ Results (bench ``lane`` in the CI run of commit 511adf4; schematic against model
      - ff_hot
      - ff_cold
    * - lane margin, mV
-     - 65.16
-     - 60.16
-     - 87.50
-     - 35.78
+     - 65.31
+     - 65.47
+     - 84.06
+     - 36.88
      - 53.13
    * - model margin on the same bits, mV
-     - 62.03
-     - 70.16
-     - 83.28
-     - 38.28
-     - 50.16
+     - 63.44
+     - 66.41
+     - 82.81
+     - 40.78
+     - 49.69
    * - model_error_pct (limit 20)
-     - 4.80
-     - 16.62
-     - 4.82
-     - 6.99
-     - 5.59
-   * - samples moved to the lane's bits
-     - 0
-     - 2
-     - 2
-     - 2
-     - 0
-   * - codes differing, of 256 (largest step)
-     - 63 (1)
-     - 49 (1)
-     - 150 (1)
-     - 36 (1)
+     - 2.87
+     - 1.43
+     - 1.49
+     - 10.59
+     - 6.47
+   * - codes differing, of 255 or 256 (largest step)
+     - 57 (1)
+     - 48 (1)
+     - 145 (1)
+     - 33 (1)
      - 87 (1)
    * - eye at the T/H input, lane / model, mV
-     - 141.2 / 137.8
-     - 144.3 / 138.4
-     - 166.4 / 168.0
-     - 85.7 / 86.5
-     - 103.4 / 103.7
-   * - widest code, lane / model (distance, limit 4)
-     - 25 / 26 (1)
-     - 7 / 73 (2)
-     - 10 / 16 (6)
-     - 99 / 36 (1)
-     - 104 / 40 (0)
+     - 139.8 / 137.8
+     - 143.2 / 138.4
+     - 165.6 / 168.0
+     - 84.5 / 86.6
+     - 101.8 / 103.7
+   * - widest code of the phase scan, transistors / model (distance, limit 4)
+     - 28.34 / 27.65 (0.69)
+     - 11.58 / 9.23 (2.35)
+     - 16.27 / 16.83 (0.56)
+     - 37.73 / 35.61 (2.12)
+     - 105.42 / 104.28 (1.14)
 
 A worst-bit margin read from codes moves in steps of up to 20 mV when one code flips (a code is
-two levels, 128 logic units of the main tap, 20 mV), which is why ss_hot stands at 16.6 % with the
-eyes 6 mV apart. The scan misses at ss_cold, where the two eyes differ in shape, not only in place: 143 against
-99 mV at code 0 and 88 against 134 mV at code 24, while a least-squares fit of the whole waveform
-(a script run on the saved waveforms, not part of the bench) puts the model's pulse 6 ps late
-there and 2 to 4 ps late at the other corners. The lane's waveform at the T/H input carries the
-kicks of its own track-and-holds, which switch at the lane's code, and the model's pulse those of
-the pulse deck's fixed clocks, so one waveform sampled at other codes' instants is not the scan of
-held values that R5 asks for (signoff/pending). Nor does the scan reach the aperture that the
-transistor track-and-holds take at codes other than the lane's.
+two levels, 128 logic units of the main tap, 20 mV), which is why ff_hot stands at 10.6 % with the
+eyes 2 mV apart. The phase scan replaced a scan of the lane's own waveform at every code's instants,
+which in the CI run of 511adf4 put the widest eyes 1, 2, 6, 1 and 0 codes apart: that waveform
+carried the kicks of the lane's track-and-holds at its one code, so its miss at ss_cold (6 codes)
+could not be told from the method's own error. In a run of the same scan deck at tt outside CI,
+the transistors' main step was 3.5 mV larger than the model's and their pre-cursor 2 to 5 mV
+smaller, so their eyes were 4 to 11 mV wider at every scanned code while the tops agreed.
 
 Budget
 ------

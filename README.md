@@ -25,30 +25,28 @@ comparator at its own threshold through the calibration path (see doc/registers.
 
 All figures come from the schematic (ASAP7 SPICE netlists with estimated wire loads, no layout) or
 from the model with parameters measured on the schematic, and were printed by the benches that
-`signoff` ran in the CI run of commit 511adf4 (`.ci/run` in a fresh clone with an empty HOME, 495
-tests passed, 42 of 48 specification items met, last line `SIGNOFF OPEN`), except the CTLE pole and
-least tail Vsd rows, which come from the CI run of commit 3d62d92, whose ctle_ac and ctle_dc decks
-carry a 10 Gohm shunt (doc/failures.rst); every other figure of the table came out the same in that
-run. The lane figures are from
-the `lane` bench at each corner, the block figures from the benches named in the first column.
+`signoff` ran in the CI run of commit fd7874b (`.ci/run` in a fresh clone with an empty HOME, 619
+tests passed, last line `SIGNOFF OPEN`, every binding row met and only the flow rows open). The
+lane figures are from the `lane` bench at each corner, the block figures from the benches named in
+the first column.
 
 | Figure (bench) | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, pad to word (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Bits compared (lane) | >= 254 | 256 | 256 | 256 | 256 | 256 |
-| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 65.2 | 60.2 | 87.5 | 35.8 | 53.1 |
-| Model against lane, worst-bit margin on the same bits (lane), % | <= 20 | 4.80 | 16.62 | 4.82 | 6.99 | 5.59 |
-| Widest eye at the T/H input, lane against model (lane), codes | <= 4 (project) | 1 | 2 | 6 | 1 | 0 |
+| Bits compared (lane) | >= 254 | 255 | 255 | 255 | 255 | 256 |
+| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 65.3 | 65.5 | 84.1 | 36.9 | 53.1 |
+| Model against lane, worst-bit margin on the same bits (lane), % | <= 20 | 2.87 | 1.43 | 1.49 | 10.59 | 6.47 |
+| Widest eye of the held values, transistors against model (lane), codes | <= 4 (project) | 0.69 | 2.35 | 0.56 | 2.12 | 1.14 |
 | Energy, front end and clock path (lane), pJ/bit | <= 1.5 (stretch, tt) | 0.545 | - | - | - | - |
 | Differential return loss to 4 GHz (input), dB | >= 12 | 16.22 | 14.57 | 14.56 | 15.99 | 16.00 |
-| Comparator offset after trim, worst of 30 (comparator), mV | <= 8 | 3.5 | 2.5 | 3.5 | 3.5 | 3.5 |
+| Comparator offset after trim, worst of 30 (comparator), mV | <= 8 | 2.5 | 3.5 | 2.5 | 3.5 | 3.5 |
 | Comparator trim reach, shorter side, worst of 30 (comparator), mV | >= 45 | 87 | 87 | 87 | 93 | 93 |
 | Comparator offset before trim, worst of 30 (comparator), mV | reported | 35 | 35 | 35 | 35 | 35 |
-| Largest interpolator step (interpolator), ps | <= 4 | 2.36 | 2.66 | 2.56 | 2.12 | 2.32 |
-| Smallest interpolator step (interpolator), ps | >= 0.1 | 0.71 | 0.62 | 0.90 | 1.42 | 1.36 |
-| Interpolator span, code 0 to 127 (interpolator), ps | 246 to 250 | 248.6 | 248.8 | 249.5 | 248.2 | 248.3 |
-| Duty cycle of ck_a, worst code (interpolator), % | 45 to 55 (project) | 49.4 | 49.2 | 49.4 | 50.6 | 50.1 |
-| Duty cycle of ck_b, worst code (interpolator), % | 45 to 55 (project) | 49.4 | 49.2 | 49.4 | 50.7 | 50.2 |
+| Largest interpolator step (interpolator), ps | <= 4 | 2.26 | 2.67 | 2.58 | 2.13 | 2.29 |
+| Smallest interpolator step (interpolator), ps | >= 0.1 | 0.58 | 0.20 | 0.69 | 1.44 | 0.66 |
+| Interpolator span, code 0 to 127 (interpolator), ps | 246 to 250 | 248.5 | 249.1 | 249.0 | 248.0 | 248.4 |
+| Duty cycle of ck_a, worst code (interpolator), % | 45 to 55 (project) | 49.4 | 49.0 | 49.4 | 50.7 | 49.5 |
+| Duty cycle of ck_b, worst code (interpolator), % | 45 to 55 (project) | 49.4 | 49.0 | 49.4 | 50.7 | 49.5 |
 | T/H break-before-make at 45 % duty (track_hold), ps | >= 1 (project) | 15.4 | 16.7 | 16.2 | 14.8 | 14.7 |
 | T/H break-before-make at 55 % duty (track_hold), ps | >= 1 (project) | 6.8 | 9.5 | 8.1 | 5.7 | 5.0 |
 | T/H settling error at 45 % duty (track_hold), mV | <= 2 (project) | 0.33 | 1.52 | 0.96 | 0.12 | 0.07 |
@@ -57,13 +55,13 @@ the `lane` bench at each corner, the block figures from the benches named in the
 | CTLE pole with doubled wire load (ctle_ac), GHz | >= 6 | 8.07 | 6.42 | 6.53 | 10.10 | 10.22 |
 | CTLE long-run output (ctle_step), mV | <= 150 | 95.6 | 84.0 | 111.2 | 73.5 | 101.5 |
 | CTLE least tail Vsd, inputs swept by 150 mV (ctle_dc), mV | >= 80 | 187 | 183 | 136 | 241 | 194 |
-| Bring-up, worst of 0 and +-100 ppm (model), us | <= 100 | 4.91 | 7.47 | 8.49 | 4.39 | 3.88 |
+| Bring-up, worst of 0 and +-100 ppm (model), us | <= 100 | 4.91 | 7.46 | 9.00 | 4.39 | 4.91 |
 | Wake from idle, worst of six (model), us | <= 2 | 0.017 | 0.017 | 0.017 | 0.017 | 0.017 |
 | Errors after lock at +-100 ppm (model) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits checked after lock, each of +-100 ppm (model) | >= 100 000 | 105 616 | 105 616 | 105 616 | 105 616 | 105 616 |
-| Vertical margin, worst bit, with noise (model), mV | reported (stretch) | 55.16 | 61.56 | 75.16 | 35.78 | 44.69 |
-| Estimated margin at 1e-12 (model), mV | >= 10 (stretch) | 58.08 | 53.56 | 72.97 | 29.19 | 38.22 |
-| Vertical margin from the budget, mV | reported (stretch) | 50.38 | 43.23 | 57.11 | 22.15 | 31.21 |
+| Vertical margin, worst bit, with noise (model), mV | reported (stretch) | 55.00 | 60.47 | 74.69 | 36.56 | 44.84 |
+| Estimated margin at 1e-12 (model), mV | >= 10 (stretch) | 58.09 | 54.49 | 73.13 | 31.84 | 37.56 |
+| Vertical margin from the budget, mV | reported (stretch) | 50.06 | 43.00 | 58.46 | 22.52 | 30.17 |
 | Failed checks of the logic bench (logic, tt only) | 0 | 0 | - | - | - | - |
 | Outputs unknown after reset (logic, tt only) | 0 | 0 | - | - | - | - |
 
@@ -73,10 +71,11 @@ the schematic at the same corner. Its runs add the measured hold-node noise (0.8
 of both off the noise-free worst-bit margin, and a run of 105 616 bits proves no low error rate. The
 logic bench also prints three listed misses that it does not count (doc/model.rst).
 
-The lane counts errors against the transmitted PRBS7 after one alignment, over 16 words (256 bits)
-after settling, which proves no low error rate. The energy at tt is 2.75 mW from the supply and
-1.61 mW into the interpolator's input terminations from the bench clocks. The comparator figures
-are read to 0.5 mV (trimmed) and 1 mV (raw) by the bench's bisection.
+The lane counts errors against the transmitted PRBS7 after one alignment, over 16 words (255 or 256
+bits, since the first word may start one sample before the first whose pulse span has been sent),
+which proves no low error rate. The energy at tt is 2.75 mW from the supply and 1.61 mW into the
+interpolator's input terminations from the bench clocks. The comparator figures are read to 0.5 mV
+(trimmed) and 1 mV (raw) by successive approximations that run inside one transient.
 
 The real-number model around rx_core, its block parameters, the budget and the logic bench, with
 their results at each corner, are described in doc/model.rst. The shortest bench of every block was
@@ -87,47 +86,46 @@ the passives opposite the transistors), and signoff printed every row as met the
 
 The lane takes its codes from the logic. It measures the blocks at its corner as the model bench
 does (benches share no results), runs the model's bring-up at 0 ppm, and preloads the trims,
-weights, DC terms, data level and interpolator code that the sequencer, LMS and CDR found there
-(code 27 at tt, 9, 16, 41 and 109 at ss_hot, ss_cold, ff_hot and ff_cold). After the transistor
-deck it replays the model open loop on the same bits with the same codes and no noise, moves the
-model's samples onto the lane's bits by the PRBS alignment of both (the two word clocks start a
-clk_adc cycle apart at ss_hot, ss_cold and ff_hot), and prints the difference of the worst-bit
-margins in percent of the lane's. Of the 256 samples, 63, 49, 150, 36 and 87 have codes one apart
-(none more); the eye height at the track-and-hold input is 141.2 against 137.8 mV at tt, and
-within 6 mV at every corner. The model's pulse deck carries the lane's mismatch of the CTLE and
-both track-and-hold switches, so the model's dc is the lane's (doc/failures.rst). The scan of R5
-samples the lane's waveform and the model's pulse at the instants of every code: their widest eyes
-lie 1, 2, 6, 1 and 0 codes apart, so the row misses at ss_cold (signoff/pending).
+weights, DC terms, data level and interpolator code that the sequencer, LMS and CDR found there.
+The deck starts settled, with the trim ladders, the duty loop and the interpolator at their
+operating point from time zero, and ends once the sample after the last counted one has been
+captured (35.8 to 36.0 ns). rx_core is then replayed from reset in Icarus on the comparator outputs
+recorded at the co-simulation's clk_adc edges, with unknown inputs after the last one. The model is
+replayed open loop on the same bits with the same codes and no noise, and the lane prints the
+difference of the worst-bit margins in percent of its own. Beside the deck, the phase scan of R5
+holds the transistor track-and-holds at five codes around the lane's code and puts the widest eye
+of their held values 0.69, 2.35, 0.56, 2.12 and 1.14 codes from the model's (tt, ss_hot, ss_cold,
+ff_hot, ff_cold; doc/model.rst).
 
 ## CI cost
 
-The CI run of commit 3d62d92 took 5613 s of wall time on 8 cores and 577 CPU minutes in all, far over
-the aim of 180 CPU minutes, so it would not finish inside 120 minutes on 2 cores. The runs, the four
-attempts at the cost and the analysis that puts the aim out of reach of the present lane are in
-doc/ci_cost.rst. By bench, over the five corners:
+The CI run of commit fd7874b took 4306 s of wall time on 8 cores and 418 CPU minutes in all, down
+from 577 in the run of 3d62d92 but over the aim of 180 CPU minutes, so it would not finish inside
+120 minutes on 2 cores (signoff/pending). The runs, the attempts at the cost and the analysis are in
+doc/ci_cost.rst. By bench, over the five corners, against the budget of the plan:
 
-| Bench | CPU minutes, five corners | Largest run, CPU minutes |
-|---|---|---|
-| lane (block measurements, model bring-up and replay, lane deck) | 273 | 60 (ff_cold) |
-| of which the lane deck alone | 190 | 45 (ff_cold) |
-| of which the lane's block measurements | 79 | 21 (ss_cold) |
-| interpolator | 100 | 21 (ss_cold) |
-| model (block decks 81, model build and runs about 5) | 86 | 22 (ss_cold) |
-| comparator | 74 | 20 (ss_cold) |
-| sub_adc_cal | 19 | |
-| logic (tt only) | 3 | |
-| tests, decks and the rest | 22 | |
+| Bench | CPU minutes, five corners | Largest run, CPU minutes | Budget |
+|---|---|---|---|
+| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 213 | 49 (ff_cold) | 95 |
+| of which the lane deck alone | 152 | 35 (ff_cold) | 80 |
+| of which the lane's block measurements | 46 | 10 (ff_cold) | |
+| of which the phase scan | 12 | 3 (ff_cold) | |
+| interpolator | 67 | 14 (ss_hot) | 25 |
+| model (block decks 48, model build and runs about 5) | 53 | 11 (ff_cold) | 15 |
+| comparator | 37 | 9 (ss_cold) | 12 |
+| sub_adc_cal | 20 | 4 (ss_cold) | 8 |
+| tests, build, short decks and logic | 28 | | 25 |
 
-The lane deck cost 5.43 CPU s a bit time simulated at tt in this run (46 ns for 256 bits compared),
-6.77 at ff_hot and 7.32 at ff_cold with their 1.5 ps step, against the 1.5 of the plan; the same deck
-at tt ran at 5.44 on the machine with fewer runs beside it. `make lane-cost` ran once on a 64-bit
-deck at tt before the interlocked track-and-holds were merged: 6.9 CPU s a bit time and 19.0 a
-compared bit, with the machine loaded by other runs. Matrix load, the evaluation of the BSIM-CMG
-devices, takes 87 % of the lane's analysis time; by runs of the block groups at tt, the 30
-comparators take about 29 CPU s a simulated ns, the interpolator and clock driver about 11 and the
-front end about 2. The first 14.5 ns of every lane deck only fill the logic's pipeline. The model
-bench and the lane each measure the blocks at their corner, because benches share no results, and
-most of that CPU is the aperture deck and the comparator offsets at three trim codes.
+The lane deck cost 6.12 CPU s a bit time simulated at tt in this run (35.8 ns for 255 bits
+compared, 6.88 CPU s a compared bit), 6.86 at ff_hot and 7.39 at ff_cold with their 1.5 ps step.
+That is more a bit time than the 5.43 of the run of 3d62d92, and runs on this machine show every
+time point costing more when more runs share it (the aperture deck took 1.43 times its CPU of
+CI's rerun of ceaaac9 beside other runs), so the deck's own saving is the 22 % of simulated time.
+`make lane-cost` ran once on the 4-word deck at tt on a loaded machine: 11.7 CPU s a compared bit,
+8.7 scaled to the deck of 16 words. Matrix load, the evaluation of the BSIM-CMG devices, takes 87 %
+of the lane's analysis time; by runs of the block groups at tt, the 30 comparators take about 29 CPU
+s a simulated ns, the interpolator and clock driver about 11 and the front end about 2, so the
+rest of the aim is in the comparator and interpolator redesign to their device budgets.
 
 ## Figures
 

@@ -399,6 +399,69 @@ Every run completed, and ``signoff sim`` printed every row as met at every cross
 quantised by the bench's bisection (0.5 mV trimmed, 1 mV raw), so equal values at several crossings
 are expected.
 
+Interpolator with the stepped code schedule
+-------------------------------------------
+
+The interpolator bench was run again at the seven crossings after its decks came to change the code
+a fixed time before a crossing of the interpolator output and to start the duty loop at its level
+(commit 035e05e, ``python3 tools/crossings.py --bench interpolator``, schematic, 731 to 773 CPU s a
+run). ``signoff sim`` printed every row as met. The smallest step at ss_hot_high_vdd, 0.105 ps
+against the 0.1 ps of the row, is the least room of every crossing and corner: the new schedule reads
+the step after a quadrant boundary once the duty loop has settled, where the old one read it 0.5 ns
+after the change (0.27 ps). The other benches were not run again at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Largest step (ps)
+     - Smallest step (ps)
+     - Span (ps)
+     - Duty ck_a (%)
+     - Duty ck_b (%)
+   * - ss_hot_high_vdd
+     - 2.54
+     - 0.105
+     - 248.65
+     - 50.85
+     - 50.87
+   * - ss_cold_high_vdd
+     - 2.48
+     - 0.378
+     - 248.62
+     - 49.35
+     - 49.35
+   * - ff_hot_low_vdd
+     - 2.17
+     - 0.969
+     - 248.24
+     - 49.67
+     - 49.67
+   * - ss_hot_fast_rc
+     - 2.52
+     - 0.571
+     - 249.37
+     - 48.24
+     - 48.22
+   * - ss_cold_fast_rc
+     - 2.27
+     - 1.263
+     - 248.94
+     - 47.13
+     - 47.12
+   * - ff_hot_slow_rc
+     - 2.29
+     - 0.839
+     - 248.06
+     - 51.07
+     - 51.09
+   * - ff_cold_slow_rc
+     - 2.23
+     - 1.065
+     - 248.36
+     - 50.36
+     - 50.38
+
 Rows with the least room
 ------------------------
 

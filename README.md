@@ -81,8 +81,9 @@ The real-number model around rx_core, its block parameters, the budget and the l
 their results at each corner, are described in doc/model.rst. The shortest bench of every block was
 also run at seven crossed corners outside CI (ss with the high supply, ff hot with the low supply, and
 the passives opposite the transistors), and signoff printed every row as met there
-(doc/crossed_corners.rst); the least room is the smallest interpolator step, 0.27 ps at ss_hot with
-0.735 V.
+(doc/crossed_corners.rst). The interpolator bench was run there again with its stepped code
+schedule, and every row was met; the least room is its smallest step, 0.105 ps against 0.1 at
+ss_hot with 0.735 V.
 
 The lane takes its codes from the logic. It measures the blocks at its corner as the model bench
 does (benches share no results), runs the model's bring-up at 0 ppm, and preloads the trims,

@@ -130,19 +130,24 @@ def deck_lines(vvp, nodes=None, instance="core"):
     return lines
 
 
-def build(workdir):
-    """Compile the wrapper and rtl/*.sv with Icarus into workdir; returns the .vvp path."""
+def compile_top(workdir, top, benches):
+    """Compile `benches` and rtl/*.sv with Icarus into workdir/top.vvp; returns its path."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    sources = [str(WRAPPER)] + sorted(str(p) for p in RTL.glob("*.sv"))
-    target = workdir / "rx_core_cosim.vvp"
+    sources = [str(bench) for bench in benches] + sorted(str(p) for p in RTL.glob("*.sv"))
+    target = workdir / f"{top}.vvp"
     run = subprocess.run(
-        ["iverilog", "-g2012", "-s", "rx_core_cosim", "-o", str(target)] + sources,
+        ["iverilog", "-g2012", "-s", top, "-o", str(target)] + sources,
         capture_output=True, text=True,
     )
     if run.returncode != 0 or not target.exists():
         raise RuntimeError(f"iverilog failed:\n{run.stdout}{run.stderr}")
     return target
+
+
+def build(workdir):
+    """Compile the wrapper and rtl/*.sv with Icarus into workdir; returns the .vvp path."""
+    return compile_top(workdir, "rx_core_cosim", [WRAPPER])
 
 
 REPLAY = ROOT / "benches" / "lane" / "rx_core_replay.sv"
@@ -175,17 +180,7 @@ def write_preset(path, codes):
 
 def build_replay(workdir):
     """Compile the replay testbench, the wrapper and rtl/*.sv; returns the .vvp path."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    sources = [str(REPLAY), str(WRAPPER)] + sorted(str(p) for p in RTL.glob("*.sv"))
-    target = workdir / "rx_core_replay.vvp"
-    run = subprocess.run(
-        ["iverilog", "-g2012", "-s", "rx_core_replay", "-o", str(target)] + sources,
-        capture_output=True, text=True,
-    )
-    if run.returncode != 0 or not target.exists():
-        raise RuntimeError(f"iverilog failed:\n{run.stdout}{run.stderr}")
-    return target
+    return compile_top(workdir, "rx_core_replay", [REPLAY, WRAPPER])
 
 
 # clk_adc cycles that the replay runs ahead of the record, more than reset release needs

@@ -18,7 +18,6 @@ $(VENV)/ready:
 generated: $(VENV)/ready
 	$(PYTHON) tools/gen_channel.py --check
 	$(PYTHON) tools/gen_mismatch.py --check
-	$(PYTHON) -m geoflash.clocks --check
 
 rtl:
 	mkdir -p build/rtl

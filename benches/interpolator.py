@@ -164,6 +164,8 @@ def main():
     # interpolator, clock driver, bias block and the sampler clock loads
     print(f"power_mw = {abs(current) * vdd * 1e3:.4f}")
     print(f"cpu_s = {cpu:.1f}")
+    # the stepped-code deck alone, by ngspice's own count, over the time it simulates
+    print(f"cpu_s_per_ns = {clocks.transient_seconds(log) / (plan['stop'] * 1e9):.2f}")
 
 
 if __name__ == "__main__":

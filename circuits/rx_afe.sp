@@ -1,11 +1,13 @@
 .subckt rx_afe padp padn ckip ckin ckqp ckqn en cal
 + cal_sel0 cal_sel1 cal_sel2 cal_sel3 cal_sel4 cal_sel5 cal_sel6 cal_sel7
 + cal_sel8 cal_sel9 cal_sel10 cal_sel11 cal_sel12 cal_sel13 cal_sel14
-+ en_a en_b pi_quad0 pi_quad1
-+ pi_therm0 pi_therm1 pi_therm2 pi_therm3 pi_therm4 pi_therm5 pi_therm6 pi_therm7 pi_therm8
-+ pi_therm9 pi_therm10 pi_therm11 pi_therm12 pi_therm13 pi_therm14 pi_therm15 pi_therm16
-+ pi_therm17 pi_therm18 pi_therm19 pi_therm20 pi_therm21 pi_therm22 pi_therm23 pi_therm24
-+ pi_therm25 pi_therm26 pi_therm27 pi_therm28 pi_therm29 pi_therm30 pi_therm31
++ en_a en_b pi_sign0 pi_sign1 pi_signb0 pi_signb1
++ pi_sel0 pi_sel1 pi_sel2 pi_sel3 pi_sel4 pi_sel5 pi_sel6 pi_sel7 pi_sel8 pi_sel9 pi_sel10
++ pi_sel11 pi_sel12 pi_sel13 pi_sel14 pi_sel15 pi_sel16 pi_sel17 pi_sel18 pi_sel19 pi_sel20 pi_sel21
++ pi_sel22 pi_sel23 pi_sel24 pi_sel25 pi_sel26 pi_sel27 pi_sel28 pi_sel29 pi_sel30 pi_sel31
++ pi_selb0 pi_selb1 pi_selb2 pi_selb3 pi_selb4 pi_selb5 pi_selb6 pi_selb7 pi_selb8 pi_selb9 pi_selb10
++ pi_selb11 pi_selb12 pi_selb13 pi_selb14 pi_selb15 pi_selb16 pi_selb17 pi_selb18 pi_selb19 pi_selb20 pi_selb21
++ pi_selb22 pi_selb23 pi_selb24 pi_selb25 pi_selb26 pi_selb27 pi_selb28 pi_selb29 pi_selb30 pi_selb31
 + trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6 trim_a7 trim_a8 trim_a9 trim_a10 trim_a11
 + trim_a12 trim_a13 trim_a14 trim_a15 trim_a16 trim_a17 trim_a18 trim_a19 trim_a20 trim_a21 trim_a22
 + trim_a23 trim_a24 trim_a25 trim_a26 trim_a27 trim_a28 trim_a29 trim_a30 trim_a31 trim_a32 trim_a33
@@ -41,11 +43,13 @@ ceq_p eqp vss {c_wire_ctle_out}
 ceq_n eqn vss {c_wire_ctle_out}
 
 * sampling clock
-xpi ckip ckin ckqp ckqn pi_quad0 pi_quad1
-+ pi_therm0 pi_therm1 pi_therm2 pi_therm3 pi_therm4 pi_therm5 pi_therm6 pi_therm7 pi_therm8
-+ pi_therm9 pi_therm10 pi_therm11 pi_therm12 pi_therm13 pi_therm14 pi_therm15 pi_therm16
-+ pi_therm17 pi_therm18 pi_therm19 pi_therm20 pi_therm21 pi_therm22 pi_therm23 pi_therm24
-+ pi_therm25 pi_therm26 pi_therm27 pi_therm28 pi_therm29 pi_therm30 pi_therm31
+xpi ckip ckin ckqp ckqn pi_sign0 pi_sign1 pi_signb0 pi_signb1
++ pi_sel0 pi_sel1 pi_sel2 pi_sel3 pi_sel4 pi_sel5 pi_sel6 pi_sel7 pi_sel8 pi_sel9 pi_sel10
++ pi_sel11 pi_sel12 pi_sel13 pi_sel14 pi_sel15 pi_sel16 pi_sel17 pi_sel18 pi_sel19 pi_sel20 pi_sel21
++ pi_sel22 pi_sel23 pi_sel24 pi_sel25 pi_sel26 pi_sel27 pi_sel28 pi_sel29 pi_sel30 pi_sel31
++ pi_selb0 pi_selb1 pi_selb2 pi_selb3 pi_selb4 pi_selb5 pi_selb6 pi_selb7 pi_selb8 pi_selb9 pi_selb10
++ pi_selb11 pi_selb12 pi_selb13 pi_selb14 pi_selb15 pi_selb16 pi_selb17 pi_selb18 pi_selb19 pi_selb20 pi_selb21
++ pi_selb22 pi_selb23 pi_selb24 pi_selb25 pi_selb26 pi_selb27 pi_selb28 pi_selb29 pi_selb30 pi_selb31
 + pip pin ibias_pi avdd vss phase_interp
 cpi_p pip vss {c_wire_pi_out}
 cpi_n pin vss {c_wire_pi_out}

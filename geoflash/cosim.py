@@ -24,6 +24,8 @@ from pathlib import Path
 
 import numpy as np
 
+from geoflash import clocks
+
 ROOT = Path(__file__).resolve().parent.parent
 WRAPPER = ROOT / "benches" / "lane" / "rx_core_cosim.sv"
 RTL = ROOT / "rtl"
@@ -36,8 +38,8 @@ INPUTS = (
 OUTPUTS = (
     [f"trim_a{j}" for j in range(90)]
     + [f"trim_b{j}" for j in range(90)]
-    + ["cal_en", "pi_quad0", "pi_quad1"]
-    + [f"pi_therm{j}" for j in range(32)]
+    + ["cal_en"]
+    + clocks.control_nets()
     + ["clk_en_a", "clk_en_b"]
     + [f"data{j}" for j in range(16)]
     + ["data_valid", "clk_word", "link_up"]
@@ -152,12 +154,11 @@ def build(workdir):
 
 REPLAY = ROOT / "benches" / "lane" / "rx_core_replay.sv"
 TRIM_BITS = 6
-PI_CELLS = 32
 
 
 def preset_line(codes):
-    """preset.txt of the wrapper: trim_a, trim_b, pi_quad and pi_therm in hex, as rx_core drives
-    them from the preload of regmap.write_codes."""
+    """preset.txt of the wrapper: trim_a, trim_b, pi_sign, pi_signb, pi_sel and pi_selb in hex, as
+    rx_core drives them from the preload of regmap.write_codes."""
     fields = []
     for side in ("trims_a", "trims_b"):
         trims = [int(code) for code in codes[side]]
@@ -165,10 +166,12 @@ def preset_line(codes):
             raise ValueError(f"{side} must hold 15 codes of {TRIM_BITS} bits")
         fields.append(sum(code << (TRIM_BITS * index) for index, code in enumerate(trims)))
     code = int(codes["pi_code"])
-    if not 0 <= code < 4 * PI_CELLS:
-        raise ValueError(f"interpolator code {code} is outside 0..{4 * PI_CELLS - 1}")
-    fields += [code >> 5, (1 << (code % PI_CELLS)) - 1]
-    widths = (23, 23, 1, 8)
+    if not 0 <= code < clocks.CODES:
+        raise ValueError(f"interpolator code {code} is outside 0..{clocks.CODES - 1}")
+    levels = dict(zip(clocks.CONTROLS, clocks.code_controls(code)))
+    for name, width in (("sign", 2), ("signb", 2), ("sel", clocks.CELLS), ("selb", clocks.CELLS)):
+        fields.append(sum(levels[f"{name}{bit}"] << bit for bit in range(width)))
+    widths = (23, 23, 1, 1, 8, 8)
     return " ".join(f"{value:0{width}x}" for value, width in zip(fields, widths)) + "\n"
 
 

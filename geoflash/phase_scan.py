@@ -30,7 +30,7 @@ SCAN_COUNT = 5
 # At 3 ns at tt the loop's control node is 1.3 mV short of its final 0.362 V, while the
 # 5 mV dip after a quadrant step moved the openings by under 1 ps
 FIRST_SAMPLE = 3.0e-9
-# the interpolator glitches for one period after quad0 toggles, so a code's first cursor is
+# the interpolator settles for about a period after a quadrant change, so a code's first cursor is
 # held a period and a half after its change, as in the aperture deck, and the change comes
 # half a UI after the last held sample of the code before. Every code then starts 9 UI after
 # the one before and carries the same tails of its pulses: a step of 8 UI where only
@@ -121,8 +121,8 @@ def plan(params, codes, first=FIRST_SAMPLE):
 
 def code_source_lines(codes, changes):
     """Interpolator control sources stepping through `codes` at `changes`, behind 1 kohm."""
-    names = ["pi_quad1", "pi_quad0"] + [f"pi_therm{j}" for j in range(clocks.CELLS)]
-    levels = np.array([clocks.code_bits(code % CODES) for code in codes])
+    names = clocks.control_nets()
+    levels = np.array([clocks.code_controls(code % CODES) for code in codes])
     lines = []
     for column, name in enumerate(names):
         points = [f"0 {{{levels[0, column]}*vdd}}"]
@@ -253,8 +253,8 @@ def transistor_values(time, gates, holds, instants, sides, level):
     """One code's held values of both track-and-holds at the model's instants, and the mean
     time of the cursors' switch openings from those instants.
 
-    The baseline is held while the code settles, and the first period after a quad0 toggle
-    moves an opening by up to half a UI (54 ps at tt), so only the cursors must lie within a
+    The baseline is held while the code settles, and the first period after a quadrant change
+    moved an opening by up to half a UI (54 ps at tt), so only the cursors must lie within a
     quarter UI of the model's instants. The input is flat between the pulses.
     """
     instants = np.asarray(instants, dtype=float)

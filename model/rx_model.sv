@@ -22,8 +22,8 @@ module rx_model;
   logic [14:0]  therm_a, therm_b, cal_sel;
   logic [15:0]  data, reg_rdata;
   logic [89:0]  trim_a, trim_b;
-  logic [1:0]   pi_quad;
-  logic [31:0]  pi_therm;
+  logic [1:0]   pi_sign, pi_signb;
+  logic [31:0]  pi_sel, pi_selb;
 
   rx_core dut (.*);
 
@@ -38,8 +38,8 @@ module rx_model;
   logic jitter_on = 1'b1;
 
   sampling_clock u_clock (
-    .pi_quad     (pi_quad),
-    .pi_therm    (pi_therm),
+    .pi_sign     (pi_sign),
+    .pi_sel      (pi_sel),
     .replay      (replay),
     .replay_code (replay_code),
     .enable      (started),
@@ -291,7 +291,10 @@ module rx_model;
         if ((^reg_rdata) === 1'bx) fail("unknown_output", $sformatf("reg_rdata is %b", reg_rdata));
         if ((^{trim_a, trim_b}) === 1'bx) fail("unknown_output", "a trim is x or z");
         if ((^cal_sel) === 1'bx) fail("unknown_output", $sformatf("cal_sel is %b", cal_sel));
-        if ((^{pi_quad, pi_therm}) === 1'bx) fail("unknown_output", $sformatf("pi_quad %b pi_therm %b", pi_quad, pi_therm));
+        if ((^{pi_sign, pi_signb, pi_sel, pi_selb}) === 1'bx)
+          fail("unknown_output", $sformatf("pi_sign %b pi_signb %b pi_sel %b pi_selb %b", pi_sign, pi_signb, pi_sel, pi_selb));
+        if ({pi_signb, pi_selb} !== ~{pi_sign, pi_sel})
+          fail("interpolator_controls", $sformatf("pi_signb %b and pi_selb %b are not the complements", pi_signb, pi_selb));
       end
       out_of_reset = 1'b1;
 

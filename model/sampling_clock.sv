@@ -1,8 +1,8 @@
 `timescale 1ps/1fs
 
 module sampling_clock (
-  input  logic [1:0]  pi_quad,
-  input  logic [31:0] pi_therm,
+  input  logic [1:0]  pi_sign,
+  input  logic [31:0] pi_sel,
   input  logic        replay,
   input  int          replay_code,
   input  logic        enable,
@@ -21,13 +21,17 @@ module sampling_clock (
   // an edge is never placed closer than this to the one before it
   localparam real GUARD = 20.0;
 
+  // quad1 is the sign of phase b and quad0 the xor of both signs; a cell's thermometer bit is
+  // its select xor quad0
   function automatic int decoded();
     int count;
+    logic quad0;
     if (replay) return replay_code;
-    if ((^{pi_quad, pi_therm}) === 1'bx) return 0;
+    if ((^{pi_sign, pi_sel}) === 1'bx) return 0;
+    quad0 = pi_sign[0] ^ pi_sign[1];
     count = 0;
-    for (int j = 0; j < 32; j++) count += int'(pi_therm[j]);
-    return 32 * int'(pi_quad) + count;
+    for (int j = 0; j < 32; j++) count += int'(pi_sel[j] ^ quad0);
+    return 64 * int'(pi_sign[1]) + 32 * int'(quad0) + count;
   endfunction
 
   // the delay tables run on across the wrap, so a step across it carries one

@@ -17,8 +17,10 @@ module rx_core (
   output logic [89:0]  trim_b,
   output logic         cal_en,
   output logic [14:0]  cal_sel,
-  output logic [1:0]   pi_quad,
-  output logic [31:0]  pi_therm,
+  output logic [1:0]   pi_sign,
+  output logic [1:0]   pi_signb,
+  output logic [31:0]  pi_sel,
+  output logic [31:0]  pi_selb,
   output logic         clk_en_a,
   output logic         clk_en_b,
   output logic         link_up,
@@ -288,14 +290,21 @@ module rx_core (
   assign timeout   = |step_timeouts;
 
   // interpolator control
+  // Phase a takes -i in quadrants 1 and 2 and phase b -q in 2 and 3. A cell sits on phase b
+  // while its thermometer bit differs from pi_code[5], so one cell moves at a quadrant boundary.
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
-      pi_quad  <= '0;
-      pi_therm <= '0;
+      pi_sign  <= '0;
+      pi_signb <= '1;
+      pi_sel   <= '0;
+      pi_selb  <= '1;
     end else begin
-      pi_quad <= pi_code[6:5];
-      for (int j = 0; j < 32; j++)
-        pi_therm[j] <= (5'(j) < pi_code[4:0]);
+      pi_sign  <= {pi_code[6], pi_code[6] ^ pi_code[5]};
+      pi_signb <= ~{pi_code[6], pi_code[6] ^ pi_code[5]};
+      for (int j = 0; j < 32; j++) begin
+        pi_sel[j]  <= (5'(j) < pi_code[4:0]) ^ pi_code[5];
+        pi_selb[j] <= (5'(j) >= pi_code[4:0]) ^ pi_code[5];
+      end
     end
 
 endmodule

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from geoflash import cosim, regmap  # noqa: E402
+from geoflash import clocks, cosim, regmap  # noqa: E402
 
 BANK_A = {"wpre": -7, "w1": 18, "w2": -5, "w3": 2, "dfe": 9, "dc": 4}
 BANK_B = {"wpre": 12, "w1": -15, "w2": 6, "w3": -3, "dfe": -5, "dc": -11}
@@ -177,8 +177,10 @@ def test_deck_lines_order_and_names(tmp_path):
     assert inputs[0] == "core_i_therm_b13" and inputs[31] == "core_i_clk_adc"
     assert inputs[32] == "core_i_therm_b14"
     assert outputs[0] == "core_o_trim_a31" and outputs[31] == "core_o_trim_a0"
-    assert outputs[-1] == "core_o_data7" and outputs[-12] == "core_o_link_up"
-    assert outputs[-10] == "core_o_data_valid" and len(outputs) == len(cosim.OUTPUTS)
+    # the last port holds bits 284..256, cal_sel14 down to data5
+    assert outputs[-1] == "core_o_data5" and outputs[-14] == "core_o_link_up"
+    assert outputs[-12] == "core_o_data_valid" and outputs[-29] == "core_o_cal_sel14"
+    assert len(outputs) == len(cosim.OUTPUTS) == 285
     assert " ck " in text and " bit0 " in text and " clk_adc " not in text
 
 
@@ -196,8 +198,7 @@ CYCLES = 104
 VDD = 0.7
 MARKER = "cosim test complete"
 STATIC = ([f"trim_a{j}" for j in range(90)] + [f"trim_b{j}" for j in range(90)]
-          + ["cal_en", "pi_quad0", "pi_quad1", "clk_en_a", "clk_en_b"]
-          + [f"pi_therm{j}" for j in range(32)])
+          + ["cal_en", "clk_en_a", "clk_en_b"] + clocks.control_nets())
 
 
 def pwl(points):
@@ -255,8 +256,10 @@ def test_cosim_deck_proves_port_and_bank_order(tmp_path):
         for i, trim in enumerate(codes[f"trims_{bank}"]):
             bits = [measured[f"trim_{bank}{6 * i + j}"] for j in range(6)]
             assert sum(b << j for j, b in enumerate(bits)) == trim, f"comparator {bank}{i}"
-    assert [measured[f"pi_therm{j}"] for j in range(32)] == [j < 77 % 32 for j in range(32)]
-    assert (measured["pi_quad1"], measured["pi_quad0"]) == (True, False)
+    # code 77: quadrant 2 (-i and -q), the 13 cells on phase b
+    assert [measured[f"pi_sel{j}"] for j in range(32)] == [j < 13 for j in range(32)]
+    assert [measured[f"pi_selb{j}"] for j in range(32)] == [j >= 13 for j in range(32)]
+    assert [measured[f"pi_{name}"] for name in ("sign0", "sign1", "signb0", "signb1")] == [True, True, False, False]
     assert (measured["cal_en"], measured["clk_en_a"], measured["clk_en_b"]) == (True, False, True)
 
     # words: consecutive samples, A first, levels and decisions from the preloaded banks
@@ -445,9 +448,10 @@ def test_preset_line_known_values():
     assert [(trim_a >> (6 * i)) & 63 for i in range(15)] == codes["trims_a"]
     trim_b = int(fields[1], 16)
     assert [(trim_b >> (6 * i)) & 63 for i in range(15)] == codes["trims_b"]
-    assert int(fields[2], 16) == 2
-    assert int(fields[3], 16) == (1 << 13) - 1
-    assert cosim.preset_line(settings(pi_code=32)).split()[2:] == ["1", "00000000"]
+    # quadrant 2, 13 cells on: both signs negative and cells 0 to 12 on phase b
+    assert [int(field, 16) for field in fields[2:]] == [3, 0, (1 << 13) - 1, 0xFFFFFFFF ^ ((1 << 13) - 1)]
+    # quadrant 1: -i and +q, every cell on phase b
+    assert cosim.preset_line(settings(pi_code=32)).split()[2:] == ["1", "2", "ffffffff", "00000000"]
     with pytest.raises(ValueError):
         cosim.preset_line(settings(pi_code=128))
     with pytest.raises(ValueError):

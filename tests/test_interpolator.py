@@ -190,18 +190,37 @@ def test_quadrature_source_rejects_bad_arguments():
         clocks.quadrature_source_lines(freq=0)
 
 
-# generated netlist
+# interpolator netlist
 
-def test_phase_interp_netlist_is_current():
-    assert clocks.main(["--check"]) == 0
+def test_phase_interp_ports_follow_the_controls():
+    text = (ROOT / "circuits" / "phase_interp.sp").read_text()
+    ports = clocks.subckt_ports(text, "phase_interp")
+    assert ports == (["ckip", "ckin", "ckqp", "ckqn"] + list(clocks.CONTROLS)
+                     + ["outp", "outn", "ibias", "vdd", "vss"])
+    # the deck's instance line is positional
+    instance = " ".join(line[1:] if line.startswith("+") else line for line in clocks.clock_path_lines()
+                        if line.startswith(("xpi", "+")))
+    assert instance.split()[1:-1] == (["ckip", "ckin", "ckqp", "ckqn"] + clocks.control_nets()
+                                      + ["pip", "pin", "ibias_pi", "avdd", "0"])
 
 
-def test_phase_interp_netlist_devices():
-    text = clocks.phase_interp_netlist()
-    devices = [line.split()[0] for line in text.splitlines() if line.startswith(("N", "n"))]
-    assert len(devices) == len(set(devices))
-    assert all(name.startswith("N") for name in devices)
-    assert sum(name.startswith("Ntail") for name in devices) == clocks.CELLS
+def test_phase_interp_cells():
+    text = (ROOT / "circuits" / "phase_interp.sp").read_text()
+    cell = clocks.mos_devices(clocks.subckt_lines(text, "phase_interp_cell"))
+    assert len(cell) == 7
+    gates = sorted(device[2] for device in cell)
+    assert gates == sorted(["ibias", "sel", "selb", "phase_a_p", "phase_a_n", "phase_b_p", "phase_b_n"])
+    # the select puts the cell on phase b
+    steer = {device[2]: device[1] for device in cell if device[2] in ("sel", "selb")}
+    assert steer == {"sel": "source_b", "selb": "source_a"}
+    body = clocks.subckt_lines(text, "phase_interp")
+    instances = [line.split() for line in body if line.lower().startswith("x")]
+    assert len(instances) == clocks.CELLS
+    for j, words in enumerate(instances):
+        assert words[-1] == "phase_interp_cell"
+        assert words[7:9] == [f"sel{j}", f"selb{j}"]
+    devices = clocks.mos_devices(body)
+    assert len(devices) + clocks.CELLS * len(cell) == 233
     values = [line for line in text.splitlines() if line.startswith(("r", "c"))]
     assert all("*rspread}" in line or "*cspread}" in line for line in values)
 
@@ -349,12 +368,57 @@ def test_check_log():
         clocks.check_log(clocks.APERTURE_MARKER, 1, clocks.APERTURE_MARKER)
 
 
-def test_code_bits():
-    assert clocks.code_bits(0) == [0, 0] + [0] * 32
-    assert clocks.code_bits(37) == [0, 1] + [1] * 5 + [0] * 27
-    assert clocks.code_bits(127) == [1, 1] + [1] * 31 + [0]
-    with pytest.raises(ValueError):
-        clocks.code_bits(128)
+def test_transient_seconds():
+    log = "Note: run\nTransient analysis time = 53.7336\n\nTransient timepoints = 35527\n"
+    assert clocks.transient_seconds(log) == pytest.approx(53.7336)
+    for bad in ("Transient timepoints = 35527\n", "Transient analysis time = fast\n",
+                "Transient analysis time = 0\n", log + log):
+        with pytest.raises(ValueError):
+            clocks.transient_seconds(bad)
+
+
+def controls(code):
+    return dict(zip(clocks.CONTROLS, clocks.code_controls(code)))
+
+
+def test_code_controls_known_answers():
+    zero = controls(0)
+    assert [zero[name] for name in ("sign0", "sign1", "signb0", "signb1")] == [0, 0, 1, 1]
+    assert all(zero[f"sel{j}"] == 0 and zero[f"selb{j}"] == 1 for j in range(clocks.CELLS))
+    # quadrant 1, five cells on: -i and +q, the five on phase a
+    code = controls(37)
+    assert (code["sign0"], code["sign1"]) == (1, 0)
+    assert [code[f"sel{j}"] for j in range(clocks.CELLS)] == [0] * 5 + [1] * 27
+    code = controls(64)
+    assert (code["sign0"], code["sign1"]) == (1, 1)
+    assert all(code[f"sel{j}"] == 0 for j in range(clocks.CELLS))
+    code = controls(127)
+    assert (code["sign0"], code["sign1"]) == (0, 1)
+    assert [code[f"sel{j}"] for j in range(clocks.CELLS)] == [0] * 31 + [1]
+    for value in range(clocks.CODES):
+        levels = controls(value)
+        assert all(levels[f"{name}b{bit}"] == 1 - levels[f"{name}{bit}"]
+                   for name, width in (("sign", 2), ("sel", clocks.CELLS)) for bit in range(width))
+    for bad in (-1, 128):
+        with pytest.raises(ValueError):
+            clocks.code_controls(bad)
+
+
+def cell_phases(code):
+    """+i, +q, -i or -q (0 to 3) of every cell."""
+    levels = controls(code)
+    return [(3 if levels["sign1"] else 1) if levels[f"sel{j}"] else (2 if levels["sign0"] else 0)
+            for j in range(clocks.CELLS)]
+
+
+def test_code_step_moves_one_cell_a_quarter_turn():
+    for code in range(clocks.CODES):
+        after = (code + 1) % clocks.CODES
+        moved = [(old, new) for old, new in zip(cell_phases(code), cell_phases(after)) if old != new]
+        assert len(moved) == 1, f"code {code}"
+        assert (moved[0][1] - moved[0][0]) % 4 == 1, f"code {code}"
+    assert sum(phase == 0 for phase in cell_phases(0)) == clocks.CELLS
+    assert sum(phase == 2 for phase in cell_phases(64)) == clocks.CELLS
 
 
 def test_aperture_deck_connects_both_versions():
@@ -573,12 +637,15 @@ def test_code_schedule_rejects(sequence, arguments):
 
 def test_code_source_lines_centre_each_change():
     lines = clocks.code_source_lines([31, 32], [0.0, 5e-9])
-    quad0 = next(line for line in lines if line.startswith("vpi_quad0 "))
-    times, levels = pwl_points(quad0)
+    sign = next(line for line in lines if line.startswith("vpi_sign0 "))
+    times, levels = pwl_points(sign)
     assert times == pytest.approx([0.0, 5e-9 - clocks.CODE_EDGE / 2, 5e-9 + clocks.CODE_EDGE / 2])
     assert levels == ["{0*vdd}", "{0*vdd}", "{1*vdd}"]
-    therm30 = next(line for line in lines if line.startswith("vpi_therm30 "))
-    assert pwl_points(therm30)[1] == ["{1*vdd}", "{1*vdd}", "{0*vdd}"]
+    select = next(line for line in lines if line.startswith("vpi_selb31 "))
+    assert pwl_points(select)[1] == ["{1*vdd}", "{1*vdd}", "{0*vdd}"]
+    held = next(line for line in lines if line.startswith("vpi_sel30 "))
+    assert pwl_points(held)[1] == ["{1*vdd}"]
+    assert "rpi_sel30 pi_sel30_src pi_sel30 1k" in lines
     with pytest.raises(ValueError):
         clocks.code_source_lines([31, 32], [0.0])
 

@@ -278,7 +278,7 @@ def test_deck_holds_the_real_front_end_clock_path_and_loads():
                    "xclk pip pin en_a en_b ck_a ckb_a ck_b ckb_b clk_adc avdd 0 clock_driver",
                    "xcs_a ckb_a avdd 0 comparator_clock_stage",
                    "xcs_b ckb_b avdd 0 comparator_clock_stage",
-                   "rckip ckip_src ckip 50", "rpi_quad0 pi_quad0_src pi_quad0 1k",
+                   "rckip ckip_src ckip 50", "rpi_sign0 pi_sign0_src pi_sign0 1k",
                    f"echo {phase_scan.MARKER}"):
         assert needed in lines, needed
     # both track-and-holds, cross-locked, loaded by wires and 15 comparator inputs
@@ -305,11 +305,19 @@ def test_deck_steps_the_code_at_the_planned_changes():
     scan = phase_scan.plan(params, phase_scan.scan_codes(27))
     lines = phase_scan.code_source_lines(scan["codes"], scan["changes"])
     source = {line.split()[0]: line for line in lines if line.startswith("v")}
-    # 27 to 31 sets therm27..30, 31 to 35 changes quadrant: quad0 rises once, at the last change
-    assert f"{scan['changes'][4]:.6e} {{1*vdd}}" in source["vpi_quad0"]
-    assert source["vpi_quad0"].count("{1*vdd}") == 1
-    assert f"{scan['changes'][3]:.6e} {{1*vdd}}" in source["vpi_therm27"]
-    assert source["vpi_therm18"].startswith("vpi_therm18 pi_therm18_src 0 pwl(0 {1*vdd}")
+    # 27 to 31 moves cells 27 to 30 onto phase b, and 31 to 35 enters quadrant 1, which turns
+    # phase a to -i and moves cell 31 alone
+    assert f"{scan['changes'][4]:.6e} {{1*vdd}}" in source["vpi_sign0"]
+    assert source["vpi_sign0"].count("{1*vdd}") == 1
+    assert f"{scan['changes'][4]:.6e} {{0*vdd}}" in source["vpi_signb0"]
+    assert "{1*vdd}" not in source["vpi_sign1"]
+    assert f"{scan['changes'][3]:.6e} {{1*vdd}}" in source["vpi_sel27"]
+    assert source["vpi_sel27"].count("{1*vdd}") == 1
+    assert f"{scan['changes'][4]:.6e} {{1*vdd}}" in source["vpi_sel31"]
+    assert source["vpi_sel31"].count("{1*vdd}") == 1
+    assert source["vpi_sel18"].startswith("vpi_sel18 pi_sel18_src 0 pwl(0 {1*vdd}")
+    assert "{0*vdd}" not in source["vpi_sel18"]
+    assert source["vpi_selb18"].startswith("vpi_selb18 pi_selb18_src 0 pwl(0 {0*vdd}")
 
 
 # run and command

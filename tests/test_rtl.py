@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from geoflash import cosim, regmap  # noqa: E402
+from geoflash import clocks, cosim, regmap  # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCHES = ROOT / "tests" / "rtl"
@@ -279,8 +279,28 @@ def test_registers_write_read_and_outputs(tmp_path):
     trim_a, trim_b = int(fields[1], 16), int(fields[2], 16)
     assert [(trim_a >> 6 * i) & 63 for i in range(15)] == trims_a
     assert [(trim_b >> 6 * i) & 63 for i in range(15)] == trims_b
-    assert [int(v) for v in fields[3:7]] == [1, 0, 1, 83 >> 5]
-    assert int(fields[7], 16) == (1 << (83 & 31)) - 1
+    assert [int(v) for v in fields[3:6]] == [1, 0, 1]
+    assert controls_of(fields[6:10]) == clocks.code_controls(83)
+
+
+def controls_of(fields):
+    """Levels in clocks.CONTROLS order from pi_sign, pi_signb (decimal) and pi_sel, pi_selb (hex)."""
+    sign, signb, sel, selb = int(fields[0]), int(fields[1]), int(fields[2], 16), int(fields[3], 16)
+    levels = {}
+    for name, word, width in (("sign", sign, 2), ("signb", signb, 2), ("sel", sel, 32), ("selb", selb, 32)):
+        levels.update({f"{name}{bit}": word >> bit & 1 for bit in range(width)})
+    return [levels[name] for name in clocks.CONTROLS]
+
+
+def test_interpolator_controls_match_the_python_mapping(tmp_path):
+    writes = regmap.encode({"trims_a": [32] * 15, "trims_b": [32] * 15, "bank_a": ZERO_BANK,
+                            "bank_b": ZERO_BANK, "pi_code": 0, "cal_en": 0, "clk_en_a": 1,
+                            "clk_en_b": 1})
+    lines = run_core(tmp_path, [0] * 16, writes=writes, extra=["+codes"])
+    rows = [line.split()[1:] for line in lines if line.startswith("P ")]
+    assert [int(row[0]) for row in rows] == list(range(clocks.CODES))
+    for row in rows:
+        assert controls_of(row[1:]) == clocks.code_controls(int(row[0])), f"code {row[0]}"
 
 
 def run_reset(workdir, sources):
@@ -301,8 +321,8 @@ def test_reset_bench_catches_a_missing_reset(tmp_path):
         shutil.copy(source, broken / source.name)
     core = broken / "rx_core.sv"
     text = core.read_text()
-    assert "      pi_therm <= '0;\n" in text
-    core.write_text(text.replace("      pi_therm <= '0;\n", ""))
+    assert "      pi_sel   <= '0;\n" in text
+    core.write_text(text.replace("      pi_sel   <= '0;\n", ""))
     assert run_reset(tmp_path, sorted(broken.glob("*.sv"))) >= 1
 
 
@@ -724,8 +744,7 @@ def test_preload_freezes_every_loop_and_matches_the_reference(tmp_path):
     # the interpolator code is registered on the first clk_word edge
     for sample in after:
         if sample["time_ps"] > 4000:
-            assert field(sample, "pi_quad", 2) == 93 >> 5
-            assert field(sample, "pi_therm", 32) == (1 << (93 & 31)) - 1
+            assert [sample[net] for net in clocks.control_nets()] == clocks.code_controls(93)
 
     # levels and decisions of every word follow the fixed banks
     start = next(p for p in range(len(stream) - 15) if stream[p:p + 16] == list(words[0].codes))

@@ -14,17 +14,18 @@ module rx_core_cosim #(
   output logic [31:0] out4,
   output logic [31:0] out5,
   output logic [31:0] out6,
-  output logic [26:0] out7
+  output logic [31:0] out7,
+  output logic [28:0] out8
 );
 
   // Bit j of digital_in and digital_out is entry j of geoflash.cosim.INPUTS and
   // OUTPUTS, held in port j / 32 at bit j % 32. The deck lists the ports in order
   // and the nodes of each from its top bit down.
   logic [32:0]  digital_in;
-  logic [250:0] digital_out;
+  logic [284:0] digital_out;
 
   assign digital_in = {in1, in0};
-  assign {out7, out6, out5, out4, out3, out2, out1, out0} = digital_out;
+  assign {out8, out7, out6, out5, out4, out3, out2, out1, out0} = digital_out;
 
   logic        clk_adc, rst_n, idle;
   logic [14:0] therm_a, therm_b;
@@ -40,8 +41,8 @@ module rx_core_cosim #(
   logic [15:0]  data, reg_rdata;
   logic [89:0]  trim_a, trim_b;
   logic [14:0]  cal_sel;
-  logic [1:0]   pi_quad;
-  logic [31:0]  pi_therm;
+  logic [1:0]   pi_sign, pi_signb;
+  logic [31:0]  pi_sel, pi_selb;
 
   // no register traffic runs in the lane
   rx_core core (
@@ -61,8 +62,10 @@ module rx_core_cosim #(
     .trim_b    (trim_b),
     .cal_en    (cal_en),
     .cal_sel   (cal_sel),
-    .pi_quad   (pi_quad),
-    .pi_therm  (pi_therm),
+    .pi_sign   (pi_sign),
+    .pi_signb  (pi_signb),
+    .pi_sel    (pi_sel),
+    .pi_selb   (pi_selb),
     .clk_en_a  (clk_en_a),
     .clk_en_b  (clk_en_b),
     .link_up   (link_up),
@@ -71,12 +74,14 @@ module rx_core_cosim #(
   );
 
   // From time zero until the first word clock after reset, the trims and the interpolator
-  // code come from preset.txt where it exists, one line of trim_a, trim_b, pi_quad and
-  // pi_therm in hex. In reset rx_core holds them at zero, and the preload reaches the
-  // interpolator only at that word clock, so the analog blocks would start from code 0.
+  // controls come from preset.txt where it exists, one line of trim_a, trim_b, pi_sign,
+  // pi_signb, pi_sel and pi_selb in hex. In reset rx_core holds the trims at zero and the
+  // interpolator at code 0, and the preload reaches the interpolator only at that word clock,
+  // so the analog blocks would start from code 0.
   logic [89:0] preset_trim_a, preset_trim_b;
-  logic [1:0]  preset_quad;
-  logic [31:0] preset_therm;
+  logic [1:0]  preset_sign, preset_signb;
+  logic [31:0] preset_sel, preset_selb;
+  logic [67:0] preset_phase;
   logic        loaded = 1'b0;
   logic        preset = 1'b0;
   logic        compared = 1'b0;
@@ -85,7 +90,8 @@ module rx_core_cosim #(
     int file;
     file = $fopen("preset.txt", "r");
     if (file != 0) begin
-      if ($fscanf(file, "%h %h %h %h\n", preset_trim_a, preset_trim_b, preset_quad, preset_therm) != 4)
+      if ($fscanf(file, "%h %h %h %h %h %h\n", preset_trim_a, preset_trim_b, preset_sign, preset_signb,
+                  preset_sel, preset_selb) != 6)
         $fatal(1, "rx_core_cosim: bad line in preset.txt");
       $fclose(file);
       loaded = 1'b1;
@@ -101,12 +107,14 @@ module rx_core_cosim #(
   always @(negedge clk_word)
     if (loaded && !preset && !compared) begin
       compared <= 1'b1;
-      if ({trim_a, trim_b, pi_quad, pi_therm} !== {preset_trim_a, preset_trim_b, preset_quad, preset_therm})
+      if ({trim_a, trim_b, pi_selb, pi_sel, pi_signb, pi_sign} !== {preset_trim_a, preset_trim_b, preset_phase})
         $fatal(1, "rx_core_cosim: the preload does not match preset.txt");
     end
 
+  assign preset_phase = {preset_selb, preset_sel, preset_signb, preset_sign};
+
   assign digital_out = {cal_sel, link_up, clk_word, data_valid, data, clk_en_b, clk_en_a,
-                        preset ? preset_therm : pi_therm, preset ? preset_quad : pi_quad, cal_en,
+                        preset ? preset_phase : {pi_selb, pi_sel, pi_signb, pi_sign}, cal_en,
                         preset ? preset_trim_b : trim_b, preset ? preset_trim_a : trim_a};
 
   // captures.txt records the comparator outputs at every clk_adc edge and every change of

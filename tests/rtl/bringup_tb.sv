@@ -22,8 +22,8 @@ module bringup_tb #(parameter int SETTLE_PS = 2000);
   logic [15:0]  data, reg_rdata;
   logic [89:0]  trim_a, trim_b;
   logic [14:0]  cal_sel;
-  logic [1:0]   pi_quad;
-  logic [31:0]  pi_therm;
+  logic [1:0]   pi_sign, pi_signb;
+  logic [31:0]  pi_sel, pi_selb;
 
   rx_core dut (.*);
 
@@ -41,9 +41,11 @@ module bringup_tb #(parameter int SETTLE_PS = 2000);
 
   function automatic int pi_code();
     int count;
+    logic quad0;
+    quad0 = pi_sign[0] ^ pi_sign[1];
     count = 0;
-    for (int j = 0; j < 32; j++) count += int'(pi_therm[j]);
-    return 32 * pi_quad + count;
+    for (int j = 0; j < 32; j++) count += int'(pi_sel[j] ^ quad0);
+    return 64 * pi_sign[1] + 32 * quad0 + count;
   endfunction
 
   // data: prbs7 through a triangular pulse of 1.5 UI half-width
@@ -158,30 +160,36 @@ module bringup_tb #(parameter int SETTLE_PS = 2000);
                 trim_a, trim_b, bank_a, bank_b, data_valid, dut.cdr_settled, dut.lms_enable);
   end
 
-  // interpolator cells: cell j takes quadrant phase quad + therm[j], so a code
-  // step must change exactly one cell, across a quadrant boundary and the wrap too
+  // interpolator cells: cell j takes +i, +q, -i or -q (0 to 3) from its select and the sign
+  // of that phase, so a code step must change exactly one cell, across a quadrant boundary
+  // and the wrap too
+  function automatic logic [1:0] cell_phase(input logic [1:0] sign, input logic sel);
+    return sel ? (sign[1] ? 2'd3 : 2'd1) : (sign[0] ? 2'd2 : 2'd0);
+  endfunction
+
   int steps = 0, wraps = 0, widest = 0;
-  logic [1:0]  last_quad = '0;
-  logic [31:0] last_therm = '0;
+  logic [1:0]  last_sign = '0;
+  logic [31:0] last_sel = '0;
+  int          last_code = 0;
 
   always @(posedge clk_word) begin
     int changed, now_code, was_code;
     #2;
     changed = 0;
     for (int j = 0; j < 32; j++)
-      if (2'(pi_quad + 2'(pi_therm[j])) != 2'(last_quad + 2'(last_therm[j]))) changed++;
-    if (pi_quad != last_quad || pi_therm != last_therm) begin
-      was_code = 0;
-      for (int j = 0; j < 32; j++) was_code += int'(last_therm[j]);
-      was_code += 32 * last_quad;
+      if (cell_phase(pi_sign, pi_sel[j]) != cell_phase(last_sign, last_sel[j])) changed++;
+    if ({pi_signb, pi_selb} !== ~{pi_sign, pi_sel}) changed = 99;
+    if (pi_sign != last_sign || pi_sel != last_sel) begin
+      was_code = last_code;
       now_code = pi_code();
       steps++;
       if ((was_code == 127 && now_code == 0) || (was_code == 0 && now_code == 127)) wraps++;
       if (changed > widest) widest = changed;
       if (changed != 1) $fdisplay(log, "C %0d %0d %0d %0d", word_count, was_code, now_code, changed);
     end
-    last_quad  = pi_quad;
-    last_therm = pi_therm;
+    last_sign = pi_sign;
+    last_sel  = pi_sel;
+    last_code = pi_code();
   end
 
   task automatic write_register(input logic [7:0] addr, input logic [15:0] value);

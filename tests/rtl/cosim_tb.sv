@@ -10,8 +10,8 @@ module cosim_tb;
   logic [14:0] therm_a = '0;
   logic [14:0] therm_b = '0;
 
-  logic [31:0] out0, out1, out2, out3, out4, out5, out6;
-  logic [26:0] out7;
+  logic [31:0] out0, out1, out2, out3, out4, out5, out6, out7;
+  logic [28:0] out8;
   logic [32:0] digital_in;
 
   assign digital_in = {therm_b, therm_a, idle, rst_n, clk_adc};
@@ -26,7 +26,8 @@ module cosim_tb;
     .out4 (out4),
     .out5 (out5),
     .out6 (out6),
-    .out7 (out7)
+    .out7 (out7),
+    .out8 (out8)
   );
 
   always #HALF clk_adc = !clk_adc;
@@ -37,7 +38,7 @@ module cosim_tb;
   // every output bit in OUTPUTS order, once a half cycle
   always @(clk_adc) begin
     #100;
-    $fdisplay(log, "O %0d %h", $time, {out7, out6, out5, out4, out3, out2, out1, out0});
+    $fdisplay(log, "O %0d %h", $time, {out8, out7, out6, out5, out4, out3, out2, out1, out0});
   end
 
   initial begin

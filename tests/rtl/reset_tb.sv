@@ -16,33 +16,34 @@ module reset_tb;
   logic [15:0]  data, reg_rdata;
   logic [89:0]  trim_a, trim_b;
   logic [14:0]  cal_sel;
-  logic [1:0]   pi_quad;
-  logic [31:0]  pi_therm;
+  logic [1:0]   pi_sign, pi_signb;
+  logic [31:0]  pi_sel, pi_selb;
 
   rx_core dut (.*);
 
   always #125 clk_adc = !clk_adc;
 
-  string names [15] = '{"clk_word", "data", "data_valid", "reg_rdata", "trim_a",
-                        "trim_b", "cal_en", "cal_sel", "pi_quad", "pi_therm",
-                        "clk_en_a", "clk_en_b", "link_up", "trim_fail", "timeout"};
-  logic  unknown [15];
+  string names [17] = '{"clk_word", "data", "data_valid", "reg_rdata", "trim_a",
+                        "trim_b", "cal_en", "cal_sel", "pi_sign", "pi_signb", "pi_sel",
+                        "pi_selb", "clk_en_a", "clk_en_b", "link_up", "trim_fail", "timeout"};
+  logic  unknown [17];
 
   // an output counts once, however many of its bits or checks are unknown
   task automatic check();
-    logic [14:0] now;
+    logic [16:0] now;
     now = {^clk_word === 1'bx, ^data === 1'bx, ^data_valid === 1'bx,
            ^reg_rdata === 1'bx, ^trim_a === 1'bx, ^trim_b === 1'bx,
-           ^cal_en === 1'bx, ^cal_sel === 1'bx, ^pi_quad === 1'bx, ^pi_therm === 1'bx,
+           ^cal_en === 1'bx, ^cal_sel === 1'bx, ^pi_sign === 1'bx, ^pi_signb === 1'bx,
+           ^pi_sel === 1'bx, ^pi_selb === 1'bx,
            ^clk_en_a === 1'bx, ^clk_en_b === 1'bx, ^link_up === 1'bx,
            ^trim_fail === 1'bx, ^timeout === 1'bx};
-    for (int i = 0; i < 15; i++)
-      if (now[14 - i]) unknown[i] = 1'b1;
+    for (int i = 0; i < 17; i++)
+      if (now[16 - i]) unknown[i] = 1'b1;
   endtask
 
   initial begin
     int count;
-    for (int i = 0; i < 15; i++) unknown[i] = 1'b0;
+    for (int i = 0; i < 17; i++) unknown[i] = 1'b0;
 
     // power-up state first, then an asserted reset that must clear it
     #100 rst_n = 1'b0;
@@ -54,7 +55,7 @@ module reset_tb;
     end
 
     count = 0;
-    for (int i = 0; i < 15; i++)
+    for (int i = 0; i < 17; i++)
       if (unknown[i]) begin
         $display("unknown output %s", names[i]);
         count++;

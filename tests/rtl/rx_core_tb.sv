@@ -18,8 +18,8 @@ module rx_core_tb;
   logic [15:0]  data, reg_rdata;
   logic [89:0]  trim_a, trim_b;
   logic [14:0]  cal_sel;
-  logic [1:0]   pi_quad;
-  logic [31:0]  pi_therm;
+  logic [1:0]   pi_sign, pi_signb;
+  logic [31:0]  pi_sel, pi_selb;
 
   rx_core dut (.*);
 
@@ -66,6 +66,21 @@ module rx_core_tb;
     end
   endtask
 
+  // every interpolator code through the phase register (address 01), and the controls
+  // registered from it a word later
+  task automatic sweep_codes();
+    for (int code = 0; code < 128; code++) begin
+      @(negedge clk_word);
+      reg_addr  = 8'h01;
+      reg_wdata = 16'(code);
+      reg_we    = 1'b1;
+      @(negedge clk_word);
+      reg_we = 1'b0;
+      @(posedge clk_word);
+      #1 $fdisplay(log, "P %0d %0d %0d %08h %08h", code, pi_sign, pi_signb, pi_sel, pi_selb);
+    end
+  endtask
+
   always @(posedge clk_word) begin
     #1;
     $fwrite(log, "W %0d %0d %04h", $time, data_valid, data);
@@ -92,9 +107,10 @@ module rx_core_tb;
     #(10 * HALF) rst_n = 1'b1;
     configure();
     if ($test$plusargs("outputs"))
-      $fdisplay(log, "O %0h %0h %0d %0d %0d %0d %08h", trim_a, trim_b, cal_en,
-                clk_en_a, clk_en_b, pi_quad, pi_therm);
+      $fdisplay(log, "O %0h %0h %0d %0d %0d %0d %0d %08h %08h", trim_a, trim_b, cal_en,
+                clk_en_a, clk_en_b, pi_sign, pi_signb, pi_sel, pi_selb);
     if ($test$plusargs("read")) read_back();
+    if ($test$plusargs("codes")) sweep_codes();
     drive();
     if ($test$plusargs("read_after")) read_back();
     repeat (40) @(posedge clk_adc);

@@ -98,6 +98,17 @@ Attempts
      - 35.8 ns at tt and 36.0 at ff_cold in place of 46. On the loaded machine the deck took
        2119 CPU s at tt (7.39 CPU s a bit time) and 2028 at ff_cold, where the aperture deck of the
        same run took 1.43 times its CPU in the CI rerun of ceaaac9.
+   * - 8
+     - The interpolator written by hand around one unit cell of 7 devices (tail, two steering
+       switches, two pairs), with its quadrant decode, the XOR and its RC and the thermometer
+       inverters moved into rx_core as registered selects and signs with their complements: 233
+       devices in place of 449
+     - Runs side by side at tt on the same machine, timed by ngspice's rusage: the interpolator
+       bench's stepped-code deck (58.5 ns, 35 527 time points in both) took 52.3 CPU s against 77.5
+       for the generated interpolator, 0.89 against 1.33 CPU s a simulated ns. The interpolator,
+       clock driver and bias alone over 18.5 ns took 13.4 and 14.3 CPU s against 23.0 and 21.0 in
+       two runs each, a ratio of 0.58 to 0.68, where 6 of 11 CPU s a simulated ns is 0.55. Every
+       row of the interpolator bench held at the five corners (:doc:`design_review`, R6).
 
 Analysis
 --------

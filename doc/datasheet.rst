@@ -85,9 +85,13 @@ Ports of rx_afe
    * - en_a, en_b
      - in
      - sub-ADC clock enables; while low the T/H tracks and the comparators rest in reset
-   * - pi_quad[1:0], pi_therm[31:0]
+   * - pi_sign[1:0], pi_signb[1:0]
      - in
-     - interpolator quadrant and thermometer code
+     - interpolator phase signs and their complements, high for -I on phase a (bit 0) and -Q on
+       phase b (bit 1)
+   * - pi_sel[31:0], pi_selb[31:0]
+     - in
+     - interpolator cell selects and their complements, bit j high for cell j on phase b
    * - trim_a[89:0], trim_b[89:0]
      - in
      - comparator trims, 6 bits a comparator, code 32 near zero correction

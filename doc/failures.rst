@@ -503,3 +503,11 @@ Phase scan top moved by uneven code spacing
    Cause: each code carried different tails of the pulses of the code before.
    Fix: every code starts 9 UI after the one before, and the first code gets a pulse pair ahead of
    it, so each code carries the same tails.
+
+Interpolator decode warned by Icarus
+   Symptom: with the interpolator's selects and signs decoded in an always_comb block of rx_core,
+   iverilog printed "sorry: constant selects in always_* processes are not fully supported" at
+   each part-select of pi_code, so the RTL build was no longer clean.
+   Cause: Icarus 13 does not take a constant part-select of pi_code inside always_comb.
+   Fix: the decode is written inside the always_ff block that registers the controls, as the
+   thermometer code was before.

@@ -451,10 +451,31 @@ operating point at power-up.
      - lms_settled
      - the LMS reports settled
 
-The interpolator code drives ``pi_quad = pi_code[6:5]`` and ``pi_therm[j] = 1``
-for ``j < pi_code[4:0]``, both through an output register on ``clk_word``. The
-trims come from the register flip-flops, except the comparator under trial in the
-trim step.
+The interpolator is steered by a sign for each of its two phases and a select
+for each of its 32 cells, decoded from ``pi_code`` and registered on ``clk_word``
+with their complements, so the interpolator holds no decode of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - High when
+   * - pi_sign[0], pi_signb[0]
+     - 1 each
+     - phase a takes -I: ``pi_code[6] ^ pi_code[5]`` (pi_signb is the complement)
+   * - pi_sign[1], pi_signb[1]
+     - 1 each
+     - phase b takes -Q: ``pi_code[6]``
+   * - pi_sel[j], pi_selb[j]
+     - 32 each
+     - cell j is on phase b: ``(j < pi_code[4:0]) ^ pi_code[5]``
+
+Reset gives the controls of code 0. A step of one code moves exactly one cell by
+a quarter turn, at a quadrant boundary too, and a sign changes only where at most
+one cell is on that phase. ``geoflash.clocks.code_controls`` gives the same levels
+for the decks, and a test compares the two over all 128 codes. The trims come from
+the register flip-flops, except the comparator under trial in the trim step.
 
 
 PRBS7 checker

@@ -14,7 +14,7 @@ comparator at its own threshold through the calibration path (see doc/registers.
  (PRBS7, 50 ohm)     |  (50 ohm/side, vcm)       +-- track_hold B -- 15 x comparator B --+ therm_a, therm_b
                      |                             ref_ladder A/B ---------+             |
  bench 4 GHz I/Q -- phase_interp -- clock_driver -- ck_a, ck_b (opposite edges) ---------+
-                         ^ pi_therm[31:0], pi_quad[1:0]                                  v
+                         ^ pi_sel, pi_selb [31:0], pi_sign, pi_signb [1:0]               v
                          +------------------------------- rx_core (SystemVerilog): capture, 1:8 demux, /8,
                            trims, cal_en, cal_sel, clk_en <-- split-phase FFE/DFE, SS-LMS, MM CDR,
                                                               sequencer, PRBS7 checker, registers
@@ -127,6 +127,9 @@ CI's rerun of ceaaac9 beside other runs), so the deck's own saving is the 22 % o
 of the lane's analysis time; by runs of the block groups at tt, the 30 comparators take about 29 CPU
 s a simulated ns, the interpolator and clock driver about 11 and the front end about 2, so the
 rest of the aim is in the comparator and interpolator redesign to their device budgets.
+The interpolator written by hand (7 devices a cell, 233 in all against 449) took 0.67 of the
+generated one's CPU in the interpolator bench's deck at tt, in runs side by side on one machine
+(CI cost, attempt 8), and 0.58 to 0.68 in the interpolator and clock driver alone.
 
 ## Figures
 

@@ -108,7 +108,7 @@ Attempts
        for the generated interpolator, 0.89 against 1.33 CPU s a simulated ns. The interpolator,
        clock driver and bias alone over 18.5 ns took 13.4 and 14.3 CPU s against 23.0 and 21.0 in
        two runs each, a ratio of 0.58 to 0.68, where 6 of 11 CPU s a simulated ns is 0.55. Every
-       row of the interpolator bench held at the five corners (:doc:`design_review`, R6).
+       row of the interpolator bench held at the five corners.
 
 Analysis
 --------

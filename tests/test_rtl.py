@@ -45,10 +45,10 @@ def bubbled(code, rng):
     return word
 
 
-def run_core(workdir, stream, writes=(), encode=thermometer, extra=()):
+def run_core(workdir, stream, writes=(), encode=thermometer, extra=(), sources=RTL):
     """Run rx_core_tb on a stream of codes (even samples to A); returns its log lines."""
     assert len(stream) % 2 == 0
-    vvp = compile_bench(workdir, "rx_core_tb")
+    vvp = compile_bench(workdir, "rx_core_tb", sources)
     stimulus = workdir / "stimulus.txt"
     stimulus.write_text("".join(
         f"{encode(stream[n]):04x} {encode(stream[n + 1]):04x}\n" for n in range(0, len(stream), 2)
@@ -292,15 +292,36 @@ def controls_of(fields):
     return [levels[name] for name in clocks.CONTROLS]
 
 
-def test_interpolator_controls_match_the_python_mapping(tmp_path):
+def swept_controls(workdir, sources=RTL):
+    """(code, levels) of every interpolator code written to the phase register in manual mode."""
     writes = regmap.encode({"trims_a": [32] * 15, "trims_b": [32] * 15, "bank_a": ZERO_BANK,
                             "bank_b": ZERO_BANK, "pi_code": 0, "cal_en": 0, "clk_en_a": 1,
                             "clk_en_b": 1})
-    lines = run_core(tmp_path, [0] * 16, writes=writes, extra=["+codes"])
+    lines = run_core(workdir, [0] * 16, writes=writes, extra=["+codes"], sources=sources)
     rows = [line.split()[1:] for line in lines if line.startswith("P ")]
     assert [int(row[0]) for row in rows] == list(range(clocks.CODES))
-    for row in rows:
-        assert controls_of(row[1:]) == clocks.code_controls(int(row[0])), f"code {row[0]}"
+    return [(int(row[0]), controls_of(row[1:])) for row in rows]
+
+
+def test_interpolator_controls_match_the_python_mapping(tmp_path):
+    for code, levels in swept_controls(tmp_path):
+        assert levels == clocks.code_controls(code), f"code {code}"
+
+
+def test_controls_comparison_catches_swapped_signs(tmp_path):
+    broken = tmp_path / "rtl"
+    broken.mkdir()
+    for source in RTL:
+        shutil.copy(source, broken / source.name)
+    core = broken / "rx_core.sv"
+    text = core.read_text()
+    line = "      pi_sign  <= {pi_code[6], pi_code[6] ^ pi_code[5]};\n"
+    assert line in text
+    core.write_text(text.replace(line, "      pi_sign  <= {pi_code[6] ^ pi_code[5], pi_code[6]};\n"))
+    wrong = [code for code, levels in swept_controls(tmp_path, sorted(broken.glob("*.sv")))
+             if levels != clocks.code_controls(code)]
+    # the signs differ in quadrants 1 and 3 only
+    assert wrong == list(range(32, 64)) + list(range(96, 128))
 
 
 def run_reset(workdir, sources):

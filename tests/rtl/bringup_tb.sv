@@ -178,6 +178,7 @@ module bringup_tb #(parameter int SETTLE_PS = 2000);
     changed = 0;
     for (int j = 0; j < 32; j++)
       if (cell_phase(pi_sign, pi_sel[j]) != cell_phase(last_sign, last_sel[j])) changed++;
+    // a complement that does not follow its control fails the step as a wide one
     if ({pi_signb, pi_selb} !== ~{pi_sign, pi_sel}) changed = 99;
     if (pi_sign != last_sign || pi_sel != last_sel) begin
       was_code = last_code;

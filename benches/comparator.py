@@ -47,8 +47,8 @@ def main():
     raw = require(offsets([dict(row, code=trim.MIDSCALE) for row in comparators],
                           RAW_SPAN, RAW_STEPS, "raw"), "raw offset")
 
-    # search, then the residual, measured again wide where it ran off the narrow bracket
-    codes = trim.search(workdir / "search", header, netlist, comparators, vdd)
+    # the sequencer's search, then the residual, measured again wide where it ran off the narrow bracket
+    codes, stuck = trim.sequencer_search(workdir / "search", header, netlist, comparators, vdd)
     trimmed = offsets([dict(row, code=codes[row["name"]]) for row in comparators],
                       TRIMMED_SPAN, TRIMMED_STEPS, "trimmed")
     wide = [dict(row, code=codes[row["name"]]) for row in comparators if trimmed[row["name"]] is None]
@@ -90,7 +90,7 @@ def main():
     print(f"trim_step_mv = {steps[steepest] * 1e3:.3f}")
     print(f"decision_ps = {decision[slowest] * 1e12:.1f}")
     print(f"worst of 30: raw {worst_raw[0]}, trimmed {worst_trimmed[0]}, reach {shortest}, "
-          f"step {steepest}, decision {slowest}")
+          f"step {steepest}, decision {slowest}; at an end of the range: {', '.join(stuck) or 'none'}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
 

@@ -9,6 +9,7 @@ import numpy as np
 from geoflash import mismatch
 
 SEARCH_SOURCE = pathlib.Path(__file__).resolve().parent.parent / "benches" / "offset_search.sv"
+TRIM_SOURCE = pathlib.Path(__file__).resolve().parent.parent / "benches" / "trim_search.sv"
 MARKER = "trim_run_complete"
 BITS = 6
 CODES = 1 << BITS
@@ -53,6 +54,20 @@ SEARCH_CONNECTIONS = 384
 BRIDGE_DELAY = 1e-12
 COSIM_DELAY = 3e-12
 
+# the sequencer's search, in clk_adc cycles as rtl/sequencer.sv and rtl/adc_capture.sv time
+# it: a trial of four words of eight decisions, voted on sub-ADC A's evaluations 10 to 17
+# after the trial's edge (read on the falling edges) and B's 10.5 to 17.5 (read on the
+# rising edges 11 to 18)
+TRIAL_CYCLES = 32
+VOTE_WORD = 8
+VOTE_MAJORITY = 5
+READ_A = 10
+READ_B = 11
+# two evaluations of each sub-ADC ahead of the first trial's votes
+FIRST_CYCLE = 8
+TRIM_EDGE = 15e-12
+PIN_TOLERANCE = 0.05
+
 
 class TrimError(RuntimeError):
     pass
@@ -75,28 +90,6 @@ def code_bits(code):
     return [(int(code) >> bit) & 1 for bit in range(BITS)]
 
 
-def sar_decide(trial, bit, output_high):
-    """Keep or drop `bit` of a trial code after a decision at zero overdrive.
-
-    A higher code lowers the threshold, so an output that reads high at zero overdrive
-    means the trial code is already too high and the bit is dropped.
-    """
-    code_bits(trial)
-    if not (trial >> bit) & 1:
-        raise ValueError(f"trial code {trial} does not hold bit {bit}")
-    return trial & ~(1 << bit) if output_high else trial
-
-
-def majority(levels, vdd):
-    """Decision of a comparator from its output sampled once a cycle."""
-    values = np.asarray(levels, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise TrimError("no usable output samples")
-    if values.size % 2 == 0:
-        raise TrimError("an even number of samples can tie")
-    return int(np.count_nonzero(values > vdd / 2)) * 2 > values.size
-
-
 def worst(values):
     """Name and value of the largest magnitude in a mapping; a missing value is the worst."""
     if not values:
@@ -116,11 +109,6 @@ def reach(offset_low_code, offset_mid_code, offset_high_code):
     return min(offset_low_code - offset_mid_code, offset_mid_code - offset_high_code)
 
 
-def sample_times(cycles=DECISION_CYCLES, warmup=WARMUP_CYCLES):
-    """Instants just before each evaluation edge, after the warm-up cycles."""
-    return [CLOCK_DELAY + (warmup + k + 1) * CLOCK_PERIOD - SAMPLE_LEAD for k in range(cycles)]
-
-
 def load_table(path, columns):
     """An ngspice wrdata table with the given number of columns."""
     path = pathlib.Path(path)
@@ -135,16 +123,6 @@ def load_table(path, columns):
     if not np.all(np.isfinite(table)):
         raise TrimError(f"{path} holds values that are not numbers")
     return table
-
-
-def read_outputs(path, count, times, vdd):
-    """Decisions of `count` comparators from a wrdata file of their outp nodes."""
-    table = load_table(path, 2 * count)
-    time = table[:, 0]
-    if times[-1] > time[-1]:
-        raise TrimError(f"{path} ends at {time[-1]:.3e} s, before the last sample")
-    return [majority(np.interp(times, time, table[:, 2 * column + 1]), vdd)
-            for column in range(count)]
 
 
 def crossings(time, values, level):
@@ -189,7 +167,7 @@ def spiceinit(workdir):
 
 
 def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_probe=False,
-              search=None, fill=True):
+              search=None, fill=True, sequencer=None):
     """One deck with every comparator in `rows` on banks of 15 sharing a clock net.
 
     Each row holds the comparator's name, select, threshold_v, code and difference (the
@@ -200,10 +178,16 @@ def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_pr
     With `search` (bits, vvp and the decision level) the difference of each row is instead
     low + lsb * code, from the row's own low and lsb and the code that the compiled
     offset search sets after every decision.
+
+    With `sequencer` (vvp, the decision level and rows_a) the trim bits of each row come
+    from the compiled trim search, and the banks from row rows_a on are clocked half a
+    period after the others.
     """
     count = len(rows)
     banks = -(-count // BANK_SIZE)
-    if search is None:
+    if sequencer is not None:
+        stop = trim_search_instants()["stop"]
+    elif search is None:
         cycles = WARMUP_CYCLES + DECISION_CYCLES if cycles is None else cycles
         stop = CLOCK_DELAY + cycles * CLOCK_PERIOD + SAMPLE_LEAD
     else:
@@ -215,9 +199,15 @@ def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_pr
     lines += [f"vclk clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} "
               f"{CLOCK_PERIOD / 2 - CLOCK_EDGE:.4g} {CLOCK_PERIOD:.4g})",
               "rclk clksrc clkin 100"]
+    late = [] if sequencer is None else range(sequencer["rows_a"] // BANK_SIZE, banks)
+    if late:
+        lines += [f"vclkb clksrcb 0 pulse(0 {{vdd}} {CLOCK_DELAY + CLOCK_PERIOD / 2:.4g} {CLOCK_EDGE:.4g} "
+                  f"{CLOCK_EDGE:.4g} {CLOCK_PERIOD / 2 - CLOCK_EDGE:.4g} {CLOCK_PERIOD:.4g})",
+                  "rclkb clksrcb clkinb 100"]
     for bank in range(banks):
-        lines += [f"Nckm{bank}_p ckm{bank} clkin vdd vdd pmos_lvt l=20n nfin=8",
-                  f"Nckm{bank}_n ckm{bank} clkin vss vss nmos_lvt l=20n nfin=6",
+        source = "clkinb" if bank in late else "clkin"
+        lines += [f"Nckm{bank}_p ckm{bank} {source} vdd vdd pmos_lvt l=20n nfin=8",
+                  f"Nckm{bank}_n ckm{bank} {source} vss vss nmos_lvt l=20n nfin=6",
                   f"Nck{bank}_p ck{bank} ckm{bank} vdd vdd pmos_lvt l=20n nfin=24",
                   f"Nck{bank}_n ck{bank} ckm{bank} vss vss nmos_lvt l=20n nfin=16",
                   f"cck{bank} ck{bank} 0 {{{CLOCK_WIRE_FARADS * wire:.4g}*cspread}}"]
@@ -227,7 +217,8 @@ def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_pr
     slots = [dict(row) for row in rows]
     for _ in range(banks * BANK_SIZE - count if fill else 0):
         slots.append({"code": MIDSCALE, "threshold_v": 0.0, "difference": 0.0, "select": None})
-    for code in sorted({slot["code"] for slot in slots}):
+    static = slots if sequencer is None else slots[count:]
+    for code in sorted({slot["code"] for slot in static}):
         for bit, level in enumerate(code_bits(code)):
             lines.append(f"vcode{code}_{bit} code{code}_{bit} 0 {'{vdd}' if level else '0'}")
     lines.append("")
@@ -259,7 +250,10 @@ def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_pr
             lines += [sources[pin],
                       f"r{pin}{k} s{pin}{k} {pin}{k} {SOURCE_OHMS:g}",
                       f"c{pin}{k} {pin}{k} 0 {SOURCE_FARADS:.3g}"]
-        trims = " ".join(f"code{slot['code']}_{bit}" for bit in range(BITS))
+        if sequencer is not None and k < count:
+            trims = " ".join(f"tp{k}_{bit}" for bit in range(BITS))
+        else:
+            trims = " ".join(f"code{slot['code']}_{bit}" for bit in range(BITS))
         lines += [f"xcmp{k} ip{k} in{k} rp{k} rn{k} ck{k // BANK_SIZE} {trims} op{k} on{k} vdd vss comparator",
                   f"cop{k} op{k} 0 {{{OUTPUT_WIRE_FARADS * wire:.4g}*cspread}}",
                   f"Nlogic{k}_p lg{k} op{k} vdd vdd pmos_lvt l=20n nfin=2",
@@ -267,7 +261,12 @@ def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_pr
         if slot["select"] is not None:
             alters += mismatch.alter_lines(select={slot["select"]: f"xcmp{k}"})
 
-    if search is None:
+    checks = []
+    if sequencer is not None:
+        lines += [""] + trim_search_lines(count, sequencer)
+        vectors = "v(vdd) " + " ".join(f"v(tp{k}_{bit})" for k in range(count) for bit in range(BITS))
+        checks = trim_check_lines(count)
+    elif search is None:
         vectors = " ".join(f"v(op{k})" for k in range(count))
     else:
         lines += [""] + search_lines(count, search)
@@ -275,8 +274,8 @@ def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_pr
     if clock_probe:
         vectors += " " + " ".join(f"v(ck{bank})" for bank in range(banks))
     lines += ["", ".options klu", ".control", f"save {vectors}"] + alters + [
-        f"tran 0.5p {stop:.4g} 0 {TIME_STEP_MAX:.3g}",
-        f"wrdata {output} {vectors}",
+        f"tran 0.5p {stop:.4g} 0 {TIME_STEP_MAX:.3g}"] + checks + [
+        f"wrdata {output} {vectors}" if sequencer is None else "rusage",
         f"echo {MARKER}",
         ".endc", ".end", ""]
     return "\n".join(lines)
@@ -367,7 +366,7 @@ def build_search(workdir, tag, rows, bits):
 
 
 def simulate(workdir, header, netlist, rows, cm, tag, wire=1.0, cycles=None, clock_probe=False,
-             search=None, fill=True):
+             search=None, fill=True, sequencer=None):
     """Run one deck and return the path of its wrdata file."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -377,7 +376,7 @@ def simulate(workdir, header, netlist, rows, cm, tag, wire=1.0, cycles=None, clo
     if data.exists():
         data.unlink()
     deck.write_text(deck_text(header, netlist, rows, cm, data.name, wire, cycles, clock_probe,
-                              search, fill))
+                              search, fill, sequencer))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -388,21 +387,270 @@ def simulate(workdir, header, netlist, rows, cm, tag, wire=1.0, cycles=None, clo
     return data
 
 
-def decide(workdir, header, netlist, rows, vdd, cm, tag, wire=1.0):
-    """Decision of every row (True for outp high), by majority over several cycles."""
-    data = simulate(workdir, header, netlist, rows, cm, tag, wire)
-    return read_outputs(data, len(rows), sample_times(), vdd)
+def trim_edge(index):
+    """Instant at which the bench's clk_adc rises through vdd/2 for the index-th time."""
+    return CLOCK_DELAY + CLOCK_EDGE / 2 + index * CLOCK_PERIOD
 
 
-def search(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1.0):
-    """Trim code of every comparator, by successive approximation at its own threshold."""
-    codes = {row["name"]: 0 for row in comparators}
-    for bit in reversed(range(BITS)):
-        rows = [dict(row, code=codes[row["name"]] | (1 << bit), difference=0.0) for row in comparators]
-        outputs = decide(workdir, header, netlist, rows, vdd, cm, f"search_bit{bit}", wire)
-        for row, high in zip(rows, outputs):
-            codes[row["name"]] = sar_decide(row["code"], bit, high)
-    return codes
+def trial_edges():
+    """clk_adc rising-edge indices at which each trial of the sequencer's search starts.
+
+    The first trial starts FIRST_CYCLE cycles before the bench's first edge: its code is
+    the reset code that the trims hold from time zero, so no step precedes its votes.
+    """
+    return [trial * TRIAL_CYCLES - FIRST_CYCLE for trial in range(BITS)]
+
+
+def trim_search_instants():
+    """Instants of the search: trim changes, reads of sub-ADC A and B, and the deck's end."""
+    starts = trial_edges()
+    return {
+        "trims": [trim_edge(start) for start in starts[1:]],
+        "a": [[trim_edge(start + cycle) + CLOCK_PERIOD / 2 for cycle in range(READ_A, READ_A + VOTE_WORD)]
+              for start in starts],
+        "b": [[trim_edge(start + cycle) for cycle in range(READ_B, READ_B + VOTE_WORD)]
+              for start in starts],
+        "stop": trim_edge(starts[-1] + READ_B + VOTE_WORD - 1) + SEARCH_TAIL,
+    }
+
+
+def vote_codes(votes):
+    """Codes and end-of-range flag of one comparator's search from its six votes.
+
+    Entry j of the codes is the trial code of trial j and the last entry is the final
+    code. As in the sequencer, a high vote drops the trial bit, and a comparator whose
+    votes never changed has run into an end of the range.
+    """
+    if len(votes) != BITS:
+        raise TrimError(f"{len(votes)} votes for a search of {BITS} bits")
+    code = MIDSCALE
+    codes = [code]
+    for trial, high in enumerate(votes):
+        bit = 1 << (BITS - 1 - trial)
+        if high:
+            code &= ~bit
+        code |= bit >> 1
+        codes.append(code)
+    return codes, len(set(votes)) == 1
+
+
+def word_vote(word):
+    """Majority of the eight decisions of one word, as the sequencer counts it."""
+    if len(word) != VOTE_WORD:
+        raise TrimError(f"a word of {len(word)} decisions")
+    return sum(word) >= VOTE_MAJORITY
+
+
+def read_trim_search(path, rows, rows_a):
+    """Decisions, codes and end-of-range flags of every row from the log of the trim search.
+
+    The log holds "T <time_ps> <codes>" for every trim change (the first at time zero),
+    "A <time_ps> <decisions>" and "B <time_ps> <decisions>" for each read of sub-ADC A
+    and B, row 0 first, then "C <final codes>" and "F <flags>". Anything else, a read or
+    trim change away from its instant, or codes and flags that do not follow from the
+    decisions fail.
+    """
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise TrimError(f"{path} is missing")
+    widths = {"A": rows_a, "B": rows - rows_a}
+    reads = {"A": [], "B": []}
+    trims, final, flags = [], None, None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if flags is not None:
+            raise TrimError(f"{path} line {number} follows the flags")
+        if (len(fields) == 3 and fields[0] in widths and fields[1].isdigit()
+                and len(fields[2]) == widths[fields[0]] and set(fields[2]) <= {"0", "1"}):
+            reads[fields[0]].append((int(fields[1]) * 1e-12, [value == "1" for value in fields[2]]))
+        elif (len(fields) == rows + 2 and fields[0] == "T" and final is None
+              and all(field.isdigit() for field in fields[1:])):
+            trims.append((int(fields[1]) * 1e-12, [int(value) for value in fields[2:]]))
+        elif len(fields) == rows + 1 and fields[0] == "C" and all(f.isdigit() for f in fields[1:]):
+            final = [int(value) for value in fields[1:]]
+        elif (len(fields) == 2 and fields[0] == "F" and final is not None
+              and len(fields[1]) == rows and set(fields[1]) <= {"0", "1"}):
+            flags = [value == "1" for value in fields[1]]
+        else:
+            raise TrimError(f"{path} line {number} does not parse: {line!r}")
+    if flags is None:
+        raise TrimError(f"{path} ends without final codes and flags")
+
+    instants = trim_search_instants()
+    expected = {"A": [when for trial in instants["a"] for when in trial],
+                "B": [when for trial in instants["b"] for when in trial]}
+    for bank, made in reads.items():
+        if len(made) != len(expected[bank]):
+            raise TrimError(f"{path} holds {len(made)} reads of sub-ADC {bank}, not {len(expected[bank])}")
+        for (when, _), due in zip(made, expected[bank]):
+            if abs(when - due) > SAMPLE_TOLERANCE:
+                raise TrimError(f"{path}: sub-ADC {bank} read at {when:.4e} s, not {due:.4e} s")
+    if len(trims) != BITS or trims[0][0] != 0.0:
+        raise TrimError(f"{path} holds {len(trims)} trim changes, not {BITS} from time zero")
+    for (when, _), due in zip(trims[1:], instants["trims"]):
+        if abs(when - due) > SAMPLE_TOLERANCE:
+            raise TrimError(f"{path}: a trim change at {when:.4e} s, not {due:.4e} s")
+
+    decisions = []
+    for row in range(rows):
+        bank, column = ("A", row) if row < rows_a else ("B", row - rows_a)
+        levels = [made[column] for _, made in reads[bank]]
+        decisions.append([levels[VOTE_WORD * trial:VOTE_WORD * (trial + 1)] for trial in range(BITS)])
+    for row, words in enumerate(decisions):
+        codes, stuck = vote_codes([word_vote(word) for word in words])
+        if codes[:BITS] != [codes_at[row] for _, codes_at in trims] or codes[-1] != final[row]:
+            raise TrimError(f"{path}: the codes of row {row} do not follow from its decisions")
+        if stuck != flags[row]:
+            raise TrimError(f"{path}: the end-of-range flag of row {row} does not follow from its votes")
+    return {"decisions": decisions, "codes": final, "stuck": flags, "trials": [c for _, c in trims]}
+
+
+def trim_search_wrapper(rows, rows_a, log):
+    """Top module of the trim search for `rows` comparators, in ports of 32 bits at most."""
+    def ports(direction, name, width):
+        sizes = [min(PORT_BITS, width - start) for start in range(0, width, PORT_BITS)]
+        return ([f"  {direction} logic [{size - 1}:0] {name}{index}" for index, size in enumerate(sizes)],
+                [f"{name}{index}" for index in reversed(range(len(sizes)))])
+
+    inputs, input_names = ports("input ", "in", rows + 1)
+    outputs, output_names = ports("output", "out", rows * BITS)
+    return "\n".join([
+        "`timescale 1ps/1ps", "",
+        "module trim_search_top (",
+        ",\n".join(inputs + outputs),
+        ");", "",
+        f"  logic [{rows}:0] digital_in;",
+        f"  logic [{rows * BITS - 1}:0] digital_out;",
+        f"  logic [{rows * BITS - 1}:0] trim;",
+        f"  assign digital_in = {{{', '.join(input_names)}}};",
+        f"  assign {{{', '.join(output_names)}}} = digital_out;", "",
+        "  // the top bridge of every row swaps its levels, so the operating point, which",
+        "  // d_cosim starts with every output low, holds the reset code 32",
+        f"  assign digital_out = trim ^ {{{rows}{{6'b100000}}}};", "",
+        f'  trim_search #(.ROWS({rows}), .ROWS_A({rows_a}), .FIRST({FIRST_CYCLE}), .LOG("{log}")) search (',
+        "    .clk_adc(digital_in[0]),",
+        f"    .high(digital_in[{rows}:1]),",
+        "    .trim(trim)",
+        "  );", "",
+        "endmodule", ""])
+
+
+def build_trim_search(workdir, tag, rows, rows_a):
+    """Compile the trim search for one deck; returns the .vvp path."""
+    workdir = pathlib.Path(workdir)
+    wrapper = workdir / f"{tag}_search.sv"
+    target = workdir / f"{tag}.vvp"
+    wrapper.write_text(trim_search_wrapper(rows, rows_a, f"{tag}.search"))
+    if target.exists():
+        target.unlink()
+    run = subprocess.run(["iverilog", "-g2012", "-s", "trim_search_top", "-o", str(target),
+                          str(wrapper), str(TRIM_SOURCE)], capture_output=True, text=True)
+    if run.returncode != 0 or not target.exists():
+        raise TrimError(f"iverilog failed on {wrapper.name}:\n{run.stdout}{run.stderr}")
+    return target
+
+
+def trim_search_lines(count, sequencer):
+    """Bridges, compiled trim search and trim checks of a deck that runs the sequencer's search.
+
+    clk_adc is read at the source of sub-ADC A's clock. Every bridge reads at one level,
+    because a band between in_low and in_high passes X, which Icarus takes as an edge.
+    """
+    analog_in = ["clksrc"] + [f"op{k}" for k in range(count)]
+    digital_in = ["d_clk"] + [f"d_op{k}" for k in range(count)]
+    digital_out = [f"d_tr{k}_{bit}" for k in range(count) for bit in range(BITS)]
+    analog_out = [f"tr{k}_{bit}" for k in range(count) for bit in range(BITS)]
+    level = sequencer["level"]
+    lines = []
+    for group, start in enumerate(range(0, len(analog_in), PORT_BITS)):
+        lines += [f"atrim_in{group} [{' '.join(analog_in[start:start + PORT_BITS])}]",
+                  f"+ [{' '.join(digital_in[start:start + PORT_BITS])}] trim_adc"]
+    lines += [f"atrim [{' '.join(cosim_order(digital_in))}]",
+              f"+ [{' '.join(cosim_order(digital_out))}] trim_cosim"]
+    for group, start in enumerate(range(0, len(digital_out), PORT_BITS)):
+        span = slice(start, start + PORT_BITS)
+        pairs = [(digital, analog) for digital, analog in zip(digital_out[span], analog_out[span])]
+        for model, top in (("trim_dac", False), ("trim_dac_top", True)):
+            chosen = [pair for pair in pairs if pair[0].endswith(f"_{BITS - 1}") == top]
+            if chosen:
+                lines += [f"atrim_out{group}{'t' if top else ''} [{' '.join(d for d, _ in chosen)}]",
+                          f"+ [{' '.join(a for _, a in chosen)}] {model}"]
+    lines += [f"rtr{k}_{bit} tr{k}_{bit} tp{k}_{bit} {SOURCE_OHMS:g}"
+              for k in range(count) for bit in range(BITS)]
+    lines += [f".model trim_adc adc_bridge(in_low={level:.6g} in_high={level:.6g} "
+              f"rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g})",
+              f'.model trim_cosim d_cosim simulation="ivlng" sim_args=["{sequencer["vvp"]}"] '
+              f"delay={COSIM_DELAY:g}",
+              f".model trim_dac dac_bridge(out_low=0 out_high={2 * level:.6g} out_undef={level:.6g} "
+              f"t_rise={TRIM_EDGE:g} t_fall={TRIM_EDGE:g})",
+              f".model trim_dac_top dac_bridge(out_low={2 * level:.6g} out_high=0 out_undef={level:.6g} "
+              f"t_rise={TRIM_EDGE:g} t_fall={TRIM_EDGE:g})"]
+    return lines
+
+
+def trim_check_lines(count):
+    """Control lines that measure the code on every row's trim pins in the middle of each vote."""
+    lines = []
+    for k in range(count):
+        weights = " + ".join(f"{1 << bit}*v(tp{k}_{bit})" for bit in range(BITS))
+        lines.append(f"let pins{k} = ({weights}) / v(vdd)")
+    middles = [trim_edge(start + READ_A + VOTE_WORD // 2) for start in trial_edges()]
+    for trial, when in enumerate(middles):
+        lines += [f"meas tran pins{k}_{trial} find pins{k} at={when:.6g}" for k in range(count)]
+    return lines
+
+
+def read_trim_pins(log, count):
+    """Codes read on the trim pins, [row][trial], from the meas lines of a search deck."""
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=" and fields[0].startswith("pins"):
+            try:
+                found[fields[0]] = float(fields[2])
+            except ValueError as error:
+                raise TrimError(f"trim pins: {line!r} does not parse") from error
+    pins = []
+    for k in range(count):
+        names = [f"pins{k}_{trial}" for trial in range(BITS)]
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise TrimError(f"trim pins: no measurement of {', '.join(missing)}")
+        pins.append([found[name] for name in names])
+    return pins
+
+
+def sequencer_search(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1.0, tag="search"):
+    """Trim code of every comparator by the sequencer's own search, inside one transient.
+
+    Every comparator sits at its own threshold with zero difference. Sub-ADC A's rows
+    (names starting with "a") come first and fill whole banks, and sub-ADC B's banks are
+    clocked half a period later, as on the chip. Returns the codes and the names of the
+    comparators whose votes never changed.
+    """
+    rows = [dict(row, code=MIDSCALE, difference=0.0) for row in comparators]
+    rows_a = next((k for k, row in enumerate(rows) if not row["name"].startswith("a")), len(rows))
+    if rows_a % BANK_SIZE or any(row["name"].startswith("a") for row in rows[rows_a:]):
+        raise TrimError("sub-ADC A's comparators must come first and fill whole banks")
+    if len(rows) * (BITS + 1) + 1 > SEARCH_CONNECTIONS:
+        raise TrimError(f"{len(rows)} comparators exceed one trim search deck")
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    log = workdir / f"{tag}.search"
+    if log.exists():
+        log.unlink()
+    vvp = build_trim_search(workdir, tag, len(rows), rows_a)
+    sequencer = {"vvp": vvp, "level": vdd / 2, "rows_a": rows_a}
+    simulate(workdir, header, netlist, rows, cm, tag, wire, sequencer=sequencer, fill=False)
+    found = read_trim_search(log, len(rows), rows_a)
+    pins = read_trim_pins((workdir / f"{tag}.log").read_text(), len(rows))
+    for row, applied, trials in zip(rows, pins, zip(*found["trials"])):
+        error = max(abs(value - code) for value, code in zip(applied, trials))
+        if error > PIN_TOLERANCE:
+            raise TrimError(f"{row['name']}: the trim pins are {error:.2f} codes away from the search")
+    codes = {row["name"]: code for row, code in zip(rows, found["codes"])}
+    stuck = [row["name"] for row, flag in zip(rows, found["stuck"]) if flag]
+    return codes, stuck
 
 
 def search_instants(bits):

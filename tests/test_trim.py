@@ -15,17 +15,6 @@ MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "model
 VDD = 0.7
 
 
-def synthetic(offsets, step=0.003):
-    """A stand-in for `decide`: each comparator's threshold error falls by `step` per code."""
-    def decide(workdir, header, netlist, rows, vdd, cm, tag, wire=1.0):
-        outputs = []
-        for row in rows:
-            offset = offsets[row["name"]] - (row["code"] - trim.MIDSCALE) * step
-            outputs.append(row["difference"] > offset)
-        return outputs
-    return decide
-
-
 def rows(*names):
     return [{"name": name, "select": None, "threshold_v": 0.0} for name in names]
 
@@ -42,37 +31,6 @@ def test_code_bits_lsb_first():
 def test_code_bits_rejects(code):
     with pytest.raises(ValueError):
         trim.code_bits(code)
-
-
-def test_sar_decide_drops_bit_when_output_high():
-    assert trim.sar_decide(32, 5, output_high=True) == 0
-    assert trim.sar_decide(32, 5, output_high=False) == 32
-    assert trim.sar_decide(44, 2, output_high=True) == 40
-
-
-def test_sar_decide_rejects_trial_without_bit():
-    with pytest.raises(ValueError):
-        trim.sar_decide(32, 4, output_high=True)
-
-
-# successive approximation on a synthetic comparator
-
-def test_search_known_codes(monkeypatch):
-    # a threshold error of 10 - 3 (c - 32) mV changes sign between codes 35 and 36
-    monkeypatch.setattr(trim, "decide", synthetic({"up": 0.010, "down": -0.010, "zero": 0.0005}))
-    codes = trim.search("unused", "header", "netlist", rows("up", "down", "zero"), VDD)
-    assert codes == {"up": 35, "down": 28, "zero": 32}
-
-
-def test_search_step_size_matters(monkeypatch):
-    monkeypatch.setattr(trim, "decide", synthetic({"up": 0.010}, step=0.0015))
-    assert trim.search("unused", "header", "netlist", rows("up"), VDD) == {"up": 38}
-
-
-def test_search_rails(monkeypatch):
-    monkeypatch.setattr(trim, "decide", synthetic({"high": 0.5, "low": -0.5}))
-    codes = trim.search("unused", "header", "netlist", rows("high", "low"), VDD)
-    assert codes == {"high": 63, "low": 0}
 
 
 # in-run offset search
@@ -334,46 +292,6 @@ def test_reach_shorter_side_both_ways():
 
 # outputs read back from the simulator
 
-def test_majority():
-    assert trim.majority([0.7, 0.0, 0.69], VDD) is True
-    assert trim.majority([0.0, 0.7, 0.01], VDD) is False
-    for bad in ([], [0.7, 0.0], [0.7, float("nan"), 0.7]):
-        with pytest.raises(trim.TrimError):
-            trim.majority(bad, VDD)
-
-
-def write_table(path, time, *waves):
-    columns = []
-    for wave in waves:
-        columns += [time, wave]
-    np.savetxt(path, np.column_stack(columns))
-
-
-def test_read_outputs_case():
-    times = [0.3e-9, 0.55e-9, 0.8e-9]
-    assert trim.read_outputs(CASES / "trim_outputs.data", 2, times, VDD) == [True, False]
-
-
-def test_read_outputs_samples_the_right_instants(tmp_path):
-    time = np.linspace(0, 1e-9, 101)
-    late_high = np.where(time > 0.5e-9, VDD, 0.0)
-    write_table(tmp_path / "run.data", time, late_high)
-    assert trim.read_outputs(tmp_path / "run.data", 1, [0.6e-9, 0.7e-9, 0.8e-9], VDD) == [True]
-    assert trim.read_outputs(tmp_path / "run.data", 1, [0.1e-9, 0.2e-9, 0.8e-9], VDD) == [False]
-
-
-def test_read_outputs_missing_garbled_or_short(tmp_path):
-    times = [0.3e-9, 0.55e-9, 0.8e-9]
-    with pytest.raises(trim.TrimError):
-        trim.read_outputs(tmp_path / "absent.data", 2, times, VDD)
-    with pytest.raises(trim.TrimError):
-        trim.read_outputs(CASES / "trim_outputs_garbled.data", 2, times, VDD)
-    with pytest.raises(trim.TrimError):
-        trim.read_outputs(CASES / "trim_outputs.data", 3, times, VDD)
-    with pytest.raises(trim.TrimError):
-        trim.read_outputs(CASES / "trim_outputs.data", 2, times + [5e-9], VDD)
-
-
 def test_check_log():
     trim.check_log(f"...\n{trim.MARKER}\n", "deck")
     with pytest.raises(trim.TrimError):
@@ -384,22 +302,6 @@ def fake_ngspice(folder, body):
     script = folder / "ngspice"
     script.write_text("#!/bin/sh\n" + body + "\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
-
-
-@pytest.mark.parametrize("body", [
-    "cat " + str(CASES / "trim_aborted.log"),
-    f"echo {trim.MARKER}; exit 1",
-    f"echo {trim.MARKER}",
-])
-def test_decide_fails_on_a_bad_run(tmp_path, monkeypatch, body):
-    # the last case completes but writes no data file
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    fake_ngspice(bin_folder, body)
-    monkeypatch.setenv("PATH", f"{bin_folder}:/usr/bin:/bin")
-    row = dict(rows("a")[0], code=32, difference=0.0)
-    with pytest.raises(trim.TrimError):
-        trim.decide(tmp_path / "run", "header.sp", "cells.sp", [row], VDD, 0.12, "probe")
 
 
 @pytest.mark.parametrize("body", [
@@ -504,42 +406,263 @@ def test_bench_require():
         bench.require({"a": 0.001, "b": None}, "offset")
 
 
-# the sequencer's own trim search
 
-def test_sequencer_finds_the_bench_codes(tmp_path, monkeypatch):
-    # The sequencer votes a majority of 8 decisions on the fourth word after each trial
-    # code (two words of capture latency, one of mixed samples, one of settling), while
-    # trim.search takes one decision of a settled static code. On comparators that do not
-    # drift both must end on the same codes.
-    rng = np.random.default_rng(20)
-    step = 3000
-    offsets = [int(value) for value in rng.integers(-75000, 75000, 30)]
-    offsets[:4] = [61234, -61234, 1501, -1499]
-    assert all(offset % step for offset in offsets)
-    stimulus = tmp_path / "offsets.txt"
-    stimulus.write_text(" ".join(str(value) for value in [step] + offsets) + "\n")
+# the sequencer's trim search
 
-    vvp = tmp_path / "tb.vvp"
+def test_vote_codes_known_answer():
+    # high drops 32 to 16 and tries 24, low keeps 24 and tries 28, high, high, low, low
+    codes, stuck = trim.vote_codes([True, False, True, True, False, False])
+    assert codes == [32, 16, 24, 20, 18, 19, 19] and not stuck
+    assert trim.vote_codes([True] * 6) == ([32, 16, 8, 4, 2, 1, 0], True)
+    assert trim.vote_codes([False] * 6) == ([32, 48, 56, 60, 62, 63, 63], True)
+    with pytest.raises(trim.TrimError):
+        trim.vote_codes([True] * 5)
+
+
+def test_word_vote_needs_five_of_eight():
+    assert trim.word_vote([True] * 5 + [False] * 3) is True
+    assert trim.word_vote([False] * 3 + [True] * 5) is True
+    assert trim.word_vote([True] * 4 + [False] * 4) is False
+    with pytest.raises(trim.TrimError):
+        trim.word_vote([True] * 7)
+
+
+def test_trim_search_instants():
+    # clk_adc rises at 110 ps and every 250 ps; the first trial started 8 cycles before
+    instants = trim.trim_search_instants()
+    assert instants["a"][0][0] == pytest.approx(0.735e-9)
+    assert instants["b"][0][0] == pytest.approx(0.860e-9)
+    assert instants["a"][1][-1] == pytest.approx(0.110e-9 + 41 * 0.25e-9 + 0.125e-9)
+    assert instants["trims"] == pytest.approx([(0.110 + 0.25 * (32 * j - 8)) * 1e-9 for j in range(1, 6)])
+    assert instants["stop"] == pytest.approx(0.110e-9 + 170 * 0.25e-9 + trim.SEARCH_TAIL)
+
+
+def settled_search(offset, step, tau, first_read):
+    """The sequencer's code for one comparator whose trim node lags its code by tau (ps)."""
+    level, target, since, code = 32.0, 32.0, 0.0, trim.MIDSCALE
+    for trial in range(trim.BITS):
+        start = trial * trim.TRIAL_CYCLES * 250.0
+        level = target + (level - target) * np.exp(-(start - since) / tau)
+        target, since = float(code), start
+        highs = 0
+        for read in range(trim.VOTE_WORD):
+            when = start + (first_read + read) * 250.0
+            node = target + (level - target) * np.exp(-(when - since) / tau)
+            highs += offset - step * (node - 32.0) < 0.0
+        bit = 1 << (trim.BITS - 1 - trial)
+        if highs >= trim.VOTE_MAJORITY:
+            code &= ~bit
+        code |= bit >> 1
+    return code
+
+
+def sequencer_stimulus(step=3000.0, tau=1900.0):
+    """Offsets in microvolts of a0..a14 and b0..b14.
+
+    Each bank holds an offset beyond the trim range (a4 never reads high, b5 always does),
+    four whose code changes if the votes are taken one cycle early and four whose code
+    changes if they are taken one cycle late, and six more drawn at random.
+    """
+    rng = np.random.default_rng(21)
+    draws = [int(value) for value in rng.integers(-70000, 70000, 2000)]
+    banks = []
+    for first_read, stuck, place in ((10.0, 150000, 4), (10.5, -150000, 5)):
+        def moves(offset, shift):
+            return (settled_search(offset, step, tau, first_read + shift)
+                    != settled_search(offset, step, tau, first_read))
+        early = [value for value in draws if moves(value, -1)][:4]
+        late = [value for value in draws if moves(value, 1) and value not in early][:4]
+        rest = [value for value in draws if value not in early + late][:6]
+        bank = early + late + rest
+        bank.insert(place, stuck)
+        banks.append(bank)
+        draws = draws[1000:]
+    return banks[0] + banks[1]
+
+
+@pytest.fixture(scope="module")
+def sequencer_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sequencer")
+    step, tau = 3000.0, 1900.0
+    offsets = sequencer_stimulus(step, tau)
+    (folder / "stimulus.txt").write_text(" ".join(f"{value:g}" for value in [step, tau] + offsets) + "\n")
+    vvp = folder / "tb.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-s", "trim_sequencer_tb", "-o", str(vvp),
-                            str(CASES / "trim_sequencer_tb.sv"), str(ROOT / "rtl" / "sequencer.sv")],
+                            str(CASES / "trim_sequencer_tb.sv"), str(trim.TRIM_SOURCE)]
+                           + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")),
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
-    log = tmp_path / "codes.txt"
-    run = subprocess.run(["vvp", "-n", str(vvp), f"+offsets={stimulus}", f"+log={log}"],
-                         capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(vvp), "+stimulus=stimulus.txt", "+log=chip.txt"],
+                         capture_output=True, text=True, cwd=folder)
     assert run.returncode == 0 and "FATAL" not in run.stdout, run.stdout + run.stderr
-    lines = log.read_text().splitlines()
-    assert lines[-1] == f"fail {'0' * 15} {'0' * 15} timeouts 0000"
-    found = {name: int(code) for name, code in (line.split() for line in lines[:-1])}
+    lines = (folder / "chip.txt").read_text().splitlines()
+    chip = {name: int(code) for name, code in (line.split() for line in lines[:-1])}
+    fields = lines[-1].split()
+    assert fields[0] == "fail"
+    # trim_fail is printed from comparator 14 down
+    failed = [f"a{14 - k}" for k, flag in enumerate(fields[1]) if flag == "1"]
+    failed += [f"b{14 - k}" for k, flag in enumerate(fields[2]) if flag == "1"]
+    return {"offsets": offsets, "step": step, "tau": tau, "chip": chip, "failed": sorted(failed),
+            "log": folder / "bench.search"}
 
+
+def test_bench_search_finds_the_sequencer_codes(sequencer_run):
+    # rx_core trims one comparator at a time through adc_capture, the bench's search trims
+    # all 30 at once, and on trim nodes that lag by 1.9 ns both must end on the same codes
     names = [row["name"] for row in trim.lane_comparators()]
-    volts = {name: offset * 1e-6 for name, offset in zip(names, offsets)}
+    found = trim.read_trim_search(sequencer_run["log"], 30, 15)
+    bench = dict(zip(names, found["codes"]))
+    assert bench == sequencer_run["chip"]
+    assert [name for name, flag in zip(names, found["stuck"]) if flag] == ["a4", "b5"]
+    assert sequencer_run["failed"] == ["a4", "b5"]
+    assert bench["a4"] == 63 and bench["b5"] == 0
 
-    def decide(workdir, header, netlist, rows, vdd, cm, tag, wire=1.0):
-        return [row["difference"] > volts[row["name"]] - (row["code"] - trim.MIDSCALE) * step * 1e-6
-                for row in rows]
+    # the known answer, with votes on A's evaluations 10 to 17 and B's 10.5 to 17.5
+    offsets = sequencer_run["offsets"]
+    assert min(offsets) < -60000 and max(offsets) > 60000 and len(set(offsets)) == 30
+    expected = [settled_search(offset, sequencer_run["step"], sequencer_run["tau"],
+                               10.0 if k < 15 else 10.5) for k, offset in enumerate(offsets)]
+    assert found["codes"] == expected
+    assert len(set(expected)) > 15
 
-    monkeypatch.setattr(trim, "decide", decide)
-    codes = trim.search("unused", "header", "netlist", trim.lane_comparators(), VDD)
-    assert len(found) == 30 and len(set(codes.values())) > 10
-    assert found == codes
+
+def search_log_variant(tmp_path, source, edit):
+    path = tmp_path / "run.search"
+    path.write_text("\n".join(edit(source.read_text().splitlines())) + "\n")
+    return path
+
+
+def shift_first_read(lines):
+    first = next(k for k, line in enumerate(lines) if line.startswith("A "))
+    kind, when, levels = lines[first].split()
+    return lines[:first] + [f"{kind} {int(when) + 250} {levels}"] + lines[first + 1:]
+
+
+def flip_row(lines):
+    flipped = []
+    for line in lines:
+        if line.startswith("B "):
+            kind, when, levels = line.split()
+            line = f"{kind} {when} {'1' if levels[0] == '0' else '0'}{levels[1:]}"
+        flipped.append(line)
+    return flipped
+
+
+def garble_first_time(lines):
+    first = next(k for k, line in enumerate(lines) if line.startswith("A "))
+    kind, when, levels = lines[first].split()
+    return lines[:first] + [f"{kind} {when[:-1]}x {levels}"] + lines[first + 1:]
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[:-1],
+    lambda lines: lines[:-2],
+    lambda lines: lines[1:],
+    lambda lines: [line for line in lines if not line.startswith("B ")][:-1] + lines[-1:],
+    lambda lines: lines + ["C 1 2 3"],
+    lambda lines: lines[:-2] + ["C " + " ".join(str(int(code) ^ 1) for code in lines[-2].split()[1:])]
+    + lines[-1:],
+    lambda lines: lines[:-1] + ["F " + "0" * 30],
+    lambda lines: lines[:-1] + ["F " + "1" * 29],
+    lambda lines: lines[:3] + ["warning: late edge"] + lines[3:],
+    garble_first_time,
+    shift_first_read,
+    flip_row,
+])
+def test_read_trim_search_rejects(sequencer_run, tmp_path, edit):
+    with pytest.raises(trim.TrimError):
+        trim.read_trim_search(search_log_variant(tmp_path, sequencer_run["log"], edit), 30, 15)
+
+
+def test_read_trim_search_missing(tmp_path):
+    with pytest.raises(trim.TrimError, match="missing"):
+        trim.read_trim_search(tmp_path / "absent.search", 30, 15)
+
+
+def test_trim_search_wrapper_ports_of_32_bits(tmp_path):
+    text = trim.trim_search_wrapper(30, 15, "search.search")
+    assert "input  logic [30:0] in0" in text and "in1" not in text
+    assert "output logic [31:0] out4" in text and "output logic [19:0] out5" in text
+    assert "assign digital_out = trim ^ {30{6'b100000}};" in text
+    assert ".ROWS(30), .ROWS_A(15), .FIRST(8)" in text
+    assert trim.build_trim_search(tmp_path, "search", 30, 15).exists()
+
+
+def sequencer_deck():
+    rows = [dict(row, code=trim.MIDSCALE, difference=0.0) for row in trim.lane_comparators()]
+    sequencer = {"vvp": "/run/search.vvp", "level": 0.35, "rows_a": 15}
+    return trim.deck_text("header.sp", "cells.sp", rows, 0.12, "out.data", sequencer=sequencer,
+                          fill=False).splitlines()
+
+
+def test_sequencer_deck():
+    lines = sequencer_deck()
+    assert sum(line.startswith("xcmp") for line in lines) == 30
+    assert "xcmp0 ip0 in0 rp0 rn0 ck0 tp0_0 tp0_1 tp0_2 tp0_3 tp0_4 tp0_5 op0 on0 vdd vss comparator" in lines
+    assert any(line.startswith("xcmp29 ") and " ck1 tp29_0 " in line for line in lines)
+    assert not any(line.startswith("vcode") for line in lines)
+    assert "rtr7_3 tr7_3 tp7_3 300" in lines
+
+    # sub-ADC B's bank is clocked half a period later
+    assert "Nckm0_p ckm0 clkin vdd vdd pmos_lvt l=20n nfin=8" in lines
+    assert "Nckm1_p ckm1 clkinb vdd vdd pmos_lvt l=20n nfin=8" in lines
+    assert any(line.startswith("vclkb clksrcb 0 pulse(0 {vdd} 2.25e-10 ") for line in lines)
+
+    # clk_adc and 30 outputs in, 180 trim bits out, the top bit of each row on swapped levels
+    assert lines[lines.index(next(l for l in lines if l.startswith("atrim_in0"))) + 1].startswith("+ [d_clk d_op0 ")
+    top = [line for line in lines if line.endswith(" trim_dac_top")]
+    assert len(top) == 6 and all("tr" in line for line in top)
+    assert any(line.startswith(".model trim_dac_top dac_bridge(out_low=0.7 out_high=0 ") for line in lines)
+    assert sum(line.startswith("meas tran pins") for line in lines) == 180
+    assert any(line.startswith("let pins29 = (1*v(tp29_0) + 2*v(tp29_1)") for line in lines)
+    stop = next(line for line in lines if line.startswith("tran")).split()[2]
+    assert float(stop) == pytest.approx(trim.trim_search_instants()["stop"])
+    assert not any(line.startswith("wrdata") for line in lines)
+
+
+def test_read_trim_pins():
+    log = "\n".join(f"pins{k}_{trial}             =  {32 + k + trial:.6e}"
+                    for k in range(2) for trial in range(6))
+    assert trim.read_trim_pins(log, 2) == [[32.0 + k + trial for trial in range(6)] for k in range(2)]
+    with pytest.raises(trim.TrimError, match="pins1_5"):
+        trim.read_trim_pins(log.replace("pins1_5 ", "pins1_9 "), 2)
+    with pytest.raises(trim.TrimError, match="does not parse"):
+        trim.read_trim_pins(log.replace("3.300000e+01", "nan?"), 2)
+
+
+@pytest.mark.parametrize("body", [
+    "cat " + str(CASES / "trim_aborted.log"),
+    f"echo {trim.MARKER}; exit 1",
+    f"echo {trim.MARKER}",
+    f"cp $SEARCH_LOG search.search; echo {trim.MARKER}",
+    f"cp $SEARCH_LOG search.search; echo pins0_0 = 3.2e+01; echo {trim.MARKER}",
+])
+def test_sequencer_search_fails_on_a_bad_run(sequencer_run, tmp_path, monkeypatch, body):
+    # the last three complete but leave out the search log or the trim pins
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake_ngspice(bin_folder, body)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    monkeypatch.setenv("SEARCH_LOG", str(sequencer_run["log"]))
+    with pytest.raises(trim.TrimError):
+        trim.sequencer_search(tmp_path / "run", "header.sp", "cells.sp", trim.lane_comparators(), VDD)
+
+
+def test_sequencer_search_reads_codes_and_pins(sequencer_run, tmp_path, monkeypatch):
+    # a run whose pins follow the search's trial codes, then one whose pins lag a code
+    found = trim.read_trim_search(sequencer_run["log"], 30, 15)
+    pins = "; ".join(f"echo pins{k}_{trial} = {found['trials'][trial][k]}"
+                     for k in range(30) for trial in range(6))
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    fake_ngspice(bin_folder, f"cp {sequencer_run['log']} search.search; {pins}; echo {trim.MARKER}")
+    codes, stuck = trim.sequencer_search(tmp_path / "run", "header.sp", "cells.sp",
+                                         trim.lane_comparators(), VDD)
+    assert codes == sequencer_run["chip"] and stuck == ["a4", "b5"]
+
+    lagging = pins.replace(f"echo pins3_2 = {found['trials'][2][3]}",
+                           f"echo pins3_2 = {found['trials'][2][3] - 0.2}")
+    fake_ngspice(bin_folder, f"cp {sequencer_run['log']} search.search; {lagging}; echo {trim.MARKER}")
+    with pytest.raises(trim.TrimError, match="a3"):
+        trim.sequencer_search(tmp_path / "run2", "header.sp", "cells.sp", trim.lane_comparators(), VDD)

@@ -260,8 +260,9 @@ on the model at its corner. The model's worst-bit margin on the lane's bits lies
 16.6 % of the transistors'. Where the eye at the track-and-hold input is widest, the lane's
 waveform and the model's pulse agree within 2 codes at four corners and lie 6 codes apart at
 ss_cold. The aperture that the transistor track-and-holds take at codes other than the lane's own
-is not compared with the model's. The comparator bench still finds its trims by its own search at
-each comparator's threshold, not by the sequencer's procedure.
+is not compared with the model's. The comparator bench finds its trims by the sequencer's
+procedure at each comparator's threshold, but applies the threshold through the comparator's
+inputs rather than through the calibration path.
 
 The model's sampling jitter (0.3 ps rms) is assumed, not measured, and comparator noise is not in
 its noise. The steepest synthetic pulse that the logic bench tries makes the CDR's phase wander by

@@ -122,9 +122,9 @@ so, and its row stands in ``signoff/pending``.
      - comparator offset row and lane codes not from the logic
      - In cal the ladder stays live and a one-hot cal_sel ties the hold nodes to tap pair k.
      - Benches ``ref_ladder`` (row ``ladder_cal_tap``), ``th_cal`` and ``sub_adc_cal``. The
-       sequencer's search and the comparator bench's give the same codes on one decision function
-       (R20), but the bench still applies each threshold through the comparator's inputs, not
-       through the cal path (pending ``trim_at_threshold``).
+       comparator bench trims by the sequencer's own search (R20), but it still applies each
+       threshold through the comparator's inputs, not through the cal path (pending
+       ``trim_at_threshold``).
    * - R14
      - The ones count hides comparator k whenever an untrimmed neighbour is wrong.
      - bring-up, trimmed offset and margin rows
@@ -180,11 +180,15 @@ so, and its row stands in ``signoff/pending``.
      - comparator offset row judged on another procedure
      - The bench runs the sequencer's search, and a test shows both give the same codes on one
        decision function.
-     - ``tests/cases/trim_sequencer_tb.sv`` (run by ``tests/test_trim.py``) runs
-       ``rtl/sequencer.sv`` on 30 unequal offsets and gets the codes of ``geoflash.trim.search``.
-       The bench takes one decision of a settled static code a trial where the sequencer votes 8
-       decisions after its settling wait, so the votes and the settling on the first-cut trim
-       ladders are not yet run on transistors (pending ``trim_at_threshold``).
+     - The comparator bench runs the sequencer's search on its 30 comparators inside one
+       transient of 42.6 ns: the trim bits change every 32 clk_adc cycles, most significant bit
+       first, and each trial votes a majority of five on sub-ADC A's evaluations 10 to 17 after
+       the change and B's 10.5 to 17.5, the decisions that adc_capture hands the sequencer.
+       ``tests/cases/trim_sequencer_tb.sv`` (run by ``tests/test_trim.py``) runs rx_core and the
+       bench's search on 30 behavioural comparators whose trim nodes lag by 1.9 ns, with offsets of
+       both signs placed where a vote one cycle early or late ends on another code and one beyond
+       each end of the range. Both give the same codes and end-of-range flags. The threshold still
+       comes through the comparator inputs (pending ``trim_at_threshold``).
    * - R21
      - Five lane decks cost 5.7 times the tt rate with the fast corners' 1.5 ps step, so the first
        budget could not close.
@@ -224,8 +228,9 @@ so, and its row stands in ``signoff/pending``.
      - The cal path to tap pair k is built in the T/H and the sequencer walks cal_sel over the 15
        comparators (``tests/test_rtl.py``, trim of known thresholds with wrong neighbours). Bench
        ``ref_ladder`` prints the hold-node error against every tap pair in cal (row
-       ``ladder_cal_tap``). The comparator bench still trims through the comparator inputs at each
-       comparator's own threshold, not yet through the procedure (pending ``trim_at_threshold``).
+       ``ladder_cal_tap``). The comparator bench trims by the sequencer's procedure at each
+       comparator's own threshold, still applied through the comparator inputs (pending
+       ``trim_at_threshold``).
    * - S4
      - The calibration short races the comparators, so a trim search follows the data.
      - breaks bring-up with live data

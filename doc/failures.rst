@@ -503,3 +503,43 @@ Phase scan top moved by uneven code spacing
    Cause: each code carried different tails of the pulses of the code before.
    Fix: every code starts 9 UI after the one before, and the first code gets a pulse pair ahead of
    it, so each code carries the same tails.
+
+Comparator trim by the sequencer's search
+-----------------------------------------
+
+Trims at code 0 in the operating point
+   Symptom: the first deck of the sequencer's search started every trim ladder at code 0 (replica
+   gates at 73 and 167 mV instead of 121 and 119 mV at tt), so its first trials would have voted on
+   a step of 32 codes.
+   Cause: d_cosim holds every output low in the operating point, before its first transient call,
+   although the search starts from the reset code 32.
+   Fix: the top trim bit of every comparator leaves the wrapper inverted and is bridged with swapped
+   levels, so a low output is code 32 and the operating point holds the reset code.
+
+Longer time step in the search deck
+   Symptom: with its largest step raised from 1.5 to 25 ps, the search deck stopped on a time step
+   too small at 0.137 ns, the first evaluation, at tt.
+   Cause: as in the lane, Newton fails on a long step into a latch's evaluation, and ngspice takes
+   one largest step for the whole run.
+   Fix: none. The deck keeps 1.5 ps. With every clock held off it cost 3.3 CPU s a simulated ns at
+   1.5 ps against 5.7 with the clocks running, so holding the clocks off outside the voted words
+   would save about a fifth. It is not done, because the clocked comparators move their trim nodes
+   by kickback (about 4.5 mV common mode on the replica gates at tt).
+
+Search test blind to the vote window
+   Symptom: on 30 offsets drawn at random, the test of the bench's search against rx_core still
+   passed with sub-ADC A's votes taken one cycle early.
+   Cause: few random offsets put a vote near the edge of the majority, so a shifted window seldom
+   changes a code.
+   Fix: the test places four offsets of each sub-ADC where a vote one cycle early ends on another
+   code and four where one cycle late does. A shift of either window, a vote of four and a wrong
+   next trial bit each fail it now.
+
+Trimmed offset under the sequencer's votes
+   Symptom: the worst trimmed offset rose from 2.5 to 4.5 mV at tt and from 3.5 to 5.5 mV at ss_hot
+   when the static search gave way to the sequencer's.
+   Cause: the first-cut trim ladders still move during the voted word. On the trial from code 44
+   to 42, a11 read 11111000 at tt and dropped the bit, and a8 tied 4 to 4 at ss_hot on the trial
+   from 16 to 24.
+   Fix: none in the bench. The row is met, and the trim that settles a step of 16 codes within
+   0.5 mV before the first voted decision (R23) removes the cause.

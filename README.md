@@ -75,7 +75,9 @@ The lane counts errors against the transmitted PRBS7 after one alignment, over 1
 bits, since the first word may start one sample before the first whose pulse span has been sent),
 which proves no low error rate. The energy at tt is 2.75 mW from the supply and 1.61 mW into the
 interpolator's input terminations from the bench clocks. The comparator figures are read to 0.5 mV
-(trimmed) and 1 mV (raw) by successive approximations that run inside one transient.
+(trimmed) and 1 mV (raw) by successive approximations that run inside one transient. The trims
+that the comparator bench measures come from the sequencer's own search, run on its 30 comparators
+in one transient with the trial timing and votes of the logic.
 
 The real-number model around rx_core, its block parameters, the budget and the logic bench, with
 their results at each corner, are described in doc/model.rst. The shortest bench of every block was

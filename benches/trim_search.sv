@@ -18,9 +18,10 @@ module trim_search #(
   localparam int WORD  = 8;
   localparam int TRIAL = 4 * WORD;
 
-  // rtl/sequencer.sv votes at the fourth word edge on cal_word, which adc_capture loads
-  // 20 cycles after the trial's edge from the raw outputs taken 2.5 cycles (A) or 2 cycles
-  // (B) earlier, so the votes are A's evaluations 10 to 17 and B's 10.5 to 17.5
+  // rtl/sequencer.sv votes at the fourth word edge on the cal_word that adc_capture built
+  // from its taps at the rising edges 13 to 20 after the trial's edge. A tap holds the output
+  // captured 2.5 cycles (A) or 2 cycles (B) before it, half a cycle after its evaluation, so
+  // the votes are A's evaluations 10 to 17 and B's 10.5 to 17.5.
   localparam int READ_A = 10;
   localparam int READ_B = 11;
 

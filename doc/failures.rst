@@ -512,7 +512,6 @@ Interpolator decode warned by Icarus
    Fix: the decode is written inside the always_ff block that registers the controls, as the
    thermometer code was before.
 
-
 Comparator trim by the sequencer's search
 -----------------------------------------
 

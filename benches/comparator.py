@@ -71,6 +71,17 @@ def main():
     decision = trim.decision_times(workdir / "decision", header, netlist,
                                    [dict(row, code=codes[row["name"]], offset=trimmed[row["name"]])
                                     for row in comparators], vdd)
+    rate = trim.analysis_rate((workdir / "decision" / "decision.log").read_text(), trim.deck_stop(7))
+
+    # a 16-code trim step at the first voted decision, scaled by the steeper half of the range
+    trials = dict(zip(names, trim.settle_steps(len(names))))
+    slopes = {name: max((low[name] - raw[name]) / trim.MIDSCALE,
+                        (raw[name] - high[name]) / (trim.CODES - 1 - trim.MIDSCALE)) for name in names}
+    settle = trim.trim_settling(workdir / "settle", header, netlist,
+                                [dict(row, start=trials[row["name"]][0], final=trials[row["name"]][1],
+                                      step_v=slopes[row["name"]]) for row in comparators], vdd)
+    (workdir / "settle.txt").write_text("name start final settle_mv\n" + "".join(
+        f"{name} {trials[name][0]} {trials[name][1]} {settle[name] * 1e3:.3f}\n" for name in names))
 
     rows = ["name code raw_mv trimmed_mv code0_mv code63_mv reach_mv step_mv decision_ps"]
     for name in names:
@@ -89,8 +100,11 @@ def main():
     print(f"trim_range_mv = {reaches[shortest] * 1e3:.2f}")
     print(f"trim_step_mv = {steps[steepest] * 1e3:.3f}")
     print(f"decision_ps = {decision[slowest] * 1e12:.1f}")
+    unsettled, settle_worst = trim.largest(settle)
+    print(f"trim_settle_mv = {settle_worst * 1e3:.3f}")
+    print(f"cpu_s_per_ns = {rate:.2f}")
     print(f"worst of 30: raw {worst_raw[0]}, trimmed {worst_trimmed[0]}, reach {shortest}, "
-          f"step {steepest}, decision {slowest}")
+          f"step {steepest}, decision {slowest}, settling {unsettled}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
 

@@ -5,13 +5,13 @@ Nckb_p ckb ck vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: resets the core well insid
 Nckb_n ckb ck vss vss nmos_lvt l=20n nfin=10 $ 10 fins: the falling ckb starts evaluation, so this edge is the fast one
 
 * input stage, inp and refn on side a, inn and refp on side b
-Ntail tail ckb vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: 2 mV decision near 60 ps at ss_hot
+Ntail tail ckb vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: 2 mV decision within 60 ps at ss_hot; 20 fins gained nothing there
 Nin_p da inp tail vdd pmos_lvt l=20n nfin=4 $ 4 fins: offset is set by delvtrand, so the pair is sized for speed and kickback
 Nref_n da refn tail vdd pmos_lvt l=20n nfin=4 $ 4 fins: matches nin_p
 Nin_n db inn tail vdd pmos_lvt l=20n nfin=4 $ 4 fins: matches nin_p
 Nref_p db refp tail vdd pmos_lvt l=20n nfin=4 $ 4 fins: matches nin_p
-Ntrim_a da trima tail vdd pmos_lvt l=20n nfin=4 $ 4 fins: trim replica equal to one input device
-Ntrim_b db trimb tail vdd pmos_lvt l=20n nfin=4 $ 4 fins: trim replica equal to one input device
+Ntrim_a da trima tail vdd pmos_lvt l=20n nfin=8 $ 8 fins: twice an input device, so the ladder swings only +-50 mV about 0.12 V
+Ntrim_b db trimb tail vdd pmos_lvt l=20n nfin=8 $ 8 fins: matches ntrim_a
 
 * regeneration
 Nlat_pa xa xb da vdd pmos_lvt l=20n nfin=8 $ 8 fins: regeneration at ss_hot
@@ -20,80 +20,60 @@ Nlat_na xa xb vss vss nmos_lvt l=20n nfin=8 $ 8 fins: regeneration starts near 0
 Nlat_nb xb xa vss vss nmos_lvt l=20n nfin=8 $ 8 fins: regeneration starts near 0.3 V, where the nmos pair is weak
 
 * reset
+* without the da and db pull-downs the core kept part of the last decision and missed 2 mV steps
 Nrst_da da ckb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: full reset within 60 ps
 Nrst_db db ckb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: full reset within 60 ps
 Nrst_xa xa ckb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: full reset within 60 ps, light load on the core
 Nrst_xb xb ckb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: full reset within 60 ps, light load on the core
 
-* output buffers
-Nbuf_pa ya xa vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: fan-out of about 3 into the output pull-up
-Nbuf_na ya xa vss vss nmos_lvt l=20n nfin=3 $ 3 fins: equal load on xa and xb
-Nbuf_pb yb xb vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: fan-out of about 3 into the output pull-up
-Nbuf_nb yb xb vss vss nmos_lvt l=20n nfin=3 $ 3 fins: equal load on xa and xb
+* buffers
+* xa and xb drive only these, so their load does not depend on the held decision.
+* only the falling edge is timed, since the rising one comes back in reset
+Nbuf_pa ya xa vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: restores ya in reset, untimed
+Nbuf_na ya xa vss vss nmos_lvt l=20n nfin=6 $ 6 fins: ya falls about 1 ps after xa crosses vdd/2
+Nbuf_pb yb xb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: restores yb in reset, untimed
+Nbuf_nb yb xb vss vss nmos_lvt l=20n nfin=6 $ 6 fins: yb falls about 1 ps after xb crosses vdd/2
 
-* output drivers and keeper
-* xa and xb drive only the first buffers, so their load does not depend on the held decision.
-* a pull-down gated straight from xa made decisions alternate over a 3 mV band near threshold.
-Nbuf2_pa za ya vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: drives the 6-fin pull-down only
-Nbuf2_na za ya vss vss nmos_lvt l=20n nfin=3 $ 3 fins: drives the 6-fin pull-down only
-Nbuf2_pb zb yb vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: drives the 6-fin pull-down only
-Nbuf2_nb zb yb vss vss nmos_lvt l=20n nfin=3 $ 3 fins: drives the 6-fin pull-down only
-Ndrv_pp outp yb vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: 3 fF wire and a logic input in about 20 ps
-Ndrv_np outp za vss vss nmos_lvt l=20n nfin=6 $ 6 fins: the falling edge has one stage more
-Ndrv_pn outn ya vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: 3 fF wire and a logic input in about 20 ps
-Ndrv_nn outn zb vss vss nmos_lvt l=20n nfin=6 $ 6 fins: the falling edge has one stage more
-Nkeep_pp outp outn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak enough for the drivers to overpower
-Nkeep_np outp outn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak enough for the drivers to overpower
-Nkeep_pn outn outp vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak enough for the drivers to overpower
-Nkeep_nn outn outp vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak enough for the drivers to overpower
+* output latch, two nand gates set by ya and yb
+* the late input of each pull-down stack (the other output) sits next to the output node.
+* 10-fin stacks loaded ya and yb enough to hold the last decision against 2 mV
+Nset_p outp yb vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: 3 fF wire and a logic input within 60 ps at ss_hot
+Nhold_p outp outn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: holds the high level through reset only
+Nclr_ap outp outn clrp vss nmos_lvt l=20n nfin=6 $ 6 fins: the falling edge comes one stage after the rising one
+Nclr_bp clrp yb vss vss nmos_lvt l=20n nfin=6 $ 6 fins: opens the stack while yb sets outp, so the latch is never ratioed
+Nset_n outn ya vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: 3 fF wire and a logic input within 60 ps at ss_hot
+Nhold_n outn outp vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: holds the high level through reset only
+Nclr_an outn outp clrn vss nmos_lvt l=20n nfin=6 $ 6 fins: the falling edge comes one stage after the rising one
+Nclr_bn clrn ya vss vss nmos_lvt l=20n nfin=6 $ 6 fins: opens the stack while ya sets outn, so the latch is never ratioed
 
-* inverted trim bits for the falling dac
-Ninv0_p tn0 trim0 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: a static level into 2 Mohm ladder legs
-Ninv0_n tn0 trim0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: a static level into 2 Mohm ladder legs
-Ninv1_p tn1 trim1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: a static level into 2 Mohm ladder legs
-Ninv1_n tn1 trim1 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: a static level into 2 Mohm ladder legs
-Ninv2_p tn2 trim2 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: a static level into 2 Mohm ladder legs
-Ninv2_n tn2 trim2 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: a static level into 2 Mohm ladder legs
-Ninv3_p tn3 trim3 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: a static level into 2 Mohm ladder legs
-Ninv3_n tn3 trim3 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: a static level into 2 Mohm ladder legs
-Ninv4_p tn4 trim4 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: a static level into 2 Mohm ladder legs
-Ninv4_n tn4 trim4 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: a static level into 2 Mohm ladder legs
-Ninv5_p tn5 trim5 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: a static level into 2 Mohm ladder legs
-Ninv5_n tn5 trim5 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: a static level into 2 Mohm ladder legs
+* trim ladder on side a, rising with the code
+* an r-2r ladder of 150 and 300 kohm from the trim bits, pulled to 0.07 V at code 0 and
+* 0.17 V at code 63 (proportional to vdd), 22 kohm at the replica gate
+rlad_end lad0 vss {300k*rspread}
+rlad_leg0 lad0 trim0 {300k*rspread}
+rlad_ser0 lad0 lad1 {150k*rspread}
+rlad_leg1 lad1 trim1 {300k*rspread}
+rlad_ser1 lad1 lad2 {150k*rspread}
+rlad_leg2 lad2 trim2 {300k*rspread}
+rlad_ser2 lad2 lad3 {150k*rspread}
+rlad_leg3 lad3 trim3 {300k*rspread}
+rlad_ser3 lad3 lad4 {150k*rspread}
+rlad_leg4 lad4 trim4 {300k*rspread}
+rlad_ser4 lad4 trima {150k*rspread}
+rlad_leg5 trima trim5 {300k*rspread}
+rlad_up vdd trima {218k*rspread}
+rlad_down trima vss {28.8k*rspread}
 
-* trim dacs, side a rising and side b falling with the code
-* two r-2r ladders with a pull-up and a shunt put each replica gate at 0.12 V +- 47 mV
-* (proportional to vdd), so the trim moves the threshold by about +-95 mV at every corner
-rlada_end lada0 vss {2000k*rspread}
-rlada_leg0 lada0 trim0 {2000k*rspread}
-rlada_ser0 lada0 lada1 {1000k*rspread}
-rlada_leg1 lada1 trim1 {2000k*rspread}
-rlada_ser1 lada1 lada2 {1000k*rspread}
-rlada_leg2 lada2 trim2 {2000k*rspread}
-rlada_ser2 lada2 lada3 {1000k*rspread}
-rlada_leg3 lada3 trim3 {2000k*rspread}
-rlada_ser3 lada3 lada4 {1000k*rspread}
-rlada_leg4 lada4 trim4 {2000k*rspread}
-rlada_ser4 lada4 trima {1000k*rspread}
-rlada_leg5 trima trim5 {2000k*rspread}
-rlada_up vdd trima {1300k*rspread}
-rlada_down trima vss {179k*rspread}
-clada_out trima vss {10f*cspread}
-rladb_end ladb0 vss {2000k*rspread}
-rladb_leg0 ladb0 tn0 {2000k*rspread}
-rladb_ser0 ladb0 ladb1 {1000k*rspread}
-rladb_leg1 ladb1 tn1 {2000k*rspread}
-rladb_ser1 ladb1 ladb2 {1000k*rspread}
-rladb_leg2 ladb2 tn2 {2000k*rspread}
-rladb_ser2 ladb2 ladb3 {1000k*rspread}
-rladb_leg3 ladb3 tn3 {2000k*rspread}
-rladb_ser3 ladb3 ladb4 {1000k*rspread}
-rladb_leg4 ladb4 tn4 {2000k*rspread}
-rladb_ser4 ladb4 trimb {1000k*rspread}
-rladb_leg5 trimb tn5 {2000k*rspread}
-rladb_up vdd trimb {1300k*rspread}
-rladb_down trimb vss {179k*rspread}
-cladb_out trimb vss {10f*cspread}
+* midscale on side b
+* 0.12 V through the same 22 kohm as side a, so both replica gates take the same kick
+rmid_up vdd trimb {127k*rspread}
+rmid_down trimb vss {26.3k*rspread}
+
+* replica gate decoupling
+* at 3 fF the kick left on the replica gates after each decision moved the threshold of the
+* next one by more than 1 mV; at 10 fF a 16-code step still settles within 2.2 ns at ss
+ctrim_a trima vss {10f*cspread}
+ctrim_b trimb vss {10f*cspread}
 
 * local wiring
 c_ckb ckb vss {0.15f*cspread}
@@ -104,24 +84,11 @@ c_xa xa vss {0.15f*cspread}
 c_xb xb vss {0.15f*cspread}
 c_ya ya vss {0.15f*cspread}
 c_yb yb vss {0.15f*cspread}
-c_za za vss {0.15f*cspread}
-c_zb zb vss {0.15f*cspread}
-c_tn0 tn0 vss {0.15f*cspread}
-c_tn1 tn1 vss {0.15f*cspread}
-c_tn2 tn2 vss {0.15f*cspread}
-c_tn3 tn3 vss {0.15f*cspread}
-c_tn4 tn4 vss {0.15f*cspread}
-c_tn5 tn5 vss {0.15f*cspread}
-c_lada0 lada0 vss {0.15f*cspread}
-c_lada1 lada1 vss {0.15f*cspread}
-c_lada2 lada2 vss {0.15f*cspread}
-c_lada3 lada3 vss {0.15f*cspread}
-c_lada4 lada4 vss {0.15f*cspread}
-c_ladb0 ladb0 vss {0.15f*cspread}
-c_ladb1 ladb1 vss {0.15f*cspread}
-c_ladb2 ladb2 vss {0.15f*cspread}
-c_ladb3 ladb3 vss {0.15f*cspread}
-c_ladb4 ladb4 vss {0.15f*cspread}
-c_trima trima vss {0.15f*cspread}
-c_trimb trimb vss {0.15f*cspread}
+c_clrp clrp vss {0.15f*cspread}
+c_clrn clrn vss {0.15f*cspread}
+c_lad0 lad0 vss {0.15f*cspread}
+c_lad1 lad1 vss {0.15f*cspread}
+c_lad2 lad2 vss {0.15f*cspread}
+c_lad3 lad3 vss {0.15f*cspread}
+c_lad4 lad4 vss {0.15f*cspread}
 .ends comparator

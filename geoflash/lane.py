@@ -31,6 +31,7 @@ DUTY_NODE = "xafe.xclk.duty_ctl"
 SUB_ADCS = ("xafe.xsa_a", "xafe.xsa_b")
 COMPARATORS = 15
 TRIM_BITS = 6
+LADDER_LIMIT = 1e6
 
 
 def settled_time():
@@ -64,10 +65,13 @@ def lane_timing(delay_a, delay_b, code, words=LANE_WORDS):
             "window": (float(first - UI / 2), float(first + (bits - 0.5) * UI))}
 
 
-# trim ladders
+# trim ladder
 
 def ladder_resistors(text=None):
-    """Resistors of the comparator's trim ladders as (node, node, relative value)."""
+    """Resistors of the comparator's trim ladder and midscale divider as (node, node, ohms).
+
+    A resistor of 1 Mohm or more fails, since no layout of the comparator holds one.
+    """
     text = text or (ROOT / "circuits/comparator.sp").read_text()
     inside, resistors = False, []
     for line in text.splitlines():
@@ -83,21 +87,23 @@ def ladder_resistors(text=None):
             if value is None:
                 raise LaneError(f"comparator resistor line not understood: {line.strip()}")
             scale = {"": 1.0, "k": 1e3, "m": 1e-3, "g": 1e9}[value.group(2)]
-            resistors.append((words[1], words[2], float(value.group(1)) * scale))
+            ohms = float(value.group(1)) * scale
+            if ohms >= LADDER_LIMIT:
+                raise LaneError(f"comparator resistor of {ohms / 1e6:.2f} Mohm: {line.strip()}")
+            resistors.append((words[1], words[2], ohms))
     if not resistors:
         raise LaneError("the comparator holds no trim ladder")
     return resistors
 
 
 def ladder_voltages(code, vdd, resistors):
-    """Node voltages of the trim ladders at a trim code, trim bits and their inverses driven."""
+    """Node voltages of the trim ladder and divider at a trim code, with the trim bits driven."""
     if not 0 <= code < 1 << TRIM_BITS:
         raise LaneError(f"trim code {code} is outside 0..{(1 << TRIM_BITS) - 1}")
     fixed = {"vdd": vdd, "vss": 0.0}
     for bit in range(TRIM_BITS):
         level = (code >> bit) & 1
         fixed[f"trim{bit}"] = level * vdd
-        fixed[f"tn{bit}"] = (1 - level) * vdd
     nodes = sorted({node for first, second, _ in resistors for node in (first, second)} - set(fixed))
     index = {node: position for position, node in enumerate(nodes)}
     conductance = np.zeros((len(nodes), len(nodes)))
@@ -117,7 +123,7 @@ def ladder_voltages(code, vdd, resistors):
 
 
 def trim_conditions(codes, vdd, text=None):
-    """.ic lines that start every trim ladder of both sub-ADCs at its preloaded code."""
+    """.ic lines that start every trim node of both sub-ADCs at its preloaded code."""
     resistors = ladder_resistors(text)
     lines = []
     for path, side in zip(SUB_ADCS, ("trims_a", "trims_b")):
@@ -181,7 +187,7 @@ def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures, cond
         "* logic",
     ]
     lines += cosim.deck_lines(vvp)
-    lines += ["", "* trim ladders and duty loop at their operating point"] + conditions
+    lines += ["", "* trim nodes and duty loop at their operating point"] + conditions
     lines += [
         "",
         f".tran 1p {stop:.4e} 0 {max_step():.2e}",

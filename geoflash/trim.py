@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 
 import numpy as np
@@ -277,6 +278,7 @@ def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_pr
     lines += ["", ".options klu", ".control", f"save {vectors}"] + alters + [
         f"tran 0.5p {stop:.4g} 0 {TIME_STEP_MAX:.3g}",
         f"wrdata {output} {vectors}",
+        "rusage all",
         f"echo {MARKER}",
         ".endc", ".end", ""]
     return "\n".join(lines)
@@ -559,3 +561,172 @@ def decision_times(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1.0
             raise TrimError(f"{row['name']} did not move outp both ways")
         result[row["name"]] = max(delay for delay, _ in delays)
     return result
+
+
+# trim step settling
+
+# the trim bits move with the clock source edge that starts evaluation N, ahead of the
+# comparator's own clock edge. The sequencer's first voted decision is evaluation N + 10
+# (2.5 ns after the trial code's clk_word edge); the bench reads evaluation N + 9, which leaves
+# one period to the register's clock-to-output, the clock tree and the trim wiring
+SETTLE_WARMUP_CYCLES = 2
+SETTLE_EVALUATIONS = 9
+SETTLE_SWING = 0.15
+SETTLE_CODES = 16
+# 16 codes move the replica gates apart by about 25 mV
+SETTLE_LEAST_MOVE = 1e-3
+SETTLE_STARTS = (16, 24, 31, 32, 0, 47, 8, 40, 15, 20, 4, 36, 12, 28, 44)
+TRIM_SOURCE_OHMS = 1e3
+TRIM_EDGE = 20e-12
+
+
+def settle_change():
+    """Instant at which the trim bits of a settling deck start to move."""
+    return CLOCK_DELAY + SETTLE_WARMUP_CYCLES * CLOCK_PERIOD
+
+
+def settle_steps(count):
+    """(start, final) codes of `count` comparators, 16-code steps up and down in turn."""
+    steps = []
+    for index in range(count):
+        start = SETTLE_STARTS[(index // 2) % len(SETTLE_STARTS)]
+        pair = (start, start + SETTLE_CODES)
+        steps.append(pair if index % 2 == 0 else pair[::-1])
+    return steps
+
+
+def deck_stop(cycles):
+    """Stop time of a deck of `cycles` clock periods, as deck_text sets it."""
+    return CLOCK_DELAY + cycles * CLOCK_PERIOD + SAMPLE_LEAD
+
+
+def analysis_rate(log, simulated):
+    """CPU seconds a simulated ns of a transient, from the rusage report in an ngspice log."""
+    found = re.findall(r"^Transient analysis time = ([0-9.eE+-]+)\s*$", log, flags=re.M)
+    if len(found) != 1:
+        raise TrimError(f"{len(found)} transient analysis times in the log, not one")
+    seconds = float(found[0])
+    if not np.isfinite(seconds) or seconds <= 0 or simulated <= 0:
+        raise TrimError(f"a transient of {seconds} CPU s for {simulated} s simulated")
+    return seconds / (simulated * 1e9)
+
+
+def settle_deck_text(header, netlist, rows, vdd, cm, output, wire=1.0):
+    """A deck with a stepped and a reference copy of every row, both clocked.
+
+    The stepped copy starts at the row's start code and its trim bits move to the final code
+    at settle_change() through TRIM_SOURCE_OHMS with TRIM_EDGE edges. The reference copy holds
+    the final code throughout. Both see an input that alternates by SETTLE_SWING, so they
+    decide the same way in every cycle.
+    """
+    cycles = SETTLE_WARMUP_CYCLES + SETTLE_EVALUATIONS + 1
+    copies = []
+    for row in rows:
+        base = dict(row, difference=0.0, swing=SETTLE_SWING)
+        copies += [dict(base, code=row["start"]), dict(base, code=row["final"])]
+    text = deck_text(header, netlist, copies, cm, output, wire, cycles, clock_probe=True)
+    change = settle_change()
+    lines, sources = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("xcmp") and words[0][4:].isdigit():
+            k = int(words[0][4:])
+            if k < len(copies) and k % 2 == 0:
+                index = k // 2
+                start, final = code_bits(rows[index]["start"]), code_bits(rows[index]["final"])
+                for bit in range(BITS):
+                    words[6 + bit] = f"step{index}_{bit}"
+                    first, last = start[bit] * vdd, final[bit] * vdd
+                    sources += [f"vstep{index}_{bit} sstep{index}_{bit} 0 pwl(0 {first:g} {change:.4g} "
+                                f"{first:g} {change + TRIM_EDGE:.4g} {last:g})",
+                                f"rstep{index}_{bit} sstep{index}_{bit} step{index}_{bit} {TRIM_SOURCE_OHMS:g}"]
+                line = " ".join(words)
+        lines.append(line)
+    banks = -(-len(copies) // BANK_SIZE)
+    vectors = " ".join(f"v(xcmp{k}.trima) v(xcmp{k}.trimb)" for k in range(len(copies)))
+    vectors += " " + " ".join(f"v(ck{bank})" for bank in range(banks))
+    text = "\n".join(lines)
+    text = re.sub(r"^save .*$", f"save {vectors}", text, flags=re.M)
+    text = re.sub(r"^wrdata (\S+) .*$", lambda match: f"wrdata {match.group(1)} {vectors}", text, flags=re.M)
+    return text.replace(".options klu", "\n".join(sources + ["", ".options klu"]), 1)
+
+
+def settle_error(time, clock, stepped, reference, codes, step_v, vdd,
+                 change=None, evaluations=SETTLE_EVALUATIONS):
+    """Threshold error in volts at the first voted decision after a trim step.
+
+    `stepped` and `reference` are the replica gate differences (trima - trimb) of a copy
+    that steps by `codes` codes at `change` and of one that holds the final code. Each is
+    read at evaluation edges (rising `clock`), so the kick of every decision cancels: the
+    stepped copy at the last edge before the change, both at the edge `evaluations` after
+    the first one that follows it. The remaining difference is scaled by `step_v`, the
+    threshold step a code, over the step's size in volts.
+    """
+    change = settle_change() if change is None else change
+    arrays = [np.asarray(values, dtype=float) for values in (time, clock, stepped, reference)]
+    if len({values.shape for values in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size < 2:
+        raise TrimError("settling waveforms of unequal or no length")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise TrimError("settling waveforms hold values that are not numbers")
+    if not codes > 0 or not step_v > 0:
+        raise TrimError(f"a step of {codes} codes at {step_v} V a code")
+    time, clock, stepped, reference = arrays
+    edges = [when for when, sense in crossings(time, clock, vdd / 2) if sense > 0]
+    before = [when for when in edges if when < change]
+    after = [when for when in edges if when >= change]
+    if not before or len(after) <= evaluations or after[0] - change > CLOCK_PERIOD / 2:
+        raise TrimError("no evaluation edge before the trim step or at its vote")
+    voted = after[evaluations]
+    initial = np.interp(before[-1], time, stepped)
+    settled = np.interp(voted, time, reference)
+    left = np.interp(voted, time, stepped) - settled
+    size = abs(settled - initial)
+    if size < SETTLE_LEAST_MOVE:
+        raise TrimError(f"the trim step moved the replica gates by {size * 1e3:.3f} mV only")
+    return abs(left) / size * codes * step_v
+
+
+def trim_settling(workdir, header, netlist, rows, vdd, cm=0.12, wire=1.0, tag="settle"):
+    """Threshold error in volts at the first voted decision after a trim step, per row.
+
+    Every row holds name, select, threshold_v, start and final codes and step_v, the
+    comparator's threshold step a code.
+    """
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    spiceinit(workdir)
+    deck = workdir / f"{tag}.sp"
+    data = workdir / f"{tag}.data"
+    if data.exists():
+        data.unlink()
+    deck.write_text(settle_deck_text(header, netlist, rows, vdd, cm, data.name, wire))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / f"{tag}.log").write_text(log)
+    if result.returncode != 0:
+        raise TrimError(f"{deck.name} exited with {result.returncode}")
+    check_log(log, deck.name)
+    count = 2 * len(rows)
+    banks = -(-count // BANK_SIZE)
+    table = load_table(data, 2 * (2 * count + banks))
+    time = table[:, 0]
+    errors = {}
+    for index, row in enumerate(rows):
+        columns = [2 * (2 * k + side) + 1 for k in (2 * index, 2 * index + 1) for side in (0, 1)]
+        stepped = table[:, columns[0]] - table[:, columns[1]]
+        reference = table[:, columns[2]] - table[:, columns[3]]
+        clock = table[:, 2 * (2 * count + (2 * index) // BANK_SIZE) + 1]
+        errors[row["name"]] = settle_error(time, clock, stepped, reference,
+                                           abs(row["final"] - row["start"]), row["step_v"], vdd)
+    return errors
+
+
+def largest(values):
+    """Name and value of the largest entry; a missing or non-finite entry fails."""
+    if not values:
+        raise TrimError("nothing to pick the largest from")
+    for name, value in values.items():
+        if value is None or not np.isfinite(value):
+            raise TrimError(f"{name} has no value")
+    name = max(values, key=values.get)
+    return name, values[name]

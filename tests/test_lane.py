@@ -135,41 +135,52 @@ def test_lane_timing_bad_input():
 
 LADDER = """.subckt comparator a b trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
 Nx a b c d nmos_lvt l=20n nfin=1
-rleg0 top trim0 {2000k*rspread}
-rleg1 top trim1 {1000k*rspread}
-rdown top vss {2000k*rspread}
-rinv mid tn0 {1k*rspread}
-rmid mid vdd {1k*rspread}
+rleg0 top trim0 {200k*rspread}
+rleg1 top trim1 {100k*rspread}
+rdown top vss {200k*rspread}
+rup mid vdd {1k*rspread}
+rmid mid vss {3k*rspread}
 .ends comparator
 """
 
 
 def test_ladder_voltages_known_answer():
     resistors = lane.ladder_resistors(LADDER)
-    assert ("top", "trim0", 2e6) in resistors
-    # top: trim0 through 2 M, trim1 through 1 M, ground through 2 M
+    assert ("top", "trim0", 2e5) in resistors
+    # top: trim0 through 200 k, trim1 through 100 k, ground through 200 k
     levels = lane.ladder_voltages(0b10, 0.7, resistors)
     assert levels["top"] == pytest.approx(0.7 * 0.5)
-    assert levels["mid"] == pytest.approx(0.7)
+    assert levels["mid"] == pytest.approx(0.7 * 0.75)
     levels = lane.ladder_voltages(0b01, 0.7, resistors)
     assert levels["top"] == pytest.approx(0.7 * 0.25)
-    assert levels["mid"] == pytest.approx(0.35)
+    assert levels["mid"] == pytest.approx(0.7 * 0.75)
 
 
-def test_ladder_voltages_of_the_comparator_move_both_sides_apart():
+def test_ladder_of_the_comparator_moves_side_a_only():
     resistors = lane.ladder_resistors()
-    low = lane.ladder_voltages(0, 0.7, resistors)
-    high = lane.ladder_voltages(63, 0.7, resistors)
-    assert high["trima"] > low["trima"] and high["trimb"] < low["trimb"]
-    middle = lane.ladder_voltages(32, 0.7, resistors)
-    assert low["trima"] < middle["trima"] < high["trima"]
+    levels = [lane.ladder_voltages(code, 0.7, resistors) for code in range(64)]
+    side_a = np.array([level["trima"] for level in levels])
+    assert np.all(np.diff(side_a) > 0)
+    # about 1.6 mV a code from 0.07 V, with midscale between codes 31 and 32
+    assert np.diff(side_a) == pytest.approx(0.1 / 63, rel=0.02)
+    assert side_a[0] == pytest.approx(0.07, abs=2e-3)
+    assert {round(level["trimb"], 9) for level in levels} == {round(levels[0]["trimb"], 9)}
+    assert side_a[31] < levels[0]["trimb"] < side_a[32]
     with pytest.raises(lane.LaneError):
         lane.ladder_voltages(64, 0.7, resistors)
 
 
+def test_no_comparator_resistor_reaches_one_megohm():
+    assert max(value for _, _, value in lane.ladder_resistors()) < 1e6
+    with pytest.raises(lane.LaneError):
+        lane.ladder_resistors(LADDER.replace("{200k*rspread}", "{1000k*rspread}", 1))
+    with pytest.raises(lane.LaneError):
+        lane.ladder_resistors(LADDER.replace("{100k*rspread}", "{1.2meg*rspread}"))
+
+
 def test_ladder_rejects_what_it_cannot_read():
     with pytest.raises(lane.LaneError):
-        lane.ladder_resistors(LADDER.replace("{1000k*rspread}", "1meg"))
+        lane.ladder_resistors(LADDER.replace("{100k*rspread}", "1meg"))
     with pytest.raises(lane.LaneError):
         lane.ladder_resistors(".subckt other a b\nr1 a b {1k*rspread}\n.ends other\n")
     with pytest.raises(lane.LaneError):
@@ -181,6 +192,7 @@ def test_trim_conditions_name_every_comparator():
     lines = lane.trim_conditions(codes, 0.7)
     assert len(lines) == 30 and all(line.startswith(".ic ") for line in lines)
     assert "v(xafe.xsa_a.xc0.trima)=" in lines[0] and "v(xafe.xsa_b.xc14.trimb)=" in lines[29]
+    assert "v(xafe.xsa_a.xc0.lad0)=" in lines[0] and "tn0" not in lines[0]
     with pytest.raises(lane.LaneError):
         lane.trim_conditions({"trims_a": [0] * 14, "trims_b": [0] * 15}, 0.7)
 

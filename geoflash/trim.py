@@ -615,9 +615,10 @@ def settle_deck_text(header, netlist, rows, vdd, cm, output, wire=1.0):
     """A deck with a stepped and a reference copy of every row, both clocked.
 
     The stepped copy starts at the row's start code and its trim bits move to the final code
-    at settle_change() through TRIM_SOURCE_OHMS with TRIM_EDGE edges. The reference copy holds
-    the final code throughout. Both see an input that alternates by SETTLE_SWING, so they
-    decide the same way in every cycle.
+    at settle_change() with TRIM_EDGE edges. The reference copy holds the final code
+    throughout. Every trim bit of both is driven through TRIM_SOURCE_OHMS, since the ladder's
+    current through the source moves its output by about 0.2 mV. Both see an input that
+    alternates by SETTLE_SWING, so they decide the same way in every cycle.
     """
     cycles = SETTLE_WARMUP_CYCLES + SETTLE_EVALUATIONS + 1
     copies = []
@@ -631,15 +632,17 @@ def settle_deck_text(header, netlist, rows, vdd, cm, output, wire=1.0):
         words = line.split()
         if words and words[0].startswith("xcmp") and words[0][4:].isdigit():
             k = int(words[0][4:])
-            if k < len(copies) and k % 2 == 0:
-                index = k // 2
-                start, final = code_bits(rows[index]["start"]), code_bits(rows[index]["final"])
+            if k < len(copies):
+                index, name = k // 2, ("step", "hold")[k % 2]
+                start = code_bits(rows[index]["start"] if name == "step" else rows[index]["final"])
+                final = code_bits(rows[index]["final"])
                 for bit in range(BITS):
-                    words[6 + bit] = f"step{index}_{bit}"
+                    net = f"{name}{index}_{bit}"
+                    words[6 + bit] = net
                     first, last = start[bit] * vdd, final[bit] * vdd
-                    sources += [f"vstep{index}_{bit} sstep{index}_{bit} 0 pwl(0 {first:g} {change:.4g} "
+                    sources += [f"v{net} s{net} 0 pwl(0 {first:g} {change:.4g} "
                                 f"{first:g} {change + TRIM_EDGE:.4g} {last:g})",
-                                f"rstep{index}_{bit} sstep{index}_{bit} step{index}_{bit} {TRIM_SOURCE_OHMS:g}"]
+                                f"r{net} s{net} {net} {TRIM_SOURCE_OHMS:g}"]
                 line = " ".join(words)
         lines.append(line)
     banks = -(-len(copies) // BANK_SIZE)

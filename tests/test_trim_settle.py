@@ -91,14 +91,17 @@ def test_settle_deck_steps_one_copy_only():
     stepped = next(line for line in lines if line.startswith("xcmp0 "))
     reference = next(line for line in lines if line.startswith("xcmp1 "))
     assert " step0_0 step0_1 step0_2 step0_3 step0_4 step0_5 " in stepped
-    assert " code32_0 code32_1 code32_2 code32_3 code32_4 code32_5 " in reference
+    assert " hold0_0 hold0_1 hold0_2 hold0_3 hold0_4 hold0_5 " in reference
+    assert "code32_0" not in reference
     assert " step1_4 " in next(line for line in lines if line.startswith("xcmp2 "))
     # code 16 to 32: bit 4 falls and bit 5 rises at the change
     change = f"{trim.settle_change():.4g}"
     assert f"vstep0_4 sstep0_4 0 pwl(0 0.7 {change} 0.7" in text
     assert f"vstep0_5 sstep0_5 0 pwl(0 0 {change} 0" in text
+    # the reference copy holds code 32 through the same source
+    assert f"vhold0_5 shold0_5 0 pwl(0 0.7 {change} 0.7" in text
     assert "save v(xcmp0.trima) v(xcmp0.trimb)" in text and "rusage all" in text
-    assert text.count("rstep") == 12
+    assert text.count("\nrstep") == 12 and text.count("\nrhold") == 12
 
 
 def test_analysis_rate_known_answer():

@@ -71,7 +71,7 @@ rmid_down trimb vss {26.3k*rspread}
 
 * replica gate decoupling
 * at 3 fF the kick left on the replica gates after each decision moved the threshold of the
-* next one by more than 1 mV; at 10 fF a 16-code step still settles within 2.2 ns at ss
+* next one by more than 1 mV; at 10 fF a 16-code step is within 0.04 mV at its first vote at ss
 ctrim_a trima vss {10f*cspread}
 ctrim_b trimb vss {10f*cspread}
 

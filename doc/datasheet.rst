@@ -196,6 +196,105 @@ Energy at tt is 0.545 pJ/bit for the front end and clock path, counted as the rx
 the power the bench clocks deliver into the interpolator's terminations. The logic's power is not
 included, because the logic has not been through the flow yet.
 
+Comparator
+~~~~~~~~~~
+
+Each comparator is a PMOS StrongARM of 29 devices. Side a holds the inp and refn devices and side b
+the inn and refp devices, 4 fins each, and each side carries one 8-fin replica of the input pair
+for the trim. Buffers that only pull down fast isolate the regeneration nodes from a NAND latch,
+which holds the decision through reset. The clock is inverted inside.
+
+The trim moves the gate of the side-a replica only. An R-2R ladder of 150 and 300 kohm, driven
+straight by trim[5:0], sets it from 0.07 V at code 0 to 0.17 V at code 63, proportional to vdd, and
+the side-b replica sits at 0.12 V from a divider with the same 22 kohm source resistance. A higher
+code lowers the threshold. Each replica gate carries 10 fF. The largest resistor is 300 kohm and a
+comparator holds 3.25 Mohm in all. The trim draws 3.7 uA from the trim bits on average (5.7 uA at
+most) and 7.2 uA from vdd, 7.6 uW a comparator at tt, so the 30 comparators spend 0.23 mW on it,
+29 fJ a bit at 8 Gb/s.
+
+The sequencer's first voted decision in a trial is sub-ADC A's evaluation 10 clk_adc periods
+(2.5 ns) after the clk_word edge that applies the trial code. The bench steps the trim bits of
+every comparator by 16 codes, up or down from a spread of start codes, at an evaluation edge and
+reads the replica gates at the ninth evaluation after it, against a copy that holds the final code.
+
+The figures below were printed by the comparator bench (``signoff sim`` of bench ``comparator``)
+on the schematic of commit 9ffb7ad, worst of the 30 lane comparators. The ends of the range are
+measured with a 6 mV resolution. The CPU rate was taken on a machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Offset before trim, mV
+     - 35
+     - 35
+     - 35
+     - 35
+     - 35
+   * - Offset after trim, mV
+     - 3.5
+     - 3.5
+     - 3.5
+     - 3.5
+     - 3.5
+   * - Reach towards code 63 (the shorter side), least, mV
+     - 87
+     - 81
+     - 81
+     - 87
+     - 93
+   * - Reach towards code 0, least, mV
+     - 111
+     - 105
+     - 111
+     - 117
+     - 117
+   * - Mean step over the range, steepest, mV
+     - 3.62
+     - 3.52
+     - 3.62
+     - 3.71
+     - 3.81
+   * - Mean step from code 0 to 32, steepest, mV
+     - 4.03
+     - 4.03
+     - 4.22
+     - 4.22
+     - 4.22
+   * - Decision for 2 mV, ps
+     - 41.1
+     - 59.4
+     - 53.8
+     - 32.8
+     - 29.5
+   * - Threshold error at the first vote after a 16-code step, mV
+     - 0.003
+     - 0.033
+     - 0.034
+     - 0.000
+     - 0.000
+   * - Decision deck, CPU s a simulated ns
+     - 2.51
+     - 3.90
+     - 2.20
+     - 2.14
+     - 2.50
+   * - Bench, CPU s
+     - 96
+     - 86
+     - 91
+     - 71
+     - 109
+
+Steps are steepest at the low codes, where the replica draws the most current, and reach 4.2 mV
+there at ss_cold and at both fast corners, so a comparator trimmed near code 0 can be left up to 2.1 mV
+off.
+
 Training on the model
 ~~~~~~~~~~~~~~~~~~~~~
 

@@ -5,10 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through it and reported faults they could show. Each was fixed in the plan. A second
 reading of the plan against the specification added cases S1 to S5, which were checked here by the
 shortest run that shows them. A review of the first lane and of the plan's changes added R10 to R16,
-and a review of the trained lane and of the plan's simulation budget added R17 to R23. R16 and R23
-come with the buildable comparator trim and are not in the table yet. The table gives each case, its
-severity, the fix, and the test or run that covers it. A part that is not built yet is said to be
-so, and its row stands in ``signoff/pending``.
+and a review of the trained lane and of the plan's simulation budget added R17 to R23. The table
+gives each case, its severity, the fix, and the test or run that covers it. A part that is not
+built yet is said to be so, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +142,15 @@ so, and its row stands in ``signoff/pending``.
        ``interpolator`` at every code. Row ``model_agreement`` (the lane with the logic's codes
        against the model's replay on the same bits) is met at every corner in the CI run of
        511adf4, 4.80 to 16.62 % against 20 (:doc:`model`).
+   * - R16
+     - Each comparator's trim is two R-2R ladders of 1 and 2 Mohm, about 60 Mohm, which no layout
+       could hold.
+     - the comparator could not be built as drawn
+     - One R-2R ladder of 150 and 300 kohm on the side-a replica gate and a divider at midscale on
+       the side-b one, 3.25 Mohm a comparator, with no trim-bit inverters.
+     - ``tests/test_lane.py`` fails any comparator resistor of 1 Mohm or more and checks the
+       ladder's levels. Rows ``comparator_offset`` and ``comparator_trim_range`` at every corner on
+       the schematic of commit 9ffb7ad, 81 mV at least on the shorter side (:doc:`datasheet`).
    * - R17
      - CI spends its CPU on what it simulates: lane decks of 46 ns for 32 ns of counted bits, an
        aperture scan of 2.5 periods a code three times a corner, and offset searches that rerun a
@@ -200,6 +208,17 @@ so, and its row stands in ``signoff/pending``.
      - ``tests/test_cosim.py`` checks that the replay of a record cut short gives the words of a
        co-simulation run to the end, and that a counted word that touches an unknown input fails;
        the lane rows at every corner in the CI run of fd7874b.
+   * - R23
+     - The lane's trims start at code 0, and each trim node settles with a time constant of 1.4 to
+       1.9 ns, so a 16-code trial is still about 2.5 mV off when the sequencer votes.
+     - margin and agreement at the first words; calibration residual not modelled
+     - The lane starts every trim node at its preloaded code, and the trim is rebuilt to settle
+       within 0.5 mV before the first voted decision, 2.5 ns after the trial's clk_word edge.
+     - Row ``comparator_trim_settle``: the comparator bench steps every comparator's trim bits by
+       16 codes, clocked, and reads the replica gates against a copy held at the final code one
+       evaluation ahead of the vote (``geoflash.trim.trim_settling``, known answers in
+       ``tests/test_trim_settle.py``), 0.034 mV at most over the corners of commit 9ffb7ad.
+       ``geoflash.lane.trim_conditions`` writes the initial conditions from the ladder.
    * - S1
      - A stuck-at-zero receiver makes the self-synchronising PRBS7 checker predict zeros and count
        no errors.

@@ -503,3 +503,61 @@ Phase scan top moved by uneven code spacing
    Cause: each code carried different tails of the pulses of the code before.
    Fix: every code starts 9 UI after the one before, and the first code gets a pulse pair ahead of
    it, so each code carries the same tails.
+
+Comparator with a buildable trim
+--------------------------------
+
+Single-ended trim asymmetric
+   Symptom: with one ladder on an 8-fin replica gate over 0.075 to 0.165 V and the other gate at
+   0.12 V, the reach of a7 at tt was +101 mV and -78 mV about code 32, and the step fell from
+   3.4 mV at code 0 to 2.2 mV at code 63.
+   Cause: a low replica gate draws more current a volt than a high one, and the input pair needs
+   more than a proportional difference to balance a large trim current. A 12-fin replica over
+   +-32 mV gave the same reach (+100 and -81 mV), so the input pair sets most of it.
+   Fix: the 8-fin replica over +-50 mV, 81 mV on the shorter side at ss_hot and ss_cold (worst of
+   30). The low codes carry the steepest steps.
+
+Output latch ratioed against its keeper
+   Symptom: 65 ps for 2 mV at ss_hot, with outp falling 22 ps after outn rose.
+   Cause: set pull-ups on each output with a cross-coupled keeper, so the falling output came
+   from a 3-fin keeper pull-down that the 8-fin set device had to overcome on the other edge.
+   Fix: a NAND latch whose pull-down stack is opened by the set input, with the later input next
+   to the output and buffers that only pull down fast, 59 ps.
+
+Core without input-node resets
+   Symptom: with only xa and xb reset, comparators missed decisions on a 2 mV alternating input.
+   Cause: da and db then drain only through the latch pair and keep part of the last decision.
+   Fix: the da and db pull-downs stay.
+
+Output stacks loading the buffers
+   Symptom: with 10-fin and 14-fin pull-down stacks, comparators at ss_hot decided the same way on
+   a 2 mV alternating input.
+   Cause: ya and yb take the Miller charge of stacks whose outputs move with the held decision,
+   and the 6-fin buffers pass it back to xa and xb.
+   Fix: 6-fin stacks.
+
+Kick left on the replica gates
+   Symptom: at ss_hot with 3 fF or 6 fF on each replica gate, many comparators decided one way on
+   a 1 mV alternating input about the threshold that the in-run search had found.
+   Cause: each decision kicks the replica gates by up to 75 mV at 3 fF, and the part that
+   depends on the decision is not gone at the next evaluation.
+   Fix: 10 fF on each gate with a 22 kohm ladder, after which every comparator at ss_hot follows
+   1 mV. At ss_cold a few still do not, as in the comparator with the two 1 and 2 Mohm ladders.
+
+Trim settling floor from the bench sources
+   Symptom: the settling deck read 0.42 to 0.58 mV at every corner, and the difference between the
+   stepped and the held copy stopped falling at 0.2 mV of gate voltage.
+   Cause: the stepped copy took its trim bits through 1 kohm and the held copy from ideal
+   sources, and the ladder's bit currents through 1 kohm move its output by about 0.2 mV.
+   Fix: both copies are driven through the same 1 kohm, which leaves 0.003 mV at tt and 0.034 mV
+   at ss_cold.
+
+Comparator over its simulation budget
+   Symptom: the 30-comparator decision deck at tt took 6.3 to 8.1 CPU s where the comparator of 45
+   devices took 9.1 to 9.6 (three runs each, in turn, on a shared machine), a ratio of about 0.7,
+   which puts the 30 comparators near 20 CPU s a simulated ns in the lane against 15.
+   Cause: 29 devices, 12 of them in the output, against about 23. The output needs buffers that
+   keep the held decision off xa and xb, and a static latch after them.
+   Fix: none yet. A latch of four devices whose pull-ups are supplied from ya and yb (25 devices)
+   took 106 ps for 2 mV at ss_hot, since each rising output then pulls through two p-devices in
+   series.

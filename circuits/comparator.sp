@@ -30,21 +30,19 @@ Nrst_xb xb ckb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: full reset within 60 ps, l
 * xa and xb drive only these, so their load does not depend on the held decision.
 * only the falling edge is timed, since the rising one comes back in reset
 Nbuf_pa ya xa vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: restores ya in reset, untimed
-Nbuf_na ya xa vss vss nmos_lvt l=20n nfin=6 $ 6 fins: ya falls about 1 ps after xa crosses vdd/2
+Nbuf_na ya xa vss vss nmos_lvt l=20n nfin=6 $ 6 fins: a low trip point, so ya falls as xa crosses vdd/2
 Nbuf_pb yb xb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: restores yb in reset, untimed
-Nbuf_nb yb xb vss vss nmos_lvt l=20n nfin=6 $ 6 fins: yb falls about 1 ps after xb crosses vdd/2
+Nbuf_nb yb xb vss vss nmos_lvt l=20n nfin=6 $ 6 fins: a low trip point, so yb falls as xb crosses vdd/2
 
-* output latch, two nand gates set by ya and yb
-* the late input of each pull-down stack (the other output) sits next to the output node.
-* 10-fin stacks loaded ya and yb enough to hold the last decision against 2 mV
-Nset_p outp yb vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: 3 fF wire and a logic input within 60 ps at ss_hot
-Nhold_p outp outn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: holds the high level through reset only
-Nclr_ap outp outn clrp vss nmos_lvt l=20n nfin=6 $ 6 fins: the falling edge comes one stage after the rising one
-Nclr_bp clrp yb vss vss nmos_lvt l=20n nfin=6 $ 6 fins: opens the stack while yb sets outp, so the latch is never ratioed
-Nset_n outn ya vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: 3 fF wire and a logic input within 60 ps at ss_hot
-Nhold_n outn outp vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: holds the high level through reset only
-Nclr_an outn outp clrn vss nmos_lvt l=20n nfin=6 $ 6 fins: the falling edge comes one stage after the rising one
-Nclr_bn clrn ya vss vss nmos_lvt l=20n nfin=6 $ 6 fins: opens the stack while ya sets outn, so the latch is never ratioed
+* output latch, set by ya and yb against a cross-coupled keeper
+* each set device only pulls up, so the falling output comes from the keeper once the other
+* output has risen. The keeper is ratioed against the set device on the rising edge
+Nset_p outp yb vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: overpowers the 5-fin keeper pull-down and drives 3 fF and a logic input
+Nset_n outn ya vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: matches nset_p
+Nkeep_pp outp outn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: holds the high level through reset only
+Nkeep_np outp outn vss vss nmos_lvt l=20n nfin=5 $ 5 fins: the falling edge, within 60 ps at ss_hot
+Nkeep_pn outn outp vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: holds the high level through reset only
+Nkeep_nn outn outp vss vss nmos_lvt l=20n nfin=5 $ 5 fins: the falling edge, within 60 ps at ss_hot
 
 * trim ladder on side a, rising with the code
 * an r-2r ladder of 150 and 300 kohm from the trim bits, pulled to 0.07 V at code 0 and
@@ -84,8 +82,6 @@ c_xa xa vss {0.15f*cspread}
 c_xb xb vss {0.15f*cspread}
 c_ya ya vss {0.15f*cspread}
 c_yb yb vss {0.15f*cspread}
-c_clrp clrp vss {0.15f*cspread}
-c_clrn clrn vss {0.15f*cspread}
 c_lad0 lad0 vss {0.15f*cspread}
 c_lad1 lad1 vss {0.15f*cspread}
 c_lad2 lad2 vss {0.15f*cspread}

@@ -199,10 +199,11 @@ included, because the logic has not been through the flow yet.
 Comparator
 ~~~~~~~~~~
 
-Each comparator is a PMOS StrongARM of 29 devices. Side a holds the inp and refn devices and side b
+Each comparator is a PMOS StrongARM of 27 devices. Side a holds the inp and refn devices and side b
 the inn and refp devices, 4 fins each, and each side carries one 8-fin replica of the input pair
-for the trim. Buffers that only pull down fast isolate the regeneration nodes from a NAND latch,
-which holds the decision through reset. The clock is inverted inside.
+for the trim. Buffers that only pull down fast isolate the regeneration nodes from the output
+latch, in which each buffer sets one output high against a cross-coupled keeper that holds the
+decision through reset. The clock is inverted inside.
 
 The trim moves the gate of the side-a replica only. An R-2R ladder of 150 and 300 kohm, driven
 straight by trim[5:0], sets it from 0.07 V at code 0 to 0.17 V at code 63, proportional to vdd, and
@@ -218,7 +219,7 @@ every comparator by 16 codes, up or down from a spread of start codes, at an eva
 reads the replica gates at the ninth evaluation after it, against a copy that holds the final code.
 
 The figures below were printed by the comparator bench (``signoff sim`` of bench ``comparator``)
-on the schematic of commit 9ffb7ad, worst of the 30 lane comparators. The ends of the range are
+on the schematic of commit 21363de, worst of the 30 lane comparators. The ends of the range are
 measured with a 6 mV resolution. The CPU rate was taken on a machine shared with other runs.
 
 .. list-table::
@@ -253,13 +254,13 @@ measured with a 6 mV resolution. The CPU rate was taken on a machine shared with
      - 105
      - 111
      - 117
-     - 117
+     - 111
    * - Mean step over the range, steepest, mV
      - 3.62
      - 3.52
      - 3.62
-     - 3.71
      - 3.81
+     - 3.71
    * - Mean step from code 0 to 32, steepest, mV
      - 4.03
      - 4.03
@@ -267,11 +268,11 @@ measured with a 6 mV resolution. The CPU rate was taken on a machine shared with
      - 4.22
      - 4.22
    * - Decision for 2 mV, ps
-     - 41.1
-     - 59.4
-     - 53.8
-     - 32.8
-     - 29.5
+     - 38.7
+     - 54.5
+     - 51.7
+     - 31.1
+     - 27.8
    * - Threshold error at the first vote after a 16-code step, mV
      - 0.003
      - 0.033
@@ -279,21 +280,22 @@ measured with a 6 mV resolution. The CPU rate was taken on a machine shared with
      - 0.000
      - 0.000
    * - Decision deck, CPU s a simulated ns
-     - 2.51
-     - 3.90
-     - 2.20
-     - 2.14
-     - 2.50
+     - 2.63
+     - 2.74
+     - 2.32
+     - 3.47
+     - 2.76
    * - Bench, CPU s
-     - 96
-     - 86
-     - 91
+     - 77
      - 71
-     - 109
+     - 73
+     - 86
+     - 75
 
 Steps are steepest at the low codes, where the replica draws the most current, and reach 4.2 mV
-there at ss_cold and at both fast corners, so a comparator trimmed near code 0 can be left up to 2.1 mV
-off.
+there at ss_cold and at both fast corners, so a comparator trimmed near code 0 can be left up to
+2.1 mV off. Run in turn with the deck of the 45-device comparator that this one replaces, the
+decision deck took about 0.6 of its CPU time at tt.
 
 Training on the model
 ~~~~~~~~~~~~~~~~~~~~~

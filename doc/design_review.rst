@@ -150,7 +150,7 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        the side-b one, 3.25 Mohm a comparator, with no trim-bit inverters.
      - ``tests/test_lane.py`` fails any comparator resistor of 1 Mohm or more and checks the
        ladder's levels. Rows ``comparator_offset`` and ``comparator_trim_range`` at every corner on
-       the schematic of commit 9ffb7ad, 81 mV at least on the shorter side (:doc:`datasheet`).
+       the schematic of commit 21363de, 81 mV at least on the shorter side (:doc:`datasheet`).
    * - R17
      - CI spends its CPU on what it simulates: lane decks of 46 ns for 32 ns of counted bits, an
        aperture scan of 2.5 periods a code three times a corner, and offset searches that rerun a
@@ -217,7 +217,7 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - Row ``comparator_trim_settle``: the comparator bench steps every comparator's trim bits by
        16 codes, clocked, and reads the replica gates against a copy held at the final code one
        evaluation ahead of the vote (``geoflash.trim.trim_settling``, known answers in
-       ``tests/test_trim_settle.py``), 0.034 mV at most over the corners of commit 9ffb7ad.
+       ``tests/test_trim_settle.py``), 0.034 mV at most over the corners of commit 21363de.
        ``geoflash.lane.trim_conditions`` writes the initial conditions from the ladder.
    * - S1
      - A stuck-at-zero receiver makes the self-synchronising PRBS7 checker predict zeros and count

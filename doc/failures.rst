@@ -517,12 +517,14 @@ Single-ended trim asymmetric
    Fix: the 8-fin replica over +-50 mV, 81 mV on the shorter side at ss_hot and ss_cold (worst of
    30). The low codes carry the steepest steps.
 
-Output latch ratioed against its keeper
-   Symptom: 65 ps for 2 mV at ss_hot, with outp falling 22 ps after outn rose.
-   Cause: set pull-ups on each output with a cross-coupled keeper, so the falling output came
-   from a 3-fin keeper pull-down that the 8-fin set device had to overcome on the other edge.
-   Fix: a NAND latch whose pull-down stack is opened by the set input, with the later input next
-   to the output and buffers that only pull down fast, 59 ps.
+Slow output latch
+   Symptom: 65 ps for 2 mV at ss_hot, with ya falling 7 ps after xa and outp falling 22 ps after
+   outn rose.
+   Cause: set pull-ups on each output against a cross-coupled keeper, behind balanced 3-fin
+   buffers that trip at mid-supply, and a 3-fin keeper pull-down for the falling output.
+   Fix: buffers with a 6-fin pull-down and a 1-fin pull-up, which trip low, and a 5-fin keeper
+   against 12-fin set devices, 54 to 57 ps. A NAND latch behind the same buffers (29 devices)
+   took 59 ps.
 
 Core without input-node resets
    Symptom: with only xa and xb reset, comparators missed decisions on a 2 mV alternating input.
@@ -530,11 +532,11 @@ Core without input-node resets
    Fix: the da and db pull-downs stay.
 
 Output stacks loading the buffers
-   Symptom: with 10-fin and 14-fin pull-down stacks, comparators at ss_hot decided the same way on
-   a 2 mV alternating input.
+   Symptom: with a NAND latch of 10-fin and 14-fin pull-down stacks, comparators at ss_hot decided
+   the same way on a 2 mV alternating input.
    Cause: ya and yb take the Miller charge of stacks whose outputs move with the held decision,
    and the 6-fin buffers pass it back to xa and xb.
-   Fix: 6-fin stacks.
+   Fix: 6-fin stacks, until the keeper latch above took the NAND latch's place.
 
 Kick left on the replica gates
    Symptom: at ss_hot with 3 fF or 6 fF on each replica gate, many comparators decided one way on
@@ -553,11 +555,12 @@ Trim settling floor from the bench sources
    at ss_cold.
 
 Comparator over its simulation budget
-   Symptom: the 30-comparator decision deck at tt took 6.3 to 8.1 CPU s where the comparator of 45
-   devices took 9.1 to 9.6 (three runs each, in turn, on a shared machine), a ratio of about 0.7,
-   which puts the 30 comparators near 20 CPU s a simulated ns in the lane against 15.
-   Cause: 29 devices, 12 of them in the output, against about 23. The output needs buffers that
-   keep the held decision off xa and xb, and a static latch after them.
+   Symptom: run in turn with the deck of the 45-device comparator on a shared machine, the
+   30-comparator decision deck at tt took 0.70 of its CPU time with 29 devices and 0.57 to 0.60
+   with 27 (seven runs each, 3.9 to 6.1 against 6.9 to 10.2 CPU s), which puts the 30 comparators
+   near 17 CPU s a simulated ns in the lane against 15.
+   Cause: 27 devices against about 23. The output needs buffers that keep the held decision off
+   xa and xb, and a static latch after them.
    Fix: none yet. A latch of four devices whose pull-ups are supplied from ya and yb (25 devices)
    took 106 ps for 2 mV at ss_hot, since each rising output then pulls through two p-devices in
    series.

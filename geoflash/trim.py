@@ -650,7 +650,8 @@ def settle_deck_text(header, netlist, rows, vdd, cm, output, wire=1.0):
     vectors += " " + " ".join(f"v(ck{bank})" for bank in range(banks))
     text = "\n".join(lines)
     text = re.sub(r"^save .*$", f"save {vectors}", text, flags=re.M)
-    text = re.sub(r"^wrdata (\S+) .*$", lambda match: f"wrdata {match.group(1)} {vectors}", text, flags=re.M)
+    text = re.sub(r"^wrdata (\S+) .*$", lambda match: f"wrdata {match.group(1)} {vectors}", text,
+                  flags=re.M)
     return text.replace(".options klu", "\n".join(sources + ["", ".options klu"]), 1)
 
 

@@ -35,12 +35,12 @@ def test_settle_error_known_answer():
 
 
 def test_settle_error_falling_step_and_scale():
-    time, clock, stepped, reference = waves(0.035, 0.010)
     expected = 16 * 3e-3 * np.exp(-(9 * trim.CLOCK_PERIOD + LAG) / TAU)
-    assert trim.settle_error(time, clock, stepped, reference, 16, 3e-3, VDD) == pytest.approx(expected, rel=0.01)
-    time, clock, stepped, reference = waves(0.035, 0.010, tau=2 * TAU)
+    error = trim.settle_error(*waves(0.035, 0.010), 16, 3e-3, VDD)
+    assert error == pytest.approx(expected, rel=0.01)
     slower = 16 * 3e-3 * np.exp(-(9 * trim.CLOCK_PERIOD + LAG) / (2 * TAU))
-    assert trim.settle_error(time, clock, stepped, reference, 16, 3e-3, VDD) == pytest.approx(slower, rel=0.01)
+    error = trim.settle_error(*waves(0.035, 0.010, tau=2 * TAU), 16, 3e-3, VDD)
+    assert error == pytest.approx(slower, rel=0.01)
 
 
 def test_settle_error_garbled_input_fails():

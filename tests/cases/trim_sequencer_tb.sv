@@ -23,8 +23,8 @@ module trim_sequencer_tb;
   logic [15:0]  data, reg_rdata;
   logic [89:0]  trim_a, trim_b;
   logic [14:0]  cal_sel;
-  logic [1:0]   pi_quad;
-  logic [31:0]  pi_therm;
+  logic [1:0]   pi_sign, pi_signb;
+  logic [31:0]  pi_sel, pi_selb;
 
   rx_core dut (.*);
 

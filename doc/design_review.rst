@@ -121,9 +121,11 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - comparator offset row and lane codes not from the logic
      - In cal the ladder stays live and a one-hot cal_sel ties the hold nodes to tap pair k.
      - Benches ``ref_ladder`` (row ``ladder_cal_tap``), ``th_cal`` and ``sub_adc_cal``. The
-       comparator bench trims by the sequencer's own search (R20), but it still applies each
-       threshold through the comparator's inputs, not through the cal path (pending
-       ``trim_at_threshold``).
+       comparator bench trims by the sequencer's own search at each comparator's own threshold
+       (R20), applied at the comparator's inputs. The cal path adds to that threshold the
+       hold-node error against tap pair k, which bench ``sub_adc_cal`` measures with the 15
+       comparators clocked and kicking back (row ``sub_adc_cal_error``, at most 1 mV at every
+       corner). The two parts are measured apart, and no one deck trims through the cal path.
    * - R14
      - The ones count hides comparator k whenever an untrimmed neighbour is wrong.
      - bring-up, trimmed offset and margin rows
@@ -195,8 +197,9 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        ``tests/cases/trim_sequencer_tb.sv`` (run by ``tests/test_trim.py``) runs rx_core and the
        bench's search on 30 behavioural comparators whose trim nodes lag by 1.9 ns, with offsets of
        both signs placed where a vote one cycle early or late ends on another code and one beyond
-       each end of the range. Both give the same codes and end-of-range flags. The threshold still
-       comes through the comparator inputs (pending ``trim_at_threshold``).
+       each end of the range. Both give the same codes and end-of-range flags. The threshold is
+       applied at the comparator inputs, and the cal path's own error is row
+       ``sub_adc_cal_error`` (R13).
    * - R21
      - Five lane decks cost 5.7 times the tt rate with the fast corners' 1.5 ps step, so the first
        budget could not close.
@@ -248,8 +251,8 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        comparators (``tests/test_rtl.py``, trim of known thresholds with wrong neighbours). Bench
        ``ref_ladder`` prints the hold-node error against every tap pair in cal (row
        ``ladder_cal_tap``). The comparator bench trims by the sequencer's procedure at each
-       comparator's own threshold, still applied through the comparator inputs (pending
-       ``trim_at_threshold``).
+       comparator's own threshold, applied at the comparator inputs, and the cal path's error
+       against tap pair k is row ``sub_adc_cal_error`` (R13).
    * - S4
      - The calibration short races the comparators, so a trim search follows the data.
      - breaks bring-up with live data

@@ -326,45 +326,56 @@ def cosim_order(nodes):
     return ordered
 
 
-def search_wrapper(rows, bits, log):
-    """Top module of the offset search for `rows` comparators, in ports of 32 bits at most."""
-    def ports(direction, name, width):
-        sizes = [min(PORT_BITS, width - start) for start in range(0, width, PORT_BITS)]
+def wrapper_text(top, rows, width, body):
+    """Top module `top` of a search with `rows` decisions and a clock in, `width` bits out, in
+    ports of 32 bits at most; `body` holds the lines that use digital_in and digital_out."""
+    def ports(direction, name, bits):
+        sizes = [min(PORT_BITS, bits - start) for start in range(0, bits, PORT_BITS)]
         return ([f"  {direction} logic [{size - 1}:0] {name}{index}" for index, size in enumerate(sizes)],
                 [f"{name}{index}" for index in reversed(range(len(sizes)))])
 
     inputs, input_names = ports("input ", "in", rows + 1)
-    outputs, output_names = ports("output", "out", rows * bits)
+    outputs, output_names = ports("output", "out", width)
     return "\n".join([
         "`timescale 1ps/1ps", "",
-        "module offset_search_top (",
+        f"module {top} (",
         ",\n".join(inputs + outputs),
         ");", "",
         f"  logic [{rows}:0] digital_in;",
-        f"  logic [{rows * bits - 1}:0] digital_out;",
+        f"  logic [{width - 1}:0] digital_out;",
         f"  assign digital_in = {{{', '.join(input_names)}}};",
-        f"  assign {{{', '.join(output_names)}}} = digital_out;", "",
+        f"  assign {{{', '.join(output_names)}}} = digital_out;", ""] + body + ["", "endmodule", ""])
+
+
+def search_wrapper(rows, bits, log):
+    """Top module of the offset search for `rows` comparators."""
+    return wrapper_text("offset_search_top", rows, rows * bits, [
         f'  offset_search #(.ROWS({rows}), .BITS({bits}), .LOG("{log}")) search (',
         "    .sample(digital_in[0]),",
         f"    .high(digital_in[{rows}:1]),",
         "    .probe(digital_out)",
-        "  );", "",
-        "endmodule", ""])
+        "  );"])
+
+
+def compile_wrapper(workdir, tag, top, text, source):
+    """Compile a search wrapper with its module; returns the .vvp path."""
+    workdir = pathlib.Path(workdir)
+    wrapper = workdir / f"{tag}_search.sv"
+    target = workdir / f"{tag}.vvp"
+    wrapper.write_text(text)
+    if target.exists():
+        target.unlink()
+    run = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(target),
+                          str(wrapper), str(source)], capture_output=True, text=True)
+    if run.returncode != 0 or not target.exists():
+        raise TrimError(f"iverilog failed on {wrapper.name}:\n{run.stdout}{run.stderr}")
+    return target
 
 
 def build_search(workdir, tag, rows, bits):
     """Compile the offset search for one deck; returns the .vvp path."""
-    workdir = pathlib.Path(workdir)
-    wrapper = workdir / f"{tag}_search.sv"
-    target = workdir / f"{tag}.vvp"
-    wrapper.write_text(search_wrapper(rows, bits, f"{tag}.search"))
-    if target.exists():
-        target.unlink()
-    run = subprocess.run(["iverilog", "-g2012", "-s", "offset_search_top", "-o", str(target),
-                          str(wrapper), str(SEARCH_SOURCE)], capture_output=True, text=True)
-    if run.returncode != 0 or not target.exists():
-        raise TrimError(f"iverilog failed on {wrapper.name}:\n{run.stdout}{run.stderr}")
-    return target
+    return compile_wrapper(workdir, tag, "offset_search_top",
+                           search_wrapper(rows, bits, f"{tag}.search"), SEARCH_SOURCE)
 
 
 def simulate(workdir, header, netlist, rows, cm, tag, wire=1.0, cycles=None, clock_probe=False,
@@ -508,24 +519,9 @@ def read_trim_search(path, rows, rows_a):
 
 
 def trim_search_wrapper(rows, rows_a, log):
-    """Top module of the trim search for `rows` comparators, in ports of 32 bits at most."""
-    def ports(direction, name, width):
-        sizes = [min(PORT_BITS, width - start) for start in range(0, width, PORT_BITS)]
-        return ([f"  {direction} logic [{size - 1}:0] {name}{index}" for index, size in enumerate(sizes)],
-                [f"{name}{index}" for index in reversed(range(len(sizes)))])
-
-    inputs, input_names = ports("input ", "in", rows + 1)
-    outputs, output_names = ports("output", "out", rows * BITS)
-    return "\n".join([
-        "`timescale 1ps/1ps", "",
-        "module trim_search_top (",
-        ",\n".join(inputs + outputs),
-        ");", "",
-        f"  logic [{rows}:0] digital_in;",
-        f"  logic [{rows * BITS - 1}:0] digital_out;",
-        f"  logic [{rows * BITS - 1}:0] trim;",
-        f"  assign digital_in = {{{', '.join(input_names)}}};",
-        f"  assign {{{', '.join(output_names)}}} = digital_out;", "",
+    """Top module of the trim search for `rows` comparators."""
+    return wrapper_text("trim_search_top", rows, rows * BITS, [
+        f"  logic [{rows * BITS - 1}:0] trim;", "",
         "  // the top bridge of every row swaps its levels, so the operating point, which",
         "  // d_cosim starts with every output low, holds the reset code 32",
         f"  assign digital_out = trim ^ {{{rows}{{6'b100000}}}};", "",
@@ -533,23 +529,13 @@ def trim_search_wrapper(rows, rows_a, log):
         "    .clk_adc(digital_in[0]),",
         f"    .high(digital_in[{rows}:1]),",
         "    .trim(trim)",
-        "  );", "",
-        "endmodule", ""])
+        "  );"])
 
 
 def build_trim_search(workdir, tag, rows, rows_a):
     """Compile the trim search for one deck; returns the .vvp path."""
-    workdir = pathlib.Path(workdir)
-    wrapper = workdir / f"{tag}_search.sv"
-    target = workdir / f"{tag}.vvp"
-    wrapper.write_text(trim_search_wrapper(rows, rows_a, f"{tag}.search"))
-    if target.exists():
-        target.unlink()
-    run = subprocess.run(["iverilog", "-g2012", "-s", "trim_search_top", "-o", str(target),
-                          str(wrapper), str(TRIM_SOURCE)], capture_output=True, text=True)
-    if run.returncode != 0 or not target.exists():
-        raise TrimError(f"iverilog failed on {wrapper.name}:\n{run.stdout}{run.stderr}")
-    return target
+    return compile_wrapper(workdir, tag, "trim_search_top",
+                           trim_search_wrapper(rows, rows_a, f"{tag}.search"), TRIM_SOURCE)
 
 
 def trim_search_lines(count, sequencer):

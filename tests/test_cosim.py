@@ -227,7 +227,6 @@ def cosim_deck(vvp, stream, stop):
     return "\n".join(lines) + "\n"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_cosim_deck_proves_port_and_bank_order(tmp_path):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     vvp = cosim.build(tmp_path)

@@ -308,17 +308,23 @@ def test_interpolator_controls_match_the_python_mapping(tmp_path):
         assert levels == clocks.code_controls(code), f"code {code}"
 
 
-def test_controls_comparison_catches_swapped_signs(tmp_path):
+def broken_core(tmp_path, line, replacement):
+    """The RTL copied with one line of rx_core replaced; returns the sources."""
     broken = tmp_path / "rtl"
     broken.mkdir()
     for source in RTL:
         shutil.copy(source, broken / source.name)
     core = broken / "rx_core.sv"
     text = core.read_text()
-    line = "      pi_sign  <= {pi_code[6], pi_code[6] ^ pi_code[5]};\n"
     assert line in text
-    core.write_text(text.replace(line, "      pi_sign  <= {pi_code[6] ^ pi_code[5], pi_code[6]};\n"))
-    wrong = [code for code, levels in swept_controls(tmp_path, sorted(broken.glob("*.sv")))
+    core.write_text(text.replace(line, replacement))
+    return sorted(broken.glob("*.sv"))
+
+
+def test_controls_comparison_catches_swapped_signs(tmp_path):
+    broken = broken_core(tmp_path, "      pi_sign  <= {pi_code[6], pi_code[6] ^ pi_code[5]};\n",
+                         "      pi_sign  <= {pi_code[6] ^ pi_code[5], pi_code[6]};\n")
+    wrong = [code for code, levels in swept_controls(tmp_path, broken)
              if levels != clocks.code_controls(code)]
     # the signs differ in quadrants 1 and 3 only
     assert wrong == list(range(32, 64)) + list(range(96, 128))
@@ -336,18 +342,9 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 
 def test_reset_bench_catches_a_missing_reset(tmp_path):
-    broken = tmp_path / "rtl"
-    broken.mkdir()
-    for source in RTL:
-        shutil.copy(source, broken / source.name)
-    core = broken / "rx_core.sv"
-    text = core.read_text()
-    assert "      pi_sel   <= '0;\n" in text
-    core.write_text(text.replace("      pi_sel   <= '0;\n", ""))
-    assert run_reset(tmp_path, sorted(broken.glob("*.sv"))) >= 1
+    assert run_reset(tmp_path, broken_core(tmp_path, "      pi_sel   <= '0;\n", "")) >= 1
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not installed")
 def test_synthesis_infers_no_latch(tmp_path):
     sources = " ".join(str(s) for s in RTL)
     script = (

@@ -24,6 +24,10 @@ CODES = decks.PI_CODES
 # A top up to about six codes from the middle code is found; beyond, the scan fails
 SCAN_STEP = 4
 SCAN_COUNT = 5
+# the Mueller-Muller detector on 4-bit raw codes is zero over a band of about five codes, so the
+# lane's code can sit six codes from the widest eye (ff_hot with the 27-device comparator). The
+# scan is therefore centred on the model's widest code within this reach of the lane's code
+CENTRE_REACH = 16
 
 # the transmitter starts from rest with a step to its -1 level, and the first code is held
 # once that step has passed the channel and the duty loop of the clock driver has settled.
@@ -339,6 +343,19 @@ def widest(codes, eyes, reach=2):
     return float(vertex)
 
 
+def centre(params, code, reach=CENTRE_REACH):
+    """The model's widest code within `reach` codes of `code`, in 0 to 127, on a scan of every
+    code; it must not be an end of that scan."""
+    codes = [int(code) + offset for offset in range(-reach, reach + 1)]
+    scan = plan(params, codes)
+    eyes = scan_eyes(scan, [model_values(params, scan["bits"], times) for times in scan["instants"]])
+    top = int(np.argmax(eyes))
+    if top in (0, len(codes) - 1):
+        raise PhaseScanError(f"the model's widest eye near code {code} is at code {codes[top]}, "
+                             f"{reach} codes away")
+    return codes[top] % CODES
+
+
 def model_values(params, bits, times):
     """The model's held values of the scan's bits at `times`, its transmitter at TX_START."""
     own = dict(params, tx_start=TX_START)
@@ -371,7 +388,7 @@ def run(workdir, header, netlist, vdd, wire, params, code):
         params = model.check_params(params)
     except model.ModelError as error:
         raise PhaseScanError(f"model parameters: {error}") from None
-    codes = scan_codes(code)
+    codes = scan_codes(centre(params, code))
     scan = plan(params, codes)
 
     # model

@@ -354,3 +354,21 @@ def test_report_prints_one_figure_a_line():
     assert "code_scan_distance = 1.25" in lines
     assert "code_scan_eye_lane_mv_1 = 120.00" in lines
     assert all(len(line.split(" = ")) == 2 and " " not in line.split(" = ")[1] for line in lines)
+
+
+def test_centre_finds_the_model_top_from_either_side():
+    params = tt_params()
+    top, _ = model_top(params)
+    found = phase_scan.centre(params, 27)
+    assert abs(found - top) <= 1
+    assert phase_scan.centre(params, found - 6) == found
+    assert phase_scan.centre(params, found + 6) == found
+
+
+def test_centre_refuses_a_top_beyond_its_reach():
+    params = tt_params()
+    found = phase_scan.centre(params, 27)
+    with pytest.raises(phase_scan.PhaseScanError):
+        phase_scan.centre(params, found - 10, reach=4)
+    with pytest.raises(phase_scan.PhaseScanError):
+        phase_scan.centre(params, found + 10, reach=4)

@@ -46,6 +46,12 @@ OUTPUTS = (
     + [f"cal_sel{k}" for k in range(15)]
 )
 
+# bridged with swapped levels, and inverted in the wrapper to match: d_cosim holds every output
+# low in the operating point, which with all selects and signs low leaves every interpolator cell
+# off and both pass devices of each phase on, and at ff_cold that operating point did not
+# converge. With these inverted it is code 0
+INVERTED = frozenset(["pi_signb0", "pi_signb1"] + [f"pi_selb{j}" for j in range(clocks.CELLS)])
+
 PORT_BITS = 32
 BRIDGE_DELAY = 1e-12
 COSIM_DELAY = 3e-12
@@ -119,14 +125,23 @@ def deck_lines(vvp, nodes=None, instance="core"):
     )
 
     for group, start in enumerate(range(0, len(OUTPUTS), PORT_BITS)):
-        span = slice(start, start + PORT_BITS)
-        lines.append(f"a{instance}_out{group} [")
-        lines += _vector(digital_out[span]) + ["+ ] ["] + _vector(analog_out[span])
-        lines.append(f"+ ] {instance}_dac")
+        for suffix, inverted in (("", False), ("n", True)):
+            chosen = [j for j in range(start, min(start + PORT_BITS, len(OUTPUTS)))
+                      if (OUTPUTS[j] in INVERTED) == inverted]
+            if not chosen:
+                continue
+            lines.append(f"a{instance}_out{group}{suffix} [")
+            lines += _vector([digital_out[j] for j in chosen]) + ["+ ] ["]
+            lines += _vector([analog_out[j] for j in chosen])
+            lines.append(f"+ ] {instance}_dac{suffix}")
     # an unknown output reads as 0, so the sub-ADC clocks stay gated through the first
     # operating point; with both banks' comparators evaluating it often fails to converge
     lines.append(
         f".model {instance}_dac dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 "
+        f"t_rise={EDGE:g} t_fall={EDGE:g})"
+    )
+    lines.append(
+        f".model {instance}_dacn dac_bridge(out_low={{vdd}} out_high=0 out_undef={{vdd}} "
         f"t_rise={EDGE:g} t_fall={EDGE:g})"
     )
     return lines

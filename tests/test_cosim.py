@@ -184,6 +184,27 @@ def test_deck_lines_order_and_names(tmp_path):
     assert " ck " in text and " bit0 " in text and " clk_adc " not in text
 
 
+def test_deck_lines_bridge_the_complements_with_swapped_levels(tmp_path):
+    lines = cosim.deck_lines(tmp_path / "rx.vvp")
+    text = "\n".join(lines)
+    assert ".model core_dacn dac_bridge(out_low={vdd} out_high=0" in text
+    assert ".model core_dac dac_bridge(out_low=0 out_high={vdd}" in text
+    bridged = {}
+    for block in text.split("\nacore_out")[1:]:
+        head, _, rest = block.partition("[")
+        names = rest.replace("+", " ").replace("[", " ").replace("]", " ").split()
+        model = names[-1]
+        for name in names:
+            if name.startswith("core_o_"):
+                bridged.setdefault(name[len("core_o_"):], []).append(model)
+    assert sorted(bridged) == sorted(cosim.OUTPUTS)
+    assert all(len(models) == 1 for models in bridged.values())
+    assert bridged["pi_selb7"] == ["core_dacn"] and bridged["pi_signb1"] == ["core_dacn"]
+    assert bridged["pi_sel7"] == ["core_dac"] and bridged["pi_sign1"] == ["core_dac"]
+    assert bridged["trim_a0"] == ["core_dac"]
+    assert {name for name, models in bridged.items() if models == ["core_dacn"]} == cosim.INVERTED
+
+
 def test_deck_lines_rejects_unknown_node():
     with pytest.raises(ValueError):
         cosim.deck_lines("rx.vvp", nodes={"clk": "ck"})

@@ -113,8 +113,13 @@ module rx_core_cosim #(
 
   assign preset_phase = {preset_selb, preset_sel, preset_signb, preset_sign};
 
+  // the complements leave inverted, since their bridges swap levels (geoflash.cosim.INVERTED)
+  logic [67:0] phase_out;
+  assign phase_out = (preset ? preset_phase : {pi_selb, pi_sel, pi_signb, pi_sign})
+                     ^ {32'hffff_ffff, 32'h0, 2'b11, 2'b00};
+
   assign digital_out = {cal_sel, link_up, clk_word, data_valid, data, clk_en_b, clk_en_a,
-                        preset ? preset_phase : {pi_selb, pi_sel, pi_signb, pi_sign}, cal_en,
+                        phase_out, cal_en,
                         preset ? preset_trim_b : trim_b, preset ? preset_trim_a : trim_a};
 
   // captures.txt records the comparator outputs at every clk_adc edge and every change of

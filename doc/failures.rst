@@ -612,3 +612,23 @@ Comparator over its simulation budget
    Fix: none yet. A latch of four devices whose pull-ups are supplied from ya and yb (25 devices)
    took 106 ps for 2 mV at ss_hot, since each rising output then pulls through two p-devices in
    series.
+
+Lane operating point with every interpolator control low
+   Symptom: with the hand-written interpolator, the lane deck at ff_cold stopped in its operating
+   point (gmin and source stepping failed, time step too small at the first time point). With
+   the initial conditions of the trim ladders or of the duty loop left out it converged, and with
+   the duty loop started at 0.36 or 0.38 V in place of 0.366 V too, so the point was marginal.
+   Cause: d_cosim holds every output low in the operating point. With all selects and their
+   complements low, every cell of the interpolator is off and both pass devices of each phase
+   conduct, which leaves the cell sources floating.
+   Fix: the complements leave the co-simulation wrapper inverted and are bridged with swapped
+   levels, so the operating point holds code 0, as it did before the decode moved into rx_core.
+
+Phase scan at an end of its codes at ff_hot
+   Symptom: with the 27-device comparator and the hand-written interpolator, the lane at ff_hot
+   stopped with the model's widest eye at code 34, the end of a scan centred on the lane's code 42.
+   Cause: the Mueller-Muller detector on 4-bit raw codes is zero over a band of about five codes,
+   and the new trims put the lock six codes late of the model's widest eye (code 36).
+   Fix: the scan is centred on the model's widest code within 16 codes of the lane's code, found
+   from the model's held values at every code. The lane's distance from the widest eye stays in
+   its margin.

@@ -734,7 +734,10 @@ def run_wrapper(workdir, codes, stream):
     for line in lines[:-1]:
         _, time_ps, value = line.split()
         word = int(value, 16)
-        samples.append({"time_ps": int(time_ps), **{name: (word >> j) & 1 for j, name in enumerate(cosim.OUTPUTS)}})
+        # the complements leave the wrapper inverted, since their bridges swap levels
+        samples.append({"time_ps": int(time_ps),
+                        **{name: (word >> j) & 1 ^ (name in cosim.INVERTED)
+                           for j, name in enumerate(cosim.OUTPUTS)}})
     return samples, cosim.read_words(workdir / "words.txt")
 
 

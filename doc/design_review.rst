@@ -44,7 +44,10 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - breaks comparator offset and trim-range rows
      - Trim from a replica of the input pair, reach of at least 80 mV at the weakest corner, step of
        at most 4 mV at the strongest.
-     - Bench ``comparator`` over the 30 lane seeds at every corner (reach on each side, step).
+     - Bench ``comparator`` over the 30 lane seeds at every corner (reach on each side, step): in
+       the CI run of f97a9ff the shorter side reaches 81 mV at ss_hot and ss_cold and 87 to 93 mV
+       at the others, with a mean step of 3.62 to 3.81 mV. The steps over codes 0 to 32 reach
+       4.22 mV at the fast corners and ss_cold (pending ``comparator_trim_step``).
    * - R4
      - A PMOS-input CTLE at 0.2 V common mode leaves its tail in triode on long runs at ss_cold.
      - risk to margin and model rows
@@ -62,15 +65,21 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        code (bench ``interpolator`` prints its figures), the pulse deck gives the delay from the
        pad to the T/H input, and the model bench and the lane measure both at every code and corner
        (``geoflash.blocks``). The lane's phase scan (R18) holds the transistor track-and-holds at
-       five codes around the lane's code and finds the widest eye against the model's held values
-       at the same codes (row ``phase_scan``, 0.69, 2.35, 0.56, 2.12 and 1.14 codes apart at tt, ss_hot, ss_cold, ff_hot and
-       ff_cold in the CI run of fd7874b, limit 4). The waveform scan of the CI run of 511adf4 had
+       five codes around the model's widest code within 16 codes of the lane's, and finds the
+       widest eye against the model's held values at the same codes (row ``phase_scan``, 0.80,
+       1.67, 0.63, 1.88 and 0.24 codes apart at tt, ss_hot, ss_cold, ff_hot and ff_cold in the CI
+       run of f97a9ff, limit 4). The waveform scan of the CI run of 511adf4 had
        missed at ss_cold (6 codes) and is gone.
    * - R6
      - Interpolator steps are uneven when the I and Q edges are shorter than the phase spacing.
      - breaks the step row at ff
-     - I and Q shaped into near sines, cells kept linear.
-     - Bench ``interpolator`` over all 128 codes and the wrap at every corner.
+     - I and Q shaped into near sines, cells kept linear. The interpolator is written by hand
+       around one unit cell of 7 devices, and rx_core drives each cell's select and the phase signs
+       with their complements from flip-flops.
+     - Bench ``interpolator`` over all 128 codes and the wrap at every corner: largest step 2.13
+       to 2.67 ps, smallest 0.81 to 1.53 ps, span 248.1 to 248.9 ps and duty 49.5 to 50.5 % in the
+       CI run of f97a9ff. ``tests/test_rtl.py`` checks rx_core's controls against
+       ``geoflash.clocks.code_controls`` for all 128 codes.
    * - R7
      - Long runs through a -3 dB CTLE reach 40 to 50 % over full scale.
      - risk to margin and model rows
@@ -151,8 +160,9 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - One R-2R ladder of 150 and 300 kohm on the side-a replica gate and a divider at midscale on
        the side-b one, 3.25 Mohm a comparator, with no trim-bit inverters.
      - ``tests/test_lane.py`` fails any comparator resistor of 1 Mohm or more and checks the
-       ladder's levels. Rows ``comparator_offset`` and ``comparator_trim_range`` at every corner on
-       the schematic of commit 21363de, 81 mV at least on the shorter side (:doc:`datasheet`).
+       ladder's levels. Rows ``comparator_offset`` (3.5 mV at every corner) and
+       ``comparator_trim_range`` (81 mV at least on the shorter side) in the CI run of f97a9ff
+       (:doc:`datasheet`).
    * - R17
      - CI spends its CPU on what it simulates: lane decks of 46 ns for 32 ns of counted bits, an
        aperture scan of 2.5 periods a code three times a corner, and offset searches that rerun a
@@ -165,8 +175,10 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        planted mismatch on two comparators back within one step, both signs). The aperture and
        interpolator decks hold a code 1.5 to 2 crossings, boundary codes longer, and print their
        settling (``code_settle_ps``, ``boundary_settle_ps``). The lane deck runs at most 36 ns.
-       CI's CPU by bench is in the README, from the CI run of fd7874b: 418 CPU minutes against 180
-       (pending ``ci_cost``).
+       With the comparator of 27 devices and the interpolator written by hand, the block-group
+       decks at tt print 3.69 CPU s a simulated ns for the 30 comparators and 1.12 for the
+       interpolator and clock driver, against budgets of 15 and 6. CI's CPU by bench is in the
+       README, from the CI run of f97a9ff: 65 CPU minutes against 180, 839 s of wall time.
    * - R18
      - The R5 scan samples the lane's own waveform at the instants of other codes, so its miss at
        ss_cold cannot be told from the method's error.
@@ -205,7 +217,9 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        budget could not close.
      - the 180-minute aim could not close
      - The budget is repriced with the corner mix.
-     - The README's CPU table from the CI run of fd7874b, line by line against the budget.
+     - The README's CPU table from the CI run of f97a9ff, line by line against the budget: every
+       line within it but the comparator bench's, 14.8 against 12 CPU minutes (pending
+       ``comparator_bench_cpu``).
    * - R22
      - A deck that ends at the capture of the last counted sample leaves that bit's pre-cursor tap
        to the flush.
@@ -224,8 +238,9 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - Row ``comparator_trim_settle``: the comparator bench steps every comparator's trim bits by
        16 codes, clocked, and reads the replica gates against a copy held at the final code one
        evaluation ahead of the vote (``geoflash.trim.trim_settling``, known answers in
-       ``tests/test_trim_settle.py``), 0.034 mV at most over the corners of commit 21363de.
-       ``geoflash.lane.trim_conditions`` writes the initial conditions from the ladder.
+       ``tests/test_trim_settle.py``), 0.034 mV at most over the corners in the CI run of
+       f97a9ff. ``geoflash.lane.trim_conditions`` writes the initial conditions from the ladder,
+       and the lane rows are met at every corner there with decks of 35.8 to 36.0 ns.
    * - S1
      - A stuck-at-zero receiver makes the self-synchronising PRBS7 checker predict zeros and count
        no errors.

@@ -46,9 +46,9 @@ Parameters
 
 ``geoflash.blocks.measure`` runs short transistor decks at the corner and returns the parameter
 file's contents. Its decks run three at a time. The CPU below is that of the CI run of commit
-fd7874b at tt (548 CPU s in all, 538 to 638 s at the other corners); in the CI run of 4a08962, with
-the deck-per-step offset search and 2.5 periods a code in the aperture deck, the decks took 793 CPU
-s at tt.
+f97a9ff at tt (56 CPU s in all, 52 to 68 s at the other corners), with the comparator of 27 devices
+and the interpolator written by hand; in the CI run of fd7874b, with the first-cut blocks, the
+decks took 548 CPU s at tt.
 
 .. list-table::
    :header-rows: 1
@@ -61,28 +61,28 @@ s at tt.
      - transmitter, channel, termination, CTLE and both clocked track-and-holds, 96 bits of PRBS7
        fitted on a 1 ps grid, with the lane's mismatch of the CTLE pair and both track-and-hold
        switches
-     - 37 s
+     - 4.9 s
    * - aperture delay of A and B at every code
      - interpolator, clock driver and both track-and-holds with their comparator clock loads,
        every fourth code timed where the switch gate falls through the hold node plus Vth, the
        codes between taken on a line
-     - 286 s
+     - 26 s
    * - comparator offsets at trim codes 0, 32 and 63
      - the 30 comparators with the lane's mismatch seeds at their own thresholds, 90 rows in two
        decks of 45, each row stepped every clock cycle by its own decisions in a successive
        approximation of seven steps (1.25 mV) that a d_cosim state machine runs inside the
        transient
-     - 216 s
+     - 24 s
    * - ladder thresholds
      - operating point of both ladders
      - 0 s
    * - clip curve
      - a slow ramp of the pad differential through termination, CTLE and a tracking T/H. A DC
        sweep was not used, because every point needed gmin and source stepping at -40 C
-     - 10 s
+     - 1.2 s
    * - noise at the hold node
      - ``.noise`` of the front end to 50 GHz, plus kT/C of the hold capacitance
-     - 0.3 s
+     - 0.2 s
    * - jitter
      - none: 0.3 ps rms is assumed
      -
@@ -181,7 +181,7 @@ lane's word clock may start a clk_adc cycle after the model's. The lane prints:
        clip curve
    * - ``code_scan_distance``
      - the scan of R5 (``geoflash.phase_scan``, a deck of its own beside the lane deck): five codes
-       four apart around the lane's code, each holding two isolated single-bit pulses, one with
+       four apart around the model's widest code within 16 codes of the lane's, each holding two isolated single-bit pulses, one with
        its main cursor on each track-and-hold, sampled by the transistor track-and-holds clocked
        through the real interpolator and clock driver, and by the model at its aperture instants.
        A code's eye is the main cursor less its pre- and post-cursor, mean of both sub-ADCs, and
@@ -189,8 +189,8 @@ lane's word clock may start a clk_adc cycle after the model's. The lane prints:
        places of the widest. The figure is the distance of the two tops in codes (row
        ``phase_scan``)
 
-Results (bench ``lane`` in the CI run of commit fd7874b; schematic against model). The lane's
-interpolator codes were 27, 9, 16, 41 and 109.
+Results (bench ``lane`` in the CI run of commit f97a9ff; schematic against model). The lane's
+interpolator codes were 27, 10, 15, 42 and 110.
 
 .. list-table::
    :header-rows: 1
@@ -204,44 +204,44 @@ interpolator codes were 27, 9, 16, 41 and 109.
      - ff_cold
    * - lane margin, mV
      - 65.31
-     - 65.47
-     - 84.06
-     - 36.88
-     - 53.13
+     - 62.66
+     - 87.66
+     - 37.19
+     - 55.16
    * - model margin on the same bits, mV
-     - 63.44
-     - 66.41
-     - 82.81
-     - 40.78
-     - 49.69
+     - 64.69
+     - 69.84
+     - 85.16
+     - 40.94
+     - 50.47
    * - model_error_pct (limit 20)
-     - 2.87
-     - 1.43
-     - 1.49
-     - 10.59
-     - 6.47
+     - 0.96
+     - 11.47
+     - 2.85
+     - 10.08
+     - 8.50
    * - codes differing, of 255 or 256 (largest step)
-     - 57 (1)
-     - 48 (1)
-     - 145 (1)
-     - 33 (1)
-     - 87 (1)
+     - 98 (1)
+     - 58 (1)
+     - 181 (2)
+     - 51 (1)
+     - 133 (2)
    * - eye at the T/H input, lane / model, mV
-     - 139.8 / 137.8
-     - 143.2 / 138.4
-     - 165.6 / 168.0
-     - 84.5 / 86.6
-     - 101.8 / 103.7
+     - 140.9 / 137.9
+     - 142.1 / 138.4
+     - 170.4 / 166.5
+     - 82.6 / 84.8
+     - 99.8 / 101.8
    * - widest code of the phase scan, transistors / model (distance, limit 4)
-     - 28.34 / 27.65 (0.69)
-     - 11.58 / 9.23 (2.35)
-     - 16.27 / 16.83 (0.56)
-     - 37.73 / 35.61 (2.12)
-     - 105.42 / 104.28 (1.14)
+     - 28.88 / 28.08 (0.80)
+     - 11.59 / 9.92 (1.67)
+     - 16.74 / 17.37 (0.63)
+     - 37.58 / 35.70 (1.88)
+     - 104.91 / 104.67 (0.24)
 
 A worst-bit margin read from codes moves in steps of up to 20 mV when one code flips (a code is
-two levels, 128 logic units of the main tap, 20 mV), which is why ff_hot stands at 10.6 % with the
-eyes 2 mV apart. The phase scan replaced a scan of the lane's own waveform at every code's instants,
+two levels, 128 logic units of the main tap, 20 mV), which is why ss_hot and ff_hot stand at 11.5 and
+10.1 % with the eyes 2 to 4 mV apart. The phase scan replaced a scan of the lane's own waveform at every code's instants,
 which in the CI run of 511adf4 put the widest eyes 1, 2, 6, 1 and 0 codes apart: that waveform
 carried the kicks of the lane's track-and-holds at its one code, so its miss at ss_cold (6 codes)
 could not be told from the method's own error. In a run of the same scan deck at tt outside CI,

@@ -25,7 +25,7 @@ comparator at its own threshold through the calibration path (see doc/registers.
 
 All figures come from the schematic (ASAP7 SPICE netlists with estimated wire loads, no layout) or
 from the model with parameters measured on the schematic, and were printed by the benches that
-`signoff` ran in the CI run of commit fd7874b (`.ci/run` in a fresh clone with an empty HOME, 619
+`signoff` ran in the CI run of commit f97a9ff (`.ci/run` in a fresh clone with an empty HOME, 651
 tests passed, last line `SIGNOFF OPEN`, every binding row met and only the flow rows open). The
 lane figures are from the `lane` bench at each corner, the block figures from the benches named in
 the first column.
@@ -34,34 +34,35 @@ the first column.
 |---|---|---|---|---|---|---|
 | PRBS7 errors, pad to word (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | >= 254 | 255 | 255 | 255 | 255 | 256 |
-| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 65.3 | 65.5 | 84.1 | 36.9 | 53.1 |
-| Model against lane, worst-bit margin on the same bits (lane), % | <= 20 | 2.87 | 1.43 | 1.49 | 10.59 | 6.47 |
-| Widest eye of the held values, transistors against model (lane), codes | <= 4 (project) | 0.69 | 2.35 | 0.56 | 2.12 | 1.14 |
-| Energy, front end and clock path (lane), pJ/bit | <= 1.5 (stretch, tt) | 0.545 | - | - | - | - |
+| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 65.3 | 62.7 | 87.7 | 37.2 | 55.2 |
+| Model against lane, worst-bit margin on the same bits (lane), % | <= 20 | 0.96 | 11.47 | 2.85 | 10.08 | 8.50 |
+| Widest eye of the held values, transistors against model (lane), codes | <= 4 (project) | 0.80 | 1.67 | 0.63 | 1.88 | 0.24 |
+| Energy, front end and clock path (lane), pJ/bit | <= 1.5 (stretch, tt) | 0.570 | - | - | - | - |
 | Differential return loss to 4 GHz (input), dB | >= 12 | 16.22 | 14.57 | 14.56 | 15.99 | 16.00 |
-| Comparator offset after trim, worst of 30 (comparator), mV | <= 8 | 2.5 | 3.5 | 2.5 | 3.5 | 3.5 |
-| Comparator trim reach, shorter side, worst of 30 (comparator), mV | >= 45 | 87 | 87 | 87 | 93 | 93 |
+| Comparator offset after trim, worst of 30 (comparator), mV | <= 8 | 3.5 | 3.5 | 3.5 | 3.5 | 3.5 |
+| Comparator trim reach, shorter side, worst of 30 (comparator), mV | >= 45 | 87 | 81 | 81 | 87 | 93 |
 | Comparator offset before trim, worst of 30 (comparator), mV | reported | 35 | 35 | 35 | 35 | 35 |
-| Largest interpolator step (interpolator), ps | <= 4 | 2.26 | 2.67 | 2.58 | 2.13 | 2.29 |
-| Smallest interpolator step (interpolator), ps | >= 0.1 | 0.58 | 0.20 | 0.69 | 1.44 | 0.66 |
-| Interpolator span, code 0 to 127 (interpolator), ps | 246 to 250 | 248.5 | 249.1 | 249.0 | 248.0 | 248.4 |
-| Duty cycle of ck_a, worst code (interpolator), % | 45 to 55 (project) | 49.4 | 49.0 | 49.4 | 50.7 | 49.5 |
-| Duty cycle of ck_b, worst code (interpolator), % | 45 to 55 (project) | 49.4 | 49.0 | 49.4 | 50.7 | 49.5 |
+| Comparator threshold left by a 16-code trim step at the first voted decision, worst of 30 (comparator), mV | <= 0.5 (project) | 0.003 | 0.033 | 0.034 | 0.000 | 0.000 |
+| Largest interpolator step (interpolator), ps | <= 4 | 2.24 | 2.67 | 2.60 | 2.13 | 2.26 |
+| Smallest interpolator step (interpolator), ps | >= 0.1 | 1.30 | 0.81 | 0.97 | 1.44 | 1.53 |
+| Interpolator span, code 0 to 127 (interpolator), ps | 246 to 250 | 248.5 | 248.9 | 248.9 | 248.1 | 248.4 |
+| Duty cycle of ck_a, worst code (interpolator), % | 45 to 55 (project) | 50.1 | 49.5 | 49.6 | 50.5 | 50.1 |
+| Duty cycle of ck_b, worst code (interpolator), % | 45 to 55 (project) | 50.1 | 49.5 | 49.6 | 50.5 | 50.1 |
 | T/H break-before-make at 45 % duty (track_hold), ps | >= 1 (project) | 15.4 | 16.7 | 16.2 | 14.8 | 14.7 |
 | T/H break-before-make at 55 % duty (track_hold), ps | >= 1 (project) | 6.8 | 9.5 | 8.1 | 5.7 | 5.0 |
 | T/H settling error at 45 % duty (track_hold), mV | <= 2 (project) | 0.33 | 1.52 | 0.96 | 0.12 | 0.07 |
 | Hold nodes against tap pair k in cal, all k (ref_ladder), mV | <= 0.5 (project) | 0.001 | 0.024 | 0.000 | 0.031 | 0.000 |
-| Sub-ADC in cal with PRBS7, worst of k = 0, 7, 14 (sub_adc_cal), mV | <= 1 (project) | 0.15 | 0.55 | 0.42 | 0.11 | 0.16 |
+| Sub-ADC in cal with PRBS7, worst of k = 0, 7, 14 (sub_adc_cal), mV | <= 1 (project) | 0.20 | 0.60 | 0.45 | 0.03 | 0.10 |
 | CTLE pole with doubled wire load (ctle_ac), GHz | >= 6 | 8.07 | 6.42 | 6.53 | 10.10 | 10.22 |
 | CTLE long-run output (ctle_step), mV | <= 150 | 95.6 | 84.0 | 111.2 | 73.5 | 101.5 |
 | CTLE least tail Vsd, inputs swept by 150 mV (ctle_dc), mV | >= 80 | 187 | 183 | 136 | 241 | 194 |
-| Bring-up, worst of 0 and +-100 ppm (model), us | <= 100 | 4.91 | 7.46 | 9.00 | 4.39 | 4.91 |
+| Bring-up, worst of 0 and +-100 ppm (model), us | <= 100 | 3.88 | 7.47 | 9.51 | 4.39 | 3.88 |
 | Wake from idle, worst of six (model), us | <= 2 | 0.017 | 0.017 | 0.017 | 0.017 | 0.017 |
 | Errors after lock at +-100 ppm (model) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits checked after lock, each of +-100 ppm (model) | >= 100 000 | 105 616 | 105 616 | 105 616 | 105 616 | 105 616 |
-| Vertical margin, worst bit, with noise (model), mV | reported (stretch) | 55.00 | 60.47 | 74.69 | 36.56 | 44.84 |
-| Estimated margin at 1e-12 (model), mV | >= 10 (stretch) | 58.09 | 54.49 | 73.13 | 31.84 | 37.56 |
-| Vertical margin from the budget, mV | reported (stretch) | 50.06 | 43.00 | 58.46 | 22.52 | 30.17 |
+| Vertical margin, worst bit, with noise (model), mV | reported (stretch) | 55.00 | 60.47 | 76.41 | 35.31 | 44.84 |
+| Estimated margin at 1e-12 (model), mV | >= 10 (stretch) | 54.48 | 56.83 | 74.52 | 22.17 | 38.21 |
+| Vertical margin from the budget, mV | reported (stretch) | 50.04 | 44.23 | 59.33 | 20.15 | 31.38 |
 | Failed checks of the logic bench (logic, tt only) | 0 | 0 | - | - | - | - |
 | Outputs unknown after reset (logic, tt only) | 0 | 0 | - | - | - | - |
 
@@ -73,11 +74,14 @@ logic bench also prints three listed misses that it does not count (doc/model.rs
 
 The lane counts errors against the transmitted PRBS7 after one alignment, over 16 words (255 or 256
 bits, since the first word may start one sample before the first whose pulse span has been sent),
-which proves no low error rate. The energy at tt is 2.75 mW from the supply and 1.61 mW into the
-interpolator's input terminations from the bench clocks. The comparator figures are read to 0.5 mV
+which proves no low error rate. The energy at tt is 2.95 mW from the supply and 1.61 mW into the
+interpolator's input terminations from the bench clocks. It leaves out the 78 uW that the comparator
+trim ladders draw from rx_core's trim outputs at tt (calculated from the ladders), which belongs to
+the logic's outputs. The comparator figures are read to 0.5 mV
 (trimmed) and 1 mV (raw) by successive approximations that run inside one transient. The trims
 that the comparator bench measures come from the sequencer's own search, run on its 30 comparators
-in one transient with the trial timing and votes of the logic.
+at their own thresholds in one transient with the trial timing and votes of the logic; the
+calibration path's own error against tap pair k is the sub_adc_cal row.
 
 The real-number model around rx_core, its block parameters, the budget and the logic bench, with
 their results at each corner, are described in doc/model.rst. The shortest bench of every block was
@@ -96,42 +100,38 @@ captured (35.8 to 36.0 ns). rx_core is then replayed from reset in Icarus on the
 recorded at the co-simulation's clk_adc edges, with unknown inputs after the last one. The model is
 replayed open loop on the same bits with the same codes and no noise, and the lane prints the
 difference of the worst-bit margins in percent of its own. Beside the deck, the phase scan of R5
-holds the transistor track-and-holds at five codes around the lane's code and puts the widest eye
-of their held values 0.69, 2.35, 0.56, 2.12 and 1.14 codes from the model's (tt, ss_hot, ss_cold,
-ff_hot, ff_cold; doc/model.rst).
+holds the transistor track-and-holds at five codes around the model's widest code (found within 16
+codes of the lane's) and puts the widest eye of their held values 0.80, 1.67, 0.63, 1.88 and 0.24
+codes from the model's (tt, ss_hot, ss_cold, ff_hot, ff_cold; doc/model.rst).
 
 ## CI cost
 
-The CI run of commit fd7874b took 4306 s of wall time on 8 cores and 418 CPU minutes in all, down
-from 577 in the run of 3d62d92 but over the aim of 180 CPU minutes, so it would not finish inside
-120 minutes on 2 cores (signoff/pending). The runs, the attempts at the cost and the analysis are in
-doc/ci_cost.rst. By bench, over the five corners, against the budget of the plan:
+The CI run of commit f97a9ff took 839 s of wall time on 8 cores and 65 CPU minutes in all, against
+418 in the run of fd7874b and the aim of 180. On 2 cores that is about 33 minutes of work a core,
+inside the 120 minutes of CI's limit; CI has not been run on a 2-core machine. The runs, the attempts at the cost and the analysis are in doc/ci_cost.rst. By bench, over
+the five corners, against the budget of the plan:
 
 | Bench | CPU minutes, five corners | Largest run, CPU minutes | Budget |
 |---|---|---|---|
-| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 213 | 49 (ff_cold) | 95 |
-| of which the lane deck alone | 152 | 35 (ff_cold) | 80 |
-| of which the lane's block measurements | 46 | 10 (ff_cold) | |
-| of which the phase scan | 12 | 3 (ff_cold) | |
-| interpolator | 67 | 14 (ss_hot) | 25 |
-| model (block decks 48, model build and runs about 5) | 53 | 11 (ff_cold) | 15 |
-| comparator | 37 | 9 (ss_cold) | 12 |
-| sub_adc_cal | 20 | 4 (ss_cold) | 8 |
-| tests, build, short decks and logic | 28 | | 25 |
+| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 22.7 | 5.0 (ff_cold) | 95 |
+| of which the lane deck alone | 14.2 | 3.3 (ff_cold) | 80 |
+| of which the lane's block measurements | 5.0 | 1.1 (ss_cold) | |
+| of which the phase scan | 1.0 | 0.3 (ff_hot) | |
+| interpolator | 6.1 | 1.3 (tt) | 25 |
+| model (block decks 4.9, model build and runs 2.9) | 7.7 | 1.7 (ss_cold) | 15 |
+| comparator | 14.8 | 3.1 (ss_cold) | 12 |
+| sub_adc_cal | 1.5 | 0.3 (ss_cold) | 8 |
+| tests, build, short decks and logic | 12.2 | | 25 |
 
-The lane deck cost 6.12 CPU s a bit time simulated at tt in this run (35.8 ns for 255 bits
-compared, 6.88 CPU s a compared bit), 6.86 at ff_hot and 7.39 at ff_cold with their 1.5 ps step.
-That is more a bit time than the 5.43 of the run of 3d62d92, and runs on this machine show every
-time point costing more when more runs share it (the aperture deck took 1.43 times its CPU of
-CI's rerun of ceaaac9 beside other runs), so the deck's own saving is the 22 % of simulated time.
-`make lane-cost` ran once on the 4-word deck at tt on a loaded machine: 11.7 CPU s a compared bit,
-8.7 scaled to the deck of 16 words. Matrix load, the evaluation of the BSIM-CMG devices, takes 87 %
-of the lane's analysis time; by runs of the block groups at tt, the 30 comparators take about 29 CPU
-s a simulated ns, the interpolator and clock driver about 11 and the front end about 2, so the
-rest of the aim is in the comparator and interpolator redesign to their device budgets.
-The interpolator written by hand (7 devices a cell, 233 in all against 449) took 0.67 of the
-generated one's CPU in the interpolator bench's deck at tt, in runs side by side on one machine
-(CI cost, attempt 8), and 0.58 to 0.68 in the interpolator and clock driver alone.
+The lane deck cost 0.54 CPU s a bit time simulated at tt in this run (4.32 CPU s a simulated ns),
+0.65 at ff_hot and 0.70 at ff_cold with their 1.5 ps step, against 6.12, 6.86 and 7.39 in the run of
+fd7874b. The comparator with a buildable trim (27 devices, resistors under 1 Mohm, no trim-bit
+inverters) and the interpolator written by hand (7 devices a cell, its decode in rx_core) took that
+step: the block-group decks at tt printed 3.69 CPU s a simulated ns for the 30 comparators (their
+decision deck, with the bank clock drivers) and 1.12 for the interpolator with the clock driver and
+the track-and-hold gate logic (the interpolator bench's deck), against budgets of 15 and 6. The
+comparator bench is over its line of the budget, since it now runs the sequencer's own search
+(42.6 ns of 30 comparators) and the settling deck, but the total is well inside the aim.
 
 ## Figures
 

@@ -49,6 +49,11 @@ CI runs
      - 65 min
      - as fd7874b, with the comparator of 27 devices and its trim by the sequencer's search, and the
        interpolator written by hand (attempts 8 and 9)
+   * - d5162f4
+     - 775 s
+     - 62 min
+     - as f97a9ff, with every bench's ``minutes`` set to three times its longest run there; every
+       figure as in f97a9ff
 
 Attempts
 --------

@@ -108,7 +108,9 @@ codes from the model's (tt, ss_hot, ss_cold, ff_hot, ff_cold; doc/model.rst).
 
 The CI run of commit f97a9ff took 839 s of wall time on 8 cores and 65 CPU minutes in all, against
 418 in the run of fd7874b and the aim of 180. On 2 cores that is about 33 minutes of work a core,
-inside the 120 minutes of CI's limit; CI has not been run on a 2-core machine. The runs, the attempts at the cost and the analysis are in doc/ci_cost.rst. By bench, over
+inside the 120 minutes of CI's limit; CI has not been run on a 2-core machine. The CI run of
+d5162f4, with every bench's time-out set to three times its longest run in f97a9ff, took 775 s and
+62 CPU minutes, passed the same 651 tests and printed the same figures. The runs, the attempts at the cost and the analysis are in doc/ci_cost.rst. By bench, over
 the five corners, against the budget of the plan:
 
 | Bench | CPU minutes, five corners | Largest run, CPU minutes | Budget |

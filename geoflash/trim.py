@@ -608,6 +608,16 @@ def read_trim_pins(log, count):
     return pins
 
 
+def search_folder(workdir, tag):
+    """The deck's folder, made if missing, and its search log, removed if left from a run before."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    log = workdir / f"{tag}.search"
+    if log.exists():
+        log.unlink()
+    return workdir, log
+
+
 def sequencer_search(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1.0, tag="search"):
     """Trim code of every comparator by the sequencer's own search, inside one transient.
 
@@ -622,11 +632,7 @@ def sequencer_search(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1
         raise TrimError("sub-ADC A's comparators must come first and fill whole banks")
     if len(rows) * (BITS + 1) + 1 > SEARCH_CONNECTIONS:
         raise TrimError(f"{len(rows)} comparators exceed one trim search deck")
-    workdir = pathlib.Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    log = workdir / f"{tag}.search"
-    if log.exists():
-        log.unlink()
+    workdir, log = search_folder(workdir, tag)
     vvp = build_trim_search(workdir, tag, len(rows), rows_a)
     sequencer = {"vvp": vvp, "level": vdd / 2, "rows_a": rows_a}
     simulate(workdir, header, netlist, rows, cm, tag, wire, sequencer=sequencer, fill=False)
@@ -736,11 +742,7 @@ def run_search(workdir, header, netlist, rows, vdd, cm, tag, wire, bits, fill=Tr
     """
     if not 1 <= bits <= MAX_SEARCH_BITS:
         raise ValueError(f"a search of {bits} bits")
-    workdir = pathlib.Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    log = workdir / f"{tag}.search"
-    if log.exists():
-        log.unlink()
+    workdir, log = search_folder(workdir, tag)
     vvp = build_search(workdir, tag, len(rows), bits)
     data = simulate(workdir, header, netlist, rows, cm, tag, wire,
                     search={"bits": bits, "vvp": vvp, "level": vdd / 2}, fill=fill)

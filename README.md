@@ -185,6 +185,20 @@ runs the benches at the five corners and holds each figure to the specification'
 means that everything that failed stands in `signoff/pending`, the one list of what is not met or
 not built yet.
 
+The faults check of the sign-off plants two faults, each a patch in `tests/faults/` that is applied
+to a copy of the project, and holds each to one row of a short bench at the five corners. A
+reference-ladder segment written as 8.33 ohm in place of 83.3 ohm is caught by ladder_level, for
+which `signoff sim` of the ref_ladder bench on a patched copy of commit 623a223 printed 8.86 mV at
+tt, 11.29 mV at both ss corners and 8.30 mV at both ff corners against at most 5 mV, where the same
+copy without the patch printed 0.01, 3.49 and 3.51 mV. A CTLE degeneration capacitor written as
+21 fF in place of 210 fF is caught by ctle_peaking, for which the ctle_ac bench printed 4.36 to
+4.81 dB over the five corners against at least 8 dB, and 9.30 to 10.63 dB without the patch. With
+that capacitor the model bench at tt still met every binding row, its worst-bit margin down from
+55.0 to 30.9 mV, because the FFE and DFE take up most of the lost peaking. No fault is aimed at the
+model bench's binding rows, because a slip that breaks bring-up stops that bench with an error,
+which the faults check does not count as a catch, and the errors and bits that it counts start at
+the error-free run that ends the bring-up window.
+
 ## Layout of the repository
 
 | Folder | Content |
@@ -196,7 +210,7 @@ not built yet.
 | benches/ | ngspice decks and command benches, the generated channel, the co-simulation wrapper |
 | geoflash/ | Python: channel, PRBS transmitter, trim search, pulse fit, equaliser fit, margin, lane, block parameters, model runner, model against lane |
 | tools/ | generators and plot scripts |
-| tests/ | pytest; tests/cases holds inputs written here, tests/fixtures files taken from elsewhere |
+| tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults, tests/fixtures files taken from elsewhere |
 | doc/ | datasheet, design review, design failures, CTLE headroom, registers, plots |
 | signoff/ | the configuration, the locked limits and the pending list |
 

@@ -6,7 +6,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 # the benches that signoff starts call python3, so the environment's comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: build generated rtl test lane lane-cost model-params signoff crossings eye clean
+.PHONY: build generated rtl test lane lane-cost model-params signoff crossings eye wire-study clean
 
 build: generated rtl
 
@@ -46,6 +46,22 @@ signoff: $(VENV)/ready
 
 crossings: $(VENV)/ready
 	$(PYTHON) tools/crossings.py
+
+# every bench that a corner bears on, at wire 1 and at wire 2 and every corner, outside CI. A run
+# that misses a row still goes on to the table, which names the miss
+STUDY = build/wire_study
+STUDY_BENCHES = input ctle_ac ctle_dc ctle_step track_hold th_cal ref_ladder sub_adc_cal comparator \
+	interpolator model lane
+STUDY_CORNERS = tt,ss_hot,ss_cold,ff_hot,ff_cold
+
+wire-study: $(VENV)/ready
+	mkdir -p $(STUDY)
+	for wire in 1 2; do \
+		signoff sim signoff/geoflash.toml $(STUDY_BENCHES) --corner $(STUDY_CORNERS) --at wire=$$wire \
+			--out $(STUDY)/wire$$wire > $(STUDY)/wire$$wire.log 2>&1; \
+	done
+	$(PYTHON) tools/wire_study.py $(STUDY)/wire1 $(STUDY)/wire2 --rst doc/wire_study.rst \
+		--png doc/img/wire_study.png
 
 eye: $(VENV)/ready
 	$(PYTHON) tools/plot_eye.py build/signoff/geoflash.sim.lane/spec/lane/tt doc/img/lane_eye_tt.png

@@ -1,5 +1,5 @@
 CTLE small-signal response with the sampler load
-.param wire=1
+.param wire=2
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}

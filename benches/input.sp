@@ -1,5 +1,5 @@
 Differential return loss at the ball
-.param wire=1
+.param wire=2
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}

@@ -8,11 +8,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from geoflash import clocks  # noqa: E402
+from geoflash import clocks, wires  # noqa: E402
 
 PERIOD = clocks.PERIOD
-# doubled wire loads on the interpolator output and the sampling network
-WIRE = 2
 # the wrap is measured on a second visit to code 0 after code 127
 SEQUENCE = list(range(clocks.CODES)) + [0]
 # three crossings a code hold a whole high pulse of every sampler clock and its complement
@@ -151,8 +149,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     plan = schedule()
-    waves, threshold, log, cpu = clocks.run_aperture_deck(workdir, header, netlist, WIRE, SEQUENCE,
-                                                          schedule=plan)
+    waves, threshold, log, cpu = clocks.run_aperture_deck(workdir, header, netlist, wires.setting(),
+                                                          SEQUENCE, schedule=plan)
     for name, value in figures(waves, vdd, threshold, plan).items():
         print(f"{name} = {value:.4f}")
     print(f"duty_loop_start_v = {waves['loop_start']:.4f}")

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import budget  # noqa: E402
-from geoflash import model  # noqa: E402
+from geoflash import model, wires  # noqa: E402
 
 PPMS = (0.0, 100.0, -100.0)
 IDLES = (10e-6, 10.3125e-6, 10.625e-6)
@@ -110,7 +110,7 @@ def measured_params(workdir):
     if not header or not netlist:
         raise model.ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-    wire = float(os.environ.get("LANE_WIRE", "1"))
+    wire = wires.setting()
     return blocks.measure(workdir / "blocks", header, netlist, vdd, wire)
 
 

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from geoflash import mismatch, prbs, trim  # noqa: E402
+from geoflash import mismatch, prbs, trim, wires  # noqa: E402
 
 MARKER = "sub_adc_cal_done"
 TAPS = (0, 7, 14)
@@ -125,7 +125,7 @@ def deck_text(header, netlist, tap):
         f"sub_adc in cal at tap pair {tap}",
         f".include {header}",
         f".include {netlist}",
-        ".param wire=2",
+        f".param wire={wires.setting():g}",
         f".include {ROOT / 'circuits/wires.sp'}",
         f".include {ROOT / 'circuits/sub_adc.sp'}",
         "",

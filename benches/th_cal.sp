@@ -20,8 +20,8 @@ vckc0 ck_srcc0 0 pulse(0 {vdd} 50p 20p 20p 105p 250p)
 vckbc0 ckb_srcc0 0 pulse({vdd} 0 50p 20p 20p 105p 250p)
 rckc0 ck_srcc0 ckc0 100
 rckbc0 ckb_srcc0 ckbc0 100
-cckc0 ckc0 0 {15f*wire*cspread+15f}
-cckbc0 ckbc0 0 {15f*wire*cspread+15f}
+cckc0 ckc0 0 {15f*cspread+15f}
+cckbc0 ckbc0 0 {15f*cspread+15f}
 vinpc0 srcpc0 0 pwl(0 {cm+full} 180p {cm+full} 200p {cm-full} 805p {cm-full} 825p {cm+full}
 + 1055p {cm+full} 1075p {cm-full} 1555p {cm-full} 1575p {cm+full} 1680p {cm+full}
 + 1700p {cm-full} 1805p {cm-full} 1825p {cm+full} 1930p {cm+full} 1950p {cm-full}
@@ -67,8 +67,8 @@ vckc7 ck_srcc7 0 pulse(0 {vdd} 50p 20p 20p 105p 250p)
 vckbc7 ckb_srcc7 0 pulse({vdd} 0 50p 20p 20p 105p 250p)
 rckc7 ck_srcc7 ckc7 100
 rckbc7 ckb_srcc7 ckbc7 100
-cckc7 ckc7 0 {15f*wire*cspread+15f}
-cckbc7 ckbc7 0 {15f*wire*cspread+15f}
+cckc7 ckc7 0 {15f*cspread+15f}
+cckbc7 ckbc7 0 {15f*cspread+15f}
 vinpc7 srcpc7 0 pwl(0 {cm+full} 180p {cm+full} 200p {cm-full} 805p {cm-full} 825p {cm+full}
 + 1055p {cm+full} 1075p {cm-full} 1555p {cm-full} 1575p {cm+full} 1680p {cm+full}
 + 1700p {cm-full} 1805p {cm-full} 1825p {cm+full} 1930p {cm+full} 1950p {cm-full}
@@ -114,8 +114,8 @@ vckc14 ck_srcc14 0 pulse(0 {vdd} 50p 20p 20p 105p 250p)
 vckbc14 ckb_srcc14 0 pulse({vdd} 0 50p 20p 20p 105p 250p)
 rckc14 ck_srcc14 ckc14 100
 rckbc14 ckb_srcc14 ckbc14 100
-cckc14 ckc14 0 {15f*wire*cspread+15f}
-cckbc14 ckbc14 0 {15f*wire*cspread+15f}
+cckc14 ckc14 0 {15f*cspread+15f}
+cckbc14 ckbc14 0 {15f*cspread+15f}
 vinpc14 srcpc14 0 pwl(0 {cm+full} 180p {cm+full} 200p {cm-full} 805p {cm-full} 825p {cm+full}
 + 1055p {cm+full} 1075p {cm-full} 1555p {cm-full} 1575p {cm+full} 1680p {cm+full}
 + 1700p {cm-full} 1805p {cm-full} 1825p {cm+full} 1930p {cm+full} 1950p {cm-full}

@@ -23,8 +23,8 @@ vq45 q45_src 0 pulse({vdd} 0 62.5p 20p 20p 92.5p 250p)
 vp45 p45_src 0 pulse({vdd} 0 187.5p 20p 20p 92.5p 250p)
 rq45 q45_src q45 100
 rp45 p45_src p45 100
-cq45 q45 0 {15f*wire*cspread+15f}
-cp45 p45 0 {15f*wire*cspread+15f}
+cq45 q45 0 {15f*cspread+15f}
+cp45 p45 0 {15f*cspread+15f}
 vinp45 srcp45 0 pwl(0 {cm-full} 812.5p {cm-full} 832.5p {cm+full} 1312.5p {cm+full} 1332.5p {cm-full}
 + 1812.5p {cm-full} 1832.5p {cm})
 vinn45 srcn45 0 pwl(0 {cm+full} 812.5p {cm+full} 832.5p {cm-full} 1312.5p {cm-full} 1332.5p {cm+full}
@@ -53,8 +53,8 @@ vq q_src 0 pulse({vdd} 0 50p 20p 20p 105p 250p)
 vp p_src 0 pulse({vdd} 0 175p 20p 20p 105p 250p)
 rq q_src q 100
 rp p_src p 100
-cq q 0 {15f*wire*cspread+15f}
-cp p 0 {15f*wire*cspread+15f}
+cq q 0 {15f*cspread+15f}
+cp p 0 {15f*cspread+15f}
 vinp srcp 0 pwl(0 {cm-full} 800p {cm-full} 820p {cm+full} 1300p {cm+full} 1320p {cm-full}
 + 1800p {cm-full} 1820p {cm})
 vinn srcn 0 pwl(0 {cm+full} 800p {cm+full} 820p {cm-full} 1300p {cm-full} 1320p {cm+full}
@@ -83,8 +83,8 @@ vq55 q55_src 0 pulse({vdd} 0 37.5p 20p 20p 117.5p 250p)
 vp55 p55_src 0 pulse({vdd} 0 162.5p 20p 20p 117.5p 250p)
 rq55 q55_src q55 100
 rp55 p55_src p55 100
-cq55 q55 0 {15f*wire*cspread+15f}
-cp55 p55 0 {15f*wire*cspread+15f}
+cq55 q55 0 {15f*cspread+15f}
+cp55 p55 0 {15f*cspread+15f}
 vinp55 srcp55 0 pwl(0 {cm-full} 787.5p {cm-full} 807.5p {cm+full} 1287.5p {cm+full} 1307.5p {cm-full}
 + 1787.5p {cm-full} 1807.5p {cm})
 vinn55 srcn55 0 pwl(0 {cm+full} 787.5p {cm+full} 807.5p {cm-full} 1287.5p {cm-full} 1307.5p {cm+full}

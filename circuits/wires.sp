@@ -1,8 +1,9 @@
-* wire loads of the longer nets, each scaled by wire and cspread
-* wire is 1 from the layout estimate and 2 in the wire-load study
+* wire loads of the longer nets, each scaled by cspread
+* wire multiplies the sampling network and the interpolator output alone: 2 stands in for a layout
+* and 1 is the estimate the wire-load study compares against
 .param c_wire_ctle_out = {8f*wire*cspread}
 .param c_wire_hold = {5f*wire*cspread}
 .param c_wire_pi_out = {10f*wire*cspread}
-.param c_wire_clock = {15f*wire*cspread}
-.param c_wire_comparator_out = {3f*wire*cspread}
+.param c_wire_clock = {15f*cspread}
+.param c_wire_comparator_out = {3f*cspread}
 .param c_wire_local = {0.15f*cspread}

@@ -10,11 +10,12 @@ import time
 
 import numpy as np
 
-from geoflash import clocks, decks, pulse, trim
+from geoflash import clocks, decks, pulse, trim, wires
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MARKER = "blocks_deck_done"
-WORKERS = 3
+# BLOCK_WORKERS narrows the parallel decks on a machine that others share
+WORKERS = int(os.environ.get("BLOCK_WORKERS", "3"))
 BANK = 15
 
 # no bench measures random sampling jitter yet, so the model runs on this assumed figure
@@ -161,9 +162,9 @@ def offset_arrays(values):
     return arrays["a"], arrays["b"]
 
 
-def measure_comparators(workdir, header, netlist, vdd, wire):
+def measure_comparators(workdir, header, netlist, vdd):
     rows = offset_rows(trim.lane_comparators())
-    return trim.measure_offsets(workdir / "offsets", header, netlist, rows, vdd, wire=wire,
+    return trim.measure_offsets(workdir / "offsets", header, netlist, rows, vdd,
                                 span=OFFSET_SPAN, steps=OFFSET_STEPS, tag="offset")
 
 
@@ -426,12 +427,12 @@ def run_jobs(jobs, workers=WORKERS):
     return done, costs
 
 
-def measure(workdir, header, netlist, vdd, wire=1.0):
+def measure(workdir, header, netlist, vdd, wire=wires.WIRE):
     """Block parameters of the model at the corner of header and netlist."""
     return measure_lane(workdir, header, netlist, vdd, wire)[0]
 
 
-def measure_lane(workdir, header, netlist, vdd, wire=1.0):
+def measure_lane(workdir, header, netlist, vdd, wire=wires.WIRE):
     """Block parameters of the model, and the duty loop's level at each timed code as a dict of
     codes and levels (V), which the lane deck starts from."""
     workdir = pathlib.Path(workdir)
@@ -443,7 +444,7 @@ def measure_lane(workdir, header, netlist, vdd, wire=1.0):
     # longest first, so the short decks fill in behind them
     jobs = {
         "aperture": (measure_apertures, (workdir, header, netlist, vdd, wire)),
-        "offsets": (measure_comparators, (workdir, header, netlist, vdd, wire)),
+        "offsets": (measure_comparators, (workdir, header, netlist, vdd)),
         "pulse": (decks.measure_pulse, (workdir, header, netlist, wire)),
         "clip": (measure_clip, (workdir, header, netlist, wire)),
         "noise": (measure_noise, (workdir, header, netlist, wire)),

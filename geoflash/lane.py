@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from geoflash import agreement, blocks, clocks, cosim, margin, model, phase_scan, prbs, regmap
+from geoflash import agreement, blocks, clocks, cosim, margin, model, phase_scan, prbs, regmap, wires
 from geoflash.decks import (CLOCK_NODES, MARKER, PI_PERIOD, PULSE_SPAN, ROOT, TX_START, UI,
                             DeckError, max_step, measured, mismatch_alters, read_waves,
                             run_ngspice, spiceinit, subckt_ports, transmitter_lines)
@@ -262,9 +262,8 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-    # the wire-load study sets LANE_WIRE and `make lane-cost` a short LANE_WORDS; signoff runs
-    # neither
-    wire = float(os.environ.get("LANE_WIRE", "1"))
+    # `make lane-cost` sets a short LANE_WORDS, which signoff never does
+    wire = wires.setting()
     count = int(os.environ.get("LANE_WORDS", LANE_WORDS))
     spiceinit(workdir)
     report = open(workdir / "lane_report.txt", "w", buffering=1)

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from geoflash import agreement, clocks, decks, model
+from geoflash import agreement, clocks, decks, model, wires
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MARKER = "phase_scan_done"
@@ -442,7 +442,7 @@ def main(argv=None):
         description="phase scan at the corner of $SIGNOFF_HEADER and $SIGNOFF_NETLIST")
     parser.add_argument("params", help="model parameter file of the same corner")
     parser.add_argument("code", type=int, help="the lane's interpolator code")
-    parser.add_argument("--wire", type=float, default=1.0)
+    parser.add_argument("--wire", type=float, default=wires.WIRE)
     parser.add_argument("--out", default="phase_scan_run")
     args = parser.parse_args(argv)
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):

@@ -167,7 +167,7 @@ def spiceinit(workdir):
     (workdir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
-def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_probe=False,
+def deck_text(header, netlist, rows, cm, output, cycles=None, clock_probe=False,
               search=None, fill=True, sequencer=None):
     """One deck with every comparator in `rows` on banks of 15 sharing a clock net.
 
@@ -211,7 +211,7 @@ def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_pr
                   f"Nckm{bank}_n ckm{bank} {source} vss vss nmos_lvt l=20n nfin=6",
                   f"Nck{bank}_p ck{bank} ckm{bank} vdd vdd pmos_lvt l=20n nfin=24",
                   f"Nck{bank}_n ck{bank} ckm{bank} vss vss nmos_lvt l=20n nfin=16",
-                  f"cck{bank} ck{bank} 0 {{{CLOCK_WIRE_FARADS * wire:.4g}*cspread}}"]
+                  f"cck{bank} ck{bank} 0 {{{CLOCK_WIRE_FARADS:.4g}*cspread}}"]
     lines.append("")
 
     # trim levels, one set per code in use
@@ -256,7 +256,7 @@ def deck_text(header, netlist, rows, cm, output, wire=1.0, cycles=None, clock_pr
         else:
             trims = " ".join(f"code{slot['code']}_{bit}" for bit in range(BITS))
         lines += [f"xcmp{k} ip{k} in{k} rp{k} rn{k} ck{k // BANK_SIZE} {trims} op{k} on{k} vdd vss comparator",
-                  f"cop{k} op{k} 0 {{{OUTPUT_WIRE_FARADS * wire:.4g}*cspread}}",
+                  f"cop{k} op{k} 0 {{{OUTPUT_WIRE_FARADS:.4g}*cspread}}",
                   f"Nlogic{k}_p lg{k} op{k} vdd vdd pmos_lvt l=20n nfin=2",
                   f"Nlogic{k}_n lg{k} op{k} vss vss nmos_lvt l=20n nfin=2"]
         if slot["select"] is not None:
@@ -378,7 +378,7 @@ def build_search(workdir, tag, rows, bits):
                            search_wrapper(rows, bits, f"{tag}.search"), SEARCH_SOURCE)
 
 
-def simulate(workdir, header, netlist, rows, cm, tag, wire=1.0, cycles=None, clock_probe=False,
+def simulate(workdir, header, netlist, rows, cm, tag, cycles=None, clock_probe=False,
              search=None, fill=True, sequencer=None):
     """Run one deck and return the path of its wrdata file."""
     workdir = pathlib.Path(workdir)
@@ -388,7 +388,7 @@ def simulate(workdir, header, netlist, rows, cm, tag, wire=1.0, cycles=None, clo
     data = workdir / f"{tag}.data"
     if data.exists():
         data.unlink()
-    deck.write_text(deck_text(header, netlist, rows, cm, data.name, wire, cycles, clock_probe,
+    deck.write_text(deck_text(header, netlist, rows, cm, data.name, cycles, clock_probe,
                               search, fill, sequencer))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
                             capture_output=True, text=True)
@@ -608,7 +608,7 @@ def read_trim_pins(log, count):
     return pins
 
 
-def sequencer_search(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1.0, tag="search"):
+def sequencer_search(workdir, header, netlist, comparators, vdd, cm=0.12, tag="search"):
     """Trim code of every comparator by the sequencer's own search, inside one transient.
 
     Every comparator sits at its own threshold with zero difference. Sub-ADC A's rows
@@ -629,7 +629,7 @@ def sequencer_search(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1
         log.unlink()
     vvp = build_trim_search(workdir, tag, len(rows), rows_a)
     sequencer = {"vvp": vvp, "level": vdd / 2, "rows_a": rows_a}
-    simulate(workdir, header, netlist, rows, cm, tag, wire, sequencer=sequencer, fill=False)
+    simulate(workdir, header, netlist, rows, cm, tag, sequencer=sequencer, fill=False)
     found = read_trim_search(log, len(rows), rows_a)
     pins = read_trim_pins((workdir / f"{tag}.log").read_text(), len(rows))
     for row, applied, trials in zip(rows, pins, zip(*found["trials"])):
@@ -728,7 +728,7 @@ def search_deck_rows(bits):
     return max((SEARCH_CONNECTIONS - 1) // ((bits + 1) * BANK_SIZE), 1) * BANK_SIZE
 
 
-def run_search(workdir, header, netlist, rows, vdd, cm, tag, wire, bits, fill=True):
+def run_search(workdir, header, netlist, rows, vdd, cm, tag, bits, fill=True):
     """Decisions of every row at each sample edge of one in-run search deck.
 
     Every row holds low and lsb, its applied difference less threshold at code 0 and a
@@ -742,14 +742,14 @@ def run_search(workdir, header, netlist, rows, vdd, cm, tag, wire, bits, fill=Tr
     if log.exists():
         log.unlink()
     vvp = build_search(workdir, tag, len(rows), bits)
-    data = simulate(workdir, header, netlist, rows, cm, tag, wire,
+    data = simulate(workdir, header, netlist, rows, cm, tag,
                     search={"bits": bits, "vvp": vvp, "level": vdd / 2}, fill=fill)
     decisions = read_search(log, len(rows), bits, search_instants(bits))
     check_probes(data, rows, decisions, bits)
     return decisions
 
 
-def measure_offsets(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1.0,
+def measure_offsets(workdir, header, netlist, comparators, vdd, cm=0.12,
                     span=OFFSET_SPAN, steps=OFFSET_STEPS, tag="offset", fill=True):
     """Input-referred offset in volts of each comparator at its own code and threshold.
 
@@ -766,7 +766,7 @@ def measure_offsets(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1.
     for start in range(0, len(rows), size):
         part = tag if len(rows) <= size else f"{tag}_{start // size}"
         decisions += run_search(workdir, header, netlist, rows[start:start + size], vdd, cm,
-                                part, wire, steps, fill)
+                                part, steps, fill)
     offsets = {}
     for row, made in zip(rows, decisions):
         code = search_codes(made, steps)[-1]
@@ -774,7 +774,7 @@ def measure_offsets(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1.
     return offsets
 
 
-def decision_times(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1.0,
+def decision_times(workdir, header, netlist, comparators, vdd, cm=0.12,
                    overdrive=OVERDRIVE, cycles=7):
     """Worst delay in seconds from the rising ck edge to the outp edge, per comparator.
 
@@ -782,7 +782,7 @@ def decision_times(workdir, header, netlist, comparators, vdd, cm=0.12, wire=1.0
     offset + overdrive and offset - overdrive about the threshold, so outp moves each cycle.
     """
     rows = [dict(row, difference=row["offset"], swing=overdrive) for row in comparators]
-    data = simulate(workdir, header, netlist, rows, cm, "decision", wire, cycles, clock_probe=True)
+    data = simulate(workdir, header, netlist, rows, cm, "decision", cycles, clock_probe=True)
     banks = -(-len(rows) // BANK_SIZE)
     table = load_table(data, 2 * (len(rows) + banks))
     time = table[:, 0]
@@ -845,7 +845,7 @@ def analysis_rate(log, simulated):
     return seconds / (simulated * 1e9)
 
 
-def settle_deck_text(header, netlist, rows, vdd, cm, output, wire=1.0):
+def settle_deck_text(header, netlist, rows, vdd, cm, output):
     """A deck with a stepped and a reference copy of every row, both clocked.
 
     The stepped copy starts at the row's start code and its trim bits move to the final code
@@ -859,7 +859,7 @@ def settle_deck_text(header, netlist, rows, vdd, cm, output, wire=1.0):
     for row in rows:
         base = dict(row, difference=0.0, swing=SETTLE_SWING)
         copies += [dict(base, code=row["start"]), dict(base, code=row["final"])]
-    text = deck_text(header, netlist, copies, cm, output, wire, cycles, clock_probe=True)
+    text = deck_text(header, netlist, copies, cm, output, cycles, clock_probe=True)
     change = settle_change()
     lines, sources = [], []
     for line in text.splitlines():
@@ -924,7 +924,7 @@ def settle_error(time, clock, stepped, reference, codes, step_v, vdd,
     return abs(left) / size * codes * step_v
 
 
-def trim_settling(workdir, header, netlist, rows, vdd, cm=0.12, wire=1.0, tag="settle"):
+def trim_settling(workdir, header, netlist, rows, vdd, cm=0.12, tag="settle"):
     """Threshold error in volts at the first voted decision after a trim step, per row.
 
     Every row holds name, select, threshold_v, start and final codes and step_v, the
@@ -937,7 +937,7 @@ def trim_settling(workdir, header, netlist, rows, vdd, cm=0.12, wire=1.0, tag="s
     data = workdir / f"{tag}.data"
     if data.exists():
         data.unlink()
-    deck.write_text(settle_deck_text(header, netlist, rows, vdd, cm, data.name, wire))
+    deck.write_text(settle_deck_text(header, netlist, rows, vdd, cm, data.name))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{tag}.log").write_text(log)

@@ -9,6 +9,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from geoflash import wires
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
@@ -229,7 +231,8 @@ def longrun_step(shelf, load):
     # each pad sees 25 ohm into 110 fF and is loaded by the 25k divider
     pad = 25000 / 25025
     zero, shelf_pole = 20e3 * shelf, 4e3 * shelf
-    poles = [194e-12, 25 * 110e-15, 200 * (load + 12e-15)]
+    # the output wire at the signed-off setting, and 4 fF of sampler inputs
+    poles = [194e-12, 25 * 110e-15, 200 * (load + 8e-15 * wires.WIRE + 4e-15)]
     if shelf:
         poles.append(shelf_pole)
     time = np.arange(0, 2900e-12, 0.1e-12)
@@ -277,7 +280,8 @@ def dominant_tau(switch, sample, source=300, wire=16e-15):
 
 
 HOLDS = ("hold3", "hold4", "hold5", "hold6", "hold8", "final")
-RAIL = 100 * 45e-15
+# the clock wire and the comparator clock inputs, 15 fF each
+RAIL = 100 * 30e-15
 
 
 def switch_params(switch=200, sample="20f", threshold=VDD / 2, errors=(0, 0, 0, 0, 0, 0),

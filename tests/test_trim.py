@@ -47,7 +47,7 @@ def bisection(offset, low, high, bits):
 
 def synthetic_search(offsets, step=0.003):
     """A stand-in for `run_search`: each comparator's threshold error falls by `step` per code."""
-    def run(workdir, header, netlist, rows, vdd, cm, tag, wire, bits, fill=True):
+    def run(workdir, header, netlist, rows, vdd, cm, tag, bits, fill=True):
         return [bisection(offsets[row["name"]] - (row["code"] - trim.MIDSCALE) * step,
                           row["low"], row["low"] + row["lsb"] * 2**bits, bits) for row in rows]
     return run
@@ -103,9 +103,9 @@ def test_measure_offsets_splits_decks(monkeypatch):
     calls = []
     stand_in = synthetic_search(offsets)
 
-    def run(workdir, header, netlist, rows, vdd, cm, tag, wire, bits, fill=True):
+    def run(workdir, header, netlist, rows, vdd, cm, tag, bits, fill=True):
         calls.append((tag, len(rows)))
-        return stand_in(workdir, header, netlist, rows, vdd, cm, tag, wire, bits, fill)
+        return stand_in(workdir, header, netlist, rows, vdd, cm, tag, bits, fill)
 
     monkeypatch.setattr(trim, "run_search", run)
     found = trim.measure_offsets("unused", "header", "netlist",
@@ -319,7 +319,7 @@ def test_run_search_fails_on_a_bad_run(tmp_path, monkeypatch, body):
     row = dict(rows("a")[0], code=32, low=-0.064, lsb=0.0005)
     with pytest.raises(trim.TrimError):
         trim.run_search(tmp_path / "run", "header.sp", "cells.sp", [row] * 3, VDD, 0.12,
-                        "planted", 1.0, 8)
+                        "planted", 8)
 
 
 # decision time

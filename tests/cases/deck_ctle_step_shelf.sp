@@ -11,7 +11,7 @@ rpi vdd ibias_pi 20k
 .ends
 
 * divider of 1/5 with a zero at 20k x {shelf} and a pole at 4k x {shelf}, then {transconductance}
-* into 200 ohm and {load} beside the 12 fF of wire and sampler inputs
+* into 200 ohm and {load} beside the wire and sampler inputs
 .subckt ctle inp inn outp outn ibias en vdd vss
 rseries_p inp gp 20k
 cseries_p inp gp {shelf}

@@ -632,3 +632,13 @@ Phase scan at an end of its codes at ff_hot
    Fix: the scan is centred on the model's widest code within 16 codes of the lane's code, found
    from the model's held values at every code. The lane's distance from the widest eye stays in
    its margin.
+
+Wire setting applied to every long net
+   Symptom: the track-and-hold and cal benches at ``wire`` 2 loaded each sampler clock with
+   45 fF, and the comparator bench's trim decks scaled the clock and output wires with their
+   ``wire`` argument, so a study at ``wire`` 2 would have doubled the clock tree's load as well.
+   Cause: circuits/wires.sp multiplied every long net by ``wire``, and two decks wrote the clock
+   wire out as ``15f*wire``.
+   Fix: only the CTLE output, the hold nodes and the interpolator output follow ``wire``. The
+   clock wire (15 fF) and the comparator output wire (3 fF) keep their stated loads, and the
+   setting comes from ``geoflash.wires`` (2, or signoff's ``--at wire=1``).

@@ -357,10 +357,15 @@ def test_report_prints_one_figure_a_line():
 
 
 def test_centre_finds_the_model_top_from_either_side():
+    # the widest eye of a scan of every code, not the parabola of model_top, whose five codes
+    # four apart land up to 1.4 codes away on a top as flat as this one (27 and 28 within 0.01 mV)
     params = tt_params()
-    top, _ = model_top(params)
+    codes = list(range(19, 36))
+    scan = phase_scan.plan(params, codes)
+    eyes = phase_scan.scan_eyes(scan, [phase_scan.model_values(params, scan["bits"], times)
+                                       for times in scan["instants"]])
     found = phase_scan.centre(params, 27)
-    assert abs(found - top) <= 1
+    assert found == codes[int(np.argmax(eyes))]
     assert phase_scan.centre(params, found - 6) == found
     assert phase_scan.centre(params, found + 6) == found
 

@@ -23,12 +23,16 @@ comparator at its own threshold through the calibration path (see doc/registers.
 
 ## Results
 
-All figures come from the schematic (ASAP7 SPICE netlists with estimated wire loads, no layout) or
-from the model with parameters measured on the schematic, and were printed by the benches that
-`signoff` ran in the CI run of commit fd7874b (`.ci/run` in a fresh clone with an empty HOME, 619
-tests passed, last line `SIGNOFF OPEN`, every binding row met and only the flow rows open). The
-lane figures are from the `lane` bench at each corner, the block figures from the benches named in
-the first column.
+All figures come from the schematic (ASAP7 SPICE netlists, no layout) or from the model with
+parameters measured on the schematic. ASAP7 has no analog layout rules here, so in place of a
+layout the wire loads of the sampling network (CTLE output to both track-and-holds, hold nodes to
+their comparators) and of the interpolator output are twice their estimate in every bench and in
+the lane, and every other net keeps its estimated load (circuits/wires.sp). The figures were
+printed by the benches that `signoff` ran in the CI run of commit fd7874b (`.ci/run` in a fresh
+clone with an empty HOME, 619 tests passed, last line `SIGNOFF OPEN`, every binding row met and
+only the flow rows open), in which the lane and the model bench still ran at the estimated loads.
+The lane figures are from the `lane` bench at each corner, the block figures from the benches
+named in the first column.
 
 | Figure (bench) | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -167,6 +171,12 @@ The logic bench's parameter file, measured again at tt:
 The shortest bench of every block at the crossed corners, outside CI:
 
     make crossings
+
+The wire-load study, outside CI: the block benches, the model and the lane at every corner with
+`--at wire=1` and `--at wire=2` (build/wire_study), then doc/wire_study.rst and
+doc/img/wire_study.png from both runs by tools/wire_study.py:
+
+    make wire-study
 
 The tests that CI runs (pytest over the generators, measurements, logic and co-simulation):
 

@@ -86,6 +86,8 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - risk to margin
      - The pole is budgeted at ss with the real load and doubled wire load.
      - Bench ``ctle_ac`` prints the pole with ``wire`` 1 and 2 at every corner (row ``ctle_pole``).
+       With the doubled loads as the signed-off setting, the pole is 8.07 GHz at tt and 6.42 GHz
+       at ss_hot, the corner of least room, in the runs of commit 28b8424.
    * - R9
      - Writing the override registers through the register port costs 340 to 740 bit times a corner
        in the transistor lane.
@@ -115,7 +117,10 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        that also takes the other T/H's gate.
      - Bench ``interpolator`` prints the duty of ck_a and ck_b at every corner (rows ``duty_a`` and
        ``duty_b``); bench ``track_hold`` prints break-before-make and settling at 45 % and 55 %
-       duty (rows ``th_break_before_make_duty45`` to ``th_settling_duty55``).
+       duty (rows ``th_break_before_make_duty45`` to ``th_settling_duty55``). With the doubled
+       loads, in the runs of commit 28b8424, the duty of ck_a is 49.9 % at tt and 49.5 % at
+       ss_hot, break-before-make at 55 % duty 6.80 ps at tt and 4.99 ps at ff_cold, and the
+       settling error at 45 % duty 0.33 mV at tt and 1.51 mV at ss_hot.
    * - R13
      - In cal every comparator sees zero difference.
      - comparator offset row and lane codes not from the logic
@@ -126,6 +131,8 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        hold-node error against tap pair k, which bench ``sub_adc_cal`` measures with the 15
        comparators clocked and kicking back (row ``sub_adc_cal_error``, at most 1 mV at every
        corner). The two parts are measured apart, and no one deck trims through the cal path.
+       With the doubled loads, in the runs of commit 28b8424, ``sub_adc_cal_error`` is 0.19 mV at
+       tt and 0.59 mV at ss_hot, and ``ladder_cal_tap`` 0.001 mV at tt and 0.031 mV at ff_hot.
    * - R14
      - The ones count hides comparator k whenever an untrimmed neighbour is wrong.
      - bring-up, trimmed offset and margin rows
@@ -140,10 +147,15 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - model agreement
      - The insertion delay is taken where the T/H switch gate falls through the hold node plus Vth,
        driven through the T/H's own gate logic with the sub-ADC clock loads and the lane's wire.
+       The interpolator bench, the model bench and the lane take one wire setting,
+       ``geoflash.wires.WIRE`` (2), which only signoff's ``--at wire=1`` changes.
      - ``geoflash.clocks.aperture_delays``, called by the lane at every fourth code and by bench
        ``interpolator`` at every code. Row ``model_agreement`` (the lane with the logic's codes
        against the model's replay on the same bits) is met at every corner in the CI run of
-       511adf4, 4.80 to 16.62 % against 20 (:doc:`model`).
+       511adf4, 4.80 to 16.62 % against 20 (:doc:`model`). With the doubled loads the lane met
+       every row at tt and at ff_hot, its corner of least room, in the runs of commit 28b8424:
+       0 errors in 255 bits, worst-bit margin 66.4 and 36.4 mV, model agreement 0 and 3.86 %, and
+       the phase scan's widest eye 1.16 and 1.85 codes from the model's.
    * - R16
      - Each comparator's trim is two R-2R ladders of 1 and 2 Mohm, about 60 Mohm, which no layout
        could hold.
@@ -183,8 +195,10 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        environment, and ``make wire-study`` named a missing script.
      - the README's commands do not set up
      - The Makefile makes ``build/venv`` before every target that needs it, CI calls ``make``, and
-       the wire-study target waits for its script.
+       the wire-study target runs ``tools/wire_study.py`` on its two runs.
      - CI in a fresh clone with an empty HOME runs ``make build`` and ``make test``.
+       ``tests/test_wire_study.py`` holds the study script's known answers and fails it on a
+       missing or garbled run.
    * - R20
      - The comparator bench trims through its own search, not the sequencer's procedure.
      - comparator offset row judged on another procedure

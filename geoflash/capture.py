@@ -1,0 +1,505 @@
+"""Valid windows of the comparator outputs at the logic's input pins, against clk_adc there."""
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from geoflash import clocks, decks
+
+ROOT = Path(__file__).resolve().parent.parent
+SUB_ADC = ROOT / "circuits" / "sub_adc.sp"
+PERIOD = clocks.PERIOD
+COMPARATORS = 15
+TRIM_BITS = 6
+# midscale leaves the side-a replica gate 0.5 mV above side b's at tt, the nearest code to balance
+TRIM_CODE = 32
+COMMON_MODE = clocks.INPUT_COMMON_MODE
+SOURCE_OHMS = clocks.INPUT_RESISTANCE
+MARKER = "capture deck complete"
+LADDER_MARKER = "ladder deck complete"
+
+# decisions
+SMALL = 0.002
+FULL_SCALE = 0.150
+FULL_SCALE_PERIODS = 4
+# the input changes this long after sub-ADC B's aperture, with edges of INPUT_EDGE, so that A
+# tracks it for about 100 ps and B for a whole half period before either holds it
+CHANGE_AFTER_B = 20e-12
+INPUT_EDGE = 15e-12
+GUARD_AFTER_B = 5e-12
+GUARD_BEFORE_A = 80e-12
+# the duty loop starts at its running level, the sense node and the sub-ADCs' first decisions
+# are settled within this lead
+LEAD = 5 * PERIOD
+TAIL = PERIOD
+# a held output that moves this far from its rail counts as changing
+GLITCH_FRACTION = 0.1
+
+# the trim replica is twice an input device, so its gate difference counts twice at the input
+REPLICA_WEIGHT = 2.0
+
+
+class CaptureError(RuntimeError):
+    pass
+
+
+# input sequence
+
+def input_sequence(thresholds, offset=0.0, small=SMALL, full_scale=FULL_SCALE,
+                   full_periods=FULL_SCALE_PERIODS):
+    """Differential input of each clock period and the kind of each decision.
+
+    Every comparator k rises and then falls at `small` about its own threshold (thresholds[k]
+    plus the comparator's offset, both in V), from a start at -full_scale, and then the input
+    alternates between +full_scale and -full_scale. Returns (values, kinds, targets), kinds
+    being "start", "small" or "large" and targets the comparator a small decision is aimed at
+    (-1 elsewhere).
+    """
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape != (COMPARATORS,) or not np.all(np.isfinite(thresholds)):
+        raise CaptureError(f"expected {COMPARATORS} finite thresholds")
+    if np.any(np.diff(thresholds) <= 2 * small):
+        raise CaptureError("thresholds must rise by more than twice the small input")
+    if not small > 0 or not full_scale > abs(thresholds).max() + abs(offset):
+        raise CaptureError("the full scale must lie beyond every threshold")
+    values, kinds, targets = [-full_scale], ["start"], [-1]
+    for k, threshold in enumerate(thresholds + offset):
+        values += [threshold + small, threshold - small]
+        kinds += ["small", "small"]
+        targets += [k, k]
+    for index in range(full_periods):
+        values.append(full_scale if index % 2 == 0 else -full_scale)
+        kinds.append("large")
+        targets.append(-1)
+    return np.array(values), kinds, np.array(targets)
+
+
+def change_instants(aperture_b, count, lead=LEAD, after=CHANGE_AFTER_B, period=PERIOD):
+    """Instants of the input changes, one a period from the first after `lead`.
+
+    aperture_b is sub-ADC B's aperture modulo the period (s); each change falls `after` it.
+    """
+    if not np.isfinite(aperture_b) or count < 1:
+        raise CaptureError("an aperture and at least one change are needed")
+    phase = (aperture_b + after) % period
+    first = lead + (phase - lead) % period
+    return first + period * np.arange(count)
+
+
+def input_source_lines(values, changes, edge=INPUT_EDGE, cm=COMMON_MODE, ohms=SOURCE_OHMS):
+    """Differential bench source into eqp and eqn, a value a change, behind its resistance."""
+    values = np.asarray(values, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    if values.size != changes.size + 1:
+        raise CaptureError("one value more than changes is needed, the first held from zero")
+    lines = []
+    for node, sign in (("eqp", 1), ("eqn", -1)):
+        points = [f"0 {cm + sign * values[0] / 2:.6f}"]
+        for index, moment in enumerate(changes):
+            points.append(f"{moment - edge / 2:.6e} {cm + sign * values[index] / 2:.6f}")
+            points.append(f"{moment + edge / 2:.6e} {cm + sign * values[index + 1] / 2:.6f}")
+        lines.append(f"vin_{node} {node}_src 0 pwl(" + " ".join(points) + ")")
+        lines.append(f"rin_{node} {node}_src {node} {ohms:g}")
+    return lines
+
+
+# decks
+
+def ladder_deck(header, netlist, code=TRIM_CODE):
+    """Operating point of one ladder and one comparator at a trim code, for the thresholds."""
+    taps = " ".join([f"refp{k}" for k in range(COMPARATORS)] + [f"refn{k}" for k in range(COMPARATORS)])
+    bits = " ".join("avdd" if (code >> bit) & 1 else "0" for bit in range(TRIM_BITS))
+    lines = [
+        "ladder taps and trim replica gates",
+        f".include {header}",
+        f".include {netlist}",
+        "vdd avdd 0 {vdd}",
+        f"xlad {taps} avdd 0 ref_ladder",
+        f"vcm cm 0 {COMMON_MODE:g}",
+        f"xc cm cm refp7 refn7 0 {bits} outp outn avdd 0 comparator",
+        ".control",
+        "op",
+    ]
+    for k in range(COMPARATORS):
+        lines += [f"let threshold{k} = v(refp{k})-v(refn{k})", f"print threshold{k}"]
+    lines += ["let replica = v(xc.trima)-v(xc.trimb)", "print replica", f"echo {LADDER_MARKER}",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_ladder(text):
+    """Thresholds (V, tap pair differences) and the replica gate difference from the ladder deck."""
+    found = {}
+    for name, value in re.findall(r"^\s*(threshold\d+|replica)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
+        try:
+            found[name] = float(value)
+        except ValueError as error:
+            raise CaptureError(f"unreadable {name} {value!r}") from error
+    missing = [name for name in [f"threshold{k}" for k in range(COMPARATORS)] + ["replica"]
+               if name not in found]
+    if missing:
+        raise CaptureError(f"the ladder deck printed no {', '.join(missing)}")
+    return np.array([found[f"threshold{k}"] for k in range(COMPARATORS)]), found["replica"]
+
+
+def sub_adc_line(side, other, ports):
+    """Instance line of circuits/sub_adc.sp for one side, twelve nodes a line."""
+    named = {"inp": "eqp", "inn": "eqn", "ck": f"ck_{side}", "ckb": f"ckb_{side}", "cal": "cal",
+             "gate": f"gate_{side}", "lock": f"gate_{other}", "avdd": "avdd", "vss": "0"}
+    nodes = []
+    for port in ports:
+        if port in named:
+            nodes.append(named[port])
+        elif re.fullmatch(r"cal_sel\d+", port):
+            nodes.append("cal")
+        elif re.fullmatch(r"trim\d+", port):
+            nodes.append(f"t{side}{port[4:]}")
+        elif re.fullmatch(r"therm\d+", port):
+            nodes.append(f"therm_{side}{port[5:]}")
+        else:
+            raise CaptureError(f"sub_adc port {port} has no connection")
+    rows = [" ".join(nodes[start:start + 12]) for start in range(0, len(nodes), 12)]
+    return [f"xsa_{side} " + rows[0]] + ["+ " + row for row in rows[1:]] + ["+ sub_adc"]
+
+
+def logic_input(name, node):
+    """The logic's input load on a pin, a 2-fin inverter as the comparator bench takes it."""
+    return [f"Nlogic_{name}_p lg_{name} {node} avdd avdd pmos_lvt l=20n nfin=2",
+            f"Nlogic_{name}_n lg_{name} {node} 0 0 nmos_lvt l=20n nfin=2"]
+
+
+OUTPUTS = [f"therm_{side}{k}" for side in ("a", "b") for k in range(COMPARATORS)]
+PROBES = ["clk_adc", "gate_a", "gate_b", "xsa_a.holdp", "xsa_a.holdn", "xsa_b.holdp", "xsa_b.holdn"]
+
+
+def deck_text(header, netlist, wire, values, changes, loop_start, stop, time_step):
+    ports = decks.subckt_ports(SUB_ADC, "sub_adc")
+    lines = [
+        "capture windows of both sub-ADCs",
+        f".include {header}",
+        f".include {netlist}",
+        f".param wire={wire:g}",
+        f".include {clocks.WIRES}",
+        f".include {SUB_ADC}",
+        "",
+        "vdd avdd 0 {vdd}",
+        "ren en avdd 1k",
+        "ren_a en en_a 1k",
+        "ren_b en en_b 1k",
+        "rcal cal 0 1k",
+        "",
+        "* bias block, with a pmos diode in place of the ctle mirror it sinks from",
+        "xbias ibias_ctle ibias_pi en avdd 0 bias",
+        "Nctle_diode ibias_ctle ibias_ctle avdd avdd pmos_lvt l=20n nfin=10",
+        "",
+        "* bench quadrature clocks at interpolator code 0",
+    ]
+    lines += clocks.quadrature_source_lines()
+    lines += clocks.code_source_lines([0], [0.0])
+    lines += [""] + clocks.clock_path_lines()
+    lines += ["", "* equaliser output: the bench input behind the equaliser's resistance and wire"]
+    lines += input_source_lines(values, changes)
+    lines += ["ceq_p eqp 0 {c_wire_ctle_out}", "ceq_n eqn 0 {c_wire_ctle_out}", ""]
+    lines += ["* trim bits at the code, one logic output of about 1 kohm each"]
+    for side in ("a", "b"):
+        for bit in range(COMPARATORS * TRIM_BITS):
+            level = "avdd" if (TRIM_CODE >> (bit % TRIM_BITS)) & 1 else "0"
+            lines.append(f"rt{side}{bit} t{side}{bit} {level} 1k")
+    lines += ["", "* sub-ADCs, each gate holding the other's switch open"]
+    lines += sub_adc_line("a", "b", ports) + sub_adc_line("b", "a", ports)
+    lines += ["", "* logic inputs"]
+    for node in OUTPUTS + ["clk_adc"]:
+        lines += logic_input(node, node)
+    vectors = [f"v({node})" for node in OUTPUTS + PROBES]
+    lines += [
+        "",
+        f".ic v(xclk.{clocks.DUTY_NODE})={loop_start:.6f}",
+        f".tran 1p {stop:.6e} 0 {time_step:.2e}",
+        "* 1 Tohm on every node, as in the lane, for the operating point at -40 C",
+        ".options method=gear klu rshunt=1e12",
+        ".control",
+        "save " + " ".join(vectors),
+        "run",
+        "rusage trantime",
+        "wrdata waves.txt " + " ".join(vectors),
+        f"echo {MARKER}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# edges and windows
+
+def transitions(time, wave, vdd, fraction=GLITCH_FRACTION):
+    """Every move of an output as (time, sense, 10 to 90 % time) in order.
+
+    A crossing of vdd/2 is an edge, sense +1 rising or -1 falling. A crossing of the band
+    `fraction` of vdd from either rail that belongs to no edge is a glitch, sense 0 and no
+    transition time, since a held output that leaves its rail is still changing.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    levels = (fraction * vdd, (1 - fraction) * vdd)
+    band = {(level, falling): clocks.edge_times(time, wave, level, falling=falling)
+            for level in levels for falling in (False, True)}
+    found, used = [], {key: set() for key in band}
+    for sense in (1, -1):
+        falling = sense < 0
+        start_level, end_level = (levels[1], levels[0]) if falling else levels
+        for moment in clocks.edge_times(time, wave, vdd / 2, falling=falling):
+            starts, ends = band[(start_level, falling)], band[(end_level, falling)]
+            before = np.nonzero(starts <= moment)[0]
+            after = np.nonzero(ends >= moment)[0]
+            if before.size == 0 or after.size == 0:
+                raise CaptureError(f"an output edge at {moment * 1e12:.1f} ps does not reach a rail")
+            used[(start_level, falling)].add(int(before[-1]))
+            used[(end_level, falling)].add(int(after[0]))
+            found.append((float(moment), sense, float(ends[after[0]] - starts[before[-1]])))
+    for key, moments in band.items():
+        for index, moment in enumerate(moments):
+            if index not in used[key]:
+                found.append((float(moment), 0, float("nan")))
+    return sorted(found)
+
+
+def edge_windows(changes, launches, captures, period=PERIOD):
+    """Each output change against the launching and capturing clk_adc edges.
+
+    changes: times of output edges (s). launches: clk_adc edges that start the evaluations
+    (rising for sub-ADC A, falling for B). captures: the edges that capture (falling for A,
+    rising for B). For each change, the launch is the last launching edge before it, the change
+    is captured by the first capturing edge after that launch (setup = capture - change), and it
+    ends the value taken by the last capturing edge before that launch (hold = change -
+    capture). Returns arrays (delay after launch, setup, hold).
+    """
+    changes = np.asarray(changes, dtype=float)
+    launches = np.asarray(launches, dtype=float)
+    captures = np.asarray(captures, dtype=float)
+    delays, setups, holds = [], [], []
+    for change in changes:
+        earlier = launches[launches < change]
+        if earlier.size == 0:
+            raise CaptureError(f"no launching edge before the output edge at {change * 1e12:.1f} ps")
+        launch = earlier[-1]
+        if change - launch >= period:
+            raise CaptureError(f"an output edge {(change - launch) * 1e12:.1f} ps after its launch")
+        previous = captures[captures < launch]
+        following = captures[captures > launch]
+        if previous.size == 0 or following.size == 0:
+            raise CaptureError(f"no capturing edge either side of the launch at {launch * 1e12:.1f} ps")
+        delays.append(change - launch)
+        setups.append(following[0] - change)
+        holds.append(change - previous[-1])
+    return np.array(delays), np.array(setups), np.array(holds)
+
+
+def worst_window(delays, setups, holds):
+    """Worst setup and hold room and the window they leave, with the delay range (s)."""
+    if len(delays) == 0:
+        raise CaptureError("no output edge to judge")
+    setup, hold = float(np.min(setups)), float(np.min(holds))
+    return {"setup": setup, "hold": hold, "window": setup + hold,
+            "delay_min": float(np.min(delays)), "delay_max": float(np.max(delays))}
+
+
+def value_indexes(launches, apertures, input_changes, values, slack=PERIOD / 4):
+    """Index of the input value that each launch's evaluation takes.
+
+    The evaluation takes what its sub-ADC held at the aperture nearest the launch, that is the
+    value set by the last input change before that aperture (0 before the first change).
+    """
+    launches = np.asarray(launches, dtype=float)
+    apertures = np.asarray(apertures, dtype=float)
+    if apertures.size == 0:
+        raise CaptureError("no aperture to match the launches with")
+    nearest = apertures[np.argmin(np.abs(apertures[None, :] - launches[:, None]), axis=1)]
+    far = np.abs(nearest - launches) > slack
+    if np.any(far):
+        raise CaptureError(f"no aperture within {slack * 1e12:.0f} ps of the launch at "
+                           f"{launches[far][0] * 1e12:.1f} ps")
+    indexes = np.searchsorted(np.asarray(input_changes, dtype=float), nearest, side="right")
+    if np.any(indexes >= len(values)):
+        raise CaptureError("more input changes than values")
+    return indexes
+
+
+def expected_levels(indexes, values, thresholds, offset=0.0):
+    """Decision (0 or 1) of every comparator for each value index: above its threshold."""
+    values = np.asarray(values, dtype=float)[np.asarray(indexes)]
+    return (values[:, None] > np.asarray(thresholds, dtype=float)[None, :] + offset).astype(int)
+
+
+def captured_levels(time, waves, captures, vdd):
+    """Level (0 or 1) of each output at each capturing edge."""
+    return np.array([[int(np.interp(capture, time, wave) > vdd / 2) for wave in waves]
+                     for capture in captures])
+
+
+# bench
+
+def measure(workdir, header, netlist, vdd, wire=2):
+    """Run the aperture, ladder and capture decks at the corner; return figures and tables."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    # aperture at code 0 and the duty loop's running level, from the aperture deck
+    plan = clocks.code_schedule([0], trail=clocks.APERTURE_TRAIL, lead=clocks.APERTURE_LEAD)
+    waves, switch_threshold, _, cpu = clocks.run_aperture_deck(workdir / "aperture", header, netlist,
+                                                               wire, [0], schedule=plan)
+    aperture_b = float(clocks.aperture_result(waves, switch_threshold, plan["windows"])["delay_b"][0]) % PERIOD
+    # the run ends on the window's last instant, which rounding can put a hair short of it
+    first, last = plan["windows"][0]
+    loop_start = float(clocks.window_means(waves["time"], waves["loop"],
+                                           [(first, min(last, waves["time"][-1]))])[0])
+
+    # thresholds at the corner
+    decks.spiceinit(workdir)
+    (workdir / "ladder.sp").write_text(ladder_deck(header, netlist))
+    text, used = clocks.run_ngspice(workdir, "ladder.sp", LADDER_MARKER)
+    cpu += used
+    thresholds, replica = read_ladder(text)
+    offset = -REPLICA_WEIGHT * replica
+
+    values, kinds, targets = input_sequence(thresholds, offset)
+    changes = change_instants(aperture_b, len(values) - 1)
+    stop = changes[-1] + PERIOD + TAIL
+    (workdir / "capture.sp").write_text(deck_text(header, netlist, wire, values, changes, loop_start,
+                                                  stop, decks.max_step()))
+    log, used = clocks.run_ngspice(workdir, "capture.sp", MARKER)
+    cpu += used
+    waves = clocks.read_waves(workdir / "waves.txt", OUTPUTS + PROBES)
+    result = judge(waves, vdd, values, kinds, targets, changes, thresholds, offset, switch_threshold)
+    result["cpu_s"] = cpu
+    result["cpu_s_per_ns"] = clocks.transient_seconds(log) / (stop * 1e9)
+    result["loop_start_v"] = loop_start
+    result["replica_mv"] = replica * 1e3
+    return result
+
+
+def judge(waves, vdd, values, kinds, targets, changes, thresholds, offset, switch_threshold,
+          start=LEAD):
+    """Figures and the table of output edges of both sub-ADCs from the capture deck's waves."""
+    time = waves["time"]
+    clock_rises = clocks.edge_times(time, waves["clk_adc"], vdd / 2)
+    clock_falls = clocks.edge_times(time, waves["clk_adc"], vdd / 2, falling=True)
+    figures, rows = {}, []
+    for side, launches, captures in (("a", clock_rises, clock_falls), ("b", clock_falls, clock_rises)):
+        launches = launches[launches > start]
+        hold_cm = (waves[f"xsa_{side}.holdp"] + waves[f"xsa_{side}.holdn"]) / 2
+        apertures = clocks.aperture_times(time, waves[f"gate_{side}"], hold_cm, switch_threshold)
+        guard(side, apertures, changes)
+        indexes = value_indexes(launches, apertures, changes, values)
+        outputs = [waves[f"therm_{side}{k}"] for k in range(COMPARATORS)]
+
+        # every capture reads the decision that its input sets
+        following = np.array([captures[captures > launch][0] if np.any(captures > launch) else np.nan
+                              for launch in launches])
+        judged = np.isfinite(following)
+        expected = expected_levels(indexes[judged], values, thresholds, offset)
+        read = captured_levels(time, outputs, following[judged], vdd)
+        wrong = np.argwhere(read != expected)
+        if wrong.size:
+            number, k = wrong[0]
+            raise CaptureError(f"sub-ADC {side.upper()} comparator {k} captured {read[number, k]} at "
+                               f"{following[judged][number] * 1e12:.1f} ps, not {expected[number, k]}")
+
+        # output moves with the decision that made them
+        edges, seen = [], set()
+        for k, wave in enumerate(outputs):
+            for moment, sense, slew in transitions(time, wave, vdd):
+                if moment < start:
+                    continue
+                number = np.searchsorted(launches, moment) - 1
+                if number < 0:
+                    raise CaptureError(f"output {side}{k} moves before the first launch")
+                index = indexes[number]
+                if kinds[index] == "small" and targets[index] == k:
+                    kind = "small"
+                elif kinds[index] == "large":
+                    kind = "large"
+                else:
+                    kind = "other"
+                seen.add((k, sense, kind))
+                edges.append((k, moment, sense, slew, kind, float(values[index] - thresholds[k] - offset)))
+        missing = [(k, sense, kind) for k in range(COMPARATORS) for sense in (1, -1)
+                   for kind in ("small", "large") if (k, sense, kind) not in seen]
+        if missing:
+            k, sense, kind = missing[0]
+            raise CaptureError(f"sub-ADC {side.upper()} comparator {k} has no {kind} "
+                               f"{'rising' if sense > 0 else 'falling'} edge ({len(missing)} missing)")
+
+        delays, setups, holds = edge_windows([edge[1] for edge in edges], launches, captures)
+        worst = worst_window(delays, setups, holds)
+        slews = np.array([edge[3] for edge in edges if edge[2] != 0])
+        held = held_overdrive(time, waves, side, apertures, changes, kinds, targets, thresholds, offset)
+        figures.update({
+            f"capture_setup_{side}_ps": worst["setup"] * 1e12,
+            f"capture_hold_{side}_ps": worst["hold"] * 1e12,
+            f"window_{side}_ps": worst["window"] * 1e12,
+            f"window_start_{side}_ps": -worst["setup"] * 1e12,
+            f"window_end_{side}_ps": worst["hold"] * 1e12,
+            f"input_delay_min_{side}_ps": worst["delay_min"] * 1e12,
+            f"input_delay_max_{side}_ps": worst["delay_max"] * 1e12,
+            f"transition_{side}_ps": float(np.max(slews)) * 1e12,
+            f"glitches_{side}": sum(1 for edge in edges if edge[2] == 0),
+            f"held_small_min_{side}_mv": held[0] * 1e3,
+            f"held_small_max_{side}_mv": held[1] * 1e3,
+        })
+        for edge, delay, setup, hold in zip(edges, delays, setups, holds):
+            rows.append((side, *edge, delay, setup, hold))
+    figures["clk_adc_duty_pct"] = clk_duty(clock_rises[clock_rises > start], clock_falls[clock_falls > start])
+    return {"figures": figures, "edges": rows}
+
+
+def guard(side, apertures, changes, after=GUARD_AFTER_B, before=GUARD_BEFORE_A, edge=INPUT_EDGE):
+    """Fail where an input change comes too close after B's aperture or too close before A's."""
+    for change in changes:
+        prior = apertures[apertures < change]
+        later = apertures[apertures > change]
+        if side == "b" and (prior.size == 0 or change - edge / 2 - prior[-1] < after):
+            raise CaptureError(f"the input change at {change * 1e12:.1f} ps is not {after * 1e12:.0f} ps "
+                               "after sub-ADC B's aperture")
+        if side == "a" and (later.size == 0 or later[0] - change - edge / 2 < before):
+            raise CaptureError(f"the input change at {change * 1e12:.1f} ps is not {before * 1e12:.0f} ps "
+                               "ahead of sub-ADC A's aperture")
+
+
+def held_overdrive(time, waves, side, apertures, changes, kinds, targets, thresholds, offset,
+                   settle=5e-12):
+    """Smallest and largest |held difference - threshold| of the small decisions (V).
+
+    The held difference is read `settle` after each aperture, and the threshold is the tap
+    pair's difference plus the trim replica's offset.
+    """
+    difference = waves[f"xsa_{side}.holdp"] - waves[f"xsa_{side}.holdn"]
+    found = []
+    for aperture in apertures:
+        index = np.searchsorted(changes, aperture, side="right")
+        if kinds[index] != "small":
+            continue
+        held = np.interp(aperture + settle, time, difference)
+        found.append(abs(held - thresholds[targets[index]] - offset))
+    if not found:
+        raise CaptureError(f"no small decision of sub-ADC {side.upper()} follows an aperture")
+    return float(min(found)), float(max(found))
+
+
+def clk_duty(rises, falls, period=PERIOD):
+    """Mean high time of clk_adc in percent of the period, over whole pulses."""
+    highs = [fall - rises[rises < fall][-1] for fall in falls if np.any(rises < fall)]
+    highs = [high for high in highs if high < period]
+    if not highs:
+        raise CaptureError("clk_adc shows no whole high pulse")
+    return 100.0 * float(np.mean(highs)) / period
+
+
+def environment():
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise CaptureError(f"{missing} is not set")

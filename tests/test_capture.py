@@ -1,0 +1,273 @@
+import numpy as np
+import pytest
+
+from geoflash import capture
+
+PS = 1e-12
+VDD = 0.7
+PERIOD = capture.PERIOD
+THRESHOLDS = (np.arange(15) - 7) * 0.020
+OFFSET = -0.001
+SWITCH = 0.3
+# clk_adc rises here and every period after; each aperture follows its clk_adc edge by APERTURE
+RISE = 10 * PS
+APERTURE = 5 * PS
+EDGE = 10 * PS
+STEP = 0.5 * PS
+GARBLED = (capture.CaptureError, ValueError)
+
+
+# edges against clk_adc
+
+def test_edge_windows_known_answer():
+    launches = RISE + PERIOD * np.arange(6)
+    captures = launches + PERIOD / 2
+    changes = launches[1:4] + np.array([60, 90, 45]) * PS
+    delays, setups, holds = capture.edge_windows(changes, launches, captures)
+    assert delays / PS == pytest.approx([60, 90, 45], abs=1e-6)
+    assert setups / PS == pytest.approx([65, 35, 80], abs=1e-6)
+    assert holds / PS == pytest.approx([185, 215, 170], abs=1e-6)
+    # with the edges swapped every change comes after the edge meant to capture it
+    delays, setups, holds = capture.edge_windows(changes, captures, launches)
+    assert delays / PS == pytest.approx([185, 215, 170], abs=1e-6)
+    assert setups / PS == pytest.approx([-60, -90, -45], abs=1e-6)
+
+
+def test_worst_window_in_both_orders():
+    for order in ((0, 1), (1, 0)):
+        delays = np.array([60, 90])[list(order)] * PS
+        setups = np.array([65, 35])[list(order)] * PS
+        holds = np.array([185, 215])[list(order)] * PS
+        worst = capture.worst_window(delays, setups, holds)
+        assert worst["setup"] / PS == pytest.approx(35)
+        assert worst["hold"] / PS == pytest.approx(185)
+        assert worst["window"] / PS == pytest.approx(220)
+        assert worst["delay_min"] / PS == pytest.approx(60)
+        assert worst["delay_max"] / PS == pytest.approx(90)
+
+
+def test_edge_windows_missing_edges_fail():
+    launches = RISE + PERIOD * np.arange(4)
+    captures = launches + PERIOD / 2
+    with pytest.raises(capture.CaptureError):
+        capture.edge_windows([5 * PS], launches, captures)
+    with pytest.raises(capture.CaptureError):
+        capture.edge_windows([launches[0] + 20 * PS], launches, captures)
+    with pytest.raises(capture.CaptureError):
+        capture.edge_windows([launches[-1] + 20 * PS], launches, captures[:-1])
+    with pytest.raises(capture.CaptureError):
+        capture.edge_windows([launches[1] + 300 * PS], launches[:2], captures)
+    with pytest.raises(capture.CaptureError):
+        capture.worst_window([], [], [])
+
+
+# output moves
+
+def ramp(time, points):
+    moments, levels = zip(*points)
+    return np.interp(time, moments, levels)
+
+
+def test_transitions_edges_and_glitch():
+    time = np.arange(0, 1000 * PS, STEP)
+    wave = ramp(time, [(0, 0), (100 * PS, 0), (120 * PS, VDD), (400 * PS, VDD), (410 * PS, 0.8 * VDD),
+                       (420 * PS, VDD), (700 * PS, VDD), (740 * PS, 0)])
+    moves = capture.transitions(time, wave, VDD)
+    edges = [move for move in moves if move[1] != 0]
+    glitches = [move for move in moves if move[1] == 0]
+    assert [edge[1] for edge in edges] == [1, -1]
+    assert edges[0][0] / PS == pytest.approx(110, abs=0.01)
+    assert edges[0][2] / PS == pytest.approx(16, abs=0.01)
+    assert edges[1][0] / PS == pytest.approx(720, abs=0.01)
+    assert edges[1][2] / PS == pytest.approx(32, abs=0.01)
+    assert [glitch[0] / PS for glitch in glitches] == pytest.approx([405, 415], abs=0.01)
+
+
+def test_transitions_garbled_input_fails():
+    time = np.arange(0, 400 * PS, STEP)
+    short = ramp(time, [(0, 0), (100 * PS, 0), (120 * PS, 0.6 * VDD)])
+    with pytest.raises(capture.CaptureError):
+        capture.transitions(time, short, VDD)
+    wave = ramp(time, [(0, 0), (100 * PS, 0), (120 * PS, VDD)])
+    wave[300] = np.nan
+    with pytest.raises(GARBLED):
+        capture.transitions(time, wave, VDD)
+    with pytest.raises(GARBLED):
+        capture.transitions(time, wave[:-1], VDD)
+
+
+# input sequence and thresholds
+
+def test_input_sequence_known_answer():
+    values, kinds, targets = capture.input_sequence(THRESHOLDS, OFFSET)
+    assert len(values) == 1 + 30 + capture.FULL_SCALE_PERIODS
+    assert values[0] == pytest.approx(-0.150)
+    assert values[1] == pytest.approx(-0.140 - 0.001 + 0.002)
+    assert values[2] == pytest.approx(-0.140 - 0.001 - 0.002)
+    assert values[29] == pytest.approx(0.140 - 0.001 + 0.002)
+    assert list(values[31:]) == pytest.approx([0.150, -0.150, 0.150, -0.150])
+    assert kinds[:3] == ["start", "small", "small"] and kinds[-1] == "large"
+    assert list(targets[1:5]) == [0, 0, 1, 1]
+
+
+def test_input_sequence_garbled_fails():
+    with pytest.raises(capture.CaptureError):
+        capture.input_sequence(THRESHOLDS[:14])
+    with pytest.raises(capture.CaptureError):
+        capture.input_sequence(THRESHOLDS[::-1])
+    broken = THRESHOLDS.copy()
+    broken[3] = np.nan
+    with pytest.raises(capture.CaptureError):
+        capture.input_sequence(broken)
+    with pytest.raises(capture.CaptureError):
+        capture.input_sequence(THRESHOLDS, full_scale=0.14)
+
+
+def test_change_instants_known_answer():
+    changes = capture.change_instants(140 * PS, 3, lead=1250 * PS)
+    assert changes / PS == pytest.approx([1410, 1660, 1910])
+    changes = capture.change_instants(240 * PS, 2, lead=1250 * PS)
+    assert changes / PS == pytest.approx([1260, 1510])
+
+
+def test_read_ladder():
+    text = "\n".join([f"threshold{k} = {(k - 7) * 2e-2:.6e}" for k in range(15)] + ["replica = 5.0e-04"])
+    thresholds, replica = capture.read_ladder("header\n" + text + "\nladder deck complete\n")
+    assert thresholds == pytest.approx(THRESHOLDS)
+    assert replica == pytest.approx(5e-4)
+    with pytest.raises(capture.CaptureError):
+        capture.read_ladder(text.replace("threshold4 =", "threshold 4 ="))
+    with pytest.raises(capture.CaptureError):
+        capture.read_ladder(text.replace("5.0e-04", "5.0e-04x"))
+
+
+def test_value_indexes_and_levels():
+    launches = np.array([100, 350, 600]) * PS
+    apertures = launches + APERTURE
+    changes = np.array([200, 450]) * PS
+    values = np.array([-0.15, 0.005, -0.15])
+    indexes = capture.value_indexes(launches, apertures, changes, values)
+    assert list(indexes) == [0, 1, 2]
+    levels = capture.expected_levels(indexes, values, THRESHOLDS)
+    assert list(levels[1]) == [1] * 8 + [0] * 7
+    assert not levels[0].any() and not levels[2].any()
+    with pytest.raises(capture.CaptureError):
+        capture.value_indexes(launches, apertures + 100 * PS, changes, values)
+    with pytest.raises(capture.CaptureError):
+        capture.value_indexes(launches, [], changes, values)
+
+
+def test_bench_needs_its_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(capture.CaptureError):
+        capture.environment()
+
+
+# the whole judgement on waves with known delays
+
+def synthetic(small_a=60 * PS, small_b=70 * PS, large=40 * PS, glitch=None, stuck=None):
+    """Waves of both sub-ADCs whose outputs move a fixed delay after each aperture."""
+    values, kinds, targets = capture.input_sequence(THRESHOLDS, OFFSET)
+    apertures_b = (RISE + PERIOD / 2 + APERTURE) % PERIOD
+    changes = capture.change_instants(apertures_b, len(values) - 1)
+    stop = changes[-1] + 2 * PERIOD
+    time = np.arange(0, stop, STEP)
+    rises = RISE + PERIOD * np.arange(int(stop / PERIOD) + 1)
+    waves = {"time": time}
+    clock = []
+    for rise in rises:
+        clock += [(rise - EDGE / 2, 0), (rise + EDGE / 2, VDD),
+                  (rise + PERIOD / 2 - EDGE / 2, VDD), (rise + PERIOD / 2 + EDGE / 2, 0)]
+    waves["clk_adc"] = ramp(time, [(0, 0)] + clock)
+    inputs = ramp(time, [(0, values[0])] + [(moment + shift, values[index + shift_index])
+                                             for index, moment in enumerate(changes)
+                                             for shift, shift_index in ((-5 * PS, 0), (5 * PS, 1))])
+    for side, launches, small in (("a", rises, small_a), ("b", rises + PERIOD / 2, small_b)):
+        apertures = launches + APERTURE
+        # the gate falls through the threshold at each aperture and rises half a period later
+        gate = []
+        for aperture in apertures:
+            gate += [(aperture - 4 * PS, VDD), (aperture + 4 * PS, 0),
+                     (aperture + PERIOD / 2 - 4 * PS, 0), (aperture + PERIOD / 2 + 4 * PS, VDD)]
+        shift = SWITCH + capture.COMMON_MODE - VDD / 2
+        waves[f"gate_{side}"] = ramp(time, [(0, VDD)] + gate) + shift
+        held = np.interp(apertures, time, inputs)
+        hold = ramp(time, [(0, values[0])] + [(aperture + shift_ps * PS, level)
+                                               for aperture, before, level in
+                                               zip(apertures[1:], held[:-1], held[1:])
+                                               for shift_ps, level in ((-1, before), (1, level))])
+        waves[f"xsa_{side}.holdp"] = capture.COMMON_MODE + hold / 2
+        waves[f"xsa_{side}.holdn"] = capture.COMMON_MODE - hold / 2
+        indexes = np.searchsorted(changes, apertures, side="right")
+        for k in range(15):
+            decisions = held > THRESHOLDS[k] + OFFSET
+            if stuck == (side, k):
+                decisions[:] = False
+            points = [(0, VDD * decisions[0])]
+            for number in range(1, len(apertures)):
+                if decisions[number] != decisions[number - 1]:
+                    aimed = kinds[indexes[number]] == "small" and targets[indexes[number]] == k
+                    middle = apertures[number] + (small if aimed else large)
+                    points += [(middle - EDGE / 2, VDD * decisions[number - 1]),
+                               (middle + EDGE / 2, VDD * decisions[number])]
+            if glitch is not None and glitch[0] == (side, k):
+                level = VDD * decisions[glitch[1]]
+                middle = launches[glitch[1]] + glitch[2]
+                dip = 0.7 * VDD if level else 0.3 * VDD
+                points = sorted(points + [(middle - 5 * PS, level), (middle, dip), (middle + 5 * PS, level)])
+            waves[f"therm_{side}{k}"] = ramp(time, points)
+    return waves, values, kinds, targets, changes
+
+
+def judge(waves, values, kinds, targets, changes):
+    return capture.judge(waves, VDD, values, kinds, targets, changes, THRESHOLDS, OFFSET, SWITCH)
+
+
+def test_judge_known_answer():
+    result = judge(*synthetic())
+    figures = result["figures"]
+    # A: launch on the rising clk_adc edge, small decisions 65 ps after it, captured 125 ps after it
+    assert figures["capture_setup_a_ps"] == pytest.approx(60, abs=0.6)
+    assert figures["capture_hold_a_ps"] == pytest.approx(170, abs=0.6)
+    assert figures["window_a_ps"] == pytest.approx(230, abs=1.2)
+    assert figures["window_start_a_ps"] == pytest.approx(-60, abs=0.6)
+    assert figures["input_delay_max_a_ps"] == pytest.approx(65, abs=0.6)
+    assert figures["input_delay_min_a_ps"] == pytest.approx(45, abs=0.6)
+    # B: launch on the falling edge, small decisions 75 ps after it
+    assert figures["capture_setup_b_ps"] == pytest.approx(50, abs=0.6)
+    assert figures["capture_hold_b_ps"] == pytest.approx(170, abs=0.6)
+    assert figures["input_delay_max_b_ps"] == pytest.approx(75, abs=0.6)
+    assert figures["transition_a_ps"] == pytest.approx(8, abs=0.5)
+    assert figures["glitches_a"] == 0
+    assert figures["held_small_min_a_mv"] == pytest.approx(2.0, abs=0.05)
+    assert figures["held_small_max_b_mv"] == pytest.approx(2.0, abs=0.05)
+    assert figures["clk_adc_duty_pct"] == pytest.approx(50, abs=0.2)
+    assert {row[5] for row in result["edges"]} == {"small", "large", "other"}
+
+
+def test_judge_worst_in_both_orders():
+    # the slower sub-ADC sets its own figure whichever side it is
+    figures = judge(*synthetic(small_a=70 * PS, small_b=60 * PS))["figures"]
+    assert figures["capture_setup_a_ps"] == pytest.approx(50, abs=0.6)
+    assert figures["capture_setup_b_ps"] == pytest.approx(60, abs=0.6)
+
+
+def test_judge_counts_a_glitch_as_a_change():
+    waves = synthetic(glitch=(("a", 3), 20, 30 * PS))
+    figures = judge(*waves)["figures"]
+    assert figures["glitches_a"] == 2
+    # the dip starts at 25 ps and ends at 35 ps after the launch, against 45 ps of the earliest edge
+    assert figures["capture_hold_a_ps"] == pytest.approx(125 + 26, abs=1.5)
+    assert figures["capture_hold_b_ps"] == pytest.approx(170, abs=0.6)
+
+
+def test_judge_fails_on_a_wrong_or_missing_decision():
+    with pytest.raises(capture.CaptureError):
+        judge(*synthetic(stuck=("b", 9)))
+    waves, values, kinds, targets, changes = synthetic()
+    del waves["therm_a4"]
+    with pytest.raises(KeyError):
+        judge(waves, values, kinds, targets, changes)
+    waves, values, kinds, targets, changes = synthetic()
+    with pytest.raises(capture.CaptureError):
+        judge(waves, values, kinds, targets, changes + 120 * PS)

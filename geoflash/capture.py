@@ -30,15 +30,21 @@ CHANGE_AFTER_B = 20e-12
 INPUT_EDGE = 15e-12
 GUARD_AFTER_B = 5e-12
 GUARD_BEFORE_A = 80e-12
-# the duty loop starts at its running level, the sense node and the sub-ADCs' first decisions
-# are settled within this lead
-LEAD = 5 * PERIOD
+# The duty loop starts at its running level and the sub-ADC clocks at the enable, as in the
+# aperture deck, whose clocks are within 0.01 % of their running duty cycle from 2.5 ns at ss_cold.
+# clk_adc's duty cycle over the edges judged is printed.
+LEAD = 8 * PERIOD
 TAIL = PERIOD
 # a held output that moves this far from its rail counts as changing
 GLITCH_FRACTION = 0.1
 
 # the trim replica is twice an input device, so its gate difference counts twice at the input
 REPLICA_WEIGHT = 2.0
+# The comparators' kickback onto the hold nodes and taps moves each threshold by several mV
+# with the decisions of the other fourteen, so a small input is placed about the threshold that
+# a successive approximation over whole runs finds in this deck. Each run tries every comparator
+# once, in the order of the small decisions, and moves it by the next step.
+SEARCH_STEPS = (0.008, 0.004, 0.002, 0.001, 0.0005)
 
 
 class CaptureError(RuntimeError):
@@ -186,9 +192,11 @@ def deck_text(header, netlist, wire, values, changes, loop_start, stop, time_ste
         "",
         "vdd avdd 0 {vdd}",
         "ren en avdd 1k",
-        "ren_a en en_a 1k",
-        "ren_b en en_b 1k",
         "rcal cal 0 1k",
+        "* sub-ADC clocks enabled after the operating point, as in the aperture deck",
+        f"ven en_src 0 pwl(0 0 {clocks.ENABLE_AT:.4e} 0 {clocks.ENABLE_AT + clocks.CODE_EDGE:.4e} {{vdd}})",
+        "ren_a en_src en_a 1k",
+        "ren_b en_src en_b 1k",
         "",
         "* bias block, with a pmos diode in place of the ctle mirror it sinks from",
         "xbias ibias_ctle ibias_pi en avdd 0 bias",
@@ -217,8 +225,9 @@ def deck_text(header, netlist, wire, values, changes, loop_start, stop, time_ste
         "",
         f".ic v(xclk.{clocks.DUTY_NODE})={loop_start:.6f}",
         f".tran 1p {stop:.6e} 0 {time_step:.2e}",
-        "* 1 Tohm on every node, as in the lane, for the operating point at -40 C",
-        ".options method=gear klu rshunt=1e12",
+        "* 1 Gohm on every node, as in the aperture deck, for the operating point of the interlocked",
+        "* track-and-holds at rest",
+        ".options method=gear klu rshunt=1e9",
         ".control",
         "save " + " ".join(vectors),
         "run",
@@ -342,7 +351,7 @@ def captured_levels(time, waves, captures, vdd):
 # bench
 
 def measure(workdir, header, netlist, vdd, wire=2):
-    """Run the aperture, ladder and capture decks at the corner; return figures and tables."""
+    """Run the aperture, ladder, search and capture decks at the corner; return figures and edges."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
 
@@ -361,23 +370,73 @@ def measure(workdir, header, netlist, vdd, wire=2):
     (workdir / "ladder.sp").write_text(ladder_deck(header, netlist))
     text, used = clocks.run_ngspice(workdir, "ladder.sp", LADDER_MARKER)
     cpu += used
-    thresholds, replica = read_ladder(text)
-    offset = -REPLICA_WEIGHT * replica
+    taps, replica = read_ladder(text)
 
-    values, kinds, targets = input_sequence(thresholds, offset)
-    changes = change_instants(aperture_b, len(values) - 1)
-    stop = changes[-1] + PERIOD + TAIL
-    (workdir / "capture.sp").write_text(deck_text(header, netlist, wire, values, changes, loop_start,
-                                                  stop, decks.max_step()))
-    log, used = clocks.run_ngspice(workdir, "capture.sp", MARKER)
-    cpu += used
-    waves = clocks.read_waves(workdir / "waves.txt", OUTPUTS + PROBES)
-    result = judge(waves, vdd, values, kinds, targets, changes, thresholds, offset, switch_threshold)
+    def run(name, values):
+        nonlocal cpu
+        folder = workdir / name
+        folder.mkdir(exist_ok=True)
+        decks.spiceinit(folder)
+        changes = change_instants(aperture_b, len(values) - 1)
+        stop = changes[-1] + PERIOD + TAIL
+        (folder / "capture.sp").write_text(deck_text(header, netlist, wire, values, changes, loop_start,
+                                                     stop, decks.max_step()))
+        log, used = clocks.run_ngspice(folder, "capture.sp", MARKER)
+        cpu += used
+        return clocks.read_waves(folder / "waves.txt", OUTPUTS + PROBES), changes, log, stop
+
+    # each comparator's threshold in the deck
+    centres = taps - REPLICA_WEIGHT * replica
+    history = []
+    for number, step in enumerate(SEARCH_STEPS):
+        values = np.concatenate([[-FULL_SCALE], centres])
+        waves, changes, _, _ = run(f"search{number}", values)
+        above = trial_decisions(waves, vdd, values, changes, switch_threshold)
+        history.append(above)
+        centres = centres + np.where(above, -step, step)
+    bracketed(history)
+
+    values, kinds, targets = input_sequence(centres)
+    waves, changes, log, stop = run("capture", values)
+    result = judge(waves, vdd, values, kinds, targets, changes, centres, 0.0, switch_threshold)
+    result["figures"]["threshold_shift_mv"] = float(np.max(np.abs(centres - taps))) * 1e3
     result["cpu_s"] = cpu
     result["cpu_s_per_ns"] = clocks.transient_seconds(log) / (stop * 1e9)
     result["loop_start_v"] = loop_start
     result["replica_mv"] = replica * 1e3
+    result["thresholds"] = centres
     return result
+
+
+def trial_decisions(waves, vdd, values, changes, switch_threshold, start=LEAD):
+    """Decision of comparator k of sub-ADC A on value k + 1 of a search run, True for a one."""
+    time = waves["time"]
+    launches = clocks.edge_times(time, waves["clk_adc"], vdd / 2)
+    captures = clocks.edge_times(time, waves["clk_adc"], vdd / 2, falling=True)
+    launches = launches[launches > start]
+    hold_cm = (waves["xsa_a.holdp"] + waves["xsa_a.holdn"]) / 2
+    apertures = clocks.aperture_times(time, waves["gate_a"], hold_cm, switch_threshold)
+    guard("a", apertures, changes)
+    indexes = value_indexes(launches, apertures, changes, values)
+    decisions = {}
+    for launch, index in zip(launches, indexes):
+        following = captures[captures > launch]
+        if 1 <= index <= COMPARATORS and following.size:
+            k = index - 1
+            decisions[k] = np.interp(following[0], time, waves[f"therm_a{k}"]) > vdd / 2
+    missing = [k for k in range(COMPARATORS) if k not in decisions]
+    if missing:
+        raise CaptureError(f"the search run holds no decision of comparator {missing[0]}")
+    return np.array([decisions[k] for k in range(COMPARATORS)])
+
+
+def bracketed(history):
+    """Fail where a comparator decided alike on every trial, so its threshold lies off the range."""
+    history = np.asarray(history, dtype=bool)
+    stuck = np.nonzero(np.all(history, axis=0) | np.all(~history, axis=0))[0]
+    if stuck.size:
+        raise CaptureError(f"comparator {stuck[0]} decided alike on every trial, so its threshold lies "
+                           f"more than {sum(SEARCH_STEPS) * 1e3:.1f} mV from the tap pair's")
 
 
 def judge(waves, vdd, values, kinds, targets, changes, thresholds, offset, switch_threshold,
@@ -435,7 +494,6 @@ def judge(waves, vdd, values, kinds, targets, changes, thresholds, offset, switc
         delays, setups, holds = edge_windows([edge[1] for edge in edges], launches, captures)
         worst = worst_window(delays, setups, holds)
         slews = np.array([edge[3] for edge in edges if edge[2] != 0])
-        held = held_overdrive(time, waves, side, apertures, changes, kinds, targets, thresholds, offset)
         figures.update({
             f"capture_setup_{side}_ps": worst["setup"] * 1e12,
             f"capture_hold_{side}_ps": worst["hold"] * 1e12,
@@ -446,12 +504,11 @@ def judge(waves, vdd, values, kinds, targets, changes, thresholds, offset, switc
             f"input_delay_max_{side}_ps": worst["delay_max"] * 1e12,
             f"transition_{side}_ps": float(np.max(slews)) * 1e12,
             f"glitches_{side}": sum(1 for edge in edges if edge[2] == 0),
-            f"held_small_min_{side}_mv": held[0] * 1e3,
-            f"held_small_max_{side}_mv": held[1] * 1e3,
         })
         for edge, delay, setup, hold in zip(edges, delays, setups, holds):
             rows.append((side, *edge, delay, setup, hold))
-    figures["clk_adc_duty_pct"] = clk_duty(clock_rises[clock_rises > start], clock_falls[clock_falls > start])
+    duty = clk_duty(clock_rises[clock_rises > start], clock_falls[clock_falls > start])
+    figures.update(clk_adc_duty_min_pct=duty[0], clk_adc_duty_max_pct=duty[1])
     return {"figures": figures, "edges": rows}
 
 
@@ -468,33 +525,13 @@ def guard(side, apertures, changes, after=GUARD_AFTER_B, before=GUARD_BEFORE_A, 
                                "ahead of sub-ADC A's aperture")
 
 
-def held_overdrive(time, waves, side, apertures, changes, kinds, targets, thresholds, offset,
-                   settle=5e-12):
-    """Smallest and largest |held difference - threshold| of the small decisions (V).
-
-    The held difference is read `settle` after each aperture, and the threshold is the tap
-    pair's difference plus the trim replica's offset.
-    """
-    difference = waves[f"xsa_{side}.holdp"] - waves[f"xsa_{side}.holdn"]
-    found = []
-    for aperture in apertures:
-        index = np.searchsorted(changes, aperture, side="right")
-        if kinds[index] != "small":
-            continue
-        held = np.interp(aperture + settle, time, difference)
-        found.append(abs(held - thresholds[targets[index]] - offset))
-    if not found:
-        raise CaptureError(f"no small decision of sub-ADC {side.upper()} follows an aperture")
-    return float(min(found)), float(max(found))
-
-
 def clk_duty(rises, falls, period=PERIOD):
-    """Mean high time of clk_adc in percent of the period, over whole pulses."""
+    """Least and greatest high time of clk_adc in percent of the period, over whole pulses."""
     highs = [fall - rises[rises < fall][-1] for fall in falls if np.any(rises < fall)]
     highs = [high for high in highs if high < period]
     if not highs:
         raise CaptureError("clk_adc shows no whole high pulse")
-    return 100.0 * float(np.mean(highs)) / period
+    return 100.0 * min(highs) / period, 100.0 * max(highs) / period
 
 
 def environment():

@@ -165,9 +165,12 @@ def test_bench_needs_its_environment(monkeypatch):
 
 # the whole judgement on waves with known delays
 
-def synthetic(small_a=60 * PS, small_b=70 * PS, large=40 * PS, glitch=None, stuck=None):
+def synthetic(small_a=60 * PS, small_b=70 * PS, large=40 * PS, glitch=None, stuck=None, values=None):
     """Waves of both sub-ADCs whose outputs move a fixed delay after each aperture."""
-    values, kinds, targets = capture.input_sequence(THRESHOLDS, OFFSET)
+    if values is None:
+        values, kinds, targets = capture.input_sequence(THRESHOLDS, OFFSET)
+    else:
+        kinds, targets = ["start"] + ["probe"] * (len(values) - 1), [-1] + list(range(len(values) - 1))
     apertures_b = (RISE + PERIOD / 2 + APERTURE) % PERIOD
     changes = capture.change_instants(apertures_b, len(values) - 1)
     stop = changes[-1] + 2 * PERIOD
@@ -239,9 +242,8 @@ def test_judge_known_answer():
     assert figures["input_delay_max_b_ps"] == pytest.approx(75, abs=0.6)
     assert figures["transition_a_ps"] == pytest.approx(8, abs=0.5)
     assert figures["glitches_a"] == 0
-    assert figures["held_small_min_a_mv"] == pytest.approx(2.0, abs=0.05)
-    assert figures["held_small_max_b_mv"] == pytest.approx(2.0, abs=0.05)
-    assert figures["clk_adc_duty_pct"] == pytest.approx(50, abs=0.2)
+    assert figures["clk_adc_duty_min_pct"] == pytest.approx(50, abs=0.2)
+    assert figures["clk_adc_duty_max_pct"] == pytest.approx(50, abs=0.2)
     assert {row[5] for row in result["edges"]} == {"small", "large", "other"}
 
 
@@ -271,3 +273,24 @@ def test_judge_fails_on_a_wrong_or_missing_decision():
     waves, values, kinds, targets, changes = synthetic()
     with pytest.raises(capture.CaptureError):
         judge(waves, values, kinds, targets, changes + 120 * PS)
+
+
+# threshold search
+
+def test_trial_decisions_known_answer():
+    centres = THRESHOLDS + OFFSET + np.where(np.arange(15) % 3 == 0, 0.0015, -0.0015)
+    values = np.concatenate([[-0.15], centres])
+    waves, _, _, _, changes = synthetic(values=values)
+    above = capture.trial_decisions(waves, VDD, values, changes, SWITCH)
+    assert list(above) == [k % 3 == 0 for k in range(15)]
+    with pytest.raises(capture.CaptureError):
+        capture.trial_decisions(waves, VDD, values[:10], changes[:9], SWITCH)
+
+
+def test_bracketed():
+    history = np.array([[True, False, True], [False, False, True], [True, True, False]])
+    capture.bracketed(history)
+    with pytest.raises(capture.CaptureError):
+        capture.bracketed(np.array([[True, False, True], [True, False, False]]))
+    with pytest.raises(capture.CaptureError):
+        capture.bracketed(np.array([[False, True], [False, False]]))

@@ -240,7 +240,14 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - risk to every PRBS row after layout
      - Each latch's valid window against clk_adc at every corner becomes input delays with
        propagated clocks, and the routed clock latency goes into the lane's capture.
-     - Not built yet: the logic has not been through the flow (pending ``capture_timing``).
+     - Bench ``capture`` prints every comparator output's valid window at the logic pins against
+       clk_adc at the logic's clk_adc pin at every corner, as input delays against the launching
+       edge and as setup and hold room at the ideal capture edge (rows ``capture_setup_a``,
+       ``capture_hold_a``, ``capture_setup_b``, ``capture_hold_b``, ``window_a`` and ``window_b``,
+       reported), worst over both sub-ADCs' comparators and their 2 mV and full-scale decisions of
+       both polarities (see the datasheet, Capture of the comparator outputs). The flow half, input
+       delays with propagated clocks and the routed clock latency in the lane's capture, is not
+       built yet: the logic has not been through the flow (pending ``flow``).
    * - S3
      - A trim found at zero difference leaves about 7 mV sigma at the outer thresholds, where the
        four input devices run at unequal gm.

@@ -632,3 +632,23 @@ Phase scan at an end of its codes at ff_hot
    Fix: the scan is centred on the model's widest code within 16 codes of the lane's code, found
    from the model's held values at every code. The lane's distance from the widest eye stays in
    its margin.
+
+Capture deck operating point with the sub-ADC clocks enabled
+   Symptom: the capture deck, both sub-ADCs clocked from the interpolator and clock driver with
+   1 Tohm on every node, failed its operating point at tt (gmin and source stepping failed, time
+   step too small in the transient operating point).
+   Cause: with the enables high at time zero and the bench clocks at their common mode, both
+   interlocked track-and-holds and every comparator sit at rest halfway, as in the aperture deck.
+   Fix: the sub-ADC clocks are enabled 0.5 ns after the operating point and every node carries
+   1 Gohm, as in the aperture deck.
+
+Comparator thresholds in the sub-ADC at midscale trim
+   Symptom: with both sub-ADCs at trim code 32 and the input 2 mV either side of each tap pair's
+   difference, corrected by the replica's 0.5 mV, comparators 0 to 6 read 0 on both sides and 8
+   to 14 read 1 at tt, so no small decision changed their outputs.
+   Cause: the hold nodes move by about 10 mV while the fourteen other comparators resolve, in the
+   direction of their common decision, so each threshold sits up to 9.5 mV from its tap pair,
+   rising toward the ends of the ladder. The calibration sees the same kick, because it ties the
+   hold nodes to tap pair k while comparator k is trimmed.
+   Fix: the capture bench finds each comparator's threshold in its own deck by a successive
+   approximation over five runs before it places the small inputs.

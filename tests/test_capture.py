@@ -294,3 +294,28 @@ def test_bracketed():
         capture.bracketed(np.array([[True, False, True], [True, False, False]]))
     with pytest.raises(capture.CaptureError):
         capture.bracketed(np.array([[False, True], [False, False]]))
+
+
+# decks
+
+def test_capture_deck_loads_and_wires():
+    values, _, _ = capture.input_sequence(THRESHOLDS)
+    changes = capture.change_instants(140 * PS, len(values) - 1)
+    deck = capture.deck_text("header.spice", "cells.spice", 2, values, changes, 0.37, 10e-9, 2e-12)
+    lines = deck.splitlines()
+    assert ".param wire=2" in lines
+    assert sum(line.endswith("sub_adc") for line in lines) == 2
+    assert sum(line.startswith("Nlogic_") and line.endswith("nfin=2") for line in lines) == 2 * 31
+    assert any(line.startswith("cclk_adc clk_adc 0 {c_wire_comparator_out}") for line in lines)
+    assert ".ic v(xclk.duty_ctl)=0.370000" in lines
+    # 30 comparators of six trim bits, each bit 5 high for code 32
+    trims = [line.split() for line in lines if line.startswith("rt")]
+    assert len(trims) == 180
+    assert sum(words[2] == "avdd" for words in trims) == 30
+    source = next(line for line in lines if line.startswith("vin_eqp"))
+    assert f"{capture.COMMON_MODE - 0.075:.6f}" in source
+
+
+def test_sub_adc_line_fails_on_an_unknown_port():
+    with pytest.raises(capture.CaptureError):
+        capture.sub_adc_line("a", "b", ["inp", "inn", "spare"])

@@ -495,6 +495,8 @@ def judge(waves, vdd, values, kinds, targets, changes, thresholds, offset, switc
         worst = worst_window(delays, setups, holds)
         slews = np.array([edge[3] for edge in edges if edge[2] != 0])
         figures.update({
+            f"change_earliest_{side}_ps": float(np.min(holds)) * 1e12,
+            f"change_latest_{side}_ps": float(np.max(holds)) * 1e12,
             f"capture_setup_{side}_ps": worst["setup"] * 1e12,
             f"capture_hold_{side}_ps": worst["hold"] * 1e12,
             f"window_{side}_ps": worst["window"] * 1e12,

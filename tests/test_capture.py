@@ -235,6 +235,9 @@ def test_judge_known_answer():
     assert figures["window_a_ps"] == pytest.approx(230, abs=1.2)
     assert figures["window_start_a_ps"] == pytest.approx(-60, abs=0.6)
     assert figures["input_delay_max_a_ps"] == pytest.approx(65, abs=0.6)
+    # the same edges after the capturing edge before them
+    assert figures["change_earliest_a_ps"] == pytest.approx(170, abs=0.6)
+    assert figures["change_latest_a_ps"] == pytest.approx(190, abs=0.6)
     assert figures["input_delay_min_a_ps"] == pytest.approx(45, abs=0.6)
     # B: launch on the falling edge, small decisions 75 ps after it
     assert figures["capture_setup_b_ps"] == pytest.approx(50, abs=0.6)

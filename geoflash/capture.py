@@ -243,12 +243,13 @@ def deck_text(header, netlist, wire, values, changes, loop_start, stop, time_ste
 
 # edges and windows
 
-def transitions(time, wave, vdd, fraction=GLITCH_FRACTION):
-    """Every move of an output as (time, sense, 10 to 90 % time) in order.
+def transitions(time, wave, vdd, fraction=GLITCH_FRACTION, start=-np.inf):
+    """Every move of an output from `start` on as (time, sense, 10 to 90 % time) in order.
 
     A crossing of vdd/2 is an edge, sense +1 rising or -1 falling. A crossing of the band
     `fraction` of vdd from either rail that belongs to no edge is a glitch, sense 0 and no
-    transition time, since a held output that leaves its rail is still changing.
+    transition time, since a held output that leaves its rail is still changing. Moves before
+    `start`, where the outputs may still be leaving their operating point, are passed over.
     """
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
@@ -260,6 +261,8 @@ def transitions(time, wave, vdd, fraction=GLITCH_FRACTION):
         falling = sense < 0
         start_level, end_level = (levels[1], levels[0]) if falling else levels
         for moment in clocks.edge_times(time, wave, vdd / 2, falling=falling):
+            if moment < start:
+                continue
             starts, ends = band[(start_level, falling)], band[(end_level, falling)]
             before = np.nonzero(starts <= moment)[0]
             after = np.nonzero(ends >= moment)[0]
@@ -270,7 +273,7 @@ def transitions(time, wave, vdd, fraction=GLITCH_FRACTION):
             found.append((float(moment), sense, float(ends[after[0]] - starts[before[-1]])))
     for key, moments in band.items():
         for index, moment in enumerate(moments):
-            if index not in used[key]:
+            if index not in used[key] and moment >= start:
                 found.append((float(moment), 0, float("nan")))
     return sorted(found)
 
@@ -469,9 +472,7 @@ def judge(waves, vdd, values, kinds, targets, changes, thresholds, offset, switc
         # output moves with the decision that made them
         edges, seen = [], set()
         for k, wave in enumerate(outputs):
-            for moment, sense, slew in transitions(time, wave, vdd):
-                if moment < start:
-                    continue
+            for moment, sense, slew in transitions(time, wave, vdd, start=start):
                 number = np.searchsorted(launches, moment) - 1
                 if number < 0:
                     raise CaptureError(f"output {side}{k} moves before the first launch")

@@ -83,6 +83,18 @@ def test_transitions_edges_and_glitch():
     assert [glitch[0] / PS for glitch in glitches] == pytest.approx([405, 415], abs=0.01)
 
 
+def test_transitions_from_a_start():
+    # an output that leaves its operating point halfway is passed over before the start
+    time = np.arange(0, 1000 * PS, STEP)
+    wave = ramp(time, [(0, 0.5 * VDD), (100 * PS, 0.5 * VDD), (110 * PS, VDD), (500 * PS, VDD),
+                       (520 * PS, 0)])
+    with pytest.raises(capture.CaptureError):
+        capture.transitions(time, wave, VDD)
+    moves = capture.transitions(time, wave, VDD, start=300 * PS)
+    assert len(moves) == 1 and moves[0][1] == -1
+    assert moves[0][0] / PS == pytest.approx(510, abs=0.01)
+
+
 def test_transitions_garbled_input_fails():
     time = np.arange(0, 400 * PS, STEP)
     short = ramp(time, [(0, 0), (100 * PS, 0), (120 * PS, 0.6 * VDD)])

@@ -301,6 +301,46 @@ there at ss_cold and at both fast corners, so a comparator trimmed near code 0 c
 2.1 mV off. Run in turn with the deck of the 45-device comparator that this one replaces, the
 decision deck took about 0.6 of its CPU time at tt.
 
+Capture of the comparator outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparators of sub-ADC A evaluate on the rising edge of ckb_a, which is in phase with clk_adc,
+and rx_core captures therm_a on the falling edge of clk_adc. Sub-ADC B evaluates on the falling
+edge of clk_adc and is captured on the rising edge. Each output latch holds its decision through
+reset, so an output moves only when its decision changes. It is valid from its latest change after
+one launching edge until its earliest change after the next one.
+
+Bench ``capture`` clocks both sub-ADCs from the bench quadrature clocks through phase_interp at
+code 0 and clock_driver, with ``wire`` set to 2 and every trim at code 32. Each comparator output
+and clk_adc carry their wire and a 2-fin inverter in place of the logic input. The input comes
+from a 300 ohm source at the equaliser output with its wire, and changes 20 ps after sub-ADC B's
+aperture, so both sub-ADCs take the same value a period. Kickback moves each threshold by several
+mV from its tap pair (:doc:`failures`), so the bench first finds every comparator's threshold in
+the same deck, to 0.5 mV, by a successive approximation over six runs of 16 decisions. The main
+run then takes every comparator up and down at 2 mV about its own threshold and all of them up
+and down at full scale (+-150 mV). Output edges are timed at vdd/2 at the logic pins against the
+edges of clk_adc at the logic's clk_adc pin, and a held output that leaves the 10 to 90 % band
+counts as changing. The bench fails if a capture at the ideal edge reads another decision than
+its input sets, or if any comparator lacks a rising or a falling edge of either size.
+
+The launching edge is the rising edge of clk_adc for sub-ADC A and the falling edge for B. Setup
+and hold room are taken at the ideal capture edge at the logic's clk_adc pin, so they carry the
+clk_adc duty cycle below and none of the logic's clock tree. Every figure is the worst over the
+15 comparators of the sub-ADC and all of their decisions.
+
+FIGURES_TABLE
+
+The flow's SDC takes the input delays against the launching edge at the clk_adc port, at the worst
+corner: ``set_input_delay -clock clk_adc`` with ``-max`` the latest and ``-min`` the earliest
+change after the launching edge for therm_a, and the same with ``-clock_fall`` for therm_b, with
+the slowest output edge as the input transition. A clock defined at 50 % duty moves the falling
+edge by (duty - 50 %) of a period against the one measured here, which the setup room of A gains
+and that of B loses.
+
+The bench holds no mismatch, so its thresholds come from the search rather than from trims, and the
+logic input is an inverter of the comparator bench rather than the flow's input cell. The clock
+latency inside rx_core is not included, because the logic has not been through the flow.
+
 Training on the model
 ~~~~~~~~~~~~~~~~~~~~~
 

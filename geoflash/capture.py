@@ -43,8 +43,9 @@ REPLICA_WEIGHT = 2.0
 # The comparators' kickback onto the hold nodes and taps moves each threshold by several mV
 # with the decisions of the other fourteen, so a small input is placed about the threshold that
 # a successive approximation over whole runs finds in this deck. Each run tries every comparator
-# once, in the order of the small decisions, and moves it by the next step.
-SEARCH_STEPS = (0.008, 0.004, 0.002, 0.001, 0.0005)
+# once, in the order of the small decisions, and moves it by the next step. Five steps from 8 mV
+# left a comparator at ff_hot within 1 mV of the end of their range.
+SEARCH_STEPS = (0.016, 0.008, 0.004, 0.002, 0.001, 0.0005)
 
 
 class CaptureError(RuntimeError):

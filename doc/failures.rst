@@ -639,8 +639,9 @@ Capture deck operating point with the sub-ADC clocks enabled
    step too small in the transient operating point).
    Cause: with the enables high at time zero and the bench clocks at their common mode, both
    interlocked track-and-holds and every comparator sit at rest halfway, as in the aperture deck.
-   Fix: the sub-ADC clocks are enabled 0.5 ns after the operating point and every node carries
-   1 Gohm, as in the aperture deck.
+   Fix: the sub-ADC clocks are enabled 0.5 ns after the operating point, as in the aperture deck.
+   With 1 Gohm on every node, as there, the operating point then failed at ff_cold, and with
+   1 Tohm, as in the lane, it holds at every corner.
 
 Comparator thresholds in the sub-ADC at midscale trim
    Symptom: with both sub-ADCs at trim code 32 and the input 2 mV either side of each tap pair's

@@ -649,9 +649,9 @@ Comparator thresholds in the sub-ADC at midscale trim
    to 14 read 1 at tt, so no small decision changed their outputs.
    Cause: the hold nodes move by about 10 mV while the fourteen other comparators resolve, in the
    direction of their common decision, so each threshold sits up to 9.5 mV from its tap pair at
-   tt and 15.6 mV at ff_hot, growing toward the ends of the ladder. The calibration sees the same
+   tt, 15.6 mV at ff_hot and 22.6 mV at ff_cold, growing toward the ends of the ladder. The calibration sees the same
    kick, because it ties the hold nodes to tap pair k while comparator k is trimmed.
    Fix: the capture bench finds each comparator's threshold in its own deck by a successive
    approximation over runs before it places the small inputs. Five runs from an 8 mV step reach
    15.5 mV, and at ff_hot one comparator ended within 1 mV of that, so six runs from 16 mV are
-   taken.
+   taken, which reach 31.5 mV.

@@ -642,3 +642,26 @@ Wire setting applied to every long net
    Fix: only the CTLE output, the hold nodes and the interpolator output follow ``wire``. The
    clock wire (15 fF) and the comparator output wire (3 fF) keep their stated loads, and the
    setting comes from ``geoflash.wires`` (2, or signoff's ``--at wire=1``).
+
+Capture deck operating point with the sub-ADC clocks enabled
+   Symptom: the capture deck, both sub-ADCs clocked from the interpolator and clock driver with
+   1 Tohm on every node, failed its operating point at tt (gmin and source stepping failed, time
+   step too small in the transient operating point).
+   Cause: with the enables high at time zero and the bench clocks at their common mode, both
+   interlocked track-and-holds and every comparator sit at rest halfway, as in the aperture deck.
+   Fix: the sub-ADC clocks are enabled 0.5 ns after the operating point, as in the aperture deck.
+   With 1 Gohm on every node, as there, the operating point then failed at ff_cold, and with
+   1 Tohm, as in the lane, it holds at every corner.
+
+Comparator thresholds in the sub-ADC at midscale trim
+   Symptom: with both sub-ADCs at trim code 32 and the input 2 mV either side of each tap pair's
+   difference, corrected by the replica's 0.5 mV, comparators 0 to 6 read 0 on both sides and 8
+   to 14 read 1 at tt, so no small decision changed their outputs.
+   Cause: the hold nodes move by about 10 mV while the fourteen other comparators resolve, in the
+   direction of their common decision, so each threshold sits up to 9.5 mV from its tap pair at
+   tt, 15.6 mV at ff_hot and 22.6 mV at ff_cold, growing toward the ends of the ladder. The calibration sees the same
+   kick, because it ties the hold nodes to tap pair k while comparator k is trimmed.
+   Fix: the capture bench finds each comparator's threshold in its own deck by a successive
+   approximation over runs before it places the small inputs. Five runs from an 8 mV step reach
+   15.5 mV, and at ff_hot one comparator ended within 1 mV of that, so six runs from 16 mV are
+   taken, which reach 31.5 mV.

@@ -665,3 +665,16 @@ Comparator thresholds in the sub-ADC at midscale trim
    approximation over runs before it places the small inputs. Five runs from an 8 mV step reach
    15.5 mV, and at ff_hot one comparator ended within 1 mV of that, so six runs from 16 mV are
    taken, which reach 31.5 mV.
+
+Lane operating point at ss_cold with the doubled wire loads
+   Symptom: in the wire study, the lane deck at ss_cold with `wire` 2 stopped in its operating
+   point (gmin and source stepping failed) with 1 Tohm on every node, as the deck at ff_cold had
+   before the interpolator's complements were inverted.
+   Cause: the operating point of the whole lane, with every trim ladder and the duty loop held by
+   initial conditions, is marginal; singular-matrix warnings named ladder taps, a comparator's
+   integrating node and keeper drains.
+   Fix: 10 Gohm on every node (70 pA at most, as on the front-end deck benches). The operating
+   point of the lane deck then converged in dynamic gmin stepping at all five corners at both wire
+   settings, tried on the study's own decks cut to 5 ps. Holding the trim nodes and the duty loop
+   by .nodeset in place of .ic also converged, but would start the duty loop away from its running
+   level.

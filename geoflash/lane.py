@@ -191,10 +191,10 @@ def deck_text(header, netlist, vvp, bits, stop, vdd, wire, saves, measures, cond
     lines += [
         "",
         f".tran 1p {stop:.4e} 0 {max_step():.2e}",
-        "* 1 Tohm on every node: at -40 C the tails of the comparators in reset leak too little",
-        "* for the operating point to converge. reltol 2e-3 saved 9 % of a 64-bit run at tt and",
-        "* left its margin as it was",
-        ".options method=gear klu rshunt=1e12 reltol=2e-3",
+        "* 10 Gohm on every node, 70 pA at most: the operating point with 1 Tohm failed at",
+        "* ss_cold with the doubled wire loads and at ff_cold before the interpolator's complements",
+        "* were inverted. reltol 2e-3 saved 9 % of a 64-bit run at tt and left its margin as it was",
+        ".options method=gear klu rshunt=1e10 reltol=2e-3",
         ".control",
     ]
     lines += mismatch_alters()

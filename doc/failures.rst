@@ -678,3 +678,15 @@ Lane operating point at ss_cold with the doubled wire loads
    settings, tried on the study's own decks cut to 5 ps. Holding the trim nodes and the duty loop
    by .nodeset in place of .ic also converged, but would start the duty loop away from its running
    level.
+
+Capture deck stopped inside a full-scale input edge
+   Symptom: in CI after the doubled wire loads were limited to the sampling network and the
+   interpolator output, the capture bench stopped at tt on a time step too small at 3.42 ns,
+   inside a 15 ps full-scale input edge, and at ff_cold in one of its threshold searches. Its
+   rows were reported only, so CI passed with them unmeasured.
+   Cause: the clock wires were no longer doubled by the deck's `wire` setting, which moved the
+   clock edges, and the deck's 2 ps largest step at tt let Newton fail in that edge; 10 Gohm on
+   every node, a looser abstol and a larger gmin each still failed there.
+   Fix: the capture decks run a 1 ps largest step at every corner, and the bench then ran at all
+   five corners (about 250 CPU s a corner). The setup and hold rows are now binding project rows
+   with a least value of 0 ps, so that a capture bench that stops fails CI.

@@ -28,6 +28,9 @@ FULL_SCALE_PERIODS = 4
 # tracks it for about 100 ps and B for a whole half period before either holds it
 CHANGE_AFTER_B = 20e-12
 INPUT_EDGE = 15e-12
+# 1 ps at every corner: with the lane's 2 ps at tt the deck stopped on a time step too small
+# inside a full-scale input edge, once the clock wires were no longer doubled with `wire`
+TIME_STEP = 1e-12
 GUARD_AFTER_B = 5e-12
 GUARD_BEFORE_A = 80e-12
 # The duty loop starts at its running level and the sub-ADC clocks at the enable, as in the
@@ -383,7 +386,7 @@ def measure(workdir, header, netlist, vdd, wire=2):
         changes = change_instants(aperture_b, len(values) - 1)
         stop = changes[-1] + PERIOD + TAIL
         (folder / "capture.sp").write_text(deck_text(header, netlist, wire, values, changes, loop_start,
-                                                     stop, decks.max_step()))
+                                                     stop, TIME_STEP))
         log, used = clocks.run_ngspice(folder, "capture.sp", MARKER)
         cpu += used
         return clocks.read_waves(folder / "waves.txt", OUTPUTS + PROBES), changes, log, stop

@@ -3,7 +3,9 @@ CI cost
 
 The aim: CI finishes inside its 120-minute limit on a machine with only 2 cores, so its summed CPU
 time stays under about 180 minutes, and every bench's ``minutes`` holds three times its measured
-time. The CI run of f97a9ff met both, with 65 CPU minutes and 839 s of wall time on 8 cores. CI has
+time. The CI run of f97a9ff met both, with 65 CPU minutes and 839 s of wall time on 8 cores, and the CI
+run of 100ac59, with the doubled wire loads, the capture bench and two planted faults, with 61 CPU
+minutes and 740 s. CI has
 not been run on a 2-core machine. This page keeps the CI runs, the attempts at the cost and the
 analysis. Every figure below is from a CI run (``.ci/run`` in a fresh clone, 8 cores) or from the
 run named beside it.
@@ -54,6 +56,16 @@ CI runs
      - 62 min
      - as f97a9ff, with every bench's ``minutes`` set to three times its longest run there; every
        figure as in f97a9ff
+   * - 4835d44
+     - 714 s
+     - 58 min
+     - the doubled wire loads, two planted faults and the capture bench added; the capture bench
+       stopped at tt and ff_cold, and its reported rows let CI pass (:doc:`failures`)
+   * - 100ac59
+     - 740 s
+     - 61 min
+     - as 4835d44, with the capture decks at a 1 ps step and their setup and hold rows binding;
+       every row met but the flow's, both faults caught
 
 Attempts
 --------
@@ -145,7 +157,10 @@ may have cost time points or Newton iterations, but no run here counted them or 
 The block-group decks at tt printed 3.69 CPU s a simulated ns for the 30 comparators and 1.12 for
 the interpolator with the clock driver and the track-and-hold gate logic, against the budgets of 15
 and 6. The comparator bench took 14.8 CPU minutes against its line of 12, since it now runs the
-sequencer's own search (42.6 ns of 30 comparators) and the trim settling deck; it stands in
-``signoff/pending``. The interpolator bench simulates 58.5 ns against the 32 ns that the plan priced
+sequencer's own search (42.6 ns of 30 comparators) and the trim settling deck, and 9.3 in the CI
+run of 100ac59; the same benches cost up to half as much again when the machine is busier. The interpolator bench simulates 58.5 ns against the 32 ns that the plan priced
 at one period a code, because every code must show a whole high pulse of ck_a and ck_b, but it took
 6.1 CPU minutes against its line of 25.
+
+In the CI run of 100ac59 the capture bench, which the plan did not price, took 16.9 CPU minutes,
+the most of any bench, since its decks hold both sub-ADCs with their clock path at a 1 ps step.

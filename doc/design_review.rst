@@ -232,8 +232,8 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - the 180-minute aim could not close
      - The budget is repriced with the corner mix.
      - The README's CPU table from the CI run of f97a9ff, line by line against the budget: every
-       line within it but the comparator bench's, 14.8 against 12 CPU minutes (pending
-       ``comparator_bench_cpu``).
+       line within it but the comparator bench's, 14.8 against 12 CPU minutes. In the CI run of
+       100ac59 every line is within it (comparator bench 9.3), and CI took 61 CPU minutes.
    * - R22
      - A deck that ends at the capture of the last counted sample leaves that bit's pre-cursor tap
        to the flush.

@@ -28,46 +28,49 @@ parameters measured on the schematic. ASAP7 has no analog layout rules here, so 
 layout the wire loads of the sampling network (CTLE output to both track-and-holds, hold nodes to
 their comparators) and of the interpolator output are twice their estimate in every bench and in
 the lane, and every other net keeps its estimated load (circuits/wires.sp). The figures were
-printed by the benches that `signoff` ran in the CI run of commit f97a9ff (`.ci/run` in a fresh
-clone with an empty HOME, 651 tests passed, last line `SIGNOFF OPEN`, every binding row met and
-only the flow rows open), in which the lane, the model bench, the interpolator bench and
-sub_adc_cal still ran the sampling network and the interpolator output at their estimated loads.
-The lane figures are from the `lane` bench at each corner, the block figures from the benches
-named in the first column.
+printed by the benches that `signoff` ran in the CI run of commit 100ac59 (`.ci/run` in a fresh
+clone with an empty HOME, 697 tests passed, both planted faults caught, last line `SIGNOFF OPEN`,
+every binding row met and only the flow rows open). The lane figures are from the `lane` bench at
+each corner, the block figures from the benches named in the first column. How every figure moves
+between the estimated and the doubled loads is in doc/wire_study.rst.
 
 | Figure (bench) | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, pad to word (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | >= 254 | 255 | 255 | 255 | 255 | 256 |
-| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 65.3 | 62.7 | 87.7 | 37.2 | 55.2 |
-| Model against lane, worst-bit margin on the same bits (lane), % | <= 20 | 0.96 | 11.47 | 2.85 | 10.08 | 8.50 |
-| Widest eye of the held values, transistors against model (lane), codes | <= 4 (project) | 0.80 | 1.67 | 0.63 | 1.88 | 0.24 |
+| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 66.4 | 60.2 | 95.6 | 36.4 | 54.2 |
+| Model against lane, worst-bit margin on the same bits (lane), % | <= 20 | 0.00 | 1.04 | 13.73 | 3.86 | 3.75 |
+| Widest eye of the held values, transistors against model (lane), codes | <= 4 (project) | 1.16 | 2.82 | 0.04 | 1.85 | 0.25 |
 | Energy, front end and clock path (lane), pJ/bit | <= 1.5 (stretch, tt) | 0.570 | - | - | - | - |
-| Differential return loss to 4 GHz (input), dB | >= 12 | 16.22 | 14.57 | 14.56 | 15.99 | 16.00 |
+| Differential return loss to 4 GHz (input), dB | >= 12 | 16.22 | 14.57 | 14.57 | 15.99 | 16.00 |
 | Comparator offset after trim, worst of 30 (comparator), mV | <= 8 | 3.5 | 3.5 | 3.5 | 3.5 | 3.5 |
 | Comparator trim reach, shorter side, worst of 30 (comparator), mV | >= 45 | 87 | 81 | 81 | 87 | 93 |
 | Comparator offset before trim, worst of 30 (comparator), mV | reported | 35 | 35 | 35 | 35 | 35 |
 | Comparator threshold left by a 16-code trim step at the first voted decision, worst of 30 (comparator), mV | <= 0.5 (project) | 0.003 | 0.033 | 0.034 | 0.000 | 0.000 |
-| Largest interpolator step (interpolator), ps | <= 4 | 2.24 | 2.67 | 2.60 | 2.13 | 2.26 |
-| Smallest interpolator step (interpolator), ps | >= 0.1 | 1.30 | 0.81 | 0.97 | 1.44 | 1.53 |
-| Interpolator span, code 0 to 127 (interpolator), ps | 246 to 250 | 248.5 | 248.9 | 248.9 | 248.1 | 248.4 |
-| Duty cycle of ck_a, worst code (interpolator), % | 45 to 55 (project) | 50.1 | 49.5 | 49.6 | 50.5 | 50.1 |
-| Duty cycle of ck_b, worst code (interpolator), % | 45 to 55 (project) | 50.1 | 49.5 | 49.6 | 50.5 | 50.1 |
-| T/H break-before-make at 45 % duty (track_hold), ps | >= 1 (project) | 15.4 | 16.7 | 16.2 | 14.8 | 14.7 |
-| T/H break-before-make at 55 % duty (track_hold), ps | >= 1 (project) | 6.8 | 9.5 | 8.1 | 5.7 | 5.0 |
-| T/H settling error at 45 % duty (track_hold), mV | <= 2 (project) | 0.33 | 1.52 | 0.96 | 0.12 | 0.07 |
+| Largest interpolator step (interpolator), ps | <= 4 | 2.23 | 2.69 | 2.63 | 2.13 | 2.29 |
+| Smallest interpolator step (interpolator), ps | >= 0.1 | 1.35 | 0.83 | 0.96 | 1.41 | 1.53 |
+| Interpolator span, code 0 to 127 (interpolator), ps | 246 to 250 | 248.5 | 249.0 | 249.0 | 248.1 | 248.3 |
+| Duty cycle of ck_a, worst code (interpolator), % | 45 to 55 (project) | 49.9 | 49.5 | 49.4 | 50.4 | 49.9 |
+| Duty cycle of ck_b, worst code (interpolator), % | 45 to 55 (project) | 49.9 | 49.5 | 49.4 | 50.4 | 49.9 |
+| T/H break-before-make at 45 % duty (track_hold), ps | >= 1 (project) | 15.3 | 16.5 | 16.0 | 14.8 | 14.6 |
+| T/H break-before-make at 55 % duty (track_hold), ps | >= 1 (project) | 6.8 | 9.5 | 8.0 | 5.7 | 5.0 |
+| T/H settling error at 45 % duty (track_hold), mV | <= 2 (project) | 0.33 | 1.51 | 0.94 | 0.12 | 0.07 |
 | Hold nodes against tap pair k in cal, all k (ref_ladder), mV | <= 0.5 (project) | 0.001 | 0.024 | 0.000 | 0.031 | 0.000 |
-| Sub-ADC in cal with PRBS7, worst of k = 0, 7, 14 (sub_adc_cal), mV | <= 1 (project) | 0.20 | 0.60 | 0.45 | 0.03 | 0.10 |
+| Sub-ADC in cal with PRBS7, worst of k = 0, 7, 14 (sub_adc_cal), mV | <= 1 (project) | 0.19 | 0.59 | 0.44 | 0.03 | 0.11 |
+| Sub-ADC A outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 79.1 | 60.5 | 66.4 | 87.3 | 91.4 |
+| Sub-ADC B outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 76.3 | 57.2 | 63.6 | 84.0 | 89.3 |
+| Sub-ADC A outputs held after the capturing edge, worst (capture), ps | >= 0 (project) | 156.3 | 168.5 | 163.5 | 150.6 | 148.3 |
+| Sub-ADC B outputs held after the capturing edge, worst (capture), ps | >= 0 (project) | 159.0 | 171.8 | 166.3 | 153.8 | 150.3 |
 | CTLE pole with doubled wire load (ctle_ac), GHz | >= 6 | 8.07 | 6.42 | 6.53 | 10.10 | 10.22 |
 | CTLE long-run output (ctle_step), mV | <= 150 | 95.6 | 84.0 | 111.2 | 73.5 | 101.5 |
 | CTLE least tail Vsd, inputs swept by 150 mV (ctle_dc), mV | >= 80 | 187 | 183 | 136 | 241 | 194 |
-| Bring-up, worst of 0 and +-100 ppm (model), us | <= 100 | 3.88 | 7.47 | 9.51 | 4.39 | 3.88 |
+| Bring-up, worst of 0 and +-100 ppm (model), us | <= 100 | 3.88 | 7.47 | 6.95 | 4.39 | 3.88 |
 | Wake from idle, worst of six (model), us | <= 2 | 0.017 | 0.017 | 0.017 | 0.017 | 0.017 |
 | Errors after lock at +-100 ppm (model) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits checked after lock, each of +-100 ppm (model) | >= 100 000 | 105 616 | 105 616 | 105 616 | 105 616 | 105 616 |
-| Vertical margin, worst bit, with noise (model), mV | reported (stretch) | 55.00 | 60.47 | 76.41 | 35.31 | 44.84 |
-| Estimated margin at 1e-12 (model), mV | >= 10 (stretch) | 54.48 | 56.83 | 74.52 | 22.17 | 38.21 |
-| Vertical margin from the budget, mV | reported (stretch) | 50.04 | 44.23 | 59.33 | 20.15 | 31.38 |
+| Vertical margin, worst bit, with noise (model), mV | reported (stretch) | 65.16 | 57.03 | 77.19 | 32.34 | 44.84 |
+| Estimated margin at 1e-12 (model), mV | >= 10 (stretch) | 59.37 | 51.49 | 77.34 | 26.78 | 38.81 |
+| Vertical margin from the budget, mV | reported (stretch) | 48.38 | 41.12 | 56.90 | 20.68 | 30.42 |
 | Failed checks of the logic bench (logic, tt only) | 0 | 0 | - | - | - | - |
 | Outputs unknown after reset (logic, tt only) | 0 | 0 | - | - | - | - |
 
@@ -106,39 +109,39 @@ recorded at the co-simulation's clk_adc edges, with unknown inputs after the las
 replayed open loop on the same bits with the same codes and no noise, and the lane prints the
 difference of the worst-bit margins in percent of its own. Beside the deck, the phase scan of R5
 holds the transistor track-and-holds at five codes around the model's widest code (found within 16
-codes of the lane's) and puts the widest eye of their held values 0.80, 1.67, 0.63, 1.88 and 0.24
+codes of the lane's) and puts the widest eye of their held values 1.16, 2.82, 0.04, 1.85 and 0.25
 codes from the model's (tt, ss_hot, ss_cold, ff_hot, ff_cold; doc/model.rst).
 
 ## CI cost
 
-The CI run of commit f97a9ff took 839 s of wall time on 8 cores and 65 CPU minutes in all, against
-418 in the run of fd7874b and the aim of 180. On 2 cores that is about 33 minutes of work a core,
-inside the 120 minutes of CI's limit; CI has not been run on a 2-core machine. The CI run of
-d5162f4, with every bench's time-out set to three times its longest run in f97a9ff, took 775 s and
-62 CPU minutes, passed the same 651 tests and printed the same figures. The runs, the attempts at the cost and the analysis are in doc/ci_cost.rst. By bench, over
-the five corners, against the budget of the plan:
+The CI run of commit 100ac59 took 740 s of wall time on 8 cores and 61 CPU minutes in all, against
+418 in the run of fd7874b and the aim of 180. On 2 cores that is about 31 minutes of work a core,
+inside the 120 minutes of CI's limit; CI has not been run on a 2-core machine. The runs, the
+attempts at the cost and the analysis are in doc/ci_cost.rst. By bench, over the five corners,
+against the budget of the plan:
 
 | Bench | CPU minutes, five corners | Largest run, CPU minutes | Budget |
 |---|---|---|---|
-| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 22.7 | 5.0 (ff_cold) | 95 |
-| of which the lane deck alone | 14.2 | 3.3 (ff_cold) | 80 |
-| of which the lane's block measurements | 5.0 | 1.1 (ss_cold) | |
-| of which the phase scan | 1.0 | 0.3 (ff_hot) | |
-| interpolator | 6.1 | 1.3 (tt) | 25 |
-| model (block decks 4.9, model build and runs 2.9) | 7.7 | 1.7 (ss_cold) | 15 |
-| comparator | 14.8 | 3.1 (ss_cold) | 12 |
-| sub_adc_cal | 1.5 | 0.3 (ss_cold) | 8 |
-| tests, build, short decks and logic | 12.2 | | 25 |
+| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 15.4 | 3.3 (ff_cold) | 95 |
+| of which the lane deck alone | 9.2 | 2.1 (ff_cold) | 80 |
+| of which the lane's block measurements | 3.7 | | |
+| of which the phase scan | 0.8 | 0.2 (ff_hot) | |
+| interpolator | 3.9 | 0.8 (ss_cold) | 25 |
+| model (block decks and model runs) | 5.5 | 1.2 (ss_cold) | 15 |
+| comparator | 9.3 | 1.9 (ss_cold) | 12 |
+| capture | 16.9 | 3.5 (ss_cold) | not in the plan |
+| sub_adc_cal | 1.1 | 0.2 (ss_hot) | 8 |
+| tests, build, short decks, logic and the two faults | 8.9 | | 25 |
 
-The lane deck cost 0.54 CPU s a bit time simulated at tt in this run (4.32 CPU s a simulated ns),
-0.65 at ff_hot and 0.70 at ff_cold with their 1.5 ps step, against 6.12, 6.86 and 7.39 in the run of
+The lane deck cost 0.355 CPU s a bit time simulated at tt in this run (2.84 CPU s a simulated ns),
+0.43 at ff_hot and ff_cold with their 1.5 ps step, against 6.12, 6.86 and 7.39 in the run of
 fd7874b. The comparator with a buildable trim (27 devices, resistors under 1 Mohm, no trim-bit
 inverters) and the interpolator written by hand (7 devices a cell, its decode in rx_core) took that
-step: the block-group decks at tt printed 3.69 CPU s a simulated ns for the 30 comparators (their
-decision deck, with the bank clock drivers) and 1.12 for the interpolator with the clock driver and
-the track-and-hold gate logic (the interpolator bench's deck), against budgets of 15 and 6. The
-comparator bench is over its line of the budget, since it now runs the sequencer's own search
-(42.6 ns of 30 comparators) and the settling deck, but the total is well inside the aim.
+step: the block-group decks at tt printed 2.55 CPU s a simulated ns for the 30 comparators (their
+decision deck, with the bank clock drivers) and 0.69 for the interpolator with the clock driver and
+the track-and-hold gate logic (the interpolator bench's deck), against budgets of 15 and 6. The same
+figures vary with the load of the machine: in the CI run of f97a9ff, before the capture bench and
+the doubled loads, CI took 65 CPU minutes and the comparator bench 14.8, over its line of 12.
 
 ## Figures
 
@@ -146,6 +149,7 @@ comparator bench is over its line of the budget, since it now runs the sequencer
 |---|---|---|
 | [doc/img/channel_loss.png](doc/img/channel_loss.png) | `python3 tools/plot_channel.py`, an ngspice AC run of `benches/channel.sp` | channel model |
 | [doc/img/lane_eye_tt.png](doc/img/lane_eye_tt.png) | `tools/plot_eye.py` on the lane run at tt of the CI run of commit dd7d283, the same deck that `make lane` then `make eye` give | schematic |
+| [doc/img/wire_study.png](doc/img/wire_study.png) | `make wire-study` on commit 4835d44: the worst-bit margin of the lane and of the model at every corner with `wire` 1 and 2 (doc/wire_study.rst) | schematic, and the model on parameters measured on it |
 
 ## Commands
 

@@ -110,7 +110,8 @@ The ports and registers of rx_core are given in :doc:`registers`.
 Results
 -------
 The figures below come from the schematic and were printed by the benches that ``signoff`` ran at
-each corner in the CI run of commit f97a9ff. The README holds the full table with the limits of the
+each corner in the CI run of commit 100ac59, with the doubled wire loads on the sampling network
+and the interpolator output. The README holds the full table with the limits of the
 specification. The lane counts errors against the transmitted PRBS7 after one alignment, over the
 bits given, which proves no low error rate.
 
@@ -130,27 +131,27 @@ bits given, which proves no low error rate.
      - 0 in 255
      - 0 in 256
    * - Vertical margin at the ADC input, worst bit, mV (lane)
-     - 65.3
-     - 62.7
-     - 87.7
-     - 37.2
-     - 55.2
+     - 66.4
+     - 60.2
+     - 95.6
+     - 36.4
+     - 54.2
    * - Model's worst-bit margin on the same bits, against the lane's, % (lane)
-     - 0.96
-     - 11.47
-     - 2.85
-     - 10.08
-     - 8.50
+     - 0.00
+     - 1.04
+     - 13.73
+     - 3.86
+     - 3.75
    * - Interpolator code found by the CDR on the model and run by the lane
-     - 27
-     - 10
-     - 15
+     - 28
+     - 11
+     - 16
      - 42
-     - 110
+     - 109
    * - Differential return loss to 4 GHz, dB (input)
      - 16.22
      - 14.57
-     - 14.56
+     - 14.57
      - 15.99
      - 16.00
    * - Comparator offset after trim, worst of 30, mV
@@ -166,35 +167,35 @@ bits given, which proves no low error rate.
      - 30.9
      - 27.8
    * - Interpolator step, largest and smallest, ps
-     - 2.24, 1.30
-     - 2.67, 0.81
-     - 2.60, 0.97
-     - 2.13, 1.44
-     - 2.26, 1.53
+     - 2.23, 1.35
+     - 2.69, 0.83
+     - 2.63, 0.96
+     - 2.13, 1.41
+     - 2.29, 1.53
    * - Duty cycle of ck_a and ck_b, worst code, %
-     - 50.1, 50.1
+     - 49.9, 49.9
      - 49.5, 49.5
-     - 49.6, 49.6
-     - 50.5, 50.5
-     - 50.1, 50.1
+     - 49.4, 49.4
+     - 50.4, 50.4
+     - 49.9, 49.9
    * - Aperture skew between the sub-ADCs, worst code, ps (interpolator)
-     - 0.18
+     - 0.16
      - 0.21
-     - 0.24
+     - 0.25
      - 0.14
      - 0.12
    * - T/H break-before-make at 55 % duty, ps
      - 6.8
      - 9.5
-     - 8.1
+     - 8.0
      - 5.7
      - 5.0
    * - Sub-ADC in cal, hold nodes against tap pair k, worst, mV
-     - 0.20
-     - 0.60
-     - 0.45
+     - 0.19
+     - 0.59
+     - 0.44
      - 0.03
-     - 0.10
+     - 0.11
 
 Energy at tt is 0.570 pJ/bit for the front end and clock path, counted as the rx_afe supply and
 the power the bench clocks deliver into the interpolator's terminations. The comparator trim ladders
@@ -461,7 +462,7 @@ Training on the model
 ~~~~~~~~~~~~~~~~~~~~~
 
 The logic trains itself on the real-number model at every corner, with block parameters measured on
-the schematic at that corner (:doc:`model`). Figures from the CI run of commit f97a9ff:
+the schematic at that corner (:doc:`model`). Figures from the CI run of commit 100ac59:
 
 .. list-table::
    :header-rows: 1
@@ -476,7 +477,7 @@ the schematic at that corner (:doc:`model`). Figures from the CI run of commit f
    * - Bring-up, worst of 0 and +-100 ppm (us)
      - 3.88
      - 7.47
-     - 9.51
+     - 6.95
      - 4.39
      - 3.88
    * - Wake from idle, worst of six (us)
@@ -492,23 +493,23 @@ the schematic at that corner (:doc:`model`). Figures from the CI run of commit f
      - 0
      - 0
    * - Worst-bit margin with noise (mV)
-     - 55.00
-     - 60.47
-     - 76.41
-     - 35.31
+     - 65.16
+     - 57.03
+     - 77.19
+     - 32.34
      - 44.84
    * - Estimated margin at 1e-12 (mV)
-     - 54.48
-     - 56.83
-     - 74.52
-     - 22.17
-     - 38.21
+     - 59.37
+     - 51.49
+     - 77.34
+     - 26.78
+     - 38.81
    * - Budget margin (mV)
-     - 50.04
-     - 44.23
-     - 59.33
-     - 20.15
-     - 31.38
+     - 48.38
+     - 41.12
+     - 56.90
+     - 20.68
+     - 30.42
 
 The runs add 0.85 to 1.12 mV rms of measured hold-node noise and 0.3 ps rms of assumed sampling
 jitter. The estimate at 1e-12 is the noise-free worst-bit margin less 7.03 sigma of both.
@@ -517,9 +518,9 @@ Known limitations
 -----------------
 
 The lane runs the trims, weights, DC terms, data level and interpolator code that the logic found
-on the model at its corner. The model's worst-bit margin on the lane's bits lies within 0.96 to
-11.5 % of the transistors', and the widest eye of the transistor track-and-holds' held values lies
-within 1.9 codes of the model's at every corner. The comparator bench finds its trims by the
+on the model at its corner. The model's worst-bit margin on the lane's bits lies within 0 to
+13.7 % of the transistors', and the widest eye of the transistor track-and-holds' held values lies
+within 2.8 codes of the model's at every corner. The comparator bench finds its trims by the
 sequencer's procedure at each comparator's own threshold, applied at the comparator's inputs, and
 the calibration path's own error against tap pair k is measured apart (sub_adc_cal).
 

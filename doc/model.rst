@@ -189,8 +189,8 @@ lane's word clock may start a clk_adc cycle after the model's. The lane prints:
        places of the widest. The figure is the distance of the two tops in codes (row
        ``phase_scan``)
 
-Results (bench ``lane`` in the CI run of commit f97a9ff; schematic against model). The lane's
-interpolator codes were 27, 10, 15, 42 and 110.
+Results (bench ``lane`` in the CI run of commit 100ac59, with the doubled wire loads; schematic
+against model). The lane's interpolator codes were 28, 11, 16, 42 and 109.
 
 .. list-table::
    :header-rows: 1
@@ -203,45 +203,45 @@ interpolator codes were 27, 10, 15, 42 and 110.
      - ff_hot
      - ff_cold
    * - lane margin, mV
-     - 65.31
-     - 62.66
-     - 87.66
-     - 37.19
-     - 55.16
+     - 66.41
+     - 60.16
+     - 95.63
+     - 36.41
+     - 54.22
    * - model margin on the same bits, mV
-     - 64.69
-     - 69.84
-     - 85.16
-     - 40.94
-     - 50.47
+     - 66.41
+     - 59.53
+     - 82.50
+     - 37.81
+     - 52.19
    * - model_error_pct (limit 20)
-     - 0.96
-     - 11.47
-     - 2.85
-     - 10.08
-     - 8.50
+     - 0.00
+     - 1.04
+     - 13.73
+     - 3.86
+     - 3.75
    * - codes differing, of 255 or 256 (largest step)
-     - 98 (1)
-     - 58 (1)
-     - 181 (2)
-     - 51 (1)
-     - 133 (2)
+     - 118 (1)
+     - 85 (1)
+     - 216 (2)
+     - 57 (1)
+     - 126 (1)
    * - eye at the T/H input, lane / model, mV
-     - 140.9 / 137.9
-     - 142.1 / 138.4
-     - 170.4 / 166.5
-     - 82.6 / 84.8
-     - 99.8 / 101.8
+     - 137.7 / 133.6
+     - 136.6 / 133.1
+     - 164.9 / 161.7
+     - 82.0 / 83.0
+     - 101.5 / 102.1
    * - widest code of the phase scan, transistors / model (distance, limit 4)
-     - 28.88 / 28.08 (0.80)
-     - 11.59 / 9.92 (1.67)
-     - 16.74 / 17.37 (0.63)
-     - 37.58 / 35.70 (1.88)
-     - 104.91 / 104.67 (0.24)
+     - 29.52 / 28.36 (1.16)
+     - 12.64 / 9.82 (2.82)
+     - 17.52 / 17.48 (0.04)
+     - 37.98 / 36.13 (1.85)
+     - 105.30 / 105.05 (0.25)
 
 A worst-bit margin read from codes moves in steps of up to 20 mV when one code flips (a code is
-two levels, 128 logic units of the main tap, 20 mV), which is why ss_hot and ff_hot stand at 11.5 and
-10.1 % with the eyes 2 to 4 mV apart. The phase scan replaced a scan of the lane's own waveform at every code's instants,
+two levels, 128 logic units of the main tap, 20 mV), which is why ss_cold stands at 13.7 % with the eyes
+3 mV apart. The phase scan replaced a scan of the lane's own waveform at every code's instants,
 which in the CI run of 511adf4 put the widest eyes 1, 2, 6, 1 and 0 codes apart: that waveform
 carried the kicks of the lane's track-and-holds at its one code, so its miss at ss_cold (6 codes)
 could not be told from the method's own error. In a run of the same scan deck at tt outside CI,

@@ -333,9 +333,8 @@ clk_adc duty cycle below and none of the logic's clock tree. The hold room is th
 after the capturing edge, and the latest change after it is the period less the setup room. Every
 figure is the worst over the 15 comparators of the sub-ADC and all of their decisions.
 
-The figures below were printed by bench ``capture`` (``signoff sim``, one corner a run) on the
-schematic of commit 4cf74fd. The CPU time counts every deck of the bench, run on a machine shared
-with other runs.
+The figures below were printed by bench ``capture`` on the schematic in the CI run of commit
+100ac59, with its decks at a 1 ps step. The CPU time counts every deck of the bench.
 
 .. list-table::
    :header-rows: 1
@@ -348,110 +347,110 @@ with other runs.
      - ff_hot
      - ff_cold
    * - Earliest change after the launching edge, A (ps)
-     - 37.8
-     - 53.0
-     - 47.6
-     - 30.8
-     - 27.4
+     - 33.9
+     - 46.7
+     - 41.1
+     - 28.7
+     - 25.2
    * - Latest change after the launching edge, A (ps)
-     - 54.1
-     - 77.3
-     - 70.7
-     - 44.2
-     - 39.0
+     - 48.5
+     - 67.7
+     - 61.2
+     - 40.8
+     - 35.6
    * - Earliest change after the launching edge, B (ps)
-     - 32.7
-     - 46.1
-     - 41.7
-     - 26.4
-     - 24.1
+     - 31.4
+     - 43.6
+     - 38.7
+     - 25.7
+     - 23.4
    * - Latest change after the launching edge, B (ps)
-     - 50.1
-     - 71.3
-     - 65.2
-     - 40.0
-     - 35.8
+     - 46.0
+     - 64.7
+     - 58.7
+     - 37.9
+     - 33.7
    * - Latest change after the capturing edge, A (ps)
-     - 174.1
-     - 196.1
-     - 189.8
-     - 164.6
-     - 160.6
-   * - Latest change after the capturing edge, B (ps)
-     - 180.0
-     - 202.6
-     - 196.2
-     - 169.6
-     - 164.2
-   * - Setup room at the falling edge, A (ps)
-     - 75.9
-     - 54.0
-     - 60.2
-     - 85.4
-     - 89.4
-   * - Hold room at the falling edge, A (ps)
-     - 157.9
-     - 170.9
-     - 166.6
-     - 151.2
-     - 149.0
-   * - Setup room at the rising edge, B (ps)
-     - 70.0
-     - 47.4
-     - 53.8
-     - 80.4
-     - 85.8
-   * - Hold room at the rising edge, B (ps)
+     - 170.8
+     - 189.5
+     - 183.6
      - 162.7
-     - 178.2
-     - 172.7
-     - 156.0
-     - 152.5
+     - 158.6
+   * - Latest change after the capturing edge, B (ps)
+     - 173.7
+     - 192.8
+     - 186.4
+     - 166.0
+     - 160.7
+   * - Setup room at the falling edge, A (ps)
+     - 79.1
+     - 60.5
+     - 66.4
+     - 87.3
+     - 91.4
+   * - Hold room at the falling edge, A (ps)
+     - 156.3
+     - 168.5
+     - 163.5
+     - 150.6
+     - 148.3
+   * - Setup room at the rising edge, B (ps)
+     - 76.3
+     - 57.2
+     - 63.6
+     - 84.0
+     - 89.3
+   * - Hold room at the rising edge, B (ps)
+     - 159.0
+     - 171.8
+     - 166.2
+     - 153.8
+     - 150.3
    * - Valid window, A (ps)
-     - 233.8
-     - 224.9
-     - 226.8
-     - 236.6
-     - 238.4
+     - 235.4
+     - 228.9
+     - 229.9
+     - 237.9
+     - 239.7
    * - Valid window, B (ps)
-     - 232.6
-     - 225.6
-     - 226.5
-     - 236.4
-     - 238.3
+     - 235.2
+     - 229.0
+     - 229.9
+     - 237.8
+     - 239.6
    * - Slowest 10 to 90 % output edge at the pin (ps)
-     - 26.1
-     - 40.6
-     - 34.5
-     - 19.9
-     - 16.9
+     - 14.8
+     - 22.6
+     - 19.0
+     - 12.1
+     - 9.9
    * - clk_adc high time (%)
-     - 52.0 to 52.1
-     - 52.4 to 52.8
-     - 52.4 to 52.4
-     - 51.8 to 52.0
-     - 51.4 to 51.4
+     - 51.0 to 51.1
+     - 51.2 to 51.3
+     - 51.0 to 51.1
+     - 51.2 to 51.4
+     - 50.8 to 50.9
    * - Largest threshold shift from the tap pair (mV)
-     - 9.5
+     - 13.5
      - 5.5
-     - 8.4
-     - 15.6
+     - 11.4
+     - 14.6
      - 22.6
    * - CPU time of the bench (s)
-     - 194
-     - 197
+     - 202
      - 200
-     - 217
-     - 244
+     - 210
+     - 200
+     - 201
 
-Setup room is least at ss_hot (47.4 ps for B) and hold room at ff_cold (149.0 ps for A). The
+Setup room is least at ss_hot (57.2 ps for B) and hold room at ff_cold (148.3 ps for A). The
 flow's SDC takes the input delays against the launching edge at the clk_adc port, at the worst
 corner: ``set_input_delay -clock clk_adc`` with ``-max`` the latest and ``-min`` the earliest change
 after the launching edge for therm_a, and the same with ``-clock_fall`` for therm_b, with the
-slowest output edge as the input transition. Over the five corners that gives -max 77.3 ps and
--min 27.4 ps for therm_a, -max 71.3 ps and -min 24.1 ps for therm_b, and a transition of 40.6 ps.
-clk_adc is high for 51.4 to 52.8 % of the period, so a clock defined at 50 % duty puts the falling
-edge 3.5 to 7 ps earlier than measured here, which costs sub-ADC A that much setup room and gives it
+slowest output edge as the input transition. Over the five corners that gives -max 67.7 ps and
+-min 25.2 ps for therm_a, -max 64.7 ps and -min 23.4 ps for therm_b, and a transition of 22.6 ps.
+clk_adc is high for 50.8 to 51.4 % of the period, so a clock defined at 50 % duty puts the falling
+edge 2 to 3.5 ps earlier than measured here, which costs sub-ADC A that much setup room and gives it
 to B.
 
 The bench holds no mismatch, so its thresholds come from the search rather than from trims, and the

@@ -272,11 +272,11 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - Bench ``capture`` prints every comparator output's valid window at the logic pins against
        clk_adc at the logic's clk_adc pin at every corner, as input delays against the launching
        edge and as setup and hold room at the ideal capture edge (rows ``capture_setup_a``,
-       ``capture_hold_a``, ``capture_setup_b``, ``capture_hold_b``, ``window_a`` and ``window_b``,
-       reported), worst over both sub-ADCs' comparators and their 2 mV and full-scale decisions of
-       both polarities. On the schematic of commit 4cf74fd the least setup room is 47.4 ps (B at
-       ss_hot) and the least hold room 149.0 ps (A at ff_cold), see the datasheet, Capture of the
-       comparator outputs. The flow half, input delays with propagated clocks and the routed clock
+       ``capture_hold_a``, ``capture_setup_b`` and ``capture_hold_b`` at least 0 ps, ``window_a`` and
+       ``window_b`` reported), worst over both sub-ADCs' comparators and their 2 mV and full-scale
+       decisions of both polarities. In the CI run of 100ac59 the least setup room is 57.2 ps (B
+       at ss_hot) and the least hold room 148.3 ps (A at ff_cold), see the datasheet, Capture of
+       the comparator outputs. The flow half, input delays with propagated clocks and the routed clock
        latency in the lane's capture, is not built yet: the logic has not been through the flow
        (pending ``flow``).
    * - S3

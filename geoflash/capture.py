@@ -194,20 +194,9 @@ def deck_text(header, netlist, wire, values, changes, loop_start, stop, time_ste
         f".include {clocks.WIRES}",
         f".include {SUB_ADC}",
         "",
-        "vdd avdd 0 {vdd}",
-        "ren en avdd 1k",
         "rcal cal 0 1k",
         "* sub-ADC clocks enabled after the operating point, as in the aperture deck",
-        f"ven en_src 0 pwl(0 0 {clocks.ENABLE_AT:.4e} 0 {clocks.ENABLE_AT + clocks.CODE_EDGE:.4e} {{vdd}})",
-        "ren_a en_src en_a 1k",
-        "ren_b en_src en_b 1k",
-        "",
-        "* bias block, with a pmos diode in place of the ctle mirror it sinks from",
-        "xbias ibias_ctle ibias_pi en avdd 0 bias",
-        "Nctle_diode ibias_ctle ibias_ctle avdd avdd pmos_lvt l=20n nfin=10",
-        "",
-        "* bench quadrature clocks at interpolator code 0",
-    ]
+    ] + clocks.supply_lines() + ["", "* bench quadrature clocks at interpolator code 0"]
     lines += clocks.quadrature_source_lines()
     lines += clocks.code_source_lines([0], [0.0])
     lines += [""] + clocks.clock_path_lines()

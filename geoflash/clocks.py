@@ -387,6 +387,21 @@ def code_controls(code):
     return signs + [1 - sign for sign in signs] + selects + [1 - select for select in selects]
 
 
+def supply_lines():
+    """Supply, sub-ADC clock enables released after the operating point, and the bias block."""
+    return [
+        "vdd avdd 0 {vdd}",
+        "ren en avdd 1k",
+        f"ven en_src 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + CODE_EDGE:.4e} {{vdd}})",
+        "ren_a en_src en_a 1k",
+        "ren_b en_src en_b 1k",
+        "",
+        "* bias block, with a pmos diode in place of the ctle mirror it sinks from",
+        "xbias ibias_ctle ibias_pi en avdd 0 bias",
+        "Nctle_diode ibias_ctle ibias_ctle avdd avdd pmos_lvt l=20n nfin=10",
+    ]
+
+
 def control_nets():
     return [f"pi_{name}" for name in CONTROLS]
 
@@ -516,18 +531,7 @@ def aperture_deck(header, netlist, wire, sequence, track_hold_ports, full_compar
     lines += [
         "",
         "* supply, enables released after the operating point",
-        "vdd avdd 0 {vdd}",
-        "ren en avdd 1k",
-        f"ven en_src 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + CODE_EDGE:.4e} {{vdd}})",
-        "ren_a en_src en_a 1k",
-        "ren_b en_src en_b 1k",
-        "",
-        "* bias block, with a pmos diode in place of the ctle mirror it sinks from",
-        "xbias ibias_ctle ibias_pi en avdd 0 bias",
-        "Nctle_diode ibias_ctle ibias_ctle avdd avdd pmos_lvt l=20n nfin=10",
-        "",
-        "* bench quadrature clocks",
-    ]
+    ] + supply_lines() + ["", "* bench quadrature clocks"]
     lines += quadrature_source_lines()
     lines += ["", "* interpolator code"] + code_source_lines(sequence, schedule["changes"])
     lines += [""] + clock_path_lines() + [

@@ -381,6 +381,13 @@ def build_search(workdir, tag, rows, bits):
 def simulate(workdir, header, netlist, rows, cm, tag, cycles=None, clock_probe=False,
              search=None, fill=True, sequencer=None):
     """Run one deck and return the path of its wrdata file."""
+    return run_deck(workdir, tag, lambda output: deck_text(header, netlist, rows, cm, output, cycles,
+                                                           clock_probe, search, fill, sequencer))
+
+
+def run_deck(workdir, tag, text):
+    """Write `text(output)`, a deck that writes its wrdata to `output`, as workdir/tag.sp, run it
+    and check its log; returns the path of the wrdata file."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     spiceinit(workdir)
@@ -388,8 +395,7 @@ def simulate(workdir, header, netlist, rows, cm, tag, cycles=None, clock_probe=F
     data = workdir / f"{tag}.data"
     if data.exists():
         data.unlink()
-    deck.write_text(deck_text(header, netlist, rows, cm, data.name, cycles, clock_probe,
-                              search, fill, sequencer))
+    deck.write_text(text(data.name))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -932,20 +938,7 @@ def trim_settling(workdir, header, netlist, rows, vdd, cm=0.12, tag="settle"):
     Every row holds name, select, threshold_v, start and final codes and step_v, the
     comparator's threshold step a code.
     """
-    workdir = pathlib.Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    spiceinit(workdir)
-    deck = workdir / f"{tag}.sp"
-    data = workdir / f"{tag}.data"
-    if data.exists():
-        data.unlink()
-    deck.write_text(settle_deck_text(header, netlist, rows, vdd, cm, data.name))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (workdir / f"{tag}.log").write_text(log)
-    if result.returncode != 0:
-        raise TrimError(f"{deck.name} exited with {result.returncode}")
-    check_log(log, deck.name)
+    data = run_deck(workdir, tag, lambda output: settle_deck_text(header, netlist, rows, vdd, cm, output))
     count = 2 * len(rows)
     banks = -(-count // BANK_SIZE)
     table = load_table(data, 2 * (2 * count + banks))

@@ -66,6 +66,11 @@ CI runs
      - 61 min
      - as 4835d44, with the capture decks at a 1 ps step and their setup and hold rows binding;
        every row met but the flow's, both faults caught
+   * - 5ee1d4a
+     - 762 s
+     - 63 min
+     - as 100ac59, with the trim decks' run step and the supply lines of the capture and aperture
+       decks shared; every figure as in 100ac59
 
 Attempts
 --------

@@ -116,7 +116,9 @@ codes from the model's (tt, ss_hot, ss_cold, ff_hot, ff_cold; doc/model.rst).
 
 The CI run of commit 100ac59 took 740 s of wall time on 8 cores and 61 CPU minutes in all, against
 418 in the run of fd7874b and the aim of 180. On 2 cores that is about 31 minutes of work a core,
-inside the 120 minutes of CI's limit; CI has not been run on a 2-core machine. The runs, the
+inside the 120 minutes of CI's limit; CI has not been run on a 2-core machine. The CI run of
+5ee1d4a, after two shared deck helpers, took 762 s and 63 CPU minutes, passed the same 697 tests
+and both faults, and printed every figure as in 100ac59. The runs, the
 attempts at the cost and the analysis are in doc/ci_cost.rst. By bench, over the five corners,
 against the budget of the plan:
 

@@ -2,6 +2,8 @@
 """Model bench: block parameters at the corner, then rx_core on the real-number model.
 
 Prints bringup_us, wake_us, errors, bits, margin_mv and margin_1e12_mv, each from the model.
+When a run's link does not come up, it says why and prints bits = 0 alone: the run completed,
+and the design, not the bench, failed.
 With --params FILE it skips the block measurements and runs the model on that file.
 """
 
@@ -51,25 +53,46 @@ def lock_time(result):
 
 
 def figures(results, params):
-    """The bench's figures from finished runs, keyed by run name (see runs())."""
-    bringups = {name: model.bringup_us(result) for name, result in results.items()
-                if not name.startswith("noise_free")}
+    """The bench's figures from finished runs, keyed by run name (see runs()).
+
+    A run whose link does not come up in its window, or does not come back in a wake's window,
+    is the design's failure and not the bench's: its reason goes under "down" and the figures
+    that need that link are left out. A bring-up that did not finish checked no bits, so bits is
+    then 0.
+    """
+    down = {}
+    bringups = {}
+    for name, result in results.items():
+        try:
+            value = model.bringup_us(result)
+        except model.LinkDown as error:
+            down[f"bring-up of {name}"] = str(error)
+            continue
+        if not name.startswith("noise_free"):
+            bringups[name] = value
+    if down:
+        return {"down": down, "bits": 0}
+
     wakes = {}
     checks = {}
     for ppm in (100.0, -100.0):
         name = f"bringup_{ppm:+.0f}ppm"
         result = results[name]
         for index, length in enumerate(IDLES):
-            wakes[f"{length * 1e6:g} us at {ppm:+.0f} ppm"] = model.wake_us(result, index)
+            wake = f"{length * 1e6:g} us at {ppm:+.0f} ppm"
+            try:
+                wakes[wake] = model.wake_us(result, index)
+            except model.LinkDown as error:
+                down[f"wake after {wake}"] = str(error)
         checks[name] = model.checked_bits(result, lock_time(result))
 
     noise_free = results["noise_free_+100ppm"]
     clean = model.checked_bits(noise_free, lock_time(noise_free))
     estimate, sigmas = model.margin_1e12_mv(clean["margin_mv"], params, noise_free.registers, noise_free.end,
                                             noise_free.scenario.ppm)
-    return {
+    found = {
+        "down": down,
         "bringup_us": max(bringups.values()),
-        "wake_us": max(wakes.values()),
         "errors": sum(c["errors"] for c in checks.values()),
         "bits": min(c["bits"] for c in checks.values()),
         "margin_mv": min(c["margin_mv"] for c in checks.values()),
@@ -79,6 +102,9 @@ def figures(results, params):
         "bringups": bringups,
         "wakes": wakes,
     }
+    if not down:
+        found["wake_us"] = max(wakes.values())
+    return found
 
 
 def budget_margin(params, result):
@@ -144,6 +170,12 @@ def main():
     except model.ModelError as error:
         sys.exit(f"model: {error}")
 
+    for what, reason in found["down"].items():
+        print(f"the link did not come up: {what}: {reason}")
+    if "bringup_us" not in found:
+        # no bring-up, wake, error or margin figure exists without a link; bits checked after lock are none
+        print(f"bits = {found['bits']}")
+        return
     for name, value in found["bringups"].items():
         print(f"bring-up {name}: {value:.3f} us")
     for name, value in found["wakes"].items():
@@ -152,7 +184,8 @@ def main():
     print(f"the runs add {params['noise'] * 1e3:.3f} mV rms of noise at the hold node and {params['jitter'] * 1e12:.3f} ps "
           f"rms of sampling jitter (assumed, not measured); the noise-free run adds neither")
     print(f"bringup_us = {found['bringup_us']:.3f}")
-    print(f"wake_us = {found['wake_us']:.3f}")
+    if "wake_us" in found:
+        print(f"wake_us = {found['wake_us']:.3f}")
     print(f"errors = {found['errors']}")
     print(f"bits = {found['bits']}")
     print(f"margin_mv = {found['margin_mv']:.2f}")

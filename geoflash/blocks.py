@@ -14,8 +14,9 @@ from geoflash import clocks, decks, pulse, trim, wires
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MARKER = "blocks_deck_done"
-# BLOCK_WORKERS narrows the parallel decks on a machine that others share
-WORKERS = int(os.environ.get("BLOCK_WORKERS", "3"))
+# one deck at a time by default, since signoff already starts a bench on every core and more
+# workers only load them; BLOCK_WORKERS widens it on a machine of one's own
+WORKERS = int(os.environ.get("BLOCK_WORKERS", "1"))
 BANK = 15
 
 # no bench measures random sampling jitter yet, so the model runs on this assumed figure
@@ -23,16 +24,20 @@ ASSUMED_JITTER = 0.3e-12
 
 APERTURE_CODES = range(0, decks.PI_CODES, decks.APERTURE_STRIDE)
 
-# all 90 rows share the bracket width and step count of one in-run search. +-80 mV holds raw
-# offsets up to 60 mV at code 32, and codes 0 and 63 lay 87 to 100 mV beyond the raw offset at
-# tt, so their brackets are centred 96 mV out. Seven steps resolve 1.25 mV in two decks of 45
-# rows, about 290 CPU s at tt. The offsets at codes 0 and 63 read one step further out (two on
-# a few rows) than on a deck whose input stays put, because the comparator carries earlier
-# inputs a few cycles on. Its tail floats in reset and starts each evaluation where they left it
+# all 90 rows share the step count of one in-run search, seven, since an eighth would take
+# three decks of 30 rows in place of two of 45 within the connections of one d_cosim (about 290
+# CPU s at tt for two). +-80 mV holds raw offsets up to 60 mV at code 32, read to 1.25 mV.
+# Codes 0 and 63 lay 87 to 135 mV beyond the raw offset, on either side of zero, since a trim of
+# the wrong sign is the design's fault for the logic to meet, not the bench's to refuse; their
+# brackets of +-176 mV about zero read them to 2.75 mV, which moves the model's offset near the
+# trimmed code, about 5 codes from 32, by a sixth of that. The offsets at codes 0 and 63 read one
+# step further out (two on a few rows) than on a deck whose input stays put, because the
+# comparator carries earlier inputs a few cycles on. Its tail floats in reset and starts each
+# evaluation where they left it
 TRIM_CODES = (0, trim.MIDSCALE, trim.CODES - 1)
 OFFSET_SPAN = 0.080
 OFFSET_STEPS = 7
-TRIM_END_CENTRE = 0.096
+TRIM_END_SPAN = 0.176
 
 FULL_SCALE = 0.150
 # differential source behind 50 ohm a side, halved at the pads by the termination. It is a
@@ -136,14 +141,19 @@ def corner_title():
 # comparator offsets
 
 def offset_rows(comparators):
-    """One row a comparator and trim code, named like a3/32, with its bracket centre."""
-    centres = {TRIM_CODES[0]: TRIM_END_CENTRE, TRIM_CODES[1]: 0.0, TRIM_CODES[2]: -TRIM_END_CENTRE}
-    return [dict(row, name=f"{row['name']}/{code}", code=code, centre=centres[code])
+    """One row a comparator and trim code, named like a3/32, with its bracket about zero."""
+    spans = {TRIM_CODES[0]: TRIM_END_SPAN, TRIM_CODES[1]: OFFSET_SPAN, TRIM_CODES[2]: TRIM_END_SPAN}
+    return [dict(row, name=f"{row['name']}/{code}", code=code, centre=0.0, span=spans[code])
             for code in TRIM_CODES for row in comparators]
 
 
 def offset_arrays(values):
-    """(offset_a, offset_b), each (15, 3) with a column for every code of TRIM_CODES."""
+    """(offset_a, offset_b), each (15, 3) with a column for every code of TRIM_CODES.
+
+    Every comparator is the same subcircuit, so the threshold must move one way with the code
+    in all 30. That way is the design's, and a trim that raises the threshold reaches the model
+    for the logic to meet, but a comparator that differs from the rest was read wrongly.
+    """
     arrays = {}
     for bank in ("a", "b"):
         table = np.empty((BANK, len(TRIM_CODES)))
@@ -154,12 +164,20 @@ def offset_arrays(values):
                 if value is None or not np.isfinite(value):
                     raise BlocksError(f"offset {name} is missing or ran off its bracket")
                 table[index, column] = value
-        falling = np.all(np.diff(table, axis=1) < 0, axis=1)
-        if not np.all(falling):
-            names = ", ".join(f"{bank}{index}" for index in np.flatnonzero(~falling))
-            raise BlocksError(f"a higher trim code does not lower the threshold of {names}")
         arrays[bank] = table
-    return arrays["a"], arrays["b"]
+
+    falling = {f"{bank}{index}": bool(np.all(np.diff(arrays[bank][index]) < 0))
+               for bank in ("a", "b") for index in range(BANK)}
+    rising = {f"{bank}{index}": bool(np.all(np.diff(arrays[bank][index]) > 0))
+              for bank in ("a", "b") for index in range(BANK)}
+    for way in (falling, rising):
+        if sum(way.values()) > len(way) / 2:
+            odd = [name for name, kept in way.items() if not kept]
+            if odd:
+                raise BlocksError(f"the threshold of {', '.join(odd)} does not move with the trim code "
+                                  f"as the other comparators' do")
+            return arrays["a"], arrays["b"]
+    raise BlocksError("the comparators' thresholds do not move one way with the trim code")
 
 
 def measure_comparators(workdir, header, netlist, vdd):
@@ -515,8 +533,8 @@ def report_lines(parameters, response, gain, intercept, noise, costs):
     lines.append("")
 
     # comparators and ladders
-    resolution = 2 * OFFSET_SPAN / 2**OFFSET_STEPS
-    lines.append(f"offsets in mV at codes {TRIM_CODES}, read to {resolution * mv:.2f} mV")
+    lines.append(f"offsets in mV at codes {TRIM_CODES}, read to {2 * OFFSET_SPAN / 2**OFFSET_STEPS * mv:.2f} mV "
+                 f"at code {TRIM_CODES[1]} and {2 * TRIM_END_SPAN / 2**OFFSET_STEPS * mv:.2f} mV at the ends")
     for bank in ("a", "b"):
         offsets = parameters[f"offset_{bank}"]
         middle = offsets[:, 1]

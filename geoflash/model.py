@@ -40,6 +40,13 @@ class ModelError(RuntimeError):
     pass
 
 
+class LinkDown(ModelError):
+    """A run that completed, but whose link did not come up (or back) in its window.
+
+    The design failed, not the bench: a bench reports it as a failed figure, not a crash.
+    """
+
+
 def _array(params, name, shape=None):
     try:
         value = np.asarray(params[name], dtype=float)
@@ -505,8 +512,8 @@ def clean_start(group, minimum_words):
     bad = np.flatnonzero(wrong)
     first = int(bad[-1]) + 1 if bad.size else 0
     if len(group) - first < minimum_words:
-        raise ModelError(f"the words end with {len(group) - first} error-free words, "
-                         f"fewer than the {minimum_words} the window needs")
+        raise LinkDown(f"the words end with {len(group) - first} error-free words, "
+                       f"fewer than the {minimum_words} the window needs")
     return first
 
 
@@ -523,20 +530,20 @@ def bringup_us(result, minimum_words=500):
     error-free run (against the sent PRBS7, aligned once) that reaches the end of the window,
     and the last rise of link_up before that end. link_up must still be set at the end of the
     window, and trim_fail and timeout must never have been set; otherwise, or when fewer than
-    `minimum_words` error-free words end the window, ModelError is raised.
+    `minimum_words` error-free words end the window, LinkDown is raised.
     """
     end = _window_end(result, 0.0)
     for name in ("trim_fail", "timeout"):
         raised = [t for t in result.times(name, 1) if t <= end]
         if raised:
-            raise ModelError(f"bring-up set {name} at {raised[0] * 1e6:.3f} us")
+            raise LinkDown(f"bring-up set {name} at {raised[0] * 1e6:.3f} us")
     rises = [t for t in result.times("link_up", 1) if t <= end]
     falls = [t for t in result.times("link_up", 0) if t <= end]
     if not rises or (falls and falls[-1] > rises[-1]):
-        raise ModelError("link_up is not set at the end of the bring-up window")
+        raise LinkDown("link_up is not set at the end of the bring-up window")
     groups = segments(result.words, 0.0, end)
     if not groups or end - groups[-1][-1].time > WORD_GAP:
-        raise ModelError("no words reach the end of the bring-up window")
+        raise LinkDown("no words reach the end of the bring-up window")
     group = groups[-1]
     start = group[clean_start(group, minimum_words)].time
     return (max(start, rises[-1]) - RESET_RELEASE) * 1e6
@@ -547,8 +554,9 @@ def wake_us(result, index, minimum_words=250):
 
     From the fall of the idle input to the logging of the first word of the error-free run
     (against the sent PRBS7, aligned once) that lasts to the end of that wake's window, which is
-    the next rise of idle or the end of the run. Raises ModelError when the window ends in
-    errors or holds fewer than `minimum_words` error-free words.
+    the next rise of idle or the end of the run. Raises LinkDown when the window ends in errors
+    or holds fewer than `minimum_words` error-free words, and ModelError when there is no such
+    wake.
     """
     falls = sorted(result.times("idle", 0))
     if not 0 <= index < len(falls):
@@ -557,10 +565,10 @@ def wake_us(result, index, minimum_words=250):
     end = _window_end(result, fall)
     groups = segments(result.words, fall, end)
     if len(groups) != 1:
-        raise ModelError(f"the words after wake {index} are not one run ({len(groups)} runs)")
+        raise LinkDown(f"the words after wake {index} are not one run ({len(groups)} runs)")
     group = groups[0]
     if end - group[-1].time > WORD_GAP:
-        raise ModelError(f"the words after wake {index} stop before the end of its window")
+        raise LinkDown(f"the words after wake {index} stop before the end of its window")
     return (group[clean_start(group, minimum_words)].time - fall) * 1e6
 
 

@@ -761,14 +761,15 @@ def measure_offsets(workdir, header, netlist, comparators, vdd, cm=0.12,
                     span=OFFSET_SPAN, steps=OFFSET_STEPS, tag="offset", fill=True):
     """Input-referred offset in volts of each comparator at its own code and threshold.
 
-    Every row carries a `code` and may carry a `centre` (default 0). The offset is the
-    applied difference, less the threshold, at which the output turns high, found to
-    2 * span / 2**steps by a successive approximation over centre +- span inside one
-    transient, every comparator stepped by its own decisions. A result that ends against
-    either end of its bracket is returned as None, because the true offset may lie outside.
+    Every row carries a `code` and may carry a `centre` (default 0) and its own `span`
+    (default `span`). The offset is the applied difference, less the threshold, at which the
+    output turns high, found to 2 * span / 2**steps by a successive approximation over
+    centre +- span inside one transient, every comparator stepped by its own decisions. A
+    result that ends against either end of its bracket is returned as None, because the true
+    offset may lie outside.
     """
-    lsb = 2 * span / 2**steps
-    rows = [dict(row, low=row.get("centre", 0.0) - span, lsb=lsb) for row in comparators]
+    rows = [dict(row, low=row.get("centre", 0.0) - row.get("span", span),
+                 lsb=2 * row.get("span", span) / 2**steps) for row in comparators]
     size = search_deck_rows(steps)
     decisions = []
     for start in range(0, len(rows), size):
@@ -778,7 +779,7 @@ def measure_offsets(workdir, header, netlist, comparators, vdd, cm=0.12,
     offsets = {}
     for row, made in zip(rows, decisions):
         code = search_codes(made, steps)[-1]
-        offsets[row["name"]] = None if code in (0, 2**steps - 1) else row["low"] + (code + 0.5) * lsb
+        offsets[row["name"]] = None if code in (0, 2**steps - 1) else row["low"] + (code + 0.5) * row["lsb"]
     return offsets
 
 

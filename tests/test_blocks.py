@@ -236,6 +236,19 @@ def test_offset_arrays_reject_swapped_codes():
         blocks.offset_arrays(values)
 
 
+def test_offset_arrays_take_a_trim_of_the_other_sign_in_every_comparator():
+    values = offset_values()
+    for bank in "ab":
+        for index in range(15):
+            first, last = f"{bank}{index}/0", f"{bank}{index}/63"
+            values[first], values[last] = values[last], values[first]
+    offset_a, offset_b = blocks.offset_arrays(values)
+    assert np.all(np.diff(offset_a, axis=1) > 0) and np.all(np.diff(offset_b, axis=1) > 0)
+    values["b9/0"], values["b9/63"] = values["b9/63"], values["b9/0"]
+    with pytest.raises(blocks.BlocksError, match="b9"):
+        blocks.offset_arrays(values)
+
+
 @pytest.mark.parametrize("name", ["b14/63", "a0/32"])
 def test_offset_arrays_reject_missing_or_off_bracket(name):
     values = offset_values()
@@ -251,8 +264,11 @@ def test_offset_rows_bracket_each_code():
     comparators = [{"name": "a3", "select": "xsa_a.xc3", "threshold_v": -0.08}]
     rows = {row["name"]: row for row in blocks.offset_rows(comparators)}
     assert set(rows) == {"a3/0", "a3/32", "a3/63"}
-    assert rows["a3/0"]["centre"] > 0 > rows["a3/63"]["centre"]
-    assert rows["a3/32"]["centre"] == 0.0 and rows["a3/32"]["code"] == 32
+    # the ends reach past 150 mV on either side of zero, so a trim of either sign reads
+    assert rows["a3/0"]["span"] == rows["a3/63"]["span"] > 0.150
+    assert rows["a3/32"]["span"] < rows["a3/0"]["span"]
+    assert {row["centre"] for row in rows.values()} == {0.0}
+    assert rows["a3/32"]["code"] == 32
     for row in rows.values():
         assert row["select"] == "xsa_a.xc3" and row["threshold_v"] == -0.08
 

@@ -387,3 +387,38 @@ def test_bench_figures_take_the_worst_run(order):
     assert found["errors"] == 0
     assert found["margin_mv"] == pytest.approx(200 * 10 / 64)
     assert found["margin_1e12_mv"] == pytest.approx(256 * 10 / 64 - 7.0345, abs=1e-3)
+
+
+@pytest.mark.parametrize("failing", ["bringup_+0ppm", "bringup_-100ppm", "noise_free_+100ppm"])
+def test_bench_reports_a_link_that_does_not_come_up(failing):
+    bench = load_bench()
+    results = {"bringup_+0ppm": fake_run(10, (), 250), "bringup_+100ppm": fake_run(90, (3, 20, 5), 200),
+               "bringup_-100ppm": fake_run(40, (50, 4, 6), 300, ppm=-100.0),
+               "noise_free_+100ppm": fake_run(10, (), 256)}
+    results[failing].events.append(model.Event(1e-6, "trim_fail", 1))
+    found = bench.figures(results, clean_pulse_params())
+    assert list(found["down"]) == [f"bring-up of {failing}"]
+    assert "trim_fail" in found["down"][f"bring-up of {failing}"]
+    # no bits were checked after a bring-up that did not finish, and no other figure exists
+    assert found["bits"] == 0
+    assert not {"bringup_us", "wake_us", "errors", "margin_mv"} & set(found)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_bench_leaves_out_the_wake_of_a_link_that_does_not_come_back(order):
+    bench = load_bench()
+    # the second wake at one offset ends in errors: its last 250 words hold a wrong one
+    broken, good = fake_run(90, (3, 399, 5), 200), fake_run(40, (50, 4, 6), 300, ppm=-100.0)
+    plus, minus = (broken, good) if order == 0 else (good, broken)
+    plus.scenario.ppm, minus.scenario.ppm = 100.0, -100.0
+    results = {"bringup_+0ppm": fake_run(10, (), 250), "bringup_+100ppm": plus, "bringup_-100ppm": minus,
+               "noise_free_+100ppm": fake_run(10, (), 256)}
+    params = clean_pulse_params()
+    params["noise"] = 1e-3
+    found = bench.figures(results, params)
+    ppm = "+100" if order == 0 else "-100"
+    assert list(found["down"]) == [f"wake after 10.3125 us at {ppm} ppm"]
+    assert "wake_us" not in found
+    assert found["bringup_us"] == pytest.approx((10e-9 + 91 * 2e-9 - 0.5e-9) * 1e6)
+    # 800 words in each run, less those up to and including its last wrong one
+    assert found["bits"] == (800 - 91) * 16

@@ -88,6 +88,17 @@ def test_measure_offsets_at_other_code_and_centre(monkeypatch):
     assert found["p"] == pytest.approx(0.0234 + 32 * 0.003, abs=0.0004)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_measure_offsets_with_a_span_of_the_row_reads_either_sign(monkeypatch, sign):
+    # a trim of either sign moves code 0 to either side of zero, 120 mV out
+    monkeypatch.setattr(trim, "run_search", synthetic_search({"p": 0.0234, "q": -0.0031}, step=sign * 0.00375))
+    found = trim.measure_offsets("unused", "header", "netlist",
+                                 [dict(rows("p")[0], code=0, span=0.176), dict(rows("q")[0], code=32)], VDD,
+                                 span=0.08, steps=7)
+    assert found["p"] == pytest.approx(0.0234 + sign * 0.120, abs=0.176 / 128)
+    assert found["q"] == pytest.approx(-0.0031, abs=0.08 / 128)
+
+
 def test_measure_offsets_off_bracket_is_none(monkeypatch):
     monkeypatch.setattr(trim, "run_search", synthetic_search({"far": 0.2, "near": -0.2, "in": 0.01}))
     found = trim.measure_offsets("unused", "header", "netlist",

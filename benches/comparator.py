@@ -43,8 +43,8 @@ def main():
         return trim.measure_offsets(workdir / tag, header, netlist, rows, vdd,
                                     span=span, steps=steps, tag=tag)
 
-    # untrimmed, at midscale
-    raw = require(offsets([dict(row, code=trim.MIDSCALE) for row in comparators],
+    # untrimmed, at the balance code
+    raw = require(offsets([dict(row, code=trim.BALANCE_CODE) for row in comparators],
                           RAW_SPAN, RAW_STEPS, "raw"), "raw offset")
 
     # the sequencer's search, then the residual, measured again wide where it ran off the narrow bracket
@@ -56,7 +56,7 @@ def main():
         trimmed.update(offsets(wide, RAW_SPAN, RAW_STEPS + 1, "trimmed_wide"))
     require(trimmed, "trimmed offset")
 
-    # both ends of the trim range, bracketed from the midscale offset
+    # both ends of the trim range, bracketed from the balance offset
     ends = [dict(row, name=f"{row['name']}/0", code=0, centre=raw[row["name"]] + END_SPAN)
             for row in comparators]
     ends += [dict(row, name=f"{row['name']}/{trim.CODES - 1}", code=trim.CODES - 1,
@@ -75,8 +75,8 @@ def main():
 
     # a 16-code trim step at the first voted decision, scaled by the steeper half of the range
     trials = dict(zip(names, trim.settle_steps(len(names))))
-    slopes = {name: max((low[name] - raw[name]) / trim.MIDSCALE,
-                        (raw[name] - high[name]) / (trim.CODES - 1 - trim.MIDSCALE)) for name in names}
+    slopes = {name: max((low[name] - raw[name]) / trim.BALANCE_CODE,
+                        (raw[name] - high[name]) / (trim.CODES - 1 - trim.BALANCE_CODE)) for name in names}
     settle = trim.trim_settling(workdir / "settle", header, netlist,
                                 [dict(row, start=trials[row["name"]][0], final=trials[row["name"]][1],
                                       step_v=slopes[row["name"]]) for row in comparators], vdd)
@@ -99,6 +99,8 @@ def main():
     print(f"offset_trimmed_mv = {abs(worst_trimmed[1]) * 1e3:.2f}")
     print(f"trim_range_mv = {reaches[shortest] * 1e3:.2f}")
     print(f"trim_step_mv = {steps[steepest] * 1e3:.3f}")
+    sharpest = max(slopes, key=slopes.get)
+    print(f"trim_step_steepest_mv = {slopes[sharpest] * 1e3:.3f}")
     print(f"decision_ps = {decision[slowest] * 1e12:.1f}")
     unsettled, settle_worst = trim.largest(settle)
     print(f"trim_settle_mv = {settle_worst * 1e3:.3f}")

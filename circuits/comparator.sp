@@ -10,7 +10,7 @@ Nin_p da inp tail vdd pmos_lvt l=20n nfin=4 $ 4 fins: offset is set by delvtrand
 Nref_n da refn tail vdd pmos_lvt l=20n nfin=4 $ 4 fins: matches nin_p
 Nin_n db inn tail vdd pmos_lvt l=20n nfin=4 $ 4 fins: matches nin_p
 Nref_p db refp tail vdd pmos_lvt l=20n nfin=4 $ 4 fins: matches nin_p
-Ntrim_a da trima tail vdd pmos_lvt l=20n nfin=8 $ 8 fins: twice an input device, so the ladder swings only +-50 mV about 0.12 V
+Ntrim_a da trima tail vdd pmos_lvt l=20n nfin=8 $ 8 fins: twice an input device, so a 93 mV ladder swing reaches past 80 mV either way
 Ntrim_b db trimb tail vdd pmos_lvt l=20n nfin=8 $ 8 fins: matches ntrim_a
 
 * regeneration
@@ -45,8 +45,10 @@ Nkeep_pn outn outp vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: holds the high level t
 Nkeep_nn outn outp vss vss nmos_lvt l=20n nfin=5 $ 5 fins: the falling edge, within 60 ps at ss_hot
 
 * trim ladder on side a, rising with the code
-* an r-2r ladder of 150 and 300 kohm from the trim bits, pulled to 0.07 V at code 0 and
-* 0.17 V at code 63 (proportional to vdd), 22 kohm at the replica gate
+* an r-2r ladder of 150 and 300 kohm from the trim bits, pulled to 0.080 V at code 0 and
+* 0.173 V at code 63 (proportional to vdd), 20 kohm at the replica gate. A low gate draws more
+* current a volt, so the window sits above the 0.12 V of side b, where the two sides reach
+* about as far, and the steepest steps, at code 0, stay small
 rlad_end lad0 vss {300k*rspread}
 rlad_leg0 lad0 trim0 {300k*rspread}
 rlad_ser0 lad0 lad1 {150k*rspread}
@@ -59,13 +61,13 @@ rlad_ser3 lad3 lad4 {150k*rspread}
 rlad_leg4 lad4 trim4 {300k*rspread}
 rlad_ser4 lad4 trima {150k*rspread}
 rlad_leg5 trima trim5 {300k*rspread}
-rlad_up vdd trima {218k*rspread}
-rlad_down trima vss {28.8k*rspread}
+rlad_up vdd trima {177k*rspread}
+rlad_down trima vss {27.0k*rspread}
 
 * midscale on side b
-* 0.12 V through the same 22 kohm as side a, so both replica gates take the same kick
-rmid_up vdd trimb {127k*rspread}
-rmid_down trimb vss {26.3k*rspread}
+* 0.12 V through the same 20 kohm as side a, so both replica gates take the same kick
+rmid_up vdd trimb {118k*rspread}
+rmid_down trimb vss {24.4k*rspread}
 
 * replica gate decoupling
 * at 3 fF the kick left on the replica gates after each decision moved the threshold of the

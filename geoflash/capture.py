@@ -6,15 +6,15 @@ from pathlib import Path
 
 import numpy as np
 
-from geoflash import clocks, decks
+from geoflash import clocks, decks, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 SUB_ADC = ROOT / "circuits" / "sub_adc.sp"
 PERIOD = clocks.PERIOD
 COMPARATORS = 15
 TRIM_BITS = 6
-# midscale leaves the side-a replica gate 0.5 mV above side b's at tt, the nearest code to balance
-TRIM_CODE = 32
+# the nearest code to balance, 0.08 mV from side b's replica gate
+TRIM_CODE = trim.BALANCE_CODE
 COMMON_MODE = clocks.INPUT_COMMON_MODE
 SOURCE_OHMS = clocks.INPUT_RESISTANCE
 MARKER = "capture deck complete"

@@ -15,6 +15,8 @@ MARKER = "trim_run_complete"
 BITS = 6
 CODES = 1 << BITS
 MIDSCALE = CODES // 2
+# the code whose side-a replica gate lies nearest the side-b midscale, where the trim adds no offset
+BALANCE_CODE = 27
 BANK_SIZE = 15
 
 CLOCK_PERIOD = 250e-12
@@ -102,12 +104,12 @@ def worst(values):
     return name, values[name]
 
 
-def reach(offset_low_code, offset_mid_code, offset_high_code):
-    """Shorter side of the trim's reach about midscale from offsets at codes 0, 32 and 63."""
-    values = (offset_low_code, offset_mid_code, offset_high_code)
+def reach(offset_low_code, offset_balance_code, offset_high_code):
+    """Shorter side of the trim's reach from offsets at code 0, the balance code and code 63."""
+    values = (offset_low_code, offset_balance_code, offset_high_code)
     if any(value is None for value in values):
         return None
-    return min(offset_low_code - offset_mid_code, offset_mid_code - offset_high_code)
+    return min(offset_low_code - offset_balance_code, offset_balance_code - offset_high_code)
 
 
 def load_table(path, columns):

@@ -323,10 +323,11 @@ def test_capture_deck_loads_and_wires():
     assert sum(line.startswith("Nlogic_") and line.endswith("nfin=2") for line in lines) == 2 * 31
     assert any(line.startswith("cclk_adc clk_adc 0 {c_wire_comparator_out}") for line in lines)
     assert ".ic v(xclk.duty_ctl)=0.370000" in lines
-    # 30 comparators of six trim bits, each bit 5 high for code 32
+    # 30 comparators of six trim bits at the balance code, 27 = 0b011011
+    assert capture.TRIM_CODE == 27
     trims = [line.split() for line in lines if line.startswith("rt")]
     assert len(trims) == 180
-    assert sum(words[2] == "avdd" for words in trims) == 30
+    assert sum(words[2] == "avdd" for words in trims) == 30 * 4
     source = next(line for line in lines if line.startswith("vin_eqp"))
     assert f"{capture.COMMON_MODE - 0.075:.6f}" in source
 

@@ -161,11 +161,13 @@ def test_ladder_of_the_comparator_moves_side_a_only():
     levels = [lane.ladder_voltages(code, 0.7, resistors) for code in range(64)]
     side_a = np.array([level["trima"] for level in levels])
     assert np.all(np.diff(side_a) > 0)
-    # about 1.6 mV a code from 0.07 V, with midscale between codes 31 and 32
-    assert np.diff(side_a) == pytest.approx(0.1 / 63, rel=0.02)
-    assert side_a[0] == pytest.approx(0.07, abs=2e-3)
+    # about 1.5 mV a code from 0.080 V to 0.173 V, with side b's 0.12 V between codes 26 and 27
+    assert np.diff(side_a) == pytest.approx(0.093 / 63, rel=0.02)
+    assert side_a[0] == pytest.approx(0.080, abs=1e-3)
     assert {round(level["trimb"], 9) for level in levels} == {round(levels[0]["trimb"], 9)}
-    assert side_a[31] < levels[0]["trimb"] < side_a[32]
+    assert levels[0]["trimb"] == pytest.approx(0.12, abs=1e-3)
+    assert side_a[26] < levels[0]["trimb"] < side_a[27]
+    assert trim.BALANCE_CODE == int(np.argmin(abs(side_a - levels[0]["trimb"])))
     with pytest.raises(lane.LaneError):
         lane.ladder_voltages(64, 0.7, resistors)
 

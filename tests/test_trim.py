@@ -251,11 +251,12 @@ def test_check_probes(tmp_path):
 
 def test_planted_offsets_read_back(tmp_path):
     # the lane's own mismatch of a11 and b1 against the same comparator without it, which
-    # moves the offset by delvtrand of nin_p - nin_n + nref_n - nref_p (+31.3 and -32.3 mV)
+    # moves the offset by delvtrand of nin_p - nin_n + nref_n - nref_p (+31.3 and -32.3 mV). At
+    # the balance code the replica pair is symmetric, so the input pair's shift reads back whole
     header = tmp_path / "header.spice"
     header.write_text(f".include {MODELS}/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n"
                       ".param rspread=1.0\n.param cspread=1.0\n")
-    plain = {"name": "plain", "select": None, "threshold_v": 0.0, "code": trim.MIDSCALE}
+    plain = {"name": "plain", "select": None, "threshold_v": 0.0, "code": trim.BALANCE_CODE}
     planted = [dict(plain, name=name, select=select) for name, select in
                (("a11", "xsa_a.xc11"), ("b1", "xsa_b.xc1"))]
     found = trim.measure_offsets(tmp_path / "run", header, ROOT / "circuits" / "comparator.sp",

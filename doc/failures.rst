@@ -565,6 +565,20 @@ Single-ended trim asymmetric
    Fix: the 8-fin replica over +-50 mV, 81 mV on the shorter side at ss_hot and ss_cold (worst of
    30). The low codes carry the steepest steps.
 
+Steepest trim steps over 4 mV
+   Symptom: with the ladder over 0.07 to 0.17 V about side b's 0.12 V, the mean step from code 0
+   to 32 reached 4.22 mV at ss_cold and at the fast corners (schematic, CI run of 100ac59), over
+   the 4 mV that keeps a trimmed comparator within 2 mV, while the shorter side reached only
+   81 mV at ss. Two replica sizes (8 and 12 fins, above) left the same asymmetry.
+   Cause: the window was centred on side b's gate in volts, but a low gate moves the threshold
+   more a volt, so code 32 was not where the trim adds no offset, and the low codes ran further
+   and steeper than the high ones.
+   Fix: the window moved up to 0.080 to 0.173 V, so side b's 0.12 V falls at code 27 (the balance
+   code), where the reach is about equal on both sides. The comparator bench now measures the raw
+   offset and the reach at the balance code. On the schematic of 3a2d936, run by signoff sim at
+   each corner, the steeper side's mean step was 3.44 to 3.89 mV and the reach 81 to 87 mV on the
+   shorter side, with trimmed offsets of 2.5 to 4.5 mV.
+
 Slow output latch
    Symptom: 65 ps for 2 mV at ss_hot, with ya falling 7 ps after xa and outp falling 22 ps after
    outn rose.
@@ -690,3 +704,17 @@ Capture deck stopped inside a full-scale input edge
    Fix: the capture decks run a 1 ps largest step at every corner, and the bench then ran at all
    five corners (about 250 CPU s a corner). The setup and hold rows are now binding project rows
    with a least value of 0 ps, so that a capture bench that stops fails CI.
+
+Capture bench out of time on the CI host
+   Symptom: the CI run of 5ee1d4a on the project's CI host failed after 2310 s and 232 CPU
+   minutes: the capture bench had not finished at tt within its 13 minutes, which were three
+   times its time on the machine where the earlier figures were taken.
+   Cause: on a machine of the CI host's kind every ngspice deck runs four to five times slower
+   than on that machine (the lane deck 563 CPU s at tt against 102, the comparator bench 605
+   against 167), while the Python tests take about 3 minutes on both. The capture
+   bench's six search decks take about 3 minutes each there, and the bench about 25 at tt.
+   Fix: every bench's time-out is three times its time measured on a machine of the CI host's
+   kind. Two cheaper searches were tried at ss_hot and ff_cold on the capture bench of be410ed and
+   dropped: a 2 ps largest step stopped on a time step too small in the third search deck at
+   ff_cold, and a lead of 4 periods in place of 8 moved comparator 0's threshold by more than the
+   2 mV small input, so the capture deck read a wrong decision at ss_hot.

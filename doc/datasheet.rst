@@ -199,7 +199,7 @@ bits given, which proves no low error rate.
 
 Energy at tt is 0.570 pJ/bit for the front end and clock path, counted as the rx_afe supply and
 the power the bench clocks deliver into the interpolator's terminations. The comparator trim ladders
-also draw about 78 uW at tt from rx_core's trim outputs (calculated from the ladders), which is
+also draw about 76 uW at tt from rx_core's trim outputs (calculated from the ladders), which is
 counted with the logic's outputs and is not in that figure. The logic's power is not
 included, because the logic has not been through the flow yet.
 
@@ -213,12 +213,15 @@ latch, in which each buffer sets one output high against a cross-coupled keeper 
 decision through reset. The clock is inverted inside.
 
 The trim moves the gate of the side-a replica only. An R-2R ladder of 150 and 300 kohm, driven
-straight by trim[5:0], sets it from 0.07 V at code 0 to 0.17 V at code 63, proportional to vdd, and
-the side-b replica sits at 0.12 V from a divider with the same 22 kohm source resistance. A higher
-code lowers the threshold. Each replica gate carries 10 fF. The largest resistor is 300 kohm and a
-comparator holds 3.25 Mohm in all. The trim draws 3.7 uA from the trim bits on average (5.7 uA at
-most) and 7.2 uA from vdd, 7.6 uW a comparator at tt, so the 30 comparators spend 0.23 mW on it,
-29 fJ a bit at 8 Gb/s.
+straight by trim[5:0], sets it from 0.080 V at code 0 to 0.173 V at code 63, proportional to vdd,
+and the side-b replica sits at 0.12 V from a divider with the same 20 kohm source resistance. A
+higher code lowers the threshold. Side a's gate meets side b's at code 27, the balance code, where
+the trim adds no offset. The window sits above side b's gate because a low gate moves the threshold
+more a volt, and there both sides reach about as far. Each replica gate carries 10 fF. The largest
+resistor is 300 kohm and a comparator holds 3.20 Mohm in all. The trim draws 3.6 uA from the trim
+bits on average (5.7 uA at most) and 8.2 uA from vdd, 8.3 uW a comparator at tt, so the 30
+comparators spend 0.25 mW on it, 31 fJ a bit at 8 Gb/s. These currents are calculated from the
+resistors, not simulated.
 
 The sequencer's first voted decision in a trial is sub-ADC A's evaluation 10 clk_adc periods
 (2.5 ns) after the clk_word edge that applies the trial code. The bench steps the trim bits of

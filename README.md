@@ -83,7 +83,7 @@ logic bench also prints three listed misses that it does not count (doc/model.rs
 The lane counts errors against the transmitted PRBS7 after one alignment, over 16 words (255 or 256
 bits, since the first word may start one sample before the first whose pulse span has been sent),
 which proves no low error rate. The energy at tt is 2.95 mW from the supply and 1.61 mW into the
-interpolator's input terminations from the bench clocks. It leaves out the 78 uW that the comparator
+interpolator's input terminations from the bench clocks. It leaves out the 76 uW that the comparator
 trim ladders draw from rx_core's trim outputs at tt (calculated from the ladders), which belongs to
 the logic's outputs. The comparator figures are read to 0.5 mV
 (trimmed) and 1 mV (raw) by successive approximations that run inside one transient. The trims
@@ -204,8 +204,8 @@ runs the benches at the five corners and holds each figure to the specification'
 means that everything that failed stands in `signoff/pending`, the one list of what is not met or
 not built yet.
 
-The faults check of the sign-off plants two faults, each a patch in `tests/faults/` that is applied
-to a copy of the project, and holds each to one row of a short bench at the five corners. A
+The faults check of the sign-off plants three faults, each a patch in `tests/faults/` that is
+applied to a copy of the project, and holds each to one row of a short bench at the five corners. A
 reference-ladder segment written as 8.33 ohm in place of 83.3 ohm is caught by ladder_level, for
 which `signoff sim` of the ref_ladder bench on a patched copy of commit 623a223 printed 8.86 mV at
 tt, 11.29 mV at both ss corners and 8.30 mV at both ff corners against at most 5 mV, where the same
@@ -213,10 +213,13 @@ copy without the patch printed 0.01, 3.49 and 3.51 mV. A CTLE degeneration capac
 21 fF in place of 210 fF is caught by ctle_peaking, for which the ctle_ac bench printed 4.36 to
 4.81 dB over the five corners against at least 8 dB, and 9.30 to 10.63 dB without the patch. With
 that capacitor the model bench at tt still met every binding row, its worst-bit margin down from
-55.0 to 30.9 mV, because the FFE and DFE take up most of the lost peaking. No fault is aimed at the
-model bench's binding rows, because a slip that breaks bring-up stops that bench with an error,
-which the faults check does not count as a catch, and the errors and bits that it counts start at
-the error-free run that ends the bring-up window.
+55.0 to 30.9 mV, because the FFE and DFE take up most of the lost peaking. The comparator's two trim
+replica gates swapped, so that a higher code raises the threshold, are caught by model_bits: on a
+patched copy of commit e35ee40 the model bench at ss_hot, and on one of be410ed with the same bench at tt, found every
+comparator's search ending at the end of its range, trim_fail set 0.08 us after reset, no bring-up
+and 0 bits checked against at least 100 000. A link that does not come up on the model is a failed
+figure and not a stopped bench: the bench prints the reason and bits = 0, and no bring-up, wake,
+error or margin figure.
 
 ## Layout of the repository
 

@@ -2,8 +2,8 @@
 """Model bench: block parameters at the corner, then rx_core on the real-number model.
 
 Prints bringup_us, wake_us, errors, bits, margin_mv and margin_1e12_mv, each from the model.
-When a run's link does not come up, it says why and prints bits = 0 alone: the run completed,
-and the design, not the bench, failed.
+When a run's link does not come up, or a run fails one of the model's assertions, it says why
+and prints bits = 0 alone: the run completed, and the design, not the bench, failed.
 With --params FILE it skips the block measurements and runs the model on that file.
 """
 
@@ -56,13 +56,19 @@ def figures(results, params):
     """The bench's figures from finished runs, keyed by run name (see runs()).
 
     A run whose link does not come up in its window, or does not come back in a wake's window,
-    is the design's failure and not the bench's: its reason goes under "down" and the figures
-    that need that link are left out. A bring-up that did not finish checked no bits, so bits is
-    then 0.
+    or that fails one of the model's assertions (a link that drops after lock, say), is the
+    design's failure and not the bench's: its reason goes under "down" and the figures that need
+    that link are left out. Bits count only on runs that came up and kept every assertion, so a
+    bring-up that did not finish or broke one leaves bits at 0.
     """
     down = {}
     bringups = {}
     for name, result in results.items():
+        if result.failures:
+            time, check, message = result.failures[0]
+            down[f"assertions of {name}"] = (f"{len(result.failures)} failures, first at {time * 1e6:.4f} us: "
+                                             f"{check}: {message}")
+            continue
         try:
             value = model.bringup_us(result)
         except model.LinkDown as error:
@@ -163,7 +169,9 @@ def main():
         print(f"cpu build: {model.build.cpu_seconds:.1f} s")
         results = {}
         for run in runs():
-            result = model.run(workdir, source, run.scenario, name=run.name, simulator=args.simulator)
+            # an assertion that fails is the design's, so it is reported with the figures
+            result = model.run(workdir, source, run.scenario, name=run.name, simulator=args.simulator,
+                               strict=False)
             results[run.name] = result
             print(f"cpu {run.name}: {result.cpu_seconds:.1f} s for {result.end * 1e6:.1f} us simulated")
         found = figures(results, params)
@@ -171,7 +179,7 @@ def main():
         sys.exit(f"model: {error}")
 
     for what, reason in found["down"].items():
-        print(f"the link did not come up: {what}: {reason}")
+        print(f"the design failed on the model: {what}: {reason}")
     if "bringup_us" not in found:
         # no bring-up, wake, error or margin figure exists without a link; bits checked after lock are none
         print(f"bits = {found['bits']}")

@@ -5,9 +5,9 @@ The aim: CI finishes inside its 120-minute limit on a machine with only 2 cores,
 time stays under about 180 minutes, and every bench's ``minutes`` holds three times its measured
 time. The CI run of f97a9ff met both, with 65 CPU minutes and 839 s of wall time on 8 cores, and the CI
 run of 100ac59, with the doubled wire loads, the capture bench and two planted faults, with 61 CPU
-minutes and 740 s. CI has
-not been run on a 2-core machine. This page keeps the CI runs, the attempts at the cost and the
-analysis. Every figure below is from a CI run (``.ci/run`` in a fresh clone, 8 cores) or from the
+minutes and 740 s. On the project's CI host, whose machines run ngspice four to five times
+slower, neither holds (The CI host, below). CI has not been run on a 2-core machine. This page keeps
+the CI runs, the attempts at the cost and the analysis. Every figure below is from a CI run (``.ci/run`` in a fresh clone, 8 cores) or from the
 run named beside it.
 
 CI runs
@@ -145,6 +145,55 @@ Attempts
        to 0.60 of the CPU. In the CI run of f97a9ff, with both redesigned blocks, the lane deck took
        0.54 CPU s a bit time at tt against 6.12 in the run of fd7874b, and CI 65 CPU minutes
        against 418.
+
+The CI host
+-----------
+
+The CI run of 5ee1d4a on the project's CI host failed after 2310 s and 232 CPU minutes, where the
+same commit had taken 762 s and 63 CPU minutes on the machine of the runs above: the capture bench
+had not finished at tt within its 13 minutes. On a machine of the CI host's kind every ngspice deck
+runs four to five times slower than on that machine, while the Python tests take about 3 minutes on
+both. The benches below were run there one corner at a time on a clone of be410ed and of e35ee40,
+with no other run on their cores, and timed by the benches' own CPU figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - CPU s, machine of the CI host's kind
+     - CPU s, CI run of 100ac59
+   * - lane (deck, block measurements, model, phase scan)
+     - 807, of which the deck 563
+     - 185, of which the deck 102
+   * - capture
+     - about 1500 (1240 at ss_hot, 1364 at ff_cold)
+     - 202
+   * - comparator
+     - 605 to 706 over the five corners
+     - about 110
+   * - interpolator
+     - 240
+     - about 47
+   * - sub_adc_cal
+     - 60
+     - about 13
+   * - logic (model build and runs)
+     - 64
+     - no corner
+
+Scaled to five corners, with the fast corners up to a third dearer, CI needs about 390 CPU minutes
+on a machine of that kind with the model fault's five model runs: the capture bench about 125, the
+lane about 75, the comparator 57, the model and the faults about 45, the interpolator 22, and the
+tests, build, short decks and logic about 20. On 8 cores that is within the 120 minutes; on 2 cores
+it is not, and the plan's 180 CPU minutes for the analog and model benches are exceeded by the
+capture bench, which the plan did not price, and by the comparator bench, which runs the
+sequencer's search in transistors (42.6 ns of 30 comparators) against a line of 12. Every bench's
+``minutes`` is now three times its time on a machine of the CI host's kind. The cost on 2 cores is
+not met.
+
+On a machine of the CI host's kind the lane deck takes 15.7 CPU s a simulated ns at tt, against
+4.32 in the CI run of f97a9ff. Which kind of machine ran fd7874b is not recorded, so the share of
+the redesign in the tenfold drop below, and of the machine, is not known.
 
 Analysis
 --------

@@ -422,3 +422,18 @@ def test_bench_leaves_out_the_wake_of_a_link_that_does_not_come_back(order):
     assert found["bringup_us"] == pytest.approx((10e-9 + 91 * 2e-9 - 0.5e-9) * 1e6)
     # 800 words in each run, less those up to and including its last wrong one
     assert found["bits"] == (800 - 91) * 16
+
+
+@pytest.mark.parametrize("failing", ["bringup_+0ppm", "bringup_-100ppm"])
+def test_bench_reports_a_run_that_fails_an_assertion(failing):
+    bench = load_bench()
+    results = {"bringup_+0ppm": fake_run(10, (), 250), "bringup_+100ppm": fake_run(90, (3, 20, 5), 200),
+               "bringup_-100ppm": fake_run(40, (50, 4, 6), 300, ppm=-100.0),
+               "noise_free_+100ppm": fake_run(10, (), 256)}
+    results[failing].failures = [(54.1881e-6, "lock_hold", "link_up fell after lock")]
+    found = bench.figures(results, clean_pulse_params())
+    assert list(found["down"]) == [f"assertions of {failing}"]
+    assert "lock_hold" in found["down"][f"assertions of {failing}"]
+    assert "54.1881 us" in found["down"][f"assertions of {failing}"]
+    assert found["bits"] == 0
+    assert not {"bringup_us", "wake_us", "errors", "margin_mv"} & set(found)

@@ -28,25 +28,27 @@ parameters measured on the schematic. ASAP7 has no analog layout rules here, so 
 layout the wire loads of the sampling network (CTLE output to both track-and-holds, hold nodes to
 their comparators) and of the interpolator output are twice their estimate in every bench and in
 the lane, and every other net keeps its estimated load (circuits/wires.sp). The figures were
-printed by the benches that `signoff` ran in the CI run of commit 100ac59 (`.ci/run` in a fresh
-clone with an empty HOME, 697 tests passed, both planted faults caught, last line `SIGNOFF OPEN`,
-every binding row met and only the flow rows open). The lane figures are from the `lane` bench at
-each corner, the block figures from the benches named in the first column. How every figure moves
+printed by the benches that `signoff` ran in the CI run of commit 26713e3 (`.ci/run` in a fresh
+clone with an empty HOME on 8 cores, 705 tests passed, last line `SIGNOFF FAIL` because the planted
+trim fault stopped the model bench at two corners, every binding row met and only the flow rows
+open); the rerun after the model bench's mend is described under CI cost. The lane figures are from
+the `lane` bench at each corner, the block figures from the benches named in the first column. How every figure moves
 between the estimated and the doubled loads is in doc/wire_study.rst.
 
 | Figure (bench) | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, pad to word (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | >= 254 | 255 | 255 | 255 | 255 | 256 |
-| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 66.4 | 60.2 | 95.6 | 36.4 | 54.2 |
-| Model against lane, worst-bit margin on the same bits (lane), % | <= 20 | 0.00 | 1.04 | 13.73 | 3.86 | 3.75 |
+| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 67.9 | 62.2 | 91.4 | 37.3 | 55.6 |
+| Model against lane, worst-bit margin on the same bits (lane), % | <= 20 | 0.00 | 7.04 | 5.98 | 4.18 | 15.45 |
 | Widest eye of the held values, transistors against model (lane), codes | <= 4 (project) | 1.16 | 2.82 | 0.04 | 1.85 | 0.25 |
-| Energy, front end and clock path (lane), pJ/bit | <= 1.5 (stretch, tt) | 0.570 | - | - | - | - |
+| Energy, front end and clock path (lane), pJ/bit | <= 1.5 (stretch, tt) | 0.573 | - | - | - | - |
 | Differential return loss to 4 GHz (input), dB | >= 12 | 16.22 | 14.57 | 14.57 | 15.99 | 16.00 |
-| Comparator offset after trim, worst of 30 (comparator), mV | <= 8 | 3.5 | 3.5 | 3.5 | 3.5 | 3.5 |
-| Comparator trim reach, shorter side, worst of 30 (comparator), mV | >= 45 | 87 | 81 | 81 | 87 | 93 |
-| Comparator offset before trim, worst of 30 (comparator), mV | reported | 35 | 35 | 35 | 35 | 35 |
-| Comparator threshold left by a 16-code trim step at the first voted decision, worst of 30 (comparator), mV | <= 0.5 (project) | 0.003 | 0.033 | 0.034 | 0.000 | 0.000 |
+| Comparator offset after trim, worst of 30 (comparator), mV | <= 8 | 2.5 | 3.5 | 3.5 | 3.5 | 4.5 |
+| Comparator trim reach, shorter side, worst of 30 (comparator), mV | >= 45 | 87 | 81 | 81 | 87 | 87 |
+| Comparator mean trim step over the steeper side from the balance code, worst of 30 (comparator), mV | <= 4 (project) | 3.67 | 3.44 | 3.89 | 3.67 | 3.89 |
+| Comparator offset before trim, worst of 30 (comparator), mV | reported | 35 | 35 | 37 | 35 | 35 |
+| Comparator threshold left by a 16-code trim step at the first voted decision, worst of 30 (comparator), mV | <= 0.5 (project) | 0.001 | 0.016 | 0.018 | 0.000 | 0.000 |
 | Largest interpolator step (interpolator), ps | <= 4 | 2.23 | 2.69 | 2.63 | 2.13 | 2.29 |
 | Smallest interpolator step (interpolator), ps | >= 0.1 | 1.35 | 0.83 | 0.96 | 1.41 | 1.53 |
 | Interpolator span, code 0 to 127 (interpolator), ps | 246 to 250 | 248.5 | 249.0 | 249.0 | 248.1 | 248.3 |
@@ -57,20 +59,20 @@ between the estimated and the doubled loads is in doc/wire_study.rst.
 | T/H settling error at 45 % duty (track_hold), mV | <= 2 (project) | 0.33 | 1.51 | 0.94 | 0.12 | 0.07 |
 | Hold nodes against tap pair k in cal, all k (ref_ladder), mV | <= 0.5 (project) | 0.001 | 0.024 | 0.000 | 0.031 | 0.000 |
 | Sub-ADC in cal with PRBS7, worst of k = 0, 7, 14 (sub_adc_cal), mV | <= 1 (project) | 0.19 | 0.59 | 0.44 | 0.03 | 0.11 |
-| Sub-ADC A outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 79.1 | 60.5 | 66.4 | 87.3 | 91.4 |
-| Sub-ADC B outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 76.3 | 57.2 | 63.6 | 84.0 | 89.3 |
-| Sub-ADC A outputs held after the capturing edge, worst (capture), ps | >= 0 (project) | 156.3 | 168.5 | 163.5 | 150.6 | 148.3 |
+| Sub-ADC A outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 79.2 | 60.4 | 66.2 | 87.1 | 91.5 |
+| Sub-ADC B outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 76.2 | 57.1 | 63.5 | 83.8 | 89.4 |
+| Sub-ADC A outputs held after the capturing edge, worst (capture), ps | >= 0 (project) | 156.3 | 168.5 | 163.6 | 150.6 | 148.3 |
 | Sub-ADC B outputs held after the capturing edge, worst (capture), ps | >= 0 (project) | 159.0 | 171.8 | 166.3 | 153.8 | 150.3 |
 | CTLE pole with doubled wire load (ctle_ac), GHz | >= 6 | 8.07 | 6.42 | 6.53 | 10.10 | 10.22 |
 | CTLE long-run output (ctle_step), mV | <= 150 | 95.6 | 84.0 | 111.2 | 73.5 | 101.5 |
 | CTLE least tail Vsd, inputs swept by 150 mV (ctle_dc), mV | >= 80 | 187 | 183 | 136 | 241 | 194 |
-| Bring-up, worst of 0 and +-100 ppm (model), us | <= 100 | 3.88 | 7.47 | 6.95 | 4.39 | 3.88 |
+| Bring-up, worst of 0 and +-100 ppm (model), us | <= 100 | 3.88 | 6.44 | 6.95 | 4.90 | 3.88 |
 | Wake from idle, worst of six (model), us | <= 2 | 0.017 | 0.017 | 0.017 | 0.017 | 0.017 |
 | Errors after lock at +-100 ppm (model) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits checked after lock, each of +-100 ppm (model) | >= 100 000 | 105 616 | 105 616 | 105 616 | 105 616 | 105 616 |
-| Vertical margin, worst bit, with noise (model), mV | reported (stretch) | 65.16 | 57.03 | 77.19 | 32.34 | 44.84 |
-| Estimated margin at 1e-12 (model), mV | >= 10 (stretch) | 59.37 | 51.49 | 77.34 | 26.78 | 38.81 |
-| Vertical margin from the budget, mV | reported (stretch) | 48.38 | 41.12 | 56.90 | 20.68 | 30.42 |
+| Vertical margin, worst bit, with noise (model), mV | reported (stretch) | 64.06 | 57.81 | 83.12 | 29.38 | 42.81 |
+| Estimated margin at 1e-12 (model), mV | >= 10 (stretch) | 59.21 | 51.17 | 77.95 | 23.24 | 39.57 |
+| Vertical margin from the budget, mV | reported (stretch) | 47.23 | 41.10 | 58.93 | 16.91 | 30.33 |
 | Failed checks of the logic bench (logic, tt only) | 0 | 0 | - | - | - | - |
 | Outputs unknown after reset (logic, tt only) | 0 | 0 | - | - | - | - |
 
@@ -82,7 +84,7 @@ logic bench also prints three listed misses that it does not count (doc/model.rs
 
 The lane counts errors against the transmitted PRBS7 after one alignment, over 16 words (255 or 256
 bits, since the first word may start one sample before the first whose pulse span has been sent),
-which proves no low error rate. The energy at tt is 2.95 mW from the supply and 1.61 mW into the
+which proves no low error rate. The energy at tt is 2.97 mW from the supply and 1.61 mW into the
 interpolator's input terminations from the bench clocks. It leaves out the 76 uW that the comparator
 trim ladders draw from rx_core's trim outputs at tt (calculated from the ladders), which belongs to
 the logic's outputs. The comparator figures are read to 0.5 mV
@@ -114,36 +116,40 @@ codes from the model's (tt, ss_hot, ss_cold, ff_hot, ff_cold; doc/model.rst).
 
 ## CI cost
 
-The CI run of commit 100ac59 took 740 s of wall time on 8 cores and 61 CPU minutes in all, against
-418 in the run of fd7874b and the aim of 180. On 2 cores that is about 31 minutes of work a core,
-inside the 120 minutes of CI's limit; CI has not been run on a 2-core machine. The CI run of
-5ee1d4a, after two shared deck helpers, took 762 s and 63 CPU minutes, passed the same 697 tests
-and both faults, and printed every figure as in 100ac59. The runs, the
-attempts at the cost and the analysis are in doc/ci_cost.rst. By bench, over the five corners,
-against the budget of the plan:
+The project's CI host runs ngspice four to five times slower than the machine of the earlier CI
+runs, so the CI run of 5ee1d4a failed there after 2310 s and 232 CPU minutes: the capture bench had
+not finished at tt within its 13 minutes. Every bench's time-out is now three times its time on a
+machine of the host's kind. The CI run of 26713e3 on such a machine (8 cores, with a flow run on
+three of them at the same time) took 4085 s of wall time and 315 CPU minutes, and every spec row
+but the flow's was met; its faults check stopped at the planted trim fault, whose model runs at
+ss_cold and ff_cold failed an assertion, which the model bench then took as a stopped bench. On 2
+cores of that kind CI would need about three hours, over its 120-minute limit, and the plan's 180
+CPU minutes are exceeded (doc/ci_cost.rst, The CI host). By bench, over the five corners, against
+the budget of the plan:
 
 | Bench | CPU minutes, five corners | Largest run, CPU minutes | Budget |
 |---|---|---|---|
-| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 15.4 | 3.3 (ff_cold) | 95 |
-| of which the lane deck alone | 9.2 | 2.1 (ff_cold) | 80 |
-| of which the lane's block measurements | 3.7 | | |
-| of which the phase scan | 0.8 | 0.2 (ff_hot) | |
-| interpolator | 3.9 | 0.8 (ss_cold) | 25 |
-| model (block decks and model runs) | 5.5 | 1.2 (ss_cold) | 15 |
-| comparator | 9.3 | 1.9 (ss_cold) | 12 |
-| capture | 16.9 | 3.5 (ss_cold) | not in the plan |
-| sub_adc_cal | 1.1 | 0.2 (ss_hot) | 8 |
-| tests, build, short decks, logic and the two faults | 8.9 | | 25 |
+| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 75.4 | 16.8 (ff_cold) | 95 |
+| of which the lane deck alone | 53.4 | 12.1 (ff_cold) | 80 |
+| of which the block measurements, model and replays | 18.2 | | |
+| of which the phase scan | 3.8 | 0.9 (ff_cold) | |
+| interpolator | 23.6 | 4.9 (ff_cold) | 25 |
+| model (block decks and model runs, wall time with one deck at a time) | 20.4 | 4.3 (tt) | 15 |
+| comparator | 55.7 | 11.7 (ss_cold) | 12 |
+| capture | 102.9 | 21.6 (ss_cold) | not in the plan |
+| sub_adc_cal | 5.8 | 1.4 (ff_cold) | 8 |
+| tests, build, short decks, logic and the three faults | about 31 | | 25 |
 
-The lane deck cost 0.355 CPU s a bit time simulated at tt in this run (2.84 CPU s a simulated ns),
-0.43 at ff_hot and ff_cold with their 1.5 ps step, against 6.12, 6.86 and 7.39 in the run of
-fd7874b. The comparator with a buildable trim (27 devices, resistors under 1 Mohm, no trim-bit
-inverters) and the interpolator written by hand (7 devices a cell, its decode in rx_core) took that
-step: the block-group decks at tt printed 2.55 CPU s a simulated ns for the 30 comparators (their
-decision deck, with the bank clock drivers) and 0.69 for the interpolator with the clock driver and
-the track-and-hold gate logic (the interpolator bench's deck), against budgets of 15 and 6. The same
-figures vary with the load of the machine: in the CI run of f97a9ff, before the capture bench and
-the doubled loads, CI took 65 CPU minutes and the comparator bench 14.8, over its line of 12.
+The lane deck cost 2.05 CPU s a bit time simulated at tt in this run (16.4 CPU s a simulated ns),
+2.41 and 2.53 at ff_hot and ff_cold with their 1.5 ps step; on the machine of the CI run of 100ac59
+it took 0.355 at tt. The block-group decks at tt printed 10.2 CPU s a simulated ns for the 30
+comparators (their decision deck, with the bank clock drivers) and 7.0 for the interpolator with the
+clock driver and the track-and-hold gate logic (the interpolator bench's deck), against budgets of
+15 and 6, so the interpolator is over its budget on such a machine under CI's load (4.5 in a run of
+be410ed at tt beside one other bench on two cores). The capture bench, whose six threshold searches and
+capture deck hold both sub-ADCs with their clock path at a 1 ps step, and the comparator bench,
+which runs the sequencer's search on 30 comparators in transistors, are the benches over their
+share.
 
 ## Figures
 
@@ -214,12 +220,14 @@ copy without the patch printed 0.01, 3.49 and 3.51 mV. A CTLE degeneration capac
 4.81 dB over the five corners against at least 8 dB, and 9.30 to 10.63 dB without the patch. With
 that capacitor the model bench at tt still met every binding row, its worst-bit margin down from
 55.0 to 30.9 mV, because the FFE and DFE take up most of the lost peaking. The comparator's two trim
-replica gates swapped, so that a higher code raises the threshold, are caught by model_bits: on a
-patched copy of commit e35ee40 the model bench at ss_hot, and on one of be410ed with the same bench at tt, found every
-comparator's search ending at the end of its range, trim_fail set 0.08 us after reset, no bring-up
-and 0 bits checked against at least 100 000. A link that does not come up on the model is a failed
-figure and not a stopped bench: the bench prints the reason and bits = 0, and no bring-up, wake,
-error or margin figure.
+replica gates swapped, so that a higher code raises the threshold, are caught by model_bits. On
+patched copies of e35ee40 and of the model bench's mend after 26713e3, the model bench found every
+comparator's search ending at the end of its range and trim_fail set 0.08 us after reset in every
+run at tt, ss_hot, ss_cold and ff_cold; at ss_cold and ff_cold the -100 ppm run then came up and
+dropped the link, failing the model's lock assertion; 0 bits were checked against at least 100 000.
+A link that does not come up on the model, or a run that fails one of the model's assertions, is a
+failed figure and not a stopped bench: the bench prints the reason and bits = 0, and no bring-up,
+wake, error or margin figure.
 
 ## Layout of the repository
 

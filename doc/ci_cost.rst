@@ -71,6 +71,22 @@ CI runs
      - 63 min
      - as 100ac59, with the trim decks' run step and the supply lines of the capture and aperture
        decks shared; every figure as in 100ac59
+   * - 5ee1d4a, on the project's CI host
+     - 2310 s
+     - 232 min
+     - as above; failed, since the capture bench had not finished at tt within its 13 minutes
+   * - 26713e3, on a machine of the CI host's kind, with a flow run on three of its 8 cores
+     - 4085 s
+     - 315 min
+     - the comparator trim re-centred, the time-outs of that kind of machine, a third circuit fault;
+       every spec row but the flow's met; the faults check stopped at the third fault, whose model
+       runs at ss_cold and ff_cold failed an assertion
+   * - c13d7bc, on a machine of the CI host's kind
+     - 3923 s
+     - 346 min
+     - as 26713e3, with a model run that fails an assertion reported as the design's failure; 707
+       tests passed, every spec row but the flow's met, the three faults caught, every figure as
+       in 26713e3
 
 Attempts
 --------
@@ -145,6 +161,12 @@ Attempts
        to 0.60 of the CPU. In the CI run of f97a9ff, with both redesigned blocks, the lane deck took
        0.54 CPU s a bit time at tt against 6.12 in the run of fd7874b, and CI 65 CPU minutes
        against 418.
+   * - 10
+     - The capture bench's six threshold searches with a 2 ps largest step and a lead of 4 periods
+       in place of 1 ps and 8 (:doc:`failures`, capture bench out of time on the CI host)
+     - The search decks ran about twice as fast, but at ff_cold the third stopped on a time step too
+       small, and at ss_hot the shorter lead moved comparator 0's threshold by more than the 2 mV
+       small input, so the capture deck read a wrong decision. Dropped.
 
 The CI host
 -----------
@@ -182,7 +204,7 @@ with no other run on their cores, and timed by the benches' own CPU figures.
      - no corner
 
 Scaled to five corners, with the fast corners up to a third dearer, CI needs about 390 CPU minutes
-on a machine of that kind with the model fault's five model runs: the capture bench about 125, the
+on a machine of that kind with the model fault's five model runs (346 in the CI run of c13d7bc): the capture bench about 125, the
 lane about 75, the comparator 57, the model and the faults about 45, the interpolator 22, and the
 tests, build, short decks and logic about 20. On 8 cores that is within the 120 minutes; on 2 cores
 it is not, and the plan's 180 CPU minutes for the analog and model benches are exceeded by the

@@ -110,7 +110,7 @@ The ports and registers of rx_core are given in :doc:`registers`.
 Results
 -------
 The figures below come from the schematic and were printed by the benches that ``signoff`` ran at
-each corner in the CI run of commit 100ac59, with the doubled wire loads on the sampling network
+each corner in the CI run of commit 26713e3, with the doubled wire loads on the sampling network
 and the interpolator output. The README holds the full table with the limits of the
 specification. The lane counts errors against the transmitted PRBS7 after one alignment, over the
 bits given, which proves no low error rate.
@@ -131,22 +131,22 @@ bits given, which proves no low error rate.
      - 0 in 255
      - 0 in 256
    * - Vertical margin at the ADC input, worst bit, mV (lane)
-     - 66.4
-     - 60.2
-     - 95.6
-     - 36.4
-     - 54.2
+     - 67.9
+     - 62.2
+     - 91.4
+     - 37.3
+     - 55.6
    * - Model's worst-bit margin on the same bits, against the lane's, % (lane)
      - 0.00
-     - 1.04
-     - 13.73
-     - 3.86
-     - 3.75
+     - 7.04
+     - 5.98
+     - 4.18
+     - 15.45
    * - Interpolator code found by the CDR on the model and run by the lane
      - 28
-     - 11
+     - 8
      - 16
-     - 42
+     - 41
      - 109
    * - Differential return loss to 4 GHz, dB (input)
      - 16.22
@@ -155,17 +155,17 @@ bits given, which proves no low error rate.
      - 15.99
      - 16.00
    * - Comparator offset after trim, worst of 30, mV
+     - 2.5
      - 3.5
      - 3.5
      - 3.5
-     - 3.5
-     - 3.5
+     - 4.5
    * - Comparator decision for 2 mV, ps
      - 38.3
-     - 54.5
-     - 51.7
+     - 54.9
+     - 50.7
      - 30.9
-     - 27.8
+     - 28.2
    * - Interpolator step, largest and smallest, ps
      - 2.23, 1.35
      - 2.69, 0.83
@@ -197,7 +197,7 @@ bits given, which proves no low error rate.
      - 0.03
      - 0.11
 
-Energy at tt is 0.570 pJ/bit for the front end and clock path, counted as the rx_afe supply and
+Energy at tt is 0.573 pJ/bit for the front end and clock path, counted as the rx_afe supply and
 the power the bench clocks deliver into the interpolator's terminations. The comparator trim ladders
 also draw about 76 uW at tt from rx_core's trim outputs (calculated from the ladders), which is
 counted with the logic's outputs and is not in that figure. The logic's power is not
@@ -229,9 +229,10 @@ every comparator by 16 codes, up or down from a spread of start codes, at an eva
 reads the replica gates at the ninth evaluation after it, against a copy that holds the final code.
 
 The figures below were printed by the comparator bench (``signoff sim`` of bench ``comparator``)
-in the CI run of commit f97a9ff on the schematic, worst of the 30 lane comparators, with their
-trims found by the sequencer's own search. The ends of the range are measured with a 6 mV
-resolution, and the steps from code 0 to 32 are read from comparators.txt of the same run.
+in the CI run of commit 26713e3 on the schematic, on a machine of the CI host's kind, worst of the
+30 lane comparators, with their trims found by the sequencer's own search. The ends of the range
+are measured with a 6 mV resolution, and the reach on each side is read from comparators.txt of the
+same run.
 
 .. list-table::
    :header-rows: 1
@@ -242,70 +243,70 @@ resolution, and the steps from code 0 to 32 are read from comparators.txt of the
      - ss_cold
      - ff_hot
      - ff_cold
-   * - Offset before trim, mV
+   * - Offset before trim, at the balance code, mV
      - 35
      - 35
-     - 35
+     - 37
      - 35
      - 35
    * - Offset after trim, mV
+     - 2.5
      - 3.5
      - 3.5
      - 3.5
-     - 3.5
-     - 3.5
-   * - Reach towards code 63 (the shorter side), least, mV
+     - 4.5
+   * - Reach towards code 0 (the shorter side), least, mV
      - 87
      - 81
      - 81
+     - 87
+     - 87
+   * - Reach towards code 63, least, mV
+     - 93
+     - 87
      - 87
      - 93
-   * - Reach towards code 0, least, mV
-     - 111
-     - 105
-     - 111
-     - 117
-     - 111
+     - 99
    * - Mean step over the range, steepest, mV
-     - 3.62
-     - 3.52
-     - 3.62
-     - 3.81
-     - 3.71
-   * - Mean step from code 0 to 32, steepest, mV
-     - 4.03
-     - 4.03
-     - 4.22
-     - 4.22
-     - 4.22
+     - 3.24
+     - 3.14
+     - 3.33
+     - 3.33
+     - 3.43
+   * - Mean step over the steeper side, from the balance code, steepest, mV
+     - 3.67
+     - 3.44
+     - 3.89
+     - 3.67
+     - 3.89
    * - Decision for 2 mV, ps
      - 38.3
-     - 54.5
-     - 51.7
+     - 54.9
+     - 50.7
      - 30.9
-     - 27.8
+     - 28.2
    * - Threshold error at the first vote after a 16-code step, mV
-     - 0.003
-     - 0.033
-     - 0.034
+     - 0.001
+     - 0.016
+     - 0.018
      - 0.000
      - 0.000
    * - Decision deck, CPU s a simulated ns
-     - 3.69
-     - 2.38
-     - 2.63
-     - 2.44
-     - 3.21
+     - 10.20
+     - 11.08
+     - 13.35
+     - 9.72
+     - 13.69
    * - Bench, CPU s
-     - 167
-     - 178
-     - 186
-     - 179
-     - 177
+     - 661
+     - 652
+     - 702
+     - 651
+     - 673
 
-Steps are steepest at the low codes, where the replica draws the most current, and reach 4.2 mV
-there at ss_cold and at both fast corners, so a comparator trimmed near code 0 can be left up to
-2.1 mV off. Run in turn with the deck of the 45-device comparator that this one replaces, the
+Steps are steepest at the low codes, where the replica draws the most current. Over the steeper
+side they average at most 3.89 mV (ss_cold and ff_cold), within the 4 mV that leaves a trimmed
+comparator within 2 mV. Run in turn with the deck of the 45-device comparator that this one replaces, the
 decision deck took about 0.6 of its CPU time at tt.
 
 Capture of the comparator outputs
@@ -337,7 +338,8 @@ after the capturing edge, and the latest change after it is the period less the 
 figure is the worst over the 15 comparators of the sub-ADC and all of their decisions.
 
 The figures below were printed by bench ``capture`` on the schematic in the CI run of commit
-100ac59, with its decks at a 1 ps step. The CPU time counts every deck of the bench.
+c13d7bc, on a machine of the CI host's kind, with its decks at a 1 ps step. The CPU time counts
+every deck of the bench.
 
 .. list-table::
    :header-rows: 1
@@ -352,80 +354,80 @@ The figures below were printed by bench ``capture`` on the schematic in the CI r
    * - Earliest change after the launching edge, A (ps)
      - 33.9
      - 46.7
-     - 41.1
+     - 41.2
      - 28.7
      - 25.2
    * - Latest change after the launching edge, A (ps)
-     - 48.5
-     - 67.7
-     - 61.2
-     - 40.8
-     - 35.6
+     - 48.6
+     - 67.8
+     - 61.4
+     - 40.9
+     - 35.5
    * - Earliest change after the launching edge, B (ps)
      - 31.4
      - 43.6
      - 38.7
-     - 25.7
+     - 25.8
      - 23.4
    * - Latest change after the launching edge, B (ps)
-     - 46.0
-     - 64.7
-     - 58.7
-     - 37.9
-     - 33.7
+     - 46.1
+     - 64.9
+     - 58.9
+     - 38.1
+     - 33.6
    * - Latest change after the capturing edge, A (ps)
      - 170.8
-     - 189.5
-     - 183.6
-     - 162.7
-     - 158.6
+     - 189.7
+     - 183.8
+     - 162.9
+     - 158.5
    * - Latest change after the capturing edge, B (ps)
-     - 173.7
-     - 192.8
-     - 186.4
-     - 166.0
-     - 160.7
+     - 173.8
+     - 192.9
+     - 186.5
+     - 166.2
+     - 160.6
    * - Setup room at the falling edge, A (ps)
-     - 79.1
-     - 60.5
-     - 66.4
-     - 87.3
-     - 91.4
+     - 79.2
+     - 60.4
+     - 66.2
+     - 87.1
+     - 91.5
    * - Hold room at the falling edge, A (ps)
      - 156.3
      - 168.5
-     - 163.5
+     - 163.6
      - 150.6
      - 148.3
    * - Setup room at the rising edge, B (ps)
-     - 76.3
-     - 57.2
-     - 63.6
-     - 84.0
-     - 89.3
+     - 76.2
+     - 57.1
+     - 63.5
+     - 83.8
+     - 89.4
    * - Hold room at the rising edge, B (ps)
      - 159.0
      - 171.8
-     - 166.2
+     - 166.3
      - 153.8
      - 150.3
    * - Valid window, A (ps)
-     - 235.4
+     - 235.5
      - 228.9
-     - 229.9
-     - 237.9
+     - 229.8
+     - 237.8
      - 239.7
    * - Valid window, B (ps)
      - 235.2
-     - 229.0
-     - 229.9
-     - 237.8
-     - 239.6
+     - 228.9
+     - 229.8
+     - 237.6
+     - 239.7
    * - Slowest 10 to 90 % output edge at the pin (ps)
      - 14.8
      - 22.6
      - 19.0
-     - 12.1
+     - 12.2
      - 9.9
    * - clk_adc high time (%)
      - 51.0 to 51.1
@@ -434,24 +436,24 @@ The figures below were printed by bench ``capture`` on the schematic in the CI r
      - 51.2 to 51.4
      - 50.8 to 50.9
    * - Largest threshold shift from the tap pair (mV)
-     - 13.5
-     - 5.5
-     - 11.4
-     - 14.6
-     - 22.6
+     - 12.7
+     - 4.7
+     - 10.7
+     - 13.7
+     - 22.7
    * - CPU time of the bench (s)
-     - 202
-     - 200
-     - 210
-     - 200
-     - 201
+     - 1400
+     - 1288
+     - 1422
+     - 1356
+     - 1352
 
-Setup room is least at ss_hot (57.2 ps for B) and hold room at ff_cold (148.3 ps for A). The
+Setup room is least at ss_hot (57.1 ps for B) and hold room at ff_cold (148.3 ps for A). The
 flow's SDC takes the input delays against the launching edge at the clk_adc port, at the worst
 corner: ``set_input_delay -clock clk_adc`` with ``-max`` the latest and ``-min`` the earliest change
 after the launching edge for therm_a, and the same with ``-clock_fall`` for therm_b, with the
-slowest output edge as the input transition. Over the five corners that gives -max 67.7 ps and
--min 25.2 ps for therm_a, -max 64.7 ps and -min 23.4 ps for therm_b, and a transition of 22.6 ps.
+slowest output edge as the input transition. Over the five corners that gives -max 67.8 ps and
+-min 25.2 ps for therm_a, -max 64.9 ps and -min 23.4 ps for therm_b, and a transition of 22.6 ps.
 clk_adc is high for 50.8 to 51.4 % of the period, so a clock defined at 50 % duty puts the falling
 edge 2 to 3.5 ps earlier than measured here, which costs sub-ADC A that much setup room and gives it
 to B.
@@ -464,7 +466,7 @@ Training on the model
 ~~~~~~~~~~~~~~~~~~~~~
 
 The logic trains itself on the real-number model at every corner, with block parameters measured on
-the schematic at that corner (:doc:`model`). Figures from the CI run of commit 100ac59:
+the schematic at that corner (:doc:`model`). Figures from the CI run of commit c13d7bc:
 
 .. list-table::
    :header-rows: 1
@@ -478,9 +480,9 @@ the schematic at that corner (:doc:`model`). Figures from the CI run of commit 1
      - ff_cold
    * - Bring-up, worst of 0 and +-100 ppm (us)
      - 3.88
-     - 7.47
+     - 6.44
      - 6.95
-     - 4.39
+     - 4.90
      - 3.88
    * - Wake from idle, worst of six (us)
      - 0.017
@@ -495,23 +497,23 @@ the schematic at that corner (:doc:`model`). Figures from the CI run of commit 1
      - 0
      - 0
    * - Worst-bit margin with noise (mV)
-     - 65.16
-     - 57.03
-     - 77.19
-     - 32.34
-     - 44.84
+     - 64.06
+     - 57.81
+     - 83.12
+     - 29.38
+     - 42.81
    * - Estimated margin at 1e-12 (mV)
-     - 59.37
-     - 51.49
-     - 77.34
-     - 26.78
-     - 38.81
+     - 59.21
+     - 51.17
+     - 77.95
+     - 23.24
+     - 39.57
    * - Budget margin (mV)
-     - 48.38
-     - 41.12
-     - 56.90
-     - 20.68
-     - 30.42
+     - 47.23
+     - 41.10
+     - 58.93
+     - 16.91
+     - 30.33
 
 The runs add 0.85 to 1.12 mV rms of measured hold-node noise and 0.3 ps rms of assumed sampling
 jitter. The estimate at 1e-12 is the noise-free worst-bit margin less 7.03 sigma of both.
@@ -521,20 +523,16 @@ Known limitations
 
 The lane runs the trims, weights, DC terms, data level and interpolator code that the logic found
 on the model at its corner. The model's worst-bit margin on the lane's bits lies within 0 to
-13.7 % of the transistors', and the widest eye of the transistor track-and-holds' held values lies
+15.5 % of the transistors', and the widest eye of the transistor track-and-holds' held values lies
 within 2.8 codes of the model's at every corner. The comparator bench finds its trims by the
 sequencer's procedure at each comparator's own threshold, applied at the comparator's inputs, and
 the calibration path's own error against tap pair k is measured apart (sub_adc_cal).
 
 The Mueller-Muller detector on the 4-bit raw codes is zero over a band of about five codes, so the
-CDR can hold the phase several codes from the widest eye (code 42 against the model's widest at 36
+CDR can hold the phase several codes from the widest eye (code 41 against the model's widest at 36
 at ff_hot), and the steepest synthetic pulse that the logic bench tries makes the phase wander by up
 to 5.5 codes after acquire (:doc:`failures`). The model's sampling jitter (0.3 ps rms) is assumed,
 not measured, and comparator noise is not in its noise.
-
-The comparator trim steps over codes 0 to 32 reach 4.22 mV at ss_cold and at the fast corners,
-above the 4 mV that the design aimed at, so a comparator trimmed near code 0 can be left up to
-2.1 mV off.
 
 The deck benches input, ctle_ac, ctle_dc, ctle_step and th_cal carry a 10 Gohm shunt on every
 node (70 pA at most), without which their operating point at -40 C came only from ngspice's

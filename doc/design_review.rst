@@ -45,9 +45,9 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - Trim from a replica of the input pair, reach of at least 80 mV at the weakest corner, step of
        at most 4 mV at the strongest.
      - Bench ``comparator`` over the 30 lane seeds at every corner (reach on each side, step): in
-       the CI run of f97a9ff the shorter side reaches 81 mV at ss_hot and ss_cold and 87 to 93 mV
-       at the others, with a mean step of 3.62 to 3.81 mV. The steps over codes 0 to 32 reach
-       4.22 mV at the fast corners and ss_cold (pending ``comparator_trim_step``).
+       the CI run of 26713e3 the shorter side, measured from the balance code, reaches 81 mV at
+       ss_hot and ss_cold and 87 mV at the others, and the steeper side's mean step is 3.44 to
+       3.89 mV (row ``comparator_trim_step``, at most 4 mV).
    * - R4
      - A PMOS-input CTLE at 0.2 V common mode leaves its tail in triode on long runs at ss_cold.
      - risk to margin and model rows
@@ -169,11 +169,11 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - Each comparator's trim is two R-2R ladders of 1 and 2 Mohm, about 60 Mohm, which no layout
        could hold.
      - the comparator could not be built as drawn
-     - One R-2R ladder of 150 and 300 kohm on the side-a replica gate and a divider at midscale on
-       the side-b one, 3.25 Mohm a comparator, with no trim-bit inverters.
+     - One R-2R ladder of 150 and 300 kohm on the side-a replica gate, from 0.080 to 0.173 V, and a
+       divider at 0.12 V on the side-b one, 3.20 Mohm a comparator, with no trim-bit inverters.
      - ``tests/test_lane.py`` fails any comparator resistor of 1 Mohm or more and checks the
-       ladder's levels. Rows ``comparator_offset`` (3.5 mV at every corner) and
-       ``comparator_trim_range`` (81 mV at least on the shorter side) in the CI run of f97a9ff
+       ladder's levels and balance code. Rows ``comparator_offset`` (2.5 to 4.5 mV) and
+       ``comparator_trim_range`` (81 mV at least on the shorter side) in the CI run of 26713e3
        (:doc:`datasheet`).
    * - R17
      - CI spends its CPU on what it simulates: lane decks of 46 ns for 32 ns of counted bits, an
@@ -233,7 +233,11 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - The budget is repriced with the corner mix.
      - The README's CPU table from the CI run of f97a9ff, line by line against the budget: every
        line within it but the comparator bench's, 14.8 against 12 CPU minutes. In the CI run of
-       100ac59 every line is within it (comparator bench 9.3), and CI took 61 CPU minutes.
+       100ac59 every line is within it (comparator bench 9.3), and CI took 61 CPU minutes. On a
+       machine of the CI host's kind, four to five times slower at ngspice, the CI run of 26713e3
+       took 315 CPU minutes: the comparator bench (55.7 against 12), the model bench (20.4
+       against 15) and the capture bench, which the budget does not hold (102.9), are over, so
+       the aim is not met there (:doc:`ci_cost`).
    * - R22
      - A deck that ends at the capture of the last counted sample leaves that bit's pre-cursor tap
        to the flush.
@@ -274,7 +278,7 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        edge and as setup and hold room at the ideal capture edge (rows ``capture_setup_a``,
        ``capture_hold_a``, ``capture_setup_b`` and ``capture_hold_b`` at least 0 ps, ``window_a`` and
        ``window_b`` reported), worst over both sub-ADCs' comparators and their 2 mV and full-scale
-       decisions of both polarities. In the CI run of 100ac59 the least setup room is 57.2 ps (B
+       decisions of both polarities. In the CI run of c13d7bc the least setup room is 57.1 ps (B
        at ss_hot) and the least hold room 148.3 ps (A at ff_cold), see the datasheet, Capture of
        the comparator outputs. The flow half, input delays with propagated clocks and the routed clock
        latency in the lane's capture, is not built yet: the logic has not been through the flow

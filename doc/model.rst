@@ -189,8 +189,8 @@ lane's word clock may start a clk_adc cycle after the model's. The lane prints:
        places of the widest. The figure is the distance of the two tops in codes (row
        ``phase_scan``)
 
-Results (bench ``lane`` in the CI run of commit 100ac59, with the doubled wire loads; schematic
-against model). The lane's interpolator codes were 28, 11, 16, 42 and 109.
+Results (bench ``lane`` in the CI run of commit c13d7bc, with the doubled wire loads; schematic
+against model). The lane's interpolator codes were 28, 8, 16, 41 and 109.
 
 .. list-table::
    :header-rows: 1
@@ -203,34 +203,34 @@ against model). The lane's interpolator codes were 28, 11, 16, 42 and 109.
      - ff_hot
      - ff_cold
    * - lane margin, mV
-     - 66.41
-     - 60.16
-     - 95.63
-     - 36.41
-     - 54.22
+     - 67.97
+     - 62.19
+     - 91.41
+     - 37.34
+     - 55.63
    * - model margin on the same bits, mV
-     - 66.41
-     - 59.53
-     - 82.50
-     - 37.81
-     - 52.19
+     - 67.97
+     - 66.56
+     - 85.94
+     - 38.91
+     - 47.03
    * - model_error_pct (limit 20)
      - 0.00
-     - 1.04
-     - 13.73
-     - 3.86
-     - 3.75
+     - 7.04
+     - 5.98
+     - 4.18
+     - 15.45
    * - codes differing, of 255 or 256 (largest step)
-     - 118 (1)
-     - 85 (1)
-     - 216 (2)
-     - 57 (1)
      - 126 (1)
+     - 52 (1)
+     - 221 (2)
+     - 38 (1)
+     - 143 (1)
    * - eye at the T/H input, lane / model, mV
      - 137.7 / 133.6
-     - 136.6 / 133.1
+     - 144.3 / 132.8
      - 164.9 / 161.7
-     - 82.0 / 83.0
+     - 84.7 / 85.0
      - 101.5 / 102.1
    * - widest code of the phase scan, transistors / model (distance, limit 4)
      - 29.52 / 28.36 (1.16)
@@ -240,8 +240,8 @@ against model). The lane's interpolator codes were 28, 11, 16, 42 and 109.
      - 105.30 / 105.05 (0.25)
 
 A worst-bit margin read from codes moves in steps of up to 20 mV when one code flips (a code is
-two levels, 128 logic units of the main tap, 20 mV), which is why ss_cold stands at 13.7 % with the eyes
-3 mV apart. The phase scan replaced a scan of the lane's own waveform at every code's instants,
+two levels, 128 logic units of the main tap, 20 mV), which is why ff_cold stands at 15.5 % with the eyes
+0.6 mV apart. The phase scan replaced a scan of the lane's own waveform at every code's instants,
 which in the CI run of 511adf4 put the widest eyes 1, 2, 6, 1 and 0 codes apart: that waveform
 carried the kicks of the lane's track-and-holds at its one code, so its miss at ss_cold (6 codes)
 could not be told from the method's own error. In a run of the same scan deck at tt outside CI,

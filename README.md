@@ -31,7 +31,7 @@ the lane, and every other net keeps its estimated load (circuits/wires.sp). The 
 printed by the benches that `signoff` ran in the CI run of commit 26713e3 (`.ci/run` in a fresh
 clone with an empty HOME on 8 cores, 705 tests passed, last line `SIGNOFF FAIL` because the planted
 trim fault stopped the model bench at two corners, every binding row met and only the flow rows
-open); the rerun after the model bench's mend is described under CI cost. The lane figures are from
+open); the CI run of c13d7bc after the model bench's mend printed the same figures (CI cost). The lane figures are from
 the `lane` bench at each corner, the block figures from the benches named in the first column. How every figure moves
 between the estimated and the doubled loads is in doc/wire_study.rst.
 
@@ -119,34 +119,33 @@ codes from the model's (tt, ss_hot, ss_cold, ff_hot, ff_cold; doc/model.rst).
 The project's CI host runs ngspice four to five times slower than the machine of the earlier CI
 runs, so the CI run of 5ee1d4a failed there after 2310 s and 232 CPU minutes: the capture bench had
 not finished at tt within its 13 minutes. Every bench's time-out is now three times its time on a
-machine of the host's kind. The CI run of 26713e3 on such a machine (8 cores, with a flow run on
-three of them at the same time) took 4085 s of wall time and 315 CPU minutes, and every spec row
-but the flow's was met; its faults check stopped at the planted trim fault, whose model runs at
-ss_cold and ff_cold failed an assertion, which the model bench then took as a stopped bench. On 2
-cores of that kind CI would need about three hours, over its 120-minute limit, and the plan's 180
-CPU minutes are exceeded (doc/ci_cost.rst, The CI host). By bench, over the five corners, against
-the budget of the plan:
+machine of the host's kind. The CI run of c13d7bc on such a machine (`.ci/run` in a fresh clone with
+an empty HOME, 8 cores) passed: 707 tests, every spec row but the flow's met, the three planted
+faults caught, last line `SIGNOFF OPEN`, 3923 s of wall time and 346 CPU minutes. Its figures equal
+those of the run of 26713e3 above. On 2 cores of that kind CI would need about three hours, over
+its 120-minute limit, and the plan's 180 CPU minutes are exceeded (doc/ci_cost.rst, The CI host).
+By bench, over the five corners, against the budget of the plan:
 
 | Bench | CPU minutes, five corners | Largest run, CPU minutes | Budget |
 |---|---|---|---|
-| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 75.4 | 16.8 (ff_cold) | 95 |
-| of which the lane deck alone | 53.4 | 12.1 (ff_cold) | 80 |
-| of which the block measurements, model and replays | 18.2 | | |
-| of which the phase scan | 3.8 | 0.9 (ff_cold) | |
-| interpolator | 23.6 | 4.9 (ff_cold) | 25 |
-| model (block decks and model runs, wall time with one deck at a time) | 20.4 | 4.3 (tt) | 15 |
-| comparator | 55.7 | 11.7 (ss_cold) | 12 |
-| capture | 102.9 | 21.6 (ss_cold) | not in the plan |
-| sub_adc_cal | 5.8 | 1.4 (ff_cold) | 8 |
-| tests, build, short decks, logic and the three faults | about 31 | | 25 |
+| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 86.3 | 19.4 (ff_cold) | 95 |
+| of which the lane deck alone | 62.7 | 14.5 (ff_cold) | 80 |
+| of which the block measurements, model and replays | 19.7 | | |
+| of which the phase scan | 3.9 | 0.9 (ss_hot) | |
+| interpolator | 22.5 | 4.8 (ff_cold) | 25 |
+| model (block decks and model runs, wall time with one deck at a time) | 21.8 | 4.6 (ff_cold) | 15 |
+| comparator | 56.9 | 11.6 (ss_cold) | 12 |
+| capture | 113.6 | 23.6 (ss_cold) | not in the plan |
+| sub_adc_cal | 7.8 | 1.6 (ff_hot) | 8 |
+| tests, build, short decks, logic and the three faults | about 37 | | 25 |
 
-The lane deck cost 2.05 CPU s a bit time simulated at tt in this run (16.4 CPU s a simulated ns),
-2.41 and 2.53 at ff_hot and ff_cold with their 1.5 ps step; on the machine of the CI run of 100ac59
-it took 0.355 at tt. The block-group decks at tt printed 10.2 CPU s a simulated ns for the 30
-comparators (their decision deck, with the bank clock drivers) and 7.0 for the interpolator with the
-clock driver and the track-and-hold gate logic (the interpolator bench's deck), against budgets of
-15 and 6, so the interpolator is over its budget on such a machine under CI's load (4.5 in a run of
-be410ed at tt beside one other bench on two cores). The capture bench, whose six threshold searches and
+The lane deck cost 2.34 CPU s a bit time simulated at tt in this run (18.7 CPU s a simulated ns),
+2.89 and 3.03 at ff_hot and ff_cold with their 1.5 ps step (24.3 CPU s a simulated ns at ff_cold,
+over the plan's 23); on the machine of the CI run of 100ac59 it took 0.355 at tt. The block-group
+decks at tt printed 11.2 CPU s a simulated ns for the 30 comparators (their decision deck, with the
+bank clock drivers) and 4.2 for the interpolator with the clock driver and the track-and-hold gate
+logic (the interpolator bench's deck), against budgets of 15 and 6, and 10.2 and 7.0 in the run of
+26713e3, where a flow run shared the machine. The capture bench, whose six threshold searches and
 capture deck hold both sub-ADCs with their clock path at a 1 ps step, and the comparator bench,
 which runs the sequencer's search on 30 comparators in transistors, are the benches over their
 share.

@@ -6,7 +6,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 # the benches that signoff starts call python3, so the environment's comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: build generated rtl test lane lane-cost model-params signoff crossings eye wire-study clean
+.PHONY: build generated rtl test flow lane lane-cost model-params signoff crossings eye wire-study clean
 
 build: generated rtl
 
@@ -26,6 +26,10 @@ rtl:
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
+
+# rx_core through the OpenROAD flow into build/flow, with its corner timing and power reports
+flow: $(VENV)/ready
+	flow/run.sh
 
 lane: $(VENV)/ready
 	signoff sim signoff/geoflash.toml lane --corner $(CORNER)

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Flow bench: rx_core through the stock OpenROAD flow (make flow), and its figures read from the
+flow's own logs and reports."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from geoflash import flow  # noqa: E402
+
+WORK = ROOT / "build" / "flow"
+LOGS = WORK / "logs" / "asap7" / "rx_core" / "base"
+REPORTS = WORK / "reports" / "asap7" / "rx_core" / "base"
+
+
+def main():
+    run = subprocess.run(["make", "flow"], cwd=ROOT)
+    if run.returncode != 0:
+        sys.exit(f"flow: make flow failed with exit code {run.returncode}")
+    try:
+        violations = flow.route_violations(LOGS / "5_2_route.log")
+        slacks = flow.corner_slacks(REPORTS)
+        power = flow.total_power_mw(REPORTS / "power_typical.rpt")
+        annotated = flow.activity_coverage(REPORTS / "power_typical.rpt")
+    except flow.FlowError as error:
+        sys.exit(f"flow: {error}")
+    print(f"power activity: model run at tt on {annotated[0]} of {annotated[1]} registers, the rest propagated")
+    print(f"route_violations = {violations}")
+    for corner in flow.CORNERS:
+        setup, hold = slacks[corner]
+        print(f"setup_slack_{corner}_ns = {setup:.4f}")
+        print(f"hold_slack_{corner}_ns = {hold:.4f}")
+    print(f"power_mw = {power:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,36 @@
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
+
+export PLATFORM = asap7
+export DESIGN_NAME = rx_core
+export DESIGN_NICKNAME = rx_core
+
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/rx_core.sdc
+export RX_CORE_SDC = $(FLOW_DIR)/rx_core.sdc
+
+# corners
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# word clock buffer after the divider
+export POST_SYNTH_TCL = $(FLOW_DIR)/word_clock.tcl
+
+# floorplan
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.50
+
+# placement
+export GPL_TIMING_DRIVEN = 0
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# timing repair after the tree, with the port budgets taken from it
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export HOLD_SLACK_MARGIN = 15
+export SKIP_INCREMENTAL_REPAIR = 1

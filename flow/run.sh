@@ -1,0 +1,33 @@
+#!/bin/sh
+# rx_core through the stock OpenROAD flow for asap7 into build/flow, then the routed design's
+# timing with one corner loaded at a time and its power at the typical corner
+set -eu
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+reports=$work/reports/asap7/rx_core/base
+
+cores=$(nproc)
+if [ "$cores" -gt 3 ]; then
+    cores=3
+fi
+orfs() {
+    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" "$@"
+}
+
+orfs
+python3 "$root/flow/activity.py" "$work/activity"
+
+# the flow's run target pipes through tee, so a report counts only with its closing line
+for corner in slow fast typical; do
+    case $corner in
+        typical) report=$reports/power_typical.rpt ;;
+        *) report=$reports/timing_$corner.rpt ;;
+    esac
+    rm -f "$report"
+    REPORT_CORNER=$corner REPORT_FILE=$report ACTIVITY_TCL=$work/activity/activity.tcl \
+        orfs run RUN_SCRIPT="$root/flow/corner.tcl" RUN_LOG_NAME_STEM="7_$corner"
+    if ! grep -q "rx_core report complete" "$report" 2>/dev/null; then
+        echo "flow: the $corner report of the routed design did not complete" >&2
+        exit 1
+    fi
+done

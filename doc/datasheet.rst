@@ -200,8 +200,9 @@ bits given, which proves no low error rate.
 Energy at tt is 0.570 pJ/bit for the front end and clock path, counted as the rx_afe supply and
 the power the bench clocks deliver into the interpolator's terminations. The comparator trim ladders
 also draw about 78 uW at tt from rx_core's trim outputs (calculated from the ladders), which is
-counted with the logic's outputs and is not in that figure. The logic's power is not
-included, because the logic has not been through the flow yet.
+counted with the logic's outputs and is not in that figure. The logic's power is not included
+either. The routed logic draws 43.26 mW at the typical corner with the activity of a model run
+(:doc:`flow`), but that figure rests mostly on activity propagated through the FFE arithmetic.
 
 Comparator
 ~~~~~~~~~~
@@ -455,7 +456,9 @@ to B.
 
 The bench holds no mismatch, so its thresholds come from the search rather than from trims, and the
 logic input is an inverter of the comparator bench rather than the flow's input cell. The clock
-latency inside rx_core is not included, because the logic has not been through the flow.
+latency inside rx_core is not included here. The routed logic, timed with its own clock tree
+against these input delays, has at least 55.7 ps of setup and 44.8 ps of hold room at its slow and
+fast corners (:doc:`flow`).
 
 Training on the model
 ~~~~~~~~~~~~~~~~~~~~~
@@ -541,4 +544,5 @@ The interpolator's output swing was 79 to 204 mV peak-to-peak differential over 
 first cut's interpolator bench, below the 0.3 V of the design budget. The clock driver resolves it
 at every corner.
 
-The logic has not been through the OpenROAD flow, so its power is not included in the energy.
+The logic misses setup after routing at both of its corners, by 11.5 ns at the slow one in the DFE
+decision chain, and its power is not included in the energy (:doc:`flow`).

@@ -276,9 +276,10 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        ``window_b`` reported), worst over both sub-ADCs' comparators and their 2 mV and full-scale
        decisions of both polarities. In the CI run of 100ac59 the least setup room is 57.2 ps (B
        at ss_hot) and the least hold room 148.3 ps (A at ff_cold), see the datasheet, Capture of
-       the comparator outputs. The flow half, input delays with propagated clocks and the routed clock
-       latency in the lane's capture, is not built yet: the logic has not been through the flow
-       (pending ``flow``).
+       the comparator outputs. In the flow (bench ``flow``), with these input delays and propagated
+       clocks, therm_a and therm_b have at least 55.7 ps of setup and 44.8 ps of hold room after
+       routing at both of the logic's corners (:doc:`flow`). The routed clock latency is not in the
+       lane's capture yet, and the logic misses setup elsewhere (pending ``flow``).
    * - S3
      - A trim found at zero difference leaves about 7 mV sigma at the outer thresholds, where the
        four input devices run at unequal gm.

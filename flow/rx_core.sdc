@@ -22,8 +22,9 @@ set_input_delay -clock clk_adc -clock_fall -min 23.4 $therm_b
 set_input_transition 22.6 [concat $therm_a $therm_b]
 
 # clk_word is phase[2] of the divider. A generated clock on the divider's own output stops the clock
-# tree builder, so it is created on the inverter behind it, which the flow names clk_word_driver
-# once synthesis is done. Until then the word clock and its ports are left out.
+# tree builder, so it is created on clk_word_driver, a buffer that the flow puts between the divider
+# and the word clock's loads once synthesis is done. Until then the word clock and its ports are
+# left out.
 set word_driver [get_pins -quiet clk_word_driver/Y]
 if {[llength $word_driver]} {
     create_generated_clock -name clk_word -source [get_ports clk_adc] -divide_by 8 $word_driver

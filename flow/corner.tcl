@@ -1,4 +1,4 @@
-# one corner of the routed design in its own session: slow and fast for timing, typical for power
+# one corner a session: slow and fast for timing, typical for power
 set corner $::env(REPORT_CORNER)
 set libraries [dict get {slow SLOW_LIB_FILES fast FAST_LIB_FILES typical TC_NLDM_LIB_FILES} $corner]
 foreach library $::env($libraries) {

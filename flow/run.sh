@@ -1,6 +1,4 @@
 #!/bin/sh
-# rx_core through the stock OpenROAD flow for asap7 into build/flow, then the routed design's
-# timing with one corner loaded at a time and its power at the typical corner
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
@@ -14,6 +12,7 @@ orfs() {
     make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" "$@"
 }
 
+# stock flow, then the activity of a model run for the power report
 orfs
 python3 "$root/flow/activity.py" "$work/activity"
 

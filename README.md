@@ -31,7 +31,7 @@ the lane, and every other net keeps its estimated load (circuits/wires.sp). The 
 printed by the benches that `signoff` ran in the CI run of commit 26713e3 (`.ci/run` in a fresh
 clone with an empty HOME on 8 cores, 705 tests passed, last line `SIGNOFF FAIL` because the planted
 trim fault stopped the model bench at two corners, every binding row met and only the flow rows
-open); the CI run of c13d7bc after the model bench's mend printed the same figures (CI cost). The lane figures are from
+open, whose bench is not in CI yet); the CI run of c13d7bc after the model bench's mend printed the same figures (CI cost). The lane figures are from
 the `lane` bench at each corner, the block figures from the benches named in the first column. How every figure moves
 between the estimated and the doubled loads is in doc/wire_study.rst.
 
@@ -92,6 +92,12 @@ the logic's outputs. The comparator figures are read to 0.5 mV
 that the comparator bench measures come from the sequencer's own search, run on its 30 comparators
 at their own thresholds in one transient with the trial timing and votes of the logic; the
 calibration path's own error against tap pair k is the sub_adc_cal row.
+
+rx_core goes through the stock OpenROAD flow for asap7 by `make flow` (doc/flow.rst): in a run on
+the RTL of this tree it routed with no violation and met hold at its slow and fast corners (+0.044
+and +0.016 ns), but missed setup by 11.52 and 4.49 ns on the DFE's decision chain, and by 0.73 ns
+on the capture's ones count at 4 GHz. The flow took 107 CPU minutes, more than the 40 that CI has
+for it, so its bench is not in CI yet and the flow rows stand in `signoff/pending`.
 
 The real-number model around rx_core, its block parameters, the budget and the logic bench, with
 their results at each corner, are described in doc/model.rst. The shortest bench of every block was
@@ -234,6 +240,7 @@ wake, error or margin figure.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, the parents sub_adc and rx_afe, wire loads, the mismatch include |
 | rtl/ | rx_core and its modules |
+| flow/ | the ORFS configuration, SDC and script that `make flow` runs on rx_core (doc/flow.rst) |
 | model/ | the real-number model around rx_core (doc/model.rst) |
 | budget/ | the vertical margin budget after the ADC-DSP reference receiver model |
 | benches/ | ngspice decks and command benches, the generated channel, the co-simulation wrapper |

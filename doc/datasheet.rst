@@ -324,10 +324,14 @@ code 0 and clock_driver, with ``wire`` set to 2 and every trim at code 32. Each 
 and clk_adc carry their wire and a 2-fin inverter in place of the logic input. The input comes
 from a 300 ohm source at the equaliser output with its wire, and changes 20 ps after sub-ADC B's
 aperture, so both sub-ADCs take the same value a period. Kickback moves each threshold by several
-mV from its tap pair (:doc:`failures`), so the bench first finds every comparator's threshold in
-the same deck, to 0.5 mV, by a successive approximation over six runs of 16 decisions. The main
-run then takes every comparator up and down at 2 mV about its own threshold and all of them up
-and down at full scale (+-150 mV). Output edges are timed at vdd/2 at the logic pins against the
+mV from its tap pair (:doc:`failures`), so the bench finds every comparator's threshold in the
+same run first, to 0.5 mV, by a successive approximation of six steps from 16 mV. A state machine
+in the bench (d_cosim) sets the input each period, going round sub-ADC A's 15 comparators in turn,
+and moves each comparator's next trial by its own decision, read from its output before the next
+input change. The same run then takes every comparator up and down at 2 mV about its own threshold
+and all of them up and down at full scale (+-150 mV). The bench checks that the source held every
+level it was set to and that each trial's decision as the state machine read it is the one that
+the capturing edge takes. Output edges are timed at vdd/2 at the logic pins against the
 edges of clk_adc at the logic's clk_adc pin, and a held output that leaves the 10 to 90 % band
 counts as changing. The bench fails if a capture at the ideal edge reads another decision than
 its input sets, or if any comparator lacks a rising or a falling edge of either size.

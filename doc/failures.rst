@@ -718,3 +718,12 @@ Capture bench out of time on the CI host
    dropped: a 2 ps largest step stopped on a time step too small in the third search deck at
    ff_cold, and a lead of 4 periods in place of 8 moved comparator 0's threshold by more than the
    2 mV small input, so the capture deck read a wrong decision at ss_hot.
+
+Capture judged from inside the search
+   Symptom: the first capture bench of one run, the search and the capture sequence in the same
+   deck, failed at tt: output b14 moved before the first launch.
+   Cause: the judged part starts at the input change to -150 mV, which falls about 35 ps after
+   sub-ADC B's launching edge. B's evaluation of the last search trial was still moving its
+   outputs after that change, before any judged launch of B.
+   Fix: each sub-ADC's output edges are taken from its first judged launch on. Re-judged on the
+   same waves, every figure lay within 0.2 ps of the CI run of c13d7bc.

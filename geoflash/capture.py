@@ -45,10 +45,20 @@ GLITCH_FRACTION = 0.1
 REPLICA_WEIGHT = 2.0
 # The comparators' kickback onto the hold nodes and taps moves each threshold by several mV
 # with the decisions of the other fourteen, so a small input is placed about the threshold that
-# a successive approximation over whole runs finds in this deck. Each run tries every comparator
-# once, in the order of the small decisions, and moves it by the next step. Five steps from 8 mV
-# left a comparator at ff_hot within 1 mV of the end of their range.
+# a successive approximation in the same run finds. The trials go round the comparators in the
+# order of the small decisions, a period each, and every comparator's next trial moves by the
+# next step from its own decision. Five steps from 8 mV left a comparator at ff_hot within 1 mV
+# of the end of their range.
 SEARCH_STEPS = (0.016, 0.008, 0.004, 0.002, 0.001, 0.0005)
+SEARCH_SOURCE = ROOT / "benches" / "capture_search.sv"
+SEARCH_LOG = "capture.search"
+# bench source levels in LSBs, a two's complement code above -FULL_SCALE
+LSB = 0.125e-3
+CODE_BITS = 13
+TRIALS = COMPARATORS * len(SEARCH_STEPS)
+CAPTURE_LEVELS = 1 + 2 * COMPARATORS + FULL_SCALE_PERIODS
+EDGE_TOLERANCE = 5e-12
+SOURCE_TOLERANCE = LSB / 4
 
 
 class CaptureError(RuntimeError):
@@ -96,23 +106,6 @@ def change_instants(aperture_b, count, lead=LEAD, after=CHANGE_AFTER_B, period=P
     phase = (aperture_b + after) % period
     first = lead + (phase - lead) % period
     return first + period * np.arange(count)
-
-
-def input_source_lines(values, changes, edge=INPUT_EDGE, cm=COMMON_MODE, ohms=SOURCE_OHMS):
-    """Differential bench source into eqp and eqn, a value a change, behind its resistance."""
-    values = np.asarray(values, dtype=float)
-    changes = np.asarray(changes, dtype=float)
-    if values.size != changes.size + 1:
-        raise CaptureError("one value more than changes is needed, the first held from zero")
-    lines = []
-    for node, sign in (("eqp", 1), ("eqn", -1)):
-        points = [f"0 {cm + sign * values[0] / 2:.6f}"]
-        for index, moment in enumerate(changes):
-            points.append(f"{moment - edge / 2:.6e} {cm + sign * values[index] / 2:.6f}")
-            points.append(f"{moment + edge / 2:.6e} {cm + sign * values[index + 1] / 2:.6f}")
-        lines.append(f"vin_{node} {node}_src 0 pwl(" + " ".join(points) + ")")
-        lines.append(f"rin_{node} {node}_src {node} {ohms:g}")
-    return lines
 
 
 # decks
@@ -181,10 +174,12 @@ def logic_input(name, node):
 
 
 OUTPUTS = [f"therm_{side}{k}" for side in ("a", "b") for k in range(COMPARATORS)]
-PROBES = ["clk_adc", "gate_a", "gate_b", "xsa_a.holdp", "xsa_a.holdn", "xsa_b.holdp", "xsa_b.holdn"]
+PROBES = ["clk_adc", "gate_a", "gate_b", "xsa_a.holdp", "xsa_a.holdn", "xsa_b.holdp", "xsa_b.holdn",
+          "eqp_src", "eqn_src"]
 
 
-def deck_text(header, netlist, wire, values, changes, loop_start, stop, time_step):
+def deck_text(header, netlist, wire, source, loop_start, stop, time_step):
+    """The capture deck: both sub-ADCs on the clock path, driven by the bench input `source`."""
     ports = decks.subckt_ports(SUB_ADC, "sub_adc")
     lines = [
         "capture windows of both sub-ADCs",
@@ -201,7 +196,7 @@ def deck_text(header, netlist, wire, values, changes, loop_start, stop, time_ste
     lines += clocks.code_source_lines([0], [0.0])
     lines += [""] + clocks.clock_path_lines()
     lines += ["", "* equaliser output: the bench input behind the equaliser's resistance and wire"]
-    lines += input_source_lines(values, changes)
+    lines += source
     lines += ["ceq_p eqp 0 {c_wire_ctle_out}", "ceq_n eqn 0 {c_wire_ctle_out}", ""]
     lines += ["* trim bits at the code, one logic output of about 1 kohm each"]
     for side in ("a", "b"):
@@ -231,6 +226,154 @@ def deck_text(header, netlist, wire, values, changes, loop_start, stop, time_ste
         "",
     ]
     return "\n".join(lines)
+
+
+# in-run threshold search
+
+def source_lines(first_edge, vdd, vvp, edge=INPUT_EDGE, cm=COMMON_MODE, ohms=SOURCE_OHMS):
+    """Bench input set by the compiled search: its sample clock, bridges and the source.
+
+    The sample clock only times the state machine, `first_edge` ahead of the first input
+    change by the bridge and d_cosim delays and half the input edge. Every bridge reads at
+    one level, because a band between in_low and in_high passes X. All code bits ramp over
+    the same edge, so the source moves linearly from one level to the next.
+    """
+    clock_edge = 5e-12
+    analog_in = ["smp"] + [f"therm_a{k}" for k in range(COMPARATORS)]
+    digital_in = ["d_smp"] + [f"d_therm_a{k}" for k in range(COMPARATORS)]
+    digital_out = [f"d_code{bit}" for bit in range(CODE_BITS)]
+    analog_out = [f"code{bit}" for bit in range(CODE_BITS)]
+    weights = [f"{1 << bit}*v(code{bit})" for bit in range(CODE_BITS - 1)]
+    count = f"({' + '.join(weights)} - {1 << (CODE_BITS - 1)}*v(code{CODE_BITS - 1}))"
+    difference = f"({LSB:.6e}*{count} - {FULL_SCALE:.6e})"
+    lines = [f"vsmp smp 0 pulse(0 {vdd:.4g} {first_edge - clock_edge / 2:.6e} {clock_edge:.3g} "
+             f"{clock_edge:.3g} {PERIOD / 2 - clock_edge:.4g} {PERIOD:.4g})",
+             f"asearch_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] search_adc",
+             f"asearch [{' '.join(trim.cosim_order(digital_in))}] [{' '.join(trim.cosim_order(digital_out))}] "
+             "search_cosim",
+             f"asearch_out [{' '.join(digital_out)}] [{' '.join(analog_out)}] search_dac",
+             f".model search_adc adc_bridge(in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} "
+             f"rise_delay={trim.BRIDGE_DELAY:g} fall_delay={trim.BRIDGE_DELAY:g})",
+             f'.model search_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={trim.COSIM_DELAY:g}',
+             f".model search_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={edge:g} t_fall={edge:g})"]
+    for node, sign in (("eqp", "+"), ("eqn", "-")):
+        lines += [f"b{node} {node}_src 0 v={cm:.6f} {sign} {difference}/2",
+                  f"rin_{node} {node}_src {node} {ohms:g}"]
+    return lines
+
+
+def sample_lead(edge=INPUT_EDGE):
+    """Time from the sample clock's crossing to the middle of the input change it sets."""
+    return trim.BRIDGE_DELAY + trim.COSIM_DELAY + edge / 2
+
+
+def search_wrapper(centres, log=SEARCH_LOG):
+    """Top module of the search with its starting thresholds (LSBs) as a parameter."""
+    if len(centres) != COMPARATORS:
+        raise CaptureError(f"{len(centres)} starting thresholds, not {COMPARATORS}")
+    words = ", ".join(f"32'h{int(c) & 0xffffffff:08x}" for c in reversed(centres))
+    return trim.wrapper_text("capture_search_top", COMPARATORS, CODE_BITS, [
+        "  capture_search #(",
+        f"    .COMPARATORS({COMPARATORS}), .STEPS({len(SEARCH_STEPS)}),",
+        f"    .FIRST_STEP({round(SEARCH_STEPS[0] / LSB)}), .SMALL({round(SMALL / LSB)}),",
+        f"    .FULL({round(FULL_SCALE / LSB)}), .FULL_PERIODS({FULL_SCALE_PERIODS}), .WIDTH({CODE_BITS}),",
+        f"    .CENTRES({{{words}}}),",
+        f'    .LOG("{log}")',
+        "  ) search (",
+        "    .sample(digital_in[0]),",
+        f"    .high(digital_in[{COMPARATORS}:1]),",
+        "    .code(digital_out)",
+        "  );"])
+
+
+def search_levels(centres, decisions):
+    """Every level of the search and capture sequence (LSBs) and the thresholds found.
+
+    centres: starting thresholds; decisions: the decision of each trial in turn, True for a
+    one. It repeats the bench's state machine.
+    """
+    centres = [int(c) for c in centres]
+    if len(centres) != COMPARATORS or len(decisions) != TRIALS:
+        raise CaptureError(f"{len(centres)} thresholds and {len(decisions)} decisions, not "
+                           f"{COMPARATORS} and {TRIALS}")
+    steps = [round(step / LSB) for step in SEARCH_STEPS]
+    levels = []
+    for trial, high in enumerate(decisions):
+        k = trial % COMPARATORS
+        levels.append(centres[k])
+        centres[k] += -steps[trial // COMPARATORS] if high else steps[trial // COMPARATORS]
+    small, full = round(SMALL / LSB), round(FULL_SCALE / LSB)
+    levels.append(-full)
+    for centre in centres:
+        levels += [centre + small, centre - small]
+    levels += [full if index % 2 == 0 else -full for index in range(FULL_SCALE_PERIODS)]
+    return levels, centres
+
+
+def read_search_log(path):
+    """Edges (time in s, decisions row 0 first, level) and found thresholds from the search log."""
+    path = Path(path)
+    if not path.exists():
+        raise CaptureError(f"{path} is missing")
+    edges, centres = [], None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if (len(fields) == 4 and fields[0] == "E" and fields[1].isdigit()
+                and len(fields[2]) == COMPARATORS and set(fields[2]) <= {"0", "1"}
+                and re.fullmatch(r"-?\d+", fields[3])):
+            edges.append((int(fields[1]) * 1e-12, [bit == "1" for bit in fields[2]], int(fields[3])))
+        elif (len(fields) == COMPARATORS + 1 and fields[0] == "C" and centres is None
+              and all(re.fullmatch(r"-?\d+", field) for field in fields[1:])):
+            centres = [int(field) for field in fields[1:]]
+        else:
+            raise CaptureError(f"{path} line {number} does not parse: {line!r}")
+    if len(edges) != TRIALS + CAPTURE_LEVELS or centres is None:
+        raise CaptureError(f"{path} holds {len(edges)} edges of {TRIALS + CAPTURE_LEVELS}"
+                           + ("" if centres is not None else " and no thresholds"))
+    return edges, centres
+
+
+def check_search(edges, found, start, changes, lead=None):
+    """Decisions of every trial, once the log is shown to follow the bench's state machine.
+
+    The decision of trial j is read at edge j + 1. Levels or thresholds that do not follow
+    from the decisions, or an edge away from its change less `lead`, fail.
+    """
+    lead = sample_lead() if lead is None else lead
+    if len(edges) != len(changes):
+        raise CaptureError(f"{len(edges)} search edges for {len(changes)} input changes")
+    for (when, _, _), change in zip(edges, changes):
+        if abs(when - (change - lead + trim.BRIDGE_DELAY)) > EDGE_TOLERANCE:
+            raise CaptureError(f"a search edge at {when * 1e12:.1f} ps, away from the change at "
+                               f"{change * 1e12:.1f} ps")
+    decisions = [edges[trial + 1][1][trial % COMPARATORS] for trial in range(TRIALS)]
+    levels, centres = search_levels(start, decisions)
+    if [level for _, _, level in edges] != levels or centres != list(found):
+        raise CaptureError("the search log does not follow from its own decisions")
+    return decisions
+
+
+def check_source(waves, values, changes, tolerance=SOURCE_TOLERANCE, edge=INPUT_EDGE):
+    """Fail unless the bench source holds every value between changes and moves at each change."""
+    time = waves["time"]
+    source = waves["eqp_src"] - waves["eqn_src"]
+    ends = list(changes[1:]) + [changes[-1] + PERIOD]
+    middles = [changes[0] / 2] + [(start + end) / 2 for start, end in zip(changes, ends)]
+    if middles[-1] > time[-1]:
+        raise CaptureError("the run ends before the last input value")
+    held = np.interp(middles, time, source)
+    error = np.max(np.abs(held - np.asarray(values)))
+    if error > tolerance:
+        raise CaptureError(f"the bench source is {error * 1e3:.3f} mV away from its values")
+    for index, change in enumerate(changes):
+        before, after = values[index], values[index + 1]
+        if abs(after - before) < 8 * LSB:
+            continue
+        window = (time > change - edge) & (time < change + edge)
+        middle = clocks.edge_times(time[window], source[window], (before + after) / 2,
+                                   falling=after < before)
+        if middle.size != 1 or abs(middle[0] - change) > 2e-12:
+            raise CaptureError(f"the input change at {change * 1e12:.1f} ps is not centred on it")
 
 
 # edges and windows
@@ -346,7 +489,7 @@ def captured_levels(time, waves, captures, vdd):
 # bench
 
 def measure(workdir, header, netlist, vdd, wire=2):
-    """Run the aperture, ladder, search and capture decks at the corner; return figures and edges."""
+    """Run the aperture, ladder and capture decks at the corner; return figures and edges."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
 
@@ -366,34 +509,43 @@ def measure(workdir, header, netlist, vdd, wire=2):
     text, used = clocks.run_ngspice(workdir, "ladder.sp", LADDER_MARKER)
     cpu += used
     taps, replica = read_ladder(text)
+    start = [round(centre / LSB) for centre in taps - REPLICA_WEIGHT * replica]
 
-    def run(name, values):
-        nonlocal cpu
-        folder = workdir / name
-        folder.mkdir(exist_ok=True)
-        decks.spiceinit(folder)
-        changes = change_instants(aperture_b, len(values) - 1)
-        stop = changes[-1] + PERIOD + TAIL
-        (folder / "capture.sp").write_text(deck_text(header, netlist, wire, values, changes, loop_start,
-                                                     stop, TIME_STEP))
-        log, used = clocks.run_ngspice(folder, "capture.sp", MARKER)
-        cpu += used
-        return clocks.read_waves(folder / "waves.txt", OUTPUTS + PROBES), changes, log, stop
+    # one run: the search, then the capture sequence about the thresholds it found
+    folder = workdir / "capture"
+    folder.mkdir(exist_ok=True)
+    decks.spiceinit(folder)
+    vvp = trim.compile_wrapper(folder, "capture", "capture_search_top", search_wrapper(start),
+                               SEARCH_SOURCE)
+    changes = change_instants(aperture_b, TRIALS + CAPTURE_LEVELS)
+    stop = changes[-1] + PERIOD + TAIL
+    source = source_lines(changes[0] - sample_lead(), vdd, vvp)
+    (folder / "capture.sp").write_text(deck_text(header, netlist, wire, source, loop_start, stop,
+                                                 TIME_STEP))
+    log, used = clocks.run_ngspice(folder, "capture.sp", MARKER)
+    cpu += used
+    waves = clocks.read_waves(folder / "waves.txt", OUTPUTS + PROBES)
 
-    # each comparator's threshold in the deck
-    centres = taps - REPLICA_WEIGHT * replica
-    history = []
-    for number, step in enumerate(SEARCH_STEPS):
-        values = np.concatenate([[-FULL_SCALE], centres])
-        waves, changes, _, _ = run(f"search{number}", values)
-        above = trial_decisions(waves, vdd, values, changes, switch_threshold)
-        history.append(above)
-        centres = centres + np.where(above, -step, step)
-    bracketed(history)
+    edges, found = read_search_log(folder / SEARCH_LOG)
+    decisions = check_search(edges, found, start, changes)
+    values = np.concatenate([[-FULL_SCALE], LSB * np.array([level for _, _, level in edges])])
+    check_source(waves, values, changes)
+    trials = {trial + 1: trial % COMPARATORS for trial in range(TRIALS)}
+    read = trial_decisions(waves, vdd, values, changes, switch_threshold, trials)
+    if [read[trial + 1] for trial in range(TRIALS)] != decisions:
+        trial = next(t for t in range(TRIALS) if read[t + 1] != decisions[t])
+        raise CaptureError(f"the search read comparator {trial % COMPARATORS} of trial {trial} "
+                           "other than the capturing edge did")
+    bracketed(np.reshape(decisions, (len(SEARCH_STEPS), COMPARATORS)))
 
-    values, kinds, targets = input_sequence(centres)
-    waves, changes, log, stop = run("capture", values)
-    result = judge(waves, vdd, values, kinds, targets, changes, centres, 0.0, switch_threshold)
+    centres = LSB * np.array(found)
+    sequence, kinds, targets = input_sequence(centres)
+    if not np.allclose(values[TRIALS + 1:], sequence, rtol=0, atol=LSB / 4):
+        raise CaptureError("the capture sequence does not run about the thresholds found")
+    kinds = ["lead"] + ["search"] * TRIALS + kinds
+    targets = np.concatenate([[-1] * (TRIALS + 1), targets])
+    result = judge(waves, vdd, values, kinds, targets, changes, centres, 0.0, switch_threshold,
+                   start=changes[TRIALS])
     result["figures"]["threshold_shift_mv"] = float(np.max(np.abs(centres - taps))) * 1e3
     result["cpu_s"] = cpu
     result["cpu_s_per_ns"] = clocks.transient_seconds(log) / (stop * 1e9)
@@ -403,8 +555,12 @@ def measure(workdir, header, netlist, vdd, wire=2):
     return result
 
 
-def trial_decisions(waves, vdd, values, changes, switch_threshold, start=LEAD):
-    """Decision of comparator k of sub-ADC A on value k + 1 of a search run, True for a one."""
+def trial_decisions(waves, vdd, values, changes, switch_threshold, trials, start=LEAD):
+    """Decision of sub-ADC A's comparator on each value it is tried on, True for a one.
+
+    trials maps a value's index to the comparator tried on it; the decision is that
+    comparator's output at the capturing edge after the launch that takes the value.
+    """
     time = waves["time"]
     launches = clocks.edge_times(time, waves["clk_adc"], vdd / 2)
     captures = clocks.edge_times(time, waves["clk_adc"], vdd / 2, falling=True)
@@ -416,13 +572,12 @@ def trial_decisions(waves, vdd, values, changes, switch_threshold, start=LEAD):
     decisions = {}
     for launch, index in zip(launches, indexes):
         following = captures[captures > launch]
-        if 1 <= index <= COMPARATORS and following.size:
-            k = index - 1
-            decisions[k] = np.interp(following[0], time, waves[f"therm_a{k}"]) > vdd / 2
-    missing = [k for k in range(COMPARATORS) if k not in decisions]
+        if index in trials and following.size:
+            decisions[index] = bool(np.interp(following[0], time, waves[f"therm_a{trials[index]}"]) > vdd / 2)
+    missing = [index for index in trials if index not in decisions]
     if missing:
-        raise CaptureError(f"the search run holds no decision of comparator {missing[0]}")
-    return np.array([decisions[k] for k in range(COMPARATORS)])
+        raise CaptureError(f"the run holds no decision on value {missing[0]}")
+    return decisions
 
 
 def bracketed(history):
@@ -443,6 +598,8 @@ def judge(waves, vdd, values, kinds, targets, changes, thresholds, offset, switc
     figures, rows = {}, []
     for side, launches, captures in (("a", clock_rises, clock_falls), ("b", clock_falls, clock_rises)):
         launches = launches[launches > start]
+        if launches.size == 0:
+            raise CaptureError(f"no launch of sub-ADC {side.upper()} after {start * 1e12:.1f} ps")
         hold_cm = (waves[f"xsa_{side}.holdp"] + waves[f"xsa_{side}.holdn"]) / 2
         apertures = clocks.aperture_times(time, waves[f"gate_{side}"], hold_cm, switch_threshold)
         guard(side, apertures, changes)
@@ -464,7 +621,8 @@ def judge(waves, vdd, values, kinds, targets, changes, thresholds, offset, switc
         # output moves with the decision that made them
         edges, seen = [], set()
         for k, wave in enumerate(outputs):
-            for moment, sense, slew in transitions(time, wave, vdd, start=start):
+            # the evaluation before the first judged launch may still be moving its outputs
+            for moment, sense, slew in transitions(time, wave, vdd, start=launches[0]):
                 number = np.searchsorted(launches, moment) - 1
                 if number < 0:
                     raise CaptureError(f"output {side}{k} moves before the first launch")

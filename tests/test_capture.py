@@ -1,7 +1,13 @@
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from geoflash import capture
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 PS = 1e-12
 VDD = 0.7
@@ -296,10 +302,16 @@ def test_trial_decisions_known_answer():
     centres = THRESHOLDS + OFFSET + np.where(np.arange(15) % 3 == 0, 0.0015, -0.0015)
     values = np.concatenate([[-0.15], centres])
     waves, _, _, _, changes = synthetic(values=values)
-    above = capture.trial_decisions(waves, VDD, values, changes, SWITCH)
-    assert list(above) == [k % 3 == 0 for k in range(15)]
+    trials = {k + 1: k for k in range(15)}
+    above = capture.trial_decisions(waves, VDD, values, changes, SWITCH, trials)
+    assert [above[k + 1] for k in range(15)] == [k % 3 == 0 for k in range(15)]
+    # each value read on its own comparator: comparator 3 sits 20 mV above value 3's
+    shifted = capture.trial_decisions(waves, VDD, values, changes, SWITCH, {3: 3, 4: 2})
+    assert shifted == {3: False, 4: True}
     with pytest.raises(capture.CaptureError):
-        capture.trial_decisions(waves, VDD, values[:10], changes[:9], SWITCH)
+        capture.trial_decisions(waves, VDD, values[:10], changes[:9], SWITCH, trials)
+    with pytest.raises(capture.CaptureError):
+        capture.trial_decisions(waves, VDD, values, changes, SWITCH, {40: 0})
 
 
 def test_bracketed():
@@ -314,9 +326,8 @@ def test_bracketed():
 # decks
 
 def test_capture_deck_loads_and_wires():
-    values, _, _ = capture.input_sequence(THRESHOLDS)
-    changes = capture.change_instants(140 * PS, len(values) - 1)
-    deck = capture.deck_text("header.spice", "cells.spice", 2, values, changes, 0.37, 10e-9, 2e-12)
+    source = capture.source_lines(2e-9, VDD, "/run/capture.vvp")
+    deck = capture.deck_text("header.spice", "cells.spice", 2, source, 0.37, 10e-9, 2e-12)
     lines = deck.splitlines()
     assert ".param wire=2" in lines
     assert sum(line.endswith("sub_adc") for line in lines) == 2
@@ -328,10 +339,121 @@ def test_capture_deck_loads_and_wires():
     trims = [line.split() for line in lines if line.startswith("rt")]
     assert len(trims) == 180
     assert sum(words[2] == "avdd" for words in trims) == 30 * 4
-    source = next(line for line in lines if line.startswith("vin_eqp"))
-    assert f"{capture.COMMON_MODE - 0.075:.6f}" in source
+    assert "rin_eqp eqp_src eqp 300" in lines and "rin_eqn eqn_src eqn 300" in lines
+
+
+def test_source_reads_its_code_in_lsbs():
+    # every bit high is -1 in two's complement, one LSB below -150 mV
+    source = capture.source_lines(2e-9, VDD, "/run/capture.vvp")
+    line = next(line for line in source if line.startswith("beqp"))
+    expression = line.split("v=", 1)[1].replace("v(code12)", "1").replace("{", "").replace("}", "")
+    expression = re.sub(r"v\(code\d+\)", "1", expression)
+    assert eval(expression) == pytest.approx(capture.COMMON_MODE + (-0.150 - 0.000125) / 2, abs=1e-9)
+    zero = re.sub(r"v\(code\d+\)", "0", line.split("v=", 1)[1])
+    assert eval(zero) == pytest.approx(capture.COMMON_MODE - 0.075, abs=1e-9)
+    negative = next(line for line in source if line.startswith("beqn")).split("v=", 1)[1]
+    assert eval(re.sub(r"v\(code\d+\)", "0", negative)) == pytest.approx(capture.COMMON_MODE + 0.075, abs=1e-9)
+    # the sample clock crosses half the supply at the instant asked for
+    clock = next(line for line in source if line.startswith("vsmp")).split("(")[1].split()
+    assert float(clock[2]) + float(clock[3]) / 2 == pytest.approx(2e-9, abs=1e-15)
+
+
+def test_check_source_known_answer():
+    time = np.arange(0, 1.2e-9, 0.5 * PS)
+    changes = np.array([300, 550, 800]) * PS
+    values = [-0.15, 0.01, 0.0102, -0.02]
+    points = [(0, values[0])]
+    for change, before, after in zip(changes, values[:-1], values[1:]):
+        points += [(change - 7.5 * PS, before), (change + 7.5 * PS, after)]
+    source = ramp(time, points)
+    waves = {"time": time, "eqp_src": 0.12 + source / 2, "eqn_src": 0.12 - source / 2}
+    capture.check_source(waves, values, changes)
+    with pytest.raises(capture.CaptureError):
+        capture.check_source(waves, [2 * value for value in values], changes)
+    with pytest.raises(capture.CaptureError):
+        capture.check_source(waves, values, changes + 4 * PS)
+    flipped = {"time": time, "eqp_src": waves["eqn_src"], "eqn_src": waves["eqp_src"]}
+    with pytest.raises(capture.CaptureError):
+        capture.check_source(flipped, values, changes)
 
 
 def test_sub_adc_line_fails_on_an_unknown_port():
     with pytest.raises(capture.CaptureError):
         capture.sub_adc_line("a", "b", ["inp", "inn", "spare"])
+
+
+# the deck's in-run search
+
+SHIFTS = [-240, -120, -5, 40, 150, 60, 4, -4, 128, 40, 60, -30, 1, -1, 240]
+STARTS = [-900 + 130 * k for k in range(15)]
+
+
+@pytest.fixture(scope="module")
+def search_log(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("capture_search")
+    vvp = folder / "tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "capture_search_tb", "-o", str(vvp),
+                            str(CASES / "capture_search_tb.sv"), str(capture.SEARCH_SOURCE)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder / "tb.search"
+
+
+def edge_changes(edges):
+    return np.array([when for when, _, _ in edges]) + capture.sample_lead() - capture.trim.BRIDGE_DELAY
+
+
+def test_search_finds_known_thresholds(search_log):
+    edges, found = capture.read_search_log(search_log)
+    decisions = capture.check_search(edges, found, STARTS, edge_changes(edges))
+    thresholds = np.array(STARTS) + np.array(SHIFTS)
+    # a comparator decides one only above its threshold, so the search ends within its last step
+    assert np.all(np.array(found) - thresholds >= -4) and np.all(np.array(found) - thresholds <= 4)
+    capture.bracketed(np.reshape(decisions, (len(capture.SEARCH_STEPS), 15)))
+    # the capture sequence: a start at -150 mV, 2 mV either side of each threshold, then full scale
+    levels = [level for _, _, level in edges]
+    assert levels[capture.TRIALS] == -1200
+    assert levels[capture.TRIALS + 1:capture.TRIALS + 3] == [found[0] + 16, found[0] - 16]
+    assert levels[-4:] == [1200, -1200, 1200, -1200]
+    values, _, _ = capture.input_sequence(capture.LSB * np.array(found))
+    assert np.allclose(capture.LSB * np.array(levels[capture.TRIALS:]), values)
+
+
+def test_search_log_that_disagrees_fails(search_log, tmp_path):
+    edges, found = capture.read_search_log(search_log)
+    changes = edge_changes(edges)
+    with pytest.raises(capture.CaptureError):
+        capture.check_search(edges, found, [start + 4 for start in STARTS], changes)
+    with pytest.raises(capture.CaptureError):
+        capture.check_search(edges, found, STARTS, changes + 10 * PS)
+    flipped = list(edges)
+    when, decided, level = flipped[20]
+    flipped[20] = (when, [not bit for bit in decided], level)
+    with pytest.raises(capture.CaptureError):
+        capture.check_search(flipped, found, STARTS, changes)
+    # a comparator that never changes its mind lies off the search's reach
+    history = np.reshape(capture.check_search(edges, found, STARTS, changes), (6, 15))
+    history[:, 3] = True
+    with pytest.raises(capture.CaptureError):
+        capture.bracketed(history)
+
+
+@pytest.mark.parametrize("edit", ["drop", "garble", "extra_centres", "bits"])
+def test_read_search_log_garbled_fails(search_log, tmp_path, edit):
+    lines = search_log.read_text().splitlines()
+    if edit == "drop":
+        lines = lines[:-1]
+    elif edit == "garble":
+        lines[5] = lines[5].replace("E ", "E x")
+    elif edit == "extra_centres":
+        lines.append(next(line for line in lines if line.startswith("C")))
+    else:
+        lines[7] = lines[7].replace(" ", " 2", 2)
+    broken = tmp_path / "broken.search"
+    broken.write_text("\n".join(lines) + "\n")
+    with pytest.raises(capture.CaptureError):
+        capture.read_search_log(broken)
+    with pytest.raises(capture.CaptureError):
+        capture.read_search_log(tmp_path / "missing.search")

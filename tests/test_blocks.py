@@ -372,3 +372,75 @@ def test_measure_rejects_other_aperture_codes(tmp_path, monkeypatch):
 
 
 # duty loop of the aperture deck
+
+
+# block measurements shared between the lane and model benches of one run
+
+def corner_files(folder, bench, netlist_line="xa a b ctle"):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    netlist = folder / "cells.spice"
+    header.write_text("* header\n.include models.pm\n.temp 27\n")
+    netlist.write_text(f"* The cells of bench {bench}\n{netlist_line}\n")
+    return header, netlist
+
+
+def test_share_key_follows_content_not_the_bench_comment(tmp_path):
+    lane = corner_files(tmp_path / "lane", "lane")
+    model = corner_files(tmp_path / "model", "model")
+    other = corner_files(tmp_path / "other", "model", "xa a b ctle_other")
+    key = blocks.share_key(*lane, 0.7, 2, "tt")
+    assert blocks.share_key(*model, 0.7, 2, "tt") == key
+    assert blocks.share_key(*other, 0.7, 2, "tt") != key
+    assert blocks.share_key(*lane, 0.7, 1, "tt") != key
+    assert blocks.share_key(*lane, 0.63, 2, "tt") != key
+    assert blocks.share_key(*lane, 0.7, 2, "ff_cold") != key
+    with pytest.raises(FileNotFoundError):
+        blocks.share_key(tmp_path / "missing.spice", lane[1], 0.7, 2, "tt")
+
+
+def test_share_folder_beside_spec():
+    folder = blocks.share_folder("/runs/geoflash/spec/lane/tt", "abc")
+    assert str(folder) == "/runs/geoflash/blocks_shared/abc"
+    assert blocks.share_folder(None, "abc") is None
+
+
+def test_second_bench_reads_the_first_ones_blocks(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_blocks(workdir, header, netlist, vdd, wire, corner):
+        calls.append(workdir)
+        (workdir / "blocks_report.txt").write_text("measured\n")
+        return {"corner": corner, "delay_a": np.arange(3.0)}, {"codes": np.arange(2), "levels": np.ones(2)}
+
+    monkeypatch.setattr(blocks, "measure_blocks", fake_blocks)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    results = []
+    for bench in ("lane", "model"):
+        run = tmp_path / "geoflash" / "spec" / bench / "tt"
+        header, netlist = corner_files(run, bench)
+        monkeypatch.setenv("SIGNOFF_DIR", str(run))
+        results.append(blocks.measure_lane(run / "blocks", header, netlist, 0.7, 2))
+    assert calls == [tmp_path / "geoflash" / "spec" / "lane" / "tt" / "blocks"]
+    assert np.array_equal(results[0][0]["delay_a"], results[1][0]["delay_a"])
+    report = (tmp_path / "geoflash" / "spec" / "model" / "tt" / "blocks" / "blocks_report.txt").read_text()
+    assert report.startswith("read from the measurement in ") and report.endswith("measured\n")
+
+    # another netlist is measured again
+    run = tmp_path / "geoflash" / "spec" / "capture" / "tt"
+    header, netlist = corner_files(run, "capture", "xa a b ctle_other")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    blocks.measure_lane(run / "blocks", header, netlist, 0.7, 2)
+    assert len(calls) == 2
+
+
+def test_garbled_shared_blocks_fail(tmp_path, monkeypatch):
+    run = tmp_path / "geoflash" / "spec" / "model" / "tt"
+    header, netlist = corner_files(run, "model")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    shared = blocks.share_folder(run, blocks.share_key(header, netlist, 0.7, 2, "tt"))
+    shared.mkdir(parents=True)
+    (shared / "blocks.pickle").write_bytes(b"not a pickle")
+    with pytest.raises(Exception):
+        blocks.measure_lane(run / "blocks", header, netlist, 0.7, 2)

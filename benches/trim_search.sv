@@ -7,6 +7,7 @@ module trim_search #(
   parameter int    ROWS   = 1,
   parameter int    ROWS_A = 1,
   parameter int    FIRST  = 8,
+  parameter int    TRIAL  = 0,
   parameter string LOG    = "trim.search"
 ) (
   input  logic              clk_adc,
@@ -14,9 +15,8 @@ module trim_search #(
   output logic [ROWS*6-1:0] trim
 );
 
-  localparam int BITS  = 6;
-  localparam int WORD  = 8;
-  localparam int TRIAL = 4 * WORD;
+  localparam int BITS = 6;
+  localparam int WORD = 8;
 
   // rtl/sequencer.sv votes at the fourth word edge on the cal_word that adc_capture built
   // from its taps at the rising edges 13 to 20 after the trial's edge. A tap holds the output
@@ -71,6 +71,8 @@ module trim_search #(
   endtask
 
   initial begin
+    if (TRIAL < READ_B + WORD)
+      $fatal(1, "a trial of %0d cycles ends before its last vote at cycle %0d", TRIAL, READ_B + WORD - 1);
     cycle = FIRST - 1;
     trial = 0;
     for (int r = 0; r < ROWS; r++) begin

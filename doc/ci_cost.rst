@@ -167,6 +167,17 @@ Attempts
      - The search decks ran about twice as fast, but at ff_cold the third stopped on a time step too
        small, and at ss_hot the shorter lead moved comparator 0's threshold by more than the 2 mV
        small input, so the capture deck read a wrong decision. Dropped.
+   * - 11
+     - The comparator bench's trim search ends each trial at the first rising clk_adc edge after
+       its last vote (cycle 19) in place of the sequencer's 32 cycles, so its deck simulates 26.4 ns
+       in place of 42.6. The votes keep their place after each step, and every step starts from
+       trim nodes that have settled for 19 cycles in place of 32.
+     - Run once at tt and once at ff_cold on a machine of the CI host's kind, one core each, the
+       bench took 506 and 521 CPU s, against 689 at tt in the CI run of c13d7bc and 673 at ff_cold
+       in that of 26713e3. Its search deck took 301 and 315 CPU s by ngspice's count, against 527
+       at tt in c13d7bc, and its other decks 206 CPU s at tt against 162. Every figure at both
+       corners is as in c13d7bc (trimmed offset 2.5 and 4.5 mV, reach 87 mV, steepest step 3.67 and
+       3.89 mV). The other three corners were not run.
 
 The CI host
 -----------
@@ -209,9 +220,9 @@ lane about 75, the comparator 57, the model and the faults about 45, the interpo
 tests, build, short decks and logic about 20. On 8 cores that is within the 120 minutes; on 2 cores
 it is not, and the plan's 180 CPU minutes for the analog and model benches are exceeded by the
 capture bench, which the plan did not price, and by the comparator bench, which runs the
-sequencer's search in transistors (42.6 ns of 30 comparators) against a line of 12. Every bench's
-``minutes`` is now three times its time on a machine of the CI host's kind. The cost on 2 cores is
-not met.
+sequencer's search in transistors (42.6 ns of 30 comparators in that run, 26.4 ns since attempt
+11) against a line of 12. Every bench's ``minutes`` is now three times its time on a machine of the
+CI host's kind. The cost on 2 cores is not met.
 
 On a machine of the CI host's kind the lane deck takes 15.7 CPU s a simulated ns at tt, against
 4.32 in the CI run of f97a9ff. Which kind of machine ran fd7874b is not recorded, so the share of

@@ -217,14 +217,19 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - The bench runs the sequencer's search, and a test shows both give the same codes on one
        decision function.
      - The comparator bench runs the sequencer's search on its 30 comparators inside one
-       transient of 42.6 ns: the trim bits change every 32 clk_adc cycles, most significant bit
-       first, and each trial votes a majority of five on sub-ADC A's evaluations 10 to 17 after
-       the change and B's 10.5 to 17.5, the decisions that adc_capture hands the sequencer.
-       ``tests/cases/trim_sequencer_tb.sv`` (run by ``tests/test_trim.py``) runs rx_core and the
-       bench's search on 30 behavioural comparators whose trim nodes lag by 1.9 ns, with offsets of
-       both signs placed where a vote one cycle early or late ends on another code and one beyond
-       each end of the range. Both give the same codes and end-of-range flags. The threshold is
-       applied at the comparator inputs, and the cal path's own error is row
+       transient of 26.4 ns: the trim bits change every 19 clk_adc cycles, at the first rising edge
+       after a trial's last vote where the sequencer waits 32, most significant bit first, and each
+       trial votes a majority of five on sub-ADC A's evaluations 10 to 17 after the change and B's
+       10.5 to 17.5, the decisions that adc_capture hands the sequencer. The shorter trial leaves
+       each step less time to settle from the one before, and row ``comparator_trim_settle``
+       (R23) bounds what is left. ``tests/cases/trim_sequencer_tb.sv`` (run by
+       ``tests/test_trim.py``) runs rx_core and the bench's search on 30 behavioural comparators
+       whose trim nodes lag by 1.9 ns, with offsets of both signs placed where a vote one cycle
+       early or late, or a bench trial one cycle shorter or longer, ends on another code, and one
+       beyond each end of the range. Each gives the codes of that lag with its own trial length.
+       They agree on every code and end-of-range flag but those of two comparators of each
+       sub-ADC, placed where the 1.9 ns lag changes the code between trials of 19 and 32 cycles.
+       The threshold is applied at the comparator inputs, and the cal path's own error is row
        ``sub_adc_cal_error`` (R13).
    * - R21
      - Five lane decks cost 5.7 times the tt rate with the fast corners' 1.5 ps step, so the first

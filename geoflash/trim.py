@@ -61,11 +61,18 @@ COSIM_DELAY = 3e-12
 # it: a trial of four words of eight decisions, voted on sub-ADC A's evaluations 10 to 17
 # after the trial's edge (read on the falling edges) and B's 10.5 to 17.5 (read on the
 # rising edges 11 to 18)
-TRIAL_CYCLES = 32
 VOTE_WORD = 8
 VOTE_MAJORITY = 5
 READ_A = 10
 READ_B = 11
+SEQUENCER_TRIAL_CYCLES = 4 * VOTE_WORD
+# the bench's trial ends at the first rising edge after its last read (cycle 19) to shorten the
+# deck, where the sequencer's runs 32 cycles. Each step then starts from trim nodes that have
+# settled 19 cycles in place of 32, which is harsher, never gentler. Row comparator_trim_settle
+# holds the error 9 cycles after a 16-code step within 0.5 mV. The settle deck reads at most
+# 0.018 mV there (ss_cold), and at tt the error shrinks to 0.31 of itself each cycle, so a few nV
+# are left after 19 cycles, and about 2 uV for a trim that only just meets the row
+TRIAL_CYCLES = READ_B + VOTE_WORD
 # two evaluations of each sub-ADC ahead of the first trial's votes
 FIRST_CYCLE = 8
 TRIM_EDGE = 15e-12
@@ -414,7 +421,7 @@ def trim_edge(index):
 
 
 def trial_edges():
-    """clk_adc rising-edge indices at which each trial of the sequencer's search starts.
+    """clk_adc rising-edge indices at which each trial of the bench's search starts.
 
     The first trial starts FIRST_CYCLE cycles before the bench's first edge: its code is
     the reset code that the trims hold from time zero, so no step precedes its votes.
@@ -533,7 +540,8 @@ def trim_search_wrapper(rows, rows_a, log):
         "  // the top bridge of every row swaps its levels, so the operating point, which",
         "  // d_cosim starts with every output low, holds the reset code 32",
         f"  assign digital_out = trim ^ {{{rows}{{6'b100000}}}};", "",
-        f'  trim_search #(.ROWS({rows}), .ROWS_A({rows_a}), .FIRST({FIRST_CYCLE}), .LOG("{log}")) search (',
+        f"  trim_search #(.ROWS({rows}), .ROWS_A({rows_a}), .FIRST({FIRST_CYCLE}), .TRIAL({TRIAL_CYCLES}),",
+        f'                .LOG("{log}")) search (',
         "    .clk_adc(digital_in[0]),",
         f"    .high(digital_in[{rows}:1]),",
         "    .trim(trim)",

@@ -441,19 +441,27 @@ def test_word_vote_needs_five_of_eight():
 
 def test_trim_search_instants():
     # clk_adc rises at 110 ps and every 250 ps; the first trial started 8 cycles before
+    assert (trim.TRIAL_CYCLES, trim.SEQUENCER_TRIAL_CYCLES) == (19, 32)
     instants = trim.trim_search_instants()
     assert instants["a"][0][0] == pytest.approx(0.735e-9)
     assert instants["b"][0][0] == pytest.approx(0.860e-9)
-    assert instants["a"][1][-1] == pytest.approx(0.110e-9 + 41 * 0.25e-9 + 0.125e-9)
-    assert instants["trims"] == pytest.approx([(0.110 + 0.25 * (32 * j - 8)) * 1e-9 for j in range(1, 6)])
-    assert instants["stop"] == pytest.approx(0.110e-9 + 170 * 0.25e-9 + trim.SEARCH_TAIL)
+    assert instants["a"][1][-1] == pytest.approx(0.110e-9 + 28 * 0.25e-9 + 0.125e-9)
+    assert instants["trims"] == pytest.approx([(0.110 + 0.25 * (19 * j - 8)) * 1e-9 for j in range(1, 6)])
+    assert instants["stop"] == pytest.approx(26.36e-9 + trim.SEARCH_TAIL)
+
+    # a trial's code comes one period after the last read of B and 10.5 and 11 periods before
+    # the next trial's first reads of A and B
+    for trial, change in enumerate(instants["trims"]):
+        assert change - instants["b"][trial][-1] == pytest.approx(0.25e-9)
+        assert instants["a"][trial + 1][0] - change == pytest.approx(2.625e-9)
+        assert instants["b"][trial + 1][0] - change == pytest.approx(2.75e-9)
 
 
-def settled_search(offset, step, tau, first_read):
-    """The sequencer's code for one comparator whose trim node lags its code by tau (ps)."""
+def settled_search(offset, step, tau, first_read, trial_cycles):
+    """The search's code for one comparator whose trim node lags its code by tau (ps)."""
     level, target, since, code = 32.0, 32.0, 0.0, trim.MIDSCALE
     for trial in range(trim.BITS):
-        start = trial * trim.TRIAL_CYCLES * 250.0
+        start = trial * trial_cycles * 250.0
         level = target + (level - target) * np.exp(-(start - since) / tau)
         target, since = float(code), start
         highs = 0
@@ -471,21 +479,29 @@ def settled_search(offset, step, tau, first_read):
 def sequencer_stimulus(step=3000.0, tau=1900.0):
     """Offsets in microvolts of a0..a14 and b0..b14.
 
-    Each bank holds an offset beyond the trim range (a4 never reads high, b5 always does),
-    four whose code changes if the votes are taken one cycle early and four whose code
-    changes if they are taken one cycle late, and six more drawn at random.
+    Each bank holds an offset beyond the trim range (a4 never reads high, b5 always does)
+    and, for the bench's trial, four whose code changes if the votes are taken one cycle
+    early, four if one cycle late and two if the trial is a cycle shorter or longer. Two more
+    end on another code under the sequencer's longer trial, and two are drawn at random.
+    All but those two per bank end on the same code under both trials.
     """
     rng = np.random.default_rng(21)
     draws = [int(value) for value in rng.integers(-70000, 70000, 2000)]
     banks = []
     for first_read, stuck, place in ((10.0, 150000, 4), (10.5, -150000, 5)):
-        def moves(offset, shift):
-            return (settled_search(offset, step, tau, first_read + shift)
-                    != settled_search(offset, step, tau, first_read))
-        early = [value for value in draws if moves(value, -1)][:4]
-        late = [value for value in draws if moves(value, 1) and value not in early][:4]
-        rest = [value for value in draws if value not in early + late][:6]
-        bank = early + late + rest
+        def code(offset, shift=0.0, cycles=trim.TRIAL_CYCLES):
+            return settled_search(offset, step, tau, first_read + shift, cycles)
+
+        groups = [(4, lambda value: code(value, -1) != code(value)),
+                  (4, lambda value: code(value, 1) != code(value)),
+                  (2, lambda value: code(value, cycles=trim.TRIAL_CYCLES - 1) != code(value)
+                   or code(value, cycles=trim.TRIAL_CYCLES + 1) != code(value)),
+                  (2, lambda value: True)]
+        same = [value for value in draws if code(value, cycles=trim.SEQUENCER_TRIAL_CYCLES) == code(value)]
+        bank = []
+        for count, picked in groups:
+            bank += [value for value in same if value not in bank and picked(value)][:count]
+        bank += [value for value in draws if value not in same][:2]
         bank.insert(place, stuck)
         banks.append(bank)
         draws = draws[1000:]
@@ -500,6 +516,7 @@ def sequencer_run(tmp_path_factory):
     (folder / "stimulus.txt").write_text(" ".join(f"{value:g}" for value in [step, tau] + offsets) + "\n")
     vvp = folder / "tb.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-s", "trim_sequencer_tb", "-o", str(vvp),
+                            f"-Ptrim_sequencer_tb.TRIAL={trim.TRIAL_CYCLES}",
                             str(CASES / "trim_sequencer_tb.sv"), str(trim.TRIM_SOURCE)]
                            + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")),
                            capture_output=True, text=True)
@@ -519,23 +536,28 @@ def sequencer_run(tmp_path_factory):
 
 
 def test_bench_search_finds_the_sequencer_codes(sequencer_run):
-    # rx_core trims one comparator at a time through adc_capture, the bench's search trims
-    # all 30 at once, and on trim nodes that lag by 1.9 ns both must end on the same codes
+    # rx_core trims one comparator at a time through adc_capture in trials of 32 cycles, the
+    # bench's search trims all 30 at once in trials of 19. On trim nodes that lag by 1.9 ns
+    # both must end on their own known answers, which differ only on two comparators a bank
     names = [row["name"] for row in trim.lane_comparators()]
     found = trim.read_trim_search(sequencer_run["log"], 30, 15)
     bench = dict(zip(names, found["codes"]))
-    assert bench == sequencer_run["chip"]
+    chip = sequencer_run["chip"]
+    assert sorted(name for name in names if bench[name] != chip[name]) == ["a13", "a14", "b13", "b14"]
     assert [name for name, flag in zip(names, found["stuck"]) if flag] == ["a4", "b5"]
     assert sequencer_run["failed"] == ["a4", "b5"]
-    assert bench["a4"] == 63 and bench["b5"] == 0
+    assert bench["a4"] == chip["a4"] == 63 and bench["b5"] == chip["b5"] == 0
 
-    # the known answer, with votes on A's evaluations 10 to 17 and B's 10.5 to 17.5
+    # the known answers, with votes on A's evaluations 10 to 17 and B's 10.5 to 17.5
     offsets = sequencer_run["offsets"]
     assert min(offsets) < -60000 and max(offsets) > 60000 and len(set(offsets)) == 30
-    expected = [settled_search(offset, sequencer_run["step"], sequencer_run["tau"],
-                               10.0 if k < 15 else 10.5) for k, offset in enumerate(offsets)]
-    assert found["codes"] == expected
-    assert len(set(expected)) > 15
+    reads = [10.0 if k < 15 else 10.5 for k in range(30)]
+    expected = {cycles: [settled_search(offset, sequencer_run["step"], sequencer_run["tau"], read, cycles)
+                         for offset, read in zip(offsets, reads)]
+                for cycles in (trim.TRIAL_CYCLES, trim.SEQUENCER_TRIAL_CYCLES)}
+    assert found["codes"] == expected[trim.TRIAL_CYCLES]
+    assert [chip[name] for name in names] == expected[trim.SEQUENCER_TRIAL_CYCLES]
+    assert len(set(found["codes"])) > 15
 
 
 def search_log_variant(tmp_path, source, edit):
@@ -591,12 +613,23 @@ def test_read_trim_search_missing(tmp_path):
         trim.read_trim_search(tmp_path / "absent.search", 30, 15)
 
 
+@pytest.mark.parametrize("cycles, stops", [(0, True), (18, True), (19, False)])
+def test_trim_search_refuses_a_trial_that_ends_before_its_last_vote(tmp_path, cycles, stops):
+    vvp = tmp_path / "search.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "trim_search", f"-Ptrim_search.TRIAL={cycles}",
+                            "-o", str(vvp), str(trim.TRIM_SOURCE)], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=tmp_path)
+    assert ("FATAL" in run.stdout + run.stderr) == stops
+    assert (run.returncode != 0) == stops
+
+
 def test_trim_search_wrapper_ports_of_32_bits(tmp_path):
     text = trim.trim_search_wrapper(30, 15, "search.search")
     assert "input  logic [30:0] in0" in text and "in1" not in text
     assert "output logic [31:0] out4" in text and "output logic [19:0] out5" in text
     assert "assign digital_out = trim ^ {30{6'b100000}};" in text
-    assert ".ROWS(30), .ROWS_A(15), .FIRST(8)" in text
+    assert ".ROWS(30), .ROWS_A(15), .FIRST(8), .TRIAL(19)," in text
     assert trim.build_trim_search(tmp_path, "search", 30, 15).exists()
 
 
@@ -671,7 +704,8 @@ def test_sequencer_search_reads_codes_and_pins(sequencer_run, tmp_path, monkeypa
     fake_ngspice(bin_folder, f"cp {sequencer_run['log']} search.search; {pins}; echo {trim.MARKER}")
     codes, stuck = trim.sequencer_search(tmp_path / "run", "header.sp", "cells.sp",
                                          trim.lane_comparators(), VDD)
-    assert codes == sequencer_run["chip"] and stuck == ["a4", "b5"]
+    names = [row["name"] for row in trim.lane_comparators()]
+    assert codes == dict(zip(names, found["codes"])) and stuck == ["a4", "b5"]
 
     lagging = pins.replace(f"echo pins3_2 = {found['trials'][2][3]}",
                            f"echo pins3_2 = {found['trials'][2][3] - 0.2}")

@@ -6,7 +6,9 @@
 // A comparator reads high when its offset less step * (node - 32) is below zero, where the
 // node follows the trim code with a first-order lag, so a vote taken on other evaluations
 // than the sequencer's can end on another code.
-module trim_sequencer_tb;
+module trim_sequencer_tb #(
+  parameter int TRIAL = 0
+);
   localparam int HALF = 125;
 
   logic         clk_adc = 1'b0;
@@ -31,7 +33,7 @@ module trim_sequencer_tb;
   logic [29:0]  bench_high = '0;
   logic [179:0] bench_trim;
 
-  trim_search #(.ROWS(30), .ROWS_A(15), .LOG("bench.search")) search (
+  trim_search #(.ROWS(30), .ROWS_A(15), .TRIAL(TRIAL), .LOG("bench.search")) search (
     .clk_adc (clk_adc),
     .high    (bench_high),
     .trim    (bench_trim)

@@ -90,8 +90,8 @@ trim ladders draw from rx_core's trim outputs at tt (calculated from the ladders
 the logic's outputs. The comparator figures are read to 0.5 mV
 (trimmed) and 1 mV (raw) by successive approximations that run inside one transient. The trims
 that the comparator bench measures come from the sequencer's own search, run on its 30 comparators
-at their own thresholds in one transient with the trial timing and votes of the logic; the
-calibration path's own error against tap pair k is the sub_adc_cal row.
+at their own thresholds in one transient with the votes of the logic, each trial ending at its
+last vote; the calibration path's own error against tap pair k is the sub_adc_cal row.
 
 rx_core goes through the stock OpenROAD flow for asap7 by `make flow` (doc/flow.rst): in a run on
 the RTL of this tree it routed with no violation and met hold at its slow and fast corners (+0.044

@@ -167,6 +167,16 @@ Attempts
      - The search decks ran about twice as fast, but at ff_cold the third stopped on a time step too
        small, and at ss_hot the shorter lead moved comparator 0's threshold by more than the 2 mV
        small input, so the capture deck read a wrong decision. Dropped.
+   * - 12
+     - The planted fault of the swapped trim replica gates held to row
+       ``comparator_trim_reach_nominal`` of a short bench (``comparator_reach``: three comparators
+       without mismatch at codes 0, 27 and 63 in one transient) in place of ``model_bits``, for which
+       the faults check reran the model bench (block decks and model runs) at the five corners
+     - On a machine of the CI host's kind the new bench took 3.1 CPU s at tt (2.4 to 4.5 over the
+       five corners in two rounds of ``signoff sim``), against about 22 CPU minutes and 12.5
+       minutes of wall time for the model bench at five corners, two at a time. On a patched copy it
+       printed a reach of -98.12 mV at tt and at ff_cold and exited normally, so the row fails on
+       its limit. The faults check itself was not run.
 
 The CI host
 -----------

@@ -268,6 +268,12 @@ same run.
      - 87
      - 93
      - 99
+   * - Reach of a comparator without mismatch, shorter side, mV (bench ``comparator_reach``)
+     - 91.25
+     - 86.88
+     - 89.37
+     - 94.38
+     - 97.50
    * - Mean step over the range, steepest, mV
      - 3.24
      - 3.14
@@ -309,6 +315,16 @@ Steps are steepest at the low codes, where the replica draws the most current. O
 side they average at most 3.89 mV (ss_cold and ff_cold), within the 4 mV that leaves a trimmed
 comparator within 2 mV. Run in turn with the deck of the 45-device comparator that this one replaces, the
 decision deck took about 0.6 of its CPU time at tt.
+
+The reach of a comparator without mismatch comes from bench ``comparator_reach``, run by
+``signoff sim`` at each corner in turn on commit ba3794d, not in a CI run. One transient holds three
+comparators at codes 0, 27 and 63, whose thresholds one in-run search finds over +-160 mV about
+zero, read to 0.625 mV. The thresholds lie 86.88 to 98.12 mV above the balance threshold at code 0
+and 94.38 to 101.25 mV below it at code 63, and the balance threshold itself is -0.31 mV at every
+corner. Row ``comparator_trim_reach_nominal`` holds the shorter side to at least 80 mV. Both sides
+are signed, so a trim that moves the threshold the wrong way reads negative. A deck at tt that held
+each input 1 mV either side of the threshold found for each code decided the expected way from its
+third evaluation on.
 
 Capture of the comparator outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

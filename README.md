@@ -225,14 +225,20 @@ copy without the patch printed 0.01, 3.49 and 3.51 mV. A CTLE degeneration capac
 4.81 dB over the five corners against at least 8 dB, and 9.30 to 10.63 dB without the patch. With
 that capacitor the model bench at tt still met every binding row, its worst-bit margin down from
 55.0 to 30.9 mV, because the FFE and DFE take up most of the lost peaking. The comparator's two trim
-replica gates swapped, so that a higher code raises the threshold, are caught by model_bits. On
-patched copies of e35ee40 and of the model bench's mend after 26713e3, the model bench found every
-comparator's search ending at the end of its range and trim_fail set 0.08 us after reset in every
-run at tt, ss_hot, ss_cold and ff_cold; at ss_cold and ff_cold the -100 ppm run then came up and
-dropped the link, failing the model's lock assertion; 0 bits were checked against at least 100 000.
-A link that does not come up on the model, or a run that fails one of the model's assertions, is a
-failed figure and not a stopped bench: the bench prints the reason and bits = 0, and no bring-up,
-wake, error or margin figure.
+replica gates swapped, so that a higher code raises the threshold, are caught by
+comparator_trim_reach_nominal, which holds the reach of a comparator without mismatch from the
+balance code to at least 80 mV on its shorter side, signed. On a patched copy of ba3794d the
+comparator_reach bench printed -98.12 mV at tt and at ff_cold and exited normally, where the same
+commit without the patch printed 86.88 mV (ss_hot) to 97.50 mV (ff_cold) over the five corners.
+The bench costs a few CPU seconds a corner. The fault was held to model_bits before, which cost
+the faults check about 22 CPU minutes of model bench at five corners. On patched copies of e35ee40
+and of the model bench's mend after 26713e3, the model bench found every comparator's search ending
+at the end of its range and trim_fail set 0.08 us after reset in every run at tt, ss_hot, ss_cold
+and ff_cold; at ss_cold and ff_cold the -100 ppm run then came up and dropped the link, failing the
+model's lock assertion; 0 bits were checked against at least 100 000. A link that does not come up
+on the model, or a run that fails one of the model's assertions, is a failed figure and not a
+stopped bench: the bench prints the reason and bits = 0, and no bring-up, wake, error or margin
+figure.
 
 ## Layout of the repository
 

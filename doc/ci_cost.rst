@@ -178,6 +178,40 @@ Attempts
        at tt in c13d7bc, and its other decks 206 CPU s at tt against 162. Every figure at both
        corners is as in c13d7bc (trimmed offset 2.5 and 4.5 mV, reach 87 mV, steepest step 3.67 and
        3.89 mV). The other three corners were not run.
+   * - 12
+     - The planted fault of the swapped trim replica gates held to row
+       ``comparator_trim_reach_nominal`` of a short bench (``comparator_reach``: three comparators
+       without mismatch at codes 0, 27 and 63 in one transient) in place of ``model_bits``, for which
+       the faults check reran the model bench (block decks and model runs) at the five corners
+     - On a machine of the CI host's kind the new bench took 3.1 CPU s at tt (2.4 to 4.5 over the
+       five corners in two rounds of ``signoff sim``), against about 22 CPU minutes and 12.5
+       minutes of wall time for the model bench at five corners, two at a time. On a patched copy it
+       printed a reach of -98.12 mV at tt and at ff_cold and exited normally, so the row fails on
+       its limit. The faults check itself was not run.
+   * - 13
+     - The capture bench's six search decks and its capture deck run as one deck: a d_cosim state
+       machine sets the input each period, finds sub-ADC A's thresholds by the same successive
+       approximation (6 steps from 16 mV, one comparator a period in turn) and then runs the
+       capture sequence about them; 33.8 ns with one lead in place of about 50 ns with seven
+     - At tt on a machine of the CI host's kind, shared with other runs, the deck took 1053 CPU s
+       by ngspice's count (31 CPU s a simulated ns) against 1319 for the seven decks in the CI run
+       of c13d7bc (27 a simulated ns). Re-judged on the same waves after a mend of the judge
+       (:doc:`failures`, capture judged from inside the search), every window figure lay within
+       0.2 ps of c13d7bc and the largest threshold shift was 12.64 mV against 12.66.
+   * - 14
+     - The lane and model benches share their block measurements (aperture, offsets, pulse,
+       clip, noise and ladder decks) within one signoff run: the first to reach a corner measures,
+       and the other waits on a lock and reads the result, matched on a digest of the corner's
+       header and netlist, the supply, the wire setting and every deck source
+     - About 230 CPU s at tt and some 20 CPU minutes over the five corners in the CI run of
+       c13d7bc, the model bench's share; tested on stand-in measurements, with the whole run left
+       to the CI run below.
+   * - 15
+     - The logic fault added, and the trim fault held to a short bench (attempt 12); the capture
+       bench included second in signoff/geoflash.toml, so that signoff starts it after the benches
+       of the locked rows and before the short decks
+     - The capture bench started 23.6 minutes into the sign-off in the CI run of c13d7bc, after
+       every short deck.
 
 The CI host
 -----------

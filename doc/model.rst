@@ -94,8 +94,9 @@ noise decks carry none.
 Model bench
 -----------
 
-The command bench ``model`` measures the blocks at its corner, writes ``model.params``, and runs
-four bring-ups from reset: at 0, +100 and -100 ppm with noise and jitter, and at +100 ppm
+The command bench ``model`` measures the blocks at its corner (or, within one signoff run, reads
+the measurement that the lane bench made of the same netlist at that corner), writes
+``model.params``, and runs four bring-ups from reset: at 0, +100 and -100 ppm with noise and jitter, and at +100 ppm
 without either. At +-100 ppm the run goes on for 6600 words (105 600 bits) after lock, then
 idles for 10 us, 10.3125 us and 10.625 us, each followed by 2000 words. It prints:
 

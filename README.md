@@ -108,7 +108,9 @@ schedule, and every row was met; the least room is its smallest step, 0.105 ps a
 ss_hot with 0.735 V.
 
 The lane takes its codes from the logic. It measures the blocks at its corner as the model bench
-does (benches share no results), runs the model's bring-up at 0 ppm, and preloads the trims,
+does (within one signoff run, whichever of the two benches reaches a corner first measures the
+blocks and the other reads that result, matched on a digest of the corner's netlist, header and deck
+sources), runs the model's bring-up at 0 ppm, and preloads the trims,
 weights, DC terms, data level and interpolator code that the sequencer, LMS and CDR found there.
 The deck starts settled, with the trim ladders, the duty loop and the interpolator at their
 operating point from time zero, and ends once the sample after the last counted one has been

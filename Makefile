@@ -6,7 +6,8 @@ export PYTHONDONTWRITEBYTECODE = 1
 # the benches that signoff starts call python3, so the environment's comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: build generated rtl test flow lane lane-cost model-params signoff crossings eye wire-study clean
+.PHONY: build generated rtl test flow lane lane-cost model-params signoff crossings eye training-trace margin-scan \
+	wire-study clean
 
 build: generated rtl
 
@@ -69,6 +70,15 @@ wire-study: $(VENV)/ready
 
 eye: $(VENV)/ready
 	$(PYTHON) tools/plot_eye.py build/signoff/geoflash.sim.lane/spec/lane/tt doc/img/lane_eye_tt.png
+
+# bring-up and margin scan on the model at the committed tt parameters, outside CI
+training-trace: $(VENV)/ready
+	$(PYTHON) tools/plot_training.py --params tests/cases/model_tt.params --workdir build/plots/training \
+		--output doc/img/training_trace_tt.png
+
+margin-scan: $(VENV)/ready
+	$(PYTHON) tools/plot_margin.py --params tests/cases/model_tt.params --workdir build/plots/margin \
+		--output doc/img/margin_scan_tt.png
 
 clean:
 	rm -rf build

@@ -541,6 +541,57 @@ the schematic at that corner (:doc:`model`). Figures from the CI run of commit c
 The runs add 0.85 to 1.12 mV rms of measured hold-node noise and 0.3 ps rms of assumed sampling
 jitter. The estimate at 1e-12 is the noise-free worst-bit margin less 7.03 sigma of both.
 
+Bring-up trace
+^^^^^^^^^^^^^^
+
+.. figure:: img/training_trace_tt.png
+   :alt: sequencer steps, interpolator code, CDR integrator, weights and data levels against time
+
+   Bring-up from reset at 0 ppm, from the model. Made by ``tools/plot_training.py`` (``make
+   training-trace``) on the parameters in ``tests/cases/model_tt.params``, which ``make
+   model-params`` measured at tt on the schematic and which were committed in 26713e3 (the file
+   does not name the commit it was measured on), with the model bench's noise and jitter seeds
+   and the rx_core and model sources of commit 05ace0d.
+
+The model's trace logs every eighth word. It holds the sequencer step, pi_code, the CDR integrator
+(in 1/4096 code a word) and the weights, DC term and data level of both banks, which are drawn
+against time. The trace does not hold the trim codes, so they are shown only as the register
+values at the end of the run, against the comparator index. The step entries come from the run's
+events. The plot ends 2 us into the run step. The run goes on to 17.08 us, with pi_code between 26
+and 29, every weight and DC term within one step of zero and the data levels between 112 and 114.
+
+The trims are found by 0.78 us. The interpolator code first reaches 28 at about 1.0 us, and the
+CDR reports settled at 1.81 us. At tt the LMS moves no weight or DC term more than one step from zero, and the data
+levels rise from 96 to 112 and 113. The checker locks at 3.88 us.
+
+Margin scan
+^^^^^^^^^^^
+
+.. figure:: img/margin_scan_tt.png
+   :alt: worst-bit margin and error ratio against the interpolator code offset
+
+   Margin scan at tt, from the model. Made by ``tools/plot_margin.py`` (``make margin-scan``) on
+   ``tests/cases/model_tt.params`` and the sources of commit 05ace0d, as for the bring-up trace.
+
+The scan starts from the bring-up above. The trims, weights and DC terms that the logic found and
+its pi_code of 28 are preloaded in manual mode, so the CDR and the LMS are frozen, and pi_code is
+then written to every code from 48 below to 48 above 28. Each point checks 32 000 bits (2000 words)
+after 8 words of settling. The bits are compared with PRBS7 at the alignment found at code 28,
+carried to each point through the sampling shift of sub-ADC A's delay table, so a sample taken past
+a crossing counts against the bit it took at the locked code. The scan runs once with 0.883 mV rms
+of hold-node noise (measured, from the parameter file) and 0.3 ps rms of sampling jitter (assumed),
+with the model bench's seeds, and once without either.
+
+An error ratio read from this plot is an estimate from the model with that noise and jitter, and
+comparator noise is not in it. No error was found in 32 000 bits from 36 codes below to 23 codes
+above the locked code (-69.9 to +44.5 ps in sub-ADC A's delay table), so no ratio below about
+3e-5 is resolved. The estimate at 1e-12 is the model bench's figure taken at each code, the
+noise-free worst-bit margin less 7.03 sigma of the noise and of the jitter times the pulse
+slope, through the FFE's noise gain (0.890 mV of sigma at the locked code). With the weights near
+zero at tt the margin moves in steps of about 20 mV, the spacing of the sub-ADC levels. The error-free span is
+centred 6.5 codes (about 13 ps) earlier than the locked code, since the CDR does not aim at the
+middle of the eye (Known limitations).
+
 Known limitations
 -----------------
 

@@ -87,6 +87,14 @@ CI runs
      - as 26713e3, with a model run that fails an assertion reported as the design's failure; 707
        tests passed, every spec row but the flow's met, the three faults caught, every figure as
        in 26713e3
+   * - c387139, on a machine of the CI host's kind
+     - 2677 s
+     - 252 min
+     - the capture bench in one deck, the comparator bench's trials ended at their last vote, the
+       block measurements shared by the lane and model benches, the trim fault on a short bench and
+       a logic fault (attempts 11 to 15); 777 tests passed, every spec row but the flow's met, the
+       four faults caught in 72 s, every figure as in c13d7bc but the capture bench's, which lie
+       within 0.2 ps of it
 
 Attempts
 --------
@@ -257,6 +265,15 @@ capture bench, which the plan did not price, and by the comparator bench, which 
 sequencer's search in transistors (42.6 ns of 30 comparators in that run, 26.4 ns since attempt
 11) against a line of 12. Every bench's ``minutes`` is now three times its time on a machine of the
 CI host's kind. The cost on 2 cores is not met.
+
+After attempts 11 to 15 the CI run of c387139 on a machine of that kind took 252 CPU minutes and
+2677 s on 8 cores: the capture bench 78.2 CPU minutes, the lane 79.1 (its deck 56.5), the comparator
+43.8, the interpolator 25.2, sub_adc_cal 5.5, the model runs about 2.5 with their block decks read
+from the lane's, and the tests, build, short decks, logic and the four faults about 17. The capture
+bench began 13 minutes into the sign-off in place of 23.6, so the sign-off's last run, capture at
+ff_cold, ended about 40 minutes in, and the faults check took 72 s in place of 753. On 2 cores of that
+kind 252 CPU minutes need at least 126 minutes of wall time, so the 120-minute limit is still not
+met, and the analog and model benches spend about 235 CPU minutes against the plan's 180.
 
 On a machine of the CI host's kind the lane deck takes 15.7 CPU s a simulated ns at tt, against
 4.32 in the CI run of f97a9ff. Which kind of machine ran fd7874b is not recorded, so the share of

@@ -359,8 +359,9 @@ after the capturing edge, and the latest change after it is the period less the 
 figure is the worst over the 15 comparators of the sub-ADC and all of their decisions.
 
 The figures below were printed by bench ``capture`` on the schematic in the CI run of commit
-c13d7bc, on a machine of the CI host's kind, with its decks at a 1 ps step. The CPU time counts
-every deck of the bench.
+c387139, on a machine of the CI host's kind, with its decks at a 1 ps step. The CPU time counts
+every deck of the bench. They lie within 0.2 ps and 0.1 mV of the CI run of c13d7bc, whose bench
+found the thresholds over six search decks before a separate capture deck.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +374,7 @@ every deck of the bench.
      - ff_hot
      - ff_cold
    * - Earliest change after the launching edge, A (ps)
-     - 33.9
+     - 33.8
      - 46.7
      - 41.2
      - 28.7
@@ -381,51 +382,51 @@ every deck of the bench.
    * - Latest change after the launching edge, A (ps)
      - 48.6
      - 67.8
-     - 61.4
-     - 40.9
-     - 35.5
+     - 61.3
+     - 41.1
+     - 35.7
    * - Earliest change after the launching edge, B (ps)
      - 31.4
      - 43.6
      - 38.7
      - 25.8
-     - 23.4
+     - 23.3
    * - Latest change after the launching edge, B (ps)
      - 46.1
-     - 64.9
-     - 58.9
-     - 38.1
-     - 33.6
+     - 64.8
+     - 58.8
+     - 38.3
+     - 33.9
    * - Latest change after the capturing edge, A (ps)
-     - 170.8
+     - 171.0
      - 189.7
-     - 183.8
-     - 162.9
-     - 158.5
+     - 183.7
+     - 163.1
+     - 158.8
    * - Latest change after the capturing edge, B (ps)
-     - 173.8
-     - 192.9
-     - 186.5
-     - 166.2
-     - 160.6
+     - 173.7
+     - 193.0
+     - 186.4
+     - 166.3
+     - 160.8
    * - Setup room at the falling edge, A (ps)
-     - 79.2
+     - 79.0
      - 60.4
-     - 66.2
-     - 87.1
-     - 91.5
+     - 66.3
+     - 86.9
+     - 91.2
    * - Hold room at the falling edge, A (ps)
-     - 156.3
+     - 156.2
      - 168.5
-     - 163.6
+     - 163.7
      - 150.6
-     - 148.3
+     - 148.2
    * - Setup room at the rising edge, B (ps)
-     - 76.2
-     - 57.1
-     - 63.5
-     - 83.8
-     - 89.4
+     - 76.3
+     - 57.0
+     - 63.6
+     - 83.7
+     - 89.2
    * - Hold room at the rising edge, B (ps)
      - 159.0
      - 171.8
@@ -433,17 +434,17 @@ every deck of the bench.
      - 153.8
      - 150.3
    * - Valid window, A (ps)
-     - 235.5
+     - 235.3
      - 228.9
-     - 229.8
-     - 237.8
-     - 239.7
-   * - Valid window, B (ps)
-     - 235.2
-     - 228.9
-     - 229.8
+     - 229.9
      - 237.6
-     - 239.7
+     - 239.4
+   * - Valid window, B (ps)
+     - 235.3
+     - 228.8
+     - 229.9
+     - 237.5
+     - 239.4
    * - Slowest 10 to 90 % output edge at the pin (ps)
      - 14.8
      - 22.6
@@ -451,31 +452,32 @@ every deck of the bench.
      - 12.2
      - 9.9
    * - clk_adc high time (%)
-     - 51.0 to 51.1
-     - 51.2 to 51.3
-     - 51.0 to 51.1
-     - 51.2 to 51.4
-     - 50.8 to 50.9
+     - 51.0
+     - 51.3
+     - 51.0
+     - 51.2
+     - 50.8
    * - Largest threshold shift from the tap pair (mV)
-     - 12.7
-     - 4.7
-     - 10.7
-     - 13.7
-     - 22.7
+     - 12.6
+     - 4.6
+     - 10.6
+     - 13.6
+     - 22.6
    * - CPU time of the bench (s)
-     - 1400
-     - 1288
-     - 1422
-     - 1356
-     - 1352
+     - 951
+     - 909
+     - 956
+     - 928
+     - 951
 
-Setup room is least at ss_hot (57.1 ps for B) and hold room at ff_cold (148.3 ps for A). The
+Setup room is least at ss_hot (57.0 ps for B) and hold room at ff_cold (148.2 ps for A). The
 flow's SDC takes the input delays against the launching edge at the clk_adc port, at the worst
 corner: ``set_input_delay -clock clk_adc`` with ``-max`` the latest and ``-min`` the earliest change
 after the launching edge for therm_a, and the same with ``-clock_fall`` for therm_b, with the
 slowest output edge as the input transition. Over the five corners that gives -max 67.8 ps and
--min 25.2 ps for therm_a, -max 64.9 ps and -min 23.4 ps for therm_b, and a transition of 22.6 ps.
-clk_adc is high for 50.8 to 51.4 % of the period, so a clock defined at 50 % duty puts the falling
+-min 25.2 ps for therm_a, -max 64.8 ps and -min 23.3 ps for therm_b, and a transition of 22.6 ps.
+The flow's constraints still hold the figures of an earlier run, 67.7 and 25.2 ps for therm_a and
+64.7 and 23.4 ps for therm_b. clk_adc is high for 50.8 to 51.3 % of the period, so a clock defined at 50 % duty puts the falling
 edge 2 to 3.5 ps earlier than measured here, which costs sub-ADC A that much setup room and gives it
 to B.
 

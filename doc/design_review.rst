@@ -189,8 +189,13 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        settling (``code_settle_ps``, ``boundary_settle_ps``). The lane deck runs at most 36 ns.
        With the comparator of 27 devices and the interpolator written by hand, the block-group
        decks at tt print 3.69 CPU s a simulated ns for the 30 comparators and 1.12 for the
-       interpolator and clock driver, against budgets of 15 and 6. CI's CPU by bench is in the
-       README, from the CI run of f97a9ff: 65 CPU minutes against 180, 839 s of wall time.
+       interpolator and clock driver, against budgets of 15 and 6. The capture bench finds its
+       thresholds inside its one deck by the same kind of state machine
+       (``tests/test_capture.py`` reads planted thresholds back within the last step, both signs),
+       and the lane and model benches share one measurement of the blocks a corner
+       (``tests/test_blocks.py``). CI's CPU by bench is in the README, from the CI run of c387139
+       on a machine of the CI host's kind: 252 CPU minutes against 180, 2677 s of wall time on 8
+       cores (pending ``ci_cost``).
    * - R18
      - The R5 scan samples the lane's own waveform at the instants of other codes, so its miss at
        ss_cold cannot be told from the method's error.
@@ -283,8 +288,8 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        edge and as setup and hold room at the ideal capture edge (rows ``capture_setup_a``,
        ``capture_hold_a``, ``capture_setup_b`` and ``capture_hold_b`` at least 0 ps, ``window_a`` and
        ``window_b`` reported), worst over both sub-ADCs' comparators and their 2 mV and full-scale
-       decisions of both polarities. In the CI run of c13d7bc the least setup room is 57.1 ps (B
-       at ss_hot) and the least hold room 148.3 ps (A at ff_cold), see the datasheet, Capture of
+       decisions of both polarities. In the CI run of c387139 the least setup room is 57.0 ps (B
+       at ss_hot) and the least hold room 148.2 ps (A at ff_cold), see the datasheet, Capture of
        the comparator outputs. In the flow (bench ``flow``), with these input delays and propagated
        clocks, therm_a and therm_b have at least 55.7 ps of setup and 44.8 ps of hold room after
        routing at both of the logic's corners (:doc:`flow`). The routed clock latency is not in the

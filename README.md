@@ -28,10 +28,11 @@ parameters measured on the schematic. ASAP7 has no analog layout rules here, so 
 layout the wire loads of the sampling network (CTLE output to both track-and-holds, hold nodes to
 their comparators) and of the interpolator output are twice their estimate in every bench and in
 the lane, and every other net keeps its estimated load (circuits/wires.sp). The figures were
-printed by the benches that `signoff` ran in the CI run of commit 26713e3 (`.ci/run` in a fresh
-clone with an empty HOME on 8 cores, 705 tests passed, last line `SIGNOFF FAIL` because the planted
-trim fault stopped the model bench at two corners, every binding row met and only the flow rows
-open, whose bench is not in CI yet); the CI run of c13d7bc after the model bench's mend printed the same figures (CI cost). The lane figures are from
+printed by the benches that `signoff` ran in the CI run of commit c387139 (`.ci/run` in a fresh
+clone with an empty HOME on 8 cores, 777 tests passed, last line `SIGNOFF OPEN`, every binding row
+met and only the flow rows open, whose bench is not in CI yet, the four planted faults caught).
+Every figure but the capture bench's equals those of the CI runs of 26713e3 and c13d7bc; the
+capture figures, now from one deck, lie within 0.2 ps of theirs (CI cost). The lane figures are from
 the `lane` bench at each corner, the block figures from the benches named in the first column. How every figure moves
 between the estimated and the doubled loads is in doc/wire_study.rst.
 
@@ -47,6 +48,7 @@ between the estimated and the doubled loads is in doc/wire_study.rst.
 | Comparator offset after trim, worst of 30 (comparator), mV | <= 8 | 2.5 | 3.5 | 3.5 | 3.5 | 4.5 |
 | Comparator trim reach, shorter side, worst of 30 (comparator), mV | >= 45 | 87 | 81 | 81 | 87 | 87 |
 | Comparator mean trim step over the steeper side from the balance code, worst of 30 (comparator), mV | <= 4 (project) | 3.67 | 3.44 | 3.89 | 3.67 | 3.89 |
+| Comparator trim reach, shorter side, without mismatch (comparator_reach), mV | >= 80 (project) | 91.3 | 86.9 | 89.4 | 94.4 | 97.5 |
 | Comparator offset before trim, worst of 30 (comparator), mV | reported | 35 | 35 | 37 | 35 | 35 |
 | Comparator threshold left by a 16-code trim step at the first voted decision, worst of 30 (comparator), mV | <= 0.5 (project) | 0.001 | 0.016 | 0.018 | 0.000 | 0.000 |
 | Largest interpolator step (interpolator), ps | <= 4 | 2.23 | 2.69 | 2.63 | 2.13 | 2.29 |
@@ -59,9 +61,9 @@ between the estimated and the doubled loads is in doc/wire_study.rst.
 | T/H settling error at 45 % duty (track_hold), mV | <= 2 (project) | 0.33 | 1.51 | 0.94 | 0.12 | 0.07 |
 | Hold nodes against tap pair k in cal, all k (ref_ladder), mV | <= 0.5 (project) | 0.001 | 0.024 | 0.000 | 0.031 | 0.000 |
 | Sub-ADC in cal with PRBS7, worst of k = 0, 7, 14 (sub_adc_cal), mV | <= 1 (project) | 0.19 | 0.59 | 0.44 | 0.03 | 0.11 |
-| Sub-ADC A outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 79.2 | 60.4 | 66.2 | 87.1 | 91.5 |
-| Sub-ADC B outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 76.2 | 57.1 | 63.5 | 83.8 | 89.4 |
-| Sub-ADC A outputs held after the capturing edge, worst (capture), ps | >= 0 (project) | 156.3 | 168.5 | 163.6 | 150.6 | 148.3 |
+| Sub-ADC A outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 79.0 | 60.4 | 66.3 | 86.9 | 91.2 |
+| Sub-ADC B outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 76.3 | 57.0 | 63.6 | 83.7 | 89.2 |
+| Sub-ADC A outputs held after the capturing edge, worst (capture), ps | >= 0 (project) | 156.2 | 168.5 | 163.7 | 150.6 | 148.2 |
 | Sub-ADC B outputs held after the capturing edge, worst (capture), ps | >= 0 (project) | 159.0 | 171.8 | 166.3 | 153.8 | 150.3 |
 | CTLE pole with doubled wire load (ctle_ac), GHz | >= 6 | 8.07 | 6.42 | 6.53 | 10.10 | 10.22 |
 | CTLE long-run output (ctle_step), mV | <= 150 | 95.6 | 84.0 | 111.2 | 73.5 | 101.5 |
@@ -125,38 +127,34 @@ codes from the model's (tt, ss_hot, ss_cold, ff_hot, ff_cold; doc/model.rst).
 ## CI cost
 
 The project's CI host runs ngspice four to five times slower than the machine of the earlier CI
-runs, so the CI run of 5ee1d4a failed there after 2310 s and 232 CPU minutes: the capture bench had
-not finished at tt within its 13 minutes. Every bench's time-out is now three times its time on a
-machine of the host's kind. The CI run of c13d7bc on such a machine (`.ci/run` in a fresh clone with
-an empty HOME, 8 cores) passed: 707 tests, every spec row but the flow's met, the three planted
-faults caught, last line `SIGNOFF OPEN`, 3923 s of wall time and 346 CPU minutes. Its figures equal
-those of the run of 26713e3 above. On 2 cores of that kind CI would need about three hours, over
-its 120-minute limit, and the plan's 180 CPU minutes are exceeded (doc/ci_cost.rst, The CI host).
-By bench, over the five corners, against the budget of the plan:
+runs, so every bench's time-out is three times its time on a machine of the host's kind. The CI run
+of c387139 on such a machine (`.ci/run` in a fresh clone with an empty HOME, 8 cores) passed: 777
+tests, every spec row but the flow's met, the four planted faults caught in 72 s, last line
+`SIGNOFF OPEN`, 2677 s of wall time and 252 CPU minutes, against 3923 s and 346 CPU minutes for
+c13d7bc. The capture bench runs its threshold search and its capture sequence in one deck, the
+comparator bench's trim search ends each trial at its last vote, the lane and model benches share
+their block measurements, and the trim fault is caught by a bench of a few CPU seconds in place of
+the model bench (doc/ci_cost.rst, attempts 11 to 15). On 2 cores of that kind CI would still need
+at least 126 minutes, over its 120-minute limit, and the plan's 180 CPU minutes are exceeded. By bench,
+over the five corners, against the budget of the plan:
 
 | Bench | CPU minutes, five corners | Largest run, CPU minutes | Budget |
 |---|---|---|---|
-| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 86.3 | 19.4 (ff_cold) | 95 |
-| of which the lane deck alone | 62.7 | 14.5 (ff_cold) | 80 |
-| of which the block measurements, model and replays | 19.7 | | |
-| of which the phase scan | 3.9 | 0.9 (ss_hot) | |
-| interpolator | 22.5 | 4.8 (ff_cold) | 25 |
-| model (block decks and model runs, wall time with one deck at a time) | 21.8 | 4.6 (ff_cold) | 15 |
-| comparator | 56.9 | 11.6 (ss_cold) | 12 |
-| capture | 113.6 | 23.6 (ss_cold) | not in the plan |
-| sub_adc_cal | 7.8 | 1.6 (ff_hot) | 8 |
-| tests, build, short decks, logic and the three faults | about 37 | | 25 |
+| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 79.1 | 17.5 (ff_cold) | 95 |
+| of which the lane deck alone | 56.5 | 12.6 (ff_cold) | 80 |
+| of which the phase scan | 4.2 | 1.0 (ff_cold) | |
+| model (model runs; block decks read from the lane's) | about 2.5 | 0.5 | 15 |
+| interpolator | 25.2 | 5.5 (ss_hot) | 25 |
+| comparator | 43.8 | 9.3 (ss_cold) | 12 |
+| comparator_reach | 0.2 | 0.04 | |
+| capture | 78.2 | 15.9 (ss_cold) | not in the plan |
+| sub_adc_cal | 5.5 | 1.1 (ss_hot) | 8 |
+| tests, build, short decks, logic and the four faults | about 17 | | 25 |
 
-The lane deck cost 2.34 CPU s a bit time simulated at tt in this run (18.7 CPU s a simulated ns),
-2.89 and 3.03 at ff_hot and ff_cold with their 1.5 ps step (24.3 CPU s a simulated ns at ff_cold,
-over the plan's 23); on the machine of the CI run of 100ac59 it took 0.355 at tt. The block-group
-decks at tt printed 11.2 CPU s a simulated ns for the 30 comparators (their decision deck, with the
-bank clock drivers) and 4.2 for the interpolator with the clock driver and the track-and-hold gate
-logic (the interpolator bench's deck), against budgets of 15 and 6, and 10.2 and 7.0 in the run of
-26713e3, where a flow run shared the machine. The capture bench, whose six threshold searches and
-capture deck hold both sub-ADCs with their clock path at a 1 ps step, and the comparator bench,
-which runs the sequencer's search on 30 comparators in transistors, are the benches over their
-share.
+The lane deck cost 2.23 CPU s a bit time simulated at tt in this run (17.8 CPU s a simulated ns)
+and 2.64 at ff_cold with its 1.5 ps step (21.1 CPU s a simulated ns). The capture bench, whose deck
+holds both sub-ADCs with their clock path at a 1 ps step, and the comparator bench, which runs the
+sequencer's search on 30 comparators in transistors, are the benches over their share.
 
 ## Figures
 

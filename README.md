@@ -223,8 +223,8 @@ runs the benches at the five corners and holds each figure to the specification'
 means that everything that failed stands in `signoff/pending`, the one list of what is not met or
 not built yet.
 
-The faults check of the sign-off plants three faults, each a patch in `tests/faults/` that is
-applied to a copy of the project, and holds each to one row of a short bench at the five corners. A
+The faults check of the sign-off plants four faults, each a patch in `tests/faults/` that is
+applied to a copy of the project, and holds each to one row of a short bench. A
 reference-ladder segment written as 8.33 ohm in place of 83.3 ohm is caught by ladder_level, for
 which `signoff sim` of the ref_ladder bench on a patched copy of commit 623a223 printed 8.86 mV at
 tt, 11.29 mV at both ss corners and 8.30 mV at both ff corners against at most 5 mV, where the same
@@ -247,6 +247,14 @@ model's lock assertion; 0 bits were checked against at least 100 000. A link tha
 on the model, or a run that fails one of the model's assertions, is a failed figure and not a
 stopped bench: the bench prints the reason and bits = 0, and no bring-up, wake, error or margin
 figure.
+
+The fourth, in the logic, swaps the Mueller-Muller detector's two outputs in rtl/cdr.sv, so the
+CDR steers away from the eye centre. On a patched copy of the tree of 05ace0d the logic bench
+printed failures = 25 (bring-up time-outs, link_up falling after lock, the sampling phase moving
+about 15 codes during adaptation) against at most 0, and it is caught by logic_bench. A DFE tap
+update of the wrong sign (up[4] of rtl/lms.sv inverted) was tried first and is not caught: the
+logic bench printed failures = 0 with it, because none of its checks holds the adapted DFE tap
+(pending ``dfe_update_sign``). The faults check of the CI run of c387139 caught all four in 72 s.
 
 ## Layout of the repository
 

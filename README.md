@@ -249,7 +249,7 @@ stopped bench: the bench prints the reason and bits = 0, and no bring-up, wake, 
 figure.
 
 The fourth, in the logic, swaps the Mueller-Muller detector's two outputs in rtl/cdr.sv, so the
-CDR steers away from the eye centre. On a patched copy of the tree of 05ace0d the logic bench
+CDR steers away from the eye centre. On a patched copy of the tree at cbef638 the logic bench
 printed failures = 25 (bring-up time-outs, link_up falling after lock, the sampling phase moving
 about 15 codes during adaptation) against at most 0, and it is caught by logic_bench. A DFE tap
 update of the wrong sign (up[4] of rtl/lms.sv inverted) was tried first and is not caught: the

@@ -727,3 +727,13 @@ Capture judged from inside the search
    outputs after that change, before any judged launch of B.
    Fix: each sub-ADC's output edges are taken from its first judged launch on. Re-judged on the
    same waves, every figure lay within 0.2 ps of the CI run of c13d7bc.
+
+DFE decision chain through 16 adders
+   Symptom: the routed rx_core missed setup by 11.5 ns at the slow corner on a 2 ns clk_word
+   path through the DFE.
+   Cause: the DFE selected between the two sums of each sample with the previous decision, and
+   synthesis (Yosys ``opt_share``) merged the two into one adder with a selected operand, so every
+   sample's adder sat in the decision chain.
+   Fix: the chain selects between the two sign bits, and the sums are selected beside it for the
+   data levels; proven equal to the old module by Yosys's equivalence passes. The floorplan report
+   no longer lists the DFE among the failing paths.

@@ -145,10 +145,20 @@ The paths below were taken from the same routed design, one corner at a time.
      - 0.94
 
 The DFE forms both outcomes of each sample and lets the decisions ripple through 16
-multiplexers, but synthesis merges the two sums of each sample into one adder whose operand the
-previous decision selects (Yosys ``opt_share``), which puts 16 adders in the chain. The ones count
-of 15 comparator outputs is a chain of full adders that does not fit in one clk_adc period at the
-slow corner. Both need changes to the RTL. clk_word reaches its registers about 0.63 ns after the
+multiplexers, but synthesis merged the two sums of each sample into one adder whose operand the
+previous decision selects (Yosys ``opt_share``), which put 16 adders in the chain. The ones count
+of 15 comparator outputs was a chain of 15 adders, which does not fit in one clk_adc period at the
+slow corner. The figures above are from that RTL (c305b10).
+
+In the RTL that followed, the DFE chain selects between the two sign bits of each sample, so no
+sum sits in it, and the ones count is a tree of full adders five deep. Yosys ``equiv_make``,
+``equiv_simple -seq 2`` and ``equiv_induct`` prove both modules equal to the old ones, register for
+register. The flow's floorplan report (synthesis and floorplan only, no placement, ideal clocks)
+on the new RTL no longer shows the DFE: its worst setup slack at the slow corner went from
+-10.19 ns to -3.21 ns, an rst_n path into pi_selb, and the next paths are the CDR's phase step
+into pi_code at -0.64 ns and the ones count at -0.38 ns (-0.59 ns before). The ones count still
+needs a pipeline stage or a faster structure, since a full adder at the slow corner takes about
+0.1 ns. clk_word reaches its registers about 0.63 ns after the
 clk_adc edge at the port at the slow corner, which alone is more than the 250 ps that the trims and
 interpolator controls are given. The reset tree that the flow buffers for rst_n is a chain of
 about a dozen buffers, 1.1 ns long at the slow corner.

@@ -14,12 +14,30 @@ module adc_capture (
   output logic [7:0]       cal_word_b
 );
 
+  function automatic logic [1:0] full_add(input logic x, input logic y, input logic z);
+    return {(x & y) | (x & z) | (y & z), x ^ y ^ z};
+  endfunction
+
+  // a tree of full adders, five deep, in place of a chain of 15 adders, which
+  // missed the 250 ps cycle at the slow corner
   function automatic logic [3:0] ones(input logic [14:0] therm);
-    logic [3:0] count;
-    count = '0;
-    for (int i = 0; i < 15; i++)
-      count = count + 4'(therm[i]);
-    return count;
+    logic [1:0] group [5];
+    logic [1:0] first, second, third, fourth, fifth, last;
+    for (int g = 0; g < 5; g++)
+      group[g] = full_add(therm[3*g], therm[3*g+1], therm[3*g+2]);
+
+    // units
+    first  = full_add(group[0][0], group[1][0], group[2][0]);
+    second = full_add(group[3][0], group[4][0], first[0]);
+
+    // twos
+    third  = full_add(group[0][1], group[1][1], group[2][1]);
+    fourth = full_add(group[3][1], group[4][1], first[1]);
+    fifth  = full_add(third[0], fourth[0], second[1]);
+
+    // fours and eights
+    last = full_add(third[1], fourth[1], fifth[1]);
+    return {last[1], last[0], fifth[0], second[0]};
   endfunction
 
   // sub-adc a settles while clk_adc is high and b while it is low, so each is

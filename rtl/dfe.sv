@@ -20,7 +20,9 @@ module dfe (
   logic last;
 
   // both outcomes of every sample are formed first, then the decisions ripple
-  // through a chain of 16 multiplexers
+  // through a chain of 16 multiplexers. The chain selects between the two sign
+  // bits: selecting between the two sums let synthesis share one adder behind a
+  // multiplexed operand, which put 16 adders in series in the chain.
   logic [16:0]       chain;
   logic [15:0][15:0] chosen;
 
@@ -30,9 +32,11 @@ module dfe (
     wire signed [15:0] feedback = 16'($signed(k % 2 == 1 ? tap_b : tap_a)) <<< 2;
     wire signed [15:0] offset   = 16'($signed(k % 2 == 1 ? offset_b : offset_a)) <<< 2;
     wire signed [15:0] base     = 16'($signed(sums[k])) - offset;
+    wire signed [15:0] after_one  = base - feedback;
+    wire signed [15:0] after_zero = base + feedback;
 
-    assign chosen[k]  = chain[k] ? base - feedback : base + feedback;
-    assign chain[k+1] = !chosen[k][15];
+    assign chain[k+1] = chain[k] ? !after_one[15] : !after_zero[15];
+    assign chosen[k]  = chain[k] ? after_one : after_zero;
   end
 
   always_ff @(posedge clk_word or negedge rst_n)

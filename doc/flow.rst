@@ -158,7 +158,13 @@ on the new RTL no longer shows the DFE: its worst setup slack at the slow corner
 -10.19 ns to -3.21 ns, an rst_n path into pi_selb, and the next paths are the CDR's phase step
 into pi_code at -0.64 ns and the ones count at -0.38 ns (-0.59 ns before). The ones count still
 needs a pipeline stage or a faster structure, since a full adder at the slow corner takes about
-0.1 ns. clk_word reaches its registers about 0.63 ns after the
+0.1 ns.
+
+``make flow`` on the new RTL (d8b2a44, 32 973 cells after synthesis, 94 CPU minutes on three cores)
+routed with no violation, and timed the routed design at -0.95 ns of setup slack at the slow
+corner, on the ones count (raw_b to code_b), with the sequencer's trim outputs at -0.56 ns, and at
+-0.25 ns at the fast corner. Hold slack is +0.045 ns slow and +0.018 ns fast, and the DSP's power at
+tt is 35.08 mW. The table above keeps the run of c305b10. clk_word reaches its registers about 0.63 ns after the
 clk_adc edge at the port at the slow corner, which alone is more than the 250 ps that the trims and
 interpolator controls are given. The reset tree that the flow buffers for rst_n is a chain of
 about a dozen buffers, 1.1 ns long at the slow corner.

@@ -6,7 +6,7 @@ export PYTHONDONTWRITEBYTECODE = 1
 # the benches that signoff starts call python3, so the environment's comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: build generated rtl test flow lane lane-cost model-params signoff crossings eye training-trace margin-scan \
+.PHONY: build generated rtl test flow flow-synth lane lane-cost model-params signoff crossings eye training-trace margin-scan \
 	wire-study clean
 
 build: generated rtl
@@ -31,6 +31,10 @@ test: $(VENV)/ready
 # rx_core through the OpenROAD flow into build/flow, with its corner timing and power reports
 flow: $(VENV)/ready
 	flow/run.sh
+
+# synthesis alone, with a first timing estimate before placement
+flow-synth:
+	flow/synth_timing.sh
 
 lane: $(VENV)/ready
 	signoff sim signoff/geoflash.toml lane --corner $(CORNER)

@@ -12,6 +12,8 @@ export RX_CORE_SDC = $(FLOW_DIR)/rx_core.sdc
 
 # corners
 export CORNER = WC
+# the logic's cells take the threshold flavour of the analog blocks
+export ASAP7_USE_VT = LVT
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)

@@ -53,7 +53,7 @@ if {[llength $word_driver]} {
     set_input_delay {*}$word_reference -min 0 $host_inputs
     set_output_delay {*}$word_reference -max 800 $host_outputs
     set_output_delay {*}$word_reference -min 0 $host_outputs
-    set_driving_cell -lib_cell BUFx4_ASAP7_75t_R -pin Y $host_inputs
+    set_driving_cell -lib_cell BUFx4_ASAP7_75t_L -pin Y $host_inputs
 
     # analog controls
     # the sequencer's first voted decision is ten clk_adc periods after the clk_word edge that applies a

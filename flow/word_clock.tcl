@@ -7,7 +7,7 @@ foreach pin [get_pins -of_objects [get_nets clk_word]] {
     }
 }
 puts "clk_word reaches [llength $sinks] clock pins"
-insert_buffer -buffer_cell BUFx4_ASAP7_75t_R -net clk_word -load_pins [concat $sinks [get_ports clk_word]] \
+insert_buffer -buffer_cell BUFx4_ASAP7_75t_L -net clk_word -load_pins [concat $sinks [get_ports clk_word]] \
     -buffer_name clk_word_driver
 
 set drivers {}

@@ -172,8 +172,8 @@ TRIM_BITS = 6
 
 
 def preset_line(codes):
-    """preset.txt of the wrapper: trim_a, trim_b, pi_sign, pi_signb, pi_sel and pi_selb in hex, as
-    rx_core drives them from the preload of regmap.write_codes."""
+    """preset.txt of the wrapper: trim_a, trim_b, pi_sign, pi_signb, pi_sel, pi_selb, cal_en,
+    clk_en_a and clk_en_b in hex, as rx_core drives them from the preload of regmap.write_codes."""
     fields = []
     for side in ("trims_a", "trims_b"):
         trims = [int(code) for code in codes[side]]
@@ -186,7 +186,11 @@ def preset_line(codes):
     levels = dict(zip(clocks.CONTROLS, clocks.code_controls(code)))
     for name, width in (("sign", 2), ("signb", 2), ("sel", clocks.CELLS), ("selb", clocks.CELLS)):
         fields.append(sum(levels[f"{name}{bit}"] << bit for bit in range(width)))
-    widths = (23, 23, 1, 1, 8, 8)
+    for name in ("cal_en", "clk_en_a", "clk_en_b"):
+        if codes[name] not in (0, 1):
+            raise ValueError(f"{name} must be 0 or 1")
+        fields.append(int(codes[name]))
+    widths = (23, 23, 1, 1, 8, 8, 1, 1, 1)
     return " ".join(f"{value:0{width}x}" for value, width in zip(fields, widths)) + "\n"
 
 

@@ -254,14 +254,16 @@ def build(workdir, simulator=None):
 class Scenario:
     """One model run. Times are in seconds from time zero; reset is released at 0.5 ns.
 
-    preload: register writes (addr, value) applied at the release of rst_n, as the co-simulation
-    wrapper does. writes: (time, addr, value) through the register port at the next clk_word.
+    preload: register writes (addr, value) applied as the clk_word domain leaves reset, as the
+    co-simulation wrapper does. writes: (time, addr, value) through the register port at the next clk_word.
     idles: (start, length). idle_states: (state, words, length), idle asserted `words` after the
     first entry into that sequencer step, in list order. offsets: (side, index, volts), the
     comparator's offset at trim code 32, its curve kept in slope. phases: (time, code), an
     open-loop interpolator code used from that time on in place of rx_core's. stop_after:
     (state, words), an earlier end that many words into that step once every idle of
-    idle_states is over; `stop` stays the latest end.
+    idle_states is over; `stop` stays the latest end. instants: events pi_code, pi_load and
+    clock_code at each change of the code in the register, in the interpolator registers and in
+    the clock.
     """
 
     stop: float
@@ -278,6 +280,7 @@ class Scenario:
     phases: list = field(default_factory=list)
     trace_every: int = 1
     stop_after: tuple = None
+    instants: bool = False
 
     def text(self, preload_name="codes.txt"):
         ps = 1e12
@@ -286,6 +289,8 @@ class Scenario:
         lines = [f"ppm {self.ppm:.9g}", f"seeds {int(self.noise_seed)} {int(self.jitter_seed)}",
                  f"noise {int(bool(self.noise))}", f"jitter {int(bool(self.jitter))}",
                  f"trace {int(self.trace_every)}"]
+        if self.instants:
+            lines.append("instants 1")
         if self.preload:
             lines.append(f"preload {preload_name}")
         for time, addr, value in self.writes:

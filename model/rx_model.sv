@@ -82,6 +82,7 @@ module rx_model;
   logic   idle_states_done = 1'b0;
   int     noise_seed = 1, jitter_seed = 2;
   int     trace_every = 1;
+  logic   instants = 1'b0;
   string  preload_path = "";
   int     write_count = 0, idle_count = 0, idle_state_count = 0, phase_count = 0;
   real    write_time [MAX_WRITES];
@@ -176,6 +177,9 @@ module rx_model;
         phase_time[phase_count] = first;
         phase_code[phase_count] = whole;
         phase_count++;
+      end else if (word == "instants") begin
+        if ($fscanf(file, "%d", flag) != 1 || flag < 0 || flag > 1) scenario_fatal("garbled instants");
+        instants = flag[0];
       end else if (word == "trace") begin
         if ($fscanf(file, "%d", trace_every) != 1 || trace_every < 0) scenario_fatal("garbled trace");
       end else if (word == "stop_after") begin
@@ -217,6 +221,15 @@ module rx_model;
   int words_file, events_file, trace_file;
   int failures = 0;
   longint word_count = 0;
+
+  function automatic int decoded_controls();
+    int count;
+    logic quad0;
+    quad0 = pi_sign[0] ^ pi_sign[1];
+    count = 0;
+    for (int j = 0; j < 32; j++) count += int'(pi_sel[j] ^ quad0);
+    return 64 * int'(pi_sign[1]) + 32 * int'(quad0) + count;
+  endfunction
 
   task automatic event_line(input string name, input int value);
     $fwrite(events_file, "E %0d %0s %0d\n", $time, name, value);
@@ -380,6 +393,62 @@ module rx_model;
     $fclose(file);
   endtask
 
+  // The chip's wait in a trim trial: the first sample of the voted word is taken at least a
+  // word and nine clk_adc periods after the trims, cal_en or cal_sel last moved at the pins.
+  // A's apertures are counted as sub-ADC A is captured, and the oldest sample of a word is the
+  // tenth capture back from the edge that loads hold.
+  localparam int RING = 64;
+
+  real    capture_instant [RING];
+  int     capture_count [RING];
+  longint captures = 0;
+  longint hold_oldest = -1, word_oldest = -1;
+  real    pins_moved = 0.0;
+  int     trial_votes = 0;
+
+  function automatic int ones(input logic [14:0] therm);
+    int count;
+    count = 0;
+    for (int j = 0; j < 15; j++) count += int'(therm[j] === 1'b1);
+    return count;
+  endfunction
+
+  always @(trim_a or trim_b or cal_en or cal_sel) pins_moved = $realtime;
+
+  always @(negedge clk_adc)
+    if (dut.u_capture.running === 1'b1) begin
+      capture_instant[captures % RING] = instant_a;
+      capture_count[captures % RING] = ones(therm_a);
+      captures++;
+    end
+
+  always @(posedge clk_adc)
+    if (dut.u_capture.running === 1'b1 && dut.u_capture.hold_load === 1'b1) hold_oldest = captures - 10;
+
+  always @(posedge clk_word) begin
+    real waited;
+    if (started && rst_n && dut.seq_state == 4'd1 && !dut.manual && !dut.idle_now
+        && !dut.u_sequencer.between && !dut.u_sequencer.starting && !dut.u_sequencer.timed_out
+        && int'(dut.u_sequencer.trial_wait) == dut.u_sequencer.TRIAL_WORDS - 1) begin
+      if (word_oldest < 0 || word_oldest + RING <= captures) begin
+        fail("trim_wait", "the voted word's samples are not known");
+      end else begin
+        waited = capture_instant[word_oldest % RING] - pins_moved;
+        trial_votes++;
+        event_line("trial_vote", int'(waited));
+        if (waited < 17.0 * 2.0 * ui)
+          fail("trim_wait", $sformatf("the voted word's first sample came %0.1f ps after the trims moved", waited));
+      end
+    end
+    word_oldest = hold_oldest;
+    #1;
+    // the ring must point at the sample that the codes register holds first
+    if (dut.u_capture.codes_valid === 1'b1 && word_oldest >= 0
+        && int'(dut.u_capture.codes[0]) != capture_count[word_oldest % RING])
+      fail("capture_order", $sformatf("code %0d in the word, %0d in the capture ring", dut.u_capture.codes[0],
+                                      capture_count[word_oldest % RING]));
+  end
+
   // register traffic, idle and phase replay
   initial begin
     wait (started);
@@ -420,6 +489,21 @@ module rx_model;
     end
     idle_states_done = 1'b1;
   end
+
+  // the preload goes in as the clk_word domain leaves reset, a picosecond after the edge at
+  // which the register file takes its reset value for the last time
+  initial begin
+    wait (started);
+    @(posedge dut.word_rst_n);
+    #1;
+    if (preload_path != "") preload(preload_path);
+  end
+
+  // with instants on: the register's code, the code that rx_core's interpolator registers
+  // hold, and the code that times the clock's next edge, each when it changes
+  always @(dut.pi_code) if (instants && started) event_line("pi_code", int'(dut.pi_code));
+  always @(pi_sign or pi_sel) if (instants && started && rst_n) event_line("pi_load", decoded_controls());
+  always @(code) if (instants && started) event_line("clock_code", code);
 
   bit finished = 1'b0;
 
@@ -479,7 +563,6 @@ module rx_model;
     #(RESET_ASSERT) rst_n = 1'b0;
     #(RESET_RELEASE - RESET_ASSERT) rst_n = 1'b1;
     event_line("reset", 1);
-    if (preload_path != "") preload(preload_path);
 
     #(stop_time - $realtime);
     finish_run();

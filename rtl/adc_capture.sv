@@ -2,12 +2,16 @@
 
 module adc_capture (
   input  logic             clk_adc,
-  input  logic             rst_n,
+  input  logic             adc_rst_n,
+  input  logic             word_rst_n,
+  input  logic             divide,
   input  logic [14:0]      therm_a,
   input  logic [14:0]      therm_b,
   input  logic             run,
+  input  logic             run_next,
   input  logic [14:0]      cal_sel,
   output logic             clk_word,
+  output logic             word_load,
   output logic [15:0][3:0] codes,
   output logic             codes_valid,
   output logic [7:0]       cal_word_a,
@@ -18,8 +22,7 @@ module adc_capture (
     return {(x & y) | (x & z) | (y & z), x ^ y ^ z};
   endfunction
 
-  // a tree of full adders, five deep, in place of a chain of 15 adders, which
-  // missed the 250 ps cycle at the slow corner
+  // a tree of full adders, five deep, in place of a chain of 15 adders
   function automatic logic [3:0] ones(input logic [14:0] therm);
     logic [1:0] group [5];
     logic [1:0] first, second, third, fourth, fifth, last;
@@ -40,94 +43,98 @@ module adc_capture (
     return {last[1], last[0], fifth[0], second[0]};
   endfunction
 
+  // divider and its registered phase decodes. The divider stands still while divide is low,
+  // which holds every clk_adc register at its reset value while adc_rst_n spreads.
+  logic [2:0] phase;
+  logic       hold_load;
+
+  always_ff @(posedge clk_adc or negedge adc_rst_n)
+    if (!adc_rst_n) begin
+      phase     <= '0;
+      word_load <= 1'b0;
+      hold_load <= 1'b0;
+    end else begin
+      if (divide) phase <= phase + 3'd1;
+      word_load <= phase == 3'd2;
+      hold_load <= phase == 3'd6;
+    end
+
+  // clk_word rises at the edge that ends phase 3, four edges after hold is loaded, so hold is
+  // stable for 1 ns on either side of it
+  assign clk_word = phase[2];
+
+  // run enable of the datapath. It is loaded on the edge that coincides with the rising
+  // clk_word edge, from the level that run takes at that edge, so it changes with run and
+  // the crossing from clk_word has a whole word.
+  logic running;
+
+  always_ff @(posedge clk_adc or negedge adc_rst_n)
+    if (!adc_rst_n)     running <= 1'b0;
+    else if (word_load) running <= run_next;
+
   // sub-adc a settles while clk_adc is high and b while it is low, so each is
   // taken on the opposite edge, in the middle of its latch's valid window
   logic [14:0] early_a;
 
-  always_ff @(negedge clk_adc or negedge rst_n)
-    if (!rst_n)   early_a <= '0;
-    else if (run) early_a <= therm_a;
+  always_ff @(negedge clk_adc or negedge adc_rst_n)
+    if (!adc_rst_n)   early_a <= '0;
+    else if (running) early_a <= therm_a;
 
-  // half-cycle path from early_a: the pair holds a (rising edge) and then b
-  // (the falling edge after it). In cal the output of comparator k is kept
-  // beside the ones count, since a wrong neighbour hides it in the count.
-  logic [14:0] raw_a, raw_b;
-  logic [3:0]  code_a, code_b;
-  logic        tap_a, tap_b;
+  // raw words, two stages, then the 1:8 demux. The count and the cal readback are formed
+  // after hold, in the crossing to clk_word.
+  logic [14:0]       raw_a, raw_b, late_a, late_b;
+  logic [7:0][14:0]  shift_a, shift_b;
+  logic [15:0][14:0] hold;
+  logic [1:0]        loads;
 
-  always_ff @(posedge clk_adc or negedge rst_n)
-    if (!rst_n) begin
-      raw_a  <= '0;
-      raw_b  <= '0;
-      code_a <= '0;
-      code_b <= '0;
-      tap_a  <= 1'b0;
-      tap_b  <= 1'b0;
-    end else if (run) begin
-      raw_a  <= early_a;
-      raw_b  <= therm_b;
-      code_a <= ones(raw_a);
-      code_b <= ones(raw_b);
-      tap_a  <= |(raw_a & cal_sel);
-      tap_b  <= |(raw_b & cal_sel);
-    end
-
-  // 1:8 demux. The divider keeps running while the datapath is held, and the
-  // valid count starts again, so no valid word mixes samples from both sides of a hold.
-  logic [2:0]       phase;
-  logic [7:0][3:0]  shift_a, shift_b;
-  logic [7:0]       tap_shift_a, tap_shift_b;
-  logic [15:0][3:0] hold;
-  logic [7:0]       tap_hold_a, tap_hold_b;
-  logic [1:0]       loads;
-
-  always_ff @(posedge clk_adc or negedge rst_n)
-    if (!rst_n) begin
-      phase       <= '0;
-      shift_a     <= '0;
-      shift_b     <= '0;
-      tap_shift_a <= '0;
-      tap_shift_b <= '0;
-      hold        <= '0;
-      tap_hold_a  <= '0;
-      tap_hold_b  <= '0;
-      loads       <= '0;
+  always_ff @(posedge clk_adc or negedge adc_rst_n)
+    if (!adc_rst_n) begin
+      raw_a   <= '0;
+      raw_b   <= '0;
+      late_a  <= '0;
+      late_b  <= '0;
+      shift_a <= '0;
+      shift_b <= '0;
+      hold    <= '0;
+      loads   <= '0;
+    end else if (!running) begin
+      loads <= '0;
     end else begin
-      phase <= phase + 3'd1;
-      if (!run) begin
-        loads <= '0;
-      end else begin
-        shift_a     <= {code_a, shift_a[7:1]};
-        shift_b     <= {code_b, shift_b[7:1]};
-        tap_shift_a <= {tap_a, tap_shift_a[7:1]};
-        tap_shift_b <= {tap_b, tap_shift_b[7:1]};
-        if (phase == 3'd7) begin
-          for (int j = 0; j < 8; j++) begin
-            hold[2*j]     <= (j == 7) ? code_a : shift_a[j+1];
-            hold[2*j+1]   <= (j == 7) ? code_b : shift_b[j+1];
-            tap_hold_a[j] <= (j == 7) ? tap_a : tap_shift_a[j+1];
-            tap_hold_b[j] <= (j == 7) ? tap_b : tap_shift_b[j+1];
-          end
-          if (loads != 2'd3) loads <= loads + 2'd1;
+      raw_a   <= early_a;
+      raw_b   <= therm_b;
+      late_a  <= raw_a;
+      late_b  <= raw_b;
+      shift_a <= {late_a, shift_a[7:1]};
+      shift_b <= {late_b, shift_b[7:1]};
+      if (hold_load) begin
+        for (int j = 0; j < 8; j++) begin
+          hold[2*j]   <= (j == 7) ? late_a : shift_a[j+1];
+          hold[2*j+1] <= (j == 7) ? late_b : shift_b[j+1];
         end
+        if (loads != 2'd3) loads <= loads + 2'd1;
       end
     end
 
-  // clk_word rises four clk_adc cycles after hold is loaded, so hold is
-  // stable for 1 ns on either side of the word clock edge
-  assign clk_word = phase[2];
+  // Samples 0 to 4 of a word left late_a and late_b before the last clk_word edge, so they
+  // read the comparator that cal_sel named before that edge. The readback then matches a tap
+  // taken sample by sample at clk_adc.
+  logic [14:0] cal_sel_last;
 
-  always_ff @(posedge clk_word or negedge rst_n)
-    if (!rst_n) begin
-      codes       <= '0;
-      codes_valid <= 1'b0;
-      cal_word_a  <= '0;
-      cal_word_b  <= '0;
+  always_ff @(posedge clk_word or negedge word_rst_n)
+    if (!word_rst_n) begin
+      codes        <= '0;
+      codes_valid  <= 1'b0;
+      cal_word_a   <= '0;
+      cal_word_b   <= '0;
+      cal_sel_last <= '0;
     end else begin
-      codes       <= hold;
-      codes_valid <= run && (loads >= 2'd2);
-      cal_word_a  <= tap_hold_a;
-      cal_word_b  <= tap_hold_b;
+      for (int j = 0; j < 16; j++) codes[j] <= ones(hold[j]);
+      for (int j = 0; j < 8; j++) begin
+        cal_word_a[j] <= |(hold[2*j]   & ((j < 5) ? cal_sel_last : cal_sel));
+        cal_word_b[j] <= |(hold[2*j+1] & ((j < 5) ? cal_sel_last : cal_sel));
+      end
+      codes_valid  <= run && (loads >= 2'd2);
+      cal_sel_last <= cal_sel;
     end
 
 endmodule

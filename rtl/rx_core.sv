@@ -28,30 +28,59 @@ module rx_core (
   output logic         timeout
 );
 
-  // idle request
-  logic [1:0] idle_sync;
-  logic       idle_now, run;
+  // Reset is asserted at once and released through two flip-flops of each domain's clock.
+  // adc_rst_n may take up to RELEASE_CYCLES clk_adc cycles to reach its registers, so the
+  // divider starts that many cycles after it and the datapath waits for the word domain.
+  localparam int RELEASE_CYCLES = 8;
+
+  logic [RELEASE_CYCLES+1:0] adc_release;
+  logic                      adc_rst_n, divide;
+
+  always_ff @(posedge clk_adc or negedge rst_n)
+    if (!rst_n) adc_release <= '0;
+    else        adc_release <= {adc_release[RELEASE_CYCLES:0], 1'b1};
+
+  assign adc_rst_n = adc_release[1];
+  assign divide    = adc_release[RELEASE_CYCLES+1];
+
+  logic [1:0] word_release;
+  logic       word_rst_n;
 
   always_ff @(posedge clk_word or negedge rst_n)
-    if (!rst_n) idle_sync <= '0;
-    else        idle_sync <= {idle_sync[0], idle};
+    if (!rst_n) word_release <= '0;
+    else        word_release <= {word_release[0], 1'b1};
+
+  assign word_rst_n = word_release[1];
+
+  // idle request
+  logic [1:0] idle_sync;
+  logic       idle_now, run, run_next;
+
+  always_ff @(posedge clk_word or negedge word_rst_n)
+    if (!word_rst_n) idle_sync <= '0;
+    else             idle_sync <= {idle_sync[0], idle};
 
   assign idle_now = idle_sync[1];
   assign run      = !idle_now;
+  assign run_next = word_rst_n && !idle_sync[0];
 
   // capture and demux
   logic [15:0][3:0] codes;
-  logic             codes_valid;
+  logic             codes_valid, word_load;
   logic [7:0]       cal_word_a, cal_word_b;
 
   adc_capture u_capture (
     .clk_adc     (clk_adc),
-    .rst_n       (rst_n),
+    .adc_rst_n   (adc_rst_n),
+    .word_rst_n  (word_rst_n),
+    .divide      (divide),
     .therm_a     (therm_a),
     .therm_b     (therm_b),
     .run         (run),
+    .run_next    (run_next),
     .cal_sel     (cal_sel),
     .clk_word    (clk_word),
+    .word_load   (word_load),
     .codes       (codes),
     .codes_valid (codes_valid),
     .cal_word_a  (cal_word_a),
@@ -87,7 +116,7 @@ module rx_core (
 
   regs u_regs (
     .clk_word      (clk_word),
-    .rst_n         (rst_n),
+    .rst_n         (word_rst_n),
     .reg_addr      (reg_addr),
     .reg_wdata     (reg_wdata),
     .reg_we        (reg_we),
@@ -154,7 +183,7 @@ module rx_core (
 
   sequencer u_sequencer (
     .clk_word      (clk_word),
-    .rst_n         (rst_n),
+    .rst_n         (word_rst_n),
     .manual        (manual),
     .idle          (idle_now),
     .cal_word_a    (cal_word_a),
@@ -206,7 +235,7 @@ module rx_core (
 
   ffe u_ffe (
     .clk_word    (clk_word),
-    .rst_n       (rst_n),
+    .rst_n       (word_rst_n),
     .codes       (codes),
     .codes_valid (codes_valid),
     .run         (run),
@@ -219,7 +248,7 @@ module rx_core (
 
   dfe u_dfe (
     .clk_word        (clk_word),
-    .rst_n           (rst_n),
+    .rst_n           (word_rst_n),
     .sums            (sums),
     .sums_codes      (sums_codes),
     .sums_valid      (sums_valid),
@@ -237,7 +266,7 @@ module rx_core (
   // adaptation
   lms u_lms (
     .clk_word  (clk_word),
-    .rst_n     (rst_n),
+    .rst_n     (word_rst_n),
     .enable    (lms_enable),
     .decisions (data),
     .levels    (levels),
@@ -256,7 +285,7 @@ module rx_core (
 
   cdr u_cdr (
     .clk_word   (clk_word),
-    .rst_n      (rst_n),
+    .rst_n      (word_rst_n),
     .enable     (cdr_enable),
     .decisions  (data),
     .codes      (levels_codes),
@@ -275,7 +304,7 @@ module rx_core (
   // checker; idle releases lock, and the checker primes itself again on wake
   prbs7_check u_check (
     .clk_word   (clk_word),
-    .rst_n      (rst_n),
+    .rst_n      (word_rst_n),
     .enable     (check_enable && run),
     .clear      (check_clear || seq_check_clear),
     .data       (data),
@@ -292,13 +321,15 @@ module rx_core (
   // interpolator control
   // Phase a takes -i in quadrants 1 and 2 and phase b -q in 2 and 3. A cell sits on phase b
   // while its thermometer bit differs from pi_code[5], so one cell moves at a quadrant boundary.
-  always_ff @(posedge clk_word or negedge rst_n)
-    if (!rst_n) begin
+  // Every bit is loaded on the clk_adc edge of the next rising clk_word edge, the edge that the
+  // crossing's whole word is checked against.
+  always_ff @(posedge clk_adc or negedge adc_rst_n)
+    if (!adc_rst_n) begin
       pi_sign  <= '0;
       pi_signb <= '1;
       pi_sel   <= '0;
       pi_selb  <= '1;
-    end else begin
+    end else if (word_load) begin
       pi_sign  <= {pi_code[6], pi_code[6] ^ pi_code[5]};
       pi_signb <= ~{pi_code[6], pi_code[6] ^ pi_code[5]};
       for (int j = 0; j < 32; j++) begin

@@ -42,9 +42,11 @@ module sequencer (
 
   localparam int RESET_WORDS = 16;
 
-  // a trial votes on the fourth word after its trim is applied: two words of
-  // capture latency, one word in which old and new samples mix, one of settling
-  localparam int TRIAL_WORDS = 4;
+  // A trial votes on the sixth word after its trim is applied. The trims and cal_sel have a
+  // whole word to reach the comparators and nine clk_adc periods to settle, and the voted word
+  // is two words through the capture path, so its first sample is taken 26 clk_adc periods
+  // after the trial's edge against the 17 needed.
+  localparam int TRIAL_WORDS = 6;
 
   function automatic logic majority(input logic [7:0] word);
     int count;
@@ -72,7 +74,7 @@ module sequencer (
   // trim search
   logic [3:0]  index;
   logic [2:0]  bit_left;
-  logic [1:0]  trial_wait;
+  logic [2:0]  trial_wait;
   logic [5:0]  code_a, code_b;
   logic [1:0]  seen_a, seen_b;
   logic        starting, between, retry;
@@ -233,8 +235,8 @@ module sequencer (
               trim_index   <= index;
               trim_value_a <= 6'd32;
               trim_value_b <= 6'd32;
-            end else if (trial_wait != 2'(TRIAL_WORDS - 1)) begin
-              trial_wait <= trial_wait + 2'd1;
+            end else if (trial_wait != 3'(TRIAL_WORDS - 1)) begin
+              trial_wait <= trial_wait + 3'd1;
             end else begin
               trial_wait   <= '0;
               seen_a       <= vote_a;

@@ -430,12 +430,12 @@ def random_offsets(seed, spread=60.0):
 @pytest.mark.parametrize("seed", [4, 9])
 def test_trim_finds_known_thresholds(tmp_path, seed):
     offsets = random_offsets(seed)
-    result = run_bringup(tmp_path, offsets, 420)
+    result = run_bringup(tmp_path, offsets, 620)
     assert result.trims_a == [expected_trim(v) for v in offsets[:15]]
     assert result.trims_b == [expected_trim(v) for v in offsets[15:]]
     assert (result.fail_a, result.fail_b, result.step_timeouts, result.trim_fail) == (0, 0, 0, 0)
-    # 15 comparators of one start word and six trials of four words each
-    assert result.entered(2) - result.entered(1) == 15 * 25 + 1
+    # 15 comparators of one start word and six trials of six words each
+    assert result.entered(2) - result.entered(1) == 15 * 37 + 1
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -444,7 +444,7 @@ def test_trim_sees_comparator_k_past_wrong_neighbours(tmp_path, sign):
     # whatever comparator k says
     rng = random.Random(31)
     offsets = [sign * (30.0 if j % 2 == 0 else -30.0) + rng.uniform(-4.0, 4.0) for j in range(30)]
-    result = run_bringup(tmp_path, offsets, 420)
+    result = run_bringup(tmp_path, offsets, 620)
     assert result.trims_a == [expected_trim(v) for v in offsets[:15]]
     assert result.trims_b == [expected_trim(v) for v in offsets[15:]]
     assert result.trim_fail == 0
@@ -671,7 +671,7 @@ def test_bring_up_reaches_link_up(tmp_path):
 
 def test_idle_in_every_bring_up_state(tmp_path):
     offsets = random_offsets(4)
-    result = run_bringup(tmp_path, offsets, 3000, writes=FAST_BRINGUP,
+    result = run_bringup(tmp_path, offsets, 3300, writes=FAST_BRINGUP,
                          extra=["+trace", "+idle_delay=2", "+idle_words=40"])
     assert {state for _, state, value in result.idles if value == 1} == {0, 1, 2, 3, 4, 5}
 
@@ -747,14 +747,15 @@ def test_preload_freezes_every_loop_and_matches_the_reference(tmp_path):
              "trims_b": [rng.randrange(64) for _ in range(15)],
              "bank_a": BANK_A, "bank_b": BANK_B, "pi_code": 93,
              "cal_en": 0, "clk_en_a": 1, "clk_en_b": 1}
-    stream = [rng.randrange(16) for _ in range(2 * 1200)]
+    stream = [rng.randrange(16) for _ in range(2 * 1240)]
     samples, words = run_wrapper(tmp_path, codes, stream)
 
     # from the end of reset on, every static output holds the preloaded value
     def field(sample, name, width):
         return sum(sample[f"{name}{j}"] << j for j in range(width))
 
-    after = [sample for sample in samples if sample["time_ps"] > 1350]
+    # reset ends at 1350 ps, and the clk_word domain, with the preload, at 6625 ps
+    after = [sample for sample in samples if sample["time_ps"] > 6650]
     assert len(after) > 2000
     for sample in after:
         assert [field(sample, "trim_a", 90) >> 6 * i & 63 for i in range(15)] == codes["trims_a"]
@@ -762,9 +763,9 @@ def test_preload_freezes_every_loop_and_matches_the_reference(tmp_path):
         assert field(sample, "cal_sel", 15) == 0 and sample["cal_en"] == 0
         assert sample["clk_en_a"] == 1 and sample["clk_en_b"] == 1
 
-    # the interpolator code is registered on the first clk_word edge
+    # the interpolator registers take the code on the next clk_word edge, at 8625 ps
     for sample in after:
-        if sample["time_ps"] > 4000:
+        if sample["time_ps"] > 8650:
             assert [sample[net] for net in clocks.control_nets()] == clocks.code_controls(93)
 
     # levels and decisions of every word follow the fixed banks

@@ -73,15 +73,18 @@ module rx_core_cosim #(
     .timeout   (timeout)
   );
 
-  // From time zero until the first word clock after reset, the trims and the interpolator
-  // controls come from preset.txt where it exists, one line of trim_a, trim_b, pi_sign,
-  // pi_signb, pi_sel and pi_selb in hex. In reset rx_core holds the trims at zero and the
-  // interpolator at code 0, and the preload reaches the interpolator only at that word clock,
-  // so the analog blocks would start from code 0.
+  // From time zero the static outputs come from preset.txt where it exists, one line of trim_a,
+  // trim_b, pi_sign, pi_signb, pi_sel, pi_selb, cal_en, clk_en_a and clk_en_b in hex, so that
+  // the analog blocks start at the preloaded codes with their clocks running. rx_core reaches
+  // them only after its release: the preload is written when the clk_word domain leaves reset,
+  // and the interpolator registers take it on the clk_adc edge of the next clk_word edge, where
+  // the preset hands over.
   logic [89:0] preset_trim_a, preset_trim_b;
   logic [1:0]  preset_sign, preset_signb;
   logic [31:0] preset_sel, preset_selb;
+  logic        preset_cal_en, preset_clk_en_a, preset_clk_en_b;
   logic [67:0] preset_phase;
+  logic [2:0]  preset_enables;
   logic        loaded = 1'b0;
   logic        preset = 1'b0;
   logic        compared = 1'b0;
@@ -90,8 +93,9 @@ module rx_core_cosim #(
     int file;
     file = $fopen("preset.txt", "r");
     if (file != 0) begin
-      if ($fscanf(file, "%h %h %h %h %h %h\n", preset_trim_a, preset_trim_b, preset_sign, preset_signb,
-                  preset_sel, preset_selb) != 6)
+      if ($fscanf(file, "%h %h %h %h %h %h %h %h %h\n", preset_trim_a, preset_trim_b, preset_sign,
+                  preset_signb, preset_sel, preset_selb, preset_cal_en, preset_clk_en_a,
+                  preset_clk_en_b) != 9)
         $fatal(1, "rx_core_cosim: bad line in preset.txt");
       $fclose(file);
       loaded = 1'b1;
@@ -101,25 +105,28 @@ module rx_core_cosim #(
   end
 
   always @(posedge clk_word)
-    if (rst_n) preset <= 1'b0;
+    if (core.word_rst_n) preset <= 1'b0;
 
   // the logic's own outputs must take over exactly where the preset leaves off
   always @(negedge clk_word)
     if (loaded && !preset && !compared) begin
       compared <= 1'b1;
-      if ({trim_a, trim_b, pi_selb, pi_sel, pi_signb, pi_sign} !== {preset_trim_a, preset_trim_b, preset_phase})
+      if ({trim_a, trim_b, pi_selb, pi_sel, pi_signb, pi_sign, cal_en, clk_en_a, clk_en_b}
+          !== {preset_trim_a, preset_trim_b, preset_phase, preset_enables})
         $fatal(1, "rx_core_cosim: the preload does not match preset.txt");
     end
 
-  assign preset_phase = {preset_selb, preset_sel, preset_signb, preset_sign};
+  assign preset_phase   = {preset_selb, preset_sel, preset_signb, preset_sign};
+  assign preset_enables = {preset_cal_en, preset_clk_en_a, preset_clk_en_b};
 
   // the complements leave inverted, since their bridges swap levels (geoflash.cosim.INVERTED)
   logic [67:0] phase_out;
   assign phase_out = (preset ? preset_phase : {pi_selb, pi_sel, pi_signb, pi_sign})
                      ^ {32'hffff_ffff, 32'h0, 2'b11, 2'b00};
 
-  assign digital_out = {cal_sel, link_up, clk_word, data_valid, data, clk_en_b, clk_en_a,
-                        phase_out, cal_en,
+  assign digital_out = {cal_sel, link_up, clk_word, data_valid, data,
+                        preset ? preset_clk_en_b : clk_en_b, preset ? preset_clk_en_a : clk_en_a,
+                        phase_out, preset ? preset_cal_en : cal_en,
                         preset ? preset_trim_b : trim_b, preset ? preset_trim_a : trim_a};
 
   // captures.txt records the comparator outputs at every clk_adc edge and every change of
@@ -140,12 +147,15 @@ module rx_core_cosim #(
       $fflush(record);
     end
 
-  // Preload at the end of reset from codes.txt in the working folder, one
-  // register a line as "addr value" in hex. The register port stays idle.
-  always @(posedge rst_n) begin
+  // Preload as the clk_word domain leaves reset, from codes.txt in the working folder, one
+  // register a line as "addr value" in hex. The register port stays idle. The release comes
+  // with a clk_word edge at which the register file still takes its reset value, so the
+  // preload waits a picosecond.
+  always @(posedge core.word_rst_n) begin
     int          file, count, fields;
     logic [7:0]  addr;
     logic [15:0] value;
+    #1;
     file = $fopen("codes.txt", "r");
     if (file == 0) $fatal(1, "rx_core_cosim: cannot open codes.txt");
     count = 0;

@@ -242,6 +242,7 @@ module bringup_tb #(parameter int SETTLE_PS = 2000);
 
     #100 rst_n = 1'b0;
     #(10 * HALF) rst_n = 1'b1;
+    wait (dut.word_rst_n === 1'b1);
 
     // register writes in the first words, while the sequencer is in its reset step
     if ($value$plusargs("writes=%s", path)) begin

@@ -28,10 +28,17 @@ module latency_tb;
   int  cycle = 0;
   time marked [$];
 
+  // a marked sample counts only if it reaches a valid word: the datapath runs when sub-ADC A
+  // is captured, and hold has been loaded once
   always @(posedge clk_adc) begin
+    time evaluated;
+    evaluated = $time;
     cycle++;
-    if (cycle % 37 == 0) marked.push_back($time);
     #40 therm_a = (cycle % 37 == 0) ? '1 : '0;
+    if (cycle % 37 == 0) begin
+      @(negedge clk_adc);
+      if (dut.u_capture.running && dut.u_capture.loads != 2'd0) marked.push_back(evaluated);
+    end
   end
 
   always @(posedge clk_word) begin

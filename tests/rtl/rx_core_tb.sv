@@ -105,6 +105,7 @@ module rx_core_tb;
     if ($test$plusargs("idle")) idle = 1'b1;
     #100 rst_n = 1'b0;
     #(10 * HALF) rst_n = 1'b1;
+    wait (dut.word_rst_n === 1'b1);
     configure();
     if ($test$plusargs("outputs"))
       $fdisplay(log, "O %0h %0h %0d %0d %0d %0d %0d %08h %08h", trim_a, trim_b, cal_en,

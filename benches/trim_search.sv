@@ -18,10 +18,10 @@ module trim_search #(
   localparam int BITS = 6;
   localparam int WORD = 8;
 
-  // rtl/sequencer.sv votes at the fourth word edge on the cal_word that adc_capture built
-  // from its taps at the rising edges 13 to 20 after the trial's edge. A tap holds the output
-  // captured 2.5 cycles (A) or 2 cycles (B) before it, half a cycle after its evaluation, so
-  // the votes are A's evaluations 10 to 17 and B's 10.5 to 17.5.
+  // The sequencer's bit order and majority of one word, read after the trim's settling: A's
+  // evaluations 10 to 17 and B's 10.5 to 17.5 after the trial's edge. The chip votes 16
+  // evaluations later, since its trims take a word to arrive, but here the trims move at the
+  // trial's edge and the transient is noiseless, so the later word decides the same.
   localparam int READ_A = 10;
   localparam int READ_B = 11;
 

@@ -58,20 +58,24 @@ BRIDGE_DELAY = 1e-12
 COSIM_DELAY = 3e-12
 
 # the sequencer's search, in clk_adc cycles as rtl/sequencer.sv and rtl/adc_capture.sv time
-# it: a trial of four words of eight decisions, voted on sub-ADC A's evaluations 10 to 17
-# after the trial's edge (read on the falling edges) and B's 10.5 to 17.5 (read on the
-# rising edges 11 to 18)
+# it: a trial of six words of eight decisions, voted on sub-ADC A's evaluations 26 to 33
+# after the trial's edge (read on the falling edges) and B's 26.5 to 33.5 (read on the
+# rising edges 27 to 34). The chip waits a word for the trims to arrive before their settling.
 VOTE_WORD = 8
 VOTE_MAJORITY = 5
+SEQUENCER_TRIAL_WORDS = 6
+SEQUENCER_TRIAL_CYCLES = SEQUENCER_TRIAL_WORDS * VOTE_WORD
+SEQUENCER_READ_A = 26
+# The bench drives the trims at the trial's edge and its transient is noiseless, so it reads
+# the settling and then the voted word, A's evaluations 10 to 17 and B's 10.5 to 17.5, and its
+# trial ends at the first rising edge after its last read (cycle 19), where the sequencer's
+# runs 48 cycles. Each step then starts from trim nodes that have settled 19 cycles in place
+# of 48, which is harsher, never gentler. Row comparator_trim_settle holds the error 9 cycles
+# after a 16-code step within 0.5 mV. The settle deck reads at most 0.018 mV there (ss_cold),
+# and at tt the error shrinks to 0.31 of itself each cycle, so a few nV are left after 19
+# cycles, and about 2 uV for a trim that only just meets the row
 READ_A = 10
 READ_B = 11
-SEQUENCER_TRIAL_CYCLES = 4 * VOTE_WORD
-# the bench's trial ends at the first rising edge after its last read (cycle 19) to shorten the
-# deck, where the sequencer's runs 32 cycles. Each step then starts from trim nodes that have
-# settled 19 cycles in place of 32, which is harsher, never gentler. Row comparator_trim_settle
-# holds the error 9 cycles after a 16-code step within 0.5 mV. The settle deck reads at most
-# 0.018 mV there (ss_cold), and at tt the error shrinks to 0.31 of itself each cycle, so a few nV
-# are left after 19 cycles, and about 2 uV for a trim that only just meets the row
 TRIAL_CYCLES = READ_B + VOTE_WORD
 # two evaluations of each sub-ADC ahead of the first trial's votes
 FIRST_CYCLE = 8
@@ -819,9 +823,9 @@ def decision_times(workdir, header, netlist, comparators, vdd, cm=0.12,
 # trim step settling
 
 # the trim bits move with the clock source edge that starts evaluation N, ahead of the
-# comparator's own clock edge. The sequencer's first voted decision is evaluation N + 10
-# (2.5 ns after the trial code's clk_word edge); the bench reads evaluation N + 9, which leaves
-# one period to the register's clock-to-output, the clock tree and the trim wiring
+# comparator's own clock edge. The sequencer's first voted decision is evaluation N + 26, a
+# word for the trims to arrive and their settling after it; the bench reads evaluation N + 9,
+# the settling alone
 SETTLE_WARMUP_CYCLES = 2
 SETTLE_EVALUATIONS = 9
 SETTLE_SWING = 0.15

@@ -215,7 +215,7 @@ def test_deck_lines_rejects_unknown_node():
 # through ngspice
 
 PERIOD = 250e-12
-CYCLES = 104
+CYCLES = 136
 VDD = 0.7
 MARKER = "cosim test complete"
 STATIC = ([f"trim_a{j}" for j in range(90)] + [f"trim_b{j}" for j in range(90)]
@@ -458,7 +458,7 @@ def test_replay_needs_room_for_reset_before_the_capture(tmp_path):
     with pytest.raises(ValueError, match="no room"):
         cosim.replay_release(folder / "captures.txt", a_capture(folder, 0), lead_cycles=4)
     lead, half, release = cosim.replay_release(folder / "captures.txt", a_capture(folder, 0))
-    assert (lead, half) == (32 * HALF_PS, HALF_PS) and 0 < release < lead
+    assert (lead, half) == (2 * cosim.LEAD_CYCLES * HALF_PS, HALF_PS) and 0 < release < lead
 
 
 def test_preset_line_known_values():
@@ -469,9 +469,13 @@ def test_preset_line_known_values():
     trim_b = int(fields[1], 16)
     assert [(trim_b >> (6 * i)) & 63 for i in range(15)] == codes["trims_b"]
     # quadrant 2, 13 cells on: both signs negative and cells 0 to 12 on phase b
-    assert [int(field, 16) for field in fields[2:]] == [3, 0, (1 << 13) - 1, 0xFFFFFFFF ^ ((1 << 13) - 1)]
+    assert [int(field, 16) for field in fields[2:6]] == [3, 0, (1 << 13) - 1, 0xFFFFFFFF ^ ((1 << 13) - 1)]
+    assert fields[6:] == [str(codes["cal_en"]), str(codes["clk_en_a"]), str(codes["clk_en_b"])]
     # quadrant 1: -i and +q, every cell on phase b
-    assert cosim.preset_line(settings(pi_code=32)).split()[2:] == ["1", "2", "ffffffff", "00000000"]
+    assert cosim.preset_line(settings(pi_code=32)).split()[2:6] == ["1", "2", "ffffffff", "00000000"]
+    assert cosim.preset_line(settings(cal_en=0, clk_en_a=1, clk_en_b=0)).split()[6:] == ["0", "1", "0"]
+    with pytest.raises(ValueError):
+        cosim.preset_line(settings(clk_en_a=2))
     with pytest.raises(ValueError):
         cosim.preset_line(settings(pi_code=128))
     with pytest.raises(ValueError):

@@ -441,7 +441,9 @@ def test_word_vote_needs_five_of_eight():
 
 def test_trim_search_instants():
     # clk_adc rises at 110 ps and every 250 ps; the first trial started 8 cycles before
-    assert (trim.TRIAL_CYCLES, trim.SEQUENCER_TRIAL_CYCLES) == (19, 32)
+    assert (trim.TRIAL_CYCLES, trim.SEQUENCER_TRIAL_CYCLES) == (19, 48)
+    # the sequencer's voted word starts a word and nine periods after the trims, and later
+    assert trim.SEQUENCER_READ_A == 26 >= 8 + 9 and trim.READ_A == 10 >= 9
     instants = trim.trim_search_instants()
     assert instants["a"][0][0] == pytest.approx(0.735e-9)
     assert instants["b"][0][0] == pytest.approx(0.860e-9)
@@ -476,14 +478,18 @@ def settled_search(offset, step, tau, first_read, trial_cycles):
     return code
 
 
+SEQUENCER_SHIFT = trim.SEQUENCER_READ_A - trim.READ_A
+
+
 def sequencer_stimulus(step=3000.0, tau=1900.0):
     """Offsets in microvolts of a0..a14 and b0..b14.
 
     Each bank holds an offset beyond the trim range (a4 never reads high, b5 always does)
     and, for the bench's trial, four whose code changes if the votes are taken one cycle
-    early, four if one cycle late and two if the trial is a cycle shorter or longer. Two more
-    end on another code under the sequencer's longer trial, and two are drawn at random.
-    All but those two per bank end on the same code under both trials.
+    early, four if one cycle late and two if the trial is a cycle shorter or longer. Two are
+    drawn among those that end on the same code under the sequencer's trial, whose votes come
+    16 evaluations later on settled nodes, and the last two end on another code there. The
+    timing groups can also end on another code under the sequencer's trial.
     """
     rng = np.random.default_rng(21)
     draws = [int(value) for value in rng.integers(-70000, 70000, 2000)]
@@ -492,16 +498,18 @@ def sequencer_stimulus(step=3000.0, tau=1900.0):
         def code(offset, shift=0.0, cycles=trim.TRIAL_CYCLES):
             return settled_search(offset, step, tau, first_read + shift, cycles)
 
-        groups = [(4, lambda value: code(value, -1) != code(value)),
-                  (4, lambda value: code(value, 1) != code(value)),
-                  (2, lambda value: code(value, cycles=trim.TRIAL_CYCLES - 1) != code(value)
+        same = [value for value in draws
+                if code(value, SEQUENCER_SHIFT, cycles=trim.SEQUENCER_TRIAL_CYCLES) == code(value)]
+        other = [value for value in draws if value not in same]
+        groups = [(4, draws, lambda value: code(value, -1) != code(value)),
+                  (4, draws, lambda value: code(value, 1) != code(value)),
+                  (2, draws, lambda value: code(value, cycles=trim.TRIAL_CYCLES - 1) != code(value)
                    or code(value, cycles=trim.TRIAL_CYCLES + 1) != code(value)),
-                  (2, lambda value: True)]
-        same = [value for value in draws if code(value, cycles=trim.SEQUENCER_TRIAL_CYCLES) == code(value)]
+                  (2, same, lambda value: True),
+                  (2, other, lambda value: True)]
         bank = []
-        for count, picked in groups:
-            bank += [value for value in same if value not in bank and picked(value)][:count]
-        bank += [value for value in draws if value not in same][:2]
+        for count, pool, picked in groups:
+            bank += [value for value in pool if value not in bank and picked(value)][:count]
         bank.insert(place, stuck)
         banks.append(bank)
         draws = draws[1000:]
@@ -536,27 +544,33 @@ def sequencer_run(tmp_path_factory):
 
 
 def test_bench_search_finds_the_sequencer_codes(sequencer_run):
-    # rx_core trims one comparator at a time through adc_capture in trials of 32 cycles, the
+    # rx_core trims one comparator at a time through adc_capture in trials of 48 cycles, the
     # bench's search trims all 30 at once in trials of 19. On trim nodes that lag by 1.9 ns
     # both must end on their own known answers, which differ only on two comparators a bank
     names = [row["name"] for row in trim.lane_comparators()]
     found = trim.read_trim_search(sequencer_run["log"], 30, 15)
     bench = dict(zip(names, found["codes"]))
     chip = sequencer_run["chip"]
-    assert sorted(name for name in names if bench[name] != chip[name]) == ["a13", "a14", "b13", "b14"]
+    differing = sorted(name for name in names if bench[name] != chip[name])
+    assert {"a13", "a14", "b13", "b14"} <= set(differing)
+    assert not {"a11", "a12", "b11", "b12", "a4", "b5"} & set(differing)
     assert [name for name, flag in zip(names, found["stuck"]) if flag] == ["a4", "b5"]
     assert sequencer_run["failed"] == ["a4", "b5"]
     assert bench["a4"] == chip["a4"] == 63 and bench["b5"] == chip["b5"] == 0
 
-    # the known answers, with votes on A's evaluations 10 to 17 and B's 10.5 to 17.5
+    # the known answers, with the bench's votes on A's evaluations 10 to 17 and B's 10.5 to
+    # 17.5, and the sequencer's 16 evaluations later
     offsets = sequencer_run["offsets"]
     assert min(offsets) < -60000 and max(offsets) > 60000 and len(set(offsets)) == 30
     reads = [10.0 if k < 15 else 10.5 for k in range(30)]
-    expected = {cycles: [settled_search(offset, sequencer_run["step"], sequencer_run["tau"], read, cycles)
-                         for offset, read in zip(offsets, reads)]
-                for cycles in (trim.TRIAL_CYCLES, trim.SEQUENCER_TRIAL_CYCLES)}
-    assert found["codes"] == expected[trim.TRIAL_CYCLES]
-    assert [chip[name] for name in names] == expected[trim.SEQUENCER_TRIAL_CYCLES]
+    expected = {(shift, cycles): [settled_search(offset, sequencer_run["step"], sequencer_run["tau"],
+                                                 read + shift, cycles)
+                                  for offset, read in zip(offsets, reads)]
+                for shift, cycles in ((0, trim.TRIAL_CYCLES), (SEQUENCER_SHIFT, trim.SEQUENCER_TRIAL_CYCLES))}
+    assert found["codes"] == expected[0, trim.TRIAL_CYCLES]
+    assert [chip[name] for name in names] == expected[SEQUENCER_SHIFT, trim.SEQUENCER_TRIAL_CYCLES]
+    assert differing == sorted(name for name, bench_code, chip_code in
+                               zip(names, *expected.values()) if bench_code != chip_code)
     assert len(set(found["codes"])) > 15
 
 

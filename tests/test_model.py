@@ -437,3 +437,22 @@ def test_bench_reports_a_run_that_fails_an_assertion(failing):
     assert "54.1881 us" in found["down"][f"assertions of {failing}"]
     assert found["bits"] == 0
     assert not {"bringup_us", "wake_us", "errors", "margin_mv"} & set(found)
+
+
+def test_clock_takes_a_new_code_on_the_edge_that_loads_it(built, tmp_path):
+    # as in the RTL alone (test_rtl's pi_load test), the interpolator registers take the code
+    # eight clk_adc periods after the register moves, and the clock times its next edge, B's
+    # half a period later, from the new code
+    params = clean_pulse_params()
+    path = model.write_params(tmp_path / "clean.params", params)
+    scenario = model.Scenario(stop=40e-9, noise=False, jitter=False, preload=manual_preload(40),
+                              writes=[(20e-9, regmap.PI_CODE, 77)], instants=True)
+    result = model.run(built, path, scenario, name="instants")
+    written = result.times("pi_code", 77)
+    loaded = result.times("pi_load", 77)
+    clocked = result.times("clock_code", 77)
+    assert len(written) == len(loaded) == len(clocked) == 1
+    period = 2 * params["ui"]
+    assert loaded[0] - written[0] == pytest.approx(8 * period, abs=0.5e-12)
+    assert clocked[0] == pytest.approx(loaded[0], abs=0.5e-12)
+

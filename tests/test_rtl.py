@@ -851,3 +851,28 @@ def test_cal_word_reads_comparator_k_in_manual_mode(tmp_path, k):
     assert values[regmap.SEQUENCE] & 0xF == 0
     fields = next(line.split() for line in lines if line.startswith("O "))
     assert int(fields[3]) == 1
+
+
+def pi_load_edges(tmp_path, code):
+    """clk_adc periods from the edge that writes PI_CODE to the edge at which the interpolator
+    outputs change, and whether a clk_word edge rises there."""
+    vvp = compile_bench(tmp_path, "pi_load_tb")
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+code={code}"], capture_output=True, text=True)
+    assert "pi load test complete" in run.stdout, run.stdout + run.stderr
+    rows = [line.split() for line in run.stdout.splitlines() if line[:2] in ("R ", "W ", "C ", "S ")]
+    rising = [int(row[1]) for row in rows if row[0] == "R"]
+    words = [int(row[1]) for row in rows if row[0] == "W"]
+    written = [int(row[1]) for row in rows if row[0] == "C" and int(row[2]) == code]
+    loaded = [int(row[1]) for row in rows if row[0] == "S"]
+    assert len(written) == 1 and len(loaded) == 1
+    edges = [moment for moment in rising if written[0] < moment <= loaded[0]]
+    return len(edges), loaded[0] in rising, loaded[0] in words
+
+
+@pytest.mark.parametrize("code", [77, 32, 96])
+def test_interpolator_code_loads_on_the_next_word_edge(tmp_path, code):
+    # pi_code moves on a clk_word edge, and every select and sign bit changes together on the
+    # clk_adc edge of the next clk_word edge, eight periods on; the first clk_adc edge that the
+    # new code times is the falling one after it, 8.5 periods after the write
+    periods, on_adc, on_word = pi_load_edges(tmp_path, code)
+    assert (periods, on_adc, on_word) == (8, True, True)

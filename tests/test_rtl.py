@@ -876,3 +876,28 @@ def test_interpolator_code_loads_on_the_next_word_edge(tmp_path, code):
     # new code times is the falling one after it, 8.5 periods after the write
     periods, on_adc, on_word = pi_load_edges(tmp_path, code)
     assert (periods, on_adc, on_word) == (8, True, True)
+
+
+def test_cdr_loop_latency_from_the_pins_to_the_interpolator(tmp_path):
+    # one sample moved in a twin of rx_core, at each of 16 places in a word: its evaluation at
+    # the therm pins, the clk_word edge that shows u_cdr's phase_up apart, and the clk_adc edge
+    # at which pi_sel and pi_sign part
+    vvp = compile_bench(tmp_path, "cdr_loop_tb")
+    rows = []
+    for sample in range(1500, 1532):
+        run = subprocess.run(["vvp", "-n", str(vvp), f"+sample={sample}"], capture_output=True, text=True)
+        assert "cdr loop test complete" in run.stdout, run.stdout + run.stderr
+        found = {line.split()[0]: [int(v) for v in line.split()[1:]] for line in run.stdout.splitlines()
+                 if line[:2] in ("V ", "L ")}
+        assert set(found) == {"V", "L"}, f"sample {sample} moved nothing"
+        evaluated, voted = found["V"]
+        assert found["L"][:2] == [evaluated, found["L"][1]] and found["L"][2] == 1
+        rows.append((evaluated, voted, found["L"][1]))
+    latency = [(parted - evaluated) / 2000 for evaluated, _, parted in rows]
+    print(f"CDR loop latency {min(latency):.3f} to {max(latency):.3f} words")
+    # the detector register and the code register lie between phase_up and the interpolator
+    assert all(parted - voted == 4000 for _, voted, parted in rows)
+    # two whole words of samples, each 1/16 word later than the one before within its word
+    assert len({round(16 * value) % 16 for value in latency}) == 16
+    assert max(latency) - min(latency) == pytest.approx(15 / 16)
+    assert max(latency) <= 8

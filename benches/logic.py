@@ -32,6 +32,8 @@ ADAPT_WORDS = 100_000
 TRIM_LIMIT_WORDS = 2500
 NEIGHBOUR_MV = 30.0
 TRIM_CODES = 2
+# 15 comparators of six trials each
+TRIAL_VOTES = 90
 PHASE_CODES = 4
 LATEST_STOP = 400e-6
 MANUAL_CODE = 40
@@ -142,6 +144,25 @@ def check_beyond_range(result, failures):
     for state in (2, 3, 4, 5):
         expect(failures, entered(result, state) is not None, f"bring-up stopped before the {STATE_NAMES[state]} step")
     expect(failures, registers["link_up"] == 1, "link_up is not set after the failed trim")
+
+
+def trial_waits(result, ui):
+    """Waits (s) from the last move of the trims at the pins to the first sample of each voted word,
+    and the least the chip needs: a word for the trims to arrive and nine clk_adc periods."""
+    return [event.value * 1e-12 for event in result.events if event.name == "trial_vote"], (8 + 9) * 2 * ui
+
+
+def check_trial_waits(ui):
+    def check(result, failures):
+        waits, needed = trial_waits(result, ui)
+        if len(waits) < TRIAL_VOTES:
+            failures.append(f"{len(waits)} voted trials were timed, not the {TRIAL_VOTES} of a clean trim")
+            return
+        least = min(waits)
+        print(f"trim wait: least {least * 1e9:.3f} ns over {len(waits)} votes, {needed * 1e9:.3f} ns needed")
+        expect(failures, least >= needed,
+               f"a voted word's first sample came {least * 1e9:.3f} ns after the trims moved, under {needed * 1e9:.3f} ns")
+    return check
 
 
 def trims_near(failures, label, found, reference, indices):
@@ -356,6 +377,7 @@ def main():
         "bringup_+100ppm": check_wakes,
         "bringup_-100ppm": check_wakes,
         "trim_beyond_range": check_beyond_range,
+        "trim_clean": check_trial_waits(params["ui"]),
         "adapt_+0ppm": check_phase_hold(params),
         "adapt_+100ppm": check_phase_hold(params),
         "adapt_-100ppm": check_phase_hold(params),

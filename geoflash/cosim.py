@@ -206,13 +206,13 @@ def build_replay(workdir):
 
 
 # clk_adc cycles that the replay runs ahead of the record, more than reset release needs
-LEAD_CYCLES = 48
+LEAD_CYCLES = 56
 # the first word that rx_core logs after reset takes its sample 0 from the A capture on the
-# falling clk_adc edge just before rising edge 41 after the release (the first is number 1):
+# falling clk_adc edge just before rising edge 49 after the release (the first is number 1):
 # two edges of the clk_adc synchroniser, eight of the release's wait, four to the first
-# clk_word edge and a word to the second, where the clk_word domain leaves reset, a word to
-# the run enable, then the capture path
-FIRST_WORD_RISING = 41
+# clk_word edge and a word to the second, where the clk_word domain leaves reset, two words
+# to the run enable, then the capture path
+FIRST_WORD_RISING = 49
 
 
 def _clock_lines(path):

@@ -72,13 +72,14 @@ module adc_capture (
     if (!adc_rst_n)     running <= 1'b0;
     else if (word_load) running <= run_next;
 
-  // sub-adc a settles while clk_adc is high and b while it is low, so each is
-  // taken on the opposite edge, in the middle of its latch's valid window
+  // Sub-adc a settles while clk_adc is high and b while it is low, so each is taken on the
+  // opposite edge, in the middle of its latch's valid window. early_a takes every sample and
+  // has no reset: raw_a reads it only while running, and then always from the falling edge
+  // just before, so the run enable's half-cycle path to it and a recovery check are avoided.
   logic [14:0] early_a;
 
-  always_ff @(negedge clk_adc or negedge adc_rst_n)
-    if (!adc_rst_n)   early_a <= '0;
-    else if (running) early_a <= therm_a;
+  always_ff @(negedge clk_adc)
+    early_a <= therm_a;
 
   // raw words, two stages, then the 1:8 demux. The count and the cal readback are formed
   // after hold, in the crossing to clk_word.

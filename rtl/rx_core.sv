@@ -43,12 +43,20 @@ module rx_core (
   assign adc_rst_n = adc_release[1];
   assign divide    = adc_release[RELEASE_CYCLES+1];
 
+  // word_ready follows the synchroniser a word later. The run enable takes it, not word_rst_n,
+  // so that it does not hang on the reset tree of the clk_word domain (a twin of the last
+  // flip-flop is merged with it in synthesis)
   logic [1:0] word_release;
-  logic       word_rst_n;
+  logic       word_rst_n, word_ready;
 
   always_ff @(posedge clk_word or negedge rst_n)
-    if (!rst_n) word_release <= '0;
-    else        word_release <= {word_release[0], 1'b1};
+    if (!rst_n) begin
+      word_release <= '0;
+      word_ready   <= 1'b0;
+    end else begin
+      word_release <= {word_release[0], 1'b1};
+      word_ready   <= word_release[1];
+    end
 
   assign word_rst_n = word_release[1];
 
@@ -62,7 +70,7 @@ module rx_core (
 
   assign idle_now = idle_sync[1];
   assign run      = !idle_now;
-  assign run_next = word_rst_n && !idle_sync[0];
+  assign run_next = word_ready && !idle_sync[0];
 
   // capture and demux
   logic [15:0][3:0] codes;

@@ -138,3 +138,25 @@ def test_manual_case_fails_on_swapped_banks_or_trims(swap_banks, even, odd, reas
     failures = []
     bench.check_manual(manual_results(*banks, even, odd), failures)
     assert len(failures) == 1 and reason in failures[0]
+
+
+def voted(waits_ps):
+    events = [model.Event(1e-6 + n * 1e-8, "trial_vote", wait) for n, wait in enumerate(waits_ps)]
+    return type("Result", (), {"events": events})()
+
+
+def test_trial_waits_known_answer():
+    # a word and nine periods: 2 ns and 2.25 ns at 8 GBd
+    waits, needed = bench.trial_waits(voted([6500] * 90), UI)
+    assert needed == pytest.approx(4.25e-9) and waits == [pytest.approx(6.5e-9)] * 90
+    failures = []
+    bench.check_trial_waits(UI)(voted([6500] * 89 + [4300]), failures)
+    assert failures == []
+
+
+@pytest.mark.parametrize("waits, reason", [([6500] * 89 + [4200], "under"), ([6500] * 89, "not the 90"),
+                                           ([], "not the 90")])
+def test_trial_waits_fail_on_a_short_wait_or_missing_votes(waits, reason):
+    failures = []
+    bench.check_trial_waits(UI)(voted(waits), failures)
+    assert len(failures) == 1 and reason in failures[0]

@@ -901,3 +901,42 @@ def test_cdr_loop_latency_from_the_pins_to_the_interpolator(tmp_path):
     assert len({round(16 * value) % 16 for value in latency}) == 16
     assert max(latency) - min(latency) == pytest.approx(15 / 16)
     assert max(latency) <= 8
+
+
+# the capture against its reference copy from before the count moved to the word clock
+
+CAPTURE_PAIR = [ROOT / "tests" / "cases" / name for name in
+                ("capture_pair_tb.sv", "capture_pair.sv", "adc_capture_reference.sv")]
+
+
+def capture_differences(tmp_path, capture, seed, words):
+    target = tmp_path / "capture_pair.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "capture_pair_tb", "-o", str(target),
+                            *[str(path) for path in CAPTURE_PAIR], str(capture)], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(target), f"+seed={seed}", f"+words={words}"],
+                         capture_output=True, text=True)
+    found = re.search(r"checked (\d+) valid (\d+) cal_changes (\d+) differences (\d+)", run.stdout)
+    assert found, run.stdout + run.stderr
+    checked, valid, changes, differences = (int(value) for value in found.groups())
+    # every clk_adc cycle is compared, most words are valid and cal_sel moves often
+    assert checked == 8 * words - 4 and valid > 0.8 * words and changes > 0.1 * words
+    return differences
+
+
+@pytest.mark.parametrize("seed", [1, 2])
+def test_capture_matches_its_reference_cycle_for_cycle(tmp_path, seed):
+    assert capture_differences(tmp_path, ROOT / "rtl" / "adc_capture.sv", seed, 20000) == 0
+
+
+@pytest.mark.parametrize("line, replacement", [
+    ("((j < 5) ? cal_sel_last : cal_sel)", "((j < 4) ? cal_sel_last : cal_sel)"),
+    ("      hold_load <= phase == 3'd6;", "      hold_load <= phase == 3'd5;"),
+    ("    else if (word_load) running <= run_next;", "    else if (word_load) running <= run;"),
+])
+def test_capture_comparison_catches_a_shifted_readback_or_load(tmp_path, line, replacement):
+    text = (ROOT / "rtl" / "adc_capture.sv").read_text()
+    assert line in text
+    broken = tmp_path / "adc_capture.sv"
+    broken.write_text(text.replace(line, replacement))
+    assert capture_differences(tmp_path, broken, 1, 2000) > 0

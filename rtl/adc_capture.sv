@@ -44,7 +44,8 @@ module adc_capture (
   endfunction
 
   // divider and its registered phase decodes. The divider stands still while divide is low,
-  // which holds every clk_adc register at its reset value while adc_rst_n spreads.
+  // which holds every clk_adc register at its reset value while adc_rst_n spreads. hold_load
+  // takes the run enable, which changes only at the word edge, so hold needs no other gate.
   logic [2:0] phase;
   logic       hold_load;
 
@@ -56,7 +57,7 @@ module adc_capture (
     end else begin
       if (divide) phase <= phase + 3'd1;
       word_load <= phase == 3'd2;
-      hold_load <= phase == 3'd6;
+      hold_load <= phase == 3'd6 && running;
     end
 
   // clk_word rises at the edge that ends phase 3, four edges after hold is loaded, so hold is
@@ -96,7 +97,6 @@ module adc_capture (
       late_b  <= '0;
       shift_a <= '0;
       shift_b <= '0;
-      hold    <= '0;
       loads   <= '0;
     end else if (!running) begin
       loads <= '0;
@@ -107,12 +107,16 @@ module adc_capture (
       late_b  <= raw_b;
       shift_a <= {late_a, shift_a[7:1]};
       shift_b <= {late_b, shift_b[7:1]};
-      if (hold_load) begin
-        for (int j = 0; j < 8; j++) begin
-          hold[2*j]   <= (j == 7) ? late_a : shift_a[j+1];
-          hold[2*j+1] <= (j == 7) ? late_b : shift_b[j+1];
-        end
-        if (loads != 2'd3) loads <= loads + 2'd1;
+      if (hold_load && loads != 2'd3) loads <= loads + 2'd1;
+    end
+
+  always_ff @(posedge clk_adc or negedge adc_rst_n)
+    if (!adc_rst_n) begin
+      hold <= '0;
+    end else if (hold_load) begin
+      for (int j = 0; j < 8; j++) begin
+        hold[2*j]   <= (j == 7) ? late_a : shift_a[j+1];
+        hold[2*j+1] <= (j == 7) ? late_b : shift_b[j+1];
       end
     end
 

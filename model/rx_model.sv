@@ -413,7 +413,17 @@ module rx_model;
     return count;
   endfunction
 
-  always @(trim_a or trim_b or cal_en or cal_sel) pins_moved = $realtime;
+  // the controls move only after a clk_word edge (and with the preload), so each edge is
+  // compared with the one before
+  logic [194:0] pins_before = '0;
+
+  always @(posedge clk_word) begin
+    real edge_time;
+    edge_time = $realtime;
+    #1;
+    if ({trim_a, trim_b, cal_en, cal_sel} !== pins_before) pins_moved = edge_time;
+    pins_before = {trim_a, trim_b, cal_en, cal_sel};
+  end
 
   always @(negedge clk_adc)
     if (dut.u_capture.running === 1'b1) begin

@@ -47,7 +47,7 @@ module adc_capture (
   // which holds every clk_adc register at its reset value while adc_rst_n spreads. hold_load
   // takes the run enable, which changes only at the word edge, so hold needs no other gate.
   logic [2:0] phase;
-  logic       hold_load;
+  logic       hold_load, running;
 
   always_ff @(posedge clk_adc or negedge adc_rst_n)
     if (!adc_rst_n) begin
@@ -67,8 +67,6 @@ module adc_capture (
   // run enable of the datapath. It is loaded on the edge that coincides with the rising
   // clk_word edge, from the level that run takes at that edge, so it changes with run and
   // the crossing from clk_word has a whole word.
-  logic running;
-
   always_ff @(posedge clk_adc or negedge adc_rst_n)
     if (!adc_rst_n)     running <= 1'b0;
     else if (word_load) running <= run_next;

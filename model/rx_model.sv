@@ -415,7 +415,7 @@ module rx_model;
 
   // the controls move only after a clk_word edge (and with the preload), so each edge is
   // compared with the one before
-  logic [194:0] pins_before = '0;
+  logic [195:0] pins_before = '0;
 
   always @(posedge clk_word) begin
     real edge_time;

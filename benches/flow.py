@@ -23,6 +23,7 @@ def main():
     try:
         violations = flow.route_violations(LOGS / "5_2_route.log")
         slacks = flow.corner_slacks(REPORTS)
+        electrical = flow.corner_violations(REPORTS)
         power = flow.total_power_mw(REPORTS / "power_typical.rpt")
         annotated = flow.activity_coverage(REPORTS / "power_typical.rpt")
     except flow.FlowError as error:
@@ -33,6 +34,9 @@ def main():
         setup, hold = slacks[corner]
         print(f"setup_slack_{corner}_ns = {setup:.4f}")
         print(f"hold_slack_{corner}_ns = {hold:.4f}")
+        slew, capacitance = electrical[corner]
+        print(f"max_slew_violations_{corner} = {slew}")
+        print(f"max_capacitance_violations_{corner} = {capacitance}")
     print(f"power_mw = {power:.4f}")
 
 

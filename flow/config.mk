@@ -31,8 +31,7 @@ export PLACE_DENSITY = 0.50
 export GPL_TIMING_DRIVEN = 0
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# timing repair after the tree, with the port budgets taken from it
+# timing repair after the tree, with the port budgets taken from it, and again after global routing
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 15
-export SKIP_INCREMENTAL_REPAIR = 1

@@ -26,6 +26,10 @@ if {$corner ne "typical"} {
     report_checks -path_delay min -group_path_count 1 -fields {slew cap fanout} -digits 2
     report_check_types -max_slew -max_capacitance -violators
     sta::redirect_file_end
+    set out [open $report a]
+    puts $out "max slew violations [sta::max_slew_violation_count]"
+    puts $out "max capacitance violations [sta::max_capacitance_violation_count]"
+    close $out
 } else {
     # activity: register outputs and inputs from the model run, the rest propagated by the timer
     source $::env(ACTIVITY_TCL)

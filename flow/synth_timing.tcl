@@ -4,14 +4,22 @@ set libraries [dict get {slow SLOW_LIB_FILES fast FAST_LIB_FILES} $corner]
 foreach library $::env($libraries) {
     read_liberty $library
 }
-read_db $::env(RESULTS_DIR)/1_synth.odb
-read_sdc $::env(RX_CORE_SDC)
-
-# port buffers and fanout, as the floorplan and placement steps would add them
-source $::env(PLATFORM_DIR)/setRC.tcl
-buffer_ports
-set_max_fanout 16 [current_design]
-repair_design -max_utilization 60
+if {[info exists ::env(TIMING_ODB)]} {
+    # a placed stage, with the tree built from cts on
+    read_db $::env(TIMING_ODB)
+    source $::env(PLATFORM_DIR)/setRC.tcl
+    set ::clock_tree_built [string match *4_cts* $::env(TIMING_ODB)]
+    read_sdc $::env(RX_CORE_SDC)
+    estimate_parasitics -placement
+} else {
+    # port buffers and fanout, as the floorplan and placement steps would add them
+    read_db $::env(RESULTS_DIR)/1_synth.odb
+    source $::env(PLATFORM_DIR)/setRC.tcl
+    read_sdc $::env(RX_CORE_SDC)
+    buffer_ports
+    set_max_fanout 16 [current_design]
+    repair_design -max_utilization 60
+}
 
 report_units
 report_worst_slack -max -digits 1

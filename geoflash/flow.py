@@ -95,6 +95,33 @@ def corner_slacks(folder):
     return slacks
 
 
+def electrical_violations(source):
+    """(max slew, max capacitance) violation counts of one corner's timing report."""
+    text = _text(source)
+    _complete(text, source)
+    counts = []
+    for check in ("slew", "capacitance"):
+        found = re.findall(rf"^max {check} violations (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise FlowError(f"{source} does not give its max {check} violations once")
+        if not found[0].isdigit():
+            raise FlowError(f"{source}: max {check} violations {found[0]!r} is not a count")
+        counts.append(int(found[0]))
+    return tuple(counts)
+
+
+def corner_violations(folder):
+    """{corner: (max slew, max capacitance)} from timing_slow.rpt and timing_fast.rpt in folder."""
+    violations = {}
+    for corner in CORNERS:
+        path = Path(folder) / f"timing_{corner}.rpt"
+        text = _text(path)
+        if report_corner(text, path) != corner:
+            raise FlowError(f"{path} is the report of corner {report_corner(text, path)}")
+        violations[corner] = electrical_violations(path)
+    return violations
+
+
 def route_violations(source):
     """Violations left by the detailed router: the count of its last iteration in the route log."""
     text = _text(source)

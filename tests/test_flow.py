@@ -103,6 +103,31 @@ def test_empty_report_fails(tmp_path):
         flow.corner_slacks(reports(tmp_path, fast=""))
 
 
+# electrical violations
+
+def test_corner_violations_known_answer(tmp_path):
+    assert flow.corner_violations(reports(tmp_path)) == {"slow": (2, 0), "fast": (0, 1)}
+
+
+def test_swapped_corner_files_fail_for_violations(tmp_path):
+    with pytest.raises(flow.FlowError, match="corner"):
+        flow.corner_violations(reports(tmp_path, slow=FAST, fast=SLOW))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("max slew violations 2\n", ""),
+    ("max capacitance violations 0\n", ""),
+    ("max slew violations 2", "max slew violations two"),
+    ("max capacitance violations 0", "max capacitance violations -1"),
+    ("max slew violations 2\n", "max slew violations 2\nmax slew violations 0\n"),
+    ("rx_core report complete", "rx_core report cut"),
+])
+def test_violation_counts_missing_or_garbled_fail(tmp_path, old, new):
+    assert old in SLOW
+    with pytest.raises(flow.FlowError):
+        flow.corner_violations(reports(tmp_path, slow=SLOW.replace(old, new)))
+
+
 # routing
 
 def test_route_violations_are_the_last_iteration(tmp_path):

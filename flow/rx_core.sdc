@@ -15,11 +15,24 @@ set_timing_derate -late 1.05
 # the clk_adc port, with the slowest output edge
 set therm_a [get_ports {therm_a[*]}]
 set therm_b [get_ports {therm_b[*]}]
-set_input_delay -clock clk_adc -max 67.7 $therm_a
+set_input_delay -clock clk_adc -max 67.8 $therm_a
 set_input_delay -clock clk_adc -min 25.2 $therm_a
-set_input_delay -clock clk_adc -clock_fall -max 64.7 $therm_b
-set_input_delay -clock clk_adc -clock_fall -min 23.4 $therm_b
+set_input_delay -clock clk_adc -clock_fall -max 64.8 $therm_b
+set_input_delay -clock clk_adc -clock_fall -min 23.3 $therm_b
 set_input_transition 22.6 [concat $therm_a $therm_b]
+
+# reset
+# rst_n is asynchronous to both clocks. It clears the two release chains at once, and each domain
+# takes the release through its own chain, so no path from the port is timed.
+set_false_path -from [get_ports rst_n]
+set_driving_cell -lib_cell BUFx4_ASAP7_75t_L -pin Y [get_ports rst_n]
+
+# The clk_adc registers leave reset from adc_release[1] over up to eight clk_adc edges. The divider,
+# the load decodes and the datapath enable stand still until adc_release[9] rises eight edges later,
+# so every register holds its reset value whichever of those edges releases it.
+set adc_release [get_cells {adc_release[1]*}]
+set_multicycle_path -setup 8 -from $adc_release
+set_multicycle_path -hold 7 -from $adc_release
 
 # clk_word is phase[2] of the divider. A generated clock on the divider's own output stops the clock
 # tree builder, so it is created on clk_word_driver, a buffer that the flow puts between the divider
@@ -33,20 +46,20 @@ if {[llength $word_driver]} {
     }
 
     # word crossings
-    # hold and loads in the capture are loaded on the clk_adc edge on which the divider wraps, four
-    # clk_adc periods before clk_word rises and four after the rise before, so the crossing into
-    # clk_word has 1 ns of setup and of hold
+    # The hold registers of the capture are loaded on the clk_adc edge on which the divider wraps,
+    # four clk_adc periods before clk_word rises and four after the rise before, so the crossing
+    # into clk_word, which forms the ones counts and the cal readback, has 1 ns of setup and of hold.
     set_multicycle_path -setup -start 4 -from [get_clocks clk_adc] -to [get_clocks clk_word]
     set_multicycle_path -hold -start 7 -from [get_clocks clk_adc] -to [get_clocks clk_word]
-    # cal_sel, the idle hold and the release of rst_n reach clk_adc registers as levels that are not
-    # used within the word in which they change, so they have the whole word
+    # The datapath enable and the interpolator registers take pi_code and run only on the clk_adc
+    # edge that coincides with the next rising clk_word edge, so the crossing has the whole word.
     set_multicycle_path -setup -end 8 -from [get_clocks clk_word] -to [get_clocks clk_adc]
     set_multicycle_path -hold -end 7 -from [get_clocks clk_word] -to [get_clocks clk_adc]
 
     # host ports
     # the host runs on the forwarded clk_word. Each side of a host path gets 40 % of the word, counted
     # from the mean clock arrival at the registers, and the rest is left to the wires between them.
-    set host_inputs [get_ports {rst_n idle reg_addr[*] reg_wdata[*] reg_we}]
+    set host_inputs [get_ports {idle reg_addr[*] reg_wdata[*] reg_we}]
     set host_outputs [get_ports {data[*] data_valid reg_rdata[*] link_up trim_fail timeout}]
     set word_reference [at_mean_arrival clk_word]
     set_input_delay {*}$word_reference -max 800 $host_inputs
@@ -56,15 +69,19 @@ if {[llength $word_driver]} {
     set_driving_cell -lib_cell BUFx4_ASAP7_75t_L -pin Y $host_inputs
 
     # analog controls
-    # the sequencer's first voted decision is ten clk_adc periods after the clk_word edge that applies a
-    # trial, and the comparator bench settles a trim step within nine, so the trims have one clk_adc
-    # period after the edge at the clk_adc port. The interpolator and enables are held to the same
-    # period, because the model applies a new code from the first clk_adc edge after clk_word.
-    set analog_outputs [get_ports {trim_a[*] trim_b[*] cal_en cal_sel[*] pi_sign[*] pi_signb[*] pi_sel[*] \
-        pi_selb[*] clk_en_a clk_en_b}]
-    set_output_delay -clock clk_word -max 1750 $analog_outputs
-    set_output_delay -clock clk_word -min 0 $analog_outputs
+    # The trims, cal_en, cal_sel and the clock enables are levels. The sequencer votes six words after
+    # it applies a trial, so each has the whole word from the mean clock arrival to reach its pin.
+    set levels [get_ports {trim_a[*] trim_b[*] cal_en cal_sel[*] clk_en_a clk_en_b}]
+    set_output_delay {*}$word_reference -max 0 $levels
+    set_output_delay {*}$word_reference -min 0 $levels
 
+    # The interpolator controls leave clk_adc registers that load a code on one edge, so every bit
+    # settles within the clk_adc period after that edge. A code step moves one cell, so a falling
+    # edge inside the settling sees the old or the new cell, never a mixed code.
+    set adc_reference [at_mean_arrival clk_adc]
+    set interpolator [get_ports {pi_sign[*] pi_signb[*] pi_sel[*] pi_selb[*]}]
+    set_output_delay {*}$adc_reference -max 0 $interpolator
+    set_output_delay {*}$adc_reference -min 0 $interpolator
 }
 
 # pin loads: a short route to the neighbouring block

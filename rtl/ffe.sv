@@ -32,32 +32,32 @@ module ffe (
       history  <= {history[0], codes_valid};
     end
 
-  function automatic logic signed [5:0] level(input logic [3:0] code);
-    return $signed({2'b00, code} << 1) - 6'sd15;
-  endfunction
-
-  // samples -3 .. 16 around the word being equalised
-  logic signed [5:0] x [-3:16];
-  logic [15:0][13:0] next_sums;
+  // each sum in its own module (ffe_sum below), so that the tests can prove it alone
+  // codes of samples -3 .. 16 around the word being equalised
+  logic [3:0] code [-3:16];
+  wire  [15:0][13:0] next_sums;
 
   for (genvar k = -3; k < 0; k++) begin : g_tail
-    assign x[k] = level(tail[k+3]);
+    assign code[k] = tail[k+3];
   end
 
   for (genvar k = 0; k < 16; k++) begin : g_word
-    assign x[k] = level(previous[k]);
+    assign code[k] = previous[k];
   end
 
-  assign x[16] = level(codes[0]);
+  assign code[16] = codes[0];
 
   for (genvar k = 0; k < 16; k++) begin : g_sum
-    wire [3:0][6:0] taps = (k % 2 == 1) ? taps_b : taps_a;
+    wire [13:0] total;
 
-    assign next_sums[k] = 14'($signed(x[k]) * 14'sd64
-                            + $signed(taps[0]) * x[k+1]
-                            + $signed(taps[1]) * x[k-1]
-                            + $signed(taps[2]) * x[k-2]
-                            + $signed(taps[3]) * x[k-3]);
+    ffe_sum u_sum (
+      .taps   ((k % 2 == 1) ? taps_b : taps_a),
+      .main   (code[k]),
+      .around ({code[k-3], code[k-2], code[k-1], code[k+1]}),
+      .sum    (total)
+    );
+
+    assign next_sums[k] = total;
   end
 
   always_ff @(posedge clk_word or negedge rst_n)
@@ -72,5 +72,91 @@ module ffe (
       sums_codes <= previous;
       sums_valid <= codes_valid && (&history);
     end
+
+endmodule
+
+module ffe_sum (
+  input  logic [3:0][6:0] taps,
+  input  logic [3:0]      main,
+  input  logic [3:0][3:0] around,
+  output logic [13:0]     sum
+);
+
+  // 64 x[k] + taps[0] x[k+1] + taps[1] x[k-1] + taps[2] x[k-2] + taps[3] x[k-3], the main code
+  // for x[k] and around[0] to [3] for x[k+1], x[k-1], x[k-2], x[k-3], with x = 2 code - 15,
+  // exact in 14 bits (at most 4800 either way). Written as one expression it became
+  // multipliers and ripple adders about 25 full adders deep. Here x is read as four digits of
+  // +-1, x = sum over j of (code[j] ? 1 : -1) 2^j, so a weight times x is four rows, the weight or its complement shifted by j, plus the complements' +1 and the
+  // sign extension as a constant. Each product's five rows are reduced to two by full adders
+  // (carry save), the products are taken two by two and then all four together, four rows to
+  // two each time, and one parallel-prefix adder gives the sum.
+
+  // three rows to two: the bitwise sums and the carries one bit up
+  function automatic logic [27:0] full_add(input logic [13:0] x, input logic [13:0] y,
+                                           input logic [13:0] z);
+    return {14'(((x & y) | (x & z) | (y & z)) << 1), x ^ y ^ z};
+  endfunction
+
+  // weight times x (7-bit signed weight, x from a 4-bit code) as two rows, plus 128 main - 960
+  // when with_main (64 x of the main sample). Rows lie side by side, row r in bits 14r up.
+  function automatic logic [27:0] product(input logic [6:0] weight, input logic [3:0] code,
+                                          input logic [3:0] main, input logic with_main);
+    logic [69:0] r;
+    logic [27:0] two;
+    r = '0;
+    // row j: digit j times the weight from bit j, its sign bit inverted; -2^(6+j) goes to
+    // the constant
+    for (int j = 0; j < 4; j++) begin
+      for (int i = 0; i < 6; i++)
+        r[14*j + j + i] = weight[i] ~^ code[j];
+      r[14*j + j + 6] = weight[6] ^ code[j];
+    end
+    // the +1 of the complemented digits 0 to 2 in the free low bits of row 3, digit 3's in
+    // the constant row, whose bit 3 is clear: -(64 + 128 + 256 + 512) = -960, and -1920 with
+    // the main term, whose code sits in the free bits 7 to 10 of row 0
+    for (int j = 0; j < 3; j++)
+      r[14*3 + j] = !code[j];
+    r[14*4 +: 14] = with_main ? 14'(-1920) : 14'(-960);
+    r[14*4 + 3] = !code[3];
+    if (with_main)
+      r[10:7] = main;
+    two = full_add(r[0 +: 14], r[14 +: 14], r[28 +: 14]);
+    two = full_add(two[13:0], two[27:14], r[42 +: 14]);
+    return full_add(two[13:0], two[27:14], r[56 +: 14]);
+  endfunction
+
+  // four rows to two
+  function automatic logic [27:0] compress(input logic [27:0] x, input logic [27:0] y);
+    logic [27:0] two;
+    two = full_add(x[13:0], x[27:14], y[13:0]);
+    return full_add(two[13:0], two[27:14], y[27:14]);
+  endfunction
+
+  // Kogge-Stone: generate and propagate over spans of 1, 2, 4 and 8 bits
+  function automatic logic [13:0] add(input logic [27:0] two);
+    logic [13:0] g, p, span_g, span_p, next_g, next_p;
+    g = two[13:0] & two[27:14];
+    p = two[13:0] ^ two[27:14];
+    span_g = g;
+    span_p = p;
+    for (int d = 1; d < 14; d *= 2) begin
+      next_g = span_g;
+      next_p = span_p;
+      for (int i = d; i < 14; i++) begin
+        next_g[i] = span_g[i] | (span_p[i] & span_g[i-d]);
+        next_p[i] = span_p[i] & span_p[i-d];
+      end
+      span_g = next_g;
+      span_p = next_p;
+    end
+    return p ^ {span_g[12:0], 1'b0};
+  endfunction
+
+  wire [27:0] pre   = product(taps[0], around[0], main, 1'b1);
+  wire [27:0] post1 = product(taps[1], around[1], main, 1'b0);
+  wire [27:0] post2 = product(taps[2], around[2], main, 1'b0);
+  wire [27:0] post3 = product(taps[3], around[3], main, 1'b0);
+
+  assign sum = add(compress(compress(pre, post1), compress(post2, post3)));
 
 endmodule

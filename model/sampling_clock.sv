@@ -70,10 +70,9 @@ module sampling_clock (
         instant_a = edge_time + (jitter_on ? jitter * gauss(2) : 0.0);
         strobe_a++;
 
-        // rx_core loads a new code on this edge, and B's edge is the first that it times, so
-        // the code is read a femtosecond after the edge, once the registers have taken it
-        #0.001;
-
+        // rx_core loads a new code on this edge. It is read here before the registers take it,
+        // so B's edge keeps the old code and the next period is the first that the new one times,
+        // which leaves the interpolator half a period to settle after the load
         // the tables may put B's aperture a period away from A's (at ff_cold B leads A at code
         // 0), so B is taken as the first of its instants after this A edge
         follow();

@@ -441,8 +441,8 @@ def test_bench_reports_a_run_that_fails_an_assertion(failing):
 
 def test_clock_takes_a_new_code_on_the_edge_that_loads_it(built, tmp_path):
     # as in the RTL alone (test_rtl's pi_load test), the interpolator registers take the code
-    # eight clk_adc periods after the register moves, and the clock times its next edge, B's
-    # half a period later, from the new code
+    # eight clk_adc periods after the register moves. The clock reads it at B's edge, half a
+    # period after the load, and times the next period from it
     params = clean_pulse_params()
     path = model.write_params(tmp_path / "clean.params", params)
     scenario = model.Scenario(stop=40e-9, noise=False, jitter=False, preload=manual_preload(40),
@@ -454,5 +454,5 @@ def test_clock_takes_a_new_code_on_the_edge_that_loads_it(built, tmp_path):
     assert len(written) == len(loaded) == len(clocked) == 1
     period = 2 * params["ui"]
     assert loaded[0] - written[0] == pytest.approx(8 * period, abs=0.5e-12)
-    assert clocked[0] == pytest.approx(loaded[0], abs=0.5e-12)
+    assert clocked[0] - loaded[0] == pytest.approx(period / 2, abs=2e-12)
 

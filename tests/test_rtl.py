@@ -872,8 +872,8 @@ def pi_load_edges(tmp_path, code):
 @pytest.mark.parametrize("code", [77, 32, 96])
 def test_interpolator_code_loads_on_the_next_word_edge(tmp_path, code):
     # pi_code moves on a clk_word edge, and every select and sign bit changes together on the
-    # clk_adc edge of the next clk_word edge, eight periods on; the first clk_adc edge that the
-    # new code times is the falling one after it, 8.5 periods after the write
+    # clk_adc edge of the next clk_word edge, eight periods on. The model reads the new code at
+    # the falling edge after that one and times the next period from it (test_model)
     periods, on_adc, on_word = pi_load_edges(tmp_path, code)
     assert (periods, on_adc, on_word) == (8, True, True)
 

@@ -86,3 +86,7 @@ if {[llength $word_driver]} {
 
 # pin loads: a short route to the neighbouring block
 set_load 4 [all_outputs]
+
+# The repair steps buffer to 200 ps, below the cells' 320 ps limit, because the routed word reset
+# net came out up to 85 ps slower than the placement's estimate of it.
+set_max_transition 200 [current_design]

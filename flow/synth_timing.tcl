@@ -8,7 +8,7 @@ if {[info exists ::env(TIMING_ODB)]} {
     # a placed stage, with the tree built from cts on
     read_db $::env(TIMING_ODB)
     source $::env(PLATFORM_DIR)/setRC.tcl
-    set ::clock_tree_built [string match *4_cts* $::env(TIMING_ODB)]
+    set ::clock_tree_built [regexp {/[4-6]_[^/]*\.odb$} $::env(TIMING_ODB)]
     read_sdc $::env(RX_CORE_SDC)
     estimate_parasitics -placement
 } else {

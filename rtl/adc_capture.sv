@@ -87,26 +87,22 @@ module adc_capture (
   logic [15:0][14:0] hold;
   logic [1:0]        loads;
 
+  // The raw words shift on every edge, with neither reset nor enable, so no run enable or reset
+  // fans out to them within a clk_adc period. Only hold and the load count wait for running,
+  // and no valid word is built from samples taken before the second load after a hold.
+  always_ff @(posedge clk_adc) begin
+    raw_a   <= early_a;
+    raw_b   <= therm_b;
+    late_a  <= raw_a;
+    late_b  <= raw_b;
+    shift_a <= {late_a, shift_a[7:1]};
+    shift_b <= {late_b, shift_b[7:1]};
+  end
+
   always_ff @(posedge clk_adc or negedge adc_rst_n)
-    if (!adc_rst_n) begin
-      raw_a   <= '0;
-      raw_b   <= '0;
-      late_a  <= '0;
-      late_b  <= '0;
-      shift_a <= '0;
-      shift_b <= '0;
-      loads   <= '0;
-    end else if (!running) begin
-      loads <= '0;
-    end else begin
-      raw_a   <= early_a;
-      raw_b   <= therm_b;
-      late_a  <= raw_a;
-      late_b  <= raw_b;
-      shift_a <= {late_a, shift_a[7:1]};
-      shift_b <= {late_b, shift_b[7:1]};
-      if (hold_load && loads != 2'd3) loads <= loads + 2'd1;
-    end
+    if (!adc_rst_n)                        loads <= '0;
+    else if (!running)                     loads <= '0;
+    else if (hold_load && loads != 2'd3)   loads <= loads + 2'd1;
 
   always_ff @(posedge clk_adc or negedge adc_rst_n)
     if (!adc_rst_n) begin

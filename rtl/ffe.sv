@@ -48,10 +48,11 @@ module ffe (
   assign code[16] = codes[0];
 
   for (genvar k = 0; k < 16; k++) begin : g_sum
-    wire [13:0] total;
+    wire [3:0][6:0] taps = (k % 2 == 1) ? taps_b : taps_a;
+    wire [13:0]     total;
 
     ffe_sum u_sum (
-      .taps   ((k % 2 == 1) ? taps_b : taps_a),
+      .taps   (taps),
       .main   (code[k]),
       .around ({code[k-3], code[k-2], code[k-1], code[k+1]}),
       .sum    (total)
@@ -86,10 +87,11 @@ module ffe_sum (
   // for x[k] and around[0] to [3] for x[k+1], x[k-1], x[k-2], x[k-3], with x = 2 code - 15,
   // exact in 14 bits (at most 4800 either way). Written as one expression it became
   // multipliers and ripple adders about 25 full adders deep. Here x is read as four digits of
-  // +-1, x = sum over j of (code[j] ? 1 : -1) 2^j, so a weight times x is four rows, the weight or its complement shifted by j, plus the complements' +1 and the
-  // sign extension as a constant. Each product's five rows are reduced to two by full adders
-  // (carry save), the products are taken two by two and then all four together, four rows to
-  // two each time, and one parallel-prefix adder gives the sum.
+  // +-1, x = sum over j of (code[j] ? 1 : -1) 2^j, so a weight times x is four rows, the
+  // weight or its complement shifted by j, plus the complements' +1 and the sign extension as
+  // a constant. Each product's five rows are reduced to two by full adders (carry save), the
+  // products are taken two by two and then all four together, four rows to two each time, and
+  // a parallel-prefix adder gives the sum: seven full adders and four prefix levels deep.
 
   // three rows to two: the bitwise sums and the carries one bit up
   function automatic logic [27:0] full_add(input logic [13:0] x, input logic [13:0] y,
@@ -132,31 +134,37 @@ module ffe_sum (
     return full_add(two[13:0], two[27:14], y[27:14]);
   endfunction
 
-  // Kogge-Stone: generate and propagate over spans of 1, 2, 4 and 8 bits
-  function automatic logic [13:0] add(input logic [27:0] two);
-    logic [13:0] g, p, span_g, span_p, next_g, next_p;
-    g = two[13:0] & two[27:14];
-    p = two[13:0] ^ two[27:14];
-    span_g = g;
-    span_p = p;
-    for (int d = 1; d < 14; d *= 2) begin
-      next_g = span_g;
-      next_p = span_p;
-      for (int i = d; i < 14; i++) begin
-        next_g[i] = span_g[i] | (span_p[i] & span_g[i-d]);
-        next_p[i] = span_p[i] & span_p[i-d];
-      end
-      span_g = next_g;
-      span_p = next_p;
-    end
-    return p ^ {span_g[12:0], 1'b0};
-  endfunction
-
   wire [27:0] pre   = product(taps[0], around[0], main, 1'b1);
   wire [27:0] post1 = product(taps[1], around[1], main, 1'b0);
   wire [27:0] post2 = product(taps[2], around[2], main, 1'b0);
   wire [27:0] post3 = product(taps[3], around[3], main, 1'b0);
 
-  assign sum = add(compress(compress(pre, post1), compress(post2, post3)));
+  wire [27:0] two = compress(compress(pre, post1), compress(post2, post3));
+
+  // Kogge-Stone adder: generate and propagate over spans of 1, 2, 4 and 8 bits. The spans are
+  // kept as wires, since the area pass of ABC in the generic synthesis otherwise folds the
+  // prefix network back into a ripple of full adders.
+  (* keep *) logic [13:0] span_g [5];
+  (* keep *) logic [13:0] span_p [4];
+
+  assign span_g[0] = two[13:0] & two[27:14];
+  assign span_p[0] = two[13:0] ^ two[27:14];
+
+  for (genvar l = 0; l < 4; l++) begin : g_span
+    for (genvar i = 0; i < 14; i++) begin : g_bit
+      if (i < (1 << l)) begin : g_done
+        assign span_g[l+1][i] = span_g[l][i];
+      end else begin : g_join
+        assign span_g[l+1][i] = span_g[l][i] | (span_p[l][i] & span_g[l][i - (1 << l)]);
+      end
+      if (l < 3 && i < (1 << l)) begin : g_done_p
+        assign span_p[l+1][i] = span_p[l][i];
+      end else if (l < 3) begin : g_join_p
+        assign span_p[l+1][i] = span_p[l][i] & span_p[l][i - (1 << l)];
+      end
+    end
+  end
+
+  assign sum = span_p[0] ^ {span_g[4][12:0], 1'b0};
 
 endmodule

@@ -74,7 +74,9 @@ module capture_pair (
     .cal_word_b  (word_b)
   );
 
-  assign same = clk_word == clk_word_reference && codes == codes_reference && valid == valid_reference
-                && word_a == word_a_reference && word_b == word_b_reference;
+  // the raw words shift through a hold, so a word that is not valid may differ
+  assign same = clk_word == clk_word_reference && valid == valid_reference
+                && (!valid_reference || (codes == codes_reference && word_a == word_a_reference
+                                         && word_b == word_b_reference));
 
 endmodule

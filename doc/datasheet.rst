@@ -224,8 +224,10 @@ bits on average (5.7 uA at most) and 8.2 uA from vdd, 8.3 uW a comparator at tt,
 comparators spend 0.25 mW on it, 31 fJ a bit at 8 Gb/s. These currents are calculated from the
 resistors, not simulated.
 
-The sequencer's first voted decision in a trial is sub-ADC A's evaluation 10 clk_adc periods
-(2.5 ns) after the clk_word edge that applies the trial code. The bench steps the trim bits of
+The sequencer's first voted decision in a trial is taken 26 clk_adc periods (6.5 ns) after the
+clk_word edge that applies the trial code, so the trims have a whole word to arrive and nine
+periods to settle. The comparator bench keeps a trial of 19 evaluations with the sequencer's bit
+order and votes, since its noiseless transient decides the same. The bench steps the trim bits of
 every comparator by 16 codes, up or down from a spread of start codes, at an evaluation edge and
 reads the replica gates at the ninth evaluation after it, against a copy that holds the final code.
 

@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through it and reported faults they could show. Each was fixed in the plan. A second
 reading of the plan against the specification added cases S1 to S5, which were checked here by the
 shortest run that shows them. A review of the first lane and of the plan's changes added R10 to R16,
-and a review of the trained lane and of the plan's simulation budget added R17 to R23. The table
+a review of the trained lane and of the plan's simulation budget added R17 to R23, and a review of
+the routed logic added R24 to R36, of which R27 to R31 stand with the flow's place in CI and its
+power. The table
 gives each case, its severity, the fix, and the test or run that covers it. A part that is not
 built yet is said to be so, and its row stands in ``signoff/pending``.
 
@@ -269,6 +271,82 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        ``tests/test_trim_settle.py``), 0.034 mV at most over the corners in the CI run of
        f97a9ff. ``geoflash.lane.trim_conditions`` writes the initial conditions from the ladder,
        and the lane rows are met at every corner there with decks of 35.8 to 36.0 ns.
+   * - R24
+     - The ones count of each thermometer word is a tree five full adders deep between two clk_adc
+       registers, about 420 ps at the slow corner on RVT cells against a 250 ps period.
+     - flow setup rows at slow and fast
+     - The clk_adc domain holds registers only. The raw words go through the demux, the count and
+       the cal readback are formed in the 1 ns crossing to clk_word, and the logic maps to the LVT
+       cells.
+     - ``tests/test_rtl.py`` runs the capture beside a reference copy of the module it replaced,
+       two seeds of 20 000 words with idle and cal_sel changes, and shows that the comparison
+       catches three planted slips. Routed runs in :doc:`flow`. A formal proof of the two captures
+       did not close (pdr gave no answer in 25 minutes, induction at depth 80 failed its step).
+   * - R25
+     - The trims, cal controls, interpolator controls and clock enables were held to 250 ps after
+       a clk_adc edge that clk_word reaches 0.63 ns late, and the interpolator's sign and select
+       bits could straddle a clock edge.
+     - flow setup rows; a clock glitch at a quadrant crossing
+     - Trims, cal_en, cal_sel and the clock enables are levels with a whole word, and the
+       sequencer votes six words after a trial. pi_sign, pi_signb, pi_sel and pi_selb are clk_adc
+       registers loaded on the edge of the next rising clk_word edge, held to settle within the
+       clk_adc period after it.
+     - ``tests/test_rtl.py`` shows the code loading eight clk_adc periods after the register
+       moves, on a clk_word edge, and ``tests/test_model.py`` that the model reads it at that
+       load. Bench ``logic`` times every voted trial in the model (least wait 6.50 ns over 90
+       votes against 4.25 ns needed).
+   * - R26
+     - rst_n reached the clk_adc registers through a buffer chain of about 1.1 ns at the slow
+       corner and missed recovery by 0.42 ns.
+     - flow rows; an undefined first cycle of the divider
+     - rst_n is released through two flip-flops of each domain. The clk_adc registers leave reset
+       over up to eight edges while the divider stands still, and a multicycle of eight beside
+       that exception times the release.
+     - The reset test in Icarus (``tests/test_rtl.py``), which fails on any unknown output, and the
+       flow's recovery checks in :doc:`flow`.
+   * - R32
+     - A trial given a whole word for its trims and then their settling must vote 5 to 7 words
+       after its edge, not 4, and a comparator bench that copied that wait would cost 88 to 123 CPU
+       minutes.
+     - comparator bench cost; the sequencer's timing
+     - The sequencer votes on the sixth word (the first voted sample 26 clk_adc periods after the
+       trial's edge against 17 needed), 1.11 us for the whole trim. The comparator bench keeps its
+       19-cycle trial with the sequencer's bit order and votes.
+     - ``tests/test_trim.py`` runs the sequencer and the bench's search on the same offsets; bench
+       ``logic`` times the chip's wait.
+   * - R33
+     - With a synchronised clk_word reset, the register file's reset runs again after the
+       co-simulation's preload, and the interpolator registers hold code 0.
+     - binding PRBS and margin rows on transistors
+     - The preload is written when the clk_word reset is released, and the co-simulation wrapper
+       holds the preloaded trims, cal and clock enables and interpolator code on the analog pins
+       until the first clk_word edge after it. The replay runs 56 clk_adc periods ahead.
+     - The lane at every corner in the CI run, and the replay test of ``tests/test_cosim.py``.
+   * - R34
+     - A clk_word stage for the ones count and an interpolator load after pi_sel would make the CDR
+       loop 8.2 to 9.7 words.
+     - CDR loop latency
+     - The count is formed in the existing crossing and the interpolator registers load straight
+       from pi_code.
+     - ``tests/test_rtl.py`` measures the loop at every place in a word: 6.81 to 7.75 words from the
+       sample at the therm pins to the interpolator outputs, within 8. The plan's 6.3 to 7.1 was
+       low, since the same spans were measured before the change.
+   * - R35
+     - Mapped to LVT, the constraints' driving cell BUFx4_ASAP7_75t_R does not exist, and the
+       platform's behavioural cell models exist only for RVT.
+     - host-port constraints; DSP power
+     - The flow sets ASAP7_USE_VT to LVT, and every cell that the constraints or scripts name is an
+       _L cell. The gate-level activity run is not built yet.
+     - Every routed run in :doc:`flow` maps to _L cells only.
+   * - R36
+     - The worst routed path was the FFE's five-term sum, ripple adders about 25 full adders deep,
+       2.9 ns against a 2 ns word.
+     - flow setup rows; a wrong record
+     - The FFE's sum is a carry-save tree of full adders with one Kogge-Stone adder.
+     - ``tests/test_rtl.py`` checks the equalised levels of both banks against the Python
+       reference on random codes, and bench ``logic`` adapts every tap on the model. No formal
+       proof of the new sum against the old expression is in the tests yet. The routed runs in
+       :doc:`flow` give the path that bounds each clock group.
    * - S1
      - A stuck-at-zero receiver makes the self-synchronising PRBS7 checker predict zeros and count
        no errors.

@@ -737,3 +737,65 @@ DFE decision chain through 16 adders
    Fix: the chain selects between the two sign bits, and the sums are selected beside it for the
    data levels; proven equal to the old module by Yosys's equivalence passes. The floorplan report
    no longer lists the DFE among the failing paths.
+
+Ones count in the clk_adc domain
+   Symptom: the routed rx_core missed setup by 0.56 ns at the slow corner on the capture's ones
+   count, and by 0.73 ns before the count became a tree.
+   Cause: the count of 15 comparator outputs, five full adders deep, sat between two clk_adc
+   registers, about 420 ps at the slow corner on RVT cells against a 250 ps period.
+   Fix: the raw thermometer words go through the demux, and the count and the cal readback are
+   formed in the crossing from the hold registers to the clk_word registers, which has 1 ns.
+
+Run enable with the word reset's fanout
+   Symptom: the first timing estimate of the new capture put 2.4 ns on the run enable's path
+   (-1108 ps).
+   Cause: the run enable was taken from the last flip-flop of the clk_word release, and synthesis
+   merged a twin of it with that flip-flop, so the enable sat behind the unbuffered reset net of
+   every clk_word register.
+   Fix: the enable takes word_ready, a register one word behind the release, so the replay's
+   first word moved by eight clk_adc edges (LEAD_CYCLES and FIRST_WORD_RISING).
+
+Run enable into the falling-edge capture
+   Symptom: the run enable reached early_a, which is clocked on the falling edge, in half a
+   period, and the estimate missed it by 154 ps.
+   Cause: early_a was gated by the enable, although raw_a reads it only while the datapath runs
+   and always from the falling edge just before.
+   Fix: early_a takes every sample, with neither enable nor reset.
+
+Run enable into every raw word
+   Symptom: the first routed run of the new capture missed setup by 28.6 ps at the slow corner,
+   from the run enable to the shift registers of the demux, and 533 clk_adc endpoints were within
+   20 ps of failing after global routing.
+   Cause: the enable gated about 270 raw, late and shift registers within one clk_adc period,
+   through a buffer tree behind a multiplexer at each register.
+   Fix: the raw words shift on every edge with neither reset nor enable, and only hold and the
+   load count wait for the enable. A word that is not valid can now differ from the one before,
+   so the comparison with the reference capture holds the valid words and their cal readback.
+
+Word reset net over the slew limit
+   Symptom: the same routed run left 79 pins at the slow corner and 192 at the fast corner over
+   the 320 ps slew limit, every one on the clk_word reset net, by up to 85 ps.
+   Cause: the repair steps buffered the net to the limit on the placement's estimate of its
+   wires, and the routed wires came out slower.
+   Fix: the constraints set a 200 ps transition target for the repair steps.
+
+Trim wait check blind in Verilator
+   Symptom: the model's new check of the trims' wait first reported waits of 46 ns and then
+   -3.5 ns.
+   Cause: Verilator did not re-run an ``always @(...)`` block that reads none of its own
+   signals, and the copy of the 196 control bits was declared one bit short.
+   Fix: the change is found at each clk_word edge against a copy of all 196 bits.
+
+New interpolator code at B's edge
+   Symptom: letting the model time sub-ADC B's edge after a load from the new code made the logic
+   bench's phase hold at +100 ppm read 4.1 codes against its limit of 4 (3.78 before).
+   Cause: the code instant moved half a period earlier than the model had taken it.
+   Fix: the model reads the new code at B's edge and times the next period from it, as before,
+   and a test states that half-period step beside the RTL's load edge.
+
+Latency test on samples that never became valid
+   Symptom: with the longer release, the latency test paired marked samples with words and read
+   9.4 words.
+   Cause: it marked samples captured before the first load of hold, which never reach a valid
+   word.
+   Fix: it marks only samples captured after the first load.

@@ -29,20 +29,58 @@ reads wrong at tap k moves the count whatever comparator k decides.
 consecutive samples, the oldest in bit 0. Even bits come from sub-ADC A and odd
 bits from sub-ADC B.
 
-``data_valid`` is asserted at the seventh rising edge of ``clk_word`` after
-``rst_n`` is released, when every stage holds samples taken after reset. After
-idle it returns six words after the synchronised ``idle`` falls. The
-checker and the co-simulation log ignore words without it.
+``rst_n`` is asserted asynchronously and released through two flip-flops in each
+clock domain (``adc_release`` on ``clk_adc``, ``word_release`` on ``clk_word``).
+The divider starts eight ``clk_adc`` edges after the ``clk_adc`` release, and the
+datapath runs from the first word edge after ``word_ready``, one word behind the
+``clk_word`` release. ``data_valid`` is asserted when every stage holds samples
+taken after that. After idle it returns six words after the synchronised
+``idle`` falls. The checker and the co-simulation log ignore words without it.
 
 Timing exceptions
 ~~~~~~~~~~~~~~~~~
 
-The A capture register feeds a register on the rising edge, a half-cycle path of
-125 ps. The demux loads its word register on the ``clk_adc`` edge on which the
-divider wraps, and ``clk_word`` rises four ``clk_adc`` cycles later, so the
-crossing into ``clk_word`` has 1 ns of setup and of hold. ``cal_sel`` and the
-idle hold cross from ``clk_word`` into ``clk_adc`` registers as static levels,
-and a change is never used within the word in which it happens.
+The ``clk_adc`` domain holds registers, the divider and its registered phase
+decodes, and one multiplexer or gate ahead of a register at most. The raw
+thermometer words shift through the demux on every edge, and only the hold
+registers and their load count wait for the run enable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Path
+     - Constraint
+     - Reason
+   * - A capture (falling edge) to the rising-edge raw register
+     - half a period, 125 ps
+     - sub-ADC A is taken in the middle of its latch's valid window
+   * - hold registers to the ``clk_word`` registers
+     - four ``clk_adc`` periods of setup and of hold (1 ns)
+     - hold is loaded on the edge on which the divider wraps, four edges before
+       ``clk_word`` rises; the ones counts and the cal readback are formed here
+   * - ``clk_word`` registers to the run enable and the interpolator registers
+     - eight ``clk_adc`` periods (a whole word)
+     - both load only on the ``clk_adc`` edge of the next rising ``clk_word`` edge
+   * - release of the ``clk_adc`` registers from ``adc_release[1]``
+     - eight ``clk_adc`` periods
+     - the divider, the load decodes and the run enable stand still until
+       ``adc_release[9]`` rises, so every register holds its reset value meanwhile
+   * - ``rst_n``
+     - not timed
+     - each domain releases it through its own two flip-flops
+   * - trims, ``cal_en``, ``cal_sel``, ``clk_en_a``, ``clk_en_b``
+     - a whole word from the mean ``clk_word`` arrival
+     - levels; the sequencer votes six words after it applies a trial
+   * - ``pi_sign``, ``pi_signb``, ``pi_sel``, ``pi_selb``
+     - within the ``clk_adc`` period after their loading edge
+     - a code step moves one cell, so an edge inside the settling sees the old or
+       the new cell
+
+The interpolator registers load a code eight ``clk_adc`` periods after
+``pi_code`` moves, on the ``clk_adc`` edge of the next rising ``clk_word`` edge.
+The model reads the new code at sub-ADC B's edge half a period after that load
+and times the next period from it.
 
 Equaliser
 ---------
@@ -170,13 +208,15 @@ in the sequencer status and bring-up goes on with the next step.
 
 In the trim step ``cal_en`` is asserted and ``cal_sel`` selects comparator k of
 both sub-ADCs at once, for k = 0 to 14. A 6-bit successive approximation starts
-at code 32. Each trial applies its code, waits three words (two words of capture
-latency and one word in which old and new samples mix) and then votes on the
-fourth word, whose eight decisions of comparator k must hold a majority of five.
-A higher trim code lowers the threshold, so a high vote drops the trial bit. A
-comparator takes 25 words, and all 15 take 375 words (0.75 us). During a trial
-the code reaches the comparator directly, and the register file takes it one word
-later.
+at code 32. Each trial applies its code and votes on the sixth word after it,
+whose eight decisions of comparator k must hold a majority of five. The trims
+and ``cal_sel`` have a whole word to reach the comparators and nine ``clk_adc``
+periods to settle, and the voted word is two words through the capture, so its
+first sample is taken 26 ``clk_adc`` periods after the trial's edge against the
+17 needed. A higher trim code lowers the threshold, so a high vote drops the
+trial bit. A comparator takes 37 words, and all 15 take 556 words (1.11 us).
+During a trial the code reaches the comparator directly, and the register file
+takes it one word later.
 
 A comparator whose six votes never changed has run into an end of the range
 (code 0 or 63) and sets its bit in ``trim_fail_a`` or ``trim_fail_b``. When a

@@ -3,7 +3,8 @@ Logic implementation
 
 rx_core is placed and routed by the stock OpenROAD flow scripts for the asap7 platform
 (``make flow``, which runs ``flow/run.sh`` into ``build/flow``). Synthesis reads the SystemVerilog
-through the flow's slang front end and maps to the slow library. The flow repairs against two
+through the flow's slang front end and maps to the slow library of the LVT cells
+(``ASAP7_USE_VT = LVT``), the threshold flavour of the analog blocks. The flow repairs against two
 corners at once: slow (the SS libraries at 0.63 V and 100 C) and fast (FF, 0.77 V, 25 C). The routed
 design is then timed again in one session for each corner, with only that corner's libraries
 loaded and the extracted parasitics, and its power is reported from a third session at the
@@ -58,31 +59,114 @@ a derate of 0.95 early and 1.05 late.
    * - therm_a, therm_b
      - 22.6 ps input transition
      - slowest comparator output edge
-   * - rst_n, idle, reg_addr, reg_wdata, reg_we
+   * - idle, reg_addr, reg_wdata, reg_we
      - input delay on clk_word, 800 ps late and 0 early, from the mean clock arrival at the registers
      - 40 % of the word on each side of a host path
    * - data, data_valid, reg_rdata, link_up, trim_fail, timeout
      - output delay on clk_word, 800 ps and 0, from the mean clock arrival
      - as above
-   * - trim_a, trim_b, cal_en, cal_sel, pi_sign, pi_signb, pi_sel, pi_selb, clk_en_a, clk_en_b
-     - output delay on clk_word of 1750 ps, so they reach their pins within 250 ps of the clk_adc
-       edge at the port
-     - the first voted decision of a trial comes ten clk_adc periods after its clk_word edge and a
-       trim step settles in nine
+   * - trim_a, trim_b, cal_en, cal_sel, clk_en_a, clk_en_b
+     - output delay of 0 on clk_word from the mean clock arrival, so each has the whole word
+     - levels; the sequencer votes six words after it applies a trial (:doc:`registers`)
+   * - pi_sign, pi_signb, pi_sel, pi_selb
+     - output delay of 0 on clk_adc from the mean clock arrival, so each settles within the
+       period after its loading edge
+     - clk_adc registers loaded on one edge a word; a code step moves one cell
+   * - rst_n
+     - not timed
+     - released through two flip-flops in each domain
    * - every output
      - 4 fF load
      - short route to the neighbouring block
 
-The therm_a and therm_b delays are those of the capture bench in the CI run of 100ac59. With the
-comparator trim re-centred, the CI run of c13d7bc printed 67.8 and 64.9 ps for the late delays and
-the same early delays and transition; the flow has not been run again with them.
+The therm_a and therm_b delays are those of the capture bench in the CI run of c387139 (67.8 and
+25.2 ps for therm_a, 64.8 and 23.3 ps for therm_b). The repair steps work to a 200 ps transition,
+below the cells' 320 ps limit, because the routed word reset net came out slower than the
+placement's estimate of it.
 
-Two multicycle paths follow the timing exceptions of :doc:`registers`. From clk_adc to clk_word
-the capture's word registers get 1 ns of setup and of hold, and from clk_word to clk_adc the static
-levels (cal_sel, the idle hold and the release of rst_n) get the whole word.
+The timing exceptions are those of :doc:`registers`: the 1 ns crossing from the hold registers
+to clk_word, a whole word from clk_word into the run enable and the interpolator registers, and
+eight clk_adc periods for the release of the clk_adc registers from ``adc_release[1]``.
 
 Results
 -------
+
+rx_core on the LVT cells
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs below are ``make flow`` by hand on the RTL of the commits named, from a clean
+``build/flow``, with the stock repair of setup and hold after the tree and after global routing.
+Their figures are read from the corner sessions' reports. Neither run is part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Run 1 (9aead6a)
+     - Run 2 (202839e)
+   * - Cells after synthesis
+     - reported
+     - 31 506, of which 3 085 flip-flops
+     - 33 265, of which 3 085 flip-flops
+   * - Routing violations
+     - 0
+     - 0
+     - 0
+   * - Worst setup slack, slow, ns
+     - >= 0
+     - -0.029
+     - -0.010
+   * - Worst hold slack, slow, ns
+     - >= 0
+     - 0.032
+     - 0.033
+   * - Worst setup slack, fast, ns
+     - >= 0
+     - 0.051
+     - 0.062
+   * - Worst hold slack, fast, ns
+     - >= 0
+     - 0.016
+     - 0.013
+   * - Pins over the slew limit, slow and fast
+     - 0
+     - 79 and 192
+     - 2 and 44 (over 200 ps)
+   * - Pins over the capacitance limit, slow and fast
+     - 0
+     - 0 and 0
+     - 0 and 0
+   * - Wall and CPU time (three threads)
+     - reported
+     - 38.9 and 95 minutes
+     - 49.6 and 112 minutes
+
+Run 1 carried the new capture, reset and interpolator registers and the FFE as a carry-save tree
+with one Kogge-Stone adder. Its only failing group was clk_adc at the slow corner, from the run
+enable to the demux's shift registers (-28.6 ps), which then gated about 270 registers within a
+period. The clk_word group was bound by the CDR's step into its phase fraction
+(u_cdr.pd_down to u_cdr.fraction, +89.7 ps slow), and the FFE no longer appears among the worst
+paths. Every slew violation was on the clk_word reset net. Run 1's power step did not run, since
+the activity script was started without the project's Python environment.
+
+Run 2 shifts the raw words without reset or enable and buffers to 200 ps. It meets setup at the fast corner and hold at both, and
+misses setup at the slow corner by 10.4 ps from the hold registers' load decode to the 240 hold
+registers it enables (u_capture.hold_load to u_capture.hold), 193 endpoints after global routing
+and a total of -0.41 ns at the end. The clk_word group is bound by the CDR's phase step into the
+register file (u_cdr.pd_down to u_regs.pi_code, +87.1 ps slow), and the fast corner's clk_adc group
+by the falling-edge capture into the raw register (+62.4 ps). The slew count is taken against the
+200 ps target of the constraints, so run 2's pins are counted at a tighter limit than run 1's: the
+worst is 216 ps, all on the clk_word reset net, and no pin exceeds the cells' 320 ps. Run 2 took
+longer than run 1 because CI ran on the same machine. Its power at tt, 91.46 mW with the model's
+activity on 2 481 of the 3 085 registers and OpenSTA's propagation elsewhere, is not a figure of the
+DSP, for the reason given under Power. The next step is a second load decode beside hold_load, built
+from the word-load decode four edges later so that synthesis does not merge the two, each enabling
+half of hold.
+
+Earlier runs on RVT cells
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
 
 The figures were printed by ``signoff sim signoff/geoflash.toml flow --corner tt`` on the build
 of ``make flow`` from commit c305b10, whose ORFS stages ran from a clean ``build/flow``.
@@ -190,6 +274,6 @@ activity that is propagated through the FFE arithmetic.
 Run cost
 --------
 
-``make flow`` from a clean build took 44.0 minutes of wall time and 107 CPU minutes on three cores,
+On the RVT cells, ``make flow`` from a clean build took 44.0 minutes of wall time and 107 CPU minutes on three cores,
 with a peak of 10.5 GB. Detailed routing took 30.3 minutes and 86 CPU minutes of it, and synthesis
 1 minute.

@@ -95,11 +95,15 @@ that the comparator bench measures come from the sequencer's own search, run on 
 at their own thresholds in one transient with the votes of the logic, each trial ending at its
 last vote; the calibration path's own error against tap pair k is the sub_adc_cal row.
 
-rx_core goes through the stock OpenROAD flow for asap7 by `make flow` (doc/flow.rst): in a run on
-the RTL of this tree it routed with no violation and met hold at its slow and fast corners (+0.044
-and +0.016 ns), but missed setup by 11.52 and 4.49 ns on the DFE's decision chain, and by 0.73 ns
-on the capture's ones count at 4 GHz. The flow took 107 CPU minutes, more than the 40 that CI has
-for it, so its bench is not in CI yet and the flow rows stand in `signoff/pending`.
+rx_core goes through the stock OpenROAD flow for asap7 by `make flow` (doc/flow.rst), mapped to the
+LVT cells, with the stock repair of setup and hold after the tree and after global routing. The
+clk_adc domain holds registers only, the ones count is formed in the 1 ns crossing to clk_word, the
+FFE's sum is a carry-save tree with one parallel-prefix adder, and rst_n is released through two
+flip-flops in each domain. In the first run by hand on that RTL (9aead6a) it routed with no
+violation, met hold at both corners and setup at the fast one (+0.051 ns), and missed setup at the
+slow corner by 0.029 ns on the run enable's fanout in the capture; every slew violation was on the
+word reset net. The second run is in doc/flow.rst. The flow is not in CI yet, so its rows stand in
+`signoff/pending`.
 
 The real-number model around rx_core, its block parameters, the budget and the logic bench, with
 their results at each corner, are described in doc/model.rst. The shortest bench of every block was

@@ -32,7 +32,7 @@ module ffe (
       history  <= {history[0], codes_valid};
     end
 
-  // each sum in its own module (ffe_sum below), so that the tests can prove it alone
+  // one ffe_sum a sample
   // codes of samples -3 .. 16 around the word being equalised
   logic [3:0] code [-3:16];
   wire  [15:0][13:0] next_sums;

@@ -130,6 +130,14 @@ codes from the model's (tt, ss_hot, ss_cold, ff_hot, ff_cold; doc/model.rst).
 
 ## CI cost
 
+The CI run of e6fc548, which carries the new capture, reset release and FFE (`.ci/run` in a fresh
+clone with an empty HOME on 8 cores of this machine, while a `make flow` run and a Yosys proof ran
+beside it), passed: 799 tests, 50 of 55 spec items met with only the five flow rows open, the four
+planted faults caught in 176 s, last line `SIGNOFF OPEN`, 3217 s of wall time and 256 CPU minutes.
+Its lane printed 255 bits (256 at ff_cold) with no error at every corner, with worst-bit margins of
+67.3, 60.8, 89.7, 34.7 and 55.8 mV (tt, ss_hot, ss_cold, ff_hot, ff_cold). The table below is still
+that of the run of c387139.
+
 The project's CI host runs ngspice four to five times slower than the machine of the earlier CI
 runs, so every bench's time-out is three times its time on a machine of the host's kind. The CI run
 of c387139 on such a machine (`.ci/run` in a fresh clone with an empty HOME, 8 cores) passed: 777

@@ -83,16 +83,22 @@ def report_corner(text, name="report"):
     return found.group(1)
 
 
-def corner_slacks(folder):
-    """{corner: (setup, hold)} in ns from timing_slow.rpt and timing_fast.rpt in folder."""
-    slacks = {}
+def _per_corner(folder, read):
+    """{corner: read(path)} over timing_slow.rpt and timing_fast.rpt in folder, each checked
+    to be the report of its own corner."""
+    found = {}
     for corner in CORNERS:
         path = Path(folder) / f"timing_{corner}.rpt"
         text = _text(path)
         if report_corner(text, path) != corner:
             raise FlowError(f"{path} is the report of corner {report_corner(text, path)}")
-        slacks[corner] = worst_slacks(path)
-    return slacks
+        found[corner] = read(path)
+    return found
+
+
+def corner_slacks(folder):
+    """{corner: (setup, hold)} in ns from timing_slow.rpt and timing_fast.rpt in folder."""
+    return _per_corner(folder, worst_slacks)
 
 
 def electrical_violations(source):
@@ -112,14 +118,7 @@ def electrical_violations(source):
 
 def corner_violations(folder):
     """{corner: (max slew, max capacitance)} from timing_slow.rpt and timing_fast.rpt in folder."""
-    violations = {}
-    for corner in CORNERS:
-        path = Path(folder) / f"timing_{corner}.rpt"
-        text = _text(path)
-        if report_corner(text, path) != corner:
-            raise FlowError(f"{path} is the report of corner {report_corner(text, path)}")
-        violations[corner] = electrical_violations(path)
-    return violations
+    return _per_corner(folder, electrical_violations)
 
 
 def route_violations(source):

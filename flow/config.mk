@@ -35,3 +35,8 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 15
+
+# the buffering of high-fanout nets aims 20 % below each slew and capacitance limit, since the
+# detailed route's parasitics add to the global route's estimate that the repair works on
+export SLEW_MARGIN = 20
+export CAP_MARGIN = 20

@@ -60,6 +60,21 @@ module adc_capture (
       hold_load <= phase == 3'd6 && running;
     end
 
+  // A second decode of the hold instant: the word load delayed three edges. It is built apart
+  // from hold_load so that synthesis keeps both registers, and each enables one sub-adc's half
+  // of hold, so neither drives 240 enables within a clk_adc period.
+  logic [2:0] load_delay;
+  logic       hold_load_b;
+
+  always_ff @(posedge clk_adc or negedge adc_rst_n)
+    if (!adc_rst_n) begin
+      load_delay  <= '0;
+      hold_load_b <= 1'b0;
+    end else begin
+      load_delay  <= {load_delay[1:0], word_load};
+      hold_load_b <= load_delay[2] && running;
+    end
+
   // clk_word rises at the edge that ends phase 3, four edges after hold is loaded, so hold is
   // stable for 1 ns on either side of it
   assign clk_word = phase[2];
@@ -84,7 +99,7 @@ module adc_capture (
   // after hold, in the crossing to clk_word.
   logic [14:0]       raw_a, raw_b, late_a, late_b;
   logic [7:0][14:0]  shift_a, shift_b;
-  logic [15:0][14:0] hold;
+  logic [7:0][14:0]  hold_a, hold_b;
   logic [1:0]        loads;
 
   // The raw words shift on every edge, with neither reset nor enable, so no run enable or reset
@@ -106,12 +121,16 @@ module adc_capture (
 
   always_ff @(posedge clk_adc or negedge adc_rst_n)
     if (!adc_rst_n) begin
-      hold <= '0;
+      for (int j = 0; j < 8; j++) hold_a[j] <= '0;
     end else if (hold_load) begin
-      for (int j = 0; j < 8; j++) begin
-        hold[2*j]   <= (j == 7) ? late_a : shift_a[j+1];
-        hold[2*j+1] <= (j == 7) ? late_b : shift_b[j+1];
-      end
+      for (int j = 0; j < 8; j++) hold_a[j] <= (j == 7) ? late_a : shift_a[j+1];
+    end
+
+  always_ff @(posedge clk_adc or negedge adc_rst_n)
+    if (!adc_rst_n) begin
+      for (int j = 0; j < 8; j++) hold_b[j] <= '0;
+    end else if (hold_load_b) begin
+      for (int j = 0; j < 8; j++) hold_b[j] <= (j == 7) ? late_b : shift_b[j+1];
     end
 
   // Samples 0 to 4 of a word left late_a and late_b before the last clk_word edge, so they
@@ -127,10 +146,11 @@ module adc_capture (
       cal_word_b   <= '0;
       cal_sel_last <= '0;
     end else begin
-      for (int j = 0; j < 16; j++) codes[j] <= ones(hold[j]);
       for (int j = 0; j < 8; j++) begin
-        cal_word_a[j] <= |(hold[2*j]   & ((j < 5) ? cal_sel_last : cal_sel));
-        cal_word_b[j] <= |(hold[2*j+1] & ((j < 5) ? cal_sel_last : cal_sel));
+        codes[2*j]    <= ones(hold_a[j]);
+        codes[2*j+1]  <= ones(hold_b[j]);
+        cal_word_a[j] <= |(hold_a[j] & ((j < 5) ? cal_sel_last : cal_sel));
+        cal_word_b[j] <= |(hold_b[j] & ((j < 5) ? cal_sel_last : cal_sel));
       end
       codes_valid  <= run && (loads >= 2'd2);
       cal_sel_last <= cal_sel;

@@ -4,6 +4,12 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 reports=$work/reports/asap7/rx_core/base
 
+# one flow at a time in build/flow: CI starts it ahead of the tests, and the flow bench then waits
+# here and finds the stock flow's steps done
+mkdir -p "$work"
+exec 9>"$work/.lock"
+flock 9
+
 cores=$(nproc)
 if [ "$cores" -gt 3 ]; then
     cores=3

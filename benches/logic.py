@@ -2,6 +2,7 @@
 """Logic bench: the reset test of rx_core in Icarus, and self-checking cases with rx_core's loops
 closed around the real-number model. Prints unknown_outputs = N and failures = N."""
 
+import argparse
 import concurrent.futures
 import os
 import re
@@ -15,12 +16,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from geoflash import cosim, model, regmap  # noqa: E402
+from geoflash import cosim, equalizer, model, regmap  # noqa: E402
 
 MARKER = "reset test complete"
 PARAMS = ROOT / "tests" / "cases" / "model_tt.params"
 # the phase hold fails on this steeper pulse: listed, not counted (see doc/failures.rst)
 SYNTHETIC = ROOT / "tests" / "cases" / "model_synthetic.params"
+POST_CURSOR = ROOT / "tests" / "cases" / "model_post_cursor.params"
 RUN_STATE = 5
 STATE_NAMES = ("reset", "trim", "acquire", "adapt", "lock", "run")
 BRINGUP_LIMIT_US = 100.0
@@ -41,6 +43,15 @@ MANUAL_BANK_A = {"wpre": -6, "w1": -9, "w2": 2, "w3": 0, "dfe": 7, "dc": 1}
 MANUAL_BANK_B = {"wpre": -5, "w1": -8, "w2": 1, "w3": -1, "dfe": 6, "dc": -2}
 MANUAL_CLEAR = 3e-6
 CAL_INDEX = 7
+WEIGHT_WORDS = 20_000
+WEIGHT_FIELDS = ("wpre", "w1", "w2", "w3", "dfe")
+# Sign-sign LMS leaves a register dithering a step or two about its balance (the settled window
+# allows two steps net), and the reference is rounded to a whole step, so three steps are allowed.
+TAP_STEPS = 3
+# w1 and the DFE vote on the same sign while the raw eye is open, so they share the first
+# post-cursor as w1 = -dfe and not as the least squares do. Their misses are listed, not
+# counted (model document, section Adapted weights).
+SHARED_FIELDS = ("w1", "dfe")
 
 
 def reset_test(folder):
@@ -284,6 +295,45 @@ def check_manual(results, failures):
            "bring-up after manual did not reach the run step with link_up")
 
 
+def weight_rows(params, result):
+    """(side, field, adapted, least-squares) for every FFE and DFE weight of both banks."""
+    reference = equalizer.model_reference(params, result.registers, result.end, result.scenario.ppm)
+    return [(side, name, result.registers[f"bank_{side}"][name], reference[side].weights[name])
+            for side in ("a", "b") for name in WEIGHT_FIELDS]
+
+
+def weight_misses(rows):
+    """Weights further than TAP_STEPS from the reference: (counted, listed) messages."""
+    counted, listed = [], []
+    for side, name, found, wanted in rows:
+        if abs(found - wanted) > TAP_STEPS:
+            message = f"bank {side} {name} is {found}, {abs(found - wanted)} steps from the least-squares {wanted}"
+            (listed if name in SHARED_FIELDS else counted).append(message)
+    return counted, listed
+
+
+def check_weights(params, label):
+    def check(result, failures, misses):
+        clean_link(result, failures)
+        try:
+            rows = weight_rows(params, result)
+        except ValueError as error:
+            failures.append(f"no least-squares reference: {error}")
+            return
+        for side in ("a", "b"):
+            pairs = ", ".join(f"{name} {found} ({wanted})" for s, name, found, wanted in rows if s == side)
+            print(f"{label} bank {side}: {pairs}")
+        counted, listed = weight_misses(rows)
+        failures += counted
+        misses += listed
+    return check
+
+
+def weight_scenario():
+    return model.Scenario(stop=LATEST_STOP, noise_seed=41, jitter_seed=42, stop_after=(RUN_STATE, WEIGHT_WORDS),
+                          trace_every=64)
+
+
 def cases(params):
     """Model runs of the bench: (name, scenario)."""
     runs = {}
@@ -328,11 +378,15 @@ def manual_runs(trims):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="logic bench")
+    parser.add_argument("--weights", nargs="+", type=Path, metavar="PARAMS",
+                        help="run only the weight check, on each of these parameter files")
+    args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic-"))
     folder.mkdir(parents=True, exist_ok=True)
-    unknown, unknown_lines = reset_test(folder)
+    unknown, unknown_lines = (None, []) if args.weights else reset_test(folder)
 
-    failures, cpu = [], {}
+    failures, misses, cpu = [], [], {}
     try:
         params = model.read_params(PARAMS)
         workdir = folder / "model"
@@ -367,6 +421,25 @@ def main():
                     failures.append(f"{name}: assertion {check} failed {len(hits)} times, first at "
                                     f"{time * 1e6:.3f} us: {message}")
 
+    def weight_case(name, source):
+        try:
+            weight_params = model.read_params(source)
+        except model.ModelError as error:
+            failures.append(f"{name}: {error}")
+            return
+        run_all({name: weight_scenario()}, source)
+        if name in results:
+            found, listed = [], []
+            check_weights(weight_params, name)(results[name], found, listed)
+            failures.extend(f"{name}: {message}" for message in found)
+            misses.extend(f"{name}: {message}" for message in listed)
+
+    if args.weights:
+        for index, source in enumerate(args.weights):
+            weight_case(f"weights_{index}_{source.stem}", source.resolve())
+        report(cpu, [], failures, misses, None)
+        return
+
     run_all(cases(params))
     if "trim_clean" in results:
         trims = (results["trim_clean"].registers["trims_a"], results["trim_clean"].registers["trims_b"])
@@ -400,8 +473,9 @@ def main():
         else:
             failures.append(f"{name}: a run it needs did not finish")
 
+    weight_case("weights_post_cursor", POST_CURSOR)
+
     # the phase hold on the synthetic pulse, kept as a listed miss
-    misses = []
     try:
         synthetic = model.read_params(SYNTHETIC)
     except model.ModelError as error:
@@ -418,6 +492,10 @@ def main():
             check_phase_hold(synthetic)(results[name], found)
             misses += [f"{name}: {message}" for message in found]
 
+    report(cpu, unknown_lines, failures, misses, unknown)
+
+
+def report(cpu, unknown_lines, failures, misses, unknown):
     for name, seconds in cpu.items():
         print(f"cpu {name}: {seconds:.1f} s")
     print(f"cpu model build and runs: {sum(cpu.values()):.1f} s")
@@ -428,7 +506,8 @@ def main():
     for message in misses:
         print(f"listed miss: {message}")
     print(f"listed_misses = {len(misses)}")
-    print(f"unknown_outputs = {unknown}")
+    if unknown is not None:
+        print(f"unknown_outputs = {unknown}")
     print(f"failures = {len(failures)}")
 
 

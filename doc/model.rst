@@ -317,12 +317,141 @@ The command bench ``logic`` closes the logic's loops around the model with the t
    * - manual overrides
      - written trims, weights and code are used as written (seen in the cal count and the
        equalised levels), and clearing manual starts bring-up again
+   * - adapted weights
+     - on a pulse with a strong first post-cursor, wpre, w2 and w3 of both banks within three
+       steps of the least-squares weights (below); w1 and dfe are compared and listed
 
 Result (bench ``logic`` in the CI runs of commits 4a08962 and 511adf4): ``failures = 0``, ``unknown_outputs = 0``,
-``listed_misses = 3``, about 115 CPU s of model runs and 50 CPU s of build.
+``listed_misses = 3``, about 115 CPU s of model runs and 50 CPU s of build. With the weight check
+added, a run of the bench by hand (``signoff sim``, two model runs at a time) printed
+``failures = 0``, ``unknown_outputs = 0`` and ``listed_misses = 7`` (the four w1 and dfe misses
+below and the three of the synthetic pulse), in 3 min 19 s of wall time and 206 CPU s of model
+build and runs, of which the weight case took 5.0 CPU s.
 
 The bench also runs the phase hold on the synthetic parameters of
 ``tests/cases/model_synthetic.params`` (a steeper pulse of 0.8 mV/ps at the eye centre, made by
 ``tools/synthetic_params.py``). There the phase moves 5.0, 4.8 and 5.5 codes at 0, +100 and -100
 ppm, over the 4 allowed. These three are printed as listed misses and are not counted in
 ``failures``. The cause is in :doc:`failures`.
+
+Adapted weights
+---------------
+
+The weight check compares the FFE and DFE weights that the LMS adapts with the least-squares
+weights of the model's own pulse (``geoflash.equalizer.model_reference``). Each bank's pulse is
+sampled at the instant that the final interpolator phase gives, cursors -2 to 8, with x counted
+in half the mean ladder step. The four FFE weights minimise the mean squared error at the slicer
+for random data, with the held-value noise and the quantization of one ladder step (step/sqrt(12))
+on every tap's input. The data level takes the main cursor, and the DFE takes the first
+post-cursor that the rounded FFE weights leave. A weight fails when it is more than three steps
+from the reference, because the sign-sign LMS dithers a register a step or two about its balance
+and the reference is rounded to a whole step.
+
+The case runs on ``tests/cases/model_post_cursor.params``, the tt parameters with the pulse plus
+0.35 times itself one UI later (``tools/post_cursor_params.py``). At the pulse peak the main cursor
+is 78 mV and the first post-cursor 29 mV. The Mueller-Muller detector balances the pre- and
+post-cursor, so the CDR locks about 22 ps after the peak, where they are about 17 and 22 mV. The
+run brings the link up at 0 ppm (noise seed 41, jitter seed 42), runs 20 000 words in the run
+step, and reads the final registers. It takes about 6 CPU s.
+
+.. list-table:: Weights on the post-cursor pulse, adapted (least squares)
+   :header-rows: 1
+   :widths: 16 16 16 16 16 20
+
+   * - Bank
+     - wpre
+     - w1
+     - w2
+     - w3
+     - dfe
+   * - A
+     - -20 (-18)
+     - -12 (-8)
+     - 3 (4)
+     - -1 (-2)
+     - 12 (22)
+   * - B
+     - -19 (-18)
+     - -12 (-8)
+     - 4 (4)
+     - -2 (-2)
+     - 12 (22)
+
+wpre, w2 and w3 are within the three steps in both banks. w1 and dfe are not, and they are
+printed as listed misses that do not count in ``failures``. The cause is in ``rtl/lms.sv``: w1 is
+raised when the error's sign differs from the sign of x[k-1], and the DFE when it equals the
+decision s[k-1]. While the unequalised eye is open these two signs are the same, so the two votes
+are exact complements, and with the same step (``LMS_STEP`` 0x7777) w1 and dfe move by equal and
+opposite amounts from reset. Every bank that the LMS adapted, at every corner below, ends with
+w1 = -dfe. The pair stops where the first post-cursor is cancelled (64 h1 + w1 h0 - 4 dfe = 0 in
+units of x), whatever split the least squares would choose. The least squares use w1 for the ISI
+that x[k-1] carries beyond its main cursor, which a sign regressor cannot see. Masking w1
+(``LMS_CONTROL`` 0x7d81, written through the register port) was tried once on the post-cursor
+pulse outside the bench: w1 stayed at 0 and the banks reached wpre -20 and dfe 32, against
+least-squares weights of wpre -15, w1 -9 and dfe 22 at that run's phase (dfe 37 with w1 held at
+zero), so it did not bring dfe within three steps either, and the logic was left unchanged. A
+w1 update that votes on the sign of x[k-1] less the data level, which would separate it from the
+DFE, has not been tried.
+
+The planted fault ``tests/faults/dfe_update_sign.patch`` inverts the DFE's vote (up[4]). The two
+votes then agree, and both registers fall together until w1 alone cancels the first
+post-cursor: w1 and dfe reach -55 and -54 in the two banks, and w2 follows to 17 and 16 to
+cancel w1's share of cursor 2, 13 and 12 steps from its reference of 4. The check counts these
+two failures. The link stays up without errors (worst-bit margin 18.9 mV in 320 016 bits after
+lock), so no other case sees the fault. ``tests/test_logic_bench.py`` applies the patch
+to a copy and runs the weight check alone (``benches/logic.py --weights``).
+
+The same check was run with ``benches/logic.py --weights`` on the model parameters that bench
+``model`` wrote at each corner in the CI run of e6fc548 (not in the tree), on the RTL of this
+bench. The two banks' cursors agree within 0.01 units of x at every corner.
+
+.. list-table:: Weights at each corner's parameters, adapted (least squares), banks A / B
+   :header-rows: 1
+   :widths: 12 18 18 16 18 18
+
+   * - Corner
+     - wpre
+     - w1
+     - w2
+     - w3
+     - dfe
+   * - tt
+     - 0 / -1 (-3)
+     - 0 / 0 (-7)
+     - 0 / 0 (0)
+     - 0 / -1 (-1)
+     - 0 / 0 (-9)
+   * - ss_hot
+     - -2 / -2 (-2)
+     - -4 / -4 (-2)
+     - 1 / 1 (1)
+     - 0 / 0 (1)
+     - 4 / 4 (4)
+   * - ss_cold
+     - -1 / -1 (-2)
+     - -1 / 0 (-3)
+     - 1 / 1 (1)
+     - 0 / 0 (1)
+     - 1 / 0 (-1)
+   * - ff_hot
+     - -4 / -1 (-6)
+     - -3 / 0 (-8)
+     - -2 / -1 (-2)
+     - -2 / -1 (-2)
+     - 3 / 0 (-4)
+   * - ff_cold
+     - -5 / -5 (-5)
+     - -2 / -2 (-11)
+     - -2 / -2 (-1)
+     - -2 / -2 (-2)
+     - 2 / 2 (-11)
+
+At these corners the CTLE leaves cursors of 3 to 5 mV around the main one, and the least squares
+reach them with w1 and a DFE tap of the opposite sign, which the LMS cannot follow for the cause
+above: w1 and dfe miss at tt, ff_hot and ff_cold. Of the counted weights, only wpre of bank B at
+ff_hot misses (-1 against -6), and bank A at ff_hot sits three steps nearer. The cause of this
+difference between the banks is not established. The cursors are a quarter of the ADC's step
+(20 to 21 mV), so the error's sign moves only where noise and ISI carry a sample across a
+threshold, and each bank's balance may then rest on its own comparator thresholds. That has not
+been tested. Since the corner parameters are not in the tree, this miss is not a case of the bench.
+

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from geoflash.equalizer import zero_forcing
+from geoflash.equalizer import least_squares, model_reference, zero_forcing
+from geoflash.model import read_params
 
 UNIT = 0.01
 
@@ -144,3 +145,71 @@ def test_offset_out_of_range_raises():
 def test_bad_input_raises(arguments):
     with pytest.raises(ValueError):
         zero_forcing(**arguments)
+
+
+# least squares
+
+def test_least_squares_known_answer():
+    # bank A: cursors 1, 8, 3 and B: 2, 6, 2 in 10 mV. Only wpre reaches a cursor outside 0 and 1,
+    # so wpre of A minimises (2 w)^2 + (6 w + 64)^2, w = -9.6, where zero forcing gives -10.7,
+    # and dfe takes 64 times the first post-cursor over 4
+    fit = least_squares([0.01, 0.08, 0.03], [0.02, 0.06, 0.02])
+    assert fit["a"].weights == dict(wpre=-10, w1=0, w2=0, w3=0, dfe=48)
+    assert fit["b"].weights == dict(wpre=-16, w1=0, w2=0, w3=0, dfe=32)
+    assert fit["a"].main_mv == pytest.approx(76.875)
+    assert fit["b"].main_mv == pytest.approx(52.5)
+
+    swapped = least_squares([0.02, 0.06, 0.02], [0.01, 0.08, 0.03])
+    assert swapped["a"].weights == fit["b"].weights
+    assert swapped["b"].weights == fit["a"].weights
+
+    inverted = least_squares([0.01, 0.08, -0.03], [0.02, 0.06, -0.02])
+    assert inverted["a"].weights["dfe"] == -48 and inverted["b"].weights["dfe"] == -32
+
+
+def test_least_squares_noise_enters_as_a_variance():
+    # 30 mV rms is 3 units: w = -384 / (40 + 9) = -7.8, where a ridge of 3 would give -8.9
+    fit = least_squares([0.01, 0.08, 0.03], [0.02, 0.06, 0.02], noise=0.03)
+    assert fit["a"].weights["wpre"] == -8
+    assert fit["a"].weights["dfe"] == 48
+
+
+def test_least_squares_trades_w1_against_the_dfe():
+    # cursor 2 of A (2 units) is cancelled exactly by w1 on the post-cursor of B (4 units), and
+    # the DFE then takes back w1 times the main cursor of B: w1 = -32, dfe = -32 * 8 / 4
+    h_a, h_b = [0.0, 0.08, 0.0, 0.02], [0.0, 0.08, 0.04, 0.0]
+    free = least_squares(h_a, h_b)["a"].weights
+    assert free == dict(wpre=0, w1=-32, w2=0, w3=0, dfe=-64)
+
+
+def test_model_reference_on_the_tt_parameters():
+    params = read_params("tests/cases/model_tt.params")
+    registers = {"phase": 28}
+    fit = model_reference(params, registers, 100e-6, 0.0)
+    assert fit["a"].main_mv == pytest.approx(fit["b"].main_mv, rel=0.02)
+    assert 60 < fit["a"].main_mv < 90
+    assert set(fit["a"].weights) == {"wpre", "w1", "w2", "w3", "dfe"}
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        dict(h_a=[], h_b=[0.0, 0.08]),
+        dict(h_a=[0.0, np.nan], h_b=[0.0, 0.08]),
+        dict(h_a=[0.0, -0.08], h_b=[0.0, 0.08]),
+        dict(h_a=[0.0, 0.08], h_b=[0.0, 0.08], noise=-0.001),
+        dict(h_a=[0.0, 0.08], h_b=[0.0, 0.08], noise=np.nan),
+        dict(h_a=[0.0, 0.08], h_b=[0.0, 0.08], full_scale=0.0),
+        dict(h_a=[0.0, 0.08, 0.10], h_b=[0.0, 0.08, 0.10]),
+    ],
+)
+def test_least_squares_bad_input_raises(arguments):
+    with pytest.raises(ValueError):
+        least_squares(**arguments)
+
+
+def test_model_reference_garbled_ladder_raises():
+    params = read_params("tests/cases/model_tt.params")
+    params["ladder_b"] = params["ladder_b"][::-1].copy()
+    with pytest.raises(ValueError, match="ladders"):
+        model_reference(params, {"phase": 28}, 100e-6, 0.0)

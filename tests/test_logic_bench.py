@@ -1,4 +1,8 @@
 import importlib.util
+import os
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -160,3 +164,43 @@ def test_trial_waits_fail_on_a_short_wait_or_missing_votes(waits, reason):
     failures = []
     bench.check_trial_waits(UI)(voted(waits), failures)
     assert len(failures) == 1 and reason in failures[0]
+
+
+def rows_off(offsets):
+    return [("a", name, 10 + offset, 10) for name, offset in offsets.items()]
+
+
+@pytest.mark.parametrize("offset", [4, -4])
+def test_weight_misses_flag_a_weight_four_steps_off_either_way(offset):
+    counted, listed = bench.weight_misses(rows_off({"wpre": offset, "w2": 3, "w3": -3}))
+    assert counted == [f"bank a wpre is {10 + offset}, 4 steps from the least-squares 10"]
+    assert listed == []
+
+
+def test_weight_misses_list_the_shared_first_post_cursor():
+    counted, listed = bench.weight_misses(rows_off({"w1": -5, "dfe": 7, "w3": 1}))
+    assert counted == []
+    assert listed == ["bank a w1 is 5, 5 steps from the least-squares 10",
+                      "bank a dfe is 17, 7 steps from the least-squares 10"]
+
+
+def test_post_cursor_parameters_are_up_to_date():
+    run = subprocess.run([sys.executable, str(ROOT / "tools" / "post_cursor_params.py"), "--check"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+
+
+def test_wrong_sign_dfe_update_fails_the_weight_check(tmp_path):
+    tree = tmp_path / "tree"
+    for folder in ("rtl", "model", "geoflash", "benches", "tests/cases"):
+        shutil.copytree(ROOT / folder, tree / folder)
+    patch = ROOT / "tests" / "faults" / "dfe_update_sign.patch"
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tree, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    run = subprocess.run([sys.executable, "benches/logic.py", "--weights", "tests/cases/model_post_cursor.params"],
+                         cwd=tree, capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run")))
+    assert run.returncode == 0, run.stderr
+    found = re.findall(r"^failures = (\d+)$", run.stdout, re.MULTILINE)
+    assert len(found) == 1 and int(found[0]) > 0, run.stdout
+    assert "w2 is" in run.stdout

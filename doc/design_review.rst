@@ -304,6 +304,18 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        that exception times the release.
      - The reset test in Icarus (``tests/test_rtl.py``), which fails on any unknown output, and the
        flow's recovery checks in :doc:`flow`.
+   * - R28
+     - The logic bench held no adapted tap: with the DFE update's sign inverted on a copy, it
+       printed failures = 0, because the CTLE leaves little post-cursor at tt.
+     - a wrong-sign LMS update can land
+     - Bench ``logic`` compares each bank's adapted FFE and DFE weights with the least-squares
+       weights of the model's pulse, on a pulse with a strong first post-cursor, within three
+       steps.
+     - The planted fault ``tests/faults/dfe_update_sign.patch``, caught by the logic bench's
+       weight check (w2 of both banks 12 and 13 steps off), in the sign-off's faults check and in
+       ``tests/test_logic_bench.py``. w1 and the DFE tap settle at w1 = -dfe, 4 and 10 steps from
+       the least squares, because they vote on the same sign while the raw eye is open. They are
+       listed misses, with their cause in :doc:`model` (Adapted weights).
    * - R32
      - A trial given a whole word for its trims and then their settling must vote 5 to 7 words
        after its edge, not 4, and a comparator bench that copied that wait would cost 88 to 123 CPU

@@ -799,3 +799,14 @@ Latency test on samples that never became valid
    Cause: it marked samples captured before the first load of hold, which never reach a valid
    word.
    Fix: it marks only samples captured after the first load.
+
+Hold load at the slow corner
+   Symptom: the routed run of 202839e missed setup at the slow corner by 10.4 ps from hold_load
+   to the hold registers, and the run of 385bc02 by 3.2 ps after hold was split between two load
+   registers. Two runs had left 2 and 44 pins over the 200 ps slew target on the word reset net.
+   Cause: one register's x1 output drives the select of 120 to 240 multiplexers through four
+   buffer stages within a clk_adc period, and its clock arrives 16 ps after the hold registers'.
+   The repair buffered to the global route's estimate, which the detailed route exceeded.
+   Fix: the split of hold and a 20 % slew and capacitance margin for the buffering removed every
+   slew violation. The setup miss stays open after three runs, with a copy of the load register
+   for each word as the next step.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Flow bench: rx_core through the stock OpenROAD flow (make flow), and its figures read from the
-flow's own logs and reports."""
+flow's own logs and reports. The power figure takes the activity of every net from a gate-level
+run of the routed netlist."""
 
 import subprocess
 import sys
@@ -25,10 +26,15 @@ def main():
         slacks = flow.corner_slacks(REPORTS)
         electrical = flow.corner_violations(REPORTS)
         power = flow.total_power_mw(REPORTS / "power_typical.rpt")
-        annotated = flow.activity_coverage(REPORTS / "power_typical.rpt")
+        simulated, clocked, nets = flow.net_coverage(REPORTS / "power_typical.rpt")
     except flow.FlowError as error:
         sys.exit(f"flow: {error}")
-    print(f"power activity: model run at tt on {annotated[0]} of {annotated[1]} registers, the rest propagated")
+    summary = WORK / "activity" / "summary.txt"
+    if not summary.exists():
+        sys.exit(f"flow: {summary} is missing")
+    print(summary.read_text(), end="")
+    print(f"power activity: gate-level run at tt on {simulated} of {nets} nets, the clk_adc tree's {clocked} "
+          f"from the clock")
     print(f"route_violations = {violations}")
     for corner in flow.CORNERS:
         setup, hold = slacks[corner]

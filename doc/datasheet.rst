@@ -200,9 +200,11 @@ bits given, which proves no low error rate.
 Energy at tt is 0.573 pJ/bit for the front end and clock path, counted as the rx_afe supply and
 the power the bench clocks deliver into the interpolator's terminations. The comparator trim ladders
 also draw about 76 uW at tt from rx_core's trim outputs (calculated from the ladders), which is
-counted with the logic's outputs and is not in that figure. The logic's power is not included
-either. The routed logic draws 43.26 mW at the typical corner with the activity of a model run
-(:doc:`flow`), but that figure rests mostly on activity propagated through the FFE arithmetic.
+counted with the logic's outputs and is not in that figure. The logic's power is reported apart.
+The routed DSP draws 14.09 mW at tt, 1.76 pJ/bit at 8 Gb/s, with the activity of 40 569 of its
+40 597 nets from a gate-level run of the routed netlist on the model's stimulus and the other 28
+(the clk_adc tree) from the clock (:doc:`flow`). The figure is that of the routed netlist of RTL
+202839e, and glitches are not in it.
 
 Comparator
 ~~~~~~~~~~

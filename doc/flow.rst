@@ -158,11 +158,9 @@ register file (u_cdr.pd_down to u_regs.pi_code, +87.1 ps slow), and the fast cor
 by the falling-edge capture into the raw register (+62.4 ps). The slew count is taken against the
 200 ps target of the constraints, so run 2's pins are counted at a tighter limit than run 1's: the
 worst is 216 ps, all on the clk_word reset net, and no pin exceeds the cells' 320 ps. Run 2 took
-longer than run 1 because CI ran on the same machine. Its power at tt, 91.46 mW with the model's
-activity on 2 481 of the 3 085 registers and OpenSTA's propagation elsewhere, is not a figure of the
-DSP, for the reason given under Power. The next step is a second load decode beside hold_load, built
-from the word-load decode four edges later so that synthesis does not merge the two, each enabling
-half of hold.
+longer than run 1 because CI ran on the same machine. Its power at tt is given under Power. The
+next step is a second load decode beside hold_load, built from the word-load decode four edges
+later so that synthesis does not merge the two, each enabling half of hold.
 
 Earlier runs on RVT cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -261,15 +259,71 @@ limit at the slow corner, by 37.5 ps at most, and none at the fast corner.
 Power
 -----
 
-The activity comes from the real-number model at tt (``flow/activity.py``). It brings the link up
-from reset with the model bench's seeds, and a microsecond of the run step, half a microsecond
-after bring-up ends, is written as a VCD of rx_core. Each register's output toggles and duty in that
-window are set on the routed netlist's register outputs, and the input ports' on the inputs. 2 201 of
-the 2 733 registers were found by name. The rest (register files and other arrays that the VCD does
-not hold) and all combinational nets take the activity that OpenSTA propagates. Of the 43.26 mW,
-37.12 mW is combinational, 3.52 mW sequential and 2.62 mW the clock tree. The flow's own final
-report, with its default input activity, gives 3.17 mW, so the figure depends mostly on the
-activity that is propagated through the FFE arithmetic.
+The power at tt takes the activity of every net from a gate-level simulation of the routed
+netlist (``6_final.v``) on the model's stimulus (``flow/activity.py``). The model is built with
+``GATE_LEVEL`` around the netlist and run in Icarus. The platform has behavioural cell models for
+the RVT cells only, so a copy of them is made under ``build/flow/activity`` with every cell renamed
+to its LVT name, and the platform's files are not touched. The ``GATE_LEVEL`` testbench leaves out
+every check and report that reads rx_core's internals, and it refuses a preload, because the
+netlist keeps none of those names. A word is then logged with its data only.
+
+The same bring-up at tt (0 ppm, the model bench's seeds 11 and 12) is first run around the RTL
+that the netlist was built from. The gate-level simulation has no delays, so a race through the
+clock tree's buffers would show as a different word. Every word (time and data), every load of the
+interpolator registers and every step of the clock's code must therefore be the same in both runs
+from reset to the end of the window, and the script fails at the first difference. The window is
+256 words (512 ns) and starts 16 words after the sequencer enters its run step in the RTL run, with
+the CDR and the LMS running. In it the gate-level run writes a VCD one level into the flat netlist,
+because OpenSTA takes a VCD variable as a pin name and so needs every cell pin as a variable. The
+typical session reads it with ``read_vcd -scope rx_model/dut``.
+
+The report counts the signal nets whose every pin took its activity from the VCD. The 28 nets of
+the clk_adc tree keep the clock's own activity, which OpenSTA gives to every clock network pin over
+an annotation, and which is the simulated 4 GHz as well. The supply nets VDD and VSS have no signal
+pins and are not counted. The bench fails unless the simulated and the clock's nets make up every
+signal net. A simulation without delays makes no glitches, since every net settles at once to its
+new value, so the glitch power of the FFE's adder trees is not in the figure. A netlist with the
+driver of data[3] swapped for an inverter fails the check at its first word.
+
+The figures below are from the routed netlist of run 2 (RTL 202839e), checked against that RTL,
+and stand until the flow is run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - DSP power at tt
+     - 14.09 mW
+   * - Combinational, sequential and clock tree
+     - 3.87, 6.08 and 4.14 mW
+   * - Energy per bit at 8 Gb/s
+     - 1.76 pJ
+   * - Nets annotated from the gate-level run
+     - 40 569 of 40 597, the other 28 from the clock
+   * - Cell and port pins annotated from the VCD
+     - 115 865, none left unannotated
+   * - Checked against the RTL run
+     - 2 642 words and 180 interpolator events, reset to 5.306 us
+   * - Gate-level run, 5.31 us simulated
+     - 146 CPU s (146 s wall) on one thread
+   * - RTL run
+     - 23 CPU s
+   * - Activity step in all, with both Icarus builds
+     - 175 CPU s, 133 MB of VCD
+   * - Typical session with read_vcd
+     - 36 CPU s (29 s wall)
+
+The earlier figures rested on OpenSTA's propagation. With the flow's default activity the routed
+design gave 3.17 mW. With the model's register activity set on 2 201 to 2 481 registers and
+propagated through the FFE arithmetic it gave 35.08 and 43.26 mW on the RVT cells and 91.46 mW in
+run 2.
+
+Without the dump the gate-level run costs about 14 CPU s a simulated microsecond, so the 4.8 us of
+bring-up take about 67 CPU s and the dump of every pin over the window most of the rest. The
+activity step therefore takes about 3 CPU minutes of ``make flow``, on one thread. The
+register preload would shorten the bring-up, but it puts the sequencer in manual mode, which holds
+the CDR and the LMS, so the window would not be the run step's.
 
 Run cost
 --------

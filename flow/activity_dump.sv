@@ -2,18 +2,19 @@
 
 module activity_dump;
 
-  localparam int RUN_STATE = 5;
-  localparam real SETTLE = 500000.0;
-  localparam real WINDOW = 1000000.0;
+  real start, finish;
 
-  // a microsecond of the run step, half a microsecond after bring-up ends
+  // OpenSTA takes a VCD variable as a pin name, so the dump goes one level into the flat
+  // netlist's cells to give every cell pin its own variable
   initial begin
-    wait (rx_model.dut.seq_state == RUN_STATE);
-    #(SETTLE);
+    if (!$value$plusargs("window_start=%f", start) || !$value$plusargs("window_end=%f", finish)
+        || finish <= start)
+      $fatal(1, "activity: no window, or an empty one");
+    #(start);
     $dumpfile("activity.vcd");
-    $dumpvars(0, rx_model.dut);
+    $dumpvars(2, rx_model.dut);
     $display("activity: window from %.0f ps", $realtime);
-    #(WINDOW);
+    #(finish - start);
     $dumpflush;
     $display("activity: window to %.0f ps", $realtime);
     $finish;

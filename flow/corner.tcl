@@ -31,33 +31,33 @@ if {$corner ne "typical"} {
     puts $out "max capacitance violations [sta::max_capacitance_violation_count]"
     close $out
 } else {
-    # activity: register outputs and inputs from the model run, the rest propagated by the timer
-    source $::env(ACTIVITY_TCL)
-    set annotated 0
-    set registers 0
-    foreach register [all_registers -cells] {
-        incr registers
-        set name [string map {\\ {}} [get_full_name $register]]
-        if {![regexp {^(.*)\$_[A-Z0-9_]+_$} $name -> bit] || ![info exists rtl_activity($bit)]} {
+    # activity of every cell pin from the gate-level run of this netlist
+    read_vcd -scope rx_model/dut $::env(ACTIVITY_VCD)
+    sta::redirect_file_append_begin $report
+    report_activity_annotation
+    sta::redirect_file_end
+
+    # OpenSTA gives the pins of the clk_adc tree the clock's own activity over any annotation,
+    # and the supply nets have no signal pins, so neither counts as simulated
+    set nets 0
+    set simulated 0
+    set clocked 0
+    foreach net [get_nets *] {
+        set origins [dict create]
+        foreach pin [get_pins -quiet -of_objects $net] {
+            dict set origins [lindex [get_property $pin activity] 2] 1
+        }
+        if {[dict size $origins] == 0} {
             continue
         }
-        lassign $rtl_activity($bit) rate duty
-        foreach pin [get_pins -of_objects $register -filter "direction == output"] {
-            set inverted [string match */QN [get_full_name $pin]]
-            set_power_activity -pins $pin -activity [expr {max($rate, 1e-9)}] -clock clk_adc \
-                -duty [expr {$inverted ? 1.0 - $duty : $duty}]
-        }
-        incr annotated
-    }
-    foreach port [all_inputs -no_clocks] {
-        set name [get_full_name $port]
-        if {[info exists rtl_activity($name)]} {
-            lassign $rtl_activity($name) rate duty
-            set_power_activity -input_ports $port -activity [expr {max($rate, 1e-9)}] -clock clk_adc -duty $duty
+        incr nets
+        switch -- [dict keys $origins] {
+            vcd { incr simulated }
+            clock { incr clocked }
         }
     }
     set out [open $report a]
-    puts $out "activity from the model run on $annotated of $registers registers"
+    puts $out "activity from the gate-level run on $simulated of $nets nets, from the clock on $clocked"
     close $out
     sta::redirect_file_append_begin $report
     report_power -digits 4

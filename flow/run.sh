@@ -12,9 +12,9 @@ orfs() {
     make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" "$@"
 }
 
-# stock flow, then the activity of a model run for the power report
+# stock flow, then the activity of a gate-level run of its netlist for the power report
 orfs
-python3 "$root/flow/activity.py" "$work/activity"
+python3 "$root/flow/activity.py" --netlist "$work/results/asap7/rx_core/base/6_final.v" "$work/activity"
 
 # the flow's run target pipes through tee, so a report counts only with its closing line
 for corner in slow fast typical; do
@@ -23,7 +23,7 @@ for corner in slow fast typical; do
         *) report=$reports/timing_$corner.rpt ;;
     esac
     rm -f "$report"
-    REPORT_CORNER=$corner REPORT_FILE=$report ACTIVITY_TCL=$work/activity/activity.tcl \
+    REPORT_CORNER=$corner REPORT_FILE=$report ACTIVITY_VCD=$work/activity/activity.vcd \
         orfs run RUN_SCRIPT="$root/flow/corner.tcl" RUN_LOG_NAME_STEM="7_$corner"
     if ! grep -q "rx_core report complete" "$report" 2>/dev/null; then
         echo "flow: the $corner report of the routed design did not complete" >&2

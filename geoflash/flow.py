@@ -1,5 +1,5 @@
-"""Figures of rx_core's OpenROAD flow, read from its own reports and logs, and the switching
-activity of the model run that its power is reported with."""
+"""Figures of rx_core's OpenROAD flow, read from its own reports and logs, and the checks of the
+gate-level run whose activity its power is reported with."""
 
 import re
 from pathlib import Path
@@ -153,147 +153,72 @@ def total_power_mw(source):
 
 # activity
 
-def _bits(declaration):
-    """Bit names of a VCD variable: ('name', [indices]) from 'name [7:0]' or 'name'."""
-    found = re.fullmatch(r"(\S+?)\s*(?:\[(-?\d+):(-?\d+)\])?", declaration.strip())
-    if not found:
-        raise FlowError(f"VCD variable {declaration!r} is garbled")
-    name, msb, lsb = found.groups()
-    if msb is None:
-        return name, None
-    msb, lsb = int(msb), int(lsb)
-    step = -1 if msb >= lsb else 1
-    return name, list(range(msb, lsb + step, step))
+CELL_SUFFIX = "_ASAP7_75t_R"
+LVT_SUFFIX = "_ASAP7_75t_L"
 
 
-def vcd_activity(source, start_ps, end_ps):
-    """{bit name: (toggles, high time fraction)} of every bit of a VCD over [start_ps, end_ps].
+def lvt_cells(sources, target):
+    """Write the platform's RVT behavioural cell models to target under their LVT names.
 
-    Names are hierarchical below the VCD's second scope (the design under test), joined with '.'
-    as synthesis names flattened registers, with the bit index in brackets.
+    Every module name ending in _ASAP7_75t_R takes the _L ending; the logic and the
+    primitives are kept. Returns the number of cells written.
     """
-    if not end_ps > start_ps:
-        raise FlowError("the activity window is empty")
-    path = Path(source)
-    if not path.exists():
-        raise FlowError(f"{path} is missing")
-    scale = None
-    scopes, variables, ignored = [], {}, set()
-    state = {}
-    now = None
-    header = True
-    with path.open() as lines:
-        for number, line in enumerate(lines, 1):
-            line = line.strip()
-            if not line:
-                continue
-            if header:
-                if line.startswith("$timescale"):
-                    rest = line[len("$timescale"):].replace("$end", "").strip()
-                    if not rest:
-                        rest = next(lines).strip()
-                    scale = _timescale_ps(rest)
-                elif line.startswith("$scope"):
-                    scopes.append(line.split()[2])
-                elif line.startswith("$upscope"):
-                    scopes.pop()
-                elif line.startswith("$var"):
-                    fields = line.split()
-                    if len(fields) < 6 or fields[-1] != "$end":
-                        raise FlowError(f"{path} line {number} is garbled: {line!r}")
-                    width, code = int(fields[2]), fields[3]
-                    if fields[1] not in ("wire", "reg", "logic"):
-                        ignored.add(code)
-                        continue
-                    name, indices = _bits(" ".join(fields[4:-1]))
-                    prefix = ".".join(scopes[2:] + [name])
-                    names = [prefix] if indices is None else [f"{prefix}[{i}]" for i in indices]
-                    if len(names) != width:
-                        raise FlowError(f"{path} line {number}: {width} bits declared as {len(names)}")
-                    variables.setdefault(code, []).append(names)
-                elif line.startswith("$enddefinitions"):
-                    header = False
-                    if scale is None:
-                        raise FlowError(f"{path} gives no timescale")
-                    for code, groups in variables.items():
-                        state[code] = {"value": "x" * len(groups[0]), "since": start_ps,
-                                       "toggles": [0] * len(groups[0]), "high": [0.0] * len(groups[0])}
-                continue
-            if line.startswith("#"):
-                now = int(line[1:]) * scale
-                if now > end_ps:
-                    break
-                continue
-            if line.startswith("$"):
-                continue
-            if line[0] in "bB":
-                value, code = line[1:].split()
-            elif line[0] in "rR":
-                continue
-            else:
-                value, code = line[0], line[1:]
-            if code in ignored:
-                continue
-            if code not in state or now is None:
-                raise FlowError(f"{path} line {number} changes an unknown variable: {line!r}")
-            _change(state[code], value.lower(), max(now, start_ps), now > start_ps)
-    if header:
-        raise FlowError(f"{path} ends in its header")
-    if now is None or now < end_ps - 0.01 * (end_ps - start_ps):
-        raise FlowError(f"{path} ends before the window does")
-    activity = {}
-    span = end_ps - start_ps
-    for code, record in state.items():
-        _change(record, record["value"], end_ps, False)
-        for names in variables[code]:
-            for bit, name in enumerate(names):
-                activity[name] = (record["toggles"][bit], record["high"][bit] / span)
-    return activity
+    texts = []
+    for source in sources:
+        texts.append(_text(source))
+    text = "\n".join(texts)
+    cells = re.findall(rf"^\s*module\s+(\w+){CELL_SUFFIX}\b", text, re.MULTILINE)
+    if not cells:
+        raise FlowError("the cell models hold no _ASAP7_75t_R module")
+    if len(set(cells)) != len(cells):
+        raise FlowError("a cell is modelled twice")
+    Path(target).write_text(re.sub(rf"(\w+){CELL_SUFFIX}\b", rf"\1{LVT_SUFFIX}", text))
+    return len(cells)
 
 
-def _timescale_ps(text):
-    found = re.fullmatch(r"(1|10|100)\s*(fs|ps|ns|us)", text.replace("$end", "").strip())
-    if not found:
-        raise FlowError(f"VCD timescale {text!r} is garbled")
-    return int(found.group(1)) * {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}[found.group(2)]
+def word_trace(source, end_ps):
+    """(time_ps, data) of every word that a model run logged before end_ps, data as printed.
+
+    Both the model's own words.txt and the gate-level testbench's shorter lines are read, since
+    a line starts with W, the time and the data in either.
+    """
+    words = []
+    for number, line in enumerate(_text(source).splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) < 3 or fields[0] != "W" or not fields[1].isdigit() \
+                or not re.fullmatch(r"[0-9a-fA-FxXzZ]{4}", fields[2]):
+            raise FlowError(f"{source} line {number} is garbled: {line!r}")
+        time_ps = int(fields[1])
+        if words and time_ps <= words[-1][0]:
+            raise FlowError(f"{source} line {number} is not later than the line before")
+        if time_ps < end_ps:
+            words.append((time_ps, fields[2]))
+    return words
 
 
-def _change(record, value, time, counted):
-    old = record["value"]
-    width = len(old)
-    value = value.rjust(width, "0" if value[0] in "01" else value[0])[-width:]
-    elapsed = time - record["since"]
-    for bit in range(width):
-        if old[bit] == "1":
-            record["high"][bit] += elapsed
-        if counted and old[bit] in "01" and value[bit] in "01" and old[bit] != value[bit]:
-            record["toggles"][bit] += 1
-    record["value"] = value
-    record["since"] = time
+def first_difference(reference, simulated, what):
+    """None when the two traces are equal, otherwise the first difference, in words."""
+    for index, (expected, found) in enumerate(zip(reference, simulated)):
+        if expected != found:
+            return f"{what} {index} is {found} in the gate-level run and {expected} in the RTL run"
+    if len(reference) != len(simulated):
+        return f"the gate-level run has {len(simulated)} {what}s and the RTL run {len(reference)}"
+    return None
 
 
-def activity_tcl(activity, span_ps, period_ps):
-    """Tcl that sets rtl_activity(NAME) to {transitions per period, duty} for each bit."""
-    if not span_ps > 0 or not period_ps > 0:
-        raise FlowError("the activity window or the clock period is not positive")
-    lines = ["array set rtl_activity {"]
-    for name in sorted(activity):
-        if re.search(r"[{}\\\s]", name):
-            raise FlowError(f"bit name {name!r} cannot be written as a Tcl word")
-        toggles, duty = activity[name]
-        rate = toggles * period_ps / span_ps
-        lines.append(f"  {{{name}}} {{{rate:.6g} {min(max(duty, 0.0), 1.0):.6g}}}")
-    lines.append("}")
-    return "\n".join(lines) + "\n"
-
-
-def activity_coverage(source):
-    """(annotated, registers) of a power report: the registers whose activity came from the model run."""
+def net_coverage(source):
+    """(simulated, clocked, nets) of a power report: the signal nets whose pins took their activity
+    from the gate-level run, those that took the clock's, and all of them. Anything else fails."""
     text = _text(source)
-    found = re.findall(r"^activity from the model run on (\d+) of (\d+) registers$", text, re.MULTILINE)
+    _complete(text, source)
+    found = re.findall(r"^activity from the gate-level run on (\d+) of (\d+) nets, from the clock on (\d+)$",
+                       text, re.MULTILINE)
     if len(found) != 1:
-        raise FlowError(f"{source} does not say once where its activity came from")
-    annotated, registers = (int(v) for v in found[0])
-    if not 0 < annotated <= registers:
-        raise FlowError(f"{source}: activity on {annotated} of {registers} registers")
-    return annotated, registers
+        raise FlowError(f"{source} does not say once where the activity of its nets came from")
+    simulated, nets, clocked = (int(v) for v in found[0])
+    if simulated == 0 or simulated + clocked != nets:
+        raise FlowError(f"{source}: {nets - simulated - clocked} of {nets} nets have no activity from the "
+                        f"gate-level run or the clock")
+    return simulated, clocked, nets

@@ -195,8 +195,15 @@ module rx_model;
     if ($fscanf(file, "%s", token) == 1) scenario_fatal($sformatf("extra entry %0s after end", token));
     $fclose(file);
     if (stop_time < 0.0) scenario_fatal("no stop time");
+`ifdef GATE_LEVEL
+    if (preload_path != "" || idle_state_count > 0 || stop_state >= 0)
+      scenario_fatal("preload, idle_state and stop_after read rx_core's internals, which a netlist does not keep");
+`endif
   endtask
 
+  // GATE_LEVEL builds the model around the routed netlist, so everything that reads rx_core's
+  // internals is left out and a word is logged with its data only
+`ifndef GATE_LEVEL
   // same format and rules as the co-simulation preload
   task automatic preload(input string path);
     int file, fields, count;
@@ -216,6 +223,7 @@ module rx_model;
     $fclose(file);
     $display("model: %0d registers preloaded", count);
   endtask
+`endif
 
   // reports
   int words_file, events_file, trace_file;
@@ -241,6 +249,11 @@ module rx_model;
     $fwrite(events_file, "A %0d %0s %0s\n", $time, name, message);
   endtask
 
+`ifdef GATE_LEVEL
+  always @(posedge clk_word)
+    if (data_valid) $fwrite(words_file, "W %0d %04h\n", $time, data);
+
+`else
   function automatic logic [15:0] bank(input int side, input int field);
     return dut.u_regs.regfile[6'h30 + 6'(8 * side + field)];
   endfunction
@@ -254,7 +267,11 @@ module rx_model;
       $fwrite(words_file, " %0d\n", dut.check_errors);
     end
   end
+`endif
 
+  logic locked_watch = 1'b0;
+
+`ifndef GATE_LEVEL
   // word-by-word state: events, trace and assertions
   logic [3:0]  last_state = 4'hf;
   logic        last_link = 1'b0, last_trim_fail = 1'b0, last_timeout = 1'b0;
@@ -262,7 +279,6 @@ module rx_model;
   logic [15:0] held [64];
   logic [15:0] held_frequency;
   logic        holding = 1'b0;
-  logic        locked_watch = 1'b0;
   logic [15:0] locked_errors;
   logic        waking = 1'b0;
   int          wake_words = 0;
@@ -365,6 +381,7 @@ module rx_model;
       last_idle_now = dut.idle_now;
     end
   end
+`endif
 
   task automatic set_idle(input logic value);
     idle = value;
@@ -372,6 +389,7 @@ module rx_model;
     event_line("idle", int'(value));
   endtask
 
+`ifndef GATE_LEVEL
   task automatic final_registers();
     int file;
     file = $fopen("registers.txt", "w");
@@ -458,6 +476,7 @@ module rx_model;
       fail("capture_order", $sformatf("code %0d in the word, %0d in the capture ring", dut.u_capture.codes[0],
                                       capture_count[word_oldest % RING]));
   end
+`endif
 
   // register traffic, idle and phase replay
   initial begin
@@ -485,6 +504,7 @@ module rx_model;
     end
   end
 
+`ifndef GATE_LEVEL
   initial begin
     wait (started);
     @(posedge rst_n);
@@ -508,10 +528,13 @@ module rx_model;
     #1;
     if (preload_path != "") preload(preload_path);
   end
+`endif
 
   // with instants on: the register's code, the code that rx_core's interpolator registers
   // hold, and the code that times the clock's next edge, each when it changes
+`ifndef GATE_LEVEL
   always @(dut.pi_code) if (instants && started) event_line("pi_code", int'(dut.pi_code));
+`endif
   always @(pi_sign or pi_sel) if (instants && started && rst_n) event_line("pi_load", decoded_controls());
   always @(code) if (instants && started) event_line("clock_code", code);
 
@@ -520,7 +543,9 @@ module rx_model;
   task automatic finish_run();
     if (finished) return;
     finished = 1'b1;
+`ifndef GATE_LEVEL
     final_registers();
+`endif
     $fclose(words_file);
     $fclose(events_file);
     $fclose(trace_file);
@@ -529,6 +554,7 @@ module rx_model;
     $finish;
   endtask
 
+`ifndef GATE_LEVEL
   // an early end, a number of words into a step once every idle of the list is over
   initial begin
     wait (started);
@@ -541,6 +567,7 @@ module rx_model;
       finish_run();
     end
   end
+`endif
 
   initial begin
     wait (started);

@@ -1,15 +1,16 @@
 import pathlib
+import subprocess
 
 import pytest
 
-from geoflash import flow
+from geoflash import flow, model
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 SLOW = (CASES / "flow_timing_slow.rpt").read_text()
 FAST = (CASES / "flow_timing_fast.rpt").read_text()
 POWER = (CASES / "flow_power_typical.rpt").read_text()
 ROUTE = (CASES / "flow_route.log").read_text()
-VCD = (CASES / "flow_activity.vcd").read_text()
 
 
 def reports(folder, slow=SLOW, fast=FAST):
@@ -154,7 +155,7 @@ def test_missing_route_log_fails(tmp_path):
 
 def test_total_power_known_answer(tmp_path):
     assert flow.total_power_mw(written(tmp_path, "power.rpt", POWER)) == pytest.approx(3.503, abs=1e-9)
-    assert flow.activity_coverage(written(tmp_path, "power.rpt", POWER)) == (2650, 2733)
+    assert flow.net_coverage(written(tmp_path, "power.rpt", POWER)) == (602, 9, 611)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -162,45 +163,139 @@ def test_total_power_known_answer(tmp_path):
     ("3.5030e-03 100.0%", "3.0030e-03 100.0%"),
     ("Total                  2.5000e-03", "Total                  2.5OO0e-03"),
     ("rx_core report complete\n", ""),
-    ("activity from the model run on 2650 of 2733 registers\n", ""),
 ])
 def test_power_report_missing_or_garbled_fails(tmp_path, old, new):
     assert old in POWER
-    path = written(tmp_path, "power.rpt", POWER.replace(old, new))
     with pytest.raises(flow.FlowError):
-        flow.total_power_mw(path)
-        flow.activity_coverage(path)
-
-
-# activity
-
-def test_vcd_activity_known_answer(tmp_path):
-    activity = flow.vcd_activity(written(tmp_path, "run.vcd", VCD), 1000, 2000)
-    assert activity == {
-        "clk_adc": (8, 0.5),
-        "phase[0]": (4, 0.5),
-        "phase[1]": (2, 0.5),
-        "phase[2]": (1, 0.25),
-        "u_capture.loads[0]": (1, 0.75),
-        "u_capture.loads[1]": (1, 0.25),
-    }
-    tcl = flow.activity_tcl(activity, 1000, 250)
-    assert "{clk_adc} {2 0.5}" in tcl
-    assert "{phase[2]} {0.25 0.25}" in tcl
-    assert "{u_capture.loads[0]} {0.25 0.75}" in tcl
-
-
-def test_vcd_that_ends_early_fails(tmp_path):
-    with pytest.raises(flow.FlowError, match="ends before"):
-        flow.vcd_activity(written(tmp_path, "run.vcd", VCD), 1000, 3000)
+        flow.total_power_mw(written(tmp_path, "power.rpt", POWER.replace(old, new)))
 
 
 @pytest.mark.parametrize("old, new", [
-    ("$var wire 3 \" phase [2:0] $end", "$var wire 3 \" phase [1:0] $end"),
-    ("b1 $", "b1 %"),
-    ("\t1ps", "\t1 parsec"),
+    ("activity from the gate-level run on 602 of 611 nets, from the clock on 9\n", ""),
+    ("on 602 of 611 nets", "on 601 of 611 nets"),
+    ("on 602 of 611 nets", "on 602 of 612 nets"),
+    ("on 602 of 611 nets", "on 6O2 of 611 nets"),
+    ("from the clock on 9", "from the clock on 10"),
+    ("on 602 of 611 nets, from the clock on 9", "on 0 of 9 nets, from the clock on 9"),
+    ("activity from the gate-level run on 602 of 611 nets, from the clock on 9\n",
+     "activity from the gate-level run on 602 of 611 nets, from the clock on 9\n" * 2),
+    ("rx_core report complete\n", ""),
 ])
-def test_garbled_vcd_fails(tmp_path, old, new):
-    assert old in VCD
+def test_net_coverage_short_of_the_design_or_garbled_fails(tmp_path, old, new):
+    assert old in POWER
     with pytest.raises(flow.FlowError):
-        flow.vcd_activity(written(tmp_path, "run.vcd", VCD.replace(old, new)), 1000, 2000)
+        flow.net_coverage(written(tmp_path, "power.rpt", POWER.replace(old, new)))
+
+
+# gate-level activity
+
+CELLS = """`timescale 1ns/10ps
+`celldefine
+module INVx1_ASAP7_75t_R (Y, A);
+\toutput Y;
+\tinput A;
+\tnot (Y, A);
+endmodule
+`endcelldefine
+"""
+
+
+def test_cells_take_the_lvt_names(tmp_path):
+    second = CELLS.replace("INVx1", "BUFx2").replace("not (Y, A)", "buf (Y, A)")
+    sources = [written(tmp_path, "a.v", CELLS), written(tmp_path, "b.v", second)]
+    assert flow.lvt_cells(sources, tmp_path / "cells.v") == 2
+    text = (tmp_path / "cells.v").read_text()
+    assert "module INVx1_ASAP7_75t_L (Y, A);" in text
+    assert "module BUFx2_ASAP7_75t_L (Y, A);" in text
+    assert "_ASAP7_75t_R" not in text
+    assert "not (Y, A);" in text and "buf (Y, A);" in text
+
+
+@pytest.mark.parametrize("texts", [
+    [CELLS.replace("_ASAP7_75t_R", "_ASAP7_75t_SL")],
+    [CELLS, CELLS],
+    [""],
+])
+def test_cells_missing_or_twice_fail(tmp_path, texts):
+    sources = [written(tmp_path, f"{n}.v", text) for n, text in enumerate(texts)]
+    with pytest.raises(flow.FlowError):
+        flow.lvt_cells(sources, tmp_path / "cells.v")
+
+
+def test_missing_cell_file_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.lvt_cells([tmp_path / "none.v"], tmp_path / "cells.v")
+
+
+RTL_WORDS = ("W 23776 0000 " + " ".join(["0"] * 33) + "\n"
+             "W 25776 5555 " + " ".join(["-3"] * 16 + ["7"] * 16) + " 0\n"
+             "W 27776 f54c " + " ".join(["2"] * 16 + ["9"] * 16) + " 0\n")
+GATE_WORDS = "W 23776 0000\nW 25776 5555\nW 27776 f54c\n"
+
+
+def test_word_traces_of_both_testbenches_agree(tmp_path):
+    rtl = flow.word_trace(written(tmp_path, "rtl.txt", RTL_WORDS), 27776)
+    gates = flow.word_trace(written(tmp_path, "gates.txt", GATE_WORDS), 27776)
+    assert rtl == gates == [(23776, "0000"), (25776, "5555")]
+    assert flow.first_difference(rtl, gates, "word") is None
+
+
+def test_word_traces_that_differ_name_the_word(tmp_path):
+    rtl = flow.word_trace(written(tmp_path, "rtl.txt", RTL_WORDS), 30000)
+    for changed in (GATE_WORDS.replace("f54c", "f54d"), GATE_WORDS.replace("27776 f54c", "27777 f54c"),
+                    GATE_WORDS.replace("5555", "55x5")):
+        gates = flow.word_trace(written(tmp_path, "gates.txt", changed), 30000)
+        assert "word" in flow.first_difference(rtl, gates, "word")
+        assert "word" in flow.first_difference(gates, rtl, "word")
+    shorter = flow.word_trace(written(tmp_path, "gates.txt", GATE_WORDS.rsplit("W", 1)[0]), 30000)
+    assert "2 words" in flow.first_difference(rtl, shorter, "word")
+
+
+@pytest.mark.parametrize("text", [
+    "W 23776\n",
+    "W 23776 00g0\n",
+    "V 23776 0000\n",
+    "W 25776 0000\nW 23776 0000\n",
+    "",
+])
+def test_garbled_word_trace_fails(tmp_path, text):
+    with pytest.raises(flow.FlowError):
+        flow.word_trace(written(tmp_path, "words.txt", text), 30000)
+
+
+def compiled(folder, defines=()):
+    folder.mkdir()
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    sources += [str(ROOT / "model" / name) for name in model.MODEL_SOURCES]
+    command = ["iverilog", "-g2012", *(f"-D{name}" for name in defines), "-s", "rx_model",
+               "-o", str(folder / "rx_model.vvp"), *sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return folder
+
+
+def simulated(folder, scenario):
+    (folder / "scenario.txt").write_text(scenario)
+    return subprocess.run(["vvp", "-n", "rx_model.vvp", f"+params={CASES / 'model_tt.params'}",
+                           "+scenario=scenario.txt"], capture_output=True, text=True, cwd=folder)
+
+
+SHORT_RUN = "ppm 0\nseeds 11 12\nnoise 1\njitter 1\ninstants 1\nstop 1000000\nend\n"
+
+
+def test_gate_level_testbench_gives_the_model_words(tmp_path):
+    reference = compiled(tmp_path / "model")
+    gates = compiled(tmp_path / "gates", ["GATE_LEVEL"])
+    for folder in (reference, gates):
+        assert "model: run complete" in simulated(folder, SHORT_RUN).stdout
+    words = flow.word_trace(reference / "words.txt", 1000000)
+    assert len(words) > 100 and len({data for _, data in words}) > 2
+    assert flow.first_difference(words, flow.word_trace(gates / "words.txt", 1000000), "word") is None
+
+
+def test_gate_level_testbench_refuses_a_preload(tmp_path):
+    gates = compiled(tmp_path / "gates", ["GATE_LEVEL"])
+    (gates / "codes.txt").write_text("00 0028\n")
+    run = simulated(gates, SHORT_RUN.replace("stop", "preload codes.txt\nstop"))
+    assert "model: run complete" not in run.stdout
+    assert "netlist does not keep" in run.stdout + run.stderr

@@ -283,7 +283,10 @@ an annotation, and which is the simulated 4 GHz as well. The supply nets VDD and
 pins and are not counted. The bench fails unless the simulated and the clock's nets make up every
 signal net. A simulation without delays makes no glitches, since every net settles at once to its
 new value, so the glitch power of the FFE's adder trees is not in the figure. A netlist with the
-driver of data[3] swapped for an inverter fails the check at its first word.
+driver of data[3] swapped for an inverter fails the check at its first word. A run with the routed
+delays was tried with an SDF that OpenSTA wrote at tt, but Icarus annotated only part of it (it
+did not resolve the escaped instance names) and took about 1 900 CPU s a simulated microsecond with
+the interconnect delays, so the check against the RTL stands in for the delays.
 
 The figures below are from the routed netlist of run 2 (RTL 202839e), checked against that RTL,
 and stand until the flow is run again.

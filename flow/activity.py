@@ -53,7 +53,10 @@ def compile_model(target, design, defines=(), tops=("rx_model",)):
 
 
 def traced_events(path, end_ps):
-    events, failures = model.read_events(path)
+    try:
+        events, failures = model.read_events(path)
+    except (OSError, model.ModelError) as error:
+        sys.exit(f"activity: {error}")
     if failures:
         sys.exit(f"activity: {path} holds assertion failures")
     return [(round(e.time * 1e12), e.name, e.value) for e in events if e.name in TRACED and e.time * 1e12 < end_ps]

@@ -322,11 +322,12 @@ design gave 3.17 mW. With the model's register activity set on 2 201 to 2 481 re
 propagated through the FFE arithmetic it gave 35.08 and 43.26 mW on the RVT cells and 91.46 mW in
 run 2.
 
-Without the dump the gate-level run costs about 14 CPU s a simulated microsecond, so the 4.8 us of
-bring-up take about 67 CPU s and the dump of every pin over the window most of the rest. The
-activity step therefore takes about 3 CPU minutes of ``make flow``, on one thread. The
-register preload would shorten the bring-up, but it puts the sequencer in manual mode, which holds
-the CDR and the LMS, so the window would not be the run step's.
+Without a dump the gate-level run reaches the window in 109 CPU s, so the bring-up is three
+quarters of its cost, and the window with the dump of every pin takes the other 38 CPU s (a dump of
+the nets alone would save about 25 of them). The activity step therefore takes about 3 CPU minutes
+of ``make flow``, on one thread. The register preload would shorten the bring-up to a few hundred
+nanoseconds, but it puts the sequencer in manual mode, which holds the CDR and the LMS, so the
+window would not be the run step's.
 
 Run cost
 --------

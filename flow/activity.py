@@ -79,7 +79,7 @@ def main():
     if not rtl:
         sys.exit(f"activity: no RTL in {arguments.rtl}")
 
-    # RTL run: bring-up, and the window from the start of the run step
+    # bring-up around the RTL, which places the window
     reference = folder / "rtl"
     reference.mkdir(exist_ok=True)
     compile_model(reference / "rx_model.vvp", rtl)

@@ -201,10 +201,10 @@ Energy at tt is 0.573 pJ/bit for the front end and clock path, counted as the rx
 the power the bench clocks deliver into the interpolator's terminations. The comparator trim ladders
 also draw about 76 uW at tt from rx_core's trim outputs (calculated from the ladders), which is
 counted with the logic's outputs and is not in that figure. The logic's power is reported apart.
-The routed DSP draws 14.09 mW at tt, 1.76 pJ/bit at 8 Gb/s, with the activity of 40 569 of its
-40 597 nets from a gate-level run of the routed netlist on the model's stimulus and the other 28
-(the clk_adc tree) from the clock (:doc:`flow`). The figure is that of the routed netlist of RTL
-202839e, and glitches are not in it.
+The routed DSP draws 14.37 mW at tt, 1.80 pJ/bit at 8 Gb/s, with the activity of 41 380 of its
+41 408 nets from a gate-level run of the routed netlist on the model's stimulus and the other 28
+(the clk_adc tree) from the clock (:doc:`flow`, the CI run of 2c34dbc). The gate-level run has no
+delays, so glitches are not in the figure.
 
 Comparator
 ~~~~~~~~~~
@@ -487,9 +487,10 @@ to B.
 
 The bench holds no mismatch, so its thresholds come from the search rather than from trims, and the
 logic input is an inverter of the comparator bench rather than the flow's input cell. The clock
-latency inside rx_core is not included here. The routed logic, timed with its own clock tree
-against these input delays, has at least 55.7 ps of setup and 44.8 ps of hold room at its slow and
-fast corners (:doc:`flow`).
+latency inside rx_core is not included here. The routed logic of the CI run of 2c34dbc, timed with
+its own clock tree against these input delays at its slow corner, has at least 110.3 ps of setup
+room at these inputs (therm_b into raw_b) and 31.6 ps of hold room (therm_a into early_a)
+(:doc:`flow`).
 
 Training on the model
 ~~~~~~~~~~~~~~~~~~~~~
@@ -622,5 +623,6 @@ The interpolator's output swing was 79 to 204 mV peak-to-peak differential over 
 first cut's interpolator bench, below the 0.3 V of the design budget. The clock driver resolves it
 at every corner.
 
-The logic misses setup after routing at both of its corners, by 11.5 ns at the slow one in the DFE
-decision chain, and its power is not included in the energy (:doc:`flow`).
+The routed logic misses setup at the slow corner of its cells by 1.8 ps, from the hold registers'
+load decode to the registers it enables, and meets every other timing row (:doc:`flow`). Its power
+is reported apart from the energy of the front end and clock path.

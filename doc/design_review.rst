@@ -304,6 +304,15 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        that exception times the release.
      - The reset test in Icarus (``tests/test_rtl.py``), which fails on any unknown output, and the
        flow's recovery checks in :doc:`flow`.
+   * - R27
+     - The flow skipped setup repair after the clock tree and every repair after global routing,
+       and 61 pins exceeded the 320 ps slew limit at the slow corner, which no figure reported.
+     - slack rows judged on a design with electrical violations
+     - The stock repair of setup and hold runs after the tree and after global routing, the
+       buffering aims 20 % below the slew and capacitance limits, and bench ``flow`` prints the
+       pins over either limit at both corners, held to zero.
+     - Bench ``flow`` in the CI run of 2c34dbc: no pin over either limit at the slow or fast
+       corner (:doc:`flow`).
    * - R28
      - The logic bench held no adapted tap: with the DFE update's sign inverted on a copy, it
        printed failures = 0, because the CTLE leaves little post-cursor at tt.
@@ -316,6 +325,34 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        ``tests/test_logic_bench.py``. w1 and the DFE tap settle at w1 = -dfe, 4 and 10 steps from
        the least squares, because they vote on the same sign while the raw eye is open. They are
        listed misses, with their cause in :doc:`model` (Adapted weights).
+   * - R29
+     - The DSP's power at tt was 43.3 mW with the model's register activity and OpenSTA's
+       propagation through the FFE's adders, and 3.2 mW with the flow's default activity.
+     - DSP energy unmeasured
+     - Every net's activity comes from a gate-level run of the routed netlist on the model's
+       stimulus, checked word for word against the RTL run on the same stimulus.
+     - Bench ``flow`` in the CI run of 2c34dbc: 14.37 mW at tt (1.80 pJ/bit) with 41 380 of
+       41 408 nets from the run and the clock tree's 28 from the clock; ``tests/test_flow.py``
+       covers the readers and the comparison. The run has no delays, so glitches are not in the
+       figure (:doc:`flow`, Power).
+   * - R30
+     - The flow took 94 to 107 CPU minutes against the 40 that the plan priced, so it was left
+       out of CI.
+     - the specification's flow rows never judged in CI
+     - ``signoff/geoflash.toml`` includes the flow's configuration. The sign-off starts its runs
+       in the order of the rows, where the flow's come after the lane's, so ``.ci/run`` starts the
+       flow beside the tests on three threads, and the bench waits on its lock.
+     - The CI run of 2c34dbc: 3719 s of wall time and 364 CPU minutes on 8 cores, the flow 53.9
+       minutes of it, with every flow row met but setup at the slow corner (README, CI cost).
+   * - R31
+     - The flow's price came from runs without the repairs and without the activity run, and
+       180 + 100 CPU minutes need 140 minutes on a 2-core host.
+     - CI's time limit
+     - The flow's line is taken from its CI run with its repairs and activity run, and the CI
+       cost row says that a 2-core host cannot finish CI with the flow inside.
+     - The CI run of 2c34dbc: about 106 CPU minutes for the flow against 100, and 364 CPU
+       minutes in all, at least 182 minutes on 2 cores; the ``ci_cost`` row of
+       ``signoff/pending``.
    * - R32
      - A trial given a whole word for its trims and then their settling must vote 5 to 7 words
        after its edge, not 4, and a comparator bench that copied that wait would cost 88 to 123 CPU
@@ -348,8 +385,9 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        platform's behavioural cell models exist only for RVT.
      - host-port constraints; DSP power
      - The flow sets ASAP7_USE_VT to LVT, and every cell that the constraints or scripts name is an
-       _L cell. The gate-level activity run is not built yet.
-     - Every routed run in :doc:`flow` maps to _L cells only.
+       _L cell. The gate-level activity run binds the _L names to copies of the RVT models.
+     - Every routed run in :doc:`flow` maps to _L cells only, and the activity run binds 202
+       cell models in the CI run of 2c34dbc.
    * - R36
      - The worst routed path was the FFE's five-term sum, ripple adders about 25 full adders deep,
        2.9 ns against a 2 ns word.

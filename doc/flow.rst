@@ -95,6 +95,62 @@ eight clk_adc periods for the release of the clk_adc registers from ``adc_releas
 Results
 -------
 
+In CI
+~~~~~
+
+In the CI run of 2c34dbc (``.ci/run`` in a fresh clone with an empty HOME, 8 cores), bench
+``flow`` printed the figures below for the RTL of run 3, with every row met but setup at the slow
+corner, which stays open (run 3 below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Slow
+     - Fast
+     - Bounding path
+   * - Routing violations
+     - 0
+     - 0
+     - 0
+     - 
+   * - Worst setup slack, ns
+     - >= 0
+     - -0.0018
+     - 0.0663
+     - slow: u_capture.hold_load to u_capture.hold_a[70], total -4.2 ps; fast: early_a to raw_a
+   * - Worst hold slack, ns
+     - >= 0
+     - 0.0316
+     - 0.0155
+     - slow: therm_a into early_a; fast: shift_a[113] to shift_a[98]
+   * - Pins over the slew limit (project)
+     - 0
+     - 0
+     - 0
+     - 
+   * - Pins over the capacitance limit (project)
+     - 0
+     - 0
+     - 0
+     - 
+   * - DSP power at tt, mW
+     - reported
+     - 14.37
+     - 
+     - gate-level activity on 41 380 of 41 408 nets, the other 28 from the clock
+
+The clk_word group is bound at the slow corner by u_cdr.pd_up to u_regs.pi_code (+98.3 ps). Synthesis
+gave 33 580 cells, of which 3 089 flip-flops, and the routed design holds 36 894 standard cells with
+fill and taps aside (4 552 um2, 44 % of the core). The slack at the slow corner differs from run 3's
+-3.2 ps on the same RTL and settings, since the detailed router's result varies between runs on
+three threads. ``.ci/run`` started the flow beside the tests, and it took 53.9 minutes of wall time
+while the analog benches ran on the other cores. The stock flow's steps took 98.6 CPU minutes by
+their logs (detailed routing 76.1 and 33.5 minutes of wall time), and the activity run and corner
+reports about 3.5 CPU minutes for each of the two passes, so about 106 CPU minutes against the
+plan's 100. On 2 cores CI cannot finish with the flow inside (README, CI cost).
+
 rx_core on the LVT cells
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -316,8 +372,9 @@ delays was tried with an SDF that OpenSTA wrote at tt, but Icarus annotated only
 did not resolve the escaped instance names) and took about 1 900 CPU s a simulated microsecond with
 the interconnect delays, so the check against the RTL stands in for the delays.
 
-The figures below are from the routed netlist of run 2 (RTL 202839e), checked against that RTL,
-and stand until the flow is run again.
+The figures below are from the routed netlist of the CI run of 2c34dbc, checked against its RTL.
+The routed netlist of run 2 (RTL 202839e) gave 14.09 mW, with 40 569 of its 40 597 nets from the
+gate-level run, and that of run 3 14.39 mW.
 
 .. list-table::
    :header-rows: 1
@@ -325,32 +382,30 @@ and stand until the flow is run again.
    * - Figure
      - Value
    * - DSP power at tt
-     - 14.09 mW
-   * - Combinational, sequential and clock tree
-     - 3.87, 6.08 and 4.14 mW
+     - 14.37 mW
+   * - Sequential, clock tree and combinational
+     - 6.11, 4.27 and 4.00 mW
    * - Energy per bit at 8 Gb/s
-     - 1.76 pJ
+     - 1.80 pJ
    * - Nets annotated from the gate-level run
-     - 40 569 of 40 597, the other 28 from the clock
+     - 41 380 of 41 408, the other 28 from the clock
    * - Cell and port pins annotated from the VCD
-     - 115 865, none left unannotated
+     - 118 368, none left unannotated
    * - Checked against the RTL run
      - 2 642 words and 180 interpolator events, reset to 5.306 us
    * - Gate-level run, 5.31 us simulated
-     - 146 CPU s (146 s wall) on one thread
+     - 142.7 CPU s on one thread
    * - RTL run
-     - 23 CPU s
-   * - Activity step in all, with both Icarus builds
-     - 175 CPU s, 133 MB of VCD
-   * - Typical session with read_vcd
-     - 36 CPU s (29 s wall)
+     - 22.8 CPU s
 
 The earlier figures rested on OpenSTA's propagation. With the flow's default activity the routed
 design gave 3.17 mW. With the model's register activity set on 2 201 to 2 481 registers and
 propagated through the FFE arithmetic it gave 35.08 and 43.26 mW on the RVT cells and 91.46 mW in
 run 2.
 
-Without a dump the gate-level run reaches the window in 109 CPU s, so the bring-up is three
+On the netlist of run 2 the whole activity step, with both Icarus builds, took 175 CPU s and wrote
+133 MB of VCD, and the typical session with read_vcd 36 CPU s. Without a dump the gate-level run
+reaches the window in 109 CPU s, so the bring-up is three
 quarters of its cost, and the window with the dump of every pin takes the other 38 CPU s (a dump of
 the nets alone would save about 25 of them). The activity step therefore takes about 3 CPU minutes
 of ``make flow``, on one thread. The register preload would shorten the bring-up to a few hundred

@@ -23,35 +23,35 @@ comparator at its own threshold through the calibration path (see doc/registers.
 
 ## Results
 
-All figures come from the schematic (ASAP7 SPICE netlists, no layout) or from the model with
-parameters measured on the schematic. ASAP7 has no analog layout rules here, so in place of a
-layout the wire loads of the sampling network (CTLE output to both track-and-holds, hold nodes to
-their comparators) and of the interpolator output are twice their estimate in every bench and in
-the lane, and every other net keeps its estimated load (circuits/wires.sp). The figures were
-printed by the benches that `signoff` ran in the CI run of commit c387139 (`.ci/run` in a fresh
-clone with an empty HOME on 8 cores, 777 tests passed, last line `SIGNOFF OPEN`, every binding row
-met and only the flow rows open, whose bench is not in CI yet, the four planted faults caught).
-Every figure but the capture bench's equals those of the CI runs of 26713e3 and c13d7bc; the
-capture figures, now from one deck, lie within 0.2 ps of theirs (CI cost). The lane figures are from
-the `lane` bench at each corner, the block figures from the benches named in the first column. How every figure moves
-between the estimated and the doubled loads is in doc/wire_study.rst.
+All figures of the analog blocks and the lane come from the schematic (ASAP7 SPICE netlists, no
+layout) or from the model with parameters measured on the schematic. ASAP7 has no analog layout
+rules here, so in place of a layout the wire loads of the sampling network (CTLE output to both
+track-and-holds, hold nodes to their comparators) and of the interpolator output are twice their
+estimate in every bench and in the lane, and every other net keeps its estimated load
+(circuits/wires.sp). The logic's figures come from its routed layout (doc/flow.rst). The figures
+were printed by the benches that `signoff` ran in the CI run of commit 2c34dbc (`.ci/run` in a
+fresh clone with an empty HOME on 8 cores, 832 tests passed, last line `SIGNOFF OPEN`, 58 of 59
+spec items met with only the routed logic's setup slack at the slow corner open, the five planted
+faults caught). The lane figures are from the `lane` bench at each corner, the block figures from
+the benches named in the first column. How every figure moves between the estimated and the
+doubled loads is in doc/wire_study.rst.
 
 | Figure (bench) | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, pad to word (lane) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | >= 254 | 255 | 255 | 255 | 255 | 256 |
-| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 67.9 | 62.2 | 91.4 | 37.3 | 55.6 |
-| Model against lane, worst-bit margin on the same bits (lane), % | <= 20 | 0.00 | 7.04 | 5.98 | 4.18 | 15.45 |
+| Vertical margin after FFE and DFE, worst bit (lane), mV | >= 20 | 67.3 | 60.8 | 89.7 | 34.7 | 55.8 |
+| Model against lane, worst-bit margin on the same bits (lane), % | <= 20 | 3.25 | 2.06 | 4.18 | 0.90 | 15.13 |
 | Widest eye of the held values, transistors against model (lane), codes | <= 4 (project) | 1.16 | 2.82 | 0.04 | 1.85 | 0.25 |
 | Energy, front end and clock path (lane), pJ/bit | <= 1.5 (stretch, tt) | 0.573 | - | - | - | - |
 | Differential return loss to 4 GHz (input), dB | >= 12 | 16.22 | 14.57 | 14.57 | 15.99 | 16.00 |
 | Comparator offset after trim, worst of 30 (comparator), mV | <= 8 | 2.5 | 3.5 | 3.5 | 3.5 | 4.5 |
 | Comparator trim reach, shorter side, worst of 30 (comparator), mV | >= 45 | 87 | 81 | 81 | 87 | 87 |
 | Comparator mean trim step over the steeper side from the balance code, worst of 30 (comparator), mV | <= 4 (project) | 3.67 | 3.44 | 3.89 | 3.67 | 3.89 |
-| Comparator trim reach, shorter side, without mismatch (comparator_reach), mV | >= 80 (project) | 91.3 | 86.9 | 89.4 | 94.4 | 97.5 |
+| Comparator trim reach, shorter side, without mismatch (comparator_reach), mV | >= 80 (project) | 91.2 | 86.9 | 89.4 | 94.4 | 97.5 |
 | Comparator offset before trim, worst of 30 (comparator), mV | reported | 35 | 35 | 37 | 35 | 35 |
 | Comparator threshold left by a 16-code trim step at the first voted decision, worst of 30 (comparator), mV | <= 0.5 (project) | 0.001 | 0.016 | 0.018 | 0.000 | 0.000 |
-| Largest interpolator step (interpolator), ps | <= 4 | 2.23 | 2.69 | 2.63 | 2.13 | 2.29 |
+| Largest interpolator step (interpolator), ps | <= 4 | 2.23 | 2.69 | 2.62 | 2.13 | 2.29 |
 | Smallest interpolator step (interpolator), ps | >= 0.1 | 1.35 | 0.83 | 0.96 | 1.41 | 1.53 |
 | Interpolator span, code 0 to 127 (interpolator), ps | 246 to 250 | 248.5 | 249.0 | 249.0 | 248.1 | 248.3 |
 | Duty cycle of ck_a, worst code (interpolator), % | 45 to 55 (project) | 49.9 | 49.5 | 49.4 | 50.4 | 49.9 |
@@ -60,7 +60,7 @@ between the estimated and the doubled loads is in doc/wire_study.rst.
 | T/H break-before-make at 55 % duty (track_hold), ps | >= 1 (project) | 6.8 | 9.5 | 8.0 | 5.7 | 5.0 |
 | T/H settling error at 45 % duty (track_hold), mV | <= 2 (project) | 0.33 | 1.51 | 0.94 | 0.12 | 0.07 |
 | Hold nodes against tap pair k in cal, all k (ref_ladder), mV | <= 0.5 (project) | 0.001 | 0.024 | 0.000 | 0.031 | 0.000 |
-| Sub-ADC in cal with PRBS7, worst of k = 0, 7, 14 (sub_adc_cal), mV | <= 1 (project) | 0.19 | 0.59 | 0.44 | 0.03 | 0.11 |
+| Sub-ADC in cal with PRBS7, worst of k = 0, 7, 14 (sub_adc_cal), mV | <= 1 (project) | 0.19 | 0.59 | 0.44 | 0.04 | 0.11 |
 | Sub-ADC A outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 79.0 | 60.4 | 66.3 | 86.9 | 91.2 |
 | Sub-ADC B outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 76.3 | 57.0 | 63.6 | 83.7 | 89.2 |
 | Sub-ADC A outputs held after the capturing edge, worst (capture), ps | >= 0 (project) | 156.2 | 168.5 | 163.7 | 150.6 | 148.2 |
@@ -68,21 +68,35 @@ between the estimated and the doubled loads is in doc/wire_study.rst.
 | CTLE pole with doubled wire load (ctle_ac), GHz | >= 6 | 8.07 | 6.42 | 6.53 | 10.10 | 10.22 |
 | CTLE long-run output (ctle_step), mV | <= 150 | 95.6 | 84.0 | 111.2 | 73.5 | 101.5 |
 | CTLE least tail Vsd, inputs swept by 150 mV (ctle_dc), mV | >= 80 | 187 | 183 | 136 | 241 | 194 |
-| Bring-up, worst of 0 and +-100 ppm (model), us | <= 100 | 3.88 | 6.44 | 6.95 | 4.90 | 3.88 |
-| Wake from idle, worst of six (model), us | <= 2 | 0.017 | 0.017 | 0.017 | 0.017 | 0.017 |
+| Bring-up, worst of 0 and +-100 ppm (model), us | <= 100 | 4.76 | 6.81 | 6.30 | 5.78 | 4.25 |
+| Wake from idle, worst of six (model), us | <= 2 | 0.017 | 0.037 | 0.017 | 0.017 | 0.017 |
 | Errors after lock at +-100 ppm (model) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bits checked after lock, each of +-100 ppm (model) | >= 100 000 | 105 616 | 105 616 | 105 616 | 105 616 | 105 616 |
-| Vertical margin, worst bit, with noise (model), mV | reported (stretch) | 64.06 | 57.81 | 83.12 | 29.38 | 42.81 |
-| Estimated margin at 1e-12 (model), mV | >= 10 (stretch) | 59.21 | 51.17 | 77.95 | 23.24 | 39.57 |
-| Vertical margin from the budget, mV | reported (stretch) | 47.23 | 41.10 | 58.93 | 16.91 | 30.33 |
+| Vertical margin, worst bit, with noise (model), mV | reported (stretch) | 63.75 | 57.81 | 83.12 | 29.38 | 43.91 |
+| Estimated margin at 1e-12 (model), mV | >= 10 (stretch) | 59.21 | 51.47 | 77.32 | 22.78 | 40.38 |
+| Vertical margin from the budget, mV | reported (stretch) | 47.26 | 44.10 | 58.54 | 18.33 | 32.34 |
 | Failed checks of the logic bench (logic, tt only) | 0 | 0 | - | - | - | - |
 | Outputs unknown after reset (logic, tt only) | 0 | 0 | - | - | - | - |
+
+The routed logic (bench `flow`, rx_core through the stock OpenROAD flow on the LVT cells, timed at
+the slow and fast corners of the cell libraries with a 5 % derate, power at tt):
+
+| Figure (flow) | Limit | Slow | Fast |
+|---|---|---|---|
+| Routing violations | 0 | 0 | 0 |
+| Worst setup slack, ns | >= 0 | -0.0018 (open) | 0.0663 |
+| Worst hold slack, ns | >= 0 | 0.0316 | 0.0155 |
+| Pins over the slew limit (project) | 0 | 0 | 0 |
+| Pins over the capacitance limit (project) | 0 | 0 | 0 |
+| DSP power at tt, gate-level activity, mW | reported (stretch) | 14.37 | |
 
 The model figures come from the real-number model with parameters that the `model` bench measured on
 the schematic at the same corner. Its runs add the measured hold-node noise (0.85 to 1.12 mV rms) and
 0.3 ps rms of sampling jitter, which is assumed, not measured; the estimate at 1e-12 takes 7.03 sigma
 of both off the noise-free worst-bit margin, and a run of 105 616 bits proves no low error rate. The
-logic bench also prints three listed misses that it does not count (doc/model.rst).
+logic bench also prints seven listed misses that it does not count: the phase hold on a steeper
+synthetic pulse, and w1 and the DFE tap of both banks on the post-cursor pulse, which settle at
+w1 = -dfe, 4 and 10 steps from the least-squares weights (doc/model.rst).
 
 The lane counts errors against the transmitted PRBS7 after one alignment, over 16 words (255 or 256
 bits, since the first word may start one sample before the first whose pulse span has been sent),
@@ -96,14 +110,15 @@ at their own thresholds in one transient with the votes of the logic, each trial
 last vote; the calibration path's own error against tap pair k is the sub_adc_cal row.
 
 rx_core goes through the stock OpenROAD flow for asap7 by `make flow` (doc/flow.rst), mapped to the
-LVT cells, with the stock repair of setup and hold after the tree and after global routing. The
-clk_adc domain holds registers only, the ones count is formed in the 1 ns crossing to clk_word, the
-FFE's sum is a carry-save tree with one parallel-prefix adder, and rst_n is released through two
-flip-flops in each domain. In the first run by hand on that RTL (9aead6a) it routed with no
-violation, met hold at both corners and setup at the fast one (+0.051 ns), and missed setup at the
-slow corner by 0.029 ns on the run enable's fanout in the capture; every slew violation was on the
-word reset net. The second run is in doc/flow.rst. The flow is not in CI yet, so its rows stand in
-`signoff/pending`.
+LVT cells, with the stock repair of setup and hold after the tree and after global routing, and
+CI runs it. The clk_adc domain holds registers only, the ones count is formed in the 1 ns crossing
+to clk_word, the FFE's sum is a carry-save tree with one parallel-prefix adder, and rst_n is
+released through two flip-flops in each domain. In the CI run of 2c34dbc it routed with no
+violation and no pin over its slew or capacitance limit, met hold at both corners and setup at the
+fast one, and missed setup at the slow corner by 1.8 ps, from the hold registers' load decode to
+the registers it enables. That row stays open after three recorded runs by hand (doc/flow.rst).
+The DSP draws 14.37 mW at tt, 1.80 pJ/bit at 8 Gb/s, with every net's activity from a gate-level
+run of the routed netlist on the model's stimulus, which has no delays, so glitches are not in it.
 
 The real-number model around rx_core, its block parameters, the budget and the logic bench, with
 their results at each corner, are described in doc/model.rst. The shortest bench of every block was
@@ -130,13 +145,36 @@ codes from the model's (tt, ss_hot, ss_cold, ff_hot, ff_cold; doc/model.rst).
 
 ## CI cost
 
-The CI run of e6fc548, which carries the new capture, reset release and FFE (`.ci/run` in a fresh
-clone with an empty HOME on 8 cores of this machine, while a `make flow` run and a Yosys proof ran
-beside it), passed: 799 tests, 50 of 55 spec items met with only the five flow rows open, the four
-planted faults caught in 176 s, last line `SIGNOFF OPEN`, 3217 s of wall time and 256 CPU minutes.
-Its lane printed 255 bits (256 at ff_cold) with no error at every corner, with worst-bit margins of
-67.3, 60.8, 89.7, 34.7 and 55.8 mV (tt, ss_hot, ss_cold, ff_hot, ff_cold). The table below is still
-that of the run of c387139.
+The CI run of 2c34dbc (`.ci/run` in a fresh clone with an empty HOME on 8 cores of this machine,
+with nothing else running) passed with the flow inside: 832 tests, 58 of 59 spec items met, the five
+planted faults caught in 202 s, last line `SIGNOFF OPEN`, 3719 s of wall time and 364 CPU minutes.
+The flow started beside the tests and ran for 53.9 minutes on three threads, so it ended after the
+analog benches and set CI's wall time. On 2 cores CI cannot finish with the flow inside: 364 CPU
+minutes need at least 182 minutes there, against the limit of 120. By bench, over the five
+corners, against the budget of the plan:
+
+| Bench | CPU minutes, five corners | Largest run, CPU minutes | Budget |
+|---|---|---|---|
+| flow (stock flow with its repairs, gate-level activity run, corner reports; the bench's second pass) | about 106 | | 100 |
+| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 78.7 | 17.8 (ff_cold) | 95 |
+| of which the lane deck alone | 54.8 | 12.8 (ff_cold) | 80 |
+| of which the phase scan | 3.6 | 0.8 (ff_hot) | |
+| model (model build and runs; block decks read from the lane's) | about 5.7 | 1.2 | 15 |
+| interpolator | 22.4 | 4.6 (ff_cold) | 25 |
+| comparator | 37.5 | 7.8 (ss_cold) | 12 |
+| comparator_reach | 0.2 | 0.05 | |
+| capture | 75.5 | 15.6 (tt) | not in the plan |
+| sub_adc_cal | 6.3 | 1.3 (ff_hot) | 8 |
+| tests, build, short decks, logic (3.9) and the five faults | about 32 | | 25 |
+
+The flow's line sums the CPU that the stock flow's logs give for each step (98.6 minutes, detailed
+routing 76.1 of them) and the two passes of the activity run and corner reports; the bench's own
+pass, after the flow that CI started, took about 4 minutes. The analog and model benches spent
+about 230 CPU minutes against the plan's 180. The lane deck cost 2.07 CPU s a bit time simulated at
+tt (16.6 CPU s a simulated ns) and 2.68 at ff_cold with its 1.5 ps step (21.4 CPU s a simulated
+ns). The capture bench, whose deck holds both sub-ADCs with their clock path at a 1 ps step, and the
+comparator bench, which runs the sequencer's search on 30 comparators in transistors, are the
+benches over their share.
 
 The project's CI host runs ngspice four to five times slower than the machine of the earlier CI
 runs, so every bench's time-out is three times its time on a machine of the host's kind. The CI run
@@ -147,26 +185,7 @@ c13d7bc. The capture bench runs its threshold search and its capture sequence in
 comparator bench's trim search ends each trial at its last vote, the lane and model benches share
 their block measurements, and the trim fault is caught by a bench of a few CPU seconds in place of
 the model bench (doc/ci_cost.rst, attempts 11 to 15). On 2 cores of that kind CI would still need
-at least 126 minutes, over its 120-minute limit, and the plan's 180 CPU minutes are exceeded. By bench,
-over the five corners, against the budget of the plan:
-
-| Bench | CPU minutes, five corners | Largest run, CPU minutes | Budget |
-|---|---|---|---|
-| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 79.1 | 17.5 (ff_cold) | 95 |
-| of which the lane deck alone | 56.5 | 12.6 (ff_cold) | 80 |
-| of which the phase scan | 4.2 | 1.0 (ff_cold) | |
-| model (model runs; block decks read from the lane's) | about 2.5 | 0.5 | 15 |
-| interpolator | 25.2 | 5.5 (ss_hot) | 25 |
-| comparator | 43.8 | 9.3 (ss_cold) | 12 |
-| comparator_reach | 0.2 | 0.04 | |
-| capture | 78.2 | 15.9 (ss_cold) | not in the plan |
-| sub_adc_cal | 5.5 | 1.1 (ss_hot) | 8 |
-| tests, build, short decks, logic and the four faults | about 17 | | 25 |
-
-The lane deck cost 2.23 CPU s a bit time simulated at tt in this run (17.8 CPU s a simulated ns)
-and 2.64 at ff_cold with its 1.5 ps step (21.1 CPU s a simulated ns). The capture bench, whose deck
-holds both sub-ADCs with their clock path at a 1 ps step, and the comparator bench, which runs the
-sequencer's search on 30 comparators in transistors, are the benches over their share.
+at least 126 minutes, over its 120-minute limit, and the plan's 180 CPU minutes are exceeded.
 
 ## Figures
 

@@ -287,8 +287,8 @@ wall time and 364 CPU minutes. The sign-off starts its runs in the order of the 
 rows, and the flow's rows come after the lane's, so ``.ci/run`` starts ``make flow`` beside the
 tests and the flow bench waits on the flow's lock. The flow took 53.9 minutes on three threads and
 about 106 CPU minutes with its repairs, its gate-level activity run and the bench's second pass of
-activity and reports. It ended about five minutes after the last analog bench, so it sets CI's
-wall time on 8 cores. The analog and model benches took about 230 CPU minutes (capture 75.5, lane
+activity and reports. The flow bench ended 58.6 minutes into CI, six minutes after the last
+analog bench (capture at ff_cold), so the flow sets CI's wall time on 8 cores. The analog and model benches took about 230 CPU minutes (capture 75.5, lane
 78.7, comparator 37.5, interpolator 22.4, sub_adc_cal 6.3, model about 5.7), and the tests, build,
 short decks, logic and five faults about 32. On 2 cores CI would need at least 182 minutes, so it
 cannot finish with the flow inside there.

@@ -65,6 +65,17 @@ def _response(own, other, weights, n):
     return total
 
 
+def _bank_fit(weights, response, unit):
+    scale = unit * 1e3 / MAIN
+    cursors_mv = {n: value * scale for n, value in response.items()}
+    return BankFit(
+        weights=weights,
+        main_mv=cursors_mv[0],
+        isi_mv=sum(abs(value) for n, value in cursors_mv.items() if n != 0),
+        cursors_mv=cursors_mv,
+    )
+
+
 def _fit_bank(own, other, offset_own, offset_other, unit):
     free = [name for name, _ in TAPS if name != "w1"]
     matrix = np.zeros((len(FORCED), len(free)))
@@ -92,14 +103,7 @@ def _fit_bank(own, other, offset_own, offset_other, unit):
     offset += (weights["wpre"] + weights["w1"] + weights["w3"]) * offset_other
     weights["dc"] = _check("dc", int(round(offset / 4)), TERM_RANGE)
 
-    scale = unit * 1e3 / MAIN
-    cursors_mv = {n: value * scale for n, value in response.items()}
-    return BankFit(
-        weights=weights,
-        main_mv=cursors_mv[0],
-        isi_mv=sum(abs(value) for n, value in cursors_mv.items() if n != 0),
-        cursors_mv=cursors_mv,
-    )
+    return _bank_fit(weights, response, unit)
 
 
 def zero_forcing(h_a, h_b, first=-1, offset_a=0.0, offset_b=0.0, full_scale=0.15):
@@ -159,14 +163,7 @@ def _least_squares_bank(own, other, variance, unit):
     weights["dfe"] = _check("dfe", int(round(response[1] / 4)), TERM_RANGE)
     response[1] -= 4 * weights["dfe"]
 
-    scale = unit * 1e3 / MAIN
-    cursors_mv = {n: value * scale for n, value in response.items()}
-    return BankFit(
-        weights=weights,
-        main_mv=cursors_mv[0],
-        isi_mv=sum(abs(value) for n, value in cursors_mv.items() if n != 0),
-        cursors_mv=cursors_mv,
-    )
+    return _bank_fit(weights, response, unit)
 
 
 def least_squares(h_a, h_b, first=-1, full_scale=0.15, noise=0.0):

@@ -1,11 +1,13 @@
 """Real-number model around rx_core: block parameters, build, runs and the model's figures."""
 
+import argparse
 import math
 import os
 import re
 import resource
 import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -141,6 +143,33 @@ def write_params(path, params, title=None):
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def generate_params(target, params, title, check=False):
+    """Write a generated parameter file, or with `check` raise ModelError if the committed one
+    differs from what would be written."""
+    target = Path(target)
+    if not check:
+        return write_params(target, params, title)
+    with tempfile.TemporaryDirectory() as folder:
+        fresh = write_params(Path(folder) / target.name, params, title)
+        if not target.exists() or fresh.read_text() != target.read_text():
+            raise ModelError(f"{target.name} is out of date")
+    return target
+
+
+def params_tool(target, make, title, description, argv=None):
+    """Command line of a parameter generator: write `target` from make(), or with --check exit
+    non-zero if the committed file is out of date."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--check", action="store_true", help="fail if the committed file differs")
+    args = parser.parse_args(argv)
+    try:
+        generate_params(target, make(), title, check=args.check)
+    except ModelError as error:
+        raise SystemExit(str(error))
+    if not args.check:
+        print(f"wrote {target}")
 
 
 def read_params(path):

@@ -29,6 +29,19 @@ def test_params_round_trip(tmp_path):
     assert again["corner"] == "tt" and again["offset_a"].shape == (15, 3)
 
 
+def test_generated_params_check_passes_when_equal_and_fails_on_a_change_or_no_file(tmp_path):
+    params = model.read_params(SYNTHETIC)
+    target = model.generate_params(tmp_path / "made.params", params, "made")
+    assert model.generate_params(target, params, "made", check=True) == target
+
+    changed = dict(params, noise=2 * params["noise"])
+    with pytest.raises(model.ModelError, match="out of date"):
+        model.generate_params(target, changed, "made", check=True)
+    with pytest.raises(model.ModelError, match="out of date"):
+        model.generate_params(tmp_path / "none.params", params, "made", check=True)
+    assert not (tmp_path / "none.params").exists()
+
+
 def edited(tmp_path, change):
     lines = SYNTHETIC.read_text().splitlines()
     path = tmp_path / "edited.params"

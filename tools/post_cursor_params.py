@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Write tests/cases/model_post_cursor.params, the tt parameters with a strong first post-cursor."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -29,19 +28,7 @@ def post_cursor_params(source=SOURCE):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--check", action="store_true", help="fail if the committed file differs")
-    args = parser.parse_args()
-    params = post_cursor_params()
-    if args.check:
-        scratch = ROOT / "build" / "post_cursor.params"
-        scratch.parent.mkdir(exist_ok=True)
-        model.write_params(scratch, params, TITLE)
-        if scratch.read_text() != TARGET.read_text():
-            sys.exit(f"{TARGET.relative_to(ROOT)} is out of date")
-        return
-    model.write_params(TARGET, params, TITLE)
-    print(f"wrote {TARGET.relative_to(ROOT)}")
+    model.params_tool(TARGET, post_cursor_params, TITLE, __doc__)
 
 
 if __name__ == "__main__":

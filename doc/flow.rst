@@ -13,7 +13,10 @@ those reports and from the detailed router's log. The bench is described in ``si
 which ``signoff/geoflash.toml`` includes, so CI runs the flow and judges its rows. The sign-off
 starts its runs in the order of the specification's rows, where the flow's come after the lane's,
 so ``.ci/run`` starts ``make flow`` before the tests, and the bench then waits on the flow's lock
-(``build/flow/.lock``) and finds the stock flow's steps done.
+(``build/flow/.lock``) and finds the stock flow's steps done. ``flow/run.sh`` also keeps the
+activity and the corner reports when nothing that they are made from is newer, so the bench's call
+after CI's own run of the flow takes seconds (7 s by hand on a finished build, and 62 s when only
+``flow/corner.tcl`` had changed).
 
 Floorplan
 ---------
@@ -149,7 +152,9 @@ three threads. ``.ci/run`` started the flow beside the tests, and it took 53.9 m
 while the analog benches ran on the other cores. The stock flow's steps took 98.6 CPU minutes by
 their logs (detailed routing 76.1 and 33.5 minutes of wall time), and the activity run and corner
 reports about 3.5 CPU minutes for each of the two passes, so about 106 CPU minutes against the
-plan's 100. On 2 cores CI cannot finish with the flow inside (README, CI cost).
+plan's 100. That run still made the activity and the reports twice; ``flow/run.sh`` now keeps
+them when they are up to date, which saves about 4 minutes of the flow bench's wall time and the
+second pass's CPU. On 2 cores CI cannot finish with the flow inside (README, CI cost).
 
 rx_core on the LVT cells
 ~~~~~~~~~~~~~~~~~~~~~~~~

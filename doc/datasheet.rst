@@ -203,7 +203,8 @@ also draw about 76 uW at tt from rx_core's trim outputs (calculated from the lad
 counted with the logic's outputs and is not in that figure. The logic's power is reported apart.
 The routed DSP draws 14.37 mW at tt, 1.80 pJ/bit at 8 Gb/s, with the activity of 41 380 of its
 41 408 nets from a gate-level run of the routed netlist on the model's stimulus and the other 28
-(the clk_adc tree) from the clock (:doc:`flow`, the CI run of 2c34dbc). The gate-level run has no
+(the clk_adc tree) from the clock (:doc:`flow`, the extracted routed layout of the CI run of
+2c34dbc). The gate-level run has no
 delays, so glitches are not in the figure.
 
 Comparator
@@ -487,8 +488,8 @@ to B.
 
 The bench holds no mismatch, so its thresholds come from the search rather than from trims, and the
 logic input is an inverter of the comparator bench rather than the flow's input cell. The clock
-latency inside rx_core is not included here. The routed logic of the CI run of 2c34dbc, timed with
-its own clock tree against these input delays at its slow corner, has at least 110.3 ps of setup
+latency inside rx_core is not included here. The routed logic of the CI run of 2c34dbc (extracted
+layout), timed with its own clock tree against these input delays at its slow corner, has at least 110.3 ps of setup
 room at these inputs (therm_b into raw_b) and 31.6 ps of hold room (therm_a into early_a)
 (:doc:`flow`).
 

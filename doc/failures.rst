@@ -810,3 +810,13 @@ Hold load at the slow corner
    Fix: the split of hold and a 20 % slew and capacitance margin for the buffering removed every
    slew violation. The setup miss stays open after three runs, with a copy of the load register
    for each word as the next step.
+
+w1 and the DFE tap on one cursor
+   Symptom: on a pulse with a strong first post-cursor, both banks adapted w1 to -12 and the DFE
+   tap to 12, 4 and 10 steps from the least-squares weights of -8 and 22, and the logic bench
+   passed a DFE update of the wrong sign.
+   Cause: w1 votes on the sign of x[k-1] and the DFE tap on the decision s[k-1], which agree while
+   the raw eye is open, so the two votes are exact complements and the pair settles at w1 = -dfe.
+   Fix: none in the logic yet. The bench compares every weight with the least squares, lists w1
+   and dfe as misses, and catches the wrong-sign update through w2. Holding w1 at zero was tried
+   once and left dfe at 32 against 22.

@@ -102,8 +102,9 @@ In CI
 ~~~~~
 
 In the CI run of 2c34dbc (``.ci/run`` in a fresh clone with an empty HOME, 8 cores), bench
-``flow`` printed the figures below for the RTL of run 3, with every row met but setup at the slow
-corner, which stays open (run 3 below).
+``flow`` printed the figures below for the RTL of run 3, from the extracted routed layout (the
+parasitics of ``6_final.spef``), with every row met but setup at the slow corner, which stays open
+(run 3 below).
 
 .. list-table::
    :header-rows: 1

@@ -323,10 +323,11 @@ The command bench ``logic`` closes the logic's loops around the model with the t
 
 Result (bench ``logic`` in the CI runs of commits 4a08962 and 511adf4): ``failures = 0``, ``unknown_outputs = 0``,
 ``listed_misses = 3``, about 115 CPU s of model runs and 50 CPU s of build. With the weight check
-added, a run of the bench by hand (``signoff sim``, two model runs at a time) printed
+added, a run of the bench by hand on d615c2b (``signoff sim``, two model runs at a time) printed
 ``failures = 0``, ``unknown_outputs = 0`` and ``listed_misses = 7`` (the four w1 and dfe misses
 below and the three of the synthetic pulse), in 3 min 19 s of wall time and 206 CPU s of model
-build and runs, of which the weight case took 5.0 CPU s.
+build and runs, of which the weight case took 5.0 CPU s. The CI run of 2c34dbc printed the same
+counts and the same weights, in 234 CPU s of model build and runs.
 
 The bench also runs the phase hold on the synthetic parameters of
 ``tests/cases/model_synthetic.params`` (a steeper pulse of 0.8 mV/ps at the eye centre, made by
@@ -354,7 +355,7 @@ post-cursor, so the CDR locks about 22 ps after the peak, where they are about 1
 run brings the link up at 0 ppm (noise seed 41, jitter seed 42), runs 20 000 words in the run
 step, and reads the final registers. It takes about 6 CPU s.
 
-.. list-table:: Weights on the post-cursor pulse, adapted (least squares)
+.. list-table:: Weights on the post-cursor pulse, adapted (least squares), model, CI run of 2c34dbc
    :header-rows: 1
    :widths: 16 16 16 16 16 20
 
@@ -402,10 +403,10 @@ lock), so no other case sees the fault. ``tests/test_logic_bench.py`` applies th
 to a copy and runs the weight check alone (``benches/logic.py --weights``).
 
 The same check was run with ``benches/logic.py --weights`` on the model parameters that bench
-``model`` wrote at each corner in the CI run of e6fc548 (not in the tree), on the RTL of this
-bench. The two banks' cursors agree within 0.01 units of x at every corner.
+``model`` wrote at each corner in the CI run of e6fc548 (not in the tree), measured there on the
+schematic, with the model around the RTL of d615c2b. The two banks' cursors agree within 0.01 units of x at every corner.
 
-.. list-table:: Weights at each corner's parameters, adapted (least squares), banks A / B
+.. list-table:: Weights at each corner's parameters, adapted (least squares), banks A / B, model, runs by hand on d615c2b
    :header-rows: 1
    :widths: 12 18 18 16 18 18
 

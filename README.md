@@ -28,7 +28,8 @@ layout) or from the model with parameters measured on the schematic. ASAP7 has n
 rules here, so in place of a layout the wire loads of the sampling network (CTLE output to both
 track-and-holds, hold nodes to their comparators) and of the interpolator output are twice their
 estimate in every bench and in the lane, and every other net keeps its estimated load
-(circuits/wires.sp). The logic's figures come from its routed layout (doc/flow.rst). The figures
+(circuits/wires.sp). The logic's figures come from its routed layout, timed with the parasitics
+that the flow extracts from it (extracted layout, doc/flow.rst). The figures
 were printed by the benches that `signoff` ran in the CI run of commit 2c34dbc (`.ci/run` in a
 fresh clone with an empty HOME on 8 cores, 832 tests passed, last line `SIGNOFF OPEN`, 58 of 59
 spec items met with only the routed logic's setup slack at the slow corner open, the five planted
@@ -78,8 +79,9 @@ doubled loads is in doc/wire_study.rst.
 | Failed checks of the logic bench (logic, tt only) | 0 | 0 | - | - | - | - |
 | Outputs unknown after reset (logic, tt only) | 0 | 0 | - | - | - | - |
 
-The routed logic (bench `flow`, rx_core through the stock OpenROAD flow on the LVT cells, timed at
-the slow and fast corners of the cell libraries with a 5 % derate, power at tt):
+The routed logic (bench `flow` in the CI run of 2c34dbc, extracted layout: rx_core through the stock
+OpenROAD flow on the LVT cells, timed with its extracted parasitics at the slow and fast corners of
+the cell libraries with a 5 % derate, power at tt):
 
 | Figure (flow) | Limit | Slow | Fast |
 |---|---|---|---|
@@ -150,7 +152,10 @@ with nothing else running) passed with the flow inside: 832 tests, 58 of 59 spec
 planted faults caught in 202 s, last line `SIGNOFF OPEN`, 3719 s of wall time and 364 CPU minutes.
 The flow started beside the tests and ran for 53.9 minutes on three threads, so it ended after the
 analog benches and set CI's wall time. On 2 cores CI cannot finish with the flow inside: 364 CPU
-minutes need at least 182 minutes there, against the limit of 120. By bench, over the five
+minutes need at least 182 minutes there, against the limit of 120. Hosts differ: the same commit
+has taken 1.5 to 5.5 times as long on another host, and the flow 1.6 times as long. On 8 cores of a
+host 1.5 times slower this run would take about 93 minutes, and past about 1.9 times slower it would
+not finish within 120, so the room left for a slower host is small. By bench, over the five
 corners, against the budget of the plan:
 
 | Bench | CPU minutes, five corners | Largest run, CPU minutes | Budget |

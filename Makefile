@@ -6,8 +6,8 @@ export PYTHONDONTWRITEBYTECODE = 1
 # the benches that signoff starts call python3, so the environment's comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: build generated rtl test flow flow-synth lane lane-cost model-params signoff crossings eye training-trace margin-scan \
-	wire-study clean
+.PHONY: build generated rtl test flow flow-synth lane lane-cost model-params signoff results-table crossings eye \
+	training-trace margin-scan wire-study clean
 
 build: generated rtl
 
@@ -52,6 +52,12 @@ model-params: $(VENV)/ready
 
 signoff: $(VENV)/ready
 	signoff run signoff/geoflash.toml
+
+# doc/results.rst from the values of the last signoff run, which RUN names for the page
+# (make results-table RUN="the CI run of 2c34dbc")
+RUN ?=
+results-table: $(VENV)/ready
+	$(PYTHON) tools/results_table.py build/signoff/geoflash/spec/values.csv --run "$(RUN)"
 
 crossings: $(VENV)/ready
 	$(PYTHON) tools/crossings.py

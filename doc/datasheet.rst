@@ -109,93 +109,13 @@ The ports and registers of rx_core are given in :doc:`registers`.
 
 Results
 -------
-The figures below come from the schematic and were printed by the benches that ``signoff`` ran at
-each corner in the CI run of commit 26713e3, with the doubled wire loads on the sampling network
-and the interpolator output. The README holds the full table with the limits of the
-specification. The lane counts errors against the transmitted PRBS7 after one alignment, over the
-bits given, which proves no low error rate.
+Every row of the specification is listed below with the value that ``signoff`` measured at each
+corner, with the doubled wire loads on the sampling network and the interpolator output. A blank
+cell is a corner at which the row is not measured. A limit marked stretch is reported and gates no
+release. The lane counts errors against the transmitted PRBS7 after one alignment, over the bits
+given, which proves no low error rate.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - PRBS7 errors in the bits compared (lane)
-     - 0 in 255
-     - 0 in 255
-     - 0 in 255
-     - 0 in 255
-     - 0 in 256
-   * - Vertical margin at the ADC input, worst bit, mV (lane)
-     - 67.9
-     - 62.2
-     - 91.4
-     - 37.3
-     - 55.6
-   * - Model's worst-bit margin on the same bits, against the lane's, % (lane)
-     - 0.00
-     - 7.04
-     - 5.98
-     - 4.18
-     - 15.45
-   * - Interpolator code found by the CDR on the model and run by the lane
-     - 28
-     - 8
-     - 16
-     - 41
-     - 109
-   * - Differential return loss to 4 GHz, dB (input)
-     - 16.22
-     - 14.57
-     - 14.57
-     - 15.99
-     - 16.00
-   * - Comparator offset after trim, worst of 30, mV
-     - 2.5
-     - 3.5
-     - 3.5
-     - 3.5
-     - 4.5
-   * - Comparator decision for 2 mV, ps
-     - 38.3
-     - 54.9
-     - 50.7
-     - 30.9
-     - 28.2
-   * - Interpolator step, largest and smallest, ps
-     - 2.23, 1.35
-     - 2.69, 0.83
-     - 2.63, 0.96
-     - 2.13, 1.41
-     - 2.29, 1.53
-   * - Duty cycle of ck_a and ck_b, worst code, %
-     - 49.9, 49.9
-     - 49.5, 49.5
-     - 49.4, 49.4
-     - 50.4, 50.4
-     - 49.9, 49.9
-   * - Aperture skew between the sub-ADCs, worst code, ps (interpolator)
-     - 0.16
-     - 0.21
-     - 0.25
-     - 0.14
-     - 0.12
-   * - T/H break-before-make at 55 % duty, ps
-     - 6.8
-     - 9.5
-     - 8.0
-     - 5.7
-     - 5.0
-   * - Sub-ADC in cal, hold nodes against tap pair k, worst, mV
-     - 0.19
-     - 0.59
-     - 0.44
-     - 0.03
-     - 0.11
+.. include:: results.rst
 
 Energy at tt is 0.573 pJ/bit for the front end and clock path, counted as the rx_afe supply and
 the power the bench clocks deliver into the interpolator's terminations. The comparator trim ladders

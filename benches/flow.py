@@ -15,6 +15,7 @@ from geoflash import flow  # noqa: E402
 WORK = ROOT / "build" / "flow"
 LOGS = WORK / "logs" / "asap7" / "rx_core" / "base"
 REPORTS = WORK / "reports" / "asap7" / "rx_core" / "base"
+LATENCY = ROOT / "benches" / "lane" / "capture_latency.txt"
 
 
 def main():
@@ -27,6 +28,8 @@ def main():
         electrical = flow.corner_violations(REPORTS)
         power = flow.total_power_mw(REPORTS / "power_typical.rpt")
         simulated, clocked, nets = flow.net_coverage(REPORTS / "power_typical.rpt")
+        latencies = flow.corner_latencies(REPORTS)
+        drift, where = flow.latency_drift(flow.read_latency_table(LATENCY), latencies)
     except flow.FlowError as error:
         sys.exit(f"flow: {error}")
     summary = WORK / "activity" / "summary.txt"
@@ -44,6 +47,13 @@ def main():
         print(f"max_slew_violations_{corner} = {slew}")
         print(f"max_capacitance_violations_{corner} = {capacitance}")
     print(f"power_mw = {power:.4f}")
+    for corner in flow.LATENCY_CORNERS:
+        for side in flow.SUB_ADCS:
+            clock_min, clock_max, data_min, data_max = latencies[corner][side]
+            print(f"capture {side} at {corner}: clock {clock_min:.2f} to {clock_max:.2f} ps, "
+                  f"therm pin to D {data_min:.2f} to {data_max:.2f} ps")
+    print(f"the lane's {LATENCY.relative_to(ROOT)} differs most at {where}")
+    print(f"capture_latency_drift_ps = {drift:.2f}")
 
 
 if __name__ == "__main__":

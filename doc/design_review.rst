@@ -420,8 +420,13 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        at ss_hot) and the least hold room 148.2 ps (A at ff_cold), see the datasheet, Capture of
        the comparator outputs. In the flow (bench ``flow``), with these input delays and propagated
        clocks, therm_a and therm_b have at least 55.7 ps of setup and 44.8 ps of hold room after
-       routing at both of the logic's corners (:doc:`flow`). The routed clock latency is not in the
-       lane's capture yet, and the logic misses setup elsewhere (pending ``flow``).
+       routing at both of the logic's corners (:doc:`flow`). The lane's co-simulation delays every
+       capture edge by the latest routed clock latency of that sub-ADC's capture registers and
+       the comparator outputs by their earliest routed input delay, from
+       ``benches/lane/capture_latency.txt`` at the flow corner of the lane's process. Bench ``flow``
+       holds that file to the routed design of each run (row ``capture_latency_current``, at most
+       5 ps), and ``tests/test_cosim.py`` checks the delayed edges and inputs on a known schedule
+       (:doc:`flow`, Capture latency).
    * - S3
      - A trim found at zero difference leaves about 7 mV sigma at the outer thresholds, where the
        four input devices run at unequal gm.

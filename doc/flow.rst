@@ -418,6 +418,71 @@ of ``make flow``, on one thread. The register preload would shorten the bring-up
 nanoseconds, but it puts the sequencer in manual mode, which holds the CDR and the LMS, so the
 window would not be the run step's.
 
+Capture latency
+---------------
+
+The lane's co-simulation passes rx_core's clock and comparator outputs through the routed tree and
+input wiring. Each corner session ends by timing, with the derates, the clock arrival at the 15
+registers of each sub-ADC's capture (early_a on the falling clk_adc edge, raw_b on the rising
+one) and, with zero input delays, the arrival of the therm pins at their D pins.
+``tools/capture_latency.py`` writes the earliest and latest of each into
+``benches/lane/capture_latency.txt``. The lane runs its ss corners with the slow figures, ff with
+fast and tt with typical. It delays each capture edge by the latest clock arrival and each
+sub-ADC's outputs by the earliest input arrival, because the late side of the capture, where the
+comparators' next decision comes, has the least room. The committed file is from the extracted
+routed layout of the CI run of 2c34dbc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clock, a (falling), ps
+     - Clock, b (rising), ps
+     - therm_a pin to D, ps
+     - therm_b pin to D, ps
+   * - slow
+     - 96.72 to 119.98
+     - 87.16 to 105.80
+     - 20.28 to 25.67
+     - 20.49 to 27.66
+   * - fast
+     - 58.35 to 75.14
+     - 57.23 to 70.10
+     - 12.49 to 15.52
+     - 12.62 to 16.68
+   * - typical
+     - 71.27 to 90.35
+     - 67.88 to 82.69
+     - 15.77 to 19.56
+     - 15.94 to 21.02
+
+At the slow corner sub-ADC A's register therefore takes its input 125 + 119.98 - 20.28 = 224.7 ps
+after the launching edge at the pin, inside the window of 67.8 to 275.2 ps that the capture bench
+gives as the worst over all corners (:doc:`datasheet`, Capture of the comparator outputs). Bench
+``flow`` prints the latencies of each run and the largest difference from the committed file (row
+``capture_latency_current``, at most 5 ps). The routed design of run 3 differed from that of the
+CI run of 2c34dbc, on the same RTL, by 1.18 ps at most (the latest therm_b input at the slow
+corner).
+
+Planted layout fault
+--------------------
+
+The sign-off plants one fault in the routed layout (``tests/faults/hold_buffers_removed.tcl``). It
+takes the 70 hold buffers out of ``6_final.odb`` and wires the input of each to its loads, as if
+the hold repair had been left out, and keeps the routes and the parasitics. No stock flow step
+depends on the final database, so the flow bench then makes only its corner reports again. On a
+copy of the CI build of 2c34dbc the fault took hold to -13.9 ps at the fast corner and -17.2 ps at
+the slow one, with setup unchanged, and the bench took 69 s. The fault names row
+``hold_slack_fast``.
+
+A fault in the flow's own sources would route rx_core again inside the faults check, which takes
+about 54 minutes in CI, because the SDC is a prerequisite of the stock flow's synthesis. The fault
+therefore damages the built database in place, and is a script, not a patch. Two constraint
+faults were timed on the same routed build. With the clocks left ideal, every slack stayed
+positive (setup +11.3 ps and hold +45.2 ps slow, hold +23.8 ps fast), so that fault would not be
+caught. With therm_b's input delay taken against the rising edge, hold fell to -78.4 ps at the
+slow corner and -43.8 ps at the fast one.
+
 Run cost
 --------
 

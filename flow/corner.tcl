@@ -64,6 +64,58 @@ if {$corner ne "typical"} {
     sta::redirect_file_end
 }
 
+# Clock latency of the registers that take the comparator outputs, and the delay from the therm pins
+# to their D pins, for the lane's co-simulation. Zero input delays leave the path alone in the D
+# arrivals. Both come with the derates, the earliest and the latest of a sub-ADC's 15 registers.
+proc arrival_range {pin edges} {
+    set vertex [lindex [$pin vertices] 0]
+    set earliest {}
+    set latest {}
+    foreach edge $edges {
+        foreach side {min max} {
+            set path [sta::vertex_worst_arrival_path_rf $vertex $edge $side]
+            if {$path eq "NULL"} {
+                error "no $side $edge arrival at [get_full_name $pin]"
+            }
+            set time [expr {[$path arrival] * 1e12}]
+            if {$side eq "min"} {
+                lappend earliest $time
+            } else {
+                lappend latest $time
+            }
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$earliest] [tcl::mathfunc::max {*}$latest]]
+}
+
+foreach side {-min -max} {
+    set_input_delay -clock clk_adc $side 0 [get_ports {therm_a[*]}]
+    set_input_delay -clock clk_adc -clock_fall $side 0 [get_ports {therm_b[*]}]
+}
+sta::arrivals_invalid
+sta::find_timing_cmd 1
+
+# sub-ADC a fires on the rising edge and is taken on the falling one, b the other way round
 set out [open $report a]
+foreach {sub_adc register edge launch capture} {a early_a fall 0 125 b raw_b rise 125 0} {
+    set clock {}
+    set data {}
+    for {set bit 0} {$bit < 15} {incr bit} {
+        set cell [get_cells "u_capture.${register}\[$bit\]*"]
+        if {[llength $cell] != 1} {
+            error "no single register u_capture.${register}\[$bit\]"
+        }
+        set name [get_full_name $cell]
+        foreach time [arrival_range [get_pins $name/CLK] $edge] {
+            lappend clock [expr {$time - $capture}]
+        }
+        foreach time [arrival_range [get_pins $name/D] {rise fall}] {
+            lappend data [expr {$time - $launch}]
+        }
+    }
+    puts $out [format "capture %s clock %.2f %.2f data %.2f %.2f ps" $sub_adc \
+        [tcl::mathfunc::min {*}$clock] [tcl::mathfunc::max {*}$clock] \
+        [tcl::mathfunc::min {*}$data] [tcl::mathfunc::max {*}$data]]
+}
 puts $out "rx_core report complete"
 close $out

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from geoflash import clocks
+from geoflash import clocks, flow
 
 ROOT = Path(__file__).resolve().parent.parent
 WRAPPER = ROOT / "benches" / "lane" / "rx_core_cosim.sv"
@@ -165,6 +165,35 @@ def compile_top(workdir, top, benches):
 def build(workdir):
     """Compile the wrapper and rtl/*.sv with Icarus into workdir; returns the .vvp path."""
     return compile_top(workdir, "rx_core_cosim", [WRAPPER])
+
+
+# routed capture latency
+
+LATENCY = ROOT / "benches" / "lane" / "capture_latency.txt"
+# the flow's Liberty corner for the process of each of the lane's corners
+FLOW_CORNERS = {"tt": "typical", "ss": "slow", "ff": "fast"}
+
+
+def capture_delays(process, table=LATENCY):
+    """(fall, rise, therm_a, therm_b) in ps for the wrapper's latency.txt at a corner of this process.
+
+    The capture edges take the latest clock arrival at each sub-ADC's registers and the comparator
+    outputs the earliest arrival at their D pins, since the late side of the capture, where the
+    comparators' next decision comes, has the least room.
+    """
+    if process not in FLOW_CORNERS:
+        raise ValueError(f"no flow corner for process {process!r}")
+    try:
+        latency = flow.read_latency_table(table)[FLOW_CORNERS[process]]
+    except flow.FlowError as error:
+        raise ValueError(str(error)) from None
+    return latency["a"][1], latency["b"][1], latency["a"][2], latency["b"][2]
+
+
+def write_latency(path, delays):
+    path = Path(path)
+    path.write_text(" ".join(f"{delay:.2f}" for delay in delays) + "\n")
+    return path
 
 
 REPLAY = ROOT / "benches" / "lane" / "rx_core_replay.sv"

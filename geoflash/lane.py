@@ -300,6 +300,16 @@ def run_lane(workdir, header, netlist, vdd, wire, count, params, duty, report):
     lane_bits = prbs.prbs7(max(sent, 2 * margin.PERIOD))
     regmap.write_codes(workdir / "codes.txt", codes)
     cosim.write_preset(workdir / "preset.txt", codes)
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if process is None:
+        raise LaneError("SIGNOFF_PROCESS is not set, so the routed capture latency has no corner")
+    try:
+        latency = cosim.capture_delays(process)
+    except ValueError as error:
+        raise LaneError(f"capture latency: {error}") from None
+    cosim.write_latency(workdir / "latency.txt", latency)
+    print("capture edges {:.2f} ps (a, falling) and {:.2f} ps (b, rising) after the clk_adc pin, "
+          "comparator outputs {:.2f} and {:.2f} ps".format(*latency), file=report)
     conditions = trim_conditions(codes, vdd) + [duty_condition(duty, code)]
     deck = workdir / "lane.sp"
     deck.write_text(deck_text(header, netlist, vvp.name, lane_bits[:sent], stop, vdd, wire,
@@ -318,6 +328,8 @@ def run_lane(workdir, header, netlist, vdd, wire, count, params, duty, report):
             raise LaneError(f"phase scan: {error}") from None
     if "outputs preset from preset.txt" not in text:
         raise LaneError("the co-simulation did not preset the trims and the interpolator code")
+    if "rx_core_cosim: capture edges" not in text:
+        raise LaneError("the co-simulation did not take the routed capture latency")
     deck_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     current = -measured(text, "supply_current")
     clock_power = measured(text, "clock_power")
@@ -387,6 +399,8 @@ def run_lane(workdir, header, netlist, vdd, wire, count, params, duty, report):
     print("\n".join(phase_scan.report_lines(scan)))
     print(f"pi_code = {code}")
     print(f"skew_ps = {skew * 1e12:.3f}")
+    print("routed capture latency: edges {:.2f} ps (a) and {:.2f} ps (b), therm pins to D "
+          "{:.2f} and {:.2f} ps".format(*latency))
     print(f"supply_mw = {current * vdd * 1e3:.4f}")
     print(f"clock_input_mw = {clock_power * 1e3:.4f}")
     # a short deck's cost a bit compared, scaled to the deck of LANE_WORDS words at this code

@@ -254,6 +254,9 @@ def test_cosim_deck_proves_port_and_bank_order(tmp_path):
     codes = settings()
     regmap.write_codes(tmp_path / "codes.txt", codes)
     cosim.write_preset(tmp_path / "preset.txt", codes)
+    # the comparator outputs change 40 ps into their half cycle, so each capture still takes the
+    # decision before them
+    cosim.write_latency(tmp_path / "latency.txt", (60.0, 50.0, 20.0, 10.0))
 
     rng = random.Random(21)
     stream = [rng.randrange(16) for _ in range(2 * CYCLES)]
@@ -520,3 +523,102 @@ def test_read_words_marks_unknown_words(tmp_path):
     words = cosim.read_words(path)
     assert not words[0].unknown and words[0].data == 0xFF
     assert words[1].unknown and words[1].time_ps == 3000 and words[1].data is None
+
+
+# routed capture latency
+
+LATENCY_TABLE = """# corner sub_adc clock_min clock_max data_min data_max, in ps
+slow a 96.00 120.00 20.00 25.00
+slow b 87.00 106.00 21.00 27.00
+fast a 58.00 75.00 12.00 15.00
+fast b 57.00 70.00 13.00 16.00
+typical a 71.00 90.00 16.00 19.00
+typical b 68.00 83.00 17.00 21.00
+"""
+
+
+def test_capture_delays_take_the_late_side_of_each_process(tmp_path):
+    table = tmp_path / "latency.txt"
+    table.write_text(LATENCY_TABLE)
+    assert cosim.capture_delays("ss", table) == (120.0, 106.0, 20.0, 21.0)
+    assert cosim.capture_delays("ff", table) == (75.0, 70.0, 12.0, 13.0)
+    assert cosim.capture_delays("tt", table) == (90.0, 83.0, 16.0, 17.0)
+    with pytest.raises(ValueError, match="no flow corner"):
+        cosim.capture_delays("nokit", table)
+    table.write_text(LATENCY_TABLE.replace("fast b 57.00 70.00 13.00 16.00\n", ""))
+    with pytest.raises(ValueError, match="fast b"):
+        cosim.capture_delays("ss", table)
+    with pytest.raises(ValueError, match="missing"):
+        cosim.capture_delays("ss", tmp_path / "none.txt")
+
+
+def test_committed_latency_table_reads():
+    fall, rise, therm_a, therm_b = cosim.capture_delays("ss")
+    assert 0 < therm_a < fall and 0 < therm_b < rise
+
+
+LATENCY_BENCH = """`timescale 1ps/1ps
+module latency_bench;
+  logic [31:0] in0;
+  logic [0:0]  in1;
+  logic [31:0] out0, out1, out2, out3, out4, out5, out6, out7;
+  logic [28:0] out8;
+
+  rx_core_cosim cosim (
+    .in0(in0), .in1(in1), .out0(out0), .out1(out1), .out2(out2), .out3(out3),
+    .out4(out4), .out5(out5), .out6(out6), .out7(out7), .out8(out8)
+  );
+
+  initial begin
+    #1 in0 = '0;
+    in1 = '0;
+    #999 in0[0] = 1'b1;
+    #58   in0[18] = 1'b1;
+    #67   in0[0] = 1'b0;
+    #33   in0[3] = 1'b1;
+    #92   in0[0] = 1'b1;
+    #58   in0[19] = 1'b1;
+    #67   in0[0] = 1'b0;
+    #37   in0[4] = 1'b1;
+    #88   in0[0] = 1'b1;
+    #62   in0[20] = 1'b1;
+    #63   in0[0] = 1'b0;
+    #125  in0[0] = 1'b1;
+    #200  $finish;
+  end
+endmodule
+"""
+
+
+def latency_run(folder, latency):
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = folder / "latency_bench.sv"
+    bench.write_text(LATENCY_BENCH)
+    vvp = cosim.compile_top(folder, "latency_bench", [bench, cosim.WRAPPER])
+    if latency is not None:
+        (folder / "latency.txt").write_text(latency)
+    run = subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, capture_output=True, text=True)
+    return run.stdout + run.stderr
+
+
+def test_wrapper_delays_the_capture_edges_by_the_routed_latency(tmp_path):
+    # falling edges 40 ps late, rising 70, therm_a 5 ps and therm_b 10
+    log = latency_run(tmp_path, "40 70 5 10\n")
+    assert "FATAL" not in log and "capture edges 40.00 ps (fall) and 70.00 ps (rise)" in log
+    rows = [line.split() for line in (tmp_path / "captures.txt").read_text().splitlines()]
+    # the first known level at once, then every edge late
+    assert rows[0] == ["1", "0", "0", "0000", "0000"]
+    edges = [(int(row[0]), row[1], int(row[3], 16), int(row[4], 16)) for row in rows[1:]]
+    # pin edges at 1000, 1125, 1250, 1375, 1500, 1625, 1750
+    assert [(time, clock) for time, clock, _, _ in edges] == [
+        (1070, "1"), (1165, "0"), (1320, "1"), (1415, "0"), (1570, "1"), (1665, "0"), (1820, "1")]
+    # therm_a changes 33 ps after a falling pin edge, 2 ps ahead of that edge at its register,
+    # and 37 ps after the next, 2 ps behind it; therm_b 58 and 62 ps after rising pin edges
+    assert [therm_a for _, clock, therm_a, _ in edges if clock == "0"] == [1, 1, 3]
+    assert [therm_b for _, clock, _, therm_b in edges if clock == "1"] == [1, 3, 3, 7]
+
+
+@pytest.mark.parametrize("latency", [None, "40 70 5\n", "40 -70 5 10\n", "forty 70 5 10\n"])
+def test_wrapper_needs_its_latency(tmp_path, latency):
+    log = latency_run(tmp_path, latency)
+    assert "FATAL" in log and "latency.txt" in log

@@ -721,6 +721,8 @@ def run_wrapper(workdir, codes, stream):
     )
     assert build.returncode == 0, build.stderr
     regmap.write_codes(workdir / "codes.txt", codes)
+    # no clock tree, since the outputs are read 100 ps after each edge
+    cosim.write_latency(workdir / "latency.txt", (0.0, 0.0, 0.0, 0.0))
     stimulus = workdir / "stimulus.txt"
     stimulus.write_text("".join(f"{thermometer(stream[n]):04x} {thermometer(stream[n + 1]):04x}\n"
                                 for n in range(0, len(stream), 2)))

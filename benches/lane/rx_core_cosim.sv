@@ -3,7 +3,8 @@
 // ivlng carries each port in one 32-bit word, and ngspice hangs on a wider port,
 // so the two vectors are cut into ports of 32 bits at most.
 module rx_core_cosim #(
-  parameter bit RECORD = 1'b1
+  parameter bit RECORD = 1'b1,
+  parameter bit TREE   = 1'b1
 ) (
   input  logic [31:0] in0,
   input  logic [0:0]  in1,
@@ -30,11 +31,53 @@ module rx_core_cosim #(
   logic        clk_adc, rst_n, idle;
   logic [14:0] therm_a, therm_b;
 
-  assign clk_adc = digital_in[0];
-  assign rst_n   = digital_in[1];
-  assign idle    = digital_in[2];
-  assign therm_a = digital_in[17:3];
-  assign therm_b = digital_in[32:18];
+  assign rst_n = digital_in[1];
+  assign idle  = digital_in[2];
+
+  // The routed clock tree and input wiring. latency.txt gives, in ps, the latency of the falling
+  // clk_adc edge at sub-ADC a's capture registers, of the rising edge at b's, and the delay from
+  // each sub-ADC's therm pins to their D pins, so every register of rx_core sees the edge when
+  // the capture does. A replay runs with TREE off, since its record holds what the tree saw.
+  realtime fall_latency, rise_latency, therm_a_delay, therm_b_delay;
+
+  initial
+    if (TREE) begin
+      int file;
+      file = $fopen("latency.txt", "r");
+      if (file == 0) $fatal(1, "rx_core_cosim: cannot open latency.txt");
+      if ($fscanf(file, "%f %f %f %f\n", fall_latency, rise_latency, therm_a_delay, therm_b_delay) != 4
+          || fall_latency < 0 || rise_latency < 0 || therm_a_delay < 0 || therm_b_delay < 0)
+        $fatal(1, "rx_core_cosim: bad line in latency.txt");
+      $fclose(file);
+      $display("rx_core_cosim: capture edges %0.2f ps (fall) and %0.2f ps (rise) after the pin",
+               fall_latency, rise_latency);
+    end
+
+  // each follows its pin from the pin's first known level, which is taken at once, so the
+  // record starts where the deck does
+  if (TREE) begin : tree
+    initial begin
+      wait (!$isunknown(digital_in[0]));
+      clk_adc = digital_in[0];
+      forever @(digital_in[0]) clk_adc <= #(digital_in[0] ? rise_latency : fall_latency) digital_in[0];
+    end
+
+    initial begin
+      wait (!$isunknown(digital_in[17:3]));
+      therm_a = digital_in[17:3];
+      forever @(digital_in[17:3]) therm_a <= #(therm_a_delay) digital_in[17:3];
+    end
+
+    initial begin
+      wait (!$isunknown(digital_in[32:18]));
+      therm_b = digital_in[32:18];
+      forever @(digital_in[32:18]) therm_b <= #(therm_b_delay) digital_in[32:18];
+    end
+  end else begin : pins
+    assign clk_adc = digital_in[0];
+    assign therm_a = digital_in[17:3];
+    assign therm_b = digital_in[32:18];
+  end
 
   logic         clk_word, data_valid, cal_en, clk_en_a, clk_en_b;
   logic         link_up, trim_fail, timeout;
@@ -130,9 +173,10 @@ module rx_core_cosim #(
                         preset ? preset_trim_b : trim_b, preset ? preset_trim_a : trim_a};
 
   // captures.txt records the comparator outputs at every clk_adc edge and every change of
-  // rst_n, one line each: <time_ps> <clk_adc> <rst_n> <therm_a hex> <therm_b hex>. rx_core
-  // takes sub-ADC A on the falling edge and B on the rising edge, so the record is all that a
-  // replay of the logic needs.
+  // rst_n, one line each: <time_ps> <clk_adc> <rst_n> <therm_a hex> <therm_b hex>, with the
+  // clock and the outputs as the capture registers see them through the tree. rx_core takes
+  // sub-ADC A on the falling edge and B on the rising edge, so the record is all that a replay
+  // of the logic needs.
   int record;
 
   initial

@@ -22,7 +22,7 @@ module rx_core_replay;
   assign in0 = {therm_b[13:0], therm_a, 1'b0, rst_n, clk_adc};
   assign in1 = therm_b[14];
 
-  rx_core_cosim #(.RECORD(1'b0)) cosim (
+  rx_core_cosim #(.RECORD(1'b0), .TREE(1'b0)) cosim (
     .in0(in0), .in1(in1), .out0(out0), .out1(out1), .out2(out2), .out3(out3),
     .out4(out4), .out5(out5), .out6(out6), .out7(out7), .out8(out8)
   );

@@ -137,8 +137,12 @@ sources), runs the model's bring-up at 0 ppm, and preloads the trims,
 weights, DC terms, data level and interpolator code that the sequencer, LMS and CDR found there.
 The deck starts settled, with the trim ladders, the duty loop and the interpolator at their
 operating point from time zero, and ends once the sample after the last counted one has been
-captured (35.8 to 36.0 ns). rx_core is then replayed from reset in Icarus on the comparator outputs
-recorded at the co-simulation's clk_adc edges, with unknown inputs after the last one. The model is
+captured (35.8 to 36.0 ns). In the deck rx_core sees clk_adc and the comparator outputs through
+its routed clock tree and input wiring: each capture edge comes the latest routed clock latency of
+its sub-ADC's capture registers after the pin, and each sub-ADC's outputs their earliest routed
+input delay after theirs, at the flow corner of the lane's process (benches/lane/capture_latency.txt,
+doc/flow.rst). rx_core is then replayed from reset in Icarus on the comparator outputs recorded at
+those capture edges, with unknown inputs after the last one. The model is
 replayed open loop on the same bits with the same codes and no noise, and the lane prints the
 difference of the worst-bit margins in percent of its own. Beside the deck, the phase scan of R5
 holds the transistor track-and-holds at five codes around the model's widest code (found within 16
@@ -242,6 +246,16 @@ doc/img (each builds the model and takes under two CPU minutes):
     make training-trace
     make margin-scan
 
+The datasheet's table of every specification row at every corner (doc/results.rst), from the
+values of the last `signoff run`, which RUN names:
+
+    make results-table RUN="the CI run of 2c34dbc"
+
+The lane's routed capture latency (benches/lane/capture_latency.txt), from the corner reports of
+the last `make flow`, with the run that made them named:
+
+    python3 tools/capture_latency.py --run "the CI run of 2c34dbc"
+
 The tests that CI runs (pytest over the generators, measurements, logic and co-simulation):
 
     make test
@@ -259,38 +273,39 @@ runs the benches at the five corners and holds each figure to the specification'
 means that everything that failed stands in `signoff/pending`, the one list of what is not met or
 not built yet.
 
-The faults check of the sign-off plants four faults, each a patch in `tests/faults/` that is
-applied to a copy of the project, and holds each to one row of a short bench. A
-reference-ladder segment written as 8.33 ohm in place of 83.3 ohm is caught by ladder_level, for
-which `signoff sim` of the ref_ladder bench on a patched copy of commit 623a223 printed 8.86 mV at
-tt, 11.29 mV at both ss corners and 8.30 mV at both ff corners against at most 5 mV, where the same
-copy without the patch printed 0.01, 3.49 and 3.51 mV. A CTLE degeneration capacitor written as
-21 fF in place of 210 fF is caught by ctle_peaking, for which the ctle_ac bench printed 4.36 to
-4.81 dB over the five corners against at least 8 dB, and 9.30 to 10.63 dB without the patch. With
-that capacitor the model bench at tt still met every binding row, its worst-bit margin down from
-55.0 to 30.9 mV, because the FFE and DFE take up most of the lost peaking. The comparator's two trim
-replica gates swapped, so that a higher code raises the threshold, are caught by
-comparator_trim_reach_nominal, which holds the reach of a comparator without mismatch from the
-balance code to at least 80 mV on its shorter side, signed. On a patched copy of ba3794d the
-comparator_reach bench printed -98.12 mV at tt and at ff_cold and exited normally, where the same
-commit without the patch printed 86.88 mV (ss_hot) to 97.50 mV (ff_cold) over the five corners.
-The bench costs a few CPU seconds a corner. The fault was held to model_bits before, which cost
-the faults check about 22 CPU minutes of model bench at five corners. On patched copies of e35ee40
-and of the model bench's mend after 26713e3, the model bench found every comparator's search ending
-at the end of its range and trim_fail set 0.08 us after reset in every run at tt, ss_hot, ss_cold
-and ff_cold; at ss_cold and ff_cold the -100 ppm run then came up and dropped the link, failing the
-model's lock assertion; 0 bits were checked against at least 100 000. A link that does not come up
-on the model, or a run that fails one of the model's assertions, is a failed figure and not a
-stopped bench: the bench prints the reason and bits = 0, and no bring-up, wake, error or margin
-figure.
+The faults check of the sign-off plants six faults in copies of the project and its build, and
+holds each to one row. Five are patches in `tests/faults/` to the circuits or the RTL, and one
+damages the routed layout. A reference-ladder segment written as 8.33 ohm in place of 83.3 ohm is
+caught by ladder_level, for which `signoff sim` of the ref_ladder bench on a patched copy of commit
+623a223 printed 8.86 mV at tt, 11.29 mV at both ss corners and 8.30 mV at both ff corners against
+at most 5 mV, where the same copy without the patch printed 0.01, 3.49 and 3.51 mV. A CTLE
+degeneration capacitor written as 21 fF in place of 210 fF is caught by ctle_peaking, for which the
+ctle_ac bench printed 4.36 to 4.81 dB over the five corners against at least 8 dB, and 9.30 to
+10.63 dB without the patch. With that capacitor the model bench at tt still met every binding row,
+its worst-bit margin down from 55.0 to 30.9 mV, because the FFE and DFE take up most of the lost
+peaking. The comparator's two trim replica gates swapped, so that a higher code raises the
+threshold, are caught by comparator_trim_reach_nominal, which holds the reach of a comparator
+without mismatch from the balance code to at least 80 mV on its shorter side, signed. On a patched
+copy of ba3794d the comparator_reach bench printed -98.12 mV at tt and at ff_cold and exited
+normally, where the same commit without the patch printed 86.88 mV (ss_hot) to 97.50 mV (ff_cold)
+over the five corners. A link that does not come up on the model, or a run that fails one of the
+model's assertions, is a failed figure and not a stopped bench: the bench prints the reason and
+bits = 0, and no bring-up, wake, error or margin figure.
 
-The fourth, in the logic, swaps the Mueller-Muller detector's two outputs in rtl/cdr.sv, so the
-CDR steers away from the eye centre. On a patched copy of the tree at cbef638 the logic bench
-printed failures = 25 (bring-up time-outs, link_up falling after lock, the sampling phase moving
-about 15 codes during adaptation) against at most 0, and it is caught by logic_bench. A DFE tap
-update of the wrong sign (up[4] of rtl/lms.sv inverted) was tried first and is not caught: the
-logic bench printed failures = 0 with it, because none of its checks holds the adapted DFE tap
-(pending ``dfe_update_sign``). The faults check of the CI run of c387139 caught all four in 72 s.
+Two faults are in the logic, and both are caught by logic_bench. One swaps the Mueller-Muller
+detector's two outputs in rtl/cdr.sv, so the CDR steers away from the eye centre, and the logic
+bench printed failures = 25 on a patched copy of cbef638. The other inverts the DFE tap's update in
+rtl/lms.sv, and the bench's weight check on the post-cursor pulse finds w2 of both banks 12 and 13
+steps from the least-squares weights (doc/model.rst). The faults check of the CI run of 2c34dbc
+caught these five in 202 s.
+
+The sixth, `tests/faults/hold_buffers_removed.tcl`, takes the 70 hold buffers out of the routed
+database and wires each one's input to its loads, as if the flow's hold repair had been left out,
+and is caught by hold_slack_fast. On a copy of the CI build of 2c34dbc the flow bench printed
+-13.9 ps at the fast corner and -17.2 ps at the slow one, against +15.5 and +31.6 ps without it, in
+69 s. It is a script that damages the built database and not a patch, because a change to the
+flow's sources would route rx_core again inside the faults check (doc/flow.rst, Planted layout
+fault).
 
 ## Layout of the repository
 
@@ -305,7 +320,7 @@ logic bench printed failures = 0 with it, because none of its checks holds the a
 | geoflash/ | Python: channel, PRBS transmitter, trim search, pulse fit, equaliser fit, margin, lane, block parameters, model runner, model against lane |
 | tools/ | generators and plot scripts |
 | tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted faults, tests/fixtures files taken from elsewhere |
-| doc/ | datasheet, design review, design failures, CTLE headroom, registers, plots |
+| doc/ | datasheet with its generated results table, logic implementation, model, design review, design failures, CTLE headroom, registers, plots |
 | signoff/ | the configuration, the locked limits and the pending list |
 
 Python packages come from PyPI into a virtual environment, build/venv, that the Makefile makes

@@ -408,7 +408,8 @@ to B.
 
 The bench holds no mismatch, so its thresholds come from the search rather than from trims, and the
 logic input is an inverter of the comparator bench rather than the flow's input cell. The clock
-latency inside rx_core is not included here. The routed logic of the CI run of 2c34dbc (extracted
+latency inside rx_core is not included here. The lane adds it, with the delay from the therm pins
+to the capture registers, from the routed layout (:doc:`flow`, Capture latency). The routed logic of the CI run of 2c34dbc (extracted
 layout), timed with its own clock tree against these input delays at its slow corner, has at least 110.3 ps of setup
 room at these inputs (therm_b into raw_b) and 31.6 ps of hold room (therm_a into early_a)
 (:doc:`flow`).
@@ -417,54 +418,9 @@ Training on the model
 ~~~~~~~~~~~~~~~~~~~~~
 
 The logic trains itself on the real-number model at every corner, with block parameters measured on
-the schematic at that corner (:doc:`model`). Figures from the CI run of commit c13d7bc:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 12 12 12 12 12
-
-   * - Figure (model)
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - Bring-up, worst of 0 and +-100 ppm (us)
-     - 3.88
-     - 6.44
-     - 6.95
-     - 4.90
-     - 3.88
-   * - Wake from idle, worst of six (us)
-     - 0.017
-     - 0.017
-     - 0.017
-     - 0.017
-     - 0.017
-   * - Errors in 105 616 bits after lock, each of +-100 ppm
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Worst-bit margin with noise (mV)
-     - 64.06
-     - 57.81
-     - 83.12
-     - 29.38
-     - 42.81
-   * - Estimated margin at 1e-12 (mV)
-     - 59.21
-     - 51.17
-     - 77.95
-     - 23.24
-     - 39.57
-   * - Budget margin (mV)
-     - 47.23
-     - 41.10
-     - 58.93
-     - 16.91
-     - 30.33
+the schematic at that corner (:doc:`model`). Its bring-up and wake times, the errors after lock at
++-100 ppm, the worst-bit margins with noise, the estimate at 1e-12 and the budget's margin at each
+corner are the rows marked model in the Results table above.
 
 The runs add 0.85 to 1.12 mV rms of measured hold-node noise and 0.3 ps rms of assumed sampling
 jitter. The estimate at 1e-12 is the noise-free worst-bit margin less 7.03 sigma of both.

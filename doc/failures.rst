@@ -820,3 +820,10 @@ w1 and the DFE tap on one cursor
    Fix: none in the logic yet. The bench compares every weight with the least squares, lists w1
    and dfe as misses, and catches the wrong-sign update through w2. Holding w1 at zero was tried
    once and left dfe at 32 against 22.
+
+Routed clock tree in the co-simulation
+   Symptom: once the wrapper delayed clk_adc and the comparator outputs, the preload test read
+   unknown outputs, and a record started later than time zero.
+   Cause: each delayed copy started unknown and followed only changes of its pin, so an input
+   that never changed stayed unknown, and the clock's first known level arrived one latency late.
+   Fix: each copy takes its pin's first known level at once and delays every later change.

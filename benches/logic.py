@@ -229,6 +229,11 @@ def phase_excursion(params, rows, ppm):
     return float(np.max(np.abs(moved))) / step
 
 
+def moved_banks(rows):
+    """Bank columns of the trace rows (weights, dc terms and levels) that take more than one value."""
+    return [name for name in model.TRACE_BANKS if len(set(rows[:, model.TRACE_COLUMNS.index(name)])) > 1]
+
+
 def check_phase_hold(params):
     def check(result, failures):
         clean_link(result, failures)
@@ -245,9 +250,8 @@ def check_phase_hold(params):
         worst = phase_excursion(params, rows, result.scenario.ppm)
         expect(failures, worst <= PHASE_CODES,
                f"the sampling phase moved {worst:.1f} codes from its value at the end of CDR acquire")
-        moved_taps = [name for column, name in enumerate(model.TRACE_COLUMNS) if column >= 5
-                      and len(set(rows[:, column])) > 1]
-        expect(failures, len(moved_taps) >= 4, f"only {moved_taps} moved while every tap adapts")
+        moved = moved_banks(rows)
+        expect(failures, len(moved) >= 4, f"only {moved} moved while every tap adapts")
     return check
 
 

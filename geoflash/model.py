@@ -390,20 +390,27 @@ def read_events(path):
     return events, failures
 
 
-TRACE_COLUMNS = ("time", "state", "pi_code", "phase", "frequency") + tuple(
-    f"{name}_{side}" for side in ("a", "b") for name in ("wpre", "w1", "w2", "w3", "dfe", "dc", "level"))
+BANK_FIELDS = ("wpre", "w1", "w2", "w3", "dfe", "dc", "level")
+TRACE_BANKS = tuple(f"{name}_{side}" for side in ("a", "b") for name in BANK_FIELDS)
+TRACE_TRIMS = tuple(f"trim_{side}{i}" for side in ("a", "b") for i in range(COMPARATORS))
+TRACE_COLUMNS = ("time", "state", "pi_code", "phase", "frequency") + TRACE_BANKS + TRACE_TRIMS
 
 
 def read_trace(path):
+    """Trace rows as an integer array, one column a name of TRACE_COLUMNS; a row of the wrong
+    length, a trim outside 0..63 or a field that is not an integer raises ModelError."""
     rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         fields = line.split()
         if len(fields) != len(TRACE_COLUMNS) + 1 or fields[0] != "T":
             raise ModelError(f"{path} line {number} is garbled: {line!r}")
         try:
-            rows.append([int(v) for v in fields[1:]])
+            row = [int(v) for v in fields[1:]]
         except ValueError:
             raise ModelError(f"{path} line {number} is garbled: {line!r}") from None
+        if not all(0 <= code <= 63 for code in row[-len(TRACE_TRIMS):]):
+            raise ModelError(f"{path} line {number} holds a trim outside 0..63: {line!r}")
+        rows.append(row)
     return np.array(rows, dtype=np.int64).reshape(-1, len(TRACE_COLUMNS))
 
 
@@ -419,9 +426,8 @@ def signed(value, bits):
 
 def decode_bank(raw):
     """Bank registers (wpre, w1, w2, w3, dfe, dc, level) as signed weights and an unsigned level."""
-    names = ("wpre", "w1", "w2", "w3", "dfe", "dc", "level")
     widths = (7, 7, 7, 7, 8, 8, 0)
-    return {n: (signed(v, w) if w else int(v)) for n, v, w in zip(names, raw, widths)}
+    return {n: (signed(v, w) if w else int(v)) for n, v, w in zip(BANK_FIELDS, raw, widths)}
 
 
 def read_registers(path):

@@ -307,6 +307,9 @@ module rx_model;
                 wraps * CODES + code, $signed(dut.cdr_frequency));
         for (int side = 0; side < 2; side++)
           for (int field = 0; field < 7; field++) $fwrite(trace_file, " %0d", bank(side, field));
+        // trims from the pins, which carry the trial code while its comparator is searched
+        for (int i = 0; i < COMPARATORS; i++) $fwrite(trace_file, " %0d", trim_a[6*i +: 6]);
+        for (int i = 0; i < COMPARATORS; i++) $fwrite(trace_file, " %0d", trim_b[6*i +: 6]);
         $fwrite(trace_file, "\n");
       end
 

@@ -36,7 +36,8 @@ def uniform_params():
 
 
 def rows_for(phases, start_ps=2_000_000, every_ps=16_000):
-    return np.array([[start_ps + n * every_ps, 5, p % 128, p] + [0] * 14 for n, p in enumerate(phases)])
+    return np.array([[start_ps + n * every_ps, 5, p % 128, p] + [0] * (len(model.TRACE_COLUMNS) - 4)
+                     for n, p in enumerate(phases)])
 
 
 @pytest.mark.parametrize("phases, worst", [
@@ -54,6 +55,16 @@ def test_phase_excursion_leaves_out_the_drift_of_the_offset(ppm):
     assert bench.phase_excursion(uniform_params(), rows, ppm) <= 0.6
     # with the sign of the offset swapped the instant slides through the whole UI, half a UI at most
     assert bench.phase_excursion(uniform_params(), rows, -ppm) > 30
+
+
+def test_moved_banks_names_the_bank_columns_that_move_and_no_trim():
+    rows = rows_for([40] * 4)
+    assert bench.moved_banks(rows) == []
+    rows[2, model.TRACE_COLUMNS.index("w1_a")] = 1
+    rows[1, model.TRACE_COLUMNS.index("level_b")] = 97
+    rows[3, model.TRACE_COLUMNS.index("trim_b14")] = 33
+    rows[3, model.TRACE_COLUMNS.index("trim_a0")] = 31
+    assert bench.moved_banks(rows) == ["w1_a", "level_b"]
 
 
 @pytest.mark.parametrize("found, reference", [(35, 32), (29, 32)])
@@ -117,7 +128,8 @@ def manual_results(bank_a, bank_b, even, odd):
     banks = {f"bank_{side}": dict(bank, level=96) for side, bank in (("a", bench.MANUAL_BANK_A),
                                                                       ("b", bench.MANUAL_BANK_B))}
     hold_registers = dict(trims, **banks, pi_code=bench.MANUAL_CODE, phase=bench.MANUAL_CODE)
-    trace = np.array([[2_000_000 + 16_000 * n, 0, bench.MANUAL_CODE, bench.MANUAL_CODE] + [0] * 14
+    trace = np.array([[2_000_000 + 16_000 * n, 0, bench.MANUAL_CODE, bench.MANUAL_CODE]
+                      + [0] * (len(model.TRACE_COLUMNS) - 4)
                       for n in range(50)])
     hold = model.Result(Path("."), model.Scenario(stop=3e-6), words, [], trace, hold_registers, [], 0.0, "", 3e-6)
     cal_words = [cosim.Word(200_000 + 2000 * n, 0, (-1,) * 16, (even, odd) * 8, 0) for n in range(150)]

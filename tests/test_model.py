@@ -254,6 +254,57 @@ def test_lost_lock_after_bring_up_is_an_assertion_failure(built):
     assert all(time > 5e-6 for time, _, _ in result.failures)
 
 
+# distinct codes, none the same with the sub-ADCs or the comparator order swapped
+TRIMS_A = [2 * i + 2 for i in range(15)]
+TRIMS_B = [63 - 2 * i for i in range(15)]
+
+
+def test_trace_holds_the_preloaded_trims_at_their_comparators(built, tmp_path):
+    path = model.write_params(tmp_path / "clean.params", clean_pulse_params())
+    codes = {"trims_a": TRIMS_A, "trims_b": TRIMS_B, "bank_a": ZERO_BANK, "bank_b": ZERO_BANK, "pi_code": 20,
+             "cal_en": 0, "clk_en_a": 1, "clk_en_b": 1}
+    scenario = model.Scenario(stop=0.2e-6, noise=False, jitter=False, preload=regmap.encode(codes))
+    result = model.run(built, path, scenario, name="trims")
+    rows = result.trace[result.trace[:, 0] > 50_000]
+    assert len(rows) > 50
+    first = model.TRACE_COLUMNS.index("trim_a0")
+    assert model.TRACE_COLUMNS[first:first + 30] == model.TRACE_TRIMS
+    for name, wanted in zip(model.TRACE_TRIMS, TRIMS_A + TRIMS_B):
+        assert set(rows[:, model.TRACE_COLUMNS.index(name)]) == {wanted}, name
+    assert result.registers["trims_a"] == TRIMS_A and result.registers["trims_b"] == TRIMS_B
+
+
+TRACE_LINE = "T 15277 3 28 28 -4 127 64 1 0 255 128 200 63 0 0 0 1 127 96 " \
+    + " ".join(str(code) for code in TRIMS_A + TRIMS_B)
+
+
+def test_read_trace_known_answer(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text(TRACE_LINE + "\n" + TRACE_LINE.replace("T 15277 3", "T 17277 4") + "\n")
+    trace = model.read_trace(path)
+    assert trace.shape == (2, 49) and len(model.TRACE_COLUMNS) == 49
+    row = dict(zip(model.TRACE_COLUMNS, trace[1]))
+    assert row["time"] == 17277 and row["state"] == 4 and row["frequency"] == -4 and row["level_b"] == 96
+    assert row["trim_a0"] == 2 and row["trim_a1"] == 4 and row["trim_a14"] == 30
+    assert row["trim_b0"] == 63 and row["trim_b1"] == 61 and row["trim_b14"] == 35
+
+
+@pytest.mark.parametrize("line", [
+    TRACE_LINE.rsplit(" ", 1)[0],
+    TRACE_LINE + " 32",
+    TRACE_LINE.rsplit(" ", 1)[0] + " 3x",
+    TRACE_LINE.rsplit(" ", 1)[0] + " 64",
+    TRACE_LINE.replace(" 2 4 6 ", " -2 4 6 "),
+    TRACE_LINE.replace("T ", "W ", 1),
+    "",
+], ids=["short", "long", "not_a_number", "trim_64", "trim_negative", "wrong_tag", "blank"])
+def test_read_trace_fails_on_a_garbled_row(tmp_path, line):
+    path = tmp_path / "trace.txt"
+    path.write_text(TRACE_LINE + "\n" + line + "\n")
+    with pytest.raises(model.ModelError, match="line 2"):
+        model.read_trace(path)
+
+
 # figures on synthetic records
 
 def words_from(bits_in_error, count, start_ps=10_000, y=300, period_ps=2000, offset=5):

@@ -129,8 +129,19 @@ def test_point_words_takes_one_run_after_the_settling():
 
 # training trace
 
+# every trim differs from every other, and none reads the same with its sub-ADC or comparator
+# order reversed
+TRIMS_A = [2 * i + 2 for i in range(15)]
+TRIMS_B = [63 - 2 * i for i in range(15)]
+
+
+def trace_row(time_ps=15277, state=3, trims_a=TRIMS_A, trims_b=TRIMS_B):
+    return [time_ps, state, 28, 28, -4] + [127, 64, 1, 0, 255, 128, 200] + [63, 0, 0, 0, 1, 127, 96] \
+        + list(trims_a) + list(trims_b)
+
+
 def test_trace_columns_decode_the_banks():
-    row = [15277, 3, 28, 28, -4] + [127, 64, 1, 0, 255, 128, 200] + [63, 0, 0, 0, 1, 127, 96]
+    row = trace_row()
     columns = training.trace_columns(np.array([row]))
     assert columns["time"][0] == pytest.approx(15.277e-9)
     assert columns["wpre_a"][0] == -1 and columns["w1_a"][0] == -64 and columns["w2_a"][0] == 1
@@ -141,6 +152,57 @@ def test_trace_columns_decode_the_banks():
         training.trace_columns(np.array([row[:-1]]))
     with pytest.raises(training.TraceError):
         training.trace_columns(np.zeros((0, len(row)), dtype=int))
+
+
+def test_trace_columns_put_each_trim_at_its_comparator_and_sub_adc():
+    columns = training.trace_columns(np.array([trace_row(), trace_row(16277, trims_a=[32] * 15)]))
+    assert columns["trim_a0"][0] == 2 and columns["trim_a14"][0] == 30
+    assert columns["trim_b0"][0] == 63 and columns["trim_b14"][0] == 35
+    assert columns["trims_a"][0].tolist() == TRIMS_A and columns["trims_b"][0].tolist() == TRIMS_B
+    assert columns["trims_a"][1].tolist() == [32] * 15 and columns["trims_b"][1].tolist() == TRIMS_B
+    assert columns["wpre_a"][0] == -1 and columns["level_b"][0] == 96
+
+
+@pytest.mark.parametrize("trims_a, trims_b", [([64] + TRIMS_A[1:], TRIMS_B), (TRIMS_A, TRIMS_B[:-1] + [-1])])
+def test_trace_columns_fail_on_a_trim_out_of_range(trims_a, trims_b):
+    with pytest.raises(training.TraceError, match="outside 0..63"):
+        training.trace_columns(np.array([trace_row(trims_a=trims_a, trims_b=trims_b)]))
+
+
+def search_trace(last_move_ps):
+    """Rows every 2 ns: trims at 32, then comparator 0 of A searched to 27 and of B to 40, the
+    last move in the row at last_move_ps."""
+    rows = []
+    for time_ps in range(2000, 20001, 2000):
+        trims_a, trims_b = [32] * 15, [32] * 15
+        if time_ps >= 6000:
+            trims_a[0], trims_b[0] = 24, 48
+        if time_ps >= last_move_ps:
+            trims_a[0], trims_b[0] = 27, 40
+        rows.append(trace_row(time_ps, 1 if time_ps < 12000 else 2, trims_a, trims_b))
+    return training.trace_columns(np.array(rows))
+
+
+SEARCH_SPANS = [(0, 0.0, 2e-9), (1, 2e-9, 12e-9), (2, 12e-9, 20e-9)]
+
+
+def test_trims_settled_known_answer():
+    settled, final = training.trims_settled(search_trace(10000), SEARCH_SPANS)
+    assert settled == pytest.approx(10e-9)
+    assert final == {"a": [27] + [32] * 14, "b": [40] + [32] * 14}
+    # the final codes reach the pins on the edge that ends the step, so the next row may show them
+    settled, _ = training.trims_settled(search_trace(12000), SEARCH_SPANS)
+    assert settled == pytest.approx(12e-9)
+
+
+def test_trims_settled_fails_on_a_move_after_the_step_or_no_move():
+    with pytest.raises(training.TraceError, match="after the trim step"):
+        training.trims_settled(search_trace(14000), SEARCH_SPANS)
+    still = training.trace_columns(np.array([trace_row(t, 1) for t in (2000, 4000)]))
+    with pytest.raises(training.TraceError, match="no trim moved"):
+        training.trims_settled(still, SEARCH_SPANS)
+    with pytest.raises(training.TraceError, match="no trim step"):
+        training.trims_settled(search_trace(10000), [(0, 0.0, 2e-9), (2, 2e-9, 20e-9)])
 
 
 def test_step_spans_from_the_state_events():

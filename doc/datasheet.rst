@@ -473,24 +473,103 @@ Bring-up trace
 ^^^^^^^^^^^^^^
 
 .. figure:: img/training_trace_tt.png
-   :alt: sequencer steps, interpolator code, CDR integrator, weights and data levels against time
+   :alt: sequencer steps, interpolator code, CDR integrator, weights, data levels and comparator trims against time
 
    Bring-up from reset at 0 ppm, from the model. Made by ``tools/plot_training.py`` (``make
    training-trace``) on the parameters in ``tests/cases/model_tt.params``, which ``make
    model-params`` measured at tt on the schematic and which were committed in 26713e3 (the file
    does not name the commit it was measured on), with the model bench's noise and jitter seeds
-   and the rx_core and model sources of commit 05ace0d.
+   and the rx_core and model sources of commit 380e2ba.
 
-The model's trace logs every eighth word. It holds the sequencer step, pi_code, the CDR integrator
-(in 1/4096 code a word) and the weights, DC term and data level of both banks, which are drawn
-against time. The trace does not hold the trim codes, so they are shown only as the register
-values at the end of the run, against the comparator index. The step entries come from the run's
-events. The plot ends 2 us into the run step. The run goes on to 17.08 us, with pi_code between 26
-and 29, every weight and DC term within one step of zero and the data levels between 112 and 114.
+For this figure the model's trace logs every word. A line holds the sequencer step, pi_code, the
+CDR integrator (in 1/4096 code a word), the weights, DC term and data level of both banks, and the
+15 trim codes of each sub-ADC as rx_core drives them on ``trim_a`` and ``trim_b``. The pins carry
+the trial code while a comparator is searched, whereas the register file holds only the stored
+code, so the trace shows every trial. The upper panels end 2 us into the run step. The trims are drawn on their own
+time scale over the trim step (shaded), and the codes at the end of the run are drawn against the
+comparator index beside the weights. The step entries come from the run's events.
 
-The trims are found by 0.78 us. The interpolator code first reaches 28 at about 1.0 us, and the
-CDR reports settled at 1.81 us. At tt the LMS moves no weight or DC term more than one step from zero, and the data
-levels rise from 96 to 112 and 113. The checker locks at 3.88 us.
+The trim step searches comparators 0 to 14 in turn, with both sub-ADCs searched together. Each
+search starts at code 32 and halves its step over six trials of six words, so a comparator takes
+37 words (74 ns) and the whole step 556 words (1.11 us). The codes hold from the entry into CDR acquire to the end
+of the run, and the trace ends with the same codes as the trim registers.
+
+.. list-table:: Bring-up events at tt, 0 ppm
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Event
+     - Time (us)
+   * - Trim step entered
+     - 0.038
+   * - Trims final, CDR acquire entered
+     - 1.150
+   * - pi_code first at 28
+     - 1.35
+   * - CDR settled, LMS adapt entered
+     - 2.69
+   * - PRBS lock entered
+     - 4.74
+   * - Checker locked, run step entered
+     - 4.76
+
+.. list-table:: Trim codes at the end of the bring-up
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Comparator
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+   * - Sub-ADC A
+     - 27
+     - 24
+     - 23
+     - 20
+     - 25
+     - 23
+     - 24
+     - 32
+     - 19
+     - 25
+     - 20
+     - 39
+     - 19
+     - 19
+     - 26
+   * - Sub-ADC B
+     - 30
+     - 17
+     - 36
+     - 30
+     - 35
+     - 28
+     - 24
+     - 33
+     - 24
+     - 25
+     - 35
+     - 18
+     - 34
+     - 32
+     - 28
+
+At tt the LMS moves no weight more than one step from zero, and the DC term of bank A reaches 2.
+The data levels rise from 96 to 114 (A) and 113 (B) by the entry into PRBS lock. After the plotted
+span the run goes on to 17.96 us, with pi_code between 26 and 29, every weight within one step of
+zero and the data levels between 112 and 115.
 
 Margin scan
 ^^^^^^^^^^^

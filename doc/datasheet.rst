@@ -534,7 +534,7 @@ Margin scan
    :alt: worst-bit margin and error ratio against the interpolator code offset
 
    Margin scan at tt, from the model. Made by ``tools/plot_margin.py`` (``make margin-scan``) on
-   ``tests/cases/model_tt.params`` and the sources of commit 05ace0d, as for the bring-up trace.
+   ``tests/cases/model_tt.params`` and the sources of commit 05ace0d.
 
 The scan starts from the bring-up above. The trims, weights and DC terms that the logic found and
 its pi_code of 28 are preloaded in manual mode, so the CDR and the LMS are frozen, and pi_code is

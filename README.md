@@ -203,7 +203,7 @@ at least 126 minutes, over its 120-minute limit, and the plan's 180 CPU minutes 
 | [doc/img/channel_loss.png](doc/img/channel_loss.png) | `python3 tools/plot_channel.py`, an ngspice AC run of `benches/channel.sp` | channel model |
 | [doc/img/lane_eye_tt.png](doc/img/lane_eye_tt.png) | `tools/plot_eye.py` on the lane run at tt of the CI run of commit dd7d283, the same deck that `make lane` then `make eye` give | schematic |
 | [doc/img/wire_study.png](doc/img/wire_study.png) | `make wire-study` on commit 4835d44: the worst-bit margin of the lane and of the model at every corner with `wire` 1 and 2 (doc/wire_study.rst) | schematic, and the model on parameters measured on it |
-| [doc/img/training_trace_tt.png](doc/img/training_trace_tt.png) | `make training-trace` (`tools/plot_training.py`) on commit 05ace0d: bring-up at 0 ppm with `tests/cases/model_tt.params`, the sequencer steps, pi_code, CDR integrator, weights and data levels against time, and the trims at the end of the run, which the trace does not hold | the model on parameters measured at tt |
+| [doc/img/training_trace_tt.png](doc/img/training_trace_tt.png) | `make training-trace` (`tools/plot_training.py`) on commit 380e2ba: bring-up at 0 ppm with `tests/cases/model_tt.params` and a trace of every word, the sequencer steps, pi_code, CDR integrator, weights and data levels against time, the trim codes of both sub-ADCs against time over the trim step, and the trims at the end of the run | the model on parameters measured at tt |
 | [doc/img/margin_scan_tt.png](doc/img/margin_scan_tt.png) | `make margin-scan` (`tools/plot_margin.py`) on commit 05ace0d: worst-bit margin and errors in 32 000 bits a point against pi_code in manual mode, 48 codes either side of the locked code, with `tests/cases/model_tt.params` | the model on parameters measured at tt, with its noise and assumed jitter |
 
 ## Commands

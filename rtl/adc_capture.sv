@@ -60,20 +60,25 @@ module adc_capture (
       hold_load <= phase == 3'd6 && running;
     end
 
-  // A second decode of the hold instant: the word load delayed three edges. It is built apart
-  // from hold_load so that synthesis keeps both registers, and each enables one sub-adc's half
-  // of hold, so neither drives 240 enables within a clk_adc period.
-  logic [2:0] load_delay;
-  logic       hold_load_b;
+  // The hold decode is made an edge early and copied once for each word of each sub-adc, so that
+  // no register enables more than 15 hold registers within a clk_adc period and the copies' inputs
+  // come straight from a register. keep stops synthesis merging the copies.
+  logic       hold_early;
+  logic [7:0] hold_word_a, hold_word_b;
 
   always_ff @(posedge clk_adc or negedge adc_rst_n)
-    if (!adc_rst_n) begin
-      load_delay  <= '0;
-      hold_load_b <= 1'b0;
-    end else begin
-      load_delay  <= {load_delay[1:0], word_load};
-      hold_load_b <= load_delay[2] && running;
-    end
+    if (!adc_rst_n) hold_early <= 1'b0;
+    else            hold_early <= phase == 3'd5 && running;
+
+  for (genvar j = 0; j < 8; j++) begin : g_hold_load
+    (* keep *) always_ff @(posedge clk_adc or negedge adc_rst_n)
+      if (!adc_rst_n) hold_word_a[j] <= 1'b0;
+      else            hold_word_a[j] <= hold_early;
+
+    (* keep *) always_ff @(posedge clk_adc or negedge adc_rst_n)
+      if (!adc_rst_n) hold_word_b[j] <= 1'b0;
+      else            hold_word_b[j] <= hold_early;
+  end
 
   // clk_word rises at the edge that ends phase 3, four edges after hold is loaded, so hold is
   // stable for 1 ns on either side of it
@@ -102,6 +107,12 @@ module adc_capture (
   logic [7:0][14:0]  hold_a, hold_b;
   logic [1:0]        loads;
 
+  // the words that shift and hold take at the next edge
+  logic [7:0][14:0] next_a, next_b;
+
+  assign next_a = {late_a, shift_a[7:1]};
+  assign next_b = {late_b, shift_b[7:1]};
+
   // The raw words shift on every edge, with neither reset nor enable, so no run enable or reset
   // fans out to them within a clk_adc period. Only hold and the load count wait for running,
   // and no valid word is built from samples taken before the second load after a hold.
@@ -110,8 +121,8 @@ module adc_capture (
     raw_b   <= therm_b;
     late_a  <= raw_a;
     late_b  <= raw_b;
-    shift_a <= {late_a, shift_a[7:1]};
-    shift_b <= {late_b, shift_b[7:1]};
+    shift_a <= next_a;
+    shift_b <= next_b;
   end
 
   always_ff @(posedge clk_adc or negedge adc_rst_n)
@@ -119,19 +130,15 @@ module adc_capture (
     else if (!running)                     loads <= '0;
     else if (hold_load && loads != 2'd3)   loads <= loads + 2'd1;
 
-  always_ff @(posedge clk_adc or negedge adc_rst_n)
-    if (!adc_rst_n) begin
-      for (int j = 0; j < 8; j++) hold_a[j] <= '0;
-    end else if (hold_load) begin
-      for (int j = 0; j < 8; j++) hold_a[j] <= (j == 7) ? late_a : shift_a[j+1];
-    end
+  for (genvar j = 0; j < 8; j++) begin : g_hold
+    always_ff @(posedge clk_adc or negedge adc_rst_n)
+      if (!adc_rst_n)          hold_a[j] <= '0;
+      else if (hold_word_a[j]) hold_a[j] <= next_a[j];
 
-  always_ff @(posedge clk_adc or negedge adc_rst_n)
-    if (!adc_rst_n) begin
-      for (int j = 0; j < 8; j++) hold_b[j] <= '0;
-    end else if (hold_load_b) begin
-      for (int j = 0; j < 8; j++) hold_b[j] <= (j == 7) ? late_b : shift_b[j+1];
-    end
+    always_ff @(posedge clk_adc or negedge adc_rst_n)
+      if (!adc_rst_n)          hold_b[j] <= '0;
+      else if (hold_word_b[j]) hold_b[j] <= next_b[j];
+  end
 
   // Samples 0 to 4 of a word left late_a and late_b before the last clk_word edge, so they
   // read the comparator that cal_sel named before that edge. The readback then matches a tap

@@ -933,7 +933,9 @@ def test_capture_matches_its_reference_cycle_for_cycle(tmp_path, seed):
 
 @pytest.mark.parametrize("line, replacement", [
     ("((j < 5) ? cal_sel_last : cal_sel)", "((j < 4) ? cal_sel_last : cal_sel)"),
-    ("      hold_load <= phase == 3'd6 && running;", "      hold_load <= phase == 3'd5 && running;"),
+    ("    else            hold_early <= phase == 3'd5 && running;",
+     "    else            hold_early <= phase == 3'd4 && running;"),
+    ("      else            hold_word_b[j] <= hold_early;", "      else            hold_word_b[j] <= hold_load;"),
     ("    else if (word_load) running <= run_next;", "    else if (word_load) running <= run;"),
 ])
 def test_capture_comparison_catches_a_shifted_readback_or_load(tmp_path, line, replacement):

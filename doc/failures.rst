@@ -808,8 +808,10 @@ Hold load at the slow corner
    buffer stages within a clk_adc period, and its clock arrives 16 ps after the hold registers'.
    The repair buffered to the global route's estimate, which the detailed route exceeded.
    Fix: the split of hold and a 20 % slew and capacitance margin for the buffering removed every
-   slew violation. The setup miss stays open after three runs, with a copy of the load register
-   for each word as the next step.
+   slew violation. Sixteen kept copies of the load register, one for each word of each sub-ADC,
+   fed from a decode made one edge early, closed setup (+6.4 ps in run 4 by hand). Copies that
+   decoded the divider's phase each on its own had stalled the repair after the tree at -16.1 ps
+   on their own inputs.
 
 w1 and the DFE tap on one cursor
    Symptom: on a pulse with a strong first post-cursor, both banks adapted w1 to -12 and the DFE

@@ -172,12 +172,15 @@ Their figures are read from the corner sessions' reports. None of these runs is 
      - Run 1 (9aead6a)
      - Run 2 (202839e)
      - Run 3 (385bc02)
+     - Run 4 (6b5edbb)
    * - Cells after synthesis
      - reported
      - 31 506, of which 3 085 flip-flops
      - 33 265, of which 3 085 flip-flops
      - 33 580, of which 3 089 flip-flops
+     - 33 294, of which 3 102 flip-flops
    * - Routing violations
+     - 0
      - 0
      - 0
      - 0
@@ -187,28 +190,34 @@ Their figures are read from the corner sessions' reports. None of these runs is 
      - -0.029
      - -0.010
      - -0.003
+     - 0.0064
    * - Worst hold slack, slow, ns
      - >= 0
      - 0.032
      - 0.033
      - 0.031
+     - 0.0308
    * - Worst setup slack, fast, ns
      - >= 0
      - 0.051
      - 0.062
      - 0.069
+     - 0.0684
    * - Worst hold slack, fast, ns
      - >= 0
      - 0.016
      - 0.013
      - 0.014
+     - 0.0147
    * - Pins over the slew limit, slow and fast
      - 0
      - 79 and 192
      - 2 and 44 (over 200 ps)
      - 0 and 0 (over 200 ps)
+     - 0 and 0 (over 200 ps)
    * - Pins over the capacitance limit, slow and fast
      - 0
+     - 0 and 0
      - 0 and 0
      - 0 and 0
      - 0 and 0
@@ -217,6 +226,7 @@ Their figures are read from the corner sessions' reports. None of these runs is 
      - 38.9 and 95 minutes
      - 49.6 and 112 minutes
      - 39.5 and 93 minutes
+     - 45.2 and 103 minutes
 
 Run 1 carried the new capture, reset and interpolator registers and the FFE as a carry-save tree
 with one Kogge-Stone adder. Its only failing group was clk_adc at the slow corner, from the run
@@ -251,6 +261,20 @@ group by the half-period path from the falling-edge register early_a into raw_a 
 is bound at the slow corner by therm_a into early_a (+30.7 ps) and at the fast corner by
 u_dfe.levels into u_lms.word_levels (+13.8 ps). Run 3 ran beside two other jobs on four of the eight
 cores.
+
+Run 4 makes the hold instant one edge early in a single register (``hold_early``) and copies it
+into one load register for each 15-bit word of each sub-ADC, 16 in all, each process carrying the
+``keep`` attribute, so that no register enables more than 15 hold registers and each copy's input
+comes straight from a register. A first try, with each copy decoding the divider's phase itself,
+was stopped in the repair after the tree, which stayed at -16.1 ps on the copies' own inputs
+(u_capture.hold_word_a[2]). Run 4 meets every row at both corners: setup at the slow corner by
+6.4 ps, bound by the half-period path from the falling-edge register early_a into raw_a, and the
+clk_word group by u_cdr.pd_up into u_regs.pi_code (+116.4 ps slow). Hold is bound at the slow
+corner by therm_a into early_a (+30.8 ps) and at the fast corner by reg_wdata into u_regs.taps_b
+(+14.7 ps). The routed design holds 36 519 standard cells with fill and taps aside (4 518 um2, 44 %
+of the core), and draws 14.31 mW at tt with the activity of 40 992 of its 41 021 nets from the
+gate-level run and the other 29 from the clock. Run 4 ran beside two lane decks and a helper's
+model runs, on up to five of the eight cores.
 
 Earlier runs on RVT cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -430,7 +454,7 @@ one) and, with zero input delays, the arrival of the therm pins at their D pins.
 fast and tt with typical. It delays each capture edge by the latest clock arrival and each
 sub-ADC's outputs by the earliest input arrival, because the late side of the capture, where the
 comparators' next decision comes, has the least room. The committed file is from the extracted
-routed layout of the CI run of 2c34dbc.
+routed layout of run 4 (6b5edbb).
 
 .. list-table::
    :header-rows: 1
@@ -441,28 +465,29 @@ routed layout of the CI run of 2c34dbc.
      - therm_a pin to D, ps
      - therm_b pin to D, ps
    * - slow
-     - 96.72 to 119.98
-     - 87.16 to 105.80
-     - 20.28 to 25.67
-     - 20.49 to 27.66
+     - 100.09 to 121.58
+     - 90.74 to 110.24
+     - 20.31 to 26.26
+     - 20.30 to 26.63
    * - fast
-     - 58.35 to 75.14
-     - 57.23 to 70.10
-     - 12.49 to 15.52
-     - 12.62 to 16.68
+     - 61.91 to 76.27
+     - 60.09 to 73.21
+     - 12.51 to 16.03
+     - 12.50 to 16.07
    * - typical
-     - 71.27 to 90.35
-     - 67.88 to 82.69
-     - 15.77 to 19.56
-     - 15.94 to 21.02
+     - 74.73 to 91.69
+     - 70.92 to 86.35
+     - 15.80 to 20.10
+     - 15.79 to 20.26
 
-At the slow corner sub-ADC A's register therefore takes its input 125 + 119.98 - 20.28 = 224.7 ps
+At the slow corner sub-ADC A's register therefore takes its input 125 + 121.58 - 20.31 = 226.3 ps
 after the launching edge at the pin, inside the window of 67.8 to 275.2 ps that the capture bench
 gives as the worst over all corners (:doc:`datasheet`, Capture of the comparator outputs). Bench
 ``flow`` prints the latencies of each run and the largest difference from the committed file (row
 ``capture_latency_current``, at most 5 ps). The routed design of run 3 differed from that of the
 CI run of 2c34dbc, on the same RTL, by 1.18 ps at most (the latest therm_b input at the slow
-corner).
+corner). The RTL of run 4 moved the latencies by up to 4.4 ps (the latest B capture edge at the
+slow corner) from those of the CI run of 2c34dbc.
 
 Planted layout fault
 --------------------

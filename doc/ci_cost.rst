@@ -293,6 +293,15 @@ analog bench (capture at ff_cold), so the flow sets CI's wall time on 8 cores. T
 short decks, logic and five faults about 32. On 2 cores CI would need at least 182 minutes, so it
 cannot finish with the flow inside there.
 
+The CI run of 65d352a took 3593 s and 375 CPU minutes, with every spec row met and six faults
+caught in 198 s. ``flow/run.sh`` kept its activity and reports once they were up to date, so the
+flow bench's call after CI's own flow ended 6 s after the last report, and the flow took about 104
+CPU minutes in one pass (the stock steps 101.2 by their logs). Its reports were done 55.4 minutes
+into CI, a minute after the last analog bench (capture at ff_cold). The analog and model benches
+took about 240 CPU minutes (capture 71.9, lane 82.2, comparator 44.3, interpolator 25.8, model 6.5,
+sub_adc_cal 5.6), and the tests, build, short decks, logic and six faults about 34. On 2 cores CI
+would need at least 188 minutes.
+
 Analysis
 --------
 

@@ -117,15 +117,51 @@ given, which proves no low error rate.
 
 .. include:: results.rst
 
-Energy at tt is 0.573 pJ/bit for the front end and clock path, counted as the rx_afe supply and
-the power the bench clocks deliver into the interpolator's terminations. The comparator trim ladders
-also draw about 76 uW at tt from rx_core's trim outputs (calculated from the ladders), which is
-counted with the logic's outputs and is not in that figure. The logic's power is reported apart.
-The routed DSP draws 14.37 mW at tt, 1.80 pJ/bit at 8 Gb/s, with the activity of 41 380 of its
-41 408 nets from a gate-level run of the routed netlist on the model's stimulus and the other 28
-(the clk_adc tree) from the clock (:doc:`flow`, the extracted routed layout of the CI run of
-2c34dbc). The gate-level run has no
-delays, so glitches are not in the figure.
+Energy per bit at tt is given below for the front end and the DSP apart, each from its own
+source in the CI run of 65d352a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power at tt
+     - Energy at 8 Gb/s
+     - Source
+   * - Front end and clock path (rx_afe supply, and the bench clocks' power into the
+       interpolator's terminations)
+     - 4.58 mW
+     - 0.573 pJ/bit
+     - schematic, lane bench
+   * - DSP (routed rx_core)
+     - 14.26 mW
+     - 1.78 pJ/bit
+     - extracted routed layout, gate-level activity (:doc:`flow`, Power)
+   * - Receiver
+     - 18.84 mW
+     - 2.36 pJ/bit
+     - sum of the two
+
+The comparator trim ladders also draw about 76 uW at tt from rx_core's trim outputs (calculated
+from the ladders), which is in neither line. The DSP's activity comes from a gate-level run of the
+routed netlist on the model's stimulus for 40 999 of its 41 028 nets and from the clock for the
+other 29 (the clk_adc tree). That run has no delays, so glitches are not in the figure.
+
+Channel and eye
+~~~~~~~~~~~~~~~
+
+.. figure:: img/channel_loss.png
+   :alt: insertion loss of the channel model against frequency
+
+   Insertion loss of the project's channel model, 14.0 dB at 4 GHz. Made by
+   ``tools/plot_channel.py`` from an ngspice AC run of ``benches/channel.sp`` on commit 465689e
+   (the channel and the script are unchanged since).
+
+.. figure:: img/lane_eye_tt.png
+   :alt: differential eye at the ADC input in the transistor lane at tt
+
+   Differential eye at the ADC input (the CTLE output) at tt, 128 traces of two UI, from the
+   schematic. Made by ``tools/plot_eye.py`` (``make eye``)
+   on the lane run at tt of the CI run of 65d352a, over the 16 words of that deck.
 
 Comparator
 ~~~~~~~~~~
@@ -409,10 +445,10 @@ to B.
 The bench holds no mismatch, so its thresholds come from the search rather than from trims, and the
 logic input is an inverter of the comparator bench rather than the flow's input cell. The clock
 latency inside rx_core is not included here. The lane adds it, with the delay from the therm pins
-to the capture registers, from the routed layout (:doc:`flow`, Capture latency). The routed logic of the CI run of 2c34dbc (extracted
-layout), timed with its own clock tree against these input delays at its slow corner, has at least 110.3 ps of setup
-room at these inputs (therm_b into raw_b) and 31.6 ps of hold room (therm_a into early_a)
-(:doc:`flow`).
+to the capture registers, from the routed layout (:doc:`flow`, Capture latency). The routed logic of the CI run of 65d352a (extracted
+layout), timed with its own clock tree against these input delays at its slow corner, has at least
+113.0 ps of setup room at these inputs (therm_b into raw_b) and 33.0 ps of hold room (therm_a into
+early_a) (:doc:`flow`).
 
 Training on the model
 ~~~~~~~~~~~~~~~~~~~~~
@@ -579,6 +615,7 @@ The interpolator's output swing was 79 to 204 mV peak-to-peak differential over 
 first cut's interpolator bench, below the 0.3 V of the design budget. The clock driver resolves it
 at every corner.
 
-The routed logic misses setup at the slow corner of its cells by 1.8 ps, from the hold registers'
-load decode to the registers it enables, and meets every other timing row (:doc:`flow`). Its power
-is reported apart from the energy of the front end and clock path.
+The routed logic meets setup at the slow corner of its cells by 4.8 ps (CI run of 65d352a), on the
+half-period path from the falling-edge capture register into the next, so a slower library or a
+larger derate would first fail there (:doc:`flow`). Its power is reported apart from the energy of
+the front end and clock path.

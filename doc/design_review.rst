@@ -311,8 +311,8 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - The stock repair of setup and hold runs after the tree and after global routing, the
        buffering aims 20 % below the slew and capacitance limits, and bench ``flow`` prints the
        pins over either limit at both corners, held to zero.
-     - Bench ``flow`` in the CI run of 2c34dbc: no pin over either limit at the slow or fast
-       corner (:doc:`flow`).
+     - Bench ``flow`` in the CI runs of 2c34dbc and 65d352a: no pin over either limit at the slow
+       or fast corner (:doc:`flow`).
    * - R28
      - The logic bench held no adapted tap: with the DFE update's sign inverted on a copy, it
        printed failures = 0, because the CTLE leaves little post-cursor at tt.
@@ -331,8 +331,8 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - DSP energy unmeasured
      - Every net's activity comes from a gate-level run of the routed netlist on the model's
        stimulus, checked word for word against the RTL run on the same stimulus.
-     - Bench ``flow`` in the CI run of 2c34dbc: 14.37 mW at tt (1.80 pJ/bit) with 41 380 of
-       41 408 nets from the run and the clock tree's 28 from the clock; ``tests/test_flow.py``
+     - Bench ``flow`` in the CI run of 65d352a: 14.26 mW at tt (1.78 pJ/bit) with 40 999 of
+       41 028 nets from the run and the clock tree's 29 from the clock; ``tests/test_flow.py``
        covers the readers and the comparison. The run has no delays, so glitches are not in the
        figure (:doc:`flow`, Power).
    * - R30
@@ -342,16 +342,16 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
      - ``signoff/geoflash.toml`` includes the flow's configuration. The sign-off starts its runs
        in the order of the rows, where the flow's come after the lane's, so ``.ci/run`` starts the
        flow beside the tests on three threads, and the bench waits on its lock.
-     - The CI run of 2c34dbc: 3719 s of wall time and 364 CPU minutes on 8 cores, the flow 53.9
-       minutes of it, with every flow row met but setup at the slow corner (README, CI cost).
+     - The CI run of 65d352a: 3593 s of wall time and 375 CPU minutes on 8 cores, the flow's
+       reports done 55.4 minutes in, with every flow row met (README, CI cost).
    * - R31
      - The flow's price came from runs without the repairs and without the activity run, and
        180 + 100 CPU minutes need 140 minutes on a 2-core host.
      - CI's time limit
      - The flow's line is taken from its CI run with its repairs and activity run, and the CI
        cost row says that a 2-core host cannot finish CI with the flow inside.
-     - The CI run of 2c34dbc: about 106 CPU minutes for the flow against 100, and 364 CPU
-       minutes in all, at least 182 minutes on 2 cores; the ``ci_cost`` row of
+     - The CI run of 65d352a: about 104 CPU minutes for the flow against 100, and 375 CPU
+       minutes in all, at least 188 minutes on 2 cores; the ``ci_cost`` row of
        ``signoff/pending``.
    * - R32
      - A trial given a whole word for its trims and then their settling must vote 5 to 7 words

@@ -101,10 +101,9 @@ Results
 In CI
 ~~~~~
 
-In the CI run of 2c34dbc (``.ci/run`` in a fresh clone with an empty HOME, 8 cores), bench
-``flow`` printed the figures below for the RTL of run 3, from the extracted routed layout (the
-parasitics of ``6_final.spef``), with every row met but setup at the slow corner, which stays open
-(run 3 below).
+In the CI run of 65d352a (``.ci/run`` in a fresh clone with an empty HOME, 8 cores), bench
+``flow`` printed the figures below for the RTL of run 4, from the extracted routed layout (the
+parasitics of ``6_final.spef``), with every row met.
 
 .. list-table::
    :header-rows: 1
@@ -121,14 +120,14 @@ parasitics of ``6_final.spef``), with every row met but setup at the slow corner
      - 
    * - Worst setup slack, ns
      - >= 0
-     - -0.0018
-     - 0.0663
-     - slow: u_capture.hold_load to u_capture.hold_a[70], total -4.2 ps; fast: early_a to raw_a
+     - 0.0048
+     - 0.0667
+     - u_capture.early_a[12] to u_capture.raw_a[12], the half-period path, at both corners
    * - Worst hold slack, ns
      - >= 0
-     - 0.0316
-     - 0.0155
-     - slow: therm_a into early_a; fast: shift_a[113] to shift_a[98]
+     - 0.0312
+     - 0.0143
+     - reg_wdata[15] into u_regs.step_limits at both corners
    * - Pins over the slew limit (project)
      - 0
      - 0
@@ -139,23 +138,29 @@ parasitics of ``6_final.spef``), with every row met but setup at the slow corner
      - 0
      - 0
      - 
+   * - Capture latency against the lane's file, ps
+     - <= 5 (project)
+     - 2.08
+     - 
+     - the earliest B capture edge at the slow corner, over slow, fast and typical
    * - DSP power at tt, mW
      - reported
-     - 14.37
+     - 14.26
      - 
-     - gate-level activity on 41 380 of 41 408 nets, the other 28 from the clock
+     - gate-level activity on 40 999 of 41 028 nets, the other 29 from the clock
 
-The clk_word group is bound at the slow corner by u_cdr.pd_up to u_regs.pi_code (+98.3 ps). Synthesis
-gave 33 580 cells, of which 3 089 flip-flops, and the routed design holds 36 894 standard cells with
-fill and taps aside (4 552 um2, 44 % of the core). The slack at the slow corner differs from run 3's
--3.2 ps on the same RTL and settings, since the detailed router's result varies between runs on
-three threads. ``.ci/run`` started the flow beside the tests, and it took 53.9 minutes of wall time
-while the analog benches ran on the other cores. The stock flow's steps took 98.6 CPU minutes by
-their logs (detailed routing 76.1 and 33.5 minutes of wall time), and the activity run and corner
-reports about 3.5 CPU minutes for each of the two passes, so about 106 CPU minutes against the
-plan's 100. That run still made the activity and the reports twice; ``flow/run.sh`` now keeps
-them when they are up to date, which saves about 4 minutes of the flow bench's wall time and the
-second pass's CPU. On 2 cores CI cannot finish with the flow inside (README, CI cost).
+The clk_word group is bound at the slow corner by u_cdr.pd_up to u_regs.pi_code (+117.1 ps), and
+the least hold room at the therm inputs is therm_a into early_a (+33.0 ps slow). Synthesis gave
+33 294 cells, of which 3 102 flip-flops, and the routed design holds 36 530 standard cells with
+fill and taps aside (4 515 um2, 44 % of the core). ``.ci/run`` started the flow a minute into CI,
+beside the tests, and its reports were done 55.4 minutes in while the analog benches ran on the
+other cores. The stock flow's steps took 101.2 CPU minutes by their logs (detailed routing 78.7
+and 35.5 minutes of wall time), and the activity run and corner reports about 3 CPU minutes, so
+about 104 CPU minutes against the plan's 100. The flow bench's call then found every step and
+report up to date. On 2 cores CI cannot finish with the flow inside (README, CI cost).
+
+The CI run of 2c34dbc, on the RTL of run 3, had missed setup at the slow corner by 1.8 ps from
+u_capture.hold_load to u_capture.hold_a[70], and met every other row.
 
 rx_core on the LVT cells
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -252,10 +257,8 @@ The flow's buffering aims 20 % below the slew and capacitance limits. No pin exc
 limit at either corner, and hold and the fast corner's setup are met, but setup at the slow
 corner still misses by 3.2 ps on the same path (u_capture.hold_load to u_capture.hold_a[48]), with
 a total of -0.082 ns. That path's launch register sees the clock 15.8 ps after the hold register
-does, and its 120 enables take four buffer stages after the register's 70 ps clock-to-output. After
-three recorded attempts the row stays open with this figure. The next step is a copy of the load
-register for each 15-bit word, which synthesis keeps apart when each copy's process carries the
-``keep`` attribute (tried in Yosys alone). The clk_word group is bound by the CDR's phase step into
+does, and its 120 enables take four buffer stages after the register's 70 ps clock-to-output.
+Run 4 takes the next step, a copy of the load register for each 15-bit word. The clk_word group is bound by the CDR's phase step into
 the register file (u_cdr.pd_up to u_regs.pi_code, +98.9 ps slow), and the fast corner's clk_adc
 group by the half-period path from the falling-edge register early_a into raw_a (+68.9 ps). Hold
 is bound at the slow corner by therm_a into early_a (+30.7 ps) and at the fast corner by
@@ -402,9 +405,10 @@ delays was tried with an SDF that OpenSTA wrote at tt, but Icarus annotated only
 did not resolve the escaped instance names) and took about 1 900 CPU s a simulated microsecond with
 the interconnect delays, so the check against the RTL stands in for the delays.
 
-The figures below are from the routed netlist of the CI run of 2c34dbc, checked against its RTL.
+The figures below are from the routed netlist of the CI run of 65d352a, checked against its RTL.
 The routed netlist of run 2 (RTL 202839e) gave 14.09 mW, with 40 569 of its 40 597 nets from the
-gate-level run, and that of run 3 14.39 mW.
+gate-level run, that of run 3 14.39 mW, that of the CI run of 2c34dbc 14.37 mW and that of run 4
+14.31 mW.
 
 .. list-table::
    :header-rows: 1
@@ -412,21 +416,21 @@ gate-level run, and that of run 3 14.39 mW.
    * - Figure
      - Value
    * - DSP power at tt
-     - 14.37 mW
+     - 14.26 mW
    * - Sequential, clock tree and combinational
-     - 6.11, 4.27 and 4.00 mW
+     - 6.19, 4.24 and 3.82 mW
    * - Energy per bit at 8 Gb/s
-     - 1.80 pJ
+     - 1.78 pJ
    * - Nets annotated from the gate-level run
-     - 41 380 of 41 408, the other 28 from the clock
+     - 40 999 of 41 028, the other 29 from the clock
    * - Cell and port pins annotated from the VCD
-     - 118 368, none left unannotated
+     - 117 307, none left unannotated
    * - Checked against the RTL run
      - 2 642 words and 180 interpolator events, reset to 5.306 us
    * - Gate-level run, 5.31 us simulated
-     - 142.7 CPU s on one thread
+     - 149.4 CPU s on one thread
    * - RTL run
-     - 22.8 CPU s
+     - 21.8 CPU s
 
 The earlier figures rested on OpenSTA's propagation. With the flow's default activity the routed
 design gave 3.17 mW. With the model's register activity set on 2 201 to 2 481 registers and

@@ -30,10 +30,10 @@ track-and-holds, hold nodes to their comparators) and of the interpolator output
 estimate in every bench and in the lane, and every other net keeps its estimated load
 (circuits/wires.sp). The logic's figures come from its routed layout, timed with the parasitics
 that the flow extracts from it (extracted layout, doc/flow.rst). The figures
-were printed by the benches that `signoff` ran in the CI run of commit 2c34dbc (`.ci/run` in a
-fresh clone with an empty HOME on 8 cores, 832 tests passed, last line `SIGNOFF OPEN`, 58 of 59
-spec items met with only the routed logic's setup slack at the slow corner open, the five planted
-faults caught). The lane figures are from the `lane` bench at each corner, the block figures from
+were printed by the benches that `signoff` ran in the CI run of commit 65d352a (`.ci/run` in a
+fresh clone with an empty HOME on 8 cores, 896 tests passed, 60 of 60 spec items met, the six
+planted faults caught, last line `SIGNOFF PASS`). Every row at every corner, with its limit and
+source, is in doc/results.rst, which `make results-table` writes from that run's values. The lane figures are from the `lane` bench at each corner, the block figures from
 the benches named in the first column. How every figure moves between the estimated and the
 doubled loads is in doc/wire_study.rst.
 
@@ -79,18 +79,19 @@ doubled loads is in doc/wire_study.rst.
 | Failed checks of the logic bench (logic, tt only) | 0 | 0 | - | - | - | - |
 | Outputs unknown after reset (logic, tt only) | 0 | 0 | - | - | - | - |
 
-The routed logic (bench `flow` in the CI run of 2c34dbc, extracted layout: rx_core through the stock
+The routed logic (bench `flow` in the CI run of 65d352a, extracted layout: rx_core through the stock
 OpenROAD flow on the LVT cells, timed with its extracted parasitics at the slow and fast corners of
 the cell libraries with a 5 % derate, power at tt):
 
 | Figure (flow) | Limit | Slow | Fast |
 |---|---|---|---|
 | Routing violations | 0 | 0 | 0 |
-| Worst setup slack, ns | >= 0 | -0.0018 (open) | 0.0663 |
-| Worst hold slack, ns | >= 0 | 0.0316 | 0.0155 |
+| Worst setup slack, ns | >= 0 | 0.0048 | 0.0667 |
+| Worst hold slack, ns | >= 0 | 0.0312 | 0.0143 |
 | Pins over the slew limit (project) | 0 | 0 | 0 |
 | Pins over the capacitance limit (project) | 0 | 0 | 0 |
-| DSP power at tt, gate-level activity, mW | reported (stretch) | 14.37 | |
+| Capture latency against the lane's file, largest difference over slow, fast and typical, ps | <= 5 (project) | 2.08 | |
+| DSP power at tt, gate-level activity, mW | reported (stretch) | 14.26 | |
 
 The model figures come from the real-number model with parameters that the `model` bench measured on
 the schematic at the same corner. Its runs add the measured hold-node noise (0.85 to 1.12 mV rms) and
@@ -115,12 +116,14 @@ rx_core goes through the stock OpenROAD flow for asap7 by `make flow` (doc/flow.
 LVT cells, with the stock repair of setup and hold after the tree and after global routing, and
 CI runs it. The clk_adc domain holds registers only, the ones count is formed in the 1 ns crossing
 to clk_word, the FFE's sum is a carry-save tree with one parallel-prefix adder, and rst_n is
-released through two flip-flops in each domain. In the CI run of 2c34dbc it routed with no
-violation and no pin over its slew or capacitance limit, met hold at both corners and setup at the
-fast one, and missed setup at the slow corner by 1.8 ps, from the hold registers' load decode to
-the registers it enables. That row stays open after three recorded runs by hand (doc/flow.rst).
-The DSP draws 14.37 mW at tt, 1.80 pJ/bit at 8 Gb/s, with every net's activity from a gate-level
-run of the routed netlist on the model's stimulus, which has no delays, so glitches are not in it.
+released through two flip-flops in each domain. In the CI run of 65d352a it routed with no
+violation and no pin over its slew or capacitance limit, and met setup and hold at both corners,
+setup at the slow corner by 4.8 ps on the half-period path from the falling-edge capture register
+into the next. The hold registers are enabled by sixteen copies of their load register, one for
+each word of each sub-ADC, after three runs by hand had missed setup on a single load decode by 29,
+10 and 3 ps (doc/flow.rst, run 4). The DSP draws 14.26 mW at tt, 1.78 pJ/bit at 8 Gb/s, with every
+net's activity from a gate-level run of the routed netlist on the model's stimulus, which has no
+delays, so glitches are not in it. The front end and clock path draw 0.573 pJ/bit apart from it.
 
 The real-number model around rx_core, its block parameters, the budget and the logic bench, with
 their results at each corner, are described in doc/model.rst. The shortest bench of every block was
@@ -151,39 +154,40 @@ codes from the model's (tt, ss_hot, ss_cold, ff_hot, ff_cold; doc/model.rst).
 
 ## CI cost
 
-The CI run of 2c34dbc (`.ci/run` in a fresh clone with an empty HOME on 8 cores of this machine,
-with nothing else running) passed with the flow inside: 832 tests, 58 of 59 spec items met, the five
-planted faults caught in 202 s, last line `SIGNOFF OPEN`, 3719 s of wall time and 364 CPU minutes.
-The flow started beside the tests and ran for 53.9 minutes on three threads, so it ended after the
-analog benches and set CI's wall time. On 2 cores CI cannot finish with the flow inside: 364 CPU
-minutes need at least 182 minutes there, against the limit of 120. Hosts differ: the same commit
-has taken 1.5 to 5.5 times as long on another host, and the flow 1.6 times as long. On 8 cores of a
-host 1.5 times slower this run would take about 93 minutes, and past about 1.9 times slower it would
-not finish within 120, so the room left for a slower host is small. By bench, over the five
-corners, against the budget of the plan:
+The CI run of 65d352a (`.ci/run` in a fresh clone with an empty HOME on 8 cores of this machine,
+with nothing else running) passed with the flow inside: 896 tests, 60 of 60 spec items met, the six
+planted faults caught in 198 s, last line `SIGNOFF PASS`, 3593 s of wall time and 375 CPU minutes.
+The flow started a minute into CI, beside the tests, and its reports were done 55.4 minutes in, a
+minute after the last analog bench (capture at ff_cold), so the flow and the capture bench together
+set CI's wall time. On 2 cores CI cannot finish with the flow inside: 375 CPU minutes need at least
+188 minutes there, against the limit of 120. Hosts differ: the same commit has taken 1.5 to 5.5
+times as long on another host, and the flow 1.6 times as long. On 8 cores of a host 1.5 times slower
+this run would take about 90 minutes, and past about 2.0 times slower it would not finish within
+120, so the room left for a slower host is small. By bench, over the five corners, against the
+budget of the plan:
 
 | Bench | CPU minutes, five corners | Largest run, CPU minutes | Budget |
 |---|---|---|---|
-| flow (stock flow with its repairs, gate-level activity run, corner reports; the bench's second pass) | about 106 | | 100 |
-| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 78.7 | 17.8 (ff_cold) | 95 |
-| of which the lane deck alone | 54.8 | 12.8 (ff_cold) | 80 |
-| of which the phase scan | 3.6 | 0.8 (ff_hot) | |
-| model (model build and runs; block decks read from the lane's) | about 5.7 | 1.2 | 15 |
-| interpolator | 22.4 | 4.6 (ff_cold) | 25 |
-| comparator | 37.5 | 7.8 (ss_cold) | 12 |
-| comparator_reach | 0.2 | 0.05 | |
-| capture | 75.5 | 15.6 (tt) | not in the plan |
-| sub_adc_cal | 6.3 | 1.3 (ff_hot) | 8 |
-| tests, build, short decks, logic (3.9) and the five faults | about 32 | | 25 |
+| flow (stock flow with its repairs, gate-level activity run, corner reports) | about 104 | | 100 |
+| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 82.2 | 18.3 (ff_cold) | 95 |
+| of which the lane deck alone | 54.5 | 12.4 (ff_cold) | 80 |
+| of which the phase scan | 4.4 | 1.0 (ff_cold) | |
+| model (model build and runs; block decks read from the lane's) | 6.5 | 1.3 (ss_cold) | 15 |
+| interpolator | 25.8 | 5.4 (tt) | 25 |
+| comparator | 44.3 | 9.3 (ss_cold) | 12 |
+| comparator_reach | 0.2 | 0.04 | |
+| capture | 71.9 | 15.1 (tt) | not in the plan |
+| sub_adc_cal | 5.6 | 1.2 (ss_hot) | 8 |
+| tests, build, short decks, logic (3.8) and the six faults | about 34 | | 25 |
 
-The flow's line sums the CPU that the stock flow's logs give for each step (98.6 minutes, detailed
-routing 76.1 of them) and the two passes of the activity run and corner reports; the bench's own
-pass, after the flow that CI started, took about 4 minutes. The analog and model benches spent
-about 230 CPU minutes against the plan's 180. The lane deck cost 2.07 CPU s a bit time simulated at
-tt (16.6 CPU s a simulated ns) and 2.68 at ff_cold with its 1.5 ps step (21.4 CPU s a simulated
-ns). The capture bench, whose deck holds both sub-ADCs with their clock path at a 1 ps step, and the
-comparator bench, which runs the sequencer's search on 30 comparators in transistors, are the
-benches over their share.
+The flow's line sums the CPU that the stock flow's logs give for each step (101.2 minutes, detailed
+routing 78.7 of them over 35.5 minutes of wall time) and about 3 minutes of activity run and corner
+reports. The flow bench's own call, after the flow that CI started, found every step and report up
+to date and ended 6 s after the last report. The analog and model benches spent about 240 CPU
+minutes against the plan's 180. The lane deck cost 2.14 CPU s a bit time simulated at tt and 2.58 at
+ff_cold with its 1.5 ps step. The capture bench, whose deck holds both sub-ADCs with their clock path
+at a 1 ps step, and the comparator bench, which runs the sequencer's search on 30 comparators in
+transistors, are the benches over their share.
 
 The project's CI host runs ngspice four to five times slower than the machine of the earlier CI
 runs, so every bench's time-out is three times its time on a machine of the host's kind. The CI run
@@ -200,8 +204,8 @@ at least 126 minutes, over its 120-minute limit, and the plan's 180 CPU minutes 
 
 | Figure | Made by | Source |
 |---|---|---|
-| [doc/img/channel_loss.png](doc/img/channel_loss.png) | `python3 tools/plot_channel.py`, an ngspice AC run of `benches/channel.sp` | channel model |
-| [doc/img/lane_eye_tt.png](doc/img/lane_eye_tt.png) | `tools/plot_eye.py` on the lane run at tt of the CI run of commit dd7d283, the same deck that `make lane` then `make eye` give | schematic |
+| [doc/img/channel_loss.png](doc/img/channel_loss.png) | `python3 tools/plot_channel.py`, an ngspice AC run of `benches/channel.sp`, on commit 465689e (the channel and the script are unchanged since) | channel model |
+| [doc/img/lane_eye_tt.png](doc/img/lane_eye_tt.png) | `tools/plot_eye.py` on the lane run at tt of the CI run of commit 65d352a, the same deck that `make lane` then `make eye` give: the differential ADC input over the deck's 16 words | schematic |
 | [doc/img/wire_study.png](doc/img/wire_study.png) | `make wire-study` on commit 4835d44: the worst-bit margin of the lane and of the model at every corner with `wire` 1 and 2 (doc/wire_study.rst) | schematic, and the model on parameters measured on it |
 | [doc/img/training_trace_tt.png](doc/img/training_trace_tt.png) | `make training-trace` (`tools/plot_training.py`) on commit 380e2ba: bring-up at 0 ppm with `tests/cases/model_tt.params` and a trace of every word, the sequencer steps, pi_code, CDR integrator, weights and data levels against time, the trim codes of both sub-ADCs against time over the trim step, and the trims at the end of the run | the model on parameters measured at tt |
 | [doc/img/margin_scan_tt.png](doc/img/margin_scan_tt.png) | `make margin-scan` (`tools/plot_margin.py`) on commit 05ace0d: worst-bit margin and errors in 32 000 bits a point against pi_code in manual mode, 48 codes either side of the locked code, with `tests/cases/model_tt.params` | the model on parameters measured at tt, with its noise and assumed jitter |
@@ -249,12 +253,12 @@ doc/img (each builds the model and takes under two CPU minutes):
 The datasheet's table of every specification row at every corner (doc/results.rst), from the
 values of the last `signoff run`, which RUN names:
 
-    make results-table RUN="the CI run of 2c34dbc"
+    make results-table RUN="the CI run of 65d352a"
 
 The lane's routed capture latency (benches/lane/capture_latency.txt), from the corner reports of
 the last `make flow`, with the run that made them named:
 
-    python3 tools/capture_latency.py --run "the CI run of 2c34dbc"
+    python3 tools/capture_latency.py --run "the CI run of 65d352a"
 
 The tests that CI runs (pytest over the generators, measurements, logic and co-simulation):
 
@@ -296,14 +300,14 @@ Two faults are in the logic, and both are caught by logic_bench. One swaps the M
 detector's two outputs in rtl/cdr.sv, so the CDR steers away from the eye centre, and the logic
 bench printed failures = 25 on a patched copy of cbef638. The other inverts the DFE tap's update in
 rtl/lms.sv, and the bench's weight check on the post-cursor pulse finds w2 of both banks 12 and 13
-steps from the least-squares weights (doc/model.rst). The faults check of the CI run of 2c34dbc
-caught these five in 202 s.
+steps from the least-squares weights (doc/model.rst).
 
 The sixth, `tests/faults/hold_buffers_removed.tcl`, takes the 70 hold buffers out of the routed
 database and wires each one's input to its loads, as if the flow's hold repair had been left out,
 and is caught by hold_slack_fast. On a copy of the CI build of 2c34dbc the flow bench printed
 -13.9 ps at the fast corner and -17.2 ps at the slow one, against +15.5 and +31.6 ps without it, in
-69 s. It is a script that damages the built database and not a patch, because a change to the
+69 s. The faults check of the CI run of 65d352a caught all six in 198 s, this one with -14.2 ps of
+hold at the fast corner. It is a script that damages the built database and not a patch, because a change to the
 flow's sources would route rx_core again inside the faults check (doc/flow.rst, Planted layout
 fault).
 

@@ -113,7 +113,9 @@ Every row of the specification is listed below with the value that ``signoff`` m
 corner, with the doubled wire loads on the sampling network and the interpolator output. A blank
 cell is a corner at which the row is not measured. A limit marked stretch is reported and gates no
 release. The lane counts errors against the transmitted PRBS7 after one alignment, over the bits
-given, which proves no low error rate.
+given, which proves no low error rate. The values are those of the CI run of 65d352a, in which
+every row was met. A release run of the sign-off on the same commit (``signoff run --release``)
+met every row again and printed ``SIGNOFF PASS``.
 
 .. include:: results.rst
 

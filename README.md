@@ -277,6 +277,17 @@ runs the benches at the five corners and holds each figure to the specification'
 means that everything that failed stands in `signoff/pending`, the one list of what is not met or
 not built yet.
 
+`signoff run signoff/geoflash.toml --release` was run once on commit 65d352a, in the clone of its
+CI run after CI had finished, with the release bars (nothing may stand open). It ran every check
+again in 40 minutes on 8 cores and printed `PASS spec 60 of 60 items passed`, `PASS faults 6 of 6
+items passed` and the last line `SIGNOFF PASS geoflash: 2 passed; not applicable: lock, logic,
+liberty, arcs, reference, rebuilt, goals`. The lock check had nothing to compare in that clone,
+which has no locked files beside it, and `signoff lock` in the project's own checkout printed
+`LOCK PASS`. The three rows left in `signoff/pending` (phase_hold_synthetic,
+weights_shared_post_cursor and ci_cost) are the project's own and judge no sign-off item: two are
+listed misses of the logic bench that do not count in its failures, and one is CI's cost on a
+2-core or much slower host.
+
 The faults check of the sign-off plants six faults in copies of the project and its build, and
 holds each to one row. Five are patches in `tests/faults/` to the circuits or the RTL, and one
 damages the routed layout. A reference-ladder segment written as 8.33 ohm in place of 83.3 ohm is

@@ -11,7 +11,7 @@ module adc_capture (
   input  logic             run_next,
   input  logic [14:0]      cal_sel,
   output logic             clk_word,
-  output logic             word_load,
+  output logic [3:0]       word_load,
   output logic [15:0][3:0] codes,
   output logic             codes_valid,
   output logic [7:0]       cal_word_a,
@@ -52,13 +52,29 @@ module adc_capture (
   always_ff @(posedge clk_adc or negedge adc_rst_n)
     if (!adc_rst_n) begin
       phase     <= '0;
-      word_load <= 1'b0;
       hold_load <= 1'b0;
     end else begin
       if (divide) phase <= phase + 3'd1;
-      word_load <= phase == 3'd2;
       hold_load <= phase == 3'd6 && running;
     end
+
+  // The word load is decoded an edge early and copied four times for the interpolator registers
+  // and once for the run enable, so that no copy enables more than 20 registers within a period.
+  logic word_early, run_load;
+
+  always_ff @(posedge clk_adc or negedge adc_rst_n)
+    if (!adc_rst_n) word_early <= 1'b0;
+    else            word_early <= phase == 3'd1;
+
+  for (genvar j = 0; j < 4; j++) begin : g_word_load
+    (* keep *) always_ff @(posedge clk_adc or negedge adc_rst_n)
+      if (!adc_rst_n) word_load[j] <= 1'b0;
+      else            word_load[j] <= word_early;
+  end
+
+  (* keep *) always_ff @(posedge clk_adc or negedge adc_rst_n)
+    if (!adc_rst_n) run_load <= 1'b0;
+    else            run_load <= word_early;
 
   // The hold decode is made an edge early and copied once for each word of each sub-adc, so that
   // no register enables more than 15 hold registers within a clk_adc period and the copies' inputs
@@ -66,43 +82,53 @@ module adc_capture (
   logic       hold_early;
   logic [7:0] hold_word_a, hold_word_b;
 
-  always_ff @(posedge clk_adc or negedge adc_rst_n)
+  (* keep *) always_ff @(posedge clk_adc or negedge adc_rst_n)
     if (!adc_rst_n) hold_early <= 1'b0;
     else            hold_early <= phase == 3'd5 && running;
 
-  for (genvar j = 0; j < 8; j++) begin : g_hold_load
-    (* keep *) always_ff @(posedge clk_adc or negedge adc_rst_n)
-      if (!adc_rst_n) hold_word_a[j] <= 1'b0;
-      else            hold_word_a[j] <= hold_early;
-
+  for (genvar j = 0; j < 8; j++) begin : g_hold_load_b
     (* keep *) always_ff @(posedge clk_adc or negedge adc_rst_n)
       if (!adc_rst_n) hold_word_b[j] <= 1'b0;
       else            hold_word_b[j] <= hold_early;
   end
 
-  // clk_word rises at the edge that ends phase 3, four edges after hold is loaded, so hold is
-  // stable for 1 ns on either side of it
+  // hold_phase_a is the one register that takes a rising-edge signal on the falling edge. Its
+  // only input is hold_early_a, whose only load it is, and the SDC times that pair with clk_adc
+  // high for 45 % of its period. Every load of a's falling-edge registers fans out from it over
+  // whole periods, so their parity against the divider is fixed whichever edge released them.
+  // Neither has a reset, since both follow phase and running, which reset holds at zero, and a
+  // flip-flop with a reset is slower and has no true output, which would put an inverter between
+  // them. keep stops synthesis merging hold_early_a with hold_early.
+  logic hold_early_a, hold_phase_a;
+
+  (* keep *) always_ff @(posedge clk_adc)
+    hold_early_a <= phase == 3'd5 && running;
+
+  (* keep *) always_ff @(negedge clk_adc)
+    hold_phase_a <= hold_early_a;
+
+  for (genvar j = 0; j < 8; j++) begin : g_hold_load_a
+    (* keep *) always_ff @(negedge clk_adc or negedge adc_rst_n)
+      if (!adc_rst_n) hold_word_a[j] <= 1'b0;
+      else            hold_word_a[j] <= hold_phase_a;
+  end
+
+  // clk_word rises at the edge that ends phase 3, four edges after b's hold is loaded and three and
+  // a half after a's, so hold is stable for at least 875 ps on either side of it
   assign clk_word = phase[2];
 
   // run enable of the datapath. It is loaded on the edge that coincides with the rising
   // clk_word edge, from the level that run takes at that edge, so it changes with run and
   // the crossing from clk_word has a whole word.
   always_ff @(posedge clk_adc or negedge adc_rst_n)
-    if (!adc_rst_n)     running <= 1'b0;
-    else if (word_load) running <= run_next;
+    if (!adc_rst_n)    running <= 1'b0;
+    else if (run_load) running <= run_next;
 
   // Sub-adc a settles while clk_adc is high and b while it is low, so each is taken on the
-  // opposite edge, in the middle of its latch's valid window. early_a takes every sample and
-  // has no reset: raw_a reads it only while running, and then always from the falling edge
-  // just before, so the run enable's half-cycle path to it and a recovery check are avoided.
-  logic [14:0] early_a;
-
-  always_ff @(negedge clk_adc)
-    early_a <= therm_a;
-
-  // raw words, two stages, then the 1:8 demux. The count and the cal readback are formed
-  // after hold, in the crossing to clk_word.
-  logic [14:0]       raw_a, raw_b, late_a, late_b;
+  // opposite edge, in the middle of its latch's valid window. a then stays on the falling edge
+  // through its demux and hold, each stage half a period after b's, so the two hold words carry
+  // the same samples as a single edge would give and no data path crosses between the edges.
+  logic [14:0]       early_a, raw_a, raw_b, late_a, late_b;
   logic [7:0][14:0]  shift_a, shift_b;
   logic [7:0][14:0]  hold_a, hold_b;
   logic [1:0]        loads;
@@ -116,12 +142,16 @@ module adc_capture (
   // The raw words shift on every edge, with neither reset nor enable, so no run enable or reset
   // fans out to them within a clk_adc period. Only hold and the load count wait for running,
   // and no valid word is built from samples taken before the second load after a hold.
-  always_ff @(posedge clk_adc) begin
+  always_ff @(negedge clk_adc) begin
+    early_a <= therm_a;
     raw_a   <= early_a;
-    raw_b   <= therm_b;
     late_a  <= raw_a;
-    late_b  <= raw_b;
     shift_a <= next_a;
+  end
+
+  always_ff @(posedge clk_adc) begin
+    raw_b   <= therm_b;
+    late_b  <= raw_b;
     shift_b <= next_b;
   end
 
@@ -131,7 +161,7 @@ module adc_capture (
     else if (hold_load && loads != 2'd3)   loads <= loads + 2'd1;
 
   for (genvar j = 0; j < 8; j++) begin : g_hold
-    always_ff @(posedge clk_adc or negedge adc_rst_n)
+    always_ff @(negedge clk_adc or negedge adc_rst_n)
       if (!adc_rst_n)          hold_a[j] <= '0;
       else if (hold_word_a[j]) hold_a[j] <= next_a[j];
 

@@ -74,7 +74,8 @@ module rx_core (
 
   // capture and demux
   logic [15:0][3:0] codes;
-  logic             codes_valid, word_load;
+  logic             codes_valid;
+  logic [3:0]       word_load;
   logic [7:0]       cal_word_a, cal_word_b;
 
   adc_capture u_capture (
@@ -331,19 +332,25 @@ module rx_core (
   // while its thermometer bit differs from pi_code[5], so one cell moves at a quadrant boundary.
   // Every bit is loaded on the clk_adc edge of the next rising clk_word edge, the edge that the
   // crossing's whole word is checked against.
+  // Each copy of the word load enables eight cells, the first also the signs.
   always_ff @(posedge clk_adc or negedge adc_rst_n)
     if (!adc_rst_n) begin
       pi_sign  <= '0;
       pi_signb <= '1;
-      pi_sel   <= '0;
-      pi_selb  <= '1;
-    end else if (word_load) begin
+    end else if (word_load[0]) begin
       pi_sign  <= {pi_code[6], pi_code[6] ^ pi_code[5]};
       pi_signb <= ~{pi_code[6], pi_code[6] ^ pi_code[5]};
-      for (int j = 0; j < 32; j++) begin
+    end
+
+  for (genvar j = 0; j < 32; j++) begin : g_cell
+    always_ff @(posedge clk_adc or negedge adc_rst_n)
+      if (!adc_rst_n) begin
+        pi_sel[j]  <= 1'b0;
+        pi_selb[j] <= 1'b1;
+      end else if (word_load[j / 8]) begin
         pi_sel[j]  <= (5'(j) < pi_code[4:0]) ^ pi_code[5];
         pi_selb[j] <= (5'(j) >= pi_code[4:0]) ^ pi_code[5];
       end
-    end
+  end
 
 endmodule

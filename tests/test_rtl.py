@@ -342,7 +342,7 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 
 def test_reset_bench_catches_a_missing_reset(tmp_path):
-    assert run_reset(tmp_path, broken_core(tmp_path, "      pi_sel   <= '0;\n", "")) >= 1
+    assert run_reset(tmp_path, broken_core(tmp_path, "        pi_sel[j]  <= 1'b0;\n", "")) >= 1
 
 
 def test_synthesis_infers_no_latch(tmp_path):
@@ -936,7 +936,9 @@ def test_capture_matches_its_reference_cycle_for_cycle(tmp_path, seed):
     ("    else            hold_early <= phase == 3'd5 && running;",
      "    else            hold_early <= phase == 3'd4 && running;"),
     ("      else            hold_word_b[j] <= hold_early;", "      else            hold_word_b[j] <= hold_load;"),
-    ("    else if (word_load) running <= run_next;", "    else if (word_load) running <= run;"),
+    ("      else            hold_word_a[j] <= hold_phase_a;", "      else            hold_word_a[j] <= hold_early_a;"),
+    ("    else if (run_load) running <= run_next;", "    else if (run_load) running <= run;"),
+    ("    else            word_early <= phase == 3'd1;", "    else            word_early <= phase == 3'd0;"),
 ])
 def test_capture_comparison_catches_a_shifted_readback_or_load(tmp_path, line, replacement):
     text = (ROOT / "rtl" / "adc_capture.sv").read_text()
@@ -944,3 +946,42 @@ def test_capture_comparison_catches_a_shifted_readback_or_load(tmp_path, line, r
     broken = tmp_path / "adc_capture.sv"
     broken.write_text(text.replace(line, replacement))
     assert capture_differences(tmp_path, broken, 1, 2000) > 0
+
+
+# release of the clk_adc registers over the edges that the reset exception allows
+
+def release_runs(tmp_path, args, sources=RTL):
+    vvp = compile_bench(tmp_path, "release_order_tb", sources)
+    found = []
+    for arg in args:
+        run = subprocess.run(["vvp", "-n", str(vvp), arg], capture_output=True, text=True)
+        match = re.search(r"release (edge|seed) (\d+) first (-?\d+) words (\d+) order errors (\d+)", run.stdout)
+        assert match, run.stdout + run.stderr
+        first, words, errors = (int(value) for value in match.groups()[2:])
+        assert words == 4
+        found.append((first, errors))
+    return found
+
+
+def test_every_release_edge_gives_a_before_b_and_one_word_alignment(tmp_path):
+    runs = release_runs(tmp_path, [f"+edge={edge}" for edge in range(8)] + [f"+seed={seed}" for seed in range(1, 9)])
+    assert all(errors == 0 for _, errors in runs)
+    # the first valid word starts at the same sample whichever edges released the registers
+    assert len({first for first, _ in runs}) == 1
+
+
+def test_release_order_catches_a_phase_of_its_own_on_the_falling_edge(tmp_path):
+    # a falling-edge counter that starts with its own release sets a's loads in place of the pair
+    text = (ROOT / "rtl" / "adc_capture.sv").read_text()
+    line = ("  (* keep *) always_ff @(negedge clk_adc)\n"
+            "    hold_phase_a <= hold_early_a;\n")
+    assert line in text
+    broken = tmp_path / "adc_capture.sv"
+    broken.write_text(text.replace(line, (
+        "  logic [2:0] count_a;\n"
+        "  always_ff @(negedge clk_adc or negedge adc_rst_n)\n"
+        "    if (!adc_rst_n) begin count_a <= '0; hold_phase_a <= 1'b0; end\n"
+        "    else begin count_a <= count_a + 3'd1; hold_phase_a <= count_a == 3'd5 && running; end\n")))
+    sources = [path for path in RTL if path.name != "adc_capture.sv"] + [broken]
+    runs = release_runs(tmp_path, [f"+edge={edge}" for edge in range(8)], sources)
+    assert sum(errors > 0 for _, errors in runs) >= 4

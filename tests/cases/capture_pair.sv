@@ -14,7 +14,8 @@ module capture_pair (
   output logic        same
 );
 
-  logic             clk_word, clk_word_reference, word_load;
+  logic             clk_word, clk_word_reference;
+  logic [3:0]       word_load;
   logic             run;
   logic [14:0]      cal_sel;
   logic [2:0]       running_words, quiet_words;

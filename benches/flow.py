@@ -26,6 +26,8 @@ def main():
         violations = flow.route_violations(LOGS / "5_2_route.log")
         slacks = flow.corner_slacks(REPORTS)
         electrical = flow.corner_violations(REPORTS)
+        halves = flow.corner_half_periods(REPORTS)
+        half_count, half_corner = flow.half_period_count(halves)
         power = flow.total_power_mw(REPORTS / "power_typical.rpt")
         simulated, clocked, nets = flow.net_coverage(REPORTS / "power_typical.rpt")
         latencies = flow.corner_latencies(REPORTS)
@@ -46,6 +48,13 @@ def main():
         slew, capacitance = electrical[corner]
         print(f"max_slew_violations_{corner} = {slew}")
         print(f"max_capacitance_violations_{corner} = {capacitance}")
+    for corner in flow.CORNERS:
+        pairs, inputs = halves[corner]
+        for start, end, slack in pairs:
+            print(f"half-period path at {corner}: {start} -> {end}, setup slack {slack * 1e3:.2f} ps")
+        print(f"half-period inputs at {corner}: {inputs} comparator outputs, timed against the capture bench's windows")
+    print(f"most half-period paths at {half_corner}")
+    print(f"half_period_paths = {half_count}")
     print(f"power_mw = {power:.4f}")
     for corner in flow.LATENCY_CORNERS:
         for side in flow.SUB_ADCS:

@@ -9,6 +9,8 @@ read_spef $::env(RESULTS_DIR)/6_final.spef
 set ::clock_tree_built 1
 read_sdc $::env(RX_CORE_SDC)
 
+source [file join [file dirname [info script]] half_period.tcl]
+
 set report $::env(REPORT_FILE)
 set out [open $report w]
 puts $out "rx_core corner $corner"
@@ -29,6 +31,7 @@ if {$corner ne "typical"} {
     set out [open $report a]
     puts $out "max slew violations [sta::max_slew_violation_count]"
     puts $out "max capacitance violations [sta::max_capacitance_violation_count]"
+    write_half_period_paths $out
     close $out
 } else {
     # activity of every cell pin from the gate-level run of this netlist
@@ -95,9 +98,11 @@ foreach side {-min -max} {
 sta::arrivals_invalid
 sta::find_timing_cmd 1
 
-# sub-ADC a fires on the rising edge and is taken on the falling one, b the other way round
+# sub-ADC a fires on the rising edge and is taken on the falling one, b the other way round. The
+# falling edge is where the SDC puts it, so each latency is counted from its own edge.
+set fall [expr {[[sta::find_clock clk_adc] time fall] * 1e12}]
 set out [open $report a]
-foreach {sub_adc register edge launch capture} {a early_a fall 0 125 b raw_b rise 125 0} {
+foreach {sub_adc register edge launch capture} [list a early_a fall 0 $fall b raw_b rise $fall 0] {
     set clock {}
     set data {}
     for {set bit 0} {$bit < 15} {incr bit} {

@@ -43,7 +43,8 @@ for corner in slow fast typical; do
         *) report=$reports/timing_$corner.rpt ;;
     esac
     if grep -q "rx_core report complete" "$report" 2>/dev/null && current "$report" "$results/6_final.odb" \
-            "$results/6_final.spef" "$root/flow/corner.tcl" "$root/flow/rx_core.sdc" "$summary"; then
+            "$results/6_final.spef" "$root/flow/corner.tcl" "$root/flow/half_period.tcl" "$root/flow/rx_core.sdc" \
+            "$summary"; then
         continue
     fi
     rm -f "$report"

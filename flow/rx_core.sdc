@@ -2,7 +2,14 @@
 source /opt/signoff/sdc.tcl
 
 # clocks
-create_clock -name clk_adc -period 250 [get_ports clk_adc]
+# clk_adc is high for 45 % of its period, the clock driver's duty limit, so the one register pair
+# from the rising edge to the falling edge (hold_early into hold_phase_a) is timed against the
+# shortest high phase that the clock promises.
+create_clock -name clk_adc -period 250 -waveform {0 112.5} [get_ports clk_adc]
+
+# Routed runs of one RTL have spread by 8.8 ps in worst clk_adc setup slack, because synthesis
+# output differs from run to run. The repair aims at 22 ps of room on every clk_adc path instead.
+set_clock_uncertainty -setup 22 [get_clocks clk_adc]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]

@@ -121,6 +121,62 @@ def corner_violations(folder):
     return _per_corner(folder, electrical_violations)
 
 
+# half-period paths
+
+# the one register pair that crosses between the edges of clk_adc: hold_early_a on the rising edge
+# into hold_phase_a on the falling edge
+NAMED_PAIR = ("u_capture.hold_early_a", "u_capture.hold_phase_a")
+
+
+def half_period_paths(source):
+    """(register pairs, input pairs) of one corner's timing report that are timed over half a
+    clk_adc period: the pairs as a list of (start, end, worst setup slack in ns) with cell names,
+    the inputs as a count."""
+    text = _text(source)
+    _complete(text, source)
+    counts = re.findall(r"^half-period register paths (\S+)\s*$", text, re.MULTILINE)
+    inputs = re.findall(r"^half-period input paths (\S+)\s*$", text, re.MULTILINE)
+    if len(counts) != 1 or len(inputs) != 1:
+        raise FlowError(f"{source} does not give its half-period path counts once")
+    if not counts[0].isdigit() or not inputs[0].isdigit():
+        raise FlowError(f"{source}: half-period path count {counts[0]!r} or {inputs[0]!r} is not a count")
+    unit = time_unit_ns(text, source)
+    pairs = []
+    for line in re.findall(r"^half-period register path .*$", text, re.MULTILINE):
+        match = re.fullmatch(rf"half-period register path (\S+) -> (\S+) slack {NUMBER}", line)
+        if not match:
+            raise FlowError(f"{source}: garbled half-period path {line!r}")
+        pairs.append((match.group(1), match.group(2), float(match.group(3)) * unit))
+    if len(pairs) != int(counts[0]):
+        raise FlowError(f"{source} counts {counts[0]} half-period register paths and lists {len(pairs)}")
+    return pairs, int(inputs[0])
+
+
+def corner_half_periods(folder):
+    """{corner: half_period_paths} from timing_slow.rpt and timing_fast.rpt in folder."""
+    return _per_corner(folder, half_period_paths)
+
+
+def is_named_pair(pair):
+    """True when (start, end) are the cells of NAMED_PAIR, with or without synthesis suffixes."""
+    return all(re.fullmatch(re.escape(name) + r"(\$\S*)?", cell) for name, cell in zip(NAMED_PAIR, pair[:2]))
+
+
+def half_period_count(found):
+    """(count, corner) of the corner with the most half-period register paths, from
+    corner_half_periods. Every corner must time the named pair over half a period, since a count
+    of one that is another pair would hide a broken rule."""
+    count, worst = -1, None
+    for corner, (pairs, _) in found.items():
+        if not any(is_named_pair(pair) for pair in pairs):
+            raise FlowError(f"the {corner} corner does not time {' -> '.join(NAMED_PAIR)} over half a period")
+        if len(pairs) > count:
+            count, worst = len(pairs), corner
+    if worst is None:
+        raise FlowError("no corner gives half-period paths")
+    return count, worst
+
+
 def route_violations(source):
     """Violations left by the detailed router: the count of its last iteration in the route log."""
     text = _text(source)

@@ -385,3 +385,91 @@ def test_capture_latency_tool_writes_the_table(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode != 0 and "timing_fast.rpt is missing" in run.stderr
     assert not (tmp_path / "other.txt").exists()
+
+
+# half-period paths
+
+SEQ_LIBRARY = "/opt/orfs/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_LVT_SS_nldm_220123.lib"
+
+
+def timed_pairs(tmp_path, clock="create_clock -name clk_adc -period 250 -waveform {0 112.5} [get_ports clk_adc]",
+                exception="set_multicycle_path -setup 2 -from [get_cells next_rise] -to [get_cells late_fall]"):
+    script = tmp_path / "pairs.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {SEQ_LIBRARY}",
+        f"read_verilog {CASES / 'half_period_pairs.v'}",
+        "link_design half_period_pairs",
+        clock,
+        "set_clock_uncertainty -setup 22 [get_clocks clk_adc]",
+        "set_input_delay -clock clk_adc 30 [get_ports din]",
+        exception,
+        "report_units",
+        f"source {ROOT / 'flow' / 'half_period.tcl'}",
+        "write_half_period_paths stdout",
+        "puts \"rx_core report complete\"",
+    ]) + "\n")
+    run = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    report = tmp_path / "timing.rpt"
+    report.write_text(run.stdout)
+    return report
+
+
+@pytest.mark.parametrize("waveform", ["{0 112.5}", "{0 125}", "{0 137.5}"])
+def test_half_period_paths_known_answer(tmp_path, waveform):
+    clock = f"create_clock -name clk_adc -period 250 -waveform {waveform} [get_ports clk_adc]"
+    pairs, inputs = flow.half_period_paths(timed_pairs(tmp_path, clock=clock))
+    # rise to fall and fall to rise; the whole-period pairs and the multicycle pair are left out
+    assert [pair[:2] for pair in pairs] == [("catch_fall", "catch_rise"), ("launch_rise", "catch_fall")]
+    assert inputs == 1
+    # the high phase sets each pair's room: rise to fall gets the high phase, fall to rise the rest
+    high = float(waveform.strip("{}").split()[1])
+    room = {pair[:2]: pair[2] * 1e3 for pair in pairs}
+    assert room[("launch_rise", "catch_fall")] - room[("catch_fall", "catch_rise")] == pytest.approx(
+        2 * high - 250, abs=15)
+    assert 0 < room[("launch_rise", "catch_fall")] < high - 22
+
+
+def test_half_period_paths_count_a_pair_without_its_multicycle(tmp_path):
+    pairs, _ = flow.half_period_paths(timed_pairs(tmp_path, exception=""))
+    assert ("next_rise", "late_fall") in [pair[:2] for pair in pairs] and len(pairs) == 3
+
+
+def test_half_period_paths_without_the_clock_fail(tmp_path):
+    clock = "create_clock -name other -period 250 [get_ports clk_adc]"
+    with pytest.raises(flow.FlowError):
+        flow.half_period_paths(timed_pairs(tmp_path, clock=clock, exception=""))
+
+
+def test_half_period_count_takes_the_worse_corner_in_both_orders(tmp_path):
+    assert flow.half_period_count(flow.corner_half_periods(reports(tmp_path))) == (2, "fast")
+    swapped = {"slow": flow.half_period_paths(written(tmp_path, "a.rpt", FAST)),
+               "fast": flow.half_period_paths(written(tmp_path, "b.rpt", SLOW))}
+    assert flow.half_period_count(swapped) == (2, "slow")
+    pairs, inputs = flow.half_period_paths(written(tmp_path, "c.rpt", SLOW))
+    assert len(pairs) == 1 and flow.is_named_pair(pairs[0]) and inputs == 30
+    assert pairs[0][2] == pytest.approx(0.01742)
+
+
+def test_half_period_count_needs_the_named_pair(tmp_path):
+    other = SLOW.replace("u_capture.hold_early_a$_DFF_PN0_", "u_capture.hold_early$_DFF_PN0_")
+    with pytest.raises(flow.FlowError, match="hold_phase_a"):
+        flow.half_period_count(flow.corner_half_periods(reports(tmp_path, slow=other)))
+    assert not flow.is_named_pair(("u_capture.hold_early_ab", "u_capture.hold_phase_a"))
+    assert not flow.is_named_pair(("u_capture.hold_phase_a", "u_capture.hold_early_a"))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("half-period register paths 1\n", ""),
+    ("half-period input paths 30\n", ""),
+    ("half-period register paths 1", "half-period register paths one"),
+    ("half-period register paths 1", "half-period register paths 2"),
+    ("half-period register path u_capture", "half-period register path  u_capture"),
+    (" slack 17.42\n", "\n"),
+    (" slack 17.42\n", " slack -\n"),
+    ("half-period input paths 30\n", "half-period input paths 30\nhalf-period input paths 0\n"),
+    ("rx_core report complete", "rx_core report cut"),
+])
+def test_half_period_paths_missing_or_garbled_fail(tmp_path, old, new):
+    assert old in SLOW
+    with pytest.raises(flow.FlowError):
+        flow.corner_half_periods(reports(tmp_path, slow=SLOW.replace(old, new)))

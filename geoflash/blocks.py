@@ -1,11 +1,8 @@
 """Block parameters of the lane model, measured on transistor decks at one corner."""
 
 import concurrent.futures
-import fcntl
-import hashlib
 import os
 import pathlib
-import pickle
 import re
 import resource
 import sys
@@ -70,13 +67,6 @@ BOLTZMANN = 1.380649e-23
 HOLD_CAPACITOR = 6e-15
 COMPARATOR_INPUTS = 6e-15
 HOLD_WIRE = 5e-15
-
-
-# The lane and model benches measure the same blocks at each corner. Within one signoff run the
-# first to get there measures them and the other reads its result, matched on a digest of the
-# corner's header, netlist, supply, wire setting and every source the decks are built from
-SHARE_SOURCES = ("geoflash/*.py", "benches/*.sv", "benches/*.sp", "circuits/*.sp")
-SHARE_FOLDER = "blocks_shared"
 
 
 class BlocksError(RuntimeError):
@@ -460,61 +450,15 @@ def measure(workdir, header, netlist, vdd, wire=wires.WIRE):
     return measure_lane(workdir, header, netlist, vdd, wire)[0]
 
 
-def share_key(header, netlist, vdd, wire, corner, root=ROOT):
-    """Digest of everything the block measurements at a corner depend on."""
-    digest = hashlib.sha256()
-    for path in [pathlib.Path(header), pathlib.Path(netlist)]:
-        # signoff heads each bench's netlist with a comment naming the bench
-        lines = [line for line in path.read_text().splitlines() if not line.startswith("*")]
-        digest.update("\n".join(lines).encode())
-    for pattern in SHARE_SOURCES:
-        for path in sorted(pathlib.Path(root).glob(pattern)):
-            digest.update(path.relative_to(root).as_posix().encode())
-            digest.update(path.read_bytes())
-    digest.update(f"{vdd!r} {wire!r} {corner}".encode())
-    return digest.hexdigest()[:24]
-
-
-def share_folder(run_folder, key):
-    """Folder shared by the benches of one signoff run: three levels above a run's folder
-    (NAME/spec/BENCH/CORNER), beside spec/."""
-    if not run_folder:
-        return None
-    return pathlib.Path(run_folder).resolve().parents[2] / SHARE_FOLDER / key
-
-
 def measure_lane(workdir, header, netlist, vdd, wire=wires.WIRE):
     """Block parameters of the model, and the duty loop's level at each timed code as a dict of
-    codes and levels (V), which the lane deck starts from. A result of the same digest measured
-    by another bench of the same signoff run is read in place of measuring again."""
+    codes and levels (V), which the lane deck starts from."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise BlocksError("SIGNOFF_CORNER is not set")
-    run_folder = os.environ.get("SIGNOFF_DIR")
-    if not run_folder:
-        return measure_blocks(workdir, header, netlist, vdd, wire, corner)
-    shared = share_folder(run_folder, share_key(header, netlist, vdd, wire, corner))
-
-    shared.mkdir(parents=True, exist_ok=True)
-    with open(shared / "lock", "w") as lock:
-        # the other bench waits here while the first one measures
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        stored = shared / "blocks.pickle"
-        if stored.exists():
-            with open(stored, "rb") as source:
-                parameters, duty, report, measured = pickle.load(source)
-            (workdir / "blocks_report.txt").write_text(
-                f"read from the measurement in {measured}, with digest {shared.name}\n" + report)
-            print(f"blocks: read from the measurement in {measured}")
-            return parameters, duty
-        parameters, duty = measure_blocks(workdir, header, netlist, vdd, wire, corner)
-        report = (workdir / "blocks_report.txt").read_text()
-        with open(shared / "blocks.tmp", "wb") as target:
-            pickle.dump((parameters, duty, report, str(workdir)), target)
-        os.replace(shared / "blocks.tmp", stored)
-        return parameters, duty
+    return measure_blocks(workdir, header, netlist, vdd, wire, corner)
 
 
 def measure_blocks(workdir, header, netlist, vdd, wire, corner):

@@ -374,7 +374,7 @@ def test_measure_rejects_other_aperture_codes(tmp_path, monkeypatch):
 # duty loop of the aperture deck
 
 
-# block measurements shared between the lane and model benches of one run
+# each bench measures its own blocks
 
 def corner_files(folder, bench, netlist_line="xa a b ctle"):
     folder.mkdir(parents=True, exist_ok=True)
@@ -385,27 +385,7 @@ def corner_files(folder, bench, netlist_line="xa a b ctle"):
     return header, netlist
 
 
-def test_share_key_follows_content_not_the_bench_comment(tmp_path):
-    lane = corner_files(tmp_path / "lane", "lane")
-    model = corner_files(tmp_path / "model", "model")
-    other = corner_files(tmp_path / "other", "model", "xa a b ctle_other")
-    key = blocks.share_key(*lane, 0.7, 2, "tt")
-    assert blocks.share_key(*model, 0.7, 2, "tt") == key
-    assert blocks.share_key(*other, 0.7, 2, "tt") != key
-    assert blocks.share_key(*lane, 0.7, 1, "tt") != key
-    assert blocks.share_key(*lane, 0.63, 2, "tt") != key
-    assert blocks.share_key(*lane, 0.7, 2, "ff_cold") != key
-    with pytest.raises(FileNotFoundError):
-        blocks.share_key(tmp_path / "missing.spice", lane[1], 0.7, 2, "tt")
-
-
-def test_share_folder_beside_spec():
-    folder = blocks.share_folder("/runs/geoflash/spec/lane/tt", "abc")
-    assert str(folder) == "/runs/geoflash/blocks_shared/abc"
-    assert blocks.share_folder(None, "abc") is None
-
-
-def test_second_bench_reads_the_first_ones_blocks(tmp_path, monkeypatch):
+def test_every_bench_measures_its_own_blocks(tmp_path, monkeypatch):
     calls = []
 
     def fake_blocks(workdir, header, netlist, vdd, wire, corner):
@@ -415,32 +395,18 @@ def test_second_bench_reads_the_first_ones_blocks(tmp_path, monkeypatch):
 
     monkeypatch.setattr(blocks, "measure_blocks", fake_blocks)
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    results = []
-    for bench in ("lane", "model"):
+    for bench in ("lane", "model", "lane"):
         run = tmp_path / "geoflash" / "spec" / bench / "tt"
         header, netlist = corner_files(run, bench)
         monkeypatch.setenv("SIGNOFF_DIR", str(run))
-        results.append(blocks.measure_lane(run / "blocks", header, netlist, 0.7, 2))
-    assert calls == [tmp_path / "geoflash" / "spec" / "lane" / "tt" / "blocks"]
-    assert np.array_equal(results[0][0]["delay_a"], results[1][0]["delay_a"])
-    report = (tmp_path / "geoflash" / "spec" / "model" / "tt" / "blocks" / "blocks_report.txt").read_text()
-    assert report.startswith("read from the measurement in ") and report.endswith("measured\n")
-
-    # another netlist is measured again
-    run = tmp_path / "geoflash" / "spec" / "capture" / "tt"
-    header, netlist = corner_files(run, "capture", "xa a b ctle_other")
-    monkeypatch.setenv("SIGNOFF_DIR", str(run))
-    blocks.measure_lane(run / "blocks", header, netlist, 0.7, 2)
-    assert len(calls) == 2
-
-
-def test_garbled_shared_blocks_fail(tmp_path, monkeypatch):
-    run = tmp_path / "geoflash" / "spec" / "model" / "tt"
-    header, netlist = corner_files(run, "model")
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_DIR", str(run))
-    shared = blocks.share_folder(run, blocks.share_key(header, netlist, 0.7, 2, "tt"))
-    shared.mkdir(parents=True)
-    (shared / "blocks.pickle").write_bytes(b"not a pickle")
-    with pytest.raises(Exception):
         blocks.measure_lane(run / "blocks", header, netlist, 0.7, 2)
+    assert calls == [tmp_path / "geoflash" / "spec" / bench / "tt" / "blocks" for bench in ("lane", "model", "lane")]
+    # nothing beside the run folders
+    assert sorted(path.name for path in (tmp_path / "geoflash").iterdir()) == ["spec"]
+
+
+def test_blocks_need_the_corner(tmp_path, monkeypatch):
+    header, netlist = corner_files(tmp_path / "model", "model")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(blocks.BlocksError, match="SIGNOFF_CORNER"):
+        blocks.measure_lane(tmp_path / "blocks", header, netlist, 0.7, 2)

@@ -71,7 +71,7 @@ module trim_search #(
   endtask
 
   initial begin
-    if (TRIAL < READ_B + WORD)
+    if (TRIAL < READ_B + WORD - 1)
       $fatal(1, "a trial of %0d cycles ends before its last vote at cycle %0d", TRIAL, READ_B + WORD - 1);
     cycle = FIRST - 1;
     trial = 0;
@@ -88,7 +88,8 @@ module trim_search #(
     $fflush(file);
   end
 
-  // the last trial's code goes to no comparator, so the search ends with its word
+  // a trial ends on the edge of B's last read, which is recorded before the vote. The last
+  // trial's code goes to no comparator, so the search ends with its word
   always @(posedge clk_adc)
     if (trial < BITS) begin
       cycle = cycle + 1;

@@ -32,6 +32,9 @@ SAMPLE_LEAD = 15e-12
 TIME_STEP_MAX = 1.5e-12
 INPUT_EDGE = 10e-12
 INPUT_SHIFT = 50e-12
+# a deck that ends on a read clock edge runs this long past that edge's source, beyond the
+# bank clock's crossing at every corner (31 ps after the source at tt)
+EDGE_LEAD = 80e-12
 
 SOURCE_OHMS = 300.0
 SOURCE_FARADS = 2e-15
@@ -68,15 +71,15 @@ SEQUENCER_TRIAL_CYCLES = SEQUENCER_TRIAL_WORDS * VOTE_WORD
 SEQUENCER_READ_A = 26
 # The bench drives the trims at the trial's edge and its transient is noiseless, so it reads
 # the settling and then the voted word, A's evaluations 10 to 17 and B's 10.5 to 17.5, and its
-# trial ends at the first rising edge after its last read (cycle 19), where the sequencer's
-# runs 48 cycles. Each step then starts from trim nodes that have settled 19 cycles in place
-# of 48, which is harsher, never gentler. Row comparator_trim_settle holds the error 9 cycles
-# after a 16-code step within 0.5 mV. The settle deck reads at most 0.018 mV there (ss_cold),
-# and at tt the error shrinks to 0.31 of itself each cycle, so a few nV are left after 19
-# cycles, and about 2 uV for a trim that only just meets the row
+# trial ends on the rising edge of its last read (cycle 18), where the sequencer's runs 48
+# cycles. Each step then starts from trim nodes that have settled 18 cycles in place of 48,
+# which is harsher, never gentler. Row comparator_trim_settle holds the error 9 cycles after a
+# 16-code step within 0.5 mV. The settle deck reads at most 0.018 mV there (ss_cold), and at tt
+# the error shrinks to 0.31 of itself each cycle, so a few nV are left after 18 cycles, and
+# about 2 uV for a trim that only just meets the row
 READ_A = 10
 READ_B = 11
-TRIAL_CYCLES = READ_B + VOTE_WORD
+TRIAL_CYCLES = READ_B + VOTE_WORD - 1
 # two evaluations of each sub-ADC ahead of the first trial's votes
 FIRST_CYCLE = 8
 TRIM_EDGE = 15e-12
@@ -181,7 +184,7 @@ def spiceinit(workdir):
 
 
 def deck_text(header, netlist, rows, cm, output, cycles=None, clock_probe=False,
-              search=None, fill=True, sequencer=None):
+              search=None, fill=True, sequencer=None, stop=None, step=TIME_STEP_MAX):
     """One deck with every comparator in `rows` on banks of 15 sharing a clock net.
 
     Each row holds the comparator's name, select, threshold_v, code and difference (the
@@ -196,6 +199,9 @@ def deck_text(header, netlist, rows, cm, output, cycles=None, clock_probe=False,
     With `sequencer` (vvp, the decision level and rows_a) the trim bits of each row come
     from the compiled trim search, and the banks from row rows_a on are clocked half a
     period after the others.
+
+    A deck without a search ends at `stop` if given, in place of a lead after `cycles`, and
+    every deck takes time steps of at most `step`.
     """
     count = len(rows)
     banks = -(-count // BANK_SIZE)
@@ -203,7 +209,7 @@ def deck_text(header, netlist, rows, cm, output, cycles=None, clock_probe=False,
         stop = trim_search_instants()["stop"]
     elif search is None:
         cycles = WARMUP_CYCLES + DECISION_CYCLES if cycles is None else cycles
-        stop = CLOCK_DELAY + cycles * CLOCK_PERIOD + SAMPLE_LEAD
+        stop = CLOCK_DELAY + cycles * CLOCK_PERIOD + SAMPLE_LEAD if stop is None else stop
     else:
         stop = search_instants(search["bits"])[-1] + SEARCH_TAIL
     lines = [f"trim run of {count} comparators", f".include {header}", f".include {netlist}",
@@ -288,7 +294,7 @@ def deck_text(header, netlist, rows, cm, output, cycles=None, clock_probe=False,
     if clock_probe:
         vectors += " " + " ".join(f"v(ck{bank})" for bank in range(banks))
     lines += ["", ".options klu", ".control", f"save {vectors}"] + alters + [
-        f"tran 0.5p {stop:.4g} 0 {TIME_STEP_MAX:.3g}"] + checks + (
+        f"tran 0.5p {stop:.4g} 0 {step:.3g}"] + checks + (
         [f"wrdata {output} {vectors}"] if sequencer is None else []) + [
         "rusage all",
         f"echo {MARKER}",
@@ -392,10 +398,11 @@ def build_search(workdir, tag, rows, bits):
 
 
 def simulate(workdir, header, netlist, rows, cm, tag, cycles=None, clock_probe=False,
-             search=None, fill=True, sequencer=None):
+             search=None, fill=True, sequencer=None, stop=None, step=TIME_STEP_MAX):
     """Run one deck and return the path of its wrdata file."""
     return run_deck(workdir, tag, lambda output: deck_text(header, netlist, rows, cm, output, cycles,
-                                                           clock_probe, search, fill, sequencer))
+                                                           clock_probe, search, fill, sequencer,
+                                                           stop, step))
 
 
 def run_deck(workdir, tag, text):
@@ -803,9 +810,12 @@ def decision_times(workdir, header, netlist, comparators, vdd, cm=0.12,
 
     Every row carries its `code` and its measured `offset`; the input alternates between
     offset + overdrive and offset - overdrive about the threshold, so outp moves each cycle.
+    The evaluations from the third to the last but one are timed, and the deck ends on the
+    last edge, which only closes the cycle before it.
     """
     rows = [dict(row, difference=row["offset"], swing=overdrive) for row in comparators]
-    data = simulate(workdir, header, netlist, rows, cm, "decision", cycles, clock_probe=True)
+    data = simulate(workdir, header, netlist, rows, cm, "decision", cycles, clock_probe=True,
+                    stop=edge_stop(cycles - 1))
     banks = -(-len(rows) // BANK_SIZE)
     table = load_table(data, 2 * (len(rows) + banks))
     time = table[:, 0]
@@ -814,6 +824,8 @@ def decision_times(workdir, header, netlist, comparators, vdd, cm=0.12,
     for k, row in enumerate(rows):
         clock = table[:, 2 * (len(rows) + k // BANK_SIZE) + 1]
         delays = decision_delays(time, clock, table[:, 2 * k + 1], vdd, start)
+        if len(delays) != cycles - 3:
+            raise TrimError(f"{row['name']}: {len(delays)} timed decisions, not {cycles - 3}")
         if {sense for _, sense in delays} != {1, -1}:
             raise TrimError(f"{row['name']} did not move outp both ways")
         result[row["name"]] = max(delay for delay, _ in delays)
@@ -852,9 +864,9 @@ def settle_steps(count):
     return steps
 
 
-def deck_stop(cycles):
-    """Stop time of a deck of `cycles` clock periods, as deck_text sets it."""
-    return CLOCK_DELAY + cycles * CLOCK_PERIOD + SAMPLE_LEAD
+def edge_stop(edge):
+    """Stop time of a deck whose last read is the rising clock edge of index `edge`."""
+    return CLOCK_DELAY + edge * CLOCK_PERIOD + EDGE_LEAD
 
 
 def analysis_rate(log, simulated):
@@ -868,21 +880,23 @@ def analysis_rate(log, simulated):
     return seconds / (simulated * 1e9)
 
 
-def settle_deck_text(header, netlist, rows, vdd, cm, output):
+def settle_deck_text(header, netlist, rows, vdd, cm, output, step=TIME_STEP_MAX):
     """A deck with a stepped and a reference copy of every row, both clocked.
 
     The stepped copy starts at the row's start code and its trim bits move to the final code
     at settle_change() with TRIM_EDGE edges. The reference copy holds the final code
     throughout. Every trim bit of both is driven through TRIM_SOURCE_OHMS, since the ladder's
     current through the source moves its output by about 0.2 mV. Both see an input that
-    alternates by SETTLE_SWING, so they decide the same way in every cycle.
+    alternates by SETTLE_SWING, so they decide the same way in every cycle. The deck ends on
+    the voted edge.
     """
     cycles = SETTLE_WARMUP_CYCLES + SETTLE_EVALUATIONS + 1
     copies = []
     for row in rows:
         base = dict(row, difference=0.0, swing=SETTLE_SWING)
         copies += [dict(base, code=row["start"]), dict(base, code=row["final"])]
-    text = deck_text(header, netlist, copies, cm, output, cycles, clock_probe=True)
+    text = deck_text(header, netlist, copies, cm, output, cycles, clock_probe=True,
+                     stop=edge_stop(cycles - 1), step=step)
     change = settle_change()
     lines, sources = [], []
     for line in text.splitlines():
@@ -947,13 +961,14 @@ def settle_error(time, clock, stepped, reference, codes, step_v, vdd,
     return abs(left) / size * codes * step_v
 
 
-def trim_settling(workdir, header, netlist, rows, vdd, cm=0.12, tag="settle"):
+def trim_settling(workdir, header, netlist, rows, vdd, cm=0.12, tag="settle", step=TIME_STEP_MAX):
     """Threshold error in volts at the first voted decision after a trim step, per row.
 
     Every row holds name, select, threshold_v, start and final codes and step_v, the
-    comparator's threshold step a code.
+    comparator's threshold step a code. The deck takes time steps of at most `step`.
     """
-    data = run_deck(workdir, tag, lambda output: settle_deck_text(header, netlist, rows, vdd, cm, output))
+    data = run_deck(workdir, tag,
+                    lambda output: settle_deck_text(header, netlist, rows, vdd, cm, output, step))
     count = 2 * len(rows)
     banks = -(-count // BANK_SIZE)
     table = load_table(data, 2 * (2 * count + banks))

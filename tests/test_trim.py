@@ -362,6 +362,54 @@ def test_decision_delays_missing_decision():
         trim.decision_delays(time, clock, np.zeros_like(time), VDD, start=0.3e-9)
 
 
+def test_edge_stop_known_answer():
+    # the clock source of edge 6 starts at 1.6 ns, and the deck runs 80 ps past it
+    assert trim.edge_stop(6) == pytest.approx(1.68e-9)
+    assert trim.edge_stop(11) - trim.edge_stop(6) == pytest.approx(5 * trim.CLOCK_PERIOD)
+
+
+def tran_line(text):
+    return next(line for line in text.splitlines() if line.startswith("tran")).split()
+
+
+def test_deck_stop_and_step():
+    row = {"name": "a9", "select": None, "threshold_v": 0.04, "difference": 0.01, "code": 37}
+    plain = tran_line(trim.deck_text("header.sp", "cells.sp", [row], 0.12, "out.data", 7))
+    assert [float(value) for value in plain[2:]] == pytest.approx([1.865e-9, 0, 1.5e-12])
+    ended = tran_line(trim.deck_text("header.sp", "cells.sp", [row], 0.12, "out.data", 7,
+                                     stop=trim.edge_stop(6), step=2e-12))
+    assert [float(value) for value in ended[2:]] == pytest.approx([1.68e-9, 0, 2e-12])
+
+
+def decision_data(path, stop, delay=40e-12, lag=30e-12):
+    """wrdata of one comparator deciding `delay` after each bank clock edge, to `stop`."""
+    time = np.arange(0, stop, 0.5e-12)
+    clock = square(time, trim.CLOCK_PERIOD, trim.CLOCK_DELAY + lag)
+    output = square(time, 2 * trim.CLOCK_PERIOD, trim.CLOCK_DELAY + lag + delay)
+    np.savetxt(path, np.column_stack([time, output, time, clock]))
+    return path
+
+
+@pytest.mark.parametrize("stop, expected", [(trim.edge_stop(6), 40e-12),
+                                            (trim.edge_stop(6) - 60e-12, None)])
+def test_decision_times_needs_the_last_edge(tmp_path, monkeypatch, stop, expected):
+    # a deck that ends before the bank clock of its last edge leaves a cycle untimed
+    data = decision_data(tmp_path / "made.data", stop)
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake_ngspice(bin_folder, f"cp {data} decision.data; echo {trim.MARKER}")
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    row = dict(rows("a9")[0], code=32, offset=0.0)
+    if expected is None:
+        with pytest.raises(trim.TrimError, match="3 timed decisions, not 4"):
+            trim.decision_times(tmp_path / "run", "header.sp", "cells.sp", [row], VDD)
+    else:
+        found = trim.decision_times(tmp_path / "run", "header.sp", "cells.sp", [row], VDD)
+        assert found["a9"] == pytest.approx(expected, abs=0.5e-12)
+    deck = (tmp_path / "run" / "decision.sp").read_text()
+    assert [float(value) for value in tran_line(deck)[2:]] == pytest.approx([1.68e-9, 0, 1.5e-12])
+
+
 def test_crossings_sense():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     found = trim.crossings(time, np.array([0.0, 1.0, 1.0, 0.0]), 0.5)
@@ -418,6 +466,96 @@ def test_bench_require():
         bench.require({"a": 0.001, "b": None}, "offset")
 
 
+def test_bench_needs_its_process(monkeypatch, tmp_path):
+    bench = load_bench()
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", str(VDD))):
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    with pytest.raises(SystemExit):
+        bench.environment()
+    monkeypatch.setenv("SIGNOFF_PROCESS", "sf")
+    with pytest.raises(SystemExit, match="sf"):
+        bench.main()
+
+
+@pytest.mark.parametrize("name", ["RAW", "TRIMMED", "END"])
+def test_bench_brackets_share_their_grid(name):
+    # both brackets of a search read centre - span + (code + 0.5) * lsb on the same lsb
+    (narrow_span, narrow_steps), (wide_span, wide_steps) = getattr(load_bench(), name).values()
+    lsb = 2 * narrow_span / 2**narrow_steps
+    assert 2 * wide_span / 2**wide_steps == pytest.approx(lsb)
+    assert (wide_span - narrow_span) / lsb == pytest.approx(round((wide_span - narrow_span) / lsb))
+    assert wide_span > narrow_span and wide_steps > narrow_steps
+
+
+def same_figures(found, alone):
+    return found.keys() == alone.keys() and all(
+        (value is None and alone[name] is None)
+        or (value is not None and alone[name] is not None and abs(value - alone[name]) < 1e-9)
+        for name, value in found.items())
+
+
+def counted_search(offsets, calls):
+    stand_in = synthetic_search(offsets)
+
+    def run(workdir, header, netlist, rows, vdd, cm, tag, bits, fill=True):
+        calls.append((tag, bits, sorted(row["name"] for row in rows)))
+        return stand_in(workdir, header, netlist, rows, vdd, cm, tag, bits, fill)
+    return run
+
+
+@pytest.mark.parametrize("name, inside, outside, beyond", [
+    ("RAW", [0.0351, -0.0349, -0.0012], [0.0702, -0.0915], [0.131]),
+    ("TRIMMED", [0.0025, -0.0043, 0.0061], [-0.0118, 0.0402], [-0.129]),
+])
+def test_bench_offsets_read_alike_in_both_brackets(monkeypatch, tmp_path, name, inside, outside,
+                                                    beyond):
+    # rows inside the narrow bracket end on the wide bracket's figure without a second deck,
+    # rows off it on the wide bracket's figure, and rows beyond both are missing
+    bench = load_bench()
+    brackets = getattr(bench, name)
+    offsets = {f"r{index}": value for index, value in enumerate(inside + outside + beyond)}
+    table = [dict(rows(row)[0], code=trim.MIDSCALE) for row in offsets]
+    calls = []
+    monkeypatch.setattr(trim, "run_search", counted_search(offsets, calls))
+    wide_span, wide_steps = brackets["wide"]
+    alone = trim.measure_offsets(tmp_path, "header", "netlist", table, VDD, span=wide_span,
+                                 steps=wide_steps)
+    calls.clear()
+    found = bench.bracketed_offsets(tmp_path, "header", "netlist", table, VDD, brackets, "run")
+    off = sorted(f"r{index}" for index in range(len(inside), len(offsets)))
+    assert calls == [("run", brackets["narrow"][1], sorted(offsets)), ("run_wide", wide_steps, off)]
+    assert same_figures(found, alone)
+    assert [found[row] is None for row in offsets] == [False] * len(inside + outside) + [True] * len(beyond)
+    lsb = 2 * wide_span / 2**wide_steps
+    for row, value in offsets.items():
+        if found[row] is not None:
+            assert found[row] == pytest.approx(value, abs=lsb / 2)
+
+
+def test_bench_ends_read_alike_in_both_brackets(monkeypatch, tmp_path):
+    # each end row carries its centre, the balance offset plus or minus END_OFFSET
+    bench = load_bench()
+    balance = {"a0": 0.0131, "a1": -0.0269}
+    ends = {"a0/0": 0.0131 + 0.0913, "a0/63": 0.0131 - 0.0874,
+            "a1/0": -0.0269 + 0.0402, "a1/63": -0.0269 - 0.1012}
+    table = [dict(rows(row)[0], code=trim.MIDSCALE,
+                  centre=balance[row.split("/")[0]] + (1 if row.endswith("/0") else -1) * bench.END_OFFSET)
+             for row in ends]
+    calls = []
+    monkeypatch.setattr(trim, "run_search", counted_search(ends, calls))
+    span, steps = bench.END["wide"]
+    alone = trim.measure_offsets(tmp_path, "header", "netlist", table, VDD, span=span, steps=steps)
+    calls.clear()
+    found = bench.bracketed_offsets(tmp_path, "header", "netlist", table, VDD, bench.END, "ends")
+    assert [call[0] for call in calls] == ["ends", "ends_wide"] and calls[1][2] == ["a1/0"]
+    assert same_figures(found, alone)
+    assert found["a0/0"] - balance["a0"] == pytest.approx(0.0913, abs=0.003)
+    assert balance["a1"] - found["a1/63"] == pytest.approx(0.1012, abs=0.003)
+    assert found["a1/0"] - balance["a1"] == pytest.approx(0.0402, abs=0.003)
+
+
 
 # the sequencer's trim search
 
@@ -441,20 +579,20 @@ def test_word_vote_needs_five_of_eight():
 
 def test_trim_search_instants():
     # clk_adc rises at 110 ps and every 250 ps; the first trial started 8 cycles before
-    assert (trim.TRIAL_CYCLES, trim.SEQUENCER_TRIAL_CYCLES) == (19, 48)
+    assert (trim.TRIAL_CYCLES, trim.SEQUENCER_TRIAL_CYCLES) == (18, 48)
     # the sequencer's voted word starts a word and nine periods after the trims, and later
     assert trim.SEQUENCER_READ_A == 26 >= 8 + 9 and trim.READ_A == 10 >= 9
     instants = trim.trim_search_instants()
     assert instants["a"][0][0] == pytest.approx(0.735e-9)
     assert instants["b"][0][0] == pytest.approx(0.860e-9)
-    assert instants["a"][1][-1] == pytest.approx(0.110e-9 + 28 * 0.25e-9 + 0.125e-9)
-    assert instants["trims"] == pytest.approx([(0.110 + 0.25 * (19 * j - 8)) * 1e-9 for j in range(1, 6)])
-    assert instants["stop"] == pytest.approx(26.36e-9 + trim.SEARCH_TAIL)
+    assert instants["a"][1][-1] == pytest.approx(0.110e-9 + 27 * 0.25e-9 + 0.125e-9)
+    assert instants["trims"] == pytest.approx([(0.110 + 0.25 * (18 * j - 8)) * 1e-9 for j in range(1, 6)])
+    assert instants["stop"] == pytest.approx(25.11e-9 + trim.SEARCH_TAIL)
 
-    # a trial's code comes one period after the last read of B and 10.5 and 11 periods before
-    # the next trial's first reads of A and B
+    # a trial's code comes on the last read of B and 10.5 and 11 periods before the next
+    # trial's first reads of A and B
     for trial, change in enumerate(instants["trims"]):
-        assert change - instants["b"][trial][-1] == pytest.approx(0.25e-9)
+        assert change == pytest.approx(instants["b"][trial][-1])
         assert instants["a"][trial + 1][0] - change == pytest.approx(2.625e-9)
         assert instants["b"][trial + 1][0] - change == pytest.approx(2.75e-9)
 
@@ -545,7 +683,7 @@ def sequencer_run(tmp_path_factory):
 
 def test_bench_search_finds_the_sequencer_codes(sequencer_run):
     # rx_core trims one comparator at a time through adc_capture in trials of 48 cycles, the
-    # bench's search trims all 30 at once in trials of 19. On trim nodes that lag by 1.9 ns
+    # bench's search trims all 30 at once in trials of 18. On trim nodes that lag by 1.9 ns
     # both must end on their own known answers, which differ only on two comparators a bank
     names = [row["name"] for row in trim.lane_comparators()]
     found = trim.read_trim_search(sequencer_run["log"], 30, 15)
@@ -627,7 +765,7 @@ def test_read_trim_search_missing(tmp_path):
         trim.read_trim_search(tmp_path / "absent.search", 30, 15)
 
 
-@pytest.mark.parametrize("cycles, stops", [(0, True), (18, True), (19, False)])
+@pytest.mark.parametrize("cycles, stops", [(0, True), (17, True), (18, False)])
 def test_trim_search_refuses_a_trial_that_ends_before_its_last_vote(tmp_path, cycles, stops):
     vvp = tmp_path / "search.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-s", "trim_search", f"-Ptrim_search.TRIAL={cycles}",
@@ -643,7 +781,7 @@ def test_trim_search_wrapper_ports_of_32_bits(tmp_path):
     assert "input  logic [30:0] in0" in text and "in1" not in text
     assert "output logic [31:0] out4" in text and "output logic [19:0] out5" in text
     assert "assign digital_out = trim ^ {30{6'b100000}};" in text
-    assert ".ROWS(30), .ROWS_A(15), .FIRST(8), .TRIAL(19)," in text
+    assert ".ROWS(30), .ROWS_A(15), .FIRST(8), .TRIAL(18)," in text
     assert trim.build_trim_search(tmp_path, "search", 30, 15).exists()
 
 

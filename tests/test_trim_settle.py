@@ -102,6 +102,25 @@ def test_settle_deck_steps_one_copy_only():
     assert f"vhold0_5 shold0_5 0 pwl(0 0.7 {change} 0.7" in text
     assert "save v(xcmp0.trima) v(xcmp0.trimb)" in text and "rusage all" in text
     assert text.count("\nrstep") == 12 and text.count("\nrhold") == 12
+    tran = next(line for line in lines if line.startswith("tran")).split()
+    assert [float(value) for value in tran[2:]] == pytest.approx([2.93e-9, 0, 1.5e-12])
+    longer = trim.settle_deck_text("header.sp", "netlist.sp", rows, VDD, 0.12, "settle.data", step=2e-12)
+    assert "tran 0.5p 2.93e-09 0 2e-12" in longer.splitlines()
+
+
+@pytest.mark.parametrize("early, fails", [(0.0, False), (70e-12, True)])
+def test_settle_deck_ends_on_the_voted_edge(early, fails):
+    # the voted edge is the tenth after the change, edge 11 of the deck
+    time, clock, stepped, reference = waves(0.010, 0.035)
+    stop = trim.edge_stop(trim.SETTLE_WARMUP_CYCLES + trim.SETTLE_EVALUATIONS) - early
+    kept = time <= stop
+    cut = [values[kept] for values in (time, clock, stepped, reference)]
+    if fails:
+        with pytest.raises(trim.TrimError):
+            trim.settle_error(*cut, 16, 3e-3, VDD)
+    else:
+        assert trim.settle_error(*cut, 16, 3e-3, VDD) == pytest.approx(
+            trim.settle_error(time, clock, stepped, reference, 16, 3e-3, VDD))
 
 
 def test_analysis_rate_known_answer():

@@ -31,7 +31,7 @@ MAX_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1.5e-12}
 
 def max_step():
     """Largest time step of the lane and pulse decks at the corner's process."""
-    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    process = os.environ.get("SIGNOFF_PROCESS")
     if process not in MAX_STEP:
         raise DeckError(f"no time step for process {process!r}")
     return MAX_STEP[process]

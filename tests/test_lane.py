@@ -375,6 +375,9 @@ def test_max_step_by_process(monkeypatch):
     monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
     with pytest.raises(lane.LaneError):
         lane.max_step()
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    with pytest.raises(lane.LaneError):
+        lane.max_step()
 
 
 def test_every_code_known_line():

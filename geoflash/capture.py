@@ -178,6 +178,35 @@ PROBES = ["clk_adc", "gate_a", "gate_b", "xsa_a.holdp", "xsa_a.holdn", "xsa_b.ho
           "eqp_src", "eqn_src"]
 
 
+def quadrature_lines():
+    """The bench quadrature clocks as behavioural sources of the same repeated waveforms.
+
+    Every corner of a pwl source is a breakpoint, after which ngspice cuts the step to a tenth,
+    and the four clocks' eight corners a period cost about a tenth of the deck's time points.
+    A behavioural source sets none.
+    """
+    lines = []
+    for line in clocks.quadrature_source_lines():
+        if line.startswith("r"):
+            lines.append(line)
+            continue
+        found = re.fullmatch(r"v(\S+) (\S+) 0 pwl\((.*)\) r=(\S+)", line)
+        if not found:
+            raise CaptureError(f"unreadable clock source {line!r}")
+        name, node, points, repeat = found.groups()
+        words = points.split()
+        if len(words) % 2 or len(words) < 4:
+            raise CaptureError(f"unreadable clock source {line!r}")
+        last, repeat = float(words[-2]), float(repeat)
+        if not 0 < repeat < last:
+            raise CaptureError(f"clock source {name} does not repeat within its points")
+        period = last - repeat
+        phase = (f"time < {last:.6e} ? time : {repeat:.6e} + (time - {repeat:.6e}) - "
+                 f"{period:.6e}*floor((time - {repeat:.6e})/{period:.6e})")
+        lines.append(f"b{name} {node} 0 v=pwl({phase}, {', '.join(words)})")
+    return lines
+
+
 def deck_text(header, netlist, wire, source, loop_start, stop, time_step):
     """The capture deck: both sub-ADCs on the clock path, driven by the bench input `source`."""
     ports = decks.subckt_ports(SUB_ADC, "sub_adc")
@@ -192,7 +221,7 @@ def deck_text(header, netlist, wire, source, loop_start, stop, time_step):
         "rcal cal 0 1k",
         "* sub-ADC clocks enabled after the operating point, as in the aperture deck",
     ] + clocks.supply_lines() + ["", "* bench quadrature clocks at interpolator code 0"]
-    lines += clocks.quadrature_source_lines()
+    lines += quadrature_lines()
     lines += clocks.code_source_lines([0], [0.0])
     lines += [""] + clocks.clock_path_lines()
     lines += ["", "* equaliser output: the bench input behind the equaliser's resistance and wire"]

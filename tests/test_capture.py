@@ -340,6 +340,9 @@ def test_capture_deck_loads_and_wires():
     assert len(trims) == 180
     assert sum(words[2] == "avdd" for words in trims) == 30 * 4
     assert "rin_eqp eqp_src eqp 300" in lines and "rin_eqn eqn_src eqn 300" in lines
+    # the bench clocks set no breakpoints
+    assert sum(line.startswith("bck") for line in lines) == 4
+    assert not any(line.startswith(("vckip", "vckin", "vckqp", "vckqn")) for line in lines)
 
 
 def test_source_reads_its_code_in_lsbs():
@@ -356,6 +359,56 @@ def test_source_reads_its_code_in_lsbs():
     # the sample clock crosses half the supply at the instant asked for
     clock = next(line for line in source if line.startswith("vsmp")).split("(")[1].split()
     assert float(clock[2]) + float(clock[3]) / 2 == pytest.approx(2e-9, abs=1e-15)
+
+
+def run_sources(tmp_path, lines, vectors, stop=1.6e-9):
+    deck = tmp_path / "sources.sp"
+    deck.write_text("\n".join(["behavioural clocks", f".param vdd={VDD}", *lines,
+                               f".tran 0.5p {stop:g} 0 0.5p", ".control", "run",
+                               "wrdata sources.txt " + " ".join(f"v({name})" for name in vectors),
+                               ".endc", ".end", ""]))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    data = np.loadtxt(tmp_path / "sources.txt", ndmin=2)
+    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(vectors)}
+
+
+def test_quadrature_lines_repeat_the_bench_clocks(tmp_path):
+    original = capture.clocks.quadrature_source_lines()
+    behavioural = capture.quadrature_lines()
+    assert sum(line.startswith("bck") for line in behavioural) == 4
+    renamed = [re.sub(r"^(\S+) (\S+)_src", r"\1_pwl \2_pwl", line) for line in original
+               if line.startswith("v")]
+    loads = [f"r{node} {node} 0 1k" for node in ("ckip_src", "ckin_src", "ckqp_src", "ckqn_src",
+                                                   "ckip_pwl", "ckin_pwl", "ckqp_pwl", "ckqn_pwl")]
+    nodes = ["ckip", "ckin", "ckqp", "ckqn"]
+    lines = [line for line in behavioural if line.startswith("b")] + renamed + loads
+    vectors = [f"{node}_src" for node in nodes] + [f"{node}_pwl" for node in nodes]
+    time, waves = run_sources(tmp_path, lines, vectors)
+    for node in nodes:
+        assert np.max(np.abs(waves[f"{node}_src"] - waves[f"{node}_pwl"])) < 1e-6
+    # I rises once a period after its first edge, Q a quarter period later
+    middle = capture.clocks.COMMON_MODE_RATIO * VDD
+    rising = capture.clocks.edge_times(time, waves["ckip_src"] - waves["ckin_src"], 0.0)
+    assert np.allclose(rising[1:], PERIOD + PERIOD * np.arange(1, len(rising)), rtol=0, atol=0.05 * PS)
+    quadrature = capture.clocks.edge_times(time, waves["ckqp_src"] - waves["ckqn_src"], 0.0)
+    assert np.allclose(quadrature[1:], rising[1:len(quadrature)] + PERIOD / 4, rtol=0, atol=0.05 * PS)
+    assert waves["ckip_src"][0] == pytest.approx(middle, abs=1e-9)
+
+
+def test_quadrature_lines_garbled_fail(monkeypatch):
+    monkeypatch.setattr(capture.clocks, "quadrature_source_lines",
+                        lambda: ["vckip ckip_src 0 pwl(0 0.6 1e-10) r=5e-11"])
+    with pytest.raises(capture.CaptureError):
+        capture.quadrature_lines()
+    monkeypatch.setattr(capture.clocks, "quadrature_source_lines",
+                        lambda: ["vckip ckip_src 0 pwl(0 0.6 1e-10 0.7) r=2e-10"])
+    with pytest.raises(capture.CaptureError):
+        capture.quadrature_lines()
+    monkeypatch.setattr(capture.clocks, "quadrature_source_lines",
+                        lambda: ["vckip ckip_src 0 pwl(0 0.6 1e-10 0.7)"])
+    with pytest.raises(capture.CaptureError):
+        capture.quadrature_lines()
 
 
 def test_check_source_known_answer():

@@ -35,6 +35,10 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 15
+# The repair aims 10 ps past the constraints, because the detailed route's parasitics move the
+# slack from the global route's estimate that it works on (+1.1 ps after the repair of run 5,
+# +8.7 ps once routed)
+export SETUP_SLACK_MARGIN = 10
 
 # the buffering of high-fanout nets aims 20 % below each slew and capacitance limit, since the
 # detailed route's parasitics add to the global route's estimate that the repair works on

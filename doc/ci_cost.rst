@@ -220,6 +220,40 @@ Attempts
        of the locked rows and before the short decks
      - The capture bench started 23.6 minutes into the sign-off in the CI run of c13d7bc, after
        every short deck.
+   * - 16
+     - The lane and model benches each measure their own blocks again, with no folder shared
+       between them (attempt 14 undone, since benches share no results)
+     - About 20 CPU minutes more over the five corners, the model bench's block decks; measured
+       in the CI run of the README.
+   * - 17
+     - The comparator bench's search trials end on the edge of their last vote (18 clk_adc cycles
+       in place of 19), each offset search takes a narrow bracket first on the same grid and
+       searches the rows that run off it again over the wide one, and the decision and settle
+       decks end 80 ps after their last timed edge; only the settle deck takes the lane's longer
+       step at tt and ss
+     - Run at the five corners on this machine, loaded to about seven cores, beside the unchanged
+       bench: 6.5 to 9.6 % fewer Newton iterations weighted by device count (92 994 to 84 990 at
+       tt), and 325 to 370 CPU s a corner against 359 to 450. Every printed figure and every trim
+       code is unchanged at every corner. The search deck alone stays about 65 % of the bench,
+       25 ns of 30 comparators at its 1.5 ps step, about 18 CPU minutes over the five corners, so
+       the line of 20 cannot be reached with the sequencer's search run in transistors at every
+       corner.
+   * - 18
+     - Larger steps in the comparator bench's decks (2, 2.5, 3 and 5 ps, with gear, itl4 = 40 and
+       xtrtol = 7), reltol 2e-3, one warm-up cycle fewer in the settle deck
+     - At 2 ps a trimmed offset moved by 2 mV and a comparator of the decision deck stopped
+       following its 2 mV input; 2.5 ps and more stopped on a time step too small; reltol saved
+       3.5 %; the warm-up moved the settle figure. None kept.
+   * - 19
+     - The capture deck's bench quadrature clocks as behavioural sources of the same waveform, so
+       that their corners set no breakpoints (each pwl corner cut the step to a tenth for about
+       four points)
+     - 8 to 9 % fewer time points at tt, ss_hot and ff_cold (39 241 to 35 554 at tt), every
+       figure within 0.35 ps. Also tried and dropped: sub-ADC B reduced to its load during the
+       threshold search (A's thresholds moved by 2 mV), a 2 ps step (stopped on a time step too
+       small at 33.17 ns), the sample clock as a behavioural source as well (a wrong 2 mV decision
+       at ff_cold) and reltol 2e-3 (1.8 %). The deck costs about 5.3 CPU s a period at tt, and the
+       line of 25 allows about 57 periods a corner, fewer than the lead and the search's 90 trials.
 
 The CI host
 -----------

@@ -7,7 +7,8 @@ reading of the plan against the specification added cases S1 to S5, which were c
 shortest run that shows them. A review of the first lane and of the plan's changes added R10 to R16,
 a review of the trained lane and of the plan's simulation budget added R17 to R23, and a review of
 the routed logic added R24 to R36, of which R27 to R31 stand with the flow's place in CI and its
-power. The table
+power. A review of the plan's modes added R37 to R42, of which R39 is built here, and a second CI
+run of the release added R43 to R47. The table
 gives each case, its severity, the fix, and the test or run that covers it. A part that is not
 built yet is said to be so, and its row stands in ``signoff/pending``.
 
@@ -397,6 +398,68 @@ built yet is said to be so, and its row stands in ``signoff/pending``.
        reference on random codes, and bench ``logic`` adapts every tap on the model. No formal
        proof of the new sum against the old expression is in the tests yet. The routed runs in
        :doc:`flow` give the path that bounds each clock group.
+   * - R39
+     - With each bench measuring its own blocks, the modes would add about 222 CPU minutes of
+       transistor runs to a CI of 375, past 120 minutes on a host 1.5 times slower.
+     - CI's time limit
+     - The capture and comparator benches are brought to their lines before a new bench is added;
+       the modes' drift is a committed file and the 4 GBd lane runs at tt in CI.
+     - ``geoflash/blocks.py`` keeps no folder between benches, and ``tests/test_blocks.py`` has three
+       benches each measure in their own folder. The capture bench's deck takes 8 to 9 % fewer
+       time points and the comparator bench 7 to 10 % fewer Newton iterations, with every figure
+       kept, but neither reaches its line (:doc:`ci_cost`, attempts 16 to 19, and row ``ci_cost``
+       in ``signoff/pending``). The drift file and the 4 GBd lane belong to the modes, which are
+       not built yet.
+   * - R43
+     - u_capture.early_a (falling edge) into u_capture.raw_a (rising edge), 125 ps, missed setup at
+       the slow corner by 2.4 ps in one routed run and met it by 3.8 to 6.4 ps in three others of
+       the same RTL, so the verdict depended on the run.
+     - setup_slack_slow, every landing
+     - Sub-ADC A stays on the falling edge through its demux and hold; 22 ps of setup uncertainty
+       on clk_adc.
+     - ``rtl/adc_capture.sv``; ``flow/rx_core.sdc``. Runs 5 and 6 by hand and the CI run (:doc:`flow`,
+       Runs of one RTL) give each run's worst slack by group at both corners with the uncertainty.
+   * - R44
+     - A's falling-edge hold registers need load enables from the rising-edge divider, and a decode
+       that drives 120 enables in half a period, or a falling-edge copy that fans out in half a
+       period, misses setup.
+     - setup at slow
+     - One falling-edge register copies one rising-edge register, side by side with one load, and
+       every load of A's registers fans out from it over whole periods.
+     - ``hold_early_a`` into ``hold_phase_a``, without reset or logic between them; the named pair
+       had +14.5 and +15.2 ps at the slow corner in runs 5 and 6. A first routing with reset on the
+       pair and ``hold_early_a`` merged into ``hold_early`` by synthesis missed it by 28.7 ps
+       (:doc:`failures`, Half-period path into the rising edge).
+   * - R45
+     - A falling-edge select released by the reset on a free edge can take the parity that puts
+       every pair of the word B before A.
+     - every binding row
+     - The phase of A's registers comes from the named pair only.
+     - ``tests/rtl/release_order_tb.sv``: the clk_adc registers released on each of the eight edges
+       that the exception allows, and in groups on edges of their own over eight seeds; every pair
+       of the first four valid words is A before B and the first word starts on one sample in
+       every run. A copy whose A phase comes from a falling-edge counter of its own fails at seven
+       of the eight edges (``tests/test_rtl.py``).
+   * - R46
+     - The repair stops at 0 ps of setup, so a row that needs room it does not aim at fails every
+       landing, and whole-period fan-out paths (word_load's 68 interpolator enables) set the worst
+       once the half-period path is gone.
+     - locked setup row
+     - 22 ps of setup uncertainty on clk_adc in the SDC, so the repair aims at it and the row judges
+       with it.
+     - ``flow/rx_core.sdc``; the word load decoded an edge early and copied four times for the
+       interpolator registers (-23.5 ps on the single load in the first routing); the repair aims
+       10 ps past the constraints (``SETUP_SLACK_MARGIN``). Row ``setup_slack_slow`` in the CI run
+       (:doc:`flow`).
+   * - R47
+     - A slack row alone cannot tell that a half-period path is back, and a 50 % clock gives such a
+       path 12.5 ps that the clock driver does not promise.
+     - the rule's check
+     - The flow bench counts the clk_adc paths timed over half a period and holds the count to the
+       named pair, timed with clk_adc high for 45 %.
+     - Row ``half_period_paths`` (exactly 1) of bench ``flow``, which fails unless the pair listed
+       at each corner is the named one; ``flow/half_period.tcl`` on a known netlist in
+       ``tests/test_flow.py``.
    * - S1
      - A stuck-at-zero receiver makes the self-synchronising PRBS7 checker predict zeros and count
        no errors.

@@ -823,6 +823,23 @@ w1 and the DFE tap on one cursor
    and dfe as misses, and catches the wrong-sign update through w2. Holding w1 at zero was tried
    once and left dfe at 32 against 22.
 
+Half-period path into the rising edge
+   Symptom: a second CI run of the release commit ended at -2.4 ps of setup at the slow corner,
+   where the recorded run had +4.8 ps, and four routed runs of one RTL ended between -2.4 and
+   +6.4 ps, each on u_capture.early_a (falling edge) into u_capture.raw_a (rising edge).
+   Cause: a bare flip-flop to flip-flop path of 125 ps between the two edges of clk_adc leaves
+   about 25 ps at the slow corner once a clock-to-output of 88 ps and a setup of 12 ps are taken,
+   and the flow's synthesis output differs from run to run, so the tree's skew on that path, and
+   the verdict, followed the run.
+   Fix: sub-ADC A stays on the falling edge through its demux and hold, and its loads take their
+   phase from one register pair (hold_early_a into hold_phase_a), timed with clk_adc high for
+   45 %. clk_adc carries 22 ps of setup uncertainty, so the repair aims at room for the spread.
+   A first routing kept reset on the pair, and synthesis merged hold_early_a with hold_early,
+   so the pair's launch drove nine loads through an inverter into a flip-flop with reset and a
+   25 ps setup: -28.7 ps after global routing, stopped there. The pair without reset and with
+   its own kept register, and the word load copied four times for the interpolator registers
+   (-23.5 ps on its 68 enables in that run), routed with every row met (:doc:`flow`, runs 5 and 6).
+
 Routed clock tree in the co-simulation
    Symptom: once the wrapper delayed clk_adc and the comparator outputs, the preload test read
    unknown outputs, and a record started later than time zero.

@@ -50,8 +50,8 @@ a derate of 0.95 early and 1.05 late.
      - Constraint
      - Source
    * - clk_adc
-     - 250 ps, 50 % duty
-     - sampling rate
+     - 250 ps, high for 112.5 ps (45 %), 22 ps of setup uncertainty
+     - sampling rate; the clock driver's duty limit; the spread between routed runs
    * - clk_word
      - clk_adc divided by 8, on the buffer that the flow places after the divider
      - :doc:`registers`
@@ -94,6 +94,30 @@ add to the global route's estimate that the repair works on.
 The timing exceptions are those of :doc:`registers`: the 1 ns crossing from the hold registers
 to clk_word, a whole word from clk_word into the run enable and the interpolator registers, and
 eight clk_adc periods for the release of the clk_adc registers from ``adc_release[1]``.
+
+Both edges of clk_adc
+~~~~~~~~~~~~~~~~~~~~~
+
+No register path between the two edges of clk_adc is timed over half a period but one named
+pair, ``u_capture.hold_early_a`` (rising edge) into ``u_capture.hold_phase_a`` (falling edge).
+Sub-ADC A is taken on the falling edge and its demux and hold registers stay there, and every load
+of those registers fans out from ``hold_phase_a`` over whole periods. The pair has neither reset
+nor logic, and ``hold_early_a`` has no other load. The clock is defined high for 45 % of its
+period, the clock driver's duty limit, so the pair is timed against 112.5 ps and not the 125 ps
+that a 50 % clock would give. The 22 ps of setup uncertainty on clk_adc is two and a half times
+the 8.8 ps spread of four routed runs of the release's RTL, so the repair works to that room and
+the setup rows judge with it.
+
+Each timing session ends by listing the clk_adc paths whose capture edge lies within a period of
+their launch on the other edge (``flow/half_period.tcl``). It finds them with
+``find_timing_paths`` from each edge of clk_adc to the other and keeps those whose required time,
+less the setup margin and the capture latency, lies within a period of the launch edge, which
+leaves out the eight-period release of the resets. Register pairs are listed with their worst
+setup slack, and the comparator inputs, which are timed against the capture bench's windows, are
+counted apart. Bench ``flow`` prints the larger count of register pairs of the two corners (row
+``half_period_paths``, exactly 1) and fails unless the named pair is the one that each corner
+lists. ``tests/test_flow.py`` runs the script on a small netlist of seven flip-flops with known
+pairs at 45, 50 and 55 % duty, and with and without a multicycle exception.
 
 Results
 -------
@@ -279,6 +303,77 @@ of the core), and draws 14.31 mW at tt with the activity of 40 992 of its 41 021
 gate-level run and the other 29 from the clock. Run 4 ran beside two lane decks and a helper's
 model runs, on up to five of the eight cores.
 
+Runs of one RTL
+~~~~~~~~~~~~~~~
+
+The RTL of 168255c, with sub-ADC A on the falling edge and the named pair, was routed three times,
+each from a clean build with the SDC's 45 % duty and 22 ps of setup uncertainty on clk_adc: run 5
+by hand with the stock repair margin of 0, run 6 by hand with the repair aiming 10 ps past the
+constraints (``SETUP_SLACK_MARGIN``, passed on the command line and committed in ca08be9), and
+the CI run of ca08be9 with the same settings as run 6. Each figure is the worst slack of its
+path group in the corner session's report, in ps, from the extracted routed layout. Every run
+routed with no violation and left no pin over its slew or capacitance limit, and each listed the
+named pair as the one half-period path at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group, corner
+     - Run 5
+     - Run 6
+     - CI run of ca08be9
+     - Spread, runs 6 and CI
+   * - clk_adc setup, slow
+     - +8.67 (hold_word_b into hold_b)
+     - +15.22 (the named pair)
+     - +14.71 (the named pair)
+     - 0.51
+   * - clk_word setup, slow
+     - +99.54
+     - +79.04
+     - +107.86
+     - 28.82
+   * - asynchronous, slow
+     - +1247.15
+     - +1200.39
+     - +1139.22
+     - 61.17
+   * - clk_adc setup, fast
+     - +44.33 (the named pair)
+     - +45.17 (the named pair)
+     - +44.63 (the named pair)
+     - 0.54
+   * - clk_word setup, fast
+     - +761.20
+     - +762.66
+     - +786.24
+     - 23.58
+   * - hold, slow
+     - +33.53
+     - +32.33
+     - +32.38
+     - 0.05
+   * - hold, fast
+     - +16.36
+     - +16.22
+     - +13.61
+     - 2.61
+   * - Named pair, slow and fast
+     - +14.46 and +44.33
+     - +15.22 and +45.17
+     - +14.71 and +44.63
+     - 0.51 and 0.54
+
+Each slack on clk_adc includes the 22 ps of uncertainty, so the room on the named pair without it
+is about 37 ps at the slow corner. The clk_word group moved by up to 29 ps between runs of the
+same settings, which its 79 ps or more absorbs. Run 5 shows why the repair's margin is set:
+after global routing its repair left +1.1 ps, and the route moved the worst path to +8.7 ps.
+Run 6 took 38.1 minutes and 89.1 CPU minutes for the stock steps, run 5 35.7 and 86.9, on three
+threads beside other work. The first routing of this change, with reset on the pair and
+``hold_early_a`` merged into ``hold_early`` by synthesis, was stopped after global routing at
+-28.7 ps on the pair and -23.5 ps on the single word load's 68 interpolator enables
+(:doc:`failures`, Half-period path into the rising edge).
+
 Earlier runs on RVT cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -458,7 +553,7 @@ one) and, with zero input delays, the arrival of the therm pins at their D pins.
 fast and tt with typical. It delays each capture edge by the latest clock arrival and each
 sub-ADC's outputs by the earliest input arrival, because the late side of the capture, where the
 comparators' next decision comes, has the least room. The committed file is from the extracted
-routed layout of run 4 (6b5edbb).
+routed layout of run 6 (168255c), and the CI run of ca08be9 differed from it by 1.16 ps at most.
 
 .. list-table::
    :header-rows: 1
@@ -469,29 +564,31 @@ routed layout of run 4 (6b5edbb).
      - therm_a pin to D, ps
      - therm_b pin to D, ps
    * - slow
-     - 100.09 to 121.58
-     - 90.74 to 110.24
-     - 20.31 to 26.26
-     - 20.30 to 26.63
+     - 98.44 to 118.68
+     - 88.12 to 107.79
+     - 20.32 to 27.01
+     - 20.33 to 26.24
    * - fast
-     - 61.91 to 76.27
-     - 60.09 to 73.21
-     - 12.51 to 16.03
-     - 12.50 to 16.07
+     - 60.00 to 74.10
+     - 57.91 to 71.40
+     - 12.51 to 16.29
+     - 12.52 to 15.82
    * - typical
-     - 74.73 to 91.69
-     - 70.92 to 86.35
-     - 15.80 to 20.10
-     - 15.79 to 20.26
+     - 72.95 to 89.19
+     - 68.62 to 84.22
+     - 15.80 to 20.53
+     - 15.81 to 19.96
 
-At the slow corner sub-ADC A's register therefore takes its input 125 + 121.58 - 20.31 = 226.3 ps
-after the launching edge at the pin, inside the window of 67.8 to 275.2 ps that the capture bench
+At the slow corner sub-ADC A's register therefore takes its input 112.5 + 118.68 - 20.32 = 210.9 ps
+after the launching edge at the pin, with the falling edge where the SDC's 45 % duty puts it, inside the window of 67.8 to 275.2 ps that the capture bench
 gives as the worst over all corners (:doc:`datasheet`, Capture of the comparator outputs). Bench
 ``flow`` prints the latencies of each run and the largest difference from the committed file (row
 ``capture_latency_current``, at most 5 ps). The routed design of run 3 differed from that of the
 CI run of 2c34dbc, on the same RTL, by 1.18 ps at most (the latest therm_b input at the slow
 corner). The RTL of run 4 moved the latencies by up to 4.4 ps (the latest B capture edge at the
 slow corner) from those of the CI run of 2c34dbc.
+The latencies are counted from the clock's own falling edge, at 112.5 ps since the 45 % duty, so
+run 5's moved by at most 3.6 ps from run 4's.
 
 Planted layout fault
 --------------------

@@ -45,6 +45,15 @@ decodes, and one multiplexer or gate ahead of a register at most. The raw
 thermometer words shift through the demux on every edge, and only the hold
 registers and their load count wait for the run enable.
 
+Sub-ADC A is taken on the falling edge of ``clk_adc`` and stays there through its
+own demux and hold registers, each stage half a period after B's, so both hold
+words carry the same samples as before and no data path crosses between the
+edges. One register pair does cross: ``hold_early_a`` on the rising edge, whose
+only load is ``hold_phase_a`` on the falling edge. Every load enable of A's
+falling-edge registers fans out from ``hold_phase_a`` over whole periods, so A's
+phase against the divider is fixed whichever edges release the registers from
+reset.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 20 50
@@ -52,13 +61,18 @@ registers and their load count wait for the run enable.
    * - Path
      - Constraint
      - Reason
-   * - A capture (falling edge) to the rising-edge raw register
-     - half a period, 125 ps
-     - sub-ADC A is taken in the middle of its latch's valid window
+   * - every path captured on ``clk_adc``
+     - 22 ps of setup uncertainty
+     - routed runs of one RTL have spread by 8.8 ps in worst ``clk_adc`` setup
+       slack, so the repair aims at 22 ps of room and the setup rows judge with it
+   * - ``hold_early_a`` (rising edge) to ``hold_phase_a`` (falling edge)
+     - half a period with ``clk_adc`` high for 45 % of it, 112.5 ps
+     - the one pair between the two edges; 45 % is the clock driver's duty limit
    * - hold registers to the ``clk_word`` registers
      - four ``clk_adc`` periods of setup and of hold (1 ns)
-     - hold is loaded on the edge on which the divider wraps, four edges before
-       ``clk_word`` rises; the ones counts and the cal readback are formed here
+     - B's hold is loaded on the edge on which the divider wraps, four edges before
+       ``clk_word`` rises, and A's half a period later; the ones counts and the
+       cal readback are formed here
    * - ``clk_word`` registers to the run enable and the interpolator registers
      - eight ``clk_adc`` periods (a whole word)
      - both load only on the ``clk_adc`` edge of the next rising ``clk_word`` edge

@@ -113,14 +113,14 @@ Every row of the specification is listed below with the value that ``signoff`` m
 corner, with the doubled wire loads on the sampling network and the interpolator output. A blank
 cell is a corner at which the row is not measured. A limit marked stretch is reported and gates no
 release. The lane counts errors against the transmitted PRBS7 after one alignment, over the bits
-given, which proves no low error rate. The values are those of the CI run of 65d352a, in which
-every row was met. A release run of the sign-off on the same commit (``signoff run --release``)
-met every row again and printed ``SIGNOFF PASS``.
+given, which proves no low error rate. The values are those of the CI run of ca08be9, in which
+every row was met. A release run of the sign-off on commit 65d352a (``signoff run --release``)
+met every row of that commit and printed ``SIGNOFF PASS``. No release run was made on ca08be9.
 
 .. include:: results.rst
 
 Energy per bit at tt is given below for the front end and the DSP apart, each from its own
-source in the CI run of 65d352a.
+source in the CI run of ca08be9.
 
 .. list-table::
    :header-rows: 1
@@ -135,12 +135,12 @@ source in the CI run of 65d352a.
      - 0.573 pJ/bit
      - schematic, lane bench
    * - DSP (routed rx_core)
-     - 14.26 mW
-     - 1.78 pJ/bit
+     - 14.49 mW
+     - 1.81 pJ/bit
      - extracted routed layout, gate-level activity (:doc:`flow`, Power)
    * - Receiver
-     - 18.84 mW
-     - 2.36 pJ/bit
+     - 19.07 mW
+     - 2.38 pJ/bit
      - sum of the two
 
 The comparator trim ladders also draw about 76 uW at tt from rx_core's trim outputs (calculated
@@ -450,7 +450,9 @@ latency inside rx_core is not included here. The lane adds it, with the delay fr
 to the capture registers, from the routed layout (:doc:`flow`, Capture latency). The routed logic of the CI run of 65d352a (extracted
 layout), timed with its own clock tree against these input delays at its slow corner, has at least
 113.0 ps of setup room at these inputs (therm_b into raw_b) and 33.0 ps of hold room (therm_a into
-early_a) (:doc:`flow`).
+early_a). In the CI run of ca08be9, with the clock high for 45 % of its period, the least hold
+room at these inputs is 32.9 ps at the slow corner (therm_b into raw_b); the setup room at the
+inputs was not read from that run (:doc:`flow`).
 
 Training on the model
 ~~~~~~~~~~~~~~~~~~~~~
@@ -617,7 +619,8 @@ The interpolator's output swing was 79 to 204 mV peak-to-peak differential over 
 first cut's interpolator bench, below the 0.3 V of the design budget. The clock driver resolves it
 at every corner.
 
-The routed logic meets setup at the slow corner of its cells by 4.8 ps (CI run of 65d352a), on the
-half-period path from the falling-edge capture register into the next, so a slower library or a
+The routed logic meets setup at the slow corner of its cells by 14.7 ps with 22 ps of clock
+uncertainty included (CI run of ca08be9), on the one register pair between the two edges of
+clk_adc, which is timed with the clock high for 45 % of its period, so a slower library or a
 larger derate would first fail there (:doc:`flow`). Its power is reported apart from the energy of
 the front end and clock path.

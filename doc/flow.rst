@@ -125,9 +125,10 @@ Results
 In CI
 ~~~~~
 
-In the CI run of 65d352a (``.ci/run`` in a fresh clone with an empty HOME, 8 cores), bench
-``flow`` printed the figures below for the RTL of run 4, from the extracted routed layout (the
-parasitics of ``6_final.spef``), with every row met.
+In the CI run of ca08be9 (``.ci/run`` in a fresh clone with an empty HOME, 8 cores), bench
+``flow`` printed the figures below for the RTL of 168255c, from the extracted routed layout (the
+parasitics of ``6_final.spef``), with every row met. Each setup slack includes the 22 ps of
+uncertainty on clk_adc.
 
 .. list-table::
    :header-rows: 1
@@ -144,14 +145,14 @@ parasitics of ``6_final.spef``), with every row met.
      - 
    * - Worst setup slack, ns
      - >= 0
-     - 0.0048
-     - 0.0667
-     - u_capture.early_a[12] to u_capture.raw_a[12], the half-period path, at both corners
+     - 0.0147
+     - 0.0446
+     - the named pair, u_capture.hold_early_a into u_capture.hold_phase_a, at both corners
    * - Worst hold slack, ns
      - >= 0
-     - 0.0312
-     - 0.0143
-     - reg_wdata[15] into u_regs.step_limits at both corners
+     - 0.0324
+     - 0.0136
+     - therm_b[0] into raw_b (slow), reg_wdata[3] into u_regs.check_enable (fast)
    * - Pins over the slew limit (project)
      - 0
      - 0
@@ -162,26 +163,31 @@ parasitics of ``6_final.spef``), with every row met.
      - 0
      - 0
      - 
+   * - clk_adc register paths timed over half a period (project)
+     - exactly 1
+     - 1
+     - 1
+     - the named pair; 30 comparator inputs apart
    * - Capture latency against the lane's file, ps
      - <= 5 (project)
-     - 2.08
+     - 1.16
      - 
-     - the earliest B capture edge at the slow corner, over slow, fast and typical
+     - over slow, fast and typical, against run 6
    * - DSP power at tt, mW
      - reported
-     - 14.26
+     - 14.49
      - 
-     - gate-level activity on 40 999 of 41 028 nets, the other 29 from the clock
+     - gate-level activity on 41 318 of 41 475 nets, the other 157 from the clock
 
-The clk_word group is bound at the slow corner by u_cdr.pd_up to u_regs.pi_code (+117.1 ps), and
-the least hold room at the therm inputs is therm_a into early_a (+33.0 ps slow). Synthesis gave
-33 294 cells, of which 3 102 flip-flops, and the routed design holds 36 530 standard cells with
-fill and taps aside (4 515 um2, 44 % of the core). ``.ci/run`` started the flow a minute into CI,
-beside the tests, and its reports were done 55.4 minutes in while the analog benches ran on the
-other cores. The stock flow's steps took 101.2 CPU minutes by their logs (detailed routing 78.7
-and 35.5 minutes of wall time), and the activity run and corner reports about 3 CPU minutes, so
-about 104 CPU minutes against the plan's 100. The flow bench's call then found every step and
-report up to date. On 2 cores CI cannot finish with the flow inside (README, CI cost).
+The clk_word group is bound at the slow corner by u_cdr.pd_up into u_regs.pi_code (+107.9 ps).
+The clock tree now holds 157 nets, against 29 before, since the falling-edge registers of sub-ADC
+A take their clock through inverters of their own. The stock flow's steps took 86.4 CPU minutes by
+their logs (detailed routing 63.5), and the flow's reports were done about 50 minutes into CI.
+
+The CI run of 65d352a, on the RTL of run 4 with a 50 % clock and no uncertainty, met setup at the
+slow corner by 4.8 ps on the half-period path from early_a into raw_a, and a second CI run of the
+same RTL on another host missed it by 2.4 ps (:doc:`failures`, Half-period path into the rising
+edge).
 
 The CI run of 2c34dbc, on the RTL of run 3, had missed setup at the slow corner by 1.8 ps from
 u_capture.hold_load to u_capture.hold_a[70], and met every other row.
@@ -503,7 +509,8 @@ the interconnect delays, so the check against the RTL stands in for the delays.
 The figures below are from the routed netlist of the CI run of 65d352a, checked against its RTL.
 The routed netlist of run 2 (RTL 202839e) gave 14.09 mW, with 40 569 of its 40 597 nets from the
 gate-level run, that of run 3 14.39 mW, that of the CI run of 2c34dbc 14.37 mW and that of run 4
-14.31 mW.
+14.31 mW. The routed netlists of runs 5 and 6 and of the
+CI run of ca08be9 (RTL of 168255c) gave 14.57, 14.74 and 14.49 mW.
 
 .. list-table::
    :header-rows: 1

@@ -30,8 +30,8 @@ track-and-holds, hold nodes to their comparators) and of the interpolator output
 estimate in every bench and in the lane, and every other net keeps its estimated load
 (circuits/wires.sp). The logic's figures come from its routed layout, timed with the parasitics
 that the flow extracts from it (extracted layout, doc/flow.rst). The figures
-were printed by the benches that `signoff` ran in the CI run of commit 65d352a (`.ci/run` in a
-fresh clone with an empty HOME on 8 cores, 896 tests passed, 60 of 60 spec items met, the six
+were printed by the benches that `signoff` ran in the CI run of commit ca08be9 (`.ci/run` in a
+fresh clone with an empty HOME on 8 cores, 929 tests passed, 61 of 61 spec items met, the six
 planted faults caught, last line `SIGNOFF PASS`). Every row at every corner, with its limit and
 source, is in doc/results.rst, which `make results-table` writes from that run's values. The lane figures are from the `lane` bench at each corner, the block figures from
 the benches named in the first column. How every figure moves between the estimated and the
@@ -62,10 +62,10 @@ doubled loads is in doc/wire_study.rst.
 | T/H settling error at 45 % duty (track_hold), mV | <= 2 (project) | 0.33 | 1.51 | 0.94 | 0.12 | 0.07 |
 | Hold nodes against tap pair k in cal, all k (ref_ladder), mV | <= 0.5 (project) | 0.001 | 0.024 | 0.000 | 0.031 | 0.000 |
 | Sub-ADC in cal with PRBS7, worst of k = 0, 7, 14 (sub_adc_cal), mV | <= 1 (project) | 0.19 | 0.59 | 0.44 | 0.04 | 0.11 |
-| Sub-ADC A outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 79.0 | 60.4 | 66.3 | 86.9 | 91.2 |
-| Sub-ADC B outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 76.3 | 57.0 | 63.6 | 83.7 | 89.2 |
+| Sub-ADC A outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 79.0 | 60.6 | 66.4 | 87.3 | 91.0 |
+| Sub-ADC B outputs valid ahead of the capturing clk_adc edge at the logic pins, worst (capture), ps | >= 0 (project) | 76.3 | 57.2 | 63.6 | 84.0 | 88.8 |
 | Sub-ADC A outputs held after the capturing edge, worst (capture), ps | >= 0 (project) | 156.2 | 168.5 | 163.7 | 150.6 | 148.2 |
-| Sub-ADC B outputs held after the capturing edge, worst (capture), ps | >= 0 (project) | 159.0 | 171.8 | 166.3 | 153.8 | 150.3 |
+| Sub-ADC B outputs held after the capturing edge, worst (capture), ps | >= 0 (project) | 159.0 | 171.8 | 166.3 | 153.7 | 150.3 |
 | CTLE pole with doubled wire load (ctle_ac), GHz | >= 6 | 8.07 | 6.42 | 6.53 | 10.10 | 10.22 |
 | CTLE long-run output (ctle_step), mV | <= 150 | 95.6 | 84.0 | 111.2 | 73.5 | 101.5 |
 | CTLE least tail Vsd, inputs swept by 150 mV (ctle_dc), mV | >= 80 | 187 | 183 | 136 | 241 | 194 |
@@ -79,19 +79,20 @@ doubled loads is in doc/wire_study.rst.
 | Failed checks of the logic bench (logic, tt only) | 0 | 0 | - | - | - | - |
 | Outputs unknown after reset (logic, tt only) | 0 | 0 | - | - | - | - |
 
-The routed logic (bench `flow` in the CI run of 65d352a, extracted layout: rx_core through the stock
+The routed logic (bench `flow` in the CI run of ca08be9, extracted layout: rx_core through the stock
 OpenROAD flow on the LVT cells, timed with its extracted parasitics at the slow and fast corners of
 the cell libraries with a 5 % derate, power at tt):
 
 | Figure (flow) | Limit | Slow | Fast |
 |---|---|---|---|
 | Routing violations | 0 | 0 | 0 |
-| Worst setup slack, ns | >= 0 | 0.0048 | 0.0667 |
-| Worst hold slack, ns | >= 0 | 0.0312 | 0.0143 |
+| Worst setup slack, 22 ps of clk_adc uncertainty included, ns | >= 0 | 0.0147 | 0.0446 |
+| Worst hold slack, ns | >= 0 | 0.0324 | 0.0136 |
 | Pins over the slew limit (project) | 0 | 0 | 0 |
 | Pins over the capacitance limit (project) | 0 | 0 | 0 |
-| Capture latency against the lane's file, largest difference over slow, fast and typical, ps | <= 5 (project) | 2.08 | |
-| DSP power at tt, gate-level activity, mW | reported (stretch) | 14.26 | |
+| clk_adc register paths timed over half a period, worse corner (project) | exactly 1 | 1 | |
+| Capture latency against the lane's file, largest difference over slow, fast and typical, ps | <= 5 (project) | 1.16 | |
+| DSP power at tt, gate-level activity, mW | reported (stretch) | 14.49 | |
 
 The model figures come from the real-number model with parameters that the `model` bench measured on
 the schematic at the same corner. Its runs add the measured hold-node noise (0.85 to 1.12 mV rms) and
@@ -116,12 +117,18 @@ rx_core goes through the stock OpenROAD flow for asap7 by `make flow` (doc/flow.
 LVT cells, with the stock repair of setup and hold after the tree and after global routing, and
 CI runs it. The clk_adc domain holds registers only, the ones count is formed in the 1 ns crossing
 to clk_word, the FFE's sum is a carry-save tree with one parallel-prefix adder, and rst_n is
-released through two flip-flops in each domain. In the CI run of 65d352a it routed with no
-violation and no pin over its slew or capacitance limit, and met setup and hold at both corners,
-setup at the slow corner by 4.8 ps on the half-period path from the falling-edge capture register
-into the next. The hold registers are enabled by sixteen copies of their load register, one for
-each word of each sub-ADC, after three runs by hand had missed setup on a single load decode by 29,
-10 and 3 ps (doc/flow.rst, run 4). The DSP draws 14.26 mW at tt, 1.78 pJ/bit at 8 Gb/s, with every
+released through two flip-flops in each domain. Sub-ADC A is taken on the falling edge of clk_adc
+and stays there through its own demux and hold, so no data path crosses between the two edges but
+one named register pair (hold_early_a into hold_phase_a), from which every load of A's registers
+fans out over whole periods. The SDC times clk_adc high for 45 % of its period, the clock driver's
+duty limit, with 22 ps of setup uncertainty against the spread between routings of one RTL, and
+the repair aims 10 ps past that. In the CI run of ca08be9 it routed with no violation and no pin
+over its slew or capacitance limit, met setup and hold at both corners, setup at the slow corner
+by 14.7 ps with the uncertainty included, on the named pair, and the corner reports listed that
+pair as the one clk_adc path timed over half a period. Run 6 by hand on the same RTL and settings
+gave 15.2 ps there (doc/flow.rst, Runs of one RTL). The release's half-period path from
+early_a into raw_a had ended between -2.4 and +6.4 ps in four routings, so a landing had depended
+on its run (doc/failures.rst). The DSP draws 14.49 mW at tt, 1.81 pJ/bit at 8 Gb/s, with every
 net's activity from a gate-level run of the routed netlist on the model's stimulus, which has no
 delays, so glitches are not in it. The front end and clock path draw 0.573 pJ/bit apart from it.
 
@@ -133,10 +140,8 @@ the passives opposite the transistors), and signoff printed every row as met the
 schedule, and every row was met; the least room is its smallest step, 0.105 ps against 0.1 at
 ss_hot with 0.735 V.
 
-The lane takes its codes from the logic. It measures the blocks at its corner as the model bench
-does (within one signoff run, whichever of the two benches reaches a corner first measures the
-blocks and the other reads that result, matched on a digest of the corner's netlist, header and deck
-sources), runs the model's bring-up at 0 ppm, and preloads the trims,
+The lane takes its codes from the logic. It measures the blocks at its corner in its own run
+folder, as the model bench does in its own, runs the model's bring-up at 0 ppm, and preloads the trims,
 weights, DC terms, data level and interpolator code that the sequencer, LMS and CDR found there.
 The deck starts settled, with the trim ladders, the duty loop and the interpolator at their
 operating point from time zero, and ends once the sample after the last counted one has been
@@ -154,40 +159,38 @@ codes from the model's (tt, ss_hot, ss_cold, ff_hot, ff_cold; doc/model.rst).
 
 ## CI cost
 
-The CI run of 65d352a (`.ci/run` in a fresh clone with an empty HOME on 8 cores of this machine,
-with nothing else running) passed with the flow inside: 896 tests, 60 of 60 spec items met, the six
-planted faults caught in 198 s, last line `SIGNOFF PASS`, 3593 s of wall time and 375 CPU minutes.
-The flow started a minute into CI, beside the tests, and its reports were done 55.4 minutes in, a
-minute after the last analog bench (capture at ff_cold), so the flow and the capture bench together
-set CI's wall time. On 2 cores CI cannot finish with the flow inside: 375 CPU minutes need at least
-188 minutes there, against the limit of 120. Hosts differ: the same commit has taken 1.5 to 5.5
-times as long on another host, and the flow 1.6 times as long. On 8 cores of a host 1.5 times slower
-this run would take about 90 minutes, and past about 2.0 times slower it would not finish within
-120, so the room left for a slower host is small. By bench, over the five corners, against the
-budget of the plan:
+The CI run of ca08be9 (`.ci/run` in a fresh clone with an empty HOME on 8 cores of this machine,
+beside no other run) passed with the flow inside: 929 tests, 61 of 61 spec items met, the six
+planted faults caught in 210 s, last line `SIGNOFF PASS`, 3242 s of wall time and 333 CPU minutes.
+The flow started a minute into CI, beside the tests, and its reports were done about 50 minutes
+in. On 2 cores CI cannot finish with the flow inside: 333 CPU minutes need at least 167 minutes
+there, against the limit of 120. Hosts differ: the same commit has taken 1.5 to 5.5 times as long
+on another host, and the flow 1.6 times as long. On 8 cores of a host 1.5 times slower this run
+would take about 80 minutes. By bench, over the five corners, against the budget of the plan:
 
 | Bench | CPU minutes, five corners | Largest run, CPU minutes | Budget |
 |---|---|---|---|
-| flow (stock flow with its repairs, gate-level activity run, corner reports) | about 104 | | 100 |
-| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 82.2 | 18.3 (ff_cold) | 95 |
-| of which the lane deck alone | 54.5 | 12.4 (ff_cold) | 80 |
-| of which the phase scan | 4.4 | 1.0 (ff_cold) | |
-| model (model build and runs; block decks read from the lane's) | 6.5 | 1.3 (ss_cold) | 15 |
-| interpolator | 25.8 | 5.4 (tt) | 25 |
-| comparator | 44.3 | 9.3 (ss_cold) | 12 |
+| flow (stock flow with its repairs, gate-level activity run, corner reports) | about 89 | | 100 |
+| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 68.9 | 15.7 (ff_cold) | 80 |
+| of which the lane deck alone | 47.3 | 11.1 (ff_cold) | 65 |
+| of which the block measurements | 14.2 | 3.1 | |
+| of which the phase scan | 3.4 | 0.8 (ff_cold) | |
+| model (its own block decks, model build and runs) | about 21, of which the block decks 14.3 | | 15 |
+| interpolator | 19.3 | 4.0 (tt) | 25 |
+| comparator | 31.3 | 6.7 (ss_cold) | 20 |
 | comparator_reach | 0.2 | 0.04 | |
-| capture | 71.9 | 15.1 (tt) | not in the plan |
-| sub_adc_cal | 5.6 | 1.2 (ss_hot) | 8 |
-| tests, build, short decks, logic (3.8) and the six faults | about 34 | | 25 |
+| capture | 65.1 | 13.5 (ff_hot) | 25 |
+| sub_adc_cal | 5.7 | 1.3 (ff_cold) | 8 |
+| tests, build, short decks, logic and the six faults | about 32 | | 17 |
 
-The flow's line sums the CPU that the stock flow's logs give for each step (101.2 minutes, detailed
-routing 78.7 of them over 35.5 minutes of wall time) and about 3 minutes of activity run and corner
-reports. The flow bench's own call, after the flow that CI started, found every step and report up
-to date and ended 6 s after the last report. The analog and model benches spent about 240 CPU
-minutes against the plan's 180. The lane deck cost 2.14 CPU s a bit time simulated at tt and 2.58 at
-ff_cold with its 1.5 ps step. The capture bench, whose deck holds both sub-ADCs with their clock path
-at a 1 ps step, and the comparator bench, which runs the sequencer's search on 30 comparators in
-transistors, are the benches over their share.
+The flow's line sums the CPU that the stock flow's logs give for each step (86.4 minutes, detailed
+routing 63.5 of them) and about 3 minutes of activity run and corner reports. The analog and model
+benches spent about 212 CPU minutes against the plan's 180. The model bench measures its own
+blocks again (about 14 CPU minutes more than when it read the lane's), the comparator bench's
+trials and searches were shortened with every figure kept (31.3 against 44.3 in the CI run of
+65d352a), and the capture deck's clocks set no breakpoints (65.1 against 71.9). The capture and
+comparator benches are still the lines over their budget (doc/ci_cost.rst, attempts 16 to 19, and
+row ci_cost in signoff/pending). The lane deck cost 1.81 CPU s a bit time simulated at tt.
 
 The project's CI host runs ngspice four to five times slower than the machine of the earlier CI
 runs, so every bench's time-out is three times its time on a machine of the host's kind. The CI run
@@ -195,8 +198,8 @@ of c387139 on such a machine (`.ci/run` in a fresh clone with an empty HOME, 8 c
 tests, every spec row but the flow's met, the four planted faults caught in 72 s, last line
 `SIGNOFF OPEN`, 2677 s of wall time and 252 CPU minutes, against 3923 s and 346 CPU minutes for
 c13d7bc. The capture bench runs its threshold search and its capture sequence in one deck, the
-comparator bench's trim search ends each trial at its last vote, the lane and model benches share
-their block measurements, and the trim fault is caught by a bench of a few CPU seconds in place of
+comparator bench's trim search ends each trial at its last vote, the lane and model benches then
+shared their block measurements (undone since, attempt 16), and the trim fault is caught by a bench of a few CPU seconds in place of
 the model bench (doc/ci_cost.rst, attempts 11 to 15). On 2 cores of that kind CI would still need
 at least 126 minutes, over its 120-minute limit, and the plan's 180 CPU minutes are exceeded.
 
@@ -253,12 +256,12 @@ doc/img (each builds the model and takes under two CPU minutes):
 The datasheet's table of every specification row at every corner (doc/results.rst), from the
 values of the last `signoff run`, which RUN names:
 
-    make results-table RUN="the CI run of 65d352a"
+    make results-table RUN="the CI run of ca08be9"
 
 The lane's routed capture latency (benches/lane/capture_latency.txt), from the corner reports of
 the last `make flow`, with the run that made them named:
 
-    python3 tools/capture_latency.py --run "the CI run of 65d352a"
+    python3 tools/capture_latency.py --run "the CI run of ca08be9"
 
 The tests that CI runs (pytest over the generators, measurements, logic and co-simulation):
 

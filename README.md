@@ -286,10 +286,12 @@ again in 40 minutes on 8 cores and printed `PASS spec 60 of 60 items passed`, `P
 items passed` and the last line `SIGNOFF PASS geoflash: 2 passed; not applicable: lock, logic,
 liberty, arcs, reference, rebuilt, goals`. The lock check had nothing to compare in that clone,
 which has no locked files beside it, and `signoff lock` in the project's own checkout printed
-`LOCK PASS`. The three rows left in `signoff/pending` (phase_hold_synthetic,
-weights_shared_post_cursor and ci_cost) are the project's own and judge no sign-off item: two are
-listed misses of the logic bench that do not count in its failures, and one is CI's cost on a
-2-core or much slower host.
+`LOCK PASS`. No release run was made on ca08be9, whose CI run printed `SIGNOFF PASS`. The six
+rows in `signoff/pending` are the project's own and judge no sign-off item: two are listed misses
+of the logic bench that do not count in its failures (phase_hold_synthetic and
+weights_shared_post_cursor), one is CI's cost against the plan's lines and on a 2-core host
+(ci_cost), and three are finds on the capture and comparator benches (capture_search_ff_cold,
+comparator_decision_row and comparator_offset_step).
 
 The faults check of the sign-off plants six faults in copies of the project and its build, and
 holds each to one row. Five are patches in `tests/faults/` to the circuits or the RTL, and one

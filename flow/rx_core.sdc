@@ -3,7 +3,7 @@ source /opt/signoff/sdc.tcl
 
 # clocks
 # clk_adc is high for 45 % of its period, the clock driver's duty limit, so the one register pair
-# from the rising edge to the falling edge (hold_early into hold_phase_a) is timed against the
+# from the rising edge to the falling edge (hold_early_a into hold_phase_a) is timed against the
 # shortest high phase that the clock promises.
 create_clock -name clk_adc -period 250 -waveform {0 112.5} [get_ports clk_adc]
 

@@ -166,7 +166,7 @@ The flow started a minute into CI, beside the tests, and its reports were done a
 in. On 2 cores CI cannot finish with the flow inside: 333 CPU minutes need at least 167 minutes
 there, against the limit of 120. Hosts differ: the same commit has taken 1.5 to 5.5 times as long
 on another host, and the flow 1.6 times as long. On 8 cores of a host 1.5 times slower this run
-would take about 80 minutes. By bench, over the five corners, against the budget of the plan:
+would take about 80 minutes, and past about 2.2 times slower it would not finish within 120. By bench, over the five corners, against the budget of the plan:
 
 | Bench | CPU minutes, five corners | Largest run, CPU minutes | Budget |
 |---|---|---|---|

@@ -94,7 +94,8 @@ Ports of rx_afe
      - interpolator cell selects and their complements, bit j high for cell j on phase b
    * - trim_a[89:0], trim_b[89:0]
      - in
-     - comparator trims, 6 bits a comparator, code 32 near zero correction
+     - comparator trims, 6 bits a comparator, code 27 (the balance code) near zero correction, reset
+       code 32
    * - therm_a[14:0], therm_b[14:0]
      - out
      - comparator decisions, bit i set when the input exceeds (i - 7) x 20 mV

@@ -421,8 +421,9 @@ write. Addresses not listed read as 0 and ignore writes.
      - read only, comparator-k word of sub-ADC A in 7:0 and B in 15:8
 
 Weights, ``dfe`` and ``dc`` are two's complement in their field (0x7f is -1 for a
-weight, 0xff is -1 for ``dfe`` and ``dc``). Trim code 32 is close to zero
-correction, and a higher code lowers the comparator's threshold. Trim i drives
+weight, 0xff is -1 for ``dfe`` and ``dc``). Trim code 27, the balance code, is
+closest to zero correction, and a higher code lowers the comparator's threshold.
+The reset code 32 lies five codes above it. Trim i drives
 ``trim_a[6i+5:6i]`` (or ``trim_b``). The loops write the trims, weights, data
 levels and interpolator code into the same registers, so a read returns the
 value in use. A write from the port wins over a loop update in the same word.

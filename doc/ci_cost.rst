@@ -336,6 +336,20 @@ took about 240 CPU minutes (capture 71.9, lane 82.2, comparator 44.3, interpolat
 sub_adc_cal 5.6), and the tests, build, short decks, logic and six faults about 34. On 2 cores CI
 would need at least 188 minutes.
 
+The CI run of ca08be9 took 3242 s and 333 CPU minutes, with every spec row met and six faults
+caught in 210 s. The flow took about 89 CPU minutes (the stock steps 86.4 by their logs), and the
+analog and model benches about 212 (capture 65.1, lane 68.9, comparator 31.3, interpolator 19.3,
+model about 21, sub_adc_cal 5.7).
+
+The CI run of 8935f00, whose sources differ from ca08be9 in documents and one SDC comment, took
+3811 s and 415 CPU minutes, with every spec row met and six faults caught in 231 s. The flow took
+about 105 CPU minutes (the stock steps 100.9 by their logs, detailed routing 80.7 against 63.5),
+and the analog and model benches about 272 (capture 81.7, lane 90.9, comparator 40.9, interpolator
+25.6, model about 26, sub_adc_cal 7.3). Every specification row outside the flow's printed the
+value of the run of ca08be9, and each of these benches took 1.24 to 1.33 times its CPU there; the
+decks are the same, so the difference is put down to the host, whose speed was not measured apart.
+On 2 cores CI would need at least 208 minutes.
+
 Analysis
 --------
 

@@ -184,6 +184,15 @@ The clock tree now holds 157 nets, against 29 before, since the falling-edge reg
 A take their clock through inverters of their own. The stock flow's steps took 86.4 CPU minutes by
 their logs (detailed routing 63.5), and the flow's reports were done about 50 minutes into CI.
 
+The CI run of 8935f00, whose sources differ from ca08be9 in documents and one SDC comment, routed
+the same RTL again and met every row: setup +15.1 ps at the slow corner and +45.2 ps at the fast,
+both on the named pair, hold +29.5 ps (therm_b[9] into raw_b) and +12.9 ps (reg_wdata[4] into
+u_regs.check_clear), no routing violation, no pin over its slew or capacitance limit, the named
+pair the one half-period path at both corners, and 14.57 mW. Its capture latency differed from the
+lane's file by 4.82 ps, 0.18 ps inside the row's 5 ps (Capture latency, below). The stock steps
+took 100.9 CPU minutes by their logs (detailed routing 80.7), and the reports were done 58 minutes
+into CI.
+
 The CI run of 65d352a, on the RTL of run 4 with a 50 % clock and no uncertainty, met setup at the
 slow corner by 4.8 ps on the half-period path from early_a into raw_a, and a second CI run of the
 same RTL on another host missed it by 2.4 ps (:doc:`failures`, Half-period path into the rising
@@ -312,12 +321,12 @@ model runs, on up to five of the eight cores.
 Runs of one RTL
 ~~~~~~~~~~~~~~~
 
-The RTL of 168255c, with sub-ADC A on the falling edge and the named pair, was routed three times,
+The RTL of 168255c, with sub-ADC A on the falling edge and the named pair, was routed four times,
 each from a clean build with the SDC's 45 % duty and 22 ps of setup uncertainty on clk_adc: run 5
 by hand with the stock repair margin of 0, run 6 by hand with the repair aiming 10 ps past the
 constraints (``SETUP_SLACK_MARGIN``, passed on the command line and committed in ca08be9), and
-the CI run of ca08be9 with the same settings as run 6. Each figure is the worst slack of its
-path group in the corner session's report, in ps, from the extracted routed layout. Every run
+the CI runs of ca08be9 and 8935f00 with the same settings as run 6. Each figure is the worst slack
+of its path group in the corner session's report, in ps, from the extracted routed layout. Every run
 routed with no violation and left no pin over its slew or capacitance limit, and each listed the
 named pair as the one half-period path at both corners.
 
@@ -328,46 +337,55 @@ named pair as the one half-period path at both corners.
      - Run 5
      - Run 6
      - CI run of ca08be9
-     - Spread, runs 6 and CI
+     - CI run of 8935f00
+     - Spread, run 6 and both CI runs
    * - clk_adc setup, slow
      - +8.67 (hold_word_b into hold_b)
      - +15.22 (the named pair)
      - +14.71 (the named pair)
+     - +15.09 (the named pair)
      - 0.51
    * - clk_word setup, slow
      - +99.54
      - +79.04
      - +107.86
+     - +98.98
      - 28.82
    * - asynchronous, slow
      - +1247.15
      - +1200.39
      - +1139.22
-     - 61.17
+     - +1119.28
+     - 81.11
    * - clk_adc setup, fast
      - +44.33 (the named pair)
      - +45.17 (the named pair)
      - +44.63 (the named pair)
+     - +45.17 (the named pair)
      - 0.54
    * - clk_word setup, fast
      - +761.20
      - +762.66
      - +786.24
+     - +769.09
      - 23.58
    * - hold, slow
      - +33.53
      - +32.33
      - +32.38
-     - 0.05
+     - +29.48
+     - 2.90
    * - hold, fast
      - +16.36
      - +16.22
      - +13.61
-     - 2.61
+     - +12.89
+     - 3.33
    * - Named pair, slow and fast
      - +14.46 and +44.33
      - +15.22 and +45.17
      - +14.71 and +44.63
+     - +15.09 and +45.17
      - 0.51 and 0.54
 
 Each slack on clk_adc includes the 22 ps of uncertainty, so the room on the named pair without it
@@ -510,7 +528,7 @@ The figures below are from the routed netlist of the CI run of 65d352a, checked 
 The routed netlist of run 2 (RTL 202839e) gave 14.09 mW, with 40 569 of its 40 597 nets from the
 gate-level run, that of run 3 14.39 mW, that of the CI run of 2c34dbc 14.37 mW and that of run 4
 14.31 mW. The routed netlists of runs 5 and 6 and of the
-CI run of ca08be9 (RTL of 168255c) gave 14.57, 14.74 and 14.49 mW.
+CI runs of ca08be9 and 8935f00 (RTL of 168255c) gave 14.57, 14.74, 14.49 and 14.57 mW.
 
 .. list-table::
    :header-rows: 1
@@ -560,7 +578,10 @@ one) and, with zero input delays, the arrival of the therm pins at their D pins.
 fast and tt with typical. It delays each capture edge by the latest clock arrival and each
 sub-ADC's outputs by the earliest input arrival, because the late side of the capture, where the
 comparators' next decision comes, has the least room. The committed file is from the extracted
-routed layout of run 6 (168255c), and the CI run of ca08be9 differed from it by 1.16 ps at most.
+routed layout of run 6 (168255c). The CI run of ca08be9 differed from it by 1.16 ps at most, and
+the CI run of 8935f00 by 4.82 ps, on the latest clock arrival of sub-ADC A at the slow corner
+(123.50 ps against 118.68), 0.18 ps inside the row's 5 ps. A routing that moves that arrival a
+little further would fail the row with the file as committed.
 
 .. list-table::
    :header-rows: 1

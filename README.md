@@ -159,38 +159,47 @@ codes from the model's (tt, ss_hot, ss_cold, ff_hot, ff_cold; doc/model.rst).
 
 ## CI cost
 
-The CI run of ca08be9 (`.ci/run` in a fresh clone with an empty HOME on 8 cores of this machine,
-beside no other run) passed with the flow inside: 929 tests, 61 of 61 spec items met, the six
-planted faults caught in 210 s, last line `SIGNOFF PASS`, 3242 s of wall time and 333 CPU minutes.
-The flow started a minute into CI, beside the tests, and its reports were done about 50 minutes
-in. On 2 cores CI cannot finish with the flow inside: 333 CPU minutes need at least 167 minutes
-there, against the limit of 120. Hosts differ: the same commit has taken 1.5 to 5.5 times as long
-on another host, and the flow 1.6 times as long. On 8 cores of a host 1.5 times slower this run
-would take about 80 minutes, and past about 2.2 times slower it would not finish within 120. By bench, over the five corners, against the budget of the plan:
+The CI run of 8935f00 (`.ci/run` in a fresh clone with an empty HOME on 8 cores of this machine)
+passed with the flow inside: 929 tests, 61 of 61 spec items met, the six planted faults caught in
+231 s, last line `SIGNOFF PASS`, 3811 s of wall time and 415 CPU minutes. Its sources differ from
+ca08be9 in documents and one SDC comment, and `make results-table` on its values changes only the
+flow's rows of doc/results.rst, the table of the CI run of ca08be9, which took 3242 s and 333 CPU
+minutes. Yet each analog or model bench of more than a few CPU minutes took 1.24 to 1.33 times the
+CPU of that run: the decks are the same, so the difference lies with the host, whose speed was not
+measured apart. The flow started a minute into CI, beside the tests, and its reports were done 58
+minutes in. On 2 cores CI cannot finish with the flow inside: 415 CPU minutes need at least 208
+minutes there, against the limit of 120. Hosts differ: the same commit has taken 1.5 to 5.5 times
+as long on another host, and the flow 1.6 times as long. On 8 cores of a host 1.5 times slower than
+this one the run of 8935f00 would take about 95 minutes, and past about 1.9 times slower it would
+not finish within 120. By bench, over the five corners, against the budget of the plan:
 
-| Bench | CPU minutes, five corners | Largest run, CPU minutes | Budget |
-|---|---|---|---|
-| flow (stock flow with its repairs, gate-level activity run, corner reports) | about 89 | | 100 |
-| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 68.9 | 15.7 (ff_cold) | 80 |
-| of which the lane deck alone | 47.3 | 11.1 (ff_cold) | 65 |
-| of which the block measurements | 14.2 | 3.1 | |
-| of which the phase scan | 3.4 | 0.8 (ff_cold) | |
-| model (its own block decks, model build and runs) | about 21, of which the block decks 14.3 | | 15 |
-| interpolator | 19.3 | 4.0 (tt) | 25 |
-| comparator | 31.3 | 6.7 (ss_cold) | 20 |
-| comparator_reach | 0.2 | 0.04 | |
-| capture | 65.1 | 13.5 (ff_hot) | 25 |
-| sub_adc_cal | 5.7 | 1.3 (ff_cold) | 8 |
-| tests, build, short decks, logic and the six faults | about 32 | | 17 |
+| Bench | CPU minutes, five corners, CI run of 8935f00 | Largest run, CPU minutes | CPU minutes, CI run of ca08be9 | Budget |
+|---|---|---|---|---|
+| flow (stock flow with its repairs, gate-level activity run, corner reports) | about 105 | | about 89 | 100 |
+| lane (block measurements, model bring-up and replays, lane deck, phase scan) | 90.9 | 20.3 (ff_cold) | 68.9 | 80 |
+| of which the lane deck alone | 62.9 | 14.2 (ff_cold) | 47.3 | 65 |
+| of which the block measurements | 18.4 | 3.9 (ff_cold) | 14.2 | |
+| of which the phase scan | 4.6 | 1.2 (ff_cold) | 3.4 | |
+| model (its own block decks, model build and runs) | about 26, of which the block decks 18.7 | | about 21, of which the block decks 14.3 | 15 |
+| interpolator | 25.6 | 5.3 (ff_cold) | 19.3 | 25 |
+| comparator | 40.9 | 8.9 (ss_cold) | 31.3 | 20 |
+| comparator_reach | 0.3 | 0.08 (ss_cold) | 0.2 | |
+| capture | 81.7 | 16.7 (ss_cold) | 65.1 | 25 |
+| sub_adc_cal | 7.3 | 1.6 (ff_hot) | 5.7 | 8 |
+| tests, build, short decks, logic and the six faults | about 38 | | about 32 | 17 |
 
-The flow's line sums the CPU that the stock flow's logs give for each step (86.4 minutes, detailed
-routing 63.5 of them) and about 3 minutes of activity run and corner reports. The analog and model
-benches spent about 212 CPU minutes against the plan's 180. The model bench measures its own
-blocks again (about 14 CPU minutes more than when it read the lane's), the comparator bench's
-trials and searches were shortened with every figure kept (31.3 against 44.3 in the CI run of
-65d352a), and the capture deck's clocks set no breakpoints (65.1 against 71.9). The capture and
-comparator benches are still the lines over their budget (doc/ci_cost.rst, attempts 16 to 19, and
-row ci_cost in signoff/pending). The lane deck cost 1.81 CPU s a bit time simulated at tt.
+Each bench's figure sums the CPU seconds that it printed at each corner. The flow's line sums the
+CPU that the stock flow's logs give for each step (100.9 minutes in the run of 8935f00, detailed
+routing 80.7 of them; 86.4 and 63.5 in that of ca08be9) and about 4 minutes of activity run and
+corner reports. The analog and model benches spent about 272 CPU minutes in the run of 8935f00 and
+about 212 in that of ca08be9, against the plan's 180. The model bench measures its own blocks
+again (about 14 CPU minutes more than when it read the lane's, in the run of ca08be9), the
+comparator bench's trials and searches were shortened with every figure kept (31.3 against 44.3 in
+the CI run of 65d352a), and the capture deck's clocks set no breakpoints (65.1 against 71.9). The
+capture and comparator benches are the lines over their budget in both runs, and on this host the
+lane, the interpolator and the flow are over theirs too (doc/ci_cost.rst, attempts 16 to 19, and
+row ci_cost in signoff/pending). The lane deck cost 2.45 CPU s a bit time simulated at tt in the
+run of 8935f00 and 1.81 in that of ca08be9.
 
 The project's CI host runs ngspice four to five times slower than the machine of the earlier CI
 runs, so every bench's time-out is three times its time on a machine of the host's kind. The CI run

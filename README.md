@@ -192,11 +192,11 @@ Each bench's figure sums the CPU seconds that it printed at each corner. The flo
 CPU that the stock flow's logs give for each step (100.9 minutes in the run of 8935f00, detailed
 routing 80.7 of them; 86.4 and 63.5 in that of ca08be9) and about 4 minutes of activity run and
 corner reports. The analog and model benches spent about 272 CPU minutes in the run of 8935f00 and
-about 212 in that of ca08be9, against the plan's 180. The model bench measures its own blocks
-again (about 14 CPU minutes more than when it read the lane's, in the run of ca08be9), the
-comparator bench's trials and searches were shortened with every figure kept (31.3 against 44.3 in
-the CI run of 65d352a), and the capture deck's clocks set no breakpoints (65.1 against 71.9). The
-capture and comparator benches are the lines over their budget in both runs, and on this host the
+about 212 in that of ca08be9, against the plan's 180. The model bench measures its own blocks again
+(about 14 CPU minutes more than when it read the lane's, in the run of ca08be9), the comparator
+bench's trials and searches were shortened with every figure kept (31.3 against 44.3 in the CI run
+of 65d352a), and the capture deck's clocks set no breakpoints (65.1 against 71.9). The capture,
+comparator and model benches are over their lines in both runs, and on the host of 8935f00 the
 lane, the interpolator and the flow are over theirs too (doc/ci_cost.rst, attempts 16 to 19, and
 row ci_cost in signoff/pending). The lane deck cost 2.45 CPU s a bit time simulated at tt in the
 run of 8935f00 and 1.81 in that of ca08be9.
